@@ -1,0 +1,40 @@
+# Jarlo: netlists, the typical whole-loop run, and the tests.
+# `make` netlists the xschem leaves and runs the typical whole-loop lock; `make test` runs the tests and sign-off.
+SHELL := /bin/bash
+XSCHEM ?= xschem
+LEAVES := $(basename $(notdir $(wildcard xschem/jarlo_*.sch)))
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+
+.PHONY: all netlist loop test pytest signoff pending clean
+all: netlist loop
+
+netlist: $(NETLISTS)
+
+# One xschem run a leaf; undo_type memory lets many start in the same second.
+build/xschem/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym)
+	@mkdir -p build/xschem $(HOME)/.xschem
+	@rm -f $@
+	@# xschem 3.4.7 exits 10 after a good batch netlist, so the netlist itself is checked instead.
+	-@$(XSCHEM) -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o build/xschem $< >/dev/null
+	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
+
+clean:
+	rm -rf build
+
+# The whole-loop run at typical, as signoff runs it (figures printed at the end).
+loop: netlist
+	signoff sim signoff/jarlo.toml loop --corner tt
+
+pytest:
+	python3 -m pytest -q bench
+
+signoff: netlist
+	signoff run signoff/jarlo.toml
+
+pending:
+	@echo "== signoff/pending: not met or not built yet =="
+	@cat signoff/pending
+
+# Tests, then sign-off (its last line is the verdict; only SIGNOFF PASS is signed off), then the pending list.
+test: netlist pytest
+	signoff run signoff/jarlo.toml; rc=$$?; $(MAKE) --no-print-directory pending; exit $$rc

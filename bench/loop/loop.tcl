@@ -1,0 +1,171 @@
+#!/usr/bin/env tclsh
+# Whole-loop bench `loop` of Jarlo (a command bench of the sign-off tool).
+#
+# At the tool's corner it does what calibration does, then runs the whole transistor loop:
+#  1. band search at V_M with short ring-only runs: binary search on the 6-bit band code, keeping the
+#     nearest measured code on each side of N*f_ref and choosing the nearer (band 0 measured too when
+#     band 1 is still too fast);
+#  2. gain at V_A and V_B for that band, and the pump trim the logic computes from it
+#     (trim = round(TRIM_K * N / dC), constants from rtl/jarlo_pkg.sv);
+#  3. the whole core (spice/jarlo_core.sp) through the tool's header and netlist, the specification's
+#     reference (250 MHz, 0..VDD, 20 ps edges, 200 ohm) and one INVx4_ASAP7_75t_R on each phase, started
+#     from the calibrated state: filter precharged to V_M by the tap, then on one reference edge the tap
+#     opens, cp_en rises and the detector and divider leave reset;
+#  4. lock_phase_ps (largest |t_div - t_ref| over the last 50 reference cycles), power_mw (mean supply
+#     power of the core over the last 200 ns) and diagnostics, printed as `name = value`.
+# Environment: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_CORNER (set by the tool);
+# JARLO_N (divide ratio, default 16), JARLO_TSIM_NS (run after release, default 1200).
+# Exits non-zero when a simulation or a measurement fails.
+
+set root [pwd]
+foreach v {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_CORNER} {
+    if {![info exists env($v)]} { puts stderr "loop: $v is not set"; exit 2 }
+}
+set hdr  $env(SIGNOFF_HEADER)
+set nl   $env(SIGNOFF_NETLIST)
+set dir  $env(SIGNOFF_DIR)
+set vdd  $env(SIGNOFF_VDD)
+set corner $env(SIGNOFF_CORNER)
+set N    [expr {[info exists env(JARLO_N)] ? $env(JARLO_N) : 16}]
+set tsim_ns [expr {[info exists env(JARLO_TSIM_NS)] ? $env(JARLO_TSIM_NS) : 1200}]
+file mkdir $dir
+set python [expr {[info exists env(PYTHON)] ? $env(PYTHON) : "python3"}]
+
+source [file join $root bench lib jarlo.tcl]
+set pkg [jarlo::read_pkg [file join $root rtl jarlo_pkg.sv]]
+
+set fref 250e6
+set tref [expr {1.0/$fref}]
+if {$N < 14 || $N > 18} { puts stderr "loop: N = $N is outside 14-18"; exit 2 }
+lassign [jarlo::ps_of_n $N] P S
+set ftarget [expr {$N*$fref}]
+set vm [expr {0.5*$vdd}]
+set va [expr {0.35*$vdd}]
+set vb [expr {0.65*$vdd}]
+jarlo::write_spiceinit $dir
+
+# ---- 1. band search at V_M -------------------------------------------------------------------------------
+set f_of [dict create]
+proc freq_at {band vc} {
+    upvar #0 f_of f_of dir dir hdr hdr nl nl root root vdd vdd python python
+    set key "$band,$vc"
+    if {![dict exists $f_of $key]} {
+        dict set f_of $key [jarlo::ring_freq $dir $hdr $nl $root $vdd $band $vc $python]
+    }
+    return [dict get $f_of $key]
+}
+set lo 0; set hi 63
+set below -1; set above -1
+for {set step 0} {$step < 6} {incr step} {
+    set code [expr {($lo + $hi + 1)/2}]
+    if {$step == 0} { set code [dict get $pkg BAND_RST] }
+    set f [freq_at $code $vm]
+    if {$f > $ftarget} {
+        if {$above < 0 || $code < $above} { set above $code }
+        set hi [expr {$code - 1}]
+    } else {
+        if {$below < 0 || $code > $below} { set below $code }
+        set lo [expr {$code + 1}]
+    }
+    if {$lo > $hi} break
+}
+# every measured code too fast: band 0 decides (it is measured, not assumed)
+if {$below < 0 && $above == 1} {
+    set f [freq_at 0 $vm]
+    if {$f > $ftarget} { set above 0 } else { set below 0 }
+}
+if {$below < 0 && $above < 0} { puts stderr "loop: band search measured nothing"; exit 1 }
+if {$below < 0} {
+    set band $above; set cal_fail [expr {$above == 0}]
+} elseif {$above < 0} {
+    set band $below; set cal_fail [expr {$below == 63}]
+} else {
+    set band [expr {abs([freq_at $above $vm] - $ftarget) < abs($ftarget - [freq_at $below $vm]) ? $above : $below}]
+    set cal_fail 0
+}
+set f_band [freq_at $band $vm]
+
+# ---- 2. gain at V_A and V_B, and the trim the logic computes ------------------------------------------------
+set fa [freq_at $band $va]
+set fb [freq_at $band $vb]
+set mg [dict get $pkg M_G]
+set dC [expr {($fb - $fa)*$mg*$tref}]
+if {$dC <= 0} { puts stderr "loop: gain count dC = $dC is not positive"; exit 1 }
+set trim [expr {int(round([dict get $pkg TRIM_K_X16]*$N/(16.0*$dC)))}]
+set trim [expr {max([dict get $pkg TRIM_MIN], min([dict get $pkg TRIM_MAX], $trim))}]
+set kvco [expr {($fb - $fa)/($vb - $va)}]
+
+# ---- 3. the whole loop --------------------------------------------------------------------------------------
+# Release 50 ps after a reference rising edge (the logic's clock-to-output), after 16 ns of precharge.
+set tdel 1e-9
+set t_rel [expr {$tdel + 4*$tref + 0.5*20e-12 + 50e-12}]
+set t_stop [expr {$t_rel + $tsim_ns*1e-9}]
+set deck [file join $dir loop.sp]
+set wr   [file join $dir loop.dat]
+set f [open $deck w]
+puts $f "* Jarlo whole loop at corner $corner, N = $N (P = $P, S = $S), band $band, trim $trim"
+puts $f "* Generated by bench/loop/loop.tcl; do not edit."
+puts $f ".include $hdr"
+puts $f ".include $nl"
+foreach s {jarlo_ring.sp jarlo_div.sp jarlo_core.sp} { puts $f ".include [file join $root spice $s]" }
+puts $f [jarlo::supplies]
+puts $f "* reference: 250 MHz square wave, 0..VDD, 20 ps edges, through 200 ohm"
+puts $f "Vrefs refs 0 PULSE(0 {vdd} $tdel 20p 20p [expr {0.5*$tref - 20e-12}] $tref)"
+puts $f "Rrefs refs ref 200"
+puts $f [jarlo::bus band $band 6]
+puts $f [jarlo::bus trim $trim 6]
+puts $f [jarlo::bus p $P 3]
+puts $f [jarlo::bus s $S 2]
+set r0 [format %.4e $t_rel]; set r1 [format %.4e [expr {$t_rel + 20e-12}]]
+puts $f "* calibrated state: tap at V_M (sel = 2) until release; then tap open, pump on, detector and divider run"
+puts $f "Vsel0 sel0 0 0"
+puts $f "Vsel1 sel1 0 PWL(0 {vdd} $r0 {vdd} $r1 0)"
+puts $f "Vcpen cp_en 0 PWL(0 0 $r0 0 $r1 {vdd})"
+puts $f "Vpfdrst pfd_rst 0 PWL(0 {vdd} $r0 {vdd} $r1 0)"
+puts $f "Vdivrst div_rst 0 PWL(0 {vdd} $r0 {vdd} $r1 0)"
+puts $f "* calibration counter idle and cleared"
+puts $f "Vcnten cnt_en 0 0"
+puts $f "Vcntclr cnt_clr 0 {vdd}"
+puts $f "Xcore vdd vss ref band0 band1 band2 band3 band4 band5 trim0 trim1 trim2 trim3 trim4 trim5"
+puts $f "+ p0 p1 p2 s0 s1 sel0 sel1 cp_en pfd_rst div_rst cnt_en cnt_clr ck0 ck90 ck180 ck270 fdiv late vctrl"
+puts $f "+ cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 cnt9 cnt10 qs0 qs1 qe0 qe1 jarlo_core"
+puts $f [jarlo::phase_loads {ck0 ck90 ck180 ck270}]
+puts $f ".ic v(xcore.vcp)=$vm v(xcore.vc2)=$vm v(vctrl)=$vm [jarlo::ring_kick xcore.xring]"
+puts $f ".options method=trap"
+puts $f ".save v(ref) v(fdiv) v(vctrl) v(late) i(vdd)"
+puts $f ".tran 2p [format %.4e $t_stop] 0 5p uic"
+puts $f ".control"
+puts $f "run"
+puts $f "rusage all"
+puts $f "listing e > loop.listing"
+puts $f "wrdata $wr v(ref) v(fdiv) v(vctrl) i(vdd)"
+puts $f ".endc"
+puts $f ".end"
+close $f
+
+set t0 [clock milliseconds]
+set log [jarlo::ngspice $dir $deck]
+set wall [expr {([clock milliseconds] - $t0)/1000.0}]
+
+# ---- 4. figures ---------------------------------------------------------------------------------------------
+set lvl [expr {0.5*$vdd}]
+set lp [jarlo::measure $python lockphase $wr --ref ref --div fdiv --level $lvl --last 50 --cols ref,fdiv,vctrl,ivdd]
+set lt [jarlo::measure $python locktime $wr --ref ref --div fdiv --level $lvl --within 20e-12 --cols ref,fdiv,vctrl,ivdd]
+set pw [jarlo::measure $python power $wr --col ivdd --vdd $vdd --from [expr {$t_stop - 200e-9}] --to $t_stop --cols ref,fdiv,vctrl,ivdd]
+set vcf [jarlo::measure $python mean $wr --col vctrl --from [expr {$t_stop - 200e-9}] --to $t_stop --cols ref,fdiv,vctrl,ivdd]
+set steps [jarlo::log_value $log {Transient timepoints}]
+set devs  [jarlo::count_devices [file join $dir loop.listing]]
+puts "lock_phase_ps = $lp"
+puts "power_mw = $pw"
+puts "lock_time_ns = [expr {$lt*1e9 - $t_rel*1e9}]"
+puts "vctrl_lock_v = $vcf"
+puts "vctrl_from_vm_mv = [format %.1f [expr {1000*($vcf - $vm)}]]"
+puts "band = $band"
+puts "cal_fail = $cal_fail"
+puts "f_band_vm_ghz = [format %.4f [expr {$f_band/1e9}]]"
+puts "kvco_ghz_per_v = [format %.4f [expr {$kvco/1e9}]]"
+puts "trim = $trim"
+puts "run_wall_s = [format %.1f $wall]"
+puts "wall_s_per_sim_ns = [format %.3f [expr {$wall/($t_stop*1e9)}]]"
+puts "timepoints = $steps"
+puts "transistors = $devs"
