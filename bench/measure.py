@@ -60,8 +60,8 @@ def read_header(path):
     except (OSError, UnicodeDecodeError) as err:
         raise MeasureError(f"{path}: cannot read: {err}") from None
     toks = first.split()
-    if not toks or all(_is_number(x) for x in toks):
-        return None
+    if not toks or any(_is_number(x) for x in toks):
+        return None                         # a header holds names only; a data row fails later
     if len(toks) % 2:
         raise MeasureError(f"{path}: header has {len(toks)} names, not pairs of (time, vector)")
     return toks[1::2]
@@ -93,9 +93,8 @@ def read_wrdata(path, names):
         raise MeasureError(f"{path}: truncated: the last line has no newline (file cut while written?)")
     lines = text.split('\n')[:-1]
     first = 0
-    toks = lines[0].split()
-    if toks and not all(_is_number(x) for x in toks):
-        header = read_header(path)
+    header = read_header(path)
+    if header is not None:
         want = [_name_key(n) for n in names]
         have = [_name_key(n) for n in header]
         if have != want:
@@ -279,6 +278,15 @@ def _trim_end(t_ref, t_div, tref):
     return t_ref
 
 
+def nearest_offsets(t_ref_edges, t_div_edges):
+    """Signed offset t_div - t_ref (s) of the nearest divider edge for every reference edge, NaN where no
+    divider edge lies within half a reference period. For plots and lock-time diagnostics of a loop that is
+    still acquiring (cycle slips allowed); figures that must have every edge use edge_offsets."""
+    t_ref = _edges(t_ref_edges, "reference")
+    t_div = _edges(t_div_edges, "divider")
+    return _pair(t_ref, t_div, _ref_period(t_ref))
+
+
 def edge_offsets(t_ref_edges, t_div_edges):
     """Signed offset t_div - t_ref (s) of the nearest divider edge, for each reference edge after the
     first divider edge. Positive: the divider lags the reference.
@@ -410,6 +418,11 @@ def _cli(argv):
     ap = argparse.ArgumentParser(prog='measure.py', description=__doc__.split('\n')[0])
     sub = ap.add_subparsers(dest='cmd', required=True)
 
+    def level(p):
+        g = p.add_mutually_exclusive_group()
+        g.add_argument('--level', type=float, help="crossing level, V (VDD/2 of the corner)")
+        g.add_argument('--vdd', type=float, help="supply, V: the level is VDD/2")
+
     def common(p):
         p.add_argument('file')
         p.add_argument('--names', help="comma-separated vectors of a header-less file holding several")
@@ -417,8 +430,7 @@ def _cli(argv):
     p = sub.add_parser('freq', help="mean frequency, Hz")
     common(p)
     p.add_argument('--col', required=True)
-    p.add_argument('--level', type=float, help="crossing level, V (VDD/2)")
-    p.add_argument('--vdd', type=float, help="supply, V: the level is VDD/2")
+    level(p)
     p.add_argument('--settle', type=int, default=20)
     p.add_argument('--periods', type=int, default=20)
 
@@ -426,8 +438,7 @@ def _cli(argv):
     common(p)
     p.add_argument('--ref', required=True)
     p.add_argument('--div', required=True)
-    p.add_argument('--level', type=float, help="crossing level, V (VDD/2)")
-    p.add_argument('--vdd', type=float, help="supply, V: the level is VDD/2")
+    level(p)
     p.add_argument('--last', type=int, default=50)
 
     p = sub.add_parser('step', help="divider displacement y(k) after a reference step, one a line, ps "
@@ -435,8 +446,7 @@ def _cli(argv):
     common(p)
     p.add_argument('--ref', required=True)
     p.add_argument('--div', required=True)
-    p.add_argument('--level', type=float, help="crossing level, V (VDD/2)")
-    p.add_argument('--vdd', type=float, help="supply, V: the level is VDD/2")
+    level(p)
     p.add_argument('--tstep', type=float, required=True, help="time of the reference step, s")
     p.add_argument('--n', type=int, default=100)
     p.add_argument('--step', type=float, help="step size, s: print y(k)/step")

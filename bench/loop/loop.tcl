@@ -138,6 +138,7 @@ puts $f ".control"
 puts $f "run"
 puts $f "rusage all"
 puts $f "listing e > loop.listing"
+puts $f "set numdgt=15"
 puts $f "wrdata $wr v(ref) v(fdiv) v(vctrl) i(vdd)"
 puts $f ".endc"
 puts $f ".end"
@@ -149,17 +150,17 @@ set wall [expr {([clock milliseconds] - $t0)/1000.0}]
 
 # ---- 4. figures ---------------------------------------------------------------------------------------------
 set lvl [expr {0.5*$vdd}]
-set lp [jarlo::measure $python lockphase $wr --ref ref --div fdiv --level $lvl --last 50 --cols ref,fdiv,vctrl,ivdd]
-set lt [jarlo::measure $python locktime $wr --ref ref --div fdiv --level $lvl --within 20e-12 --cols ref,fdiv,vctrl,ivdd]
-set pw [jarlo::measure $python power $wr --col ivdd --vdd $vdd --from [expr {$t_stop - 200e-9}] --to $t_stop --cols ref,fdiv,vctrl,ivdd]
-set vcf [jarlo::measure $python mean $wr --col vctrl --from [expr {$t_stop - 200e-9}] --to $t_stop --cols ref,fdiv,vctrl,ivdd]
+set lp [jarlo::measure $python lockphase $wr --ref ref --div fdiv --level $lvl --last 50 --names ref,fdiv,vctrl,ivdd]
+set pw [jarlo::measure $python power $wr --col ivdd --vdd $vdd --from [expr {$t_stop - 200e-9}] --to $t_stop --names ref,fdiv,vctrl,ivdd]
+# diagnostics of the run (lock time, control voltage in lock) from the same file
+if {[catch {exec $python [file join $root bench loop loop_post.py] $wr --vdd $vdd --release $t_rel --stop $t_stop} post]} {
+    puts stderr "loop: loop_post.py failed: $post"; exit 1
+}
 set steps [jarlo::log_value $log {Transient timepoints}]
 set devs  [jarlo::count_devices [file join $dir loop.listing]]
 puts "lock_phase_ps = $lp"
 puts "power_mw = $pw"
-puts "lock_time_ns = [expr {$lt*1e9 - $t_rel*1e9}]"
-puts "vctrl_lock_v = $vcf"
-puts "vctrl_from_vm_mv = [format %.1f [expr {1000*($vcf - $vm)}]]"
+puts $post
 puts "band = $band"
 puts "cal_fail = $cal_fail"
 puts "f_band_vm_ghz = [format %.4f [expr {$f_band/1e9}]]"
