@@ -54,9 +54,10 @@ proc jarlo::phase_loads {nets} {
     return [join $out \n]
 }
 
-# Initial conditions that start the ring from one side (a differential ring at rest is metastable).
-proc jarlo::ring_kick {inst} {
-    return "v($inst.n1p)=0 v($inst.n1n)={vdd} v($inst.n2p)={vdd} v($inst.n2n)=0"
+# Initial conditions that start the ring from one side (a differential ring at rest is metastable). Used
+# without uic: the operating point is solved with these nodes held, so every bias starts settled.
+proc jarlo::ring_kick {inst vdd} {
+    return "v($inst.n0)=0 v($inst.n180)=$vdd v($inst.n90)=$vdd v($inst.n270)=0"
 }
 
 # Run a deck in its folder; return the log text; fail on any ngspice error (it can exit 0 on an abort).
@@ -98,7 +99,7 @@ proc jarlo::count_devices {listing} {
 
 # Frequency (Hz) of the ring's 0-degree output after its buffer, at band code `band` and control voltage
 # `vc`, each phase loaded by one INVx4_ASAP7_75t_R: mean of 20 periods after 20 periods of settling,
-# trap, at most 4 ps a step (over 50 steps a period up to 5 GHz).
+# trap, at most 3 ps a step (50 steps a period up to 6.6 GHz).
 proc jarlo::ring_freq {dir hdr nl root vdd band vc python {tag cal}} {
     set name [format "%s_b%02d_v%03d" $tag $band [expr {int(round($vc*1000))}]]
     set deck [file join $dir $name.sp]
@@ -113,10 +114,10 @@ proc jarlo::ring_freq {dir hdr nl root vdd band vc python {tag cal}} {
     puts $f "Vvc vc 0 $vc"
     puts $f "Xring vdd vss vc b0 b1 b2 b3 b4 b5 ck0 ck90 ck180 ck270 jarlo_ring"
     puts $f [jarlo::phase_loads {ck0 ck90 ck180 ck270}]
-    puts $f ".ic [jarlo::ring_kick xring]"
+    puts $f ".ic [jarlo::ring_kick xring $vdd]"
     puts $f ".options method=trap"
     puts $f ".save v(ck0)"
-    puts $f ".tran 1p 20n 0 4p uic"
+    puts $f ".tran 1p 20n 0 3p"
     puts $f ".control"
     puts $f "run"
     puts $f "set numdgt=15"

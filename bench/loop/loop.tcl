@@ -130,10 +130,10 @@ puts $f "Xcore vdd vss ref band0 band1 band2 band3 band4 band5 trim0 trim1 trim2
 puts $f "+ p0 p1 p2 s0 s1 sel0 sel1 cp_en pfd_rst div_rst cnt_en cnt_clr ck0 ck90 ck180 ck270 fdiv late vctrl"
 puts $f "+ cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 cnt9 cnt10 qs0 qs1 qe0 qe1 jarlo_core"
 puts $f [jarlo::phase_loads {ck0 ck90 ck180 ck270}]
-puts $f ".ic v(xcore.vcp)=$vm v(xcore.vc2)=$vm v(vctrl)=$vm [jarlo::ring_kick xcore.xring]"
+puts $f ".ic v(xcore.vcp)=$vm v(xcore.vc2)=$vm v(vctrl)=$vm [jarlo::ring_kick xcore.xring $vdd]"
 puts $f ".options method=trap"
 puts $f ".save v(ref) v(fdiv) v(vctrl) v(late) i(vdd)"
-puts $f ".tran 2p [format %.4e $t_stop] 0 5p uic"
+puts $f ".tran 2p [format %.4e $t_stop] 0 5p"
 puts $f ".control"
 puts $f "run"
 puts $f "rusage all"
