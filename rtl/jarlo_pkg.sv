@@ -14,7 +14,12 @@ package jarlo_pkg;
   localparam int TRIM_MIN  = 16;
   localparam int TRIM_MAX  = 63;
   // Gain trim: trim = round(TRIM_K_X16 * N / (16 * dC)), dC = C_B - C_A in ring cycles over M_G.
-  // TRIM_K = 2*pi * f_c * (V_B - V_A)/VDD * M_G * T_ref * R_ref / (k * R2), with f_c = 6.5 MHz, (V_B-V_A)/VDD = 0.3,
-  // M_G = 48, T_ref = 4 ns and the pump's unit current I_u = k * VDD / R_ref; held in sixteenths.
-  localparam int TRIM_K_X16 = 878; // 54.9 at I_u = 3 uA at 0.7 V and R2 = 10 kohm (to be set from the pump's measured I_u)
+  // Loop gain I_cp*Kvco*R2/(2*pi*N) sets the crossover f_c; with I_cp = trim*I_u, I_u = k*VDD/R_ref and
+  // Kvco = dC / ((V_B - V_A) * M_G * T_ref):
+  //   TRIM_K = 2*pi * f_c * (V_B - V_A) * M_G * T_ref / (R2 * I_u)   (VDD and the resistor spread cancel)
+  // f_c = 7.3 MHz centres the sampled loop's -3 dB bandwidth on 10 MHz (the behavioural loop measured
+  // f_3dB = 1.37 f_c with this filter); V_B - V_A = 0.3 VDD; M_G = 48; T_ref = 4 ns; R2 = 10 kohm;
+  // I_u = 3.24 uA at 0.7 V (pump bench at tt: I_u*R_ref/VDD = 0.1236 with R_ref = 26.7 kohm).
+  // TRIM_K = 57.07, held in sixteenths.
+  localparam int TRIM_K_X16 = 913;
 endpackage

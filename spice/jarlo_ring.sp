@@ -1,10 +1,12 @@
 * jarlo_ring: the low-gain, wide-range ring oscillator of Jarlo.
 * Two jarlo_vcell in a differential ring (the second stage's outputs cross back: one inversion), so the
 * four nodes n0 n90 n180 n270 are four phases a quarter period apart. Both cells share one tail node ib:
-* the band DAC (6 bits, b0 LSB, plus an always-on base) sinks it, the PTAT term is sourced into it (taken off
-* the pair: the ring runs faster hot at fixed current), and the control transistor in each cell adds a
-* current linear in vc. Every ring node drives one identical jarlo_obuf (equal loads, no dummy needed),
-* whose outputs p0 p90 p180 p270 are full swing into the lane clock driver.
+* the band DAC (6 bits, b0 LSB, plus an always-on base) sinks it; the control PMOS of each cell (on vc,
+* degenerated) and the PTAT term source current into it, so the pair carries I_band - I_ctrl(vc) - I_ptat:
+* f rises with vc at a gain nearly the same in every band (df/dI of the ring is nearly constant), and the
+* PTAT term takes more off the pair hot, where the ring runs faster at a fixed current. Every ring node drives
+* one identical jarlo_obuf (equal loads, no dummy needed), whose outputs p0 p90 p180 p270 are full swing
+* into the lane clock driver. 47 transistor instances: cells 2 x 5, DAC 14, PTAT 7, buffers 4 x 4.
 * Ports (the contract): vdd vss vc b0 b1 b2 b3 b4 b5 p0 p90 p180 p270
 .subckt jarlo_ring vdd vss vc b0 b1 b2 b3 b4 b5 p0 p90 p180 p270
 * stage 1: n0 -> n90 (non-inverting as drawn: outp follows inp)

@@ -7,7 +7,8 @@ E {}
 T {jarlo_cp: current-steering charge pump with a 6-bit trim DAC, I_cp = code * I_u, I_u = VDD/(8 R_ref).
 The dn sink is the DAC (binary NMOS units, each a two-device stack); the up source NPU is servoed by OTA2 so that the
 dummy node d equals vcp in idle: I_up = I_dn at the present vcp, and d is held at vcp. up/upb, dn/dnb steer to vcp or d;
-en low opens the vcp paths (NPEV, NNEV) and gives both currents a dummy path (NPED, NNED): pump off, vcp untouched.
+en low opens the vcp paths (NPEV, NNEV) and joins their inner nodes m1, m2 to the dummy d (NPED, NNED), which the servo holds
+at vcp: every node stays driven, both currents keep a full-size path, and the open switches see VDS near 0: pump off, vcp untouched.
 OTA1 forces x = vref = VDD/2 across R_ref, so I_cp R2 and VDD cancel in the loop bandwidth. 42 transistors.} 0 -380 0 0 0.3 0.3 {}
 C {iopin.sym} -300 -200 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -170 0 0 {name=p2 lab=vss}
@@ -227,12 +228,12 @@ C {lab_pin.sym} 1680 1730 0 1 {name=l130 lab=m3}
 C {lab_pin.sym} 1680 1700 0 1 {name=l131 lab=vdd}
 C {lab_pin.sym} 1640 1700 0 0 {name=l132 lab=vss}
 T {always on: copies NPEV so node a sits alike in both states} 1770 1680 0 0 0.15 0.15 {}
-C {pfet.sym} 100 1900 0 0 {name=NPED model=pmos_slvt nfin=2 m=2}
+C {pfet.sym} 100 1900 0 0 {name=NPED model=pmos_slvt nfin=4 m=16}
 C {lab_pin.sym} 120 1870 0 1 {name=l133 lab=d}
-C {lab_pin.sym} 120 1930 0 1 {name=l134 lab=a}
+C {lab_pin.sym} 120 1930 0 1 {name=l134 lab=m1}
 C {lab_pin.sym} 120 1900 0 1 {name=l135 lab=vdd}
 C {lab_pin.sym} 80 1900 0 0 {name=l136 lab=en}
-T {en low: the up current always has the dummy path} 210 1880 0 0 0.15 0.15 {}
+T {en low: joins m1 to the dummy d (held at vcp by the servo): m1 never floats, NPEV sees VDS near 0 (no leakage), and the up current reaches d at full size (64 fins, as NPSV)} 210 1880 0 0 0.15 0.15 {}
 C {nfet.sym} 620 1900 0 0 {name=NNSV model=nmos_slvt nfin=4 m=12}
 C {lab_pin.sym} 640 1870 0 1 {name=l137 lab=b}
 C {lab_pin.sym} 640 1930 0 1 {name=l138 lab=m2}
@@ -257,12 +258,12 @@ C {lab_pin.sym} 120 2130 0 1 {name=l150 lab=d}
 C {lab_pin.sym} 120 2100 0 1 {name=l151 lab=vss}
 C {lab_pin.sym} 80 2100 0 0 {name=l152 lab=vdd}
 T {always on: copies NNEV so node b sits alike in both states} 210 2080 0 0 0.15 0.15 {}
-C {nfet.sym} 620 2100 0 0 {name=NNED model=nmos_slvt nfin=2 m=2}
-C {lab_pin.sym} 640 2070 0 1 {name=l153 lab=b}
+C {nfet.sym} 620 2100 0 0 {name=NNED model=nmos_slvt nfin=4 m=12}
+C {lab_pin.sym} 640 2070 0 1 {name=l153 lab=m2}
 C {lab_pin.sym} 640 2130 0 1 {name=l154 lab=d}
 C {lab_pin.sym} 640 2100 0 1 {name=l155 lab=vss}
 C {lab_pin.sym} 600 2100 0 0 {name=l156 lab=enb}
-T {en low: the dn current always has the dummy path} 730 2080 0 0 0.15 0.15 {}
+T {en low: joins m2 to d: m2 never floats, NNEV sees VDS near 0, and the dn current leaves d at full size (48 fins, as NNSV)} 730 2080 0 0 0.15 0.15 {}
 C {pfet.sym} 1140 2100 0 0 {name=NIP model=pmos_rvt nfin=2 m=1}
 C {lab_pin.sym} 1160 2070 0 1 {name=l157 lab=vdd}
 C {lab_pin.sym} 1160 2130 0 1 {name=l158 lab=enb}

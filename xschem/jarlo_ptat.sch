@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {jarlo_ptat: PTAT current (weak-inversion beta multiplier) with start-up.
-Sources iptat into the ring's tail: at fixed current the ring runs ~20 % faster at 125 C than at -40 C,
+Sources iptat into the ring's tail: at fixed current the ring runs ~17 % faster at 125 C than at -40 C,
 so the PTAT term is taken off the pair's current to cancel that drift.} 0 -200 0 0 0.3 0.3 {}
 C {iopin.sym} -300 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 30 0 0 {name=p2 lab=vss}
@@ -38,13 +38,13 @@ C {res.sym} 100 360 0 0 {name=R1 value=\{30k*rscale\} m=1}
 C {lab_pin.sym} 100 330 0 1 {name=l17 lab=sr}
 C {lab_pin.sym} 100 390 0 1 {name=l18 lab=vss}
 T {sets Ic = n Vt ln K / R1 ~ 2 uA at 25 C} 130 405 0 0 0.2 0.2 {}
-C {pfet.sym} 550 360 0 0 {name=N5 model=pmos_rvt nfin=1 m=8}
+C {pfet.sym} 550 360 0 0 {name=N5 model=pmos_rvt nfin=1 m=40}
 C {lab_pin.sym} 570 390 0 1 {name=l19 lab=iptat}
 C {lab_pin.sym} 530 360 0 0 {name=l20 lab=pb}
 C {lab_pin.sym} 570 330 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 570 360 0 1 {name=l22 lab=vdd}
-T {output: 8/2 of the core current, sourced into the tail:
-the ring speeds up hot at fixed current, so PTAT is taken off the pair} 610 405 0 0 0.2 0.2 {}
+T {output: 40/2 of the core current (~37 uA at -40 C, ~66 uA at 125 C), sourced into the
+tail: taken off the pair, it cancels most of the ring's +17 % hot at fixed current} 610 405 0 0 0.2 0.2 {}
 C {res.sym} 1000 360 0 0 {name=R2 value=\{500k*rscale\} m=1}
 C {lab_pin.sym} 1000 330 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 1000 390 0 1 {name=l24 lab=su}

@@ -1,18 +1,20 @@
 #!/usr/bin/env tclsh
 # calcnt.tcl: generates and runs the jarlo_calcnt bench decks and checks count + quadrants against the
 # true elapsed ring cycles. Usage:
-#   tclsh calcnt.tcl ?-corners {tt ss ff}? ?-cases {sweep8 win48}? ?-jobs 2? ?-per N? ?-dir RUNDIR? ?-netlist FILE?
-#                    ?-hold NS? ?-run 0 (re-read the logs of an earlier run only)?
+#   tclsh calcnt.tcl ?-corners "tt ss ff"? ?-cases "sweep8 win48"? ?-jobs 2? ?-per N? ?-dir RUNDIR? ?-netlist FILE?
+#                    ?-hold NS? ?-retain NS? ?-run 0 (re-read the logs of an earlier run only)?
+# retain: a 6-cycle count at 4 GHz, then the clock stops and en stays low for -retain ns; prints the time at
+#         which each output first crosses VDD/2 (its retention; the TSPC counter stages are dynamic).
 # sweep8: 8-reference-period windows (32 ns), p0 at 3.5/4.0/4.5/5.0 GHz (detuned so a window holds a
 #         fraction of a cycle), en's start phase stepped in 1/16 cycle, k = 0..15 spread over the four
 #         frequencies (-per windows each); k = 0 is the review case, en rising 10 ps before a p0 rise.
-# win48:  48-period windows (192 ns) at 3.5 and 5.0 GHz, two phases, then the clock stops and en stays low
-#         for a hold of @HOLD ns before the outputs are read again (retention of the count).
+# win48:  48-period windows (192 ns) at 3.5 and 5.0 GHz, two phases; with -hold NS > 0 the clock then stops, en stays low
+#         and no clr comes for NS ns before the outputs are read again (costly: the step stays at 4 ps).
 # Prints `name = value` figures; calcnt_errors counts windows whose count+quadrants miss the truth by > 1/4.
 set here [file dirname [file normalize [info script]]]
 set root [file normalize $here/../..]
 array set opt [list -corners {tt ss ff} -cases {sweep8 win48} -jobs 2 -per 4 -dir /tmp/jarlo_calcnt/run \
-    -netlist $root/build/xschem/jarlo_calcnt.spice -hold 300 -run 1]
+    -netlist $root/build/xschem/jarlo_calcnt.spice -hold 0 -retain 2000 -run 1]
 array set opt $argv
 
 # Corner headers, exactly as the sign-off tool writes them.
@@ -107,6 +109,21 @@ foreach c $opt(-corners) {
                 }
                 lappend decks [mkdeck ${c}_w8_f[expr {int($f0/1e8)}] $c $f $tw $phases 0]
             }
+        } elseif {$case eq "retain"} {
+            # a 6-cycle window leaves q = 2048 - 6 (ones and zeros, clocks at both levels), then a long hold
+            set f 4.0e9
+            set d [mkdeck ${c}_retain $c $f [expr {6.0/$f}] [list 0.375] $opt(-retain)]
+            lassign $d name
+            set fh [open $opt(-dir)/$name.sp]; set txt [read $fh]; close $fh
+            set tr0 [expr {[lindex $d 4 0 3] + 1.75e-9}]
+            set m {}
+            foreach n {q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 qs0 qs1 qe0 qe1} {
+                append m "meas tran rt_$n when v($n)=[expr {[vddof $c]/2}] cross=1 td=[format %.6e $tr0]\n"
+            }
+            # ngspice caps the step at tstep: the hold needs long steps, the 6-cycle count does not need 50 a period
+            regsub -line {^\.tran (\S+) (\S+) uic} $txt {.tran \1 \2 0 1e-10 uic} txt
+            set fh [open $opt(-dir)/$name.sp w]; puts -nonewline $fh [string map [list "echo calcnt_deck_done" "${m}echo calcnt_deck_done"] $txt]; close $fh
+            lappend decks [concat $d [list $tr0]]
         } elseif {$case eq "win48"} {
             set tw 192e-9
             foreach f0 {3.5e9 5.0e9} frac {0.31 0.81} ph {-0.04 0.47} {
@@ -127,6 +144,7 @@ array set maxerr {}; array set margin {}
 foreach d $decks {
     lassign $d name c f tw wins hold
     set v [vddof $c]
+    if {![file exists $opt(-dir)/$name.log]} { puts "calcnt_deck_failed = $name (no log)"; incr fail; continue }
     set log [read [set fh [open $opt(-dir)/$name.log]]]; close $fh
     array unset m; array set m {}
     foreach {- k val} [regexp -all -inline -line {^(w\w+)\s*=\s*([-+0-9.eE]+)} $log] { set m($k) $val }
@@ -134,6 +152,18 @@ foreach d $decks {
         puts "calcnt_deck_failed = $name"; incr fail; continue
     }
     if {![info exists maxerr($c)]} { set maxerr($c) 0.0; set margin($c) 1.0 }
+    if {[llength $d] > 6} {
+        set tr0 [lindex $d 6]; set worst 1e9; set who none
+        foreach n {q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 qs0 qs1 qe0 qe1} {
+            if {[regexp -line "^rt_$n\\s*=\\s*(\\S+)" $log - tv]} {
+                set r [expr {($tv - $tr0)*1e9}]
+                puts "calcnt_retention_ns_${c}_$n = [format %.1f $r]"
+                if {$r < $worst} { set worst $r; set who $n }
+            } else { puts "calcnt_retention_ns_${c}_$n = >$hold" }
+        }
+        puts "calcnt_retention_ns_$c = [expr {$worst < 1e9 ? [format %.1f $worst] : ">$hold"}] ($who)"
+        continue
+    }
     foreach w $wins {
         lassign $w i ph tr_en tf_en
         set bits {}

@@ -3,7 +3,8 @@
 # beside this script, runs it, and prints `name = value` figures. Usage:
 #   tclsh cp_bench.tcl ?corner ...?          (tt ss ff; default all three)
 # Environment: JARLO_RUN (run folder, default /tmp/jarlo_cp/run), JARLO_NETDIR (leaf netlists, default build/xschem),
-# SIGNOFF_HEADER / SIGNOFF_CORNER (sign-off: one corner, its header file).
+# SIGNOFF_HEADER / SIGNOFF_CORNER (sign-off: one corner, its header file), JARLO_PARTS (default "cp caltap": the pump's
+# benches, the tap's benches).
 set here [file dirname [file normalize [info script]]]
 set root [file normalize $here/../..]
 set run [expr {[info exists env(JARLO_RUN)] ? $env(JARLO_RUN) : "/tmp/jarlo_cp/run"}]
@@ -42,12 +43,13 @@ proc deck {tpl name map} {
 }
 proc lines {log tag} {
   set out {}
-  foreach l [split $log \n] { if {[string match "$tag *" $l]} { lappend out [lrange [split [string trim $l]] 1 end] } }
+  foreach l [split $log \n] { if {[string match "$tag *" $l]} { lappend out [lrange [regexp -all -inline {\S+} $l] 1 end] } }
   return $out
 }
 proc fig {name val {fmt %.3f}} { puts [format "%-34s = $fmt" $name $val] }
 proc fail {msg} { puts stderr "cp_bench: $msg"; exit 1 }
 
+set parts [expr {[info exists env(JARLO_PARTS)] ? $env(JARLO_PARTS) : "cp caltap"}]
 set sel_corners [expr {[llength $argv] ? $argv : [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : "tt ss ff"}]}]
 foreach c $sel_corners {
   lassign [dict get $corners $c] m t vdd rs cs
@@ -56,6 +58,8 @@ foreach c $sel_corners {
   for {set i 0} {$i <= 6} {incr i} { lappend vcl [format %.4f [expr {$lo + $i * ($hi - $lo) / 6.0}]] }
   set base [list @HEADER@ [header $c] @NET_CP@ $netdir/jarlo_cp.spice @NET_CT@ $netdir/jarlo_caltap.spice \
             @NET_LPF@ $netdir/jarlo_lpf.spice @CORNER@ $c]
+  set cp_lk 0
+  if {"cp" in $parts} {
   # --- pump current against vcp, codes 16 40 63 ---
   foreach code {16 40 63} {
     set log [deck cp_iv.sp.tpl cp_iv_${c}_$code [concat $base [list @CODE@ $code @TRIM@ [trim $code $vdd] @VCLIST@ $vcl]]]
@@ -101,6 +105,8 @@ foreach c $sel_corners {
   foreach p $pts { set lk [expr {max($lk, abs([lindex $p 1]), abs([lindex $p 2]))}] }
   fig cp.$c.off_leak_na [expr {$lk * 1e9}] %.3f
   set cp_lk $lk
+  }
+  if {"caltap" ni $parts} continue
   # --- calibration tap: settling from 0 and from VDD at each sel ---
   set worst 0
   foreach sel {1 2 3} name {a m b} {
@@ -127,8 +133,13 @@ foreach c $sel_corners {
   set pts [lines $log PL]
   if {[llength $pts] != 3} { fail "caltap_off $c: [llength $pts] of 3 points" }
   set lk 0
-  foreach p $pts { set lk [expr {max($lk, abs([lindex $p 1] + [lindex $p 2]))}] }
-  fig caltap.$c.off_leak_na [expr {$lk * 1e9}] %.3f
+  # magnitudes added: a current out of one node does not excuse one into the other
+  foreach p $pts {
+    lassign $p v icp ic2
+    fig caltap.$c.off_leak_na_at_[format %.3f $v] [expr {(abs($icp) + abs($ic2)) * 1e9}] %.4f
+    set lk [expr {max($lk, abs($icp) + abs($ic2))}]
+  }
+  fig caltap.$c.off_leak_na [expr {$lk * 1e9}] %.4f
   fig caltap.$c.off_drift_mv_per_us [expr {$lk / ($cfilt * $cs) * 1e-3}] %.4f
   fig tap_and_pump.$c.off_drift_mv_per_us [expr {($lk + $cp_lk) / ($cfilt * $cs) * 1e-3}] %.4f
 }

@@ -7,7 +7,8 @@
 #   lat_ps_<c>         the part of it beyond whole periods (clock-to-fdiv delay), ps (min..max)
 #   lat_rel_ps_<c>_<f> first fdiv edge after rst falls minus N*Tck, ps (worst over N), at ck f GHz
 #   p_div_mw_<c>       divider supply power at 4 GHz, N = 16
-#   p_ckin_uw_<c>      power of the INVx4-sized ck driver at 4 GHz, N = 16 (its own load plus the divider's ck input)
+#   cin_ck_ff_<c>      charge into ck on one rising edge over VDD at 4 GHz, N = 16: the load the ring's buffer sees
+#   fdiv_width_ps_<c>  width of the first fdiv pulse (min..max)
 #   phase_errors       wrong periods or a latency outside N-1..N over the release-phase sweep (-phases, tt 4 GHz)
 #   fmax_<c>_ghz       highest ck frequency of the -fmax sweep at which every N still counts right
 # Options: -corners {tt ss ff} -freqs {3.5 4.0 4.5 5.0} -ns {14 15 16 17 18} -fmax {list of GHz} -fmaxns {N list}
@@ -64,7 +65,9 @@ proc deck {c f n ph} {
         @P0@ [expr {$p & 1}] @P1@ [expr {($p >> 1) & 1}] @P2@ [expr {($p >> 2) & 1}] \
         @S0@ [expr {$s & 1}] @S1@ [expr {($s >> 1) & 1}] \
         @TSTEP@ [format %.3e [expr {$tck / 50}]] @TSTOP@ [format %.5e $tstop] @EDGES@ $edges \
-        @TPWR0@ [format %.5e [expr {$trel + 2 * $n * $tck}]] @TPWR1@ [format %.5e [expr {$trel + 7 * $n * $tck}]]]
+        @TPWR0@ [format %.5e [expr {$trel + 2 * $n * $tck}]] @TPWR1@ [format %.5e [expr {$trel + 7 * $n * $tck}]] \
+        @TQ0@ [format %.5e [set tq [expr {200e-12 + ceil(($trel + 2 * $n * $tck - 200e-12) / $tck) * $tck - 2e-12}]]] \
+        @TQ1@ [format %.5e [expr {$tq + $tck / 2}]]]
     return [string map $map $tmpl]
 }
 
@@ -141,9 +144,10 @@ foreach r $runs nm $names {
         lappend phrel $rel
     } else {
         lappend latc($c) [expr {$cyc - $n}]; lappend latp($c) $rem; lappend latr($c,$f) $rel
+        if {[info exists m(tw1)]} { lappend wid($c) [expr {($m(tw1) - $m(tf1)) * 1e12}] }
         if {$f == 4.0 && $n == 16} {
             set pwr($c) [expr {-$m(iavg) * $vdd * 1e3}]
-            set pck($c) [expr {-$m(ickavg) * $vdd * 1e6}]
+            set pck($c) [expr {-$m(qck) / $vdd * 1e15}]
         }
     }
     puts [format "# %-16s periods bad %d  latency %d ck + %.1f ps  (rst to fdiv - N*Tck %.1f ps)  %s" $nm $nbad $cyc $rem $rel \
@@ -165,13 +169,14 @@ foreach c $opt(-corners) {
             puts [format "lat_rel_ps_%s_%s = %.1f..%.1f" $c [string map {. p} $f] [tcl::mathfunc::min {*}$latr($c,$f)] [tcl::mathfunc::max {*}$latr($c,$f)]]
         }
     }
-    if {[info exists pwr($c)]} { puts [format "p_div_mw_$c = %.4f" $pwr($c)]; puts [format "p_ckin_uw_$c = %.2f" $pck($c)] }
+    if {[info exists pwr($c)]} { puts [format "p_div_mw_$c = %.4f" $pwr($c)]; puts [format "cin_ck_ff_$c = %.2f" $pck($c)] }
+    if {[info exists wid($c)]} { puts [format "fdiv_width_ps_$c = %.0f..%.0f" [tcl::mathfunc::min {*}$wid($c)] [tcl::mathfunc::max {*}$wid($c)]] }
     if {[llength $opt(-fmax)]} {
         set fm 0
         foreach f [lsort -real [concat $opt(-freqs) $opt(-fmax)]] {
             set ok 1; set any 0
             foreach n $opt(-fmaxns) {
-                if {[lsearch -exact $runs [list $c $f $n]] < 0} continue
+                if {[lsearch -exact $runs [list $c $f $n 0]] < 0} continue
                 set any 1
                 if {[info exists bad($c,$f,$n)]} { set ok 0 }
             }

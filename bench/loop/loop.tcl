@@ -14,7 +14,7 @@
 #  4. lock_phase_ps (largest |t_div - t_ref| over the last 50 reference cycles), power_mw (mean supply
 #     power of the core over the last 200 ns) and diagnostics, printed as `name = value`.
 # Environment: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_CORNER (set by the tool);
-# JARLO_N (divide ratio, default 16), JARLO_TSIM_NS (run after release, default 1200).
+# JARLO_N (divide ratio, default 16), JARLO_TSIM_NS (run after release, default 1000: the specification's "at least 1 us").
 # Exits non-zero when a simulation or a measurement fails.
 
 set root [pwd]
@@ -27,7 +27,7 @@ set dir  $env(SIGNOFF_DIR)
 set vdd  $env(SIGNOFF_VDD)
 set corner $env(SIGNOFF_CORNER)
 set N    [expr {[info exists env(JARLO_N)] ? $env(JARLO_N) : 16}]
-set tsim_ns [expr {[info exists env(JARLO_TSIM_NS)] ? $env(JARLO_TSIM_NS) : 1200}]
+set tsim_ns [expr {[info exists env(JARLO_TSIM_NS)] ? $env(JARLO_TSIM_NS) : 1000}]
 file mkdir $dir
 set python [expr {[info exists env(PYTHON)] ? $env(PYTHON) : "python3"}]
 
@@ -130,8 +130,14 @@ puts $f "Xcore vdd vss ref band0 band1 band2 band3 band4 band5 trim0 trim1 trim2
 puts $f "+ p0 p1 p2 s0 s1 sel0 sel1 cp_en pfd_rst div_rst cnt_en cnt_clr ck0 ck90 ck180 ck270 fdiv late vctrl"
 puts $f "+ cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 cnt9 cnt10 qs0 qs1 qe0 qe1 jarlo_core"
 puts $f [jarlo::phase_loads {ck0 ck90 ck180 ck270}]
-puts $f ".ic v(xcore.vcp)=$vm v(xcore.vc2)=$vm v(vctrl)=$vm [jarlo::ring_kick xcore.xring $vdd]"
-puts $f ".options method=trap"
+# The tap (sel = 2) holds vcp and vc2 at V_M in the operating point: no .ic on the filter, which would fight it.
+puts $f ".ic [jarlo::ring_kick xcore.xring $vdd]"
+# rshunt: the TSPC nodes of the divider and counter float at DC and the kit's OSDI BSIM-CMG adds no gmin,
+# so the operating point is singular without a shunt; 1 Gohm takes 0.35 nA from a node at V_M
+# (0.03 ps of static phase offset against the pump's current). trtol=1 (default 7): with the default,
+# the step collapsed (timestep too small) at a divider edge that meets a reference edge; the tighter
+# truncation-error control keeps the step in hand there.
+puts $f ".options method=trap rshunt=1e9 trtol=1"
 puts $f ".save v(ref) v(fdiv) v(vctrl) v(late) i(vdd)"
 puts $f ".tran 2p [format %.4e $t_stop] 0 5p"
 puts $f ".control"

@@ -4,7 +4,8 @@
 # Environment: SIGNOFF_HEADER (corner header: models, .temp, .param vdd rscale cscale wire),
 #   SIGNOFF_NETLIST (the leaf subcircuits and INVx4_ASAP7_75t_R), SIGNOFF_DIR (work folder),
 #   JOBS (parallel ngspice processes, default 2), OSC_BANDS (bands to run, default 0..63; a partial set
-#   is for quick checks only and makes the bench exit 3), OSC_SLOPE_BANDS (default "32": V_A, V_M -+ 0.05, V_B).
+#   is for quick checks only and makes the bench exit 3), OSC_SLOPE_BANDS (bands that also get V_A, V_M -+ 0.05, V_B;
+#   default "auto": the band nearest 4.0 GHz at V_M at this corner).
 # Prints f_low_ghz, f_high_ghz, f_low_mid_ghz, f_high_mid_ghz, overlap_pct and diagnostics; writes
 # osc.csv in SIGNOFF_DIR. Exits non-zero when a simulation fails or a measurement is missing.
 #
@@ -25,7 +26,7 @@ set bands {}
 for {set b 0} {$b < 64} {incr b} { lappend bands $b }
 set full 1
 if {[info exists env(OSC_BANDS)] && [string trim $env(OSC_BANDS)] ne ""} { set bands $env(OSC_BANDS); set full 0 }
-set slope_bands [expr {[info exists env(OSC_SLOPE_BANDS)] ? $env(OSC_SLOPE_BANDS) : {32}}]
+set slope_bands [expr {[info exists env(OSC_SLOPE_BANDS)] ? $env(OSC_SLOPE_BANDS) : {auto}}]
 file mkdir $dir
 set t_start [clock milliseconds]
 
@@ -57,9 +58,9 @@ proc write_deck {band vn fest stretch fine} {
     # 20 settling + 20 measured periods need 41 rising edges (the first comes within half a period of the
     # kick): run 43 expected periods at 2 % below the estimate (the nearest measured band, within ~1 %)
     set tstop [expr {$stretch * 43.0 / (0.98 * $fest)}]
-    # 54 steps a period at 2 % above the estimate; never above 5 ps (BSIM-CMG rings stall the trap
+    # 51 steps a period at 2 % above the estimate (period/50 and no finer: run time); never above 5 ps (BSIM-CMG rings stall the trap
     # integrator with 7.6 ps steps here: "Timestep too small")
-    set tmax [expr {min(5.0e-12, 1.0 / (54.0 * 1.02 * $fest)) / $fine}]
+    set tmax [expr {min(5.0e-12, 1.0 / (51.0 * 1.02 * $fest)) / $fine}]
     set name [deck_name $band $vn]
     set text [string map [list @HEADER@ $hdr @NETLIST@ $nl @RING@ [file join $root spice jarlo_ring.sp] \
         @BAND@ $band @VC@ $vc @VCNAME@ $vn @BITS@ [join $bits \n] @VDD@ $vdd \
@@ -105,7 +106,7 @@ proc finish {ch key} {
 # estimates of later decks use it); a deck with too few edges is rerun longer, one with too coarse a step
 # (under 50 a period) or a time-step failure finer, at most twice; after that it is a failure.
 proc run_checked {keys} {
-    global jobs running done est failures
+    global jobs running done est failures tries
     set done {}
     set queue $keys
     while {[llength $queue] || $running} {
@@ -123,13 +124,16 @@ proc run_checked {keys} {
             set done [lrange $done 1 end]
             set err [check $key $rc $msg]
             if {$err eq ""} { continue }
-            dict incr est tries $key
-            set again [expr {[dict get $est tries $key] <= 2}]
+            dict incr tries $key
+            set again [expr {[dict get $tries $key] <= 2}]
             if {$again && [regexp {too coarse: (\d+) simulator steps} $err -> n]} {
                 dict set est fine $key [expr {[dict get $est fine $key] * max(1.15, 56.0 / $n)}]
                 lappend queue $key
             } elseif {$again && [string match "*Timestep too small*" $err]} {
                 dict set est fine $key [expr {[dict get $est fine $key] * 2.0}]
+                lappend queue $key
+            } elseif {$again && [regexp {too few periods: (\d+) rising} $err -> n]} {
+                dict set est stretch $key [expr {[dict get $est stretch $key] * max(1.3, 48.0 / max(1, $n))}]
                 lappend queue $key
             } elseif {$again && [string match "measure:*" $err]} {
                 dict set est stretch $key [expr {[dict get $est stretch $key] * 1.6}]
@@ -144,6 +148,7 @@ proc run_checked {keys} {
 # Expected frequency of a deck. At lo/hi (or a slope point): this band's V_M times the ratio seen on the
 # nearest band that has both. At V_M: a line through the two nearest measured bands, else the pilots.
 set est [dict create]
+set tries [dict create]
 set freq [dict create]
 set pwr  [dict create]
 proc fk0 {b vn} { global freq; return [expr {[dict exists $freq [list $b $vn]] ? [dict get $freq [list $b $vn]] : {}}] }
@@ -155,7 +160,7 @@ proc fest_of {band vn} {
             lassign $key b v
             if {$v ne $vn || [fk0 $b mid] eq ""} { continue }
             set d [expr {abs($b - $band)}]
-            if {$best eq {} || $d < [lindex $best 0]} { set best [list $d [expr {[fk0 $b $vn] / [fk0 $b mid]}]] }
+            if {$best eq {} || $d < [lindex $best 0]} { set best [list $d [expr {double([fk0 $b $vn]) / double([fk0 $b mid])}]] }
         }
         set r [expr {$best eq {} ? ($vn in {lo a ml} ? 0.97 : 1.03) : [lindex $best 1]}]
         return [expr {[fk0 $band mid] * $r}]
@@ -185,7 +190,7 @@ proc check {key rc msg} {
     set dat [file join $dir $name.dat]
     set text ""
     if {[file exists $log]} { set f [open $log]; set text [read $f]; close $f }
-    foreach bad {{Error} {error:} {Timestep too small} {simulation(s) aborted} {doAnalyses:} {Fatal}} {
+    foreach bad {{Timestep too small} {Error} {error:} {simulation(s) aborted} {doAnalyses:} {Fatal}} {
         if {[string first $bad $text] >= 0} { return "ngspice: '$bad' in $log" }
     }
     if {$rc} { return "ngspice exit: $msg" }
@@ -196,6 +201,7 @@ proc check {key rc msg} {
     }
     set fhz [string trim $out]
     if {![string is double -strict $fhz]} { return "measure printed no number: $out" }
+    set fhz [expr {double($fhz)}]
     # steps a period over the run (written points are the simulator's own time points)
     lassign [dict get $est plan $key] tstop tmax
     set f [open $dat]; set rows 0; while {[gets $f line] >= 0} { if {[string trim $line] ne ""} { incr rows } }; close $f
@@ -218,7 +224,21 @@ run_checked $pilots
 foreach key $pilots { if {[dict exists $freq $key]} { dict set est pilot [lindex $key 0] [dict get $freq $key] } }
 # 2. every band at the three window points, then the local-slope points
 set keys {}
-foreach vn {mid lo hi} { foreach b $bands { if {[list $b $vn] ni $pilots} { lappend keys [list $b $vn] } } }
+foreach b $bands { if {[list $b mid] ni $pilots} { lappend keys [list $b mid] } }
+run_checked $keys
+# the local-slope band: as given, or ("auto") the band that puts f nearest 4.0 GHz at V_M at this corner
+if {$slope_bands eq "auto"} {
+    set slope_bands {}
+    set near {}
+    foreach b $bands {
+        if {![dict exists $freq [list $b mid]]} { continue }
+        set d [expr {abs([dict get $freq [list $b mid]] - 4.0e9)}]
+        if {$near eq {} || $d < [lindex $near 0]} { set near [list $d $b] }
+    }
+    if {$near ne {}} { set slope_bands [list [lindex $near 1]] }
+}
+set keys {}
+foreach vn {lo hi} { foreach b $bands { lappend keys [list $b $vn] } }
 foreach b $slope_bands { if {$b in $bands} { foreach vn {a ml mh b} { lappend keys [list $b $vn] } } }
 run_checked $keys
 
