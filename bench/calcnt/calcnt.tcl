@@ -16,6 +16,12 @@ set root [file normalize $here/../..]
 array set opt [list -corners {tt ss ff} -cases {sweep8 win48} -jobs 2 -per 4 -dir /tmp/jarlo_calcnt/run \
     -netlist $root/build/xschem/jarlo_calcnt.spice -hold 0 -retain 2000 -run 1]
 array set opt $argv
+# Under the sign-off tool: its corner, its run folder and the netlist it wrote.
+if {[info exists env(SIGNOFF_CORNER)]} {
+    set opt(-corners) $env(SIGNOFF_CORNER)
+    set opt(-dir) $env(SIGNOFF_DIR)
+    set opt(-netlist) $env(SIGNOFF_NETLIST)
+}
 
 # Corner headers, exactly as the sign-off tool writes them.
 array set corner {
@@ -24,6 +30,8 @@ array set corner {
   ff {FF -40 0.735 0.8 0.8}
 }
 proc header {c} {
+    # Under the sign-off tool (bench `calcnt`), its own corner header and netlist are used.
+    if {[info exists ::env(SIGNOFF_HEADER)]} { return ".include $::env(SIGNOFF_HEADER)" }
     lassign $::corner($c) p t v r cs
     return ".include /opt/pdk/asap7/models/ngspice/7nm_$p.pm\n.temp $t\n.param vdd=$v\n.param rscale=$r\n.param cscale=$cs\n.param wire=1.0"
 }

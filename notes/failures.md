@@ -17,7 +17,81 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   point, so the log is the only witness.
 
 ## Behavioural loop (bench/behavioural)
-BEHAV
+- **The generator refused its own deck** (a template comment named the placeholder syntax). Comment reworded.
+- **"Missing [, an array connection was expected"**: XSPICE bridge ports are vectors. Written in brackets.
+- **Step response quantised to whole picoseconds, 9.1 % off the model**: `adc_bridge` fires at the first time
+  point past its threshold, without interpolation. Step cap 0.25 ps: 1.1–1.5 % off the sampled model.
+- **"Time is not strictly increasing"**: ngspice stores a breakpoint up to three times. The raw reader keeps
+  the first point of each repeated time.
+- **The sampled loop's −3 dB bandwidth is 1.37·f_c, not the plan's 1.5·f_c** (8.9 MHz at f_c = 6.5 MHz,
+  transient step within 1.5 % of the sampled model). Fix: the trim constant in `rtl/jarlo_pkg.sv` aims at
+  f_c = 7.3 MHz, which centres the sampled bandwidth on 10 MHz.
+- **Kvco 0.3 GHz/V is out of the trim range and the control window** (needs 194–250 µA, trim 63 gives
+  189 µA; a 1.3 % band step needs 173 mV from V_M). The ring must keep Kvco ≥ 0.4 GHz/V near 4 GHz.
 
 ## Pump, filter and calibration tap (xschem/jarlo_cp, jarlo_lpf, jarlo_caltap; bench/cp)
-CPTAP
+- **Pump current drifted 9 % over the window**: single short-channel DAC devices have too little output
+  resistance. A shared cascode made I_cp nonlinear in code (a fixed device over a code-sized one). Fix: a
+  two-device stack per bit (I_u within 2.3 % over codes and corners).
+- **Large drops across the steering switches** (41 mV at vcp = 0.2 V). Larger slvt switches.
+- **A series R–C zero in the servo made I_up jump 40 % on long pulses.** Plain 4 pF pole instead.
+- **Pump leakage with `en` low** (52 nA at tt, 230 nA at ss; ff crawled at sub-ps steps): floating nodes
+  between two off switches, and a dummy path too small for the servo. Fix: rvt enable devices, the middle
+  nodes tied to the servo-held dummy node, dummy sized like the signal switches (0.08 / 0.74 / 0.15 nA).
+- **Calibration tap off leakage 1.95 µA at ss** (94 mV/µs on vctrl, a 78 ps static offset in lock):
+  256-fin slvt switches at zero gate-source voltage. Fix: rvt T-switches whose middle nodes are clamped to
+  a rail when off (0.47 / 1.38 / 0.80 nA at tt / ss / ff) and a string cut from vdd at sel 0.
+- **Tap voltages off** (V_A at 0.388·VDD, V_M at 0.41·VDD at ss): drops across the string's switches and
+  slvt shorting switches leaking at 125 °C. Larger header and shorts, lvt shorts, resistors fitted with the
+  drops included.
+- **"Timestep too small" at the tap's sel inputs** with 20 ps ideal edges on both bits at once: the bench
+  now steps sel with 100 ps edges, as the logic's flops would.
+- **A NAND's internal node floated at sel 3.** Replaced by a pass-gate mux.
+
+## Ring (xschem/jarlo_vcell, jarlo_banddac, jarlo_ptat; spice/jarlo_ring.sp; bench/osc)
+- **Cross-coupled load with an ideal tail source**: no DC path, the tail went negative. Transistor sinks only.
+- **Latch-up at low tail current** when the PMOS latch outdrove the pair. Pair 432 fins against a 12-fin latch.
+- **A resistor reference spread f by 2× over corners** and latched at −40 °C. PMOS reference at full Vsg.
+- **A PTAT term that adds current made drift worse** (the ring runs faster hot at fixed current). PTAT
+  sourced into the tail.
+- **Top bands saturate** (latch pull-up limits speed, Kvco → 0; overlap 4.5 % at ss −40 °C). Latch 9 → 12
+  fins, LSB cut 25 %: 43 % there. **Still open at ff 125 °C** (−72 % at band 62).
+- **Overlap −27 % at ff 125 °C band 0→1.** Control resistor 33 → 20 kΩ, base adjusted.
+- **Trap at 7.6 ps steps aborted at a ring node.** Steps capped at 5 ps; an aborted deck reruns at half step.
+- **Kvco falls from 1.05 to 0.22 GHz/V across the bands and the local slope is 64.6 % off the secant**:
+  the control device runs out of headroom above the tail node at high current. Open (second pass).
+
+## Detector (xschem/jarlo_pfd; bench/pfd)
+- **Pulse width spread 1.9× over corners** with an inverter delay chain. The reset edge drives through a
+  pass transistor whose drive rises when hot: 45.5 / 52.5 / 57.6 ps (ff / tt / ss).
+- **`upb` 18 ps ahead of `up`.** 1-fin pass gate and a 4/3-fin inverter: skew ≤ 3 ps.
+- **`late` from an RC line driven by fdiv never tripped** with the divider's 0.5 ns pulses. Each output starts
+  its own delay at its rising edge (up at ref, dn at fdiv), kept at the pulse's end.
+- **The `late` delay moved with phase at ss** (its capacitor not emptied in a short gap). Discharge device
+  1 → 2 fins.
+- **Operating point NaN at every corner**: dynamic nodes between two off transistors. A shunt to ground
+  (the detector bench uses gshunt, the whole loop rshunt).
+- **Open**: `late`'s delay is 0.63 / 1.00 / 1.50 ns (ff / tt / ss), so a 1.2 ns error is not flagged at ss; the
+  pulse is 69–76 ps with doubled wire at tt and ss (limit 60 ps).
+
+## Divider (xschem/jarlo_presc, jarlo_divcnt; spice/jarlo_div.sp; bench/div)
+- **The prescaler cannot be held in a known state with the five planned ports**: its flops are dynamic and
+  lose state during a gated-clock reset, so the first fdiv edge landed anywhere in a 4–5 cycle window. Fix:
+  a sixth port `rst` on `jarlo_presc` (after the five planned ones); `jarlo_div`'s ports are unchanged.
+- **No operating point** (dynamic nodes with a static clock). The divider bench starts from zero (`uic`).
+- **"Timestep too small" at ff −40 °C at node ck** when ck came through an inverter chain; numerical
+  (tighter abstol/chgtol cleared some, an ideal clock the rest).
+
+## Calibration counter (xschem/jarlo_calcnt; bench/calcnt)
+- **Plain TSPC lost its state at ss 125 °C in 82–124 ns** (subthreshold leakage). Retention caps on the
+  upper stages (10 fF on stages 8–10 after a 48-period window at ss 5 GHz counted 1984 instead of 960).
+- **Falling-edge TSPC stages gave 0.4–0.6 V outputs and counted 1231 for 112.** Rising-edge stages, with the
+  ports counting down.
+- **Latch writes stuck at mid-level, and every window read −0.38 cycle**: 1-fin switch against the keeper,
+  1-fin master inverter. 2-fin switch, 3-fin inverter.
+- **Too little margin at 5 GHz** when the edge choice read the slave (30–45 ps late). It reads the start
+  master, frozen at en rise.
+- **In the whole loop the idle counter cost a third of the run time** (its re-timing flops and quadrant
+  masters toggle at the ring rate: 9573 time points against 5130 without it in 47 ns, and power). Fix: a
+  clock gate (cki = ck and not clr) inside the cell; the logic holds clr high outside calibration. The
+  counter bench after the change: 8 of 8 windows within ±¼ cycle at tt and ss.
