@@ -46,5 +46,6 @@ farther from ``en``), so the count and the quadrants come from one sampling even
 (``bench/calcnt/calcnt.tcl``) sweeps ``en`` across the ring cycle in 1/16 steps, with the review's case
 (``en`` 10 ps before a p0 edge) as step 0: before the counter's clock gate was added, 30 of 30
 eight-period windows at tt, ss and ff (3.5–5 GHz) and both 48-period windows at ss landed within ±¼ cycle;
-after it, 8 of 8 windows at tt and ss (the bench run directly) and 4 of 4 at tt through the sign-off tool.
+after it, 8 of 8 windows at tt and ss (the bench run directly) and 4 of 4 at each of tt, ss and ff through the
+sign-off tool (`signoff sim signoff/jarlo.toml calcnt --corner C`).
 The case is kept as the configuration's row ``calcnt_quadrant`` (``signoff/jarlo.toml``): fixed.

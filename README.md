@@ -41,7 +41,7 @@ block benches under `bench/`.
 | power: whole loop at tt | ≤ 12 mW | **not met: no figure** (the tt run aborts before its last 200 ns); blocks at tt: ring 0.33 mW max, pump 0.10 mW, detector 1 µW, divider 5 µW | loop bench; block benches |
 | model_match | ≤ 20 % | not built yet (no reference step in the loop bench, no model) | — |
 | drift (stretch) | < 1 % | not built yet; the first ring measured 6.7 % (U-shaped) | ring spot check |
-| calcnt_quadrant (project's row: second review, case 4) | 0 windows off | 0 of 4 at tt (sign-off tool); 0 of 8 at tt and ss (bench) | calcnt bench |
+| calcnt_quadrant (project's row: second review, case 4) | 0 windows off | 0 of 4 windows off at each of tt, ss and ff (max error 0.13 cycle) | calcnt bench, `signoff sim signoff/jarlo.toml calcnt --corner C` |
 | logic_bench, flow_setup, flow_hold, flow_drc | spec | not built yet (the logic is the next issue) | — |
 
 Block figures at tt (first cuts; per corner in `notes/failures.md` and the block benches' reports):

@@ -12,6 +12,16 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   the deck's `.ic` held vcp, vc2 and vctrl at V_M while the tap (sel = 2) drove the same nodes through its
   large switches. Fix: no `.ic` on the filter; the tap sets V_M in the operating point, as it does in the
   product during precharge.
+- **The whole-loop run aborts in ngspice ("timestep too small") at a 5 ps step cap** — at tt at 68.9 ns (a
+  divider edge meeting a reference edge), at ff at 0.09 ns (ring start-up), and with the default trtol at
+  21–33 ns. The node ngspice names changes from try to try (ref, vdd, vcp, detector nodes), and each block
+  alone, the detector with the pump, filter and tap, and the divider with a buffered clock all run clean at
+  the same step. Not fixed: tried trtol 1 (kept: it carried one tt run from 33 to 69 ns), xmu 0.4, gear,
+  reltol 1e-4 and 2e-3, tighter abstol/chgtol (abort at t = 0), itl4 60, KLU, gshunt instead of rshunt,
+  1–20 fF on ref, an ideal ref drive, the INVx4 loads from the kit's schematic netlist: none survives. A
+  2 ps cap ran the swap bench's transistor-divider stage clean for 247 ns, at 2.5 times the cost. Open: the
+  cause is not isolated; the next step is a run that retries an aborted stretch at a smaller cap, or finding
+  the device whose evaluation breaks the Newton step.
 - **A check that took every "Error" in the ngspice log as a failure also caught a real abort hidden behind
   exit code 0.** Kept as it is: ngspice 45 exits 0 after "Timestep too small" and after a failed operating
   point, so the log is the only witness.
