@@ -23,13 +23,14 @@ band search and a pump-gain trim. The oscillator is the low-gain, wide-range two
 ## Results
 
 Every figure names the run that made it. "Not built yet" and unmet rows are also on `signoff/pending`,
-with their reasons. The whole-loop and oscillator figures come from the sign-off tool's benches
+with their reasons. The last full `signoff run signoff/jarlo.toml` (from `.ci/run` on a clean clone, 46
+minutes on 8 cores) ended SIGNOFF OPEN: calcnt_quadrant met at tt, ss and ff; every other row open, as below. The whole-loop and oscillator figures come from the sign-off tool's benches
 (`signoff sim signoff/jarlo.toml BENCH --corner C`, or the full `signoff run`); the block figures from the
 block benches under `bench/`.
 
 | row (specification) | limit | result | run |
 |---|---|---|---|
-| range_low: min f(band, VC_LO) | ≤ 3.5 GHz | 2.182 GHz at tt; 1.831 GHz at ss 125 °C rscale 1.2 | osc bench, ring second pass (tt and ss runs); every corner and end: the sign-off run |
+| range_low: min f(band, VC_LO) | ≤ 3.5 GHz | 2.182 GHz at tt; 1.831 GHz at ss 125 °C rscale 1.2 | osc bench run alone, ring second pass (tt and ss). In the last `signoff run` all 12 osc runs passed the bench's 20-minute limit: no figure there |
 | range_high: max f(band, VC_HI) | ≥ 4.5 GHz | 5.571 GHz at tt; 4.646 GHz at ss 125 °C rscale 1.2; about 4.1 GHz at ss −40 °C rscale 1.2 (quick check): **not met** there | as above |
 | band_overlap | ≥ 20 % | 58.6 % at tt, 57.3 % at ss 125 °C; top bands at ff not monotonic in a partial run: **not met** | as above |
 | cal_range_low: min f(band, V_M) | ≤ 3.45 GHz | 2.278 GHz at tt; 3.25 GHz at ff 125 °C rscale 0.8 (quick check) | as above |
@@ -37,7 +38,7 @@ block benches under `bench/`.
 | bandwidth, phase_margin, cold_start, jitter, ref_spur | spec | not built yet (the model bench) | — |
 | quadrature | ≤ 4° | not built yet (quad bench) | — |
 | lock_tt: whole transistor loop, tt | ≤ 20 ps | **not met: no figure.** ngspice aborts the whole-loop run (timestep too small) at 68.9 ns, where a divider edge meets a reference edge, at the 5 ps step that fits the run-time budget | loop bench, `signoff sim signoff/jarlo.toml loop --corner tt` |
-| lock: every corner | ≤ 20 ps | **not met**: tt and ff abort (ff at 0.09 ns); ss: its run was still going (408 ns of 1.017 µs after 31 minutes) when this table was written | loop bench at ss and ff |
+| lock: every corner | ≤ 20 ps | **not met**: tt and ff abort (ff at 0.09 ns); ss ran 632 ns of 1.017 µs without an abort before its 72-minute limit ended it (a separate `signoff sim` run; no figure) | loop bench at ss and ff |
 | power: whole loop at tt | ≤ 12 mW | **not met: no figure** (the tt run aborts before its last 200 ns); blocks at tt: ring 0.33 mW max, pump 0.10 mW, detector 1 µW, divider 5 µW | loop bench; block benches |
 | model_match | ≤ 20 % | not built yet (no reference step in the loop bench, no model) | — |
 | drift (stretch) | < 1 % | not built yet; the first ring measured 6.7 % (U-shaped) | ring spot check |
@@ -63,6 +64,7 @@ The block-by-block swap to transistors is recorded in `notes/swap.md`.
 ## Commands
 
     make          # netlists the xschem leaves and runs the typical whole-loop lock, printing its figures
+                  # (today that run aborts in ngspice: see Results and signoff/pending)
     make test     # the measurement tests, then `signoff run signoff/jarlo.toml`, then signoff/pending
 
 The project needs the machine's sign-off tool `signoff` (with ngspice 45, xschem and the ASAP7 kit under
@@ -75,7 +77,8 @@ reason, in `signoff/pending`, which `make test` prints.
 `xschem/` leaf schematics and symbols (one block a file; conventions in `xschem/README.md`); `spice/` the
 hand-written levels above them (`jarlo_ring`, `jarlo_div`, `jarlo_core`); `bench/` Tcl deck generators and
 their templates (`osc`, `loop`, block benches, the behavioural loop) and the measurement module
-`bench/measure.py` with its tests; `rtl/jarlo_pkg.sv` the calibration constants; `signoff/` the sign-off
+`bench/measure.py` with its tests; `rtl/jarlo_pkg.sv` the calibration constants and `rtl/README.md` the logic's description (the logic itself is
+the next issue); `signoff/` the sign-off
 configuration, the locked limits copy and the pending list; `doc/` plots and the review tables;
 `notes/failures.md` design failures met on the way, with cause and fix.
 
@@ -84,9 +87,9 @@ configuration, the locked limits copy and the pending list; `doc/` plots and the
 The whole-loop deck is the core (459 transistor instances, each finger group one instance with `m`) plus
 the four INVx4_ASAP7_75t_R loads (32 more, from the kit's extracted netlist), run with trap at a 5 ps cap.
 Measured at tt on the shared 8-core machine (loop bench, `signoff sim signoff/jarlo.toml loop --corner tt`):
-68.9 ns simulated in 386 s of analysis, 14,024 time points (2.9 wall s a simulated ns; 203 points a ns, the
-step cap), before ngspice aborted. The full 1.017 µs run would take about 50–60 minutes a corner on one
-core, over the 40 minutes budgeted (design review, DR-11). The idle calibration counter cost a third of the
+68.9 ns simulated in 386 s of analysis and 14,024 time points (203 points a ns: the step cap) before ngspice
+aborted, with three whole-loop runs and other work sharing the machine: 5.6 s a simulated ns; an earlier
+47 ns run of the same deck on a quieter machine took 140 s (3.0 s a ns). The full 1.017 µs run would take
+50 to 95 minutes a corner on one core, over the 40 minutes budgeted (design review, DR-11). The idle calibration counter cost a third of the
 run before its clock gate (9,573 time points in 47 ns against 5,130 without it). At a 2 ps cap, which the
 swap bench needed to run clean, the cost is about 3.5 CPU s a ns for 214 instances.
-CITIME on this machine; see the closing note of the issue.
