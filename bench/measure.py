@@ -278,6 +278,14 @@ def _trim_end(t_ref, t_div, tref):
     return t_ref
 
 
+def edges_after(t, v_ref, v_div, level, after):
+    """Rising crossings of the reference and of the divider output at `level`, each kept only after
+    `after` (s, e.g. the loop's release from reset): the edge trains that the loop figures compare."""
+    e_ref = crossings(t, v_ref, level, 'rise')
+    e_div = crossings(t, v_div, level, 'rise')
+    return e_ref[e_ref > after], e_div[e_div > after]
+
+
 def nearest_offsets(t_ref_edges, t_div_edges):
     """Signed offset t_div - t_ref (s) of the nearest divider edge for every reference edge, NaN where no
     divider edge lies within half a reference period. For plots and lock-time diagnostics of a loop that is

@@ -378,3 +378,20 @@ def test_nearest_offsets_marks_unmatched_edges():
 def test_nearest_offsets_needs_two_reference_edges():
     with pytest.raises(MeasureError):
         m.nearest_offsets(np.array([1e-9]), np.array([1e-9]))
+
+
+def test_edges_after_keeps_edges_after_release_only():
+    # known answer: 250 MHz square waves, the divider 10 ps late; release at 5 ns keeps edges 6, 10, 14 ns
+    t = np.linspace(0, 16e-9, 16001)
+    ref = np.where((t % 4e-9) >= 2e-9, 0.7, 0.0)
+    div = np.where(((t - 10e-12) % 4e-9) >= 2e-9, 0.7, 0.0)
+    er, ed = m.edges_after(t, ref, div, 0.35, 5e-9)
+    assert np.allclose(er, [6e-9, 10e-9, 14e-9], atol=1e-12)
+    assert np.allclose(ed - er, 10e-12, atol=1e-12)
+
+
+def test_edges_after_garbled_waveform_fails():
+    t = np.linspace(0, 16e-9, 101)
+    bad = np.full_like(t, np.nan)
+    with pytest.raises(MeasureError):
+        m.edges_after(t, bad, bad, 0.35, 5e-9)

@@ -35,9 +35,7 @@ def main(argv=None):
     d = measure.read_wrdata(a.file, NAMES)
     t = d['t']
     lvl = a.vdd / 2
-    er = measure.crossings(t, d['ref'], lvl, 'rise')
-    ed = measure.crossings(t, d['fdiv'], lvl, 'rise')
-    er = er[er > a.release]
+    er, ed = measure.edges_after(t, d['ref'], d['fdiv'], lvl, a.release)
     off = measure.nearest_offsets(er, ed)
     t_off = er
     bad = np.nonzero(~(np.abs(off) <= WITHIN))[0]      # NaN (no edge near) counts as out

@@ -42,10 +42,7 @@ def main(argv=None):
     d = measure.read_wrdata(a.file, NAMES)
     t = d['t']
     lvl = a.vdd / 2
-    er = measure.crossings(t, d['ref'], lvl, 'rise')
-    ed = measure.crossings(t, d['fdiv'], lvl, 'rise')
-    er = er[er > a.release]
-    ed = ed[ed > a.release]
+    er, ed = measure.edges_after(t, d['ref'], d['fdiv'], lvl, a.release)
     if len(er) < LAST + 2:
         raise measure.MeasureError(f"{len(er)} reference edges after release; {LAST + 2} needed")
     tref = float(np.median(np.diff(er)))
