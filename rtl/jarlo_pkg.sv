@@ -22,4 +22,28 @@ package jarlo_pkg;
   // I_u = 3.24 uA at 0.7 V (pump bench at tt: I_u*R_ref/VDD = 0.1236 with R_ref = 26.7 kohm).
   // TRIM_K = 57.07, held in sixteenths.
   localparam int TRIM_K_X16 = 913;
+
+  // Sequencer details of rtl/jarlo_ctrl.sv (windows in reference cycles).
+  // A band trial is M_SET + M_B + 1 cycles: the code changes, the counter is cleared in the first of the
+  // M_SET cycles and the ring settles on its new band current; the count window follows; the count is read
+  // one edge after the window closes (the counter's rule: read from 1 ns after en falls).
+  localparam int M_SET     = 4;   // band code applied to count window start
+  localparam int BAND_STEPS = 6;  // binary trials at V_M; band 0 is a seventh when band 1 is still too fast
+  // A gain count is M_PRE + M_G + 1 cycles (tap precharge to V_A or V_B, window, read). After V_B the tap
+  // goes back to V_M for M_PRE cycles, in which the trim division (7 cycles) runs; the loop is released on
+  // the edge that ends them.
+  // Plausible gain count dC = C_B - C_A, in quarter cycles over M_G: the architecture's Kvco of 0.3-0.8 GHz/V
+  // over V_B - V_A = 0.3 VDD (0.20-0.22 V) gives 11.5-34 cycles; a quarter of the lowest (3 cycles) and four
+  // times the highest (136 cycles) bound what a working ring can give. Outside them calibration fails.
+  localparam int DC_MIN_Q  = 12;
+  localparam int DC_MAX_Q  = 544;
+  // Lock: the lock window register (address 3) resets to LOCK_WIN; a value below LOCK_WIN_MIN is taken as
+  // LOCK_WIN_MIN, so that a window always spans the slip reading's three-edge latency many times over.
+  localparam int LOCK_WIN_MIN = 8;
+  // Watchdog on the reference, clocked by fdiv: this many fdiv cycles with no reference edge clear lock.
+  localparam int WD_CYC    = 4;
+  // Divide ratio: the valid range, and the ratio after reset until ndiv gives a valid one.
+  localparam int N_MIN     = 14;
+  localparam int N_MAX     = 18;
+  localparam int N_RST     = 16;
 endpackage
