@@ -5,7 +5,7 @@ XSCHEM ?= xschem
 LEAVES := $(basename $(notdir $(wildcard xschem/jarlo_*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlist loop test pytest signoff pending clean
+.PHONY: all netlist loop logic test pytest signoff pending clean
 all: netlist loop
 
 netlist: $(NETLISTS)
@@ -24,6 +24,10 @@ clean:
 # The whole-loop run at typical, as signoff runs it (figures printed at the end).
 loop: netlist
 	signoff sim signoff/jarlo.toml loop --corner tt
+
+# The logic's bench alone (lint, synthesis, Verilator bench): prints `failures = N`.
+logic:
+	tb/run.sh build/logic
 
 pytest:
 	python3 -m pytest -q bench

@@ -1,6 +1,6 @@
 // logic_tb.cpp: the logic's bench. Runs jarlo_ctrl (Verilated) against the core model (core_model.h), one
-// run per case, and prints each check as "pass"/"FAIL run: what", then `failures = N` (failed checks over
-// every run) and `checks = M`. Figures for the cold start of each N-sweep case are printed as
+// run per case, and prints each check as "pass"/"FAIL run: what", then `tb_checks = M` and `tb_failures = N`
+// (failed checks over every run; tb/run.sh adds its lint and synthesis checks and prints `failures`). Figures for the cold start of each N-sweep case are printed as
 // `cal_us_<gain>_n<N>` (reset release to the loop's release, i.e. the end of trim) and `lock_us_<gain>_n<N>`
 // (reset release to lock), with `settle_us_<gain>_n<N>` (to the ring within 100 ppm of N*fref for good).
 #include <cstdarg>
@@ -316,6 +316,19 @@ static void case_ratio_change() {
   check_windows(*b);
 }
 
+static void case_ratio_change_mid_cal() {
+  std::string nm = "ratio_change_mid_calibration";
+  std::printf("run %s\n", nm.c_str());
+  std::unique_ptr<Bench> b(make(nm, kGains[1], 16, true));
+  b->at_ndiv(401000, 17);                        // during band search (trials run from 0.18 to 0.5 us)
+  int64_t tl = run_to_lock(*b, 4 * US);
+  b->run_until(b->t + 500000);
+  check(nm, b->releases() == 1 && b->recals() == 0, "the search restarts for the new ratio: one release");
+  check_calibration(*b, 0, 17, false);
+  check(nm, tl > 0 && b->o.lock && b->o.p * 4 + b->o.s == 17, "locks at 17");
+  check_windows(*b);
+}
+
 static void case_auto_recal(bool on) {
   std::string nm = on ? "auto_recal_on" : "auto_recal_off";
   std::printf("run %s\n", nm.c_str());
@@ -519,13 +532,14 @@ int main(int argc, char** argv) {
   case_reset_mid_cal();
   case_ref_stop();
   case_ratio_change();
+  case_ratio_change_mid_cal();
   case_auto_recal(true);
   case_auto_recal(false);
   case_dr4();
   case_review2_1();
   case_dr8();
   case_registers();
-  std::printf("checks = %d\n", g_tally.checks);
-  std::printf("failures = %d\n", g_tally.failures);
+  std::printf("tb_checks = %d\n", g_tally.checks);
+  std::printf("tb_failures = %d\n", g_tally.failures);
   return 0;
 }
