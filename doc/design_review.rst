@@ -13,9 +13,13 @@ description and the case on ``signoff/pending``.
 then 16…31 slow: it picks 31 when 32 was 0.1 % away), and with every band too fast band 0 is never measured,
 so the failure test at band 0 cannot fire. The rule is now: keep the closest measured code on each side of
 the target and end on the nearer; measure band 0 when band 1 is still too fast, and judge failure on those
-measured counts. It is in the logic's description (``rtl/README.md``) and is what the whole-loop bench's
-calibration does (``bench/loop/loop.tcl``). The logic itself is not built yet: ``review2-1`` on the pending
-list.
+measured counts. It is in the logic's description (``rtl/README.md``), in the logic (``rtl/jarlo_ctrl.sv``)
+and in the whole-loop bench's calibration (``bench/loop/loop.tcl``). The logic bench (``tb/run.sh``, row
+``logic_bench``) shows it: run ``review2_1_closest_above_early`` (band 32 0.1 % fast, the last two trials
+31 and 30 both slow) ends on band 32; runs ``review2_1_band0_nearer`` and ``review2_1_band1_nearer`` (every
+binary trial too fast) measure band 0 and end on the nearer of bands 0 and 1 with no cal_fail; every
+calibration of the bench is checked against the rule from the logic's own counts. The planted fault
+``tb/faults/band_last_two.patch`` (nearer of the last two trials) is caught by row ``logic_bench``: fixed.
 
 2. The band DAC's noise filter still charging when band search starts
 ---------------------------------------------------------------------

@@ -105,3 +105,15 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   masters toggle at the ring rate: 9573 time points against 5130 without it in 47 ns, and power). Fix: a
   clock gate (cki = ck and not clr) inside the cell; the logic holds clr high outside calibration. The
   counter bench after the change: 8 of 8 windows within ±¼ cycle at tt and ss.
+
+## Logic (rtl/jarlo_ctrl.sv, tb/)
+- **Band search's interval bounds would have wrapped.** Cause: the open interval [lo, hi] was 7-bit
+  signed, and band 63 + 1 = 64 does not fit. Found reading the code before the first run; fix: 8-bit bounds.
+- **The first DR-4 runs flagged slips that the bench itself made.** Cause: the bench forced fdiv from its
+  reference-edge hook and overwrote an fdiv edge still pending a few ps after that edge, so a period had no
+  fdiv edge. Fix (bench): each forced edge schedules the next from its own reference period; the switch to
+  forced edges happens at mid-period. The case now also checks that a really missing edge is flagged.
+- **A DR-8 case first missed its own premise (window edges 0.0005 cycle off a ring edge).** Cause: the
+  bench's reference made a spurious rising edge 1 ps after t = 0, so the ring ran that picosecond at the
+  flops' random start band. Fix (bench): the reference is high at t = 0 and the logic sees one clock edge in
+  reset before the run; the DR-8 case checks every window's edges, not only the last.
