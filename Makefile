@@ -5,10 +5,17 @@ XSCHEM ?= xschem
 LEAVES := $(basename $(notdir $(wildcard xschem/jarlo_*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlist loop test pytest signoff pending clean
-all: netlist loop
+.PHONY: all osdi netlist loop test pytest signoff pending clean
+all: osdi netlist loop
 
 netlist: $(NETLISTS)
+
+# The kit's BSIM-CMG with Newton voltage limiting (sim/osdi_limit.c), which every bench loads.
+OSDI := build/osdi/bsimcmg_lim.osdi
+osdi: $(OSDI)
+$(OSDI): sim/osdi_limit.c
+	@mkdir -p $(dir $@)
+	gcc -O2 -Wall -Wextra -shared -fPIC -o $@ $< -ldl
 
 # One xschem run a leaf; undo_type memory lets many start in the same second.
 build/xschem/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym)
@@ -22,13 +29,13 @@ clean:
 	rm -rf build
 
 # The whole-loop run at typical, as signoff runs it (figures printed at the end).
-loop: netlist
+loop: osdi netlist
 	signoff sim signoff/jarlo.toml loop --corner tt
 
-pytest:
+pytest: osdi
 	python3 -m pytest -q bench
 
-signoff: netlist
+signoff: osdi netlist
 	signoff run signoff/jarlo.toml
 
 pending:
@@ -36,5 +43,5 @@ pending:
 	@cat signoff/pending
 
 # Tests, then sign-off (its last line is the verdict; only SIGNOFF PASS is signed off), then the pending list.
-test: netlist pytest
+test: osdi netlist pytest
 	signoff run signoff/jarlo.toml; rc=$$?; $(MAKE) --no-print-directory pending; exit $$rc

@@ -101,8 +101,8 @@ proc mkdeck {name c f tw phases hold} {
 }
 
 file mkdir $opt(-dir)
-set fh [open $opt(-dir)/.spiceinit w]
-puts $fh "set num_threads=1\nosdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi"; close $fh
+source [file join $root bench lib jarlo.tcl]
+jarlo::write_spiceinit $opt(-dir)
 set decks {}
 foreach c $opt(-corners) {
     foreach case $opt(-cases) {

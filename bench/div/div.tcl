@@ -45,8 +45,8 @@ proc ps {n} {
 
 set fh [open $here/div.sp.tmpl]; set tmpl [read $fh]; close $fh
 file mkdir $opt(-run)
-set fh [open $opt(-run)/.spiceinit w]
-puts $fh "set num_threads=1\nosdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi"; close $fh
+source [file join $root bench lib jarlo.tcl]
+jarlo::write_spiceinit $opt(-run)
 
 set nedge 7
 proc deck {c f n ph} {

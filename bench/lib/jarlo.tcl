@@ -22,14 +22,21 @@ proc jarlo::ps_of_n {n} {
     return [list $p [expr {$n - 4*$p}]]
 }
 
-# ngspice start-up file of a run folder: one thread, the kit's BSIM-CMG.
+# The project's root (this file is bench/lib/jarlo.tcl) and the BSIM-CMG model that every bench loads: the
+# kit's model evaluated with Newton voltage limiting (sim/osdi_limit.c, built by `make` into build/osdi;
+# design review of the first whole loop, WL-1). Its converged answers equal the kit model's
+# (bench/test_osdi_limit.py).
+set jarlo::root [file normalize [file join [file dirname [info script]] .. ..]]
+set jarlo::osdi [file join $jarlo::root build osdi bsimcmg_lim.osdi]
+
+# ngspice start-up file of a run folder: one thread, the limited BSIM-CMG. ngspice reads the .spiceinit of
+# its working folder before the one that SPICE_USERINIT_DIR names, so every deck run in `dir` uses it.
 proc jarlo::write_spiceinit {dir} {
-    global env
-    set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+    if {![file exists $jarlo::osdi]} { error "$jarlo::osdi is missing: run `make osdi` (or `make`) first" }
     set f [open [file join $dir .spiceinit] w]
     puts $f "set num_threads=1"
     puts $f "set ngbehavior=hsa"
-    puts $f "osdi $pdk/asap7/models/osdi/bsimcmg.osdi"
+    puts $f "osdi $jarlo::osdi"
     close $f
 }
 
@@ -87,7 +94,7 @@ proc jarlo::measure {python args} {
 }
 
 proc jarlo::log_value {text label} {
-    if {![regexp "$label = (\[0-9.eE+-\]+)" $text -> v]} { error "ngspice log has no '$label'" }
+    if {![regexp -line "(?:^|\\s)$label\\s*=\\s*(\[0-9.eE+-\]+)" $text -> v]} { error "ngspice log has no '$label'" }
     return $v
 }
 

@@ -1,0 +1,195 @@
+"""The limited BSIM-CMG (sim/osdi_limit.c, built into build/osdi by `make osdi`) gives the kit model's
+converged answers (design review of the first whole loop, WL-1): the same decks run once with the kit's
+bsimcmg.osdi and once with the limited one, at typical.
+
+- the ring (jarlo_ring, band 27, control at V_M, each phase loaded by 1 fF): frequency of p0 over 20 periods
+  within 1e-5 relative;
+- the detector, pump and filter (jarlo_pfd, jarlo_cp at trim 40, jarlo_lpf) with the divider 30 ps late and
+  then 30 ps early: the up and dn pulse edges within 0.01 ps, the control voltage at the end within 1 uV.
+  Both runs start from one operating point (the kit model's, given as .nodeset): from a cold start the
+  operating-point search of this deck sends Newton iterates to several volts, which the limited model
+  clamps, so the two searches take different paths and stop at points that agree only to the solver's
+  tolerance (reltol 1e-3, about 0.7 mV here), and the edges then differ by a few hundredths of a ps. The
+  cold operating points are compared too, within that tolerance.
+Also: a deck that the limited model cannot load (a wrong kit path) fails with the wrapper's error.
+Needs ngspice, the kit under PDK_ROOT and the leaf netlists (`make netlist`): a missing one fails the test.
+Run: python3 -m pytest bench -q
+"""
+
+import os
+import re
+import subprocess
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PDK = os.environ.get('PDK_ROOT', '/opt/pdk')
+KIT_OSDI = os.path.join(PDK, 'asap7', 'models', 'osdi', 'bsimcmg.osdi')
+LIM_OSDI = os.path.join(ROOT, 'build', 'osdi', 'bsimcmg_lim.osdi')
+NETLISTS = os.path.join(ROOT, 'build', 'xschem')
+VDD = 0.7
+
+HEADER = f"""* typical corner, as the sign-off tool's header
+.include {PDK}/asap7/models/ngspice/7nm_TT.pm
+.temp 25
+.param vdd={VDD}
+.param rscale=1.0 cscale=1.0 wire=1.0
+"""
+
+
+def leaves(*names):
+    return ''.join(f".include {os.path.join(NETLISTS, n + '.spice')}\n" for n in names)
+
+
+RING = HEADER + leaves('jarlo_vcell', 'jarlo_banddac', 'jarlo_ptat', 'jarlo_obuf') + f"""
+.include {os.path.join(ROOT, 'spice', 'jarlo_ring.sp')}
+Vdd vdd 0 {{vdd}}
+Vss vss 0 0
+Vvc vc 0 {VDD / 2}
+Vb0 b0 0 {{vdd}}
+Vb1 b1 0 {{vdd}}
+Vb2 b2 0 0
+Vb3 b3 0 {{vdd}}
+Vb4 b4 0 {{vdd}}
+Vb5 b5 0 0
+Xring vdd vss vc b0 b1 b2 b3 b4 b5 p0 p90 p180 p270 jarlo_ring
+Cl0 p0 0 1f
+Cl1 p90 0 1f
+Cl2 p180 0 1f
+Cl3 p270 0 1f
+.ic v(xring.n0)=0 v(xring.n180)={VDD} v(xring.n90)={VDD} v(xring.n270)=0
+.options method=trap
+.tran 1p 12n 0 3p
+.control
+run
+meas tran ta when v(p0)={VDD / 2} rise=20
+meas tran tb when v(p0)={VDD / 2} rise=40
+.endc
+.end
+"""
+
+# reference edges at 1 ns + k * 4 ns; the divider 30 ps late for the first 3 cycles, then 30 ps early
+PFD = HEADER + leaves('jarlo_pfd', 'jarlo_cp', 'jarlo_lpf') + f"""
+Vdd vdd 0 {{vdd}}
+Vss vss 0 0
+Vref ref 0 PULSE(0 {{vdd}} 1n 20p 20p 1.98n 4n)
+Vdiv fdiv 0 PWL(0 0 1.03n 0 1.05n {{vdd}} 3.03n {{vdd}} 3.05n 0 5.03n 0 5.05n {{vdd}} 7.03n {{vdd}} 7.05n 0
++ 9.03n 0 9.05n {{vdd}} 11.03n {{vdd}} 11.05n 0 12.97n 0 12.99n {{vdd}} 14.97n {{vdd}} 14.99n 0
++ 16.97n 0 16.99n {{vdd}} 18.97n {{vdd}} 18.99n 0)
+Vrst rst 0 0
+Ven en 0 {{vdd}}
+Vt0 t0 0 0
+Vt1 t1 0 0
+Vt2 t2 0 0
+Vt3 t3 0 {{vdd}}
+Vt4 t4 0 0
+Vt5 t5 0 {{vdd}}
+Xpfd vdd vss ref fdiv rst up upb dn dnb late jarlo_pfd
+Xcp vdd vss up upb dn dnb en t0 t1 t2 t3 t4 t5 vcp jarlo_cp
+Xlpf vcp vc2 vctrl vss jarlo_lpf
+.ic v(vcp)={VDD / 2} v(vc2)={VDD / 2} v(vctrl)={VDD / 2}
+.options method=trap rshunt=1e9
+.tran 1p 20n 0 2p
+.control
+run
+meas tran up_r1 trig v(ref) val={VDD / 2} rise=1 targ v(up) val={VDD / 2} rise=1
+meas tran up_f1 trig v(ref) val={VDD / 2} rise=1 targ v(up) val={VDD / 2} fall=1
+meas tran dn_r1 trig v(ref) val={VDD / 2} rise=1 targ v(dn) val={VDD / 2} rise=1
+meas tran dn_f1 trig v(ref) val={VDD / 2} rise=1 targ v(dn) val={VDD / 2} fall=1
+meas tran up_r4 trig v(ref) val={VDD / 2} rise=4 targ v(up) val={VDD / 2} rise=4
+meas tran up_f4 trig v(ref) val={VDD / 2} rise=4 targ v(up) val={VDD / 2} fall=4
+meas tran dn_r4 trig v(ref) val={VDD / 2} rise=4 targ v(dn) val={VDD / 2} rise=4
+meas tran dn_f4 trig v(ref) val={VDD / 2} rise=4 targ v(dn) val={VDD / 2} fall=4
+meas tran vc_end find v(vctrl) at=19.9n
+.endc
+.end
+"""
+
+
+def run(tmp_path, name, deck, osdi, env=None):
+    folder = tmp_path / name
+    folder.mkdir()
+    (folder / '.spiceinit').write_text(f"set num_threads=1\nosdi {osdi}\n")
+    (folder / 'd.sp').write_text(deck)
+    r = subprocess.run(['ngspice', '-b', 'd.sp'], cwd=folder, capture_output=True, text=True,
+                       env={**os.environ, **(env or {})}, timeout=1800)
+    return r.returncode, r.stdout + r.stderr
+
+
+def values(text, names):
+    bad = [line for line in text.splitlines()
+           if re.search(r'(?i)^\s*error|timestep too small|simulation\(s\) aborted|failed', line)]
+    assert not bad, bad[:3]
+    out = {}
+    for n in names:
+        found = re.findall(rf'(?m)^{n}\s*=\s*([-+0-9.eE]+)', text)
+        assert found, f"no value of {n} in the ngspice output"
+        out[n] = float(found[-1])
+    return out
+
+
+def need_files():
+    for path in [KIT_OSDI, LIM_OSDI] + [os.path.join(NETLISTS, n + '.spice') for n in
+                                        ('jarlo_vcell', 'jarlo_banddac', 'jarlo_ptat', 'jarlo_obuf',
+                                         'jarlo_pfd', 'jarlo_cp', 'jarlo_lpf')]:
+        assert os.path.exists(path), f"{path} is missing (make osdi netlist)"
+
+
+def test_ring_frequency_equal(tmp_path):
+    need_files()
+    f = {}
+    for name, osdi in (('kit', KIT_OSDI), ('lim', LIM_OSDI)):
+        rc, text = run(tmp_path, name, RING, osdi)
+        assert rc == 0, text[-2000:]
+        v = values(text, ['ta', 'tb'])
+        f[name] = 20 / (v['tb'] - v['ta'])
+    assert 2e9 < f['kit'] < 7e9, f
+    assert f['lim'] == pytest.approx(f['kit'], rel=1e-5)
+
+
+def nodesets(ic_file, skip):
+    """`.ic v(node) = value` lines written by ngspice's wrnodev, as .nodeset lines (the nodes in skip left out)."""
+    out = []
+    for line in ic_file.read_text().splitlines():
+        m = re.match(r'\.ic v\(([^)]+)\)\s*=\s*(\S+)', line)
+        if m and m[1] not in skip:
+            out.append(f".nodeset v({m[1]})={m[2]}")
+    assert len(out) > 20, f"too few node voltages in {ic_file}"
+    return '\n'.join(out) + '\n'
+
+
+def test_detector_pump_filter_equal(tmp_path):
+    need_files()
+    # the cold operating point of each model (the transient's, with the filter held at V_M by .ic)
+    op = {}
+    for name, osdi in (('kit_op', KIT_OSDI), ('lim_op', LIM_OSDI)):
+        deck = PFD.replace('.tran 1p 20n 0 2p', '.tran 1p 2p 0 1p').split('.control')[0] + \
+            '.control\nrun\nwrnodev nodes.ic\n.endc\n.end\n'
+        rc, text = run(tmp_path, name, deck, osdi)
+        assert rc == 0, text[-2000:]
+        op[name] = {m[1]: float(m[2]) for m in
+                    re.finditer(r'(?m)^\.ic v\(([^)]+)\)\s*=\s*(\S+)', (tmp_path / name / 'nodes.ic').read_text())}
+    assert op['kit_op'].keys() == op['lim_op'].keys() and len(op['kit_op']) > 20
+    worst = max(abs(op['kit_op'][n] - op['lim_op'][n]) for n in op['kit_op'])
+    assert worst <= 0.7e-3, worst
+    start = nodesets(tmp_path / 'kit_op' / 'nodes.ic', skip={'vcp', 'vc2', 'vctrl'})
+    names = ['up_r1', 'up_f1', 'dn_r1', 'dn_f1', 'up_r4', 'up_f4', 'dn_r4', 'dn_f4', 'vc_end']
+    got = {}
+    for name, osdi in (('kit', KIT_OSDI), ('lim', LIM_OSDI)):
+        rc, text = run(tmp_path, name, PFD.replace('.options method=trap', start + '.options method=trap'), osdi)
+        assert rc == 0, text[-2000:]
+        got[name] = values(text, names)
+    k, lim = got['kit'], got['lim']
+    # edge times from the reference edge of the same cycle: the divider lags in cycle 1 (up first) and leads
+    # in cycle 4 (dn first): both orders of the inputs
+    assert k['up_r1'] < k['dn_r1'] and k['dn_r4'] < k['up_r4'], k
+    for n in names[:-1]:
+        assert abs(lim[n] - k[n]) <= 0.01e-12, (n, k[n], lim[n])
+    assert abs(lim['vc_end'] - k['vc_end']) <= 1e-6
+
+
+def test_wrong_kit_path_fails(tmp_path):
+    need_files()
+    rc, text = run(tmp_path, 'nokit', RING, LIM_OSDI, env={'JARLO_KIT_OSDI': '/nonexistent/nokit/bsimcmg.osdi'})
+    assert 'osdi_limit: cannot open the kit' in text
+    assert rc != 0 or re.search(r'(?i)error', text)
