@@ -3,7 +3,10 @@
 
 Reads the run's wrdata file (columns: ref, fdiv, vctrl, ivdd) and prints, as `name = value`:
   locked_at_end      1 when the last reference edge's divider edge is within 20 ps
-  lock_time_ns       (when locked) release to the last reference edge after which |t_div - t_ref| stays within 20 ps
+  lock_time_ns       release to the last reference edge (before the step, with --step-at) after which
+                     |t_div - t_ref| stays within 20 ps; printed when the loop is locked there
+  pre_step_max_ps    (with --step-at) largest |t_div - t_ref| over the 25 reference cycles before the step
+  pre_step_locked    1 when that is within 20 ps: the step response is judged only then
   offset_mean_ps     mean t_div - t_ref over the last 50 reference cycles (the static phase offset)
   vctrl_lock_v       mean control voltage over the last 200 ns
   vctrl_from_vm_mv   its distance from V_M = VDD/2
@@ -28,6 +31,7 @@ def main(argv=None):
     ap.add_argument('--vdd', type=float, required=True)
     ap.add_argument('--release', type=float, required=True, help="release time, s")
     ap.add_argument('--stop', type=float, required=True, help="end of the run, s")
+    ap.add_argument('--step-at', type=float, help="time of the reference phase step, s")
     ap.add_argument('--png')
     ap.add_argument('--title', default='')
     a = ap.parse_args(argv)
@@ -38,14 +42,25 @@ def main(argv=None):
     er, ed = measure.edges_after(t, d['ref'], d['fdiv'], lvl, a.release)
     off = measure.nearest_offsets(er, ed)
     t_off = er
-    bad = np.nonzero(~(np.abs(off) <= WITHIN))[0]      # NaN (no edge near) counts as out
-    locked = not (len(bad) and bad[-1] == len(off) - 1)
+    out = ~(np.abs(off) <= WITHIN)                    # NaN (no edge near) counts as out
+    locked = not out[-1]
+    # lock time: judged on the edges before the step (the step itself moves the offset by up to 20 ps)
+    pre = t_off < a.step_at if a.step_at is not None else np.ones(len(off), bool)
+    bad = np.nonzero(out[pre])[0]
+    locked_pre = bool(pre.any()) and not (len(bad) and bad[-1] == np.count_nonzero(pre) - 1)
     w = t >= a.stop - 200e-9
     vc = float(np.trapezoid(d['vctrl'][w], t[w]) / (t[w][-1] - t[w][0]))
     print(f"locked_at_end = {int(locked)}")
-    if locked:
-        t_lock = t_off[bad[-1] + 1] if len(bad) else t_off[0]
+    if locked_pre:
+        t_lock = t_off[pre][bad[-1] + 1] if len(bad) else t_off[0]
         print(f"lock_time_ns = {(t_lock - a.release) * 1e9:.1f}")
+    if a.step_at is not None:
+        before = off[t_off < a.step_at][-25:]
+        if len(before) < 25:
+            raise measure.MeasureError(f"only {len(before)} reference cycles before the step at {a.step_at:.4g} s")
+        worst = float(np.max(np.abs(before))) if not np.isnan(before).any() else float('nan')
+        print(f"pre_step_max_ps = {worst * 1e12:.2f}")
+        print(f"pre_step_locked = {int(worst <= WITHIN)}")
     print(f"offset_mean_ps = {np.nanmean(off[-50:]) * 1e12:.2f}")
     print(f"vctrl_lock_v = {vc:.4f}")
     print(f"vctrl_from_vm_mv = {(vc - lvl) * 1e3:.1f}")
