@@ -75,5 +75,5 @@ Reset release to the loop's release is 235 cycles (0.938 µs), to lock 299 cycle
 `tb/run.sh` (command bench `logic`, row `logic_bench`; `tb/README.md`): Verilator `--lint-only -Wall` clean;
 Yosys `read_slang` and `synth` with no latch (1,817 generic cells); the Verilator bench's cases against the
 core model. `signoff sim signoff/jarlo.toml logic --corner tt`: logic_bench met, 0 failures. The two
-planted faults (`tb/faults/`) are caught: `signoff run signoff/jarlo.toml --only faults` (14 and 86 failed
+planted faults (`tb/faults/`) are caught: `signoff run signoff/jarlo.toml --only faults` (15 and 88 failed
 checks).
