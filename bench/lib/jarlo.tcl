@@ -135,3 +135,59 @@ proc jarlo::ring_freq {dir hdr nl root vdd band vc python {tag cal}} {
     jarlo::ngspice $dir $deck
     return [jarlo::measure $python freq $dat --col ck0 --level [expr {0.5*$vdd}] --settle 20 --periods 20]
 }
+
+# The loop bench's Tcl calibration (bench/loop/loop.tcl, steps 1 and 2), as one procedure for the
+# calibration bench (bench/cal/cal.tcl), which compares the logic's codes with it:
+#  band search at V_M on ring-only runs (jarlo::ring_freq): binary search from BAND_RST, keeping the
+#  nearest measured code on each side of N*f_ref and choosing the nearer (band 0 measured too when band 1
+#  is still too fast); gain at V_A and V_B for that band; trim = round(TRIM_K * N / dC) clamped.
+# Returns a dict: band, trim, cal_fail, dC (cycles over M_G), f_of (frequency by "band,vc").
+proc jarlo::tcl_calibrate {dir hdr nl root vdd N pkg python} {
+    set fref 250e6
+    set ftarget [expr {$N*$fref}]
+    set vm [expr {0.5*$vdd}]; set va [expr {0.35*$vdd}]; set vb [expr {0.65*$vdd}]
+    set f_of [dict create]
+    set freq_at {{band vc} {
+        upvar f_of f_of dir dir hdr hdr nl nl root root vdd vdd python python
+        set key "$band,$vc"
+        if {![dict exists $f_of $key]} {
+            dict set f_of $key [jarlo::ring_freq $dir $hdr $nl $root $vdd $band $vc $python]
+        }
+        return [dict get $f_of $key]
+    }}
+    set lo 0; set hi 63
+    set below -1; set above -1
+    for {set step 0} {$step < 6} {incr step} {
+        set code [expr {($lo + $hi + 1)/2}]
+        if {$step == 0} { set code [dict get $pkg BAND_RST] }
+        set f [apply $freq_at $code $vm]
+        if {$f > $ftarget} {
+            if {$above < 0 || $code < $above} { set above $code }
+            set hi [expr {$code - 1}]
+        } else {
+            if {$below < 0 || $code > $below} { set below $code }
+            set lo [expr {$code + 1}]
+        }
+        if {$lo > $hi} break
+    }
+    if {$below < 0 && $above == 1} {
+        set f [apply $freq_at 0 $vm]
+        if {$f > $ftarget} { set above 0 } else { set below 0 }
+    }
+    if {$below < 0 && $above < 0} { error "tcl_calibrate: band search measured nothing" }
+    if {$below < 0} {
+        set band $above; set cal_fail [expr {$above == 0}]
+    } elseif {$above < 0} {
+        set band $below; set cal_fail [expr {$below == 63}]
+    } else {
+        set band [expr {abs([apply $freq_at $above $vm] - $ftarget) < abs($ftarget - [apply $freq_at $below $vm]) ? $above : $below}]
+        set cal_fail 0
+    }
+    set fa [apply $freq_at $band $va]
+    set fb [apply $freq_at $band $vb]
+    set dC [expr {($fb - $fa)*[dict get $pkg M_G]/$fref}]
+    if {$dC <= 0} { error "tcl_calibrate: gain count dC = $dC is not positive" }
+    set trim [expr {int(round([dict get $pkg TRIM_K_X16]*$N/(16.0*$dC)))}]
+    set trim [expr {max([dict get $pkg TRIM_MIN], min([dict get $pkg TRIM_MAX], $trim))}]
+    return [dict create band $band trim $trim cal_fail $cal_fail dC $dC f_of $f_of]
+}

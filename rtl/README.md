@@ -27,8 +27,9 @@ yet (`signoff/pending`, row `cosim`).
 | release | one edge | tap off, `cp_en` high, `pfd_rst` and `div_rst` low on the same reference edge |
 | `S_RUN` | — | lock after two clean lock windows (32 cycles, register 3) |
 
-Reset release to the loop's release is 235 cycles (0.938 µs), to lock 299 cycles (1.194 µs) with no slip and
-`late` low in the first two windows (logic bench, `sweep_*` runs: `cal_us_*`, `lock_us_*`).
+In the logic bench (reset released 2 ns before a reference edge), reset release to the loop's release takes
+0.938 µs (234 cycles after that first edge) and to lock 1.194 µs (64 cycles more: two clean windows), at every
+ratio and gain of the `sweep_*` runs (`cal_us_*`, `lock_us_*`).
 
 ## Rules it keeps
 
