@@ -119,8 +119,11 @@ puts $f ".ic [jarlo::ring_kick xring $vdd]"
 puts $f ".options method=trap rshunt=1e9"
 puts $f ".tran 1p [format %.4e $tstop] 0 3p"
 puts $f ".control"
+puts $f ".save v(ck0) v(en) v(cpen)"
 puts $f "run"
 puts $f "meas tran t_release when v(cpen)=$vh rise=1"
+puts $f "set numdgt=12"
+puts $f "wrdata [file join $dir cosim.dat] v(ck0) v(en)"
 puts $f ".endc"
 puts $f ".end"
 close $f
@@ -129,7 +132,16 @@ set log [jarlo::ngspice $dir $deck]
 set sim_s [expr {[clock seconds] - $t0}]
 
 # ---- 3. what the logic read and chose -------------------------------------------------------------------
+# The elapsed ring cycles of each count window in this deck, from ck0's edges (bench/cal/cal_post.py).
+if {[catch {exec $python [file join $root bench cal cal_post.py] [file join $dir cosim.dat] $vdd} post]} {
+    puts stderr "cal: cal_post.py failed: $post"; exit 1
+}
+set truth {}
+foreach line [split $post \n] {
+    if {[regexp {^window \d+ \S+ \S+ (\S+)$} $line -> c]} { lappend truth $c }
+}
 set reads 0
+set err_max 0.0
 foreach line [split $log \n] {
     if {[regexp {cal_read cycle=(\d+) band=(\d+) sel=(\d+) cnt=(\d+) qs=(\d+) qe=(\d+) quarters=(-?\d+)} $line -> cyc b sel c qs qe q]} {
         incr reads
@@ -142,8 +154,15 @@ foreach line [split $log \n] {
             set ft [dict get [dict get $tc f_of] $key]
             set ftxt [format " ring-only run %.4f GHz (%+.2f %%)" [expr {$ft/1e9}] [expr {100.0*($f_logic - $ft)/$ft}]]
         }
-        puts [format "read cycle %d band %d tap %d: %d quarters over %d cycles = %.4f GHz;%s" \
-            $cyc $b $sel $q $m [expr {$f_logic/1e9}] $ftxt]
+        set ttxt ""
+        if {$reads <= [llength $truth]} {
+            set tq [expr {4.0*[lindex $truth [expr {$reads - 1}]]}]
+            set e [expr {$q - $tq}]
+            set err_max [expr {max($err_max, abs($e))}]
+            set ttxt [format " in the deck %.2f quarters (error %+.2f)" $tq $e]
+        }
+        puts [format "read cycle %d band %d tap %d: %d quarters over %d cycles = %.4f GHz;%s%s" \
+            $cyc $b $sel $q $m [expr {$f_logic/1e9}] $ftxt $ttxt]
     }
 }
 if {![regexp {cal_release cycle=(\d+) band=(\d+) trim=(\d+) cal_fail=(\d+) trim_clamp=(\d+)} $log -> rc band trim fail clamp]} {
@@ -151,6 +170,8 @@ if {![regexp {cal_release cycle=(\d+) band=(\d+) trim=(\d+) cal_fail=(\d+) trim_
     exit 1
 }
 puts "cal_reads = $reads"
+if {[llength $truth] != $reads} { puts stderr "cal: [llength $truth] windows in the deck against $reads reads"; exit 1 }
+puts "cal_count_err_max_q = [format %.2f $err_max]"
 puts "cal_band = $band"
 puts "cal_trim = $trim"
 puts "cal_fail = $fail"

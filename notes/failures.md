@@ -117,3 +117,12 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   bench's reference made a spurious rising edge 1 ps after t = 0, so the ring ran that picosecond at the
   flops' random start band. Fix (bench): the reference is high at t = 0 and the logic sees one clock edge in
   reset before the run; the DR-8 case checks every window's edges, not only the last.
+- **On the transistors the counter missed a whole cycle (bench `cal`, tt, N = 16).** The logic through d_cosim
+  with the transistor ring, counter, tap and filter picked band 28 (as the Tcl calibration) but trim 46
+  against 44: its V_B gain count read 3103 quarters where the deck's ck0 edges give 3107.11, so dC read
+  20.00 cycles against 20.87 (which gives trim 44). Over the 8 windows, 3 missed by more than the counter's
+  ±1 quarter (1.01, 1.21, 4.11) and 5 of the 16 latched quadrants disagree with the (p0, p90) phase at en's
+  VDD/2 crossing (e.g. en rising at 0.37 cycle latched as (1, 0), en falling at 0.14 cycle as (0, 0)); no
+  single delay of p0 or p90 fits all 16. The counter's own bench, with ideal clocks, meets ±¼. Not fixed:
+  the ring's tap outputs (duty 30–58 %, 0→90 spacing off 90°: review WL-6) are a suspect, not shown; the
+  next step is the calcnt bench with the ring's buffers as its clock source.

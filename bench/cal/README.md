@@ -17,4 +17,25 @@
    (|band − band_tcl| + |trim − trim_tcl|, row `cal_codes`, at most 0) and `cal_us` (reset release to the
    loop's release).
 
-The step cap is 3 ps (the ring-only runs' cap; 83 steps a period at 4 GHz).
+It also writes ck0 and en and counts the ring's cycles in each window from ck0's edges (`cal_post.py`, with
+its tests in `test_cal_post.py`), so each count the logic read is printed against the deck's own truth
+(`cal_count_err_max_q`, quarters). The step cap is 3 ps (the ring-only runs' cap; 83 steps a period at
+4 GHz).
+
+## Result at tt (`signoff sim signoff/jarlo.toml cal --corner tt`, 24 minutes, 23 of them the d_cosim run)
+
+| | band | trim | dC (cycles) |
+|---|---|---|---|
+| Tcl calibration (ring-only runs, 20 periods each) | 28 | 44 | 20.75 |
+| the logic through d_cosim | 28 | 46 | 20.00 (3103 − 3023 quarters) |
+| the deck's ck0 edges in the logic's windows | | (44 from this dC) | 20.87 |
+
+Row `cal_codes` is not met (cal_code_diff = 2). The band search agrees (trials 32, 16, 24, 28, 30, 29; band
+28 read exactly on target, 512 quarters). The trim differs because the counter's count and quadrants
+missed the V_B window's elapsed cycles by 4.11 quarters, a whole cycle; over the 8 windows the error was
+−1.01, −0.12, −0.03, +0.83, +1.21, −0.97, −0.62 and −4.11 quarters (`signoff/pending`: `calcnt-insitu`).
+Reset release to the loop's release: 0.94 µs (235 reference edges, `cal_us`; `cal_release_ns` 938.0).
+Probes on the side (not benches; `build/cal_probe`): the ring-only frequency at band 28 settles within
+200 ns and stays there to 1 µs (3.93712 GHz at V_A); the tap and filter give the same frequency at V_B as an
+ideal source (4.04600 GHz), also 32–224 ns after a step from V_A; the idle counter's load does not move the
+ring (3.94250 against 3.94252 GHz).
