@@ -22,10 +22,10 @@ C {capa.sym} 1140 100 0 0 {name=C1 value=\{0.22p*cscale\} m=1}
 C {lab_pin.sym} 1140 70 0 1 {name=l5 lab=vcp}
 C {lab_pin.sym} 1140 130 0 1 {name=l6 lab=vss}
 T {C2/(C1+C3) >= 50 keeps the phase peak (DR-3)} 1180 80 0 0 0.15 0.15 {}
-C {res.sym} 1660 100 0 0 {name=R3 value=\{7k*rscale\} m=1}
+C {res.sym} 1660 100 0 0 {name=R3 value=\{6.5k*rscale\} m=1}
 C {lab_pin.sym} 1660 70 0 1 {name=l7 lab=vcp}
 C {lab_pin.sym} 1660 130 0 1 {name=l8 lab=vctrl}
-T {R3 C3 pole at 30 f_c: third-order ripple filtering} 1700 80 0 0 0.15 0.15 {}
+T {R3 C3 pole 223 MHz = 30.5 f_c at f_c 7.3 MHz (plan: >= 30 f_c): third-order ripple filtering} 1700 80 0 0 0.15 0.15 {}
 C {capa.sym} 100 300 0 0 {name=C3 value=\{0.11p*cscale\} m=1}
 C {lab_pin.sym} 100 270 0 1 {name=l9 lab=vctrl}
 C {lab_pin.sym} 100 330 0 1 {name=l10 lab=vss}

@@ -70,7 +70,7 @@ Bcp 0 vcp I = {icp}*v(cp_en)/{vdd}*(v(upa) - v(dna))
 R2 vcp vc2 {10k*rscale}
 C2 vc2 0 {17p*cscale}
 C1 vcp 0 {0.22p*cscale}
-R3 vcp vctrl {7k*rscale}
+R3 vcp vctrl {6.5k*rscale}
 C3 vctrl 0 {0.11p*cscale}
 Cw_vcp vcp 0 {0.15f*wire}
 Cw_vctrl vctrl 0 {0.15f*wire}

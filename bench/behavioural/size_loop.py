@@ -31,7 +31,7 @@ F_C = 6.5e6                       # Hz, continuous crossover: sampled f_-3dB ~ 1
 
 # Filter of the architecture (nominal; the corner scales R by rscale and C by cscale)
 R2, C2, C1 = 10e3, 17e-12, 0.22e-12
-R3, C3 = 7e3, 0.11e-12
+R3, C3 = 6.5e3, 0.11e-12
 
 
 def filter_z(s, r2=R2, c2=C2, c1=C1, r3=R3, c3=C3):

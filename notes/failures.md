@@ -64,8 +64,8 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
 - **A resistor reference spread f by 2× over corners** and latched at −40 °C. PMOS reference at full Vsg.
 - **A PTAT term that adds current made drift worse** (the ring runs faster hot at fixed current). PTAT
   sourced into the tail.
-- **Top bands saturate** (latch pull-up limits speed, Kvco → 0; overlap 4.5 % at ss −40 °C). Latch 9 → 12
-  fins, LSB cut 25 %: 43 % there. **Still open at ff 125 °C** (−72 % at band 62).
+- **Top bands saturate** (latch pull-up limits speed, Kvco → 0; overlap 4.5 % at ss −40 °C). Latch resized
+  (the cell has 9 one-fin fingers a side), LSB cut 25 %: 43 % there. **Still open at ff 125 °C** (−72 % at band 62).
 - **Overlap −27 % at ff 125 °C band 0→1.** Control resistor 33 → 20 kΩ, base adjusted.
 - **Trap at 7.6 ps steps aborted at a ring node.** Steps capped at 5 ps; an aborted deck reruns at half step.
 - **Kvco falls from 1.05 to 0.22 GHz/V across the bands and the local slope is 64.6 % off the secant**:
