@@ -233,8 +233,9 @@ set lp [jarlo::measure $python lockphase $wr --ref ref --div fdiv --level $lvl -
 set pw_core [jarlo::measure $python power $wr --col ivdd --vdd $vdd --from [expr {$t_stop - 200e-9}] --to $t_stop --names $names]
 set pw [expr {$pw_core + $p_cnt*1e3}]
 # diagnostics of the run (lock time, control voltage in lock, the cycles before the step) from the same file
+set step_arg [expr {$step_ns > 0 ? [list --step-at $t_step] : {}}]
 if {[catch {exec $python [file join $root bench loop loop_post.py] $wr --vdd $vdd --release $t_rel --stop $t_stop \
-        --step-at $t_step} post]} {
+        {*}$step_arg --png [file join $dir lock.png] --title "Jarlo whole loop, $corner, N = $N, band $band, trim $trim"} post]} {
     puts stderr "loop: loop_post.py failed: $post"; exit 1
 }
 puts "lock_phase_ps = $lp"

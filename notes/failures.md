@@ -12,16 +12,29 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   the deck's `.ic` held vcp, vc2 and vctrl at V_M while the tap (sel = 2) drove the same nodes through its
   large switches. Fix: no `.ic` on the filter; the tap sets V_M in the operating point, as it does in the
   product during precharge.
-- **The whole-loop run aborts in ngspice ("timestep too small") at a 5 ps step cap** — at tt at 68.9 ns (a
+- **The whole-loop run aborted in ngspice ("timestep too small") at a 5 ps step cap** — at tt at 68.9 ns (a
   divider edge meeting a reference edge), at ff at 0.09 ns (ring start-up), and with the default trtol at
-  21–33 ns. The node ngspice names changes from try to try (ref, vdd, vcp, detector nodes), and each block
-  alone, the detector with the pump, filter and tap, and the divider with a buffered clock all run clean at
-  the same step. Not fixed: tried trtol 1 (kept: it carried one tt run from 33 to 69 ns), xmu 0.4, gear,
-  reltol 1e-4 and 2e-3, tighter abstol/chgtol (abort at t = 0), itl4 60, KLU, gshunt instead of rshunt,
-  1–20 fF on ref, an ideal ref drive, the INVx4 loads from the kit's schematic netlist: none survives. A
-  2 ps cap ran the swap bench's transistor-divider stage clean for 247 ns, at 2.5 times the cost. Open: the
-  cause is not isolated; the next step is a run that retries an aborted stretch at a smaller cap, or finding
-  the device whose evaluation breaks the Newton step.
+  21–33 ns. The node ngspice names changed from try to try (ref, vdd, vcp, detector nodes). Tried without
+  effect: trtol 1, xmu 0.4, gear, reltol 1e-4 and 2e-3, tighter abstol/chgtol, itl4 60, KLU, gshunt, 1–20 fF
+  on ref, an ideal ref drive. Cause (design review of the first whole loop, WL-1): a Newton blow-up, not a
+  stiff circuit. ngspice 45 gives OSDI devices no voltage limiting (the kit's bsimcmg.osdi exports no limit
+  table); one iterate puts tens of volts on a small node (the detector's stack node, the INVx4's internal
+  nodes), BSIM-CMG returns NaN, and every retry at delta/8 starts from that NaN. Fix: every bench loads the
+  kit's model through `sim/osdi_limit.c` (built by `make osdi`), which clamps each instance's node voltages
+  to −0.35…1.1 V for its evaluation and flags that iteration as not converged, so a clamped iterate is never
+  accepted; trtol back to its default. `bench/test_osdi_limit.py` shows the converged answers are the kit
+  model's (ring frequency within 1e-5; detector, pump and filter edges within 0.01 ps from one operating
+  point). In that test's cold operating point the limited model clamps iterates of up to 6 V that the kit
+  model happens to survive, and the two stop at points 75 µV apart (the solver's tolerance), which moves
+  later edges by 0.03 ps: hence the shared starting point. A plain `op` of the same deck fails with the
+  kit's model (gmin and source stepping fail) and converges with the limited one.
+- **The idle calibration counter cost a third of the whole-loop run** (every OSDI instance is evaluated at
+  every iteration, idle or not). A clock gate halved its share; then (WL-8) it left the whole-loop deck: the
+  loop bench measures the counter alone at the corner (its idle power and the charge its clock pins draw)
+  and the whole-loop deck carries those pins as capacitors and adds the power.
+- **The first 1 µs whole-loop runs with the limited model were stopped by the bench's 25-minute limit** (set
+  for the aborting deck of the first landing) with ten other simulations sharing the 8 cores. Limit raised
+  to 90 minutes and the loop bench listed first in the configuration, so its runs start first.
 - **A check that took every "Error" in the ngspice log as a failure also caught a real abort hidden behind
   exit code 0.** Kept as it is: ngspice 45 exits 0 after "Timestep too small" and after a failed operating
   point, so the log is the only witness.
