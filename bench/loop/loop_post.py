@@ -80,7 +80,8 @@ def main(argv=None):
         if a.step_at is not None:
             for ax in (ax1, ax2):
                 ax.axvline(a.step_at * 1e9, color='tab:red', lw=0.6, ls=':')
-            ax2.text(a.step_at * 1e9, WITHIN * 1e12, ' 20 ps reference step', fontsize=7, color='tab:red', va='bottom')
+            ax2.text(a.step_at * 1e9, 0.95, ' 20 ps reference step', fontsize=7, color='tab:red', va='top',
+                     transform=ax2.get_xaxis_transform())
         ax2.set_ylabel('t_div - t_ref (ps)')
         ax2.set_xlabel('time (ns)')
         ax2.set_ylim(max(-500, np.nanmin(off) * 1.1e12 - 5), min(500, np.nanmax(off) * 1.1e12 + 5))
