@@ -68,12 +68,23 @@ proc jarlo::ring_kick {inst vdd} {
 }
 
 # Run a deck in its folder; return the log text; fail on any ngspice error (it can exit 0 on an abort).
+# The run's CPU seconds (user + system, from bash's `time`) are left in jarlo::last_cpu_s.
+set jarlo::last_cpu_s 0
 proc jarlo::ngspice {dir deck} {
     set log [file rootname $deck].log
+    set cpu [file rootname $deck].cpu
     set here [pwd]
     cd $dir
-    set rc [catch {exec ngspice -b [file tail $deck] > $log 2>@1} msg]
+    set rc [catch {exec bash -c {TIMEFORMAT='%U %S'; { time ngspice -b "$0" > "$1" 2>&1 ; } 2> "$2"} \
+                       [file tail $deck] $log $cpu} msg]
     cd $here
+    set jarlo::last_cpu_s 0
+    if {![catch {open $cpu} fc]} {
+        set words [split [string trim [read $fc]]]; close $fc
+        if {[llength $words] == 2 && [string is double -strict [lindex $words 0]]} {
+            set jarlo::last_cpu_s [expr {[lindex $words 0] + [lindex $words 1]}]
+        }
+    }
     set f [open $log]; set text [read $f]; close $f
     foreach bad {{Error} {error:} {Timestep too small} {simulation(s) aborted} {doAnalyses: } {Fatal}} {
         if {[string first $bad $text] >= 0} { error "ngspice failed on $deck: '$bad' in $log" }

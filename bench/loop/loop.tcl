@@ -225,6 +225,7 @@ close $f
 set t0 [clock milliseconds]
 set log [jarlo::ngspice $dir $deck]
 set wall [expr {([clock milliseconds] - $t0)/1000.0}]
+set cpu $jarlo::last_cpu_s
 
 # ---- 5. figures ---------------------------------------------------------------------------------------------
 set lvl [expr {0.5*$vdd}]
@@ -272,5 +273,8 @@ puts "trim = $trim"
 puts "step_at_ns = [format %.3f [expr {$t_step*1e9}]]"
 puts "run_wall_s = [format %.1f $wall]"
 puts "wall_s_per_sim_ns = [format %.3f [expr {$wall/($t_stop*1e9)}]]"
+puts "run_cpu_s = [format %.1f $cpu]"
+puts "cpu_s_per_sim_ns = [format %.3f [expr {$cpu/($t_stop*1e9)}]]"
+puts "newton_iterations = [jarlo::log_value $log {Transient iterations}]"
 puts "timepoints = $steps"
 puts "transistors = $devs"
