@@ -9,6 +9,11 @@
 * are the bench's.
 * Port groups: supplies; reference in; the logic's codes and controls; the four phases; the loop's
 * observable nets; the calibration counter's outputs.
+* Taps (WL-6): the four phases ck0 ... ck270 face the lane clock driver only. The divider and the counter
+* take the ring's own tap buffers: jarlo_loopcore's nets t0 (divider and counter) and t90 (counter); t180
+* and t270 are the ring's dummy taps. jarlo_loopcore keeps its port list, so jarlo_core reaches t0 and t90
+* by their hierarchical names (xloop.t0, xloop.t90), and a bench that runs jarlo_loopcore alone puts the
+* idle counter's clock-pin load on XCORE.t0 and XCORE.t90 the same way.
 .subckt jarlo_loopcore vdd vss ref
 + band0 band1 band2 band3 band4 band5
 + trim0 trim1 trim2 trim3 trim4 trim5
@@ -22,10 +27,10 @@ Xcp vdd vss up upb dn dnb cp_en trim0 trim1 trim2 trim3 trim4 trim5 vcp jarlo_cp
 Xlpf vcp vc2 vctrl vss jarlo_lpf
 * calibration tap: V_A, V_M or V_B onto vcp and vc2 while sel is not 0
 Xtap vdd vss vcp vc2 sel0 sel1 jarlo_caltap
-* two-stage differential ring with band DAC, PTAT bias and four matched tap buffers
-Xring vdd vss vctrl band0 band1 band2 band3 band4 band5 ck0 ck90 ck180 ck270 jarlo_ring
-* pulse-swallow divider N = 4P + S clocked by the 0-degree phase
-Xdiv vdd vss ck0 div_rst p0 p1 p2 s0 s1 fdiv jarlo_div
+* two-stage differential ring with band DAC, PTAT bias, four output buffers and four matched tap buffers
+Xring vdd vss vctrl band0 band1 band2 band3 band4 band5 ck0 ck90 ck180 ck270 t0 t90 t180 t270 jarlo_ring
+* pulse-swallow divider N = 4P + S clocked by the 0-degree tap
+Xdiv vdd vss t0 div_rst p0 p1 p2 s0 s1 fdiv jarlo_div
 * wire load of the core's local nets
 Cw_up up vss {0.15f*wire}
 Cw_upb upb vss {0.15f*wire}
@@ -43,6 +48,6 @@ Cw_vc2 vc2 vss {0.15f*wire}
 + cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 cnt9 cnt10 qs0 qs1 qe0 qe1
 Xloop vdd vss ref band0 band1 band2 band3 band4 band5 trim0 trim1 trim2 trim3 trim4 trim5
 + p0 p1 p2 s0 s1 sel0 sel1 cp_en pfd_rst div_rst ck0 ck90 ck180 ck270 fdiv late vctrl jarlo_loopcore
-* calibration counter on the 0-degree phase with the (0, 90) quadrant latches
-Xcnt vdd vss ck90 ck0 cnt_en cnt_clr cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 cnt9 cnt10 qs0 qs1 qe0 qe1 jarlo_calcnt
+* calibration counter on the 0-degree tap with the (0, 90) quadrant latches: the taps inside Xloop
+Xcnt vdd vss xloop.t90 xloop.t0 cnt_en cnt_clr cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 cnt9 cnt10 qs0 qs1 qe0 qe1 jarlo_calcnt
 .ends jarlo_core

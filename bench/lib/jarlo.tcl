@@ -112,7 +112,7 @@ proc jarlo::ring_freq {dir hdr nl root vdd band vc python {tag cal}} {
     puts $f [jarlo::supplies]
     puts $f [jarlo::bus b $band 6]
     puts $f "Vvc vc 0 $vc"
-    puts $f "Xring vdd vss vc b0 b1 b2 b3 b4 b5 ck0 ck90 ck180 ck270 jarlo_ring"
+    puts $f "Xring vdd vss vc b0 b1 b2 b3 b4 b5 ck0 ck90 ck180 ck270 t0 t90 t180 t270 jarlo_ring"
     puts $f [jarlo::phase_loads {ck0 ck90 ck180 ck270}]
     puts $f ".ic [jarlo::ring_kick xring $vdd]"
     puts $f ".options method=trap"
