@@ -394,6 +394,137 @@ def mean_power(t, i_supply, vdd, t_from, t_to):
 
 
 # ---------------------------------------------------------------------------------------------------------
+# Quadrature and threshold spread (the quad bench)
+
+QUAD_STEPS_MIN = 200     # specification: quadrature figures use at least 200 steps a period
+QUAD_CYCLE_TOL = 5.0     # deg: one cycle's spacing this far from the window's mean is an unsettled ring
+
+
+def quadrature(edges, settle=10, cycles=20):
+    """Mean rising-edge spacings (deg) of four phases p0 p90 p180 p270, and the quadrature error.
+
+    `edges` holds the four phases' rising crossing times, in the order 0, 90, 180, 270. Cycle k starts at
+    p0's edge number settle + k; in it, each next phase's edge is the first one after the previous phase's
+    edge, and the cycle ends at p0's next edge. The four spacings of a cycle (0->90, 90->180, 180->270,
+    270->360) are taken in degrees of that cycle's own period, so they add up to 360; each is averaged over
+    `cycles` cycles. Returns (spacings, error) with error = max |spacing - 90| (quad.error_deg).
+    Fails when there are too few cycles, when a phase's edge is missing from a cycle (the next p0 edge
+    comes first), when a period is 25 % off the mean, or when a cycle's spacing is more than 5 deg from the
+    window's mean (the ring has not settled).
+    """
+    if len(edges) != 4:
+        raise MeasureError(f"quadrature needs the edges of 4 phases, got {len(edges)}")
+    e = [_edges(x, f"phase {90 * i}") for i, x in enumerate(edges)]
+    settle, cycles = int(settle), int(cycles)
+    if settle < 0 or cycles < 1:
+        raise MeasureError(f"settle must be >= 0 and cycles >= 1 (got {settle}, {cycles})")
+    if len(e[0]) < settle + cycles + 1:
+        raise MeasureError(f"too few cycles: {len(e[0])} rising edges of p0, need {settle + cycles + 1}")
+    sp = np.empty((cycles, 4))
+    for k in range(cycles):
+        start, stop = e[0][settle + k], e[0][settle + k + 1]
+        t = [start]
+        for i in (1, 2, 3):
+            later = e[i][e[i] > t[-1]]
+            if not len(later) or later[0] >= stop:
+                raise MeasureError(f"cycle {k}: no rising edge of phase {90 * i} between the previous phase's "
+                                   f"edge and p0's next edge (phases out of order or missing)")
+            t.append(later[0])
+        t.append(stop)
+        sp[k] = 360.0 * np.diff(t) / (stop - start)
+    per = np.diff(e[0][settle:settle + cycles + 1])
+    if np.abs(per / per.mean() - 1).max() > PERIOD_TOL:
+        raise MeasureError("irregular periods of p0 in the window (a missing or extra edge)")
+    mean = sp.mean(axis=0)
+    if np.abs(sp - mean).max() > QUAD_CYCLE_TOL:
+        raise MeasureError(f"a cycle's spacing is more than {QUAD_CYCLE_TOL:g} deg from the window's mean "
+                           f"(the ring has not settled)")
+    return mean, float(np.abs(mean - 90.0).max())
+
+
+def quad_waveforms(t, phases, level, settle=10, cycles=20, min_steps=QUAD_STEPS_MIN):
+    """quadrature() on four waveforms: rising crossings of `level` (VDD/2), and at least `min_steps`
+    simulator steps a period over the window. Returns (spacings, error, frequency, duty of p0)."""
+    if len(phases) != 4:
+        raise MeasureError(f"quadrature needs 4 waveforms, got {len(phases)}")
+    t = np.asarray(t, dtype=float)
+    edges = [crossings(t, v, level, 'rise') for v in phases]
+    mean, err = quadrature(edges, settle, cycles)
+    w = edges[0][settle:settle + cycles + 1]
+    steps = np.count_nonzero((t > w[0]) & (t <= w[-1])) / cycles
+    if steps < min_steps:
+        raise MeasureError(f"too coarse: {steps:.0f} simulator steps a period, at least {min_steps} needed")
+    fall = crossings(t, phases[0], level, 'fall')
+    highs = []
+    for a, b in zip(w[:-1], w[1:]):
+        f = fall[(fall > a) & (fall < b)]
+        if len(f) != 1:
+            raise MeasureError("p0 has not exactly one falling edge a cycle")
+        highs.append(f[0] - a)
+    tp = (w[-1] - w[0]) / cycles
+    return mean, err, 1.0 / tp, float(np.mean(highs) / tp)
+
+
+def level_crossing(x, y, target):
+    """For each column of y (one device each, monotonic in x), the x at which |y| first reaches `target`,
+    interpolated in log|y|. Used for a threshold by constant current: x the gate drive, y drain currents."""
+    x = np.asarray(x, dtype=float)
+    y = np.abs(np.asarray(y, dtype=float))
+    if y.ndim == 1:
+        y = y[:, None]
+    if x.ndim != 1 or y.shape[0] != len(x) or len(x) < 2:
+        raise MeasureError(f"sweep and currents differ in shape: {x.shape} and {y.shape}")
+    if not (np.isfinite(x).all() and np.isfinite(y).all()):
+        raise MeasureError("sweep or currents hold NaN or inf")
+    if (np.diff(x) <= 0).any():
+        raise MeasureError("the sweep is not strictly increasing")
+    if not target > 0:
+        raise MeasureError(f"target current {target} is not positive")
+    out = np.empty(y.shape[1])
+    for j in range(y.shape[1]):
+        c = y[:, j]
+        above = np.nonzero(c >= target)[0]
+        if not len(above) or above[0] == 0:
+            raise MeasureError(f"device {j}: the current does not cross {target:g} inside the sweep")
+        i = above[0]
+        if c[i - 1] <= 0:
+            raise MeasureError(f"device {j}: zero current just before the crossing")
+        la, lb = np.log(c[i - 1]), np.log(c[i])
+        out[j] = x[i - 1] + (np.log(target) - la) * (x[i] - x[i - 1]) / (lb - la)
+    return out
+
+
+def spread(values, least=100):
+    """Sample standard deviation (ddof 1) of at least `least` finite values."""
+    v = np.asarray(values, dtype=float)
+    if v.ndim != 1 or len(v) < least:
+        raise MeasureError(f"a spread needs at least {least} values, got {v.size}")
+    if not np.isfinite(v).all():
+        raise MeasureError("values hold NaN or inf")
+    return float(np.std(v, ddof=1))
+
+
+def vth_known_answer(x, currents, drawn, target):
+    """Threshold shifts measured by constant current against the drawn delvtrand of the same devices.
+
+    x: gate drive sweep (V); currents: one column a device; drawn: each device's delvtrand (V). The
+    measured threshold of a device is its drive at `target` current; its shift is that less the group's
+    mean. Returns (measured sigma, drawn sigma, slope of measured shift on drawn value): BSIM-CMG's
+    delvtrand lowers |Vth| of both types, so the slope is -1 when the draw is applied as a pure threshold
+    shift, and the measured sigma is the drawn one.
+    """
+    drawn = np.asarray(drawn, dtype=float)
+    v = level_crossing(x, currents, target)
+    if v.shape != drawn.shape:
+        raise MeasureError(f"{v.size} devices measured but {drawn.size} draws given")
+    sm, sd = spread(v), spread(drawn)
+    if sd == 0:
+        raise MeasureError("the draws are all equal")
+    slope = float(np.polyfit(drawn, v, 1)[0])
+    return sm, sd, slope
+
+
+# ---------------------------------------------------------------------------------------------------------
 # Command line
 
 def _load(path, want, names):
@@ -466,7 +597,67 @@ def _cli(argv):
     p.add_argument('--from', dest='t_from', type=float, required=True)
     p.add_argument('--to', dest='t_to', type=float, required=True)
 
+    p = sub.add_parser('quad', help="spacings 0-90 90-180 180-270 270-360 (deg), error (deg), f (GHz), "
+                                    "duty of p0 (%), on one line")
+    common(p)
+    p.add_argument('--cols', required=True, help="the four phases, 0 90 180 270, comma-separated")
+    level(p)
+    p.add_argument('--settle', type=int, default=10)
+    p.add_argument('--cycles', type=int, default=20)
+    p.add_argument('--min-steps', type=int, default=QUAD_STEPS_MIN,
+                   help="least simulator steps a period (default 200, the specification's for quadrature)")
+
+    p = sub.add_parser('vthkat', help="known answer of the threshold draws: per group of devices, "
+                                      "'group n sigma_measured_mV sigma_drawn_mV slope'")
+    p.add_argument('file', help="wrdata of a DC sweep of the gate drive, header of names (set wr_vecnames), "
+                                "one current i(vd_DEVICE) a device")
+    p.add_argument('--draws', required=True, help="'DEVICE fingers delvtrand' a line (bench/quad/mismatch.py)")
+    p.add_argument('--target', type=float, required=True, help="constant current a fin-finger, A")
+    p.add_argument('--nfin', type=int, default=1, help="fins a finger of every device")
+
     args = ap.parse_args(argv)
+    if args.cmd == 'quad':
+        cols = [x.strip() for x in args.cols.split(',')]
+        if len(cols) != 4:
+            raise MeasureError(f"--cols names {len(cols)} phases, not 4")
+        t, vs = _load(args.file, cols, args.names)
+        sp, err, f, duty = quad_waveforms(t, vs, _level(args), args.settle, args.cycles, args.min_steps)
+        print(' '.join(f"{x:.6f}" for x in sp) + f" {err:.6f} {f / 1e9:.6f} {100 * duty:.3f}")
+        return
+    if args.cmd == 'vthkat':
+        groups = {}
+        try:
+            with open(args.draws) as fh:
+                rows = [ln.split() for ln in fh if ln.strip()]
+        except OSError as err:
+            raise MeasureError(f"{args.draws}: cannot read: {err}") from None
+        for r in rows:
+            if len(r) != 3 or not _is_number(r[1]) or not _is_number(r[2]):
+                raise MeasureError(f"{args.draws}: a line is not 'DEVICE fingers delvtrand': {' '.join(r)}")
+            name = r[0]
+            grp = name.rsplit('_', 1)[0]
+            groups.setdefault(grp, []).append((name, int(float(r[1])), float(r[2])))
+        if not groups:
+            raise MeasureError(f"{args.draws}: no draws")
+        header = read_header(args.file)
+        if header is None:
+            raise MeasureError(f"{args.file}: no header of names (write it with `set wr_vecnames`)")
+        data = read_wrdata(args.file, header)
+        keys = {_name_key(n): n for n in header}
+        for grp, devs in sorted(groups.items()):
+            m = {d[1] for d in devs}
+            if len(m) != 1:
+                raise MeasureError(f"group {grp}: devices of different finger counts {sorted(m)}")
+            cols = []
+            for name, _, _ in devs:
+                k = _name_key(f"i(vd_{name})")
+                if k not in keys:
+                    raise MeasureError(f"{args.file}: no current i(vd_{name})")
+                cols.append(data[keys[k]])
+            sm, sd, slope = vth_known_answer(data['t'], np.column_stack(cols), [d[2] for d in devs],
+                                             args.target * args.nfin * m.pop())
+            print(f"{grp} {len(devs)} {sm * 1e3:.4f} {sd * 1e3:.4f} {slope:.5f}")
+        return
     if args.cmd == 'freq':
         t, (v,) = _load(args.file, [args.col], args.names)
         print(f"{frequency(t, v, _level(args), args.settle, args.periods):.10g}")

@@ -395,3 +395,202 @@ def test_edges_after_garbled_waveform_fails():
     bad = np.full_like(t, np.nan)
     with pytest.raises(MeasureError):
         m.edges_after(t, bad, bad, 0.35, 5e-9)
+
+
+# ---------------------------------------------------------------------------------------------------------
+# Quadrature (quad bench): known answers, both orders, garbled inputs
+
+def four_phases(spacings_deg, n_per=40, f=F0, tr=10e-12, ts=TS):
+    """Four trapezoid clocks whose rising VDD/2 crossings follow one another by `spacings_deg` (the first
+    three; the fourth closes the period)."""
+    delays = np.concatenate([[0.0], np.cumsum(spacings_deg[:3])]) / 360.0 / f
+    out = [square(n_per, f, tr, d + 3e-12, ts) for d in delays]
+    return out[0][0], [v for _, v in out]
+
+
+@pytest.mark.parametrize("sp", [(90, 90, 90, 90), (85, 95, 90, 90), (95, 85, 90, 90), (90, 90, 93, 87),
+                                (87, 90, 90, 93)])
+def test_quadrature_known(sp):
+    t, vs = four_phases(sp)
+    mean, err, f, duty = m.quad_waveforms(t, vs, VDD / 2, settle=5, cycles=20)
+    assert np.allclose(mean, sp, atol=1e-6)
+    assert err == pytest.approx(max(abs(s - 90) for s in sp), abs=1e-6)
+    assert f == pytest.approx(F0, rel=1e-9)
+    assert duty == pytest.approx(0.5, abs=1e-6)
+
+
+def test_quadrature_both_orders_of_unequal_spacings():
+    # the same error whichever pair is wide and whichever is narrow; the spacings keep their places
+    a = m.quadrature([np.arange(30) * 250e-12 + x * 1e-12 for x in (0, 60, 125, 187.5)], 2, 20)
+    b = m.quadrature([np.arange(30) * 250e-12 + x * 1e-12 for x in (0, 65, 125, 187.5)], 2, 20)
+    assert a[0] == pytest.approx([86.4, 93.6, 90.0, 90.0]) and a[1] == pytest.approx(3.6)
+    assert b[0] == pytest.approx([93.6, 86.4, 90.0, 90.0]) and b[1] == pytest.approx(3.6)
+
+
+def test_quadrature_uses_each_cycles_own_period():
+    # a period that drifts by 1 % over the window: spacings in each cycle's degrees stay 90
+    per = 250e-12 * (1 + 0.0005 * np.arange(40))
+    e0 = np.concatenate([[0.0], np.cumsum(per)])
+    edges = [e0[:-1] + k * per / 4 for k in range(4)]
+    edges[0] = e0
+    mean, err = m.quadrature(edges, 2, 30)
+    assert err == pytest.approx(0.0, abs=1e-9)
+
+
+def test_quadrature_cli(tmp_path):
+    t, vs = four_phases((88, 91, 90, 91))
+    p = write(tmp_path / 'q.txt', t, *vs)
+    rc, out, err = cli('quad', p, '--names', 'v(a),v(b),v(c),v(d)', '--cols', 'v(a),v(b),v(c),v(d)',
+                       '--level', str(VDD / 2), '--settle', '5', '--cycles', '20')
+    assert rc == 0, err
+    w = [float(x) for x in out.split()]
+    assert w[:4] == pytest.approx([88, 91, 90, 91], abs=1e-5)
+    assert w[4] == pytest.approx(2.0, abs=1e-5) and w[5] == pytest.approx(4.0) and w[6] == pytest.approx(50, abs=1e-3)
+
+
+def test_quadrature_phase_out_of_order():
+    # p90 and p270 swapped: a phase's edge is missing between its neighbours
+    t, vs = four_phases((90, 90, 90, 90))
+    with pytest.raises(MeasureError, match="out of order or missing"):
+        m.quad_waveforms(t, [vs[0], vs[3], vs[2], vs[1]], VDD / 2, 5, 20)
+
+
+def test_quadrature_missing_phase_edges():
+    t, vs = four_phases((90, 90, 90, 90))
+    v = vs[2].copy()
+    v[(t > 5e-9) & (t < 5.3e-9)] = 0.0          # one edge of p180 lost
+    with pytest.raises(MeasureError, match="out of order or missing"):
+        m.quad_waveforms(t, [vs[0], vs[1], v, vs[3]], VDD / 2, 5, 20)
+
+
+def test_quadrature_too_few_cycles_and_coarse_steps():
+    t, vs = four_phases((90, 90, 90, 90), n_per=20)
+    with pytest.raises(MeasureError, match="too few cycles"):
+        m.quad_waveforms(t, vs, VDD / 2, 5, 20)
+    t, vs = four_phases((90, 90, 90, 90), ts=2e-12)   # 125 steps a period
+    with pytest.raises(MeasureError, match="too coarse"):
+        m.quad_waveforms(t, vs, VDD / 2, 5, 20)
+
+
+def test_quadrature_unsettled_ring():
+    e0 = np.arange(40) * 250e-12
+    wander = np.linspace(-8, 8, 40) / 360 * 250e-12     # p90 wanders by 12 deg across the window
+    edges = [e0, e0 + 62.5e-12 + wander, e0 + 125e-12, e0 + 187.5e-12]
+    with pytest.raises(MeasureError, match="not settled"):
+        m.quadrature(edges, 2, 30)
+
+
+@pytest.mark.parametrize("bad, match", [
+    ([np.arange(30.0)] * 3, "4 phases"),
+    ([np.arange(30.0), np.arange(30.0)[::-1], np.arange(30.0), np.arange(30.0)], "not strictly increasing"),
+    ([np.arange(30.0), np.full(30, np.nan), np.arange(30.0), np.arange(30.0)], "NaN"),
+])
+def test_quadrature_garbled_edges(bad, match):
+    with pytest.raises(MeasureError, match=match):
+        m.quadrature(bad, 2, 20)
+
+
+def test_quadrature_cli_garbled(tmp_path):
+    t, vs = four_phases((90, 90, 90, 90))
+    p = write(tmp_path / 'q.txt', t, *vs)
+    rc, out, err = cli('quad', p, '--names', 'a,b,c,d', '--cols', 'a,b,c', '--level', '0.35')
+    assert rc == 2 and 'not 4' in err
+    rc, out, err = cli('quad', p, '--names', 'a,b,c,d', '--cols', 'a,b,c,e', '--level', '0.35')
+    assert rc == 2 and 'no vector e' in err
+
+
+# ---------------------------------------------------------------------------------------------------------
+# Threshold by constant current and the known answer of the draws
+
+def subthreshold(vg, vth, n=1.5, vt=0.0343, i0=1e-7):
+    """Drain current of an ideal device: i0 at vg = vth, e-fold every n*vt above (below and above vth)."""
+    return i0 * np.exp((vg - vth) / (n * vt))
+
+
+def test_level_crossing_known():
+    vg = np.arange(0, 0.7, 2e-3)
+    vth = np.array([0.25, 0.3, 0.3171, 0.4])
+    y = np.column_stack([subthreshold(vg, v) for v in vth])
+    assert m.level_crossing(vg, y, 1e-7) == pytest.approx(vth, abs=1e-9)
+    # negative currents (ngspice's sign into a drain source) read the same
+    assert m.level_crossing(vg, -y, 1e-7) == pytest.approx(vth, abs=1e-9)
+
+
+def test_vth_known_answer_recovers_sigma_and_slope():
+    rng = np.random.default_rng(7)
+    drawn = 0.015 * rng.standard_normal(400)
+    vg = np.arange(0, 0.7, 2e-3)
+    y = np.column_stack([subthreshold(vg, 0.3 - d) for d in drawn])    # delvtrand lowers |Vth|
+    sm, sd, slope = m.vth_known_answer(vg, y, drawn, 1e-7)
+    assert sm == pytest.approx(sd, rel=1e-6) and slope == pytest.approx(-1.0, abs=1e-6)
+    # both orders: a device list given in reverse measures the same
+    sm2, sd2, slope2 = m.vth_known_answer(vg, y[:, ::-1], drawn[::-1], 1e-7)
+    assert (sm2, sd2) == pytest.approx((sm, sd)) and slope2 == pytest.approx(slope)
+
+
+def test_vth_known_answer_catches_a_draw_not_applied():
+    rng = np.random.default_rng(8)
+    drawn = 0.015 * rng.standard_normal(200)
+    vg = np.arange(0, 0.7, 2e-3)
+    y = np.column_stack([subthreshold(vg, 0.3 - 0.5 * d) for d in drawn])  # half the draw applied
+    sm, sd, slope = m.vth_known_answer(vg, y, drawn, 1e-7)
+    assert sm == pytest.approx(0.5 * sd, rel=1e-6) and slope == pytest.approx(-0.5, abs=1e-6)
+
+
+@pytest.mark.parametrize("case, match", [
+    ("no crossing", "does not cross"),
+    ("starts above", "does not cross"),
+    ("few devices", "at least 100"),
+    ("count differs", "draws given"),
+    ("nan", "NaN"),
+    ("sweep reversed", "not strictly increasing"),
+    ("all equal", "all equal"),
+])
+def test_vth_known_answer_garbled(case, match):
+    vg = np.arange(0, 0.7, 2e-3)
+    drawn = 0.015 * np.random.default_rng(9).standard_normal(150)
+    y = np.column_stack([subthreshold(vg, 0.3 - d) for d in drawn])
+    target = 1e-7
+    if case == "no crossing":
+        target = 1.0
+    elif case == "starts above":
+        target = 1e-15
+    elif case == "few devices":
+        drawn, y = drawn[:50], y[:, :50]
+    elif case == "count differs":
+        drawn = drawn[:-1]
+    elif case == "nan":
+        y[10, 3] = np.nan
+    elif case == "sweep reversed":
+        vg = vg[::-1]
+    elif case == "all equal":
+        drawn = np.zeros_like(drawn)
+        y = np.column_stack([subthreshold(vg, 0.3 + 1e-3 * k) for k in range(150)])
+    with pytest.raises(MeasureError, match=match):
+        m.vth_known_answer(vg, y, drawn, target)
+
+
+def test_vthkat_cli(tmp_path):
+    rng = np.random.default_rng(10)
+    vg = np.arange(0, 0.7, 2e-3)
+    names, cols, lines = [], [], []
+    for grp, m_f, n in (("kn", 1, 120), ("kn4", 4, 110)):
+        for k in range(n):
+            d = 0.015 / np.sqrt(m_f) * rng.standard_normal()
+            name = f"n{grp}_{k}"
+            names.append(f"i(vd_{name})")
+            cols.append(m_f * subthreshold(vg, 0.3 - d))
+            lines.append(f"{name} {m_f} {d:.9e}\n")
+    p = write(tmp_path / 'k.txt', vg, *cols, header=names)
+    dr = tmp_path / 'k.draws'
+    dr.write_text(''.join(lines))
+    rc, out, err = cli('vthkat', p, '--draws', str(dr), '--target', '1e-7')
+    assert rc == 0, err
+    rows = {r.split()[0]: [float(x) for x in r.split()[1:]] for r in out.splitlines()}
+    assert set(rows) == {'nkn', 'nkn4'}
+    for g, (n, sm, sd, slope) in rows.items():
+        assert sm == pytest.approx(sd, rel=1e-4) and slope == pytest.approx(-1, abs=1e-4)
+    # a draws file with a garbled line fails
+    dr.write_text(''.join(lines) + "nkn_x one 0.1\n")
+    rc, out, err = cli('vthkat', p, '--draws', str(dr), '--target', '1e-7')
+    assert rc == 2 and 'not' in err

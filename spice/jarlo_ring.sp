@@ -10,7 +10,7 @@
 * clock driver and nothing else; jarlo_obuf inverts, so each is fed the complementary node (p0 from n180) and
 * its rising edge comes from the ring's fast falling edge. The jarlo_tbuf outputs t0 t90 t180 t270 (in phase
 * with p0 ... p270) clock the divider (t0) and the calibration counter (t0, t90); t180 and t270 are dummies.
-* Buffers: 4 x 6 transistor instances (jarlo_obuf) and 4 x 4 (jarlo_tbuf); cells 2 x 5.
+* Transistor instances: cells 2 x 7, output buffers 4 x 6 (jarlo_obuf), tap buffers 4 x 4 (jarlo_tbuf).
 * Ports (the contract, with the taps after p270): vdd vss vc b0 b1 b2 b3 b4 b5 p0 p90 p180 p270 t0 t90 t180 t270
 .subckt jarlo_ring vdd vss vc b0 b1 b2 b3 b4 b5 p0 p90 p180 p270 t0 t90 t180 t270
 * stage 1: n0 -> n90 (non-inverting as drawn: outp follows inp)

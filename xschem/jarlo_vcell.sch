@@ -29,17 +29,20 @@ C {lab_pin.sym} 530 100 0 0 {name=l6 lab=inn}
 C {lab_pin.sym} 570 130 0 1 {name=l7 lab=ib}
 C {lab_pin.sym} 570 100 0 1 {name=l8 lab=vss}
 T {pair: matched to N1} 610 145 0 0 0.2 0.2 {}
-C {pfet.sym} 1000 100 0 0 {name=N3 model=pmos_rvt nfin=1 m=9}
+C {pfet.sym} 1000 100 0 0 {name=N3 model=pmos_rvt nfin=1 m=24}
 C {lab_pin.sym} 1020 130 0 1 {name=l9 lab=outn}
 C {lab_pin.sym} 980 100 0 0 {name=l10 lab=outp}
-C {lab_pin.sym} 1020 70 0 1 {name=l11 lab=vdd}
+C {lab_pin.sym} 1020 70 0 1 {name=l11 lab=s3}
 C {lab_pin.sym} 1020 100 0 1 {name=l12 lab=vdd}
-T {latch and only pull-up: 9 fingers of 1 fin. At 12 the latch held the ring still below
-~140 uA at ff -40 C; at 6 the pull-up sagged and the tail fell to 0.07 V at ss -40 C (top bands slow)} 1060 145 0 0 0.2 0.2 {}
-C {pfet.sym} 1450 100 0 0 {name=N4 model=pmos_rvt nfin=1 m=9}
+T {latch and only pull-up, a two-device stack (N3 over N6) of 24 fingers of 1 fin each: 48 threshold draws
+a side, so its offset (15 mV/sqrt(48), about 2.2 mV) costs under 0.5 deg of quadrature a device at ss (DR-12;
+the single 9-finger latch gave up to 4.2 deg on one seed). At ss, band 53, V_M the ring runs 5 % slower than with
+the single 9-finger latch (3.79 against 3.99 GHz, both with the WL-6 buffers); band 0 at VC_LO still starts at
+ff -40 C, where stronger latches (36 fingers single or stacked) held the ring still or started it late} 1060 145 0 0 0.2 0.2 {}
+C {pfet.sym} 1450 100 0 0 {name=N4 model=pmos_rvt nfin=1 m=24}
 C {lab_pin.sym} 1470 130 0 1 {name=l13 lab=outp}
 C {lab_pin.sym} 1430 100 0 0 {name=l14 lab=outn}
-C {lab_pin.sym} 1470 70 0 1 {name=l15 lab=vdd}
+C {lab_pin.sym} 1470 70 0 1 {name=l15 lab=s4}
 C {lab_pin.sym} 1470 100 0 1 {name=l16 lab=vdd}
 T {latch: matched to N3} 1510 145 0 0 0.2 0.2 {}
 C {pfet.sym} 100 360 0 0 {name=N5 model=pmos_slvt nfin=4 m=8}
@@ -67,3 +70,23 @@ C {capa.sym} 100 620 0 0 {name=C3 value=\{0.15f*wire\} m=1}
 C {lab_pin.sym} 100 590 0 1 {name=l27 lab=svc}
 C {lab_pin.sym} 100 650 0 1 {name=l28 lab=vss}
 T {wire load of svc} 130 665 0 0 0.2 0.2 {}
+C {pfet.sym} 1000 -10 0 0 {name=N6 model=pmos_rvt nfin=1 m=24}
+C {lab_pin.sym} 1020 20 0 1 {name=l31 lab=s3}
+C {lab_pin.sym} 980 -10 0 0 {name=l32 lab=outp}
+C {lab_pin.sym} 1020 -40 0 1 {name=l33 lab=vdd}
+C {lab_pin.sym} 1020 -10 0 1 {name=l34 lab=vdd}
+T {latch, lower device of the stack: matched to N3} 1060 -30 0 0 0.2 0.2 {}
+C {pfet.sym} 1450 -10 0 0 {name=N7 model=pmos_rvt nfin=1 m=24}
+C {lab_pin.sym} 1470 20 0 1 {name=l35 lab=s4}
+C {lab_pin.sym} 1430 -10 0 0 {name=l36 lab=outn}
+C {lab_pin.sym} 1470 -40 0 1 {name=l37 lab=vdd}
+C {lab_pin.sym} 1470 -10 0 1 {name=l38 lab=vdd}
+T {latch, lower device: matched to N6} 1510 -30 0 0 0.2 0.2 {}
+C {capa.sym} 1900 360 0 0 {name=C4 value=\{0.15f*wire\} m=1}
+C {lab_pin.sym} 1900 330 0 1 {name=l39 lab=s3}
+C {lab_pin.sym} 1900 390 0 1 {name=l40 lab=vss}
+T {wire load of s3} 1930 405 0 0 0.2 0.2 {}
+C {capa.sym} 2200 360 0 0 {name=C5 value=\{0.15f*wire\} m=1}
+C {lab_pin.sym} 2200 330 0 1 {name=l41 lab=s4}
+C {lab_pin.sym} 2200 390 0 1 {name=l42 lab=vss}
+T {wire load of s4} 2230 405 0 0 0.2 0.2 {}
