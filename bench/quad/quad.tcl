@@ -15,8 +15,10 @@
 #  2. the band nearest 4 GHz at V_M = VDD/2 (binary search on the nominal circuit);
 #  3. the nominal circuit (no mismatch): the systematic error (budget 1 deg), frequency and duty of p0;
 #  4. the 32 seeds, every m-finger instance with one draw, the mean of its fingers' draws (collapsed);
-#  5. the first seed again with every finger its own instance and draw (expanded, the specification's form):
-#     its spacings must equal the collapsed run's within 0.1 deg, which shows the collapsed form equal.
+#  5. the 4 worst of them again with every finger its own instance and draw (expanded, the specification's
+#     form); their expanded errors stand in the figure, and the largest spacing difference d between the two
+#     forms must not let any seed left collapsed reach the figure (its collapsed error + 2 d below it): this
+#     shows the collapsed form equal where it decides nothing, and the figure is the expanded form's.
 # Each deck: trap, at most 1 ps a step (at least 200 steps a period up to 5 GHz, checked), 12 cycles of
 # settling after the ring's kick, then 22 measured cycles. Prints `name = value`; exits non-zero when a
 # simulation, a measurement or a check fails.
@@ -249,39 +251,58 @@ quad_deck nominal $nomnet $band $f_est
 run_all nominal
 lassign [quad_measure nominal] s0 s1 s2 s3 sys_err f_ghz duty
 
-# ---- 4. the seeds (collapsed), 5. the first seed expanded -------------------------------------------------------
+# ---- 4. the seeds (collapsed) ------------------------------------------------------------------------------------
 set names {}
 foreach s $seeds {
     lassign [netlist $s $qtop $s collapsed] net ntr_c
     quad_deck $s $net $band $f_est
     lappend names $s
 }
-set first [lindex $seeds 0]
-lassign [netlist ${first}_expanded $qtop $first expanded] net ntr_e
-quad_deck ${first}_expanded $net $band $f_est
-lappend names ${first}_expanded
 run_all $names
-
-set worst -1; set worst_seed ""
 set per_seed {}
-foreach s $seeds {
-    set r [quad_measure $s]
-    set e [lindex $r 4]
-    dict set per_seed $s $r
-    if {$e > $worst} { set worst $e; set worst_seed $s }
+foreach s $seeds { dict set per_seed $s [quad_measure $s] }
+set ranked [lsort -real -decreasing -index 1 [lmap s $seeds { list $s [lindex [dict get $per_seed $s] 4] }]]
+
+# ---- 5. the worst seeds again, expanded: every finger its own instance and draw ------------------------------
+# The specification's form is the expanded one; the collapsed draw is its first-order mean. The K worst
+# collapsed seeds run expanded, and their expanded errors stand in the figure. The largest spacing difference
+# d between the two forms bounds what collapsing can move a seed; the next seed's collapsed error plus 2 d
+# must stay under the figure, so that no seed left collapsed could be the worst. Otherwise the bench fails.
+set K [expr {min(4, [llength $seeds])}]
+set expanded {}
+set names {}
+foreach item [lrange $ranked 0 [expr {$K - 1}]] {
+    set s [lindex $item 0]
+    lassign [netlist ${s}_expanded $qtop $s expanded] net ntr_e
+    quad_deck ${s}_expanded $net $band $f_est
+    lappend names ${s}_expanded
+    lappend expanded $s
 }
-set rc [dict get $per_seed $first]
-set re [quad_measure ${first}_expanded]
+run_all $names
 set diff 0
-for {set i 0} {$i < 4} {incr i} {
-    set diff [expr {max($diff, abs([lindex $rc $i] - [lindex $re $i]))}]
+set figure -1; set worst_seed ""
+foreach s $seeds {
+    set rc [dict get $per_seed $s]
+    if {$s in $expanded} {
+        set re [quad_measure ${s}_expanded]
+        dict set per_seed_expanded $s $re
+        for {set i 0} {$i < 4} {incr i} { set diff [expr {max($diff, abs([lindex $rc $i] - [lindex $re $i]))}] }
+        set e [lindex $re 4]
+    } else {
+        set e [lindex $rc 4]
+    }
+    if {$e > $figure} { set figure $e; set worst_seed $s }
 }
-if {$diff > 0.1} {
-    fail "collapsed draws differ from the expanded form by [format %.3f $diff] deg on seed $first (more than 0.1 deg)"
+if {[llength $ranked] > $K} {
+    set next [lindex $ranked $K 1]
+    if {$next + 2*$diff > $figure} {
+        fail "the collapsed draws cannot rank the seeds: seed [lindex $ranked $K 0] ([format %.3f $next] deg collapsed)\
+            plus twice the forms' largest difference ([format %.3f $diff] deg) reaches the figure ([format %.3f $figure] deg)"
+    }
 }
 
 # ---- figures ---------------------------------------------------------------------------------------------------
-if {[llength $seeds] == 32} { puts "error_deg = [format %.4f $worst]" }
+if {[llength $seeds] == 32} { puts "error_deg = [format %.4f $figure]" }
 puts "worst_seed = [string range $worst_seed end-1 end]"
 puts "seeds = [llength $seeds]"
 puts "systematic_deg = [format %.4f $sys_err]"
@@ -289,11 +310,14 @@ foreach {k v} [list 0_90 $s0 90_180 $s1 180_270 $s2 270_360 $s3] { puts "nominal
 puts "band = $band"
 puts "f_ghz = [format %.4f $f_ghz]"
 puts "duty_p0_pct = [format %.2f $duty]"
-foreach s $seeds { puts "error_[string map {- _} $s]_deg = [format %.4f [lindex [dict get $per_seed $s] 4]]" }
-puts "collapse_check_seed = [string range $first end-1 end]"
-puts "collapse_check_expanded_error_deg = [format %.4f [lindex $re 4]]"
-puts "collapse_check_collapsed_error_deg = [format %.4f [lindex $rc 4]]"
-puts "collapse_check_max_diff_deg = [format %.4f $diff]"
+foreach s $seeds {
+    set tag [string map {- _} $s]
+    puts "${tag}_collapsed_deg = [format %.4f [lindex [dict get $per_seed $s] 4]]"
+    if {$s in $expanded} { puts "${tag}_expanded_deg = [format %.4f [lindex [dict get $per_seed_expanded $s] 4]]" }
+    puts "${tag}_f_ghz = [format %.4f [lindex [dict get $per_seed $s] 5]]"
+}
+puts "expanded_seeds = $K"
+puts "collapse_max_diff_deg = [format %.4f $diff]"
 foreach line $kat_out { puts $line }
 puts "transistors_collapsed = $ntr_c"
 puts "transistors_expanded = $ntr_e"

@@ -105,3 +105,27 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   masters toggle at the ring rate: 9573 time points against 5130 without it in 47 ns, and power). Fix: a
   clock gate (cki = ck and not clr) inside the cell; the logic holds clr high outside calibration. The
   counter bench after the change: 8 of 8 windows within ±¼ cycle at tt and ss.
+
+## Taps and quadrature (xschem/jarlo_obuf, jarlo_tbuf, the latch of jarlo_vcell; spice/jarlo_ring.sp taps; bench/quad)
+- **Unequal tap loads** (WL-6): p0 also clocked the prescaler and the counter, p90 the counter. The divider
+  and counter now take their own tap buffers (`jarlo_tbuf`, one on each of the four ring nodes, t180 and
+  t270 dummies), so every ring node carries one `jarlo_obuf` and one `jarlo_tbuf`: systematic quadrature
+  error at ss with the prescaler and counter pins on t0 and t90: under 0.01 deg (quad bench, nominal run).
+- **A two-inverter output buffer took its measured edge from the ring's slow rising edge** (5 mV/ps, set by
+  the PMOS latch, against 12 mV/ps falling): 2.4 deg for 10 mV on its 12-finger first-stage NMOS. The buffer
+  is now three inverters fed from the complementary node (p0 from n180): 0.3 deg for the same 10 mV.
+- **The ring's latch, not the buffers, set the quadrature under mismatch**: with a 12-finger first stage,
+  seed jarlo-quad-02 gave 3.9 deg, 4.1 deg of it from the ring cells and 4.2 deg from the latch PMOS alone
+  (one draw of 12.5 mV on a 9-finger device). 18 single fingers cut it to 1.3 deg but seed 05 still gave
+  3.3 deg; 24 or 36 single fingers held the ring still at ff -40 C, band 0; a stack of 36 + 36 started
+  4 ns late there. Fix: the latch as a two-device stack of 24 + 24 fingers (48 draws a side).
+- **Complementary coupling of the output chains** (weak cross-coupled inverters between p0's and p180's
+  first stages) brought the duty cycle from 66 % to 51 % but tied every edge to the slow, latch-set edge too:
+  the worst of 8 seeds rose from 1.7 to 4.5 deg. Removed; the duty cycle stays about 2/3 (open, below).
+- **The collapsed draw is a first-order mean**: one seed's spacings moved 0.13 deg (single latch) and
+  0.21 deg (coupled buffers) between one draw of 15 mV/sqrt(m) per instance and m draws of 15 mV. The bench
+  now reruns its 4 worst seeds expanded, takes their expanded errors, and fails if the next seed's
+  collapsed error plus twice the largest difference could reach the figure.
+- **Open: the buffers and the stacked latch slow the ring.** At ss 125 C, V_M, 4.0 GHz moved from band 42
+  to band 61 (the top band gives about 4.06 GHz at V_M): the 12-finger first stage (24 fins a node against
+  4) costs about 8 %, the stacked latch about 5 %. Duty cycle of p0 about 66 % at ss.
