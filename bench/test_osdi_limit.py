@@ -41,7 +41,7 @@ def leaves(*names):
     return ''.join(f".include {os.path.join(NETLISTS, n + '.spice')}\n" for n in names)
 
 
-RING = HEADER + leaves('jarlo_vcell', 'jarlo_banddac', 'jarlo_ptat', 'jarlo_obuf') + f"""
+RING = HEADER + leaves('jarlo_vcell', 'jarlo_banddac', 'jarlo_ptat', 'jarlo_obuf', 'jarlo_tbuf') + f"""
 .include {os.path.join(ROOT, 'spice', 'jarlo_ring.sp')}
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
@@ -52,7 +52,7 @@ Vb2 b2 0 0
 Vb3 b3 0 {{vdd}}
 Vb4 b4 0 {{vdd}}
 Vb5 b5 0 0
-Xring vdd vss vc b0 b1 b2 b3 b4 b5 p0 p90 p180 p270 jarlo_ring
+Xring vdd vss vc b0 b1 b2 b3 b4 b5 p0 p90 p180 p270 t0 t90 t180 t270 jarlo_ring
 Cl0 p0 0 1f
 Cl1 p90 0 1f
 Cl2 p180 0 1f
@@ -130,7 +130,7 @@ def values(text, names):
 
 def need_files():
     for path in [KIT_OSDI, LIM_OSDI] + [os.path.join(NETLISTS, n + '.spice') for n in
-                                        ('jarlo_vcell', 'jarlo_banddac', 'jarlo_ptat', 'jarlo_obuf',
+                                        ('jarlo_vcell', 'jarlo_banddac', 'jarlo_ptat', 'jarlo_obuf', 'jarlo_tbuf',
                                          'jarlo_pfd', 'jarlo_cp', 'jarlo_lpf')]:
         assert os.path.exists(path), f"{path} is missing (make osdi netlist)"
 
