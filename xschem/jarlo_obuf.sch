@@ -11,7 +11,7 @@ the output's rising edge, the one the quadrature is measured on, comes from the 
 a third of the time it would through a two-inverter buffer (DR-12). Rise and fall at the output are equal
 (about 75 mV/ps at ss); the duty cycle follows the ring node's shape: about 2/3 high at ss. Cross-coupled
 inverters between complementary chains pulled it to 51 % but tied each edge to the ring's slow, latch-set
-edge too, and the worst quadrature of 8 seeds rose from 1.7 to 4.5 deg: quadrature, the specification's row,
+edge too, and the worst quadrature of the 8 first seeds rose from 2.2 to 4.5 deg: quadrature, the specification's row,
 comes first.} 0 -420 0 0 0.3 0.3 {}
 C {iopin.sym} -200 -260 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -200 -230 0 0 {name=p2 lab=vss}

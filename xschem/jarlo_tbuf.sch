@@ -23,8 +23,8 @@ C {lab_pin.sym} 120 -30 0 1 {name=l1f lab=mid}
 C {lab_pin.sym} 120 0 0 1 {name=l1g lab=vss}
 C {lab_pin.sym} 120 30 0 1 {name=l1h lab=vss}
 T {first stage: 2 fingers of 1 fin (P and N), the
-lightest that drives the second stage's 16 fins
-in under 20 ps at ss; 4 fins on the ring node} 160 -160 0 0 0.2 0.2 {}
+lightest that drives the second stage's 16 fins;
+4 fins on the ring node} 160 -160 0 0 0.2 0.2 {}
 T {first stage N: matched to N1} 160 40 0 0 0.2 0.2 {}
 C {pfet.sym} 520 -100 0 0 {name=N3 model=pmos_rvt nfin=2 m=4}
 C {lab_pin.sym} 500 -100 0 0 {name=l3a lab=mid}

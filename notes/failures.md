@@ -121,7 +121,8 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   4 ns late there. Fix: the latch as a two-device stack of 24 + 24 fingers (48 draws a side).
 - **Complementary coupling of the output chains** (weak cross-coupled inverters between p0's and p180's
   first stages) brought the duty cycle from 66 % to 51 % but tied every edge to the slow, latch-set edge too:
-  the worst of 8 seeds rose from 1.7 to 4.5 deg. Removed; the duty cycle stays about 2/3 (open, below).
+  the worst of the 8 first seeds rose from 2.2 to 4.5 deg (quad bench at ss, 8 seeds, before the limiting
+  model was merged). Removed; the duty cycle stays about 2/3 (open, below).
 - **The collapsed draw is a first-order mean**: one seed's spacings moved 0.13 deg (single latch) and
   0.21 deg (coupled buffers) between one draw of 15 mV/sqrt(m) per instance and m draws of 15 mV. The bench
   now reruns its 4 worst seeds expanded, takes their expanded errors, and fails if the next seed's
