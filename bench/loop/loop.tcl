@@ -225,6 +225,7 @@ close $f
 set t0 [clock milliseconds]
 set log [jarlo::ngspice $dir $deck]
 set wall [expr {([clock milliseconds] - $t0)/1000.0}]
+set cpu $jarlo::last_cpu_s
 
 # ---- 5. figures ---------------------------------------------------------------------------------------------
 set lvl [expr {0.5*$vdd}]
@@ -233,8 +234,9 @@ set lp [jarlo::measure $python lockphase $wr --ref ref --div fdiv --level $lvl -
 set pw_core [jarlo::measure $python power $wr --col ivdd --vdd $vdd --from [expr {$t_stop - 200e-9}] --to $t_stop --names $names]
 set pw [expr {$pw_core + $p_cnt*1e3}]
 # diagnostics of the run (lock time, control voltage in lock, the cycles before the step) from the same file
+set step_arg [expr {$step_ns > 0 ? [list --step-at $t_step] : {}}]
 if {[catch {exec $python [file join $root bench loop loop_post.py] $wr --vdd $vdd --release $t_rel --stop $t_stop \
-        --step-at $t_step} post]} {
+        {*}$step_arg --png [file join $dir lock.png] --title "Jarlo whole loop, $corner, N = $N, band $band, trim $trim"} post]} {
     puts stderr "loop: loop_post.py failed: $post"; exit 1
 }
 puts "lock_phase_ps = $lp"
@@ -271,5 +273,8 @@ puts "trim = $trim"
 puts "step_at_ns = [format %.3f [expr {$t_step*1e9}]]"
 puts "run_wall_s = [format %.1f $wall]"
 puts "wall_s_per_sim_ns = [format %.3f [expr {$wall/($t_stop*1e9)}]]"
+puts "run_cpu_s = [format %.1f $cpu]"
+puts "cpu_s_per_sim_ns = [format %.3f [expr {$cpu/($t_stop*1e9)}]]"
+puts "newton_iterations = [jarlo::log_value $log {Transient iterations}]"
 puts "timepoints = $steps"
 puts "transistors = $devs"
