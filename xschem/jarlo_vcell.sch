@@ -37,8 +37,9 @@ C {lab_pin.sym} 1020 100 0 1 {name=l12 lab=vdd}
 T {latch and only pull-up, a two-device stack (N3 over N6) of 24 fingers of 1 fin each: 48 threshold draws
 a side, so its offset (15 mV/sqrt(48), about 2.2 mV) costs under 0.5 deg of quadrature a device at ss (DR-12;
 the single 9-finger latch gave up to 4.2 deg on one seed). At ss, band 53, V_M the ring runs 5 % slower than with
-the single 9-finger latch (3.79 against 3.99 GHz, both with the WL-6 buffers); band 0 at VC_LO still starts at
-ff -40 C, where stronger latches (36 fingers single or stacked) held the ring still or started it late} 1060 145 0 0 0.2 0.2 {}
+the single 9-finger latch (3.79 against 3.99 GHz, both with the WL-6 buffers), but at band 63, VC_HI the single
+latch let the ring stop and the stack keeps it running; band 0 at VC_LO still starts at ff -40 C, where
+stronger latches (36 fingers single or stacked) held the ring still or started it late} 1060 145 0 0 0.2 0.2 {}
 C {pfet.sym} 1450 100 0 0 {name=N4 model=pmos_rvt nfin=1 m=24}
 C {lab_pin.sym} 1470 130 0 1 {name=l13 lab=outp}
 C {lab_pin.sym} 1430 100 0 0 {name=l14 lab=outn}

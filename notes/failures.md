@@ -140,6 +140,8 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   0.21 deg (coupled buffers) between one draw of 15 mV/sqrt(m) per instance and m draws of 15 mV. The bench
   now reruns its 4 worst seeds expanded, takes their expanded errors, and fails if the next seed's
   collapsed error plus twice the largest difference could reach the figure.
-- **Open: the buffers and the stacked latch slow the ring.** At ss 125 C, V_M, 4.0 GHz moved from band 42
-  to band 61 (the top band gives about 4.06 GHz at V_M): the 12-finger first stage (24 fins a node against
-  4) costs about 8 %, the stacked latch about 5 %. Duty cycle of p0 about 66 % at ss.
+- **Open: the buffers slow the ring.** At ss 125 C the top band gives 4.099 GHz at VC_HI (4.646 GHz before
+  WL-6) and 4.0 GHz at V_M needs band 61 (band 42 before): the 12 + 12-finger first stage (24 fins on each
+  ring node against 4) costs 6 % at band 63; with the old single 9-finger latch the ring stopped there, the
+  48-draw stack keeps it running (one-off runs of the quad bench's band deck). Duty cycle of p0 about 67 %
+  at ss.
