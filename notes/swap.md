@@ -29,7 +29,9 @@ oscillator cycle, 20 ps edges, θ0 = θ at release (see failure 1 for why it is 
 | 1 pfd | pfd/swap_pfd.sp, 1.2 µs | 5 ps | 53 | yes | 0.40 | −0.32 | 284 | +30.0 / 84.4 | 0.3188 | 0.03 | 247 085 | 288 |
 | 2 cp | cp/swap_cp.sp, 1.2 µs | 5 ps | 95 | yes | 2.35 | +2.31 | 252 | +30.5 / 77.6 | 0.3188 | 0.19 | 247 085 | 508 |
 | 3 lpf+tap | lpf/swap_lpf.sp, 1.2 µs | 5 ps | 115 | yes | 2.39 | +2.35 | 240 | +34.5 / 72.1 | 0.3188 | 0.19 | 247 085 | 584 |
-| 4 div | div_230/swap_div.sp, **230 ns only** | 2 ps | 214 | not yet (run too short to qualify) | 69.0 (acquisition, not lock) | −37.6 | — (within 20 ps from 196 ns on, 8 cycles before the end) | −47.9 / 69.5 | 0.3158 at 228 ns (still settling) | 18 (travel) | 124 292 | 815 |
+| 4 div (first landing) | div_230/swap_div.sp, **230 ns only** | 2 ps | 214 | not yet (run too short to qualify) | 69.0 (acquisition, not lock) | −37.6 | — (within 20 ps from 196 ns on, 8 cycles before the end) | −47.9 / 69.5 | 0.3158 at 228 ns (still settling) | 18 (travel) | 124 292 | 815 |
+| 4 div (limited model) | `tclsh bench/swap/swap.tcl div --tmax 5e-12`, 1.2 µs, 2026-12-20 | 5 ps | 214 | yes | 6.58 | +6.55 | 196 | −46.5 / 69.3 | 0.3188 | 0.19 | 247 085 | 688 (wall, shared machine) |
+| 5 ring (whole loop) | loop bench, `signoff sim signoff/jarlo.toml loop --corner tt`, 1.017 µs, 2026-12-20 | 5 ps | 293 (lock part of the core and the four INVx4 loads) | yes | 6.06 | +6.01 | 248 | — / 84 | 0.3135 (band 28, trim 44) | — | 206 491 | 2 350 (wall, 11 simulations on 8 cores) |
 
 Stage to stage, cycle by cycle (swap_compare.py):
 - 1 → 2 (transistor pump): largest difference 8.0 ps in phase and 1.6 mV in vctrl during acquisition;
@@ -62,9 +64,14 @@ behavioural record.
 | post-processing of 20 ns probes: "N reference edges after release; 52 needed" | probes shorter than the 50-cycle window | expected; probes only timed the stages |
 | the first two runs (pfd, div_230) have no per-cycle CSV | they started before swap.tcl passed --lock-csv | swap_post.py rerun on their wrdata files with --lock-csv |
 
+Stage 4 over its full 1.2 µs ran once the benches loaded BSIM-CMG with Newton voltage limiting (design
+review of the first whole loop, WL-1; `sim/osdi_limit.c`): at the 5 ps cap that had collapsed it ran clean
+and locked, with the divider lagging by 6.5 ps in lock (stage 3: 2.35 ps; the transistor divider's edge
+is its own). Stage 5 is the whole loop with the transistor ring (`bench/loop/loop.tcl`): the row above is
+its tt run; it locked at ss and ff too (7.04 and 6.45 ps).
+
 ## Not run / open
 
-- Stage 4 over 1.2 µs (lock_phase over the last 50 cycles with the transistor divider): needs ~70 min at 2 ps,
-  or a fix for the 5 ps collapse (then ~30 min); `tclsh bench/swap/swap.tcl div` runs it as written.
-- Stage 5 (the transistor ring, whole core) is bench/loop/loop.tcl: not run (the lead's).
+- Stage 4's default step cap in `bench/swap/swap.tcl` is still 2 ps (set before the limited model); the
+  1.2 µs run above passed `--tmax 5e-12`.
 - Other corners, other N, a reference step: not run (tt, N 16 only, as asked).
