@@ -136,9 +136,11 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   20.00 cycles against 20.87 (which gives trim 44). Over the 8 windows, 3 missed by more than the counter's
   ±1 quarter (1.01, 1.21, 4.11) and 5 of the 16 latched quadrants disagree with the (p0, p90) phase at en's
   VDD/2 crossing (e.g. en rising at 0.37 cycle latched as (1, 0), en falling at 0.14 cycle as (0, 0)); no
-  single delay of p0 or p90 fits all 16. The counter's own bench, with ideal clocks, meets ±¼. Not fixed:
-  the ring's tap outputs (duty 30–58 %, 0→90 spacing off 90°: review WL-6) are a suspect, not shown; the
-  next step is the calcnt bench with the ring's buffers as its clock source.
+  single delay of p0 or p90 fits all 16. The counter's own bench, with ideal clocks, meets ±¼. Cause not
+  isolated; it went away with the ring's own tap buffers for the counter (t0, t90; review WL-6, merged from
+  the quad work): the same bench then read all 8 counts within ±1 quarter (worst 0.81) and matched the Tcl
+  calibration (band 42, trim 58). The output buffers' duty (review WL-6: 30–58 %) is the likely cause, not
+  shown.
 
 ## Taps and quadrature (xschem/jarlo_obuf, jarlo_tbuf, the latch of jarlo_vcell; spice/jarlo_ring.sp taps; bench/quad)
 - **Unequal tap loads** (WL-6): p0 also clocked the prescaler and the counter, p90 the counter. The divider

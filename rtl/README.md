@@ -11,8 +11,9 @@ modes"), with two differences, both in the module's header:
 
 Its window lengths and constants are in `rtl/jarlo_pkg.sv`, the one place the benches and the model read
 them. The whole-loop bench (`bench/loop/loop.tcl`) still does the same band search and trim on short ring
-runs and drives the codes as fixed sources; the logic joined to the transistors (bench `cal`) is not built
-yet (`signoff/pending`, row `cosim`).
+runs and drives the codes as fixed sources. Bench `cal` (`bench/cal/`) runs this logic through d_cosim with
+the transistor ring, counter, tap and filter at tt, N = 16, from reset to the loop's release: band 42 and
+trim 58, as the whole-loop bench's Tcl calibration picks (row `cal_codes`).
 
 ## Sequence (reference cycles, from the package)
 

@@ -22,20 +22,23 @@ its tests in `test_cal_post.py`), so each count the logic read is printed agains
 (`cal_count_err_max_q`, quarters). The step cap is 3 ps (the ring-only runs' cap; 83 steps a period at
 4 GHz).
 
-## Result at tt (`signoff sim signoff/jarlo.toml cal --corner tt`, 24 minutes, 23 of them the d_cosim run)
+## Result at tt (`signoff sim signoff/jarlo.toml cal --corner tt`, 35 minutes, 30 of them the d_cosim run)
+
+With the ring's own tap buffers clocking the counter (t0, t90; review WL-6), as `jarlo_core` has it:
 
 | | band | trim | dC (cycles) |
 |---|---|---|---|
-| Tcl calibration (ring-only runs, 20 periods each) | 28 | 44 | 20.75 |
-| the logic through d_cosim | 28 | 46 | 20.00 (3103 − 3023 quarters) |
-| the deck's ck0 edges in the logic's windows | | (44 from this dC) | 20.87 |
+| Tcl calibration (ring-only runs, 20 periods each) | 42 | 58 | 15.64 |
+| the logic through d_cosim | 42 | 58 | 15.75 (3096 − 3033 quarters) |
+| the deck's t0 edges in the logic's windows | | | 15.78 |
 
-Row `cal_codes` is not met (cal_code_diff = 2). The band search agrees (trials 32, 16, 24, 28, 30, 29; band
-28 read exactly on target, 512 quarters). The trim differs because the counter's count and quadrants
-missed the V_B window's elapsed cycles by 4.11 quarters, a whole cycle; over the 8 windows the error was
-−1.01, −0.12, −0.03, +0.83, +1.21, −0.97, −0.62 and −4.11 quarters (`signoff/pending`: `calcnt-insitu`).
-Reset release to the loop's release: 0.94 µs (235 reference edges, `cal_us`; `cal_release_ns` 938.0).
-Probes on the side (not benches; `build/cal_probe`): the ring-only frequency at band 28 settles within
-200 ns and stays there to 1 µs (3.93712 GHz at V_A); the tap and filter give the same frequency at V_B as an
-ideal source (4.04600 GHz), also 32–224 ns after a step from V_A; the idle counter's load does not move the
-ring (3.94250 against 3.94252 GHz).
+Row `cal_codes` met: `cal_code_diff` = 0. Band trials 32, 48, 40, 44, 42, 43 (band 42 read 510 quarters
+against 512, band 43 516). Every count the logic read lies within ±1 quarter of the deck's elapsed t0
+cycles (−0.59, −0.56, +0.72, +0.79, −0.81, −0.04, +0.40, +0.29; `cal_count_err_max_q` = 0.81). Reset release
+to the loop's release: 0.94 µs (`cal_us`; `cal_release_ns` 938.0). The trim, 58 of 63, is near the top of its
+range at tt (review WL-10).
+
+An earlier run, before the tap buffers (the counter clocked by the output buffers' p0 and p90, the ring as
+it was before the merge of the quad work), picked band 28 as its Tcl calibration but trim 46 against 44:
+3 of its 8 counts missed by more than ±1 quarter (1.01, 1.21 and 4.11 quarters, the last a whole cycle in
+the V_B window) and 5 of 16 latched quadrants disagreed with the phase at en's crossing (`notes/failures.md`).
