@@ -6,7 +6,7 @@
 #     bench/lib/jarlo.tcl): band search on ring-only runs at V_M, gain at V_A and V_B, trim;
 #  2. rtl/jarlo_ctrl.sv built by Verilator into a d_cosim library (bench/cal/jarlo_cal_top.v: one input and
 #     one output vector), run in one deck with the transistor ring (one INVx4_ASAP7_75t_R on each phase),
-#     the calibration counter on ck0 and ck90, the tap and the filter, from reset to the loop's release
+#     the calibration counter on the ring's tap buffers t0 and t90 (as in jarlo_core), the tap and the filter, from reset to the loop's release
 #     (the end of trim). No pump, detector or divider: the pump is off and the other two are held until the
 #     release, so the deck stops there. The logic prints each count it reads and its codes at release.
 # Prints (name = value): cal_band, cal_trim, cal_band_tcl, cal_trim_tcl, cal_code_diff (|band - band_tcl| +
@@ -133,7 +133,7 @@ set log [jarlo::ngspice $dir $deck]
 set sim_s [expr {[clock seconds] - $t0}]
 
 # ---- 3. what the logic read and chose -------------------------------------------------------------------
-# The elapsed ring cycles of each count window in this deck, from ck0's edges (bench/cal/cal_post.py).
+# The elapsed ring cycles of each count window in this deck, from t0's edges (bench/cal/cal_post.py).
 if {[catch {exec $python [file join $root bench cal cal_post.py] [file join $dir cosim.dat] $vdd} post]} {
     puts stderr "cal: cal_post.py failed: $post"; exit 1
 }

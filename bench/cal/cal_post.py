@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 """Elapsed ring cycles in each calibration-counter window of the cal bench's d_cosim run.
 
-Reads the ngspice wrdata file (columns: t ck0 t en) and prints, for each window (en above VDD/2), one line
-`window K t_on_ns t_off_ns cycles`: the ring's 0-degree cycles between en's rising and falling crossings of
-VDD/2, from the interpolated rising crossings of ck0 (the counter's clock). Exits non-zero on a file it
+Reads the ngspice wrdata file (columns: t clk t en, clk the counter's clock, t0) and prints, for each window (en above VDD/2), one line
+`window K t_on_ns t_off_ns cycles`: the ring's cycles between en's rising and falling crossings of
+VDD/2, from the interpolated rising crossings of the clock. Exits non-zero on a file it
 cannot read or with no complete window.
 """
 import sys

@@ -7,17 +7,17 @@
 2. builds `rtl/jarlo_ctrl.sv` with Verilator into a d_cosim library (ngspice's `vlnggen`, in the run folder)
    through `jarlo_cal_top.v`, which gives d_cosim one input and one output vector and holds fdiv, late and
    the register port low; and runs one deck: the transistor ring (`spice/jarlo_ring.sp`, one
-   INVx4_ASAP7_75t_R on each phase), the calibration counter on ck0 and ck90, the tap and the filter, with
+   INVx4_ASAP7_75t_R on each phase), the calibration counter on the tap buffers t0 and t90, the tap and the filter, with
    the logic driving band, tap, counter enable and clear through 20 ps dac bridges and reading the
    counter's outputs through adc bridges at VDD/2. Reset is released at 10 ns; the deck stops 40 ns after
    the loop's release (the end of trim). There is no pump, detector or divider in this deck: the pump is
-   off and the other two are held until the release, and the divider's clock load on ck0 is absent;
+   off and the other two are held until the release, and the divider's clock load on t0 is absent;
 3. prints each count the logic read (and the frequency it implies against the ring-only run's at the same
    band and tap voltage), the logic's band and trim, the Tcl calibration's, `cal_code_diff`
    (|band − band_tcl| + |trim − trim_tcl|, row `cal_codes`, at most 0) and `cal_us` (reset release to the
    loop's release).
 
-It also writes ck0 and en and counts the ring's cycles in each window from ck0's edges (`cal_post.py`, with
+It also writes t0 (the counter's clock) and en and counts the ring's cycles in each window from t0's edges (`cal_post.py`, with
 its tests in `test_cal_post.py`), so each count the logic read is printed against the deck's own truth
 (`cal_count_err_max_q`, quarters). The step cap is 3 ps (the ring-only runs' cap; 83 steps a period at
 4 GHz).
