@@ -4,12 +4,12 @@ K {}
 V {}
 S {}
 E {}
-T {jarlo_cp: current-steering charge pump with a 6-bit trim DAC, I_cp = code * I_u, I_u = VDD/(8 R_ref).
+T {jarlo_cp: current-steering charge pump with a 7-bit trim DAC, I_cp = code * I_u, I_u = VDD/(8 R_ref).
 The dn sink is the DAC (binary NMOS units, each a two-device stack); the up source NPU is servoed by OTA2 so that the
 dummy node d equals vcp in idle: I_up = I_dn at the present vcp, and d is held at vcp. up/upb, dn/dnb steer to vcp or d;
 en low opens the vcp paths (NPEV, NNEV) and joins their inner nodes m1, m2 to the dummy d (NPED, NNED), which the servo holds
 at vcp: every node stays driven, both currents keep a full-size path, and the open switches see VDS near 0: pump off, vcp untouched.
-OTA1 forces x = vref = VDD/2 across R_ref, so I_cp R2 and VDD cancel in the loop bandwidth. 42 transistors.} 0 -380 0 0 0.3 0.3 {}
+OTA1 forces x = vref = VDD/2 across R_ref, so I_cp R2 and VDD cancel in the loop bandwidth. 45 transistors.} 0 -380 0 0 0.3 0.3 {}
 C {iopin.sym} -300 -200 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -170 0 0 {name=p2 lab=vss}
 C {iopin.sym} -300 -140 0 0 {name=p3 lab=up}
@@ -23,7 +23,8 @@ C {iopin.sym} -300 70 0 0 {name=p10 lab=trim2}
 C {iopin.sym} -300 100 0 0 {name=p11 lab=trim3}
 C {iopin.sym} -300 130 0 0 {name=p12 lab=trim4}
 C {iopin.sym} -300 160 0 0 {name=p13 lab=trim5}
-C {iopin.sym} -300 190 0 0 {name=p14 lab=vcp}
+C {iopin.sym} -300 190 0 0 {name=p15 lab=trim6}
+C {iopin.sym} -300 220 0 0 {name=p14 lab=vcp}
 C {res.sym} 100 100 0 0 {name=RA value=\{200k*rscale\} m=1}
 C {lab_pin.sym} 100 70 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 100 130 0 1 {name=l2 lab=vref}
@@ -32,10 +33,10 @@ C {res.sym} 620 100 0 0 {name=RB value=\{200k*rscale\} m=1}
 C {lab_pin.sym} 620 70 0 1 {name=l3 lab=vref}
 C {lab_pin.sym} 620 130 0 1 {name=l4 lab=vss}
 T {divider bottom, equal to RA} 660 80 0 0 0.15 0.15 {}
-C {res.sym} 1140 100 0 0 {name=RREF value=\{26.7k*rscale\} m=1}
+C {res.sym} 1140 100 0 0 {name=RREF value=\{35.8k*rscale\} m=1}
 C {lab_pin.sym} 1140 70 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} 1140 130 0 1 {name=l6 lab=x}
-T {R_ref, the filter's kind: I(M0) = VDD/(2 R_ref) = 4 I_u; 26.7k sets I_cp(40) = 120 uA at tt} 1180 80 0 0 0.15 0.15 {}
+T {R_ref, the filter's kind: I(M0) = VDD/(2 R_ref) = 4 I_u; 35.8k sets I_u = 2.4 uA at tt, which puts the N = 16 trims of tt, ss and ff inside the middle half of codes 8-127 (WL-10)} 1180 80 0 0 0.15 0.15 {}
 C {nfet.sym} 1660 100 0 0 {name=NMR0 model=nmos_lvt nfin=4 m=4}
 C {lab_pin.sym} 1680 70 0 1 {name=l7 lab=x}
 C {lab_pin.sym} 1680 130 0 1 {name=l8 lab=cm}
@@ -399,3 +400,27 @@ C {lab_pin.sym} 1060 3070 0 1 {name=l242 lab=vss}
 C {capa.sym} 1180 3040 0 0 {name=CW30 value=\{0.15f*wire\} m=1}
 C {lab_pin.sym} 1180 3010 0 1 {name=l243 lab=ob1}
 C {lab_pin.sym} 1180 3070 0 1 {name=l244 lab=vss}
+C {nfet.sym} 100 3300 0 0 {name=NMD6 model=nmos_lvt nfin=4 m=64}
+C {lab_pin.sym} 120 3270 0 1 {name=l901 lab=c6}
+C {lab_pin.sym} 120 3330 0 1 {name=l902 lab=s7}
+C {lab_pin.sym} 120 3300 0 1 {name=l903 lab=vss}
+C {lab_pin.sym} 80 3300 0 0 {name=l904 lab=nb}
+T {DAC bit 6: 64 units (the seventh bit, WL-10: codes to 127 keep the trim off its ends over the corners)} 210 3280 0 0 0.15 0.15 {}
+C {nfet.sym} 620 3300 0 0 {name=NMT6 model=nmos_lvt nfin=4 m=64}
+C {lab_pin.sym} 640 3270 0 1 {name=l905 lab=s7}
+C {lab_pin.sym} 640 3330 0 1 {name=l906 lab=vss}
+C {lab_pin.sym} 640 3300 0 1 {name=l907 lab=vss}
+C {lab_pin.sym} 600 3300 0 0 {name=l908 lab=trim6}
+T {trim switch bit 6} 730 3280 0 0 0.15 0.15 {}
+C {nfet.sym} 1140 3300 0 0 {name=NMC6 model=nmos_lvt nfin=4 m=64}
+C {lab_pin.sym} 1160 3270 0 1 {name=l909 lab=b}
+C {lab_pin.sym} 1160 3330 0 1 {name=l910 lab=c6}
+C {lab_pin.sym} 1160 3300 0 1 {name=l911 lab=vss}
+C {lab_pin.sym} 1120 3300 0 0 {name=l912 lab=nb}
+T {stack top of bit 6, as the other bits} 1250 3280 0 0 0.15 0.15 {}
+C {capa.sym} 1300 3040 0 0 {name=CW31 value=\{0.15f*wire\} m=1}
+C {lab_pin.sym} 1300 3010 0 1 {name=l913 lab=s7}
+C {lab_pin.sym} 1300 3070 0 1 {name=l914 lab=vss}
+C {capa.sym} 1420 3040 0 0 {name=CW32 value=\{0.15f*wire\} m=1}
+C {lab_pin.sym} 1420 3010 0 1 {name=l915 lab=c6}
+C {lab_pin.sym} 1420 3070 0 1 {name=l916 lab=vss}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -140 60 -140 {}
-L 4 -60 140 60 140 {}
-L 4 -60 -140 -60 140 {}
-L 4 60 -140 60 140 {}
+L 4 -60 160 60 160 {}
+L 4 -60 -140 -60 160 {}
+L 4 60 -140 60 160 {}
 L 4 -80 -120 -60 -120 {}
 B 5 -82.5 -122.5 -77.5 -117.5 {name=vdd dir=inout}
 T {vdd} -55 -125 0 0 0.15 0.15 {}
@@ -50,8 +50,11 @@ T {trim4} -55 95 0 0 0.15 0.15 {}
 L 4 -80 120 -60 120 {}
 B 5 -82.5 117.5 -77.5 122.5 {name=trim5 dir=inout}
 T {trim5} -55 115 0 0 0.15 0.15 {}
+L 4 -80 140 -60 140 {}
+B 5 -82.5 137.5 -77.5 142.5 {name=trim6 dir=inout}
+T {trim6} -55 135 0 0 0.15 0.15 {}
 L 4 60 -120 80 -120 {}
 B 5 77.5 -122.5 82.5 -117.5 {name=vcp dir=inout}
 T {vcp} 55 -125 0 1 0.15 0.15 {}
 T {@symname} -60 -160 0 0 0.2 0.2 {}
-T {@name} -60 145 0 0 0.2 0.2 {}
+T {@name} -60 165 0 0 0.2 0.2 {}

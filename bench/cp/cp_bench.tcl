@@ -18,7 +18,7 @@ set corners {
   ss {SS 125 0.665 1.2 1.2}
   ff {FF -40 0.735 0.8 0.8}
 }
-set rref 26.7e3 ;# R_ref of jarlo_cp before rscale
+set rref 35.8e3 ;# R_ref of jarlo_cp before rscale
 set cfilt [expr {17e-12 + 0.22e-12 + 0.11e-12}] ;# C2 + C1 + C3 before cscale
 
 proc header {c} {
@@ -29,7 +29,7 @@ proc header {c} {
 }
 proc trim {code vdd} {
   set s ""
-  for {set i 0} {$i < 6} {incr i} { append s "vt$i trim$i 0 [expr {($code >> $i) & 1 ? $vdd : 0}]\n" }
+  for {set i 0} {$i < 7} {incr i} { append s "vt$i trim$i 0 [expr {($code >> $i) & 1 ? $vdd : 0}]\n" }
   return $s
 }
 proc deck {tpl name map} {
@@ -50,6 +50,7 @@ proc fig {name val {fmt %.3f}} { puts [format "%-34s = $fmt" $name $val] }
 proc fail {msg} { puts stderr "cp_bench: $msg"; exit 1 }
 
 set parts [expr {[info exists env(JARLO_PARTS)] ? $env(JARLO_PARTS) : "cp caltap"}]
+set codes [expr {[info exists env(JARLO_CODES)] ? $env(JARLO_CODES) : "8 44 59 84 127"}]
 set sel_corners [expr {[llength $argv] ? $argv : [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : "tt ss ff"}]}]
 foreach c $sel_corners {
   lassign [dict get $corners $c] m t vdd rs cs
@@ -60,8 +61,9 @@ foreach c $sel_corners {
             @NET_LPF@ $netdir/jarlo_lpf.spice @CORNER@ $c]
   set cp_lk 0
   if {"cp" in $parts} {
-  # --- pump current against vcp, codes 16 40 63 ---
-  foreach code {16 40 63} {
+  # --- pump current against vcp at each code of JARLO_CODES (default: the trim range's ends and the codes the
+  #     corners' N = 16 trims use) ---
+  foreach code $codes {
     set log [deck cp_iv.sp.tpl cp_iv_${c}_$code [concat $base [list @CODE@ $code @TRIM@ [trim $code $vdd] @VCLIST@ $vcl]]]
     set pts [lines $log PT]
     if {[llength $pts] != 7} { fail "cp_iv $c code $code: [llength $pts] of 7 points (see $run/cp_iv_${c}_$code.log)" }
@@ -82,10 +84,10 @@ foreach c $sel_corners {
     set iu_code [expr {0.5 * ($imid_u + $imid_d) / $code}]
     fig cp.$c.code$code.iu_ua [expr {$iu_code * 1e6}] %.4f
     fig cp.$c.code$code.iu_rref_over_vdd [expr {$iu_code * $rref * $rs / $vdd}] %.5f
-    if {$code == 40} { fig cp.$c.idle_power_uw [expr {-[lindex $pts 3 3] * $vdd * 1e6}] %.1f }
+    if {$code == [lindex $codes 2]} { fig cp.$c.idle_power_uw [expr {-[lindex $pts 3 3] * $vdd * 1e6}] %.1f }
   }
-  # --- charge per 50 ps pulse at code 40 ---
-  set log [deck cp_pulse.sp.tpl cp_pulse_$c [concat $base [list @TRIM@ [trim 40 $vdd] @VCLIST@ [list $lo $mid $hi]]]]
+  # --- charge per 50 ps pulse at the typical trim (N = 16) ---
+  set log [deck cp_pulse.sp.tpl cp_pulse_$c [concat $base [list @TRIM@ [trim [lindex $codes 2] $vdd] @VCLIST@ [list $lo $mid $hi]]]]
   set pts [lines $log PQ]
   if {[llength $pts] != 3} { fail "cp_pulse $c: [llength $pts] of 3 points" }
   foreach p $pts tag {lo mid hi} {
@@ -98,7 +100,7 @@ foreach c $sel_corners {
     fig cp.$c.q_pair_net_fc_$tag [expr {$qb * 1e15}] %.4f
   }
   # --- en low: leakage into vcp ---
-  set log [deck cp_off.sp.tpl cp_off_$c [concat $base [list @TRIM@ [trim 63 $vdd] @VCLIST@ [list $lo $mid $hi]]]]
+  set log [deck cp_off.sp.tpl cp_off_$c [concat $base [list @TRIM@ [trim 127 $vdd] @VCLIST@ [list $lo $mid $hi]]]]
   set pts [lines $log PO]
   if {[llength $pts] != 3} { fail "cp_off $c: [llength $pts] of 3 points" }
   set lk 0

@@ -10,7 +10,7 @@ vdnb dnb 0 pwl(0 {vdd} 5n {vdd} 5.02n 0 6n 0 6.02n {vdd})
 ven en 0 {vdd}
 @TRIM@
 vcp vcp 0 0.35
-X1 vdd 0 up upb dn dnb en trim0 trim1 trim2 trim3 trim4 trim5 vcp jarlo_cp
+X1 vdd 0 up upb dn dnb en trim0 trim1 trim2 trim3 trim4 trim5 trim6 vcp jarlo_cp
 .control
 foreach vc @VCLIST@
   alter vcp dc = $vc

@@ -9,7 +9,7 @@ vdnb dnb 0 pwl(0 {vdd} 20n {vdd} 20.02n 0)
 ven en 0 0
 @TRIM@
 vcp vcp 0 0.35
-X1 vdd 0 up upb dn dnb en trim0 trim1 trim2 trim3 trim4 trim5 vcp jarlo_cp
+X1 vdd 0 up upb dn dnb en trim0 trim1 trim2 trim3 trim4 trim5 trim6 vcp jarlo_cp
 .control
 foreach vc @VCLIST@
   alter vcp dc = $vc

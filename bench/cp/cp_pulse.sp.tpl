@@ -9,7 +9,7 @@ vdnb dnb 0 pwl(0 {vdd} 6n {vdd} 6.01n 0 6.06n 0 6.07n {vdd} 10n {vdd} 10.01n 0 1
 ven en 0 {vdd}
 @TRIM@
 vcp vcp 0 0.35
-X1 vdd 0 up upb dn dnb en trim0 trim1 trim2 trim3 trim4 trim5 vcp jarlo_cp
+X1 vdd 0 up upb dn dnb en trim0 trim1 trim2 trim3 trim4 trim5 trim6 vcp jarlo_cp
 .control
 foreach vc @VCLIST@
   alter vcp dc = $vc
