@@ -30,12 +30,14 @@ the rule is in the logic's description.
 3. ``late`` blind to a divider that leads
 -----------------------------------------
 
-*Held* for the plan's detector (up or dn sampled at ref + Tref/4). ``jarlo_pfd`` now starts a delay of about
+*Held* for the plan's detector (up or dn sampled at ref + Tref/4). ``jarlo_pfd`` starts a delay of about
 Tref/4 at each output's own rising edge (up at ref, dn at fdiv) and ORs the two samples, so a lead and a lag
-are flagged alike. The detector bench (``bench/pfd/pfd.tcl``) shows, for leads and lags of 0.5, 1.2, 2 and
-2.8 ns: no flag at 0.5 ns at any corner; flags at 1.2, 2 and 2.8 ns both ways at tt and ff; at ss the
-delay is 1.5 ns, so 1.2 ns is not flagged (2 and 2.8 ns are). Still open for the slow corner:
-``review2-3`` on the pending list.
+are flagged alike. Its first delay was an RC ramp, 1.5 ns at ss (rscale and cscale both 1.2), so 1.2 ns was not
+flagged there. The ramp is now a capacitor C_L discharged by the detector's reference-locked bias
+I_u = f_ref C_sc (VDD - V_GS0) into a detector of the diode's kind, so the delay is about (C_L/C_sc) T_ref at
+every corner. The detector's block bench (``bench/pfd/pfd_block.tcl``, ``signoff sim -j 1 signoff/jarlo.toml
+pfdblk --corner C``) flags 1.2 ns leads and lags and not 0.5 ns ones at tt, ss and ff, each at -40 and 125 °C
+(row ``pfd_late``): fixed.
 
 4. Count and latched quadrant a whole cycle apart
 -------------------------------------------------

@@ -49,7 +49,7 @@ C {lab_pin.sym} 120 330 0 1 {name=l12 lab=s0}
 C {lab_pin.sym} 120 300 0 1 {name=l13 lab=vss}
 C {lab_pin.sym} 80 300 0 0 {name=l14 lab=nb}
 T {master: 4 DAC units, so I_u = I(M0)/4; nfin 4 a unit keeps it near weak inversion (low Vdsat)} 210 280 0 0 0.15 0.15 {}
-C {nfet.sym} 620 300 0 0 {name=NMS0 model=nmos_lvt nfin=4 m=4}
+C {nfet.sym} 620 300 0 0 {name=NMS0 model=nmos_rvt nfin=4 m=4}
 C {lab_pin.sym} 640 270 0 1 {name=l15 lab=s0}
 C {lab_pin.sym} 640 330 0 1 {name=l16 lab=vss}
 C {lab_pin.sym} 640 300 0 1 {name=l17 lab=vss}
@@ -123,37 +123,37 @@ C {lab_pin.sym} 640 930 0 1 {name=l60 lab=s6}
 C {lab_pin.sym} 640 900 0 1 {name=l61 lab=vss}
 C {lab_pin.sym} 600 900 0 0 {name=l62 lab=nb}
 T {DAC bit 5: 32 units} 730 880 0 0 0.15 0.15 {}
-C {nfet.sym} 1140 900 0 0 {name=NMT0 model=nmos_lvt nfin=4 m=1}
+C {nfet.sym} 1140 900 0 0 {name=NMT0 model=nmos_rvt nfin=4 m=1}
 C {lab_pin.sym} 1160 870 0 1 {name=l63 lab=s1}
 C {lab_pin.sym} 1160 930 0 1 {name=l64 lab=vss}
 C {lab_pin.sym} 1160 900 0 1 {name=l65 lab=vss}
 C {lab_pin.sym} 1120 900 0 0 {name=l66 lab=trim0}
-T {trim switch bit 0, full VGS: few mV drop, adds degeneration} 1250 880 0 0 0.15 0.15 {}
-C {nfet.sym} 1660 900 0 0 {name=NMT1 model=nmos_lvt nfin=4 m=2}
+T {trim switch bit 0, full VGS: few mV drop, adds degeneration; rvt: an off switch leaks little at 125 C} 1250 880 0 0 0.15 0.15 {}
+C {nfet.sym} 1660 900 0 0 {name=NMT1 model=nmos_rvt nfin=4 m=2}
 C {lab_pin.sym} 1680 870 0 1 {name=l67 lab=s2}
 C {lab_pin.sym} 1680 930 0 1 {name=l68 lab=vss}
 C {lab_pin.sym} 1680 900 0 1 {name=l69 lab=vss}
 C {lab_pin.sym} 1640 900 0 0 {name=l70 lab=trim1}
 T {trim switch bit 1, scaled with its bit} 1770 880 0 0 0.15 0.15 {}
-C {nfet.sym} 100 1100 0 0 {name=NMT2 model=nmos_lvt nfin=4 m=4}
+C {nfet.sym} 100 1100 0 0 {name=NMT2 model=nmos_rvt nfin=4 m=4}
 C {lab_pin.sym} 120 1070 0 1 {name=l71 lab=s3}
 C {lab_pin.sym} 120 1130 0 1 {name=l72 lab=vss}
 C {lab_pin.sym} 120 1100 0 1 {name=l73 lab=vss}
 C {lab_pin.sym} 80 1100 0 0 {name=l74 lab=trim2}
 T {trim switch bit 2} 210 1080 0 0 0.15 0.15 {}
-C {nfet.sym} 620 1100 0 0 {name=NMT3 model=nmos_lvt nfin=4 m=8}
+C {nfet.sym} 620 1100 0 0 {name=NMT3 model=nmos_rvt nfin=4 m=8}
 C {lab_pin.sym} 640 1070 0 1 {name=l75 lab=s4}
 C {lab_pin.sym} 640 1130 0 1 {name=l76 lab=vss}
 C {lab_pin.sym} 640 1100 0 1 {name=l77 lab=vss}
 C {lab_pin.sym} 600 1100 0 0 {name=l78 lab=trim3}
 T {trim switch bit 3} 730 1080 0 0 0.15 0.15 {}
-C {nfet.sym} 1140 1100 0 0 {name=NMT4 model=nmos_lvt nfin=4 m=16}
+C {nfet.sym} 1140 1100 0 0 {name=NMT4 model=nmos_rvt nfin=4 m=16}
 C {lab_pin.sym} 1160 1070 0 1 {name=l79 lab=s5}
 C {lab_pin.sym} 1160 1130 0 1 {name=l80 lab=vss}
 C {lab_pin.sym} 1160 1100 0 1 {name=l81 lab=vss}
 C {lab_pin.sym} 1120 1100 0 0 {name=l82 lab=trim4}
 T {trim switch bit 4} 1250 1080 0 0 0.15 0.15 {}
-C {nfet.sym} 1660 1100 0 0 {name=NMT5 model=nmos_lvt nfin=4 m=32}
+C {nfet.sym} 1660 1100 0 0 {name=NMT5 model=nmos_rvt nfin=4 m=32}
 C {lab_pin.sym} 1680 1070 0 1 {name=l83 lab=s6}
 C {lab_pin.sym} 1680 1130 0 1 {name=l84 lab=vss}
 C {lab_pin.sym} 1680 1100 0 1 {name=l85 lab=vss}
@@ -211,19 +211,19 @@ C {lab_pin.sym} 120 1730 0 1 {name=l118 lab=a}
 C {lab_pin.sym} 120 1700 0 1 {name=l119 lab=vdd}
 C {lab_pin.sym} 80 1700 0 0 {name=l120 lab=upb}
 T {up to vcp: 64 fins, under 10 mV at high vcp, a cascode at low vcp} 210 1680 0 0 0.15 0.15 {}
-C {pfet.sym} 620 1700 0 0 {name=NPEV model=pmos_lvt nfin=4 m=16}
+C {pfet.sym} 620 1700 0 0 {name=NPEV model=pmos_lvt nfin=4 m=32}
 C {lab_pin.sym} 640 1670 0 1 {name=l121 lab=vcp}
 C {lab_pin.sym} 640 1730 0 1 {name=l122 lab=m1}
 C {lab_pin.sym} 640 1700 0 1 {name=l123 lab=vdd}
 C {lab_pin.sym} 600 1700 0 0 {name=l124 lab=enb}
-T {enable in the up path: lvt, its off leakage into vcp is what en low leaves} 730 1680 0 0 0.15 0.15 {}
+T {enable in the up path: lvt, 128 fins (a small drop at the window's ends); its off leakage into vcp is what en low leaves} 730 1680 0 0 0.15 0.15 {}
 C {pfet.sym} 1140 1700 0 0 {name=NPSD model=pmos_slvt nfin=4 m=16}
 C {lab_pin.sym} 1160 1670 0 1 {name=l125 lab=m3}
 C {lab_pin.sym} 1160 1730 0 1 {name=l126 lab=a}
 C {lab_pin.sym} 1160 1700 0 1 {name=l127 lab=vdd}
 C {lab_pin.sym} 1120 1700 0 0 {name=l128 lab=up}
 T {up to the dummy: matches NPSV} 1250 1680 0 0 0.15 0.15 {}
-C {pfet.sym} 1660 1700 0 0 {name=NPDD model=pmos_lvt nfin=4 m=16}
+C {pfet.sym} 1660 1700 0 0 {name=NPDD model=pmos_lvt nfin=4 m=32}
 C {lab_pin.sym} 1680 1670 0 1 {name=l129 lab=d}
 C {lab_pin.sym} 1680 1730 0 1 {name=l130 lab=m3}
 C {lab_pin.sym} 1680 1700 0 1 {name=l131 lab=vdd}
@@ -241,19 +241,19 @@ C {lab_pin.sym} 640 1930 0 1 {name=l138 lab=m2}
 C {lab_pin.sym} 640 1900 0 1 {name=l139 lab=vss}
 C {lab_pin.sym} 600 1900 0 0 {name=l140 lab=dn}
 T {dn from vcp: 48 fins, under 10 mV at low vcp, a cascode at high vcp} 730 1880 0 0 0.15 0.15 {}
-C {nfet.sym} 1140 1900 0 0 {name=NNEV model=nmos_lvt nfin=4 m=12}
+C {nfet.sym} 1140 1900 0 0 {name=NNEV model=nmos_lvt nfin=4 m=24}
 C {lab_pin.sym} 1160 1870 0 1 {name=l141 lab=m2}
 C {lab_pin.sym} 1160 1930 0 1 {name=l142 lab=vcp}
 C {lab_pin.sym} 1160 1900 0 1 {name=l143 lab=vss}
 C {lab_pin.sym} 1120 1900 0 0 {name=l144 lab=en}
-T {enable in the dn path: lvt for low off leakage} 1250 1880 0 0 0.15 0.15 {}
+T {enable in the dn path: lvt for low off leakage, 96 fins for a small drop at VC_LO} 1250 1880 0 0 0.15 0.15 {}
 C {nfet.sym} 1660 1900 0 0 {name=NNSD model=nmos_slvt nfin=4 m=12}
 C {lab_pin.sym} 1680 1870 0 1 {name=l145 lab=b}
 C {lab_pin.sym} 1680 1930 0 1 {name=l146 lab=m4}
 C {lab_pin.sym} 1680 1900 0 1 {name=l147 lab=vss}
 C {lab_pin.sym} 1640 1900 0 0 {name=l148 lab=dnb}
 T {dn from the dummy: matches NNSV} 1770 1880 0 0 0.15 0.15 {}
-C {nfet.sym} 100 2100 0 0 {name=NNDD model=nmos_lvt nfin=4 m=12}
+C {nfet.sym} 100 2100 0 0 {name=NNDD model=nmos_lvt nfin=4 m=24}
 C {lab_pin.sym} 120 2070 0 1 {name=l149 lab=m4}
 C {lab_pin.sym} 120 2130 0 1 {name=l150 lab=d}
 C {lab_pin.sym} 120 2100 0 1 {name=l151 lab=vss}
@@ -406,7 +406,7 @@ C {lab_pin.sym} 120 3330 0 1 {name=l902 lab=s7}
 C {lab_pin.sym} 120 3300 0 1 {name=l903 lab=vss}
 C {lab_pin.sym} 80 3300 0 0 {name=l904 lab=nb}
 T {DAC bit 6: 64 units (the seventh bit, WL-10: codes to 127 keep the trim off its ends over the corners)} 210 3280 0 0 0.15 0.15 {}
-C {nfet.sym} 620 3300 0 0 {name=NMT6 model=nmos_lvt nfin=4 m=64}
+C {nfet.sym} 620 3300 0 0 {name=NMT6 model=nmos_rvt nfin=4 m=64}
 C {lab_pin.sym} 640 3270 0 1 {name=l905 lab=s7}
 C {lab_pin.sym} 640 3330 0 1 {name=l906 lab=vss}
 C {lab_pin.sym} 640 3300 0 1 {name=l907 lab=vss}

@@ -10,11 +10,17 @@ Rrefs refs ref 200
 Vfdiv fdiv 0 PWL(@FDIV@)
 Vrst rst 0 PWL(@RST@)
 Xpfd vdd vss ref fdiv rst up upb dn dnb late jarlo_pfd
-* loads: the pump's switch gates (about 0.5 fF each) and the logic's input on late
-Cup up 0 0.5f
-Cupb upb 0 0.5f
-Cdn dn 0 0.5f
-Cdnb dnb 0 0.5f
+* loads: the pump itself (its switch gates), at the typical N = 16 trim 59, vcp at mid-window; the logic's input on late
+Vtr0 trim0 0 {vdd}
+Vtr1 trim1 0 {vdd}
+Vtr2 trim2 0 0
+Vtr3 trim3 0 {vdd}
+Vtr4 trim4 0 {vdd}
+Vtr5 trim5 0 {vdd}
+Vtr6 trim6 0 0
+Ven en 0 {vdd}
+Vcp vcp 0 {vdd/2}
+Xcp vdd vss up upb dn dnb en trim0 trim1 trim2 trim3 trim4 trim5 trim6 vcp jarlo_cp
 Clate late 0 0.5f
 .options method=trap
 * the detector's dynamic nodes (between two off devices in DC) leave the operating point singular at ff -40 C:

@@ -3,7 +3,9 @@
 #
 # Usage (from the repository root, after `make netlist`):
 #   tclsh bench/pfd/pfd.tcl ?corner ...?        corners of tt ss ff (default: all three)
-# Environment: JARLO_PFD_DIR run folder (default /tmp/jarlo_pfd/run), JARLO_WIRE wire-load factor (default 1).
+# Environment: JARLO_PFD_DIR run folder (default build/run/pfd), JARLO_WIRE wire-load factor (default 1).
+# The detector drives the real pump (jarlo_cp at the typical trim, vcp at mid-window); ref and fdiv toggle together
+# for 58 ns while rst is held, so the reference-locked bias of the reset delay and of late has settled.
 # Under the sign-off tool (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER set) it runs that one
 # corner through the tool's header and netlist.
 #
@@ -28,8 +30,9 @@ source [file join $root bench lib jarlo.tcl]
 
 set tref 4e-9
 set tedge 20e-12
-set t0 4e-9          ;# first reference rising edge (after rst, and after the first divider edge of a 2.8 ns lead)
-set trel 1e-9        ;# rst released (except in the rst run)
+set t0 64e-9         ;# first measured reference rising edge (after rst, and after the first divider edge of a 2.8 ns lead)
+set trel 60e-9       ;# rst released (except in the rst run)
+set tsettle 2e-9     ;# ref and fdiv run together from here while rst is held: the reference-locked bias settles
 
 array set corner_def {
     tt {TT 0.700 25 1.0}
@@ -74,6 +77,14 @@ proc ref_edges {n} {
     global t0 tref
     set out {}
     for {set k 0} {$k < $n} {incr k} { lappend out [expr {$t0 + $k*$tref}] }
+    return $out
+}
+
+# Edges of both inputs while rst is held (the detector's bias is locked to the reference and settles on them).
+proc settle_edges {} {
+    global tsettle tref trel
+    set out {}
+    for {set t $tsettle} {$t < $trel - 1e-9} {set t [expr {$t + $tref}]} { lappend out $t }
     return $out
 }
 
@@ -125,8 +136,9 @@ proc run_corner {corner hdr nl dir vdd} {
     set p0 [format %.6e [lindex $rises 3]]; set p1 [format %.6e [lindex $rises 7]]
     lappend meas "meas tran ivdd avg i(vdd) from=$p0 to=$p1"
     lappend meas "meas tran late_max max v(late) from=$p0 to=$p1"
+    set pre [settle_edges]
     set deck [write_deck $dir lock_$corner "lock at $corner" $hdr $nl \
-        [pwl_clock $rises [expr {$tref/2 - 20e-12}] $vdd] [pwl_clock $rises [expr {$tref/2 - 20e-12}] $vdd] \
+        [pwl_clock [concat $pre $rises] [expr {$tref/2 - 20e-12}] $vdd] [pwl_clock [concat $pre $rises] [expr {$tref/2 - 20e-12}] $vdd] \
         [pwl_rst $trel $vdd] [expr {$t0 + $nc*$tref}] $meas]
     set m [meas_values [jarlo::ngspice $dir $deck]]
     set wu {}; set wd {}; set pku {}; set pkd {}
@@ -163,7 +175,7 @@ proc run_corner {corner hdr nl dir vdd} {
         lappend meas "meas tran iu_$i integ v(up) from=$a to=$b" "meas tran id_$i integ v(dn) from=$a to=$b"
     }
     set deck [write_deck $dir gain_$corner "gain at $corner" $hdr $nl \
-        [pwl_clock $rises [expr {$tref/2 - 20e-12}] $vdd] [pwl_clock $frises 1e-9 $vdd] \
+        [pwl_clock [concat $pre $rises] [expr {$tref/2 - 20e-12}] $vdd] [pwl_clock [concat $pre $frises] 1e-9 $vdd] \
         [pwl_rst $trel $vdd] [expr {$t0 + $nc*$tref}] $meas]
     set m [meas_values [jarlo::ngspice $dir $deck]]
     set xs {}; set ys {}
@@ -201,7 +213,7 @@ proc run_corner {corner hdr nl dir vdd} {
             lappend meas "meas tran td_int trig v(dn) val=$h rise=1 td=$a targ v(xpfd.bdd) val=$h fall=1 td=$a"
         }
         set deck [write_deck $dir ${nm}_$corner "$nm at $corner" $hdr $nl \
-            [pwl_clock $rises [expr {$tref/2 - 20e-12}] $vdd] [pwl_clock $frises 0.5e-9 $vdd] \
+            [pwl_clock [concat $pre $rises] [expr {$tref/2 - 20e-12}] $vdd] [pwl_clock [concat $pre $frises] 0.5e-9 $vdd] \
             [pwl_rst $trel $vdd] [expr {$t6 + 0.1e-9}] $meas]
         set log [jarlo::ngspice $dir $deck]
         set m [meas_values $log]
@@ -224,7 +236,7 @@ proc run_corner {corner hdr nl dir vdd} {
                    "meas tran rst_late_max max v(late) from=$a to=$b" \
                    "meas tran late_after find v(late) at=[format %.6e [lindex $rises 8]]"]
     set deck [write_deck $dir rst_$corner "rst at $corner" $hdr $nl \
-        [pwl_clock $rises [expr {$tref/2 - 20e-12}] $vdd] [pwl_clock $frises 1e-9 $vdd] \
+        [pwl_clock [concat $pre $rises] [expr {$tref/2 - 20e-12}] $vdd] [pwl_clock [concat $pre $frises] 1e-9 $vdd] \
         [pwl_rst $trst $vdd] [expr {[lindex $rises 8] + 0.1e-9}] $meas]
     set m [meas_values [jarlo::ngspice $dir $deck]]
     lappend res rst_up_max_v [need $m rst_up_max] rst_dn_max_v [need $m rst_dn_max] rst_late_max_v [need $m rst_late_max]
@@ -246,10 +258,16 @@ if {[info exists env(SIGNOFF_HEADER)] && [info exists env(SIGNOFF_CORNER)]} {
     set dir $env(SIGNOFF_DIR); file mkdir $dir
     set jobs [list [list $env(SIGNOFF_CORNER) $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $env(SIGNOFF_VDD)]]
 } else {
-    set dir [expr {[info exists env(JARLO_PFD_DIR)] ? $env(JARLO_PFD_DIR) : "/tmp/jarlo_pfd/run"}]
+    set dir [file normalize [expr {[info exists env(JARLO_PFD_DIR)] ? $env(JARLO_PFD_DIR) : [file join $root build run pfd]}]]
     file mkdir $dir
-    set nl [file join $root build xschem jarlo_pfd.spice]
-    if {![file exists $nl]} { puts stderr "pfd: $nl is missing: run `make netlist` first"; exit 2 }
+    set nl [file join $dir pfd_cells.spice]
+    set f [open $nl w]
+    foreach cell {jarlo_pfd jarlo_cp} {
+        set c [file join $root build xschem $cell.spice]
+        if {![file exists $c]} { puts stderr "pfd: $c is missing: run `make netlist` first"; exit 2 }
+        puts $f ".include $c"
+    }
+    close $f
     set corners [expr {$argc ? $argv : {tt ss ff}}]
     set jobs {}
     foreach c $corners {

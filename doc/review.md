@@ -10,7 +10,7 @@ finding is also on `signoff/pending`. The cases of the second review of the plan
 | DR-1 | Loop gain short by 2π | `bench/behavioural/size_loop.py` sizes I_cp·R2 = 2π·N·f_c/Kvco; behavioural loop (`bench/behavioural/behav.tcl`); the whole-loop bench's trim (`rtl/jarlo_pkg.sv` TRIM_K) | behavioural, tt: I_cp·R2 = 1.33 V at 0.5 GHz/V, crossover 6.50 MHz, sampled −3 dB 8.9 MHz, locks with 0.5 ps. The model's bandwidth at every point: not built yet |
 | DR-2 | Budgets written for the continuous loop | sampled-loop model in `size_loop.py` checked against a time-domain convolution (1e-10) and the behavioural transient step (within 1.5 %) | the sampled −3 dB is 1.37·f_c here (not 1.5·f_c): TRIM_K now aims at f_c = 7.3 MHz. The model_match row: not built yet |
 | DR-3 | C3 in parallel with C1 flattens the phase peak | `size_loop.py` filter rules on `xschem/jarlo_lpf.sch` values | C2/(C1+C3) = 51.5, C3/C1 = 0.5, R3C3 pole 31.8·f_c, PM 72.1° (sampled, behavioural). Model PM at every point: not built yet |
-| DR-4 | Lock detector not buildable; fdiv sampled on its own edge | `jarlo_pfd` `late` (own delay from each output's edge); `bench/pfd/pfd.tcl` | `late` low at 0.5 ns, high at 1.2/2/2.8 ns leads and lags at tt and ff; at ss 1.2 ns not flagged (delay 1.5 ns). The logic's slip counter and its bench: not built yet |
+| DR-4 | Lock detector not buildable; fdiv sampled on its own edge | `jarlo_pfd` `late` (own delay from each output's edge); `bench/pfd/pfd.tcl` | `late` low at 0.5 ns, high at 1.2 ns leads and lags at tt, ss and ff, each at −40 and 125 °C (block bench `pfdblk`, row pfd_late; the delay is now locked to the reference period, see WL-7). The logic's slip counter and its bench: not built yet |
 | DR-5 | Pump runs during calibration; the tap cannot reach C2 | `jarlo_cp` `en` and `jarlo_caltap` driving vcp and vc2; `bench/cp/cp_bench.tcl` | tap settles the filter to 1 % in 18.4 / 27.7 / 11.3 ns (tt/ss/ff, limit 32); pump leakage with `en` low 0.08 / 0.74 / 0.15 nA; tap off leakage 0.47 / 1.38 / 0.80 nA. The whole loop starts from the tap's V_M (the whole-loop deck solves its operating point with the tap at V_M: vcp = 350.02 mV at tt). Whole-loop cold start: not built yet |
 | DR-6 | Lock can land at the window's edge | 6-bit band DAC; the whole-loop bench's band choice (nearest measured code on each side); `osc` prints the local slope error; `loop` prints vctrl_from_vm_mv | The whole-loop bench chooses the band nearest the target on either side (tt: band 28, ss: 42, ff: 14 for N = 16); its vctrl_from_vm_mv is not yet measured, since the whole-loop run aborts (see DR-11). Local slope error 64.6 % at band 32, tt (owed ±8 %): not met. Model's lock-point distance: not built yet |
 | DR-7 | Range judged at the window ends, band search at V_M | `osc` bench, rows cal_range_low and cal_range_high | ring second pass, osc bench: at V_M the bands span 2.278–5.508 GHz at tt and 1.905–4.604 GHz at ss 125 °C rscale 1.2 (both rows met there); a quick check at ss −40 °C rscale 1.2 gives 4.09 GHz at band 63 (cal_range_high not met there). In the last sign-off run all 12 osc runs passed the bench's 20-minute limit, so these rows have no sign-off figure yet (signoff/pending) |
@@ -20,3 +20,5 @@ finding is also on `signoff/pending`. The cases of the second review of the plan
 | DR-11 | Run time does not fit CI | fingers as `m` in every leaf; the whole-loop run's cost (README) | not met: the whole core is 459 transistor instances (plus 32 in the four INVx4 loads); at a 5 ps step it costs 3.0–5.6 s a simulated ns at tt on the shared machine (50–95 min for the 1.017 µs run, against 40), and ngspice aborts it (timestep too small) at a divider edge meeting a reference edge: at 68.9 ns at tt, at 0.09 ns at ff. At a 2 ps step the swap bench's transistor divider stage ran clean, at about 3.5 CPU s a ns for 214 instances. The idle calibration counter was gated (it had cost a third of the run) |
 | DR-12 | Quadrature under 15 mV on every device | the quad bench (32 seeds) | not built yet; `jarlo_obuf`'s first stage still has one finger |
 | DR-13 | Settling and cold start | behavioural loop's settling; the whole loop's lock time | behavioural, tt: 100 ppm in 136–143 reference cycles (budget 190); the whole transistor loop: not yet measured (aborts, see DR-11); the swap bench with transistor detector, pump, filter and tap locks at tt in 240–284 ns (`notes/swap.md`). Model lock time: not built yet |
+| WL-7 | Detector reset pulse outside 40–60 ps at the temperature ends; `late` blind to 1.2 ns at ss | `jarlo_pfd` with its reset delay and `late` ramp locked to the reference period (switched capacitor C_sc into a diode, starved stages and detectors of the diode's kind); block bench `pfdblk` (the detector into the real pump), rows pfd_pulse_min, pfd_pulse_max, pfd_full_swing, pfd_paths, pfd_late at tt, ss, ff and −40/125 °C: `signoff sim -j 1 signoff/jarlo.toml pfdblk --corner C` | met at all six points: zero-error pulses (up, dn, upb, dnb) 45.3–50.6 ps at tt, 50.5–58.3 ps at ss, 42.6–48.8 ps at ff, full swing at the pump's gates; ref→up against fdiv→dn within 0.83 ps; `late` low after 0.5 ns and high after 1.2 ns errors, leads and lags (second review, case 3). Doubled wire: see `signoff/pending` (wire2). The model's spur and pump noise with these pulses: not built yet (the model bench) |
+| WL-10 | Gain trim at its top code at ss | `jarlo_cp` with a seventh trim bit (trim6, 64 units) and R_ref 35.8 kΩ (I_u 2.42 µA at tt); `rtl/jarlo_pkg.sv` TRIM_MIN 8, TRIM_MAX 127, TRIM_K_X16 1224; block bench `cpblk` (rows cp_bit_weight, cp_code_current, cp_updn_match, cp_compliance) | from the loop bench's N = 16 Kvco (0.515, 0.380, 0.663 GHz/V at tt, ss 125 °C, ff −40 °C) the package gives trims 59, 84 and 44, inside 37.75–97.25 (a quarter of the range from either end). Measured I_u 2.44 µA at tt, 1.92 at ss, 3.20–3.22 at ff (I_u·R_ref/VDD 0.1240–0.1253); bit weights within 0.26 LSB but 0.59 at ff 125 °C; current at codes 38/59/97 within 1.98 % of code·I_u; up/dn within 4.4 %. Compliance over VC_LO–VC_HI **not met** at 125 °C and at ff (5.07–6.69 %, the dn sink's headroom at VC_LO). The trim at every corner, temperature, R end, ratio and band (the model bench): not built yet |

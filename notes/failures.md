@@ -57,6 +57,22 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
 - **"Timestep too small" at the tap's sel inputs** with 20 ps ideal edges on both bits at once: the bench
   now steps sel with 100 ps edges, as the logic's flops would.
 - **A NAND's internal node floated at sel 3.** Replaced by a pass-gate mux.
+- **Gain trim at its top code at ss (design review WL-10)**: with I_u = 3.24 µA the loop bench's N = 16 trims
+  were 33 (ff −40 °C), 44 (tt) and 62.8 → 63 (ss 125 °C) of 16–63, so ss −40 °C and the lower-gain bands
+  clamp; six bits cannot hold a 1.9:1 spread inside the middle half of the range with codes above 33 (the
+  ±1.5 % trim step). Fix: a seventh bit trim6 (64 units, after trim5: a port the architecture does not list),
+  R_ref 26.7 → 35.8 kΩ (I_u 2.42 µA at tt), TRIM_MIN 8, TRIM_MAX 127, TRIM_K_X16 1224: trims 44 / 59 / 84,
+  inside 37.75–97.25.
+- **An off trim bit leaked half a unit at 125 °C** (bit 0 read 1.55 units at tt 125 °C; 256 lvt fins of off
+  switches in the seventh bit). Fix: rvt trim switches (and their always-on copy in the master): 1.09 units.
+- **The block bench's operating point failed at tt −40 °C for codes 1 and 4** (nodes between off switches and
+  the DAC with no DC path). Fix: `gshunt` 1e-9 in that deck (0.35 nA at mid-window against 2.4 µA a unit).
+- **Compliance over VC_LO–VC_HI misses ±5 % when hot and at ff** (`cpblk`: 5.18–5.70 % at tt 125 °C, 5.07 % at
+  ss 125 °C, 5.16 % at ff −40 °C, 6.69 % at ff 125 °C; 3.8–4.8 % at tt and ss −40 °C): both currents fall at
+  VC_LO, where the dn sink (enable, switch and two-device DAC unit) runs out of headroom; the up source follows
+  it through the servo. Doubling the enable devices (96 n, 128 p fins) took tt 125 °C from 6.57 to 5.70 %.
+  Open: the DAC unit needs more output resistance at low drain voltage (a cascode held at the master's drain
+  voltage, or longer units with more fins).
 
 ## Ring (xschem/jarlo_vcell, jarlo_banddac, jarlo_ptat; spice/jarlo_ring.sp; bench/osc)
 - **Cross-coupled load with an ideal tail source**: no DC path, the tail went negative. Transistor sinks only.
@@ -81,8 +97,33 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   1 → 2 fins.
 - **Operating point NaN at every corner**: dynamic nodes between two off transistors. A shunt to ground
   (the detector bench uses gshunt, the whole loop rshunt).
-- **Open**: `late`'s delay is 0.63 / 1.00 / 1.50 ns (ff / tt / ss), so a 1.2 ns error is not flagged at ss; the
-  pulse is 69–76 ps with doubled wire at tt and ss (limit 60 ps).
+- **`late`'s delay was 0.63 / 1.00 / 1.50 ns (ff / tt / ss)**, so a 1.2 ns error was not flagged at ss (second
+  review, case 3); the pulse was 69–76 ps with doubled wire at tt and ss (limit 60 ps). Both fixed below.
+- **Reset pulse 122 ps at ss −40 °C and 32.7 ps at ff 125 °C** (design review WL-7): the Vt-limited pull-up
+  (overdrive VDD − 2|Vtp|) runs in subthreshold at ss −40 °C; and the bench loaded the outputs with 0.5 fF while
+  the pump's switch gates are 48–64 fins. Fix: a reset delay locked to the reference period (below); the
+  detector bench and the new block bench `pfdblk` load the detector with the real pump.
+- **No device-only delay fits 40–60 ps (a ratio of 1.5) over the six corner and temperature points.** FO3
+  inverter chains, ss 125 °C against ff −40 °C (hot is slower for every flavour in these models): slvt
+  8.84 / 5.78 ps = 1.53, lvt 1.60, rvt 1.72, sram 1.85. A resistor or capacitor in the delay moves with
+  rscale and cscale, which the corners set high at ss and low at ff, so it adds to the spread. Fix: the part of
+  the pulse that must not move is C_R/(16 C_sc)·T_ref, made by a switched capacitor clocked by ref.
+- **A switched capacitor emptied into a PMOS diode tracked poorly** (starved share 14.9 ps at ff 125 °C to
+  22.9 ps at ss −40 °C): I_u = f·C_sc·(VDD − V_SG) and the ramp's threshold is VDD/2, so the ratio moves with
+  V_SG (the diode node 0.35 V at ss −40 °C, 0.48 V at ff 125 °C). An OTA holding the node at VDD/2 did not
+  settle in 60 ns (it slews 1 µA into 1 pF) and was dropped. Fix: C_sc charged to VDD and emptied into an
+  NMOS diode (I_u = f·C_sc·(VDD − V_GS0)); the ramps discharge from VDD and their detectors are strong n
+  devices of the diode's kind, whose threshold follows V_GS0, so the swing to the threshold follows
+  VDD − V_GS0 too (starved share 23.5–26.3 ps over ff −40 °C to ss 125 °C in the exploration deck).
+- **ref→up and fdiv→dn differed by 4–6 ps into the pump**: up drives 64 p fins (NPSD), dn 48 n fins (NNSV).
+  Fix: equal 8-fin drivers on both sides and a 16-fin p dummy on dn and on dnb: 0.04–0.83 ps at every corner
+  and temperature end (`pfdblk`).
+- **The reset AND waited for the big output drivers** (up-rise to rn-fall 14 ps at ss 125 °C when it took yb,
+  the drivers' input). Fix: its own 2-fin tap inverters (au, ad) on the flops' outputs.
+- Result (`signoff sim -j 1 signoff/jarlo.toml pfdblk --corner C`, at −40 and 125 °C): the twelve zero-error
+  pulses (up, dn, upb, dnb) span 45.3–50.6 ps at tt, 50.5–58.3 ps at ss, 42.6–48.8 ps at ff; full swing at
+  the pump; paths within 0.83 ps; `late` low after 0.5 ns and high after 1.2 ns errors, leads and lags, at all
+  six points.
 
 ## Divider (xschem/jarlo_presc, jarlo_divcnt; spice/jarlo_div.sp; bench/div)
 - **The prescaler cannot be held in a known state with the five planned ports**: its flops are dynamic and
