@@ -2,15 +2,16 @@
 # Charge pump, loop filter and calibration tap bench: writes one ngspice deck per corner and test from the templates
 # beside this script, runs it, and prints `name = value` figures. Usage:
 #   tclsh cp_bench.tcl ?corner ...?          (tt ss ff; default all three)
-# Environment: JARLO_RUN (run folder, default /tmp/jarlo_cp/run), JARLO_NETDIR (leaf netlists, default build/xschem),
+# Environment: JARLO_RUN (run folder, default build/run/cp), JARLO_NETDIR (leaf netlists, default build/xschem),
 # SIGNOFF_HEADER / SIGNOFF_CORNER (sign-off: one corner, its header file), JARLO_PARTS (default "cp caltap": the pump's
 # benches, the tap's benches).
 set here [file dirname [file normalize [info script]]]
 set root [file normalize $here/../..]
-set run [expr {[info exists env(JARLO_RUN)] ? $env(JARLO_RUN) : "/tmp/jarlo_cp/run"}]
+set run [file normalize [expr {[info exists env(JARLO_RUN)] ? $env(JARLO_RUN) : [file join $root build run cp]}]]
 set netdir [expr {[info exists env(JARLO_NETDIR)] ? $env(JARLO_NETDIR) : "$root/build/xschem"}]
 file mkdir $run
-set f [open $run/.spiceinit w]; puts $f "set num_threads=1\nosdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi"; close $f
+source [file join $root bench lib jarlo.tcl]
+jarlo::write_spiceinit $run
 
 # corner: model file, temperature, vdd, rscale, cscale
 set corners {

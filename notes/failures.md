@@ -137,6 +137,10 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   pulses (up, dn, upb, dnb) span 45.3–50.6 ps at tt, 50.5–58.3 ps at ss, 42.6–48.8 ps at ff; full swing at
   the pump; paths within 0.83 ps; `late` low after 0.5 ns and high after 1.2 ns errors, leads and lags, at all
   six points.
+- **Open: at doubled wire load the pulse is 58.5–67.4 ps at ss** (47.8–53.3 ps at ff; `pfdblk --at wire=2`):
+  the 0.15 fF a net is 15–25 % of the small nets in the reset loop (rn, r1, xu, rsti), so the device share grows
+  by 5–9 ps. The 40–60 ps window (1.5:1) cannot also hold wire 1 and wire 2 with this loop; next: larger loop
+  gates (wire a smaller share) and a larger locked share.
 
 ## Divider (xschem/jarlo_presc, jarlo_divcnt; spice/jarlo_div.sp; bench/div)
 - **The prescaler cannot be held in a known state with the five planned ports**: its flops are dynamic and
