@@ -84,8 +84,9 @@ Vt2 t2 0 0
 Vt3 t3 0 {{vdd}}
 Vt4 t4 0 0
 Vt5 t5 0 {{vdd}}
+Vt6 t6 0 0
 Xpfd vdd vss ref fdiv rst up upb dn dnb late jarlo_pfd
-Xcp vdd vss up upb dn dnb en t0 t1 t2 t3 t4 t5 vcp jarlo_cp
+Xcp vdd vss up upb dn dnb en t0 t1 t2 t3 t4 t5 t6 vcp jarlo_cp
 Xlpf vcp vc2 vctrl vss jarlo_lpf
 .ic v(vcp)={VDD / 2} v(vc2)={VDD / 2} v(vctrl)={VDD / 2}
 .options method=trap rshunt=1e9

@@ -11,13 +11,13 @@
 * observable nets; the calibration counter's outputs.
 .subckt jarlo_loopcore vdd vss ref
 + band0 band1 band2 band3 band4 band5
-+ trim0 trim1 trim2 trim3 trim4 trim5
++ trim0 trim1 trim2 trim3 trim4 trim5 trim6
 + p0 p1 p2 s0 s1 sel0 sel1 cp_en pfd_rst div_rst
 + ck0 ck90 ck180 ck270 fdiv late vctrl
 * phase-frequency detector: ref against the divider; late flags a phase error beyond a quarter period
 Xpfd vdd vss ref fdiv pfd_rst up upb dn dnb late jarlo_pfd
-* current-steering pump with its 6-bit trim; cp_en low parks it on its dummy branch
-Xcp vdd vss up upb dn dnb cp_en trim0 trim1 trim2 trim3 trim4 trim5 vcp jarlo_cp
+* current-steering pump with its 7-bit trim; cp_en low parks it on its dummy branch
+Xcp vdd vss up upb dn dnb cp_en trim0 trim1 trim2 trim3 trim4 trim5 trim6 vcp jarlo_cp
 * third-order passive filter; vc2 is C2's plate, which the tap precharges
 Xlpf vcp vc2 vctrl vss jarlo_lpf
 * calibration tap: V_A, V_M or V_B onto vcp and vc2 while sel is not 0
@@ -37,11 +37,11 @@ Cw_vc2 vc2 vss {0.15f*wire}
 
 .subckt jarlo_core vdd vss ref
 + band0 band1 band2 band3 band4 band5
-+ trim0 trim1 trim2 trim3 trim4 trim5
++ trim0 trim1 trim2 trim3 trim4 trim5 trim6
 + p0 p1 p2 s0 s1 sel0 sel1 cp_en pfd_rst div_rst cnt_en cnt_clr
 + ck0 ck90 ck180 ck270 fdiv late vctrl
 + cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 cnt9 cnt10 qs0 qs1 qe0 qe1
-Xloop vdd vss ref band0 band1 band2 band3 band4 band5 trim0 trim1 trim2 trim3 trim4 trim5
+Xloop vdd vss ref band0 band1 band2 band3 band4 band5 trim0 trim1 trim2 trim3 trim4 trim5 trim6
 + p0 p1 p2 s0 s1 sel0 sel1 cp_en pfd_rst div_rst ck0 ck90 ck180 ck270 fdiv late vctrl jarlo_loopcore
 * calibration counter on the 0-degree phase with the (0, 90) quadrant latches
 Xcnt vdd vss ck90 ck0 cnt_en cnt_clr cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 cnt9 cnt10 qs0 qs1 qe0 qe1 jarlo_calcnt

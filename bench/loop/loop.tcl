@@ -188,7 +188,7 @@ puts $f "* reference: 250 MHz square wave, 0..VDD, 20 ps edges, through 200 ohm;
 puts $f "Vrefs refs 0 PWL($pwl\n+ )"
 puts $f "Rrefs refs ref 200"
 puts $f [jarlo::bus band $band 6]
-puts $f [jarlo::bus trim $trim 6]
+puts $f [jarlo::bus trim $trim [dict get $pkg TRIM_BITS]]
 puts $f [jarlo::bus p $P 3]
 puts $f [jarlo::bus s $S 2]
 set r0 [format %.4e $t_rel]; set r1 [format %.4e [expr {$t_rel + 20e-12}]]
@@ -198,7 +198,7 @@ puts $f "Vsel1 sel1 0 PWL(0 {vdd} $r0 {vdd} $r1 0)"
 puts $f "Vcpen cp_en 0 PWL(0 0 $r0 0 $r1 {vdd})"
 puts $f "Vpfdrst pfd_rst 0 PWL(0 {vdd} $r0 {vdd} $r1 0)"
 puts $f "Vdivrst div_rst 0 PWL(0 {vdd} $r0 {vdd} $r1 0)"
-puts $f "Xcore vdd vss ref band0 band1 band2 band3 band4 band5 trim0 trim1 trim2 trim3 trim4 trim5"
+puts $f "Xcore vdd vss ref band0 band1 band2 band3 band4 band5 trim0 trim1 trim2 trim3 trim4 trim5 trim6"
 puts $f "+ p0 p1 p2 s0 s1 sel0 sel1 cp_en pfd_rst div_rst ck0 ck90 ck180 ck270 fdiv late vctrl jarlo_loopcore"
 puts $f "* the idle calibration counter's clock pins (charge measured on the counter alone at this corner)"
 puts $f "Ccnt_ck ck0 vss [format %.4e $c_ck]"

@@ -3,7 +3,7 @@
 # cumulatively, by their transistors, to show that the loop still locks at N = 16, tt, after each swap.
 #
 #   stage 1 pfd : jarlo_pfd (up, dn drive the behavioural pump; rst released on the reference edge)
-#   stage 2 cp  : + jarlo_cp (trim code for I_cp = trim*I_u, I_u = 3.24 uA at tt; en driven like cp_en)
+#   stage 2 cp  : + jarlo_cp (trim code for I_cp = trim*I_u, I_u = 2.44 uA at tt; en driven like cp_en)
 #   stage 3 lpf : + jarlo_lpf and jarlo_caltap (sel = 2 precharges to V_M until release, then sel = 0,
 #                 100 ps sel edges); stages 1-2 hold the filter with an ideal 100 ohm tap instead
 #   stage 4 div : + jarlo_div (P = 4, S = 0), clocked by the behavioural oscillator's 0-degree phase made
@@ -20,7 +20,7 @@
 #   STAGE: pfd | cp | lpf | div (or 1-4). Defaults: tmax 5e-12 in stages 1-3 and 2e-12 in stage 4 (largest
 #   step; every divider edge is analog and interpolated: stages 1-3 use a behavioural divider that is a
 #   smooth function of theta; stage 4 collapsed at 5 ps, see below),
-#   tsim_ns 1200, trim 43 (139.3 uA), offset 0.5, kvco 0.64e9, cg_ref (extra bench load on ref) none.
+#   tsim_ns 1200, trim 57 (139.1 uA), offset 0.5, kvco 0.64e9, cg_ref (extra bench load on ref) none.
 #   Stage 4 costs ~3.5 s of CPU a simulated ns at 2 ps (214 transistors): 1.2 us is ~70 min, beyond the
 #   15-minute run cap; it was run with --tsim_ns 230 (see notes/swap.md).
 # Environment: SIGNOFF_DIR run folder (default /tmp/jarlo_swap/STAGE), PYTHON (default python3),
@@ -44,7 +44,7 @@ if {$stage in {tap lpf+tap}} { set stage lpf }
 set k [lsearch -exact $stages $stage]
 if {$k < 0} { puts stderr "swap: usage: swap.tcl pfd|cp|lpf|div \[--tmax S\] \[--tsim_ns NS\] ..."; exit 2 }
 set level [expr {$k + 1}]
-set opt [dict create tmax {} tsim_ns 1200 trim 43 offset 0.5 kvco 0.64e9 cg_ref {}]
+set opt [dict create tmax {} tsim_ns 1200 trim 57 offset 0.5 kvco 0.64e9 cg_ref {}]
 foreach {key v} [lrange $argv 1 end] {
     set key [string trimleft $key -]
     if {![dict exists $opt $key]} { puts stderr "swap: unknown option --$key"; exit 2 }
@@ -65,7 +65,7 @@ set vdd 0.7
 set vm [expr {0.5*$vdd}]
 set n 16
 lassign [jarlo::ps_of_n $n] P S
-set i_u 3.24e-6                                  ;# jarlo_cp unit current at tt (bench/cp)
+set i_u 2.44e-6                                  ;# jarlo_cp unit current at tt (bench/cp/cp_block.tcl)
 set icp [expr {$trim*$i_u}]
 set fref 250e6
 set tref [expr {1.0/$fref}]
@@ -102,8 +102,8 @@ if {$level < 2} {
 } else {
     lappend inc [file join $nl jarlo_cp.spice]
     set pump "* jarlo_cp at trim $trim (I_cp = [format %.1f [expr {$icp*1e6}]] uA nominal)\n"
-    append pump [jarlo::bus trim $trim 6] \n
-    append pump "Xcp vdd vss up upb dn dnb cp_en trim0 trim1 trim2 trim3 trim4 trim5 vcp jarlo_cp"
+    append pump [jarlo::bus trim $trim 7] \n
+    append pump "Xcp vdd vss up upb dn dnb cp_en trim0 trim1 trim2 trim3 trim4 trim5 trim6 vcp jarlo_cp"
 }
 
 if {$level < 3} {
