@@ -129,17 +129,17 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   devices of the diode's kind, whose threshold follows V_GS0, so the swing to the threshold follows
   VDD − V_GS0 too (starved share 23.5–26.3 ps over ff −40 °C to ss 125 °C in the exploration deck).
 - **ref→up and fdiv→dn differed by 4–6 ps into the pump**: up drives 64 p fins (NPSD), dn 48 n fins (NNSV).
-  Fix: equal 8-fin drivers on both sides and a 16-fin p dummy on dn and on dnb: 0.04–0.83 ps at every corner
+  Fix: equal 8-fin drivers on both sides and a 16-fin p dummy on dn and on dnb: within 0.52 ps at every corner
   and temperature end (`pfdblk`).
 - **The reset AND waited for the big output drivers** (up-rise to rn-fall 14 ps at ss 125 °C when it took yb,
   the drivers' input). Fix: its own 2-fin tap inverters (au, ad) on the flops' outputs.
-- Result (`signoff sim -j 1 signoff/jarlo.toml pfdblk --corner C`, at −40 and 125 °C): the twelve zero-error
-  pulses (up, dn, upb, dnb) span 45.3–50.6 ps at tt, 50.5–58.3 ps at ss, 42.6–48.8 ps at ff; full swing at
-  the pump; paths within 0.83 ps; `late` low after 0.5 ns and high after 1.2 ns errors, leads and lags, at all
-  six points.
+- Result (`signoff sim -j 1 signoff/jarlo.toml pfdblk --corner C`, at −40 and 125 °C, with the limited model):
+  the twelve zero-error pulses (up, dn, upb, dnb) span 45.5–50.5 ps at tt, 50.7–58.1 ps at ss, 42.8–48.7 ps
+  at ff; full swing at the pump; paths within 0.52 ps; `late` low after 0.5 ns and high after 1.2 ns errors,
+  leads and lags, at all six points.
 - **Open: at doubled wire load the pulse is 58.5–67.4 ps at ss** (47.8–53.3 ps at ff; `pfdblk --at wire=2`):
   the 0.15 fF a net is 15–25 % of the small nets in the reset loop (rn, r1, xu, rsti), so the device share grows
-  by 5–9 ps. The 40–60 ps window (1.5:1) cannot also hold wire 1 and wire 2 with this loop; next: larger loop
+  by 5–9 ps. The 40–60 ps window (1.5:1) cannot hold wire 1 and wire 2 together with this loop; next: larger loop
   gates (wire a smaller share) and a larger locked share.
 
 ## Divider (xschem/jarlo_presc, jarlo_divcnt; spice/jarlo_div.sp; bench/div)
