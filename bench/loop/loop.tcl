@@ -10,7 +10,7 @@
 #  3. the calibration counter alone at the corner, idle as it is in lock (cleared, clocked by the ring's
 #     0- and 90-degree phases): its supply power and the charge its clock pins draw. The whole-loop deck
 #     leaves the idle counter out (architecture, "After the first whole loop": an idle block costs as much
-#     simulation time as a busy one) and keeps its clock pins as load: a capacitor on each of ck0 and ck90
+#     simulation time as a busy one) and keeps its clock pins as load: a capacitor on each of its taps t0 and t90
 #     holding the charge measured here; its idle power is added to the loop's;
 #  4. the lock part of the core (jarlo_loopcore in spice/jarlo_core.sp) through the tool's header and
 #     netlist, the specification's reference (250 MHz, 0..VDD, 20 ps edges, 200 ohm) and one
@@ -199,10 +199,10 @@ puts $f "Vcpen cp_en 0 PWL(0 0 $r0 0 $r1 {vdd})"
 puts $f "Vpfdrst pfd_rst 0 PWL(0 {vdd} $r0 {vdd} $r1 0)"
 puts $f "Vdivrst div_rst 0 PWL(0 {vdd} $r0 {vdd} $r1 0)"
 puts $f "Xcore vdd vss ref band0 band1 band2 band3 band4 band5 trim0 trim1 trim2 trim3 trim4 trim5 trim6"
-puts $f "+ p0 p1 p2 s0 s1 sel0 sel1 cp_en pfd_rst div_rst ck0 ck90 ck180 ck270 fdiv late vctrl jarlo_loopcore"
+puts $f "+ p0 p1 p2 s0 s1 sel0 sel1 cp_en pfd_rst div_rst ck0 ck90 ck180 ck270 fdiv late vctrl t0 t90 jarlo_loopcore"
 puts $f "* the idle calibration counter's clock pins (charge measured on the counter alone at this corner)"
-puts $f "Ccnt_ck ck0 vss [format %.4e $c_ck]"
-puts $f "Ccnt_ck90 ck90 vss [format %.4e $c_ck90]"
+puts $f "Ccnt_ck t0 vss [format %.4e $c_ck]"
+puts $f "Ccnt_ck90 t90 vss [format %.4e $c_ck90]"
 puts $f [jarlo::phase_loads {ck0 ck90 ck180 ck270}]
 # The tap (sel = 2) holds vcp and vc2 at V_M in the operating point: no .ic on the filter, which would fight it.
 puts $f ".ic [jarlo::ring_kick xcore.xring $vdd]"
@@ -225,6 +225,7 @@ close $f
 set t0 [clock milliseconds]
 set log [jarlo::ngspice $dir $deck]
 set wall [expr {([clock milliseconds] - $t0)/1000.0}]
+set cpu $jarlo::last_cpu_s
 
 # ---- 5. figures ---------------------------------------------------------------------------------------------
 set lvl [expr {0.5*$vdd}]
@@ -272,5 +273,8 @@ puts "trim = $trim"
 puts "step_at_ns = [format %.3f [expr {$t_step*1e9}]]"
 puts "run_wall_s = [format %.1f $wall]"
 puts "wall_s_per_sim_ns = [format %.3f [expr {$wall/($t_stop*1e9)}]]"
+puts "run_cpu_s = [format %.1f $cpu]"
+puts "cpu_s_per_sim_ns = [format %.3f [expr {$cpu/($t_stop*1e9)}]]"
+puts "newton_iterations = [jarlo::log_value $log {Transient iterations}]"
 puts "timepoints = $steps"
 puts "transistors = $devs"
