@@ -11,7 +11,8 @@
 #
 # Runs at each corner, every figure from a simulation made here:
 #   lock   zero phase error: minimum up and dn width at VDD/2 and their peak (full swing), ref->up and
-#          fdiv->dn delays, up/upb and dn/dnb edge skew, supply power, late staying low;
+#          fdiv->dn delays, up/upb and dn/dnb edge skew, supply power (detector and its pump load share one
+#          supply), late staying low;
 #   gain   the phase error stepped each reference cycle over -200..+200 ps: the average (up - dn) width
 #          (integral of v(up) - v(dn) over the cycle, over VDD) against the error, its slope (the detector
 #          gain, ideally 1 ps/ps), the slope within +-20 ps (no dead zone), the largest residual from the
