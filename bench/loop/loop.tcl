@@ -156,10 +156,13 @@ foreach {name v} [list c_ck $c_ck c_ck90 $c_ck90 p_cnt $p_cnt] {
 }
 
 # ---- 4. the whole loop --------------------------------------------------------------------------------------
-# Release 50 ps after a reference rising edge (the logic's clock-to-output), after 16 ns of precharge.
+# Release 50 ps after a reference rising edge (the logic's clock-to-output), after 16 reference cycles
+# (64 ns) of precharge with the reference running: the detector's reset delay and `late` ramp take their
+# bias from a switched capacitor on the reference, which settles in about 60 ns (in the product it has the
+# logic's bias wait, precharge, band search and gain windows, over 100 reference cycles).
 set tdel 1e-9
 set tr 20e-12
-set t_rel [expr {$tdel + 4*$tref + 0.5*$tr + 50e-12}]
+set t_rel [expr {$tdel + 16*$tref + 0.5*$tr + 50e-12}]
 set t_stop [expr {$t_rel + $tsim_ns*1e-9}]
 # the reference: rising edges at tdel + k*tref, 20 ps ramps, 50 % duty; from the first rising edge at or
 # after step_ns on, every edge comes 20 ps later (the phase step of loop.step_error_pct)
