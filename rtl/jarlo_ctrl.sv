@@ -17,7 +17,7 @@
 //  0 control: bit 0 enable (resets to 1), bit 1 recalibrate (a strobe, not stored), bit 2 auto-recalibrate
 //             (resets to 0), bit 3 override (resets to 0: calibration uses registers 1 and 2 for the codes)
 //  1 band override [5:0] (resets to BAND_RST)
-//  2 trim override [5:0] (resets to TRIM_RST; clamped to TRIM_MIN..TRIM_MAX when applied)
+//  2 trim override [TRIM_BITS-1:0] (resets to TRIM_RST; clamped to TRIM_MIN..TRIM_MAX when applied)
 //  3 lock window [7:0], in reference cycles (resets to LOCK_WIN; below LOCK_WIN_MIN is taken as LOCK_WIN_MIN)
 // Codes from the override registers are applied by the next calibration (a recalibrate write).
 //
@@ -43,7 +43,7 @@ module jarlo_ctrl
   input  logic [1:0]  qe,
   input  logic        late,
   output logic [5:0]  band,
-  output logic [5:0]  trim,
+  output logic [TRIM_BITS-1:0] trim,
   output logic [2:0]  p,
   output logic [1:0]  s,
   output logic [1:0]  sel,
@@ -72,7 +72,8 @@ module jarlo_ctrl
   // ---------------------------------------------------------------------------------------------------
   // Registers.
   logic       r_enable, r_auto, r_override;
-  logic [5:0] r_band_ovr, r_trim_ovr;
+  logic [5:0] r_band_ovr;
+  logic [TRIM_BITS-1:0] r_trim_ovr;
   logic [7:0] r_lock_win;
   logic       wr_recal;                       // recalibrate strobe of this write
   assign wr_recal = reg_we && reg_addr == 3'd0 && reg_wdata[1];
@@ -83,13 +84,13 @@ module jarlo_ctrl
       r_auto     <= 1'b0;
       r_override <= 1'b0;
       r_band_ovr <= 6'(BAND_RST);
-      r_trim_ovr <= 6'(TRIM_RST);
+      r_trim_ovr <= TRIM_BITS'(TRIM_RST);
       r_lock_win <= 8'(LOCK_WIN);
     end else if (reg_we) begin
       case (reg_addr)
         3'd0: {r_override, r_auto, r_enable} <= {reg_wdata[3], reg_wdata[2], reg_wdata[0]};
         3'd1: r_band_ovr <= reg_wdata[5:0];
-        3'd2: r_trim_ovr <= reg_wdata[5:0];
+        3'd2: r_trim_ovr <= reg_wdata[TRIM_BITS-1:0];
         3'd3: r_lock_win <= reg_wdata;
         default: ;                            // other addresses are ignored
       endcase
@@ -314,7 +315,7 @@ module jarlo_ctrl
   always_ff @(posedge ref_clk or negedge rst_n_s)
     if (!rst_n_s) begin
       st <= S_BIAS;  tmr <= '0;
-      band <= 6'(BAND_RST);  trim <= 6'(TRIM_RST);
+      band <= 6'(BAND_RST);  trim <= TRIM_BITS'(TRIM_RST);
       sel <= TAP_M;  cp_en <= 1'b0;  pfd_rst <= 1'b1;  div_rst <= 1'b1;
       cnt_en <= 1'b0;  cnt_clr <= 1'b1;
       lock_q <= 1'b0;  lol_q <= 1'b1;  cal_fail <= 1'b0;  trim_clamp <= 1'b0;
@@ -333,7 +334,7 @@ module jarlo_ctrl
       if (!r_enable) begin
         // Held as at reset until enable returns; then the whole start-up again.
         st <= S_IDLE;  tmr <= '0;
-        band <= 6'(BAND_RST);  trim <= 6'(TRIM_RST);
+        band <= 6'(BAND_RST);  trim <= TRIM_BITS'(TRIM_RST);
         sel <= TAP_M;  cp_en <= 1'b0;  pfd_rst <= 1'b1;  div_rst <= 1'b1;  cnt_en <= 1'b0;
         lock_q <= 1'b0;  lol_q <= 1'b1;  cal_fail <= 1'b0;  trim_clamp <= 1'b0;
       end else if (st == S_IDLE) begin
@@ -356,8 +357,9 @@ module jarlo_ctrl
               if (r_override) begin
                 // Codes from the registers; the tap stays at V_M for one more precharge, then release.
                 band <= r_band_ovr;
-                trim <= (r_trim_ovr < 6'(TRIM_MIN)) ? 6'(TRIM_MIN) : r_trim_ovr;
-                trim_clamp <= r_trim_ovr < 6'(TRIM_MIN);
+                // TRIM_MAX is the code's full scale: only the low end clamps.
+                trim <= (r_trim_ovr < TRIM_BITS'(TRIM_MIN)) ? TRIM_BITS'(TRIM_MIN) : r_trim_ovr;
+                trim_clamp <= r_trim_ovr < TRIM_BITS'(TRIM_MIN);
                 dv_run <= 1'b0;
                 st <= S_VM;
               end else begin
@@ -385,7 +387,7 @@ module jarlo_ctrl
               band <= 6'd0;  b_zero <= 1'b1;  st <= S_BSET;        // band 1 still too fast: measure band 0
             end else if (bs_fail) begin
               // Park: band BAND_RST, trim TRIM_RST, cal_fail; lol stays high. The loop is released there.
-              band <= 6'(BAND_RST);  trim <= 6'(TRIM_RST);  cal_fail <= 1'b1;
+              band <= 6'(BAND_RST);  trim <= TRIM_BITS'(TRIM_RST);  cal_fail <= 1'b1;
               dv_run <= 1'b0;  st <= S_VM;
             end else begin
               band <= bs_band;  sel <= TAP_A;  g_b <= 1'b0;  st <= S_GSET;
@@ -425,13 +427,13 @@ module jarlo_ctrl
               // dv_run has ended (7 bits in M_PRE = 8 cycles). Gain out of range: park as a failure.
               if (!use_ovr && !cal_fail) begin
                 if (g_fail) begin
-                  band <= 6'(BAND_RST);  trim <= 6'(TRIM_RST);  cal_fail <= 1'b1;
-                end else if (dv_ovf || dv_q > 7'(TRIM_MAX)) begin
-                  trim <= 6'(TRIM_MAX);  trim_clamp <= 1'b1;
+                  band <= 6'(BAND_RST);  trim <= TRIM_BITS'(TRIM_RST);  cal_fail <= 1'b1;
+                end else if (dv_ovf) begin                  // quotient 128 or more: TRIM_MAX is full scale
+                  trim <= TRIM_BITS'(TRIM_MAX);  trim_clamp <= 1'b1;
                 end else if (dv_q < 7'(TRIM_MIN)) begin
-                  trim <= 6'(TRIM_MIN);  trim_clamp <= 1'b1;
+                  trim <= TRIM_BITS'(TRIM_MIN);  trim_clamp <= 1'b1;
                 end else begin
-                  trim <= dv_q[5:0];
+                  trim <= TRIM_BITS'(dv_q);
                 end
               end
               // Release on this one edge: tap open, pump on, detector and divider out of reset.

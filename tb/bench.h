@@ -15,7 +15,8 @@
 #include "core_model.h"
 
 static constexpr int64_t kTref = 4000;   // ps
-static constexpr int kBandRst = 32, kTrimRst = 40, kTrimMin = 16, kTrimMax = 63, kTrimKx16 = 913, kMB = 8;
+// from rtl/jarlo_pkg.sv (BAND_RST, TRIM_RST, TRIM_MIN, TRIM_MAX, TRIM_K_X16, M_B)
+static constexpr int kBandRst = 32, kTrimRst = 40, kTrimMin = 8, kTrimMax = 127, kTrimKx16 = 1224, kMB = 8;
 
 // Totals over every run of the bench.
 struct Tally { int checks = 0, failures = 0; };

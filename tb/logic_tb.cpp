@@ -478,7 +478,7 @@ static void case_registers() {
     b->at_write(b->t + 1000, 2, 5);
     b->at_write(b->t + 5000, 0, 0x0B);
     b->run_until(b->t + 400000);
-    check(nm, b->releases() == 3 && b->rel[2].trim == kTrimMin && b->rel[2].clamp, "a trim override below 16 is clamped and flagged");
+    check(nm, b->releases() == 3 && b->rel[2].trim == kTrimMin && b->rel[2].clamp, "a trim override below TRIM_MIN is clamped and flagged");
     b->at_write(b->t + 1000, 0, 0x03);                 // override off, recalibrate
     int64_t tl = run_to_lock(*b, b->t + 4 * US);
     check(nm, b->releases() == 4 && tl > 0, "override off: calibrates and locks");

@@ -107,9 +107,9 @@ puts $f ".model adcm adc_bridge(in_low=$vh in_high=$vh rise_delay=1p fall_delay=
 # din[21:0] MSB first: ndiv[4:0], qe, qs, cnt[10:0], rst_n, ref
 set vin [list d_nda4 d_nda3 d_nda2 d_nda1 d_nda0 d_qe1 d_qe0 d_qs1 d_qs0 \
     d_q10 d_q9 d_q8 d_q7 d_q6 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0 d_rstn d_ref]
-# dout[20:0] MSB first: pfd_rst, trim_clamp, cal_fail, div_rst, cp_en, cnt_clr, cnt_en, sel[1:0], trim[5:0], band[5:0]
+# dout[21:0] MSB first: pfd_rst, trim_clamp, cal_fail, div_rst, cp_en, cnt_clr, cnt_en, sel[1:0], trim[6:0], band[5:0]
 set vout [list d_pfdrst d_clamp d_fail d_divrst d_cpen d_clr d_en d_sel1 d_sel0 \
-    d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_b5 d_b4 d_b3 d_b2 d_b1 d_b0]
+    d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_b5 d_b4 d_b3 d_b2 d_b1 d_b0]
 puts $f "Acal \[$vin\] \[$vout\] calm"
 puts $f ".model calm d_cosim simulation=\"$so\" delay=10p"
 set dac_d {d_b0 d_b1 d_b2 d_b3 d_b4 d_b5 d_sel0 d_sel1 d_en d_clr d_cpen}

@@ -4,12 +4,13 @@
 // (reset values: enable on, auto-recalibrate off, no override). Bench wrapper, not part of the product.
 //   din[0] ref_clk, din[1] rst_n, din[12:2] cnt (q10..q0), din[14:13] qs (qs1, qs0), din[16:15] qe,
 //   din[21:17] ndiv
-//   dout[5:0] band, dout[11:6] trim, dout[13:12] sel, dout[14] cnt_en, dout[15] cnt_clr, dout[16] cp_en,
-//   dout[17] div_rst, dout[18] cal_fail, dout[19] trim_clamp, dout[20] pfd_rst
+//   dout[5:0] band, dout[12:6] trim, dout[14:13] sel, dout[15] cnt_en, dout[16] cnt_clr, dout[17] cp_en,
+//   dout[18] div_rst, dout[19] cal_fail, dout[20] trim_clamp, dout[21] pfd_rst
 // It prints each count the logic reads and the codes at the loop's release, with reference cycles since
 // reset was released.
-module jarlo_cal_top (input wire [21:0] din, output wire [20:0] dout);
-  wire [5:0] band, trim;
+module jarlo_cal_top (input wire [21:0] din, output wire [21:0] dout);
+  wire [5:0] band;
+  wire [6:0] trim;
   wire [2:0] p;
   wire [1:0] s, sel;
   wire cp_en, pfd_rst, div_rst, cnt_en, cnt_clr, lock, lol, cal_fail, ratio_err, trim_clamp;

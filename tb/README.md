@@ -12,7 +12,7 @@ takes as a failure. Under the sign-off tool it is the command bench `logic` (row
 A bench model, not the product: each block does what the architecture says it owes the logic, with nominal
 numbers, on a 1 ps grid. Ring f(band, vctrl) = f0 + (f63 − f0)·band/63 + Kvco·(vctrl − VDD/2); divider with
 the divider bench's first-edge delay (N − 1 cycles + 72 ps); detector with a 50 ps reset pulse and `late`
-sampled Tref/4 after each output's own edge; pump trim·I_u (I_u = 3.24 µA); the third-order filter (R2 10 kΩ,
+sampled Tref/4 after each output's own edge; pump trim·I_u (I_u = 2.417 µA, as `rtl/jarlo_pkg.sv` states); the third-order filter (R2 10 kΩ,
 C2 17 pF, C1 0.22 pF, R3 7 kΩ, C3 0.11 pF); the tap through 330 Ω; the calibration counter's mechanism
 (quadrant latched at en's edges, en re-timed onto a p0 fall chosen by that quadrant, p0 rises counted, outputs
 counting down from 0). Assumed gains (not measured here):
