@@ -6,14 +6,17 @@ are the architecture's (Jarlo: architecture and budgets, sections "Blocks and po
 modes"), with two differences, both in the module's header:
 
 - the reference port is `ref_clk`: `ref` is a keyword of SystemVerilog;
-- one more output, `trim_clamp`, high when the last calibration's trim was clamped to 16–63 (design review
-  of the first whole loop, WL-10). It is not a failure.
+- one more output, `trim_clamp`, high when the last calibration's trim was clamped to TRIM_MIN–TRIM_MAX
+  (8–127; design review of the first whole loop, WL-10). It is not a failure.
+
+The trim is TRIM_BITS = 7 bits wide (`trim[6:0]`), as the pump's trim0…trim6.
 
 Its window lengths and constants are in `rtl/jarlo_pkg.sv`, the one place the benches and the model read
 them. The whole-loop bench (`bench/loop/loop.tcl`) still does the same band search and trim on short ring
 runs and drives the codes as fixed sources. Bench `cal` (`bench/cal/`) runs this logic through d_cosim with
-the transistor ring, counter, tap and filter at tt, N = 16, from reset to the loop's release: band 42 and
-trim 58, as the whole-loop bench's Tcl calibration picks (row `cal_codes`).
+the transistor ring, counter, tap and filter at tt, N = 16, from reset to the loop's release; in its run
+before the 7-bit trim was merged (TRIM_K_X16 = 913, 6-bit trim) it picked band 42 and trim 58, as the
+whole-loop bench's Tcl calibration did (row `cal_codes`; `bench/cal/README.md`). Not rerun since.
 
 ## Sequence (reference cycles, from the package)
 
@@ -46,7 +49,8 @@ ratio and gain of the `sweep_*` runs (`cal_us_*`, `lock_us_*`).
   band 63 still too slow.
 - Gain: C_A at V_A, C_B at V_B over M_G; dC = C_B − C_A in quarters must lie within DC_MIN_Q…DC_MAX_Q
   (3–136 cycles: a quarter of the architecture's lowest Kvco and four times its highest) or calibration
-  fails; trim = round(TRIM_K_X16·N/(4·dC)) by a restoring division, clamped to 16–63 with `trim_clamp`.
+  fails; trim = round(TRIM_K_X16·N/(4·dC)) by a restoring division (7 quotient bits; 128 or more is full
+  scale), clamped to TRIM_MIN–TRIM_MAX with `trim_clamp`.
 - Failure (band search or dC): park at band 32, trim 40, raise `cal_fail`, release the loop there, and hold
   lol high (lock is not judged). Auto-recalibration stays blocked until a recalibrate write or a new valid
   ratio, which start a calibration and clear `cal_fail`.
@@ -65,7 +69,7 @@ ratio and gain of the `sweep_*` runs (`cal_us_*`, `lock_us_*`).
 - Auto-recalibration (control bit 2) fires only when lol rises from lock, never on lol's level.
 - Registers (write only; other addresses ignored): 0 control (bit 0 enable, reset 1; bit 1 recalibrate, a
   strobe; bit 2 auto-recalibrate, reset 0; bit 3 override, reset 0), 1 band override, 2 trim override
-  (clamped to 16 and flagged), 3 lock window (reset 32; below 8 taken as 8). Override codes are applied by the
+  (below TRIM_MIN clamped and flagged), 3 lock window (reset 32; below 8 taken as 8). Override codes are applied by the
   next calibration; enable low holds the core as at reset, and enable high again runs the whole start-up.
 - Band search starts only after the band DAC's bias has settled to 0.1 % (the review's cold-start case:
   the DAC's noise filter must not still be charging during the first band count). The bias wait M_BIAS
@@ -75,7 +79,7 @@ ratio and gain of the `sweep_*` runs (`cal_us_*`, `lock_us_*`).
 ## Checks
 
 `tb/run.sh` (command bench `logic`, row `logic_bench`; `tb/README.md`): Verilator `--lint-only -Wall` clean;
-Yosys `read_slang` and `synth` with no latch (1,817 generic cells); the Verilator bench's cases against the
+Yosys `read_slang` and `synth` with no latch (1,813 generic cells); the Verilator bench's cases against the
 core model. `signoff sim signoff/jarlo.toml logic --corner tt`: logic_bench met, 0 failures. The two
 planted faults (`tb/faults/`) are caught: `signoff run signoff/jarlo.toml --only faults` (15 and 88 failed
 checks).

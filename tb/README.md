@@ -23,8 +23,8 @@ counting down from 0). Assumed gains (not measured here):
 | typ | 2.28 GHz | 5.51 GHz | 0.50 GHz/V | the ring at tt (osc bench, second pass); the architecture's middle Kvco |
 | fast | 2.70 GHz | 6.50 GHz | 0.80 GHz/V | an assumption, about 18 % above typical; the architecture's highest Kvco |
 
-At the slow gain the trim clamps at 63 for every ratio (dC ≈ 12 cycles): the bench checks that `trim_clamp`
-says so; the trim range itself is the review's WL-10.
+With the package's trim constants (7 bits, 8–127) no sweep point clamps: the trims run from 33 (fast, N = 14)
+to 112 (slow, N = 18); the trim range itself is the review's WL-10.
 
 ## Cases (one run each)
 

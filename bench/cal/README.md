@@ -24,6 +24,10 @@ its tests in `test_cal_post.py`), so each count the logic read is printed agains
 
 ## Result at tt (`signoff sim signoff/jarlo.toml cal --corner tt`, 35 minutes, 30 of them the d_cosim run)
 
+This run was made before the 7-bit trim was merged (TRIM_K_X16 = 913, trim 16–63); it has not been rerun
+since. From its own counts, the merged constants (TRIM_K_X16 = 1224, 8–127) give trim 78 from the logic's dC
+and 78 from the Tcl calibration's (arithmetic on this run's counts, not a run).
+
 With the ring's own tap buffers clocking the counter (t0, t90; review WL-6), as `jarlo_core` has it:
 
 | | band | trim | dC (cycles) |
@@ -35,7 +39,7 @@ With the ring's own tap buffers clocking the counter (t0, t90; review WL-6), as 
 Row `cal_codes` met: `cal_code_diff` = 0. Band trials 32, 48, 40, 44, 42, 43 (band 42 read 510 quarters
 against 512, band 43 516). Every count the logic read lies within ±1 quarter of the deck's elapsed t0
 cycles (−0.59, −0.56, +0.72, +0.79, −0.81, −0.04, +0.40, +0.29; `cal_count_err_max_q` = 0.81). Reset release
-to the loop's release: 0.94 µs (`cal_us`; `cal_release_ns` 938.0). The trim, 58 of 63, is near the top of its
+to the loop's release: 0.94 µs (`cal_us`; `cal_release_ns` 938.0). The trim, 58 of 63, was near the top of that
 range at tt (review WL-10).
 
 An earlier run, before the tap buffers (the counter clocked by the output buffers' p0 and p90, the ring as
