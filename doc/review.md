@@ -14,7 +14,7 @@ finding is also on `signoff/pending`. The cases of the second review of the plan
 | DR-5 | Pump runs during calibration; the tap cannot reach C2 | `jarlo_cp` `en` and `jarlo_caltap` driving vcp and vc2; `bench/cp/cp_bench.tcl` | tap settles the filter to 1 % in 18.4 / 27.7 / 11.3 ns (tt/ss/ff, limit 32); pump leakage with `en` low 0.08 / 0.74 / 0.15 nA; tap off leakage 0.47 / 1.38 / 0.80 nA. The whole loop starts from the tap's V_M (the whole-loop deck solves its operating point with the tap at V_M: vcp = 350.02 mV at tt). Whole-loop cold start: not built yet |
 | DR-6 | Lock can land at the window's edge | 6-bit band DAC; the whole-loop bench's band choice (nearest measured code on each side); `osc` prints the local slope error; `loop` prints vctrl_from_vm_mv | The whole-loop bench chooses the band nearest the target on either side (tt: band 28, ss: 42, ff: 14 for N = 16); its vctrl_from_vm_mv is not yet measured, since the whole-loop run aborts (see DR-11). Local slope error 64.6 % at band 32, tt (owed ±8 %): not met. Model's lock-point distance: not built yet |
 | DR-7 | Range judged at the window ends, band search at V_M | `osc` bench, rows cal_range_low and cal_range_high | ring second pass, osc bench: at V_M the bands span 2.278–5.508 GHz at tt and 1.905–4.604 GHz at ss 125 °C rscale 1.2 (both rows met there); a quick check at ss −40 °C rscale 1.2 gives 4.09 GHz at band 63 (cal_range_high not met there). In the last sign-off run all 12 osc runs passed the bench's 20-minute limit, so these rows have no sign-off figure yet (signoff/pending) |
-| DR-8 | Gain count too coarse | `jarlo_calcnt` quadrant latches; `bench/calcnt/calcnt.tcl`; the logic's count (4·count + D(qs) − D(qe)) in the logic bench | 30 of 30 eight-period windows within ±¼ cycle (tt, ss, ff, to 5 GHz at ss, incl. en 10 ps before a p0 edge) and both 48-period windows at ss; after the clock gate 8 of 8 at tt and ss, and 4 of 4 at each corner through the sign-off tool (row calcnt_quadrant). The logic (logic bench, `tb/run.sh`): every count window of every run within ±1 quarter of the core model's elapsed ring phase (worst 0.99 quarter outside the edge cases); runs `dr8_edge_*` open and close every window exactly on a p0 or p90 edge with the quadrant latches resolving either side in all four combinations: worst exactly 1 quarter, never a whole cycle. On the transistors (bench `cal`, `signoff sim signoff/jarlo.toml cal --corner tt`: jarlo_ctrl through d_cosim with the ring, counter, tap and filter, the counter on the ring's tap buffers t0 and t90): all 8 counts the logic read within ±1 quarter of the deck's elapsed t0 cycles (worst 0.81), band 42 and trim 58 as the loop bench's Tcl calibration (row cal_codes met). Before the tap buffers (counter on p0 and p90) the same bench saw 3 of 8 counts miss by more than ±1 quarter, one by a whole cycle (4.11 quarters), which moved the trim by 2 codes. Trim's bandwidth error in the model: not built yet |
+| DR-8 | Gain count too coarse | `jarlo_calcnt` quadrant latches; `bench/calcnt/calcnt.tcl`; the logic's count (4·count + D(qs) − D(qe)) in the logic bench | 30 of 30 eight-period windows within ±¼ cycle (tt, ss, ff, to 5 GHz at ss, incl. en 10 ps before a p0 edge) and both 48-period windows at ss; after the clock gate 8 of 8 at tt and ss, and 4 of 4 at each corner through the sign-off tool (row calcnt_quadrant). The logic (logic bench, `tb/run.sh`): every count window of every run within ±1 quarter of the core model's elapsed ring phase (worst 0.99 quarter outside the edge cases); runs `dr8_edge_*` open and close every window exactly on a p0 or p90 edge with the quadrant latches resolving either side in all four combinations: worst exactly 1 quarter, never a whole cycle. On the transistors (bench `cal`, `signoff sim signoff/jarlo.toml cal --corner tt`: jarlo_ctrl through d_cosim with the ring, counter, tap and filter, the counter on the ring's tap buffers t0 and t90): all 8 counts the logic read within ±1 quarter of the deck's elapsed t0 cycles (worst 0.81), band 42 and trim 58 as the loop bench's Tcl calibration (row cal_codes met; run made before the 7-bit trim was merged, not rerun since). Before the tap buffers (counter on p0 and p90) the same bench saw 3 of 8 counts miss by more than ±1 quarter, one by a whole cycle (4.11 quarters), which moved the trim by 2 codes. Trim's bandwidth error in the model: not built yet |
 | DR-9 | Flags and modes | the logic's bench (`tb/run.sh`; `signoff sim signoff/jarlo.toml logic --corner tt`, row logic_bench), one run per case | 0 failed checks: bad ratio while locked and from reset (ratio_err alone, the loop stays at the last valid ratio), failed search at band 0 and at band 63 (band measured, park at 32/40, cal_fail, lol held, no auto-recalibration), ndiv changing between samples (bits 2 ns apart; one word for one sample: never taken), reset mid-calibration, reference stopping (lock falls with no reference edge; one auto-recalibration when it returns), ratio change while locked and during calibration, auto-recalibration on and off after a loss of lock (once, only on lol's rise from lock). Planted fault `tb/faults/auto_recal_level.patch` (auto-recalibration on lol's level) is caught by row logic_bench (`signoff run signoff/jarlo.toml --only faults`) |
 | DR-10 | Bias noise missing from the jitter budget | the model's jitter by source | not built yet; the band DAC's mirror gates are filtered (200 kΩ, 200 fF: 4 MHz at tt) |
 | DR-11 | Run time does not fit CI | fingers as `m` in every leaf; the whole-loop run's cost (README) | not met: the whole core is 459 transistor instances (plus 32 in the four INVx4 loads); at a 5 ps step it costs 3.0–5.6 s a simulated ns at tt on the shared machine (50–95 min for the 1.017 µs run, against 40), and ngspice aborts it (timestep too small) at a divider edge meeting a reference edge: at 68.9 ns at tt, at 0.09 ns at ff. At a 2 ps step the swap bench's transistor divider stage ran clean, at about 3.5 CPU s a ns for 214 instances. The idle calibration counter was gated (it had cost a third of the run) |
