@@ -1,5 +1,9 @@
 """Tuning curves of jarlo_ring from the osc bench's CSV: f against vc for every 4th band (and the last).
 
+The bench measures every band at VC_LO and VC_HI and some bands at more control voltages (V_M, the lock
+points, V_A and V_B); the curves join the points of kind "tuning" (the supply-pushing runs and the
+step check are left out).
+
 Usage: python3 bench/osc/plot_tuning.py OSC_CSV [OUT_PNG] [--title TEXT]
 Default OUT_PNG is doc/tuning_tt.png. The picture carries a first line saying it is generated, and by what.
 """
@@ -14,10 +18,12 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 
 def read(path):
-    """{band: [(vc, f_hz), ...]} of the window points (lo, mid, hi) and the local-slope points."""
+    """{band: [(vc, f_hz), ...]} of the points of kind "tuning" at the corner's supply."""
     curves = defaultdict(list)
     with open(path, newline="") as fh:
         for row in csv.DictReader(fh):
+            if row["kind"] != "tuning" or float(row["dvdd_v"]) != 0.0:
+                continue
             curves[int(row["band"])].append((float(row["vc_v"]), float(row["f_hz"])))
     if not curves:
         raise SystemExit(f"plot_tuning: no rows in {path}")

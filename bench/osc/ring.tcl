@@ -1,0 +1,440 @@
+# Ring points of Jarlo: one ngspice run of jarlo_ring at a band code, a control voltage, a supply offset
+# and a temperature, each phase loaded by one INVx4_ASAP7_75t_R, measured inside ngspice (`meas` of the
+# 0-degree output's VDD/2 crossings; no waveform written, no Python). Shared by the oscillator bench
+# (bench/osc/osc.tcl) and the drift bench (bench/drift/drift.tcl).
+#
+# The specification's frequency: the mean of 20 periods of p0 (rising VDD/2 crossings 21 to 41, found by
+# linear interpolation between time points), after 20 periods of settling, trap. The step cap is one
+# constant, ring::CAP, not derived from any period; a point whose period holds fewer than ring::SPP_MIN
+# cap-steps fails its check and reruns at a finer cap. Trap's error falls as the square of the step
+# (tt, band 32 at V_M: +0.71 %, +0.14 %, +0.06 % at 5, 2 and 1.5 ps against the 1.2 ps run, 4.2 GHz):
+# at 1.25 ps every point below 6 GHz has at least 133 steps a period. The oscillator bench prints its own
+# check of two caps on its fastest point.
+#
+# Usage: source this file after bench/lib/jarlo.tcl, ring::init, then ring::point and ring::run.
+
+namespace eval ring {
+    variable CAP 1.25e-12      ;# step cap of every point (s): a constant
+    variable SPP_MIN 80        ;# cap-steps a period at least (design review WL-2)
+    variable MARGIN 0.96       ;# run 42.5 expected periods at this fraction of the expected frequency
+    variable TRIES 3           ;# runs of a point at most
+    variable cfg [dict create]
+    variable template ""
+    variable running 0
+    variable done {}
+    variable out
+    variable stats [dict create runs 0 sim_s 0.0 retries 0 tran_cpu_s 0.0 tran_points 0 tran_iter 0]
+    variable results [dict create]   ;# every measured point of the run: name -> point and figures
+    variable estimator ""            ;# command that returns the expected f of a point whose -fest is auto
+}
+
+# hdr, nl: the tool's header and cell netlist; root: the repository; dir: the run folder; vdd: the corner's
+# supply; jobs: ngspice processes at once.
+proc ring::init {hdr nl root dir vdd jobs} {
+    variable cfg; variable template
+    file mkdir $dir
+    set cfg [dict create hdr $hdr nl $nl root $root dir $dir vdd $vdd jobs $jobs]
+    set f [open [file join $root bench osc osc.sp.in]]; set template [read $f]; close $f
+    jarlo::write_spiceinit $dir
+}
+
+# A point: name (unique in the run folder), band 0..63, vc (V). Options: -dvdd (supply offset, V; the
+# lane driver's loads keep the nominal supply), -temp (Celsius, overrides the header's .temp; "" keeps
+# it), -cap (step cap, s), -fest (expected frequency, Hz, sets the run length; "auto": ask
+# ring::estimator at launch), -margin, -duty (1: also the duty cycle of all four outputs).
+proc ring::point {name band vc args} {
+    variable CAP; variable MARGIN
+    set p [dict create name $name band $band vc $vc dvdd 0.0 temp "" cap $CAP fest 3e9 margin $MARGIN \
+               duty 0 stretch 1.0]
+    foreach {k v} $args {
+        set k [string trimleft $k -]
+        if {![dict exists $p $k]} { error "ring::point: unknown option -$k" }
+        dict set p $k $v
+    }
+    if {$band < 0 || $band > 63 || $band != int($band)} { error "ring::point: band $band is not a code 0..63" }
+    return $p
+}
+
+# The .control lines that run the transient and measure: crossing times osc_t5 ... osc_t41 of p0 at vh,
+# the time points between osc_t21 and osc_t41 (osc_npts), the supply current's mean over the same
+# periods (osc_iavg, source `supply`), the temperature probe's voltage (osc_vtp, when `probe`), and for
+# each output in `duty_nodes` its duty cycle in percent over its own rising crossings 21 to 41
+# (osc_duty_NODE). Every result is a vector named osc_*, which ngspice prints as `osc_NAME = value`.
+proc ring::meas_block {tstop cap vh {supply vdd} {probe 1} {duty_nodes {}}} {
+    set l {}
+    lappend l [format "tran 1p %.6gn 0 %.6gp" [expr {$tstop*1e9}] [expr {$cap*1e12}]]
+    foreach k {5 10 21 31 41} {
+        lappend l "meas tran osc_t$k when v(p0)=$vh rise=$k"
+    }
+    lappend l "let osc_npts = mean((time ge osc_t21) * (time le osc_t41)) * length(time)"
+    lappend l "print osc_npts"
+    lappend l "meas tran osc_iavg avg i($supply) from=\$&osc_t21 to=\$&osc_t41"
+    if {$probe} { lappend l "meas tran osc_vtp avg v(ntp) from=\$&osc_t21 to=\$&osc_t41" }
+    foreach n $duty_nodes {
+        lappend l "meas tran dut_r21 when v($n)=$vh rise=21"
+        lappend l "meas tran dut_r41 when v($n)=$vh rise=41"
+        lappend l "let dut_k = 21"
+        lappend l "let dut_sum = 0"
+        lappend l "while dut_k < 41"
+        lappend l "  meas tran dut_r when v($n)=$vh rise=\$&dut_k"
+        lappend l "  meas tran dut_f when v($n)=$vh fall=1 td=\$&dut_r"
+        lappend l "  let dut_sum = dut_sum + dut_f - dut_r"
+        lappend l "  let dut_k = dut_k + 1"
+        lappend l "end"
+        lappend l "let osc_duty_$n = 100 * dut_sum / (dut_r41 - dut_r21)"
+        lappend l "print osc_duty_$n"
+    }
+    # the transient's own cost (CPU s, time points, Newton iterations), for the bench's run-time figures
+    lappend l "rusage trantime tranpoints traniter"
+    return [join $l \n]
+}
+
+# Run length of a point: 42.5 expected periods at margin x the expected frequency (41 rising crossings
+# are needed; the first comes within a period of the kick), times the point's stretch.
+proc ring::tstop_of {p} {
+    return [expr {[dict get $p stretch] * 42.5 / ([dict get $p margin] * [dict get $p fest])}]
+}
+
+proc ring::write_deck {p} {
+    variable cfg; variable template
+    set vdd [dict get $cfg vdd]
+    set dir [dict get $cfg dir]
+    set name [dict get $p name]
+    set band [dict get $p band]
+    set bits {}
+    for {set i 0} {$i < 6} {incr i} {
+        lappend bits "Vb$i b$i 0 [expr {($band >> $i) & 1 ? {{vsup}} : 0}]"
+    }
+    set temp [dict get $p temp]
+    set tline [expr {$temp eq "" ? "* temperature: the header's" : ".temp $temp"}]
+    set duty [expr {[dict get $p duty] ? {p0 p90 p180 p270} : {}}]
+    set ctl [ring::meas_block [ring::tstop_of $p] [dict get $p cap] [format %.6g [expr {0.5*$vdd}]] vdd 1 $duty]
+    set text [string map [list @NAME@ $name @HEADER@ [dict get $cfg hdr] @NETLIST@ [dict get $cfg nl] \
+        @RING@ [file join [dict get $cfg root] spice jarlo_ring.sp] @TEMP@ $tline \
+        @BAND@ $band @VC@ [format %.6g [dict get $p vc]] @DVDD@ [format %.6g [dict get $p dvdd]] \
+        @BITS@ [join $bits \n] @VDD@ $vdd @CAP@ [format %.6gp [expr {[dict get $p cap]*1e12}]] \
+        @CONTROL@ $ctl] $template]
+    set deck [file join $dir $name.sp]
+    set f [open $deck w]; puts -nonewline $f $text; close $f
+    return $deck
+}
+
+# Read an ngspice log of a point: {hard ERRORTEXT} for a failed simulation, else {ok VALUES} with every
+# `osc_NAME = number` line (the last of each name) and temp_log/tnom_log from ngspice's "Doing analysis
+# at TEMP = ..." line. A number that does not parse is a hard failure.
+proc ring::parse_log {text} {
+    foreach bad {{Timestep too small} {simulation(s) aborted} {doAnalyses:} {Fatal} {fatal} {Error on line}
+                 {Unknown} {unknown subckt} {Could not find} {singular matrix} {gmin stepping failed}
+                 {source stepping failed} {No such file} {can't open}} {
+        if {[string first $bad $text] >= 0} { return [list hard "'$bad'"] }
+    }
+    set vals [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*osc_(\w+)\s+=\s+(\S+)} $line -> k v]} {
+            if {![string is double -strict $v]} { return [list hard "garbled value in '$line'"] }
+            dict set vals $k [expr {double($v)}]
+        } elseif {[regexp {^\s*osc_} $line]} {
+            return [list hard "garbled line '$line'"]
+        }
+        if {[regexp {^\s*Transient analysis time = ([0-9.eE+-]+)} $line -> x]} { dict set vals tran_cpu_s $x }
+        if {[regexp {^\s*Transient timepoints = ([0-9]+)} $line -> x]} { dict set vals tran_points $x }
+        if {[regexp {^\s*Transient iterations = ([0-9]+)} $line -> x]} { dict set vals tran_iter $x }
+        if {[regexp {Doing analysis at TEMP = ([-0-9.eE+]+) and TNOM = ([-0-9.eE+]+)} $line -> t tn]} {
+            dict set vals temp_log [expr {double($t)}]
+            dict set vals tnom_log [expr {double($tn)}]
+        }
+    }
+    return [list ok $vals]
+}
+
+# Figures of one point from its values: f (Hz), spp (time points a period over the measured periods),
+# cap-steps a period, settle_pct (the mean period of periods 21-30 against 31-40, a settling check),
+# power (W, the ring's supply), temp_c (from the probe resistor, tc1 = 1e-3 per K about TNOM).
+# Returns {ok FIGS} or {short WHY} (too few periods: rerun longer) or {coarse WHY} or {hard WHY}.
+proc ring::figures {p vals vdd} {
+    variable SPP_MIN
+    foreach k {t21 t31 t41 npts iavg} {
+        if {![dict exists $vals $k]} {
+            return [list short "no osc_$k (too few periods in [format %.4g [expr {[ring::tstop_of $p]*1e9}]] ns)"]
+        }
+    }
+    set t21 [dict get $vals t21]; set t31 [dict get $vals t31]; set t41 [dict get $vals t41]
+    if {!($t21 < $t31 && $t31 < $t41)} { return [list hard "crossings out of order: $t21 $t31 $t41"] }
+    set per [expr {($t41 - $t21) / 20.0}]
+    set f [expr {1.0 / $per}]
+    set capsteps [expr {$per / [dict get $p cap]}]
+    if {$capsteps < $SPP_MIN} { return [list coarse [format "%.1f cap-steps a period (< %d)" $capsteps $SPP_MIN]] }
+    set settle [expr {100.0 * (($t31 - $t21) - ($t41 - $t31)) / ($t41 - $t31)}]
+    set figs [dict create f $f period $per spp [expr {[dict get $vals npts] / 20.0}] capsteps $capsteps \
+                  settle_pct $settle power [expr {-[dict get $vals iavg] * ($vdd + [dict get $p dvdd])}]]
+    if {[dict exists $vals vtp]} {
+        if {![dict exists $vals tnom_log]} { return [list hard "no 'Doing analysis at TEMP' line"] }
+        set tc [expr {[dict get $vals tnom_log] + ([dict get $vals vtp] - 1.0) / 1e-3}]
+        dict set figs temp_c $tc
+        dict set figs temp_log [dict get $vals temp_log]
+        set want [dict get $p temp]
+        if {$want ne "" && (abs($tc - $want) > 0.01 || abs([dict get $vals temp_log] - $want) > 0.01)} {
+            return [list hard [format "temperature %.3f C (probe) / %.3f C (log), asked %s" $tc [dict get $vals temp_log] $want]]
+        }
+    }
+    foreach n {p0 p90 p180 p270} {
+        if {[dict get $p duty]} {
+            if {![dict exists $vals duty_$n]} { return [list short "no duty cycle of $n"] }
+            dict set figs duty_$n [dict get $vals duty_$n]
+        }
+    }
+    return [list ok $figs]
+}
+
+# --- a pool of ngspice processes --------------------------------------------------------------------------
+proc ring::launch {p} {
+    variable cfg; variable running; variable stats
+    set dir [dict get $cfg dir]
+    set name [dict get $p name]
+    set deck [ring::write_deck $p]
+    set log [file join $dir $name.log]
+    file delete -force $log
+    set here [pwd]; cd $dir
+    # ngspice writes its log; the pipe returns its exit code (it can exit 0 on an abort: the log is read)
+    set ch [open [list | sh -c {ngspice -b "$1" > "$2" 2>&1; echo "rc=$?"} sh $deck $log] r]
+    cd $here
+    fconfigure $ch -blocking 0
+    incr running
+    dict incr stats runs
+    dict set stats sim_s [expr {[dict get $stats sim_s] + [ring::tstop_of $p]}]
+    fileevent $ch readable [list ring::finish $ch $p]
+}
+proc ring::finish {ch p} {
+    variable running; variable done; variable out
+    append out($ch) [read $ch]
+    if {![eof $ch]} { return }
+    fconfigure $ch -blocking 1
+    catch {close $ch}
+    if {![regexp {rc=(\d+)} $out($ch) -> code]} { set code 99 }
+    unset out($ch)
+    incr running -1
+    lappend done [list $p $code]
+    set ::ring::tick 1
+}
+
+# Check one finished point: {ok FIGS} or {retry P'} or {fail WHY}.
+proc ring::check {p code} {
+    variable cfg; variable TRIES; variable stats
+    set log [file join [dict get $cfg dir] [dict get $p name].log]
+    set text ""
+    if {[file exists $log]} { set f [open $log]; set text [read $f]; close $f }
+    lassign [ring::parse_log $text] st vals
+    if {$st eq "ok"} {
+        foreach k {tran_cpu_s tran_points tran_iter} {
+            if {[dict exists $vals $k]} { dict set stats $k [expr {[dict get $stats $k] + [dict get $vals $k]}] }
+        }
+    }
+    if {$st eq "hard"} {
+        set why "ngspice: $vals in $log"
+    } elseif {$code != 0} {
+        set st hard; set why "ngspice exit code $code ($log)"
+    } else {
+        lassign [ring::figures $p $vals [dict get $cfg vdd]] st why
+        if {$st eq "ok"} { return [list ok $why] }
+    }
+    dict incr p tries
+    if {[dict get $p tries] >= $TRIES} { return [list fail "[dict get $p name]: $why"] }
+    if {$st eq "short"} {
+        # rerun longer: at the frequency of crossings 5 to 10 when they were measured, else 1.8 times longer
+        if {[dict exists $vals t5] && [dict exists $vals t10] && [dict get $vals t10] > [dict get $vals t5]} {
+            dict set p fest [expr {5.0 / ([dict get $vals t10] - [dict get $vals t5])}]
+            dict set p margin 0.93
+        } else {
+            dict set p stretch [expr {[dict get $p stretch] * 1.8}]
+        }
+    } elseif {$st eq "coarse" || [string match "*Timestep too small*" $why]} {
+        dict set p cap [expr {[dict get $p cap] * 0.6}]
+    } else {
+        return [list fail "[dict get $p name]: $why"]
+    }
+    return [list retry $p $why]
+}
+
+# Run a list of points, at most `jobs` at once; returns a dict name -> figures, and adds it to
+# ring::results. Failures after retries are collected in ring::failures (the caller decides); each retry
+# is counted in the statistics.
+proc ring::run {points} {
+    variable cfg; variable running; variable done; variable stats
+    variable failures; variable results; variable estimator
+    if {![info exists failures]} { set failures {} }
+    set res [dict create]
+    set queue $points
+    set done {}
+    while {[llength $queue] || $running} {
+        while {$running < [dict get $cfg jobs] && [llength $queue]} {
+            set p [lindex $queue 0]; set queue [lrange $queue 1 end]
+            # an "auto" estimate is made at launch, from every point measured by then
+            if {[dict get $p fest] eq "auto"} { dict set p fest [{*}$estimator $p] }
+            ring::launch $p
+        }
+        vwait ::ring::tick
+        while {[llength $done]} {
+            lassign [lindex $done 0] p code
+            set done [lrange $done 1 end]
+            set r [ring::check $p $code]
+            switch -- [lindex $r 0] {
+                ok {
+                    set fp [dict merge $p [lindex $r 1]]
+                    dict set res [dict get $p name] $fp
+                    dict set results [dict get $p name] $fp
+                }
+                retry { dict incr stats retries; lappend queue [lindex $r 1] }
+                fail { lappend failures [lindex $r 1] }
+            }
+        }
+    }
+    return $res
+}
+
+# One point, run alone; its figures, or an error.
+proc ring::run1 {p} {
+    variable failures
+    set failures {}
+    set r [ring::run [list $p]]
+    if {![dict exists $r [dict get $p name]]} { error "ring point failed: [join $failures {; }]" }
+    return [dict get $r [dict get $p name]]
+}
+
+# --- figures over bands (pure; tested by bench/osc/test_ring.py) ----------------------------------------
+
+# Overlap of adjacent codes as the specification defines it: flo, fhi are dicts band -> f at VC_LO and
+# VC_HI. Returns {worst_pct worst_band} over every k with k and k+1 in both dicts; a code whose band starts
+# at or below the previous band's start gives -100.
+proc ring::overlap {flo fhi} {
+    set worst {}
+    foreach b [lsort -integer [dict keys $flo]] {
+        set n [expr {$b + 1}]
+        if {![dict exists $flo $n] || ![dict exists $fhi $b]} { continue }
+        set lo_b [dict get $flo $b]; set hi_b [dict get $fhi $b]; set lo_n [dict get $flo $n]
+        if {$hi_b <= $lo_b} { error "ring::overlap: band $b does not rise across the window ($lo_b, $hi_b)" }
+        if {$lo_n <= $lo_b} {
+            set o -100.0
+        } else {
+            set o [expr {100.0 * ($hi_b - $lo_n) / ($hi_b - $lo_b)}]
+        }
+        if {$worst eq {} || $o < [lindex $worst 0]} { set worst [list $o $b] }
+    }
+    if {$worst eq {}} { error "ring::overlap: no adjacent pair of codes" }
+    return $worst
+}
+
+# The band nearest `target` at one control voltage, from fm (band -> f), if the measured codes decide it:
+# {band} when decided, {} with the codes to measure next in the variable named by `want`. Codes are
+# judged like the loop bench's band search: the nearest measured code on each side, the nearer of the two
+# (a tie goes to the slower code); below every code: band 0, above every code: band 63.
+# est: band -> estimated f for the codes not yet measured.
+proc ring::nearest_band {fm est target wantvar} {
+    upvar $wantvar want
+    set want {}
+    set f [dict merge $est $fm]
+    set codes [lsort -integer [dict keys $f]]
+    if {[llength $codes] < 2} { error "ring::nearest_band: fewer than two codes" }
+    set first [lindex $codes 0]; set last [lindex $codes end]
+    # measured decision: adjacent measured codes k, k+1 with f(k) <= target < f(k+1)
+    if {[dict exists $fm $first] && [dict get $fm $first] > $target} { return $first }
+    if {[dict exists $fm $last] && [dict get $fm $last] <= $target} { return $last }
+    for {set i 0} {$i < [llength $codes] - 1} {incr i} {
+        set k [lindex $codes $i]; set n [lindex $codes [expr {$i+1}]]
+        if {[dict exists $fm $k] && [dict exists $fm $n] && [dict get $fm $k] <= $target && [dict get $fm $n] > $target} {
+            return [expr {abs([dict get $fm $n] - $target) < abs($target - [dict get $fm $k]) ? $n : $k}]
+        }
+    }
+    # not decided: the codes around the crossing of the merged (measured or estimated) curve
+    set i -1
+    for {set j 0} {$j < [llength $codes] - 1} {incr j} {
+        if {[dict get $f [lindex $codes $j]] <= $target && [dict get $f [lindex $codes [expr {$j+1}]]] > $target} { set i $j; break }
+    }
+    if {$i < 0} { set i [expr {[dict get $f $first] > $target ? 0 : [llength $codes] - 2}] }
+    foreach b [lrange $codes $i [expr {$i+1}]] { if {![dict exists $fm $b]} { lappend want $b } }
+    if {![llength $want]} {
+        # both measured but not a bracket (a curve that is not monotonic): the next unmeasured codes out
+        for {set d 1} {$d < [llength $codes]} {incr d} {
+            foreach j [list [expr {$i - $d}] [expr {$i + 1 + $d}]] {
+                if {$j >= 0 && $j < [llength $codes] && ![dict exists $fm [lindex $codes $j]]} { lappend want [lindex $codes $j] }
+            }
+            if {[llength $want]} break
+        }
+        if {![llength $want]} { error "ring::nearest_band: every code measured and none brackets [expr {$target/1e9}] GHz" }
+    }
+    return {}
+}
+
+# Codes whose f at V_M could still set the minimum (or maximum) over bands, given the measured V_M values
+# fm and the window ends flo, fhi (f rises with vc in every band, so f(b,VC_LO) <= f(b,V_M) <= f(b,VC_HI)).
+proc ring::mid_candidates {fm flo fhi} {
+    if {![dict size $fm]} { error "ring::mid_candidates: no V_M value" }
+    set vals [dict values $fm]
+    set mn [tcl::mathfunc::min {*}$vals]; set mx [tcl::mathfunc::max {*}$vals]
+    set want {}
+    foreach b [lsort -integer [dict keys $flo]] {
+        if {[dict exists $fm $b]} { continue }
+        if {[dict get $flo $b] < $mn || [dict get $fhi $b] > $mx} { lappend want $b }
+    }
+    return $want
+}
+
+# Spread of frequencies in percent of the reference: 100 (max - min) / fref.
+proc ring::spread_pct {fs fref} {
+    if {[llength $fs] < 2} { error "ring::spread_pct: fewer than two values" }
+    if {$fref <= 0} { error "ring::spread_pct: reference $fref is not positive" }
+    return [expr {100.0 * ([tcl::mathfunc::max {*}$fs] - [tcl::mathfunc::min {*}$fs]) / $fref}]
+}
+
+# Order of codes that halves the gaps: 0 63 31 15 47 ... (each next code as far as possible from those
+# already in the list), so that estimates from measured neighbours improve as a sweep runs.
+proc ring::bisect_order {codes} {
+    set codes [lsort -integer -unique $codes]
+    if {![llength $codes]} { return {} }
+    set out [list [lindex $codes 0]]
+    if {[llength $codes] > 1} { lappend out [lindex $codes end] }
+    set intervals [list [list 0 [expr {[llength $codes]-1}]]]
+    while {[llength $intervals]} {
+        set next {}
+        foreach iv $intervals {
+            lassign $iv a b
+            if {$b - $a < 2} { continue }
+            set m [expr {($a + $b) / 2}]
+            lappend out [lindex $codes $m]
+            lappend next [list $a $m] [list $m $b]
+        }
+        set intervals $next
+    }
+    return $out
+}
+
+# Band search as the whole-loop bench runs it (bench/loop/loop.tcl, step 1): a binary search on the 6-bit
+# code at one control voltage, starting at band_rst, keeping the nearest measured code on each side of the
+# target and choosing the nearer (a tie goes to the slower code); band 0 is measured when band 1 is still
+# too fast. `freq` is a command that returns f (Hz) of a code. Returns {band cal_fail}.
+proc ring::band_search {freq target band_rst} {
+    set lo 0; set hi 63
+    set below -1; set above -1
+    set fb [dict create]
+    for {set step 0} {$step < 6} {incr step} {
+        set code [expr {($lo + $hi + 1)/2}]
+        if {$step == 0} { set code $band_rst }
+        dict set fb $code [{*}$freq $code]
+        if {[dict get $fb $code] > $target} {
+            if {$above < 0 || $code < $above} { set above $code }
+            set hi [expr {$code - 1}]
+        } else {
+            if {$below < 0 || $code > $below} { set below $code }
+            set lo [expr {$code + 1}]
+        }
+        if {$lo > $hi} break
+    }
+    if {$below < 0 && $above == 1} {
+        dict set fb 0 [{*}$freq 0]
+        if {[dict get $fb 0] > $target} { set above 0 } else { set below 0 }
+    }
+    if {$below < 0 && $above < 0} { error "ring::band_search: nothing measured" }
+    if {$below < 0} { return [list $above [expr {$above == 0}]] }
+    if {$above < 0} { return [list $below [expr {$below == 63}]] }
+    set band [expr {abs([dict get $fb $above] - $target) < abs($target - [dict get $fb $below]) ? $above : $below}]
+    return [list $band 0]
+}

@@ -1,0 +1,258 @@
+"""Tests of bench/osc/ring.tcl, the ring-point measurement of the oscillator and drift benches: known
+answers (a clock of known frequency and duty cycle measured by the same ngspice `meas` lines; figures over
+bands by hand), both orders of unequal values, and garbled inputs that must fail.
+Run: python3 -m pytest -q bench"""
+
+import os
+import shutil
+import subprocess
+
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(os.path.dirname(HERE))
+
+
+def tcl(body, cwd=None):
+    """Run a Tcl script that has sourced jarlo.tcl and ring.tcl; return (code, stdout, stderr)."""
+    script = (f"source {{{os.path.join(ROOT, 'bench', 'lib', 'jarlo.tcl')}}}\n"
+              f"source {{{os.path.join(HERE, 'ring.tcl')}}}\n"
+              "if {[catch {\n" + body + "\n} e]} { puts stderr $e; exit 1 }\nexit 0\n")
+    r = subprocess.run(["tclsh"], input=script, capture_output=True, text=True, cwd=cwd or ROOT)
+    return r.returncode, r.stdout.strip(), r.stderr.strip()
+
+
+def ok(body):
+    code, out, err = tcl(body)
+    assert code == 0, err
+    return out
+
+
+def fails(body, what):
+    code, out, err = tcl(body)
+    assert code != 0, out
+    assert what in err, err
+
+
+# ---------------------------------------------------------------------------------------------------------
+# Figures over bands (pure Tcl)
+
+def test_overlap_known_answer():
+    # band 0: 1.0..2.0, band 1: 1.5..2.5, band 2: 2.2..3.0 -> (2.0-1.5)/1.0 = 50 %, (2.5-2.2)/1.0 = 30 %
+    out = ok("puts [ring::overlap {0 1.0 1 1.5 2 2.2} {0 2.0 1 2.5 2 3.0}]")
+    o, b = out.split()
+    assert float(o) == pytest.approx(30.0) and b == "1"
+
+
+def test_overlap_order_of_entries_and_of_values():
+    a = ok("puts [ring::overlap {2 2.2 0 1.0 1 1.5} {1 2.5 2 3.0 0 2.0}]")
+    assert float(a.split()[0]) == pytest.approx(30.0)
+    # a band starting at or below the previous band's start prints -100 (the specification's rule)
+    b = ok("puts [ring::overlap {0 1.5 1 1.0} {0 2.5 1 2.0}]")
+    assert b.split() == ["-100.0", "0"]
+    # no overlap at all is a negative figure, not -100
+    c = ok("puts [ring::overlap {0 1.0 1 2.5} {0 2.0 1 3.0}]")
+    assert float(c.split()[0]) == pytest.approx(-50.0)
+
+
+def test_overlap_garbled():
+    fails("ring::overlap {0 1.0} {0 2.0}", "no adjacent pair")
+    fails("ring::overlap {0 2.0 1 2.5} {0 1.0 1 3.0}", "does not rise")
+
+
+CURVE = "set fm [dict create]; for {set b 0} {$b < 64} {incr b} { dict set fm $b [expr {2.0e9 + 0.05e9*$b}] }\n"
+
+
+def test_nearest_band_measured_decides():
+    # f = 2.0 + 0.05 b GHz: 3.51 GHz lies between band 30 (3.50) and 31 (3.55), nearer 30
+    assert ok(CURVE + "puts [ring::nearest_band $fm {} 3.51e9 w]") == "30"
+    assert ok(CURVE + "puts [ring::nearest_band $fm {} 3.54e9 w]") == "31"
+    # a tie goes to the slower code, as in the loop bench's band search
+    assert ok(CURVE + "puts [ring::nearest_band $fm {} 3.525e9 w]") == "30"
+    # outside every code: the end codes
+    assert ok(CURVE + "puts [ring::nearest_band $fm {} 1.0e9 w]") == "0"
+    assert ok(CURVE + "puts [ring::nearest_band $fm {} 9.0e9 w]") == "63"
+
+
+def test_nearest_band_asks_for_codes():
+    body = CURVE + """
+set m [dict create 0 [dict get $fm 0] 63 [dict get $fm 63]]
+set est [dict create]
+dict for {b f} $fm { if {![dict exists $m $b]} { dict set est $b $f } }
+set r [ring::nearest_band $m $est 3.51e9 w]
+puts "r=$r w=$w"
+"""
+    assert ok(body) == "r= w=30 31"
+
+
+def test_nearest_band_not_monotonic_asks_on():
+    # measured 30 (3.50) and 31 (3.40, slower than 30): no measured bracket; the merged curve crosses
+    # 3.5 GHz between 31 and 32, so 32 is asked for, not a decision
+    body = CURVE + """
+dict set fm 31 3.40e9
+set m [dict create 30 [dict get $fm 30] 31 [dict get $fm 31]]
+set est [dict create]
+dict for {b f} $fm { if {![dict exists $m $b]} { dict set est $b $f } }
+dict set est 29 3.45e9
+dict set est 32 3.60e9
+puts [ring::nearest_band $m $est 3.50e9 w]/$w
+"""
+    assert ok(body) == "/32"
+
+
+def test_mid_candidates():
+    # V_M measured at 0 (2.1) and 3 (3.1); band 1 starts at 2.0 < 2.1: asked; band 2 reaches 3.2 > 3.1: asked
+    out = ok("puts [ring::mid_candidates {0 2.1 3 3.1} {0 2.0 1 2.0 2 2.5 3 3.0} {0 2.2 1 2.4 2 3.2 3 3.2}]")
+    assert out == "1 2"
+    fails("ring::mid_candidates {} {0 1} {0 2}", "no V_M value")
+
+
+def test_spread_both_orders_and_garbled():
+    assert float(ok("puts [ring::spread_pct {4.0 4.04 3.98} 4.0]")) == pytest.approx(1.5)
+    assert float(ok("puts [ring::spread_pct {3.98 4.04 4.0} 4.0]")) == pytest.approx(1.5)
+    fails("ring::spread_pct {4.0} 4.0", "fewer than two")
+    fails("ring::spread_pct {4.0 4.1} 0", "not positive")
+
+
+def test_bisect_order_covers_every_code_once():
+    out = ok("puts [ring::bisect_order {0 1 2 3 4 5 6 7 8}]").split()
+    assert out[:3] == ["0", "8", "4"]
+    assert sorted(map(int, out)) == list(range(9))
+
+
+def test_band_search_matches_nearest_code():
+    # a monotonic curve with unequal steps: the search finds the nearest code, like a scan of all 64
+    body = """
+proc fcode {b} { return [expr {2.0e9 * pow(1.016, $b)}] }
+foreach t {2.3e9 3.5e9 4.0e9 4.5e9 5.3e9} {
+    lassign [ring::band_search fcode $t 32] band fail
+    set best 0
+    for {set b 1} {$b < 64} {incr b} { if {abs([fcode $b]-$t) < abs([fcode $best]-$t)} { set best $b } }
+    puts "$band $best $fail"
+}
+"""
+    for line in ok(body).splitlines():
+        band, best, fail = line.split()
+        assert band == best and fail == "0"
+
+
+def test_band_search_ends():
+    body = """
+proc fcode {b} { return [expr {3.0e9 + 0.01e9*$b}] }
+puts [ring::band_search fcode 1.0e9 32]
+puts [ring::band_search fcode 9.0e9 32]
+"""
+    assert ok(body).splitlines() == ["0 1", "63 1"]
+
+
+# ---------------------------------------------------------------------------------------------------------
+# Log reading and per-point figures
+
+GOOD_LOG = """
+Doing analysis at TEMP = 125.000000 and TNOM = 27.000000
+osc_t5              =  1.000000e-09
+osc_t10             =  2.250000e-09
+osc_t21             =  5.000000e-09
+osc_t31             =  7.500000e-09
+osc_t41             =  1.000000e-08
+osc_npts = 4.000000e+03
+osc_iavg            = -2.000000e-04 from=  5.000000e-09 to=  1.000000e-08
+osc_vtp             =  1.098000e+00 from=  5.000000e-09 to=  1.000000e-08
+"""
+
+POINT = "set p [ring::point x 5 0.35 -temp 125 -cap 1.25e-12 -fest 4e9]\n"
+
+
+def test_figures_known_answer():
+    body = POINT + "set v [lindex [ring::parse_log {%s}] 1]\nset r [ring::figures $p $v 0.7]\nputs \"[lindex $r 0] [lindex $r 1]\"" % GOOD_LOG
+    st, figs = ok(body).split(" ", 1)
+    assert st == "ok"
+    d = dict(zip(figs.split()[::2], figs.split()[1::2]))
+    assert float(d["f"]) == pytest.approx(4e9, rel=1e-12)
+    assert float(d["spp"]) == pytest.approx(200.0)
+    assert float(d["capsteps"]) == pytest.approx(200.0)
+    assert float(d["power"]) == pytest.approx(1.4e-4)
+    assert float(d["temp_c"]) == pytest.approx(125.0)
+
+
+def test_figures_wrong_temperature_fails():
+    body = POINT.replace("-temp 125", "-temp -40") + \
+        "set v [lindex [ring::parse_log {%s}] 1]\nputs [lindex [ring::figures $p $v 0.7] 0]" % GOOD_LOG
+    assert ok(body) == "hard"
+
+
+def test_figures_too_few_periods_and_too_coarse():
+    short = GOOD_LOG.replace("osc_t41             =  1.000000e-08\n", "")
+    body = POINT + "set v [lindex [ring::parse_log {%s}] 1]\nputs [lindex [ring::figures $p $v 0.7] 0]" % short
+    assert ok(body) == "short"
+    coarse = POINT.replace("-cap 1.25e-12", "-cap 4e-12")
+    body = coarse + "set v [lindex [ring::parse_log {%s}] 1]\nputs [lindex [ring::figures $p $v 0.7] 0]" % GOOD_LOG
+    assert ok(body) == "coarse"
+
+
+def test_crossings_out_of_order_fail():
+    bad = GOOD_LOG.replace("osc_t31             =  7.500000e-09", "osc_t31             =  1.200000e-08")
+    body = POINT + "set v [lindex [ring::parse_log {%s}] 1]\nputs [lindex [ring::figures $p $v 0.7] 0]" % bad
+    assert ok(body) == "hard"
+
+
+@pytest.mark.parametrize("garble", [
+    "osc_t21             =  5.0000x0e-09",
+    "osc_t21 = ",
+    "Error: Timestep too small; time = 1e-9",
+    "doAnalyses: TRAN:  Timestep too small",
+])
+def test_parse_log_garbled(garble):
+    body = "puts [lindex [ring::parse_log {%s}] 0]" % (GOOD_LOG + garble + "\n")
+    assert ok(body) == "hard"
+
+
+def test_parse_log_without_temperature_line_fails_when_probed():
+    log = GOOD_LOG.replace("Doing analysis at TEMP = 125.000000 and TNOM = 27.000000", "")
+    body = POINT + "set v [lindex [ring::parse_log {%s}] 1]\nputs [lindex [ring::figures $p $v 0.7] 0]" % log
+    assert ok(body) == "hard"
+
+
+# ---------------------------------------------------------------------------------------------------------
+# The ngspice measurement itself, on a clock of known frequency and duty cycle
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_meas_block_on_a_known_clock(tmp_path):
+    # 4 GHz clocks 0..0.7 V with 20 ps edges and 80 ps at the top: VDD/2 crossings 10 ps into each edge,
+    # so the duty cycle is 100 ps / 250 ps = 40 %; p90 .. p270 are delayed copies; the deck runs at 77 C
+    body = f"""
+set ctl [ring::meas_block 12e-9 1.25e-12 0.35 vdd 1 {{p0 p90 p180 p270}}]
+set f [open {{{tmp_path}/k.sp}} w]
+puts $f "* known clock"
+puts $f ".temp 77"
+puts $f "Vdd vdd 0 0.7"
+puts $f "Rdd vdd 0 3.5k"
+puts $f "V0 p0 0 pulse(0 0.7 0 20p 20p 80p 250p)"
+puts $f "V90 p90 0 pulse(0 0.7 62.5p 20p 20p 80p 250p)"
+puts $f "V180 p180 0 pulse(0 0.7 125p 20p 20p 80p 250p)"
+puts $f "V270 p270 0 pulse(0 0.7 187.5p 20p 20p 80p 250p)"
+puts $f "Itp 0 ntp 1m"
+puts $f "Rtp ntp 0 1k tc1=1e-3"
+puts $f ".options method=trap"
+puts $f ".control"
+puts $f $ctl
+puts $f ".endc"
+puts $f ".end"
+close $f
+cd {{{tmp_path}}}
+catch {{exec ngspice -b k.sp > k.log 2>@1}}
+set fh [open k.log]; set text [read $fh]; close $fh
+lassign [ring::parse_log $text] st v
+set p [ring::point k 0 0.35 -temp 77 -cap 1.25e-12 -duty 1]
+set r [ring::figures $p $v 0.7]
+puts "[lindex $r 0] [lindex $r 1]"
+"""
+    st, figs = ok(body).split(" ", 1)
+    assert st == "ok", figs
+    d = dict(zip(figs.split()[::2], figs.split()[1::2]))
+    assert float(d["f"]) == pytest.approx(4e9, rel=1e-6)
+    for n in ("p0", "p90", "p180", "p270"):
+        assert float(d["duty_" + n]) == pytest.approx(40.0, abs=0.01)
+    assert float(d["temp_c"]) == pytest.approx(77.0, abs=1e-6)
+    # the supply draws 0.7 V / 3.5 kohm = 0.2 mA: 0.14 mW
+    assert float(d["power"]) == pytest.approx(1.4e-4, rel=1e-6)
