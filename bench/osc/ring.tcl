@@ -7,16 +7,17 @@
 # linear interpolation between time points), after 20 periods of settling, trap. The step cap is one
 # constant, ring::CAP, not derived from any period; a point whose period holds fewer than ring::SPP_MIN
 # cap-steps fails its check and reruns at a finer cap. Trap's error falls as the square of the step
-# (tt, band 32 at V_M: +0.71 %, +0.14 %, +0.06 % at 5, 2 and 1.5 ps against the 1.2 ps run, 4.2 GHz):
-# at 1.25 ps every point below 6 GHz has at least 133 steps a period. The oscillator bench prints its own
-# check of two caps on its fastest point.
+# (tt 25 C, band 32 at V_M, 4.2 GHz: 4.2403, 4.2104, 4.2017, 4.1991 and 4.1979 GHz at 5, 3, 2, 1.5 and
+# 1.2 ps, +0.08 % at 1.5 ps against the zero-step value these extrapolate to): at 1.5 ps every point
+# below 6.6 GHz has at least 100 steps a period. The oscillator bench prints its own check of two caps
+# on its fastest point.
 #
 # Usage: source this file after bench/lib/jarlo.tcl, ring::init, then ring::point and ring::run.
 
 namespace eval ring {
-    variable CAP 1.25e-12      ;# step cap of every point (s): a constant
+    variable CAP 1.5e-12       ;# step cap of every point (s): a constant
     variable SPP_MIN 80        ;# cap-steps a period at least (design review WL-2)
-    variable MARGIN 0.96       ;# run 42.5 expected periods at this fraction of the expected frequency
+    variable MARGIN 0.975      ;# run 42.5 expected periods at this fraction of the expected frequency
     variable TRIES 3           ;# runs of a point at most
     variable cfg [dict create]
     variable template ""
