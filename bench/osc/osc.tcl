@@ -13,11 +13,12 @@
 #  3. at V_M: the bands that decide the band nearest N x 250 MHz for N = 14..18 (as band search picks it),
 #     and every band whose window could reach below the lowest or above the highest V_M value measured
 #     (cal_range_low, cal_range_high; f rises with vc in every band, checked on each band measured at
-#     all three points); the fastest point again at 2/3 of the step cap (the bench's own step check);
+#     all three points); the fastest window point again at 2/3 of the step cap;
 #  4. at each ratio's band: the lock point vc_L (where f = N x 250 MHz, from f at V_M and the window slope),
 #     vc_L -+ 25 mV (Kvco there) and VDD -+ 10 mV at vc_L (supply pushing, design review WL-5); V_A and V_B
 #     of N = 16's band (the secant that the gain trim measures); the duty cycle of the four outputs at
-#     N = 16's band at V_M (WL-6).
+#     N = 16's band at V_M (WL-6); N = 16's band at V_M again at 2/3 of the step cap (the bench's own
+#     check of two steps, design review WL-2: the band nearest 4 GHz, mid-range, where the rows' limits lie).
 # Prints `name = value`: the rows' figures f_low_ghz, f_high_ghz, f_low_mid_ghz, f_high_mid_ghz,
 # overlap_pct, step_check_pct, pushing_ratio, and diagnostics; writes osc.csv in SIGNOFF_DIR (for
 # bench/osc/plot_tuning.py). Exits non-zero when a simulation fails or a measurement is missing.
@@ -178,7 +179,7 @@ for {set round 0} {$round < 8} {incr round} {
         lappend pts [ring::point [pname $b mid] $b $vm -fest [dict get $est $b] -margin 0.92 -duty 1]
     }
     if {!$extra_done} {
-        # the bench's own check of two caps, on its fastest point
+        # two caps on the fastest window point (printed: the largest step error of the run)
         lappend pts [ring::point chk_[pname $chk_band hi] $chk_band $vhi -fest [dict get $fhi $chk_band] -cap $chk_cap]
         set extra_done 1
     }
@@ -197,6 +198,8 @@ for {set round 0} {$round < 8} {incr round} {
             lappend pts [ring::point n${N}_sp $b $vl -dvdd $dvdd -fest $target -margin 0.88]
         }
         set b16 [dict get $nband 16]
+        # the bench's own check of two caps: N = 16's band at V_M
+        lappend pts [ring::point chk_[pname $b16 mid] $b16 $vm -fest [fat [pname $b16 mid]] -cap $chk_cap]
         lappend pts [ring::point [pname $b16 a] $b16 $va -fest [fmid_est $b16] -margin 0.9]
         lappend pts [ring::point [pname $b16 b] $b16 $vb -fest [fmid_est $b16] -margin 0.9]
         set lockdone 1
@@ -238,16 +241,21 @@ lassign [ring::overlap $flo $fhi] ov ovb
 puts [format "overlap_pct = %.2f" $ov]
 puts "worst_overlap_band = $ovb"
 puts "bands_at_vm = [llength [dict keys $fm]]"
-# the bench's own check of two step caps (design review WL-2): trap's error goes as the step squared, so
-# the error left at the bench's cap is about d / (1 - (2/3)^2) = 1.8 d
-set f1 [fat [pname $chk_band hi]]; set f2 [fat chk_[pname $chk_band hi]]
-set d [expr {100.0 * abs($f1 - $f2) / $f2}]
-puts [format "step_check_pct = %.4f" $d]
-puts "step_check_band = $chk_band"
-puts [format "step_check_f_ghz = %.5f" [expr {$f1/1e9}]]
-puts [format "step_check_cap_ps = %.4f" [expr {$ring::CAP*1e12}]]
+# the bench's own check of two step caps (design review WL-2) on N = 16's band at V_M, and the same on the
+# fastest window point; trap's error goes as the step squared, so the error left at the bench's cap is
+# about d / (1 - (2/3)^2) = 1.8 d
+set b16 [dict get $nband 16]
+foreach {tag b vn} [list "" $b16 mid _fastest $chk_band hi] {
+    set f1 [fat [pname $b $vn]]; set f2 [fat chk_[pname $b $vn]]
+    set d [expr {100.0 * abs($f1 - $f2) / $f2}]
+    puts [format "step_check%s_pct = %.4f" $tag $d]
+    puts "step_check${tag}_band = $b"
+    puts [format "step_check%s_f_ghz = %.5f" $tag [expr {$f1/1e9}]]
+    puts [format "step_check%s_steps_per_period = %.1f" $tag [expr {1.0/($f1*$ring::CAP)}]]
+    puts [format "step_error%s_est_pct = %.4f" $tag [expr {1.8 * $d}]]
+}
+puts [format "step_cap_ps = %.4f" [expr {$ring::CAP*1e12}]]
 puts [format "step_check_fine_cap_ps = %.4f" [expr {$chk_cap*1e12}]]
-puts [format "step_error_est_pct = %.4f" [expr {1.8 * $d}]]
 # steps a period and settling over every point
 set spp {}; set cs {}; set st {}
 dict for {name p} $res { lappend spp [dict get $p spp]; lappend cs [dict get $p capsteps]; lappend st [expr {abs([dict get $p settle_pct])}] }
@@ -282,6 +290,18 @@ set sec [expr {([fat [pname $b16 b]] - [fat [pname $b16 a]]) / ($vb - $va)}]
 set k16 [expr {([fat n16_kp] - [fat n16_km]) / (2.0*$dvc)}]
 puts [format "kvco_secant_n16_ghz_per_v = %.4f" [expr {$sec/1e9}]]
 puts [format "kvco_lock_vs_secant_n16_pct = %.2f" [expr {100.0*($k16/$sec - 1.0)}]]
+# local slope across V_A..V_B in three pieces (V_A to vc_L - 25 mV, the lock point, vc_L + 25 mV to V_B)
+# against the secant (design review DR-6: within 8 %)
+set vl16 [dict get $lockvc 16]
+set segs [list [list $va [fat [pname $b16 a]] [expr {$vl16 - $dvc}] [fat n16_km]] \
+               [list [expr {$vl16 - $dvc}] [fat n16_km] [expr {$vl16 + $dvc}] [fat n16_kp]] \
+               [list [expr {$vl16 + $dvc}] [fat n16_kp] $vb [fat [pname $b16 b]]]]
+set serr {}
+foreach sg $segs {
+    lassign $sg x0 y0 x1 y1
+    if {$x1 - $x0 > 0.005} { lappend serr [expr {100.0 * abs(($y1 - $y0) / ($x1 - $x0) / $sec - 1.0)}] }
+}
+puts [format "kvco_slope_error_n16_max_pct = %.2f" [tcl::mathfunc::max {*}$serr]]
 # duty cycle of the four outputs at N = 16's band, V_M (design review WL-6)
 set p16 [dict get $res [pname $b16 mid]]
 foreach n {p0 p90 p180 p270} { puts [format "duty_%s_pct = %.2f" $n [dict get $p16 duty_$n]] }
