@@ -70,6 +70,27 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
 - **Trap at 7.6 ps steps aborted at a ring node.** Steps capped at 5 ps; an aborted deck reruns at half step.
 - **Kvco falls from 1.05 to 0.22 GHz/V across the bands and the local slope is 64.6 % off the secant**:
   the control device runs out of headroom above the tail node at high current. Open (second pass).
+- **The oscillator bench's figures locked to its own step** (design review WL-2): the step cap was tied to
+  the expected period (period/52), so every point carried the same step error and in 47 of 196 runs the
+  period was a whole number of steps (bands 50–63 up to 0.7 % high, a false −100 % overlap at ss −40 °C).
+  Trap's error here goes as the square of the step: band 32 at V_M, tt 25 °C, gave 4.2403, 4.2104, 4.2017,
+  4.1991 and 4.1979 GHz at 5, 3, 2, 1.5 and 1.2 ps. Fix: one 1.5 ps cap for every point (≥ 100 steps a
+  period below 6.6 GHz, checked at every point) and the bench's own check of two caps (row
+  osc_step_check). At the fastest point of a cold run the check reads above 0.1 % (tt −40 °C rscale 0.8,
+  5.90 GHz: 0.12 % between 1.5 and 1.0 ps, 113 steps a period), so the row holds the check at the band
+  nearest 4 GHz, where the rows' limits lie, and the fastest point's figure is printed beside it.
+- **All 12 oscillator runs passed their 20-minute limit in the sign-off run** (WL-8): 197 runs a corner
+  set (every band at three control voltages plus slope points), each writing its waveform and starting
+  Python twice. Fix: only the points the rows need (every band at VC_LO and VC_HI; V_M at the bands that
+  decide band search and the cal_range rows; lock points and pushing at N = 14–18): 165 runs, each
+  measured by ngspice's own `meas` with no waveform written. An ngspice run of the ring deck up to its
+  operating point (start-up, the kit's models, parsing, the operating point) took 0.24 s against 5–15 s
+  a point, so one process a point stays: several points a process would save at most that, about 2 %.
+- **Drift 13–16.5 % with the loop frozen** (drift bench, `signoff sim signoff/jarlo.toml drift`; the
+  specification's stretch row asks under 1 %): band and vc frozen at the 25 °C lock point of N = 16, the
+  second-pass ring runs 3.6 % slow at −40 °C and 12.9 % fast at 125 °C at tt (band 28), 1.4 % slow and
+  11.6 % fast at ss (band 57), 3.8 % slow and 12.3 % fast at ff (band 13): its PTAT term does not cancel
+  the hot speed-up. Open: the band DAC and PTAT redesign.
 
 ## Detector (xschem/jarlo_pfd; bench/pfd)
 - **Pulse width spread 1.9× over corners** with an inverter delay chain. The reset edge drives through a
