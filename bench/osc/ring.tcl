@@ -121,11 +121,12 @@ proc ring::write_deck {p} {
 }
 
 # Read an ngspice log of a point: {hard ERRORTEXT} for a failed simulation, else {ok VALUES} with every
+# (a "singular matrix" warning that gmin stepping then resolves is not a failure; its failing is)
 # `osc_NAME = number` line (the last of each name) and temp_log/tnom_log from ngspice's "Doing analysis
 # at TEMP = ..." line. A number that does not parse is a hard failure.
 proc ring::parse_log {text} {
     foreach bad {{Timestep too small} {simulation(s) aborted} {doAnalyses:} {Fatal} {fatal} {Error on line}
-                 {Unknown} {unknown subckt} {Could not find} {singular matrix} {gmin stepping failed}
+                 {Unknown} {unknown subckt} {Could not find} {gmin stepping failed}
                  {source stepping failed} {No such file} {can't open}} {
         if {[string first $bad $text] >= 0} { return [list hard "'$bad'"] }
     }
