@@ -19,6 +19,7 @@ namespace eval ring {
     variable SPP_MIN 80        ;# cap-steps a period at least (design review WL-2)
     variable MARGIN 0.975      ;# run 42.5 expected periods at this fraction of the expected frequency
     variable TRIES 3           ;# runs of a point at most
+    variable RSHUNT 1e11       ;# the deck's rshunt (ohm): see bench/osc/osc.sp.in
     variable cfg [dict create]
     variable template ""
     variable running 0
@@ -97,7 +98,7 @@ proc ring::tstop_of {p} {
 }
 
 proc ring::write_deck {p} {
-    variable cfg; variable template
+    variable cfg; variable template; variable RSHUNT
     set vdd [dict get $cfg vdd]
     set dir [dict get $cfg dir]
     set name [dict get $p name]
@@ -114,20 +115,21 @@ proc ring::write_deck {p} {
         @RING@ [file join [dict get $cfg root] spice jarlo_ring.sp] @TEMP@ $tline \
         @BAND@ $band @VC@ [format %.6g [dict get $p vc]] @DVDD@ [format %.6g [dict get $p dvdd]] \
         @BITS@ [join $bits \n] @VDD@ $vdd @CAP@ [format %.6gp [expr {[dict get $p cap]*1e12}]] \
-        @CONTROL@ $ctl] $template]
+        @CONTROL@ $ctl @RSHUNT@ [expr {[dict exists $p rshunt] ? [dict get $p rshunt] : $RSHUNT}]] $template]
     set deck [file join $dir $name.sp]
     set f [open $deck w]; puts -nonewline $f $text; close $f
     return $deck
 }
 
 # Read an ngspice log of a point: {hard ERRORTEXT} for a failed simulation, else {ok VALUES} with every
-# (a "singular matrix" warning that gmin stepping then resolves is not a failure; its failing is)
+# (a "singular matrix" warning, or a gmin or source stepping that fails before a later method finds the
+# operating point, is not a failure; an operating point that nothing finds is)
 # `osc_NAME = number` line (the last of each name) and temp_log/tnom_log from ngspice's "Doing analysis
 # at TEMP = ..." line. A number that does not parse is a hard failure.
 proc ring::parse_log {text} {
     foreach bad {{Timestep too small} {simulation(s) aborted} {doAnalyses:} {Fatal} {fatal} {Error on line}
-                 {Unknown} {unknown subckt} {Could not find} {gmin stepping failed}
-                 {source stepping failed} {No such file} {can't open}} {
+                 {Unknown} {unknown subckt} {Could not find} {Transient op failed}
+                 {could not be simulated} {No such file} {can't open}} {
         if {[string first $bad $text] >= 0} { return [list hard "'$bad'"] }
     }
     set vals [dict create]

@@ -201,10 +201,17 @@ def test_crossings_out_of_order_fail():
     "osc_t21 = ",
     "Error: Timestep too small; time = 1e-9",
     "doAnalyses: TRAN:  Timestep too small",
+    "Error: Transient op failed, timestep too small",
 ])
 def test_parse_log_garbled(garble):
     body = "puts [lindex [ring::parse_log {%s}] 0]" % (GOOD_LOG + garble + "\n")
     assert ok(body) == "hard"
+
+
+def test_parse_log_stepping_warnings_resolved_are_not_failures():
+    log = ("Warning: singular matrix:  check node xring.xc2.s3\nWarning: Dynamic gmin stepping failed\n"
+           "Warning: source stepping failed\nNote: Transient op finished successfully\n" + GOOD_LOG)
+    assert ok("puts [lindex [ring::parse_log {%s}] 0]" % log) == "ok"
 
 
 def test_parse_log_without_temperature_line_fails_when_probed():
