@@ -99,11 +99,15 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   measured by ngspice's own `meas` with no waveform written. An ngspice run of the ring deck up to its
   operating point (start-up, the kit's models, parsing, the operating point) took 0.24 s against 5–15 s
   a point, so one process a point stays: several points a process would save at most that, about 2 %.
-- **Drift 13–16.5 % with the loop frozen** (drift bench, `signoff sim signoff/jarlo.toml drift`; the
-  specification's stretch row asks under 1 %): band and vc frozen at the 25 °C lock point of N = 16, the
-  second-pass ring runs 3.6 % slow at −40 °C and 12.9 % fast at 125 °C at tt (band 28), 1.4 % slow and
-  11.6 % fast at ss (band 57), 3.8 % slow and 12.3 % fast at ff (band 13): its PTAT term does not cancel
-  the hot speed-up. Open: the band DAC and PTAT redesign.
+- **Drift 12.6–16.5 % with the loop frozen** (drift bench, `signoff sim signoff/jarlo.toml drift`; the
+  specification's stretch row asks under 1 %): band and vc frozen at the 25 °C lock point of N = 16. The
+  second-pass ring ran 3.6 % slow at −40 °C and 12.9 % fast at 125 °C at tt (16.5 %; ss 13.0 %, ff
+  16.1 %); with the WL-6 tap buffers 2.5 % slow and 10.4 % fast at tt (12.8 %; ff 12.6 %), and at ss no
+  lock point exists at 25 °C (band 63 gives 3.71 GHz at V_M). The PTAT term does not cancel the hot
+  speed-up. Open: the band DAC and PTAT redesign.
+- **Operating point lost at −40 °C with the stacked latch** (osc and drift benches): the kick holds the
+  latch gates so that the stack nodes float, and the kit's OSDI model adds no gmin. Fix: rshunt 100 GΩ in
+  the ring deck (1 GΩ moved f by −0.071 %, 1 TΩ by −0.0002 % but does not solve at −40 °C).
 
 ## Detector (xschem/jarlo_pfd; bench/pfd)
 - **Pulse width spread 1.9× over corners** with an inverter delay chain. The reset edge drives through a
