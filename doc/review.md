@@ -20,6 +20,6 @@ finding is also on `signoff/pending`. The cases of the second review of the plan
 | DR-11 | Run time does not fit CI | fingers as `m` in every leaf; the whole-loop run's cost (README) | not met: the whole core is 459 transistor instances (plus 32 in the four INVx4 loads); at a 5 ps step it costs 3.0–5.6 s a simulated ns at tt on the shared machine (50–95 min for the 1.017 µs run, against 40), and ngspice aborts it (timestep too small) at a divider edge meeting a reference edge: at 68.9 ns at tt, at 0.09 ns at ff. At a 2 ps step the swap bench's transistor divider stage ran clean, at about 3.5 CPU s a ns for 214 instances. The idle calibration counter was gated (it had cost a third of the run) |
 | DR-12 | Quadrature under 15 mV on every device | quad bench, `signoff sim signoff/jarlo.toml quad --corner ss` (`bench/quad/quad.tcl`): 32 named seeds of 15 mV `delvtrand` on every transistor (`bench/quad/mismatch.py`), the 4 worst rerun with every finger its own draw; known answer of the draws in the same run | met: quad.error_deg 2.72° at ss (seed jarlo-quad-10, expanded form; row 4°), systematic 0.005°; the four expanded seeds differ from their collapsed runs by at most 0.10°. Known answer: measured threshold spread 15.17 mV (1,000 single-finger NMOS), 14.79 mV (1,000 PMOS), 7.45 and 7.55 mV (500 each of 4 fingers, one collapsed draw), measured shift against drawn value −1.00000 device by device. `jarlo_obuf`'s first stage has 12 + 12 fingers and takes the ring's fast edge; the ring's latch is a stack of 24 + 24 fingers (48 draws a side): the 9-finger latch alone gave 4.2° on one seed |
 | DR-13 | Settling and cold start | behavioural loop's settling; the whole loop's lock time | behavioural, tt: 100 ppm in 136–143 reference cycles (budget 190); the whole transistor loop: not yet measured (aborts, see DR-11); the swap bench with transistor detector, pump, filter and tap locks at tt in 240–284 ns (`notes/swap.md`). Model lock time: not built yet |
-| WL-2 | Oscillator figures lock to the bench's step | one step cap, 1.5 ps, for every point of the osc and drift benches (`bench/osc/ring.tcl`; every point checked for ≥ 80 cap-steps a period); the osc bench's own check of two caps (1.5 and 1.0 ps), row `osc_step_check` (≤ 0.1 %) on the band nearest 4 GHz at V_M, and the same check printed on the fastest window point | tt, the four runs of `signoff sim signoff/jarlo.toml osc --corner tt` (−40 and 125 °C, rscale 0.8 and 1.2): osc_step_check 0.011–0.076 % (met; the cold runs read 0.074 and 0.076 %), at least 101 steps a period at every point; on the fastest point 0.019–0.123 % (0.123 % at −40 °C rscale 0.8, 5.90 GHz, 113 steps a period: above 0.1 % there, printed only). Trap's error goes as the square of the step (band 32, V_M, tt 25 °C: 4.2403/4.2104/4.2017/4.1991/4.1979 GHz at 5/3/2/1.5/1.2 ps), so the error left at 1.5 ps is ≈ 1.8 × the check: ≤ 0.14 % near 4 GHz, ≤ 0.22 % at the top band. ss and ff: not run here (the sign-off run) |
-| WL-8 (osc) | The osc bench does not fit CI | the osc bench runs only the points its rows need (every band at VC_LO and VC_HI; V_M where band search for N = 14–18 and the cal_range rows need it; each ratio's lock point ±25 mV and VDD ±10 mV; V_A and V_B of N = 16's band; the step check), each point one ngspice run measured by its own `meas` (no waveform, no Python); the bench prints its runs, simulated time and CPU | tt, the four runs above: 166 ngspice runs each (14 at V_M), 1,245–1,515 CPU s of transient analysis each, 10.5–12.9 minutes wall each with JOBS=2 on the shared machine; the four together 4,774 CPU s (user) in 45.4 minutes, about 20 CPU minutes a run, so about 4 core-hours for the 12 runs of a sign-off (before: 197 runs and 2,460 core-s a run, all 12 past their 20-minute limit). `minutes = 45` in `signoff/jarlo.toml` |
+| WL-2 | Oscillator figures lock to the bench's step | one step cap, 1.5 ps, for every point of the osc and drift benches (`bench/osc/ring.tcl`; every point checked for ≥ 80 cap-steps a period); the osc bench's own check of two caps (1.5 and 1.0 ps), row `osc_step_check` (≤ 0.1 %) on the band nearest 4 GHz at V_M, and the same check printed on the fastest window point | tt, the four runs of `signoff sim signoff/jarlo.toml osc --corner tt` (−40 and 125 °C, rscale 0.8 and 1.2; the ring before the WL-6 tap buffers): osc_step_check 0.011–0.076 % (met; the cold runs read 0.074 and 0.076 %), at least 101 steps a period at every point; on the fastest point 0.019–0.123 % (0.123 % at −40 °C rscale 0.8, 5.90 GHz, 113 steps a period: above 0.1 % there, printed only). Trap's error goes as the square of the step (band 32, V_M, tt 25 °C: 4.2403/4.2104/4.2017/4.1991/4.1979 GHz at 5/3/2/1.5/1.2 ps), so the error left at 1.5 ps is ≈ 1.8 × the check: ≤ 0.14 % near 4 GHz, ≤ 0.22 % at the top band. The ring of main with the tap buffers, tt 25 °C (`signoff sim signoff/jarlo.toml osc --corner tt --at temp=25 --at rscale=1.0`): 0.050 % at band 42 (3.99 GHz), 0.065 % on the fastest point (4.81 GHz), ≥ 139 steps a period. ss and ff: not run here (the sign-off run) |
+| WL-8 (osc) | The osc bench does not fit CI | the osc bench runs only the points its rows need (every band at VC_LO and VC_HI; V_M where band search for N = 14–18 and the cal_range rows need it; each ratio's lock point ±25 mV and VDD ±10 mV; V_A and V_B of N = 16's band; the step check), each point one ngspice run measured by its own `meas` (no waveform, no Python); the bench prints its runs, simulated time and CPU | tt, the four runs above: 166 ngspice runs each (14 at V_M), 1,245–1,515 CPU s of transient analysis each, 10.5–12.9 minutes wall each with JOBS=2 on the shared machine; the four together 4,774 CPU s (user) in 45.4 minutes, about 20 CPU minutes a run, so about 4 core-hours for the 12 runs of a sign-off (before: 197 runs and 2,460 core-s a run, all 12 past their 20-minute limit). With the ring of main (tap buffers), tt 25 °C: 166 runs, 1,878 CPU s (user), 15.9 minutes wall: about 31 CPU minutes a run, 6.3 core-hours for 12 runs (over the 5 planned; the step cap, one constant in `bench/osc/ring.tcl`, is the knob). `minutes = 60` in `signoff/jarlo.toml` |
 | WL-6 | Unequal tap loads and a one-fin first stage cost quadrature | quad bench at ss, nominal run (no mismatch) with the prescaler on t0 and the counter's clock pins (INVx1_ASAP7_75t_R each) on t0 and t90 | met: systematic error 0.005° (spacings 89.995–90.003°, budget 1°). The divider and counter take their own tap buffers (`jarlo_tbuf` on all four ring nodes, t180 and t270 dummies), so every ring node carries one `jarlo_obuf` and one `jarlo_tbuf`; the first stage has 12 + 12 fingers. Open: the duty cycle of p0 is 67 % at ss (complementary coupling gave 51 % but 4.5° of quadrature), and the buffers move 4.0 GHz at ss from band 42 to band 61 (top band at VC_HI 4.10 GHz) (`signoff/pending`: obuf-duty, ring-buffer-speed) |
