@@ -5,7 +5,7 @@ XSCHEM ?= xschem
 LEAVES := $(basename $(notdir $(wildcard xschem/jarlo_*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all osdi netlist loop test pytest signoff pending clean
+.PHONY: all osdi netlist loop logic test pytest signoff pending clean
 all: osdi netlist loop
 
 netlist: $(NETLISTS)
@@ -31,6 +31,10 @@ clean:
 # The whole-loop run at typical, as signoff runs it (figures printed at the end).
 loop: osdi netlist
 	signoff sim signoff/jarlo.toml loop --corner tt
+
+# The logic's bench alone (lint, synthesis, Verilator bench): prints `failures = N`.
+logic:
+	tb/run.sh build/logic
 
 pytest: osdi
 	python3 -m pytest -q bench

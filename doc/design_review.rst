@@ -13,9 +13,13 @@ description and the case on ``signoff/pending``.
 then 16…31 slow: it picks 31 when 32 was 0.1 % away), and with every band too fast band 0 is never measured,
 so the failure test at band 0 cannot fire. The rule is now: keep the closest measured code on each side of
 the target and end on the nearer; measure band 0 when band 1 is still too fast, and judge failure on those
-measured counts. It is in the logic's description (``rtl/README.md``) and is what the whole-loop bench's
-calibration does (``bench/loop/loop.tcl``). The logic itself is not built yet: ``review2-1`` on the pending
-list.
+measured counts. It is in the logic's description (``rtl/README.md``), in the logic (``rtl/jarlo_ctrl.sv``)
+and in the whole-loop bench's calibration (``bench/loop/loop.tcl``). The logic bench (``tb/run.sh``, row
+``logic_bench``) shows it: run ``review2_1_closest_above_early`` (band 32 0.1 % fast, the last two trials
+31 and 30 both slow) ends on band 32; runs ``review2_1_band0_nearer`` and ``review2_1_band1_nearer`` (every
+binary trial too fast) measure band 0 and end on the nearer of bands 0 and 1 with no cal_fail; every
+calibration of the bench is checked against the rule from the logic's own counts. The planted fault
+``tb/faults/band_last_two.patch`` (nearer of the last two trials) is caught by row ``logic_bench``: fixed.
 
 2. The band DAC's noise filter still charging when band search starts
 ---------------------------------------------------------------------
@@ -30,12 +34,14 @@ the rule is in the logic's description.
 3. ``late`` blind to a divider that leads
 -----------------------------------------
 
-*Held* for the plan's detector (up or dn sampled at ref + Tref/4). ``jarlo_pfd`` now starts a delay of about
+*Held* for the plan's detector (up or dn sampled at ref + Tref/4). ``jarlo_pfd`` starts a delay of about
 Tref/4 at each output's own rising edge (up at ref, dn at fdiv) and ORs the two samples, so a lead and a lag
-are flagged alike. The detector bench (``bench/pfd/pfd.tcl``) shows, for leads and lags of 0.5, 1.2, 2 and
-2.8 ns: no flag at 0.5 ns at any corner; flags at 1.2, 2 and 2.8 ns both ways at tt and ff; at ss the
-delay is 1.5 ns, so 1.2 ns is not flagged (2 and 2.8 ns are). Still open for the slow corner:
-``review2-3`` on the pending list.
+are flagged alike. Its first delay was an RC ramp, 1.5 ns at ss (rscale and cscale both 1.2), so 1.2 ns was not
+flagged there. The ramp is now a capacitor C_L discharged by the detector's reference-locked bias
+I_u = f_ref C_sc (VDD - V_GS0) into a detector of the diode's kind, so the delay is about (C_L/C_sc) T_ref at
+every corner. The detector's block bench (``bench/pfd/pfd_block.tcl``, ``signoff sim -j 1 signoff/jarlo.toml
+pfdblk --corner C``) flags 1.2 ns leads and lags and not 0.5 ns ones at tt, ss and ff, each at -40 and 125 °C
+(row ``pfd_late``): fixed.
 
 4. Count and latched quadrant a whole cycle apart
 -------------------------------------------------
