@@ -134,8 +134,8 @@ proc jarlo::ring_freq {dir hdr nl root vdd band vc python {tag cal}} {
     puts $f [jarlo::phase_loads {ck0 ck90 ck180 ck270}]
     puts $f ".ic [jarlo::ring_kick xring $vdd]"
     # rshunt: 100 Gohm from every node; without a shunt the operating point of the ring with its tap buffers
-    # fails at ff -40 C (gmin and source stepping fail). 1 Gohm moved the ring's frequency by -0.07 % (osc
-    # bench, band 42 at V_M, tt), 100 Gohm by about a hundredth of that; 1 Tohm no longer solves at -40 C.
+    # fails at ff -40 C (gmin and source stepping fail). 1 Gohm moved the ring's frequency by -0.07 % and
+    # 1 Tohm by -0.0002 % (osc bench, band 42 at V_M, tt), but 1 Tohm no longer solves at -40 C.
     puts $f ".options method=trap rshunt=1e11"
     puts $f ".save v(ck0)"
     puts $f ".tran 1p 20n 0 3p"
