@@ -5,66 +5,70 @@ BSIM-CMG models). From a 250 MHz reference it makes the 4 GHz quadrature forward
 link: four phases from 3.5 to 4.5 GHz, N = 14–18, loop bandwidth 10 MHz. Its first promise is steady loop
 dynamics (10 MHz ±30 %, phase margin ≥ 55° at every corner, band and ratio), kept by self-calibration: a
 band search and a pump-gain trim. The oscillator is the low-gain, wide-range two-stage differential ring
-(NMOS pair, cross-coupled PMOS load, control transistor) with a 6-bit band DAC and a PTAT bias term.
+(NMOS pair, cross-coupled PMOS load, control transistor) with a 6-bit band DAC and a PTAT bias term; a
+7-bit pump trim sets the loop gain from the measured oscillator gain.
 
 ```
  ref ─200Ω─►┌──────┐ up/dn ┌─────────┐ vcp ┌──────────┐ vctrl ┌───────────────────────┐ p0 p90 p180 p270
  250 MHz    │ PFD  │──────►│ pump    │────►│ 3rd-order│──────►│ ring: 2 diff. cells   │──►[obuf x4]──► lane
-            │ +late│       │ +trim 6b│     │ filter   │       │ + band DAC 6 b + PTAT │           driver
+            │ +late│       │ +trim 7b│     │ filter   │       │ + band DAC 6 b + PTAT │           driver
             └──────┘       │ +enable │     │ (vc2)    │       └──────────┬────────────┘
-               ▲ fdiv      └─────────┘     └────▲─────┘                  │ p0, p90
+               ▲ fdiv      └─────────┘     └────▲─────┘                  │ t0, t90 (own tap buffers)
                │                                │ V_A V_M V_B            ├──► cal counter 11 b + quadrant latch
          ┌─────┴──────────────────────┐   cal tap (sel)                  │
          │ program P, swallow S  ◄── TSPC ÷4/5 prescaler ◄───────────────┘
          └────────────────────────────┘
-         logic (SystemVerilog, next): sequencer, band search, gain trim, lock/lol, registers
+         logic (rtl/jarlo_ctrl.sv): sequencer, band search, gain trim, lock/lol, watchdog, registers
 ```
 
 ## Results
 
-Every figure names the run that made it. "Not built yet" and unmet rows are also on `signoff/pending`,
-with their reasons. The last full `signoff run signoff/jarlo.toml` (from `.ci/run` on a clean clone, 46
-minutes on 8 cores) ended SIGNOFF OPEN: calcnt_quadrant met at tt, ss and ff; every other row open, as below. The whole-loop and oscillator figures come from the sign-off tool's benches
-(`signoff sim signoff/jarlo.toml BENCH --corner C`, or the full `signoff run`); the block figures from the
-block benches under `bench/`.
+Every figure names the run that made it; unmet rows say so, and they and every row not built yet are also on
+`signoff/pending` with their reasons. "Loop runs" are the loop bench run alone at each corner,
+`signoff sim signoff/jarlo.toml loop --corner C`, on this session's design (2026-12-21); the last full
+sign-off run (`.ci/run` on a clean clone) is described under "Sign-off run" below.
 
 | row (specification) | limit | result | run |
 |---|---|---|---|
-| range_low: min f(band, VC_LO) | ≤ 3.5 GHz | 2.182 GHz at tt; 1.831 GHz at ss 125 °C rscale 1.2 | osc bench run alone, ring second pass (tt and ss). In the last `signoff run` all 12 osc runs passed the bench's 20-minute limit: no figure there |
-| range_high: max f(band, VC_HI) | ≥ 4.5 GHz | 5.571 GHz at tt; 4.646 GHz at ss 125 °C rscale 1.2; about 4.1 GHz at ss −40 °C rscale 1.2 (quick check): **not met** there | as above |
-| band_overlap | ≥ 20 % | 58.6 % at tt, 57.3 % at ss 125 °C; top bands at ff not monotonic in a partial run: **not met** | as above |
-| cal_range_low: min f(band, V_M) | ≤ 3.45 GHz | 2.278 GHz at tt; 3.25 GHz at ff 125 °C rscale 0.8 (quick check) | as above |
-| cal_range_high: max f(band, V_M) | ≥ 4.57 GHz | 5.508 GHz at tt; 4.604 GHz at ss 125 °C; 4.09 GHz at ss −40 °C rscale 1.2 (quick check): **not met** | as above |
-| bandwidth, phase_margin, cold_start, jitter, ref_spur | spec | not built yet (the model bench) | — |
-| quadrature | ≤ 4° | not built yet (quad bench) | — |
-| lock_tt: whole transistor loop, tt | ≤ 20 ps | **not met: no figure.** ngspice aborts the whole-loop run (timestep too small) at 68.9 ns, where a divider edge meets a reference edge, at the 5 ps step that fits the run-time budget | loop bench, `signoff sim signoff/jarlo.toml loop --corner tt` |
-| lock: every corner | ≤ 20 ps | **not met**: tt and ff abort (ff at 0.09 ns); ss ran 632 ns of 1.017 µs without an abort before its 72-minute limit ended it (a separate `signoff sim` run; no figure) | loop bench at ss and ff |
-| power: whole loop at tt | ≤ 12 mW | **not met: no figure** (the tt run aborts before its last 200 ns); blocks at tt: ring 0.33 mW max, pump 0.10 mW, detector 1 µW, divider 5 µW | loop bench; block benches |
-| model_match | ≤ 20 % | not built yet (no reference step in the loop bench, no model) | — |
-| drift (stretch) | < 1 % | not built yet; the first ring measured 6.7 % (U-shaped) | ring spot check |
-| calcnt_quadrant (project's row: second review, case 4) | 0 windows off | 0 of 4 windows off at each of tt, ss and ff (max error 0.13 cycle) | calcnt bench, `signoff sim signoff/jarlo.toml calcnt --corner C` |
-| logic_bench, flow_setup, flow_hold, flow_drc | spec | not built yet (the logic is the next issue) | — |
+| lock_tt: whole transistor loop at tt | ≤ 20 ps | **met: 3.34 ps** (band 28, trim 59 of 7 bits, N = 16; within 20 ps for good 356 ns after release) | loop run, tt |
+| lock: every corner | ≤ 20 ps | **met at tt and ss: 3.34 and 1.94 ps**; ff: see the sign-off run | loop runs, tt and ss |
+| power at tt | ≤ 12 mW | **met: 0.474 mW** (lock part of the core 0.473 mW over the last 200 ns, idle calibration counter 1.8 µW from its own run in the same bench) | loop run, tt |
+| model_match | ≤ 20 % | no figure: the loop bench applies the 20 ps reference step at 500 ns and prints y(k), k = 0…99; the model's y_m(k) is not joined to it yet | loop runs |
+| quadrature at ss | ≤ 4° | **met: 2.72°** (worst of 32 seeds, jarlo-quad-10, every finger its own 15 mV draw); systematic 0.005° | quad bench, `signoff sim signoff/jarlo.toml quad --corner ss` |
+| range_low, range_high, band_overlap, cal_range_low, cal_range_high | ≤ 3.5 / ≥ 4.5 GHz, ≥ 20 %, ≤ 3.45 / ≥ 4.57 GHz | tt 25 °C rscale 1.0: 1.874 / 4.807 GHz, 62.1 %, 1.955 / 4.759 GHz (met there). **Not met at ss:** with the WL-6 tap buffers the top band gives 4.099 GHz at VC_HI at ss 125 °C (quad bench's band deck) and 3.710 GHz at V_M at ss 25 °C (drift bench) | osc bench, `signoff sim signoff/jarlo.toml osc --corner tt --at temp=25 --at rscale=1.0` |
+| osc_step_check (project, WL-2) | ≤ 0.1 % | 0.050 % (band 42, 3.99 GHz, tt 25 °C) | osc bench, as above |
+| pushing_ratio (project, WL-5) | ≤ 10 | **not met: 29.7** at tt 25 °C (8.62 GHz/V of VDD against Kvco 0.381 GHz/V at N = 16's band) | osc bench, as above |
+| drift (stretch) | < 1 % | **not met: 12.85 % at tt, 12.61 % at ff**; no lock point at ss 25 °C | drift bench, `signoff sim signoff/jarlo.toml drift --corner C` |
+| bandwidth, phase_margin, cold_start, jitter, ref_spur | spec | no sign-off figure yet: the model and its bench are in `model/` and `bench/model/` (see `signoff/pending`) | — |
+| logic_bench | 0 failures | **met: 0** failed checks (497 bench checks, lint and synthesis) | logic bench, `signoff sim signoff/jarlo.toml logic --corner tt` |
+| cal_codes (project: the logic meets the transistors) | 0 | met on the design before the 7-bit trim: band 42, trim 58 through d_cosim and from the loop bench's calibration alike | cal bench, `signoff sim signoff/jarlo.toml cal --corner tt` |
+| calcnt_quadrant (project) | 0 windows off | 0 of 4 windows off at tt, ss and ff (previous sign-off run) | calcnt bench |
+| pfd_pulse_min/max, pfd_full_swing, pfd_paths, pfd_late (project, WL-7) | 40–60 ps, … | met at tt, ss, ff, −40 and 125 °C: pulses 42.8–58.1 ps, paths within 0.52 ps, `late` right at every point | pfdblk bench, `signoff sim signoff/jarlo.toml pfdblk --corner C` |
+| cp_bit_weight, cp_code_current, cp_updn_match, cp_compliance (project) | 0.5 LSB, 2 %, 5 %, 5 % | code current within 1.98 %, up/dn within 4.4 %; **not met:** bit weight 0.59 LSB at ff 125 °C, compliance 5.07–6.69 % at 125 °C and ff | cpblk bench, `signoff sim signoff/jarlo.toml cpblk --corner C` |
+| flow_setup, flow_hold, flow_drc | spec | not built yet (the logic's OpenROAD flow) | — |
 
-Block figures at tt (first cuts; per corner in `notes/failures.md` and the block benches' reports):
+Block figures (first cuts; more per corner in `notes/failures.md` and the benches' reports):
 
 | block | transistor instances | figure | run |
 |---|---|---|---|
-| `jarlo_pfd` | 53 | minimum up/dn pulse 52.5 ps (45.5–57.6 ps over ff–ss); ref→up and fdiv→dn paths differ by 0.12 ps; gain 0.96 ps/ps with no dead zone | `bench/pfd/pfd.tcl` |
-| `jarlo_cp` | 42 | I_cp 128.6 µA up / 130.6 µA dn at code 40, mid-window; I_u·R_ref/VDD = 0.1236 (ratiometric); ±4.3 % over the window at code 40 | `bench/cp/cp_bench.tcl` |
-| `jarlo_caltap` | 20 | filter settled to 1 % in 18.4 ns (limit 32 ns); off leakage 0.47 nA | `bench/cp/cp_bench.tcl` |
-| `jarlo_lpf` | 0 | R2 10 kΩ, C2 17 pF, C1 0.22 pF, R3 7 kΩ, C3 0.11 pF (C2/(C1+C3) = 51.5, R3C3 pole 31.8·f_c) | `bench/behavioural/size_loop.py` |
-| `jarlo_ring` (2 × `jarlo_vcell`, `jarlo_banddac`, `jarlo_ptat`, 4 × `jarlo_obuf`) | 47 | at V_M, bands span 2.278–5.508 GHz at tt (band 27 nearest 4.0 GHz, window slope 0.51 GHz/V), 1.905–4.604 GHz at ss 125 °C; Kvco 0.35–0.63 GHz/V over the bands; ring power ≤ 0.33 mW | `bench/osc/osc.tcl` |
-| `jarlo_div` (`jarlo_presc`, `jarlo_divcnt`) | 99 | no wrong period over 92 runs (N 14–18, 3.5–5 GHz, tt/ss/ff); counts to 7 GHz; first fdiv edge N−1 cycles + 72 ps after release | `bench/div/div.tcl` |
-| `jarlo_calcnt` | 198 | count + quadrants within ±¼ cycle in every window run (en swept over the ring cycle, 3.5–5 GHz) | `bench/calcnt/calcnt.tcl` |
+| `jarlo_pfd` | see its schematic | zero-error pulses 45.5–50.5 / 50.7–58.1 / 42.8–48.7 ps at tt / ss / ff (−40 and 125 °C) into the pump; gain 1.001 ps/ps, no dead zone, offset 0.77 ps at tt; reset delay and `late` ramp locked to the reference period | pfdblk bench; `tclsh bench/pfd/pfd.tcl tt` |
+| `jarlo_cp` | see its schematic | 7-bit trim, I_u 2.44 µA at tt (I_u·R_ref/VDD 0.1247, ratiometric); I_cp(59) 143.9 µA at tt | cpblk bench |
+| `jarlo_caltap` | 20 | filter settled to 1 % in 18.4 ns at tt (limit 32 ns); off leakage 0.47 nA | `bench/cp/cp_bench.tcl` (first landing) |
+| `jarlo_lpf` | 0 | R2 10 kΩ, C2 17 pF, C1 0.22 pF, R3 6.5 kΩ, C3 0.11 pF (C2/(C1+C3) = 51.5; R3C3 pole 223 MHz = 30.5·f_c at f_c 7.3 MHz) | `bench/behavioural/size_loop.py` |
+| `jarlo_ring` (2 × `jarlo_vcell`, `jarlo_banddac`, `jarlo_ptat`, 4 × `jarlo_obuf`, 4 × `jarlo_tbuf`) | 75 | every ring node carries one output buffer (12 + 12-finger first stage, fed from the complementary node) and one tap buffer (t0 clocks the divider, t0 and t90 the counter); tt 25 °C: 1.874–4.807 GHz over the bands; p0 duty 64–67 % | osc bench; quad bench |
+| `jarlo_div` (`jarlo_presc`, `jarlo_divcnt`) | 99 | no wrong period over 92 runs with an ideal clock (N 14–18, 3.5–5 GHz, two corners); counts to 7 GHz | `bench/div/div.tcl` (first landing) |
+| `jarlo_calcnt` | 198 | count + quadrants within ±¼ cycle in every window run; idle (cleared, clocked at 4 GHz): 1.8 µW and 0.33 fF a clock pin at tt | calcnt bench; loop bench |
 
 The behavioural loop (`bench/behavioural/behav.tcl`, record in `notes/behavioural_loop.md`) locks at N = 14–18
 with 0.25–0.51 ps of edge offset, and sized the loop from the 2π-correct equation (I_cp·R2 = 2π·N·f_c/Kvco).
-The block-by-block swap to transistors is recorded in `notes/swap.md`.
+The block-by-block swap to transistors, ending in the whole loop, is recorded in `notes/swap.md`. The lock
+transient at tt (control voltage and divider edge offset, with the 20 ps reference step at 500 ns) is
+`doc/lock_tt.png`, from the first tt loop run of this session.
 
 ## Commands
 
-    make          # netlists the xschem leaves and runs the typical whole-loop lock, printing its figures
-                  # (today that run aborts in ngspice: see Results and signoff/pending)
+    make          # builds the limited BSIM-CMG (build/osdi), netlists the xschem leaves and runs the typical
+                  # whole-loop lock (the loop bench at tt), printing its figures
     make test     # the measurement tests, then `signoff run signoff/jarlo.toml`, then signoff/pending
 
 The project needs the machine's sign-off tool `signoff` (with ngspice 45, xschem and the ASAP7 kit under
@@ -77,19 +81,21 @@ reason, in `signoff/pending`, which `make test` prints.
 `xschem/` leaf schematics and symbols (one block a file; conventions in `xschem/README.md`); `spice/` the
 hand-written levels above them (`jarlo_ring`, `jarlo_div`, `jarlo_core`); `bench/` Tcl deck generators and
 their templates (`osc`, `loop`, block benches, the behavioural loop) and the measurement module
-`bench/measure.py` with its tests; `rtl/jarlo_pkg.sv` the calibration constants and `rtl/README.md` the logic's description (the logic itself is
-the next issue); `signoff/` the sign-off
+`bench/measure.py` with its tests; `sim/osdi_limit.c` the kit's BSIM-CMG with Newton voltage limiting, which
+every bench loads (`make osdi`); `rtl/` the logic (`jarlo_ctrl.sv`, `jarlo_pkg.sv`, described in
+`rtl/README.md`) and `tb/` its Verilator bench; `signoff/` the sign-off
 configuration, the locked limits copy and the pending list; `doc/` plots and the review tables;
 `notes/failures.md` design failures met on the way, with cause and fix.
 
 ## Run time
 
-The whole-loop deck is the core (459 transistor instances, each finger group one instance with `m`) plus
-the four INVx4_ASAP7_75t_R loads (32 more, from the kit's extracted netlist), run with trap at a 5 ps cap.
-Measured at tt on the shared 8-core machine (loop bench, `signoff sim signoff/jarlo.toml loop --corner tt`):
-68.9 ns simulated in 386 s of analysis and 14,024 time points (203 points a ns: the step cap) before ngspice
-aborted, with three whole-loop runs and other work sharing the machine: 5.6 s a simulated ns; an earlier
-47 ns run of the same deck on a quieter machine took 140 s (3.0 s a ns). The full 1.017 µs run would take
-50 to 95 minutes a corner on one core, over the 40 minutes budgeted (design review, DR-11). The idle calibration counter cost a third of the
-run before its clock gate (9,573 time points in 47 ns against 5,130 without it). At a 2 ps cap, which the
-swap bench needed to run clean, the cost is about 3.5 CPU s a ns for 214 instances.
+Every bench loads the kit's BSIM-CMG through `sim/osdi_limit.c`, which evaluates each instance with Newton
+voltage limiting (design review of the first whole loop, WL-1); without it the whole-loop transient aborted
+("timestep too small"). The whole-loop deck is the lock part of the core (`jarlo_loopcore`: detector, pump,
+filter, tap, ring with its buffers, divider) and the four INVx4_ASAP7_75t_R loads: 293 transistor instances
+(each finger group one instance with `m`), trap at a 5 ps cap. The idle calibration counter stays out of it
+(its clock pins are a measured load and its idle power is measured in the same bench). At tt (loop run of
+the first design of this session) 1.017 µs took 206,491 time points and 914,078 Newton iterations: 2,350 s
+of wall time with about eleven simulations sharing the 8 cores (2.3 s a simulated ns); a 77 ns run of the
+same deck on a quiet machine took 61 s (0.79 s a simulated ns). The loop bench prints its run's CPU
+seconds (`run_cpu_s`, `cpu_s_per_sim_ns`) with the wall time.
