@@ -30,7 +30,7 @@ sign-off run (`.ci/run` on a clean clone) is described under "Sign-off run" belo
 
 | row (specification) | limit | result | run |
 |---|---|---|---|
-| lock_tt: whole transistor loop at tt | ≤ 20 ps | **met: 3.34 ps** (band 28, trim 59 of 7 bits, N = 16; within 20 ps for good 356 ns after release) | loop run, tt |
+| lock_tt: whole transistor loop at tt | ≤ 20 ps | **met: 3.34 ps** (band 42, trim 78 of the 7-bit range 8–127, N = 16; within 20 ps for good 356 ns after release) | loop run, tt |
 | lock: every corner | ≤ 20 ps | **met at tt and ss: 3.34 and 1.94 ps**; ff: see the sign-off run | loop runs, tt and ss |
 | power at tt | ≤ 12 mW | **met: 0.474 mW** (lock part of the core 0.473 mW over the last 200 ns, idle calibration counter 1.8 µW from its own run in the same bench) | loop run, tt |
 | model_match | ≤ 20 % | no figure: the loop bench applies the 20 ps reference step at 500 ns and prints y(k), k = 0…99; the model's y_m(k) is not joined to it yet | loop runs |
