@@ -26,7 +26,7 @@ loop: netlist
 	signoff sim signoff/jarlo.toml loop --corner tt
 
 pytest:
-	python3 -m pytest -q bench
+	python3 -m pytest -q bench model
 
 signoff: netlist
 	signoff run signoff/jarlo.toml

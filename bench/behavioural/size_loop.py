@@ -22,35 +22,41 @@ Prints `name = value` lines; exits 1 when a filter rule fails.
 """
 
 import argparse
+import os
 import sys
 
 import numpy as np
 
-F_REF = 250e6                     # Hz, reference
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), '..', '..'))
+from model import loop as M          # noqa: E402  (the loop's equations live in model/loop.py)
+
+F_REF = M.F_REF                   # Hz, reference
 F_C = 6.5e6                       # Hz, continuous crossover: sampled f_-3dB ~ 1.5*f_c ~ 10 MHz
 
-# Filter of the architecture (nominal; the corner scales R by rscale and C by cscale)
-R2, C2, C1 = 10e3, 17e-12, 0.22e-12
-R3, C3 = 7e3, 0.11e-12
+# Filter of the architecture, read from xschem/jarlo_lpf.sch (nominal; the corner scales R by rscale, C by cscale)
+with open(os.path.join(os.path.dirname(os.path.abspath(__file__)), '..', '..', 'xschem', 'jarlo_lpf.sch')) as _fh:
+    _NOM = M.filter_from_schematic(_fh.read())
+R2, C2, C1, R3, C3 = _NOM.r2, _NOM.c2, _NOM.c1, _NOM.r3, _NOM.c3
+
+
+def _filter(r2=R2, c2=C2, c1=C1, r3=R3, c3=C3):
+    return M.Filter(r2=r2, c2=c2, c1=c1, r3=r3, c3=c3)
 
 
 def filter_z(s, r2=R2, c2=C2, c1=C1, r3=R3, c3=C3):
-    """Transimpedance vctrl / i_cp of the third-order filter (ohm)."""
-    y = s * c1 + 1.0 / (r2 + 1.0 / (s * c2)) + 1.0 / (r3 + 1.0 / (s * c3))
-    return 1.0 / (y * (1.0 + s * r3 * c3))
+    """Transimpedance vctrl / i_cp of the third-order filter (ohm): model.loop.Filter.z."""
+    return _filter(r2, c2, c1, r3, c3).z(s)
 
 
 def loop_gain(f, icp, kvco, n, **rc):
-    """Continuous loop gain G(j*2*pi*f) = I_cp*Kvco*Z(s)/(s*N)."""
-    s = 2j * np.pi * np.asarray(f, dtype=float)
-    return icp * kvco * filter_z(s, **rc) / (s * n)
+    """Continuous loop gain G(j*2*pi*f) = I_cp*Kvco*Z(s)/(s*N): model.loop.Loop.g."""
+    return M.Loop(icp=icp, kvco=kvco, n=n, flt=_filter(**rc)).g(f)
 
 
 def sampled_loop_gain(f, icp, kvco, n, f_ref=F_REF, m_alias=400, **rc):
-    """Loop gain of the sampled loop at f (below f_ref/2): sum of G over the reference's aliases."""
-    f = np.atleast_1d(np.asarray(f, dtype=float))
-    m = np.arange(-m_alias, m_alias + 1)
-    return loop_gain(f[:, None] - m[None, :] * f_ref, icp, kvco, n, **rc).sum(axis=1)
+    """Loop gain of the sampled loop at f (below f_ref/2), as the alias sum of G (model.loop.Loop.l_alias;
+    model.loop.Loop.l gives the same from the exact discretisation)."""
+    return M.Loop(icp=icp, kvco=kvco, n=n, flt=_filter(**rc), f_ref=f_ref).l_alias(f, m_alias)
 
 
 def crossover(g_of_f, f_lo=1e5, f_hi=None):
@@ -77,12 +83,8 @@ def bw_3db(g_of_f, f_hi=None):
 
 def sampled_step(icp, kvco, n, k=100, f_ref=F_REF, npts=8192, **rc):
     """Divider edge displacement y(k)/step after a reference phase step at edge k = 0 (sampled loop):
-    y = L/(1+L) applied to a unit step, through the inverse DFT of the closed loop on the unit circle."""
-    f = np.fft.rfftfreq(npts, d=1.0 / f_ref)
-    f[0] = 1e-3 * f_ref / npts                      # L has a double pole at z = 1: H(1) = 1
-    lz = sampled_loop_gain(f, icp, kvco, n, f_ref, **rc)
-    h = np.fft.irfft(lz / (1.0 + lz), n=npts)       # closed-loop impulse response, one value a cycle
-    return np.cumsum(h)[:k]
+    model.loop.Loop.step (exact discretisation, run in time)."""
+    return M.Loop(icp=icp, kvco=kvco, n=n, flt=_filter(**rc), f_ref=f_ref).step(k)
 
 
 def corner_rc(rscale=1.0, cscale=1.0):

@@ -1,0 +1,212 @@
+"""The model step of the model bench (bench/model/model.tcl): one Python process for every point.
+
+    python3 -m model.run MEASURED.json [--png FILE]
+
+MEASURED.json is what the bench measured at its corner (every figure from its own simulations):
+
+    {"corner": "ss", "temp": 125, "vdd": 0.665, "rscale": 1.2, "cscale": 1.2,
+     "netlist": PATH (holds .subckt jarlo_lpf), "pkg": PATH (rtl/jarlo_pkg.sv),
+     "points": [{"n": 16, "band": 28, "pick": "nearest" | "neighbour", "f_vm": Hz, "f_va": Hz, "f_vb": Hz,
+                 "trim": code, "vlock": V, "kvco": Hz/V (local, at the lock point),
+                 "icp_up": A, "icp_dn": A (at the trim, vcp at the lock point),
+                 "spur_a1": V (optional), "noise": {...} (optional)}, ...],
+     "noise_missing": ["reference source resistance", ...]}
+
+A point's "noise" holds spectral densities on "f" (Hz): "dac" and "ptat" (A^2/Hz into the ring's tail),
+"k_i" (Hz/A, the ring's df/dI there), "pump" (A^2/Hz at the filter input, duty included), and optionally
+"ring": {"h": [s/C at each bias point], "s": [[A^2/Hz at each f] at each bias point], "nodes": 4}.
+
+Prints `name = value` lines (the bench's figures): for every point under its own name, then the worst:
+bw_mhz (the point farthest into its limits' window edges), pm_deg (least), lock_us (longest), jitter_ps
+(largest over ratios, an estimate), spur_dbc (largest), and the trim at every point. Exits 1 when a point
+cannot be modelled (ModelError), naming it.
+"""
+
+import argparse
+import json
+import sys
+
+import numpy as np
+
+from . import coldstart, noise
+from .loop import Loop, ModelError, bandwidth, filter_from_netlist, phase_margin, second_order
+
+BW_LIMITS = (7.0, 13.0)          # MHz: the specification's 10 MHz +-30 %, to pick the worst point
+NEEDED_POINT = ('n', 'band', 'pick', 'f_vm', 'f_va', 'f_vb', 'trim', 'vlock', 'kvco', 'icp_up', 'icp_dn')
+
+
+def check_points(points):
+    if not points:
+        raise ModelError("no points measured")
+    for p in points:
+        missing = [k for k in NEEDED_POINT if k not in p]
+        if missing:
+            raise ModelError(f"point {p.get('n')}/{p.get('band')}: no {', '.join(missing)} measured")
+        for k in NEEDED_POINT[3:]:
+            if not isinstance(p[k], (int, float)) or not np.isfinite(p[k]):
+                raise ModelError(f"point n{p['n']} band {p['band']}: {k} = {p[k]!r} is not a number")
+    return points
+
+
+def name_of(p):
+    return f"n{p['n']}_b{p['band']:02d}"
+
+
+def out(name, value, fmt="{:.4f}"):
+    print(f"{name} = {fmt.format(value)}")
+
+
+def model_point(p, flt, pkg, temp_c, f_ref=250e6):
+    icp = 0.5 * (abs(p['icp_up']) + abs(p['icp_dn']))
+    lp = Loop(icp=icp, kvco=p['kvco'], n=int(p['n']), flt=flt, f_ref=f_ref)
+    if not lp.stable():
+        raise ModelError(f"point {name_of(p)}: the sampled loop is unstable")
+    bw, peak = bandwidth(lp)
+    fu, pm = phase_margin(lp, sampled=True)
+    _, pm_ct = phase_margin(lp, sampled=False)
+    wn, zeta = second_order(lp)
+    r = dict(loop=lp, icp=icp, bw=bw, peak=peak, fu=fu, pm=pm, pm_ct=pm_ct, wn=wn, zeta=zeta)
+    if pkg is not None:
+        r['lock'] = coldstart.lock_time_us(lp, p['f_vm'] - p['n'] * f_ref, pkg)
+    if 'noise' in p:
+        r['noise'] = point_noise(lp, p['noise'], temp_c, p['n'] * f_ref)
+    return r
+
+
+def point_noise(lp, nz, temp_c, f_out):
+    """{source: L(f) at the output} on noise.offsets(), and the offsets."""
+    f = noise.offsets()
+    srcs = {}
+    k_i = nz['k_i']
+    for s in ('dac', 'ptat'):
+        if s in nz:
+            srcs[s] = noise.shape_vco(lp, f, noise.l_current_source(f, k_i, noise.interp_psd(nz['f'], nz[s], f, s)))
+    if 'ring' in nz:
+        rg = nz['ring']
+        s_tau = np.array([noise.interp_psd(nz['f'], row, f, 'ring') for row in rg['s']])
+        srcs['ring'] = rg.get('nodes', 4) * noise.shape_vco(lp, f, noise.l_ring_isf(f, f_out, rg['h'], s_tau))
+    if 'pump' in nz:
+        srcs['pump'] = noise.l_pump(lp, f, noise.interp_psd(nz['f'], nz['pump'], f, 'pump'))
+    for r in ('r2', 'r3'):
+        srcs['filter_' + r] = noise.shape_vco(lp, f, noise.l_filter_resistor(lp, f, r, temp_c))
+    return f, srcs
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="python3 -m model.run", description=__doc__.split('\n')[0])
+    ap.add_argument('measured')
+    ap.add_argument('--png', help="phase noise by source of the worst-jitter point, as a PNG")
+    a = ap.parse_args(argv)
+    try:
+        with open(a.measured, encoding='utf-8') as fh:
+            m = json.load(fh)
+        points = check_points(m.get('points'))
+        with open(m['netlist'], encoding='utf-8') as fh:
+            flt = filter_from_netlist(fh.read(), m['rscale'], m['cscale'], source=m['netlist'])
+        with open(m['pkg'], encoding='utf-8') as fh:
+            pkg_text = fh.read()
+        pkg_all = coldstart.read_pkg(pkg_text, ['TRIM_MIN', 'TRIM_MAX'])
+        try:
+            pkg = coldstart.read_pkg(pkg_text, list(coldstart.NEEDED))
+        except ModelError as err:
+            pkg = None
+            print(f"model.run: cold start not computed: {err}", file=sys.stderr)
+        res = []
+        for p in points:
+            try:
+                res.append((p, model_point(p, flt, pkg, m['temp'])))
+            except ModelError as err:
+                raise ModelError(f"point {name_of(p)}: {err}") from None
+    except (ModelError, OSError, KeyError, ValueError) as err:
+        print(f"model.run: {err}", file=sys.stderr)
+        return 1
+
+    tmin, tmax = pkg_all['TRIM_MIN'], pkg_all['TRIM_MAX']
+    quarter = (tmax - tmin) / 4
+    print(f"filter_r2_kohm = {flt.r2 / 1e3:.4f}")
+    print(f"filter_c2_pf = {flt.c2 * 1e12:.4f}")
+    for p, r in res:
+        nm = name_of(p)
+        out(f"bw_mhz_{nm}", r['bw'] / 1e6)
+        out(f"pm_deg_{nm}", r['pm'])
+        out(f"pm_ct_deg_{nm}", r['pm_ct'])
+        out(f"fu_mhz_{nm}", r['fu'] / 1e6)
+        out(f"peak_db_{nm}", 20 * np.log10(r['peak']))
+        out(f"zeta_{nm}", r['zeta'])
+        out(f"fn_mhz_{nm}", r['wn'] / (2 * np.pi) / 1e6)
+        print(f"pick_{nm} = {1 if p['pick'] == 'nearest' else 2}")
+        print(f"trim_{nm} = {int(p['trim'])}")
+        out(f"trim_from_end_{nm}", min(p['trim'] - tmin, tmax - p['trim']), "{:.0f}")
+        out(f"icp_ua_{nm}", r['icp'] * 1e6, "{:.3f}")
+        out(f"icp_mismatch_pct_{nm}", 100 * (abs(p['icp_up']) - abs(p['icp_dn'])) / r['icp'], "{:.2f}")
+        out(f"kvco_ghz_per_v_{nm}", p['kvco'] / 1e9)
+        out(f"kvco_secant_ghz_per_v_{nm}", (p['f_vb'] - p['f_va']) / (0.3 * m['vdd']) / 1e9)
+        out(f"vlock_from_vm_mv_{nm}", 1e3 * (p['vlock'] - 0.5 * m['vdd']), "{:.1f}")
+        out(f"f_vm_off_pct_{nm}", 100 * (p['f_vm'] / (p['n'] * 250e6) - 1), "{:.3f}")
+        if 'lock' in r:
+            lk = r['lock']
+            out(f"lock_us_{nm}", lk['lock_us'])
+            out(f"settle_cycles_{nm}", lk['cycles_100ppm'], "{:.1f}")
+            out(f"lockflag_cycles_{nm}", lk['cycles_lock_flag'], "{:.0f}")
+            out(f"acq_max_err_ps_{nm}", lk['max_phase_err_rad'] / (2 * np.pi) * 4000, "{:.1f}")
+        if 'spur_a1' in p:
+            out(f"spur_dbc_{nm}", noise.spur_dbc(p['kvco'], p['spur_a1'], 250e6), "{:.2f}")
+        if 'noise' in r:
+            f, srcs = r['noise']
+            f_out = p['n'] * 250e6
+            for s, l in srcs.items():
+                out(f"jitter_{s}_ps_{nm}", 1e12 * noise.jitter_s(f, l, f_out))
+            out(f"jitter_ps_{nm}", 1e12 * noise.jitter_s(f, sum(srcs.values()), f_out))
+    # worst figures (judged)
+    def bw_margin(r):
+        x = r['bw'] / 1e6
+        return min(x - BW_LIMITS[0], BW_LIMITS[1] - x)
+    worst_bw = min(res, key=lambda pr: bw_margin(pr[1]))
+    out("bw_mhz", worst_bw[1]['bw'] / 1e6)
+    print(f"bw_worst_n = {worst_bw[0]['n']}")
+    print(f"bw_worst_band = {worst_bw[0]['band']}")
+    out("bw_min_mhz", min(r['bw'] for _, r in res) / 1e6)
+    out("bw_max_mhz", max(r['bw'] for _, r in res) / 1e6)
+    out("pm_deg", min(r['pm'] for _, r in res))
+    if pkg is not None:
+        out("lock_us", max(r['lock']['lock_us'] for _, r in res))
+        out("cal_cycles", res[0][1]['lock']['cal_cycles'], "{:.0f}")
+    spurs = [noise.spur_dbc(p['kvco'], p['spur_a1'], 250e6) for p, _ in res if 'spur_a1' in p]
+    if spurs:
+        out("spur_dbc", max(spurs), "{:.2f}")
+    jit = [(p, r) for p, r in res if 'noise' in r]
+    if jit:
+        worst = max(jit, key=lambda pr: noise.jitter_s(pr[1]['noise'][0], sum(pr[1]['noise'][1].values()),
+                                                        pr[0]['n'] * 250e6))
+        f, srcs = worst[1]['noise']
+        out("jitter_ps", 1e12 * noise.jitter_s(f, sum(srcs.values()), worst[0]['n'] * 250e6))
+        if a.png:
+            plot(a.png, f, srcs, worst[0], m)
+    out("trim_min_seen", min(p['trim'] for p, _ in res), "{:.0f}")
+    out("trim_max_seen", max(p['trim'] for p, _ in res), "{:.0f}")
+    out("trim_points_within_quarter", sum(1 for p, _ in res
+                                          if min(p['trim'] - tmin, tmax - p['trim']) < quarter), "{:.0f}")
+    out("points", len(res), "{:.0f}")
+    return 0
+
+
+def plot(path, f, srcs, p, m):
+    import matplotlib
+    matplotlib.use('Agg')
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(figsize=(6.4, 4.0), dpi=90)
+    for s, l in srcs.items():
+        ax.semilogx(f, 10 * np.log10(np.maximum(l, 1e-30)), label=s)
+    ax.semilogx(f, 10 * np.log10(sum(srcs.values())), 'k', lw=2, label='total')
+    ax.set_xlabel('offset (Hz)')
+    ax.set_ylabel('L(f) (dBc/Hz)')
+    ax.set_title(f"Jarlo phase noise by source, {m['corner']} {m['temp']} C rscale {m['rscale']}, "
+                 f"N {p['n']} band {p['band']} (model estimate)", fontsize=8)
+    ax.grid(True, which='both', alpha=0.3)
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(path)
+
+
+if __name__ == '__main__':
+    sys.exit(main())

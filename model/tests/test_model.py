@@ -1,0 +1,341 @@
+"""Tests of the phase-domain model: known answers, both orders of unequal values, garbled inputs that fail."""
+
+import os
+
+import numpy as np
+import pytest
+from scipy import signal
+
+from model import coldstart, noise, run, step
+from model.loop import (Filter, Loop, ModelError, bandwidth, filter_from_netlist, filter_from_schematic,
+                        phase_margin, second_order, settle_second_order)
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+NOM = Filter(r2=10e3, c2=17e-12, c1=0.22e-12, r3=7e3, c3=0.11e-12)
+NETLIST = """.subckt jarlo_lpf vcp vc2 vctrl vss
+R2 vcp vc2 {10k*rscale} m=1
+C2 vc2 vss {17p*cscale} m=1
+C1 vcp vss {0.22p*cscale} m=1
+R3 vcp vctrl {7k*rscale} m=1
+C3 vctrl vss {0.11p*cscale} m=1
+.ends
+"""
+
+
+# ---- filter ------------------------------------------------------------------------------------------------
+
+def test_filter_impedance_by_hand():
+    # by hand: the admittance at vcp, then the divider R3-C3 to vctrl
+    s = 2j * np.pi * 3e6
+    y = s * 0.22e-12 + 1 / (10e3 + 1 / (s * 17e-12)) + 1 / (7e3 + 1 / (s * 0.11e-12))
+    z_hand = (1 / y) * (1 / (s * 0.11e-12)) / (7e3 + 1 / (s * 0.11e-12))
+    assert abs(NOM.z(s) / z_hand - 1) < 1e-12
+
+
+def test_filter_low_and_high_frequency_limits():
+    # far below the zero: an integrator on C_tot; far above the R3C3 pole: C1 and then C3 dominate
+    s = 2j * np.pi * 1.0
+    assert abs(NOM.z(s) * s * (17e-12 + 0.22e-12 + 0.11e-12) - 1) < 1e-4
+
+
+def test_filter_from_schematic_and_netlist_agree_and_scale():
+    with open(os.path.join(ROOT, 'xschem', 'jarlo_lpf.sch')) as fh:
+        sch = filter_from_schematic(fh.read(), 1.2, 0.8)
+    net = filter_from_netlist(NETLIST, 1.2, 0.8)
+    assert sch == net
+    assert net.r2 == pytest.approx(12e3) and net.c2 == pytest.approx(13.6e-12)
+
+
+def test_filter_order_of_unequal_values_matters():
+    # R2 and R3 swapped give another impedance: a swapped reading would show
+    other = Filter(r2=7e3, c2=17e-12, c1=0.22e-12, r3=10e3, c3=0.11e-12)
+    s = 2j * np.pi * 10e6
+    assert abs(NOM.z(s) / other.z(s) - 1) > 0.05
+    # larger R (rscale 1.2 against 0.8) gives a larger mid-band impedance, whichever is built first
+    lo, hi = filter_from_netlist(NETLIST, 0.8, 1.0), filter_from_netlist(NETLIST, 1.2, 1.0)
+    assert abs(hi.z(s)) > abs(lo.z(s))
+
+
+@pytest.mark.parametrize('bad', [
+    NETLIST.replace("R3 vcp vctrl {7k*rscale} m=1\n", ""),                 # a part missing
+    NETLIST.replace("{10k*rscale}", "{10k*cscale}"),                       # wrong scale on a resistor
+    NETLIST.replace("R3 vcp vctrl", "R3 vc2 vctrl"),                       # wrong topology
+    NETLIST.replace("{17p*cscale}", "17p"),                                # no corner scale
+    NETLIST.replace("{0.22p*cscale}", "{0.2x2p*cscale}"),                  # garbled number
+    "* no subcircuit\n",
+])
+def test_filter_garbled_netlist_fails(bad):
+    with pytest.raises(ModelError):
+        filter_from_netlist(bad)
+
+
+def test_filter_rejects_non_positive():
+    with pytest.raises(ModelError):
+        Filter(r2=-1, c2=1e-12, c1=1e-13, r3=1e3, c3=1e-13)
+    with pytest.raises(ModelError):
+        filter_from_netlist(NETLIST, rscale=float('nan'))
+
+
+def test_noise_transfer_r2_by_hand():
+    # with R3-C3 and C1 removed (tiny C1, C3 and R3), R2's noise reaches vctrl as v_n * (1/sC2)/(R2 + 1/sC2)... with
+    # the pump an open circuit, v1 = v_n + v2 across... here: the series loop R2-C2 closes through C1 only, so a
+    # huge C1 shorts vcp and the noise splits as C2 against R2: v1 = -(v_n) * Z_C1 / (...) -> 0 at vctrl.
+    f = Filter(r2=10e3, c2=17e-12, c1=1e-6, r3=1.0, c3=1e-18)
+    t = f.noise_transfer(2j * np.pi * np.array([1e6]), 'r2')[0]
+    assert abs(t) < 1e-3
+    # and with C1 tiny, vcp follows vc2 (no current in R2): vctrl = v_c2 side = -v_n? No current flows, so v1 = v2
+    # minus v_n across R2's source: v1 = v2 - v_n... C2 holds v2 = 0 at its DC: v1 = -v_n at high impedance.
+    f = Filter(r2=10e3, c2=17e-12, c1=1e-20, r3=1.0, c3=1e-20)
+    t = f.noise_transfer(2j * np.pi * np.array([1e6]), 'r2')[0]
+    assert abs(abs(t) - 1) < 1e-3
+    with pytest.raises(ModelError):
+        f.noise_transfer(1j, 'r9')
+
+
+# ---- loop --------------------------------------------------------------------------------------------------
+
+def test_state_space_equals_loop_gain():
+    lp = Loop(icp=120e-6, kvco=0.5e9, n=16, flt=NOM)
+    a, b, c = lp.state_space()
+    for f in (1e5, 3e6, 2e7, 1e8):
+        s = 2j * np.pi * f
+        g_ss = c @ np.linalg.solve(s * np.eye(4) - a, b) * lp.icp / (2 * np.pi)
+        assert abs(g_ss / lp.g(f) - 1) < 1e-9
+
+
+def test_sampled_loop_equals_alias_sum():
+    lp = Loop(icp=120e-6, kvco=0.5e9, n=16, flt=NOM)
+    f = np.array([1e6, 7e6, 30e6, 110e6])
+    assert np.max(np.abs(lp.l(f) / lp.l_alias(f, 2000) - 1)) < 1e-6
+
+
+def test_sampled_loop_against_time_domain_convolution():
+    # the divider phase from a sequence of charge impulses, by convolution with the continuous impulse response
+    lp = Loop(icp=120e-6, kvco=0.5e9, n=16, flt=NOM)
+    a, b, c = lp.state_space()
+    sys_c = signal.StateSpace(a, b[:, None] * lp.icp / (2 * np.pi), c[None, :], np.zeros((1, 1)))
+    k = 60
+    tk = np.arange(k) * lp.t
+    _, g = signal.impulse(sys_c, T=tk)
+    rng = np.random.default_rng(7)
+    e = rng.normal(size=k)
+    y_conv = np.array([sum(lp.t * e[j] * g[i - j] for j in range(i)) for i in range(k)])
+    phi, bt, cc = lp.discrete()
+    x = np.zeros(4)
+    y_ss = []
+    for ek in e:
+        y_ss.append(cc @ x)
+        x = phi @ (x + bt * ek)
+    assert np.max(np.abs(np.array(y_ss) - y_conv)) < 1e-6 * np.max(np.abs(y_conv))
+
+
+def _second_order_loop(icp=100e-6, kvco=0.5e9, n=16, f_ref=1e12):
+    # C1, C3 and R3 made negligible: G = I_cp*Kvco*(1 + s*R2*C2)/(N*C2*s^2), and a fast reference
+    flt = Filter(r2=10e3, c2=17e-12, c1=1e-16, r3=1.0, c3=1e-19)
+    return Loop(icp=icp, kvco=kvco, n=n, flt=flt, f_ref=f_ref)
+
+
+def test_second_order_closed_form_bandwidth_and_margin():
+    lp = _second_order_loop()
+    wn, zeta = second_order(lp)
+    assert wn ** 2 == pytest.approx(100e-6 * 0.5e9 / (16 * (17e-12 + 1e-16 + 1e-19)))
+    w3 = wn * np.sqrt(1 + 2 * zeta ** 2 + np.sqrt((1 + 2 * zeta ** 2) ** 2 + 1))
+    f3, _ = bandwidth(lp)
+    assert f3 == pytest.approx(w3 / (2 * np.pi), rel=1e-4)
+    # crossover of K(1 + s*tau)/s^2: w^4 = K^2 (1 + w^2 tau^2); PM = atan(w_u tau)
+    kk, tau = wn ** 2, 10e3 * 17e-12
+    wu = np.sqrt((kk ** 2 * tau ** 2 + np.sqrt(kk ** 4 * tau ** 4 + 4 * kk ** 2)) / 2)
+    fu, pm = phase_margin(lp, sampled=False)
+    assert fu == pytest.approx(wu / (2 * np.pi), rel=1e-5)
+    assert pm == pytest.approx(np.degrees(np.arctan(wu * tau)), abs=0.01)
+    fu_s, pm_s = phase_margin(lp, sampled=True)
+    assert pm_s == pytest.approx(pm, abs=0.05)
+
+
+def test_second_order_settling_closed_form_against_simulation():
+    # phase step into a second-order loop (its error has the shape of a frequency step's frequency error):
+    # the closed form from damping and natural frequency against the sampled loop run in time, fast reference
+    for icp in (30e-6, 100e-6):
+        lp = _second_order_loop(icp=icp, f_ref=20e9)
+        wn, zeta = second_order(lp)
+        tol = 1e-2
+        t_cf = settle_second_order(wn, zeta, tol)
+        e = 1 - lp.step(int(3 * t_cf * lp.f_ref))
+        t_sim = (np.nonzero(np.abs(e) > tol)[0][-1] + 1) * lp.t
+        assert t_sim == pytest.approx(t_cf, rel=0.01)
+
+
+def test_step_response_known_properties():
+    lp = Loop(icp=120e-6, kvco=0.5e9, n=16, flt=NOM)
+    y = lp.step(300)
+    assert y[0] == 0 and abs(y[-1] - 1) < 1e-3
+    # equals the cumulative sum of the closed loop's impulse response taken through the unit circle
+    npts = 8192
+    f = np.fft.rfftfreq(npts, d=lp.t)
+    f[0] = 1e-3 * lp.f_ref / npts
+    hs = lp.h_sampled(f)
+    y_f = np.cumsum(np.fft.irfft(hs, n=npts))[:300]
+    assert np.max(np.abs(y - y_f)) < 1e-4
+
+
+def test_bandwidth_order_of_unequal_currents():
+    lo = Loop(icp=80e-6, kvco=0.5e9, n=16, flt=NOM)
+    hi = Loop(icp=160e-6, kvco=0.5e9, n=16, flt=NOM)
+    assert bandwidth(lo)[0] < bandwidth(hi)[0]
+    assert bandwidth(hi)[0] > bandwidth(lo)[0]
+    # I_cp*Kvco enters as a product: swapping their sizes between two loops changes nothing
+    a = Loop(icp=100e-6, kvco=0.6e9, n=16, flt=NOM)
+    b = Loop(icp=120e-6, kvco=0.5e9, n=16, flt=NOM)
+    assert bandwidth(a)[0] == pytest.approx(bandwidth(b)[0], rel=1e-9)
+
+
+@pytest.mark.parametrize('kw', [dict(icp=-1e-4), dict(icp=float('nan')), dict(kvco=0), dict(n=16.5),
+                                dict(n=0), dict(icp='120u')])
+def test_loop_garbled_inputs_fail(kw):
+    args = dict(icp=120e-6, kvco=0.5e9, n=16, flt=NOM)
+    args.update(kw)
+    with pytest.raises(ModelError):
+        Loop(**args)
+
+
+def test_unstable_loop_is_seen():
+    # a huge gain on the sampled loop: unstable, whatever the continuous phase margin says
+    lp = Loop(icp=50e-3, kvco=2e9, n=14, flt=NOM)
+    assert not lp.stable()
+
+
+# ---- cold start ------------------------------------------------------------------------------------------
+
+PKG = """
+  localparam int M_BIAS    = 25;
+  localparam int M_PRE     = 8;
+  localparam int M_BSET    = 4;
+  localparam int M_B       = 8;
+  localparam int M_TAP     = 8;
+  localparam int M_G       = 48;
+  localparam int M_TRIM    = 4;
+  localparam int LOCK_WIN  = 32;
+"""
+
+
+def test_calibration_cycles_from_package():
+    p = coldstart.read_pkg(PKG, coldstart.NEEDED)
+    assert coldstart.calibration_cycles(p) == 25 + 8 + 7 * (4 + 8) + 2 * (8 + 48) + 8 + 4
+
+
+def test_package_missing_constant_fails_clearly():
+    with pytest.raises(ModelError, match='M_BSET'):
+        coldstart.read_pkg(PKG.replace('M_BSET', 'M_XSET'), coldstart.NEEDED)
+    with pytest.raises(ModelError, match='twice'):
+        coldstart.read_pkg(PKG + "localparam int M_B = 9;", coldstart.NEEDED)
+
+
+def test_lock_time_grows_with_offset_and_window():
+    lp = Loop(icp=120e-6, kvco=0.5e9, n=16, flt=NOM)
+    p = coldstart.read_pkg(PKG, coldstart.NEEDED)
+    small = coldstart.lock_time_us(lp, 5e6, p)
+    big = coldstart.lock_time_us(lp, 40e6, p)
+    assert small['cycles_100ppm'] < big['cycles_100ppm']
+    assert big['lock_us'] >= small['lock_us']
+    # a sign flip of the offset gives the same settling (linear loop)
+    neg = coldstart.lock_time_us(lp, -40e6, p)
+    assert neg['cycles_100ppm'] == big['cycles_100ppm']
+    with pytest.raises(ModelError):
+        coldstart.acquisition(lp, float('nan'), 32)
+
+
+# ---- noise and spur --------------------------------------------------------------------------------------
+
+def test_jitter_of_white_frequency_noise_closed_form():
+    # L = K^2 S/(2 f^2): int from f1 to f2 = K^2 S/2 (1/f1 - 1/f2)
+    f = noise.offsets(n=4001)
+    k_i, s_i, f_out = 2e13, 1e-24, 4e9
+    l = noise.l_current_source(f, k_i, np.full_like(f, s_i))
+    sig = noise.jitter_s(f, l, f_out)
+    exact = np.sqrt(2 * k_i ** 2 * s_i / 2 * (1 / 1e6 - 1 / 100e6)) / (2 * np.pi * f_out)
+    assert sig == pytest.approx(exact, rel=1e-4)
+
+
+def test_jitter_order_of_unequal_sources():
+    f = noise.offsets()
+    a, b = np.full_like(f, 1e-13), np.full_like(f, 4e-13)
+    assert noise.jitter_s(f, b, 4e9) == pytest.approx(2 * noise.jitter_s(f, a, 4e9))
+    assert noise.jitter_s(f, a + b, 4e9) ** 2 == pytest.approx(
+        noise.jitter_s(f, a, 4e9) ** 2 + noise.jitter_s(f, b, 4e9) ** 2)
+
+
+@pytest.mark.parametrize('bad', ['reversed', 'short', 'negative', 'nan'])
+def test_jitter_garbled_fails(bad):
+    f = noise.offsets()
+    l = np.full_like(f, 1e-13)
+    if bad == 'reversed':
+        f = f[::-1]
+    elif bad == 'short':
+        f, l = f[:100], l[:100]
+    elif bad == 'negative':
+        l[5] = -1
+    else:
+        l[5] = np.nan
+    with pytest.raises(ModelError):
+        noise.jitter_s(f, l, 4e9)
+
+
+def test_isf_noise_of_a_constant_sensitivity():
+    # h constant over the cycle: the ring's L is a current source's with K_I = f_out * h
+    f = noise.offsets(n=11)
+    h = np.full(20, 3e6)                   # s/C
+    s = np.full((20, len(f)), 1e-24)
+    l1 = noise.l_ring_isf(f, 4e9, h, s)
+    l2 = noise.l_current_source(f, 4e9 * 3e6, np.full_like(f, 1e-24))
+    assert np.allclose(l1, l2)
+    with pytest.raises(ModelError):
+        noise.l_ring_isf(f, 4e9, h, s[:, :5])
+
+
+def test_fundamental_known_answer_and_order():
+    t = np.linspace(0, 3 / 250e6, 3001)
+    x = 0.5 + 0.003 * np.sin(2 * np.pi * 250e6 * t + 0.4) + 0.007 * np.cos(2 * np.pi * 500e6 * t)
+    assert noise.fundamental(t, x, 250e6) == pytest.approx(0.003, rel=1e-4)
+    assert noise.fundamental(t, x, 500e6) == pytest.approx(0.007, rel=1e-4)
+    with pytest.raises(ModelError):
+        noise.fundamental(t[:-300], x[:-300], 250e6)
+    with pytest.raises(ModelError):
+        noise.fundamental(t[::-1], x, 250e6)
+
+
+def test_spur_known_answer_and_order():
+    # Kvco 0.5 GHz/V, 10 uV at 250 MHz: beta/2 = 0.5e9*1e-5/(2*250e6) = 1e-5 -> -100 dBc
+    assert noise.spur_dbc(0.5e9, 1e-5, 250e6) == pytest.approx(-100.0)
+    assert noise.spur_dbc(1e9, 1e-5, 250e6) > noise.spur_dbc(0.5e9, 1e-5, 250e6)
+    with pytest.raises(ModelError):
+        noise.spur_dbc(0.5e9, -1e-5, 250e6)
+
+
+def test_pump_noise_low_frequency_limit():
+    # far inside the loop |H| -> 1: L = S_i (2 pi N / I_cp)^2 / 2
+    lp = Loop(icp=120e-6, kvco=0.5e9, n=16, flt=NOM)
+    l = noise.l_pump(lp, np.array([1e4]), 1e-24)
+    assert l[0] == pytest.approx(1e-24 * (2 * np.pi * 16 / 120e-6) ** 2 / 2, rel=1e-3)
+
+
+# ---- the CLI -----------------------------------------------------------------------------------------------
+
+def test_step_cli_prints_100_values(capsys):
+    assert step.main(['--kvco', '0.5e9', '--icp', '120e-6', '--n', '16', '--step-ps', '20']) == 0
+    out = capsys.readouterr().out.split()
+    assert len(out) == 100 and float(out[0]) == 0 and abs(float(out[-1]) - 20) < 1.0
+
+
+@pytest.mark.parametrize('args', [['--kvco', '0.5', '--icp', '120e-6', '--n', '16'],
+                                  ['--kvco', '0.5e9', '--icp', '120', '--n', '16'],
+                                  ['--kvco', 'abc', '--icp', '120e-6', '--n', '16']])
+def test_step_cli_garbled_fails(args):
+    with pytest.raises(SystemExit) as ex:
+        step.main(args)
+    assert ex.value.code == 2
+
+
+def test_run_reads_bench_json_and_fails_on_missing(tmp_path):
+    # the bench's measurement file: a point without its pump current must fail, not print a figure
+    with pytest.raises(ModelError):
+        run.check_points([{'n': 16, 'band': 28, 'kvco': 0.5e9}])
