@@ -1,16 +1,16 @@
 """Cold start of Jarlo: reset release to lock, from the logic's window lengths and the sampled loop's settling.
 
-The sequence (architecture, "Calibration and modes"), in reference cycles, each length read from
-rtl/jarlo_pkg.sv (the one place the logic states them):
+The sequence of rtl/jarlo_ctrl.sv, as rtl/jarlo_pkg.sv states it (its comments and constants, the one place
+the logic states its window lengths), in reference cycles:
 
-    bias wait                       M_BIAS
-    tap precharge of the filter     M_PRE
-    band search, each trial         M_BSET (ring settles on the new code) + M_B (count)
-                                    6 binary trials, and one more (band 0) when every trial was too fast
-    gain at V_A and at V_B          2 * (M_TAP (tap settles) + M_G (count))
-    back to V_M                     M_TAP
-    trim computed                   M_TRIM
-    release on one reference edge
+    bias wait                                   M_BIAS
+    tap precharge of the filter at V_M          M_PRE
+    band search, each trial                     M_SET (code applied, counter cleared, ring settles) + M_B
+                                                (count) + 1 (read one edge after the window closes);
+                                                BAND_STEPS binary trials and one more (band 0) when every
+                                                trial was too fast: the worst case is taken
+    gain at V_A and at V_B                      2 * (M_PRE (tap precharge) + M_G (count) + 1 (read))
+    back to V_M, trim division                  M_PRE; the loop is released on the edge that ends them
 
 Then the loop runs from V_M at zero phase error with the oscillator off target by f(V_M) - N*f_ref. Lock is
 the later of:
@@ -30,16 +30,14 @@ from .loop import ModelError
 # Constants of rtl/jarlo_pkg.sv that the cold start needs, with what each is.
 NEEDED = {
     'M_BIAS': "bias wait after reset",
-    'M_PRE': "tap precharge of the filter",
-    'M_BSET': "ring settling after each band code change, before its count",
+    'M_PRE': "tap precharge of the filter (at V_M, before each gain count, and back at V_M)",
+    'M_SET': "band code applied to count window start",
     'M_B': "band-search count window",
-    'M_TAP': "tap settling at V_A, V_B and back at V_M, before a count or release",
+    'BAND_STEPS': "binary trials of the band search",
     'M_G': "gain count window",
-    'M_TRIM': "cycles from the end of the second gain count to the trim on the pump",
     'LOCK_WIN': "lock qualifying window",
 }
-BAND_TRIALS = 6          # binary search of a 6-bit code
-BAND_TRIALS_WORST = 7    # band 0 measured when every trial was too fast
+READ = 1                 # a count is read one edge after its window closes (rtl/jarlo_pkg.sv)
 PPM = 100e-6
 
 
@@ -63,8 +61,8 @@ def read_pkg(text, needed=None, source="rtl/jarlo_pkg.sv"):
 def calibration_cycles(pkg):
     """Reference cycles from reset release to the loop's release (worst case of the band search)."""
     p = read_pkg_dict(pkg)
-    return (p['M_BIAS'] + p['M_PRE'] + BAND_TRIALS_WORST * (p['M_BSET'] + p['M_B'])
-            + 2 * (p['M_TAP'] + p['M_G']) + p['M_TAP'] + p['M_TRIM'])
+    return (p['M_BIAS'] + p['M_PRE'] + (p['BAND_STEPS'] + 1) * (p['M_SET'] + p['M_B'] + READ)
+            + 2 * (p['M_PRE'] + p['M_G'] + READ) + p['M_PRE'])
 
 
 def read_pkg_dict(pkg):

@@ -59,6 +59,46 @@ def interp_psd(f_data, s_data, f, name="psd"):
     return np.exp(np.interp(np.log(f), np.log(f_data), np.log(s_data)))
 
 
+def rising_edges(t, v, level):
+    """Times where v rises through level, linearly interpolated between samples."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or len(t) < 3 or np.any(np.diff(t) <= 0) or not np.all(np.isfinite(v)):
+        raise ModelError("edges: time must increase, one finite value a time point")
+    i = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
+    return t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+
+
+def impulse_sensitivity(edges_ref, edges_kick, kick_times, q):
+    """h_j (s of output delay per C) of each kick j: the change of the kicked run's edge delay against the run
+    without kicks, read at the last edge before the next kick (or the last edge), over the kick's charge."""
+    er, ek = np.asarray(edges_ref, dtype=float), np.asarray(edges_kick, dtype=float)
+    kt = np.asarray(kick_times, dtype=float)
+    if len(kt) < 2 or np.any(np.diff(kt) <= 0) or not q > 0:
+        raise ModelError("impulse sensitivity: kicks must be at least two, in time order, of positive charge")
+    n = min(len(er), len(ek))
+    if n < 10 or abs(len(er) - len(ek)) > 1:
+        raise ModelError(f"impulse sensitivity: {len(er)} and {len(ek)} edges in the two runs")
+    er, ek = er[:n], ek[:n]
+    period = np.median(np.diff(er))
+    if np.max(np.abs(ek - er)) > 0.25 * period:
+        raise ModelError("impulse sensitivity: the kicked run moved by more than a quarter period (kicks too large)")
+    reads = list(kt[1:] - 0.5 * period) + [er[-1] + 0.5 * period]
+    before = np.nonzero(er < kt[0] - 0.5 * period)[0]
+    if len(before) == 0:
+        raise ModelError("impulse sensitivity: no edge before the first kick")
+    d_prev = ek[before[-1]] - er[before[-1]]
+    h = []
+    for tr, tk in zip(reads, kt):
+        idx = np.nonzero(er < tr)[0]
+        if len(idx) == 0 or er[idx[-1]] < tk + 1.5 * period:
+            raise ModelError("impulse sensitivity: fewer than two periods between a kick and its reading")
+        d = ek[idx[-1]] - er[idx[-1]]
+        h.append((d - d_prev) / q)
+        d_prev = d
+    return np.array(h)
+
+
 def l_current_source(f, k_i, s_i):
     """Open-loop L of the oscillator from a current noise S_I (A^2/Hz) into a node of gain K_I (Hz/A)."""
     return k_i ** 2 * np.asarray(s_i) / (2 * np.asarray(f) ** 2)

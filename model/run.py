@@ -56,6 +56,73 @@ def out(name, value, fmt="{:.4f}"):
     print(f"{name} = {fmt.format(value)}")
 
 
+def read_columns(path, ncol=2):
+    """An ngspice wrdata file of one vector: (x, y), checked (numeric, finite, x increasing)."""
+    try:
+        d = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as err:
+        raise ModelError(f"{path}: cannot read: {err}") from None
+    if d.shape[1] != ncol or len(d) < 4 or not np.all(np.isfinite(d)) or np.any(np.diff(d[:, 0]) <= 0):
+        raise ModelError(f"{path}: not {ncol} finite columns with an increasing first one")
+    return d[:, 0], d[:, 1]
+
+
+def spur_current(files, offsets, window, f_ref=250e6):
+    """(|I1| in A, static offset in s): the f_ref component of the pump current at the fdiv offset where the
+    net charge a cycle is zero, interpolated between two runs at unequal offsets."""
+    if len(files) != 2 or len(offsets) != 2 or offsets[0] == offsets[1]:
+        raise ModelError("spur: two runs at two different offsets are needed")
+    dc, c1 = [], []
+    for path in files:
+        t, i = read_columns(path)
+        m = (t >= window[0] - 1e-15) & (t <= window[1] + 1e-15)
+        t, i = t[m], i[m]
+        span = t[-1] - t[0]
+        if abs(span * f_ref - 1) > 1e-3:
+            raise ModelError(f"{path}: the window spans {span * f_ref:.4f} reference periods, not 1")
+        dc.append(np.trapezoid(i, t) / span if hasattr(np, 'trapezoid') else np.trapz(i, t) / span)
+        w = np.exp(-2j * np.pi * f_ref * t)
+        c1.append(2 / span * (np.trapezoid(i * w, t) if hasattr(np, 'trapezoid') else np.trapz(i * w, t)))
+    if dc[1] == dc[0]:
+        raise ModelError("spur: the net charge does not change with the offset")
+    a = -dc[0] / (dc[1] - dc[0])
+    return float(abs(c1[0] + a * (c1[1] - c1[0]))), float(offsets[0] + a * (offsets[1] - offsets[0]))
+
+
+def noise_inputs(p):
+    """The point's noise densities from the bench's .noise files (onoise_spectrum of 1 V/A sensed currents)."""
+    nf = p['noise_files']
+    nz = {'k_i': float(p['k_i'])}
+    for k in ('dac', 'ptat', 'pump'):
+        f, v = read_columns(nf[k])
+        nz['f'] = f if 'f' not in nz else nz['f']
+        if len(f) != len(nz['f']) or np.any(np.abs(f / nz['f'] - 1) > 1e-6):
+            raise ModelError(f"{nf[k]}: its frequencies differ from the other noise files'")
+        nz[k] = v ** 2
+    duty = float(p['pump_duty'])
+    if not 0 < duty < 0.5:
+        raise ModelError(f"pump duty {duty} (both sources on a share of the period) is not plausible")
+    nz['pump'] = nz['pump'] * duty
+    if 'isf' in p:
+        isf = p['isf']
+        tr, vr = read_columns(isf['ref'])
+        tk, vk = read_columns(isf['kick'])
+        h = noise.impulse_sensitivity(noise.rising_edges(tr, vr, isf['level']), noise.rising_edges(tk, vk, isf['level']),
+                                      isf['times'], isf['q'])
+        rows = []
+        for path in isf['noise_files']:
+            f, v = read_columns(path)
+            if len(f) != len(nz['f']) or np.any(np.abs(f / nz['f'] - 1) > 1e-6):
+                raise ModelError(f"{path}: its frequencies differ from the other noise files'")
+            rows.append(v ** 2)
+        if len(rows) != len(h):
+            raise ModelError(f"ring noise: {len(rows)} bias points for {len(h)} kicks")
+        nz['ring'] = {'h': h, 's': rows, 'nodes': 4}
+    if not nz['k_i'] > 0:
+        raise ModelError(f"df/dI = {nz['k_i']} is not positive")
+    return nz
+
+
 def model_point(p, flt, pkg, temp_c, f_ref=250e6):
     icp = 0.5 * (abs(p['icp_up']) + abs(p['icp_dn']))
     lp = Loop(icp=icp, kvco=p['kvco'], n=int(p['n']), flt=flt, f_ref=f_ref)
@@ -114,6 +181,12 @@ def main(argv=None):
         res = []
         for p in points:
             try:
+                if 'spur_files' in p:
+                    i1, off = spur_current(p['spur_files'], p['spur_offsets'], p['spur_window'])
+                    p['spur_i1'], p['static_offset'] = i1, off
+                    p['spur_a1'] = i1 * abs(flt.z(2j * np.pi * 250e6))
+                if 'noise_files' in p:
+                    p['noise'] = noise_inputs(p)
                 res.append((p, model_point(p, flt, pkg, m['temp'])))
             except ModelError as err:
                 raise ModelError(f"point {name_of(p)}: {err}") from None
@@ -150,6 +223,8 @@ def main(argv=None):
             out(f"lockflag_cycles_{nm}", lk['cycles_lock_flag'], "{:.0f}")
             out(f"acq_max_err_ps_{nm}", lk['max_phase_err_rad'] / (2 * np.pi) * 4000, "{:.1f}")
         if 'spur_a1' in p:
+            out(f"static_offset_ps_{nm}", p['static_offset'] * 1e12, "{:.3f}")
+            out(f"spur_a1_uv_{nm}", p['spur_a1'] * 1e6, "{:.4f}")
             out(f"spur_dbc_{nm}", noise.spur_dbc(p['kvco'], p['spur_a1'], 250e6), "{:.2f}")
         if 'noise' in r:
             f, srcs = r['noise']

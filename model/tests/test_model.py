@@ -209,23 +209,22 @@ def test_unstable_loop_is_seen():
 PKG = """
   localparam int M_BIAS    = 25;
   localparam int M_PRE     = 8;
-  localparam int M_BSET    = 4;
+  localparam int M_SET     = 4;
+  localparam int BAND_STEPS = 6;
   localparam int M_B       = 8;
-  localparam int M_TAP     = 8;
   localparam int M_G       = 48;
-  localparam int M_TRIM    = 4;
   localparam int LOCK_WIN  = 32;
 """
 
 
 def test_calibration_cycles_from_package():
     p = coldstart.read_pkg(PKG, coldstart.NEEDED)
-    assert coldstart.calibration_cycles(p) == 25 + 8 + 7 * (4 + 8) + 2 * (8 + 48) + 8 + 4
+    assert coldstart.calibration_cycles(p) == 25 + 8 + 7 * (4 + 8 + 1) + 2 * (8 + 48 + 1) + 8
 
 
 def test_package_missing_constant_fails_clearly():
-    with pytest.raises(ModelError, match='M_BSET'):
-        coldstart.read_pkg(PKG.replace('M_BSET', 'M_XSET'), coldstart.NEEDED)
+    with pytest.raises(ModelError, match='M_SET'):
+        coldstart.read_pkg(PKG.replace('M_SET ', 'M_XSET '), coldstart.NEEDED)
     with pytest.raises(ModelError, match='twice'):
         coldstart.read_pkg(PKG + "localparam int M_B = 9;", coldstart.NEEDED)
 
@@ -339,3 +338,22 @@ def test_run_reads_bench_json_and_fails_on_missing(tmp_path):
     # the bench's measurement file: a point without its pump current must fail, not print a figure
     with pytest.raises(ModelError):
         run.check_points([{'n': 16, 'band': 28, 'kvco': 0.5e9}])
+
+
+def test_rising_edges_and_impulse_sensitivity_known_answer():
+    # a 4 GHz square-ish sine; the kicked copy is delayed by 0.1 ps after kick 0 and 0.3 ps more after kick 1
+    f0 = 4e9
+    t = np.linspace(0, 40 / f0, 40001)
+    kt = np.array([10.3 / f0, 20.6 / f0])
+    delay = np.where(t > kt[0], 0.1e-12, 0.0) + np.where(t > kt[1], 0.3e-12, 0.0)
+    vr = np.sin(2 * np.pi * f0 * t)
+    vk = np.sin(2 * np.pi * f0 * (t - delay))
+    er, ek = noise.rising_edges(t, vr, 0.0), noise.rising_edges(t, vk, 0.0)
+    assert len(er) == 40 or len(er) == 39
+    h = noise.impulse_sensitivity(er, ek, kt, 1e-17)
+    assert h == pytest.approx([0.1e-12 / 1e-17, 0.3e-12 / 1e-17], rel=1e-3)
+    # the kicks given in the wrong order fail
+    with pytest.raises(ModelError):
+        noise.impulse_sensitivity(er, ek, kt[::-1], 1e-17)
+    with pytest.raises(ModelError):
+        noise.rising_edges(t[::-1], vr, 0.0)

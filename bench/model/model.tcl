@@ -1,0 +1,546 @@
+#!/usr/bin/env tclsh
+# Model bench `model` of Jarlo (a command bench of the sign-off tool).
+#
+# At the tool's corner (header $SIGNOFF_HEADER: models, temperature, vdd, rscale, cscale, wire; netlist
+# $SIGNOFF_NETLIST: the leaves) it measures every block the model needs, then runs the model once for all
+# points (python3 -m model.run). Every figure printed comes from the simulations of this run.
+#  1. Band search for every ratio 14-18 as the logic does it (rtl/README.md): binary search at V_M over the
+#     6-bit code from BAND_RST, the count C = f * M_B * T_ref against N * M_B, the closest measured code on
+#     each side kept, band 0 measured when every trial was too fast. The points of a ratio: the nearer of the
+#     two (nearest), and the other one too (neighbour) when a +-1/4 count error on each count could make
+#     band search pick it (the two distances differ by at most 1/2 count).
+#  2. For each point, the ring at V_A and V_B: the gain count dC = (f_B - f_A) * M_G * T_ref and the trim the
+#     logic computes, trim = round(TRIM_K_X16 * N / (16 * dC)) clamped to TRIM_MIN..TRIM_MAX; the lock point
+#     vlock (f = N * f_ref, quadratic through V_A, V_M, V_B), then the ring at vlock +- 20 mV: the local Kvco.
+#  3. The pump at each point's trim with vcp at vlock: up and dn current (1 ns pulses, averaged).
+#  4. Reference spur: detector and pump at each point's trim, vcp held at vlock, the reference through
+#     200 ohm with 20 ps edges and fdiv at two offsets; the model takes the f_ref component of the pump
+#     current at the offset where the net charge a cycle is zero (the locked static offset) through the
+#     filter's Z(j*2*pi*f_ref) to vctrl (the filter is ideal and linear: the same as simulating it).
+#  5. Noise (at ss, or when JARLO_MODEL_NOISE=1): `.noise` of the band DAC and the PTAT with their outputs
+#     held at the ring tail's voltage in lock, the ring's df/dI at vlock (+2 uA into the tail), `.noise` of
+#     the pump with up and dn both on (the reset overlap) times the overlap's share of the period; the filter
+#     resistors' thermal noise in the model. Not built: the ring's own devices (impulse sensitivity), the
+#     reference's source resistance, the divider and the detector: named in noise_missing and pending.
+# Ring runs: trap, a 2.5 ps step cap not tied to the period (>= 80 steps a period up to 5 GHz, WL-2), each
+# phase loaded by one INVx4_ASAP7_75t_R, frequency from ngspice `meas` over rising edges 21 to 41 of the
+# buffered 0-degree phase (20 periods after 20 of settling), edges interpolated.
+# Environment: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_CORNER, SIGNOFF_TEMP,
+# SIGNOFF_RSCALE, SIGNOFF_CSCALE (set by the tool); JOBS (ngspice runs at once, default 2); PYTHON;
+# JARLO_MODEL_NOISE (1: measure the noise at any corner; 0: never). Exits non-zero when a run fails.
+
+set root [pwd]
+foreach v {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_CORNER SIGNOFF_TEMP SIGNOFF_RSCALE SIGNOFF_CSCALE} {
+    if {![info exists env($v)]} { puts stderr "model: $v is not set"; exit 2 }
+}
+set hdr    $env(SIGNOFF_HEADER)
+set nl     $env(SIGNOFF_NETLIST)
+set dir    [file normalize $env(SIGNOFF_DIR)]
+set vdd    $env(SIGNOFF_VDD)
+set corner $env(SIGNOFF_CORNER)
+set temp   $env(SIGNOFF_TEMP)
+set rscale $env(SIGNOFF_RSCALE)
+set cscale $env(SIGNOFF_CSCALE)
+set jobs   [expr {[info exists env(JOBS)] ? $env(JOBS) : 2}]
+set python [expr {[info exists env(PYTHON)] ? $env(PYTHON) : "python3"}]
+set do_noise [expr {[info exists env(JARLO_MODEL_NOISE)] ? $env(JARLO_MODEL_NOISE) : ($corner eq "ss")}]
+if {![string is integer -strict $jobs] || $jobs < 1} { puts stderr "model: JOBS = $jobs"; exit 2 }
+file mkdir $dir
+source [file join $root bench lib jarlo.tcl]
+set pkg [jarlo::read_pkg [file join $root rtl jarlo_pkg.sv]]
+jarlo::write_spiceinit $dir
+set t_start [clock milliseconds]
+
+set fref 250e6
+set tref [expr {1.0/$fref}]
+set vm [expr {0.5*$vdd}]
+set va [expr {0.35*$vdd}]
+set vb [expr {0.65*$vdd}]
+set vc_lo 0.20
+set vc_hi [expr {$vdd - 0.20}]
+set ratios {14 15 16 17 18}
+set mb [dict get $pkg M_B]
+set mg [dict get $pkg M_G]
+set ncount 0
+
+proc fail {msg} { puts stderr "model: $msg"; exit 1 }
+proc vtag {v} { return [format %04d [expr {int(round($v*10000))}]] }
+
+# ---- running decks --------------------------------------------------------------------------------------------
+# Run decks (paths) JOBS at a time; every log is read and checked for ngspice errors.
+proc run_decks {decks} {
+    global dir jobs ncount
+    if {![llength $decks]} return
+    set list [file join $dir batch.txt]
+    set f [open $list w]; puts $f [join [lmap d $decks {file tail $d}] \n]; close $f
+    set here [pwd]; cd $dir
+    catch {exec sh -c "xargs -P $jobs -I{} sh -c 'ngspice -b {} > {}.log 2>&1' < batch.txt"}
+    cd $here
+    foreach d $decks {
+        incr ncount
+        set f [open $d.log]; set text [read $f]; close $f
+        foreach bad {{Error} {error:} {Timestep too small} {simulation(s) aborted} {doAnalyses: } {Fatal}} {
+            if {[string first $bad $text] >= 0} { fail "ngspice failed on $d: '$bad' in $d.log" }
+        }
+    }
+}
+proc log_of {deck} { set f [open $deck.log]; set t [read $f]; close $f; return $t }
+# The numbers after TAG on its line in a log; fails when the line is missing or holds a non-number.
+proc result {deck tag n} {
+    set text [log_of $deck]
+    if {![regexp -line "^$tag (.*)\$" $text -> rest]} { fail "$deck: no '$tag' line (see $deck.log)" }
+    set vals [regexp -all -inline {\S+} $rest]
+    if {[llength $vals] != $n} { fail "$deck: '$tag' has [llength $vals] values, not $n" }
+    foreach v $vals { if {![string is double -strict $v]} { fail "$deck: '$tag' value '$v' is not a number" } }
+    return $vals
+}
+
+# ---- ring ---------------------------------------------------------------------------------------------------
+# One ring deck: band code, control voltage, extra current sunk from the tail (A). Prints RING f vib.
+proc ring_deck {band vc {isink 0}} {
+    global dir hdr nl root vdd
+    set name [format "ring_b%02d_v%s_i%d" $band [vtag $vc] [expr {int(round($isink*1e9))}]]
+    set deck [file join $dir $name.sp]
+    set f [open $deck w]
+    puts $f "* Jarlo ring, band $band, vc = $vc V, $isink A sunk from the tail (generated by bench/model/model.tcl)"
+    puts $f ".include $hdr"
+    puts $f ".include $nl"
+    puts $f ".include [file join $root spice jarlo_ring.sp]"
+    puts $f [jarlo::supplies]
+    puts $f [jarlo::bus b $band 6]
+    puts $f "Vvc vc 0 $vc"
+    puts $f "Xring vdd vss vc b0 b1 b2 b3 b4 b5 ck0 ck90 ck180 ck270 jarlo_ring"
+    puts $f [jarlo::phase_loads {ck0 ck90 ck180 ck270}]
+    if {$isink != 0} { puts $f "Isink xring.ib 0 DC $isink" }
+    puts $f ".ic [jarlo::ring_kick xring $vdd]"
+    puts $f ".options method=trap"
+    puts $f ".save v(ck0) v(xring.ib)"
+    puts $f ".tran 1p 20n 0 2.5p"
+    puts $f ".control"
+    puts $f "run"
+    puts $f "meas tran ta when v(ck0)=[expr {0.5*$vdd}] rise=21"
+    puts $f "meas tran tb when v(ck0)=[expr {0.5*$vdd}] rise=41"
+    puts $f "meas tran vib avg v(xring.ib) from=ta to=tb"
+    puts $f "let fr = 20/(tb - ta)"
+    puts $f "echo RING \$&fr \$&vib"
+    puts $f ".endc"
+    puts $f ".end"
+    close $f
+    return $deck
+}
+set ring [dict create]
+# Measure every (band vc isink) of the list not yet measured, JOBS at a time.
+proc ring_batch {items} {
+    global ring
+    set decks {}; set keys {}
+    foreach it $items {
+        lassign $it band vc isink
+        if {$isink eq ""} { set isink 0 }
+        set key "$band,$vc,$isink"
+        if {[dict exists $ring $key] || $key in $keys} continue
+        lappend decks [ring_deck $band $vc $isink]; lappend keys $key
+    }
+    run_decks $decks
+    foreach d $decks k $keys { dict set ring $k [result $d RING 2] }
+}
+proc fring {band vc {isink 0}} { global ring; return [lindex [dict get $ring "$band,$vc,$isink"] 0] }
+proc vib {band vc {isink 0}} { global ring; return [lindex [dict get $ring "$band,$vc,$isink"] 1] }
+
+# ---- 1. band search for every ratio ---------------------------------------------------------------------------
+foreach n $ratios { dict set st $n [dict create lo 0 hi 63 below -1 above -1 done 0] }
+for {set step 0} {$step < 6} {incr step} {
+    set want {}
+    foreach n $ratios {
+        if {[dict get $st $n done]} continue
+        set code [expr {$step == 0 ? [dict get $pkg BAND_RST] : ([dict get $st $n lo] + [dict get $st $n hi] + 1)/2}]
+        dict set st $n code $code
+        lappend want [list $code $vm]
+    }
+    ring_batch $want
+    foreach n $ratios {
+        if {[dict get $st $n done]} continue
+        set code [dict get $st $n code]
+        set c [expr {[fring $code $vm]*$mb*$tref}]
+        if {$c > $n*$mb} {
+            set a [dict get $st $n above]
+            if {$a < 0 || $code < $a} { dict set st $n above $code }
+            dict set st $n hi [expr {$code - 1}]
+        } else {
+            set b [dict get $st $n below]
+            if {$b < 0 || $code > $b} { dict set st $n below $code }
+            dict set st $n lo [expr {$code + 1}]
+        }
+        if {[dict get $st $n lo] > [dict get $st $n hi]} { dict set st $n done 1 }
+    }
+}
+# every trial too fast: band 0 measured
+set want {}
+foreach n $ratios { if {[dict get $st $n below] < 0 && [dict get $st $n above] == 1} { lappend want [list 0 $vm] } }
+ring_batch $want
+set points {}
+foreach n $ratios {
+    set below [dict get $st $n below]; set above [dict get $st $n above]
+    if {$below < 0 && $above == 1} {
+        if {[fring 0 $vm]*$mb*$tref > $n*$mb} { set above 0 } else { set below 0 }
+    }
+    set target [expr {$n*$mb}]
+    if {$below < 0 || $above < 0} {
+        fail "band search fails at N = $n (below $below, above $above): no band brackets [expr {$n*$fref/1e9}] GHz at V_M"
+    }
+    set da [expr {[fring $above $vm]*$mb*$tref - $target}]
+    set db [expr {$target - [fring $below $vm]*$mb*$tref}]
+    set near [expr {$da < $db ? $above : $below}]
+    set other [expr {$da < $db ? $below : $above}]
+    lappend points [list $n $near nearest]
+    puts "search_n${n}_below = $below"
+    puts "search_n${n}_above = $above"
+    puts "search_n${n}_count_gap = [format %.3f [expr {abs($da - $db)}]]"
+    if {abs($da - $db) <= 0.5} { lappend points [list $n $other neighbour] }
+}
+
+# ---- 2. gain, trim, lock point, local Kvco ---------------------------------------------------------------------
+set want {}
+foreach p $points { lassign $p n band; lappend want [list $band $va] [list $band $vb] }
+ring_batch $want
+set dv 0.02
+set want {}
+foreach p $points {
+    lassign $p n band pick
+    set fa [fring $band $va]; set fm [fring $band $vm]; set fb [fring $band $vb]
+    set dC [expr {($fb - $fa)*$mg*$tref}]
+    if {$dC <= 0} { fail "N = $n band $band: gain count dC = $dC is not positive" }
+    set trim [expr {int(round([dict get $pkg TRIM_K_X16]*$n/(16.0*$dC)))}]
+    set trim_raw $trim
+    set trim [expr {max([dict get $pkg TRIM_MIN], min([dict get $pkg TRIM_MAX], $trim))}]
+    # quadratic through (V_A, f_A), (V_M, f_M), (V_B, f_B); lock point where it meets N*f_ref
+    set h [expr {$vm - $va}]
+    set c2 [expr {($fa - 2*$fm + $fb)/(2*$h*$h)}]
+    set c1 [expr {($fb - $fa)/(2*$h)}]
+    set c0 [expr {$fm - $n*$fref}]
+    if {abs($c2) < 1e-3*abs($c1)/$h} {
+        set x [expr {-$c0/$c1}]
+    } else {
+        set disc [expr {$c1*$c1 - 4*$c2*$c0}]
+        if {$disc < 0} { fail "N = $n band $band: the ring's curve never reaches [expr {$n*$fref}] Hz" }
+        set x1 [expr {(-$c1 + sqrt($disc))/(2*$c2)}]; set x2 [expr {(-$c1 - sqrt($disc))/(2*$c2)}]
+        set x [expr {abs($x1) < abs($x2) ? $x1 : $x2}]
+    }
+    set vlock [format %.4f [expr {$vm + $x}]]
+    if {$vlock < $vc_lo || $vlock > $vc_hi} {
+        fail "N = $n band $band ($pick): lock point $vlock V is outside the control window $vc_lo-$vc_hi V"
+    }
+    dict set pt "$n,$band" [dict create n $n band $band pick $pick trim $trim trim_raw $trim_raw vlock $vlock \
+        f_va $fa f_vm $fm f_vb $fb]
+    lappend want [list $band [format %.4f [expr {$vlock - $dv}]]] [list $band [format %.4f [expr {$vlock + $dv}]]]
+    if {$do_noise && $pick eq "nearest"} {
+        lappend want [list $band $vlock] [list $band $vlock 2e-6]
+    }
+}
+ring_batch $want
+foreach key [dict keys $pt] {
+    set q [dict get $pt $key]
+    set band [dict get $q band]; set vl [dict get $q vlock]
+    set lo [format %.4f [expr {$vl - $dv}]]; set hi [format %.4f [expr {$vl + $dv}]]
+    set kv [expr {([fring $band $hi] - [fring $band $lo])/($hi - $lo)}]
+    if {$kv <= 0} { fail "N = [dict get $q n] band $band: local Kvco $kv is not positive" }
+    dict set pt $key kvco $kv
+}
+
+# ---- 3. pump current at each point's trim, vcp at the lock point ------------------------------------------------
+proc trim_alters {code} {
+    set out {}
+    for {set i 0} {$i < 6} {incr i} { lappend out "alter vtrim$i dc = [expr {($code >> $i) & 1 ? $::vdd : 0}]" }
+    return [join $out \n]
+}
+set deck [file join $dir pump_iv.sp]
+set f [open $deck w]
+puts $f "* Jarlo pump: up and dn current at each point's trim, vcp at its lock point (generated by bench/model/model.tcl)"
+puts $f ".include $hdr"
+puts $f ".include $nl"
+puts $f [jarlo::supplies]
+puts $f "Vup up 0 PWL(0 0 1n 0 1.02n {vdd} 2n {vdd} 2.02n 0)"
+puts $f "Vupb upb 0 PWL(0 {vdd} 1n {vdd} 1.02n 0 2n 0 2.02n {vdd})"
+puts $f "Vdn dn 0 PWL(0 0 5n 0 5.02n {vdd} 6n {vdd} 6.02n 0)"
+puts $f "Vdnb dnb 0 PWL(0 {vdd} 5n {vdd} 5.02n 0 6n 0 6.02n {vdd})"
+puts $f "Ven en 0 {vdd}"
+puts $f [jarlo::bus trim 40 6]
+puts $f "Vvcp vcp 0 $vm"
+puts $f "Xcp vdd vss up upb dn dnb en trim0 trim1 trim2 trim3 trim4 trim5 vcp jarlo_cp"
+puts $f ".options method=trap"
+puts $f ".control"
+foreach key [dict keys $pt] {
+    set q [dict get $pt $key]
+    puts $f [trim_alters [dict get $q trim]]
+    puts $f "alter vvcp dc = [dict get $q vlock]"
+    puts $f "tran 2p 6.5n"
+    puts $f "meas tran iup avg i(vvcp) from=1.4n to=2.0n"
+    puts $f "meas tran idn avg i(vvcp) from=5.4n to=6.0n"
+    puts $f "meas tran i0 avg i(vvcp) from=0.4n to=0.9n"
+    puts $f "echo PUMP_[dict get $q n]_[dict get $q band] \$&iup \$&idn \$&i0"
+}
+puts $f ".endc"
+puts $f ".end"
+close $f
+run_decks [list $deck]
+foreach key [dict keys $pt] {
+    set q [dict get $pt $key]
+    lassign [result $deck PUMP_[dict get $q n]_[dict get $q band] 3] iup idn i0
+    # i(vvcp): current into the source's + node; the pump's up current flows into vcp, out of the source
+    dict set pt $key icp_up [expr {abs($iup - $i0)}]
+    dict set pt $key icp_dn [expr {abs($idn - $i0)}]
+    if {[dict get $pt $key icp_up] < 1e-7 || [dict get $pt $key icp_dn] < 1e-7} {
+        fail "pump at $key: no current (up $iup, dn $idn A)"
+    }
+}
+
+# ---- 4. detector and pump at the lock point: the reference spur's current ---------------------------------------
+set tdel 1e-9
+set tstop [expr {$tdel + 2.5*$tref}]
+set spur_decks {}
+foreach key [dict keys $pt] {
+    set q [dict get $pt $key]
+    foreach off {0 5e-12} {
+        set name "spur_[dict get $q n]_[dict get $q band]_[expr {int($off*1e12)}]"
+        set deck [file join $dir $name.sp]
+        set f [open $deck w]
+        puts $f "* Jarlo detector and pump at N [dict get $q n] band [dict get $q band], fdiv $off s after the reference (generated by bench/model/model.tcl)"
+        puts $f ".include $hdr"
+        puts $f ".include $nl"
+        puts $f [jarlo::supplies]
+        puts $f "Vrefs refs 0 PULSE(0 {vdd} $tdel 20p 20p [expr {0.5*$tref - 20e-12}] $tref)"
+        puts $f "Rrefs refs ref {200}"
+        puts $f "Vfdiv fdiv 0 PULSE(0 {vdd} [expr {$tdel + $off}] 20p 20p [expr {0.5*$tref - 20e-12}] $tref)"
+        puts $f "Vrst rst 0 0"
+        puts $f "Ven en 0 {vdd}"
+        puts $f [jarlo::bus trim [dict get $q trim] 6]
+        puts $f "Vvcp vcp 0 [dict get $q vlock]"
+        puts $f "Xpfd vdd vss ref fdiv rst up upb dn dnb late jarlo_pfd"
+        puts $f "Xcp vdd vss up upb dn dnb en trim0 trim1 trim2 trim3 trim4 trim5 vcp jarlo_cp"
+        puts $f "Cwu up vss {0.15f*wire}\nCwd dn vss {0.15f*wire}\nCwub upb vss {0.15f*wire}\nCwdb dnb vss {0.15f*wire}"
+        puts $f ".options method=trap"
+        puts $f ".save i(vvcp) v(up) v(dn)"
+        puts $f ".tran 0.5p $tstop 0 5p"
+        puts $f ".control"
+        puts $f "run"
+        puts $f "set numdgt=15"
+        puts $f "linearize i(vvcp)"
+        puts $f "wrdata $name.dat i(vvcp)"
+        puts $f "meas tran uw trig v(up) val=[expr {0.5*$vdd}] rise=2 targ v(up) val=[expr {0.5*$vdd}] fall=2"
+        puts $f "meas tran dw trig v(dn) val=[expr {0.5*$vdd}] rise=2 targ v(dn) val=[expr {0.5*$vdd}] fall=2"
+        puts $f "echo SPUR \$&uw \$&dw"
+        puts $f ".endc"
+        puts $f ".end"
+        close $f
+        lappend spur_decks $deck
+        dict set pt $key spur_$off [file join $dir $name.dat]
+    }
+}
+run_decks $spur_decks
+foreach key [dict keys $pt] {
+    set q [dict get $pt $key]
+    lassign [result [file join $dir "spur_[dict get $q n]_[dict get $q band]_0.sp"] SPUR 2] uw dw
+    dict set pt $key pulse_up_ps [expr {$uw*1e12}]
+    dict set pt $key pulse_dn_ps [expr {$dw*1e12}]
+}
+
+# ---- 5. noise ---------------------------------------------------------------------------------------------------
+set noise_missing [list "ring devices" "band DAC" "PTAT" "pump" "filter resistors" "reference source resistance" "divider" "detector"]
+if {$do_noise} {
+    set ndecks {}
+    foreach key [dict keys $pt] {
+        set q [dict get $pt $key]
+        if {[dict get $q pick] ne "nearest"} continue
+        set n [dict get $q n]; set band [dict get $q band]; set vl [dict get $q vlock]
+        set vibl [vib $band $vl]
+        set name "noise_${n}_$band"
+        set deck [file join $dir $name.sp]
+        set f [open $deck w]
+        puts $f "* Jarlo bias noise at N $n band $band: band DAC and PTAT into the tail held at $vibl V, and the pump"
+        puts $f "* with up and dn on at trim [dict get $q trim], vcp at $vl V (generated by bench/model/model.tcl)"
+        puts $f ".include $hdr"
+        puts $f ".include $nl"
+        puts $f [jarlo::supplies]
+        puts $f [jarlo::bus b $band 6]
+        puts $f "Xdac vdd vss b0 b1 b2 b3 b4 b5 ibd jarlo_banddac"
+        puts $f "Xptat vdd vss ibp jarlo_ptat"
+        puts $f "Vhd ibd 0 DC $vibl"
+        puts $f "Vhp ibp 0 DC $vibl"
+        puts $f "* the held outputs' currents as voltages (1 V per A, noiseless controlled sources)"
+        puts $f "Hd nd 0 Vhd 1"
+        puts $f "Hp np 0 Vhp 1"
+        puts $f "Vup up 0 {vdd}\nVupb upb 0 0\nVdn dn 0 {vdd}\nVdnb dnb 0 0\nVen en 0 {vdd}"
+        puts $f [jarlo::bus trim [dict get $q trim] 6]
+        puts $f "Vvcp vcp 0 DC $vl"
+        puts $f "Hc nc 0 Vvcp 1"
+        puts $f "Xcp vdd vss up upb dn dnb en trim0 trim1 trim2 trim3 trim4 trim5 vcp jarlo_cp"
+        puts $f ".control"
+        puts $f "set numdgt=15"
+        foreach {tag node} {DAC nd PTAT np PUMP nc} {
+            puts $f "noise v($node) Vdd dec 5 1e6 1e8"
+            puts $f "setplot noise1"
+            puts $f "wrdata ${name}_$tag.dat onoise_spectrum"
+            puts $f "destroy noise1 noise2"
+            puts $f "setplot const"
+        }
+        puts $f "echo NOISE done 1"
+        puts $f ".endc"
+        puts $f ".end"
+        close $f
+        lappend ndecks $deck
+    }
+    run_decks $ndecks
+
+    # The ring's impulse sensitivity at each ratio's nearest band, vcp at the lock point: K small charge kicks
+    # into node n0 of one transient, each KICK_CYCLES cycles after the last and a 1/K cycle later in phase,
+    # against the same transient without kicks; the ring's node voltages at each kick (the cycle's bias
+    # points) from the run without kicks. Step cap 1.25 ps: 200 steps a period at 4 GHz (specification).
+    set K 24
+    set kick_cycles 6
+    set qkick 0.05e-15
+    set idecks {}
+    foreach key [dict keys $pt] {
+        set q [dict get $pt $key]
+        if {[dict get $q pick] ne "nearest"} continue
+        set n [dict get $q n]; set band [dict get $q band]; set vl [dict get $q vlock]
+        set tosc [expr {1.0/[fring $band $vl]}]
+        set t0 [expr {20*$tosc}]
+        set kt {}
+        for {set j 0} {$j < $K} {incr j} { lappend kt [expr {$t0 + $j*($kick_cycles + 1.0/$K)*$tosc}] }
+        set tend [expr {[lindex $kt end] + ($kick_cycles + 2)*$tosc}]
+        dict set pt $key isf_times $kt
+        foreach kind {ref kick} {
+            set name "isf_${kind}_${n}_$band"
+            set deck [file join $dir $name.sp]
+            set f [open $deck w]
+            puts $f "* Jarlo ring impulse sensitivity, N $n band $band, vc = $vl V: $kind run (generated by bench/model/model.tcl)"
+            puts $f ".include $hdr"
+            puts $f ".include $nl"
+            puts $f ".include [file join $root spice jarlo_ring.sp]"
+            puts $f [jarlo::supplies]
+            puts $f [jarlo::bus b $band 6]
+            puts $f "Vvc vc 0 $vl"
+            puts $f "Xring vdd vss vc b0 b1 b2 b3 b4 b5 ck0 ck90 ck180 ck270 jarlo_ring"
+            puts $f [jarlo::phase_loads {ck0 ck90 ck180 ck270}]
+            if {$kind eq "kick"} {
+                # triangular pulses of 4 ps, peak qkick/2 ps: qkick each, into n0
+                set pwl "0 0"
+                foreach t $kt {
+                    append pwl [format " %.6e 0 %.6e %.6e %.6e 0" $t [expr {$t + 2e-12}] [expr {$qkick/2e-12}] [expr {$t + 4e-12}]]
+                }
+                puts $f "Ikick 0 xring.n0 PWL($pwl)"
+            }
+            puts $f ".ic [jarlo::ring_kick xring $vdd]"
+            puts $f ".options method=trap reltol=1e-4"
+            puts $f ".save v(ck0) v(xring.n0) v(xring.n90) v(xring.n180) v(xring.n270)"
+            puts $f ".tran 0.5p [format %.6e $tend] 0 1.25p"
+            puts $f ".control"
+            puts $f "run"
+            puts $f "set numdgt=15"
+            puts $f "wrdata $name.dat v(ck0)"
+            if {$kind eq "ref"} {
+                set j 0
+                foreach t $kt {
+                    foreach nd {n0 n90 n180 n270} {
+                        puts $f "meas tran b${j}_$nd find v(xring.$nd) at=[format %.6e $t]"
+                    }
+                    puts $f "echo BIAS$j \$&b${j}_n0 \$&b${j}_n90 \$&b${j}_n180 \$&b${j}_n270"
+                    incr j
+                }
+            }
+            puts $f ".endc"
+            puts $f ".end"
+            close $f
+            lappend idecks $deck
+        }
+    }
+    run_decks $idecks
+    # .noise at each bias point: the four ring nodes held at the cycle's voltages, the current into n0 sensed
+    set rdecks {}
+    foreach key [dict keys $pt] {
+        set q [dict get $pt $key]
+        if {[dict get $q pick] ne "nearest"} continue
+        set n [dict get $q n]; set band [dict get $q band]; set vl [dict get $q vlock]
+        set ref [file join $dir "isf_ref_${n}_$band.sp"]
+        set name "ringnoise_${n}_$band"
+        set deck [file join $dir $name.sp]
+        set f [open $deck w]
+        puts $f "* Jarlo ring noise at the cycle's bias points, N $n band $band, vc = $vl V (generated by bench/model/model.tcl)"
+        puts $f ".include $hdr"
+        puts $f ".include $nl"
+        puts $f ".include [file join $root spice jarlo_ring.sp]"
+        puts $f [jarlo::supplies]
+        puts $f [jarlo::bus b $band 6]
+        puts $f "Vvc vc 0 $vl"
+        puts $f "Xring vdd vss vc b0 b1 b2 b3 b4 b5 ck0 ck90 ck180 ck270 jarlo_ring"
+        puts $f [jarlo::phase_loads {ck0 ck90 ck180 ck270}]
+        lassign [result $ref BIAS0 4] b0 b90 b180 b270
+        puts $f "Vh0 xring.n0 0 DC $b0\nVh90 xring.n90 0 DC $b90\nVh180 xring.n180 0 DC $b180\nVh270 xring.n270 0 DC $b270"
+        puts $f "* the current into n0 as a voltage (1 V per A, a noiseless controlled source)"
+        puts $f "Hs0 s0 0 Vh0 1"
+        puts $f ".control"
+        puts $f "set numdgt=15"
+        for {set j 0} {$j < $K} {incr j} {
+            lassign [result $ref BIAS$j 4] b0 b90 b180 b270
+            puts $f "alter vh0 dc = $b0\nalter vh90 dc = $b90\nalter vh180 dc = $b180\nalter vh270 dc = $b270"
+            puts $f "noise v(s0) Vdd dec 5 1e6 1e8"
+            puts $f "setplot noise1"
+            puts $f "wrdata ${name}_$j.dat onoise_spectrum"
+            puts $f "destroy noise1 noise2"
+            puts $f "setplot const"
+        }
+        puts $f "echo RNOISE done 1"
+        puts $f ".endc"
+        puts $f ".end"
+        close $f
+        lappend rdecks $deck
+    }
+    run_decks $rdecks
+    set noise_missing [list "reference source resistance" "divider" "detector"]
+}
+
+# ---- the model --------------------------------------------------------------------------------------------------
+proc json_num {v} { return [format %.10g $v] }
+set items {}
+foreach key [dict keys $pt] {
+    set q [dict get $pt $key]
+    set n [dict get $q n]; set band [dict get $q band]
+    set s "{\"n\": $n, \"band\": $band, \"pick\": \"[dict get $q pick]\", \"trim\": [dict get $q trim]"
+    foreach k {f_va f_vm f_vb vlock kvco icp_up icp_dn} { append s ", \"$k\": [json_num [dict get $q $k]]" }
+    append s ", \"spur_files\": \[\"[dict get $q spur_0]\", \"[dict get $q spur_5e-12]\"\], \"spur_offsets\": \[0, 5e-12\]"
+    append s ", \"spur_window\": \[[json_num [expr {$tstop - $tref}]], [json_num $tstop]\]"
+    if {$do_noise && [dict get $q pick] eq "nearest"} {
+        set vl [dict get $q vlock]
+        set ki [expr {abs([fring $band $vl 2e-6] - [fring $band $vl])/2e-6}]
+        set duty [expr {0.5*([dict get $q pulse_up_ps] + [dict get $q pulse_dn_ps])*1e-12/$tref}]
+        append s ", \"noise_files\": {\"dac\": \"[file join $dir noise_${n}_${band}_DAC.dat]\", \"ptat\": \"[file join $dir noise_${n}_${band}_PTAT.dat]\", \"pump\": \"[file join $dir noise_${n}_${band}_PUMP.dat]\"}"
+        append s ", \"k_i\": [json_num $ki], \"pump_duty\": [json_num $duty]"
+        set rf {}
+        for {set j 0} {$j < $K} {incr j} { lappend rf "\"[file join $dir ringnoise_${n}_${band}_$j.dat]\"" }
+        append s ", \"isf\": {\"ref\": \"[file join $dir isf_ref_${n}_$band.dat]\", \"kick\": \"[file join $dir isf_kick_${n}_$band.dat]\""
+        append s ", \"times\": \[[join [lmap t [dict get $q isf_times] {json_num $t}] {, }]\], \"q\": [json_num $qkick]"
+        append s ", \"level\": [json_num $vm], \"noise_files\": \[[join $rf {, }]\]}"
+    }
+    append s "}"
+    lappend items $s
+}
+set js [file join $dir measured.json]
+set f [open $js w]
+puts $f "{\"corner\": \"$corner\", \"temp\": $temp, \"vdd\": $vdd, \"rscale\": $rscale, \"cscale\": $cscale,"
+puts $f " \"netlist\": \"$nl\", \"pkg\": \"[file join $root rtl jarlo_pkg.sv]\","
+puts $f " \"noise_missing\": \[[join [lmap m $noise_missing {format {"%s"} $m}] {, }]\],"
+puts $f " \"points\": \[\n  [join $items ",\n  "]\n\]}"
+close $f
+
+set png [expr {[info exists env(JARLO_MODEL_PNG)] ? "--png $env(JARLO_MODEL_PNG)" : ""}]
+if {[catch {exec $python -m model.run $js {*}$png 2>@1} out]} { puts $out; fail "the model failed (see above)" }
+puts $out
+foreach key [dict keys $pt] {
+    set q [dict get $pt $key]
+    set nm [format "n%d_b%02d" [dict get $q n] [dict get $q band]]
+    puts "trim_unclamped_$nm = [dict get $q trim_raw]"
+    puts "pulse_up_ps_$nm = [format %.2f [dict get $q pulse_up_ps]]"
+    puts "pulse_dn_ps_$nm = [format %.2f [dict get $q pulse_dn_ps]]"
+}
+puts "noise_measured = $do_noise"
+puts "ngspice_runs = $ncount"
+puts "bench_wall_s = [format %.1f [expr {([clock milliseconds] - $t_start)/1000.0}]]"
