@@ -118,6 +118,10 @@ def noise_inputs(p):
         if len(rows) != len(h):
             raise ModelError(f"ring noise: {len(rows)} bias points for {len(h)} kicks")
         nz['ring'] = {'h': h, 's': rows, 'nodes': 4}
+    if 'ref_sigma_t' in p:
+        nz['ref_sigma_t'] = float(p['ref_sigma_t'])
+        if not 0 <= nz['ref_sigma_t'] < 10e-12:
+            raise ModelError(f"reference edge timing noise {nz['ref_sigma_t']} s is not plausible")
     if not nz['k_i'] > 0:
         raise ModelError(f"df/dI = {nz['k_i']} is not positive")
     return nz
@@ -154,6 +158,8 @@ def point_noise(lp, nz, temp_c, f_out):
         srcs['ring'] = rg.get('nodes', 4) * noise.shape_vco(lp, f, noise.l_ring_isf(f, f_out, rg['h'], s_tau))
     if 'pump' in nz:
         srcs['pump'] = noise.l_pump(lp, f, noise.interp_psd(nz['f'], nz['pump'], f, 'pump'))
+    if 'ref_sigma_t' in nz:
+        srcs['reference_rs'] = noise.l_reference_timing(lp, f, nz['ref_sigma_t'])
     for r in ('r2', 'r3'):
         srcs['filter_' + r] = noise.shape_vco(lp, f, noise.l_filter_resistor(lp, f, r, temp_c))
     return f, srcs
@@ -232,6 +238,8 @@ def main(argv=None):
             for s, l in srcs.items():
                 out(f"jitter_{s}_ps_{nm}", 1e12 * noise.jitter_s(f, l, f_out))
             out(f"jitter_ps_{nm}", 1e12 * noise.jitter_s(f, sum(srcs.values()), f_out))
+            if 'ref_sigma_t' in p:
+                out(f"ref_edge_noise_fs_{nm}", p['ref_sigma_t'] * 1e15, "{:.2f}")
     # worst figures (judged)
     def bw_margin(r):
         x = r['bw'] / 1e6
@@ -255,6 +263,9 @@ def main(argv=None):
                                                         pr[0]['n'] * 250e6))
         f, srcs = worst[1]['noise']
         out("jitter_ps", 1e12 * noise.jitter_s(f, sum(srcs.values()), worst[0]['n'] * 250e6))
+        print(f"jitter_sources_missing = {len(m.get('noise_missing', []))}")
+        for k, miss in enumerate(m.get('noise_missing', [])):
+            print(f"# jitter estimate leaves out: {miss}")
         if a.png:
             plot(a.png, f, srcs, worst[0], m)
     out("trim_min_seen", min(p['trim'] for p, _ in res), "{:.0f}")

@@ -20,8 +20,11 @@
 #  5. Noise (at ss, or when JARLO_MODEL_NOISE=1): `.noise` of the band DAC and the PTAT with their outputs
 #     held at the ring tail's voltage in lock, the ring's df/dI at vlock (+2 uA into the tail), `.noise` of
 #     the pump with up and dn both on (the reset overlap) times the overlap's share of the period; the filter
-#     resistors' thermal noise in the model. Not built: the ring's own devices (impulse sensitivity), the
-#     reference's source resistance, the divider and the detector: named in noise_missing and pending.
+#     resistors' thermal noise in the model; the ring's impulse sensitivity from 24 small charge kicks in one
+#     transient against the same run without them, and `.noise` of the current into the kicked node with the
+#     four ring nodes held at each kick's bias point; the reference's 200 ohm: `.noise` of the detector's
+#     input node (kT/C of its input) over the edge's slope, as a timing noise a reference edge. Not built: the
+#     divider's and the detector's own timing noise: named in noise_missing and pending.
 # Ring runs: trap, a 2.5 ps step cap not tied to the period (>= 80 steps a period up to 5 GHz, WL-2), each
 # phase loaded by one INVx4_ASAP7_75t_R, frequency from ngspice `meas` over rising edges 21 to 41 of the
 # buffered 0-degree phase (20 periods after 20 of settling), edges interpolated.
@@ -310,24 +313,25 @@ foreach key [dict keys $pt] {
         puts $f "Vrefs refs 0 PULSE(0 {vdd} $tdel 20p 20p [expr {0.5*$tref - 20e-12}] $tref)"
         puts $f "Rrefs refs ref {200}"
         puts $f "Vfdiv fdiv 0 PULSE(0 {vdd} [expr {$tdel + $off}] 20p 20p [expr {0.5*$tref - 20e-12}] $tref)"
-        puts $f "Vrst rst 0 0"
+        puts $f "* the detector held in reset for its operating point (its flip-flops have no DC state), released at 0.5 ns"
+        puts $f "Vrst rst 0 PWL(0 {vdd} 0.5n {vdd} 0.52n 0)"
         puts $f "Ven en 0 {vdd}"
         puts $f [jarlo::bus trim [dict get $q trim] 6]
         puts $f "Vvcp vcp 0 [dict get $q vlock]"
         puts $f "Xpfd vdd vss ref fdiv rst up upb dn dnb late jarlo_pfd"
         puts $f "Xcp vdd vss up upb dn dnb en trim0 trim1 trim2 trim3 trim4 trim5 vcp jarlo_cp"
         puts $f "Cwu up vss {0.15f*wire}\nCwd dn vss {0.15f*wire}\nCwub upb vss {0.15f*wire}\nCwdb dnb vss {0.15f*wire}"
-        puts $f ".options method=trap"
+        puts $f ".options method=trap gshunt=1e-10"
         puts $f ".save i(vvcp) v(up) v(dn)"
         puts $f ".tran 0.5p $tstop 0 5p"
         puts $f ".control"
         puts $f "run"
         puts $f "set numdgt=15"
-        puts $f "linearize i(vvcp)"
-        puts $f "wrdata $name.dat i(vvcp)"
         puts $f "meas tran uw trig v(up) val=[expr {0.5*$vdd}] rise=2 targ v(up) val=[expr {0.5*$vdd}] fall=2"
         puts $f "meas tran dw trig v(dn) val=[expr {0.5*$vdd}] rise=2 targ v(dn) val=[expr {0.5*$vdd}] fall=2"
         puts $f "echo SPUR \$&uw \$&dw"
+        puts $f "linearize i(vvcp)"
+        puts $f "wrdata $name.dat i(vvcp)"
         puts $f ".endc"
         puts $f ".end"
         close $f
@@ -373,22 +377,34 @@ if {$do_noise} {
         puts $f "Vvcp vcp 0 DC $vl"
         puts $f "Hc nc 0 Vvcp 1"
         puts $f "Xcp vdd vss up upb dn dnb en trim0 trim1 trim2 trim3 trim4 trim5 vcp jarlo_cp"
+        puts $f "* the reference's 200 ohm into the detector's input, at mid-swing, the detector held in reset"
+        puts $f "Vrefm refm 0 DC [expr {0.5*$vdd}]\nRrefs refm ref 200\nVfd fdiv 0 0\nVrst rst 0 {vdd}"
+        puts $f "Xpfd vdd vss ref fdiv rst up2 upb2 dn2 dnb2 late jarlo_pfd"
+        puts $f "* the noise analyses' input (its gain is not used)"
+        puts $f "Vnin nin 0 DC 0 AC 1\nRnin nin 0 1k"
         puts $f ".control"
         puts $f "set numdgt=15"
+        set k 1
         foreach {tag node} {DAC nd PTAT np PUMP nc} {
-            puts $f "noise v($node) Vdd dec 5 1e6 1e8"
-            puts $f "setplot noise1"
-            puts $f "wrdata ${name}_$tag.dat onoise_spectrum"
-            puts $f "destroy noise1 noise2"
-            puts $f "setplot const"
+            puts $f "noise v($node) Vnin dec 5 1e6 1e8"
+            puts $f "wrdata ${name}_$tag.dat noise$k.onoise_spectrum"
+            incr k 2
         }
-        puts $f "echo NOISE done 1"
+        puts $f "noise v(ref) Vnin dec 5 1e6 1e12"
+        puts $f "echo REFN \$&noise[expr {$k + 1}].onoise_total"
         puts $f ".endc"
         puts $f ".end"
         close $f
         lappend ndecks $deck
     }
     run_decks $ndecks
+    foreach key [dict keys $pt] {
+        set q [dict get $pt $key]
+        if {[dict get $q pick] ne "nearest"} continue
+        set vn [result [file join $dir "noise_[dict get $q n]_[dict get $q band].sp"] REFN 1]
+        # timing noise of a reference edge: the node's noise voltage over the edge's slope (VDD in 20 ps)
+        dict set pt $key ref_sigma_t [expr {$vn/($vdd/20e-12)}]
+    }
 
     # The ring's impulse sensitivity at each ratio's nearest band, vcp at the lock point: K small charge kicks
     # into node n0 of one transient, each KICK_CYCLES cycles after the last and a 1/K cycle later in phase,
@@ -477,16 +493,14 @@ if {$do_noise} {
         puts $f "Vh0 xring.n0 0 DC $b0\nVh90 xring.n90 0 DC $b90\nVh180 xring.n180 0 DC $b180\nVh270 xring.n270 0 DC $b270"
         puts $f "* the current into n0 as a voltage (1 V per A, a noiseless controlled source)"
         puts $f "Hs0 s0 0 Vh0 1"
+        puts $f "Vnin nin 0 DC 0 AC 1\nRnin nin 0 1k"
         puts $f ".control"
         puts $f "set numdgt=15"
         for {set j 0} {$j < $K} {incr j} {
             lassign [result $ref BIAS$j 4] b0 b90 b180 b270
             puts $f "alter vh0 dc = $b0\nalter vh90 dc = $b90\nalter vh180 dc = $b180\nalter vh270 dc = $b270"
-            puts $f "noise v(s0) Vdd dec 5 1e6 1e8"
-            puts $f "setplot noise1"
-            puts $f "wrdata ${name}_$j.dat onoise_spectrum"
-            puts $f "destroy noise1 noise2"
-            puts $f "setplot const"
+            puts $f "noise v(s0) Vnin dec 5 1e6 1e8"
+            puts $f "wrdata ${name}_$j.dat noise[expr {2*$j + 1}].onoise_spectrum"
         }
         puts $f "echo RNOISE done 1"
         puts $f ".endc"
@@ -495,7 +509,7 @@ if {$do_noise} {
         lappend rdecks $deck
     }
     run_decks $rdecks
-    set noise_missing [list "reference source resistance" "divider" "detector"]
+    set noise_missing [list "divider" "detector"]
 }
 
 # ---- the model --------------------------------------------------------------------------------------------------
@@ -513,7 +527,7 @@ foreach key [dict keys $pt] {
         set ki [expr {abs([fring $band $vl 2e-6] - [fring $band $vl])/2e-6}]
         set duty [expr {0.5*([dict get $q pulse_up_ps] + [dict get $q pulse_dn_ps])*1e-12/$tref}]
         append s ", \"noise_files\": {\"dac\": \"[file join $dir noise_${n}_${band}_DAC.dat]\", \"ptat\": \"[file join $dir noise_${n}_${band}_PTAT.dat]\", \"pump\": \"[file join $dir noise_${n}_${band}_PUMP.dat]\"}"
-        append s ", \"k_i\": [json_num $ki], \"pump_duty\": [json_num $duty]"
+        append s ", \"k_i\": [json_num $ki], \"pump_duty\": [json_num $duty], \"ref_sigma_t\": [json_num [dict get $q ref_sigma_t]]"
         set rf {}
         for {set j 0} {$j < $K} {incr j} { lappend rf "\"[file join $dir ringnoise_${n}_${band}_$j.dat]\"" }
         append s ", \"isf\": {\"ref\": \"[file join $dir isf_ref_${n}_$band.dat]\", \"kick\": \"[file join $dir isf_kick_${n}_$band.dat]\""
