@@ -22,7 +22,8 @@
 #     the pump with up and dn both on (the reset overlap) times the overlap's share of the period; the filter
 #     resistors' thermal noise in the model; the ring's impulse sensitivity from 24 small charge kicks in one
 #     transient against the same run without them, and `.noise` of the current into the kicked node with the
-#     four ring nodes held at each kick's bias point; the reference's 200 ohm: `.noise` of the detector's
+#     four ring nodes and the tail held at each kick's bias point (the tail's holder takes the band DAC's and
+#     the PTAT's noise, their own sources in the model; the four nodes' noise currents taken as independent); the reference's 200 ohm: `.noise` of the detector's
 #     input node (kT/C of its input) over the edge's slope, as a timing noise a reference edge. Not built: the
 #     divider's and the detector's own timing noise: named in noise_missing and pending.
 # Ring runs: trap, a 2.5 ps step cap not tied to the period (>= 80 steps a period up to 5 GHz, WL-2), each
@@ -181,6 +182,8 @@ set want {}
 foreach n $ratios { if {[dict get $st $n below] < 0 && [dict get $st $n above] == 1} { lappend want [list 0 $vm] } }
 ring_batch $want
 set points {}
+# what stops a point from being modelled: printed, the other points modelled, and the bench then fails
+set problems {}
 foreach n $ratios {
     set below [dict get $st $n below]; set above [dict get $st $n above]
     if {$below < 0 && $above == 1} {
@@ -188,7 +191,9 @@ foreach n $ratios {
     }
     set target [expr {$n*$mb}]
     if {$below < 0 || $above < 0} {
-        fail "band search fails at N = $n (below $below, above $above): no band brackets [expr {$n*$fref/1e9}] GHz at V_M"
+        lappend problems "band search fails at N = $n (below $below, above $above): no band brackets [expr {$n*$fref/1e9}] GHz at V_M"
+        puts "cal_fail_n$n = 1"
+        continue
     }
     set da [expr {[fring $above $vm]*$mb*$tref - $target}]
     set db [expr {$target - [fring $below $vm]*$mb*$tref}]
@@ -201,12 +206,15 @@ foreach n $ratios {
     if {abs($da - $db) <= 0.5} { lappend points [list $n $other neighbour] }
 }
 
+if {![llength $points]} { fail "no ratio calibrated: [join $problems {; }]" }
+
 # ---- 2. gain, trim, lock point, local Kvco ---------------------------------------------------------------------
 set want {}
 foreach p $points { lassign $p n band; lappend want [list $band $va] [list $band $vb] }
 ring_batch $want
 set dv 0.02
 set want {}
+set pt [dict create]
 foreach p $points {
     lassign $p n band pick
     set fa [fring $band $va]; set fm [fring $band $vm]; set fb [fring $band $vb]
@@ -230,7 +238,9 @@ foreach p $points {
     }
     set vlock [format %.4f [expr {$vm + $x}]]
     if {$vlock < $vc_lo || $vlock > $vc_hi} {
-        fail "N = $n band $band ($pick): lock point $vlock V is outside the control window $vc_lo-$vc_hi V"
+        lappend problems "N = $n band $band ($pick): lock point $vlock V is outside the control window $vc_lo-$vc_hi V"
+        puts [format "vlock_outside_window_n%d_b%02d = %s" $n $band $vlock]
+        continue
     }
     dict set pt "$n,$band" [dict create n $n band $band pick $pick trim $trim trim_raw $trim_raw vlock $vlock \
         f_va $fa f_vm $fm f_vb $fb]
@@ -239,6 +249,7 @@ foreach p $points {
         lappend want [list $band $vlock] [list $band $vlock 2e-6]
     }
 }
+if {![dict size $pt]} { fail "no point has its lock point in the control window: [join $problems {; }]" }
 ring_batch $want
 foreach key [dict keys $pt] {
     set q [dict get $pt $key]
@@ -447,7 +458,7 @@ if {$do_noise} {
             }
             puts $f ".ic [jarlo::ring_kick xring $vdd]"
             puts $f ".options method=trap reltol=1e-4"
-            puts $f ".save v(ck0) v(xring.n0) v(xring.n90) v(xring.n180) v(xring.n270)"
+            puts $f ".save v(ck0) v(xring.n0) v(xring.n90) v(xring.n180) v(xring.n270) v(xring.ib)"
             puts $f ".tran 0.5p [format %.6e $tend] 0 1.25p"
             puts $f ".control"
             puts $f "run"
@@ -456,10 +467,10 @@ if {$do_noise} {
             if {$kind eq "ref"} {
                 set j 0
                 foreach t $kt {
-                    foreach nd {n0 n90 n180 n270} {
+                    foreach nd {n0 n90 n180 n270 ib} {
                         puts $f "meas tran b${j}_$nd find v(xring.$nd) at=[format %.6e $t]"
                     }
-                    puts $f "echo BIAS$j \$&b${j}_n0 \$&b${j}_n90 \$&b${j}_n180 \$&b${j}_n270"
+                    puts $f "echo BIAS$j \$&b${j}_n0 \$&b${j}_n90 \$&b${j}_n180 \$&b${j}_n270 \$&b${j}_ib"
                     incr j
                 }
             }
@@ -489,16 +500,19 @@ if {$do_noise} {
         puts $f "Vvc vc 0 $vl"
         puts $f "Xring vdd vss vc b0 b1 b2 b3 b4 b5 ck0 ck90 ck180 ck270 jarlo_ring"
         puts $f [jarlo::phase_loads {ck0 ck90 ck180 ck270}]
-        lassign [result $ref BIAS0 4] b0 b90 b180 b270
+        # the tail ib is held too, so that the band DAC's and the PTAT's noise (their own sources in the
+        # model) flows into its holder and is not counted again as the ring's
+        lassign [result $ref BIAS0 5] b0 b90 b180 b270 bib
         puts $f "Vh0 xring.n0 0 DC $b0\nVh90 xring.n90 0 DC $b90\nVh180 xring.n180 0 DC $b180\nVh270 xring.n270 0 DC $b270"
+        puts $f "Vhib xring.ib 0 DC $bib"
         puts $f "* the current into n0 as a voltage (1 V per A, a noiseless controlled source)"
         puts $f "Hs0 s0 0 Vh0 1"
         puts $f "Vnin nin 0 DC 0 AC 1\nRnin nin 0 1k"
         puts $f ".control"
         puts $f "set numdgt=15"
         for {set j 0} {$j < $K} {incr j} {
-            lassign [result $ref BIAS$j 4] b0 b90 b180 b270
-            puts $f "alter vh0 dc = $b0\nalter vh90 dc = $b90\nalter vh180 dc = $b180\nalter vh270 dc = $b270"
+            lassign [result $ref BIAS$j 5] b0 b90 b180 b270 bib
+            puts $f "alter vh0 dc = $b0\nalter vh90 dc = $b90\nalter vh180 dc = $b180\nalter vh270 dc = $b270\nalter vhib dc = $bib"
             puts $f "noise v(s0) Vnin dec 5 1e6 1e8"
             puts $f "wrdata ${name}_$j.dat noise[expr {2*$j + 1}].onoise_spectrum"
         }
@@ -556,5 +570,7 @@ foreach key [dict keys $pt] {
     puts "pulse_dn_ps_$nm = [format %.2f [dict get $q pulse_dn_ps]]"
 }
 puts "noise_measured = $do_noise"
+puts "points_not_modelled = [llength $problems]"
 puts "ngspice_runs = $ncount"
 puts "bench_wall_s = [format %.1f [expr {([clock milliseconds] - $t_start)/1000.0}]]"
+if {[llength $problems]} { fail "[llength $problems] point(s) not modelled: [join $problems {; }]" }
