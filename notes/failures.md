@@ -105,3 +105,22 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   masters toggle at the ring rate: 9573 time points against 5130 without it in 47 ns, and power). Fix: a
   clock gate (cki = ck and not clr) inside the cell; the logic holds clr high outside calibration. The
   counter bench after the change: 8 of 8 windows within ±¼ cycle at tt and ss.
+
+## Model (model/, bench/model)
+- **The ring's noise counted the band DAC's and the PTAT's noise a second time** (23.0 ps from the ring at
+  tt N = 16 against 5.4 ps): with the four ring nodes held and the tail left free, the DAC's noise current
+  flows through the conducting pair device into the held node. Fix: the tail is held at the cycle's voltage
+  too, so its holder takes the DAC's and PTAT's noise, which the model counts once as their own sources.
+- **`.noise` aborted ("ac input not found")**: the supply named as the noise input has no AC value. Fix: a
+  separate input source with `AC 1` (its gain is not used).
+- **No operating point for the detector in the spur deck** (its flip-flops have no DC state). Fix: the
+  detector held in reset for 0.5 ns, `gshunt=1e-10` as in the detector bench.
+- **The pulse-width measures failed after `linearize`**, which makes a new plot holding only the linearised
+  vector. Fix: measure first, then linearise and write.
+- **Jitter far over the 5 ps line at tt** (model bench, tt 25 °C rscale 1.0 with the noise forced on, first
+  ring and band DAC): 37.6 ps at N = 16, of which band DAC 28.6 ps, ring 5.4 ps, PTAT 7.8 ps, pump 0.40 ps,
+  filter resistors 0.16 ps, reference 200 Ω 0.016 ps: the band DAC's mirror-gate filter (design review WL-4),
+  being redesigned with the PTAT.
+- **Gain trim at its top code** (WL-10): at tt −40 °C rscale 1.2, N = 18 the trim is 63 (unclamped 63 and
+  64, bands 51 and 52); the range 16–63 is not centred on the corners' spread. The pump's trim range is being
+  redesigned.

@@ -1,0 +1,22 @@
+# The phase-domain model
+
+NumPy and SciPy, one equation a function. Units are SI; phases are radians of the reference.
+
+| file | what it holds |
+|---|---|
+| `loop.py` | the third-order filter Z(s) (values read from `.subckt jarlo_lpf` of a netlist or from `xschem/jarlo_lpf.sch`, with rscale and cscale), the loop gain G(s) = I_cp·Kvco·Z(s)/(s·N), the sampled loop of a pump that acts once a reference period (exact discretisation of the pump-pulse, filter and oscillator chain: charge impulses into C1, the state advanced by expm(A·T) between edges), the closed loop, bandwidth and phase margin as the specification's section 3 defines them, the damping and natural frequency of the second-order equivalent and its settling |
+| `coldstart.py` | the cold start: the logic's sequence from the window lengths in `rtl/jarlo_pkg.sv` (it fails naming any constant it lacks), then the sampled loop run from V_M with the oscillator off target: the lock flag (two clean lock windows) and the output within 100 ppm for good |
+| `noise.py` | phase noise by source (the oscillator's sources shaped by 1 − H, the pump's and the reference's by H), the ring's noise from its impulse sensitivity and the noise current at the cycle's bias points, integrated jitter from 1 to 100 MHz, the reference spur 20·log10(Kvco·A1/(2·f_ref)) |
+| `step.py` | the step response y_m(k) for the row model_match (below) |
+| `run.py` | the model step of the model bench (`bench/model/model.tcl`): reads what the bench measured at its corner and prints every figure; `--png FILE` draws phase noise by source of the point with the most jitter |
+| `tests/` | known answers (a second-order loop's closed forms, the filter impedance by hand, the sampled loop against a time-domain convolution and the alias sum, the impulse sensitivity of a known delay), both orders of unequal values, garbled inputs that must fail |
+
+## Step response for model_match
+
+    python3 -m model.step --kvco HZ_PER_V --icp A --n N --rscale R --cscale C --step-ps 20 [--netlist FILE] [--k 100]
+
+prints y_m(k) in ps, one a line, k = 0…99 (k = 0 is the first reference edge at or after the step, so
+y_m(0) = 0; it settles to the step). Kvco is the oscillator's local gain at the lock point in Hz/V, I_cp the
+pump current at the trim in A (mean of up and dn), both measured at the loop bench's corner; the filter is
+the netlist's `jarlo_lpf` (default: the schematic's values) at rscale and cscale. A value out of a plausible
+range (Kvco 1e7–1e11 Hz/V, I_cp 0.1 µA–10 mA: a unit slip) or an unstable loop exits 2 with a message.
