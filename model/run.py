@@ -287,11 +287,10 @@ def plot(path, f, srcs, p, m):
     ax.set_xlabel('offset (Hz)')
     ax.set_ylabel('L(f) (dBc/Hz)')
     ax.set_title(f"Jarlo phase noise by source, {m['corner']} {m['temp']} C rscale {m['rscale']}, "
-                 f"N {p['n']} band {p['band']} (model estimate)", fontsize=8)
-    if m.get('noise_missing'):
-        ax.text(0.02, 0.03, "not included: " + ", ".join(m['noise_missing']), transform=ax.transAxes, fontsize=7)
+                 f"N {p['n']} band {p['band']} (model estimate)"
+                 + ("\nnot included: " + ", ".join(m['noise_missing']) if m.get('noise_missing') else ""), fontsize=8)
     ax.grid(True, which='both', alpha=0.3)
-    ax.legend(fontsize=7)
+    ax.legend(fontsize=7, ncol=2, loc='lower left')
     fig.tight_layout()
     fig.savefig(path)
 

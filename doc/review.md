@@ -7,16 +7,22 @@ finding is also on `signoff/pending`. The cases of the second review of the plan
 
 | id | finding | test or run | result |
 |---|---|---|---|
-| DR-1 | Loop gain short by 2π | `bench/behavioural/size_loop.py` sizes I_cp·R2 = 2π·N·f_c/Kvco; behavioural loop (`bench/behavioural/behav.tcl`); the whole-loop bench's trim (`rtl/jarlo_pkg.sv` TRIM_K) | behavioural, tt: I_cp·R2 = 1.33 V at 0.5 GHz/V, crossover 6.50 MHz, sampled −3 dB 8.9 MHz, locks with 0.5 ps. The model's bandwidth at every point: not built yet |
-| DR-2 | Budgets written for the continuous loop | sampled-loop model in `size_loop.py` checked against a time-domain convolution (1e-10) and the behavioural transient step (within 1.5 %) | the sampled −3 dB is 1.37·f_c here (not 1.5·f_c): TRIM_K now aims at f_c = 7.3 MHz. The model_match row: not built yet |
-| DR-3 | C3 in parallel with C1 flattens the phase peak | `size_loop.py` filter rules on `xschem/jarlo_lpf.sch` values | C2/(C1+C3) = 51.5, C3/C1 = 0.5, R3C3 pole 31.8·f_c, PM 72.1° (sampled, behavioural). Model PM at every point: not built yet |
+| DR-1 | Loop gain short by 2π | `bench/behavioural/size_loop.py` sizes I_cp·R2 = 2π·N·f_c/Kvco; behavioural loop (`bench/behavioural/behav.tcl`); the whole-loop bench's trim (`rtl/jarlo_pkg.sv` TRIM_K); the model bench (`bench/model/model.tcl`, `model/`): the sampled loop with each point's measured local Kvco and pump current at the trim the logic computes | behavioural, tt: I_cp·R2 = 1.33 V at 0.5 GHz/V, crossover 6.50 MHz, sampled −3 dB 8.9 MHz, locks with 0.5 ps.; model bench at tt, `signoff sim signoff/jarlo.toml model --corner tt` (both temperature ends, both resistor ends, every ratio 14–18 and every selectable band: 29 points): bandwidth 9.46–10.18 MHz over all points (row met at tt), pump current 101–180 µA at the trim, Kvco 0.40–0.76 GHz/V at the lock point; ss: see the row bandwidth |
+| DR-2 | Budgets written for the continuous loop | sampled-loop model in `size_loop.py` checked against a time-domain convolution (1e-10) and the behavioural transient step (within 1.5 %); `model/loop.py`: exact discretisation of the pump-pulse, filter and oscillator chain, tested against the alias sum (1e-6), a time-domain convolution (1e-6) and a second-order loop's closed forms | the sampled −3 dB is 1.37·f_c here (not 1.5·f_c): TRIM_K now aims at f_c = 7.3 MHz.; model bench at tt, `signoff sim signoff/jarlo.toml model --corner tt` (both temperature ends, both resistor ends, every ratio 14–18 and every selectable band: 29 points): the sampled loop's −3 dB is 1.33–1.38·f_c (f_c 7.1–7.3 MHz); the step response y_m(k) for model_match is `python3 -m model.step` (the loop bench's comparison is the lead's) |
+| DR-3 | C3 in parallel with C1 flattens the phase peak | `size_loop.py` filter rules on `xschem/jarlo_lpf.sch` values; the model's sampled phase margin at every point | C2/(C1+C3) = 51.5, C3/C1 = 0.5, R3C3 pole 31.8·f_c, PM 72.1° (sampled, behavioural).; model bench at tt, `signoff sim signoff/jarlo.toml model --corner tt` (both temperature ends, both resistor ends, every ratio 14–18 and every selectable band: 29 points): sampled phase margin 71.15–71.83° (continuous 71.5–72.5°), R3 6.5 kΩ |
 | DR-4 | Lock detector not buildable; fdiv sampled on its own edge | `jarlo_pfd` `late` (own delay from each output's edge); `bench/pfd/pfd.tcl` | `late` low at 0.5 ns, high at 1.2/2/2.8 ns leads and lags at tt and ff; at ss 1.2 ns not flagged (delay 1.5 ns). The logic's slip counter and its bench: not built yet |
 | DR-5 | Pump runs during calibration; the tap cannot reach C2 | `jarlo_cp` `en` and `jarlo_caltap` driving vcp and vc2; `bench/cp/cp_bench.tcl` | tap settles the filter to 1 % in 18.4 / 27.7 / 11.3 ns (tt/ss/ff, limit 32); pump leakage with `en` low 0.08 / 0.74 / 0.15 nA; tap off leakage 0.47 / 1.38 / 0.80 nA. The whole loop starts from the tap's V_M (the whole-loop deck solves its operating point with the tap at V_M: vcp = 350.02 mV at tt). Whole-loop cold start: not built yet |
 | DR-6 | Lock can land at the window's edge | 6-bit band DAC; the whole-loop bench's band choice (nearest measured code on each side); `osc` prints the local slope error; `loop` prints vctrl_from_vm_mv | The whole-loop bench chooses the band nearest the target on either side (tt: band 28, ss: 42, ff: 14 for N = 16); its vctrl_from_vm_mv is not yet measured, since the whole-loop run aborts (see DR-11). Local slope error 64.6 % at band 32, tt (owed ±8 %): not met. Model's lock-point distance: not built yet |
 | DR-7 | Range judged at the window ends, band search at V_M | `osc` bench, rows cal_range_low and cal_range_high | ring second pass, osc bench: at V_M the bands span 2.278–5.508 GHz at tt and 1.905–4.604 GHz at ss 125 °C rscale 1.2 (both rows met there); a quick check at ss −40 °C rscale 1.2 gives 4.09 GHz at band 63 (cal_range_high not met there). In the last sign-off run all 12 osc runs passed the bench's 20-minute limit, so these rows have no sign-off figure yet (signoff/pending) |
 | DR-8 | Gain count too coarse | `jarlo_calcnt` quadrant latches; `bench/calcnt/calcnt.tcl` | 30 of 30 eight-period windows within ±¼ cycle (tt, ss, ff, to 5 GHz at ss, incl. en 10 ps before a p0 edge) and both 48-period windows at ss; after the clock gate 8 of 8 at tt and ss, and 4 of 4 at each corner through the sign-off tool (row calcnt_quadrant). Trim's bandwidth error in the model: not built yet |
 | DR-9 | Flags and modes | the logic's bench | not built yet (the logic is the next issue) |
-| DR-10 | Bias noise missing from the jitter budget | the model's jitter by source | not built yet; the band DAC's mirror gates are filtered (200 kΩ, 200 fF: 4 MHz at tt) |
+| DR-10 | Bias noise missing from the jitter budget | the model's jitter by source; the model bench's noise at ss: `.noise` of band DAC and PTAT into the tail held at its voltage in lock, times the ring's df/dI there; the ring from 24 charge kicks and `.noise` at the cycle's bias points; pump, filter resistors, the reference's 200 Ω; plot `doc/phase_noise_ss.png` | @DR10@ |
 | DR-11 | Run time does not fit CI | fingers as `m` in every leaf; the whole-loop run's cost (README) | not met: the whole core is 459 transistor instances (plus 32 in the four INVx4 loads); at a 5 ps step it costs 3.0–5.6 s a simulated ns at tt on the shared machine (50–95 min for the 1.017 µs run, against 40), and ngspice aborts it (timestep too small) at a divider edge meeting a reference edge: at 68.9 ns at tt, at 0.09 ns at ff. At a 2 ps step the swap bench's transistor divider stage ran clean, at about 3.5 CPU s a ns for 214 instances. The idle calibration counter was gated (it had cost a third of the run) |
 | DR-12 | Quadrature under 15 mV on every device | the quad bench (32 seeds) | not built yet; `jarlo_obuf`'s first stage still has one finger |
-| DR-13 | Settling and cold start | behavioural loop's settling; the whole loop's lock time | behavioural, tt: 100 ppm in 136–143 reference cycles (budget 190); the whole transistor loop: not yet measured (aborts, see DR-11); the swap bench with transistor detector, pump, filter and tap locks at tt in 240–284 ns (`notes/swap.md`). Model lock time: not built yet |
+| DR-13 | Settling and cold start | behavioural loop's settling; the whole loop's lock time; the model's cold start (`model/coldstart.py`): the logic's sequence from `rtl/jarlo_pkg.sv`, then the sampled loop from V_M until the lock flag and 100 ppm | behavioural, tt: 100 ppm in 136–143 reference cycles (budget 190); the whole transistor loop: not yet measured (aborts, see DR-11); the swap bench with transistor detector, pump, filter and tap locks at tt in 240–284 ns (`notes/swap.md`).; the model bench prints no lock_us while `rtl/jarlo_pkg.sv` lacks M_SET and BAND_STEPS (the logic's branch adds them); with the logic branch's package on the tt 125 °C rscale 0.8 run's measurements (`python3 -m model.run`): 1.52 µs worst (246 calibration cycles, then 100 ppm in 70–134 cycles, lock flag at 64), against 2 µs |
+
+## Review of the first whole loop (findings WL-n) shown by the model bench
+
+| id | finding | test or run | result |
+|---|---|---|---|
+| WL-10 | Gain trim at its top code at ss | the model bench prints the trim the logic computes (and the unclamped value) at every corner, temperature end, resistor end, ratio and selectable band, and how many points lie within a quarter of the range of either end | @WL10@ |
