@@ -16,7 +16,7 @@ finding is also on `signoff/pending`. The cases of the second review of the plan
 | DR-7 | Range judged at the window ends, band search at V_M | `osc` bench, rows cal_range_low and cal_range_high | ring second pass, osc bench: at V_M the bands span 2.278–5.508 GHz at tt and 1.905–4.604 GHz at ss 125 °C rscale 1.2 (both rows met there); a quick check at ss −40 °C rscale 1.2 gives 4.09 GHz at band 63 (cal_range_high not met there). In the last sign-off run all 12 osc runs passed the bench's 20-minute limit, so these rows have no sign-off figure yet (signoff/pending) |
 | DR-8 | Gain count too coarse | `jarlo_calcnt` quadrant latches; `bench/calcnt/calcnt.tcl` | 30 of 30 eight-period windows within ±¼ cycle (tt, ss, ff, to 5 GHz at ss, incl. en 10 ps before a p0 edge) and both 48-period windows at ss; after the clock gate 8 of 8 at tt and ss, and 4 of 4 at each corner through the sign-off tool (row calcnt_quadrant). Trim's bandwidth error in the model: not built yet |
 | DR-9 | Flags and modes | the logic's bench | not built yet (the logic is the next issue) |
-| DR-10 | Bias noise missing from the jitter budget | the model's jitter by source; the model bench's noise at ss: `.noise` of band DAC and PTAT into the tail held at its voltage in lock, times the ring's df/dI there; the ring from 24 charge kicks and `.noise` at the cycle's bias points; pump, filter resistors, the reference's 200 Ω; plot `doc/phase_noise_ss.png` | @DR10@ |
+| DR-10 | Bias noise missing from the jitter budget | the model's jitter by source; the model bench's noise at ss: `.noise` of band DAC and PTAT into the tail held at its voltage in lock, times the ring's df/dI there; the ring from 24 charge kicks and `.noise` at the cycle's bias points; pump, filter resistors, the reference's 200 Ω; plot `doc/phase_noise_ss.png` | model bench at ss (`signoff sim signoff/jarlo.toml model --corner ss`, an estimate): jitter 19.9–25.2 ps worst over ratios against 5 ps, not met; at ss 125 °C rscale 0.8, N = 14: band DAC 20.6 ps, PTAT 11.1 ps, ring 5.2 ps, pump 0.43 ps, filter resistors 0.23 ps, reference 200 Ω 0.02 ps (plot `doc/phase_noise_ss.png`); the DAC and PTAT lines are far over their 1.8 ps (WL-4, being redesigned); the divider's and detector's own noise are not in the estimate (signoff/pending, model-noise); no figure at ss −40 °C rscale 1.2, where band search fails for N = 17 and 18 (WL-3) |
 | DR-11 | Run time does not fit CI | fingers as `m` in every leaf; the whole-loop run's cost (README) | not met: the whole core is 459 transistor instances (plus 32 in the four INVx4 loads); at a 5 ps step it costs 3.0–5.6 s a simulated ns at tt on the shared machine (50–95 min for the 1.017 µs run, against 40), and ngspice aborts it (timestep too small) at a divider edge meeting a reference edge: at 68.9 ns at tt, at 0.09 ns at ff. At a 2 ps step the swap bench's transistor divider stage ran clean, at about 3.5 CPU s a ns for 214 instances. The idle calibration counter was gated (it had cost a third of the run) |
 | DR-12 | Quadrature under 15 mV on every device | the quad bench (32 seeds) | not built yet; `jarlo_obuf`'s first stage still has one finger |
 | DR-13 | Settling and cold start | behavioural loop's settling; the whole loop's lock time; the model's cold start (`model/coldstart.py`): the logic's sequence from `rtl/jarlo_pkg.sv`, then the sampled loop from V_M until the lock flag and 100 ppm | behavioural, tt: 100 ppm in 136–143 reference cycles (budget 190); the whole transistor loop: not yet measured (aborts, see DR-11); the swap bench with transistor detector, pump, filter and tap locks at tt in 240–284 ns (`notes/swap.md`).; the model bench prints no lock_us while `rtl/jarlo_pkg.sv` lacks M_SET and BAND_STEPS (the logic's branch adds them); with the logic branch's package on the tt 125 °C rscale 0.8 run's measurements (`python3 -m model.run`): 1.52 µs worst (246 calibration cycles, then 100 ppm in 70–134 cycles, lock flag at 64), against 2 µs |
@@ -25,4 +25,4 @@ finding is also on `signoff/pending`. The cases of the second review of the plan
 
 | id | finding | test or run | result |
 |---|---|---|---|
-| WL-10 | Gain trim at its top code at ss | the model bench prints the trim the logic computes (and the unclamped value) at every corner, temperature end, resistor end, ratio and selectable band, and how many points lie within a quarter of the range of either end | @WL10@ |
+| WL-10 | Gain trim at its top code at ss | the model bench prints the trim the logic computes (and the unclamped value) at every corner, temperature end, resistor end, ratio and selectable band, and how many points lie within a quarter of the range of either end | not met: at tt the trims span 26–63 and reach the top code 63 at −40 °C rscale 1.2, N = 18 (unclamped 63 and 64); at ss they reach 63 at −40 °C rscale 0.8 (N = 17, 18), 125 °C rscale 0.8 (N = 18) and −40 °C rscale 1.2 (N = 15, 16), where the bandwidth falls to 6.91 MHz (ss −40 °C rscale 0.8, N = 18); the lowest code used is 26 of 16–63. The trim range is being redesigned with the pump |

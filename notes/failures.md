@@ -117,10 +117,13 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   detector held in reset for 0.5 ns, `gshunt=1e-10` as in the detector bench.
 - **The pulse-width measures failed after `linearize`**, which makes a new plot holding only the linearised
   vector. Fix: measure first, then linearise and write.
-- **Jitter far over the 5 ps line at tt** (model bench, tt 25 °C rscale 1.0 with the noise forced on, first
-  ring and band DAC): 37.6 ps at N = 16, of which band DAC 28.6 ps, ring 5.4 ps, PTAT 7.8 ps, pump 0.40 ps,
-  filter resistors 0.16 ps, reference 200 Ω 0.016 ps: the band DAC's mirror-gate filter (design review WL-4),
-  being redesigned with the PTAT.
+- **Jitter far over the 5 ps line at ss** (model bench, `signoff sim signoff/jarlo.toml model --corner ss`, an
+  estimate): 19.9–25.2 ps worst over ratios; at 125 °C rscale 0.8, N = 14: band DAC 20.6 ps, PTAT 11.1 ps,
+  ring 5.2 ps, pump 0.43 ps. Cause: the band DAC's mirror-gate filter resistor and the unfiltered PTAT
+  (design review WL-4). Fix: the band DAC and PTAT are being redesigned.
 - **Gain trim at its top code** (WL-10): at tt −40 °C rscale 1.2, N = 18 the trim is 63 (unclamped 63 and
-  64, bands 51 and 52); the range 16–63 is not centred on the corners' spread. The pump's trim range is being
-  redesigned.
+  64, bands 51 and 52), and at ss it is 63 at four of its combinations, where the bandwidth falls to 6.91 MHz
+  (ss −40 °C rscale 0.8, N = 18); the range 16–63 is not centred on the corners' spread. Fix: the pump's
+  trim range is being redesigned.
+- **Band search fails at ss −40 °C rscale 1.2 for N = 17 and 18** (every band too slow at V_M: the top band
+  short, WL-3), so the model bench has no figure there. Fix: the band DAC's redesign.
