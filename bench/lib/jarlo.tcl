@@ -68,12 +68,23 @@ proc jarlo::ring_kick {inst vdd} {
 }
 
 # Run a deck in its folder; return the log text; fail on any ngspice error (it can exit 0 on an abort).
+# The run's CPU seconds (user + system, from bash's `time`) are left in jarlo::last_cpu_s.
+set jarlo::last_cpu_s 0
 proc jarlo::ngspice {dir deck} {
     set log [file rootname $deck].log
+    set cpu [file rootname $deck].cpu
     set here [pwd]
     cd $dir
-    set rc [catch {exec ngspice -b [file tail $deck] > $log 2>@1} msg]
+    set rc [catch {exec bash -c {TIMEFORMAT='%U %S'; { time ngspice -b "$0" > "$1" 2>&1 ; } 2> "$2"} \
+                       [file tail $deck] $log $cpu} msg]
     cd $here
+    set jarlo::last_cpu_s 0
+    if {![catch {open $cpu} fc]} {
+        set words [split [string trim [read $fc]]]; close $fc
+        if {[llength $words] == 2 && [string is double -strict [lindex $words 0]]} {
+            set jarlo::last_cpu_s [expr {[lindex $words 0] + [lindex $words 1]}]
+        }
+    }
     set f [open $log]; set text [read $f]; close $f
     foreach bad {{Error} {error:} {Timestep too small} {simulation(s) aborted} {doAnalyses: } {Fatal}} {
         if {[string first $bad $text] >= 0} { error "ngspice failed on $deck: '$bad' in $log" }
@@ -119,7 +130,7 @@ proc jarlo::ring_freq {dir hdr nl root vdd band vc python {tag cal}} {
     puts $f [jarlo::supplies]
     puts $f [jarlo::bus b $band 6]
     puts $f "Vvc vc 0 $vc"
-    puts $f "Xring vdd vss vc b0 b1 b2 b3 b4 b5 ck0 ck90 ck180 ck270 jarlo_ring"
+    puts $f "Xring vdd vss vc b0 b1 b2 b3 b4 b5 ck0 ck90 ck180 ck270 t0 t90 t180 t270 jarlo_ring"
     puts $f [jarlo::phase_loads {ck0 ck90 ck180 ck270}]
     puts $f ".ic [jarlo::ring_kick xring $vdd]"
     puts $f ".options method=trap"

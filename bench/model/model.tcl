@@ -113,7 +113,7 @@ proc ring_deck {band vc {isink 0}} {
     puts $f [jarlo::supplies]
     puts $f [jarlo::bus b $band 6]
     puts $f "Vvc vc 0 $vc"
-    puts $f "Xring vdd vss vc b0 b1 b2 b3 b4 b5 ck0 ck90 ck180 ck270 jarlo_ring"
+    puts $f "Xring vdd vss vc b0 b1 b2 b3 b4 b5 ck0 ck90 ck180 ck270 t0 t90 t180 t270 jarlo_ring"
     puts $f [jarlo::phase_loads {ck0 ck90 ck180 ck270}]
     if {$isink != 0} { puts $f "Isink xring.ib 0 DC $isink" }
     puts $f ".ic [jarlo::ring_kick xring $vdd]"
@@ -462,7 +462,7 @@ if {$do_noise} {
             puts $f [jarlo::supplies]
             puts $f [jarlo::bus b $band 6]
             puts $f "Vvc vc 0 $vl"
-            puts $f "Xring vdd vss vc b0 b1 b2 b3 b4 b5 ck0 ck90 ck180 ck270 jarlo_ring"
+            puts $f "Xring vdd vss vc b0 b1 b2 b3 b4 b5 ck0 ck90 ck180 ck270 t0 t90 t180 t270 jarlo_ring"
             puts $f [jarlo::phase_loads {ck0 ck90 ck180 ck270}]
             if {$kind eq "kick"} {
                 # triangular pulses of 4 ps, peak qkick/2 ps: qkick each, into n0
@@ -514,7 +514,7 @@ if {$do_noise} {
         puts $f [jarlo::supplies]
         puts $f [jarlo::bus b $band 6]
         puts $f "Vvc vc 0 $vl"
-        puts $f "Xring vdd vss vc b0 b1 b2 b3 b4 b5 ck0 ck90 ck180 ck270 jarlo_ring"
+        puts $f "Xring vdd vss vc b0 b1 b2 b3 b4 b5 ck0 ck90 ck180 ck270 t0 t90 t180 t270 jarlo_ring"
         puts $f [jarlo::phase_loads {ck0 ck90 ck180 ck270}]
         # the tail ib is held too, so that the band DAC's and the PTAT's noise (their own sources in the
         # model) flows into its holder and is not counted again as the ring's
