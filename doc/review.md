@@ -16,9 +16,9 @@ finding is also on `signoff/pending`. The cases of the second review of the plan
 | DR-7 | Range judged at the window ends, band search at V_M | `osc` bench, rows cal_range_low and cal_range_high | ring second pass, osc bench: at V_M the bands span 2.278–5.508 GHz at tt and 1.905–4.604 GHz at ss 125 °C rscale 1.2 (both rows met there); a quick check at ss −40 °C rscale 1.2 gives 4.09 GHz at band 63 (cal_range_high not met there). In the last sign-off run all 12 osc runs passed the bench's 20-minute limit, so these rows have no sign-off figure yet (signoff/pending) |
 | DR-8 | Gain count too coarse | `jarlo_calcnt` quadrant latches; `bench/calcnt/calcnt.tcl` | 30 of 30 eight-period windows within ±¼ cycle (tt, ss, ff, to 5 GHz at ss, incl. en 10 ps before a p0 edge) and both 48-period windows at ss; after the clock gate 8 of 8 at tt and ss, and 4 of 4 at each corner through the sign-off tool (row calcnt_quadrant). Trim's bandwidth error in the model: not built yet |
 | DR-9 | Flags and modes | the logic's bench | not built yet (the logic is the next issue) |
-| DR-10 | Bias noise missing from the jitter budget | the model's jitter by source; the model bench's noise at ss: `.noise` of band DAC and PTAT into the tail held at its voltage in lock, times the ring's df/dI there; the ring from 24 charge kicks and `.noise` at the cycle's bias points; pump, filter resistors, the reference's 200 Ω; plot `doc/phase_noise_ss.png` | model bench at ss (`signoff sim signoff/jarlo.toml model --corner ss`, an estimate): jitter 19.9–25.2 ps worst over ratios against 5 ps, not met; at ss 125 °C rscale 0.8, N = 14: band DAC 20.6 ps, PTAT 11.1 ps, ring 5.2 ps, pump 0.43 ps, filter resistors 0.23 ps, reference 200 Ω 0.02 ps (plot `doc/phase_noise_ss.png`); the DAC and PTAT lines are far over their 1.8 ps (WL-4, being redesigned); the divider's and detector's own noise are not in the estimate (signoff/pending, model-noise); no figure at ss −40 °C rscale 1.2, where band search fails for N = 17 and 18 (WL-3) |
+| DR-10 | Bias noise missing from the jitter budget | the model's jitter by source; the model bench's noise at ss: `.noise` of band DAC and PTAT into the tail held at its voltage in lock, times the ring's df/dI there; the ring from 24 charge kicks and `.noise` at the cycle's bias points; pump, filter resistors, the reference's 200 Ω; plot `doc/phase_noise_ss.png` | model bench at ss (`signoff sim signoff/jarlo.toml model --corner ss`, an estimate): jitter 19.9–25.2 ps worst over ratios against 5 ps, not met; at ss 125 °C rscale 0.8, N = 14: band DAC 20.6 ps, PTAT 11.1 ps, ring 5.2 ps, pump 0.43 ps, filter resistors 0.23 ps, reference 200 Ω 0.02 ps ; at ss 125 °C rscale 1.2 with the WL-6 tap buffers, N = 16: 24.9 ps (band DAC 23.5, PTAT 6.4, ring 4.9 ps; plot `doc/phase_noise_ss.png`); the DAC and PTAT lines are far over their 1.8 ps (WL-4, being redesigned); the divider's and detector's own noise are not in the estimate (signoff/pending, model-noise); no figure at ss rscale 1.2 (both temperature ends), where band search fails for N = 17 and 18 (WL-3; with the tap buffers at 125 °C too) |
 | DR-11 | Run time does not fit CI | fingers as `m` in every leaf; the whole-loop run's cost (README) | not met: the whole core is 459 transistor instances (plus 32 in the four INVx4 loads); at a 5 ps step it costs 3.0–5.6 s a simulated ns at tt on the shared machine (50–95 min for the 1.017 µs run, against 40), and ngspice aborts it (timestep too small) at a divider edge meeting a reference edge: at 68.9 ns at tt, at 0.09 ns at ff. At a 2 ps step the swap bench's transistor divider stage ran clean, at about 3.5 CPU s a ns for 214 instances. The idle calibration counter was gated (it had cost a third of the run) |
 | DR-12 | Quadrature under 15 mV on every device | quad bench, `signoff sim signoff/jarlo.toml quad --corner ss` (`bench/quad/quad.tcl`): 32 named seeds of 15 mV `delvtrand` on every transistor (`bench/quad/mismatch.py`), the 4 worst rerun with every finger its own draw; known answer of the draws in the same run | met: quad.error_deg 2.72° at ss (seed jarlo-quad-10, expanded form; row 4°), systematic 0.005°; the four expanded seeds differ from their collapsed runs by at most 0.10°. Known answer: measured threshold spread 15.17 mV (1,000 single-finger NMOS), 14.79 mV (1,000 PMOS), 7.45 and 7.55 mV (500 each of 4 fingers, one collapsed draw), measured shift against drawn value −1.00000 device by device. `jarlo_obuf`'s first stage has 12 + 12 fingers and takes the ring's fast edge; the ring's latch is a stack of 24 + 24 fingers (48 draws a side): the 9-finger latch alone gave 4.2° on one seed |
 | DR-13 | Settling and cold start | behavioural loop's settling; the whole loop's lock time; the model's cold start (`model/coldstart.py`): the logic's sequence from `rtl/jarlo_pkg.sv`, then the sampled loop from V_M until the lock flag and 100 ppm | behavioural, tt: 100 ppm in 136–143 reference cycles (budget 190); the whole transistor loop: not yet measured (aborts, see DR-11); the swap bench with transistor detector, pump, filter and tap locks at tt in 240–284 ns (`notes/swap.md`).; the model bench prints no lock_us while `rtl/jarlo_pkg.sv` lacks M_SET and BAND_STEPS (the logic's branch adds them); with the logic branch's package on the tt 125 °C rscale 0.8 run's measurements (`python3 -m model.run`): 1.52 µs worst (246 calibration cycles, then 100 ppm in 70–134 cycles, lock flag at 64), against 2 µs |
 | WL-6 | Unequal tap loads and a one-fin first stage cost quadrature | quad bench at ss, nominal run (no mismatch) with the prescaler on t0 and the counter's clock pins (INVx1_ASAP7_75t_R each) on t0 and t90 | met: systematic error 0.005° (spacings 89.995–90.003°, budget 1°). The divider and counter take their own tap buffers (`jarlo_tbuf` on all four ring nodes, t180 and t270 dummies), so every ring node carries one `jarlo_obuf` and one `jarlo_tbuf`; the first stage has 12 + 12 fingers. Open: the duty cycle of p0 is 67 % at ss (complementary coupling gave 51 % but 4.5° of quadrature), and the buffers move 4.0 GHz at ss from band 42 to band 61 (top band at VC_HI 4.10 GHz) (`signoff/pending`: obuf-duty, ring-buffer-speed) |
-| WL-10 | Gain trim at its top code at ss | the model bench prints the trim the logic computes (and the unclamped value) at every corner, temperature end, resistor end, ratio and selectable band, and how many points lie within a quarter of the range of either end | not met: at tt the trims span 26–63 and reach the top code 63 at −40 °C rscale 1.2, N = 18 (unclamped 63 and 64); at ss they reach 63 at −40 °C rscale 0.8 (N = 17, 18), 125 °C rscale 0.8 (N = 18) and −40 °C rscale 1.2 (N = 15, 16), where the bandwidth falls to 6.91 MHz (ss −40 °C rscale 0.8, N = 18); the lowest code used is 26 of 16–63. The trim range is being redesigned with the pump |
+| WL-10 | Gain trim at its top code at ss | the model bench prints the trim the logic computes (and the unclamped value) at every corner, temperature end, resistor end, ratio and selectable band, and how many points lie within a quarter of the range of either end | not met: at tt the trims span 26–63 and reach the top code 63 at −40 °C rscale 1.2, N = 18 (unclamped 63 and 64); at ss they reach 63 at −40 °C rscale 0.8 (N = 17, 18), 125 °C rscale 0.8 (N = 18) and −40 °C rscale 1.2 (N = 15, 16) and, with the tap buffers, 125 °C rscale 1.2 (N = 15, 16: trims 61–63), where the bandwidth falls to 6.91 MHz (ss −40 °C rscale 0.8, N = 18); the lowest code used is 26 of 16–63. The trim range is being redesigned with the pump |
