@@ -64,6 +64,13 @@ set vc_lo 0.20
 set vc_hi [expr {$vdd - 0.20}]
 set ratios {14 15 16 17 18}
 set mb [dict get $pkg M_B]
+# the pump's trim width, as the package states it
+if {![dict exists $pkg TRIM_BITS]} { puts stderr "model: rtl/jarlo_pkg.sv has no localparam TRIM_BITS (the pump's trim width)"; exit 2 }
+set tbits [dict get $pkg TRIM_BITS]
+if {$tbits < 1 || $tbits > 10} { puts stderr "model: TRIM_BITS = $tbits"; exit 2 }
+set trim_ports {}
+for {set i 0} {$i < $tbits} {incr i} { lappend trim_ports trim$i }
+set trim_ports [join $trim_ports " "]
 set mg [dict get $pkg M_G]
 set ncount 0
 
@@ -263,7 +270,7 @@ foreach key [dict keys $pt] {
 # ---- 3. pump current at each point's trim, vcp at the lock point ------------------------------------------------
 proc trim_alters {code} {
     set out {}
-    for {set i 0} {$i < 6} {incr i} { lappend out "alter vtrim$i dc = [expr {($code >> $i) & 1 ? $::vdd : 0}]" }
+    for {set i 0} {$i < $::tbits} {incr i} { lappend out "alter vtrim$i dc = [expr {($code >> $i) & 1 ? $::vdd : 0}]" }
     return [join $out \n]
 }
 set deck [file join $dir pump_iv.sp]
@@ -277,9 +284,9 @@ puts $f "Vupb upb 0 PWL(0 {vdd} 1n {vdd} 1.02n 0 2n 0 2.02n {vdd})"
 puts $f "Vdn dn 0 PWL(0 0 5n 0 5.02n {vdd} 6n {vdd} 6.02n 0)"
 puts $f "Vdnb dnb 0 PWL(0 {vdd} 5n {vdd} 5.02n 0 6n 0 6.02n {vdd})"
 puts $f "Ven en 0 {vdd}"
-puts $f [jarlo::bus trim 40 6]
+puts $f [jarlo::bus trim [dict get $pkg TRIM_RST] $tbits]
 puts $f "Vvcp vcp 0 $vm"
-puts $f "Xcp vdd vss up upb dn dnb en trim0 trim1 trim2 trim3 trim4 trim5 vcp jarlo_cp"
+puts $f "Xcp vdd vss up upb dn dnb en $trim_ports vcp jarlo_cp"
 puts $f ".options method=trap"
 puts $f ".control"
 foreach key [dict keys $pt] {
@@ -327,10 +334,10 @@ foreach key [dict keys $pt] {
         puts $f "* the detector held in reset for its operating point (its flip-flops have no DC state), released at 0.5 ns"
         puts $f "Vrst rst 0 PWL(0 {vdd} 0.5n {vdd} 0.52n 0)"
         puts $f "Ven en 0 {vdd}"
-        puts $f [jarlo::bus trim [dict get $q trim] 6]
+        puts $f [jarlo::bus trim [dict get $q trim] $tbits]
         puts $f "Vvcp vcp 0 [dict get $q vlock]"
         puts $f "Xpfd vdd vss ref fdiv rst up upb dn dnb late jarlo_pfd"
-        puts $f "Xcp vdd vss up upb dn dnb en trim0 trim1 trim2 trim3 trim4 trim5 vcp jarlo_cp"
+        puts $f "Xcp vdd vss up upb dn dnb en $trim_ports vcp jarlo_cp"
         puts $f "Cwu up vss {0.15f*wire}\nCwd dn vss {0.15f*wire}\nCwub upb vss {0.15f*wire}\nCwdb dnb vss {0.15f*wire}"
         puts $f ".options method=trap gshunt=1e-10"
         puts $f ".save i(vvcp) v(up) v(dn)"
@@ -384,10 +391,10 @@ if {$do_noise} {
         puts $f "Hd nd 0 Vhd 1"
         puts $f "Hp np 0 Vhp 1"
         puts $f "Vup up 0 {vdd}\nVupb upb 0 0\nVdn dn 0 {vdd}\nVdnb dnb 0 0\nVen en 0 {vdd}"
-        puts $f [jarlo::bus trim [dict get $q trim] 6]
+        puts $f [jarlo::bus trim [dict get $q trim] $tbits]
         puts $f "Vvcp vcp 0 DC $vl"
         puts $f "Hc nc 0 Vvcp 1"
-        puts $f "Xcp vdd vss up upb dn dnb en trim0 trim1 trim2 trim3 trim4 trim5 vcp jarlo_cp"
+        puts $f "Xcp vdd vss up upb dn dnb en $trim_ports vcp jarlo_cp"
         puts $f "* the noise analyses' input (its gain is not used)"
         puts $f "Vnin nin 0 DC 0 AC 1\nRnin nin 0 1k"
         puts $f ".control"

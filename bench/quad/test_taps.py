@@ -16,7 +16,7 @@ PDK = os.environ.get('PDK_ROOT', '/opt/pdk')
 KIT_OSDI = os.path.join(PDK, 'asap7', 'models', 'osdi', 'bsimcmg.osdi')
 LEAVES = ['jarlo_pfd', 'jarlo_cp', 'jarlo_lpf', 'jarlo_caltap', 'jarlo_vcell', 'jarlo_banddac', 'jarlo_ptat',
           'jarlo_obuf', 'jarlo_tbuf', 'jarlo_presc', 'jarlo_divcnt', 'jarlo_calcnt']
-PORTS = ("vdd vss ref band0 band1 band2 band3 band4 band5 trim0 trim1 trim2 trim3 trim4 trim5 p0 p1 p2 s0 s1 "
+PORTS = ("vdd vss ref band0 band1 band2 band3 band4 band5 trim0 trim1 trim2 trim3 trim4 trim5 trim6 p0 p1 p2 s0 s1 "
          "sel0 sel1 cp_en pfd_rst div_rst cnt_en cnt_clr ck0 ck90 ck180 ck270 fdiv late vctrl cnt0 cnt1 cnt2 cnt3 "
          "cnt4 cnt5 cnt6 cnt7 cnt8 cnt9 cnt10 qs0 qs1 qe0 qe1")
 
