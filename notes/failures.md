@@ -99,6 +99,31 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
 - **Trap at 7.6 ps steps aborted at a ring node.** Steps capped at 5 ps; an aborted deck reruns at half step.
 - **Kvco falls from 1.05 to 0.22 GHz/V across the bands and the local slope is 64.6 % off the secant**:
   the control device runs out of headroom above the tail node at high current. Open (second pass).
+- **The oscillator bench's figures locked to its own step** (design review WL-2): the step cap was tied to
+  the expected period (period/52), so every point carried the same step error and in 47 of 196 runs the
+  period was a whole number of steps (bands 50–63 up to 0.7 % high, a false −100 % overlap at ss −40 °C).
+  Trap's error here goes as the square of the step: band 32 at V_M, tt 25 °C, gave 4.2403, 4.2104, 4.2017,
+  4.1991 and 4.1979 GHz at 5, 3, 2, 1.5 and 1.2 ps. Fix: one 1.5 ps cap for every point (≥ 100 steps a
+  period below 6.6 GHz, checked at every point) and the bench's own check of two caps (row
+  osc_step_check). At the fastest point of a cold run the check reads above 0.1 % (tt −40 °C rscale 0.8,
+  5.90 GHz: 0.12 % between 1.5 and 1.0 ps, 113 steps a period), so the row holds the check at the band
+  nearest 4 GHz, where the rows' limits lie, and the fastest point's figure is printed beside it.
+- **All 12 oscillator runs passed their 20-minute limit in the sign-off run** (WL-8): 197 runs a corner
+  set (every band at three control voltages plus slope points), each writing its waveform and starting
+  Python twice. Fix: only the points the rows need (every band at VC_LO and VC_HI; V_M at the bands that
+  decide band search and the cal_range rows; lock points and pushing at N = 14–18): 165 runs, each
+  measured by ngspice's own `meas` with no waveform written. An ngspice run of the ring deck up to its
+  operating point (start-up, the kit's models, parsing, the operating point) took 0.24 s against 5–15 s
+  a point, so one process a point stays: several points a process would save at most that, about 2 %.
+- **Drift 12.6–16.5 % with the loop frozen** (drift bench, `signoff sim signoff/jarlo.toml drift`; the
+  specification's stretch row asks under 1 %): band and vc frozen at the 25 °C lock point of N = 16. The
+  second-pass ring ran 3.6 % slow at −40 °C and 12.9 % fast at 125 °C at tt (16.5 %; ss 13.0 %, ff
+  16.1 %); with the WL-6 tap buffers 2.5 % slow and 10.4 % fast at tt (12.8 %; ff 12.6 %), and at ss no
+  lock point exists at 25 °C (band 63 gives 3.71 GHz at V_M). The PTAT term does not cancel the hot
+  speed-up. Open: the band DAC and PTAT redesign.
+- **Operating point lost at −40 °C with the stacked latch** (osc and drift benches): the kick holds the
+  latch gates so that the stack nodes float, and the kit's OSDI model adds no gmin. Fix: rshunt 100 GΩ in
+  the ring deck (1 GΩ moved f by −0.071 %, 1 TΩ by −0.0002 % but does not solve at −40 °C).
 
 ## Detector (xschem/jarlo_pfd; bench/pfd)
 - **Pulse width spread 1.9× over corners** with an inverter delay chain. The reset edge drives through a
@@ -163,6 +188,29 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   masters toggle at the ring rate: 9573 time points against 5130 without it in 47 ns, and power). Fix: a
   clock gate (cki = ck and not clr) inside the cell; the logic holds clr high outside calibration. The
   counter bench after the change: 8 of 8 windows within ±¼ cycle at tt and ss.
+
+## Logic (rtl/jarlo_ctrl.sv, tb/)
+- **Band search's interval bounds would have wrapped.** Cause: the open interval [lo, hi] was 7-bit
+  signed, and band 63 + 1 = 64 does not fit. Found reading the code before the first run; fix: 8-bit bounds.
+- **The first DR-4 runs flagged slips that the bench itself made.** Cause: the bench forced fdiv from its
+  reference-edge hook and overwrote an fdiv edge still pending a few ps after that edge, so a period had no
+  fdiv edge. Fix (bench): each forced edge schedules the next from its own reference period; the switch to
+  forced edges happens at mid-period. The case now also checks that a really missing edge is flagged.
+- **A DR-8 case first missed its own premise (window edges 0.0005 cycle off a ring edge).** Cause: the
+  bench's reference made a spurious rising edge 1 ps after t = 0, so the ring ran that picosecond at the
+  flops' random start band. Fix (bench): the reference is high at t = 0 and the logic sees one clock edge in
+  reset before the run; the DR-8 case checks every window's edges, not only the last.
+- **On the transistors the counter missed a whole cycle (bench `cal`, tt, N = 16).** The logic through d_cosim
+  with the transistor ring, counter, tap and filter picked band 28 (as the Tcl calibration) but trim 46
+  against 44: its V_B gain count read 3103 quarters where the deck's ck0 edges give 3107.11, so dC read
+  20.00 cycles against 20.87 (which gives trim 44). Over the 8 windows, 3 missed by more than the counter's
+  ±1 quarter (1.01, 1.21, 4.11) and 5 of the 16 latched quadrants disagree with the (p0, p90) phase at en's
+  VDD/2 crossing (e.g. en rising at 0.37 cycle latched as (1, 0), en falling at 0.14 cycle as (0, 0)); no
+  single delay of p0 or p90 fits all 16. The counter's own bench, with ideal clocks, meets ±¼. Cause not
+  isolated; it went away with the ring's own tap buffers for the counter (t0, t90; review WL-6, merged from
+  the quad work): the same bench then read all 8 counts within ±1 quarter (worst 0.81) and matched the Tcl
+  calibration (band 42, trim 58). The output buffers' duty (review WL-6: 30–58 %) is the likely cause, not
+  shown.
 
 ## Taps and quadrature (xschem/jarlo_obuf, jarlo_tbuf, the latch of jarlo_vcell; spice/jarlo_ring.sp taps; bench/quad)
 - **Unequal tap loads** (WL-6): p0 also clocked the prescaler and the counter, p90 the counter. The divider
