@@ -238,3 +238,25 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   ring node against 4) costs 6 % at band 63; with the old single 9-finger latch the ring stopped there, the
   48-draw stack keeps it running (one-off runs of the quad bench's band deck). Duty cycle of p0 about 67 %
   at ss.
+
+## Model (model/, bench/model)
+- **The ring's noise counted the band DAC's and the PTAT's noise a second time** (23.0 ps from the ring at
+  tt N = 16 against 5.4 ps): with the four ring nodes held and the tail left free, the DAC's noise current
+  flows through the conducting pair device into the held node. Fix: the tail is held at the cycle's voltage
+  too, so its holder takes the DAC's and PTAT's noise, which the model counts once as their own sources.
+- **`.noise` aborted ("ac input not found")**: the supply named as the noise input has no AC value. Fix: a
+  separate input source with `AC 1` (its gain is not used).
+- **No operating point for the detector in the spur deck** (its flip-flops have no DC state). Fix: the
+  detector held in reset for 0.5 ns, `gshunt=1e-10` as in the detector bench.
+- **The pulse-width measures failed after `linearize`**, which makes a new plot holding only the linearised
+  vector. Fix: measure first, then linearise and write.
+- **Jitter far over the 5 ps line at ss** (model bench, `signoff sim signoff/jarlo.toml model --corner ss`, an
+  estimate): 19.9–25.2 ps worst over ratios; at 125 °C rscale 0.8, N = 14: band DAC 20.6 ps, PTAT 11.1 ps,
+  ring 5.2 ps, pump 0.43 ps. Cause: the band DAC's mirror-gate filter resistor and the unfiltered PTAT
+  (design review WL-4). Fix: the band DAC and PTAT are being redesigned.
+- **Gain trim at its top code** (WL-10): at tt −40 °C rscale 1.2, N = 18 the trim is 63 (unclamped 63 and
+  64, bands 51 and 52), and at ss it is 63 at four of its combinations, where the bandwidth falls to 6.91 MHz
+  (ss −40 °C rscale 0.8, N = 18); the range 16–63 is not centred on the corners' spread. Fix: the pump's
+  trim range is being redesigned.
+- **Band search fails at ss −40 °C rscale 1.2 for N = 17 and 18** (every band too slow at V_M: the top band
+  short, WL-3), so the model bench has no figure there. Fix: the band DAC's redesign.
