@@ -92,10 +92,12 @@ configuration, the locked limits copy and the pending list; `doc/` plots and the
 Every bench loads the kit's BSIM-CMG through `sim/osdi_limit.c`, which evaluates each instance with Newton
 voltage limiting (design review of the first whole loop, WL-1); without it the whole-loop transient aborted
 ("timestep too small"). The whole-loop deck is the lock part of the core (`jarlo_loopcore`: detector, pump,
-filter, tap, ring with its buffers, divider) and the four INVx4_ASAP7_75t_R loads: 293 transistor instances
-(each finger group one instance with `m`), trap at a 5 ps cap. The idle calibration counter stays out of it
-(its clock pins are a measured load and its idle power is measured in the same bench). At tt (loop run of
-the first design of this session) 1.017 µs took 206,491 time points and 914,078 Newton iterations: 2,350 s
-of wall time with about eleven simulations sharing the 8 cores (2.3 s a simulated ns); a 77 ns run of the
-same deck on a quiet machine took 61 s (0.79 s a simulated ns). The loop bench prints its run's CPU
-seconds (`run_cpu_s`, `cpu_s_per_sim_ns`) with the wall time.
+filter, tap, ring with its output and tap buffers, divider) and the four INVx4_ASAP7_75t_R loads: 366
+transistor instances (each finger group one instance with `m`), trap at a 5 ps cap. The idle calibration
+counter stays out of it: its clock pins are a measured load and its idle power is measured in the same bench.
+
+Measured at tt (loop run on this session's design, commit a7e30f6): 64 ns of precharge and 1 µs after
+release, 1.067 µs in all, took 216,236 time points and 1,080,848 Newton iterations, 1,364 CPU seconds
+(1.28 CPU s a simulated ns, 23 minutes on one core, inside the 40 minutes a corner) and 1,370 s of wall time
+with two more loop runs and helpers' simulations sharing the 8 cores. The loop bench prints these figures
+with every run (`run_cpu_s`, `cpu_s_per_sim_ns`, `timepoints`, `newton_iterations`, `transistors`).
