@@ -35,6 +35,22 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
 - **The first 1 µs whole-loop runs with the limited model were stopped by the bench's 25-minute limit** (set
   for the aborting deck of the first landing) with ten other simulations sharing the 8 cores. Limit raised
   to 90 minutes and the loop bench listed first in the configuration, so its runs start first.
+- **The ring-frequency decks of the loop bench's calibration lost their operating point at ff −40 °C** once
+  the ring carried its WL-6 tap buffers and the stacked latch ("Transient op failed", gmin and source
+  stepping fail). Fix: a 100 GΩ shunt from every node (`.options rshunt`), as the whole-loop deck has
+  (1 GΩ there); 1 GΩ had moved the ring's frequency by −0.07 % in the osc bench's comparison.
+- **After the 20 ps reference step the divider settles 5 ps away from where it sat before the step** (loop
+  runs of 2026-12-20 on the first design: static offset 1.1 ps before the step, 6.0 ps after it at tt, so
+  y(k) settles near 1.18 instead of 1; 1.08 at ss). Before the step the offset was still creeping (about
+  2 ps in 100 ns at ss) with the control voltage drifting by under 1 mV; after it, it stays flat. The
+  detector and pump alone have no dead zone near zero error (charge per cycle linear at 0.15 fC/ps from
+  −20 to +20 ps, zero at +1.3 ps, into 0.35 V). Cause not found yet; it bears on the row model_match, which
+  compares y(k) with the model's y_m(k).
+- **The band bias's third pass (WL-3, WL-4, WL-5), sized on the ring before its tap buffers, lost its range
+  on the ring with them**: at ss 125 °C rscale 1.2 band 63 gives 3.853 GHz at V_M, and at ss −40 °C rscale
+  1.2 the ring does not start from band 48 up; its supply pushing rose from 4.5 to 10.4 times Kvco at tt.
+  It was kept out of this design; the DAC's range, the latch and the tail headroom are to be sized again
+  together with the taps.
 - **A check that took every "Error" in the ngspice log as a failure also caught a real abort hidden behind
   exit code 0.** Kept as it is: ngspice 45 exits 0 after "Timestep too small" and after a failed operating
   point, so the log is the only witness.
