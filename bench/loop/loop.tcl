@@ -55,55 +55,13 @@ set va [expr {0.35*$vdd}]
 set vb [expr {0.65*$vdd}]
 jarlo::write_spiceinit $dir
 
-# ---- 1. band search at V_M -------------------------------------------------------------------------------
-set f_of [dict create]
-proc freq_at {band vc} {
-    upvar #0 f_of f_of dir dir hdr hdr nl nl root root vdd vdd python python
-    set key "$band,$vc"
-    if {![dict exists $f_of $key]} {
-        dict set f_of $key [jarlo::ring_freq $dir $hdr $nl $root $vdd $band $vc $python]
-    }
-    return [dict get $f_of $key]
-}
-set lo 0; set hi 63
-set below -1; set above -1
-for {set step 0} {$step < 6} {incr step} {
-    set code [expr {($lo + $hi + 1)/2}]
-    if {$step == 0} { set code [dict get $pkg BAND_RST] }
-    set f [freq_at $code $vm]
-    if {$f > $ftarget} {
-        if {$above < 0 || $code < $above} { set above $code }
-        set hi [expr {$code - 1}]
-    } else {
-        if {$below < 0 || $code > $below} { set below $code }
-        set lo [expr {$code + 1}]
-    }
-    if {$lo > $hi} break
-}
-# every measured code too fast: band 0 decides (it is measured, not assumed)
-if {$below < 0 && $above == 1} {
-    set f [freq_at 0 $vm]
-    if {$f > $ftarget} { set above 0 } else { set below 0 }
-}
-if {$below < 0 && $above < 0} { puts stderr "loop: band search measured nothing"; exit 1 }
-if {$below < 0} {
-    set band $above; set cal_fail [expr {$above == 0}]
-} elseif {$above < 0} {
-    set band $below; set cal_fail [expr {$below == 63}]
-} else {
-    set band [expr {abs([freq_at $above $vm] - $ftarget) < abs($ftarget - [freq_at $below $vm]) ? $above : $below}]
-    set cal_fail 0
-}
-set f_band [freq_at $band $vm]
-
-# ---- 2. gain at V_A and V_B, and the trim the logic computes ------------------------------------------------
-set fa [freq_at $band $va]
-set fb [freq_at $band $vb]
-set mg [dict get $pkg M_G]
-set dC [expr {($fb - $fa)*$mg*$tref}]
-if {$dC <= 0} { puts stderr "loop: gain count dC = $dC is not positive"; exit 1 }
-set trim [expr {int(round([dict get $pkg TRIM_K_X16]*$N/(16.0*$dC)))}]
-set trim [expr {max([dict get $pkg TRIM_MIN], min([dict get $pkg TRIM_MAX], $trim))}]
+# ---- 1-2. band search at V_M, gain at V_A and V_B, and the trim the logic computes --------------------------
+# (jarlo::tcl_calibrate: the logic's rules on short ring-only runs; the cal bench checks them against the logic)
+set cal [jarlo::tcl_calibrate $dir $hdr $nl $root $vdd $N $pkg $python]
+dict with cal {}
+set f_band [dict get $f_of "$band,$vm"]
+set fa [dict get $f_of "$band,$va"]
+set fb [dict get $f_of "$band,$vb"]
 set kvco [expr {($fb - $fa)/($vb - $va)}]
 
 # ---- 3. the idle calibration counter: its power and its clock pins' load -----------------------------------
@@ -273,7 +231,7 @@ puts "cal_fail = $cal_fail"
 puts "f_band_vm_ghz = [format %.4f [expr {$f_band/1e9}]]"
 puts "kvco_ghz_per_v = [format %.4f [expr {$kvco/1e9}]]"
 puts "trim = $trim"
-puts "step_at_ns = [format %.3f [expr {$t_step*1e9}]]"
+if {$step_ns > 0} { puts "step_at_ns = [format %.3f [expr {$t_step*1e9}]]" }
 puts "run_wall_s = [format %.1f $wall]"
 puts "wall_s_per_sim_ns = [format %.3f [expr {$wall/($t_stop*1e9)}]]"
 puts "run_cpu_s = [format %.1f $cpu]"
