@@ -29,14 +29,15 @@ C {lab_pin.sym} 530 100 0 0 {name=l6 lab=inn}
 C {lab_pin.sym} 570 130 0 1 {name=l7 lab=ib}
 C {lab_pin.sym} 570 100 0 1 {name=l8 lab=vss}
 T {pair: matched to N1} 610 145 0 0 0.2 0.2 {}
-C {pfet.sym} 1000 100 0 0 {name=N3 model=pmos_rvt nfin=1 m=9}
+C {pfet.sym} 1000 100 0 0 {name=N3 model=pmos_lvt nfin=1 m=9}
 C {lab_pin.sym} 1020 130 0 1 {name=l9 lab=outn}
 C {lab_pin.sym} 980 100 0 0 {name=l10 lab=outp}
 C {lab_pin.sym} 1020 70 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 1020 100 0 1 {name=l12 lab=vdd}
-T {latch and only pull-up: 9 fingers of 1 fin. At 12 the latch held the ring still below
-~140 uA at ff -40 C; at 6 the pull-up sagged and the tail fell to 0.07 V at ss -40 C (top bands slow)} 1060 145 0 0 0.2 0.2 {}
-C {pfet.sym} 1450 100 0 0 {name=N4 model=pmos_rvt nfin=1 m=9}
+T {latch and only pull-up: 9 fingers of 1 fin, lvt. lvt, not rvt: the outputs' common mode and so the tail
+sit about 45 mV higher, which the band DAC needs at its top code at ss -40 C (tail 0.05 V with rvt, 0.11 V
+with lvt at the current of 4.9 GHz). At 12 fins the latch held the ring still at low current; at 6 the tail fell} 1060 145 0 0 0.2 0.2 {}
+C {pfet.sym} 1450 100 0 0 {name=N4 model=pmos_lvt nfin=1 m=9}
 C {lab_pin.sym} 1470 130 0 1 {name=l13 lab=outp}
 C {lab_pin.sym} 1430 100 0 0 {name=l14 lab=outn}
 C {lab_pin.sym} 1470 70 0 1 {name=l15 lab=vdd}
