@@ -4,11 +4,12 @@
 #
 #   tclsh bench/ring/ringsweep.tcl -dir build/ring/NAME [-jobs 2] POINT ...
 #
-# POINT = corner,temp,rscale,band,vc[,dvdd]   corner tt|ss|ff (the process, supply and cscale of the
+# POINT = corner,temp,rscale,band,vc[,dvdd[,di]]   corner tt|ss|ff (the process, supply and cscale of the
 #   specification's corner table), temp in C, rscale, band 0..63, vc a voltage or one of lo mid hi a b
 #   (VC_LO = 0.20 V, V_M = VDD/2, VC_HI = VDD - 0.20 V, V_A = 0.35 VDD, V_B = 0.65 VDD) or mid+X / mid-X
-#   (V_M +- X volts); dvdd moves the supply by that many volts with vc held at its value (supply pushing).
-# Prints one line a point: `point CORNER TEMP RSCALE BAND VC DVDD f_ghz F tail_v V steps_per_period S`.
+#   (V_M +- X volts); dvdd moves the supply by that many volts with vc held at its value (supply pushing);
+#   di sinks that many amps more from the ring's tail node, beside the band DAC (df/dI of the ring).
+# Prints one line a point: `point CORNER TEMP RSCALE BAND VC DVDD DI f_ghz F tail_v V steps_per_period S`.
 # Exits 1 when a deck fails or a frequency is missing (a point that does not oscillate prints f_ghz nan
 # and fails too).
 #
@@ -90,8 +91,9 @@ proc vc_of {name vdd} {
 # One deck; tstop from a low guess of the frequency (2 GHz unless a retry says otherwise).
 proc write_deck {key fguess} {
     global dir corner_tab pdk root
-    lassign [split $key ,] corner temp rscale band vcn dvdd
+    lassign [split $key ,] corner temp rscale band vcn dvdd di
     if {$dvdd eq ""} { set dvdd 0 }
+    if {$di eq ""} { set di 0 }
     if {![dict exists $corner_tab $corner]} { error "bad corner '$corner'" }
     lassign [dict get $corner_tab $corner] proc vdd cscale
     set vc [vc_of $vcn $vdd]
@@ -110,6 +112,7 @@ proc write_deck {key fguess} {
     puts $f [jarlo::supplies]
     puts $f [jarlo::bus b $band 6]
     puts $f "Vvc vc 0 $vc"
+    if {$di != 0} { puts $f "Idi xring.ib 0 dc $di" }
     puts $f "Xring vdd vss vc b0 b1 b2 b3 b4 b5 ck0 ck90 ck180 ck270 jarlo_ring"
     puts $f [jarlo::phase_loads {ck0 ck90 ck180 ck270}]
     puts $f ".ic [jarlo::ring_kick xring $vs]"
@@ -180,11 +183,12 @@ while {[llength $queue] || $running} {
 }
 foreach p $points {
     lassign [dict get $results $p] fr tail spp
-    lassign [split $p ,] corner temp rscale band vcn dvdd
+    lassign [split $p ,] corner temp rscale band vcn dvdd di
     if {$dvdd eq ""} { set dvdd 0 }
+    if {$di eq ""} { set di 0 }
     set fs [expr {$fr eq "nan" ? "nan" : [format %.5f [expr {$fr*1e-9}]]}]
     set ts [expr {$tail eq "nan" ? "nan" : [format %.4f $tail]}]
-    puts "point $corner $temp $rscale $band $vcn $dvdd f_ghz $fs tail_v $ts steps_per_period [format %.0f $spp]"
+    puts "point $corner $temp $rscale $band $vcn $dvdd $di f_ghz $fs tail_v $ts steps_per_period [format %.0f $spp]"
 }
 foreach b $bad { puts stderr "ringsweep: $b" }
 exit [expr {[llength $bad] ? 1 : 0}]

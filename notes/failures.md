@@ -70,6 +70,33 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
 - **Trap at 7.6 ps steps aborted at a ring node.** Steps capped at 5 ps; an aborted deck reruns at half step.
 - **Kvco falls from 1.05 to 0.22 GHz/V across the bands and the local slope is 64.6 % off the secant**:
   the control device runs out of headroom above the tail node at high current. Open (second pass).
+- **Band bias, third pass (WL-3, WL-4, WL-5; runs with `bench/ring/ringsweep.tcl`, `bench/ring/bias.tcl`,
+  `bench/osc/powerup.tcl`).**
+  - *The tail sat at 0.05 V at ss −40 °C, rscale 1.2, at the current the top band needs* (ideal 350 µA sink:
+    5.06 GHz, tail 0.052 V), so no sink could hold its current there. Cause: the outputs' common mode is
+    VDD − Vsg of the rvt latch, and the pair's Vgs comes off that. Tried: an lvt or slvt pair (tail +16 and
+    +24 mV only: the pair's Vgs is in weak inversion), PMOS diode loads beside the latch (+17 mV, and the
+    ring stopped at ff 125 °C), an slvt latch (+90 mV, but at ff 125 °C the ring's low level stayed above
+    the buffer's threshold up to 260 µA). Fix: lvt latch, 9 fins (+45 mV: 0.114 V at the top band, ss −40 °C
+    rscale 1.2).
+  - *The DAC's units do not hold their current near 0.1 V*: a unit (1 fin, lvt, 3.4 µA) changes −12 % to
+    +9 % from 0.08 to 0.20 V against 0.12 V; two- and three-device stacks and 10 kΩ degeneration did not
+    flatten it (DIBL of the 20 nm fin). Since the tail follows VDD 1:1, this output slope is the main supply
+    pushing left (the reference itself moves the current 0.7 % per 10 mV). Kept: single lvt units, 10 kΩ
+    degeneration, slvt switches of 2 fins a unit (a few mV).
+  - *The first threshold-referenced core left its mirror 34 mV* at ss −40 °C (d1 = Vgs1 + Vgs2 = 0.63 V with
+    an 8-fin follower): 2.1 % current per 10 mV of VDD there. Fix: slvt core, follower of 48 fins (d1 0.50 V):
+    0.7–0.8 % per 10 mV at a fixed tail.
+  - *A replica of the tail for the DAC diode's drain* (to cancel the units' output slope) needed about 400
+    pair-like fins at the diode's current to match the tail; dropped for now (the pushing row is met without
+    it at tt, see `doc/review.md`, WL-5).
+  - *The PTAT output filter was slow to start*: with its capacitor to vdd the output gate started off and
+    slewed at the core's 9 µA (about 1.3 µs); to vss it started fully on (450 µA) and settled to 0.1 % in
+    117 ns at ss 125 °C. Fix: core at 18 µA (output ratio 2.5), 2 pF split between the rails so the gate
+    starts near VDD/2: 93 ns at ss 125 °C, 36 ns at ff −40 °C. A 24-fin bypass switch injected more than 0.1 %
+    on opening (163 ns); 8 fins kept.
+  - *The power-up deck aborted at ff −40 °C* (timestep too small at 0.75 ns, node xdac.sd) with the kit's
+    model; it runs with the Newton-limited model (WL-1).
 
 ## Detector (xschem/jarlo_pfd; bench/pfd)
 - **Pulse width spread 1.9× over corners** with an inverter delay chain. The reset edge drives through a
