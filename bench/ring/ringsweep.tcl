@@ -186,8 +186,8 @@ foreach p $points {
     lassign [split $p ,] corner temp rscale band vcn dvdd di
     if {$dvdd eq ""} { set dvdd 0 }
     if {$di eq ""} { set di 0 }
-    set fs [expr {$fr eq "nan" ? "nan" : [format %.5f [expr {$fr*1e-9}]]}]
-    set ts [expr {$tail eq "nan" ? "nan" : [format %.4f $tail]}]
+    if {[string equal $fr nan]} { set fs nan } else { set fs [format %.5f [expr {$fr*1e-9}]] }
+    if {[string equal $tail nan]} { set ts nan } else { set ts [format %.4f $tail] }
     puts "point $corner $temp $rscale $band $vcn $dvdd $di f_ghz $fs tail_v $ts steps_per_period [format %.0f $spp]"
 }
 foreach b $bad { puts stderr "ringsweep: $b" }
