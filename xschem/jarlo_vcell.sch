@@ -68,13 +68,3 @@ C {capa.sym} 100 620 0 0 {name=C3 value=\{0.15f*wire\} m=1}
 C {lab_pin.sym} 100 590 0 1 {name=l27 lab=svc}
 C {lab_pin.sym} 100 650 0 1 {name=l28 lab=vss}
 T {wire load of svc} 130 665 0 0 0.2 0.2 {}
-C {res.sym} 550 620 0 0 {name=RBp value=\{50k*rscale\} m=1}
-C {lab_pin.sym} 550 590 0 1 {name=l29 lab=outp}
-C {lab_pin.sym} 550 650 0 1 {name=l30 lab=vss}
-T {bleeder: 50k to ground on each output, a load apart from the latch. At the lowest band current
-(ff 125 C) the outputs' low level stayed above the buffer's threshold (tail 0.39 V); the bleeder adds
-~12 uA through the latch, which lowers the low level at low current and hardly matters at the top} 580 665 0 0 0.2 0.2 {}
-C {res.sym} 1000 620 0 0 {name=RBn value=\{50k*rscale\} m=1}
-C {lab_pin.sym} 1000 590 0 1 {name=l31 lab=outn}
-C {lab_pin.sym} 1000 650 0 1 {name=l32 lab=vss}
-T {bleeder of outn, matched to RBp} 1030 665 0 0 0.2 0.2 {}

@@ -101,14 +101,14 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
     (its nodes swung 0.39–0.70 V at ff 125 °C rscale 1.2, band 0) but its low level stayed above the
     first buffer stage's threshold, so p0 never switched. Cause: at the lowest pair currents (the band
     current falls as 1/R, the PTAT term rises hot) the tail sits at 0.37–0.43 V, and the outputs cannot
-    fall below it. Fix, partly: a 50 kΩ bleeder from each output to ground (a load apart from the latch,
-    about 12 µA through it) and a base of 43 units (40 before): band 0 now reaches the buffer at ff
-    125 °C rscale 0.8 (2.55 GHz at VC_LO) and tt 125 °C rscale 1.2 (1.82 GHz), and the top band at
-    ss −40 °C rscale 1.2 keeps 4.76 GHz at V_M. **Still open at ff 125 °C rscale 1.2** (band 0, tail 0.41 V):
-    the band current's ratio between the R ends (1.5, the reference is Vgs/R) leaves no base that keeps
-    band 0 under 3.45 GHz at rscale 0.8 and switching the buffer at rscale 1.2. Next: a buffer first stage
-    that switches for inputs between about 0.45 V and VDD (the taps' buffer), or a band reference whose
-    current depends less on R.
+    fall below it. Tried: a 50 kΩ bleeder from each output to ground (a load apart from the latch): band 0
+    then reached the buffer at ff 125 °C rscale 0.8 and tt 125 °C rscale 1.2, but at ff −40 °C rscale 1.2
+    the ring stopped at band 0 (tail static at 0.41 V), and supply pushing at ss rose from 9.2 to 10.0 × Kvco;
+    removed. Kept: a base of 43 units (40 before), the most that keeps band 0 under 3.45 GHz at V_M at
+    tt −40 °C rscale 0.8. **Open**: the band current's ratio between the R ends (1.5; the reference is
+    Vgs/R) leaves no base that keeps band 0 under 3.45 GHz at rscale 0.8 and switching the buffer hot at
+    rscale 1.2. Next: a buffer first stage that switches for inputs between about 0.45 V and VDD (the taps'
+    buffer), or a band reference whose current depends less on R.
 
 ## Detector (xschem/jarlo_pfd; bench/pfd)
 - **Pulse width spread 1.9× over corners** with an inverter delay chain. The reset edge drives through a
