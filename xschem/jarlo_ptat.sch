@@ -6,7 +6,7 @@ S {}
 E {}
 T {jarlo_ptat: PTAT current (weak-inversion beta multiplier) with start-up, its output-gate filtered.
 Sources iptat into the ring's tail: at fixed current the ring runs faster hot, so the PTAT term is taken
-off the pair's current to cancel that drift. Output gate filtered at 53 kHz (5 pF) with a power-on bypass.} 0 -160 0 0 0.3 0.3 {}
+off the pair's current to cancel that drift. Output gate filtered at 53 kHz (1.5 Mohm, 2 pF) with a power-on bypass.} 0 -160 0 0 0.3 0.3 {}
 C {iopin.sym} -300 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 30 0 0 {name=p2 lab=vss}
 C {iopin.sym} -300 60 0 0 {name=p3 lab=iptat}

@@ -84,6 +84,8 @@ proc done {ch job fguess tstop} {
     incr running -1
     set name [lindex $job 0]
     set f [open [file join $dir $name.log]]; set text [read $f]; close $f
+    # a .meas that finds too few edges prints "Error: measure ..."; that is a short run, handled below
+    regsub -all -line {^Error: measure .*$} $text {} text
     foreach b {{Timestep too small} {simulation(s) aborted} {Fatal} {Error:}} {
         if {[string first $b $text] >= 0} { lappend errs "$name: '$b' in its log"; set ::tick 1; return }
     }

@@ -151,6 +151,8 @@ proc finished {ch key log tstop fguess} {
     catch {close $ch}
     incr running -1
     set f [open $log]; set text [read $f]; close $f
+    # a .meas that finds too few edges prints "Error: measure ..."; that is a short run, handled below
+    regsub -all -line {^Error: measure .*$} $text {} text
     set err ""
     foreach b {{Timestep too small} {simulation(s) aborted} {Fatal} {Error:}} {
         if {[string first $b $text] >= 0} { set err "'$b' in $log" }

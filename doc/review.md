@@ -12,7 +12,7 @@ finding is also on `signoff/pending`. The cases of the second review of the plan
 | DR-3 | C3 in parallel with C1 flattens the phase peak | `size_loop.py` filter rules on `xschem/jarlo_lpf.sch` values | C2/(C1+C3) = 51.5, C3/C1 = 0.5, R3C3 pole 31.8·f_c, PM 72.1° (sampled, behavioural). Model PM at every point: not built yet |
 | DR-4 | Lock detector not buildable; fdiv sampled on its own edge | `jarlo_pfd` `late` (own delay from each output's edge); `bench/pfd/pfd.tcl` | `late` low at 0.5 ns, high at 1.2/2/2.8 ns leads and lags at tt and ff; at ss 1.2 ns not flagged (delay 1.5 ns). The logic's slip counter and its bench: not built yet |
 | DR-5 | Pump runs during calibration; the tap cannot reach C2 | `jarlo_cp` `en` and `jarlo_caltap` driving vcp and vc2; `bench/cp/cp_bench.tcl` | tap settles the filter to 1 % in 18.4 / 27.7 / 11.3 ns (tt/ss/ff, limit 32); pump leakage with `en` low 0.08 / 0.74 / 0.15 nA; tap off leakage 0.47 / 1.38 / 0.80 nA. The whole loop starts from the tap's V_M (the whole-loop deck solves its operating point with the tap at V_M: vcp = 350.02 mV at tt). Whole-loop cold start: not built yet |
-| DR-6 | Lock can land at the window's edge | 6-bit band DAC; the whole-loop bench's band choice (nearest measured code on each side); `osc` prints the local slope error; `loop` prints vctrl_from_vm_mv | The whole-loop bench chooses the band nearest the target on either side (tt: band 28, ss: 42, ff: 14 for N = 16); its vctrl_from_vm_mv is not yet measured, since the whole-loop run aborts (see DR-11). Local slope (ring's third pass, `bench/ring/bias.tcl`, band nearest 4 GHz, four 0.05 V segments over V_M ± 0.1 V against the V_A–V_B secant): worst 4.21 % at tt (band 27), 3.32 % at ss (band 37), 4.71 % at ff (band 16), owed ±8 %: met at the three corners (row `ring_kvco`; 64.6 % in the first ring). Band steps near 4 GHz: 1.45 % at tt, 1.0 % at ss, 1.9 % at ff (linear DAC; 2.3–0.9 % over the codes). Model's lock-point distance: not built yet |
+| DR-6 | Lock can land at the window's edge | 6-bit band DAC; the whole-loop bench's band choice (nearest measured code on each side); `osc` prints the local slope error; `loop` prints vctrl_from_vm_mv | The whole-loop bench chooses the band nearest the target on either side (tt: band 28, ss: 42, ff: 14 for N = 16); its vctrl_from_vm_mv is not yet measured, since the whole-loop run aborts (see DR-11). Local slope (ring's third pass, `bench/ring/bias.tcl`, band nearest 4 GHz, four 0.05 V segments over V_M ± 0.1 V against the V_A–V_B secant): worst 3.73 % at tt (band 24), 3.14 % at ss (band 34), 4.10 % at ff (band 13), owed ±8 %: met at the three corners (row `ring_kvco`; 64.6 % in the first ring). Band steps near 4 GHz: 1.37 % at tt (bands 23–26), 1.1 % at ss (bands 33–36). Model's lock-point distance: not built yet |
 | DR-7 | Range judged at the window ends, band search at V_M | `osc` bench, rows cal_range_low and cal_range_high | ring second pass, osc bench: at V_M the bands span 2.278–5.508 GHz at tt and 1.905–4.604 GHz at ss 125 °C rscale 1.2 (both rows met there); a quick check at ss −40 °C rscale 1.2 gives 4.09 GHz at band 63 (cal_range_high not met there). In the last sign-off run all 12 osc runs passed the bench's 20-minute limit, so these rows have no sign-off figure yet (signoff/pending) |
 | DR-8 | Gain count too coarse | `jarlo_calcnt` quadrant latches; `bench/calcnt/calcnt.tcl` | 30 of 30 eight-period windows within ±¼ cycle (tt, ss, ff, to 5 GHz at ss, incl. en 10 ps before a p0 edge) and both 48-period windows at ss; after the clock gate 8 of 8 at tt and ss, and 4 of 4 at each corner through the sign-off tool (row calcnt_quadrant). Trim's bandwidth error in the model: not built yet |
 | DR-9 | Flags and modes | the logic's bench | not built yet (the logic is the next issue) |
@@ -31,5 +31,5 @@ each corner on the Newton-limited model, the range figures from `bench/ring/ring
 | id | finding | test or run | result |
 |---|---|---|---|
 | WL-3 | Top band short at ss −40 °C: band DAC out of compliance | `jarlo_vcell` latch lvt (tail +45 mV); `jarlo_banddac` of lvt one-fin units with 10 kΩ degeneration and slvt switches; `bench/ring/ringsweep.tcl` at band 0 (VC_LO, V_M) and band 63 (V_M, VC_HI) at every corner, both temperature ends and both R ends | RANGE_LINE |
-| WL-4 | Band DAC and PTAT noise far over the jitter budget | mirror gates filtered at 53 kHz (tt; 83 kHz at rscale = cscale = 0.8) by 10 pF, the PTAT's output gate by 2 pF; a power-on bypass of both filter resistors (RC timer, opens about 100 ns after VDD at tt); a DAC diode of 48 units (mirror ratio 2.1 at the top code); PTAT output ratio 2.5; `.noise` in `bench/ring/bias.tcl` at the band nearest 4 GHz, into the tail voltage the ring holds there; `bench/osc/powerup.tcl` | DAC output noise 9.86 pA/√Hz at 1 MHz and 6.67 at 10 MHz at ss (tt 12.0 / 6.35, ff 15.7 / 6.18), PTAT 6.77 / 3.16 at ss (tt 9.06 / 3.17, ff 14.0 / 3.46), against 230 pA/√Hz at 1 MHz in the first ring; df/dI 14.1 GHz/mA at ss (14.0 tt, 14.2 ff). First-order estimate from the 10 MHz values (σ ≈ df/dI·i_n/(2π·f·√f_c), f_c 7.3 MHz, white noise assumed): 1.4 ps DAC, 0.65 ps PTAT, 1.5 ps together against the 1.8 ps line; the model's jitter by source is not built yet. Power-up at ss 125 °C: DAC within 0.1 % for good at 85.4 ns, PTAT at 93.3 ns; tt: 54.5 and 58.0 ns; ff −40 °C: 33.1 and 36.1 ns (bias wait 100 ns, counted here from VDD up); PTAT started at 1.7–1.9 ns |
-| WL-5 | Supply pushing 18 times the tuning gain | threshold-referenced core (I = Vgs/R: the supply reaches the current only through the mirrors) with a stacked copy; `bench/ring/bias.tcl`: f at V_M with VDD 10 mV up, vc held, against the local Kvco at V_M, band nearest 4 GHz; project row `bias_pushing` | pushing 4.91 GHz/V = 10.0 × Kvco at ss (9.996 printed, band 37), 2.41 GHz/V = 4.1 × at tt (band 27), 1.02 GHz/V = 1.3 × at ff (band 16): met at the limit at ss, with no margin. The rest is the DAC units' output slope (the tail follows VDD 1:1; 1.9 % of the DAC current per 10 mV at ss against 1.0 % at tt); the outputs' bleeders added 0.8 × at ss (9.2 × before them). Not run at the rows' other temperature and R ends |
+| WL-4 | Band DAC and PTAT noise far over the jitter budget | mirror gates filtered at 53 kHz (tt; 83 kHz at rscale = cscale = 0.8) by 10 pF, the PTAT's output gate by 2 pF; a power-on bypass of both filter resistors (RC timer, opens about 100 ns after VDD at tt); a DAC diode of 48 units (mirror ratio 2.1 at the top code); PTAT output ratio 2.5; `.noise` in `bench/ring/bias.tcl` at the band nearest 4 GHz, into the tail voltage the ring holds there; `bench/osc/powerup.tcl` | DAC output noise 9.77 pA/√Hz at 1 MHz and 6.52 at 10 MHz at ss (tt 11.7 / 6.21, ff 15.0 / 6.02), PTAT 6.74 / 3.15 at ss (tt 9.00 / 3.16, ff 13.8 / 3.44), against 230 pA/√Hz at 1 MHz in the first ring; df/dI 14.0 GHz/mA at ss (13.7 tt, 13.3 ff). First-order estimate from the 10 MHz values (σ ≈ df/dI·i_n/(2π·f·√f_c), f_c 7.3 MHz, white noise assumed): 1.35 ps DAC, 0.65 ps PTAT, 1.5 ps together against the 1.8 ps line; the model's jitter by source is not built yet. Power-up at ss 125 °C: DAC within 0.1 % for good at 85.4 ns, PTAT at 93.3 ns; tt: 54.5 and 58.0 ns; ff −40 °C: 33.1 and 36.1 ns (bias wait 100 ns, counted here from VDD up); PTAT started at 1.7–1.9 ns |
+| WL-5 | Supply pushing 18 times the tuning gain | threshold-referenced core (I = Vgs/R: the supply reaches the current only through the mirrors) with a stacked copy; `bench/ring/bias.tcl`: f at V_M with VDD 10 mV up, vc held, against the local Kvco at V_M, band nearest 4 GHz; project row `bias_pushing` | pushing 4.48 GHz/V = 9.1 × Kvco at ss (band 34), 2.59 GHz/V = 4.5 × at tt (band 24), 1.79 GHz/V = 2.5 × at ff (band 13): met, with little margin at ss. The rest is the DAC units' output slope (the tail follows VDD 1:1; 1.9 % of the DAC current per 10 mV at ss against 1.0 % at tt). Not run at the rows' other temperature and R ends |
