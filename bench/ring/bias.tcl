@@ -7,7 +7,7 @@
 #     the ring holds at that band (WL-4; the model turns them into jitter with df/dI),
 #   - the power-up settling of both biases to 0.1 % after VDD rises (bench/osc/powerup.tcl; review2-2).
 # Run from the repository root with SIGNOFF_HEADER, SIGNOFF_NETLIST (jarlo_vcell, jarlo_banddac, jarlo_ptat,
-# jarlo_obuf, INVx4_ASAP7_75t_R), SIGNOFF_DIR; JOBS (ngspice processes, 1 or 2, default 2).
+# jarlo_obuf, jarlo_tbuf, INVx4_ASAP7_75t_R; the ring's tap outputs are left unloaded), SIGNOFF_DIR; JOBS (ngspice processes, 1 or 2, default 2).
 # Every figure comes from a simulation of this run at this corner. Exits non-zero when a simulation fails or
 # a figure is missing.
 #
@@ -49,7 +49,7 @@ proc deck {name band vc dv di fguess} {
     puts $f [jarlo::bus b $band 6]
     puts $f "Vvc vc 0 $vc"
     if {$di != 0} { puts $f "Idi xring.ib 0 dc $di" }
-    puts $f "Xring vdd vss vc b0 b1 b2 b3 b4 b5 ck0 ck90 ck180 ck270 jarlo_ring"
+    puts $f "Xring vdd vss vc b0 b1 b2 b3 b4 b5 ck0 ck90 ck180 ck270 tp0 tp90 tp180 tp270 jarlo_ring"
     puts $f [jarlo::phase_loads {ck0 ck90 ck180 ck270}]
     puts $f ".ic v(xring.n0)=0 v(xring.n180)={vdd+$dv} v(xring.n90)={vdd+$dv} v(xring.n270)=0"
     puts $f ".options method=trap"

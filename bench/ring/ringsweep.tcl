@@ -17,6 +17,7 @@
 # interpolation, ngspice .meas), trap, a fixed step cap of 2.3 ps below band 32 and 1.5 ps from band 32 (at
 # least 80 steps a period up to 5.4 and 8.3 GHz; not derived from the period: the design review's WL-2),
 # checked on the points written.
+# The ring's tap outputs (t0..t270, the divider's and counter's buffers) are left unloaded.
 # Netlist: the leaves netlisted by `make netlist` (build/xschem) and INVx4_ASAP7_75t_R from the kit's
 # netlist, with its M cards renamed N for the OSDI model; BSIM-CMG through bench/lib/jarlo.tcl's .spiceinit.
 
@@ -65,7 +66,7 @@ proc kit_inv {pdk out} {
 set cells [file join $dir cells.spice]
 set f [open $cells w]
 puts $f "* leaves of jarlo_ring (build/xschem) and the kit's INVx4_ASAP7_75t_R; written by bench/ring/ringsweep.tcl"
-foreach leaf {jarlo_vcell jarlo_banddac jarlo_ptat jarlo_obuf} {
+foreach leaf {jarlo_vcell jarlo_banddac jarlo_ptat jarlo_obuf jarlo_tbuf} {
     set p [file join $root build xschem $leaf.spice]
     if {![file exists $p]} { puts stderr "ringsweep: $p missing (make netlist)"; exit 1 }
     puts $f ".include $p"
@@ -113,7 +114,7 @@ proc write_deck {key fguess} {
     puts $f [jarlo::bus b $band 6]
     puts $f "Vvc vc 0 $vc"
     if {$di != 0} { puts $f "Idi xring.ib 0 dc $di" }
-    puts $f "Xring vdd vss vc b0 b1 b2 b3 b4 b5 ck0 ck90 ck180 ck270 jarlo_ring"
+    puts $f "Xring vdd vss vc b0 b1 b2 b3 b4 b5 ck0 ck90 ck180 ck270 tp0 tp90 tp180 tp270 jarlo_ring"
     puts $f [jarlo::phase_loads {ck0 ck90 ck180 ck270}]
     puts $f ".ic [jarlo::ring_kick xring $vs]"
     puts $f ".options method=trap"

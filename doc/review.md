@@ -18,7 +18,7 @@ finding is also on `signoff/pending`. The cases of the second review of the plan
 | DR-9 | Flags and modes | the logic's bench | not built yet (the logic is the next issue) |
 | DR-10 | Bias noise missing from the jitter budget | the model's jitter by source | not built yet; the band DAC's mirror gates are filtered (200 kΩ, 200 fF: 4 MHz at tt) |
 | DR-11 | Run time does not fit CI | fingers as `m` in every leaf; the whole-loop run's cost (README) | not met: the whole core is 459 transistor instances (plus 32 in the four INVx4 loads); at a 5 ps step it costs 3.0–5.6 s a simulated ns at tt on the shared machine (50–95 min for the 1.017 µs run, against 40), and ngspice aborts it (timestep too small) at a divider edge meeting a reference edge: at 68.9 ns at tt, at 0.09 ns at ff. At a 2 ps step the swap bench's transistor divider stage ran clean, at about 3.5 CPU s a ns for 214 instances. The idle calibration counter was gated (it had cost a third of the run) |
-| DR-12 | Quadrature under 15 mV on every device | the quad bench (32 seeds) | not built yet; `jarlo_obuf`'s first stage still has one finger |
+| DR-12 | Quadrature under 15 mV on every device | quad bench, `signoff sim signoff/jarlo.toml quad --corner ss` (`bench/quad/quad.tcl`): 32 named seeds of 15 mV `delvtrand` on every transistor (`bench/quad/mismatch.py`), the 4 worst rerun with every finger its own draw; known answer of the draws in the same run | met: quad.error_deg 2.72° at ss (seed jarlo-quad-10, expanded form; row 4°), systematic 0.005°; the four expanded seeds differ from their collapsed runs by at most 0.10°. Known answer: measured threshold spread 15.17 mV (1,000 single-finger NMOS), 14.79 mV (1,000 PMOS), 7.45 and 7.55 mV (500 each of 4 fingers, one collapsed draw), measured shift against drawn value −1.00000 device by device. `jarlo_obuf`'s first stage has 12 + 12 fingers and takes the ring's fast edge; the ring's latch is a stack of 24 + 24 fingers (48 draws a side): the 9-finger latch alone gave 4.2° on one seed |
 | DR-13 | Settling and cold start | behavioural loop's settling; the whole loop's lock time | behavioural, tt: 100 ppm in 136–143 reference cycles (budget 190); the whole transistor loop: not yet measured (aborts, see DR-11); the swap bench with transistor detector, pump, filter and tap locks at tt in 240–284 ns (`notes/swap.md`). Model lock time: not built yet |
 
 ## Review of the first whole loop (findings WL-1…WL-10)
@@ -33,3 +33,4 @@ each corner on the Newton-limited model, the range figures from `bench/ring/ring
 | WL-3 | Top band short at ss −40 °C: band DAC out of compliance | `jarlo_vcell` latch lvt (tail +45 mV); `jarlo_banddac` of lvt one-fin units with 10 kΩ degeneration and slvt switches; `bench/ring/ringsweep.tcl` at band 0 (VC_LO, V_M) and band 63 (V_M, VC_HI) at every corner, both temperature ends and both R ends | RANGE_LINE |
 | WL-4 | Band DAC and PTAT noise far over the jitter budget | mirror gates filtered at 53 kHz (tt; 83 kHz at rscale = cscale = 0.8) by 10 pF, the PTAT's output gate by 2 pF; a power-on bypass of both filter resistors (RC timer, opens about 100 ns after VDD at tt); a DAC diode of 48 units (mirror ratio 2.1 at the top code); PTAT output ratio 2.5; `.noise` in `bench/ring/bias.tcl` at the band nearest 4 GHz, into the tail voltage the ring holds there; `bench/osc/powerup.tcl` | DAC output noise 9.77 pA/√Hz at 1 MHz and 6.52 at 10 MHz at ss (tt 11.7 / 6.21, ff 15.0 / 6.02), PTAT 6.74 / 3.15 at ss (tt 9.00 / 3.16, ff 13.8 / 3.44), against 230 pA/√Hz at 1 MHz in the first ring; df/dI 14.0 GHz/mA at ss (13.7 tt, 13.3 ff). First-order estimate from the 10 MHz values (σ ≈ df/dI·i_n/(2π·f·√f_c), f_c 7.3 MHz, white noise assumed): 1.35 ps DAC, 0.65 ps PTAT, 1.5 ps together against the 1.8 ps line; the model's jitter by source is not built yet. Power-up at ss 125 °C: DAC within 0.1 % for good at 85.4 ns, PTAT at 93.3 ns; tt: 54.5 and 58.0 ns; ff −40 °C: 33.1 and 36.1 ns (bias wait 100 ns, counted here from VDD up); PTAT started at 1.7–1.9 ns |
 | WL-5 | Supply pushing 18 times the tuning gain | threshold-referenced core (I = Vgs/R: the supply reaches the current only through the mirrors) with a stacked copy; `bench/ring/bias.tcl`: f at V_M with VDD 10 mV up, vc held, against the local Kvco at V_M, band nearest 4 GHz; project row `bias_pushing` | pushing 4.48 GHz/V = 9.1 × Kvco at ss (band 34), 2.59 GHz/V = 4.5 × at tt (band 24), 1.79 GHz/V = 2.5 × at ff (band 13): met, with little margin at ss. The rest is the DAC units' output slope (the tail follows VDD 1:1; 1.9 % of the DAC current per 10 mV at ss against 1.0 % at tt). Not run at the rows' other temperature and R ends |
+| WL-6 | Unequal tap loads and a one-fin first stage cost quadrature | quad bench at ss, nominal run (no mismatch) with the prescaler on t0 and the counter's clock pins (INVx1_ASAP7_75t_R each) on t0 and t90 | met: systematic error 0.005° (spacings 89.995–90.003°, budget 1°). The divider and counter take their own tap buffers (`jarlo_tbuf` on all four ring nodes, t180 and t270 dummies), so every ring node carries one `jarlo_obuf` and one `jarlo_tbuf`; the first stage has 12 + 12 fingers. Open: the duty cycle of p0 is 67 % at ss (complementary coupling gave 51 % but 4.5° of quadrature), and the buffers move 4.0 GHz at ss from band 42 to band 61 (top band at VC_HI 4.10 GHz) (`signoff/pending`: obuf-duty, ring-buffer-speed) |

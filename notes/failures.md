@@ -12,16 +12,29 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   the deck's `.ic` held vcp, vc2 and vctrl at V_M while the tap (sel = 2) drove the same nodes through its
   large switches. Fix: no `.ic` on the filter; the tap sets V_M in the operating point, as it does in the
   product during precharge.
-- **The whole-loop run aborts in ngspice ("timestep too small") at a 5 ps step cap** — at tt at 68.9 ns (a
+- **The whole-loop run aborted in ngspice ("timestep too small") at a 5 ps step cap** — at tt at 68.9 ns (a
   divider edge meeting a reference edge), at ff at 0.09 ns (ring start-up), and with the default trtol at
-  21–33 ns. The node ngspice names changes from try to try (ref, vdd, vcp, detector nodes), and each block
-  alone, the detector with the pump, filter and tap, and the divider with a buffered clock all run clean at
-  the same step. Not fixed: tried trtol 1 (kept: it carried one tt run from 33 to 69 ns), xmu 0.4, gear,
-  reltol 1e-4 and 2e-3, tighter abstol/chgtol (abort at t = 0), itl4 60, KLU, gshunt instead of rshunt,
-  1–20 fF on ref, an ideal ref drive, the INVx4 loads from the kit's schematic netlist: none survives. A
-  2 ps cap ran the swap bench's transistor-divider stage clean for 247 ns, at 2.5 times the cost. Open: the
-  cause is not isolated; the next step is a run that retries an aborted stretch at a smaller cap, or finding
-  the device whose evaluation breaks the Newton step.
+  21–33 ns. The node ngspice names changed from try to try (ref, vdd, vcp, detector nodes). Tried without
+  effect: trtol 1, xmu 0.4, gear, reltol 1e-4 and 2e-3, tighter abstol/chgtol, itl4 60, KLU, gshunt, 1–20 fF
+  on ref, an ideal ref drive. Cause (design review of the first whole loop, WL-1): a Newton blow-up, not a
+  stiff circuit. ngspice 45 gives OSDI devices no voltage limiting (the kit's bsimcmg.osdi exports no limit
+  table); one iterate puts tens of volts on a small node (the detector's stack node, the INVx4's internal
+  nodes), BSIM-CMG returns NaN, and every retry at delta/8 starts from that NaN. Fix: every bench loads the
+  kit's model through `sim/osdi_limit.c` (built by `make osdi`), which clamps each instance's node voltages
+  to −0.35…1.1 V for its evaluation and flags that iteration as not converged, so a clamped iterate is never
+  accepted; trtol back to its default. `bench/test_osdi_limit.py` shows the converged answers are the kit
+  model's (ring frequency within 1e-5; detector, pump and filter edges within 0.01 ps from one operating
+  point). In that test's cold operating point the limited model clamps iterates of up to 6 V that the kit
+  model happens to survive, and the two stop at points 75 µV apart (the solver's tolerance), which moves
+  later edges by 0.03 ps: hence the shared starting point. A plain `op` of the same deck fails with the
+  kit's model (gmin and source stepping fail) and converges with the limited one.
+- **The idle calibration counter cost a third of the whole-loop run** (every OSDI instance is evaluated at
+  every iteration, idle or not). A clock gate halved its share; then (WL-8) it left the whole-loop deck: the
+  loop bench measures the counter alone at the corner (its idle power and the charge its clock pins draw)
+  and the whole-loop deck carries those pins as capacitors and adds the power.
+- **The first 1 µs whole-loop runs with the limited model were stopped by the bench's 25-minute limit** (set
+  for the aborting deck of the first landing) with ten other simulations sharing the 8 cores. Limit raised
+  to 90 minutes and the loop bench listed first in the configuration, so its runs start first.
 - **A check that took every "Error" in the ngspice log as a failure also caught a real abort hidden behind
   exit code 0.** Kept as it is: ngspice 45 exits 0 after "Timestep too small" and after a failed operating
   point, so the log is the only witness.
@@ -144,3 +157,30 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   masters toggle at the ring rate: 9573 time points against 5130 without it in 47 ns, and power). Fix: a
   clock gate (cki = ck and not clr) inside the cell; the logic holds clr high outside calibration. The
   counter bench after the change: 8 of 8 windows within ±¼ cycle at tt and ss.
+
+## Taps and quadrature (xschem/jarlo_obuf, jarlo_tbuf, the latch of jarlo_vcell; spice/jarlo_ring.sp taps; bench/quad)
+- **Unequal tap loads** (WL-6): p0 also clocked the prescaler and the counter, p90 the counter. The divider
+  and counter now take their own tap buffers (`jarlo_tbuf`, one on each of the four ring nodes, t180 and
+  t270 dummies), so every ring node carries one `jarlo_obuf` and one `jarlo_tbuf`: systematic quadrature
+  error at ss with the prescaler and counter pins on t0 and t90: under 0.01 deg (quad bench, nominal run).
+- **A two-inverter output buffer took its measured edge from the ring's slow rising edge** (5 mV/ps, set by
+  the PMOS latch, against 12 mV/ps falling): 2.4 deg for 10 mV on its 12-finger first-stage NMOS. The buffer
+  is now three inverters fed from the complementary node (p0 from n180): 0.3 deg for the same 10 mV.
+- **The ring's latch, not the buffers, set the quadrature under mismatch**: with a 12-finger first stage,
+  seed jarlo-quad-02 gave 3.9 deg, 4.1 deg of it from the ring cells and 4.2 deg from the latch PMOS alone
+  (one draw of 12.5 mV on a 9-finger device). 18 single fingers cut it to 1.3 deg but seed 05 still gave
+  3.3 deg; 24 or 36 single fingers held the ring still at ff -40 C, band 0; a stack of 36 + 36 started
+  4 ns late there. Fix: the latch as a two-device stack of 24 + 24 fingers (48 draws a side).
+- **Complementary coupling of the output chains** (weak cross-coupled inverters between p0's and p180's
+  first stages) brought the duty cycle from 66 % to 51 % but tied every edge to the slow, latch-set edge too:
+  the worst of the 8 first seeds rose from 2.2 to 4.5 deg (quad bench at ss, 8 seeds, before the limiting
+  model was merged). Removed; the duty cycle stays about 2/3 (open, below).
+- **The collapsed draw is a first-order mean**: one seed's spacings moved 0.13 deg (single latch) and
+  0.21 deg (coupled buffers) between one draw of 15 mV/sqrt(m) per instance and m draws of 15 mV. The bench
+  now reruns its 4 worst seeds expanded, takes their expanded errors, and fails if the next seed's
+  collapsed error plus twice the largest difference could reach the figure.
+- **Open: the buffers slow the ring.** At ss 125 C the top band gives 4.099 GHz at VC_HI (4.646 GHz before
+  WL-6) and 4.0 GHz at V_M needs band 61 (band 42 before): the 12 + 12-finger first stage (24 fins on each
+  ring node against 4) costs 6 % at band 63; with the old single 9-finger latch the ring stopped there, the
+  48-draw stack keeps it running (one-off runs of the quad bench's band deck). Duty cycle of p0 about 67 %
+  at ss.
