@@ -122,6 +122,11 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
     Vgs/R) leaves no base that keeps band 0 under 3.45 GHz at rscale 0.8 and switching the buffer hot at
     rscale 1.2. Next: a buffer first stage that switches for inputs between about 0.45 V and VDD (the taps'
     buffer), or a band reference whose current depends less on R.
+  - *After the taps of WL-6 were merged the range is gone again*: with a buffer and a tap buffer on every
+    node and the latch as a two-device rvt stack, band 63 gives 3.853 GHz at V_M at ss 125 °C rscale 1.2
+    (4.95 GHz before the merge) and at ss −40 °C rscale 1.2 its operating point fails and the ring does not
+    run (tail 0.075 V; the same with the stacked latch made lvt, one run). The band DAC was sized on the
+    lighter ring; its range, the latch and the tail headroom have to be sized again with the taps. Open.
 
 ## Detector (xschem/jarlo_pfd; bench/pfd)
 - **Pulse width spread 1.9× over corners** with an inverter delay chain. The reset edge drives through a
