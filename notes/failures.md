@@ -125,7 +125,8 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   - *After the taps of WL-6 were merged the range is gone again*: with a buffer and a tap buffer on every
     node and the latch as a two-device rvt stack, band 63 gives 3.853 GHz at V_M at ss 125 °C rscale 1.2
     (4.95 GHz before the merge) and at ss −40 °C rscale 1.2 its operating point fails and the ring does not
-    run (tail 0.075 V; the same with the stacked latch made lvt, one run). The band DAC was sized on the
+    run (tail 0.075 V; the same with the stacked latch made lvt, one run), nor does band 48 (tail 0.083 V):
+    the stacked latch's larger Vsg lowers the outputs' common mode and the tail with it. The band DAC was sized on the
     lighter ring; its range, the latch and the tail headroom have to be sized again with the taps. Open.
 
 ## Detector (xschem/jarlo_pfd; bench/pfd)
