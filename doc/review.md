@@ -35,5 +35,5 @@ again (WL-3 below; `signoff/pending`, ring-merge-range).
 |---|---|---|---|
 | WL-3 | Top band short at ss −40 °C: band DAC out of compliance | `jarlo_vcell` latch lvt (tail +45 mV); `jarlo_banddac` of lvt one-fin units with 10 kΩ degeneration and slvt switches, base 43 units; `bench/ring/ringsweep.tcl` at band 0 (VC_LO, V_M) and band 63 (V_M, VC_HI) at every corner, both temperature ends and both R ends | before the WL-6 merge: band 63 at ss −40 °C rscale 1.2 runs 4.840 GHz at V_M (row ≥ 4.57) and 4.877 GHz at VC_HI (≥ 4.5), the lowest top of the 12 combinations, tail 0.116 V (0.05 V in the first ring); band 0 at most 3.177 GHz at V_M (≤ 3.45) and 3.060 GHz at VC_LO (≤ 3.5), both at tt −40 °C rscale 0.8; but band 0 gives no buffered output at ff 125 °C (rscale 1.2 at V_M and VC_LO, rscale 0.8 at VC_LO: the ring's low level stays above the buffer's threshold). On the merged ring (taps' buffers, two-device rvt latch): band 63 at ss 125 °C rscale 1.2 reaches only 3.853 GHz at V_M, and at ss −40 °C rscale 1.2 its operating point fails and the ring does not run (also with the stacked latch made lvt), nor does band 48 (tail 0.083 V: the stacked latch lowers the tail again); band 0 at tt −40 °C rscale 0.8 is 2.506 GHz at V_M. Not met; the band overlap was not swept over all codes |
 | WL-4 | Band DAC and PTAT noise far over the jitter budget | mirror gates filtered at 53 kHz (tt; 83 kHz at rscale = cscale = 0.8) by 10 pF, the PTAT's output gate by 2 pF; a power-on bypass of both filter resistors (RC timer, opens about 100 ns after VDD at tt); a DAC diode of 48 units (mirror ratio 2.1 at the top code); PTAT output ratio 2.5; `.noise` in `bench/ring/bias.tcl` at the band nearest 4 GHz, into the tail voltage the ring holds there; `bench/osc/powerup.tcl` | DAC output noise 9.77 pA/√Hz at 1 MHz and 6.52 at 10 MHz at ss (tt 11.7 / 6.21, ff 15.0 / 6.02), PTAT 6.74 / 3.15 at ss (tt 9.00 / 3.16, ff 13.8 / 3.44), against 230 pA/√Hz at 1 MHz in the first ring; df/dI 14.0 GHz/mA at ss (13.7 tt, 13.3 ff). First-order estimate from the 10 MHz values (σ ≈ df/dI·i_n/(2π·f·√f_c), f_c 7.3 MHz, white noise assumed): 1.35 ps DAC, 0.65 ps PTAT, 1.5 ps together against the 1.8 ps line; the model's jitter by source is not built yet. Power-up at ss 125 °C: DAC within 0.1 % for good at 85.4 ns, PTAT at 93.3 ns; tt: 54.5 and 58.0 ns; ff −40 °C: 33.1 and 36.1 ns (bias wait 100 ns, counted here from VDD up); PTAT started at 1.7–1.9 ns |
-| WL-5 | Supply pushing 18 times the tuning gain | threshold-referenced core (I = Vgs/R: the supply reaches the current only through the mirrors) with a stacked copy; `bench/ring/bias.tcl`: f at V_M with VDD 10 mV up, vc held, against the local Kvco at V_M, band nearest 4 GHz; project row `bias_pushing` | pushing 4.48 GHz/V = 9.1 × Kvco at ss (band 34), 2.59 GHz/V = 4.5 × at tt (band 24), 1.79 GHz/V = 2.5 × at ff (band 13): met, with little margin at ss. The rest is the DAC units' output slope (the tail follows VDD 1:1; 1.9 % of the DAC current per 10 mV at ss against 1.0 % at tt). Not run at the rows' other temperature and R ends |
+| WL-5 | Supply pushing 18 times the tuning gain | threshold-referenced core (I = Vgs/R: the supply reaches the current only through the mirrors) with a stacked copy; `bench/ring/bias.tcl`: f at V_M with VDD 10 mV up, vc held, against the local Kvco at V_M, band nearest 4 GHz; project row `bias_pushing` | pushing 4.48 GHz/V = 9.1 × Kvco at ss (band 34), 2.59 GHz/V = 4.5 × at tt (band 24), 1.79 GHz/V = 2.5 × at ff (band 13): met on the ring before the WL-6 merge, with little margin at ss; on the merged ring at ss not met: 4 GHz needs band 63 (3.853 GHz), Kvco 0.288 GHz/V, pushing 6.78 GHz/V = 23.5 × (same bench, one run). The rest is the DAC units' output slope (the tail follows VDD 1:1; 1.9 % of the DAC current per 10 mV at ss against 1.0 % at tt). Not run at the rows' other temperature and R ends |
 | WL-6 | Unequal tap loads and a one-fin first stage cost quadrature | quad bench at ss, nominal run (no mismatch) with the prescaler on t0 and the counter's clock pins (INVx1_ASAP7_75t_R each) on t0 and t90 | met: systematic error 0.005° (spacings 89.995–90.003°, budget 1°). The divider and counter take their own tap buffers (`jarlo_tbuf` on all four ring nodes, t180 and t270 dummies), so every ring node carries one `jarlo_obuf` and one `jarlo_tbuf`; the first stage has 12 + 12 fingers. Open: the duty cycle of p0 is 67 % at ss (complementary coupling gave 51 % but 4.5° of quadrature), and the buffers move 4.0 GHz at ss from band 42 to band 61 (top band at VC_HI 4.10 GHz) (`signoff/pending`: obuf-duty, ring-buffer-speed) |
