@@ -12,16 +12,16 @@ finding is also on `signoff/pending`. The cases of the second review of the plan
 | DR-3 | C3 in parallel with C1 flattens the phase peak | `size_loop.py` filter rules on `xschem/jarlo_lpf.sch` values; the model's sampled phase margin at every point | C2/(C1+C3) = 51.5, C3/C1 = 0.5, R3C3 pole 31.8·f_c, PM 72.1° (sampled, behavioural).; model bench at tt, `signoff sim signoff/jarlo.toml model --corner tt` (both temperature ends, both resistor ends, every ratio 14–18 and every selectable band: 29 points): sampled phase margin 71.15–71.83° (continuous 71.5–72.5°), R3 6.5 kΩ |
 | DR-4 | Lock detector not buildable; fdiv sampled on its own edge | `jarlo_pfd` `late` (own delay from each output's edge); `bench/pfd/pfd.tcl` | `late` low at 0.5 ns, high at 1.2 ns leads and lags at tt, ss and ff, each at −40 and 125 °C (block bench `pfdblk`, row pfd_late; the delay is now locked to the reference period, see WL-7). The logic (`rtl/jarlo_ctrl.sv`): slips from a Gray counter clocked by fdiv, read through two flops on the falling reference edge; logic bench (`tb/run.sh`, run `dr4_fdiv_at_ref_edge`, also in `signoff sim signoff/jarlo.toml logic --corner tt`): while locked, fdiv forced −3…+3 ps around the reference edge changing every cycle (120 cycles), exactly on it, 2 ps before, 2 ps after and alternating ±1 ps (80 cycles each): no false slip, lock held; a missing fdiv edge is flagged. A copy whose reader samples on the rising edge fails these checks. The whole-loop run with the logic: not built yet (`cosim`) |
 | DR-5 | Pump runs during calibration; the tap cannot reach C2 | `jarlo_cp` `en` and `jarlo_caltap` driving vcp and vc2; `bench/cp/cp_bench.tcl` | tap settles the filter to 1 % in 18.4 / 27.7 / 11.3 ns (tt/ss/ff, limit 32); pump leakage with `en` low 0.08 / 0.74 / 0.15 nA; tap off leakage 0.47 / 1.38 / 0.80 nA. The whole loop starts from the tap's V_M (the whole-loop deck solves its operating point with the tap at V_M: vcp = 350.02 mV at tt). Whole-loop cold start: not built yet |
-| DR-6 | Lock can land at the window's edge | 6-bit band DAC; the whole-loop bench's band choice (nearest measured code on each side); the loop bench's vctrl_from_vm_mv; `osc` prints the local slope pieces | the whole-loop bench chooses the band nearest the target on either side; in lock the control voltage sits −56.2 mV (tt) and +29.8 mV (ss) from V_M on the current design (loop bench, 2026-12-21), −36.5 / −8.1 / −32.3 mV at tt / ss / ff on the first design of this session, inside the ±150 mV half-window. Local slope against the secant (owed ±8 %): 21.6 % at band 28, tt, on the second-pass ring (not rerun since). The model's lock-point distance: not in the sign-off yet |
+| DR-6 | Lock can land at the window's edge | 6-bit band DAC; the whole-loop bench's band choice (nearest measured code on each side); the loop bench's vctrl_from_vm_mv; `osc` prints the local slope pieces | in the sign-off run's loop bench (`.ci/run` on a clean clone of commit 7f64104, 2026-12-21) the control voltage in lock sits −56.2 mV (tt), +29.8 mV (ss) and **−155.8 mV (ff)** from V_M: at ff the lock point lies 11.7 mV above VC_LO (half-window ±167.5 mV there), although the loop locks (2.47 ps): not met there; the band chosen at V_M leaves the lock point that far off when the ring's gain is low against the band step. Local slope against the secant (owed ±8 %): 21.6 % at band 28, tt, on the second-pass ring (not rerun since). The model's lock-point distance: not in the sign-off yet |
 | DR-7 | Range judged at the window ends, band search at V_M | `osc` bench, rows cal_range_low and cal_range_high | ring second pass, osc bench: at V_M the bands span 2.278–5.508 GHz at tt and 1.905–4.604 GHz at ss 125 °C rscale 1.2 (both rows met there); a quick check at ss −40 °C rscale 1.2 gives 4.09 GHz at band 63 (cal_range_high not met there). In the last sign-off run all 12 osc runs passed the bench's 20-minute limit, so these rows have no sign-off figure yet (signoff/pending) |
 | DR-8 | Gain count too coarse | `jarlo_calcnt` quadrant latches; `bench/calcnt/calcnt.tcl`; the logic's count (4·count + D(qs) − D(qe)) in the logic bench | 30 of 30 eight-period windows within ±¼ cycle (tt, ss, ff, to 5 GHz at ss, incl. en 10 ps before a p0 edge) and both 48-period windows at ss; after the clock gate 8 of 8 at tt and ss, and 4 of 4 at each corner through the sign-off tool (row calcnt_quadrant). The logic (logic bench, `tb/run.sh`): every count window of every run within ±1 quarter of the core model's elapsed ring phase (worst 0.99 quarter outside the edge cases); runs `dr8_edge_*` open and close every window exactly on a p0 or p90 edge with the quadrant latches resolving either side in all four combinations: worst exactly 1 quarter, never a whole cycle. On the transistors (bench `cal`, `signoff sim signoff/jarlo.toml cal --corner tt`: jarlo_ctrl through d_cosim with the ring, counter, tap and filter, the counter on the ring's tap buffers t0 and t90): all 8 counts the logic read within ±1 quarter of the deck's elapsed t0 cycles (worst 0.81), band 42 and trim 58 as the loop bench's Tcl calibration (row cal_codes met; run made before the 7-bit trim was merged, not rerun since). Before the tap buffers (counter on p0 and p90) the same bench saw 3 of 8 counts miss by more than ±1 quarter, one by a whole cycle (4.11 quarters), which moved the trim by 2 codes. Trim's bandwidth error in the model: not built yet |
 | DR-9 | Flags and modes | the logic's bench (`tb/run.sh`; `signoff sim signoff/jarlo.toml logic --corner tt`, row logic_bench), one run per case | 0 failed checks: bad ratio while locked and from reset (ratio_err alone, the loop stays at the last valid ratio), failed search at band 0 and at band 63 (band measured, park at 32/40, cal_fail, lol held, no auto-recalibration), ndiv changing between samples (bits 2 ns apart; one word for one sample: never taken), reset mid-calibration, reference stopping (lock falls with no reference edge; one auto-recalibration when it returns), ratio change while locked and during calibration, auto-recalibration on and off after a loss of lock (once, only on lol's rise from lock). Planted fault `tb/faults/auto_recal_level.patch` (auto-recalibration on lol's level) is caught by row logic_bench (`signoff run signoff/jarlo.toml --only faults`) |
 | DR-10 | Bias noise missing from the jitter budget | the model's jitter by source; the model bench's noise at ss: `.noise` of band DAC and PTAT into the tail held at its voltage in lock, times the ring's df/dI there; the ring from 24 charge kicks and `.noise` at the cycle's bias points; pump, filter resistors, the reference's 200 Ω; plot `doc/phase_noise_ss.png` | model bench at ss (`signoff sim signoff/jarlo.toml model --corner ss`, an estimate): jitter 19.9–25.2 ps worst over ratios against 5 ps, not met; at ss 125 °C rscale 0.8, N = 14: band DAC 20.6 ps, PTAT 11.1 ps, ring 5.2 ps, pump 0.43 ps, filter resistors 0.23 ps, reference 200 Ω 0.02 ps ; at ss 125 °C rscale 1.2 with the WL-6 tap buffers, N = 16: 24.9 ps (band DAC 23.5, PTAT 6.4, ring 4.9 ps; plot `doc/phase_noise_ss.png`); the DAC and PTAT lines are far over their 1.8 ps (WL-4, being redesigned); the divider's and detector's own noise are not in the estimate (signoff/pending, model-noise); no figure at ss rscale 1.2 (both temperature ends), where band search fails for N = 17 and 18 (WL-3; with the tap buffers at 125 °C too) |
-| DR-11 | Run time does not fit CI | fingers as `m` in every leaf; the idle calibration counter out of the whole-loop deck (its clock pins as measured load, its idle power added); one 1 µs whole-loop run a corner; the run's cost printed by the loop bench (README, "Run time") | the lock part of the core with the four INVx4 loads is 293 transistor instances (the whole core with the counter: 459 before the WL-6 taps); at tt, with the limited model, 1.017 µs takes 206,491 time points and 914,078 Newton iterations: 2,350 s of wall time with about eleven simulations sharing the 8 cores (2.3 s a simulated ns), inside the 45 minutes a corner; the whole sign-off's time is in the README |
+| DR-11 | Run time does not fit CI | fingers as `m` in every leaf; the idle calibration counter out of the whole-loop deck (its clock pins as measured load, its idle power added); one 1 µs whole-loop run a corner; the run's cost printed by the loop bench (README, "Run time") | met: the lock part of the core with the four INVx4 loads is 366 transistor instances; in the sign-off run's loop bench (`.ci/run` on a clean clone of commit 7f64104, 2026-12-21) 1.067 µs at tt took 216,236 time points, 1,080,848 Newton iterations and 1,424 CPU s (24 minutes on one core, against 40); ss and ff 1,344 and 1,545 CPU s. The whole sign-off run took 92 minutes on 8 cores (README, "Sign-off run") |
 | DR-12 | Quadrature under 15 mV on every device | quad bench, `signoff sim signoff/jarlo.toml quad --corner ss` (`bench/quad/quad.tcl`): 32 named seeds of 15 mV `delvtrand` on every transistor (`bench/quad/mismatch.py`), the 4 worst rerun with every finger its own draw; known answer of the draws in the same run | met: quad.error_deg 2.72° at ss (seed jarlo-quad-10, expanded form; row 4°), systematic 0.005°; the four expanded seeds differ from their collapsed runs by at most 0.10°. Known answer: measured threshold spread 15.17 mV (1,000 single-finger NMOS), 14.79 mV (1,000 PMOS), 7.45 and 7.55 mV (500 each of 4 fingers, one collapsed draw), measured shift against drawn value −1.00000 device by device. `jarlo_obuf`'s first stage has 12 + 12 fingers and takes the ring's fast edge; the ring's latch is a stack of 24 + 24 fingers (48 draws a side): the 9-finger latch alone gave 4.2° on one seed |
-| DR-13 | Settling and cold start | behavioural loop's settling; the whole loop's lock time (loop bench, `signoff sim signoff/jarlo.toml loop --corner C` on commit a7e30f6 (ff on 17d6b30, after the ring decks' shunt), 2026-12-21); the logic's bench | behavioural, tt: 100 ppm in 136–143 reference cycles (budget 190). Whole transistor loop from the calibrated state: within 20 ps for good 248 ns after release at tt (first design of this session), 356 / 180 ns at tt / ss on the current one. Logic bench (core model): reset release to end of trim 0.938 µs, to lock 1.194 µs. The model's cold start (`model/coldstart.py`, the logic's sequence from `rtl/jarlo_pkg.sv`, then the sampled loop): with the logic's package (merged at the end of the session; the bench runs of the session predate it), `python3 -m model.run` on the model bench's tt measurements: 1.52 µs worst at 125 °C rscale 0.8 (6-bit trim) and 1.64 µs at 125 °C rscale 1.2 (seventh trim bit): 246 calibration cycles, then 100 ppm within 134 and 164 cycles of release, lock flag at 64; against 2 µs; not in the sign-off run yet (see `signoff/pending`) |
-| WL-1 | The whole-loop transient aborts (timestep too small): no Newton voltage limiting for OSDI devices | `sim/osdi_limit.c`, the kit's BSIM-CMG with each instance's node voltages clamped to −0.35…1.1 V for its evaluation and the iteration flagged as not converged (built by `make osdi`, loaded by every bench through `jarlo::write_spiceinit`); `bench/test_osdi_limit.py`; the loop bench at tt, ss and ff | met: the loop bench runs its 1.017 µs clean at the 5 ps cap at tt, ss and ff (loop bench, `signoff sim signoff/jarlo.toml loop --corner C` on commit a7e30f6 (ff on 17d6b30, after the ring decks' shunt), 2026-12-21), trtol at its default. The test: a ring's frequency equal within 1e-5; detector, pump and filter edges equal within 0.01 ps from one operating point; the cold operating points 75 µV apart at most (both models converge; the limited one clamps Newton iterates of up to 6 V there). A plain `op` of that deck fails with the kit's model and converges with the limited one. The swap bench's transistor-divider stage, which had collapsed at 5 ps, ran its 1.2 µs and locked (`notes/swap.md`) |
-| WL-8 (loop) | The whole-loop run does not fit CI | one 1 µs run a corner from the calibrated state: lock over the last 50 cycles, the 20 ps reference step at 500 ns with y(k), k = 0…99, power over the last 200 ns; the idle counter out of the deck (its clock-pin charge and idle power measured on the counter alone at the corner, in the same bench) | met for the run: 2,350 s wall at tt with about eleven simulations on the 8 cores (loop bench, `signoff sim signoff/jarlo.toml loop --corner C` on commit a7e30f6 (ff on 17d6b30, after the ring decks' shunt), 2026-12-21); the idle counter: 1.8 µW and 0.33 fF a clock pin at tt. The step response is printed; the 25 cycles before the step held within 20 ps at ss (9.7 ps) and not at tt (23.0 ps) on the current design; its comparison with the model (row model_match) is not joined yet |
+| DR-13 | Settling and cold start | behavioural loop's settling; the whole loop's lock time (the sign-off run's loop bench (`.ci/run` on a clean clone of commit 7f64104, 2026-12-21)); the logic's bench | behavioural, tt: 100 ppm in 136–143 reference cycles (budget 190). Whole transistor loop from the calibrated state (sign-off run): within 20 ps for good 356 ns after release at tt and 180 ns at ss; at ff not yet within 20 ps at the step (500 ns), locked at the end (2.47 ps). Logic bench (core model): reset release to end of trim 0.938 µs, to lock 1.194 µs. The model's cold start (`model/coldstart.py`, the logic's sequence from `rtl/jarlo_pkg.sv`, then the sampled loop): with the logic's package (merged at the end of the session; the bench runs of the session predate it), `python3 -m model.run` on the model bench's tt measurements: 1.52 µs worst at 125 °C rscale 0.8 (6-bit trim) and 1.64 µs at 125 °C rscale 1.2 (seventh trim bit): 246 calibration cycles, then 100 ppm within 134 and 164 cycles of release, lock flag at 64; against 2 µs; not in the sign-off run yet (see `signoff/pending`) |
+| WL-1 | The whole-loop transient aborts (timestep too small): no Newton voltage limiting for OSDI devices | `sim/osdi_limit.c`, the kit's BSIM-CMG with each instance's node voltages clamped to −0.35…1.1 V for its evaluation and the iteration flagged as not converged (built by `make osdi`, loaded by every bench through `jarlo::write_spiceinit`); `bench/test_osdi_limit.py`; the loop bench at tt, ss and ff | met: the loop bench runs its 1.017 µs clean at the 5 ps cap at tt, ss and ff (the sign-off run's loop bench (`.ci/run` on a clean clone of commit 7f64104, 2026-12-21)), trtol at its default. The test: a ring's frequency equal within 1e-5; detector, pump and filter edges equal within 0.01 ps from one operating point; the cold operating points 75 µV apart at most (both models converge; the limited one clamps Newton iterates of up to 6 V there). A plain `op` of that deck fails with the kit's model and converges with the limited one. The swap bench's transistor-divider stage, which had collapsed at 5 ps, ran its 1.2 µs and locked (`notes/swap.md`) |
+| WL-8 (loop) | The whole-loop run does not fit CI | one 1 µs run a corner from the calibrated state: lock over the last 50 cycles, the 20 ps reference step at 500 ns with y(k), k = 0…99, power over the last 200 ns; the idle counter out of the deck (its clock-pin charge and idle power measured on the counter alone at the corner, in the same bench) | met for the run: 1,424 CPU s at tt (1,831 s wall beside the other benches) in the sign-off run's loop bench (`.ci/run` on a clean clone of commit 7f64104, 2026-12-21); the idle counter: 1.8 µW and 0.33 fF a clock pin at tt. The step response is printed; the 25 cycles before the step held within 20 ps at ss (9.7 ps) and not at tt (23.0 ps) or ff (51.7 ps); its comparison with the model (row model_match) is not joined yet |
 | WL-9 | Claims the files contradict | README, `doc/review.md`, `signoff/pending`, `notes/failures.md` read against each other and the last runs | mended: README's detector and divider figures say where they were measured; the DR-10 line names the filter as the noise source it was; the slope figures carry their ring and band; the ring's comment no longer claims equal loads without dummies (the taps now have a buffer on every node); the filter's R3 is 6.5 kΩ, so the R3C3 pole is 30.5·f_c at f_c = 7.3 MHz; the failures note on the latch says what the cell has; the pending list's time limits are the configuration's; the stray error log is removed. The loop bench's power_mw is listed in its `as_printed` (0.47 mW against a 12 mW row is no unit slip) |
 | WL-2 | Oscillator figures lock to the bench's step | one step cap, 1.5 ps, for every point of the osc and drift benches (`bench/osc/ring.tcl`; every point checked for ≥ 80 cap-steps a period); the osc bench's own check of two caps (1.5 and 1.0 ps), row `osc_step_check` (≤ 0.1 %) on the band nearest 4 GHz at V_M, and the same check printed on the fastest window point | tt, the four runs of `signoff sim signoff/jarlo.toml osc --corner tt` (−40 and 125 °C, rscale 0.8 and 1.2; the ring before the WL-6 tap buffers): osc_step_check 0.011–0.076 % (met; the cold runs read 0.074 and 0.076 %), at least 101 steps a period at every point; on the fastest point 0.019–0.123 % (0.123 % at −40 °C rscale 0.8, 5.90 GHz, 113 steps a period: above 0.1 % there, printed only). Trap's error goes as the square of the step (band 32, V_M, tt 25 °C: 4.2403/4.2104/4.2017/4.1991/4.1979 GHz at 5/3/2/1.5/1.2 ps), so the error left at 1.5 ps is ≈ 1.8 × the check: ≤ 0.14 % near 4 GHz, ≤ 0.22 % at the top band. The ring of main with the tap buffers, tt 25 °C (`signoff sim signoff/jarlo.toml osc --corner tt --at temp=25 --at rscale=1.0`): 0.050 % at band 42 (3.99 GHz), 0.065 % on the fastest point (4.81 GHz), ≥ 139 steps a period. ss and ff: not run here (the sign-off run) |
 | WL-8 (osc) | The osc bench does not fit CI | the osc bench runs only the points its rows need (every band at VC_LO and VC_HI; V_M where band search for N = 14–18 and the cal_range rows need it; each ratio's lock point ±25 mV and VDD ±10 mV; V_A and V_B of N = 16's band; the step check), each point one ngspice run measured by its own `meas` (no waveform, no Python); the bench prints its runs, simulated time and CPU | tt, the four runs above: 166 ngspice runs each (14 at V_M), 1,245–1,515 CPU s of transient analysis each, 10.5–12.9 minutes wall each with JOBS=2 on the shared machine; the four together 4,774 CPU s (user) in 45.4 minutes, about 20 CPU minutes a run, so about 4 core-hours for the 12 runs of a sign-off (before: 197 runs and 2,460 core-s a run, all 12 past their 20-minute limit). With the ring of main (tap buffers), tt 25 °C: 166 runs, 1,878 CPU s (user), 15.9 minutes wall: about 31 CPU minutes a run, 6.3 core-hours for 12 runs (over the 5 planned; the step cap, one constant in `bench/osc/ring.tcl`, is the knob). `minutes = 60` in `signoff/jarlo.toml` |
