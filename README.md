@@ -100,7 +100,7 @@ through d_cosim and from the loop bench's calibration alike; 0.94 µs from reset
 calcnt_quadrant, the five detector rows, cp_code_current and cp_updn_match; the faults pfd_reset_delay_short,
 band_search_last_two and auto_recal_on_lol_level were caught. Commits after 7f64104 change no bench that
 the run ran except the loop bench's calibration, which now calls `jarlo::tcl_calibrate` (the same steps;
-checked at tt: the same band 42 and trim 78), and add the model (its tests run in pytest; its bench is not
+checked on the run's own headers: bands 42, 60, 25 and trims 78, 110, 60 at tt, ss, ff, as in the run), and add the model (its tests run in pytest; its bench is not
 in the configuration yet).
 
 ## Run time
