@@ -150,8 +150,9 @@ proc jarlo::ring_freq {dir hdr nl root vdd band vc python {tag cal}} {
     return [jarlo::measure $python freq $dat --col ck0 --level [expr {0.5*$vdd}] --settle 20 --periods 20]
 }
 
-# The loop bench's Tcl calibration (bench/loop/loop.tcl, steps 1 and 2), as one procedure for the
-# calibration bench (bench/cal/cal.tcl), which compares the logic's codes with it:
+# The logic's calibration rules in Tcl, on short ring runs: the whole-loop bench (bench/loop/loop.tcl,
+# steps 1 and 2) starts from its codes, and the calibration bench (bench/cal/cal.tcl) compares the
+# logic's codes with them:
 #  band search at V_M on ring-only runs (jarlo::ring_freq): binary search from BAND_RST, keeping the
 #  nearest measured code on each side of N*f_ref and choosing the nearer (band 0 measured too when band 1
 #  is still too fast); gain at V_A and V_B for that band; trim = round(TRIM_K * N / dC) clamped.
