@@ -16,16 +16,16 @@ C {iopin.sym} -300 120 0 0 {name=p5 lab=outp}
 C {iopin.sym} -300 150 0 0 {name=p6 lab=outn}
 C {iopin.sym} -300 180 0 0 {name=p7 lab=vc}
 C {iopin.sym} -300 210 0 0 {name=p8 lab=ib}
-C {nfet.sym} 100 100 0 0 {name=N1 model=nmos_lvt nfin=12 m=36}
+C {nfet.sym} 100 100 0 0 {name=N1 model=nmos_rvt nfin=12 m=24}
 C {lab_pin.sym} 120 70 0 1 {name=l1 lab=outn}
 C {lab_pin.sym} 80 100 0 0 {name=l2 lab=inp}
 C {lab_pin.sym} 120 130 0 1 {name=l3 lab=ib}
 C {lab_pin.sym} 120 100 0 1 {name=l4 lab=vss}
-T {pair: 36 fingers of 12 fins, lvt; ~1 uA a fin keeps it near weak inversion. lvt, not rvt: with the
-tap buffers on the nodes the rvt pair left the tail 0.13 V at ss 125 C (band 63: 4.06 GHz) and the band DAC no
-headroom; lvt lifts it (band 63 at ss -40 C rscale 1.2, VC_HI: 4.67 GHz, tail 0.113 V, bench/ring/ringsweep.tcl).
-24 fingers ran faster but held still at ff 125 C, band 0 (the latch outdrives a smaller pair at low current)} 160 145 0 0 0.2 0.2 {}
-C {nfet.sym} 550 100 0 0 {name=N2 model=nmos_lvt nfin=12 m=36}
+T {pair: 24 fingers of 12 fins, rvt (36 before the tap buffers); ~1.5 uA a fin, near weak inversion. Two
+thirds of the old pair's drain and gate load on every node: band 63 at ss -40 C rscale 1.2, VC_HI, 5.05 GHz
+(tail 0.10 V) where 36 gave 3.82. lvt (36) reached 4.67 GHz there but held still at ff 125 C rscale 1.2 up to
+band 8 at VC_LO and band 0 at VC_HI (more off-current against the latch at low current; bench/ring/ringsweep.tcl)} 160 145 0 0 0.2 0.2 {}
+C {nfet.sym} 550 100 0 0 {name=N2 model=nmos_rvt nfin=12 m=24}
 C {lab_pin.sym} 570 70 0 1 {name=l5 lab=outp}
 C {lab_pin.sym} 530 100 0 0 {name=l6 lab=inn}
 C {lab_pin.sym} 570 130 0 1 {name=l7 lab=ib}
