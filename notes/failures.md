@@ -140,6 +140,22 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
 - **Operating point lost at −40 °C with the stacked latch** (osc and drift benches): the kick holds the
   latch gates so that the stack nodes float, and the kit's OSDI model adds no gmin. Fix: rshunt 100 GΩ in
   the ring deck (1 GΩ moved f by −0.071 %, 1 TΩ by −0.0002 % but does not solve at −40 °C).
+- **With the tap buffers the rvt pair of 36 x 12 fins left the tail 0.13 V at ss 125 C** (band 63: 4.063 GHz
+  at V_M, 4.099 at VC_HI, bench/ring/ringsweep.tcl, as the sign-off run), and the third-pass bias (commit
+  5edf716) alone gave 3.852 GHz there. An lvt pair lifted the tail and the range (4.67 GHz at ss -40 C rscale
+  1.2, VC_HI, with RR 4.3k) but **held still at ff 125 C rscale 1.2** (band 0 at VC_HI, band 8 at VC_LO): at
+  low pair current the latch holds one stage, its low node at the tail. A stronger (lvt) latch held still
+  more often, a weaker one (16 fingers) ran there but lost the top band at ss -40 C (4.21 GHz), and a diode
+  load beside the latch stopped the two-stage ring hot (no latch delay). Fix: a pair of 24 rvt fingers of 12
+  fins, two thirds of the old load on every node (band 63 at ss -40 C rscale 1.2, VC_HI: 5.05 GHz; band 0 at
+  ff 125 C rscale 0.8, V_M: 3.07 GHz; band 63 at ss 125 C rscale 1.2, V_M: 4.94 GHz), with the third-pass
+  bias at RR 4.3k (4.6k before the buffers).
+- **The 36-finger rvt pair with the third-pass bias held still at ff 125 C rscale 1.2, band 0, VC_LO** (one
+  run): there the pair carries the band DAC's threshold-referenced current (falling hot and with ff
+  thresholds) less the PTAT term and the control current, all three scaled by 1/rscale, the least of any
+  point. The 24-finger rvt pair runs there (2.108 GHz) and at band 0, VC_LO, at -40 C (tt, ss, ff rscale
+  1.2: 2.37, 2.48, 2.22 GHz). The start rests on that difference: a bound on the pair's least current is
+  not built.
 
 ## Detector (xschem/jarlo_pfd; bench/pfd)
 - **Pulse width spread 1.9× over corners** with an inverter delay chain. The reset edge drives through a
