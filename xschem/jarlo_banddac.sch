@@ -34,8 +34,8 @@ T {follower closing the loop: holds s2 at Vgs(NR1) (negative feedback through NR
 C {res.sym} 1000 100 0 0 {name=RR value=\{4.3k*rscale\} m=1}
 C {lab_pin.sym} 1000 70 0 1 {name=l9 lab=s2}
 C {lab_pin.sym} 1000 130 0 1 {name=l10 lab=vss}
-T {I_core = Vgs(NR1)/RR, about 57 uA at tt (4.3k, 4.6k before the tap buffers: band 63 at ss -40 C rscale 1.2
-reaches 4.67 GHz at VC_HI, band 0 at ff 125 C rscale 0.8 stays at 3.17 GHz at V_M); the supply enters only through
+T {I_core = Vgs(NR1)/RR, about 57 uA at tt (4.3k, 4.6k before the tap buffers: with the 24-finger pair band 63
+at ss -40 C rscale 1.2 reaches 5.05 GHz at VC_HI, band 0 at ff -40 C rscale 0.8 stays at 3.30 GHz at V_M); the supply enters only through
 the mirrors (NR1 sees a fixed drain, d1), so the reference is supply-independent} 1030 145 0 0 0.2 0.2 {}
 C {pfet.sym} 1450 100 0 0 {name=NP3 model=pmos_slvt nfin=1 m=12}
 C {lab_pin.sym} 1470 130 0 1 {name=l11 lab=d1}
