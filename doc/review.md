@@ -12,7 +12,7 @@ finding is also on `signoff/pending`. The cases of the second review of the plan
 | DR-3 | C3 in parallel with C1 flattens the phase peak | `size_loop.py` filter rules on `xschem/jarlo_lpf.sch` values; the model's sampled phase margin at every point | C2/(C1+C3) = 51.5, C3/C1 = 0.5, R3C3 pole 31.8·f_c, PM 72.1° (sampled, behavioural).; model bench at tt, `signoff sim signoff/jarlo.toml model --corner tt` (both temperature ends, both resistor ends, every ratio 14–18 and every selectable band: 29 points): sampled phase margin 71.15–71.83° (continuous 71.5–72.5°), R3 6.5 kΩ |
 | DR-4 | Lock detector not buildable; fdiv sampled on its own edge | `jarlo_pfd` `late` (own delay from each output's edge); `bench/pfd/pfd.tcl` | `late` low at 0.5 ns, high at 1.2 ns leads and lags at tt, ss and ff, each at −40 and 125 °C (block bench `pfdblk`, row pfd_late; the delay is now locked to the reference period, see WL-7). The logic (`rtl/jarlo_ctrl.sv`): slips from a Gray counter clocked by fdiv, read through two flops on the falling reference edge; logic bench (`tb/run.sh`, run `dr4_fdiv_at_ref_edge`, also in `signoff sim signoff/jarlo.toml logic --corner tt`): while locked, fdiv forced −3…+3 ps around the reference edge changing every cycle (120 cycles), exactly on it, 2 ps before, 2 ps after and alternating ±1 ps (80 cycles each): no false slip, lock held; a missing fdiv edge is flagged. A copy whose reader samples on the rising edge fails these checks. The whole-loop run with the logic: not built yet (`cosim`) |
 | DR-5 | Pump runs during calibration; the tap cannot reach C2 | `jarlo_cp` `en` and `jarlo_caltap` driving vcp and vc2; `bench/cp/cp_bench.tcl` | tap settles the filter to 1 % in 18.4 / 27.7 / 11.3 ns (tt/ss/ff, limit 32); pump leakage with `en` low 0.08 / 0.74 / 0.15 nA; tap off leakage 0.47 / 1.38 / 0.80 nA. The whole loop starts from the tap's V_M (the whole-loop deck solves its operating point with the tap at V_M: vcp = 350.02 mV at tt). Whole-loop cold start: not built yet |
-| DR-6 | Lock can land at the window's edge | 6-bit band DAC; the whole-loop bench's band choice (nearest measured code on each side); the loop bench's vctrl_from_vm_mv; `osc` prints the local slope pieces | in the sign-off run's loop bench (`.ci/run` on a clean clone of commit 7f64104, 2026-12-21) the control voltage in lock sits −56.2 mV (tt), +29.8 mV (ss) and **−155.8 mV (ff)** from V_M: at ff the lock point lies 11.7 mV above VC_LO (half-window ±167.5 mV there), although the loop locks (2.47 ps): not met there; the band chosen at V_M leaves the lock point that far off when the ring's gain is low against the band step. Local slope against the secant (owed ±8 %): 21.6 % at band 28, tt, on the second-pass ring; with the 24-finger rvt pair and the third-pass band bias 3.29 % at band 34, ss (bias bench, `signoff sim signoff/jarlo.toml bias --corner ss`, branch ring2); tt and ff not run on this design. The model's lock-point distance: not in the sign-off yet |
+| DR-6 | Lock can land at the window's edge | 6-bit band DAC; the whole-loop bench's band choice (nearest measured code on each side); the loop bench's vctrl_from_vm_mv; `osc` prints the local slope pieces | in the sign-off run's loop bench (`.ci/run` on a clean clone of commit 7f64104, 2026-12-21) the control voltage in lock sits −56.2 mV (tt), +29.8 mV (ss) and **−155.8 mV (ff)** from V_M: at ff the lock point lies 11.7 mV above VC_LO (half-window ±167.5 mV there), although the loop locks (2.47 ps): not met there; the band chosen at V_M leaves the lock point that far off when the ring's gain is low against the band step. Local slope against the secant (owed ±8 %): 21.6 % at band 28, tt, on the second-pass ring; with the 24-finger rvt pair and the third-pass band bias 3.29 % at band 34, ss (bias bench, `signoff sim signoff/jarlo.toml bias --corner ss`, branch ring2) and 4.13 % at band 21, tt (`signoff sim signoff/jarlo.toml bias --corner tt`); ff not run to a figure. The model's lock-point distance: not in the sign-off yet |
 | DR-7 | Range judged at the window ends, band search at V_M | `osc` bench, rows cal_range_low and cal_range_high | ring second pass, osc bench: at V_M the bands span 2.278–5.508 GHz at tt and 1.905–4.604 GHz at ss 125 °C rscale 1.2 (both rows met there); a quick check at ss −40 °C rscale 1.2 gives 4.09 GHz at band 63 (cal_range_high not met there). In the last sign-off run all 12 osc runs passed the bench's 20-minute limit, so these rows have no sign-off figure yet (signoff/pending) |
 | DR-8 | Gain count too coarse | `jarlo_calcnt` quadrant latches; `bench/calcnt/calcnt.tcl`; the logic's count (4·count + D(qs) − D(qe)) in the logic bench | 30 of 30 eight-period windows within ±¼ cycle (tt, ss, ff, to 5 GHz at ss, incl. en 10 ps before a p0 edge) and both 48-period windows at ss; after the clock gate 8 of 8 at tt and ss, and 4 of 4 at each corner through the sign-off tool (row calcnt_quadrant). The logic (logic bench, `tb/run.sh`): every count window of every run within ±1 quarter of the core model's elapsed ring phase (worst 0.99 quarter outside the edge cases); runs `dr8_edge_*` open and close every window exactly on a p0 or p90 edge with the quadrant latches resolving either side in all four combinations: worst exactly 1 quarter, never a whole cycle. On the transistors (bench `cal`, `signoff sim signoff/jarlo.toml cal --corner tt`: jarlo_ctrl through d_cosim with the ring, counter, tap and filter, the counter on the ring's tap buffers t0 and t90): all 8 counts the logic read within ±1 quarter of the deck's elapsed t0 cycles (worst 0.81), band 42 and trim 58 as the loop bench's Tcl calibration (row cal_codes met; run made before the 7-bit trim was merged, not rerun since). Before the tap buffers (counter on p0 and p90) the same bench saw 3 of 8 counts miss by more than ±1 quarter, one by a whole cycle (4.11 quarters), which moved the trim by 2 codes. Trim's bandwidth error in the model: not built yet |
 | DR-9 | Flags and modes | the logic's bench (`tb/run.sh`; `signoff sim signoff/jarlo.toml logic --corner tt`, row logic_bench), one run per case | 0 failed checks: bad ratio while locked and from reset (ratio_err alone, the loop stays at the last valid ratio), failed search at band 0 and at band 63 (band measured, park at 32/40, cal_fail, lol held, no auto-recalibration), ndiv changing between samples (bits 2 ns apart; one word for one sample: never taken), reset mid-calibration, reference stopping (lock falls with no reference edge; one auto-recalibration when it returns), ratio change while locked and during calibration, auto-recalibration on and off after a loss of lock (once, only on lol's rise from lock). Planted fault `tb/faults/auto_recal_level.patch` (auto-recalibration on lol's level) is caught by row logic_bench (`signoff run signoff/jarlo.toml --only faults`) |
@@ -26,8 +26,8 @@ finding is also on `signoff/pending`. The cases of the second review of the plan
 | WL-2 | Oscillator figures lock to the bench's step | one step cap, 1.5 ps, for every point of the osc and drift benches (`bench/osc/ring.tcl`; every point checked for ≥ 80 cap-steps a period); the osc bench's own check of two caps (1.5 and 1.0 ps), row `osc_step_check` (≤ 0.1 %) on the band nearest 4 GHz at V_M, and the same check printed on the fastest window point | tt, the four runs of `signoff sim signoff/jarlo.toml osc --corner tt` (−40 and 125 °C, rscale 0.8 and 1.2; the ring before the WL-6 tap buffers): osc_step_check 0.011–0.076 % (met; the cold runs read 0.074 and 0.076 %), at least 101 steps a period at every point; on the fastest point 0.019–0.123 % (0.123 % at −40 °C rscale 0.8, 5.90 GHz, 113 steps a period: above 0.1 % there, printed only). Trap's error goes as the square of the step (band 32, V_M, tt 25 °C: 4.2403/4.2104/4.2017/4.1991/4.1979 GHz at 5/3/2/1.5/1.2 ps), so the error left at 1.5 ps is ≈ 1.8 × the check: ≤ 0.14 % near 4 GHz, ≤ 0.22 % at the top band. The ring of main with the tap buffers, tt 25 °C (`signoff sim signoff/jarlo.toml osc --corner tt --at temp=25 --at rscale=1.0`): 0.050 % at band 42 (3.99 GHz), 0.065 % on the fastest point (4.81 GHz), ≥ 139 steps a period. ss and ff: not run here (the sign-off run) |
 | WL-8 (osc) | The osc bench does not fit CI | the osc bench runs only the points its rows need (every band at VC_LO and VC_HI; V_M where band search for N = 14–18 and the cal_range rows need it; each ratio's lock point ±25 mV and VDD ±10 mV; V_A and V_B of N = 16's band; the step check), each point one ngspice run measured by its own `meas` (no waveform, no Python); the bench prints its runs, simulated time and CPU | tt, the four runs above: 166 ngspice runs each (14 at V_M), 1,245–1,515 CPU s of transient analysis each, 10.5–12.9 minutes wall each with JOBS=2 on the shared machine; the four together 4,774 CPU s (user) in 45.4 minutes, about 20 CPU minutes a run, so about 4 core-hours for the 12 runs of a sign-off (before: 197 runs and 2,460 core-s a run, all 12 past their 20-minute limit). With the ring of main (tap buffers), tt 25 °C: 166 runs, 1,878 CPU s (user), 15.9 minutes wall: about 31 CPU minutes a run, 6.3 core-hours for 12 runs (over the 5 planned; the step cap, one constant in `bench/osc/ring.tcl`, is the knob). `minutes = 60` in `signoff/jarlo.toml` |
 | WL-3 | The band DAC runs out of headroom at its top code | the band DAC of degenerated lvt units (10 kΩ each) from a threshold reference; the ring's tail voltage at band 63 printed by `bench/ring/ringsweep.tcl` | branch ring2, 24-finger rvt pair: tail 0.102 V at band 63, ss −40 °C rscale 1.2, VC_HI (5.054 GHz), 0.127 V at ss 125 °C rscale 1.2, V_M (4.938 GHz); about 0.1 V across the DAC at the slowest corner as asked; the 20 % headroom of the top code is not measured as a current margin (`signoff/pending`: range_high) |
-| WL-4 | Band DAC mirror gates not filtered: its noise dominates the jitter | mirror gates filtered by 300 kΩ and 10 pF (53 kHz at tt, 83 kHz at the low R and C ends), bypassed for the first ≈ 100 ns by an internal power-on timer (RT·CT = 150 ns); PTAT output gate filtered by 1.5 MΩ and 2 pF with its own timer; `.noise` of both outputs in the bias bench | bias bench at ss (`signoff sim signoff/jarlo.toml bias --corner ss`, branch ring2): DAC output noise 9.66 pA/√Hz at 1 MHz and 6.71 at 10 MHz, PTAT 6.79 and 3.16 pA/√Hz, df/dI 12.09 GHz/mA at band 34; the jitter share (owed ≤ 1.8 ps) needs the model bench's rerun on this design, not made |
-| WL-5 | The band reference follows the supply: pushing 15–54 × Kvco | threshold-referenced core current (Vgs(NR1)/RR, follower-closed loop), its copy a two-device PMOS stack; pushing at the band nearest 4 GHz in the bias bench, and at the lock points of N = 14–18 in the osc bench | bias bench at ss (branch ring2): 12.94 × the local Kvco at band 34 (owed ≤ 10), not met; the osc bench's lock-point pushing not reached in this session's one osc run (ss -40 °C rscale 1.2) |
+| WL-4 | Band DAC mirror gates not filtered: its noise dominates the jitter | mirror gates filtered by 300 kΩ and 10 pF (53 kHz at tt, 83 kHz at the low R and C ends), bypassed for the first ≈ 100 ns by an internal power-on timer (RT·CT = 150 ns); PTAT output gate filtered by 1.5 MΩ and 2 pF with its own timer; `.noise` of both outputs in the bias bench | bias bench at ss (`signoff sim signoff/jarlo.toml bias --corner ss`, branch ring2): DAC output noise 9.66 pA/√Hz at 1 MHz and 6.71 at 10 MHz, PTAT 6.79 and 3.16 pA/√Hz, df/dI 12.09 GHz/mA at band 34 (tt: DAC 11.34 and 6.20, PTAT 9.08 and 3.18 pA/√Hz); bias settled to 0.1 % 82.4 ns (DAC) and 93.3 ns (PTAT) after VDD rises at ss, 52.8 and 58.3 ns at tt; the jitter share (owed ≤ 1.8 ps) needs the model bench's rerun on this design, not made |
+| WL-5 | The band reference follows the supply: pushing 15–54 × Kvco | threshold-referenced core current (Vgs(NR1)/RR, follower-closed loop), its copy a two-device PMOS stack; pushing at the band nearest 4 GHz in the bias bench, and at the lock points of N = 14–18 in the osc bench | bias bench (branch ring2): 5.03 × the local Kvco at band 21, tt (met), 12.94 × at band 34, ss (owed ≤ 10), not met; the osc bench's lock-point pushing not reached in this session's one osc run (ss -40 °C rscale 1.2) |
 | WL-6 | Unequal tap loads and a one-fin first stage cost quadrature | quad bench at ss, nominal run (no mismatch) with the prescaler on t0 and the counter's clock pins (INVx1_ASAP7_75t_R each) on t0 and t90 | met: systematic error 0.005° (spacings 89.995–90.003°, budget 1°). The divider and counter take their own tap buffers (`jarlo_tbuf` on all four ring nodes, t180 and t270 dummies), so every ring node carries one `jarlo_obuf` and one `jarlo_tbuf`; the first stage has 12 + 12 fingers. Open: the duty cycle of p0 is 67 % at ss (complementary coupling gave 51 % but 4.5° of quadrature), and the buffers move 4.0 GHz at ss from band 42 to band 61 (top band at VC_HI 4.10 GHz) (`signoff/pending`: obuf-duty, ring-buffer-speed). Branch ring2: the ring cell's pair cut to 24 rvt fingers of 12 fins and the band bias of the third pass at RR 4.3k: band 63 at ss 125 °C rscale 1.2 gives 4.938 GHz at V_M, at ss −40 °C rscale 1.2 5.054 GHz at VC_HI (bench/ring/ringsweep.tcl, single points, limited model); osc run of branch ring2 (24-finger rvt pair, third-pass band bias; signoff sim signoff/jarlo.toml osc --corner ss --at temp=-40 --at rscale=1.2): band 63 at VC_HI 5.054 GHz, overlap 60.2-66.8 % where measured; bands 1-6 gave no figure (slow start against the bench's rerun length); the quad bench was not rerun on this pair |
 | WL-7 | Detector reset pulse outside 40–60 ps at the temperature ends; `late` blind to 1.2 ns at ss | `jarlo_pfd` with its reset delay and `late` ramp locked to the reference period (switched capacitor C_sc into a diode, starved stages and detectors of the diode's kind); block bench `pfdblk` (the detector into the real pump), rows pfd_pulse_min, pfd_pulse_max, pfd_full_swing, pfd_paths, pfd_late at tt, ss, ff and −40/125 °C: `signoff sim -j 1 signoff/jarlo.toml pfdblk --corner C` | met at all six points (limited model): zero-error pulses (up, dn, upb, dnb) 45.5–50.5 ps at tt, 50.7–58.1 ps at ss, 42.8–48.7 ps at ff, full swing at the pump's gates; ref→up against fdiv→dn within 0.52 ps; `late` low after 0.5 ns and high after 1.2 ns errors, leads and lags (second review, case 3). The full detector bench at tt (`tclsh bench/pfd/pfd.tcl tt`, the pump as load): gain 1.001 ps/ps (0.997 within ±20 ps: no dead zone), static offset 0.77 ps, late's delay 0.83–0.91 ns, up/upb skew ≤ 6.7 ps. Doubled wire (`--at wire=2`): 58.5–67.4 ps at ss, 47.8–53.3 ps at ff: not met at ss (`signoff/pending`, wire2). Planted fault (CR 0.5 fF): 17.1 ps at ff 125 °C, caught by pfd_pulse_min. The model's spur and pump noise with these pulses: not built yet (the model bench) |
 | WL-10 | Gain trim at its top code at ss | `jarlo_cp` with a seventh trim bit (trim6, 64 units) and R_ref 35.8 kΩ (I_u 2.42 µA at tt); `rtl/jarlo_pkg.sv` TRIM_MIN 8, TRIM_MAX 127, TRIM_K_X16 1224; block bench `cpblk` (rows cp_bit_weight, cp_code_current, cp_updn_match, cp_compliance); the model bench prints the trim the logic computes (and the unclamped value) at every corner, temperature end, resistor end, ratio and selectable band | from the loop bench's N = 16 Kvco (0.515, 0.380, 0.663 GHz/V at tt, ss 125 °C, ff −40 °C) the package gives trims 59, 84 and 44, inside 37.75–97.25 (a quarter of the range from either end). Measured I_u 2.44 µA at tt, 1.92 at ss, 3.19–3.22 at ff (I_u·R_ref/VDD 0.1240–0.1253); bit weights within 0.26 LSB but 0.59 at ff 125 °C; current at codes 38/59/97 within 1.98 % of code·I_u; up/dn within 4.4 %. Compliance over VC_LO–VC_HI **not met** at 125 °C and at ff (5.07–6.69 %, the dn sink's headroom at VC_LO). Planted fault (bit 4 with 12 units): 3.6 LSB at tt, caught by cp_bit_weight. The trim at every corner, temperature, R end, ratio and band (the model bench): not built yet; model bench runs made before the seventh bit (6-bit trim, 16–63): not met: at tt the trims span 26–63 and reach the top code 63 at −40 °C rscale 1.2, N = 18 (unclamped 63 and 64); at ss they reach 63 at −40 °C rscale 0.8 (N = 17, 18), 125 °C rscale 0.8 (N = 18) and −40 °C rscale 1.2 (N = 15, 16) and, with the tap buffers, 125 °C rscale 1.2 (N = 15, 16: trims 61–63), where the bandwidth falls to 6.91 MHz (ss −40 °C rscale 0.8, N = 18); the lowest code used is 26 of 16–63. The trim range is being redesigned with the pump; after the seventh bit, model bench at tt 125 °C rscale 1.2 (`signoff sim signoff/jarlo.toml model --corner tt --at temp=125 --at rscale=1.2`): trims 69–100, bandwidth 9.90–10.24 MHz, one point (N = 18) within a quarter of the range of its top; ss not rerun |
