@@ -156,6 +156,15 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   point. The 24-finger rvt pair runs there (2.108 GHz) and at band 0, VC_LO, at -40 C (tt, ss, ff rscale
   1.2: 2.37, 2.48, 2.22 GHz). The start rests on that difference: a bound on the pair's least current is
   not built.
+- **Bands 1-6 gave no figure in the osc run at ss -40 C rscale 1.2** (branch ring2, `signoff sim
+  signoff/jarlo.toml osc --corner ss --at temp=-40 --at rscale=1.2`): the ring runs there (2.6-2.9 GHz from
+  crossings 5-31) but its first crossing comes about 3.8 ns after the kick, and the bench's rerun length
+  (42.5 periods at the frequency of crossings 5-10) has no room for it, so only 31-40 of the 41 crossings
+  fit. Open: the slow start of the low bands when cold (the latch holds the kicked state), and the osc
+  bench's rerun length (bench/osc/ring.tcl, another block's file).
+- **The bias bench aborted at ff** (band 48's operating point, Timestep too small): its ring decks had no
+  rshunt, which the osc bench's deck needs for the stacked latch's floating nodes. Fix: rshunt 100 Gohm as
+  there.
 
 ## Detector (xschem/jarlo_pfd; bench/pfd)
 - **Pulse width spread 1.9× over corners** with an inverter delay chain. The reset edge drives through a
