@@ -164,7 +164,8 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   bench's rerun length (bench/osc/ring.tcl, another block's file).
 - **The bias bench aborted at ff** (band 48's operating point, Timestep too small): its ring decks had no
   rshunt, which the osc bench's deck needs for the stacked latch's floating nodes. Fix: rshunt 100 Gohm as
-  there.
+  there. Rerun at ff, it stops at its band-48 probe: 78 steps a period at its 2.0 ps cap (near 6.4 GHz; the
+  cap was set for 6.2 GHz on the slower ring). Open: a cap for the probe that holds 80 steps at ff.
 
 ## Detector (xschem/jarlo_pfd; bench/pfd)
 - **Pulse width spread 1.9× over corners** with an inverter delay chain. The reset edge drives through a
