@@ -56,6 +56,16 @@ set ratios {14 15 16 17 18}
 set dvc 0.025        ;# half-span of the local Kvco at the lock point (V)
 set dvdd 0.010       ;# half-span of the supply pushing (V)
 ring::init $hdr $nl $root $dir $vdd $jobs
+# This bench's ring points (bench/osc/ring.tcl's defaults stay the drift bench's): the step cap tied to
+# each point's expected period, measured windows after a measured convergence, settling checked on every
+# point, and a ring that does not start counted, not failed (see the header).
+set ring::STEPS 240
+set ring::SPP_MIN 200
+set ring::SETTLE 6
+set ring::MEASURE 8
+set ring::SETTLE_TOL 0.02
+set ring::NONSTART 1
+set chk_ratio [expr {2.0 / 3.0}]   ;# the step check's second cap, as a fraction of the point's own
 
 proc fat {name} {
     if {![dict exists $::ring::results $name]} { return "" }
@@ -93,11 +103,14 @@ proc fest {b vn} {
         # log-linear through the two nearest, lowered by 0.5 % a code of distance (at most 15 %): the
         # band curve bends, and a run too short reruns
         lassign [lindex $near 0] d c1 f1; lassign [lindex $near 1] - c2 f2
-        return [expr {$f1 * pow($f2/$f1, double($b - $c1)/($c2 - $c1)) * (1.0 - min(0.15, 0.005*$d))}]
+        set fi [expr {$f1 * pow($f2/$f1, double($b - $c1)/($c2 - $c1))}]
+        return [list [expr {$fi * (1.0 - min(0.15, 0.005*$d))}] [expr {1.05 * $fi}]]
     }
-    if {[llength $near] == 1} { return [lindex $near 0 2] }
-    # nothing measured yet: a wide first guess (a run too short for it reruns at its measured frequency)
-    return [expr {1.6e9 + (4.6e9 - 1.6e9) * $b / 63.0}]
+    if {[llength $near] == 1} { set f1 [lindex $near 0 2]; return [list $f1 [expr {1.05 * $f1}]] }
+    # nothing measured yet: a wide first guess (a run too short for it reruns at its measured frequency);
+    # its step cap is made for 1.6 times the guess (every corner's end bands lie within 0.9-1.6 of it)
+    set g [expr {1.6e9 + (4.6e9 - 1.6e9) * $b / 63.0}]
+    return [list $g [expr {1.6 * $g}]]
 }
 
 # --- 1. end bands at the three window points --------------------------------------------------------------
@@ -105,7 +118,8 @@ set ends [lsort -integer -unique [list [lindex $bands 0] [lindex $bands end]]]
 set pts {}
 foreach b $ends {
     foreach {vn vc} [list lo $vlo mid $vm hi $vhi] {
-        lappend pts [ring::point [pname $b $vn] $b $vc -fest [fest $b $vn] -margin 0.85 -duty [expr {$vn eq "mid"}]]
+        lassign [fest $b $vn] fe fc
+        lappend pts [ring::point [pname $b $vn] $b $vc -fest $fe -fcap $fc -margin 0.85 -duty [expr {$vn eq "mid"}]]
     }
 }
 run_round $pts
@@ -127,9 +141,16 @@ foreach b [ring::bisect_order $bands] {
 run_round $pts
 fail_if_any
 set flo [fdict lo]; set fhi [fdict hi]
+# a point that neither ran nor is counted as a ring that did not start is a bench fault
+proc ran_or_still {name} { return [expr {[dict exists $::ring::results $name] || [dict exists $::ring::nonstart $name]}] }
 foreach b $bands {
-    if {![dict exists $flo $b] || ![dict exists $fhi $b]} { puts stderr "osc: band $b not measured at the window ends"; exit 1 }
+    foreach vn {lo hi} {
+        if {![ran_or_still [pname $b $vn]]} { puts stderr "osc: band $b not measured at VC_[string toupper $vn]"; exit 1 }
+    }
 }
+# bands with both window ends measured (the V_M bounds and the window slope stand on them)
+proc both_ends {b} { return [expr {[dict exists $::flo $b] && [dict exists $::fhi $b]}] }
+proc still_at {b vn} { return [dict exists $::ring::nonstart [pname $b $vn]] }
 
 # --- 3 and 4. V_M points, step check, lock points --------------------------------------------------------
 # estimate of f(b, V_M): the window ends weighted as on the nearest band measured at all three points
@@ -138,6 +159,7 @@ proc fmid_est {b} {
     set fm [fdict mid]
     set best {}
     dict for {c f} $fm {
+        if {![both_ends $c]} { continue }
         set d [expr {abs($c - $b)}]
         if {$best eq {} || $d < [lindex $best 0]} {
             set best [list $d [expr {($f - [dict get $flo $c]) / ([dict get $fhi $c] - [dict get $flo $c])}]]
@@ -146,24 +168,43 @@ proc fmid_est {b} {
     set w [expr {$best eq {} ? 0.5 : [lindex $best 1]}]
     return [expr {[dict get $flo $b] + $w * ([dict get $fhi $b] - [dict get $flo $b])}]
 }
+# the tuning slope of a band over the window (Hz/V), from its two ends, or from V_M and the end that ran
 proc band_window_slope {b} {
-    global flo fhi vlo vhi
-    return [expr {([dict get $fhi $b] - [dict get $flo $b]) / ($vhi - $vlo)}]
+    global flo fhi vlo vhi vm
+    if {[both_ends $b]} { return [expr {([dict get $fhi $b] - [dict get $flo $b]) / ($vhi - $vlo)}] }
+    set fmb [fat [pname $b mid]]
+    if {$fmb ne "" && [dict exists $fhi $b]} { return [expr {([dict get $fhi $b] - $fmb) / ($vhi - $vm)}] }
+    if {$fmb ne "" && [dict exists $flo $b]} { return [expr {($fmb - [dict get $flo $b]) / ($vm - $vlo)}] }
+    return ""
+}
+# codes to run at V_M for the cal_range rows: ring::mid_candidates over the bands with both window ends,
+# and every band that lacks one (nothing bounds its V_M value), unless it was run at V_M already
+proc mid_want {} {
+    global bands flo fhi
+    set fm [fdict mid]
+    set lo2 [dict create]; set hi2 [dict create]
+    foreach b $bands { if {[both_ends $b]} { dict set lo2 $b [dict get $flo $b]; dict set hi2 $b [dict get $fhi $b] } }
+    set want {}
+    foreach b [ring::mid_candidates $fm $lo2 $hi2] { if {![still_at $b mid]} { lappend want $b } }
+    foreach b $bands { if {![both_ends $b] && ![ran_or_still [pname $b mid]]} { lappend want $b } }
+    return [lsort -integer -unique $want]
 }
 
 # the fastest window point, for the step check
 set fastest {}
 dict for {b f} $fhi { if {$fastest eq {} || $f > [lindex $fastest 1]} { set fastest [list $b $f] } }
 set chk_band [lindex $fastest 0]
-set chk_cap [expr {$ring::CAP * 2.0 / 3.0}]
 
 set nband [dict create]    ;# ratio -> band
+set lockvc [dict create]   ;# ratio -> lock point vc
 set lockdone 0
 set extra_done 0
 for {set round 0} {$round < 8} {incr round} {
     set fm [fdict mid]
+    # codes for band search: measured at V_M, or estimated where both window ends ran; a code whose ring
+    # did not start at V_M is no code to lock on
     set est [dict create]
-    foreach b $bands { if {![dict exists $fm $b]} { dict set est $b [fmid_est $b] } }
+    foreach b $bands { if {![dict exists $fm $b] && ![still_at $b mid] && [both_ends $b]} { dict set est $b [fmid_est $b] } }
     set want {}
     foreach N $ratios {
         if {[dict exists $nband $N]} { continue }
@@ -171,16 +212,19 @@ for {set round 0} {$round < 8} {incr round} {
         set band [ring::nearest_band $fm $est [expr {$N * $fref}] w]
         if {$band ne ""} { dict set nband $N $band } else { lappend want {*}$w }
     }
-    lappend want {*}[ring::mid_candidates $fm $flo $fhi]
+    lappend want {*}[mid_want]
     set want [lsort -integer -unique $want]
     set pts {}
     foreach b $want {
         if {$b ni $bands} { puts stderr "osc: band $b is needed at V_M but not in OSC_BANDS"; exit 3 }
-        lappend pts [ring::point [pname $b mid] $b $vm -fest [dict get $est $b] -margin 0.92 -duty 1]
+        set e [expr {[dict exists $est $b] ? [dict get $est $b] : [lindex [fest $b mid] 0]}]
+        lappend pts [ring::point [pname $b mid] $b $vm -fest $e -fcap [expr {1.05*$e}] -margin 0.92 -duty 1]
     }
     if {!$extra_done} {
-        # two caps on the fastest window point (printed: the largest step error of the run)
-        lappend pts [ring::point chk_[pname $chk_band hi] $chk_band $vhi -fest [dict get $fhi $chk_band] -cap $chk_cap]
+        # two caps on the fastest window point (printed: the step check where the ring is fastest)
+        set pf [dict get $ring::results [pname $chk_band hi]]
+        lappend pts [ring::point chk_[pname $chk_band hi] $chk_band $vhi -fest [dict get $pf f] \
+                         -cap [expr {$chk_ratio * [dict get $pf cap]}]]
         set extra_done 1
     }
     if {!$lockdone && [dict size $nband] == [llength $ratios]} {
@@ -189,33 +233,44 @@ for {set round 0} {$round < 8} {incr round} {
             set b [dict get $nband $N]
             set target [expr {$N * $fref}]
             set kw [band_window_slope $b]
+            if {$kw eq "" || $kw <= 0} {
+                puts stderr "osc: band $b (N = $N) has no tuning slope from the points that ran: no lock point"
+                continue
+            }
             set vl [expr {$vm + ($target - [fat [pname $b mid]]) / $kw}]
             set vl [expr {min($vhi - $dvc, max($vlo + $dvc, $vl))}]
             dict set lockvc $N $vl
-            lappend pts [ring::point n${N}_km $b [expr {$vl - $dvc}] -fest [expr {$target - $kw*$dvc}] -margin 0.93]
-            lappend pts [ring::point n${N}_kp $b [expr {$vl + $dvc}] -fest [expr {$target + $kw*$dvc}] -margin 0.93]
-            lappend pts [ring::point n${N}_sm $b $vl -dvdd [expr {-$dvdd}] -fest $target -margin 0.88]
-            lappend pts [ring::point n${N}_sp $b $vl -dvdd $dvdd -fest $target -margin 0.88]
+            foreach {nm v fe mg dv} [list n${N}_km [expr {$vl - $dvc}] [expr {$target - $kw*$dvc}] 0.93 0 \
+                                        n${N}_kp [expr {$vl + $dvc}] [expr {$target + $kw*$dvc}] 0.93 0 \
+                                        n${N}_sm $vl $target 0.88 [expr {-$dvdd}] \
+                                        n${N}_sp $vl $target 0.88 $dvdd] {
+                lappend pts [ring::point $nm $b $v -dvdd $dv -fest $fe -fcap [expr {1.05*$fe}] -margin $mg]
+            }
         }
         set b16 [dict get $nband 16]
-        # the bench's own check of two caps: N = 16's band at V_M
-        lappend pts [ring::point chk_[pname $b16 mid] $b16 $vm -fest [fat [pname $b16 mid]] -cap $chk_cap]
-        lappend pts [ring::point [pname $b16 a] $b16 $va -fest [fmid_est $b16] -margin 0.9]
-        lappend pts [ring::point [pname $b16 b] $b16 $vb -fest [fmid_est $b16] -margin 0.9]
+        # the bench's own check of two caps: N = 16's band at V_M, at 2/3 of that point's own cap
+        set p16 [dict get $ring::results [pname $b16 mid]]
+        lappend pts [ring::point chk_[pname $b16 mid] $b16 $vm -fest [dict get $p16 f] -cap [expr {$chk_ratio * [dict get $p16 cap]}]]
+        set e16 [fat [pname $b16 mid]]
+        lappend pts [ring::point [pname $b16 a] $b16 $va -fest [expr {0.9*$e16}] -fcap $e16 -margin 0.9]
+        lappend pts [ring::point [pname $b16 b] $b16 $vb -fest $e16 -fcap [expr {1.1*$e16}] -margin 0.9]
         set lockdone 1
     }
     if {![llength $pts]} { break }
     run_round $pts
     fail_if_any
 }
-if {!$lockdone || [llength [ring::mid_candidates [fdict mid] $flo $fhi]]} {
+if {!$lockdone || [llength [mid_want]]} {
     puts stderr "osc: the V_M points were not decided in 8 rounds"; exit 1
 }
 
 # --- figures -------------------------------------------------------------------------------------------
+# Every figure is over the points that ran; a point whose ring did not start is counted in osc_nonstart
+# (a row of its own, max 0) and can only move a figure towards failing (see the header).
 set fm [fdict mid]
 # f rises with vc in every band measured at all three points (the V_M bounds above stand on it)
 dict for {b f} $fm {
+    if {![both_ends $b]} { continue }
     if {!([dict get $flo $b] < $f && $f < [dict get $fhi $b])} {
         puts stderr "osc: band $b does not rise across the window: [dict get $flo $b] $f [dict get $fhi $b]"; exit 1
     }
@@ -230,78 +285,112 @@ foreach name [lsort -dictionary [dict keys $res]] {
         [dict get $p dvdd] [expr {[dict get $p cap]*1e12}] [dict get $p f] [dict get $p spp] \
         [expr {[dict get $p power]*1e3}] [dict get $p settle_pct]]
 }
+# points whose ring did not start: in the table with no frequency
+foreach name [lsort -dictionary [dict keys $ring::nonstart]] {
+    set p [dict get $ring::nonstart $name]
+    puts $csv [format "%s,nonstart,%d,%.5f,%.4f,%.4f,,,," $name [dict get $p band] [dict get $p vc] [dict get $p dvdd] \
+        [expr {[dict get $p cap]*1e12}]]
+}
 close $csv
 
 proc ghz {x} { return [format %.4f [expr {$x/1e9}]] }
-puts "f_low_ghz = [ghz [tcl::mathfunc::min {*}[dict values $flo]]]"
-puts "f_high_ghz = [ghz [tcl::mathfunc::max {*}[dict values $fhi]]]"
-puts "f_low_mid_ghz = [ghz [tcl::mathfunc::min {*}[dict values $fm]]]"
-puts "f_high_mid_ghz = [ghz [tcl::mathfunc::max {*}[dict values $fm]]]"
-lassign [ring::overlap $flo $fhi] ov ovb
+set nns [dict size $ring::nonstart]
+puts "osc_nonstart = $nns"
+foreach name [lsort -dictionary [dict keys $ring::nonstart]] {
+    puts stderr "osc: the ring did not start: [dict get $ring::nonstart $name why]"
+}
+if {[dict size $flo]} { puts "f_low_ghz = [ghz [tcl::mathfunc::min {*}[dict values $flo]]]" }
+if {[dict size $fhi]} { puts "f_high_ghz = [ghz [tcl::mathfunc::max {*}[dict values $fhi]]]" }
+if {[dict size $fm]} {
+    puts "f_low_mid_ghz = [ghz [tcl::mathfunc::min {*}[dict values $fm]]]"
+    puts "f_high_mid_ghz = [ghz [tcl::mathfunc::max {*}[dict values $fm]]]"
+}
+lassign [ring::overlap $flo $fhi $bands] ov ovb
 puts [format "overlap_pct = %.2f" $ov]
 puts "worst_overlap_band = $ovb"
 puts "bands_at_vm = [llength [dict keys $fm]]"
 # the bench's own check of two step caps (design review WL-2) on N = 16's band at V_M, and the same on the
-# fastest window point; trap's error goes as the step squared, so the error left at the bench's cap is
-# about d / (1 - (2/3)^2) = 1.8 d
+# fastest window point; trap's error goes as the step squared, so the error left at a point's cap is
+# about d / (1 - (2/3)^2) = 1.8 d. Every point has the same cap-steps a period (its expected period /
+# STEPS), so the check speaks for the same step in every band.
 set b16 [dict get $nband 16]
 foreach {tag b vn} [list "" $b16 mid _fastest $chk_band hi] {
     set f1 [fat [pname $b $vn]]; set f2 [fat chk_[pname $b $vn]]
+    if {$f1 eq "" || $f2 eq ""} { puts stderr "osc: step check$tag: a point did not run (no figure)"; continue }
+    set p1 [dict get $res [pname $b $vn]]
     set d [expr {100.0 * abs($f1 - $f2) / $f2}]
     puts [format "step_check%s_pct = %.4f" $tag $d]
     puts "step_check${tag}_band = $b"
     puts [format "step_check%s_f_ghz = %.5f" $tag [expr {$f1/1e9}]]
-    puts [format "step_check%s_steps_per_period = %.1f" $tag [expr {1.0/($f1*$ring::CAP)}]]
-    puts [format "step_error%s_est_pct = %.4f" $tag [expr {1.8 * $d}]]
+    puts [format "step_check%s_cap_ps = %.4f" $tag [expr {[dict get $p1 cap]*1e12}]]
+    puts [format "step_check%s_steps_per_period = %.1f" $tag [dict get $p1 capsteps]]
+    puts [format "step_error%s_est_pct = %.4f" $tag [expr {$d / (1.0 - $chk_ratio*$chk_ratio)}]]
 }
-puts [format "step_cap_ps = %.4f" [expr {$ring::CAP*1e12}]]
-puts [format "step_check_fine_cap_ps = %.4f" [expr {$chk_cap*1e12}]]
 # steps a period and settling over every point
-set spp {}; set cs {}; set st {}
-dict for {name p} $res { lappend spp [dict get $p spp]; lappend cs [dict get $p capsteps]; lappend st [expr {abs([dict get $p settle_pct])}] }
+set spp {}; set cs {}; set st {}; set caps {}
+dict for {name p} $res {
+    lappend spp [dict get $p spp]; lappend cs [dict get $p capsteps]; lappend st [expr {abs([dict get $p settle_pct])}]
+    lappend caps [dict get $p cap]
+}
+puts [format "step_cap_min_ps = %.4f" [expr {[tcl::mathfunc::min {*}$caps]*1e12}]]
+puts [format "step_cap_max_ps = %.4f" [expr {[tcl::mathfunc::max {*}$caps]*1e12}]]
 puts [format "steps_per_period_min = %.1f" [tcl::mathfunc::min {*}$spp]]
 puts [format "cap_steps_per_period_min = %.1f" [tcl::mathfunc::min {*}$cs]]
+puts [format "cap_steps_per_period_max = %.1f" [tcl::mathfunc::max {*}$cs]]
 puts [format "settle_diff_max_pct = %.4f" [tcl::mathfunc::max {*}$st]]
-# window slope over the bands
+# window slope over the bands with both ends
 set kv {}
-foreach b $bands { lappend kv [expr {[band_window_slope $b]/1e9}] }
+foreach b $bands { if {[both_ends $b]} { lappend kv [expr {[band_window_slope $b]/1e9}] } }
 puts [format "kvco_window_min_ghz_per_v = %.4f" [tcl::mathfunc::min {*}$kv]]
 puts [format "kvco_window_max_ghz_per_v = %.4f" [tcl::mathfunc::max {*}$kv]]
-# each ratio: band, lock point, Kvco there, supply pushing there, their ratio (design review WL-5)
+# each ratio: band, lock point, Kvco there, supply pushing there, their ratio (design review WL-5); the
+# worst ratio is printed only when all five ratios have their four points
 set pr {}
 foreach N $ratios {
     set b [dict get $nband $N]
+    puts "band_n$N = $b"
+    puts [format "f_band_vm_n%d_ghz = %.4f" $N [expr {[fat [pname $b mid]]/1e9}]]
+    set miss {}
+    foreach s {km kp sm sp} { if {[fat n${N}_$s] eq ""} { lappend miss n${N}_$s } }
+    if {![dict exists $lockvc $N] || [llength $miss]} { puts stderr "osc: N = $N: no lock point or a point did not run ($miss)"; continue }
     set kvco [expr {([fat n${N}_kp] - [fat n${N}_km]) / (2.0*$dvc)}]
     set push [expr {([fat n${N}_sp] - [fat n${N}_sm]) / (2.0*$dvdd)}]
     if {$kvco <= 0} { puts stderr "osc: Kvco at N = $N's lock point is not positive"; exit 1 }
     set r [expr {abs($push) / $kvco}]
     lappend pr $r
-    puts "band_n$N = $b"
-    puts [format "f_band_vm_n%d_ghz = %.4f" $N [expr {[fat [pname $b mid]]/1e9}]]
     puts [format "vc_lock_n%d_v = %.4f" $N [dict get $lockvc $N]]
     puts [format "kvco_n%d_ghz_per_v = %.4f" $N [expr {$kvco/1e9}]]
     puts [format "pushing_n%d_ghz_per_v = %.4f" $N [expr {$push/1e9}]]
     puts [format "pushing_ratio_n%d = %.3f" $N $r]
 }
-puts [format "pushing_ratio = %.3f" [tcl::mathfunc::max {*}$pr]]
-# N = 16's band: the V_A-V_B secant (what the gain trim measures) against the local Kvco at the lock point
-set b16 [dict get $nband 16]
-set sec [expr {([fat [pname $b16 b]] - [fat [pname $b16 a]]) / ($vb - $va)}]
-set k16 [expr {([fat n16_kp] - [fat n16_km]) / (2.0*$dvc)}]
-puts [format "kvco_secant_n16_ghz_per_v = %.4f" [expr {$sec/1e9}]]
-puts [format "kvco_lock_vs_secant_n16_pct = %.2f" [expr {100.0*($k16/$sec - 1.0)}]]
-# local slope across V_A..V_B in three pieces (V_A to vc_L - 25 mV, the lock point, vc_L + 25 mV to V_B)
-# against the secant (design review DR-6: within 8 %)
-set vl16 [dict get $lockvc 16]
-set segs [list [list $va [fat [pname $b16 a]] [expr {$vl16 - $dvc}] [fat n16_km]] \
-               [list [expr {$vl16 - $dvc}] [fat n16_km] [expr {$vl16 + $dvc}] [fat n16_kp]] \
-               [list [expr {$vl16 + $dvc}] [fat n16_kp] $vb [fat [pname $b16 b]]]]
-set serr {}
-foreach sg $segs {
-    lassign $sg x0 y0 x1 y1
-    if {$x1 - $x0 > 0.005} { lappend serr [expr {100.0 * abs(($y1 - $y0) / ($x1 - $x0) / $sec - 1.0)}] }
+if {[llength $pr] == [llength $ratios]} {
+    puts [format "pushing_ratio = %.3f" [tcl::mathfunc::max {*}$pr]]
+} else {
+    puts stderr "osc: pushing_ratio not printed: [expr {[llength $ratios] - [llength $pr]}] ratios lack a point"
 }
-puts [format "kvco_slope_error_n16_max_pct = %.2f" [tcl::mathfunc::max {*}$serr]]
+# N = 16's band: the V_A-V_B secant (what the gain trim measures) against the local Kvco at the lock point
+set have16 1
+foreach n [list [pname $b16 a] [pname $b16 b] n16_km n16_kp] { if {[fat $n] eq ""} { set have16 0 } }
+if {$have16 && [dict exists $lockvc 16]} {
+    set sec [expr {([fat [pname $b16 b]] - [fat [pname $b16 a]]) / ($vb - $va)}]
+    set k16 [expr {([fat n16_kp] - [fat n16_km]) / (2.0*$dvc)}]
+    puts [format "kvco_secant_n16_ghz_per_v = %.4f" [expr {$sec/1e9}]]
+    puts [format "kvco_lock_vs_secant_n16_pct = %.2f" [expr {100.0*($k16/$sec - 1.0)}]]
+    # local slope across V_A..V_B in three pieces (V_A to vc_L - 25 mV, the lock point, vc_L + 25 mV to V_B)
+    # against the secant (design review DR-6: within 8 %)
+    set vl16 [dict get $lockvc 16]
+    set segs [list [list $va [fat [pname $b16 a]] [expr {$vl16 - $dvc}] [fat n16_km]] \
+                   [list [expr {$vl16 - $dvc}] [fat n16_km] [expr {$vl16 + $dvc}] [fat n16_kp]] \
+                   [list [expr {$vl16 + $dvc}] [fat n16_kp] $vb [fat [pname $b16 b]]]]
+    set serr {}
+    foreach sg $segs {
+        lassign $sg x0 y0 x1 y1
+        if {$x1 - $x0 > 0.005} { lappend serr [expr {100.0 * abs(($y1 - $y0) / ($x1 - $x0) / $sec - 1.0)}] }
+    }
+    puts [format "kvco_slope_error_n16_max_pct = %.2f" [tcl::mathfunc::max {*}$serr]]
+} else {
+    puts stderr "osc: N = 16's V_A, V_B or lock points did not all run: no secant figures"
+}
 # duty cycle of the four outputs at N = 16's band, V_M (design review WL-6)
 set p16 [dict get $res [pname $b16 mid]]
 foreach n {p0 p90 p180 p270} { puts [format "duty_%s_pct = %.2f" $n [dict get $p16 duty_$n]] }

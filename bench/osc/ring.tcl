@@ -15,9 +15,15 @@
 # Usage: source this file after bench/lib/jarlo.tcl, ring::init, then ring::point and ring::run.
 
 namespace eval ring {
-    variable CAP 1.5e-12       ;# step cap of every point (s): a constant
-    variable SPP_MIN 80        ;# cap-steps a period at least (design review WL-2)
-    variable MARGIN 0.975      ;# run 42.5 expected periods at this fraction of the expected frequency
+    variable CAP 1.5e-12       ;# step cap of every point (s) when STEPS is 0: a constant
+    variable STEPS 0           ;# > 0: a point's cap is its expected period / STEPS (set at launch, from the
+                               ;# estimate made before the run, never from the run's own period)
+    variable SPP_MIN 80        ;# cap-steps a period at least (design review WL-2); a bench may ask more
+    variable SETTLE 20         ;# periods of settling before the measured ones (a point's -settle)
+    variable MEASURE 20        ;# measured periods (even; a point's -measure)
+    variable SETTLE_TOL 0      ;# > 0: |settle_pct| above this (%) reruns the point with 3 x the settling
+    variable NONSTART 0        ;# 1: a point whose ring does not start is counted (ring::nonstart), not failed
+    variable MARGIN 0.975      ;# run the expected periods (+ 2.5) at this fraction of the expected frequency
     variable TRIES 3           ;# runs of a point at most
     variable RSHUNT 1e11       ;# the deck's rshunt (ohm): see bench/osc/osc.sp.in
     variable cfg [dict create]
@@ -27,6 +33,7 @@ namespace eval ring {
     variable out
     variable stats [dict create runs 0 sim_s 0.0 retries 0 tran_cpu_s 0.0 tran_points 0 tran_iter 0]
     variable results [dict create]   ;# every measured point of the run: name -> point and figures
+    variable nonstart [dict create]  ;# points whose ring did not start (NONSTART 1): name -> point
     variable estimator ""            ;# command that returns the expected f of a point whose -fest is auto
 }
 
@@ -42,48 +49,81 @@ proc ring::init {hdr nl root dir vdd jobs} {
 
 # A point: name (unique in the run folder), band 0..63, vc (V). Options: -dvdd (supply offset, V; the
 # lane driver's loads keep the nominal supply), -temp (Celsius, overrides the header's .temp; "" keeps
-# it), -cap (step cap, s), -fest (expected frequency, Hz, sets the run length; "auto": ask
-# ring::estimator at launch), -margin, -duty (1: also the duty cycle of all four outputs).
+# it), -cap (step cap, s; "auto": the expected period / ring::STEPS at launch), -fest (expected
+# frequency, Hz, sets the run length; "auto": ask ring::estimator at launch), -fcap (the frequency that
+# an auto cap is made for; "" : -fest), -margin, -duty (1: also the duty cycle of all four outputs),
+# -settle and -measure (periods).
 proc ring::point {name band vc args} {
-    variable CAP; variable MARGIN
-    set p [dict create name $name band $band vc $vc dvdd 0.0 temp "" cap $CAP fest 3e9 margin $MARGIN \
-               duty 0 stretch 1.0]
+    variable CAP; variable MARGIN; variable STEPS; variable SETTLE; variable MEASURE
+    set p [dict create name $name band $band vc $vc dvdd 0.0 temp "" cap [expr {$STEPS > 0 ? "auto" : $CAP}] \
+               fest 3e9 fcap "" margin $MARGIN duty 0 stretch 1.0 settle $SETTLE measure $MEASURE]
     foreach {k v} $args {
         set k [string trimleft $k -]
         if {![dict exists $p $k]} { error "ring::point: unknown option -$k" }
         dict set p $k $v
     }
     if {$band < 0 || $band > 63 || $band != int($band)} { error "ring::point: band $band is not a code 0..63" }
+    set s [dict get $p settle]; set m [dict get $p measure]
+    if {$s != int($s) || $s < 2 || $m != int($m) || $m < 2 || $m % 2} {
+        error "ring::point: settle $s (2 or more) and measure $m (even, 2 or more) must be whole periods"
+    }
     return $p
 }
 
-# The .control lines that run the transient and measure: crossing times osc_t5 ... osc_t41 of p0 at vh,
-# the time points between osc_t21 and osc_t41 (osc_npts), the supply current's mean over the same
-# periods (osc_iavg, source `supply`), the temperature probe's voltage (osc_vtp, when `probe`), and for
-# each output in `duty_nodes` its duty cycle in percent over its own rising crossings 21 to 41
-# (osc_duty_NODE). Every result is a vector named osc_*, which ngspice prints as `osc_NAME = value`.
-proc ring::meas_block {tstop cap vh {supply vdd} {probe 1} {duty_nodes {}}} {
+# The rising crossings of p0 that a point measures: e1, e2 (early, for a rerun's estimate), a (first
+# measured), m (middle), b (last): periods a..b are measured, a..m against m..b is the settling check.
+# 20 + 20 periods give 5 10 21 31 41.
+proc ring::crossings {p} {
+    set s [dict get $p settle]; set m [dict get $p measure]
+    set a [expr {$s + 1}]
+    if {$s >= 10} { set e1 5; set e2 10 } else { set e1 2; set e2 $a }
+    return [dict create e1 $e1 e2 $e2 a $a m [expr {$a + $m/2}] b [expr {$a + $m}]]
+}
+
+# The step cap of a point (s): its -cap, or, when -cap is auto, 1 / (ring::STEPS x its -fcap, or its
+# -fest when it has no -fcap): the expected period / STEPS.
+proc ring::cap_of {p} {
+    variable STEPS
+    set c [dict get $p cap]
+    if {$c ne "auto"} { return $c }
+    if {$STEPS <= 0} { error "ring::cap_of: cap auto needs ring::STEPS > 0" }
+    set f [expr {[dict get $p fcap] ne "" ? [dict get $p fcap] : [dict get $p fest]}]
+    if {![string is double -strict $f] || $f <= 0} { error "ring::cap_of: no expected frequency ($f)" }
+    return [expr {1.0 / ($f * $STEPS)}]
+}
+
+# The .control lines that run the transient and measure: crossing times osc_tK of p0 at vh for the
+# crossings K of `xs` (ring::crossings: e1 e2 a m b; 5 10 21 31 41 by default), the time points between
+# osc_tA and osc_tB (osc_npts), the supply current's mean over the same periods (osc_iavg, source
+# `supply`), the temperature probe's voltage (osc_vtp, when `probe`), for each output in `duty_nodes` its
+# duty cycle in percent over its own rising crossings A to B (osc_duty_NODE), and with `pp` the
+# peak-to-peak swing of p0 over the run's second half (osc_pp, to tell a ring that did not start). Every
+# result is a vector named osc_*, which ngspice prints as `osc_NAME = value`.
+proc ring::meas_block {tstop cap vh {supply vdd} {probe 1} {duty_nodes {}} {xs {}} {pp 0}} {
+    if {$xs eq {}} { set xs [dict create e1 5 e2 10 a 21 m 31 b 41] }
+    set ka [dict get $xs a]; set kb [dict get $xs b]
     set l {}
     lappend l [format "tran 1p %.6gn 0 %.6gp" [expr {$tstop*1e9}] [expr {$cap*1e12}]]
-    foreach k {5 10 21 31 41} {
+    if {$pp} { lappend l [format "meas tran osc_pp pp v(p0) from=%.6gn to=%.6gn" [expr {0.5*$tstop*1e9}] [expr {$tstop*1e9}]] }
+    foreach k [lsort -integer -unique [dict values $xs]] {
         lappend l "meas tran osc_t$k when v(p0)=$vh rise=$k"
     }
-    lappend l "let osc_npts = mean((time ge osc_t21) * (time le osc_t41)) * length(time)"
+    lappend l "let osc_npts = mean((time ge osc_t$ka) * (time le osc_t$kb)) * length(time)"
     lappend l "print osc_npts"
-    lappend l "meas tran osc_iavg avg i($supply) from=\$&osc_t21 to=\$&osc_t41"
-    if {$probe} { lappend l "meas tran osc_vtp avg v(ntp) from=\$&osc_t21 to=\$&osc_t41" }
+    lappend l "meas tran osc_iavg avg i($supply) from=\$&osc_t$ka to=\$&osc_t$kb"
+    if {$probe} { lappend l "meas tran osc_vtp avg v(ntp) from=\$&osc_t$ka to=\$&osc_t$kb" }
     foreach n $duty_nodes {
-        lappend l "meas tran dut_r21 when v($n)=$vh rise=21"
-        lappend l "meas tran dut_r41 when v($n)=$vh rise=41"
-        lappend l "let dut_k = 21"
+        lappend l "meas tran dut_ra when v($n)=$vh rise=$ka"
+        lappend l "meas tran dut_rb when v($n)=$vh rise=$kb"
+        lappend l "let dut_k = $ka"
         lappend l "let dut_sum = 0"
-        lappend l "while dut_k < 41"
+        lappend l "while dut_k < $kb"
         lappend l "  meas tran dut_r when v($n)=$vh rise=\$&dut_k"
         lappend l "  meas tran dut_f when v($n)=$vh fall=1 td=\$&dut_r"
         lappend l "  let dut_sum = dut_sum + dut_f - dut_r"
         lappend l "  let dut_k = dut_k + 1"
         lappend l "end"
-        lappend l "let osc_duty_$n = 100 * dut_sum / (dut_r41 - dut_r21)"
+        lappend l "let osc_duty_$n = 100 * dut_sum / (dut_rb - dut_ra)"
         lappend l "print osc_duty_$n"
     }
     # the transient's own cost (CPU s, time points, Newton iterations), for the bench's run-time figures
@@ -91,10 +131,12 @@ proc ring::meas_block {tstop cap vh {supply vdd} {probe 1} {duty_nodes {}}} {
     return [join $l \n]
 }
 
-# Run length of a point: 42.5 expected periods at margin x the expected frequency (41 rising crossings
-# are needed; the first comes within a period of the kick), times the point's stretch.
+# Run length of a point: settle + measure + 2.5 expected periods at margin x the expected frequency (the
+# last measured crossing is settle + measure + 1; the first comes within a period of the kick), times the
+# point's stretch (42.5 periods with 20 + 20).
 proc ring::tstop_of {p} {
-    return [expr {[dict get $p stretch] * 42.5 / ([dict get $p margin] * [dict get $p fest])}]
+    set n [expr {[dict get $p settle] + [dict get $p measure] + 2.5}]
+    return [expr {[dict get $p stretch] * $n / ([dict get $p margin] * [dict get $p fest])}]
 }
 
 proc ring::write_deck {p} {
@@ -110,7 +152,8 @@ proc ring::write_deck {p} {
     set temp [dict get $p temp]
     set tline [expr {$temp eq "" ? "* temperature: the header's" : ".temp $temp"}]
     set duty [expr {[dict get $p duty] ? {p0 p90 p180 p270} : {}}]
-    set ctl [ring::meas_block [ring::tstop_of $p] [dict get $p cap] [format %.6g [expr {0.5*$vdd}]] vdd 1 $duty]
+    set ctl [ring::meas_block [ring::tstop_of $p] [dict get $p cap] [format %.6g [expr {0.5*$vdd}]] vdd 1 $duty \
+                 [ring::crossings $p] $::ring::NONSTART]
     set text [string map [list @NAME@ $name @HEADER@ [dict get $cfg hdr] @NETLIST@ [dict get $cfg nl] \
         @RING@ [file join [dict get $cfg root] spice jarlo_ring.sp] @TEMP@ $tline \
         @BAND@ $band @VC@ [format %.6g [dict get $p vc]] @DVDD@ [format %.6g [dict get $p dvdd]] \
@@ -152,24 +195,38 @@ proc ring::parse_log {text} {
 }
 
 # Figures of one point from its values: f (Hz), spp (time points a period over the measured periods),
-# cap-steps a period, settle_pct (the mean period of periods 21-30 against 31-40, a settling check),
-# power (W, the ring's supply), temp_c (from the probe resistor, tc1 = 1e-3 per K about TNOM).
-# Returns {ok FIGS} or {short WHY} (too few periods: rerun longer) or {coarse WHY} or {hard WHY}.
+# cap-steps a period, settle_pct (the mean period of the first half of the measured periods against the
+# second half, a settling check), power (W, the ring's supply), temp_c (from the probe resistor, tc1 =
+# 1e-3 per K about TNOM). Returns {ok FIGS} or {short WHY} (too few periods: rerun longer) or {still WHY}
+# (ring::NONSTART and fewer than e1 rising crossings: the ring may not have started) or {unsettled WHY}
+# (ring::SETTLE_TOL) or {coarse WHY} or {hard WHY}.
 proc ring::figures {p vals vdd} {
-    variable SPP_MIN
-    foreach k {t21 t31 t41 npts iavg} {
+    variable SPP_MIN; variable NONSTART; variable SETTLE_TOL
+    set xs [ring::crossings $p]
+    set ka [dict get $xs a]; set km [dict get $xs m]; set kb [dict get $xs b]
+    if {$NONSTART && ![dict exists $vals t[dict get $xs e1]]} {
+        set sw [expr {[dict exists $vals pp] ? [format "%.4g V" [dict get $vals pp]] : "unknown"}]
+        return [list still "fewer than [dict get $xs e1] rising crossings of p0 in [format %.4g [expr {[ring::tstop_of $p]*1e9}]] ns (swing of p0 over the second half $sw)"]
+    }
+    foreach k [list t$ka t$km t$kb npts iavg] {
         if {![dict exists $vals $k]} {
             return [list short "no osc_$k (too few periods in [format %.4g [expr {[ring::tstop_of $p]*1e9}]] ns)"]
         }
     }
-    set t21 [dict get $vals t21]; set t31 [dict get $vals t31]; set t41 [dict get $vals t41]
-    if {!($t21 < $t31 && $t31 < $t41)} { return [list hard "crossings out of order: $t21 $t31 $t41"] }
-    set per [expr {($t41 - $t21) / 20.0}]
+    set ta [dict get $vals t$ka]; set tm [dict get $vals t$km]; set tb [dict get $vals t$kb]
+    if {!($ta < $tm && $tm < $tb)} { return [list hard "crossings out of order: $ta $tm $tb"] }
+    set nm [dict get $p measure]
+    set per [expr {($tb - $ta) / double($nm)}]
     set f [expr {1.0 / $per}]
-    set capsteps [expr {$per / [dict get $p cap]}]
+    set cap [dict get $p cap]
+    if {![string is double -strict $cap]} { return [list hard "step cap '$cap' is not a number"] }
+    set capsteps [expr {$per / $cap}]
     if {$capsteps < $SPP_MIN} { return [list coarse [format "%.1f cap-steps a period (< %d)" $capsteps $SPP_MIN]] }
-    set settle [expr {100.0 * (($t31 - $t21) - ($t41 - $t31)) / ($t41 - $t31)}]
-    set figs [dict create f $f period $per spp [expr {[dict get $vals npts] / 20.0}] capsteps $capsteps \
+    set settle [expr {100.0 * (($tm - $ta) - ($tb - $tm)) / ($tb - $tm)}]
+    if {$SETTLE_TOL > 0 && abs($settle) > $SETTLE_TOL} {
+        return [list unsettled [format "periods %d-%d and %d-%d differ by %.4f %% (> %g %%)" $ka $km $km $kb $settle $SETTLE_TOL]]
+    }
+    set figs [dict create f $f period $per spp [expr {[dict get $vals npts] / double($nm)}] capsteps $capsteps \
                   settle_pct $settle power [expr {-[dict get $vals iavg] * ($vdd + [dict get $p dvdd])}]]
     if {[dict exists $vals vtp]} {
         if {![dict exists $vals tnom_log]} { return [list hard "no 'Doing analysis at TEMP' line"] }
@@ -221,9 +278,10 @@ proc ring::finish {ch p} {
     set ::ring::tick 1
 }
 
-# Check one finished point: {ok FIGS} or {retry P'} or {fail WHY}.
+# Check one finished point: {ok FIGS} or {retry P' WHY} or {fail WHY} or {nonstart WHY} (ring::NONSTART:
+# fewer than e1 rising crossings of p0 in a run and again in a rerun twice as long).
 proc ring::check {p code} {
-    variable cfg; variable TRIES; variable stats
+    variable cfg; variable TRIES; variable stats; variable STEPS
     set log [file join [dict get $cfg dir] [dict get $p name].log]
     set text ""
     if {[file exists $log]} { set f [open $log]; set text [read $f]; close $f }
@@ -241,18 +299,38 @@ proc ring::check {p code} {
         lassign [ring::figures $p $vals [dict get $cfg vdd]] st why
         if {$st eq "ok"} { return [list ok $why] }
     }
+    if {$st eq "still" && [dict exists $p still]} {
+        return [list nonstart "[dict get $p name]: $why, and in the run before"]
+    }
     dict incr p tries
     if {[dict get $p tries] >= $TRIES} { return [list fail "[dict get $p name]: $why"] }
-    if {$st eq "short"} {
-        # rerun longer: at the frequency of crossings 5 to 10 when they were measured, else 1.8 times longer
-        if {[dict exists $vals t5] && [dict exists $vals t10] && [dict get $vals t10] > [dict get $vals t5]} {
-            dict set p fest [expr {5.0 / ([dict get $vals t10] - [dict get $vals t5])}]
+    set xs [ring::crossings $p]
+    set e1 t[dict get $xs e1]; set e2 t[dict get $xs e2]
+    set auto [expr {[dict exists $p capauto] && [dict get $p capauto]}]
+    if {$st eq "still"} {
+        # once more, twice as long (the ring may be much slower than expected); the step stays
+        dict set p still 1
+        dict set p stretch [expr {[dict get $p stretch] * 2.0}]
+    } elseif {$st eq "short"} {
+        # rerun longer: at the frequency of the early crossings when they were measured, else 1.8 times longer
+        if {[dict exists $vals $e1] && [dict exists $vals $e2] && [dict get $vals $e2] > [dict get $vals $e1]} {
+            dict set p fest [expr {([dict get $xs e2] - [dict get $xs e1]) / ([dict get $vals $e2] - [dict get $vals $e1])}]
             dict set p margin 0.93
+            if {$auto} { dict set p cap [expr {1.0 / ([dict get $p fest] * $STEPS)}] }
         } else {
             dict set p stretch [expr {[dict get $p stretch] * 1.8}]
         }
+    } elseif {$st eq "unsettled"} {
+        dict set p settle [expr {3 * [dict get $p settle]}]
     } elseif {$st eq "coarse" || [string match "*Timestep too small*" $why]} {
-        dict set p cap [expr {[dict get $p cap] * 0.6}]
+        set ka t[dict get $xs a]; set kb t[dict get $xs b]
+        if {$auto && $st eq "coarse" && [dict exists $vals $ka] && [dict exists $vals $kb]} {
+            # the measured period / STEPS, lowered by 5 % (a run before the cap is not an estimate to trust)
+            set per [expr {([dict get $vals $kb] - [dict get $vals $ka]) / double([dict get $p measure])}]
+            dict set p cap [expr {0.95 * $per / $STEPS}]
+        } else {
+            dict set p cap [expr {[dict get $p cap] * 0.6}]
+        }
     } else {
         return [list fail "[dict get $p name]: $why"]
     }
@@ -260,11 +338,11 @@ proc ring::check {p code} {
 }
 
 # Run a list of points, at most `jobs` at once; returns a dict name -> figures, and adds it to
-# ring::results. Failures after retries are collected in ring::failures (the caller decides); each retry
-# is counted in the statistics.
+# ring::results. Failures after retries are collected in ring::failures (the caller decides), points
+# whose ring did not start (ring::NONSTART) in ring::nonstart; each retry is counted in the statistics.
 proc ring::run {points} {
     variable cfg; variable running; variable done; variable stats
-    variable failures; variable results; variable estimator
+    variable failures; variable results; variable estimator; variable nonstart
     if {![info exists failures]} { set failures {} }
     set res [dict create]
     set queue $points
@@ -272,8 +350,16 @@ proc ring::run {points} {
     while {[llength $queue] || $running} {
         while {$running < [dict get $cfg jobs] && [llength $queue]} {
             set p [lindex $queue 0]; set queue [lrange $queue 1 end]
-            # an "auto" estimate is made at launch, from every point measured by then
-            if {[dict get $p fest] eq "auto"} { dict set p fest [{*}$estimator $p] }
+            # an "auto" estimate is made at launch, from every point measured by then, and an "auto" cap
+            # from that estimate
+            # (the estimator returns f, or {f fcap}: the f that the run length is made for, and the f that
+            # an auto cap is made for)
+            if {[dict get $p fest] eq "auto"} {
+                set e [{*}$estimator $p]
+                dict set p fest [lindex $e 0]
+                if {[llength $e] > 1} { dict set p fcap [lindex $e 1] }
+            }
+            if {[dict get $p cap] eq "auto"} { dict set p cap [ring::cap_of $p]; dict set p capauto 1 }
             ring::launch $p
         }
         vwait ::ring::tick
@@ -288,6 +374,7 @@ proc ring::run {points} {
                     dict set results [dict get $p name] $fp
                 }
                 retry { dict incr stats retries; lappend queue [lindex $r 1] }
+                nonstart { dict set nonstart [dict get $p name] [dict merge $p [dict create why [lindex $r 1]]] }
                 fail { lappend failures [lindex $r 1] }
             }
         }
@@ -308,18 +395,33 @@ proc ring::run1 {p} {
 
 # Overlap of adjacent codes as the specification defines it: flo, fhi are dicts band -> f at VC_LO and
 # VC_HI. Returns {worst_pct worst_band} over every k with k and k+1 in both dicts; a code whose band starts
-# at or below the previous band's start gives -100.
-proc ring::overlap {flo fhi} {
+# at or below the previous band's start gives -100. With `codes` (every code that was run), each pair of
+# adjacent codes in it is judged, and a pair that lacks f(k, VC_LO), f(k, VC_HI) or f(k+1, VC_LO) (a
+# point where the ring did not start) gives -100 too: no overlap is claimed where a band did not run.
+proc ring::overlap {flo fhi {codes {}}} {
     set worst {}
-    foreach b [lsort -integer [dict keys $flo]] {
-        set n [expr {$b + 1}]
-        if {![dict exists $flo $n] || ![dict exists $fhi $b]} { continue }
-        set lo_b [dict get $flo $b]; set hi_b [dict get $fhi $b]; set lo_n [dict get $flo $n]
-        if {$hi_b <= $lo_b} { error "ring::overlap: band $b does not rise across the window ($lo_b, $hi_b)" }
-        if {$lo_n <= $lo_b} {
+    if {[llength $codes]} {
+        set codes [lsort -integer -unique $codes]
+        set pairs {}
+        foreach b [lrange $codes 0 end-1] n [lrange $codes 1 end] { lappend pairs $b $n }
+    } else {
+        set pairs {}
+        foreach b [lsort -integer [dict keys $flo]] {
+            set n [expr {$b + 1}]
+            if {[dict exists $flo $n] && [dict exists $fhi $b]} { lappend pairs $b $n }
+        }
+    }
+    foreach {b n} $pairs {
+        if {![dict exists $flo $b] || ![dict exists $fhi $b] || ![dict exists $flo $n]} {
             set o -100.0
         } else {
-            set o [expr {100.0 * ($hi_b - $lo_n) / ($hi_b - $lo_b)}]
+            set lo_b [dict get $flo $b]; set hi_b [dict get $fhi $b]; set lo_n [dict get $flo $n]
+            if {$hi_b <= $lo_b} { error "ring::overlap: band $b does not rise across the window ($lo_b, $hi_b)" }
+            if {$lo_n <= $lo_b} {
+                set o -100.0
+            } else {
+                set o [expr {100.0 * ($hi_b - $lo_n) / ($hi_b - $lo_b)}]
+            }
         }
         if {$worst eq {} || $o < [lindex $worst 0]} { set worst [list $o $b] }
     }

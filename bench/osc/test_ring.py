@@ -263,3 +263,232 @@ puts "[lindex $r 0] [lindex $r 1]"
     assert float(d["temp_c"]) == pytest.approx(77.0, abs=1e-6)
     # the supply draws 0.7 V / 3.5 kohm = 0.2 mA: 0.14 mW
     assert float(d["power"]) == pytest.approx(1.4e-4, rel=1e-6)
+
+
+# ---------------------------------------------------------------------------------------------------------
+# The oscillator bench's own settings: windows of settle + measure periods, a cap tied to the expected
+# period, a settling check on every point, and a ring that does not start counted, not failed
+
+def test_crossings_known_answer():
+    assert ok("puts [ring::crossings [ring::point x 5 0.35]]") == "e1 5 e2 10 a 21 m 31 b 41"
+    assert ok("puts [ring::crossings [ring::point x 5 0.35 -settle 6 -measure 8]]") == "e1 2 e2 7 a 7 m 11 b 15"
+    assert ok("puts [ring::crossings [ring::point x 5 0.35 -settle 18 -measure 8]]") == "e1 5 e2 10 a 19 m 23 b 27"
+
+
+def test_crossings_garbled():
+    fails("ring::point x 5 0.35 -measure 7", "must be whole periods")
+    fails("ring::point x 5 0.35 -settle 1", "must be whole periods")
+    fails("ring::point x 5 0.35 -settle 2.5", "must be whole periods")
+
+
+def test_tstop_known_answer():
+    # (6 + 8 + 2.5) periods at 0.9 x 4 GHz = 4.5833 ns; the default 42.5 periods
+    assert float(ok("puts [ring::tstop_of [ring::point x 5 0.35 -settle 6 -measure 8 -fest 4e9 -margin 0.9]]")) == \
+        pytest.approx(16.5 / 3.6e9)
+    assert float(ok("puts [ring::tstop_of [ring::point x 5 0.35 -fest 4e9 -margin 1.0]]")) == pytest.approx(42.5 / 4e9)
+
+
+def test_cap_auto_known_answer_and_both_orders():
+    # 240 steps of the expected period; -fcap, above or below -fest, sets it when given
+    assert float(ok("set ring::STEPS 240; puts [ring::cap_of [ring::point x 5 0.35 -fest 4e9]]")) == pytest.approx(1 / 960e9)
+    assert float(ok("set ring::STEPS 240; puts [ring::cap_of [ring::point x 5 0.35 -fest 4e9 -fcap 5e9]]")) == \
+        pytest.approx(1 / 1200e9)
+    assert float(ok("set ring::STEPS 240; puts [ring::cap_of [ring::point x 5 0.35 -fest 5e9 -fcap 4e9]]")) == \
+        pytest.approx(1 / 960e9)
+    # a cap given stays; with STEPS 0 a point's cap is the constant ring::CAP
+    assert float(ok("set ring::STEPS 240; puts [ring::cap_of [ring::point x 5 0.35 -cap 1e-12]]")) == pytest.approx(1e-12)
+    assert float(ok("puts [ring::cap_of [ring::point x 5 0.35]]")) == pytest.approx(1.5e-12)
+
+
+def test_cap_auto_garbled():
+    fails("puts [ring::cap_of [ring::point x 5 0.35 -cap auto]]", "needs ring::STEPS")
+    fails("set ring::STEPS 240; puts [ring::cap_of [ring::point x 5 0.35 -fest 4x9]]", "no expected frequency")
+    fails("set ring::STEPS 240; puts [ring::cap_of [ring::point x 5 0.35 -fest -4e9]]", "no expected frequency")
+
+
+# 6 + 8 periods at 4 GHz: crossings 2, 7, 11, 15 at 0.25, 1.5, 2.5, 3.5 ns
+SHORT_LOG = """
+Doing analysis at TEMP = 125.000000 and TNOM = 27.000000
+osc_pp              =  7.000000e-01 from=  2.000000e-09 to=  4.000000e-09
+osc_t2              =  2.500000e-10
+osc_t7              =  1.500000e-09
+osc_t11             =  2.500000e-09
+osc_t15             =  3.500000e-09
+osc_npts = 1.920000e+03
+osc_iavg            = -2.000000e-04 from=  1.500000e-09 to=  3.500000e-09
+osc_vtp             =  1.098000e+00 from=  1.500000e-09 to=  3.500000e-09
+"""
+
+SPOINT = "set ring::STEPS 240; set ring::SPP_MIN 200; set p [ring::point x 5 0.35 -temp 125 -settle 6 -measure 8 -fest 4e9]\n" \
+         "dict set p cap [ring::cap_of $p]\n"
+
+
+def figs_of(log, pre=""):
+    out = ok(pre + SPOINT + "set v [lindex [ring::parse_log {%s}] 1]\nset r [ring::figures $p $v 0.7]\n"
+             "puts \"[lindex $r 0] [lindex $r 1]\"" % log)
+    st, rest = out.split(" ", 1)
+    return st, rest
+
+
+def test_figures_short_window_known_answer():
+    st, figs = figs_of(SHORT_LOG)
+    assert st == "ok", figs
+    d = dict(zip(figs.split()[::2], figs.split()[1::2]))
+    assert float(d["f"]) == pytest.approx(4e9, rel=1e-12)
+    assert float(d["capsteps"]) == pytest.approx(240.0)
+    assert float(d["spp"]) == pytest.approx(240.0)
+    assert float(d["settle_pct"]) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_figures_settling_both_orders():
+    # the first half 0.1 % longer than the second, or 0.1 % shorter: both are unsettled at 0.02 %
+    longer = SHORT_LOG.replace("osc_t11             =  2.500000e-09", "osc_t11             =  2.501000e-09")
+    shorter = SHORT_LOG.replace("osc_t11             =  2.500000e-09", "osc_t11             =  2.499000e-09")
+    for log in (longer, shorter):
+        assert figs_of(log, "set ring::SETTLE_TOL 0.02\n")[0] == "unsettled"
+        # without the tolerance the figure is kept, with its sign
+        st, figs = figs_of(log)
+        assert st == "ok"
+    s1 = dict(zip(*[iter(figs_of(longer)[1].split())] * 2))["settle_pct"]
+    s2 = dict(zip(*[iter(figs_of(shorter)[1].split())] * 2))["settle_pct"]
+    # (first half - second half) / second half: (1.001 - 0.999) / 0.999 and (0.999 - 1.001) / 1.001 ns
+    assert float(s1) == pytest.approx(100 * 0.002 / 0.999, rel=1e-6)
+    assert float(s2) == pytest.approx(-100 * 0.002 / 1.001, rel=1e-6)
+
+
+def test_figures_coarse_against_the_bench_floor():
+    # the cap made for 4 GHz, the ring at 3 GHz: 320 steps, fine; at 5 GHz: 192 steps, under 200: coarse
+    slow = SHORT_LOG.replace("1.500000e-09", "2.000000e-09").replace("2.500000e-09", "3.333333e-09") \
+                    .replace("3.500000e-09", "4.666667e-09")
+    assert figs_of(slow)[0] == "ok"
+    fast = SHORT_LOG.replace("1.500000e-09", "1.200000e-09").replace("2.500000e-09", "2.000000e-09") \
+                    .replace("3.500000e-09", "2.800000e-09")
+    assert figs_of(fast)[0] == "coarse"
+
+
+NOSTART_LOG = """
+Doing analysis at TEMP = 125.000000 and TNOM = 27.000000
+osc_pp              =  1.200000e-03 from=  2.000000e-09 to=  4.000000e-09
+"""
+
+
+def test_nonstart_is_still_only_when_counted():
+    assert figs_of(NOSTART_LOG, "set ring::NONSTART 1\n")[0] == "still"
+    # the drift bench's setting: a ring that does not start is a short run (and fails after retries)
+    assert figs_of(NOSTART_LOG)[0] == "short"
+    # one rising crossing, not two: still; two crossings but no measured window: short (rerun longer)
+    one = NOSTART_LOG + "osc_t1 = 2.0e-10\n"
+    assert figs_of(one, "set ring::NONSTART 1\n")[0] == "still"
+    two = NOSTART_LOG + "osc_t2              =  2.500000e-10\n"
+    assert figs_of(two, "set ring::NONSTART 1\n")[0] == "short"
+
+
+def test_nonstart_swing_garbled():
+    bad = NOSTART_LOG.replace("1.200000e-03", "1.2000x0e-03")
+    assert ok("puts [lindex [ring::parse_log {%s}] 0]" % bad) == "hard"
+
+
+def check_twice(tmp_path, log):
+    """ring::check on the same log twice, as the pool would after a rerun; the states it returns."""
+    (tmp_path / "x.log").write_text(log)
+    body = f"""
+set ring::NONSTART 1; set ring::STEPS 240; set ring::SPP_MIN 200
+set ring::cfg [dict create dir {{{tmp_path}}} vdd 0.7]
+set p [ring::point x 5 0.35 -temp 125 -settle 6 -measure 8 -fest 4e9]
+dict set p cap [ring::cap_of $p]; dict set p capauto 1
+set r1 [ring::check $p 0]
+puts [lindex $r1 0]
+if {{[lindex $r1 0] eq "retry"}} {{
+    set p2 [lindex $r1 1]
+    puts [format "%.3f %s" [dict get $p2 stretch] [dict exists $p2 still]]
+    puts [lindex [ring::check $p2 0] 0]
+}}
+"""
+    return ok(body).splitlines()
+
+
+def test_check_nonstart_after_a_longer_rerun(tmp_path):
+    assert check_twice(tmp_path, NOSTART_LOG) == ["retry", "2.000 1", "nonstart"]
+
+
+def test_check_started_ring_is_never_nonstart(tmp_path):
+    assert check_twice(tmp_path, SHORT_LOG) == ["ok"]
+
+
+def test_check_coarse_reruns_at_the_measured_period(tmp_path):
+    fast = SHORT_LOG.replace("1.500000e-09", "1.200000e-09").replace("2.500000e-09", "2.000000e-09") \
+                    .replace("3.500000e-09", "2.800000e-09")
+    (tmp_path / "x.log").write_text(fast)
+    body = f"""
+set ring::NONSTART 1; set ring::STEPS 240; set ring::SPP_MIN 200
+set ring::cfg [dict create dir {{{tmp_path}}} vdd 0.7]
+set p [ring::point x 5 0.35 -temp 125 -settle 6 -measure 8 -fest 4e9]
+dict set p cap [ring::cap_of $p]; dict set p capauto 1
+set r [ring::check $p 0]
+puts "[lindex $r 0] [dict get [lindex $r 1] cap]"
+"""
+    st, cap = ok(body).split()
+    # 5 GHz measured: 0.95 x 200 ps / 240
+    assert st == "retry" and float(cap) == pytest.approx(0.95 * 200e-12 / 240)
+
+
+def test_overlap_with_codes_missing_points():
+    # all present: as without codes (30 % at band 1)
+    a = ok("puts [ring::overlap {0 1.0 1 1.5 2 2.2} {0 2.0 1 2.5 2 3.0} {0 1 2}]")
+    assert float(a.split()[0]) == pytest.approx(30.0) and a.split()[1] == "1"
+    # band 0 did not start at VC_LO: pair 0-1 is -100; band 2 at VC_LO missing: pair 1-2 is -100 (the first)
+    b = ok("puts [ring::overlap {1 1.5 2 2.2} {0 2.0 1 2.5 2 3.0} {0 1 2}]")
+    assert b.split() == ["-100.0", "0"]
+    c = ok("puts [ring::overlap {0 1.0 1 1.5} {0 2.0 1 2.5 2 3.0} {2 1 0}]")
+    assert c.split() == ["-100.0", "1"]
+    # a missing VC_HI of the last code judges no pair (its own pair would be with a code not run)
+    d = ok("puts [ring::overlap {0 1.0 1 1.5 2 2.2} {0 2.0 1 2.5} {0 1 2}]")
+    assert float(d.split()[0]) == pytest.approx(30.0)
+
+
+def test_overlap_with_codes_garbled():
+    fails("ring::overlap {0 1.0} {0 2.0} {0}", "no adjacent pair")
+    fails("ring::overlap {0 2.0 1 2.5} {0 1.0 1 3.0} {0 1}", "does not rise")
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_meas_block_short_window_on_a_known_clock(tmp_path):
+    # the same 4 GHz clock as above, measured over crossings 7 to 15 (6 + 8 periods), with its swing
+    body = f"""
+set p [ring::point k 0 0.35 -temp 77 -cap 1e-12 -duty 1 -settle 6 -measure 8 -fest 4e9 -margin 1.0]
+set xs [ring::crossings $p]
+set ctl [ring::meas_block [ring::tstop_of $p] 1e-12 0.35 vdd 1 {{p0 p90 p180 p270}} $xs 1]
+set f [open {{{tmp_path}/k.sp}} w]
+puts $f "* known clock"
+puts $f ".temp 77"
+puts $f "Vdd vdd 0 0.7"
+puts $f "Rdd vdd 0 3.5k"
+puts $f "V0 p0 0 pulse(0 0.7 0 20p 20p 80p 250p)"
+puts $f "V90 p90 0 pulse(0 0.7 62.5p 20p 20p 80p 250p)"
+puts $f "V180 p180 0 pulse(0 0.7 125p 20p 20p 80p 250p)"
+puts $f "V270 p270 0 pulse(0 0.7 187.5p 20p 20p 80p 250p)"
+puts $f "Itp 0 ntp 1m"
+puts $f "Rtp ntp 0 1k tc1=1e-3"
+puts $f ".options method=trap"
+puts $f ".control"
+puts $f $ctl
+puts $f ".endc"
+puts $f ".end"
+close $f
+cd {{{tmp_path}}}
+catch {{exec ngspice -b k.sp > k.log 2>@1}}
+set fh [open k.log]; set text [read $fh]; close $fh
+lassign [ring::parse_log $text] st v
+puts [format "pp %.6f" [dict get $v pp]]
+set r [ring::figures $p $v 0.7]
+puts "[lindex $r 0] [lindex $r 1]"
+"""
+    lines = ok(body).splitlines()
+    assert float(lines[0].split()[1]) == pytest.approx(0.7, rel=1e-6)
+    st, figs = lines[1].split(" ", 1)
+    assert st == "ok", figs
+    d = dict(zip(figs.split()[::2], figs.split()[1::2]))
+    assert float(d["f"]) == pytest.approx(4e9, rel=1e-6)
+    assert float(d["settle_pct"]) == pytest.approx(0.0, abs=1e-4)
+    for n in ("p0", "p90", "p180", "p270"):
+        assert float(d["duty_" + n]) == pytest.approx(40.0, abs=0.01)
