@@ -56,16 +56,20 @@ set ratios {14 15 16 17 18}
 set dvc 0.025        ;# half-span of the local Kvco at the lock point (V)
 set dvdd 0.010       ;# half-span of the supply pushing (V)
 ring::init $hdr $nl $root $dir $vdd $jobs
-# This bench's ring points (bench/osc/ring.tcl's defaults stay the drift bench's): the step cap tied to
-# each point's expected period, measured windows after a measured convergence, settling checked on every
-# point, and a ring that does not start counted, not failed (see the header).
-set ring::STEPS 240
-set ring::SPP_MIN 200
-set ring::SETTLE 6
-set ring::MEASURE 8
-set ring::SETTLE_TOL 0.02
+# This bench's step control (bench/osc/ring.tcl's defaults stay the drift bench's; see the header): trap
+# with a truncation-error tolerance that shortens the steps at the edges, and a cap of each point's
+# expected period / 90 (at least 80 cap-steps a period, or the point reruns); 20 periods of settling and
+# 20 measured (the specification's minimum); a ring that does not start is counted, not failed.
+set ring::STEPS 90
+set ring::SPP_MIN 80
+set ring::TRTOL 0.1
+set ring::SETTLE 20
+set ring::MEASURE 20
 set ring::NONSTART 1
-set chk_ratio [expr {2.0 / 3.0}]   ;# the step check's second cap, as a fraction of the point's own
+# the step check's second run: every step 2/3 as long, i.e. 2/3 of the point's cap and (2/3)^3 of its
+# trtol (trap's local error goes as the step cubed)
+set chk_ratio [expr {2.0 / 3.0}]
+set chk_trtol [expr {$ring::TRTOL * pow($chk_ratio, 3)}]
 
 proc fat {name} {
     if {![dict exists $::ring::results $name]} { return "" }
@@ -221,10 +225,10 @@ for {set round 0} {$round < 8} {incr round} {
         lappend pts [ring::point [pname $b mid] $b $vm -fest $e -fcap [expr {1.05*$e}] -margin 0.92 -duty 1]
     }
     if {!$extra_done} {
-        # two caps on the fastest window point (printed: the step check where the ring is fastest)
+        # two steps on the fastest window point (printed: the step check where the ring is fastest)
         set pf [dict get $ring::results [pname $chk_band hi]]
         lappend pts [ring::point chk_[pname $chk_band hi] $chk_band $vhi -fest [dict get $pf f] \
-                         -cap [expr {$chk_ratio * [dict get $pf cap]}]]
+                         -cap [expr {$chk_ratio * [dict get $pf cap]}] -trtol $chk_trtol]
         set extra_done 1
     }
     if {!$lockdone && [dict size $nband] == [llength $ratios]} {
@@ -248,9 +252,10 @@ for {set round 0} {$round < 8} {incr round} {
             }
         }
         set b16 [dict get $nband 16]
-        # the bench's own check of two caps: N = 16's band at V_M, at 2/3 of that point's own cap
+        # the bench's own check of two steps: N = 16's band at V_M, every step 2/3 as long
         set p16 [dict get $ring::results [pname $b16 mid]]
-        lappend pts [ring::point chk_[pname $b16 mid] $b16 $vm -fest [dict get $p16 f] -cap [expr {$chk_ratio * [dict get $p16 cap]}]]
+        lappend pts [ring::point chk_[pname $b16 mid] $b16 $vm -fest [dict get $p16 f] -cap [expr {$chk_ratio * [dict get $p16 cap]}] \
+                         -trtol $chk_trtol]
         set e16 [fat [pname $b16 mid]]
         lappend pts [ring::point [pname $b16 a] $b16 $va -fest [expr {0.9*$e16}] -fcap $e16 -margin 0.9]
         lappend pts [ring::point [pname $b16 b] $b16 $vb -fest $e16 -fcap [expr {1.1*$e16}] -margin 0.9]
@@ -305,14 +310,16 @@ if {[dict size $fm]} {
     puts "f_low_mid_ghz = [ghz [tcl::mathfunc::min {*}[dict values $fm]]]"
     puts "f_high_mid_ghz = [ghz [tcl::mathfunc::max {*}[dict values $fm]]]"
 }
-lassign [ring::overlap $flo $fhi $bands] ov ovb
+# every adjacent pair of codes judged, a pair with a point that did not run at -100 (a partial OSC_BANDS
+# set judges only the pairs it measured)
+lassign [ring::overlap $flo $fhi [expr {$full ? $bands : {}}]] ov ovb
 puts [format "overlap_pct = %.2f" $ov]
 puts "worst_overlap_band = $ovb"
 puts "bands_at_vm = [llength [dict keys $fm]]"
-# the bench's own check of two step caps (design review WL-2) on N = 16's band at V_M, and the same on the
-# fastest window point; trap's error goes as the step squared, so the error left at a point's cap is
-# about d / (1 - (2/3)^2) = 1.8 d. Every point has the same cap-steps a period (its expected period /
-# STEPS), so the check speaks for the same step in every band.
+# the bench's own check of two steps (design review WL-2) on N = 16's band at V_M, and the same on the
+# fastest window point: the point against a run with every step 2/3 as long (2/3 of its cap, (2/3)^3 of
+# its trtol); trap's error goes as the step squared, so the error left at the bench's step is about
+# d / (1 - (2/3)^2) = 1.8 d
 set b16 [dict get $nband 16]
 foreach {tag b vn} [list "" $b16 mid _fastest $chk_band hi] {
     set f1 [fat [pname $b $vn]]; set f2 [fat chk_[pname $b $vn]]
@@ -323,7 +330,8 @@ foreach {tag b vn} [list "" $b16 mid _fastest $chk_band hi] {
     puts "step_check${tag}_band = $b"
     puts [format "step_check%s_f_ghz = %.5f" $tag [expr {$f1/1e9}]]
     puts [format "step_check%s_cap_ps = %.4f" $tag [expr {[dict get $p1 cap]*1e12}]]
-    puts [format "step_check%s_steps_per_period = %.1f" $tag [dict get $p1 capsteps]]
+    puts [format "step_check%s_cap_steps_per_period = %.1f" $tag [dict get $p1 capsteps]]
+    puts [format "step_check%s_steps_per_period = %.1f" $tag [dict get $p1 spp]]
     puts [format "step_error%s_est_pct = %.4f" $tag [expr {$d / (1.0 - $chk_ratio*$chk_ratio)}]]
 }
 # steps a period and settling over every point
@@ -332,6 +340,8 @@ dict for {name p} $res {
     lappend spp [dict get $p spp]; lappend cs [dict get $p capsteps]; lappend st [expr {abs([dict get $p settle_pct])}]
     lappend caps [dict get $p cap]
 }
+puts [format "trtol = %g" $ring::TRTOL]
+puts [format "step_check_trtol = %g" $chk_trtol]
 puts [format "step_cap_min_ps = %.4f" [expr {[tcl::mathfunc::min {*}$caps]*1e12}]]
 puts [format "step_cap_max_ps = %.4f" [expr {[tcl::mathfunc::max {*}$caps]*1e12}]]
 puts [format "steps_per_period_min = %.1f" [tcl::mathfunc::min {*}$spp]]

@@ -3,14 +3,16 @@
 # 0-degree output's VDD/2 crossings; no waveform written, no Python). Shared by the oscillator bench
 # (bench/osc/osc.tcl) and the drift bench (bench/drift/drift.tcl).
 #
-# The specification's frequency: the mean of 20 periods of p0 (rising VDD/2 crossings 21 to 41, found by
-# linear interpolation between time points), after 20 periods of settling, trap. The step cap is one
-# constant, ring::CAP, not derived from any period; a point whose period holds fewer than ring::SPP_MIN
-# cap-steps fails its check and reruns at a finer cap. Trap's error falls as the square of the step
-# (tt 25 C, band 32 at V_M, 4.2 GHz: 4.2403, 4.2104, 4.2017, 4.1991 and 4.1979 GHz at 5, 3, 2, 1.5 and
-# 1.2 ps, +0.08 % at 1.5 ps against the zero-step value these extrapolate to): at 1.5 ps every point
-# below 6.6 GHz has at least 100 steps a period. The oscillator bench prints its own check of two caps
-# on its fastest point.
+# The specification's frequency: the mean period of p0 over ring::MEASURE periods (rising VDD/2 crossings
+# found by linear interpolation between time points) after ring::SETTLE periods of settling, trap. The
+# defaults (20 + 20 periods, one constant step cap ring::CAP, not derived from any period) are the drift
+# bench's; the oscillator bench sets its own (bench/osc/osc.tcl: a cap of the expected period / STEPS, set
+# before the run from other points, shorter windows with a settling check on every point, and rings that
+# do not start counted). A point whose period holds fewer than ring::SPP_MIN cap-steps (at least 80,
+# design review WL-2) fails its check and reruns at a finer cap. Trap's error falls as the square of the
+# step (tt 25 C, band 32 at V_M, 4.2 GHz: 4.2403, 4.2104, 4.2017, 4.1991 and 4.1979 GHz at 5, 3, 2, 1.5
+# and 1.2 ps, +0.08 % at 1.5 ps against the zero-step value these extrapolate to). The oscillator bench
+# prints its own check of two caps.
 #
 # Usage: source this file after bench/lib/jarlo.tcl, ring::init, then ring::point and ring::run.
 
@@ -22,6 +24,8 @@ namespace eval ring {
     variable SETTLE 20         ;# periods of settling before the measured ones (a point's -settle)
     variable MEASURE 20        ;# measured periods (even; a point's -measure)
     variable SETTLE_TOL 0      ;# > 0: |settle_pct| above this (%) reruns the point with 3 x the settling
+    variable TRTOL ""          ;# a number: the decks' trtol (trap's truncation-error tolerance; ngspice's
+                               ;# default 7 leaves every step at the cap), a point's -trtol
     variable NONSTART 0        ;# 1: a point whose ring does not start is counted (ring::nonstart), not failed
     variable MARGIN 0.975      ;# run the expected periods (+ 2.5) at this fraction of the expected frequency
     variable TRIES 3           ;# runs of a point at most
@@ -52,11 +56,12 @@ proc ring::init {hdr nl root dir vdd jobs} {
 # it), -cap (step cap, s; "auto": the expected period / ring::STEPS at launch), -fest (expected
 # frequency, Hz, sets the run length; "auto": ask ring::estimator at launch), -fcap (the frequency that
 # an auto cap is made for; "" : -fest), -margin, -duty (1: also the duty cycle of all four outputs),
-# -settle and -measure (periods).
+# -settle and -measure (periods), -trtol (the deck's trtol; "": ngspice's default).
 proc ring::point {name band vc args} {
     variable CAP; variable MARGIN; variable STEPS; variable SETTLE; variable MEASURE
     set p [dict create name $name band $band vc $vc dvdd 0.0 temp "" cap [expr {$STEPS > 0 ? "auto" : $CAP}] \
-               fest 3e9 fcap "" margin $MARGIN duty 0 stretch 1.0 settle $SETTLE measure $MEASURE]
+               fest 3e9 fcap "" margin $MARGIN duty 0 stretch 1.0 settle $SETTLE measure $MEASURE \
+               trtol $::ring::TRTOL]
     foreach {k v} $args {
         set k [string trimleft $k -]
         if {![dict exists $p $k]} { error "ring::point: unknown option -$k" }
@@ -158,7 +163,8 @@ proc ring::write_deck {p} {
         @RING@ [file join [dict get $cfg root] spice jarlo_ring.sp] @TEMP@ $tline \
         @BAND@ $band @VC@ [format %.6g [dict get $p vc]] @DVDD@ [format %.6g [dict get $p dvdd]] \
         @BITS@ [join $bits \n] @VDD@ $vdd @CAP@ [format %.6gp [expr {[dict get $p cap]*1e12}]] \
-        @CONTROL@ $ctl @RSHUNT@ [expr {[dict exists $p rshunt] ? [dict get $p rshunt] : $RSHUNT}]] $template]
+        @CONTROL@ $ctl @RSHUNT@ [expr {[dict exists $p rshunt] ? [dict get $p rshunt] : $RSHUNT}] \
+        @TRTOL@ [expr {[dict get $p trtol] eq "" ? "" : "trtol=[dict get $p trtol]"}]] $template]
     set deck [file join $dir $name.sp]
     set f [open $deck w]; puts -nonewline $f $text; close $f
     return $deck
