@@ -1,11 +1,42 @@
 # Jarlo oscillator bench `osc` (a command bench of the sign-off tool): jarlo_ring at the points that the
 # rows need, each phase loaded by one INVx4_ASAP7_75t_R, every point one ngspice run measured inside
-# ngspice (bench/osc/ring.tcl: trap, one step cap for every point, no waveform, no Python).
+# ngspice (bench/osc/ring.tcl: trap, no waveform, no Python).
 # Run from the repository root:  tclsh bench/osc/osc.tcl
 # Environment: SIGNOFF_HEADER (corner header: models, .temp, .param vdd rscale cscale wire),
 #   SIGNOFF_NETLIST (the leaf subcircuits and INVx4_ASAP7_75t_R), SIGNOFF_DIR (work folder),
 #   JOBS (ngspice processes at once, default 2), OSC_BANDS (bands to run, default 0..63; a partial set is
 #   for quick checks only and makes the bench exit 3).
+#
+# A frequency is the specification's: the mean of 20 periods of p0 after 20 periods of settling (rising
+# VDD/2 crossings 21 to 41), trap. The windows are the specification's minimum and stay so: the period is
+# not settled in fewer (tt 125 C rscale 1.2, band 0 at VC_LO, 60 periods from the kick: period 2 is
+# 0.215 % short of periods 50-59, period 20 0.13 %, period 40 0.05 %; the band DAC's filtered bias
+# settles over tens of ns, so the low bands still drift across the measured window, settle_diff_max_pct).
+# Step control: trap with trtol = 0.1 (ngspice's default 7 leaves every step at the cap, so the step
+# error was the cap's alone), which shortens the steps at the edges, and a cap of each point's expected
+# period / 90 (from the points measured before it, never from its own run; at least 80 cap-steps a
+# period, design review WL-2, or the point reruns at a finer cap). Measured on ff -40 C rscale 0.8,
+# band 25 at V_M, against 3.9700 GHz (+-0.01 %: between the zero-step value of 0.75 and 0.5 ps uniform
+# steps, 3.9697, and trtol 0.005, 3.9705): error +0.20 % with the old constant 1.5 ps cap (168 time
+# points a period), +0.084 % at 1.0 ps (252), +0.083 % with trtol 0.1 and a 3.1 ps cap (116), +0.21 %
+# with trtol 0.2 (96); tt 125 C rscale 1.2: +0.09 % at band 0, VC_LO (84 points a period) and at band
+# 63, VC_HI (82), against the zero-step values of uniform steps (one-off runs of bench/osc/ring.tcl's
+# points, not kept). A time point costs about a quarter more with trtol 0.1 (step rejections at the
+# edges, more Newton iterations).
+#
+# A ring that does not start (fewer than 5 rising crossings of p0 in a run and in a rerun twice as
+# long) is counted in osc_nonstart (a row of its own, max 0), listed on stderr and in osc.csv (kind
+# "nonstart"), and the run goes on. What each figure means when some of its points did not run:
+#  f_low_ghz, f_low_mid_ghz: the lowest frequency measured among the points that ran (VC_LO, or V_M); a
+#    band that did not run lowers nothing, so the figure can only rise (towards failing) for it;
+#  f_high_ghz, f_high_mid_ghz: the highest among the points that ran; can only fall for a missing point;
+#  overlap_pct: every pair of adjacent codes, and a pair where f(k, VC_LO), f(k, VC_HI) or
+#    f(k+1, VC_LO) did not run counts -100 (no overlap is claimed where a band did not run);
+#  step_check_pct, pushing_ratio and N = 16's secant figures: not printed when any of their points did
+#    not run (the row then has no value, which fails it); pushing_ratio_nN is printed for the ratios
+#    whose four points ran.
+# Band search (N = 14..18) and the cal_range candidates use only codes that ran at V_M; a band that lacks
+# a window end is run at V_M (nothing bounds it).
 #
 # Points, in rounds (each round's points run in parallel):
 #  1. bands 0 and 63 at VC_LO, V_M and VC_HI;
@@ -13,15 +44,17 @@
 #  3. at V_M: the bands that decide the band nearest N x 250 MHz for N = 14..18 (as band search picks it),
 #     and every band whose window could reach below the lowest or above the highest V_M value measured
 #     (cal_range_low, cal_range_high; f rises with vc in every band, checked on each band measured at
-#     all three points); the fastest window point again at 2/3 of the step cap;
+#     all three points); the fastest window point again with every step 2/3 as long;
 #  4. at each ratio's band: the lock point vc_L (where f = N x 250 MHz, from f at V_M and the window slope),
 #     vc_L -+ 25 mV (Kvco there) and VDD -+ 10 mV at vc_L (supply pushing, design review WL-5); V_A and V_B
 #     of N = 16's band (the secant that the gain trim measures); the duty cycle of the four outputs at
-#     N = 16's band at V_M (WL-6); N = 16's band at V_M again at 2/3 of the step cap (the bench's own
-#     check of two steps, design review WL-2: the band nearest 4 GHz, mid-range, where the rows' limits lie).
+#     N = 16's band at V_M (WL-6); N = 16's band at V_M again with every step 2/3 as long (2/3 of its cap,
+#     (2/3)^3 of its trtol: the bench's own check of two steps, design review WL-2, row osc_step_check; the
+#     band nearest 4 GHz, mid-range, where the rows' limits lie).
 # Prints `name = value`: the rows' figures f_low_ghz, f_high_ghz, f_low_mid_ghz, f_high_mid_ghz,
-# overlap_pct, step_check_pct, pushing_ratio, and diagnostics; writes osc.csv in SIGNOFF_DIR (for
-# bench/osc/plot_tuning.py). Exits non-zero when a simulation fails or a measurement is missing.
+# overlap_pct, step_check_pct, pushing_ratio, osc_nonstart, and diagnostics; writes osc.csv in
+# SIGNOFF_DIR (for bench/osc/plot_tuning.py). Exits non-zero when a simulation fails (an ngspice error,
+# a run that stays short or coarse after its reruns) or the points are not decided.
 
 set root [pwd]
 if {![file exists [file join $root spice jarlo_ring.sp]]} { puts stderr "osc: run from the repository root"; exit 1 }

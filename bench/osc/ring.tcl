@@ -379,7 +379,10 @@ proc ring::run {points} {
                     dict set res [dict get $p name] $fp
                     dict set results [dict get $p name] $fp
                 }
-                retry { dict incr stats retries; lappend queue [lindex $r 1] }
+                retry {
+                    dict incr stats retries; lappend queue [lindex $r 1]
+                    puts stderr "ring: rerun [dict get $p name]: [lindex $r 2]"
+                }
                 nonstart { dict set nonstart [dict get $p name] [dict merge $p [dict create why [lindex $r 1]]] }
                 fail { lappend failures [lindex $r 1] }
             }

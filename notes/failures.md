@@ -140,6 +140,25 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
 - **Operating point lost at −40 °C with the stacked latch** (osc and drift benches): the kick holds the
   latch gates so that the stack nodes float, and the kit's OSDI model adds no gmin. Fix: rshunt 100 GΩ in
   the ring deck (1 GΩ moved f by −0.071 %, 1 TΩ by −0.0002 % but does not solve at −40 °C).
+- **The oscillator bench's own step check failed at ff −40 °C rscale 0.8** (0.115 % between 1.5 and 1.0 ps
+  in the sign-off run, row osc_step_check ≤ 0.1 %): with ngspice's default trtol every step sat at the
+  one 1.5 ps cap, so the error was the cap's alone, C/K² for K cap-steps a period, and C is 8 times larger
+  on the fast cold ring than at tt 125 °C (band 25 at V_M, ff −40 °C rscale 0.8, against its zero-step
+  3.9700 GHz: +0.20 % at 1.5 ps, +0.084 % at 1.0 ps; one-off runs of the ring point). Fix: trap with
+  trtol 0.1, which shortens the steps at the edges where the error is made (+0.083 % with 116 time points a
+  period against 252 for the same error with uniform steps), and a cap of each point's expected period / 90
+  set before the run from other points (at least 80 cap-steps a period, WL-2); the check runs the point
+  with every step 2/3 as long (2/3 of its cap, (2/3)³ of its trtol): 0.0686 % there (`signoff sim
+  signoff/jarlo.toml osc --corner ff --at temp=-40 --at rscale=0.8`).
+- **Rings that did not start dropped whole oscillator runs** (4 of 12 in the sign-off run, −40 °C, low
+  bands): a point with no crossings reran longer and then failed the run, so no figure of that run was
+  printed. Fix: such a point (fewer than 5 rising crossings in a run and in one twice as long) is counted
+  in the row osc_nonstart (max 0) and listed; every other figure is judged on the points that ran, in the
+  direction that cannot pass because of a missing point (bench/osc/osc.tcl's header).
+- **Shorter oscillator windows would cut the period's settling short**: from the kick, the period of band 0
+  at VC_LO (tt 125 °C rscale 1.2, 60 periods) is 0.215 % short of its value over periods 50–59 at period 2,
+  0.13 % at period 20 and 0.05 % at period 40 (the band DAC's filtered bias settles over tens of ns), so
+  the specification's 20 + 20 periods stay; the bench cannot halve its time by its windows.
 
 ## Detector (xschem/jarlo_pfd; bench/pfd)
 - **Pulse width spread 1.9× over corners** with an inverter delay chain. The reset edge drives through a
