@@ -320,8 +320,14 @@ proc ring::check {p code} {
     } elseif {$st eq "short"} {
         # rerun longer: at the frequency of the early crossings when they were measured, else 1.8 times longer
         if {[dict exists $vals $e1] && [dict exists $vals $e2] && [dict get $vals $e2] > [dict get $vals $e1]} {
-            dict set p fest [expr {([dict get $xs e2] - [dict get $xs e1]) / ([dict get $vals $e2] - [dict get $vals $e1])}]
+            # and from crossing e1 on: a ring that starts late (its first crossings several periods after
+            # the kick, as at -40 C) needs its start delay added to the run
+            set fe [expr {([dict get $xs e2] - [dict get $xs e1]) / ([dict get $vals $e2] - [dict get $vals $e1])}]
+            dict set p fest $fe
             dict set p margin 0.93
+            dict set p stretch 1.0
+            set need [expr {[dict get $vals $e1] + ([dict get $xs b] - [dict get $xs e1] + 2.5) / (0.93 * $fe)}]
+            dict set p stretch [expr {max(1.0, $need / [ring::tstop_of $p])}]
             if {$auto} { dict set p cap [expr {1.0 / ([dict get $p fest] * $STEPS)}] }
         } else {
             dict set p stretch [expr {[dict get $p stretch] * 1.8}]

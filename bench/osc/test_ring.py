@@ -492,3 +492,28 @@ puts "[lindex $r 0] [lindex $r 1]"
     assert float(d["settle_pct"]) == pytest.approx(0.0, abs=1e-4)
     for n in ("p0", "p90", "p180", "p270"):
         assert float(d["duty_" + n]) == pytest.approx(40.0, abs=0.01)
+
+
+def test_check_short_rerun_adds_the_start_delay(tmp_path):
+    # a late start: crossings 5 and 10 at 5.0 and 6.25 ns (4 GHz), no crossing 41 in the run: the rerun
+    # reaches crossing 5 + (41 - 5 + 2.5) periods at 0.93 x 4 GHz = 5.0 + 10.349 ns
+    late = """
+Doing analysis at TEMP = 125.000000 and TNOM = 27.000000
+osc_t5              =  5.000000e-09
+osc_t10             =  6.250000e-09
+osc_t21             =  9.000000e-09
+"""
+    (tmp_path / "x.log").write_text(late)
+    body = f"""
+set ring::cfg [dict create dir {{{tmp_path}}} vdd 0.7]
+set p [ring::point x 5 0.35 -temp 125 -fest 4e9 -cap 1e-12]
+set r [ring::check $p 0]
+puts "[lindex $r 0] [ring::tstop_of [lindex $r 1]]"
+"""
+    st, t = ok(body).split()
+    assert st == "retry" and float(t) == pytest.approx(5.0e-9 + 38.5 / (0.93 * 4e9), rel=1e-9)
+    # an early start keeps the plain run length (42.5 periods at 0.93 x the measured frequency)
+    early = late.replace("5.000000e-09", "0.250000e-09").replace("6.250000e-09", "1.500000e-09")
+    (tmp_path / "x.log").write_text(early)
+    st, t = ok(body).split()
+    assert st == "retry" and float(t) == pytest.approx(42.5 / (0.93 * 4e9), rel=1e-9)
