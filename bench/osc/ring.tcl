@@ -23,7 +23,6 @@ namespace eval ring {
     variable SPP_MIN 80        ;# cap-steps a period at least (design review WL-2); a bench may ask more
     variable SETTLE 20         ;# periods of settling before the measured ones (a point's -settle)
     variable MEASURE 20        ;# measured periods (even; a point's -measure)
-    variable SETTLE_TOL 0      ;# > 0: |settle_pct| above this (%) reruns the point with 3 x the settling
     variable TRTOL ""          ;# a number: the decks' trtol (trap's truncation-error tolerance; ngspice's
                                ;# default 7 leaves every step at the cap), a point's -trtol
     variable NONSTART 0        ;# 1: a point whose ring does not start is counted (ring::nonstart), not failed
@@ -204,10 +203,10 @@ proc ring::parse_log {text} {
 # cap-steps a period, settle_pct (the mean period of the first half of the measured periods against the
 # second half, a settling check), power (W, the ring's supply), temp_c (from the probe resistor, tc1 =
 # 1e-3 per K about TNOM). Returns {ok FIGS} or {short WHY} (too few periods: rerun longer) or {still WHY}
-# (ring::NONSTART and fewer than e1 rising crossings: the ring may not have started) or {unsettled WHY}
-# (ring::SETTLE_TOL) or {coarse WHY} or {hard WHY}.
+# (ring::NONSTART and fewer than e1 rising crossings: the ring may not have started) or {coarse WHY} or
+# {hard WHY}.
 proc ring::figures {p vals vdd} {
-    variable SPP_MIN; variable NONSTART; variable SETTLE_TOL
+    variable SPP_MIN; variable NONSTART
     set xs [ring::crossings $p]
     set ka [dict get $xs a]; set km [dict get $xs m]; set kb [dict get $xs b]
     if {$NONSTART && ![dict exists $vals t[dict get $xs e1]]} {
@@ -229,9 +228,6 @@ proc ring::figures {p vals vdd} {
     set capsteps [expr {$per / $cap}]
     if {$capsteps < $SPP_MIN} { return [list coarse [format "%.1f cap-steps a period (< %d)" $capsteps $SPP_MIN]] }
     set settle [expr {100.0 * (($tm - $ta) - ($tb - $tm)) / ($tb - $tm)}]
-    if {$SETTLE_TOL > 0 && abs($settle) > $SETTLE_TOL} {
-        return [list unsettled [format "periods %d-%d and %d-%d differ by %.4f %% (> %g %%)" $ka $km $km $kb $settle $SETTLE_TOL]]
-    }
     set figs [dict create f $f period $per spp [expr {[dict get $vals npts] / double($nm)}] capsteps $capsteps \
                   settle_pct $settle power [expr {-[dict get $vals iavg] * ($vdd + [dict get $p dvdd])}]]
     if {[dict exists $vals vtp]} {
@@ -332,8 +328,6 @@ proc ring::check {p code} {
         } else {
             dict set p stretch [expr {[dict get $p stretch] * 1.8}]
         }
-    } elseif {$st eq "unsettled"} {
-        dict set p settle [expr {3 * [dict get $p settle]}]
     } elseif {$st eq "coarse" || [string match "*Timestep too small*" $why]} {
         set ka t[dict get $xs a]; set kb t[dict get $xs b]
         if {$auto && $st eq "coarse" && [dict exists $vals $ka] && [dict exists $vals $kb]} {

@@ -267,7 +267,7 @@ puts "[lindex $r 0] [lindex $r 1]"
 
 # ---------------------------------------------------------------------------------------------------------
 # The oscillator bench's own settings: windows of settle + measure periods, a cap tied to the expected
-# period, a settling check on every point, and a ring that does not start counted, not failed
+# period, and a ring that does not start counted, not failed
 
 def test_crossings_known_answer():
     assert ok("puts [ring::crossings [ring::point x 5 0.35]]") == "e1 5 e2 10 a 21 m 31 b 41"
@@ -341,14 +341,12 @@ def test_figures_short_window_known_answer():
 
 
 def test_figures_settling_both_orders():
-    # the first half 0.1 % longer than the second, or 0.1 % shorter: both are unsettled at 0.02 %
+    # the first half of the measured periods 1 ps longer than the second, or 1 ps shorter: the settling
+    # figure keeps its sign
     longer = SHORT_LOG.replace("osc_t11             =  2.500000e-09", "osc_t11             =  2.501000e-09")
     shorter = SHORT_LOG.replace("osc_t11             =  2.500000e-09", "osc_t11             =  2.499000e-09")
     for log in (longer, shorter):
-        assert figs_of(log, "set ring::SETTLE_TOL 0.02\n")[0] == "unsettled"
-        # without the tolerance the figure is kept, with its sign
-        st, figs = figs_of(log)
-        assert st == "ok"
+        assert figs_of(log)[0] == "ok"
     s1 = dict(zip(*[iter(figs_of(longer)[1].split())] * 2))["settle_pct"]
     s2 = dict(zip(*[iter(figs_of(shorter)[1].split())] * 2))["settle_pct"]
     # (first half - second half) / second half: (1.001 - 0.999) / 0.999 and (0.999 - 1.001) / 1.001 ns
