@@ -23,8 +23,8 @@ finding is also on `signoff/pending`. The cases of the second review of the plan
 | WL-1 | The whole-loop transient aborts (timestep too small): no Newton voltage limiting for OSDI devices | `sim/osdi_limit.c`, the kit's BSIM-CMG with each instance's node voltages clamped to −0.35…1.1 V for its evaluation and the iteration flagged as not converged (built by `make osdi`, loaded by every bench through `jarlo::write_spiceinit`); `bench/test_osdi_limit.py`; the loop bench at tt, ss and ff | met: the loop bench runs its 1.017 µs clean at the 5 ps cap at tt, ss and ff (the sign-off run's loop bench (`.ci/run` on a clean clone of commit 7f64104, 2026-12-21)), trtol at its default. The test: a ring's frequency equal within 1e-5; detector, pump and filter edges equal within 0.01 ps from one operating point; the cold operating points 75 µV apart at most (both models converge; the limited one clamps Newton iterates of up to 6 V there). A plain `op` of that deck fails with the kit's model and converges with the limited one. The swap bench's transistor-divider stage, which had collapsed at 5 ps, ran its 1.2 µs and locked (`notes/swap.md`) |
 | WL-8 (loop) | The whole-loop run does not fit CI | one 1 µs run a corner from the calibrated state: lock over the last 50 cycles, the 20 ps reference step at 500 ns with y(k), k = 0…99, power over the last 200 ns; the idle counter out of the deck (its clock-pin charge and idle power measured on the counter alone at the corner, in the same bench) | met for the run: 1,424 CPU s at tt (1,831 s wall beside the other benches) in the sign-off run's loop bench (`.ci/run` on a clean clone of commit 7f64104, 2026-12-21); the idle counter: 1.8 µW and 0.33 fF a clock pin at tt. The step response is printed; the 25 cycles before the step held within 20 ps at ss (9.7 ps) and not at tt (23.0 ps) or ff (51.7 ps); its comparison with the model (row model_match) is not joined yet |
 | WL-9 | Claims the files contradict | README, `doc/review.md`, `signoff/pending`, `notes/failures.md` read against each other and the last runs | mended: README's detector and divider figures say where they were measured; the DR-10 line names the filter as the noise source it was; the slope figures carry their ring and band; the ring's comment no longer claims equal loads without dummies (the taps now have a buffer on every node); the filter's R3 is 6.5 kΩ, so the R3C3 pole is 30.5·f_c at f_c = 7.3 MHz; the failures note on the latch says what the cell has; the pending list's time limits are the configuration's; the stray error log is removed. The loop bench's power_mw is listed in its `as_printed` (0.47 mW against a 12 mW row is no unit slip) |
-| WL-2 | Oscillator figures lock to the bench's step | osc bench (`bench/osc/osc.tcl`, `bench/osc/ring.tcl`): trap with trtol 0.1, which shortens the steps at the edges, and a cap of each point's expected period / 90, set before the run from the points measured by then, not from the point's own run (every point checked for ≥ 80 cap-steps a period); the bench's own check runs N = 16's band at V_M again with every step 2/3 as long (2/3 of its cap, (2/3)³ of its trtol), row `osc_step_check` (≤ 0.1 %), and prints the same check on the fastest window point. The drift bench keeps the constant 1.5 ps cap | this branch's runs of `signoff sim signoff/jarlo.toml osc` (ring of main with the tap buffers): osc_step_check 0.0458 % at tt 125 °C rscale 1.2 (band 41, 4.006 GHz, 94.7 time points a period; 0.0139 % there with the old 1.5 ps cap), 0.0686 % at ff −40 °C rscale 0.8 (band 25, 3.974 GHz, 120 points a period; 0.115 % there in the sign-off run with the old cap); fastest point 0.0191 % and 0.0546 %; @TTM40@. One-off runs of the ring point at ff −40 °C rscale 0.8, band 25, V_M, against its zero-step 3.9700 GHz (±0.01 %): +0.20 % at the old 1.5 ps cap (168 points a period), +0.084 % at 1.0 ps (252), +0.083 % with trtol 0.1 and a 3.1 ps cap (116); tt 125 °C rscale 1.2: +0.09 % at band 0, VC_LO, and at band 63, VC_HI (0.005 % and 0.036 % with the old cap). ss not run here (the sign-off run) |
-| WL-8 (osc) | The osc bench does not fit CI | the osc bench runs only the points its rows need (every band at VC_LO and VC_HI; V_M where band search for N = 14–18 and the cal_range rows need it; each ratio's lock point ±25 mV and VDD ±10 mV; V_A and V_B of N = 16's band; the step check), each point one ngspice run measured by its own `meas` (no waveform, no Python), 20 periods after 20 of settling (the specification's minimum), with the step control of WL-2; the bench prints its runs, reruns, simulated time, CPU and time points | tt 125 °C rscale 1.2 (`signoff sim signoff/jarlo.toml osc --corner tt --at temp=125 --at rscale=1.2`, JOBS=2, this branch): 165 runs, 1,203 CPU s of transient analysis, 740,559 time points, 611 s wall; the same points with the old constant 1.5 ps cap (main): 1,874 CPU s, 1,474,990 time points, 950 s wall, so 36 % less CPU (half the time points, each about a quarter dearer with trtol 0.1); ff −40 °C rscale 0.8: 187 runs (21 reruns), 2,130 CPU s, 1,090 s wall; @TTM40CPU@. Not halved: the specification's 20 + 20 periods stay (the period of band 0 at VC_LO, tt 125 °C, is still 0.13 % short at period 20 and 0.05 % at period 40 of its value at periods 50–59), and an ngspice start costs about 0.03 s of a point's 5–15 s, so several points a process would not help. `minutes = 60` in `signoff/jarlo.toml` |
+| WL-2 | Oscillator figures lock to the bench's step | osc bench (`bench/osc/osc.tcl`, `bench/osc/ring.tcl`): trap with trtol 0.1, which shortens the steps at the edges, and a cap of each point's expected period / 90, set before the run from the points measured by then, not from the point's own run (every point checked for ≥ 80 cap-steps a period); the bench's own check runs N = 16's band at V_M again with every step 2/3 as long (2/3 of its cap, (2/3)³ of its trtol), row `osc_step_check` (≤ 0.1 %), and prints the same check on the fastest window point. The drift bench keeps the constant 1.5 ps cap | this branch's runs of `signoff sim signoff/jarlo.toml osc` (ring of main with the tap buffers): osc_step_check 0.0458 % at tt 125 °C rscale 1.2 (band 41, 4.006 GHz, 94.7 time points a period; 0.0139 % there with the old 1.5 ps cap), 0.0686 % at ff −40 °C rscale 0.8 (band 25, 3.974 GHz, 120 points a period; 0.115 % there in the sign-off run with the old cap); fastest point 0.0191 % and 0.0546 %; tt −40 °C (both gave no figure in the sign-off run): 0.0679 % at rscale 0.8 (band 34, 4.021 GHz, 108 points a period), 0.0667 % at rscale 1.2 (band 56, 3.993 GHz, 112), fastest point 0.0600 % and 0.0979 % (rscale 1.2: 4.272 GHz, 157 points a period, printed only); tt 125 °C rscale 0.8 not run here. One-off runs of the ring point at ff −40 °C rscale 0.8, band 25, V_M, against its zero-step 3.9700 GHz (±0.01 %): +0.20 % at the old 1.5 ps cap (168 points a period), +0.084 % at 1.0 ps (252), +0.083 % with trtol 0.1 and a 3.1 ps cap (116); tt 125 °C rscale 1.2: +0.09 % at band 0, VC_LO, and at band 63, VC_HI (0.005 % and 0.036 % with the old cap). ss not run here (the sign-off run) |
+| WL-8 (osc) | The osc bench does not fit CI | the osc bench runs only the points its rows need (every band at VC_LO and VC_HI; V_M where band search for N = 14–18 and the cal_range rows need it; each ratio's lock point ±25 mV and VDD ±10 mV; V_A and V_B of N = 16's band; the step check), each point one ngspice run measured by its own `meas` (no waveform, no Python), 20 periods after 20 of settling (the specification's minimum), with the step control of WL-2; the bench prints its runs, reruns, simulated time, CPU and time points | tt 125 °C rscale 1.2 (`signoff sim signoff/jarlo.toml osc --corner tt --at temp=125 --at rscale=1.2`, JOBS=2, this branch): 165 runs, 1,203 CPU s of transient analysis, 740,559 time points, 611 s wall; the same points with the old constant 1.5 ps cap (main): 1,874 CPU s, 1,474,990 time points, 950 s wall, so 36 % less CPU (half the time points, each about a quarter dearer with trtol 0.1); ff −40 °C rscale 0.8: 187 runs (21 reruns), 2,130 CPU s, 1,090 s wall; tt −40 °C rscale 0.8: 178 runs (11 reruns), 1,903 CPU s, 981 s wall; rscale 1.2: 195 runs (33 reruns, rings that start late), 2,222 CPU s, 1,133 s wall (neither has a run with the old cap to set beside it: both failed in the sign-off run). Not halved: the specification's 20 + 20 periods stay (the period of band 0 at VC_LO, tt 125 °C, is still 0.13 % short at period 20 and 0.05 % at period 40 of its value at periods 50–59), and an ngspice process spends about 0.03 s of a point outside its transient (deck written to log closed, less the transient's own time, in the old-cap run's logs), so several points a process would not help. `minutes = 60` in `signoff/jarlo.toml` |
 | WL-6 | Unequal tap loads and a one-fin first stage cost quadrature | quad bench at ss, nominal run (no mismatch) with the prescaler on t0 and the counter's clock pins (INVx1_ASAP7_75t_R each) on t0 and t90 | met: systematic error 0.005° (spacings 89.995–90.003°, budget 1°). The divider and counter take their own tap buffers (`jarlo_tbuf` on all four ring nodes, t180 and t270 dummies), so every ring node carries one `jarlo_obuf` and one `jarlo_tbuf`; the first stage has 12 + 12 fingers. Open: the duty cycle of p0 is 67 % at ss (complementary coupling gave 51 % but 4.5° of quadrature), and the buffers move 4.0 GHz at ss from band 42 to band 61 (top band at VC_HI 4.10 GHz) (`signoff/pending`: obuf-duty, ring-buffer-speed) |
 | WL-7 | Detector reset pulse outside 40–60 ps at the temperature ends; `late` blind to 1.2 ns at ss | `jarlo_pfd` with its reset delay and `late` ramp locked to the reference period (switched capacitor C_sc into a diode, starved stages and detectors of the diode's kind); block bench `pfdblk` (the detector into the real pump), rows pfd_pulse_min, pfd_pulse_max, pfd_full_swing, pfd_paths, pfd_late at tt, ss, ff and −40/125 °C: `signoff sim -j 1 signoff/jarlo.toml pfdblk --corner C` | met at all six points (limited model): zero-error pulses (up, dn, upb, dnb) 45.5–50.5 ps at tt, 50.7–58.1 ps at ss, 42.8–48.7 ps at ff, full swing at the pump's gates; ref→up against fdiv→dn within 0.52 ps; `late` low after 0.5 ns and high after 1.2 ns errors, leads and lags (second review, case 3). The full detector bench at tt (`tclsh bench/pfd/pfd.tcl tt`, the pump as load): gain 1.001 ps/ps (0.997 within ±20 ps: no dead zone), static offset 0.77 ps, late's delay 0.83–0.91 ns, up/upb skew ≤ 6.7 ps. Doubled wire (`--at wire=2`): 58.5–67.4 ps at ss, 47.8–53.3 ps at ff: not met at ss (`signoff/pending`, wire2). Planted fault (CR 0.5 fF): 17.1 ps at ff 125 °C, caught by pfd_pulse_min. The model's spur and pump noise with these pulses: not built yet (the model bench) |
 | WL-10 | Gain trim at its top code at ss | `jarlo_cp` with a seventh trim bit (trim6, 64 units) and R_ref 35.8 kΩ (I_u 2.42 µA at tt); `rtl/jarlo_pkg.sv` TRIM_MIN 8, TRIM_MAX 127, TRIM_K_X16 1224; block bench `cpblk` (rows cp_bit_weight, cp_code_current, cp_updn_match, cp_compliance); the model bench prints the trim the logic computes (and the unclamped value) at every corner, temperature end, resistor end, ratio and selectable band | from the loop bench's N = 16 Kvco (0.515, 0.380, 0.663 GHz/V at tt, ss 125 °C, ff −40 °C) the package gives trims 59, 84 and 44, inside 37.75–97.25 (a quarter of the range from either end). Measured I_u 2.44 µA at tt, 1.92 at ss, 3.19–3.22 at ff (I_u·R_ref/VDD 0.1240–0.1253); bit weights within 0.26 LSB but 0.59 at ff 125 °C; current at codes 38/59/97 within 1.98 % of code·I_u; up/dn within 4.4 %. Compliance over VC_LO–VC_HI **not met** at 125 °C and at ff (5.07–6.69 %, the dn sink's headroom at VC_LO). Planted fault (bit 4 with 12 units): 3.6 LSB at tt, caught by cp_bit_weight. The trim at every corner, temperature, R end, ratio and band (the model bench): not built yet; model bench runs made before the seventh bit (6-bit trim, 16–63): not met: at tt the trims span 26–63 and reach the top code 63 at −40 °C rscale 1.2, N = 18 (unclamped 63 and 64); at ss they reach 63 at −40 °C rscale 0.8 (N = 17, 18), 125 °C rscale 0.8 (N = 18) and −40 °C rscale 1.2 (N = 15, 16) and, with the tap buffers, 125 °C rscale 1.2 (N = 15, 16: trims 61–63), where the bandwidth falls to 6.91 MHz (ss −40 °C rscale 0.8, N = 18); the lowest code used is 26 of 16–63. The trim range is being redesigned with the pump; after the seventh bit, model bench at tt 125 °C rscale 1.2 (`signoff sim signoff/jarlo.toml model --corner tt --at temp=125 --at rscale=1.2`): trims 69–100, bandwidth 9.90–10.24 MHz, one point (N = 18) within a quarter of the range of its top; ss not rerun |
