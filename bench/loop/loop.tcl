@@ -22,7 +22,10 @@
 #     counter), the step response y(k), k = 0..99 (the divider edge's displacement over the step,
 #     normalised to the step), the largest offset over the 25 cycles before the step, and diagnostics,
 #     printed as `name = value`.
-# Environment: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_CORNER (set by the tool);
+#  6. the model's response y_m(k) at this corner (python3 -m model.step, from the oscillator gain and the pump
+#     current measured at the lock point) and step_error_pct = 100 max|y - y_m| (loop.step_error_pct).
+# Environment: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_CORNER, SIGNOFF_RSCALE,
+# SIGNOFF_CSCALE (set by the tool);
 # JARLO_N (divide ratio, default 16), JARLO_TSIM_NS (run after release, default 1000: the specification's "at least 1 us"),
 # JARLO_STEP_NS (time of the reference step in the run, default 500; 0 for none).
 # Exits non-zero when a simulation or a measurement fails.
@@ -172,7 +175,17 @@ puts $f ".ic [jarlo::ring_kick xcore.xring $vdd]"
 # (0.03 ps of static phase offset against the pump's current).
 puts $f ".options method=trap rshunt=1e9"
 puts $f ".save v(ref) v(fdiv) v(vctrl) i(vdd)"
-puts $f ".tran 2p [format %.4e $t_stop] 0 5p"
+# Step cap 2.9 ps: 86.2 steps a period at 4 GHz (design review WL-2: >= 80), the cap of the calibration's
+# ring runs (jarlo::ring_freq), so the ring that calibration measured and the loop's are integrated alike.
+# The cap must not divide the locked ring's period in few steps' worth of periods: trap's phase error
+# depends on where the steps fall on the ring's edges, so with 250 ps a whole number of steps (q = 1) or
+# nearly so over a few periods (3 ps: q = 3) that error acts as a second phase detector with a period of
+# one step. At a 5 ps cap (250 ps = 50 steps) the ring locked to the step grid: alone at a fixed control
+# voltage its divided period was 4.0000 ns where a 1 ps cap gives 4.125 ns (ff, band 25, 0.2125 V), and
+# the whole loop followed the grid, not the pump; at 3 ps the loop's offset still held on ps-wide plateaus
+# after the reference step (notes/failures.md, whole loop). 250/2.9 = 86.207: the eight ring edges of a
+# half reference period fall at steps' fractions 0.21 apart, so the error's first four harmonics cancel.
+puts $f ".tran 2p [format %.4e $t_stop] 0 2.9p"
 puts $f ".control"
 puts $f "run"
 puts $f "rusage all"
@@ -223,6 +236,52 @@ if {$step_ns > 0} {
     }
     close $yf
     if {$k != 100} { puts stderr "loop: step response has $k values, not 100"; exit 1 }
+}
+# ---- 6. the model's step response at this corner (loop.step_error_pct) --------------------------------------
+# The model (python3 -m model.step) takes the oscillator gain and the pump current at the lock point: the
+# ring alone at the loop's mean control voltage over its last 200 ns +- 20 mV (the calibration's ring runs,
+# same step cap), and the pump at the trim with vcp held there; the filter from this corner's netlist, its
+# R and C scaled as the header scales them. step_error_pct = 100 max|y(k) - y_m(k)/20 ps| over k = 0..99,
+# printed only when the 25 cycles before the step held within 20 ps (pre_step_locked = 1): otherwise the
+# step meets a loop that is still settling, and the figure is printed as step_error_pct_unsettled.
+if {$step_ns > 0} {
+    if {![regexp -line {^vctrl_lock_v = ([-+0-9.eE]+)$} $post -> vlock]} { puts stderr "loop: no vctrl_lock_v"; exit 1 }
+    if {![regexp -line {^pre_step_locked = ([01])$} $post -> pre_locked]} { puts stderr "loop: no pre_step_locked"; exit 1 }
+    set dv 0.02
+    if {[catch {
+        set f_lo [jarlo::ring_freq $dir $hdr $nl $root $vdd $band [expr {$vlock - $dv}] $python kv]
+        set f_hi [jarlo::ring_freq $dir $hdr $nl $root $vdd $band [expr {$vlock + $dv}] $python kv]
+        lassign [jarlo::pump_current $dir $hdr $nl $vdd $trim $vlock] i_up i_dn
+    } err]} { puts stderr "loop: lock-point measurement failed: $err"; exit 1 }
+    set kvco_lock [expr {($f_hi - $f_lo)/(2*$dv)}]
+    set icp [expr {0.5*($i_up + $i_dn)}]
+    foreach v {SIGNOFF_RSCALE SIGNOFF_CSCALE} {
+        if {![info exists env($v)] || ![string is double -strict $env($v)]} { puts stderr "loop: $v is not set"; exit 2 }
+    }
+    set rs $env(SIGNOFF_RSCALE)
+    set cs $env(SIGNOFF_CSCALE)
+    if {[catch {exec $python -m model.step --kvco $kvco_lock --icp $icp --n $N --rscale $rs --cscale $cs \
+            --step-ps [expr {$dstep*1e12}] --netlist $nl} yms]} {
+        puts stderr "loop: model.step failed: $yms"; exit 1
+    }
+    set ym [split [string trim $yms] \n]
+    if {[llength $ym] != 100} { puts stderr "loop: model.step printed [llength $ym] values, not 100"; exit 1 }
+    set yf [open [file join $dir step_y.txt]]; set ys_sim [split [string trim [read $yf]] \n]; close $yf
+    set err 0.0
+    foreach y $ys_sim m $ym {
+        if {![string is double -strict $m]} { puts stderr "loop: model.step printed '$m'"; exit 1 }
+        set err [expr {max($err, abs($y - $m/($dstep*1e12)))}]
+    }
+    puts "kvco_lock_ghz_per_v = [format %.4f [expr {$kvco_lock/1e9}]]"
+    puts "icp_up_ua = [format %.3f [expr {$i_up*1e6}]]"
+    puts "icp_dn_ua = [format %.3f [expr {$i_dn*1e6}]]"
+    set k 0
+    foreach m $ym { puts [format "step_ym%02d = %.5f" $k [expr {$m/($dstep*1e12)}]]; incr k }
+    if {$pre_locked} {
+        puts "step_error_pct = [format %.3f [expr {100*$err}]]"
+    } else {
+        puts "step_error_pct_unsettled = [format %.3f [expr {100*$err}]]"
+    }
 }
 set steps [jarlo::log_value $log {Transient timepoints}]
 set devs  [jarlo::count_devices [file join $dir loop.listing]]

@@ -39,13 +39,25 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   the ring carried its WL-6 tap buffers and the stacked latch ("Transient op failed", gmin and source
   stepping fail). Fix: a 100 GΩ shunt from every node (`.options rshunt`), as the whole-loop deck has
   (1 GΩ there); 1 GΩ had moved the ring's frequency by −0.07 % in the osc bench's comparison.
-- **After the 20 ps reference step the divider settles 5 ps away from where it sat before the step** (loop
-  runs of 2026-12-20 on the first design: static offset 1.1 ps before the step, 6.0 ps after it at tt, so
-  y(k) settles near 1.18 instead of 1; 1.08 at ss). Before the step the offset was still creeping (about
-  2 ps in 100 ns at ss) with the control voltage drifting by under 1 mV; after it, it stays flat. The
-  detector and pump alone have no dead zone near zero error (charge per cycle linear at 0.15 fC/ps from
-  −20 to +20 ps, zero at +1.3 ps, into 0.35 V). Cause not found yet; it bears on the row model_match, which
-  compares y(k) with the model's y_m(k).
+- **The whole loop's ring locked to the simulator's step grid, and the loop's lock, settling and step
+  response followed the grid, not the pump** (every whole-loop run up to the sign-off run of commit 7f64104).
+  Seen first as the divider settling a few ps away from where it sat before the 20 ps reference step (static
+  offset 1.1 ps before, 6.0 ps after at tt on the first design; y(k) flat at 1.69 at tt in the sign-off run),
+  and as the divider's period staying at 4.0000 ns for 130 ns at ff while the control voltage fell by 60 mV.
+  Cause: the deck's 5 ps step cap gave 50 steps a ring period, and 250 ps is 50 × 5 ps; trap's phase error at
+  that step (about 0.085 % per ps² of cap on this ring) let the ring snap to whole steps, as the kit notes warn
+  for a cap tied to the period. Shown on the ring and divider alone at ff, band 25, a fixed 0.2125 V, 120 ns
+  (one-off ngspice runs of 2026-12-21 on decks cut from the loop bench's ff deck, not kept): the divided period is 4.0000 ns at a 5 ps cap with or
+  without the reference source, 4.0885 ns at 3.1 ps, 4.1014 ns at 2.59 ps and 4.1250 ns at 1 ps; the same
+  ring fed the loop's recorded control voltage ran at 4.04–4.11 ns where the loop's ran at 4.0000 ns. A 3 ps
+  cap (83.33 steps: the pattern repeats every 3 periods) still pulled: the whole loop locked (1.21 ps at tt,
+  4.09 ps at ff), but its offset held on ps-wide plateaus after the step and jumped by 1–2 ps between them
+  (y(k) flat at 0.77 for 8 cycles at ff), and step_error_pct came to 21.6 % at tt and 29.0 % at ff. Fix: the
+  loop deck, the calibration's ring runs (`jarlo::ring_freq`) and the cal bench step at most 2.9 ps (86.2
+  steps a period at 4 GHz; the eight ring edges of a half reference period fall 0.21 of a step apart, so the
+  error's first four harmonics cancel instead of adding), one cap for all three so that the ring calibration
+  measured is integrated as the loop's is. The lock figures of earlier runs (3.34, 1.94, 2.47 ps at tt, ss,
+  ff) were made on the grid-locked ring and are not figures of the loop.
 - **The band bias's third pass (WL-3, WL-4, WL-5), sized on the ring before its tap buffers, lost its range
   on the ring with them**: at ss 125 °C rscale 1.2 band 63 gives 3.853 GHz at V_M, and at ss −40 °C rscale
   1.2 the ring does not start from band 48 up; its supply pushing rose from 4.5 to 10.4 times Kvco at tt.
