@@ -5,11 +5,11 @@ V {}
 S {}
 E {}
 T {jarlo_cp: current-steering charge pump with a 7-bit trim DAC, I_cp = code * I_u, I_u = VDD/(8 R_ref).
-The dn sink is the DAC (binary NMOS units, each a two-device stack); the up source NPU is servoed by OTA2 so that the
-dummy node d equals vcp in idle: I_up = I_dn at the present vcp, and d is held at vcp. up/upb, dn/dnb steer to vcp or d;
-en low opens the vcp paths (NPEV, NNEV) and joins their inner nodes m1, m2 to the dummy d (NPED, NNED), which the servo holds
-at vcp: every node stays driven, both currents keep a full-size path, and the open switches see VDS near 0: pump off, vcp untouched.
-OTA1 forces x = vref = VDD/2 across R_ref, so I_cp R2 and VDD cancel in the loop bandwidth. 45 transistors.} 0 -380 0 0 0.3 0.3 {}
+The dn sink is the DAC (binary NMOS units, each a two-device stack) under one regulated cascode NCAS: OTA3 holds the units' drains g at the
+master's drain xm (cascode NCM), so I_dn does not move with vcp or code. The up source NPU is servoed by OTA2 so that the dummy d equals vcp
+in idle: I_up = I_dn at the present vcp. up/upb, dn/dnb steer to vcp or d; en low opens the vcp paths (NPEV, NNEV) and joins their inner
+nodes m1, m2 to d (NPED, NNED), held at vcp by the servo: every node stays driven, the open switches see VDS near 0: pump off, vcp untouched.
+OTA1 forces x = vref = VDD/2 across R_ref, so I_cp R2 and VDD cancel in the loop bandwidth. 62 transistors.} 0 -380 0 0 0.3 0.3 {}
 C {iopin.sym} -300 -200 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -170 0 0 {name=p2 lab=vss}
 C {iopin.sym} -300 -140 0 0 {name=p3 lab=up}
@@ -38,11 +38,11 @@ C {lab_pin.sym} 1140 70 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} 1140 130 0 1 {name=l6 lab=x}
 T {R_ref, the filter's kind: I(M0) = VDD/(2 R_ref) = 4 I_u; 35.8k sets I_u = 2.4 uA at tt, which puts the N = 16 trims of tt, ss and ff inside the middle half of codes 8-127 (WL-10)} 1180 80 0 0 0.15 0.15 {}
 C {nfet.sym} 1660 100 0 0 {name=NMR0 model=nmos_lvt nfin=4 m=4}
-C {lab_pin.sym} 1680 70 0 1 {name=l7 lab=x}
+C {lab_pin.sym} 1680 70 0 1 {name=l7 lab=xm}
 C {lab_pin.sym} 1680 130 0 1 {name=l8 lab=cm}
 C {lab_pin.sym} 1680 100 0 1 {name=l9 lab=vss}
 C {lab_pin.sym} 1640 100 0 0 {name=l10 lab=nb}
-T {stack top of the master, as NMC of the DAC bits} 1770 80 0 0 0.15 0.15 {}
+T {stack top of the master, as NMC of the DAC bits; its drain xm sits below the cascode NCM, as g below NCAS} 1770 80 0 0 0.15 0.15 {}
 C {nfet.sym} 100 300 0 0 {name=NM0 model=nmos_lvt nfin=4 m=4}
 C {lab_pin.sym} 120 270 0 1 {name=l11 lab=cm}
 C {lab_pin.sym} 120 330 0 1 {name=l12 lab=s0}
@@ -160,37 +160,37 @@ C {lab_pin.sym} 1680 1100 0 1 {name=l85 lab=vss}
 C {lab_pin.sym} 1640 1100 0 0 {name=l86 lab=trim5}
 T {trim switch bit 5} 1770 1080 0 0 0.15 0.15 {}
 C {nfet.sym} 100 1300 0 0 {name=NMC0 model=nmos_lvt nfin=4 m=1}
-C {lab_pin.sym} 120 1270 0 1 {name=l87 lab=b}
+C {lab_pin.sym} 120 1270 0 1 {name=l87 lab=g}
 C {lab_pin.sym} 120 1330 0 1 {name=l88 lab=c0}
 C {lab_pin.sym} 120 1300 0 1 {name=l89 lab=vss}
 C {lab_pin.sym} 80 1300 0 0 {name=l90 lab=nb}
 T {stack top of bit 0: same gate, a 2L device per bit keeps I_cp = code I_u and raises r_out} 210 1280 0 0 0.15 0.15 {}
 C {nfet.sym} 620 1300 0 0 {name=NMC1 model=nmos_lvt nfin=4 m=2}
-C {lab_pin.sym} 640 1270 0 1 {name=l91 lab=b}
+C {lab_pin.sym} 640 1270 0 1 {name=l91 lab=g}
 C {lab_pin.sym} 640 1330 0 1 {name=l92 lab=c1}
 C {lab_pin.sym} 640 1300 0 1 {name=l93 lab=vss}
 C {lab_pin.sym} 600 1300 0 0 {name=l94 lab=nb}
 T {stack top of bit 1: same gate, a 2L device per bit keeps I_cp = code I_u and raises r_out} 730 1280 0 0 0.15 0.15 {}
 C {nfet.sym} 1140 1300 0 0 {name=NMC2 model=nmos_lvt nfin=4 m=4}
-C {lab_pin.sym} 1160 1270 0 1 {name=l95 lab=b}
+C {lab_pin.sym} 1160 1270 0 1 {name=l95 lab=g}
 C {lab_pin.sym} 1160 1330 0 1 {name=l96 lab=c2}
 C {lab_pin.sym} 1160 1300 0 1 {name=l97 lab=vss}
 C {lab_pin.sym} 1120 1300 0 0 {name=l98 lab=nb}
 T {stack top of bit 2: same gate, a 2L device per bit keeps I_cp = code I_u and raises r_out} 1250 1280 0 0 0.15 0.15 {}
 C {nfet.sym} 1660 1300 0 0 {name=NMC3 model=nmos_lvt nfin=4 m=8}
-C {lab_pin.sym} 1680 1270 0 1 {name=l99 lab=b}
+C {lab_pin.sym} 1680 1270 0 1 {name=l99 lab=g}
 C {lab_pin.sym} 1680 1330 0 1 {name=l100 lab=c3}
 C {lab_pin.sym} 1680 1300 0 1 {name=l101 lab=vss}
 C {lab_pin.sym} 1640 1300 0 0 {name=l102 lab=nb}
 T {stack top of bit 3: same gate, a 2L device per bit keeps I_cp = code I_u and raises r_out} 1770 1280 0 0 0.15 0.15 {}
 C {nfet.sym} 100 1500 0 0 {name=NMC4 model=nmos_lvt nfin=4 m=16}
-C {lab_pin.sym} 120 1470 0 1 {name=l103 lab=b}
+C {lab_pin.sym} 120 1470 0 1 {name=l103 lab=g}
 C {lab_pin.sym} 120 1530 0 1 {name=l104 lab=c4}
 C {lab_pin.sym} 120 1500 0 1 {name=l105 lab=vss}
 C {lab_pin.sym} 80 1500 0 0 {name=l106 lab=nb}
 T {stack top of bit 4: same gate, a 2L device per bit keeps I_cp = code I_u and raises r_out} 210 1480 0 0 0.15 0.15 {}
 C {nfet.sym} 620 1500 0 0 {name=NMC5 model=nmos_lvt nfin=4 m=32}
-C {lab_pin.sym} 640 1470 0 1 {name=l107 lab=b}
+C {lab_pin.sym} 640 1470 0 1 {name=l107 lab=g}
 C {lab_pin.sym} 640 1530 0 1 {name=l108 lab=c5}
 C {lab_pin.sym} 640 1500 0 1 {name=l109 lab=vss}
 C {lab_pin.sym} 600 1500 0 0 {name=l110 lab=nb}
@@ -241,24 +241,24 @@ C {lab_pin.sym} 640 1930 0 1 {name=l138 lab=m2}
 C {lab_pin.sym} 640 1900 0 1 {name=l139 lab=vss}
 C {lab_pin.sym} 600 1900 0 0 {name=l140 lab=dn}
 T {dn from vcp: 48 fins, under 10 mV at low vcp, a cascode at high vcp} 730 1880 0 0 0.15 0.15 {}
-C {nfet.sym} 1140 1900 0 0 {name=NNEV model=nmos_lvt nfin=4 m=24}
+C {nfet.sym} 1140 1900 0 0 {name=NNEV model=nmos_lvt nfin=4 m=48}
 C {lab_pin.sym} 1160 1870 0 1 {name=l141 lab=m2}
 C {lab_pin.sym} 1160 1930 0 1 {name=l142 lab=vcp}
 C {lab_pin.sym} 1160 1900 0 1 {name=l143 lab=vss}
 C {lab_pin.sym} 1120 1900 0 0 {name=l144 lab=en}
-T {enable in the dn path: lvt for low off leakage, 96 fins for a small drop at VC_LO} 1250 1880 0 0 0.15 0.15 {}
+T {enable in the dn path: lvt for low off leakage, 192 fins: 10 mV at VC_LO and code 97 (ff 125 C), headroom for NCAS} 1250 1880 0 0 0.15 0.15 {}
 C {nfet.sym} 1660 1900 0 0 {name=NNSD model=nmos_slvt nfin=4 m=12}
 C {lab_pin.sym} 1680 1870 0 1 {name=l145 lab=b}
 C {lab_pin.sym} 1680 1930 0 1 {name=l146 lab=m4}
 C {lab_pin.sym} 1680 1900 0 1 {name=l147 lab=vss}
 C {lab_pin.sym} 1640 1900 0 0 {name=l148 lab=dnb}
 T {dn from the dummy: matches NNSV} 1770 1880 0 0 0.15 0.15 {}
-C {nfet.sym} 100 2100 0 0 {name=NNDD model=nmos_lvt nfin=4 m=24}
+C {nfet.sym} 100 2100 0 0 {name=NNDD model=nmos_lvt nfin=4 m=48}
 C {lab_pin.sym} 120 2070 0 1 {name=l149 lab=m4}
 C {lab_pin.sym} 120 2130 0 1 {name=l150 lab=d}
 C {lab_pin.sym} 120 2100 0 1 {name=l151 lab=vss}
 C {lab_pin.sym} 80 2100 0 0 {name=l152 lab=vdd}
-T {always on: copies NNEV so node b sits alike in both states} 210 2080 0 0 0.15 0.15 {}
+T {always on: copies NNEV (192 fins) so node b sits alike in both states} 210 2080 0 0 0.15 0.15 {}
 C {nfet.sym} 620 2100 0 0 {name=NNED model=nmos_slvt nfin=4 m=12}
 C {lab_pin.sym} 640 2070 0 1 {name=l153 lab=m2}
 C {lab_pin.sym} 640 2130 0 1 {name=l154 lab=d}
@@ -413,7 +413,7 @@ C {lab_pin.sym} 640 3300 0 1 {name=l907 lab=vss}
 C {lab_pin.sym} 600 3300 0 0 {name=l908 lab=trim6}
 T {trim switch bit 6} 730 3280 0 0 0.15 0.15 {}
 C {nfet.sym} 1140 3300 0 0 {name=NMC6 model=nmos_lvt nfin=4 m=64}
-C {lab_pin.sym} 1160 3270 0 1 {name=l909 lab=b}
+C {lab_pin.sym} 1160 3270 0 1 {name=l909 lab=g}
 C {lab_pin.sym} 1160 3330 0 1 {name=l910 lab=c6}
 C {lab_pin.sym} 1160 3300 0 1 {name=l911 lab=vss}
 C {lab_pin.sym} 1120 3300 0 0 {name=l912 lab=nb}
@@ -424,3 +424,176 @@ C {lab_pin.sym} 1300 3070 0 1 {name=l914 lab=vss}
 C {capa.sym} 1420 3040 0 0 {name=CW32 value=\{0.15f*wire\} m=1}
 C {lab_pin.sym} 1420 3010 0 1 {name=l915 lab=c6}
 C {lab_pin.sym} 1420 3070 0 1 {name=l916 lab=vss}
+T {dn sink's regulated cascode (NCAS, OTA3) and the master's matching cascode (NCM): every DAC unit and the master
+work at one drain voltage xm, whatever vcp and the code} 100 3520 0 0 0.3 0.3 {}
+C {nfet.sym} 100 3700 0 0 {name=NCM model=nmos_slvt nfin=4 m=8}
+C {lab_pin.sym} 120 3670 0 1 {name=l5001 lab=x}
+C {lab_pin.sym} 120 3730 0 1 {name=l5002 lab=xm}
+C {lab_pin.sym} 120 3700 0 1 {name=l5003 lab=vss}
+C {lab_pin.sym} 80 3700 0 0 {name=l5004 lab=vcb}
+T {master cascode: x at VDD/2 over it, the master stack below at xm; 32 slvt fins at 4 I_u (weak inversion)} 210 3680 0 0 0.15 0.15 {}
+C {res.sym} 620 3700 0 0 {name=RDB value=\{200k*rscale\} m=1}
+C {lab_pin.sym} 620 3670 0 1 {name=l5005 lab=vdd}
+C {lab_pin.sym} 620 3730 0 1 {name=l5006 lab=vcb}
+T {bias of NDB, about 2 uA} 660 3680 0 0 0.15 0.15 {}
+C {nfet.sym} 1140 3700 0 0 {name=NDB model=nmos_lvt nfin=2 m=1}
+C {lab_pin.sym} 1160 3670 0 1 {name=l5007 lab=vcb}
+C {lab_pin.sym} 1160 3730 0 1 {name=l5008 lab=vss}
+C {lab_pin.sym} 1160 3700 0 1 {name=l5009 lab=vss}
+C {lab_pin.sym} 1120 3700 0 0 {name=l5010 lab=vcb}
+T {diode for NCM's gate: lvt at a higher density than NCM, so xm = VGS(NDB) - VGS(NCM) = 0.10 V cold to 0.12 V hot (rises with kT/q, as the units' saturation voltage)} 1250 3680 0 0 0.15 0.15 {}
+C {nfet.sym} 1660 3700 0 0 {name=NCAS model=nmos_rvt nfin=4 m=32}
+C {lab_pin.sym} 1680 3670 0 1 {name=l5011 lab=b}
+C {lab_pin.sym} 1680 3730 0 1 {name=l5012 lab=g}
+C {lab_pin.sym} 1680 3700 0 1 {name=l5013 lab=vss}
+C {lab_pin.sym} 1640 3700 0 0 {name=l5014 lab=vcas}
+T {regulated cascode of all DAC units: 128 fins; rvt keeps vcas inside OTA3's output range from code 1 (0.27 V at 125 C) to code 97 at VC_LO (0.53 V)} 1770 3680 0 0 0.15 0.15 {}
+C {capa.sym} 100 3900 0 0 {name=CCAS value=\{1p*cscale\} m=1}
+C {lab_pin.sym} 100 3870 0 1 {name=l5015 lab=vcas}
+C {lab_pin.sym} 100 3930 0 1 {name=l5016 lab=vss}
+T {dominant pole of the cascode loop (about 2 MHz unity gain); holds vcas through the pulses} 140 3880 0 0 0.15 0.15 {}
+C {pfet.sym} 620 3900 0 0 {name=NPF1 model=pmos_slvt nfin=2 m=1}
+C {lab_pin.sym} 640 3870 0 1 {name=l5017 lab=sg}
+C {lab_pin.sym} 640 3930 0 1 {name=l5018 lab=vss}
+C {lab_pin.sym} 640 3900 0 1 {name=l5019 lab=vdd}
+C {lab_pin.sym} 600 3900 0 0 {name=l5020 lab=g}
+T {level shift: g up by a VSG, for OTA3's NMOS pair} 730 3880 0 0 0.15 0.15 {}
+C {res.sym} 1140 3900 0 0 {name=RF1 value=\{300k*rscale\} m=1}
+C {lab_pin.sym} 1140 3870 0 1 {name=l5021 lab=vdd}
+C {lab_pin.sym} 1140 3930 0 1 {name=l5022 lab=sg}
+T {follower bias, about 1.2 uA} 1180 3880 0 0 0.15 0.15 {}
+C {pfet.sym} 1660 3900 0 0 {name=NPF2 model=pmos_slvt nfin=2 m=1}
+C {lab_pin.sym} 1680 3870 0 1 {name=l5023 lab=sxm}
+C {lab_pin.sym} 1680 3930 0 1 {name=l5024 lab=vss}
+C {lab_pin.sym} 1680 3900 0 1 {name=l5025 lab=vdd}
+C {lab_pin.sym} 1640 3900 0 0 {name=l5026 lab=xm}
+T {level shift of xm: equal to NPF1 with equal bias, so no offset by design} 1770 3880 0 0 0.15 0.15 {}
+C {res.sym} 100 4100 0 0 {name=RF2 value=\{300k*rscale\} m=1}
+C {lab_pin.sym} 100 4070 0 1 {name=l5027 lab=vdd}
+C {lab_pin.sym} 100 4130 0 1 {name=l5028 lab=sxm}
+T {equal to RF1} 140 4080 0 0 0.15 0.15 {}
+C {res.sym} 620 4100 0 0 {name=RT3 value=\{200k*rscale\} m=1}
+C {lab_pin.sym} 620 4070 0 1 {name=l5029 lab=t3}
+C {lab_pin.sym} 620 4130 0 1 {name=l5030 lab=vss}
+T {OTA3 tail, about 0.7 uA} 660 4080 0 0 0.15 0.15 {}
+C {nfet.sym} 1140 4100 0 0 {name=NC1a model=nmos_slvt nfin=2 m=1}
+C {lab_pin.sym} 1160 4070 0 1 {name=l5031 lab=oc}
+C {lab_pin.sym} 1160 4130 0 1 {name=l5032 lab=k1}
+C {lab_pin.sym} 1160 4100 0 1 {name=l5033 lab=vss}
+C {lab_pin.sym} 1120 4100 0 0 {name=l5034 lab=sxm}
+T {OTA3 pair, diode side: three slvt devices in series (a 3L device) for output resistance: gain about 35, so g stays within 1 mV of xm from code 32 to 127} 1250 4080 0 0 0.15 0.15 {}
+C {nfet.sym} 1660 4100 0 0 {name=NC1b model=nmos_slvt nfin=2 m=1}
+C {lab_pin.sym} 1680 4070 0 1 {name=l5035 lab=k1}
+C {lab_pin.sym} 1680 4130 0 1 {name=l5036 lab=k2}
+C {lab_pin.sym} 1680 4100 0 1 {name=l5037 lab=vss}
+C {lab_pin.sym} 1640 4100 0 0 {name=l5038 lab=sxm}
+T {NC1: stacked device 2 of 3} 1770 4080 0 0 0.15 0.15 {}
+C {nfet.sym} 100 4300 0 0 {name=NC1c model=nmos_slvt nfin=2 m=1}
+C {lab_pin.sym} 120 4270 0 1 {name=l5039 lab=k2}
+C {lab_pin.sym} 120 4330 0 1 {name=l5040 lab=t3}
+C {lab_pin.sym} 120 4300 0 1 {name=l5041 lab=vss}
+C {lab_pin.sym} 80 4300 0 0 {name=l5042 lab=sxm}
+T {NC1: stacked device 3 of 3} 210 4280 0 0 0.15 0.15 {}
+C {nfet.sym} 620 4300 0 0 {name=NC2a model=nmos_slvt nfin=2 m=1}
+C {lab_pin.sym} 640 4270 0 1 {name=l5043 lab=vcas}
+C {lab_pin.sym} 640 4330 0 1 {name=l5044 lab=k3}
+C {lab_pin.sym} 640 4300 0 1 {name=l5045 lab=vss}
+C {lab_pin.sym} 600 4300 0 0 {name=l5046 lab=sg}
+T {OTA3 pair, output side: vcas falls while g > xm} 730 4280 0 0 0.15 0.15 {}
+C {nfet.sym} 1140 4300 0 0 {name=NC2b model=nmos_slvt nfin=2 m=1}
+C {lab_pin.sym} 1160 4270 0 1 {name=l5047 lab=k3}
+C {lab_pin.sym} 1160 4330 0 1 {name=l5048 lab=k4}
+C {lab_pin.sym} 1160 4300 0 1 {name=l5049 lab=vss}
+C {lab_pin.sym} 1120 4300 0 0 {name=l5050 lab=sg}
+T {NC2: stacked device 2 of 3} 1250 4280 0 0 0.15 0.15 {}
+C {nfet.sym} 1660 4300 0 0 {name=NC2c model=nmos_slvt nfin=2 m=1}
+C {lab_pin.sym} 1680 4270 0 1 {name=l5051 lab=k4}
+C {lab_pin.sym} 1680 4330 0 1 {name=l5052 lab=t3}
+C {lab_pin.sym} 1680 4300 0 1 {name=l5053 lab=vss}
+C {lab_pin.sym} 1640 4300 0 0 {name=l5054 lab=sg}
+T {NC2: stacked device 3 of 3} 1770 4280 0 0 0.15 0.15 {}
+C {pfet.sym} 100 4500 0 0 {name=NC3a model=pmos_lvt nfin=2 m=1}
+C {lab_pin.sym} 120 4470 0 1 {name=l5055 lab=k5}
+C {lab_pin.sym} 120 4530 0 1 {name=l5056 lab=oc}
+C {lab_pin.sym} 120 4500 0 1 {name=l5057 lab=vdd}
+C {lab_pin.sym} 80 4500 0 0 {name=l5058 lab=oc}
+T {OTA3 mirror diode, three in series as the pair} 210 4480 0 0 0.15 0.15 {}
+C {pfet.sym} 620 4500 0 0 {name=NC3b model=pmos_lvt nfin=2 m=1}
+C {lab_pin.sym} 640 4470 0 1 {name=l5059 lab=k6}
+C {lab_pin.sym} 640 4530 0 1 {name=l5060 lab=k5}
+C {lab_pin.sym} 640 4500 0 1 {name=l5061 lab=vdd}
+C {lab_pin.sym} 600 4500 0 0 {name=l5062 lab=oc}
+T {NC3: stacked device 2 of 3} 730 4480 0 0 0.15 0.15 {}
+C {pfet.sym} 1140 4500 0 0 {name=NC3c model=pmos_lvt nfin=2 m=1}
+C {lab_pin.sym} 1160 4470 0 1 {name=l5063 lab=vdd}
+C {lab_pin.sym} 1160 4530 0 1 {name=l5064 lab=k6}
+C {lab_pin.sym} 1160 4500 0 1 {name=l5065 lab=vdd}
+C {lab_pin.sym} 1120 4500 0 0 {name=l5066 lab=oc}
+T {NC3: stacked device 3 of 3} 1250 4480 0 0 0.15 0.15 {}
+C {pfet.sym} 1660 4500 0 0 {name=NC4a model=pmos_lvt nfin=2 m=1}
+C {lab_pin.sym} 1680 4470 0 1 {name=l5067 lab=k7}
+C {lab_pin.sym} 1680 4530 0 1 {name=l5068 lab=vcas}
+C {lab_pin.sym} 1680 4500 0 1 {name=l5069 lab=vdd}
+C {lab_pin.sym} 1640 4500 0 0 {name=l5070 lab=oc}
+T {OTA3 mirror output} 1770 4480 0 0 0.15 0.15 {}
+C {pfet.sym} 100 4700 0 0 {name=NC4b model=pmos_lvt nfin=2 m=1}
+C {lab_pin.sym} 120 4670 0 1 {name=l5071 lab=k8}
+C {lab_pin.sym} 120 4730 0 1 {name=l5072 lab=k7}
+C {lab_pin.sym} 120 4700 0 1 {name=l5073 lab=vdd}
+C {lab_pin.sym} 80 4700 0 0 {name=l5074 lab=oc}
+T {NC4: stacked device 2 of 3} 210 4680 0 0 0.15 0.15 {}
+C {pfet.sym} 620 4700 0 0 {name=NC4c model=pmos_lvt nfin=2 m=1}
+C {lab_pin.sym} 640 4670 0 1 {name=l5075 lab=vdd}
+C {lab_pin.sym} 640 4730 0 1 {name=l5076 lab=k8}
+C {lab_pin.sym} 640 4700 0 1 {name=l5077 lab=vdd}
+C {lab_pin.sym} 600 4700 0 0 {name=l5078 lab=oc}
+T {NC4: stacked device 3 of 3} 730 4680 0 0 0.15 0.15 {}
+T {wire load of the cascode's nets, 0.15 fF each} 100 5110 0 0 0.2 0.2 {}
+C {capa.sym} 100 5200 0 0 {name=CW33 value=\{0.15f*wire\} m=1}
+C {lab_pin.sym} 100 5170 0 1 {name=l5079 lab=xm}
+C {lab_pin.sym} 100 5230 0 1 {name=l5080 lab=vss}
+C {capa.sym} 220 5200 0 0 {name=CW34 value=\{0.15f*wire\} m=1}
+C {lab_pin.sym} 220 5170 0 1 {name=l5081 lab=vcb}
+C {lab_pin.sym} 220 5230 0 1 {name=l5082 lab=vss}
+C {capa.sym} 340 5200 0 0 {name=CW35 value=\{0.15f*wire\} m=1}
+C {lab_pin.sym} 340 5170 0 1 {name=l5083 lab=g}
+C {lab_pin.sym} 340 5230 0 1 {name=l5084 lab=vss}
+C {capa.sym} 460 5200 0 0 {name=CW36 value=\{0.15f*wire\} m=1}
+C {lab_pin.sym} 460 5170 0 1 {name=l5085 lab=vcas}
+C {lab_pin.sym} 460 5230 0 1 {name=l5086 lab=vss}
+C {capa.sym} 580 5200 0 0 {name=CW37 value=\{0.15f*wire\} m=1}
+C {lab_pin.sym} 580 5170 0 1 {name=l5087 lab=sg}
+C {lab_pin.sym} 580 5230 0 1 {name=l5088 lab=vss}
+C {capa.sym} 700 5200 0 0 {name=CW38 value=\{0.15f*wire\} m=1}
+C {lab_pin.sym} 700 5170 0 1 {name=l5089 lab=sxm}
+C {lab_pin.sym} 700 5230 0 1 {name=l5090 lab=vss}
+C {capa.sym} 820 5200 0 0 {name=CW39 value=\{0.15f*wire\} m=1}
+C {lab_pin.sym} 820 5170 0 1 {name=l5091 lab=t3}
+C {lab_pin.sym} 820 5230 0 1 {name=l5092 lab=vss}
+C {capa.sym} 940 5200 0 0 {name=CW40 value=\{0.15f*wire\} m=1}
+C {lab_pin.sym} 940 5170 0 1 {name=l5093 lab=oc}
+C {lab_pin.sym} 940 5230 0 1 {name=l5094 lab=vss}
+C {capa.sym} 1060 5200 0 0 {name=CW41 value=\{0.15f*wire\} m=1}
+C {lab_pin.sym} 1060 5170 0 1 {name=l5095 lab=k1}
+C {lab_pin.sym} 1060 5230 0 1 {name=l5096 lab=vss}
+C {capa.sym} 1180 5200 0 0 {name=CW42 value=\{0.15f*wire\} m=1}
+C {lab_pin.sym} 1180 5170 0 1 {name=l5097 lab=k2}
+C {lab_pin.sym} 1180 5230 0 1 {name=l5098 lab=vss}
+C {capa.sym} 1300 5200 0 0 {name=CW43 value=\{0.15f*wire\} m=1}
+C {lab_pin.sym} 1300 5170 0 1 {name=l5099 lab=k3}
+C {lab_pin.sym} 1300 5230 0 1 {name=l5100 lab=vss}
+C {capa.sym} 1420 5200 0 0 {name=CW44 value=\{0.15f*wire\} m=1}
+C {lab_pin.sym} 1420 5170 0 1 {name=l5101 lab=k4}
+C {lab_pin.sym} 1420 5230 0 1 {name=l5102 lab=vss}
+C {capa.sym} 100 5320 0 0 {name=CW45 value=\{0.15f*wire\} m=1}
+C {lab_pin.sym} 100 5290 0 1 {name=l5103 lab=k5}
+C {lab_pin.sym} 100 5350 0 1 {name=l5104 lab=vss}
+C {capa.sym} 220 5320 0 0 {name=CW46 value=\{0.15f*wire\} m=1}
+C {lab_pin.sym} 220 5290 0 1 {name=l5105 lab=k6}
+C {lab_pin.sym} 220 5350 0 1 {name=l5106 lab=vss}
+C {capa.sym} 340 5320 0 0 {name=CW47 value=\{0.15f*wire\} m=1}
+C {lab_pin.sym} 340 5290 0 1 {name=l5107 lab=k7}
+C {lab_pin.sym} 340 5350 0 1 {name=l5108 lab=vss}
+C {capa.sym} 460 5320 0 0 {name=CW48 value=\{0.15f*wire\} m=1}
+C {lab_pin.sym} 460 5290 0 1 {name=l5109 lab=k8}
+C {lab_pin.sym} 460 5350 0 1 {name=l5110 lab=vss}
