@@ -101,7 +101,29 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   VC_LO, where the dn sink (enable, switch and two-device DAC unit) runs out of headroom; the up source follows
   it through the servo. Doubling the enable devices (96 n, 128 p fins) took tt 125 °C from 6.57 to 5.70 %.
   Open: the DAC unit needs more output resistance at low drain voltage (a cascode held at the master's drain
-  voltage, or longer units with more fins).
+  voltage, or longer units with more fins). Fixed by the regulated cascode below.
+- **Bit weight 0.59 LSB at ff 125 °C and the compliance above had one cause: the units' drain voltage moved with
+  vcp and with the code.** All units joined at b under the steering switches, so a large bit's current dropped
+  more across the shared switches and its units ran at a lower VDS (bit 64 read 2.4 % low against the small
+  bits at ff 125 °C; code 97 6.7 % low at VC_LO). Fix: one regulated cascode NCAS (128 rvt fins) over the whole
+  DAC; OTA3 drives its gate so that the units' drains g sit at the master's drain xm, and the master gets its
+  own cascode NCM whose gate comes from a diode (NDB): xm = VGS(NDB) − VGS(NCM), 0.10 V at −40 °C to 0.12 V at
+  125 °C, so master and units work at one VDS whatever vcp and the code; NNEV and NNDD 192 fins for NCAS's
+  headroom at VC_LO. Steps on the way (op at code 97 and codes 1 to 127, ff 125 °C): OTA3 of single devices left
+  g 19 mV off xm and 13 mV lower at VC_LO (its NMOS pair sees g and xm through two equal PMOS followers, as
+  it cannot work at 0.1 V); two-device stacks 1 mV between codes 32 and 64; three-device stacks (gain about 35)
+  keep g within 1 mV of xm from code 32 to 127. NCAS in slvt put vcas under OTA3's output range at code 1 (g
+  48 mV above xm): rvt. With 96-fin enable devices code 127 fell 2.6 % at VC_LO at ff 125 °C (1.1 % with 192).
+  Result, `signoff sim -j 1 signoff/jarlo.toml cpblk --corner C` at tt, ss, ff (−40 and 125 °C): compliance
+  0.99–2.24 %, bit weight 0.044–0.309 LSB, code current within 0.77 %, up/dn within 1.13 %. In op, code 97's
+  dn current stays within 0.5 % from VC_LO to VC_HI at all six points and codes 64 and 32 differ by 2.001 at
+  ff 125 °C: what is left in the bench's figures at 125 °C (every bit about 0.1 unit high at ff 125 °C, bit 32's
+  dn 1.5 % above its op value) comes from the bench's 1 ns pulses, which swing the dummy d by up to 0.6 V (the
+  servo cannot follow), and the steering switches' off currents. Cost: with `en` low the pump leaks 0.364 nA at
+  tt and 1.745 nA at ss into vcp (`bench/cp/cp_bench.tcl`; the 192-fin enable devices; the tap holds vcp then).
+  The output noise current with up and dn on (a `.noise` deck as the model bench's, code 80, vcp at VDD/2,
+  1–100 MHz) is 0.250 µA rms at ss 125 °C and 0.336 at tt −40 °C, against 0.260 and 0.349 before; the servo's
+  step response (code 97, vcp stepped 20 mV) settles as before, 7 % overshoot at tt −40 °C.
 
 ## Ring (xschem/jarlo_vcell, jarlo_banddac, jarlo_ptat; spice/jarlo_ring.sp; bench/osc)
 - **Cross-coupled load with an ideal tail source**: no DC path, the tail went negative. Transistor sinks only.
