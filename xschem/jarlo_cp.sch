@@ -447,11 +447,11 @@ C {lab_pin.sym} 1680 3670 0 1 {name=l5011 lab=b}
 C {lab_pin.sym} 1680 3730 0 1 {name=l5012 lab=g}
 C {lab_pin.sym} 1680 3700 0 1 {name=l5013 lab=vss}
 C {lab_pin.sym} 1640 3700 0 0 {name=l5014 lab=vcas}
-T {regulated cascode of all DAC units: 128 fins; rvt keeps vcas inside OTA3's output range from code 1 (0.27 V at 125 C) to code 97 at VC_LO (0.53 V)} 1770 3680 0 0 0.15 0.15 {}
+T {regulated cascode of all DAC units: 128 fins; rvt keeps vcas inside OTA3's output range from code 1 (0.27 V at 125 C) to code 127 at VC_LO (0.63 V at ff 125 C)} 1770 3680 0 0 0.15 0.15 {}
 C {capa.sym} 100 3900 0 0 {name=CCAS value=\{1p*cscale\} m=1}
 C {lab_pin.sym} 100 3870 0 1 {name=l5015 lab=vcas}
 C {lab_pin.sym} 100 3930 0 1 {name=l5016 lab=vss}
-T {dominant pole of the cascode loop (about 2 MHz unity gain); holds vcas through the pulses} 140 3880 0 0 0.15 0.15 {}
+T {dominant pole of the cascode loop; holds vcas through the pulses} 140 3880 0 0 0.15 0.15 {}
 C {pfet.sym} 620 3900 0 0 {name=NPF1 model=pmos_slvt nfin=2 m=1}
 C {lab_pin.sym} 640 3870 0 1 {name=l5017 lab=sg}
 C {lab_pin.sym} 640 3930 0 1 {name=l5018 lab=vss}
@@ -481,7 +481,7 @@ C {lab_pin.sym} 1160 4070 0 1 {name=l5031 lab=oc}
 C {lab_pin.sym} 1160 4130 0 1 {name=l5032 lab=k1}
 C {lab_pin.sym} 1160 4100 0 1 {name=l5033 lab=vss}
 C {lab_pin.sym} 1120 4100 0 0 {name=l5034 lab=sxm}
-T {OTA3 pair, diode side: three slvt devices in series (a 3L device) for output resistance: gain about 35, so g stays within 1 mV of xm from code 32 to 127} 1250 4080 0 0 0.15 0.15 {}
+T {OTA3 pair, diode side: three slvt devices in series (a 3L device) for output resistance: gain about 35: g moves 0.8 mV from code 32 to 64 and 1.8 mV to 127 (op, ff 125 C)} 1250 4080 0 0 0.15 0.15 {}
 C {nfet.sym} 1660 4100 0 0 {name=NC1b model=nmos_slvt nfin=2 m=1}
 C {lab_pin.sym} 1680 4070 0 1 {name=l5035 lab=k1}
 C {lab_pin.sym} 1680 4130 0 1 {name=l5036 lab=k2}

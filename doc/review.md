@@ -11,7 +11,7 @@ finding is also on `signoff/pending`. The cases of the second review of the plan
 | DR-2 | Budgets written for the continuous loop | sampled-loop model in `size_loop.py` checked against a time-domain convolution (1e-10) and the behavioural transient step (within 1.5 %); `model/loop.py`: exact discretisation of the pump-pulse, filter and oscillator chain, tested against the alias sum (1e-6), a time-domain convolution (1e-6) and a second-order loop's closed forms | the sampled −3 dB is 1.37·f_c here (not 1.5·f_c): TRIM_K now aims at f_c = 7.3 MHz.; model bench at tt, `signoff sim signoff/jarlo.toml model --corner tt` (both temperature ends, both resistor ends, every ratio 14–18 and every selectable band: 29 points): the sampled loop's −3 dB is 1.33–1.38·f_c (f_c 7.1–7.3 MHz); the step response y_m(k) for model_match is `python3 -m model.step` (the loop bench's comparison is the lead's) |
 | DR-3 | C3 in parallel with C1 flattens the phase peak | `size_loop.py` filter rules on `xschem/jarlo_lpf.sch` values; the model's sampled phase margin at every point | C2/(C1+C3) = 51.5, C3/C1 = 0.5, R3C3 pole 31.8·f_c, PM 72.1° (sampled, behavioural).; model bench at tt, `signoff sim signoff/jarlo.toml model --corner tt` (both temperature ends, both resistor ends, every ratio 14–18 and every selectable band: 29 points): sampled phase margin 71.15–71.83° (continuous 71.5–72.5°), R3 6.5 kΩ |
 | DR-4 | Lock detector not buildable; fdiv sampled on its own edge | `jarlo_pfd` `late` (own delay from each output's edge); `bench/pfd/pfd.tcl` | `late` low at 0.5 ns, high at 1.2 ns leads and lags at tt, ss and ff, each at −40 and 125 °C (block bench `pfdblk`, row pfd_late; the delay is now locked to the reference period, see WL-7). The logic (`rtl/jarlo_ctrl.sv`): slips from a Gray counter clocked by fdiv, read through two flops on the falling reference edge; logic bench (`tb/run.sh`, run `dr4_fdiv_at_ref_edge`, also in `signoff sim signoff/jarlo.toml logic --corner tt`): while locked, fdiv forced −3…+3 ps around the reference edge changing every cycle (120 cycles), exactly on it, 2 ps before, 2 ps after and alternating ±1 ps (80 cycles each): no false slip, lock held; a missing fdiv edge is flagged. A copy whose reader samples on the rising edge fails these checks. The whole-loop run with the logic: not built yet (`cosim`) |
-| DR-5 | Pump runs during calibration; the tap cannot reach C2 | `jarlo_cp` `en` and `jarlo_caltap` driving vcp and vc2; `bench/cp/cp_bench.tcl` | tap settles the filter to 1 % in 18.4 / 27.7 / 11.3 ns (tt/ss/ff, limit 32); pump leakage with `en` low 0.08 / 0.74 / 0.15 nA; tap off leakage 0.47 / 1.38 / 0.80 nA. The whole loop starts from the tap's V_M (the whole-loop deck solves its operating point with the tap at V_M: vcp = 350.02 mV at tt). Whole-loop cold start: not built yet |
+| DR-5 | Pump runs during calibration; the tap cannot reach C2 | `jarlo_cp` `en` and `jarlo_caltap` driving vcp and vc2; `bench/cp/cp_bench.tcl` | tap settles the filter to 1 % in 18.4 / 27.7 / 11.3 ns (tt/ss/ff, limit 32); pump leakage with `en` low 0.08 / 0.74 / 0.15 nA (the pump before its regulated cascode; with it, the en-low deck aborts at tt and ss: signoff/pending, cp-numerics); tap off leakage 0.47 / 1.38 / 0.80 nA. The whole loop starts from the tap's V_M (the whole-loop deck solves its operating point with the tap at V_M: vcp = 350.02 mV at tt). Whole-loop cold start: not built yet |
 | DR-6 | Lock can land at the window's edge | 6-bit band DAC; the whole-loop bench's band choice (nearest measured code on each side); the loop bench's vctrl_from_vm_mv; `osc` prints the local slope pieces | in the sign-off run's loop bench (`.ci/run` on a clean clone of commit 7f64104, 2026-12-21) the control voltage in lock sits −56.2 mV (tt), +29.8 mV (ss) and **−155.8 mV (ff)** from V_M: at ff the lock point lies 11.7 mV above VC_LO (half-window ±167.5 mV there), although the loop locks (2.47 ps): not met there; the band chosen at V_M leaves the lock point that far off when the ring's gain is low against the band step. Local slope against the secant (owed ±8 %): 21.6 % at band 28, tt, on the second-pass ring (not rerun since). The model's lock-point distance: not in the sign-off yet |
 | DR-7 | Range judged at the window ends, band search at V_M | `osc` bench, rows cal_range_low and cal_range_high | ring second pass, osc bench: at V_M the bands span 2.278–5.508 GHz at tt and 1.905–4.604 GHz at ss 125 °C rscale 1.2 (both rows met there); a quick check at ss −40 °C rscale 1.2 gives 4.09 GHz at band 63 (cal_range_high not met there). In the last sign-off run all 12 osc runs passed the bench's 20-minute limit, so these rows have no sign-off figure yet (signoff/pending) |
 | DR-8 | Gain count too coarse | `jarlo_calcnt` quadrant latches; `bench/calcnt/calcnt.tcl`; the logic's count (4·count + D(qs) − D(qe)) in the logic bench | 30 of 30 eight-period windows within ±¼ cycle (tt, ss, ff, to 5 GHz at ss, incl. en 10 ps before a p0 edge) and both 48-period windows at ss; after the clock gate 8 of 8 at tt and ss, and 4 of 4 at each corner through the sign-off tool (row calcnt_quadrant). The logic (logic bench, `tb/run.sh`): every count window of every run within ±1 quarter of the core model's elapsed ring phase (worst 0.99 quarter outside the edge cases); runs `dr8_edge_*` open and close every window exactly on a p0 or p90 edge with the quadrant latches resolving either side in all four combinations: worst exactly 1 quarter, never a whole cycle. On the transistors (bench `cal`, `signoff sim signoff/jarlo.toml cal --corner tt`: jarlo_ctrl through d_cosim with the ring, counter, tap and filter, the counter on the ring's tap buffers t0 and t90): all 8 counts the logic read within ±1 quarter of the deck's elapsed t0 cycles (worst 0.81), band 42 and trim 58 as the loop bench's Tcl calibration (row cal_codes met; run made before the 7-bit trim was merged, not rerun since). Before the tap buffers (counter on p0 and p90) the same bench saw 3 of 8 counts miss by more than ±1 quarter, one by a whole cycle (4.11 quarters), which moved the trim by 2 codes. Trim's bandwidth error in the model: not built yet |

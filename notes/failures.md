@@ -111,19 +111,29 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   125 °C, so master and units work at one VDS whatever vcp and the code; NNEV and NNDD 192 fins for NCAS's
   headroom at VC_LO. Steps on the way (op at code 97 and codes 1 to 127, ff 125 °C): OTA3 of single devices left
   g 19 mV off xm and 13 mV lower at VC_LO (its NMOS pair sees g and xm through two equal PMOS followers, as
-  it cannot work at 0.1 V); two-device stacks 1 mV between codes 32 and 64; three-device stacks (gain about 35)
-  keep g within 1 mV of xm from code 32 to 127. NCAS in slvt put vcas under OTA3's output range at code 1 (g
+  it cannot work at 0.1 V); two-device stacks let g move 2.0 mV between codes 32 and 64; three-device stacks (gain
+  about 35) 0.8 mV, and 1.8 mV from code 32 to 127 (g 2.4–4.2 mV above xm). NCAS in slvt put vcas under OTA3's output range at code 1 (g
   48 mV above xm): rvt. With 96-fin enable devices code 127 fell 2.6 % at VC_LO at ff 125 °C (1.1 % with 192).
   Result, `signoff sim -j 1 signoff/jarlo.toml cpblk --corner C` at tt, ss, ff (−40 and 125 °C): compliance
   0.99–2.24 %, bit weight 0.044–0.309 LSB, code current within 0.77 %, up/dn within 1.13 %. In op, code 97's
   dn current stays within 0.5 % from VC_LO to VC_HI at all six points and codes 64 and 32 differ by 2.001 at
   ff 125 °C: what is left in the bench's figures at 125 °C (every bit about 0.1 unit high at ff 125 °C, bit 32's
   dn 1.5 % above its op value) comes from the bench's 1 ns pulses, which swing the dummy d by up to 0.6 V (the
-  servo cannot follow), and the steering switches' off currents. Cost: with `en` low the pump leaks 0.364 nA at
-  tt and 1.745 nA at ss into vcp (`bench/cp/cp_bench.tcl`; the 192-fin enable devices; the tap holds vcp then).
+  servo cannot follow), and the steering switches' off currents.
+- **Open: the regulated-cascode pump makes ngspice abort ("timestep too small") in decks of `bench/cp/cp_bench.tcl`
+  that the old pump ran:** the en-low leakage deck (cp_off, code 127) at tt and ss, two of three vcp points each
+  (at tt one at 18.6 ps with no edge yet, one 2.3 ns after the up-to-dn switch at VC_LO), and the 50 ps pulse
+  deck (cp_pulse) at ff VC_HI (at 36 ps, idle). The bench reads an aborted point as zero current and still
+  prints a leakage figure (0.364 nA at tt, 1.745 nA at ss): those figures are not measurements. They look like
+  Newton blow-ups (WL-1's kind), not a circuit event: in the tt VC_LO case every node drifts smoothly (d
+  settling by 0.3 mV/ns) up to the abort; 1 fF on almost any node, `gshunt` 1e-9 or `rshunt` 1e9 each cleared
+  the ff pulse case, and the old pump ran clean under all the perturbations that made the new one fail; with
+  `rshunt` 1e9 (as the whole-loop deck) the tt VC_LO en-low case still aborts. Cause not found yet; cpblk and
+  pfdblk ran clean at all six points.
   The output noise current with up and dn on (a `.noise` deck as the model bench's, code 80, vcp at VDD/2,
   1–100 MHz) is 0.250 µA rms at ss 125 °C and 0.336 at tt −40 °C, against 0.260 and 0.349 before; the servo's
-  step response (code 97, vcp stepped 20 mV) settles as before, 7 % overshoot at tt −40 °C.
+  step response (code 97, vcp stepped 20 mV at 2 ns) is back within 1 mV by 20 ns as before, with 7 %
+  overshoot at tt −40 °C (3 % before).
 
 ## Ring (xschem/jarlo_vcell, jarlo_banddac, jarlo_ptat; spice/jarlo_ring.sp; bench/osc)
 - **Cross-coupled load with an ideal tail source**: no DC path, the tail went negative. Transistor sinks only.
