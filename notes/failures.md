@@ -39,13 +39,25 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   the ring carried its WL-6 tap buffers and the stacked latch ("Transient op failed", gmin and source
   stepping fail). Fix: a 100 GΩ shunt from every node (`.options rshunt`), as the whole-loop deck has
   (1 GΩ there); 1 GΩ had moved the ring's frequency by −0.07 % in the osc bench's comparison.
-- **After the 20 ps reference step the divider settles 5 ps away from where it sat before the step** (loop
-  runs of 2026-12-20 on the first design: static offset 1.1 ps before the step, 6.0 ps after it at tt, so
-  y(k) settles near 1.18 instead of 1; 1.08 at ss). Before the step the offset was still creeping (about
-  2 ps in 100 ns at ss) with the control voltage drifting by under 1 mV; after it, it stays flat. The
-  detector and pump alone have no dead zone near zero error (charge per cycle linear at 0.15 fC/ps from
-  −20 to +20 ps, zero at +1.3 ps, into 0.35 V). Cause not found yet; it bears on the row model_match, which
-  compares y(k) with the model's y_m(k).
+- **The whole loop's ring locked to the simulator's step grid, and the loop's lock, settling and step
+  response followed the grid, not the pump** (every whole-loop run up to the sign-off run of commit 7f64104).
+  Seen first as the divider settling a few ps away from where it sat before the 20 ps reference step (static
+  offset 1.1 ps before, 6.0 ps after at tt on the first design; y(k) flat at 1.69 at tt in the sign-off run),
+  and as the divider's period staying at 4.0000 ns for 130 ns at ff while the control voltage fell by 60 mV.
+  Cause: the deck's 5 ps step cap gave 50 steps a ring period, and 250 ps is 50 × 5 ps; trap's phase error at
+  that step (about 0.085 % per ps² of cap on this ring) let the ring snap to whole steps, as the kit notes warn
+  for a cap tied to the period. Shown on the ring and divider alone at ff, band 25, a fixed 0.2125 V, 120 ns
+  (one-off ngspice runs of 2026-12-21 on decks cut from the loop bench's ff deck, not kept): the divided period is 4.0000 ns at a 5 ps cap with or
+  without the reference source, 4.0885 ns at 3.1 ps, 4.1014 ns at 2.59 ps and 4.1250 ns at 1 ps; the same
+  ring fed the loop's recorded control voltage ran at 4.04–4.11 ns where the loop's ran at 4.0000 ns. A 3 ps
+  cap (83.33 steps: the pattern repeats every 3 periods) still pulled: the whole loop locked (1.21 ps at tt,
+  4.09 ps at ff), but its offset held on ps-wide plateaus after the step and jumped by 1–2 ps between them
+  (y(k) flat at 0.77 for 8 cycles at ff), and step_error_pct came to 21.6 % at tt and 29.0 % at ff. Fix: the
+  loop deck, the calibration's ring runs (`jarlo::ring_freq`) and the cal bench step at most 2.9 ps (86.2
+  steps a period at 4 GHz; the eight ring edges of a half reference period fall 0.21 of a step apart, so the
+  error's first four harmonics cancel instead of adding), one cap for all three so that the ring calibration
+  measured is integrated as the loop's is. The lock figures of earlier runs (3.34, 1.94, 2.47 ps at tt, ss,
+  ff) were made on the grid-locked ring and are not figures of the loop.
 - **The band bias's third pass (WL-3, WL-4, WL-5), sized on the ring before its tap buffers, lost its range
   on the ring with them**: at ss 125 °C rscale 1.2 band 63 gives 3.853 GHz at V_M, and at ss −40 °C rscale
   1.2 the ring does not start from band 48 up; its supply pushing rose from 4.5 to 10.4 times Kvco at tt.
@@ -101,7 +113,39 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   VC_LO, where the dn sink (enable, switch and two-device DAC unit) runs out of headroom; the up source follows
   it through the servo. Doubling the enable devices (96 n, 128 p fins) took tt 125 °C from 6.57 to 5.70 %.
   Open: the DAC unit needs more output resistance at low drain voltage (a cascode held at the master's drain
-  voltage, or longer units with more fins).
+  voltage, or longer units with more fins). Fixed by the regulated cascode below.
+- **Bit weight 0.59 LSB at ff 125 °C and the compliance above had one cause: the units' drain voltage moved with
+  vcp and with the code.** All units joined at b under the steering switches, so a large bit's current dropped
+  more across the shared switches and its units ran at a lower VDS (bit 64 read 2.4 % low against the small
+  bits at ff 125 °C; code 97 6.7 % low at VC_LO). Fix: one regulated cascode NCAS (128 rvt fins) over the whole
+  DAC; OTA3 drives its gate so that the units' drains g sit at the master's drain xm, and the master gets its
+  own cascode NCM whose gate comes from a diode (NDB): xm = VGS(NDB) − VGS(NCM), 0.10 V at −40 °C to 0.12 V at
+  125 °C, so master and units work at one VDS whatever vcp and the code; NNEV and NNDD 192 fins for NCAS's
+  headroom at VC_LO. Steps on the way (op at code 97 and codes 1 to 127, ff 125 °C): OTA3 of single devices left
+  g 19 mV off xm and 13 mV lower at VC_LO (its NMOS pair sees g and xm through two equal PMOS followers, as
+  it cannot work at 0.1 V); two-device stacks let g move 2.0 mV between codes 32 and 64; three-device stacks (gain
+  about 35) 0.8 mV, and 1.8 mV from code 32 to 127 (g 2.4–4.2 mV above xm). NCAS in slvt put vcas under OTA3's output range at code 1 (g
+  48 mV above xm): rvt. With 96-fin enable devices code 127 fell 2.6 % at VC_LO at ff 125 °C (1.1 % with 192).
+  Result, `signoff sim -j 1 signoff/jarlo.toml cpblk --corner C` at tt, ss, ff (−40 and 125 °C): compliance
+  0.99–2.24 %, bit weight 0.044–0.309 LSB, code current within 0.77 %, up/dn within 1.13 %. In op, code 97's
+  dn current stays within 0.5 % from VC_LO to VC_HI at all six points and codes 64 and 32 differ by 2.001 at
+  ff 125 °C: what is left in the bench's figures at 125 °C (every bit about 0.1 unit high at ff 125 °C, bit 32's
+  dn 1.5 % above its op value) comes from the bench's 1 ns pulses, which swing the dummy d by up to 0.6 V (the
+  servo cannot follow), and the steering switches' off currents.
+- **Open: the regulated-cascode pump makes ngspice abort ("timestep too small") in decks of `bench/cp/cp_bench.tcl`
+  that the old pump ran:** the en-low leakage deck (cp_off, code 127) at tt and ss, two of three vcp points each
+  (at tt one at 18.6 ps with no edge yet, one 2.3 ns after the up-to-dn switch at VC_LO), and the 50 ps pulse
+  deck (cp_pulse) at ff VC_HI (at 36 ps, idle). The bench reads an aborted point as zero current and still
+  prints a leakage figure (0.364 nA at tt, 1.745 nA at ss): those figures are not measurements. They look like
+  Newton blow-ups (WL-1's kind), not a circuit event: in the tt VC_LO case every node drifts smoothly (d
+  settling by 0.3 mV/ns) up to the abort; 1 fF on almost any node, `gshunt` 1e-9 or `rshunt` 1e9 each cleared
+  the ff pulse case, and the old pump ran clean under all the perturbations that made the new one fail; with
+  `rshunt` 1e9 (as the whole-loop deck) the tt VC_LO en-low case still aborts. Cause not found yet; cpblk and
+  pfdblk ran clean at all six points.
+  The output noise current with up and dn on (a `.noise` deck as the model bench's, code 80, vcp at VDD/2,
+  1–100 MHz) is 0.250 µA rms at ss 125 °C and 0.336 at tt −40 °C, against 0.260 and 0.349 before; the servo's
+  step response (code 97, vcp stepped 20 mV at 2 ns) is back within 1 mV by 20 ns as before, with 7 %
+  overshoot at tt −40 °C (3 % before).
 
 ## Ring (xschem/jarlo_vcell, jarlo_banddac, jarlo_ptat; spice/jarlo_ring.sp; bench/osc)
 - **Cross-coupled load with an ideal tail source**: no DC path, the tail went negative. Transistor sinks only.
