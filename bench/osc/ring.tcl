@@ -6,13 +6,13 @@
 # The specification's frequency: the mean period of p0 over ring::MEASURE periods (rising VDD/2 crossings
 # found by linear interpolation between time points) after ring::SETTLE periods of settling, trap. The
 # defaults (20 + 20 periods, one constant step cap ring::CAP, not derived from any period) are the drift
-# bench's; the oscillator bench sets its own (bench/osc/osc.tcl: a cap of the expected period / STEPS, set
-# before the run from other points, shorter windows with a settling check on every point, and rings that
-# do not start counted). A point whose period holds fewer than ring::SPP_MIN cap-steps (at least 80,
+# bench's; the oscillator bench sets its own step control (bench/osc/osc.tcl: trap with ring::TRTOL and a
+# cap of the expected period / STEPS, set before the run from other points) and counts rings that do not
+# start (ring::NONSTART). A point whose period holds fewer than ring::SPP_MIN cap-steps (at least 80,
 # design review WL-2) fails its check and reruns at a finer cap. Trap's error falls as the square of the
 # step (tt 25 C, band 32 at V_M, 4.2 GHz: 4.2403, 4.2104, 4.2017, 4.1991 and 4.1979 GHz at 5, 3, 2, 1.5
 # and 1.2 ps, +0.08 % at 1.5 ps against the zero-step value these extrapolate to). The oscillator bench
-# prints its own check of two caps.
+# prints its own check of two steps.
 #
 # Usage: source this file after bench/lib/jarlo.tcl, ring::init, then ring::point and ring::run.
 
