@@ -58,7 +58,9 @@ Cl1 p90 0 1f
 Cl2 p180 0 1f
 Cl3 p270 0 1f
 .ic v(xring.n0)=0 v(xring.n180)={VDD} v(xring.n90)={VDD} v(xring.n270)=0
-.options method=trap
+* reltol 1e-4 for both runs: at ngspice's 1e-3 the two models' converged steps differed by 1.13e-5 in the
+* frequency of the ring with its filtered band bias (the solver's tolerance, not the limiting)
+.options method=trap reltol=1e-4
 .tran 1p 12n 0 3p
 .control
 run
