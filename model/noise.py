@@ -136,6 +136,17 @@ def l_reference_timing(loop, f, sigma_t):
     return s_phi * loop.n ** 2 * np.abs(loop.h(f)) ** 2 / 2
 
 
+def edge_timing_sigma(stages):
+    """rms timing noise (s) of an edge through a chain of gates: each stage's output noise at its switching
+    point (V rms) over its edge's slope (V/s), the stages independent: sqrt(sum((v_n / slope)^2))."""
+    a = np.asarray(stages, dtype=float)
+    if a.ndim != 2 or a.shape[1] != 2 or len(a) < 1:
+        raise ModelError("edge timing: stages must be (noise V rms, slope V/s) pairs, at least one")
+    if not np.all(np.isfinite(a)) or np.any(a[:, 0] < 0) or np.any(a[:, 1] <= 0):
+        raise ModelError("edge timing: a stage's noise is negative or not finite, or its slope is not positive")
+    return float(np.sqrt(np.sum((a[:, 0] / a[:, 1]) ** 2)))
+
+
 def jitter_s(f, l, f_out, f_lo=1e6, f_hi=100e6):
     """rms jitter (s) of L(f) integrated from f_lo to f_hi (trapezoid on the given grid, which must span it)."""
     f, l = _check_psd(f, l, "jitter")

@@ -12,6 +12,8 @@ MEASURED.json is what the bench measured at its corner (every figure from its ow
                  "spur_a1": V (optional), "noise": {...} (optional)}, ...],
      "noise_missing": ["reference source resistance", ...]}
 
+A point's "edge_noise" holds {"divider": [[V rms, V/s], ...], "detector": [...]}: each gate on the compared
+edge's path, its output noise at its switching point and its edge's slope (noise.edge_timing_sigma).
 A point's "noise" holds spectral densities on "f" (Hz): "dac" and "ptat" (A^2/Hz into the ring's tail),
 "k_i" (Hz/A, the ring's df/dI there), "pump" (A^2/Hz at the filter input, duty included), and optionally
 "ring": {"h": [s/C at each bias point], "s": [[A^2/Hz at each f] at each bias point], "nodes": 4}.
@@ -122,6 +124,13 @@ def noise_inputs(p):
         nz['ref_sigma_t'] = float(p['ref_sigma_t'])
         if not 0 <= nz['ref_sigma_t'] < 10e-12:
             raise ModelError(f"reference edge timing noise {nz['ref_sigma_t']} s is not plausible")
+    if 'edge_noise' in p:
+        # the divider's and the detector's own timing noise: white, a reference cycle, at the detector's input
+        for k in ('divider', 'detector'):
+            sig = noise.edge_timing_sigma(p['edge_noise'][k])
+            if not sig < 10e-12:
+                raise ModelError(f"{k} edge timing noise {sig} s is not plausible")
+            nz[k + '_sigma_t'] = sig
     if not nz['k_i'] > 0:
         raise ModelError(f"df/dI = {nz['k_i']} is not positive")
     return nz
@@ -160,6 +169,9 @@ def point_noise(lp, nz, temp_c, f_out):
         srcs['pump'] = noise.l_pump(lp, f, noise.interp_psd(nz['f'], nz['pump'], f, 'pump'))
     if 'ref_sigma_t' in nz:
         srcs['reference_rs'] = noise.l_reference_timing(lp, f, nz['ref_sigma_t'])
+    for k in ('divider', 'detector'):
+        if k + '_sigma_t' in nz:
+            srcs[k] = noise.l_reference_timing(lp, f, nz[k + '_sigma_t'])
     for r in ('r2', 'r3'):
         srcs['filter_' + r] = noise.shape_vco(lp, f, noise.l_filter_resistor(lp, f, r, temp_c))
     return f, srcs
@@ -240,6 +252,9 @@ def main(argv=None):
             out(f"jitter_ps_{nm}", 1e12 * noise.jitter_s(f, sum(srcs.values()), f_out))
             if 'ref_sigma_t' in p:
                 out(f"ref_edge_noise_fs_{nm}", p['ref_sigma_t'] * 1e15, "{:.2f}")
+            for k in ('divider', 'detector'):
+                if k + '_sigma_t' in p['noise']:
+                    out(f"{k}_edge_noise_fs_{nm}", p['noise'][k + '_sigma_t'] * 1e15, "{:.2f}")
     # worst figures (judged)
     def bw_margin(r):
         x = r['bw'] / 1e6

@@ -27,8 +27,9 @@
 #     input node (kT/C of its input) over the edge's slope, as a timing noise a reference edge. Not built: the
 #     divider's and the detector's own timing noise: named in noise_missing and pending.
 # Ring runs: trap, a 2.5 ps step cap not tied to the period (>= 80 steps a period up to 5 GHz, WL-2), each
-# phase loaded by one INVx4_ASAP7_75t_R, frequency from ngspice `meas` over rising edges 21 to 41 of the
-# buffered 0-degree phase (20 periods after 20 of settling), edges interpolated.
+# phase loaded by one INVx4_ASAP7_75t_R, frequency from ngspice `meas` over rising edges 11 to 31 of the
+# buffered 0-degree phase (20 periods after 10 of settling), edges interpolated; each run only as long as
+# its 31 edges need (proc ring_tstop).
 # Environment: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_CORNER, SIGNOFF_TEMP,
 # SIGNOFF_RSCALE, SIGNOFF_CSCALE (set by the tool); JOBS (ngspice runs at once, default 2); PYTHON;
 # JARLO_MODEL_NOISE (1: measure the noise at any corner; 0: never). Exits non-zero when a run fails.
@@ -73,6 +74,8 @@ for {set i 0} {$i < $tbits} {incr i} { lappend trim_ports trim$i }
 set trim_ports [join $trim_ports " "]
 set mg [dict get $pkg M_G]
 set ncount 0
+# CPU seconds of every ngspice run of this bench (user + system)
+set cpu_s 0.0
 
 proc fail {msg} { puts stderr "model: $msg"; exit 1 }
 proc vtag {v} { return [format %04d [expr {int(round($v*10000))}]] }
@@ -85,10 +88,14 @@ proc run_decks {decks} {
     set list [file join $dir batch.txt]
     set f [open $list w]; puts $f [join [lmap d $decks {file tail $d}] \n]; close $f
     set here [pwd]; cd $dir
-    catch {exec sh -c "xargs -P $jobs -I{} sh -c 'ngspice -b {} > {}.log 2>&1' < batch.txt"}
+    catch {exec sh -c "xargs -P $jobs -I{} sh -c '/usr/bin/time -f \"%U %S\" -o {}.cpu ngspice -b {} > {}.log 2>&1' < batch.txt"}
     cd $here
     foreach d $decks {
         incr ncount
+        # the run's CPU seconds (user + system) from /usr/bin/time: a missing or garbled record fails
+        if {[catch {set f [open $d.cpu]; set ct [read $f]; close $f}]} { fail "no CPU time record for $d" }
+        if {![regexp {(?:^|\n)([0-9.]+) ([0-9.]+)\s*$} $ct -> cu cs]} { fail "$d.cpu: no user and system seconds in '$ct'" }
+        set ::cpu_s [expr {$::cpu_s + $cu + $cs}]
         set f [open $d.log]; set text [read $f]; close $f
         foreach bad {{Error} {error:} {Timestep too small} {simulation(s) aborted} {doAnalyses: } {Fatal}} {
             if {[string first $bad $text] >= 0} { fail "ngspice failed on $d: '$bad' in $d.log" }
@@ -108,7 +115,7 @@ proc result {deck tag n} {
 
 # ---- ring ---------------------------------------------------------------------------------------------------
 # One ring deck: band code, control voltage, extra current sunk from the tail (A). Prints RING f vib.
-proc ring_deck {band vc {isink 0}} {
+proc ring_deck {band vc {isink 0} {tstop 20e-9}} {
     global dir hdr nl root vdd
     set name [format "ring_b%02d_v%s_i%d" $band [vtag $vc] [expr {int(round($isink*1e9))}]]
     set deck [file join $dir $name.sp]
@@ -124,13 +131,15 @@ proc ring_deck {band vc {isink 0}} {
     puts $f [jarlo::phase_loads {ck0 ck90 ck180 ck270}]
     if {$isink != 0} { puts $f "Isink xring.ib 0 DC $isink" }
     puts $f ".ic [jarlo::ring_kick xring $vdd]"
-    puts $f ".options method=trap"
+    # rshunt 100 Gohm from every node, as the loop bench's calibration runs (jarlo::ring_freq): the operating
+    # point of the ring with its tap buffers fails at ff -40 C without it
+    puts $f ".options method=trap rshunt=1e11"
     puts $f ".save v(ck0) v(xring.ib)"
-    puts $f ".tran 1p 20n 0 2.5p"
+    puts $f ".tran 1p [format %.4g $tstop] 0 2.5p"
     puts $f ".control"
     puts $f "run"
-    puts $f "meas tran ta when v(ck0)=[expr {0.5*$vdd}] rise=21"
-    puts $f "meas tran tb when v(ck0)=[expr {0.5*$vdd}] rise=41"
+    puts $f "meas tran ta when v(ck0)=[expr {0.5*$vdd}] rise=11"
+    puts $f "meas tran tb when v(ck0)=[expr {0.5*$vdd}] rise=31"
     puts $f "meas tran vib avg v(xring.ib) from=ta to=tb"
     puts $f "let fr = 20/(tb - ta)"
     puts $f "echo RING \$&fr \$&vib"
@@ -140,6 +149,26 @@ proc ring_deck {band vc {isink 0}} {
     return $deck
 }
 set ring [dict create]
+# The run's length: 31 rising edges (10 periods of settling, then 20 measured) at a lower bound of the
+# ring's frequency, with 20 % to spare: the frequency at V_M of the highest band code at or below this one
+# that was measured already (the band DAC's current rises with the code), less 15 % when vc is not V_M (the
+# control moves f by about 1 % over V_A-V_M); 20 ns (31 edges down to 1.55 GHz) when no such code was
+# measured. Over 10 and 20 periods the frequency differs from the one over periods 21-40 by 0.014 % (tt
+# 125 C, band 41), against the band search's 0.2 % (a quarter count of N * M_B).
+proc ring_tstop {band vc} {
+    global ring vm
+    set fl 0
+    dict for {k v} $ring {
+        lassign [split $k ,] b c i
+        if {$c == $vm && $i == 0 && $b <= $band} {
+            if {$fl == 0 || $b > [lindex $fl 0]} { set fl [list $b [lindex $v 0]] }
+        }
+    }
+    if {$fl == 0} { return 20e-9 }
+    set f [lindex $fl 1]
+    if {$vc != $vm} { set f [expr {0.85*$f}] }
+    return [expr {min(20e-9, 1.2*31/$f + 0.3e-9)}]
+}
 # Measure every (band vc isink) of the list not yet measured, JOBS at a time.
 proc ring_batch {items} {
     global ring
@@ -149,7 +178,7 @@ proc ring_batch {items} {
         if {$isink eq ""} { set isink 0 }
         set key "$band,$vc,$isink"
         if {[dict exists $ring $key] || $key in $keys} continue
-        lappend decks [ring_deck $band $vc $isink]; lappend keys $key
+        lappend decks [ring_deck $band $vc $isink [ring_tstop $band $vc]]; lappend keys $key
     }
     run_decks $decks
     foreach d $decks k $keys { dict set ring $k [result $d RING 2] }
@@ -287,7 +316,9 @@ puts $f "Ven en 0 {vdd}"
 puts $f [jarlo::bus trim [dict get $pkg TRIM_RST] $tbits]
 puts $f "Vvcp vcp 0 $vm"
 puts $f "Xcp vdd vss up upb dn dnb en $trim_ports vcp jarlo_cp"
-puts $f ".options method=trap"
+# gshunt 1e-10 S from every node (35 pA at mid-window against the pump's 50-250 uA), as the detector
+# bench: without it the operating point at tt -40 C rscale 1.2 is not found (source stepping fails)
+puts $f ".options method=trap gshunt=1e-10"
 puts $f ".control"
 foreach key [dict keys $pt] {
     set q [dict get $pt $key]
@@ -546,7 +577,141 @@ if {$do_noise} {
         lappend rdecks $deck
     }
     run_decks $rdecks
-    set noise_missing [list "divider" "detector"]
+
+    # The divider's and the detector's own timing noise (design review, model-noise): each gate on the path of
+    # the edge that the loop compares, its output's noise at its switching point over the slope of its edge.
+    # One transient: jarlo_div at N = 16 on an ideal 4 GHz clock (15 ps edges; the ring's tap noise is the
+    # ring's), jarlo_pfd with the reference through 200 ohm and the real pump at TRIM_RST as its load; the
+    # times and slopes (20 %-80 % of VDD around the 50 % crossing) of every stage's output on the path to the
+    # first fdiv rising edge and of the detector's up and dn paths after it. Then one deck a stage: its
+    # switching input held by a source swept for the 50 % point of its output, its other inputs held at the
+    # level they have during the edge, `.noise` of the output from 1 MHz to 1 THz (the stage's own noise; the
+    # held input takes the stages before it). The total over the band is the noise the stage's output settles
+    # to at its switching point, more than the share an edge of a few ps integrates: an upper estimate. The
+    # stages' timing noises are taken as independent; divider and detector each a white timing noise a
+    # reference cycle at the detector's input, as the reference's 200 ohm.
+    # stage: name, output, switching input, {held node level} (levels during the edge), path
+    set stages {
+        {y2   xdiv.xpre.y2  ck            {xdiv.xpre.x2 vdd}  div}
+        {q2b  xdiv.xpre.q2b xdiv.xpre.y2  {ck vdd}            div}
+        {ckp  xdiv.ckp      xdiv.xpre.q2b {}                  div}
+        {ckb  xdiv.xcnt.ckb xdiv.ckp      {}                  div}
+        {yf   xdiv.xcnt.yf  xdiv.xcnt.ckb {xdiv.xcnt.xf vdd}  div}
+        {f    xdiv.xcnt.f   xdiv.xcnt.yf  {xdiv.xcnt.ckb vdd} div}
+        {fb   xdiv.xcnt.fb  xdiv.xcnt.f   {}                  div}
+        {fdiv fdiv          xdiv.xcnt.fb  {}                  div}
+        {yd   xpfd.yd       xpfd.xd       {fdiv vdd}          pfd}
+        {dn   dn            xpfd.ya_d     {}                  pfd}
+        {yu   xpfd.yu       xpfd.xu       {ref vdd}           pfd}
+        {up   up            xpfd.ya_u     {}                  pfd}
+    }
+    # the path's fixed parts of a deck: clock, reset and divider ratio (P = 4, S = 0), detector, pump
+    proc edge_bench {tran} {
+        global hdr nl root pkg tbits trim_ports vm
+        set o {}
+        lappend o ".include $hdr" ".include $nl" ".include [file join $root spice jarlo_div.sp]" [jarlo::supplies]
+        if {$tran} {
+            lappend o "Vck ck 0 PULSE(0 {vdd} 0.3n 15p 15p 110p 250p)" "Vrst rst 0 PWL(0 {vdd} 0.5n {vdd} 0.52n 0)"
+            lappend o "Vrefs refs 0 PULSE(0 {vdd} 1n 20p 20p 1.98n 4n)" "Vprst prst 0 PWL(0 {vdd} 0.5n {vdd} 0.52n 0)"
+        } else {
+            lappend o "Vrst rst 0 0" "Vrefs refs 0 0" "Vprst prst 0 0"
+        }
+        lappend o "Vp0 p0 0 0\nVp1 p1 0 0\nVp2 p2 0 {vdd}\nVs0 s0 0 0\nVs1 s1 0 0"
+        lappend o "Xdiv vdd vss ck rst p0 p1 p2 s0 s1 fdiv jarlo_div" "Rrefs refs ref 200"
+        lappend o "Xpfd vdd vss ref fdiv prst up upb dn dnb late jarlo_pfd"
+        lappend o "Ven en 0 {vdd}" [jarlo::bus trim [dict get $pkg TRIM_RST] $tbits] "Vvcp vcp 0 $vm"
+        lappend o "Xcp vdd vss up upb dn dnb en $trim_ports vcp jarlo_cp"
+        lappend o "Cwu up vss {0.15f*wire}\nCwd dn vss {0.15f*wire}\nCwub upb vss {0.15f*wire}\nCwdb dnb vss {0.15f*wire}"
+        return [join $o \n]
+    }
+    set deck [file join $dir edge_tran.sp]
+    set f [open $deck w]
+    puts $f "* Jarlo divider and detector edges: times and slopes of every stage on the compared edges' paths (generated by bench/model/model.tcl)"
+    puts $f [edge_bench 1]
+    puts $f ".options method=trap gshunt=1e-10"
+    puts $f ".save v(ck) v(fdiv) v(ref) [join [lmap st $stages {format v(%s) [lindex $st 1]}] { }]"
+    puts $f ".tran 0.5p 5.5n 0 1p"
+    puts $f ".control"
+    puts $f "run"
+    puts $f "set numdgt=15"
+    set lo [expr {0.2*$vdd}]; set mid [expr {0.5*$vdd}]; set hi [expr {0.8*$vdd}]
+    puts $f "meas tran tfd when v(fdiv)=$mid rise=1"
+    puts $f "meas tran tref when v(ref)=$mid rise=1"
+    puts $f "let tw = tfd - 500p"
+    puts $f "let te = tfd + 20p"
+    foreach st $stages {
+        lassign $st nm out sw held path
+        # the divider's stages: their last crossing in the 500 ps before fdiv rises; the detector's: their
+        # first after fdiv (dn path) or the reference (up path) rises
+        if {$path eq "div"} {
+            set win "cross=LAST from=\$&tw to=\$&te"
+        } else {
+            set win "cross=1 from=\$&[expr {$nm in {yu up} ? "tref" : "tfd"}]"
+        }
+        puts $f "meas tran t_$nm when v($out)=$mid $win"
+        puts $f "meas tran l_$nm when v($out)=$lo $win"
+        puts $f "meas tran h_$nm when v($out)=$hi $win"
+        puts $f "let s_$nm = [expr {$hi - $lo}]/abs(h_$nm - l_$nm)"
+        puts $f "echo EDGE_$nm \$&t_$nm \$&s_$nm"
+    }
+    puts $f "echo EDGE_ref \$&tfd \$&tref"
+    puts $f ".endc"
+    puts $f ".end"
+    close $f
+    set edecks [list $deck]
+    foreach st $stages {
+        lassign $st nm out sw held path
+        set deck [file join $dir edge_noise_$nm.sp]
+        set f [open $deck w]
+        puts $f "* Jarlo $path stage $nm: noise of $out at its switching point, $sw swept (generated by bench/model/model.tcl)"
+        set body [edge_bench 0]
+        # the clock: swept when it is the stage's input, held at its level during the edge, else low
+        if {$sw ne "ck" && ![dict exists $held ck]} { append body "\nVck ck 0 0" }
+        puts $f $body
+        puts $f "Vsw $sw 0 DC 0"
+        set k 0
+        dict for {node lvl} $held { puts $f "Vh$k $node 0 DC {$lvl}"; incr k }
+        puts $f "Vnin nin 0 DC 0 AC 1\nRnin nin 0 1k"
+        puts $f ".options gshunt=1e-10"
+        puts $f ".control"
+        puts $f "set numdgt=15"
+        puts $f "dc Vsw $vdd 0 -0.01"
+        puts $f "meas dc vt when v($out)=$mid"
+        puts $f "set vts = \$&vt"
+        puts $f "alter Vsw dc = \$vts"
+        puts $f "op"
+        puts $f "let vo = v($out)"
+        puts $f "echo EDGEOP \$vts \$&vo"
+        puts $f "noise v($out) Vnin dec 10 1e6 1e12"
+        puts $f "echo EDGEN \$&noise2.onoise_total"
+        puts $f ".endc"
+        puts $f ".end"
+        close $f
+        lappend edecks $deck
+    }
+    run_decks $edecks
+    set tr [file join $dir edge_tran.sp]
+    lassign [result $tr EDGE_ref 2] tfd tref
+    set prev 0
+    set edge_div {}; set edge_pfd {}
+    foreach st $stages {
+        lassign $st nm out sw held path
+        lassign [result $tr EDGE_$nm 2] t sl
+        # the divider's path must cross in order (each stage after the one that drives it)
+        if {$path eq "div"} {
+            if {$t < $prev} { fail "edge_tran: stage $nm crosses at $t s, before the stage that drives it ($prev s)" }
+            set prev $t
+        }
+        if {!($sl > 0)} { fail "edge_tran: stage $nm has slope $sl V/s" }
+        set nd [file join $dir edge_noise_$nm.sp]
+        lassign [result $nd EDGEOP 2] vt vo
+        if {abs($vo - $mid) > 0.1*$vdd} { fail "$nd: the stage's output sits at $vo V, not near $mid V" }
+        set vn [result $nd EDGEN 1]
+        puts [format "edge_%s_slope_mv_per_ps = %.2f" $nm [expr {$sl*1e-9}]]
+        puts [format "edge_%s_noise_mv = %.3f" $nm [expr {$vn*1e3}]]
+        lappend edge_$path [list $vn $sl]
+    }
+    set noise_missing {}
 }
 
 # ---- the model --------------------------------------------------------------------------------------------------
@@ -565,6 +730,8 @@ foreach key [dict keys $pt] {
         set duty [expr {0.5*([dict get $q pulse_up_ps] + [dict get $q pulse_dn_ps])*1e-12/$tref}]
         append s ", \"noise_files\": {\"dac\": \"[file join $dir noise_${n}_${band}_DAC.dat]\", \"ptat\": \"[file join $dir noise_${n}_${band}_PTAT.dat]\", \"pump\": \"[file join $dir noise_${n}_${band}_PUMP.dat]\"}"
         append s ", \"k_i\": [json_num $ki], \"pump_duty\": [json_num $duty], \"ref_sigma_t\": [json_num [dict get $q ref_sigma_t]]"
+        append s ", \"edge_noise\": {\"divider\": \[[join [lmap e $edge_div {format {[%s, %s]} [json_num [lindex $e 0]] [json_num [lindex $e 1]]}] {, }]\]"
+        append s ", \"detector\": \[[join [lmap e $edge_pfd {format {[%s, %s]} [json_num [lindex $e 0]] [json_num [lindex $e 1]]}] {, }]\]}"
         set rf {}
         for {set j 0} {$j < $K} {incr j} { lappend rf "\"[file join $dir ringnoise_${n}_${band}_$j.dat]\"" }
         append s ", \"isf\": {\"ref\": \"[file join $dir isf_ref_${n}_$band.dat]\", \"kick\": \"[file join $dir isf_kick_${n}_$band.dat]\""
@@ -595,5 +762,6 @@ foreach key [dict keys $pt] {
 puts "noise_measured = $do_noise"
 puts "points_not_modelled = [llength $problems]"
 puts "ngspice_runs = $ncount"
+puts "ngspice_cpu_s = [format %.1f $cpu_s]"
 puts "bench_wall_s = [format %.1f [expr {([clock milliseconds] - $t_start)/1000.0}]]"
 if {[llength $problems]} { fail "[llength $problems] point(s) not modelled: [join $problems {; }]" }

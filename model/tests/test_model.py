@@ -366,3 +366,31 @@ def test_rising_edges_and_impulse_sensitivity_known_answer():
         noise.impulse_sensitivity(er, ek, kt[::-1], 1e-17)
     with pytest.raises(ModelError):
         noise.rising_edges(t[::-1], vr, 0.0)
+
+
+def test_edge_timing_sigma_known_answer_and_order():
+    # 3 mV over 30 mV/ps is 0.1 ps; 4 mV over 10 mV/ps is 0.4 ps; independent: sqrt(0.01 + 0.16) ps
+    a = [[3e-3, 30e-3 / 1e-12], [4e-3, 10e-3 / 1e-12]]
+    assert noise.edge_timing_sigma(a) == pytest.approx(np.sqrt(0.1e-12 ** 2 + 0.4e-12 ** 2))
+    assert noise.edge_timing_sigma(a[::-1]) == pytest.approx(noise.edge_timing_sigma(a))
+    # the slower edge of two equal noises gives more timing noise
+    assert noise.edge_timing_sigma([[3e-3, 10e9]]) > noise.edge_timing_sigma([[3e-3, 30e9]])
+
+
+@pytest.mark.parametrize('bad', [[], [[1e-3]], [[1e-3, 0.0]], [[-1e-3, 1e10]], [[np.nan, 1e10]], [[1e-3, -1e10]]])
+def test_edge_timing_sigma_garbled_fails(bad):
+    with pytest.raises(ModelError):
+        noise.edge_timing_sigma(bad)
+
+
+def test_divider_timing_noise_shaped_as_the_reference():
+    # a white timing noise at the detector's input: L = 2 (2 pi f_ref)^2 sigma^2 / f_ref * N^2 |H|^2 / 2;
+    # in band (|H| = 1) its output jitter density gives sigma_out^2 per Hz = 2 sigma^2 / f_ref
+    lp = Loop(icp=150e-6, kvco=0.4e9, n=16, flt=NOM, f_ref=250e6)
+    f = noise.offsets()
+    l1 = noise.l_reference_timing(lp, f, 0.2e-12)
+    l2 = noise.l_reference_timing(lp, f, 0.4e-12)
+    assert np.allclose(l2, 4 * l1)
+    k = np.argmin(abs(f - 1e6))
+    want = 2 * (2 * np.pi * 250e6) ** 2 * (0.2e-12) ** 2 / 250e6 * 16 ** 2 * abs(lp.h(f[k])) ** 2 / 2
+    assert l1[k] == pytest.approx(want)
