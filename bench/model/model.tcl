@@ -24,8 +24,9 @@
 #     transient against the same run without them, and `.noise` of the current into the kicked node with the
 #     four ring nodes and the tail held at each kick's bias point (the tail's holder takes the band DAC's and
 #     the PTAT's noise, their own sources in the model; the four nodes' noise currents taken as independent); the reference's 200 ohm: `.noise` of the detector's
-#     input node (kT/C of its input) over the edge's slope, as a timing noise a reference edge. Not built: the
-#     divider's and the detector's own timing noise: named in noise_missing and pending.
+#     input node (kT/C of its input) over the edge's slope, as a timing noise a reference edge; the divider's and
+#     the detector's own timing noise: every gate on the compared edges' paths, `.noise` of its output at its
+#     switching point over its edge's slope in one transient (an upper estimate, see section 5).
 # Ring runs: trap, a 2.5 ps step cap not tied to the period (>= 80 steps a period up to 5 GHz, WL-2), each
 # phase loaded by one INVx4_ASAP7_75t_R, frequency from ngspice `meas` over rising edges 11 to 31 of the
 # buffered 0-degree phase (20 periods after 10 of settling), edges interpolated; each run only as long as
@@ -428,6 +429,9 @@ if {$do_noise} {
         puts $f "Xcp vdd vss up upb dn dnb en $trim_ports vcp jarlo_cp"
         puts $f "* the noise analyses' input (its gain is not used)"
         puts $f "Vnin nin 0 DC 0 AC 1\nRnin nin 0 1k"
+        puts $f "* gshunt 1e-10 S (noiseless) from every node: without it the operating point at ss -40 C is not"
+        puts $f "* found (source stepping fails; the pump's off trim legs), as in the pump's own deck"
+        puts $f ".options gshunt=1e-10"
         puts $f ".control"
         puts $f "set numdgt=15"
         set k 1
@@ -472,11 +476,13 @@ if {$do_noise} {
     }
 
     # The ring's impulse sensitivity at each ratio's nearest band, vcp at the lock point: K small charge kicks
-    # into node n0 of one transient, each KICK_CYCLES cycles after the last and a 1/K cycle later in phase,
+    # into node n0 of one transient, each kick_cycles cycles after the last and a 1/K cycle later in phase,
     # against the same transient without kicks; the ring's node voltages at each kick (the cycle's bias
     # points) from the run without kicks. Step cap 1.25 ps: 200 steps a period at 4 GHz (specification).
     set K 24
-    set kick_cycles 6
+    # 4 cycles from a kick to the next (the delay is read 3.5 cycles after it; the ring's amplitude settles
+    # within a cycle or two), after 10 cycles of settling (as the ring runs for the frequency)
+    set kick_cycles 4
     set qkick 0.05e-15
     set idecks {}
     foreach key [dict keys $pt] {
@@ -484,7 +490,7 @@ if {$do_noise} {
         if {[dict get $q pick] ne "nearest"} continue
         set n [dict get $q n]; set band [dict get $q band]; set vl [dict get $q vlock]
         set tosc [expr {1.0/[fring $band $vl]}]
-        set t0 [expr {20*$tosc}]
+        set t0 [expr {10*$tosc}]
         set kt {}
         for {set j 0} {$j < $K} {incr j} { lappend kt [expr {$t0 + $j*($kick_cycles + 1.0/$K)*$tosc}] }
         set tend [expr {[lindex $kt end] + ($kick_cycles + 2)*$tosc}]
@@ -691,7 +697,8 @@ if {$do_noise} {
     }
     run_decks $edecks
     set tr [file join $dir edge_tran.sp]
-    lassign [result $tr EDGE_ref 2] tfd tref
+    # (the edges' times are checked for presence only: the reference period tref is not theirs)
+    lassign [result $tr EDGE_ref 2] edge_t_fdiv edge_t_ref
     set prev 0
     set edge_div {}; set edge_pfd {}
     foreach st $stages {
