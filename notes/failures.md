@@ -276,3 +276,17 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   trim range is being redesigned.
 - **Band search fails at ss −40 °C rscale 1.2 for N = 17 and 18** (every band too slow at V_M: the top band
   short, WL-3), so the model bench has no figure there. Fix: the band DAC's redesign.
+- **No filter for the model in the sign-off run** (`model.run: cells.spice: no .subckt jarlo_lpf`): the tool
+  hands the bench only the cells of its list, and the model reads R2, C2, C1, R3, C3 from the netlist. Fix:
+  jarlo_lpf in the model bench's cell list.
+- **The pump's operating point failed at tt −40 °C rscale 1.2** (source stepping and the transient op both
+  fail at one of the trims; `pump_iv.sp`), and the bias-noise deck's at ss −40 °C rscale 0.8 (N = 16, 17):
+  nodes between off trim legs have no DC path. Fix: `gshunt=1e-10` in both decks, as in the detector bench
+  (35 pA at mid-window against the pump's 50–250 µA).
+- **The divider's and detector's edge-noise decks failed their first DC point** (the sweep of the stage's
+  input from 0 V: `q2b`, the prescaler's dynamic stage, at tt 125 °C). Fix: the sweep runs from VDD down to 0;
+  the same noise (10.47 mV) where both converge.
+- **The reference spur's window spanned a quarter period at ss** (`the window spans 0.2525 reference
+  periods`, ss 125 °C rscale 0.8): the new edge section stored the reference edge's time in the bench's
+  variable for the reference period, so the spur window and the pump's duty were computed with 1.01 ns.
+  Fix: its own names (edge_t_fdiv, edge_t_ref); that run was dropped and rerun.
