@@ -7,19 +7,19 @@ finding is also on `signoff/pending`. The cases of the second review of the plan
 
 | id | finding | test or run | result |
 |---|---|---|---|
-| DR-1 | Loop gain short by 2π | `bench/behavioural/size_loop.py` sizes I_cp·R2 = 2π·N·f_c/Kvco; behavioural loop (`bench/behavioural/behav.tcl`); the whole-loop bench's trim (`rtl/jarlo_pkg.sv` TRIM_K); the model bench (`bench/model/model.tcl`, `model/`): the sampled loop with each point's measured local Kvco and pump current at the trim the logic computes | behavioural, tt: I_cp·R2 = 1.33 V at 0.5 GHz/V, crossover 6.50 MHz, sampled −3 dB 8.9 MHz, locks with 0.5 ps.; model bench at tt, `signoff sim signoff/jarlo.toml model --corner tt` (both temperature ends, both resistor ends, every ratio 14–18 and every selectable band: 29 points): bandwidth 9.46–10.18 MHz over all points (row met at tt), pump current 101–180 µA at the trim, Kvco 0.40–0.76 GHz/V at the lock point; ss: see the row bandwidth |
+| DR-1 | Loop gain short by 2π | `bench/behavioural/size_loop.py` sizes I_cp·R2 = 2π·N·f_c/Kvco; behavioural loop (`bench/behavioural/behav.tcl`); the whole-loop bench's trim (`rtl/jarlo_pkg.sv` TRIM_K); the model bench (`bench/model/model.tcl`, `model/`): the sampled loop with each point's measured local Kvco and pump current at the trim the logic computes | behavioural, tt: I_cp·R2 = 1.33 V at 0.5 GHz/V, crossover 6.50 MHz, sampled −3 dB 8.9 MHz, locks with 0.5 ps.; model bench in the sign-off configuration (`signoff sim signoff/jarlo.toml model --corner C --at temp=T --at rscale=R`, 2026-12-21; 12 combinations, 10 with figures, see `signoff/pending`): bandwidth 7.005–11.37 MHz over every point measured (tt 7.23–10.41, ss 9.35–10.17, ff 7.005–11.37), the low ends at points locked on a dip of the local Kvco (ff −40 °C rscale 1.2, N = 16, band 46: 0.240 GHz/V against 0.31–0.35 at its neighbours: DR-6); pump current at the trim and Kvco at the lock point printed per point (icp_ua_*, kvco_ghz_per_v_*) |
 | DR-2 | Budgets written for the continuous loop | sampled-loop model in `size_loop.py` checked against a time-domain convolution (1e-10) and the behavioural transient step (within 1.5 %); `model/loop.py`: exact discretisation of the pump-pulse, filter and oscillator chain, tested against the alias sum (1e-6), a time-domain convolution (1e-6) and a second-order loop's closed forms | the sampled −3 dB is 1.37·f_c here (not 1.5·f_c): TRIM_K now aims at f_c = 7.3 MHz.; model bench at tt, `signoff sim signoff/jarlo.toml model --corner tt` (both temperature ends, both resistor ends, every ratio 14–18 and every selectable band: 29 points): the sampled loop's −3 dB is 1.33–1.38·f_c (f_c 7.1–7.3 MHz); the step response y_m(k) for model_match is `python3 -m model.step` (the loop bench's comparison is the lead's) |
-| DR-3 | C3 in parallel with C1 flattens the phase peak | `size_loop.py` filter rules on `xschem/jarlo_lpf.sch` values; the model's sampled phase margin at every point | C2/(C1+C3) = 51.5, C3/C1 = 0.5, R3C3 pole 31.8·f_c, PM 72.1° (sampled, behavioural).; model bench at tt, `signoff sim signoff/jarlo.toml model --corner tt` (both temperature ends, both resistor ends, every ratio 14–18 and every selectable band: 29 points): sampled phase margin 71.15–71.83° (continuous 71.5–72.5°), R3 6.5 kΩ |
+| DR-3 | C3 in parallel with C1 flattens the phase peak | `size_loop.py` filter rules on `xschem/jarlo_lpf.sch` values; the model's sampled phase margin at every point | C2/(C1+C3) = 51.5, C3/C1 = 0.5, R3C3 pole 31.8·f_c, PM 72.1° (sampled, behavioural).; model bench in the sign-off configuration (`signoff sim signoff/jarlo.toml model --corner C --at temp=T --at rscale=R`, 2026-12-21; 12 combinations, 10 with figures, see `signoff/pending`): sampled phase margin 69.57–72.37° over every point measured |
 | DR-4 | Lock detector not buildable; fdiv sampled on its own edge | `jarlo_pfd` `late` (own delay from each output's edge); `bench/pfd/pfd.tcl` | `late` low at 0.5 ns, high at 1.2 ns leads and lags at tt, ss and ff, each at −40 and 125 °C (block bench `pfdblk`, row pfd_late; the delay is now locked to the reference period, see WL-7). The logic (`rtl/jarlo_ctrl.sv`): slips from a Gray counter clocked by fdiv, read through two flops on the falling reference edge; logic bench (`tb/run.sh`, run `dr4_fdiv_at_ref_edge`, also in `signoff sim signoff/jarlo.toml logic --corner tt`): while locked, fdiv forced −3…+3 ps around the reference edge changing every cycle (120 cycles), exactly on it, 2 ps before, 2 ps after and alternating ±1 ps (80 cycles each): no false slip, lock held; a missing fdiv edge is flagged. A copy whose reader samples on the rising edge fails these checks. The whole-loop run with the logic: not built yet (`cosim`) |
 | DR-5 | Pump runs during calibration; the tap cannot reach C2 | `jarlo_cp` `en` and `jarlo_caltap` driving vcp and vc2; `bench/cp/cp_bench.tcl` | tap settles the filter to 1 % in 18.4 / 27.7 / 11.3 ns (tt/ss/ff, limit 32); pump leakage with `en` low 0.08 / 0.74 / 0.15 nA; tap off leakage 0.47 / 1.38 / 0.80 nA. The whole loop starts from the tap's V_M (the whole-loop deck solves its operating point with the tap at V_M: vcp = 350.02 mV at tt). Whole-loop cold start: not built yet |
 | DR-6 | Lock can land at the window's edge | 6-bit band DAC; the whole-loop bench's band choice (nearest measured code on each side); the loop bench's vctrl_from_vm_mv; `osc` prints the local slope pieces | in the sign-off run's loop bench (`.ci/run` on a clean clone of commit 7f64104, 2026-12-21) the control voltage in lock sits −56.2 mV (tt), +29.8 mV (ss) and **−155.8 mV (ff)** from V_M: at ff the lock point lies 11.7 mV above VC_LO (half-window ±167.5 mV there), although the loop locks (2.47 ps): not met there; the band chosen at V_M leaves the lock point that far off when the ring's gain is low against the band step. Local slope against the secant (owed ±8 %): 21.6 % at band 28, tt, on the second-pass ring (not rerun since). The model's lock-point distance: not in the sign-off yet |
 | DR-7 | Range judged at the window ends, band search at V_M | `osc` bench, rows cal_range_low and cal_range_high | ring second pass, osc bench: at V_M the bands span 2.278–5.508 GHz at tt and 1.905–4.604 GHz at ss 125 °C rscale 1.2 (both rows met there); a quick check at ss −40 °C rscale 1.2 gives 4.09 GHz at band 63 (cal_range_high not met there). In the last sign-off run all 12 osc runs passed the bench's 20-minute limit, so these rows have no sign-off figure yet (signoff/pending) |
 | DR-8 | Gain count too coarse | `jarlo_calcnt` quadrant latches; `bench/calcnt/calcnt.tcl`; the logic's count (4·count + D(qs) − D(qe)) in the logic bench | 30 of 30 eight-period windows within ±¼ cycle (tt, ss, ff, to 5 GHz at ss, incl. en 10 ps before a p0 edge) and both 48-period windows at ss; after the clock gate 8 of 8 at tt and ss, and 4 of 4 at each corner through the sign-off tool (row calcnt_quadrant). The logic (logic bench, `tb/run.sh`): every count window of every run within ±1 quarter of the core model's elapsed ring phase (worst 0.99 quarter outside the edge cases); runs `dr8_edge_*` open and close every window exactly on a p0 or p90 edge with the quadrant latches resolving either side in all four combinations: worst exactly 1 quarter, never a whole cycle. On the transistors (bench `cal`, `signoff sim signoff/jarlo.toml cal --corner tt`: jarlo_ctrl through d_cosim with the ring, counter, tap and filter, the counter on the ring's tap buffers t0 and t90): all 8 counts the logic read within ±1 quarter of the deck's elapsed t0 cycles (worst 0.81), band 42 and trim 58 as the loop bench's Tcl calibration (row cal_codes met; run made before the 7-bit trim was merged, not rerun since). Before the tap buffers (counter on p0 and p90) the same bench saw 3 of 8 counts miss by more than ±1 quarter, one by a whole cycle (4.11 quarters), which moved the trim by 2 codes. Trim's bandwidth error in the model: not built yet |
 | DR-9 | Flags and modes | the logic's bench (`tb/run.sh`; `signoff sim signoff/jarlo.toml logic --corner tt`, row logic_bench), one run per case | 0 failed checks: bad ratio while locked and from reset (ratio_err alone, the loop stays at the last valid ratio), failed search at band 0 and at band 63 (band measured, park at 32/40, cal_fail, lol held, no auto-recalibration), ndiv changing between samples (bits 2 ns apart; one word for one sample: never taken), reset mid-calibration, reference stopping (lock falls with no reference edge; one auto-recalibration when it returns), ratio change while locked and during calibration, auto-recalibration on and off after a loss of lock (once, only on lol's rise from lock). Planted fault `tb/faults/auto_recal_level.patch` (auto-recalibration on lol's level) is caught by row logic_bench (`signoff run signoff/jarlo.toml --only faults`) |
-| DR-10 | Bias noise missing from the jitter budget | the model's jitter by source; the model bench's noise at ss: `.noise` of band DAC and PTAT into the tail held at its voltage in lock, times the ring's df/dI there; the ring from 24 charge kicks and `.noise` at the cycle's bias points; pump, filter resistors, the reference's 200 Ω; plot `doc/phase_noise_ss.png` | model bench at ss (`signoff sim signoff/jarlo.toml model --corner ss`, an estimate): jitter 19.9–25.2 ps worst over ratios against 5 ps, not met; at ss 125 °C rscale 0.8, N = 14: band DAC 20.6 ps, PTAT 11.1 ps, ring 5.2 ps, pump 0.43 ps, filter resistors 0.23 ps, reference 200 Ω 0.02 ps ; at ss 125 °C rscale 1.2 with the WL-6 tap buffers, N = 16: 24.9 ps (band DAC 23.5, PTAT 6.4, ring 4.9 ps; plot `doc/phase_noise_ss.png`); the DAC and PTAT lines are far over their 1.8 ps (WL-4, being redesigned); the divider's and detector's own noise are not in the estimate (signoff/pending, model-noise); no figure at ss rscale 1.2 (both temperature ends), where band search fails for N = 17 and 18 (WL-3; with the tap buffers at 125 °C too) |
+| DR-10 | Bias noise missing from the jitter budget | the model's jitter by source; the model bench's noise at ss: `.noise` of band DAC and PTAT into the tail held at its voltage in lock, times the ring's df/dI there; the ring from 24 charge kicks and `.noise` at the cycle's bias points; pump, filter resistors, the reference's 200 Ω; the divider's and the detector's own timing noise (each gate on the compared edges' paths: `.noise` of its output at its switching point over its edge's slope in one transient); plot `doc/phase_noise_ss.png` | model bench at ss (`signoff sim signoff/jarlo.toml model --corner C --at temp=T --at rscale=R`, 2026-12-21, an estimate): jitter 14.0–24.6 ps worst over ratios against 5 ps, not met; the worst point, ss 125 °C rscale 1.2, N = 14, band 44: 24.6 ps (band DAC 22.9, PTAT 7.6, ring 4.8, pump 1.06, divider 0.28, detector 0.25, filter R2 and R3 0.12 and 0.10, reference 200 Ω 0.02 ps; plot `doc/phase_noise_ss.png`, `python3 -m model.run --png` on that run's measurements). The divider's edge carries 0.92 ps and the detector's 0.80 ps of timing noise at ss 125 °C (eight and four gates; an upper estimate: each gate's noise is its settled total at the switching point), so they add 0.28 and 0.25 ps at the output. The DAC and PTAT lines are far over their 1.8 ps (WL-4, being redesigned). No figure where band search finds no band for N = 17 and 18 (tt −40 °C rscale 1.2, ss 125 °C at both R ends: band 63 at V_M runs at 4.246, 4.065 and 4.492 GHz; at ss −40 °C rscale 1.2 only N = 14 calibrates (band 63 at 3.680 GHz) and the divider's and detector's edge-noise decks find no operating point, so no figure at ss −40 °C (`signoff/pending`, model-noise))) |
 | DR-11 | Run time does not fit CI | fingers as `m` in every leaf; the idle calibration counter out of the whole-loop deck (its clock pins as measured load, its idle power added); one 1 µs whole-loop run a corner; the run's cost printed by the loop bench (README, "Run time") | met: the lock part of the core with the four INVx4 loads is 366 transistor instances; in the sign-off run's loop bench (`.ci/run` on a clean clone of commit 7f64104, 2026-12-21) 1.067 µs at tt took 216,236 time points, 1,080,848 Newton iterations and 1,424 CPU s (24 minutes on one core, against 40); ss and ff 1,344 and 1,545 CPU s. The whole sign-off run took 92 minutes on 8 cores (README, "Sign-off run") |
 | DR-12 | Quadrature under 15 mV on every device | quad bench, `signoff sim signoff/jarlo.toml quad --corner ss` (`bench/quad/quad.tcl`): 32 named seeds of 15 mV `delvtrand` on every transistor (`bench/quad/mismatch.py`), the 4 worst rerun with every finger its own draw; known answer of the draws in the same run | met: quad.error_deg 2.72° at ss (seed jarlo-quad-10, expanded form; row 4°), systematic 0.005°; the four expanded seeds differ from their collapsed runs by at most 0.10°. Known answer: measured threshold spread 15.17 mV (1,000 single-finger NMOS), 14.79 mV (1,000 PMOS), 7.45 and 7.55 mV (500 each of 4 fingers, one collapsed draw), measured shift against drawn value −1.00000 device by device. `jarlo_obuf`'s first stage has 12 + 12 fingers and takes the ring's fast edge; the ring's latch is a stack of 24 + 24 fingers (48 draws a side): the 9-finger latch alone gave 4.2° on one seed |
-| DR-13 | Settling and cold start | behavioural loop's settling; the whole loop's lock time (the sign-off run's loop bench (`.ci/run` on a clean clone of commit 7f64104, 2026-12-21)); the logic's bench | behavioural, tt: 100 ppm in 136–143 reference cycles (budget 190). Whole transistor loop from the calibrated state (sign-off run): within 20 ps for good 356 ns after release at tt and 180 ns at ss; at ff not yet within 20 ps at the step (500 ns), locked at the end (2.47 ps). Logic bench (core model): reset release to end of trim 0.938 µs, to lock 1.194 µs. The model's cold start (`model/coldstart.py`, the logic's sequence from `rtl/jarlo_pkg.sv`, then the sampled loop): with the logic's package (merged at the end of the session; the bench runs of the session predate it), `python3 -m model.run` on the model bench's tt measurements: 1.52 µs worst at 125 °C rscale 0.8 (6-bit trim) and 1.64 µs at 125 °C rscale 1.2 (seventh trim bit): 246 calibration cycles, then 100 ppm within 134 and 164 cycles of release, lock flag at 64; against 2 µs; not in the sign-off run yet (see `signoff/pending`) |
+| DR-13 | Settling and cold start | behavioural loop's settling; the whole loop's lock time (the sign-off run's loop bench (`.ci/run` on a clean clone of commit 7f64104, 2026-12-21)); the logic's bench | behavioural, tt: 100 ppm in 136–143 reference cycles (budget 190). Whole transistor loop from the calibrated state (sign-off run): within 20 ps for good 356 ns after release at tt and 180 ns at ss; at ff not yet within 20 ps at the step (500 ns), locked at the end (2.47 ps). Logic bench (core model): reset release to end of trim 0.938 µs, to lock 1.194 µs. The model's cold start (`model/coldstart.py`, the logic's sequence from `rtl/jarlo_pkg.sv`: 246 calibration cycles, then the sampled loop from V_M) in the model bench in the sign-off configuration (`signoff sim signoff/jarlo.toml model --corner C --at temp=T --at rscale=R`, 2026-12-21): lock 1.24–1.64 µs over every point measured (tt 1.24–1.64, ss 1.24–1.63, ff 1.24–1.54), worst 1.64 µs at tt 125 °C rscale 1.2, N = 14, band 29 (100 ppm within 164 cycles of the loop's release, lock flag at 64); against 2 µs, met where measured; no figure at the combinations where band search finds no band for N = 17 and 18 (`signoff/pending`, cold_start). The whole loop from reset on the transistors is not built (`signoff/pending`, coldstart) |
 | WL-1 | The whole-loop transient aborts (timestep too small): no Newton voltage limiting for OSDI devices | `sim/osdi_limit.c`, the kit's BSIM-CMG with each instance's node voltages clamped to −0.35…1.1 V for its evaluation and the iteration flagged as not converged (built by `make osdi`, loaded by every bench through `jarlo::write_spiceinit`); `bench/test_osdi_limit.py`; the loop bench at tt, ss and ff | met: the loop bench runs its 1.017 µs clean at the 5 ps cap at tt, ss and ff (the sign-off run's loop bench (`.ci/run` on a clean clone of commit 7f64104, 2026-12-21)), trtol at its default. The test: a ring's frequency equal within 1e-5; detector, pump and filter edges equal within 0.01 ps from one operating point; the cold operating points 75 µV apart at most (both models converge; the limited one clamps Newton iterates of up to 6 V there). A plain `op` of that deck fails with the kit's model and converges with the limited one. The swap bench's transistor-divider stage, which had collapsed at 5 ps, ran its 1.2 µs and locked (`notes/swap.md`) |
 | WL-8 (loop) | The whole-loop run does not fit CI | one 1 µs run a corner from the calibrated state: lock over the last 50 cycles, the 20 ps reference step at 500 ns with y(k), k = 0…99, power over the last 200 ns; the idle counter out of the deck (its clock-pin charge and idle power measured on the counter alone at the corner, in the same bench) | met for the run: 1,424 CPU s at tt (1,831 s wall beside the other benches) in the sign-off run's loop bench (`.ci/run` on a clean clone of commit 7f64104, 2026-12-21); the idle counter: 1.8 µW and 0.33 fF a clock pin at tt. The step response is printed; the 25 cycles before the step held within 20 ps at ss (9.7 ps) and not at tt (23.0 ps) or ff (51.7 ps); its comparison with the model (row model_match) is not joined yet |
 | WL-9 | Claims the files contradict | README, `doc/review.md`, `signoff/pending`, `notes/failures.md` read against each other and the last runs | mended: README's detector and divider figures say where they were measured; the DR-10 line names the filter as the noise source it was; the slope figures carry their ring and band; the ring's comment no longer claims equal loads without dummies (the taps now have a buffer on every node); the filter's R3 is 6.5 kΩ, so the R3C3 pole is 30.5·f_c at f_c = 7.3 MHz; the failures note on the latch says what the cell has; the pending list's time limits are the configuration's; the stray error log is removed. The loop bench's power_mw is listed in its `as_printed` (0.47 mW against a 12 mW row is no unit slip) |
@@ -27,4 +27,4 @@ finding is also on `signoff/pending`. The cases of the second review of the plan
 | WL-8 (osc) | The osc bench does not fit CI | the osc bench runs only the points its rows need (every band at VC_LO and VC_HI; V_M where band search for N = 14–18 and the cal_range rows need it; each ratio's lock point ±25 mV and VDD ±10 mV; V_A and V_B of N = 16's band; the step check), each point one ngspice run measured by its own `meas` (no waveform, no Python); the bench prints its runs, simulated time and CPU | tt, the four runs above: 166 ngspice runs each (14 at V_M), 1,245–1,515 CPU s of transient analysis each, 10.5–12.9 minutes wall each with JOBS=2 on the shared machine; the four together 4,774 CPU s (user) in 45.4 minutes, about 20 CPU minutes a run, so about 4 core-hours for the 12 runs of a sign-off (before: 197 runs and 2,460 core-s a run, all 12 past their 20-minute limit). With the ring of main (tap buffers), tt 25 °C: 166 runs, 1,878 CPU s (user), 15.9 minutes wall: about 31 CPU minutes a run, 6.3 core-hours for 12 runs (over the 5 planned; the step cap, one constant in `bench/osc/ring.tcl`, is the knob). `minutes = 60` in `signoff/jarlo.toml` |
 | WL-6 | Unequal tap loads and a one-fin first stage cost quadrature | quad bench at ss, nominal run (no mismatch) with the prescaler on t0 and the counter's clock pins (INVx1_ASAP7_75t_R each) on t0 and t90 | met: systematic error 0.005° (spacings 89.995–90.003°, budget 1°). The divider and counter take their own tap buffers (`jarlo_tbuf` on all four ring nodes, t180 and t270 dummies), so every ring node carries one `jarlo_obuf` and one `jarlo_tbuf`; the first stage has 12 + 12 fingers. Open: the duty cycle of p0 is 67 % at ss (complementary coupling gave 51 % but 4.5° of quadrature), and the buffers move 4.0 GHz at ss from band 42 to band 61 (top band at VC_HI 4.10 GHz) (`signoff/pending`: obuf-duty, ring-buffer-speed) |
 | WL-7 | Detector reset pulse outside 40–60 ps at the temperature ends; `late` blind to 1.2 ns at ss | `jarlo_pfd` with its reset delay and `late` ramp locked to the reference period (switched capacitor C_sc into a diode, starved stages and detectors of the diode's kind); block bench `pfdblk` (the detector into the real pump), rows pfd_pulse_min, pfd_pulse_max, pfd_full_swing, pfd_paths, pfd_late at tt, ss, ff and −40/125 °C: `signoff sim -j 1 signoff/jarlo.toml pfdblk --corner C` | met at all six points (limited model): zero-error pulses (up, dn, upb, dnb) 45.5–50.5 ps at tt, 50.7–58.1 ps at ss, 42.8–48.7 ps at ff, full swing at the pump's gates; ref→up against fdiv→dn within 0.52 ps; `late` low after 0.5 ns and high after 1.2 ns errors, leads and lags (second review, case 3). The full detector bench at tt (`tclsh bench/pfd/pfd.tcl tt`, the pump as load): gain 1.001 ps/ps (0.997 within ±20 ps: no dead zone), static offset 0.77 ps, late's delay 0.83–0.91 ns, up/upb skew ≤ 6.7 ps. Doubled wire (`--at wire=2`): 58.5–67.4 ps at ss, 47.8–53.3 ps at ff: not met at ss (`signoff/pending`, wire2). Planted fault (CR 0.5 fF): 17.1 ps at ff 125 °C, caught by pfd_pulse_min. The model's spur and pump noise with these pulses: not built yet (the model bench) |
-| WL-10 | Gain trim at its top code at ss | `jarlo_cp` with a seventh trim bit (trim6, 64 units) and R_ref 35.8 kΩ (I_u 2.42 µA at tt); `rtl/jarlo_pkg.sv` TRIM_MIN 8, TRIM_MAX 127, TRIM_K_X16 1224; block bench `cpblk` (rows cp_bit_weight, cp_code_current, cp_updn_match, cp_compliance); the model bench prints the trim the logic computes (and the unclamped value) at every corner, temperature end, resistor end, ratio and selectable band | from the loop bench's N = 16 Kvco (0.515, 0.380, 0.663 GHz/V at tt, ss 125 °C, ff −40 °C) the package gives trims 59, 84 and 44, inside 37.75–97.25 (a quarter of the range from either end). Measured I_u 2.44 µA at tt, 1.92 at ss, 3.19–3.22 at ff (I_u·R_ref/VDD 0.1240–0.1253); bit weights within 0.26 LSB but 0.59 at ff 125 °C; current at codes 38/59/97 within 1.98 % of code·I_u; up/dn within 4.4 %. Compliance over VC_LO–VC_HI **not met** at 125 °C and at ff (5.07–6.69 %, the dn sink's headroom at VC_LO). Planted fault (bit 4 with 12 units): 3.6 LSB at tt, caught by cp_bit_weight. The trim at every corner, temperature, R end, ratio and band (the model bench): not built yet; model bench runs made before the seventh bit (6-bit trim, 16–63): not met: at tt the trims span 26–63 and reach the top code 63 at −40 °C rscale 1.2, N = 18 (unclamped 63 and 64); at ss they reach 63 at −40 °C rscale 0.8 (N = 17, 18), 125 °C rscale 0.8 (N = 18) and −40 °C rscale 1.2 (N = 15, 16) and, with the tap buffers, 125 °C rscale 1.2 (N = 15, 16: trims 61–63), where the bandwidth falls to 6.91 MHz (ss −40 °C rscale 0.8, N = 18); the lowest code used is 26 of 16–63. The trim range is being redesigned with the pump; after the seventh bit, model bench at tt 125 °C rscale 1.2 (`signoff sim signoff/jarlo.toml model --corner tt --at temp=125 --at rscale=1.2`): trims 69–100, bandwidth 9.90–10.24 MHz, one point (N = 18) within a quarter of the range of its top; ss not rerun |
+| WL-10 | Gain trim at its top code at ss | `jarlo_cp` with a seventh trim bit (trim6, 64 units) and R_ref 35.8 kΩ (I_u 2.42 µA at tt); `rtl/jarlo_pkg.sv` TRIM_MIN 8, TRIM_MAX 127, TRIM_K_X16 1224; block bench `cpblk` (rows cp_bit_weight, cp_code_current, cp_updn_match, cp_compliance); the model bench prints the trim the logic computes (and the unclamped value) at every corner, temperature end, resistor end, ratio and selectable band | from the loop bench's N = 16 Kvco (0.515, 0.380, 0.663 GHz/V at tt, ss 125 °C, ff −40 °C) the package gives trims 59, 84 and 44, inside 37.75–97.25 (a quarter of the range from either end). Measured I_u 2.44 µA at tt, 1.92 at ss, 3.19–3.22 at ff (I_u·R_ref/VDD 0.1240–0.1253); bit weights within 0.26 LSB but 0.59 at ff 125 °C; current at codes 38/59/97 within 1.98 % of code·I_u; up/dn within 4.4 %. Compliance over VC_LO–VC_HI **not met** at 125 °C and at ff (5.07–6.69 %, the dn sink's headroom at VC_LO). Planted fault (bit 4 with 12 units): 3.6 LSB at tt, caught by cp_bit_weight. The trim at every point (the model bench in the sign-off configuration, `signoff sim signoff/jarlo.toml model --corner C --at temp=T --at rscale=R`, 2026-12-21; TRIM_K and the range unchanged): trims 46–112 (tt 47–101, ss 60–111, ff 46–112; unclamped the same). The range 8–127 is not centred on the spread: no point uses codes below 46, and 6 points lie within a quarter of the range (29.75 codes) of its top, none at the clamp; not met (`signoff/pending`, model-wl10). The ring is being resized (its Kvco moves), so TRIM_K and the range were left as they are |

@@ -290,3 +290,8 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   periods`, ss 125 °C rscale 0.8): the new edge section stored the reference edge's time in the bench's
   variable for the reference period, so the spur window and the pump's duty were computed with 1.01 ns.
   Fix: its own names (edge_t_fdiv, edge_t_ref); that run was dropped and rerun.
+- **The impulse-sensitivity runs did not end at ss −40 °C rscale 0.8** (the operating point fell back to a
+  transient op that ran 10 CPU minutes a deck without ending): unlike the ring's own runs they had no
+  `rshunt`. Fix: `rshunt=1e11` in the impulse-sensitivity and ring-noise decks, as the ring's runs; that run
+  was stopped and rerun. With 4 cycles from a kick to the next (6 before) and 10 of settling (20 before) the
+  ring's jitter at ss 125 °C rscale 0.8, N = 14 read 4.54 ps against 4.49 ps, at two thirds of the cost.
