@@ -11,7 +11,7 @@ finding is also on `signoff/pending`. The cases of the second review of the plan
 | DR-2 | Budgets written for the continuous loop | sampled-loop model in `size_loop.py` checked against a time-domain convolution (1e-10) and the behavioural transient step (within 1.5 %); `model/loop.py`: exact discretisation of the pump-pulse, filter and oscillator chain, tested against the alias sum (1e-6), a time-domain convolution (1e-6) and a second-order loop's closed forms | the sampled −3 dB is 1.37·f_c here (not 1.5·f_c): TRIM_K now aims at f_c = 7.3 MHz.; model bench at tt, `signoff sim signoff/jarlo.toml model --corner tt` (both temperature ends, both resistor ends, every ratio 14–18 and every selectable band: 29 points): the sampled loop's −3 dB is 1.33–1.38·f_c (f_c 7.1–7.3 MHz); the step response y_m(k) for model_match is `python3 -m model.step` (the loop bench's comparison is the lead's) |
 | DR-3 | C3 in parallel with C1 flattens the phase peak | `size_loop.py` filter rules on `xschem/jarlo_lpf.sch` values; the model's sampled phase margin at every point | C2/(C1+C3) = 51.5, C3/C1 = 0.5, R3C3 pole 31.8·f_c, PM 72.1° (sampled, behavioural).; model bench in the sign-off configuration (`signoff sim signoff/jarlo.toml model --corner C --at temp=T --at rscale=R`, 2026-12-21; 12 combinations, 10 with figures, see `signoff/pending`): sampled phase margin 69.57–72.37° over every point measured |
 | DR-4 | Lock detector not buildable; fdiv sampled on its own edge | `jarlo_pfd` `late` (own delay from each output's edge); `bench/pfd/pfd.tcl` | `late` low at 0.5 ns, high at 1.2 ns leads and lags at tt, ss and ff, each at −40 and 125 °C (block bench `pfdblk`, row pfd_late; the delay is now locked to the reference period, see WL-7). The logic (`rtl/jarlo_ctrl.sv`): slips from a Gray counter clocked by fdiv, read through two flops on the falling reference edge; logic bench (`tb/run.sh`, run `dr4_fdiv_at_ref_edge`, also in `signoff sim signoff/jarlo.toml logic --corner tt`): while locked, fdiv forced −3…+3 ps around the reference edge changing every cycle (120 cycles), exactly on it, 2 ps before, 2 ps after and alternating ±1 ps (80 cycles each): no false slip, lock held; a missing fdiv edge is flagged. A copy whose reader samples on the rising edge fails these checks. The whole-loop run with the logic: not built yet (`cosim`) |
-| DR-5 | Pump runs during calibration; the tap cannot reach C2 | `jarlo_cp` `en` and `jarlo_caltap` driving vcp and vc2; `bench/cp/cp_bench.tcl` | tap settles the filter to 1 % in 18.4 / 27.7 / 11.3 ns (tt/ss/ff, limit 32); pump leakage with `en` low 0.08 / 0.74 / 0.15 nA; tap off leakage 0.47 / 1.38 / 0.80 nA. The whole loop starts from the tap's V_M (the whole-loop deck solves its operating point with the tap at V_M: vcp = 350.02 mV at tt). Whole-loop cold start: not built yet |
+| DR-5 | Pump runs during calibration; the tap cannot reach C2 | `jarlo_cp` `en` and `jarlo_caltap` driving vcp and vc2; `bench/cp/cp_bench.tcl` | tap settles the filter to 1 % in 18.4 / 27.7 / 11.3 ns (tt/ss/ff, limit 32); pump leakage with `en` low 0.08 / 0.74 / 0.15 nA (the pump before its regulated cascode; with it, the en-low deck aborts at tt and ss: signoff/pending, cp-numerics); tap off leakage 0.47 / 1.38 / 0.80 nA. The whole loop starts from the tap's V_M (the whole-loop deck solves its operating point with the tap at V_M: vcp = 350.02 mV at tt). Whole-loop cold start: not built yet |
 | DR-6 | Lock can land at the window's edge | 6-bit band DAC; the whole-loop bench's band choice (nearest measured code on each side); the loop bench's vctrl_from_vm_mv; `osc` prints the local slope pieces | in the sign-off run's loop bench (`.ci/run` on a clean clone of commit 7f64104, 2026-12-21) the control voltage in lock sits −56.2 mV (tt), +29.8 mV (ss) and **−155.8 mV (ff)** from V_M: at ff the lock point lies 11.7 mV above VC_LO (half-window ±167.5 mV there), although the loop locks (2.47 ps): not met there; the band chosen at V_M leaves the lock point that far off when the ring's gain is low against the band step. Local slope against the secant (owed ±8 %): 21.6 % at band 28, tt, on the second-pass ring (not rerun since). The model's lock-point distance: not in the sign-off yet |
 | DR-7 | Range judged at the window ends, band search at V_M | `osc` bench, rows cal_range_low and cal_range_high | ring second pass, osc bench: at V_M the bands span 2.278–5.508 GHz at tt and 1.905–4.604 GHz at ss 125 °C rscale 1.2 (both rows met there); a quick check at ss −40 °C rscale 1.2 gives 4.09 GHz at band 63 (cal_range_high not met there). In the last sign-off run all 12 osc runs passed the bench's 20-minute limit, so these rows have no sign-off figure yet (signoff/pending) |
 | DR-8 | Gain count too coarse | `jarlo_calcnt` quadrant latches; `bench/calcnt/calcnt.tcl`; the logic's count (4·count + D(qs) − D(qe)) in the logic bench | 30 of 30 eight-period windows within ±¼ cycle (tt, ss, ff, to 5 GHz at ss, incl. en 10 ps before a p0 edge) and both 48-period windows at ss; after the clock gate 8 of 8 at tt and ss, and 4 of 4 at each corner through the sign-off tool (row calcnt_quadrant). The logic (logic bench, `tb/run.sh`): every count window of every run within ±1 quarter of the core model's elapsed ring phase (worst 0.99 quarter outside the edge cases); runs `dr8_edge_*` open and close every window exactly on a p0 or p90 edge with the quadrant latches resolving either side in all four combinations: worst exactly 1 quarter, never a whole cycle. On the transistors (bench `cal`, `signoff sim signoff/jarlo.toml cal --corner tt`: jarlo_ctrl through d_cosim with the ring, counter, tap and filter, the counter on the ring's tap buffers t0 and t90): all 8 counts the logic read within ±1 quarter of the deck's elapsed t0 cycles (worst 0.81), band 42 and trim 58 as the loop bench's Tcl calibration (row cal_codes met; run made before the 7-bit trim was merged, not rerun since). Before the tap buffers (counter on p0 and p90) the same bench saw 3 of 8 counts miss by more than ±1 quarter, one by a whole cycle (4.11 quarters), which moved the trim by 2 codes. Trim's bandwidth error in the model: not built yet |
@@ -27,4 +27,4 @@ finding is also on `signoff/pending`. The cases of the second review of the plan
 | WL-8 (osc) | The osc bench does not fit CI | the osc bench runs only the points its rows need (every band at VC_LO and VC_HI; V_M where band search for N = 14–18 and the cal_range rows need it; each ratio's lock point ±25 mV and VDD ±10 mV; V_A and V_B of N = 16's band; the step check), each point one ngspice run measured by its own `meas` (no waveform, no Python); the bench prints its runs, simulated time and CPU | tt, the four runs above: 166 ngspice runs each (14 at V_M), 1,245–1,515 CPU s of transient analysis each, 10.5–12.9 minutes wall each with JOBS=2 on the shared machine; the four together 4,774 CPU s (user) in 45.4 minutes, about 20 CPU minutes a run, so about 4 core-hours for the 12 runs of a sign-off (before: 197 runs and 2,460 core-s a run, all 12 past their 20-minute limit). With the ring of main (tap buffers), tt 25 °C: 166 runs, 1,878 CPU s (user), 15.9 minutes wall: about 31 CPU minutes a run, 6.3 core-hours for 12 runs (over the 5 planned; the step cap, one constant in `bench/osc/ring.tcl`, is the knob). `minutes = 60` in `signoff/jarlo.toml` |
 | WL-6 | Unequal tap loads and a one-fin first stage cost quadrature | quad bench at ss, nominal run (no mismatch) with the prescaler on t0 and the counter's clock pins (INVx1_ASAP7_75t_R each) on t0 and t90 | met: systematic error 0.005° (spacings 89.995–90.003°, budget 1°). The divider and counter take their own tap buffers (`jarlo_tbuf` on all four ring nodes, t180 and t270 dummies), so every ring node carries one `jarlo_obuf` and one `jarlo_tbuf`; the first stage has 12 + 12 fingers. Open: the duty cycle of p0 is 67 % at ss (complementary coupling gave 51 % but 4.5° of quadrature), and the buffers move 4.0 GHz at ss from band 42 to band 61 (top band at VC_HI 4.10 GHz) (`signoff/pending`: obuf-duty, ring-buffer-speed) |
 | WL-7 | Detector reset pulse outside 40–60 ps at the temperature ends; `late` blind to 1.2 ns at ss | `jarlo_pfd` with its reset delay and `late` ramp locked to the reference period (switched capacitor C_sc into a diode, starved stages and detectors of the diode's kind); block bench `pfdblk` (the detector into the real pump), rows pfd_pulse_min, pfd_pulse_max, pfd_full_swing, pfd_paths, pfd_late at tt, ss, ff and −40/125 °C: `signoff sim -j 1 signoff/jarlo.toml pfdblk --corner C` | met at all six points (limited model): zero-error pulses (up, dn, upb, dnb) 45.5–50.5 ps at tt, 50.7–58.1 ps at ss, 42.8–48.7 ps at ff, full swing at the pump's gates; ref→up against fdiv→dn within 0.52 ps; `late` low after 0.5 ns and high after 1.2 ns errors, leads and lags (second review, case 3). The full detector bench at tt (`tclsh bench/pfd/pfd.tcl tt`, the pump as load): gain 1.001 ps/ps (0.997 within ±20 ps: no dead zone), static offset 0.77 ps, late's delay 0.83–0.91 ns, up/upb skew ≤ 6.7 ps. Doubled wire (`--at wire=2`): 58.5–67.4 ps at ss, 47.8–53.3 ps at ff: not met at ss (`signoff/pending`, wire2). Planted fault (CR 0.5 fF): 17.1 ps at ff 125 °C, caught by pfd_pulse_min. The model's spur and pump noise with these pulses: not built yet (the model bench) |
-| WL-10 | Gain trim at its top code at ss | `jarlo_cp` with a seventh trim bit (trim6, 64 units) and R_ref 35.8 kΩ (I_u 2.42 µA at tt); `rtl/jarlo_pkg.sv` TRIM_MIN 8, TRIM_MAX 127, TRIM_K_X16 1224; block bench `cpblk` (rows cp_bit_weight, cp_code_current, cp_updn_match, cp_compliance); the model bench prints the trim the logic computes (and the unclamped value) at every corner, temperature end, resistor end, ratio and selectable band | from the loop bench's N = 16 Kvco (0.515, 0.380, 0.663 GHz/V at tt, ss 125 °C, ff −40 °C) the package gives trims 59, 84 and 44, inside 37.75–97.25 (a quarter of the range from either end). Measured I_u 2.44 µA at tt, 1.92 at ss, 3.19–3.22 at ff (I_u·R_ref/VDD 0.1240–0.1253); bit weights within 0.26 LSB but 0.59 at ff 125 °C; current at codes 38/59/97 within 1.98 % of code·I_u; up/dn within 4.4 %. Compliance over VC_LO–VC_HI **not met** at 125 °C and at ff (5.07–6.69 %, the dn sink's headroom at VC_LO). Planted fault (bit 4 with 12 units): 3.6 LSB at tt, caught by cp_bit_weight. The trim at every point (the model bench in the sign-off configuration, `signoff sim signoff/jarlo.toml model --corner C --at temp=T --at rscale=R`, 2026-12-21; TRIM_K and the range unchanged): trims 46–112 (tt 47–101, ss 60–111, ff 46–112; unclamped the same). The range 8–127 is not centred on the spread: no point uses codes below 46, and 6 points lie within a quarter of the range (29.75 codes) of its top, none at the clamp; not met (`signoff/pending`, model-wl10). The ring is being resized (its Kvco moves), so TRIM_K and the range were left as they are |
+| WL-10 | Gain trim at its top code at ss | `jarlo_cp` with a seventh trim bit (trim6, 64 units) and R_ref 35.8 kΩ (I_u 2.42 µA at tt); `rtl/jarlo_pkg.sv` TRIM_MIN 8, TRIM_MAX 127, TRIM_K_X16 1224; block bench `cpblk` (rows cp_bit_weight, cp_code_current, cp_updn_match, cp_compliance); the model bench prints the trim the logic computes (and the unclamped value) at every corner, temperature end, resistor end, ratio and selectable band | from the loop bench's N = 16 Kvco (0.515, 0.380, 0.663 GHz/V at tt, ss 125 °C, ff −40 °C) the package gives trims 59, 84 and 44, inside 37.75–97.25 (a quarter of the range from either end). With the dn sink's regulated cascode (NCAS and OTA3 hold the DAC units' drains at the master's drain, cascode NCM), `signoff sim -j 1 signoff/jarlo.toml cpblk --corner C` at tt, ss and ff, −40 and 125 °C: I_u 2.444–2.447 µA at tt, 1.930–1.932 at ss, 3.201–3.210 at ff (I_u·R_ref/VDD 0.1247–0.1251); bit weights within 0.309 LSB (ff 125 °C; 0.044–0.085 elsewhere); current at codes 38/59/97 within 0.77 % of code·I_u; up/dn within 1.13 %; compliance over VC_LO–VC_HI 0.99–2.24 % (met; 5.07–6.69 % before). Planted fault (bit 4 with 12 units), the patch applied to a copy and cpblk's deck run alone at all six points: 3.46–3.62 LSB, caught by cp_bit_weight. The trim at every point (the model bench in the sign-off configuration, `signoff sim signoff/jarlo.toml model --corner C --at temp=T --at rscale=R`, 2026-12-21; TRIM_K and the range unchanged): trims 46–112 (tt 47–101, ss 60–111, ff 46–112; unclamped the same). The range 8–127 is not centred on the spread: no point uses codes below 46, and 6 points lie within a quarter of the range (29.75 codes) of its top, none at the clamp; not met (`signoff/pending`, model-wl10). The ring is being resized (its Kvco moves), so TRIM_K and the range were left as they are |
