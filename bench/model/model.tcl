@@ -28,9 +28,9 @@
 #     the detector's own timing noise: every gate on the compared edges' paths, `.noise` of its output at its
 #     switching point over its edge's slope in one transient (an upper estimate, see section 5).
 # Ring runs: trap, a 2.5 ps step cap not tied to the period (>= 80 steps a period up to 5 GHz, WL-2), each
-# phase loaded by one INVx4_ASAP7_75t_R, frequency from ngspice `meas` over rising edges 11 to 31 of the
-# buffered 0-degree phase (20 periods after 10 of settling), edges interpolated; each run only as long as
-# its 31 edges need (proc ring_tstop).
+# phase loaded by one INVx4_ASAP7_75t_R, frequency from ngspice `meas` over rising edges 21 to 41 of the
+# buffered 0-degree phase (20 periods after 20 of settling, as the specification defines a frequency), edges
+# interpolated; each run only as long as its 41 edges need (proc ring_tstop).
 # Environment: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_CORNER, SIGNOFF_TEMP,
 # SIGNOFF_RSCALE, SIGNOFF_CSCALE (set by the tool); JOBS (ngspice runs at once, default 2); PYTHON;
 # JARLO_MODEL_NOISE (1: measure the noise at any corner; 0: never). Exits non-zero when a run fails.
@@ -139,8 +139,8 @@ proc ring_deck {band vc {isink 0} {tstop 20e-9}} {
     puts $f ".tran 1p [format %.4g $tstop] 0 2.5p"
     puts $f ".control"
     puts $f "run"
-    puts $f "meas tran ta when v(ck0)=[expr {0.5*$vdd}] rise=11"
-    puts $f "meas tran tb when v(ck0)=[expr {0.5*$vdd}] rise=31"
+    puts $f "meas tran ta when v(ck0)=[expr {0.5*$vdd}] rise=21"
+    puts $f "meas tran tb when v(ck0)=[expr {0.5*$vdd}] rise=41"
     puts $f "meas tran vib avg v(xring.ib) from=ta to=tb"
     puts $f "let fr = 20/(tb - ta)"
     puts $f "echo RING \$&fr \$&vib"
@@ -150,12 +150,12 @@ proc ring_deck {band vc {isink 0} {tstop 20e-9}} {
     return $deck
 }
 set ring [dict create]
-# The run's length: 31 rising edges (10 periods of settling, then 20 measured) at a lower bound of the
+# The run's length: 41 rising edges (20 periods of settling, then 20 measured: the specification's
+# frequency) at a lower bound of the
 # ring's frequency, with 20 % to spare: the frequency at V_M of the highest band code at or below this one
 # that was measured already (the band DAC's current rises with the code), less 15 % when vc is not V_M (the
-# control moves f by about 1 % over V_A-V_M); 20 ns (31 edges down to 1.55 GHz) when no such code was
-# measured. Over 10 and 20 periods the frequency differs from the one over periods 21-40 by 0.014 % (tt
-# 125 C, band 41), against the band search's 0.2 % (a quarter count of N * M_B).
+# control moves f by about 1 % over V_A-V_M); 20 ns (41 edges down to 2.05 GHz) when no such code was
+# measured.
 proc ring_tstop {band vc} {
     global ring vm
     set fl 0
@@ -168,7 +168,7 @@ proc ring_tstop {band vc} {
     if {$fl == 0} { return 20e-9 }
     set f [lindex $fl 1]
     if {$vc != $vm} { set f [expr {0.85*$f}] }
-    return [expr {min(20e-9, 1.2*31/$f + 0.3e-9)}]
+    return [expr {min(20e-9, 1.2*41/$f + 0.3e-9)}]
 }
 # Measure every (band vc isink) of the list not yet measured, JOBS at a time.
 proc ring_batch {items} {
@@ -481,7 +481,7 @@ if {$do_noise} {
     # points) from the run without kicks. Step cap 1.25 ps: 200 steps a period at 4 GHz (specification).
     set K 24
     # 4 cycles from a kick to the next (the delay is read 3.5 cycles after it; the ring's amplitude settles
-    # within a cycle or two), after 10 cycles of settling (as the ring runs for the frequency)
+    # within a cycle or two), after 20 cycles of settling (as the ring runs for the frequency)
     set kick_cycles 4
     set qkick 0.05e-15
     set idecks {}
@@ -490,7 +490,7 @@ if {$do_noise} {
         if {[dict get $q pick] ne "nearest"} continue
         set n [dict get $q n]; set band [dict get $q band]; set vl [dict get $q vlock]
         set tosc [expr {1.0/[fring $band $vl]}]
-        set t0 [expr {10*$tosc}]
+        set t0 [expr {20*$tosc}]
         set kt {}
         for {set j 0} {$j < $K} {incr j} { lappend kt [expr {$t0 + $j*($kick_cycles + 1.0/$K)*$tosc}] }
         set tend [expr {[lindex $kt end] + ($kick_cycles + 2)*$tosc}]

@@ -358,3 +358,8 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   `rshunt`. Fix: `rshunt=1e11` in the impulse-sensitivity and ring-noise decks, as the ring's runs; that run
   was stopped and rerun. With 4 cycles from a kick to the next (6 before) and 10 of settling (20 before) the
   ring's jitter at ss 125 °C rscale 0.8, N = 14 read 4.54 ps against 4.49 ps, at two thirds of the cost.
+- **The model bench's ring runs were shortened below the specification's frequency** (10 periods of
+  settling before the 20 measured, against its "at least 20 periods of settling"; the impulse-sensitivity
+  runs the same) to save CPU time; the session's runs at tt, ss and ff were made so (at tt 125 °C, band 41,
+  the frequency differs by 0.014 % from the one after 20 periods). Fix: 20 + 20 periods again, each run as
+  long as its 41 edges need; tt 125 °C rscale 1.2 rerun on it.
