@@ -7,9 +7,9 @@ finding is also on `signoff/pending`. The cases of the second review of the plan
 
 | id | finding | test or run | result |
 |---|---|---|---|
-| DR-1 | Loop gain short by 2π | `bench/behavioural/size_loop.py` sizes I_cp·R2 = 2π·N·f_c/Kvco; behavioural loop (`bench/behavioural/behav.tcl`); the whole-loop bench's trim (`rtl/jarlo_pkg.sv` TRIM_K); the model bench (`bench/model/model.tcl`, `model/`): the sampled loop with each point's measured local Kvco and pump current at the trim the logic computes | behavioural, tt: I_cp·R2 = 1.33 V at 0.5 GHz/V, crossover 6.50 MHz, sampled −3 dB 8.9 MHz, locks with 0.5 ps.; model bench in the sign-off configuration (`signoff sim signoff/jarlo.toml model --corner C --at temp=T --at rscale=R`, 2026-12-21; 12 combinations, 10 with figures, see `signoff/pending`): bandwidth 7.005–11.37 MHz over every point measured (tt 7.23–10.41, ss 9.35–10.17, ff 7.005–11.37), the low ends at points locked on a dip of the local Kvco (ff −40 °C rscale 1.2, N = 16, band 46: 0.240 GHz/V against 0.31–0.35 at its neighbours: DR-6); pump current at the trim and Kvco at the lock point printed per point (icp_ua_*, kvco_ghz_per_v_*) |
+| DR-1 | Loop gain short by 2π | `bench/behavioural/size_loop.py` sizes I_cp·R2 = 2π·N·f_c/Kvco; behavioural loop (`bench/behavioural/behav.tcl`); the whole-loop bench's trim (`rtl/jarlo_pkg.sv` TRIM_K); the model bench (`bench/model/model.tcl`, `model/`): the sampled loop with each point's measured local Kvco and pump current at the trim the logic computes | behavioural, tt: I_cp·R2 = 1.33 V at 0.5 GHz/V, crossover 6.50 MHz, sampled −3 dB 8.9 MHz, locks with 0.5 ps.; model bench in the sign-off configuration (`signoff sim signoff/jarlo.toml model --corner C --at temp=T --at rscale=R`, 2026-12-21; 12 combinations, 10 with figures, the ring runs with 10 periods of settling, see `signoff/pending`): bandwidth 7.005–11.37 MHz over every point measured (tt 7.23–10.41, ss 9.35–10.17, ff 7.005–11.37), the low ends at points locked on a dip of the local Kvco (ff −40 °C rscale 1.2, N = 16, band 46: 0.240 GHz/V against 0.31–0.35 at its neighbours: DR-6); pump current at the trim and Kvco at the lock point printed per point (icp_ua_*, kvco_ghz_per_v_*) |
 | DR-2 | Budgets written for the continuous loop | sampled-loop model in `size_loop.py` checked against a time-domain convolution (1e-10) and the behavioural transient step (within 1.5 %); `model/loop.py`: exact discretisation of the pump-pulse, filter and oscillator chain, tested against the alias sum (1e-6), a time-domain convolution (1e-6) and a second-order loop's closed forms | the sampled −3 dB is 1.37·f_c here (not 1.5·f_c): TRIM_K now aims at f_c = 7.3 MHz.; model bench at tt, `signoff sim signoff/jarlo.toml model --corner tt` (both temperature ends, both resistor ends, every ratio 14–18 and every selectable band: 29 points): the sampled loop's −3 dB is 1.33–1.38·f_c (f_c 7.1–7.3 MHz); the step response y_m(k) for model_match is `python3 -m model.step` (the loop bench's comparison is the lead's) |
-| DR-3 | C3 in parallel with C1 flattens the phase peak | `size_loop.py` filter rules on `xschem/jarlo_lpf.sch` values; the model's sampled phase margin at every point | C2/(C1+C3) = 51.5, C3/C1 = 0.5, R3C3 pole 31.8·f_c, PM 72.1° (sampled, behavioural).; model bench in the sign-off configuration (`signoff sim signoff/jarlo.toml model --corner C --at temp=T --at rscale=R`, 2026-12-21; 12 combinations, 10 with figures, see `signoff/pending`): sampled phase margin 69.57–72.37° over every point measured |
+| DR-3 | C3 in parallel with C1 flattens the phase peak | `size_loop.py` filter rules on `xschem/jarlo_lpf.sch` values; the model's sampled phase margin at every point | C2/(C1+C3) = 51.5, C3/C1 = 0.5, R3C3 pole 31.8·f_c, PM 72.1° (sampled, behavioural).; model bench in the sign-off configuration (`signoff sim signoff/jarlo.toml model --corner C --at temp=T --at rscale=R`, 2026-12-21; 12 combinations, 10 with figures, the ring runs with 10 periods of settling, see `signoff/pending`): sampled phase margin 69.57–72.37° over every point measured |
 | DR-4 | Lock detector not buildable; fdiv sampled on its own edge | `jarlo_pfd` `late` (own delay from each output's edge); `bench/pfd/pfd.tcl` | `late` low at 0.5 ns, high at 1.2 ns leads and lags at tt, ss and ff, each at −40 and 125 °C (block bench `pfdblk`, row pfd_late; the delay is now locked to the reference period, see WL-7). The logic (`rtl/jarlo_ctrl.sv`): slips from a Gray counter clocked by fdiv, read through two flops on the falling reference edge; logic bench (`tb/run.sh`, run `dr4_fdiv_at_ref_edge`, also in `signoff sim signoff/jarlo.toml logic --corner tt`): while locked, fdiv forced −3…+3 ps around the reference edge changing every cycle (120 cycles), exactly on it, 2 ps before, 2 ps after and alternating ±1 ps (80 cycles each): no false slip, lock held; a missing fdiv edge is flagged. A copy whose reader samples on the rising edge fails these checks. The whole-loop run with the logic: not built yet (`cosim`) |
 | DR-5 | Pump runs during calibration; the tap cannot reach C2 | `jarlo_cp` `en` and `jarlo_caltap` driving vcp and vc2; `bench/cp/cp_bench.tcl` | tap settles the filter to 1 % in 18.4 / 27.7 / 11.3 ns (tt/ss/ff, limit 32); pump leakage with `en` low 0.08 / 0.74 / 0.15 nA (the pump before its regulated cascode; with it, the en-low deck aborts at tt and ss: signoff/pending, cp-numerics); tap off leakage 0.47 / 1.38 / 0.80 nA. The whole loop starts from the tap's V_M (the whole-loop deck solves its operating point with the tap at V_M: vcp = 350.02 mV at tt). Whole-loop cold start: not built yet |
 | DR-6 | Lock can land at the window's edge | 6-bit band DAC; the whole-loop bench's band choice (nearest measured code on each side); the loop bench's vctrl_from_vm_mv; `osc` prints the local slope pieces | in the sign-off run's loop bench (`.ci/run` on a clean clone of commit 7f64104, 2026-12-21) the control voltage in lock sits −56.2 mV (tt), +29.8 mV (ss) and **−155.8 mV (ff)** from V_M: at ff the lock point lies 11.7 mV above VC_LO (half-window ±167.5 mV there), although the loop locks (2.47 ps): not met there; the band chosen at V_M leaves the lock point that far off when the ring's gain is low against the band step. Local slope against the secant (owed ±8 %): 21.6 % at band 28, tt, on the second-pass ring (not rerun since). The model's lock-point distance: not in the sign-off yet |
