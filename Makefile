@@ -37,7 +37,7 @@ logic:
 	tb/run.sh build/logic
 
 pytest: osdi
-	python3 -m pytest -q bench model
+	python3 -m pytest -q bench model doc
 
 signoff: osdi netlist
 	signoff run signoff/jarlo.toml
