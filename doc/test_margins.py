@@ -292,3 +292,12 @@ def test_missing_report_fails(made, capsys):
 def test_configuration_without_its_locked_limits_fails(made, capsys):
     assert margins.main(arguments(made, limits2="signoff/j.limits.toml")) == 2
     assert "does not include the locked limits" in capsys.readouterr().err
+
+
+def test_missed_row_has_negative_margin(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    over = WIRE2.replace("range_low,tt rscale=0.8 temp=-40,3.45,", "range_low,tt rscale=0.8 temp=-40,3.6,")
+    commit = make_project(tmp_path, wire2=over, figures2=FIGURES2 | {"spec.range_low": 3.6})
+    assert margins.main(arguments(commit)) == 0
+    # 3.6 is 0.1 GHz over 3.5: -2.857 % of the limit, 5.714 points below wire = 1's +2.857 %.
+    assert table_line(Path("margins.md").read_text(), "range_low", "tt")[5:] == ["3.6 (rscale=0.8 temp=-40)", "−2.857 % (missed)", "−5.714 pts"]
