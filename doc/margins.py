@@ -245,15 +245,16 @@ class Run:
         return f"{self.label}: {self.config.name}, {self.commit[:10]}, {self.date}"
 
 
-def _git(root, *words, stdin=None):
-    done = subprocess.run(["git", "-C", str(root), *words], input=stdin, capture_output=True)
+def _git(root, *words):
+    done = subprocess.run(["git", "-C", str(root), *words], capture_output=True)
     if done.returncode:
         raise Garbled(f"git {' '.join(words)}: {done.stderr.decode(errors='replace').strip()}")
     return done.stdout
 
 
 def _check_commit(root, commit, inputs, report_path):
-    """(checked, untracked): every input that git tracks at the commit must have the hash that the run recorded."""
+    """(full commit, inputs checked, inputs not in git): every input that git tracks at the commit must have the
+    SHA-256 that the run recorded. Inputs that git does not track there (built netlists) can't be checked."""
     full = _git(root, "rev-parse", "--verify", f"{commit}^{{commit}}").decode().strip()
     tracked = set(_git(root, "ls-tree", "-r", "--name-only", full).decode().splitlines())
     checked = [path for path in inputs if path in tracked]
