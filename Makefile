@@ -5,7 +5,7 @@ XSCHEM ?= xschem
 LEAVES := $(basename $(notdir $(wildcard xschem/jarlo_*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all osdi netlist loop logic test pytest signoff pending clean
+.PHONY: all osdi netlist loop logic flow flow-layout test pytest signoff pending clean
 all: osdi netlist loop
 
 netlist: $(NETLISTS)
@@ -36,8 +36,17 @@ loop: osdi netlist
 logic:
 	tb/run.sh build/logic
 
+# The logic's OpenROAD flow alone (flow/run.sh, one thread): prints setup_slack_ns, hold_slack_ns, drc_violations.
+flow:
+	flow/run.sh build/flow
+
+# The flow, then the layout's picture doc/jarlo_ctrl_layout.png drawn by KLayout in batch from its final GDS
+# (the GDS stays in build/flow).
+flow-layout: flow
+	$${PYTHON_EXE:-python3} flow/layout_png.py build/flow/results/asap7/jarlo_ctrl/base/6_final.gds doc/jarlo_ctrl_layout.png
+
 pytest: osdi
-	python3 -m pytest -q bench model
+	python3 -m pytest -q bench model flow
 
 signoff: osdi netlist
 	signoff run signoff/jarlo.toml

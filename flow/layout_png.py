@@ -1,0 +1,45 @@
+"""Draws the logic's routed layout as a PNG with KLayout in batch (its Python module, $PYTHON_EXE).
+
+    $PYTHON_EXE flow/layout_png.py build/flow/results/asap7/jarlo_ctrl/base/6_final.gds doc/jarlo_ctrl_layout.png
+
+Reads the stock flow's final GDS (never committed: build/ only) with the platform's layer colours
+(asap7.lyp under $FLOW_HOME), every level of the hierarchy shown, and writes the PNG. `make flow-layout`
+runs the flow and then this script; doc/jarlo_ctrl_layout.png is its output.
+"""
+import os
+import sys
+
+import klayout.db as kdb
+import klayout.lay as klay
+
+
+def main(argv):
+    if len(argv) != 3:
+        print("usage: layout_png.py FINAL.gds OUT.png", file=sys.stderr)
+        return 2
+    gds, png = argv[1], argv[2]
+    lyp = os.path.join(os.environ.get("FLOW_HOME", "/nonexistent"), "platforms/asap7/KLayout/asap7.lyp")
+    for f in (gds, lyp):
+        if not os.path.isfile(f):
+            print(f"layout_png: missing {f}", file=sys.stderr)
+            return 1
+    view = klay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.load_layout(gds, True)
+    view.load_layer_props(lyp)
+    view.max_hier()
+    view.zoom_fit()
+    top = view.active_cellview().layout().top_cell()
+    box = top.dbbox()
+    if box.empty():
+        print("layout_png: the top cell is empty", file=sys.stderr)
+        return 1
+    view.save_image(png, 1200, int(1200 * box.height() / box.width()))
+    print(f"layout_png: {top.name} {box.width():.2f} x {box.height():.2f} um -> {png}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,166 @@
+"""Tests of flow/flow_report.py: known answers on reports written here in the stock flow's layout, both orders
+of unequal slacks, and garbled or incomplete reports, which must fail."""
+import json
+import os
+
+import pytest
+
+import flow_report as fr
+
+
+def path(group, corner, slack, cap_edge="4000.00", launch_edge="0.00"):
+    status = "VIOLATED" if slack < 0 else "MET"
+    return f"""Startpoint: a_reg
+            (rising edge-triggered flip-flop clocked by ref_clk)
+Endpoint: b_reg (rising edge-triggered flip-flop clocked by ref_clk)
+Path Group: {group}
+Path Type: max
+Corner: {corner}
+
+Fanout     Cap    Slew   Delay    Time   Description
+-----------------------------------------------------------------------------
+                          0.00 {launch_edge}   clock ref_clk (rise edge)
+                          0.00    0.00   clock source latency
+                 12.00   30.00   30.00 ^ b_reg/D (DFFHQNx1_ASAP7_75t_R)
+                                 30.00   data arrival time
+
+                       {cap_edge} {cap_edge}   clock ref_clk (rise edge)
+                                3990.00   data required time
+-----------------------------------------------------------------------------
+                                {slack:.2f}   slack ({status})
+
+
+"""
+
+
+def section(title, body):
+    return ("\n==========================================================================\n"
+            f"finish {title}\n"
+            "--------------------------------------------------------------------------\n" + body)
+
+
+def report(max_paths, min_paths, worst_max=None):
+    if worst_max is None:
+        worst_max = min(p[2] for p in max_paths)
+    return (section("report_tns", "tns max 0.00\n")
+            + section("report_worst_slack", f"worst slack max {worst_max:.2f}\n")
+            + section("report_checks -path_delay min", "".join(path(*p) for p in min_paths))
+            + section("report_checks -path_delay max", "".join(path(*p) for p in max_paths))
+            + section("report_checks -unconstrained", "No paths found.\n"))
+
+
+MAX_OK = [("ref_clk", "slow", 1186.80), ("fdiv", "slow", 3701.85), ("asynchronous", "slow", 1855.19)]
+MIN_OK = [("asynchronous", "fast", 48.15), ("ref_clk", "fast", 29.33), ("fdiv", "fast", 24.85)]
+
+
+def write_run(tmp_path, rpt, drc_metric=0, drc_listed=0, metrics=None):
+    reports, logs = tmp_path / "reports", tmp_path / "logs"
+    reports.mkdir()
+    logs.mkdir()
+    (reports / "6_finish.rpt").write_text(rpt)
+    (logs / "5_2_route.json").write_text(json.dumps({"detailedroute__route__drc_errors": drc_metric}))
+    (reports / "5_route_drc.rpt").write_text(
+        "".join(f"violation type: Short\n\tsrcs: net{i} net{i + 1}\n\tbbox = ( 1, 1 ) - ( 2, 2 ) on Layer M2\n"
+                for i in range(drc_listed)))
+    if metrics is None:
+        metrics = {"finish__design__instance__area": 301.5, "finish__design__instance__count": 2500,
+                   "finish__power__total__corner:slow": 1.5e-4, "finish__power__total__corner:fast": 4.2e-4}
+    (logs / "6_report.json").write_text(json.dumps(metrics))
+    return str(reports), str(logs)
+
+
+def test_known_answer(tmp_path):
+    f = fr.figures(*write_run(tmp_path, report(MAX_OK, MIN_OK)))
+    assert f["setup_slack_ns"] == pytest.approx(1.18680)
+    assert f["hold_slack_ns"] == pytest.approx(0.02485)
+    assert f["drc_violations"] == 0
+    assert f["cells"] == 2500 and f["area_um2"] == pytest.approx(301.5)
+    assert f["power_w_slow"] == pytest.approx(1.5e-4) and f["power_w_fast"] == pytest.approx(4.2e-4)
+
+
+def test_both_orders(tmp_path):
+    # The worst path first or last gives the same figures.
+    (tmp_path / "a").mkdir()
+    (tmp_path / "b").mkdir()
+    a = fr.figures(*write_run(tmp_path / "a", report(MAX_OK, MIN_OK)))
+    b = fr.figures(*write_run(tmp_path / "b", report(MAX_OK[::-1], MIN_OK[::-1])))
+    assert a == b
+
+
+def test_negative_slack_is_read(tmp_path):
+    mx = [("ref_clk", "slow", -12.5), ("fdiv", "slow", 300.0)]
+    mn = [("ref_clk", "fast", -3.25), ("fdiv", "fast", 10.0)]
+    f = fr.figures(*write_run(tmp_path, report(mx, mn)))
+    assert f["setup_slack_ns"] == pytest.approx(-0.0125)
+    assert f["hold_slack_ns"] == pytest.approx(-0.00325)
+
+
+def test_drc_count_read(tmp_path):
+    f = fr.figures(*write_run(tmp_path, report(MAX_OK, MIN_OK), drc_metric=3, drc_listed=3))
+    assert f["drc_violations"] == 3
+
+
+@pytest.mark.parametrize("garble", [
+    lambda r: r.replace("1186.80   slack (MET)", "1186.8O   slack (MET)"),        # unparsed number
+    lambda r: r.replace("Corner: slow\n", "", 1),                               # a path without corner
+    lambda r: r.replace("finish report_checks -path_delay max", "finish report_checks"),  # section missing
+    lambda r: r.replace("24.85   slack (MET)", "24.85   slack (VIOLATED)"),      # status against sign
+    lambda r: r.replace("worst slack max 1186.80", "worst slack max"),           # empty worst slack
+    lambda r: r.replace("worst slack max 1186.80", "worst slack max 1500.00"),   # disagrees with the paths
+    lambda r: r.replace("4000.00 4000.00   clock", "4.00 4.00   clock"),         # times in ns, not ps
+    lambda r: r[: len(r) // 2],                                                 # cut short
+    lambda r: "",                                                               # empty
+])
+def test_garbled_report_fails(tmp_path, garble):
+    rpt = garble(report(MAX_OK, MIN_OK))
+    with pytest.raises(fr.FlowReportError):
+        fr.figures(*write_run(tmp_path, rpt))
+
+
+def test_worst_hold_at_slow_corner_fails(tmp_path):
+    # The worst min path at the slow corner: the report does not give the fast corner's worst hold slack.
+    mn = [("ref_clk", "slow", 5.0), ("fdiv", "fast", 24.85)]
+    with pytest.raises(fr.FlowReportError, match="corner slow"):
+        fr.figures(*write_run(tmp_path, report(MAX_OK, mn)))
+
+
+def test_worst_setup_at_fast_corner_fails(tmp_path):
+    mx = [("ref_clk", "fast", 900.0), ("fdiv", "slow", 3701.85)]
+    with pytest.raises(fr.FlowReportError, match="corner fast"):
+        fr.figures(*write_run(tmp_path, report(mx, MIN_OK)))
+
+
+def test_drc_disagreement_fails(tmp_path):
+    with pytest.raises(fr.FlowReportError, match="router DRC"):
+        fr.figures(*write_run(tmp_path, report(MAX_OK, MIN_OK), drc_metric=0, drc_listed=2))
+
+
+def test_garbled_json_fails(tmp_path):
+    reports, logs = write_run(tmp_path, report(MAX_OK, MIN_OK))
+    with open(os.path.join(logs, "5_2_route.json"), "w") as f:
+        f.write("{\"detailedroute__route__drc_errors\": ")
+    with pytest.raises(fr.FlowReportError):
+        fr.figures(reports, logs)
+
+
+def test_missing_power_fails(tmp_path):
+    m = {"finish__design__instance__area": 301.5, "finish__design__instance__count": 2500,
+         "finish__power__total__corner:slow": 1.5e-4}
+    with pytest.raises(fr.FlowReportError, match="corner:fast"):
+        fr.figures(*write_run(tmp_path, report(MAX_OK, MIN_OK), metrics=m))
+
+
+@pytest.mark.parametrize("name", ["6_finish.rpt", "5_route_drc.rpt"])
+def test_missing_report_fails(tmp_path, name):
+    reports, logs = write_run(tmp_path, report(MAX_OK, MIN_OK))
+    os.remove(os.path.join(reports, name))
+    with pytest.raises(fr.FlowReportError, match="missing report"):
+        fr.figures(reports, logs)
+
+
+def test_main_exit_codes(tmp_path, capsys):
+    reports, logs = write_run(tmp_path, report(MAX_OK, MIN_OK))
+    assert fr.main(["flow_report.py", reports, logs]) == 0
+    out = capsys.readouterr().out
+    assert "setup_slack_ns = 1.18680" in out and "hold_slack_ns = 0.02485" in out and "drc_violations = 0" in out
+    assert fr.main(["flow_report.py", str(tmp_path / "none"), logs]) == 1
