@@ -10,8 +10,9 @@ prints, as the sign-off tool reads them:
                    "report_checks -path_delay min"
   drc_violations   the router's DRC count: the detailed router's metric in 5_2_route.json, which must agree
                    with the violations listed in 5_route_drc.rpt
-and, for the datasheet (not rows): the design's cell area, its cell count and its power at each library
-corner, from 6_report.json (the flow's final metrics).
+and, for the datasheet (not rows), on a comment line: the cell area, die area and cell count from
+6_report.json (the flow's final metrics) and the total power at each library corner from 6_finish.rpt's
+"report_power" (OpenSTA's default activities: no simulated activity is read).
 
 The report's times are in the platform's unit, ps: each reported path's capture edge must lie on a multiple
 of half the 4000 ps reference period, or the unit is not the one assumed. A report that is missing, a
@@ -128,23 +129,37 @@ def drc_count(route_json, drc_rpt):
     return metrics[key]
 
 
-def final_metrics(report_json, corners=("slow", "fast")):
-    """Area (um^2), cell count and power (W) at each corner from the flow's final metrics."""
+def final_metrics(report_json):
+    """Cell area and die area (um^2) and cell count (fill excluded) from the flow's final metrics."""
     try:
         m = json.loads(_read(report_json))
     except json.JSONDecodeError as e:
         raise FlowReportError(f"unparsed JSON {report_json}: {e}") from None
     out = {}
     for name, key in (("area_um2", "finish__design__instance__area"),
-                      ("cells", "finish__design__instance__count")):
-        if key not in m or not isinstance(m[key], (int, float)):
+                      ("cells", "finish__design__instance__count"),
+                      ("die_um2", "finish__design__die__area")):
+        if key not in m or isinstance(m[key], bool) or not isinstance(m[key], (int, float)):
             raise FlowReportError(f"{report_json}: no {key}")
         out[name] = m[key]
+    return out
+
+
+def power(report, corners=("slow", "fast")):
+    """Total power (W) at each corner: the 'Total' row of each corner's table in the report_power section."""
+    text = section(report, "report_power")
+    out = {}
     for c in corners:
-        key = f"finish__power__total__corner:{c}"
-        if key not in m or not isinstance(m[key], (int, float)):
-            raise FlowReportError(f"{report_json}: no {key}")
-        out[f"power_w_{c}"] = m[key]
+        m = re.findall(r"^Corner: " + re.escape(c) + r"\s*\n(.*?)(?=^Corner: |\Z)", text, re.MULTILINE | re.DOTALL)
+        if len(m) != 1:
+            raise FlowReportError(f"report_power: corner {c} found {len(m)} times, expected once")
+        tot = re.findall(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+%\s*$", m[0], re.MULTILINE)
+        if len(tot) != 1:
+            raise FlowReportError(f"report_power: no single Total row at corner {c}")
+        parts = [_number(v, f"report_power at corner {c}") for v in tot[0]]
+        if min(parts) < 0 or abs(sum(parts[:3]) - parts[3]) > 0.02 * parts[3] + 1e-9:
+            raise FlowReportError(f"report_power: at corner {c} the parts {parts[:3]} do not sum to {parts[3]}")
+        out[f"power_w_{c}"] = parts[3]
     return out
 
 
@@ -158,7 +173,8 @@ def figures(reports_dir, logs_dir):
         raise FlowReportError(f"report_worst_slack max {wsm} ps above the worst listed setup path {setup} ps")
     drc = drc_count(os.path.join(logs_dir, "5_2_route.json"), os.path.join(reports_dir, "5_route_drc.rpt"))
     fm = final_metrics(os.path.join(logs_dir, "6_report.json"))
-    return {"setup_slack_ns": setup / 1000.0, "hold_slack_ns": hold / 1000.0, "drc_violations": drc, **fm}
+    pw = power(fin)
+    return {"setup_slack_ns": setup / 1000.0, "hold_slack_ns": hold / 1000.0, "drc_violations": drc, **fm, **pw}
 
 
 def main(argv):
@@ -171,8 +187,9 @@ def main(argv):
         print(f"flow: {e}")
         return 1
     # Datasheet figures first, as plain lines; the three row figures last.
-    print(f"# cell area {f['area_um2']:.2f} um^2, {f['cells']} cells (with fill, taps), "
-          f"power {f['power_w_slow'] * 1e3:.4f} mW at the slow corner, {f['power_w_fast'] * 1e3:.4f} mW at the fast")
+    print(f"# cell area {f['area_um2']:.2f} um^2 in a die of {f['die_um2']:.2f} um^2, {f['cells']} cells "
+          f"(taps and ties in, fill out); power {f['power_w_slow'] * 1e3:.4f} mW at the slow corner, "
+          f"{f['power_w_fast'] * 1e3:.4f} mW at the fast (the flow's report_power, default activities)")
     print(f"setup_slack_ns = {f['setup_slack_ns']:.5f}")
     print(f"hold_slack_ns = {f['hold_slack_ns']:.5f}")
     print(f"drc_violations = {f['drc_violations']}")

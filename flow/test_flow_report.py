@@ -39,14 +39,38 @@ def section(title, body):
             "--------------------------------------------------------------------------\n" + body)
 
 
-def report(max_paths, min_paths, worst_max=None):
+POWER = """Corner: slow
+Group                  Internal  Switching    Leakage      Total
+                          Power      Power      Power      Power (Watts)
+----------------------------------------------------------------
+Sequential             5.19e-05   4.34e-06   6.42e-07   5.68e-05  32.9%
+Combinational          3.09e-05   3.52e-05   2.26e-06   6.83e-05  39.5%
+Clock                  2.53e-05   2.23e-05   1.39e-07   4.78e-05  27.6%
+Macro                  0.00e+00   0.00e+00   0.00e+00   0.00e+00   0.0%
+Pad                    0.00e+00   0.00e+00   0.00e+00   0.00e+00   0.0%
+----------------------------------------------------------------
+Total                  1.08e-04   6.19e-05   3.05e-06   1.73e-04 100.0%
+                          62.5%      35.8%       1.8%
+Corner: fast
+Group                  Internal  Switching    Leakage      Total
+                          Power      Power      Power      Power (Watts)
+----------------------------------------------------------------
+Sequential             8.40e-05   6.60e-06   3.04e-08   9.07e-05  33.1%
+----------------------------------------------------------------
+Total                  1.79e-04   9.49e-05   1.67e-07   2.74e-04 100.0%
+                          65.3%      34.6%       0.1%
+"""
+
+
+def report(max_paths, min_paths, worst_max=None, power=POWER):
     if worst_max is None:
         worst_max = min(p[2] for p in max_paths)
     return (section("report_tns", "tns max 0.00\n")
             + section("report_worst_slack", f"worst slack max {worst_max:.2f}\n")
             + section("report_checks -path_delay min", "".join(path(*p) for p in min_paths))
             + section("report_checks -path_delay max", "".join(path(*p) for p in max_paths))
-            + section("report_checks -unconstrained", "No paths found.\n"))
+            + section("report_checks -unconstrained", "No paths found.\n")
+            + section("report_power", power))
 
 
 MAX_OK = [("ref_clk", "slow", 1186.80), ("fdiv", "slow", 3701.85), ("asynchronous", "slow", 1855.19)]
@@ -64,7 +88,7 @@ def write_run(tmp_path, rpt, drc_metric=0, drc_listed=0, metrics=None):
                 for i in range(drc_listed)))
     if metrics is None:
         metrics = {"finish__design__instance__area": 301.5, "finish__design__instance__count": 2500,
-                   "finish__power__total__corner:slow": 1.5e-4, "finish__power__total__corner:fast": 4.2e-4}
+                   "finish__design__die__area": 893.1}
     (logs / "6_report.json").write_text(json.dumps(metrics))
     return str(reports), str(logs)
 
@@ -75,7 +99,8 @@ def test_known_answer(tmp_path):
     assert f["hold_slack_ns"] == pytest.approx(0.02485)
     assert f["drc_violations"] == 0
     assert f["cells"] == 2500 and f["area_um2"] == pytest.approx(301.5)
-    assert f["power_w_slow"] == pytest.approx(1.5e-4) and f["power_w_fast"] == pytest.approx(4.2e-4)
+    assert f["die_um2"] == pytest.approx(893.1)
+    assert f["power_w_slow"] == pytest.approx(1.73e-4) and f["power_w_fast"] == pytest.approx(2.74e-4)
 
 
 def test_both_orders(tmp_path):
@@ -143,11 +168,20 @@ def test_garbled_json_fails(tmp_path):
         fr.figures(reports, logs)
 
 
-def test_missing_power_fails(tmp_path):
-    m = {"finish__design__instance__area": 301.5, "finish__design__instance__count": 2500,
-         "finish__power__total__corner:slow": 1.5e-4}
-    with pytest.raises(fr.FlowReportError, match="corner:fast"):
+def test_missing_metric_fails(tmp_path):
+    m = {"finish__design__instance__area": 301.5, "finish__design__instance__count": 2500}
+    with pytest.raises(fr.FlowReportError, match="die__area"):
         fr.figures(*write_run(tmp_path, report(MAX_OK, MIN_OK), metrics=m))
+
+
+@pytest.mark.parametrize("garble", [
+    lambda p: p.replace("Corner: fast\n", ""),                                  # a corner's table missing
+    lambda p: p.replace("2.74e-04 100.0%", "2.7e-04x 100.0%"),                  # unparsed total
+    lambda p: p.replace("1.73e-04 100.0%", "9.73e-04 100.0%"),                  # parts do not sum to total
+])
+def test_garbled_power_fails(tmp_path, garble):
+    with pytest.raises(fr.FlowReportError, match="report_power"):
+        fr.figures(*write_run(tmp_path, report(MAX_OK, MIN_OK, power=garble(POWER))))
 
 
 @pytest.mark.parametrize("name", ["6_finish.rpt", "5_route_drc.rpt"])
