@@ -390,3 +390,19 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   runs the same) to save CPU time; the session's runs at tt, ss and ff were made so (at tt 125 °C, band 41,
   the frequency differs by 0.014 % from the one after 20 periods). Fix: 20 + 20 periods again, each run as
   long as its 41 edges need; tt 125 °C rscale 1.2 rerun on it.
+
+## Logic flow (flow/, the stock OpenROAD flow on rtl/jarlo_ctrl.sv)
+
+- **Power per corner was looked for in the flow's final metrics** (`6_report.json`): with `CORNERS = slow
+  fast` it holds one `finish__power__total`, not one a corner, so the report parser stopped with "no
+  finish__power__total__corner:slow" on the first run. Fix: the power is read from each corner's table in
+  `6_finish.rpt`'s `report_power` section, whose parts must sum to its total.
+- **The first layout picture showed no wiring**: drawn with the platform's layer properties on white, the
+  front-end layers' fills covered the rows and the metals were pale outlines. Fix: `flow/layout_png.py` shows
+  the routing layers M1–M6 and their vias, one colour a metal, on black.
+- **The fast corner's SIMPLE library is a later release than the slow one's** (`..._FF_nldm_250407` against
+  `..._SS_nldm_211120`): with both corners loaded OpenSTA warns (STA-1111) that the XOR2, XNOR2 and HAxp5
+  arcs of the fast library are not found in the slow one. Not a failure of the design: loading one corner at a
+  time on the final netlist and parasitics gave the same setup slack at slow (1191.27 ps) and 23.98 ps of hold
+  at fast against the flow's 23.50 ps (the flow run of `flow/README.md`). Kept as a note, since the bench
+  reads the flow's two-corner report.
