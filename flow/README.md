@@ -73,3 +73,8 @@ violations (the router's iterations: 495, 31, 21, 0), 0 antenna violations; 2,57
 238 tap cells, 263 tie cells, 26 clock buffers, 14 clock inverters, 100 repair buffers; fill cells not
 counted), cell area 292.5 µm² in a 29.9 × 29.9 µm die (893 µm²); power 0.173 mW at slow and 0.274 mW at fast
 (default activities). `doc/jarlo_ctrl_layout.png` is drawn from this run's GDS.
+
+Through the sign-off tool (`signoff sim signoff/jarlo.toml flow --corner tt`, 2026-12-21, the committed bench,
+one thread, while another sign-off run held the machine): rows flow_setup (1.19127 ns), flow_hold (0.02350 ns)
+and flow_drc (0) met; the flow 422 s, the whole bench 7 min 3 s wall and 6 min 37 s user CPU; the same final
+netlist as the run above.
