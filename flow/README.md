@@ -63,7 +63,9 @@ generator `layout_png.py`.
   one (`..._SS_nldm_211120`): OpenSTA warns (STA-1111) that the XOR2, XNOR2 and HAxp5 cells' combinational
   arcs of the fast library are not found in the slow one. One corner loaded at a time on the final netlist,
   parasitics and SDC (OpenSTA in `openroad`, a cross-check not in the bench) gave the same setup slack at slow
-  (1191.27 ps) and 23.98 ps of hold slack at fast against the flow's 23.50 ps, in the run of the next section.
+  (1191.27 ps) and 23.98 ps of hold slack at fast against the flow's 23.50 ps, in the run of the next section;
+at slow, `check_setup -unconstrained_endpoints -generated_clocks -loops` and the slew, capacitance and fanout
+checks on the final netlist reported nothing (without parasitics).
 
 ## Results
 
