@@ -53,7 +53,7 @@ def main(argv):
     if box.empty():
         print("layout_png: the top cell is empty", file=sys.stderr)
         return 1
-    view.save_image(png, 1200, int(1200 * box.height() / box.width()))
+    view.save_image(png, 800, int(800 * box.height() / box.width()))
     print(f"layout_png: {top.name} {box.width():.2f} x {box.height():.2f} um -> {png}")
     return 0
 
