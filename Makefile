@@ -5,7 +5,7 @@ XSCHEM ?= xschem
 LEAVES := $(basename $(notdir $(wildcard xschem/jarlo_*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all osdi netlist loop logic test pytest signoff pending clean
+.PHONY: all osdi netlist loop logic test pytest signoff wire2 pending clean
 all: osdi netlist loop
 
 netlist: $(NETLISTS)
@@ -41,6 +41,11 @@ pytest: osdi
 
 signoff: osdi netlist
 	signoff run signoff/jarlo.toml
+
+# The doubled-wire rerun (wire = 2 on every local net, in place of layout): a release run of about the sign-off
+# run's size, so .ci/run does not run it.
+wire2: osdi netlist
+	signoff run signoff/jarlo_wire2.toml
 
 pending:
 	@echo "== signoff/pending: not met or not built yet =="
