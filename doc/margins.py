@@ -11,10 +11,12 @@ share of the limit, and how the margin moved. Run from the project's root, after
 
 Each run is read from build/signoff/NAME/ (spec/values.csv and report.json; --run1 and --run2 give other
 folders). What names a run, and where it comes from:
-  - configuration: the configuration file given (--config1, --config2), whose name report.json must carry;
-  - date: report.json's modification time (report.json holds no date);
   - commit: the command line (report.json holds no commit). It is checked against report.json's inputs: every
-    input that git tracks at that commit must have the SHA-256 that the run recorded, or the script fails.
+    input that git tracks at that commit must have the SHA-256 that the run recorded, or the script fails;
+  - configuration: the file given (--config1, --config2; defaults below), read with its includes as it is at that
+    commit, not in the working tree; report.json must carry its name, and it must include the locked limits given
+    (--limits1, --limits2), whose rows are the specification's; its other rows are the project's own;
+  - date: report.json's modification time (report.json holds no date), so copy a run with its times kept.
 
 Margins follow the sign-off tool's rule: the signed distance to the bound in the row's unit (positive is room
 left); for a two-sided row the nearer bound, by that distance. The worst figure at a corner is the one with the
@@ -30,6 +32,7 @@ import datetime
 import hashlib
 import json
 import math
+import posixpath
 import re
 import subprocess
 import sys
@@ -101,7 +104,7 @@ def worst(row, values):
 
 @dataclasses.dataclass
 class Configuration:
-    path: Path
+    path: str
     name: str
     corners: list
     spec: dict  # the locked limits' rows, by name
@@ -114,12 +117,12 @@ class Configuration:
         return list(row.corners) or self.corners
 
 
-def _toml(path):
+def _toml(root, commit, path):
+    """A TOML file as it is at the commit (not as it is in the working tree)."""
     try:
-        with open(path, "rb") as stream:
-            return tomllib.load(stream)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise Garbled(f"{path}: {error}") from None
+        return tomllib.loads(_git(root, "cat-file", "blob", f"{commit}:{path}").decode())
+    except (UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise Garbled(f"{path} at {commit[:10]}: {error}") from None
 
 
 def _rows(path, table):
@@ -140,33 +143,29 @@ def _rows(path, table):
     return rows
 
 
-def configuration(path, limits):
-    """The configuration at path, with its includes, and the locked limits file that it must include."""
-    path, limits = Path(path), Path(limits)
-    files, queue = [], [path]
+def configuration(path, limits, commit, root="."):
+    """The configuration at path, with its includes, as at the run's commit; it must include the locked limits."""
+    path, limits = posixpath.normpath(path), posixpath.normpath(limits)
+    files, queue = {}, [path]
     while queue:
-        one = queue.pop(0)
-        if one.resolve() in [seen.resolve() for seen, _ in files]:
-            continue
-        table = _toml(one)
-        files.append((one, table))
-        included = table.get("include", [])
-        queue += [Path(name) for name in ([included] if isinstance(included, str) else included)]
-    locked = [table for one, table in files if one.resolve() == limits.resolve()]
-    if not locked:
+        one = posixpath.normpath(queue.pop(0))
+        if one not in files:
+            files[one] = _toml(root, commit, one)
+            included = files[one].get("include", [])
+            queue += [included] if isinstance(included, str) else included
+    if limits not in files:
         raise Garbled(f"{path} does not include the locked limits {limits}")
-    spec, project, corners = _rows(limits, locked[0]), {}, []
-    for one, table in files:
+    spec, project, corners = _rows(limits, files[limits]), {}, []
+    for one, table in files.items():
         corners += [entry["name"] for entry in table.get("corner", [])]
-        if one.resolve() != limits.resolve():
+        if one != limits:
             for name, row in _rows(one, table).items():
                 if name in spec or name in project:
                     raise Garbled(f"{one}: the row {name} is written twice in the configuration")
                 project[name] = row
     if not corners:
         raise Garbled(f"{path}: the configuration has no [[corner]]")
-    name = files[0][1].get("name", path.stem)
-    return Configuration(path, name, corners, spec, project)
+    return Configuration(path, files[path].get("name", Path(path).stem), corners, spec, project)
 
 
 def _same_text(text, wanted):
@@ -252,10 +251,13 @@ def _git(root, *words):
     return done.stdout
 
 
-def _check_commit(root, commit, inputs, report_path):
-    """(full commit, inputs checked, inputs not in git): every input that git tracks at the commit must have the
-    SHA-256 that the run recorded. Inputs that git does not track there (built netlists) can't be checked."""
-    full = _git(root, "rev-parse", "--verify", f"{commit}^{{commit}}").decode().strip()
+def full_commit(root, commit):
+    return _git(root, "rev-parse", "--verify", f"{commit}^{{commit}}").decode().strip()
+
+
+def _check_commit(root, full, inputs, report_path):
+    """(inputs checked, inputs not in git): every input that git tracks at the commit must have the SHA-256 that the
+    run recorded. Inputs that git does not track there (built netlists) can't be checked."""
     tracked = set(_git(root, "ls-tree", "-r", "--name-only", full).decode().splitlines())
     checked = [path for path in inputs if path in tracked]
     if not checked:
@@ -263,12 +265,13 @@ def _check_commit(root, commit, inputs, report_path):
     for path in checked:
         text = _git(root, "cat-file", "blob", f"{full}:{path}")
         if hashlib.sha256(text).hexdigest() != inputs[path]:
-            raise Garbled(f"{report_path}: the run read {path} as it is not at commit {commit}")
-    return full, len(checked), len(inputs) - len(checked)
+            raise Garbled(f"{report_path}: the run read {path} as it is not at commit {full}")
+    return len(checked), len(inputs) - len(checked)
 
 
 def read_run(label, folder, config, commit, root="."):
-    """A run: its values, checked against its report.json and against the commit given for it."""
+    """A run of the configuration (read at the commit): its values, checked against its report.json, whose inputs
+    are checked against the commit."""
     folder = Path(folder)
     report_path = folder / "report.json"
     try:
@@ -293,9 +296,9 @@ def read_run(label, folder, config, commit, root="."):
             raise Garbled(f"{report_path}: its figure spec.{name} is {figure}, and the worst in values.csv is {least}")
     items = {item.get("name"): item.get("text", "") for item in report.get("checks", {}).get("spec", {}).get("items", [])}
     reasons = {name: items.get(name, "") for name in config.rows() if not any(other == name for other, _ in values)}
-    full, checked, untracked = _check_commit(root, commit, report["inputs"], report_path)
+    checked, untracked = _check_commit(root, commit, report["inputs"], report_path)
     date = datetime.datetime.fromtimestamp(report_path.stat().st_mtime, datetime.UTC).strftime("%Y-%m-%d %H:%M UTC")
-    return Run(label, config, folder, full, date, report["verdict"], list(report.get("not_run") or []), values, reasons,
+    return Run(label, config, folder, commit, date, report["verdict"], list(report.get("not_run") or []), values, reasons,
                checked, untracked)
 
 
@@ -388,7 +391,7 @@ def render(runs, command):
              "",
              f"Generated by `doc/margins.py` from two sign-off runs, with the command `{command}`.",
              "",
-             "| Run | Configuration (command line; report.json's name agrees) | Folder | Verdict (report.json) | Date (report.json's file time) | Commit (command line; checked against report.json's input hashes) |",
+             "| Run | Configuration (command line, read at the commit; report.json's name agrees) | Folder | Verdict (report.json) | Date (report.json's file time) | Commit (command line; checked against report.json's input hashes) |",
              "|---|---|---|---|---|---|"]
     for run in runs:
         verdict = run.verdict + (f", not run: {', '.join(run.not_run)}" if run.not_run else "")
@@ -430,7 +433,8 @@ def main(argv=None, root="."):
         runs = []
         for label, config, limits, folder, commit in (("wire = 1", args.config1, args.limits1, args.run1, args.commit1),
                                                       ("wire = 2", args.config2, args.limits2, args.run2, args.commit2)):
-            config = configuration(config, limits)
+            commit = full_commit(root, commit)
+            config = configuration(config, limits, commit, root)
             runs.append(read_run(label, folder or f"build/signoff/{config.name}", config, commit, root))
         command = "python3 doc/margins.py " + " ".join(argv if argv is not None else sys.argv[1:])
         text = render(runs, command)
