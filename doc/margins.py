@@ -13,9 +13,10 @@ Each run is read from build/signoff/NAME/ (spec/values.csv and report.json; --ru
 folders). What names a run, and where it comes from:
   - commit: the command line (report.json holds no commit). It is checked against report.json's inputs: every
     input that git tracks at that commit must have the SHA-256 that the run recorded, or the script fails;
-  - configuration: the file given (--config1, --config2; defaults below), read with its includes as it is at that
-    commit, not in the working tree; report.json must carry its name, and it must include the locked limits given
-    (--limits1, --limits2), whose rows are the specification's; its other rows are the project's own;
+  - configuration: the file given (--config1, --config2; signoff/jarlo.toml and signoff/jarlo_wire2.toml unless
+    given), read with its includes as it is at that commit, not in the working tree; report.json must carry its
+    name, and it must include the locked limits given (--limits1, --limits2), whose rows are the specification's;
+    its other rows are the project's own;
   - date: report.json's modification time (report.json holds no date), so copy a run with its times kept.
 
 Margins follow the sign-off tool's rule: the signed distance to the bound in the row's unit (positive is room
