@@ -134,10 +134,11 @@ proc jarlo::ring_freq {dir hdr nl root vdd band vc python {tag cal}} {
     puts $f "Xring vdd vss vc b0 b1 b2 b3 b4 b5 ck0 ck90 ck180 ck270 t0 t90 t180 t270 jarlo_ring"
     puts $f [jarlo::phase_loads {ck0 ck90 ck180 ck270}]
     puts $f ".ic [jarlo::ring_kick xring $vdd]"
-    # rshunt: 100 Gohm from every node; without a shunt the operating point of the ring with its tap buffers
-    # fails at ff -40 C (gmin and source stepping fail). 1 Gohm moved the ring's frequency by -0.07 % and
-    # 1 Tohm by -0.0002 % (osc bench, band 42 at V_M, tt), but 1 Tohm no longer solves at -40 C.
-    puts $f ".options method=trap rshunt=1e11"
+    # rshunt: 10 Gohm from every node; without a shunt the operating point of the ring with its tap buffers
+    # fails at ff -40 C (gmin and source stepping fail), and with the third-pass band bias 100 Gohm fails there
+    # too (bench/osc/osc.sp.in). 1 Gohm moved the ring's frequency by -0.07 % (osc bench, band 42 at V_M, tt),
+    # so 10 Gohm about -0.007 %.
+    puts $f ".options method=trap rshunt=1e10"
     puts $f ".save v(ck0)"
     puts $f ".tran 1p 20n 0 2.9p"
     puts $f ".control"

@@ -132,9 +132,9 @@ proc ring_deck {band vc {isink 0} {tstop 20e-9}} {
     puts $f [jarlo::phase_loads {ck0 ck90 ck180 ck270}]
     if {$isink != 0} { puts $f "Isink xring.ib 0 DC $isink" }
     puts $f ".ic [jarlo::ring_kick xring $vdd]"
-    # rshunt 100 Gohm from every node, as the loop bench's calibration runs (jarlo::ring_freq): the operating
+    # rshunt 10 Gohm from every node, as the loop bench's calibration runs (jarlo::ring_freq): the operating
     # point of the ring with its tap buffers fails at ff -40 C without it
-    puts $f ".options method=trap rshunt=1e11"
+    puts $f ".options method=trap rshunt=1e10"
     puts $f ".save v(ck0) v(xring.ib)"
     puts $f ".tran 1p [format %.4g $tstop] 0 2.5p"
     puts $f ".control"
@@ -517,9 +517,9 @@ if {$do_noise} {
                 puts $f "Ikick 0 xring.n0 PWL($pwl)"
             }
             puts $f ".ic [jarlo::ring_kick xring $vdd]"
-            # rshunt 100 Gohm as the ring's own runs: without it the operating point at ss -40 C falls back to
+            # rshunt 10 Gohm as the ring's own runs: without it the operating point at ss -40 C falls back to
             # a transient op that ran 10 CPU minutes without ending
-            puts $f ".options method=trap reltol=1e-4 rshunt=1e11"
+            puts $f ".options method=trap reltol=1e-4 rshunt=1e10"
             puts $f ".save v(ck0) v(xring.n0) v(xring.n90) v(xring.n180) v(xring.n270) v(xring.ib)"
             puts $f ".tran 0.5p [format %.6e $tend] 0 1.25p"
             puts $f ".control"
@@ -570,7 +570,7 @@ if {$do_noise} {
         puts $f "* the current into n0 as a voltage (1 V per A, a noiseless controlled source)"
         puts $f "Hs0 s0 0 Vh0 1"
         puts $f "Vnin nin 0 DC 0 AC 1\nRnin nin 0 1k"
-        puts $f ".options rshunt=1e11"
+        puts $f ".options rshunt=1e10"
         puts $f ".control"
         puts $f "set numdgt=15"
         for {set j 0} {$j < $K} {incr j} {

@@ -28,7 +28,7 @@ namespace eval ring {
     variable NONSTART 0        ;# 1: a point whose ring does not start is counted (ring::nonstart), not failed
     variable MARGIN 0.975      ;# run the expected periods (+ 2.5) at this fraction of the expected frequency
     variable TRIES 3           ;# runs of a point at most
-    variable RSHUNT 1e11       ;# the deck's rshunt (ohm): see bench/osc/osc.sp.in
+    variable RSHUNT 1e10       ;# the deck's rshunt (ohm): see bench/osc/osc.sp.in
     variable cfg [dict create]
     variable template ""
     variable running 0

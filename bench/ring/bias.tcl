@@ -52,9 +52,9 @@ proc deck {name band vc dv di fguess} {
     puts $f "Xring vdd vss vc b0 b1 b2 b3 b4 b5 ck0 ck90 ck180 ck270 tp0 tp90 tp180 tp270 jarlo_ring"
     puts $f [jarlo::phase_loads {ck0 ck90 ck180 ck270}]
     puts $f ".ic v(xring.n0)=0 v(xring.n180)={vdd+$dv} v(xring.n90)={vdd+$dv} v(xring.n270)=0"
-    # rshunt 100 Gohm, as in the osc bench's deck: the stacked latch nodes float at the kick and the kit's
+    # rshunt 10 Gohm, as in the osc bench's deck: the stacked latch nodes float at the kick and the kit's
     # OSDI model adds no gmin (the operating point failed at ff without it)
-    puts $f ".options method=trap rshunt=1e11"
+    puts $f ".options method=trap rshunt=1e10"
     puts $f ".save v(ck0) v(xring.ib)"
     puts $f ".tran 1p [format %.4gn [expr {$tstop*1e9}]] 0 2.0p"
     puts $f ".meas tran ta when v(ck0)={0.5*(vdd+$dv)} rise=21"

@@ -120,8 +120,8 @@ proc write_deck {key fguess} {
     puts $f "Xring vdd vss vc b0 b1 b2 b3 b4 b5 ck0 ck90 ck180 ck270 tp0 tp90 tp180 tp270 jarlo_ring"
     puts $f [jarlo::phase_loads {ck0 ck90 ck180 ck270}]
     puts $f ".ic [jarlo::ring_kick xring $vs]"
-    puts $f "* rshunt 100 Gohm: the stacked latch nodes float at the kick (as in the osc bench's deck)"
-    puts $f ".options method=trap rshunt=1e11"
+    puts $f "* rshunt 10 Gohm: the stacked latch nodes float at the kick (as in the osc bench's deck)"
+    puts $f ".options method=trap rshunt=1e10"
     puts $f ".save v(ck0) v(xring.ib)"
     puts $f ".tran 1p [format %.4gn [expr {$tstop*1e9}]] 0 [expr {$band >= 32 ? {1.5p} : {2.3p}}]"
     puts $f ".meas tran ta when v(ck0)=[expr {0.5*$vs}] rise=21"
