@@ -27,7 +27,7 @@
 #     input node (kT/C of its input) over the edge's slope, as a timing noise a reference edge; the divider's and
 #     the detector's own timing noise: every gate on the compared edges' paths, `.noise` of its output at its
 #     switching point over its edge's slope in one transient (an upper estimate, see section 5).
-# Ring runs: trap, a 2.5 ps step cap not tied to the period (>= 80 steps a period up to 5 GHz, WL-2), each
+# Ring runs: trap with trtol 0.1 under a 2.5 ps step cap not tied to the period (>= 80 steps a period up to 5 GHz, WL-2), each
 # phase loaded by one INVx4_ASAP7_75t_R, frequency from ngspice `meas` over rising edges 21 to 41 of the
 # buffered 0-degree phase (20 periods after 20 of settling, as the specification defines a frequency), edges
 # interpolated; each run only as long as its 41 edges need (proc ring_tstop).
@@ -134,7 +134,11 @@ proc ring_deck {band vc {isink 0} {tstop 20e-9}} {
     puts $f ".ic [jarlo::ring_kick xring $vdd]"
     # rshunt 10 Gohm from every node, as the loop bench's calibration runs (jarlo::ring_freq): the operating
     # point of the ring with its tap buffers fails at ff -40 C without it
-    puts $f ".options method=trap rshunt=1e10"
+    # trtol 0.1: the steps follow the ring's own edges (truncation error), not a uniform grid at the cap. With
+    # every step at the 2.5 ps cap, 250 ps (N = 16) is exactly 100 steps and the ring was pulled onto the grid
+    # near 4 GHz: its local gain at N = 16's lock point read 0.219 GHz/V against 0.41-0.52 at N = 14-18's other
+    # points (ff -40 C rscale 1.2, signoff sim on commit 1b06687; notes/failures.md, whole loop)
+    puts $f ".options method=trap rshunt=1e10 trtol=0.1"
     puts $f ".save v(ck0) v(xring.ib)"
     puts $f ".tran 1p [format %.4g $tstop] 0 2.5p"
     puts $f ".control"
