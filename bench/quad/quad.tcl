@@ -267,31 +267,39 @@ set ranked [lsort -real -decreasing -index 1 [lmap s $seeds { list $s [lindex [d
 # The specification's form is the expanded one; the collapsed draw is its first-order mean. The K worst
 # collapsed seeds run expanded, and their expanded errors stand in the figure. The largest spacing difference
 # d between the two forms bounds what collapsing can move a seed; the next seed's collapsed error plus 2 d
-# must stay under the figure, so that no seed left collapsed could be the worst. Otherwise the bench fails.
+# must stay under the figure, so that no seed left collapsed could be the worst. While it does not, the next
+# four seeds in the collapsed ranking run expanded too (up to all 32), and the test is made again; the bench
+# fails only if it still does not hold then. (In the sign-off run of commit ad9a9ae the first four left seed
+# jarlo-quad-17 undecided: 2.244 deg collapsed plus 2 x 0.200 against a figure of 2.507 deg.)
 set K [expr {min(4, [llength $seeds])}]
 set expanded {}
-set names {}
-foreach item [lrange $ranked 0 [expr {$K - 1}]] {
-    set s [lindex $item 0]
-    lassign [netlist ${s}_expanded $qtop $s expanded] net ntr_e
-    quad_deck ${s}_expanded $net $band $f_est
-    lappend names ${s}_expanded
-    lappend expanded $s
-}
-run_all $names
-set diff 0
-set figure -1; set worst_seed ""
-foreach s $seeds {
-    set rc [dict get $per_seed $s]
-    if {$s in $expanded} {
-        set re [quad_measure ${s}_expanded]
-        dict set per_seed_expanded $s $re
-        for {set i 0} {$i < 4} {incr i} { set diff [expr {max($diff, abs([lindex $rc $i] - [lindex $re $i]))}] }
-        set e [lindex $re 4]
-    } else {
-        set e [lindex $rc 4]
+set per_seed_expanded [dict create]
+while 1 {
+    set names {}
+    foreach item [lrange $ranked [llength $expanded] [expr {$K - 1}]] {
+        set s [lindex $item 0]
+        lassign [netlist ${s}_expanded $qtop $s expanded] net ntr_e
+        quad_deck ${s}_expanded $net $band $f_est
+        lappend names ${s}_expanded
+        lappend expanded $s
     }
-    if {$e > $figure} { set figure $e; set worst_seed $s }
+    run_all $names
+    set diff 0
+    set figure -1; set worst_seed ""
+    foreach s $seeds {
+        set rc [dict get $per_seed $s]
+        if {$s in $expanded} {
+            if {![dict exists $per_seed_expanded $s]} { dict set per_seed_expanded $s [quad_measure ${s}_expanded] }
+            set re [dict get $per_seed_expanded $s]
+            for {set i 0} {$i < 4} {incr i} { set diff [expr {max($diff, abs([lindex $rc $i] - [lindex $re $i]))}] }
+            set e [lindex $re 4]
+        } else {
+            set e [lindex $rc 4]
+        }
+        if {$e > $figure} { set figure $e; set worst_seed $s }
+    }
+    if {[llength $ranked] <= $K || [lindex $ranked $K 1] + 2*$diff <= $figure} break
+    set K [expr {min($K + 4, [llength $seeds])}]
 }
 if {[llength $ranked] > $K} {
     set next [lindex $ranked $K 1]
