@@ -58,6 +58,22 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   error's first four harmonics cancel instead of adding), one cap for all three so that the ring calibration
   measured is integrated as the loop's is. The lock figures of earlier runs (3.34, 1.94, 2.47 ps at tt, ss,
   ff) were made on the grid-locked ring and are not figures of the loop.
+- **With the third-pass band bias the kicked ring's operating point failed at ff −40 °C, and the runs hung**
+  (sign-off run of commit ad9a9ae, 2026-12-21: the osc bench's band 0 at VC_LO and V_M fell back to ngspice's
+  transient operating point after gmin and source stepping failed, and ran for over 15 minutes; the loop
+  bench's calibration deck, band 32 at V_M, did the same in a one-off run). Cause: with 100 GΩ of shunt the
+  ring's nodes held by the kick (`.ic`) and the band bias's start-up loop leave the operating point
+  ill-conditioned at the fast, cold corner; a plain `op` without the kick converged at once. Fix: 10 GΩ from
+  every node in every ring deck (osc, drift, model, bias and ring-sweep benches and the calibration's
+  `jarlo::ring_freq`; the whole-loop and cal decks already had 1 GΩ): bands 0–63 from VC_LO to VC_HI at ff
+  −40 °C, rscale 0.8 and 1.2, solve in 0.4 s (one-off runs). Its cost in frequency: about −0.007 % (1 GΩ
+  gave −0.07 %).
+- **The model bench's oscillator gain at N = 16 was read off a grid-pulled ring** (`signoff sim
+  signoff/jarlo.toml model --corner ff --at temp=-40 --at rscale=1.2` on commit 1b06687): at a uniform 2.5 ps
+  step 250 ps is exactly 100 steps, and the local gain at N = 16's lock point read 0.219 GHz/V against
+  0.41–0.52 GHz/V at the other ratios' points, so bandwidth read 4.65 MHz there. Fix: the model's ring runs
+  step under trap's truncation-error control (trtol 0.1, the osc bench's control) below the 2.5 ps cap, so
+  the steps follow the ring's own edges rather than a grid fixed in time.
 - **The band bias's third pass (WL-3, WL-4, WL-5), sized on the ring before its tap buffers, lost its range
   on the ring with them**: at ss 125 °C rscale 1.2 band 63 gives 3.853 GHz at V_M, and at ss −40 °C rscale
   1.2 the ring does not start from band 48 up; its supply pushing rose from 4.5 to 10.4 times Kvco at tt.
