@@ -17,6 +17,8 @@ for tool in make yosys openroad python3; do
   command -v "$tool" >/dev/null || { echo "flow: $tool is not on PATH"; exit 2; }
 done
 [ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || { echo "flow: FLOW_HOME does not hold the OpenROAD flow"; exit 2; }
+# Yosys's abc can hang where TERM is unset and TMPDIR is long (the machine's notes): a short TMPDIR.
+export TMPDIR=/tmp
 # No result of an earlier run is reused: the flow's four folders are emptied first.
 rm -rf "$out/logs" "$out/objects" "$out/reports" "$out/results"
 t0=$(date +%s)
