@@ -41,7 +41,7 @@ which later commits change what it ran).
 | osc_nonstart (project) | 0 | 0 at the 8 combinations printed; at tt and ff −40 °C every band point ran | sign-off run and the runs above |
 | pushing_ratio (project, WL-5) | ≤ 10 | **not met at ss: 21.1–27.0** (worst at N = 18); 3.0–6.8 at tt and ff 125 °C | sign-off run, osc bench |
 | drift (stretch) | < 1 % | **not met: 3.58 / 2.95 / 3.55 %** at tt / ss / ff (12.85 % at tt before the third-pass band bias) | sign-off run, drift bench |
-| bandwidth, phase_margin, cold_start, ref_spur | 7–13 MHz, ≥ 55°, ≤ 2 µs, ≤ −35 dBc | **met where measured:** bandwidth 7.42–11.06 MHz at tt and ff, 10.59 MHz worst-point at ss 125 °C rscale 1.2; phase margin 69.99–72.1°; cold start 1.36–1.64 µs; spur ≤ −81.7 dBc. ff −40 °C rscale 1.2 read 2.41 MHz in the sign-off run on a grid-pulled ring gain at N = 16, 9.08 MHz after the fix. The sign-off run's four ss runs passed the bench's former time limit | sign-off run (tt, ff); `signoff sim signoff/jarlo.toml model --corner ff --at temp=-40 --at rscale=1.2` on 84ad245; `--corner ss --at temp=125 --at rscale=1.2` on c6ccb74 |
+| bandwidth, phase_margin, cold_start, ref_spur | 7–13 MHz, ≥ 55°, ≤ 2 µs, ≤ −35 dBc | **met where measured:** bandwidth 7.42–11.06 MHz at tt and ff, 10.59 MHz worst-point at ss 125 °C rscale 1.2; phase margin 69.99–72.1°; cold start 1.36–1.64 µs; spur ≤ −81.7 dBc. ff −40 °C rscale 1.2 read 2.41 MHz in the sign-off run on a grid-pulled ring gain at N = 16, 9.08 MHz after the fix. The sign-off run's four ss runs passed the bench's former time limit; **no figure at ss −40 °C rscale 0.8**, where the bench stops on the divider's edge-noise deck (ngspice fails its operating point; `--corner ss --at temp=-40 --at rscale=0.8` on c6ccb74), so these rows stay on `signoff/pending` | sign-off run (tt, ff); `signoff sim signoff/jarlo.toml model --corner ff --at temp=-40 --at rscale=1.2` on 84ad245; `--corner ss --at temp=125 --at rscale=1.2` on c6ccb74 |
 | jitter (ss, an estimate) | ≤ 5 ps | **not met: 6.26 ps** at ss 125 °C rscale 1.2, N = 14 (ring 5.70, band DAC 2.03, PTAT 1.11, pump 1.07, divider 0.29, detector 0.25 ps; 22.9 ps from the DAC before its third-pass bias) | see the row |
 | logic_bench | 0 failures | **met: 0** | sign-off run, logic bench |
 | cal_codes (project: the logic meets the transistors) | 0 | **not met: 1** (the logic through d_cosim picked band 21, trim 55; the Tcl calibration band 20, trim 55: with the counter on its taps the ring counts 0.65–0.89 % slower than the Tcl calibration's ring-only runs) | sign-off run, cal bench at tt |
@@ -116,7 +116,7 @@ Commits after ad9a9ae change what it ran: every ring deck's shunt from 100 to 10
 doubled-wire configuration (not run) and the configuration's split into `signoff/jarlo_design.toml`.
 Its verdict cannot be OPEN: commit ad9a9ae's pending list was written before the run. `signoff/pending` now
 follows this run and the one-off runs named in the table above; where a later commit should turn a row to met
-(quadrature, osc_nonstart, the range rows at −40 °C, the model rows at ss), the row was left off the list on
+(quadrature, osc_nonstart, the range rows at −40 °C), the row was left off the list on
 that prediction, not on a run. The next `.ci/run` of the final main is the check of it, and of the run's
 time, which the third-pass ring's cost (about twice the osc bench's CPU time a point) and the loop's 2.9 ps
 cap put at risk of passing 100 minutes.
