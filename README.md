@@ -41,7 +41,7 @@ which later commits change what it ran).
 | osc_nonstart (project) | 0 | 0 at the 8 combinations printed; at tt and ff −40 °C every band point ran | sign-off run and the runs above |
 | pushing_ratio (project, WL-5) | ≤ 10 | **not met at ss: 21.1–27.0** (worst at N = 18); 3.0–6.8 at tt and ff 125 °C | sign-off run, osc bench |
 | drift (stretch) | < 1 % | **not met: 3.58 / 2.95 / 3.55 %** at tt / ss / ff (12.85 % at tt before the third-pass band bias) | sign-off run, drift bench |
-| bandwidth, phase_margin, cold_start, ref_spur | 7–13 MHz, ≥ 55°, ≤ 2 µs, ≤ −35 dBc | **met where measured:** bandwidth 7.42–11.06 MHz at tt and ff, 10.59 MHz worst-point at ss 125 °C rscale 1.2; phase margin 69.99–72.1°; cold start 1.36–1.64 µs; spur ≤ −81.7 dBc. ff −40 °C rscale 1.2 read 2.41 MHz in the sign-off run on a grid-pulled ring gain at N = 16, 9.08 MHz after the fix. The sign-off run's four ss runs passed the bench's former time limit; **no figure at ss −40 °C rscale 0.8**, where the bench stops on the divider's edge-noise deck (ngspice fails its operating point; `--corner ss --at temp=-40 --at rscale=0.8` on c6ccb74), so these rows stay on `signoff/pending` | sign-off run (tt, ff); `signoff sim signoff/jarlo.toml model --corner ff --at temp=-40 --at rscale=1.2` on 84ad245; `--corner ss --at temp=125 --at rscale=1.2` on c6ccb74 |
+| bandwidth, phase_margin, cold_start, ref_spur | 7–13 MHz, ≥ 55°, ≤ 2 µs, ≤ −35 dBc | **met where measured:** bandwidth 7.42–11.06 MHz at tt and ff, 10.59 MHz worst-point at ss 125 °C rscale 1.2; phase margin 69.99–72.1°; cold start 1.36–1.64 µs; spur ≤ −81.7 dBc. ff −40 °C rscale 1.2 read 2.41 MHz in the sign-off run on a grid-pulled ring gain at N = 16, 9.08 MHz after the fix. In the sign-off run its ss runs gave no figures (see "Sign-off run"); **no figure at ss −40 °C rscale 0.8**, where the bench stops on the divider's edge-noise deck (ngspice fails its operating point; `--corner ss --at temp=-40 --at rscale=0.8` on c6ccb74), so these rows stay on `signoff/pending` | sign-off run (tt, ff); `signoff sim signoff/jarlo.toml model --corner ff --at temp=-40 --at rscale=1.2` on 84ad245; `--corner ss --at temp=125 --at rscale=1.2` on c6ccb74 |
 | jitter (ss, an estimate) | ≤ 5 ps | **not met: 6.26 ps** at ss 125 °C rscale 1.2, N = 14 (ring 5.70, band DAC 2.03, PTAT 1.11, pump 1.07, divider 0.29, detector 0.25 ps; 22.9 ps from the DAC before its third-pass bias) | see the row |
 | logic_bench | 0 failures | **met: 0** | sign-off run, logic bench |
 | cal_codes (project: the logic meets the transistors) | 0 | **not met: 1** (the logic through d_cosim picked band 21, trim 55; the Tcl calibration band 20, trim 55: with the counter on its taps the ring counts 0.65–0.89 % slower than the Tcl calibration's ring-only runs) | sign-off run, cal bench at tt |
@@ -99,7 +99,7 @@ benches, project rows and faults), the locked limits copies and the pending list
 ## Sign-off run
 
 The last full run: `.ci/run` on a clean clone of commit ad9a9ae with an empty HOME and CI=true, on this 8-core
-machine, 2026-12-21, started 05:54 UTC: its spec check took 8,601 s (143 minutes; 14 of its 33 items passed), and its planted faults were still running at 08:23 UTC, when this section was written. It is not a clean measure of the configuration's time or of
+machine, 2026-12-21, started 05:54 UTC: 150.6 minutes in all (687 CPU minutes); its spec check took 8,601 s (14 of its 33 items passed) and its four planted faults were all caught (372 s). Its last line was `SIGNOFF FAIL`. It is not a clean measure of the configuration's time or of
 every combination, and this section says why:
 - one-off runs of this session (the fixes below) shared the machine with it for about an hour;
 - its two ff −40 °C osc runs hung in ngspice's transient operating point (100 GΩ of shunt no longer solves the
@@ -108,7 +108,7 @@ every combination, and this section says why:
   "signoff" in their paths), after every band point had run: the range figures at tt −40 °C above come from
   those point logs, the same `meas` lines the bench reads (checked against the bench's own figures at ss −40 °C
   rscale 1.2, where they agree to the printed digit);
-- its four ss model runs passed the model bench's 30-minute limit beside all this (now 60).
+- of its four ss model runs, ss −40 °C rscale 0.8 failed on a noise deck's operating point, and the other three stopped without figures and without an error line about 33 minutes after they started, at the model bench's 30-minute limit as their timing shows (the limit is now 60).
 Commits after ad9a9ae change what it ran: every ring deck's shunt from 100 to 10 GΩ (ff −40 °C solves; about
 −0.007 % in frequency), the model bench's ring runs under trtol 0.1 (its N = 16 gain was grid-pulled at ff
 −40 °C rscale 1.2), the model bench's time limit, the OSDI limiting test's tolerance of the solver (reltol
