@@ -118,8 +118,8 @@ puts $f "Adac \[$dac_d\] \[$dac_a\] dacm"
 puts $f ".model dacm dac_bridge(out_low=0 out_high=$vdd out_undef=$vh t_rise=20p t_fall=20p)"
 puts $f ".ic [jarlo::ring_kick xring $vdd]"
 puts $f ".options method=trap rshunt=1e9"
-# the step cap of the calibration's ring runs in bench/lib/jarlo.tcl (jarlo::ring_freq), so both integrate the ring alike
-puts $f ".tran 1p [format %.4e $tstop] 0 2.9p"
+# the step cap of the calibration's ring runs (jarlo::RING_CAP), so both integrate the ring alike
+puts $f ".tran 1p [format %.4e $tstop] 0 $jarlo::RING_CAP"
 puts $f ".control"
 puts $f ".save v(t0) v(en) v(cpen)"
 puts $f "run"

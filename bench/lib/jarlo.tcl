@@ -1,6 +1,11 @@
 # Shared procedures of Jarlo's Tcl bench generators: corner set-up, sources for the logic's codes,
 # running ngspice and calling the measurement module. Sourced by bench/*/*.tcl.
-namespace eval jarlo {}
+namespace eval jarlo {
+    # Step cap of every deck that runs the ring near N x 250 MHz and must integrate it alike: the calibration's
+    # ring runs (jarlo::ring_freq), the whole-loop deck (bench/loop/loop.tcl, where the choice is explained)
+    # and the cal bench (bench/cal/cal.tcl).
+    variable RING_CAP 2.9p
+}
 
 # Constants of rtl/jarlo_pkg.sv as a dict (each `localparam int NAME = VALUE;` on its own line).
 proc jarlo::read_pkg {path} {
@@ -140,7 +145,7 @@ proc jarlo::ring_freq {dir hdr nl root vdd band vc python {tag cal}} {
     # so 10 Gohm about -0.007 %.
     puts $f ".options method=trap rshunt=1e10"
     puts $f ".save v(ck0)"
-    puts $f ".tran 1p 20n 0 2.9p"
+    puts $f ".tran 1p 20n 0 $jarlo::RING_CAP"
     puts $f ".control"
     puts $f "run"
     puts $f "set numdgt=15"

@@ -175,7 +175,7 @@ puts $f ".ic [jarlo::ring_kick xcore.xring $vdd]"
 # (0.03 ps of static phase offset against the pump's current).
 puts $f ".options method=trap rshunt=1e9"
 puts $f ".save v(ref) v(fdiv) v(vctrl) i(vdd)"
-# Step cap 2.9 ps: 86.2 steps a period at 4 GHz (design review WL-2: >= 80), the cap of the calibration's
+# Step cap jarlo::RING_CAP, 2.9 ps: 86.2 steps a period at 4 GHz (design review WL-2: >= 80), the cap of the calibration's
 # ring runs (jarlo::ring_freq), so the ring that calibration measured and the loop's are integrated alike.
 # The cap must not divide the locked ring's period in few steps' worth of periods: trap's phase error
 # depends on where the steps fall on the ring's edges, so with 250 ps a whole number of steps (q = 1) or
@@ -185,7 +185,7 @@ puts $f ".save v(ref) v(fdiv) v(vctrl) i(vdd)"
 # the whole loop followed the grid, not the pump; at 3 ps the loop's offset still held on ps-wide plateaus
 # after the reference step (notes/failures.md, whole loop). 250/2.9 = 86.207: the eight ring edges of a
 # half reference period fall at steps' fractions 0.21 apart, so the error's first four harmonics cancel.
-puts $f ".tran 2p [format %.4e $t_stop] 0 2.9p"
+puts $f ".tran 2p [format %.4e $t_stop] 0 $jarlo::RING_CAP"
 puts $f ".control"
 puts $f "run"
 puts $f "rusage all"
@@ -228,9 +228,11 @@ if {$step_ns > 0} {
     }
     set k 0
     set yf [open [file join $dir step_y.txt] w]
+    set ys_sim {}
     foreach y [split [string trim $ys] \n] {
         if {![string is double -strict $y]} { puts stderr "loop: step response printed '$y'"; exit 1 }
         puts $yf $y
+        lappend ys_sim $y
         puts [format "step_y%02d = %.5f" $k $y]
         incr k
     }
@@ -266,7 +268,6 @@ if {$step_ns > 0} {
     }
     set ym [split [string trim $yms] \n]
     if {[llength $ym] != 100} { puts stderr "loop: model.step printed [llength $ym] values, not 100"; exit 1 }
-    set yf [open [file join $dir step_y.txt]]; set ys_sim [split [string trim [read $yf]] \n]; close $yf
     set err 0.0
     foreach y $ys_sim m $ym {
         if {![string is double -strict $m]} { puts stderr "loop: model.step printed '$m'"; exit 1 }
