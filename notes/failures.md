@@ -333,6 +333,12 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   the quad work): the same bench then read all 8 counts within ±1 quarter (worst 0.81) and matched the Tcl
   calibration (band 42, trim 58). The output buffers' duty (review WL-6: 30–58 %) is the likely cause, not
   shown.
+- **The logic and the Tcl calibration picked different bands on the third-pass ring** (cal bench in the
+  sign-off run of commit ad9a9ae: band 21 against 20, trim 55 both). Cause: in the cal deck the ring carries
+  the counter and the tap on its taps and counts 0.65–0.89 % slower than the Tcl calibration's ring-only runs
+  (band 20: 3.9375 GHz counted against 3.9727 GHz), and with this ring's band step that moves the nearer code.
+  Fix not made yet: the Tcl calibration's ring runs should carry the counter's and the divider's tap loads, as
+  the whole-loop deck does (row cal_codes).
 
 ## Taps and quadrature (xschem/jarlo_obuf, jarlo_tbuf, the latch of jarlo_vcell; spice/jarlo_ring.sp taps; bench/quad)
 - **Unequal tap loads** (WL-6): p0 also clocked the prescaler and the counter, p90 the counter. The divider
@@ -360,6 +366,11 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   ring node against 4) costs 6 % at band 63; with the old single 9-finger latch the ring stopped there, the
   48-draw stack keeps it running (one-off runs of the quad bench's band deck). Duty cycle of p0 about 67 %
   at ss.
+- **The quad bench stopped without a figure in the sign-off run of commit ad9a9ae**: after its four worst
+  collapsed seeds ran expanded, seed jarlo-quad-17 (2.244° collapsed, plus twice the forms' largest difference,
+  0.200°) could still be the worst against the figure of 2.507°, and the bench failed on that test. Cause: the
+  bench expanded a fixed four seeds. Fix: it expands the next four in the collapsed ranking until the test
+  holds (up to all 32). Not rerun yet.
 
 ## Model (model/, bench/model)
 - **The ring's noise counted the band DAC's and the PTAT's noise a second time** (23.0 ps from the ring at
