@@ -2,7 +2,7 @@
 # Calibration bench `cal` of Jarlo (a command bench of the sign-off tool): the logic meets the transistors.
 #
 # At the tool's corner (the row is at tt), N = 16:
-#  1. the loop bench's Tcl calibration (bench/loop/loop.tcl, steps 1 and 2, as jarlo::tcl_calibrate in
+#  1. (while the deck of step 2 runs) the loop bench's Tcl calibration (bench/loop/loop.tcl, steps 1 and 2, as jarlo::tcl_calibrate in
 #     bench/lib/jarlo.tcl): band search on ring-only runs at V_M, gain at V_A and V_B, trim;
 #  2. rtl/jarlo_ctrl.sv built by Verilator into a d_cosim library (bench/cal/jarlo_cal_top.v: one input and
 #     one output vector), run in one deck with the transistor ring (one INVx4_ASAP7_75t_R on each phase),
@@ -34,20 +34,6 @@ set pkg [jarlo::read_pkg [file join $root rtl jarlo_pkg.sv]]
 set tref 4e-9
 jarlo::write_spiceinit $dir
 set t_start [clock seconds]
-
-# ---- 1. the loop bench's Tcl calibration ----------------------------------------------------------------
-set no_tcl [expr {[info exists env(JARLO_CAL_NO_TCL)] && $env(JARLO_CAL_NO_TCL)}]
-if {$no_tcl} {
-    set tc [dict create f_of [dict create]]
-} else {
-    set tc [jarlo::tcl_calibrate $dir $hdr $nl $root $vdd $N $pkg $python]
-    set band_tcl [dict get $tc band]
-    set trim_tcl [dict get $tc trim]
-    puts "cal_band_tcl = $band_tcl"
-    puts "cal_trim_tcl = $trim_tcl"
-    puts "cal_fail_tcl = [dict get $tc cal_fail]"
-    puts "cal_dc_tcl_cycles = [format %.3f [dict get $tc dC]]"
-}
 
 # ---- 2. the logic through d_cosim -----------------------------------------------------------------------
 # Verilator library, built in the run folder (vlnggen names it after the first .v file).
@@ -117,7 +103,10 @@ set dac_a {b0 b1 b2 b3 b4 b5 sel0 sel1 en clr cpen}
 puts $f "Adac \[$dac_d\] \[$dac_a\] dacm"
 puts $f ".model dacm dac_bridge(out_low=0 out_high=$vdd out_undef=$vh t_rise=20p t_fall=20p)"
 puts $f ".ic [jarlo::ring_kick xring $vdd]"
-puts $f ".options method=trap rshunt=1e9"
+# rshunt 10 Gohm, as the calibration's ring runs (jarlo::ring_freq) and the whole-loop deck: the band DAC's
+# filtered mirror gates are high-impedance nodes, and 1 Gohm made this deck's ring 0.8 % slower than theirs
+# (the band difference of the sign-off run of commit ad9a9ae; notes/failures.md, whole loop).
+puts $f ".options method=trap rshunt=1e10"
 # the step cap of the calibration's ring runs (jarlo::RING_CAP), so both integrate the ring alike
 puts $f ".tran 1p [format %.4e $tstop] 0 $jarlo::RING_CAP"
 puts $f ".control"
@@ -130,7 +119,24 @@ puts $f ".endc"
 puts $f ".end"
 close $f
 set t0 [clock seconds]
-set log [jarlo::ngspice $dir $deck]
+jarlo::ngspice_start $dir $deck
+
+# ---- 1. the loop bench's Tcl calibration, while the d_cosim deck runs (it needs nothing from it) ---------
+set no_tcl [expr {[info exists env(JARLO_CAL_NO_TCL)] && $env(JARLO_CAL_NO_TCL)}]
+if {$no_tcl} {
+    set tc [dict create f_of [dict create]]
+} else {
+    set tc [jarlo::tcl_calibrate $dir $hdr $nl $root $vdd $N $pkg $python]
+    set band_tcl [dict get $tc band]
+    set trim_tcl [dict get $tc trim]
+    puts "cal_band_tcl = $band_tcl"
+    puts "cal_trim_tcl = $trim_tcl"
+    puts "cal_fail_tcl = [dict get $tc cal_fail]"
+    puts "cal_dc_tcl_cycles = [format %.3f [dict get $tc dC]]"
+}
+
+# the d_cosim run (step 2)
+set log [jarlo::ngspice_wait $dir $deck]
 set sim_s [expr {[clock seconds] - $t0}]
 
 # ---- 3. what the logic read and chose -------------------------------------------------------------------

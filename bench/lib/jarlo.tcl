@@ -66,35 +66,54 @@ proc jarlo::phase_loads {nets} {
     return [join $out \n]
 }
 
-# Initial conditions that start the ring from one side (a differential ring at rest is metastable). Used
-# without uic: the operating point is solved with these nodes held, so every bias starts settled.
+# Initial conditions that start the ring (a differential ring at rest is metastable): each stage's outputs
+# held 0.42 VDD apart about mid-supply (0.71 and 0.29 VDD), in the stages' order of a running ring. Used
+# without uic: the operating point is solved with these nodes held, so every bias starts settled. A kick to the
+# rails (0 and VDD) latches the cells' cross-coupled loads, and at -40 C the low bands then took 3-4 ns to
+# start (ss -40 C rscale 1.2, band 0 at VC_LO: 5th rising crossing of p0 at 6.59 ns, against 1.95 ns with this
+# kick; the same period over crossings 21-41, 402.7 ps; bands 0 and 63 at ss, tt and ff ends: periods
+# within 0.02 %, one-off runs of 2026-12-21), so the osc bench reran a fifth of its -40 C points.
 proc jarlo::ring_kick {inst vdd} {
-    return "v($inst.n0)=0 v($inst.n180)=$vdd v($inst.n90)=$vdd v($inst.n270)=0"
+    set hi [format %.4g [expr {0.71*$vdd}]]; set lo [format %.4g [expr {0.29*$vdd}]]
+    return "v($inst.n0)=$hi v($inst.n180)=$lo v($inst.n90)=$lo v($inst.n270)=$hi"
 }
 
 # Run a deck in its folder; return the log text; fail on any ngspice error (it can exit 0 on an abort).
 # The run's CPU seconds (user + system, from bash's `time`) are left in jarlo::last_cpu_s.
 set jarlo::last_cpu_s 0
 proc jarlo::ngspice {dir deck} {
-    set log [file rootname $deck].log
-    set cpu [file rootname $deck].cpu
+    jarlo::ngspice_start $dir $deck
+    return [jarlo::ngspice_wait $dir $deck]
+}
+# The same in two halves, so that a bench can do other work while a deck runs: ngspice_start launches the
+# deck in the background (its log, its CPU record and, at the end, its exit code in DECK.rc);
+# ngspice_wait polls for the exit code once a second and reads the run as jarlo::ngspice does.
+proc jarlo::ngspice_start {dir deck} {
+    set base [file rootname $deck]
+    file delete -force $base.log $base.cpu $base.rc
     set here [pwd]
     cd $dir
-    set rc [catch {exec bash -c {TIMEFORMAT='%U %S'; { time ngspice -b "$0" > "$1" 2>&1 ; } 2> "$2"} \
-                       [file tail $deck] $log $cpu} msg]
+    exec bash -c {TIMEFORMAT='%U %S'; { time ngspice -b "$0" > "$1" 2>&1 ; } 2> "$2"; echo $? > "$3"} \
+        [file tail $deck] [file tail $base.log] [file tail $base.cpu] [file tail $base.rc] &
     cd $here
+}
+proc jarlo::ngspice_wait {dir deck} {
+    set base [file rootname $deck]
+    while {![file exists $base.rc] || [file size $base.rc] == 0} { after 1000 }
+    set f [open $base.rc]; set rc [string trim [read $f]]; close $f
     set jarlo::last_cpu_s 0
-    if {![catch {open $cpu} fc]} {
+    if {![catch {open $base.cpu} fc]} {
         set words [split [string trim [read $fc]]]; close $fc
         if {[llength $words] == 2 && [string is double -strict [lindex $words 0]]} {
             set jarlo::last_cpu_s [expr {[lindex $words 0] + [lindex $words 1]}]
         }
     }
-    set f [open $log]; set text [read $f]; close $f
+    if {[catch {open $base.log} f]} { error "ngspice left no log for $deck" }
+    set text [read $f]; close $f
     foreach bad {{Error} {error:} {Timestep too small} {simulation(s) aborted} {doAnalyses: } {Fatal}} {
-        if {[string first $bad $text] >= 0} { error "ngspice failed on $deck: '$bad' in $log" }
+        if {[string first $bad $text] >= 0} { error "ngspice failed on $deck: '$bad' in $base.log" }
     }
-    if {$rc} { error "ngspice failed on $deck: $msg" }
+    if {$rc ne "0"} { error "ngspice failed on $deck: exit code '$rc'" }
     return $text
 }
 
@@ -124,7 +143,7 @@ proc jarlo::count_devices {listing} {
 # `vc`, each phase loaded by one INVx4_ASAP7_75t_R: mean of 20 periods after 20 periods of settling,
 # trap, at most 2.9 ps a step (>= 80 steps a period up to 4.3 GHz, 69 at 5 GHz; near 4 GHz 250 ps is not a whole
 # number of steps over a few periods: see the whole-loop deck's cap in bench/loop/loop.tcl).
-proc jarlo::ring_freq {dir hdr nl root vdd band vc python {tag cal}} {
+proc jarlo::ring_freq_deck {dir hdr nl root vdd band vc tag} {
     set name [format "%s_b%02d_v%03d" $tag $band [expr {int(round($vc*1000))}]]
     set deck [file join $dir $name.sp]
     set dat  [file join $dir $name.dat]
@@ -141,8 +160,8 @@ proc jarlo::ring_freq {dir hdr nl root vdd band vc python {tag cal}} {
     puts $f ".ic [jarlo::ring_kick xring $vdd]"
     # rshunt: 10 Gohm from every node; without a shunt the operating point of the ring with its tap buffers
     # fails at ff -40 C (gmin and source stepping fail), and with the third-pass band bias 100 Gohm fails there
-    # too (bench/osc/osc.sp.in). 1 Gohm moved the ring's frequency by -0.07 % (osc bench, band 42 at V_M, tt),
-    # so 10 Gohm about -0.007 %.
+    # too (bench/osc/osc.sp.in). With the third-pass band bias, 10 Gohm reads -0.077 % against 1 Tohm and
+    # 1 Gohm -0.81 % (tt, band 20 at V_M): the whole-loop and cal decks use the same 10 Gohm.
     puts $f ".options method=trap rshunt=1e10"
     puts $f ".save v(ck0)"
     puts $f ".tran 1p 20n 0 $jarlo::RING_CAP"
@@ -153,8 +172,32 @@ proc jarlo::ring_freq {dir hdr nl root vdd band vc python {tag cal}} {
     puts $f ".endc"
     puts $f ".end"
     close $f
-    jarlo::ngspice $dir $deck
-    return [jarlo::measure $python freq $dat --col ck0 --level [expr {0.5*$vdd}] --settle 20 --periods 20]
+    return $deck
+}
+proc jarlo::ring_freq {dir hdr nl root vdd band vc python {tag cal}} {
+    return [dict get [jarlo::ring_freqs $dir $hdr $nl $root $vdd $python [list [list $band $vc]] $tag] "$band,$vc"]
+}
+# Several such runs at once (`pairs`: a list of {band vc}), each its own ngspice process; returns a dict
+# "band,vc" -> frequency (Hz).
+proc jarlo::ring_freqs {dir hdr nl root vdd python pairs {tag cal}} {
+    set decks {}
+    foreach pr $pairs {
+        lassign $pr band vc
+        set deck [jarlo::ring_freq_deck $dir $hdr $nl $root $vdd $band $vc $tag]
+        jarlo::ngspice_start $dir $deck
+        lappend decks $band $vc $deck
+    }
+    set out [dict create]
+    set err ""
+    foreach {band vc deck} $decks {
+        # every run is waited for, even after one failed, so none is left running
+        if {[catch {jarlo::ngspice_wait $dir $deck} msg]} { if {$err eq ""} { set err $msg }; continue }
+        if {$err ne ""} continue
+        dict set out "$band,$vc" [jarlo::measure $python freq [file rootname $deck].dat --col ck0 \
+                                      --level [expr {0.5*$vdd}] --settle 20 --periods 20]
+    }
+    if {$err ne ""} { error $err }
+    return $out
 }
 
 # Pump current (A) at trim code `code` with vcp held at `vc`: a 1 ns up pulse, then a 1 ns dn pulse, each
@@ -206,11 +249,15 @@ proc jarlo::tcl_calibrate {dir hdr nl root vdd N pkg python} {
     set ftarget [expr {$N*$fref}]
     set vm [expr {0.5*$vdd}]; set va [expr {0.35*$vdd}]; set vb [expr {0.65*$vdd}]
     set f_of [dict create]
-    set freq_at {{band vc} {
+    # f at {band vc}; `also` lists more {band vc} pairs to run beside it when it is not measured yet (the
+    # search's two possible next codes: three ring runs at once, so the six steps take three runs' time)
+    set freq_at {{band vc {also {}}} {
         upvar f_of f_of dir dir hdr hdr nl nl root root vdd vdd python python
         set key "$band,$vc"
         if {![dict exists $f_of $key]} {
-            dict set f_of $key [jarlo::ring_freq $dir $hdr $nl $root $vdd $band $vc $python]
+            set pairs [list [list $band $vc]]
+            foreach pr $also { if {![dict exists $f_of [join $pr ,]]} { lappend pairs $pr } }
+            set f_of [dict merge $f_of [jarlo::ring_freqs $dir $hdr $nl $root $vdd $python $pairs]]
         }
         return [dict get $f_of $key]
     }}
@@ -219,7 +266,11 @@ proc jarlo::tcl_calibrate {dir hdr nl root vdd N pkg python} {
     for {set step 0} {$step < 6} {incr step} {
         set code [expr {($lo + $hi + 1)/2}]
         if {$step == 0} { set code [dict get $pkg BAND_RST] }
-        set f [apply $freq_at $code $vm]
+        # the next code either way: below (f too high) or above (f too low)
+        set next {}
+        if {$lo <= $code - 1} { lappend next [list [expr {($lo + $code - 1 + 1)/2}] $vm] }
+        if {$code + 1 <= $hi} { lappend next [list [expr {($code + 1 + $hi + 1)/2}] $vm] }
+        set f [apply $freq_at $code $vm $next]
         if {$f > $ftarget} {
             if {$above < 0 || $code < $above} { set above $code }
             set hi [expr {$code - 1}]
@@ -242,7 +293,7 @@ proc jarlo::tcl_calibrate {dir hdr nl root vdd N pkg python} {
         set band [expr {abs([apply $freq_at $above $vm] - $ftarget) < abs($ftarget - [apply $freq_at $below $vm]) ? $above : $below}]
         set cal_fail 0
     }
-    set fa [apply $freq_at $band $va]
+    set fa [apply $freq_at $band $va [list [list $band $vb]]]
     set fb [apply $freq_at $band $vb]
     set dC [expr {($fb - $fa)*[dict get $pkg M_G]/$fref}]
     if {$dC <= 0} { error "tcl_calibrate: gain count dC = $dC is not positive" }

@@ -58,16 +58,8 @@ set va [expr {0.35*$vdd}]
 set vb [expr {0.65*$vdd}]
 jarlo::write_spiceinit $dir
 
-# ---- 1-2. band search at V_M, gain at V_A and V_B, and the trim the logic computes --------------------------
-# (jarlo::tcl_calibrate: the logic's rules on short ring-only runs; the cal bench checks them against the logic)
-set cal [jarlo::tcl_calibrate $dir $hdr $nl $root $vdd $N $pkg $python]
-dict with cal {}
-set f_band [dict get $f_of "$band,$vm"]
-set fa [dict get $f_of "$band,$va"]
-set fb [dict get $f_of "$band,$vb"]
-set kvco [expr {($fb - $fa)/($vb - $va)}]
-
 # ---- 3. the idle calibration counter: its power and its clock pins' load -----------------------------------
+# (run in the background while steps 1 and 2 run: it needs nothing from them)
 # Clocked at N*f_ref by ideal 20 ps edges, 0 and 90 degrees, cleared (clr high) and not counting (en low):
 # the state it holds through lock. q_ck and q_ck90: charge each clock pin draws on a rising edge, mean of
 # the four edges after 2 ns; p_cnt: mean power from its supply over the same 4 cycles.
@@ -103,7 +95,19 @@ puts $f "meas tran icnt avg i(vddc) from=[format %.6e $p0] to=[format %.6e [expr
 puts $f ".endc"
 puts $f ".end"
 close $f
-set clog [jarlo::ngspice $dir $cdeck]
+jarlo::ngspice_start $dir $cdeck
+
+# ---- 1-2. band search at V_M, gain at V_A and V_B, and the trim the logic computes --------------------------
+# (jarlo::tcl_calibrate: the logic's rules on short ring-only runs; the cal bench checks them against the logic)
+set cal [jarlo::tcl_calibrate $dir $hdr $nl $root $vdd $N $pkg $python]
+dict with cal {}
+set f_band [dict get $f_of "$band,$vm"]
+set fa [dict get $f_of "$band,$va"]
+set fb [dict get $f_of "$band,$vb"]
+set kvco [expr {($fb - $fa)/($vb - $va)}]
+
+# the idle counter's run (step 3)
+set clog [jarlo::ngspice_wait $dir $cdeck]
 set q_ck 0.0; set q_ck90 0.0
 for {set k $k0} {$k < $k0 + 4} {incr k} {
     set q_ck   [expr {$q_ck   - [jarlo::log_value $clog "qck$k"]/4.0}]
@@ -171,9 +175,12 @@ puts $f [jarlo::phase_loads {ck0 ck90 ck180 ck270}]
 # The tap (sel = 2) holds vcp and vc2 at V_M in the operating point: no .ic on the filter, which would fight it.
 puts $f ".ic [jarlo::ring_kick xcore.xring $vdd]"
 # rshunt: the TSPC nodes of the divider float at DC and the kit's OSDI BSIM-CMG adds no gmin of its own,
-# so the operating point is singular without a shunt; 1 Gohm takes 0.35 nA from a node at V_M
-# (0.03 ps of static phase offset against the pump's current).
-puts $f ".options method=trap rshunt=1e9"
+# so the operating point is singular without a shunt. 10 Gohm, as every ring deck (jarlo::ring_freq, the osc
+# bench): the band DAC's filtered mirror gates are high-impedance nodes, and a shunt loads them. The ring
+# alone (tt, band 20, V_M) runs at 3.9405, 3.9699, 3.9727 and 3.9730 GHz with 1, 10, 100 and 1000 Gohm
+# (one-off runs of 2026-12-21): the 1 Gohm this deck had made its ring 0.8 % slower than the ring that
+# calibration measured (notes/failures.md, whole loop). 100 Gohm does not solve the operating point at ff.
+puts $f ".options method=trap rshunt=1e10"
 puts $f ".save v(ref) v(fdiv) v(vctrl) i(vdd)"
 # Step cap jarlo::RING_CAP, 2.9 ps: 86.2 steps a period at 4 GHz (design review WL-2: >= 80), the cap of the calibration's
 # ring runs (jarlo::ring_freq), so the ring that calibration measured and the loop's are integrated alike.
@@ -251,8 +258,11 @@ if {$step_ns > 0} {
     if {![regexp -line {^pre_step_locked = ([01])$} $post -> pre_locked]} { puts stderr "loop: no pre_step_locked"; exit 1 }
     set dv 0.02
     if {[catch {
-        set f_lo [jarlo::ring_freq $dir $hdr $nl $root $vdd $band [expr {$vlock - $dv}] $python kv]
-        set f_hi [jarlo::ring_freq $dir $hdr $nl $root $vdd $band [expr {$vlock + $dv}] $python kv]
+        # the two ring runs at once
+        set v_lo [expr {$vlock - $dv}]; set v_hi [expr {$vlock + $dv}]
+        set fk [jarlo::ring_freqs $dir $hdr $nl $root $vdd $python [list [list $band $v_lo] [list $band $v_hi]] kv]
+        set f_lo [dict get $fk "$band,$v_lo"]
+        set f_hi [dict get $fk "$band,$v_hi"]
         lassign [jarlo::pump_current $dir $hdr $nl $vdd $trim $vlock] i_up i_dn
     } err]} { puts stderr "loop: lock-point measurement failed: $err"; exit 1 }
     set kvco_lock [expr {($f_hi - $f_lo)/(2*$dv)}]

@@ -83,14 +83,16 @@ proc vtag {v} { return [format %04d [expr {int(round($v*10000))}]] }
 
 # ---- running decks --------------------------------------------------------------------------------------------
 # Run decks (paths) JOBS at a time; every log is read and checked for ngspice errors.
-proc run_decks {decks} {
-    global dir jobs ncount
-    if {![llength $decks]} return
+proc exec_decks {decks} {
+    global dir jobs
     set list [file join $dir batch.txt]
     set f [open $list w]; puts $f [join [lmap d $decks {file tail $d}] \n]; close $f
     set here [pwd]; cd $dir
     catch {exec sh -c "xargs -P $jobs -I{} sh -c '/usr/bin/time -f \"%U %S\" -o {}.cpu ngspice -b {} > {}.log 2>&1' < batch.txt"}
     cd $here
+}
+proc check_decks {decks} {
+    global ncount
     foreach d $decks {
         incr ncount
         # the run's CPU seconds (user + system) from /usr/bin/time: a missing or garbled record fails
@@ -103,6 +105,41 @@ proc run_decks {decks} {
         }
     }
 }
+proc run_decks {decks} {
+    if {![llength $decks]} return
+    exec_decks $decks
+    check_decks $decks
+}
+# The noise decks: run as run_decks does; a deck whose operating point ngspice does not find at gshunt 1e-10 S
+# (ss -40 C rscale 0.8, N = 18's band 22 in the sign-off run of commit ad9a9ae: dynamic and true gmin stepping
+# and source stepping all fail) is written again at 1e-9 S and rerun, and counted (noise_gshunt_reruns). 1e-9 S
+# is 1 Gohm from every node, noiseless; it solved every ss noise deck of that run (one-off runs of 2026-12-21).
+# Any other failure, or a failure at 1e-9 S, fails the bench.
+proc run_noise_decks {decks} {
+    if {![llength $decks]} return
+    exec_decks $decks
+    set again {}
+    foreach d $decks {
+        set text [log_of $d]
+        if {[string first {operating point failed} $text] < 0 && [string first {op failed} $text] < 0} { continue }
+        set f [open $d]; set deck [read $f]; close $f
+        if {[string first ".options gshunt=1e-10" $deck] < 0} { fail "ngspice found no operating point for $d (see $d.log)" }
+        set f [open $d w]; puts -nonewline $f [string map [list ".options gshunt=1e-10" ".options gshunt=1e-9"] $deck]; close $f
+        puts stderr "model: [file tail $d]: no operating point at gshunt 1e-10 S; run again at 1e-9 S"
+        # the first run's CPU counts too
+        check_cpu_only $d
+        lappend again $d
+    }
+    set ::noise_gshunt_reruns [llength $again]
+    if {[llength $again]} { exec_decks $again }
+    check_decks $decks
+}
+proc check_cpu_only {d} {
+    if {[catch {set f [open $d.cpu]; set ct [read $f]; close $f}]} { fail "no CPU time record for $d" }
+    if {![regexp {(?:^|\n)([0-9.]+) ([0-9.]+)\s*$} $ct -> cu cs]} { fail "$d.cpu: no user and system seconds in '$ct'" }
+    set ::cpu_s [expr {$::cpu_s + $cu + $cs}]
+}
+set noise_gshunt_reruns 0
 proc log_of {deck} { set f [open $deck.log]; set t [read $f]; close $f; return $t }
 # The numbers after TAG on its line in a log; fails when the line is missing or holds a non-number.
 proc result {deck tag n} {
@@ -434,7 +471,8 @@ if {$do_noise} {
         puts $f "* the noise analyses' input (its gain is not used)"
         puts $f "Vnin nin 0 DC 0 AC 1\nRnin nin 0 1k"
         puts $f "* gshunt 1e-10 S (noiseless) from every node: without it the operating point at ss -40 C is not"
-        puts $f "* found (source stepping fails; the pump's off trim legs), as in the pump's own deck"
+        puts $f "* found (source stepping fails; the pump's off trim legs), as in the pump's own deck; where even"
+        puts $f "* that fails, the deck is run again at 1e-9 S (run_noise_decks)"
         puts $f ".options gshunt=1e-10"
         puts $f ".control"
         puts $f "set numdgt=15"
@@ -470,7 +508,7 @@ if {$do_noise} {
         close $f
         lappend ndecks $deck
     }
-    run_decks $ndecks
+    run_noise_decks $ndecks
     foreach key [dict keys $pt] {
         set q [dict get $pt $key]
         if {[dict get $q pick] ne "nearest"} continue
@@ -775,6 +813,7 @@ foreach key [dict keys $pt] {
 }
 puts "noise_measured = $do_noise"
 puts "points_not_modelled = [llength $problems]"
+if {$do_noise} { puts "noise_gshunt_reruns = $noise_gshunt_reruns" }
 puts "ngspice_runs = $ncount"
 puts "ngspice_cpu_s = [format %.1f $cpu_s]"
 puts "bench_wall_s = [format %.1f [expr {([clock milliseconds] - $t_start)/1000.0}]]"

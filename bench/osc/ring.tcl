@@ -159,7 +159,7 @@ proc ring::write_deck {p} {
     set ctl [ring::meas_block [ring::tstop_of $p] [dict get $p cap] [format %.6g [expr {0.5*$vdd}]] vdd 1 $duty \
                  [ring::crossings $p] $::ring::NONSTART]
     set text [string map [list @NAME@ $name @HEADER@ [dict get $cfg hdr] @NETLIST@ [dict get $cfg nl] \
-        @RING@ [file join [dict get $cfg root] spice jarlo_ring.sp] @TEMP@ $tline \
+        @RING@ [file join [dict get $cfg root] spice jarlo_ring.sp] @TEMP@ $tline @KICK@ [jarlo::ring_kick xring $vdd] \
         @BAND@ $band @VC@ [format %.6g [dict get $p vc]] @DVDD@ [format %.6g [dict get $p dvdd]] \
         @BITS@ [join $bits \n] @VDD@ $vdd @CAP@ [format %.6gp [expr {[dict get $p cap]*1e12}]] \
         @CONTROL@ $ctl @RSHUNT@ [expr {[dict exists $p rshunt] ? [dict get $p rshunt] : $RSHUNT}] \
