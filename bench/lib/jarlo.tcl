@@ -66,16 +66,18 @@ proc jarlo::phase_loads {nets} {
     return [join $out \n]
 }
 
-# Initial conditions that start the ring (a differential ring at rest is metastable): each stage's outputs
-# held 0.42 VDD apart about mid-supply (0.71 and 0.29 VDD), in the stages' order of a running ring. Used
-# without uic: the operating point is solved with these nodes held, so every bias starts settled. A kick to the
-# rails (0 and VDD) latches the cells' cross-coupled loads, and at -40 C the low bands then took 3-4 ns to
-# start (ss -40 C rscale 1.2, band 0 at VC_LO: 5th rising crossing of p0 at 6.59 ns, against 1.95 ns with this
-# kick; the same period over crossings 21-41, 402.7 ps; bands 0 and 63 at ss, tt and ff ends: periods
-# within 0.02 %, one-off runs of 2026-12-21), so the osc bench reran a fifth of its -40 C points.
+# Initial conditions that start the ring from one side (a differential ring at rest is metastable). Used
+# without uic: the operating point is solved with these nodes held, so every bias starts settled. The nodes are
+# held 0.42 VDD apart about mid-supply (0.29 and 0.71 VDD) with the polarity of a kick to the rails (n0 and n270
+# low). A kick to the rails latches the cells' cross-coupled loads, and at -40 C the low bands took 3-4 ns to
+# leave that state (ss -40 C rscale 1.2, band 0 at VC_LO: fifth rising crossing of p0 at 6.59 ns; 1.75 ns from
+# this kick, the period over crossings 21-41 the same, 402.7 ps). The opposite polarity at mid-supply (n0 and
+# n270 high) also started the nominal rings at once, but with the quad bench's mismatch seed jarlo-quad-13 at ss
+# the ring stayed latched from it; from this kick seeds jarlo-quad-01 to -13 start within 1.2 ns (one-off runs
+# of 2026-12-21; notes/failures.md, whole loop).
 proc jarlo::ring_kick {inst vdd} {
     set hi [format %.4g [expr {0.71*$vdd}]]; set lo [format %.4g [expr {0.29*$vdd}]]
-    return "v($inst.n0)=$hi v($inst.n180)=$lo v($inst.n90)=$lo v($inst.n270)=$hi"
+    return "v($inst.n0)=$lo v($inst.n180)=$hi v($inst.n90)=$hi v($inst.n270)=$lo"
 }
 
 # Run a deck in its folder; return the log text; fail on any ngspice error (it can exit 0 on an abort).

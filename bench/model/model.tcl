@@ -88,7 +88,8 @@ proc exec_decks {decks} {
     set list [file join $dir batch.txt]
     set f [open $list w]; puts $f [join [lmap d $decks {file tail $d}] \n]; close $f
     set here [pwd]; cd $dir
-    catch {exec sh -c "xargs -P $jobs -I{} sh -c '/usr/bin/time -f \"%U %S\" -o {}.cpu ngspice -b {} > {}.log 2>&1' < batch.txt"}
+    # at nice 10, as the osc bench's runs (bench/osc/ring.tcl): the long whole-loop and cal runs go first
+    catch {exec sh -c "xargs -P $jobs -I{} sh -c '/usr/bin/time -f \"%U %S\" -o {}.cpu nice -n 10 ngspice -b {} > {}.log 2>&1' < batch.txt"}
     cd $here
 }
 proc check_decks {decks} {
@@ -110,27 +111,41 @@ proc run_decks {decks} {
     exec_decks $decks
     check_decks $decks
 }
-# The noise decks: run as run_decks does; a deck whose operating point ngspice does not find at gshunt 1e-10 S
-# (ss -40 C rscale 0.8, N = 18's band 22 in the sign-off run of commit ad9a9ae: dynamic and true gmin stepping
-# and source stepping all fail) is written again at 1e-9 S and rerun, and counted (noise_gshunt_reruns). 1e-9 S
-# is 1 Gohm from every node, noiseless; it solved every ss noise deck of that run (one-off runs of 2026-12-21).
-# Any other failure, or a failure at 1e-9 S, fails the bench.
+# The noise decks (the bias and reference decks, the ring-noise decks, and the divider's and detector's edge
+# decks): run as run_decks does; a deck whose operating point ngspice does not find (gmin and source stepping
+# fail) is written again with gshunt 1e-9 S (in place of its 1e-10 S, or beside its 10 Gohm rshunt) and rerun,
+# and counted (noise_gshunt_reruns). 1e-9 S is 1 Gohm from every node, noiseless. Seen at ss -40 C: the bias
+# deck of N = 18's band 22 at rscale 0.8 (sign-off run of commit ad9a9ae) and the ring-noise deck of N = 18's
+# band 45 at rscale 1.2 (sign-off run of commit ed1442e) solve so (one-off runs of 2026-12-21). Any other
+# failure, or a failure at 1e-9 S, fails the bench: the prescaler's edge deck y2 at ss -40 C rscale 0.8 does
+# not solve at 1e-9 or 1e-8 S nor with a 1 or 10 Gohm rshunt (the same one-off runs).
 proc run_noise_decks {decks} {
     if {![llength $decks]} return
     exec_decks $decks
     set again {}
     foreach d $decks {
         set text [log_of $d]
-        if {[string first {operating point failed} $text] < 0 && [string first {op failed} $text] < 0} { continue }
+        # a failed operating point: gmin and source stepping give up, or ngspice says the point failed
+        set nop 0
+        foreach w {{operating point failed} {op failed} {source stepping failed} {DC solution failed}} {
+            if {[string first $w $text] >= 0} { set nop 1 }
+        }
+        if {!$nop || [string first rror $text] < 0} { continue }
         set f [open $d]; set deck [read $f]; close $f
-        if {[string first ".options gshunt=1e-10" $deck] < 0} { fail "ngspice found no operating point for $d (see $d.log)" }
-        set f [open $d w]; puts -nonewline $f [string map [list ".options gshunt=1e-10" ".options gshunt=1e-9"] $deck]; close $f
-        puts stderr "model: [file tail $d]: no operating point at gshunt 1e-10 S; run again at 1e-9 S"
+        if {[regexp -line {^\.options gshunt=1e-10$} $deck]} {
+            set deck [regsub -line {^\.options gshunt=1e-10$} $deck ".options gshunt=1e-9"]
+        } elseif {[regexp -line {^\.options rshunt=1e10$} $deck]} {
+            set deck [regsub -line {^\.options rshunt=1e10$} $deck ".options rshunt=1e10 gshunt=1e-9"]
+        } else {
+            fail "ngspice found no operating point for $d (see $d.log)"
+        }
+        set f [open $d w]; puts -nonewline $f $deck; close $f
+        puts stderr "model: [file tail $d]: no operating point; run again with gshunt 1e-9 S"
         # the first run's CPU counts too
         check_cpu_only $d
         lappend again $d
     }
-    set ::noise_gshunt_reruns [llength $again]
+    incr ::noise_gshunt_reruns [llength $again]
     if {[llength $again]} { exec_decks $again }
     check_decks $decks
 }
@@ -627,7 +642,7 @@ if {$do_noise} {
         close $f
         lappend rdecks $deck
     }
-    run_decks $rdecks
+    run_noise_decks $rdecks
 
     # The divider's and the detector's own timing noise (design review, model-noise): each gate on the path of
     # the edge that the loop compares, its output's noise at its switching point over the slope of its edge.
@@ -740,7 +755,7 @@ if {$do_noise} {
         close $f
         lappend edecks $deck
     }
-    run_decks $edecks
+    run_noise_decks $edecks
     set tr [file join $dir edge_tran.sp]
     # (the edges' times are checked for presence only: the reference period tref is not theirs)
     lassign [result $tr EDGE_ref 2] edge_t_fdiv edge_t_ref

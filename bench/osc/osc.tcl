@@ -128,6 +128,23 @@ proc fail_if_any {} {
 }
 
 # Expected f of band b at window point vn, from the measured bands nearest to it (log-linear in code).
+# Start delay to allow for (s) at band b, window point vn: from the nearest band measured at the same point (or
+# at any point, when none is), 1.3 times its start beyond one expected period (the run already allows about
+# 2.5 periods for the start); 0 when nothing is measured yet. At -40 C the low bands start 3-4 ns after the kick
+# (jarlo::ring_kick), and a run too short is run again whole.
+proc dest {b vn f} {
+    set best {}
+    foreach want [list $vn *] {
+        dict for {name p} $::ring::results {
+            if {![dict exists $p start_s] || ![string match "b??_$want" $name]} { continue }
+            set d [expr {abs([dict get $p band] - $b)}]
+            if {$best eq {} || $d < [lindex $best 0]} { set best [list $d [dict get $p start_s]] }
+        }
+        if {$best ne {}} break
+    }
+    if {$best eq {}} { return 0.0 }
+    return [expr {max(0.0, 1.3 * [lindex $best 1] - 1.0 / $f)}]
+}
 proc fest {b vn} {
     global bands
     set near {}
@@ -167,7 +184,8 @@ fail_if_any
 # measured by then.
 proc fest_auto {p} {
     set vn [lindex [split [dict get $p name] _] end]
-    return [fest [dict get $p band] $vn]
+    lassign [fest [dict get $p band] $vn] fe fc
+    return [list $fe $fc [dest [dict get $p band] $vn $fe]]
 }
 set ring::estimator fest_auto
 set pts {}
@@ -255,13 +273,15 @@ for {set round 0} {$round < 8} {incr round} {
     foreach b $want {
         if {$b ni $bands} { puts stderr "osc: band $b is needed at V_M but not in OSC_BANDS"; exit 3 }
         set e [expr {[dict exists $est $b] ? [dict get $est $b] : [lindex [fest $b mid] 0]}]
-        lappend pts [ring::point [pname $b mid] $b $vm -fest $e -fcap [expr {1.05*$e}] -margin 0.92 -duty 1]
+        lappend pts [ring::point [pname $b mid] $b $vm -fest $e -fcap [expr {1.05*$e}] -margin 0.92 -duty 1 \
+                         -delay [dest $b mid $e]]
     }
     if {!$extra_done} {
         # two steps on the fastest window point (printed: the step check where the ring is fastest)
         set pf [dict get $ring::results [pname $chk_band hi]]
         lappend pts [ring::point chk_[pname $chk_band hi] $chk_band $vhi -fest [dict get $pf f] \
-                         -cap [expr {$chk_ratio * [dict get $pf cap]}] -trtol $chk_trtol]
+                         -cap [expr {$chk_ratio * [dict get $pf cap]}] -trtol $chk_trtol \
+                         -delay [dest $chk_band hi [dict get $pf f]]]
         set extra_done 1
     }
     if {!$lockdone && [dict size $nband] == [llength $ratios]} {
@@ -281,17 +301,20 @@ for {set round 0} {$round < 8} {incr round} {
                                         n${N}_kp [expr {$vl + $dvc}] [expr {$target + $kw*$dvc}] 0.93 0 \
                                         n${N}_sm $vl $target 0.88 [expr {-$dvdd}] \
                                         n${N}_sp $vl $target 0.88 $dvdd] {
-                lappend pts [ring::point $nm $b $v -dvdd $dv -fest $fe -fcap [expr {1.05*$fe}] -margin $mg]
+                lappend pts [ring::point $nm $b $v -dvdd $dv -fest $fe -fcap [expr {1.05*$fe}] -margin $mg \
+                                 -delay [dest $b mid $fe]]
             }
         }
         set b16 [dict get $nband 16]
         # the bench's own check of two steps: N = 16's band at V_M, every step 2/3 as long
         set p16 [dict get $ring::results [pname $b16 mid]]
         lappend pts [ring::point chk_[pname $b16 mid] $b16 $vm -fest [dict get $p16 f] -cap [expr {$chk_ratio * [dict get $p16 cap]}] \
-                         -trtol $chk_trtol]
+                         -trtol $chk_trtol -delay [dest $b16 mid [dict get $p16 f]]]
         set e16 [fat [pname $b16 mid]]
-        lappend pts [ring::point [pname $b16 a] $b16 $va -fest [expr {0.9*$e16}] -fcap $e16 -margin 0.9]
-        lappend pts [ring::point [pname $b16 b] $b16 $vb -fest $e16 -fcap [expr {1.1*$e16}] -margin 0.9]
+        lappend pts [ring::point [pname $b16 a] $b16 $va -fest [expr {0.9*$e16}] -fcap $e16 -margin 0.9 \
+                         -delay [dest $b16 mid $e16]]
+        lappend pts [ring::point [pname $b16 b] $b16 $vb -fest $e16 -fcap [expr {1.1*$e16}] -margin 0.9 \
+                         -delay [dest $b16 mid $e16]]
         set lockdone 1
     }
     if {![llength $pts]} { break }

@@ -55,12 +55,13 @@ proc ring::init {hdr nl root dir vdd jobs} {
 # it), -cap (step cap, s; "auto": the expected period / ring::STEPS at launch), -fest (expected
 # frequency, Hz, sets the run length; "auto": ask ring::estimator at launch), -fcap (the frequency that
 # an auto cap is made for; "" : -fest), -margin, -duty (1: also the duty cycle of all four outputs),
-# -settle and -measure (periods), -trtol (the deck's trtol; "": ngspice's default).
+# -settle and -measure (periods), -trtol (the deck's trtol; "": ngspice's default), -delay (s, added to the
+# run for a ring expected to start late; "auto" with -fest auto: from ring::estimator).
 proc ring::point {name band vc args} {
     variable CAP; variable MARGIN; variable STEPS; variable SETTLE; variable MEASURE
     set p [dict create name $name band $band vc $vc dvdd 0.0 temp "" cap [expr {$STEPS > 0 ? "auto" : $CAP}] \
                fest 3e9 fcap "" margin $MARGIN duty 0 stretch 1.0 settle $SETTLE measure $MEASURE \
-               trtol $::ring::TRTOL]
+               trtol $::ring::TRTOL delay 0.0]
     foreach {k v} $args {
         set k [string trimleft $k -]
         if {![dict exists $p $k]} { error "ring::point: unknown option -$k" }
@@ -140,7 +141,7 @@ proc ring::meas_block {tstop cap vh {supply vdd} {probe 1} {duty_nodes {}} {xs {
 # point's stretch (42.5 periods with 20 + 20).
 proc ring::tstop_of {p} {
     set n [expr {[dict get $p settle] + [dict get $p measure] + 2.5}]
-    return [expr {[dict get $p stretch] * $n / ([dict get $p margin] * [dict get $p fest])}]
+    return [expr {[dict get $p stretch] * $n / ([dict get $p margin] * [dict get $p fest]) + [dict get $p delay]}]
 }
 
 proc ring::write_deck {p} {
@@ -230,6 +231,14 @@ proc ring::figures {p vals vdd} {
     set settle [expr {100.0 * (($tm - $ta) - ($tb - $tm)) / ($tb - $tm)}]
     set figs [dict create f $f period $per spp [expr {[dict get $vals npts] / double($nm)}] capsteps $capsteps \
                   settle_pct $settle power [expr {-[dict get $vals iavg] * ($vdd + [dict get $p dvdd])}]]
+    # the ring's start delay: crossing e1's time less e1 - 1 periods at the early period (crossings e1..e2)
+    set e1 [dict get $xs e1]; set e2 [dict get $xs e2]
+    set start 0.0
+    if {[dict exists $vals t$e1] && [dict exists $vals t$e2] && $e2 > $e1} {
+        set pe [expr {([dict get $vals t$e2] - [dict get $vals t$e1]) / double($e2 - $e1)}]
+        set start [expr {max(0.0, [dict get $vals t$e1] - ($e1 - 1) * $pe)}]
+    }
+    dict set figs start_s $start
     if {[dict exists $vals vtp]} {
         if {![dict exists $vals tnom_log]} { return [list hard "no 'Doing analysis at TEMP' line"] }
         set tc [expr {[dict get $vals tnom_log] + ([dict get $vals vtp] - 1.0) / 1e-3}]
@@ -258,8 +267,10 @@ proc ring::launch {p} {
     set log [file join $dir $name.log]
     file delete -force $log
     set here [pwd]; cd $dir
-    # ngspice writes its log; the pipe returns its exit code (it can exit 0 on an abort: the log is read)
-    set ch [open [list | sh -c {ngspice -b "$1" > "$2" 2>&1; echo "rc=$?"} sh $deck $log] r]
+    # ngspice writes its log; the pipe returns its exit code (it can exit 0 on an abort: the log is read).
+    # At nice 10: the osc and drift benches' many short runs take the cores that the long whole-loop and cal
+    # runs (the sign-off run's longest path, at nice 0) leave; no figure depends on it.
+    set ch [open [list | sh -c {nice -n 10 ngspice -b "$1" > "$2" 2>&1; echo "rc=$?"} sh $deck $log] r]
     cd $here
     fconfigure $ch -blocking 0
     incr running
@@ -322,6 +333,7 @@ proc ring::check {p code} {
             dict set p fest $fe
             dict set p margin 0.93
             dict set p stretch 1.0
+            dict set p delay 0.0
             set need [expr {[dict get $vals $e1] + ([dict get $xs b] - [dict get $xs e1] + 2.5) / (0.93 * $fe)}]
             dict set p stretch [expr {max(1.0, $need / [ring::tstop_of $p])}]
             if {$auto} { dict set p cap [expr {1.0 / ([dict get $p fest] * $STEPS)}] }
@@ -359,11 +371,12 @@ proc ring::run {points} {
             # an "auto" estimate is made at launch, from every point measured by then, and an "auto" cap
             # from that estimate
             # (the estimator returns f, or {f fcap}: the f that the run length is made for, and the f that
-            # an auto cap is made for)
+            # an auto cap is made for, or {f fcap delay}: and the start delay to add to the run)
             if {[dict get $p fest] eq "auto"} {
                 set e [{*}$estimator $p]
                 dict set p fest [lindex $e 0]
                 if {[llength $e] > 1} { dict set p fcap [lindex $e 1] }
+                if {[llength $e] > 2} { dict set p delay [lindex $e 2] }
             }
             if {[dict get $p cap] eq "auto"} { dict set p cap [ring::cap_of $p]; dict set p capauto 1 }
             ring::launch $p
