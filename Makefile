@@ -48,13 +48,17 @@ flow-layout: flow
 pytest: osdi
 	python3 -m pytest -q bench model flow doc
 
+# -j 12 on the 8-core machine: twelve bench runs at once, so that the whole-loop runs (the longest path, at
+# nice 0) start once the twelve osc runs' first few have ended, while the osc, drift, model and quad benches'
+# ngspice runs (nice 10) fill the cores around them (README, "Run time").
+SIGNOFF_JOBS ?= 12
 signoff: osdi netlist
-	signoff run signoff/jarlo.toml
+	signoff run -j $(SIGNOFF_JOBS) signoff/jarlo.toml
 
 # The doubled-wire rerun (wire = 2 on every local net, in place of layout): a release run of about the sign-off
 # run's size, so .ci/run does not run it.
 wire2: osdi netlist
-	signoff run signoff/jarlo_wire2.toml
+	signoff run -j $(SIGNOFF_JOBS) signoff/jarlo_wire2.toml
 
 pending:
 	@echo "== signoff/pending: not met or not built yet =="
@@ -62,4 +66,4 @@ pending:
 
 # Tests, then sign-off (its last line is the verdict; only SIGNOFF PASS is signed off), then the pending list.
 test: osdi netlist pytest
-	signoff run signoff/jarlo.toml; rc=$$?; $(MAKE) --no-print-directory pending; exit $$rc
+	signoff run -j $(SIGNOFF_JOBS) signoff/jarlo.toml; rc=$$?; $(MAKE) --no-print-directory pending; exit $$rc
