@@ -82,6 +82,29 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   ring unlike the loop's. Fix: 10 GΩ in the loop and cal decks too, so that every ring deck carries one shunt
   (100 GΩ does not solve the loop's operating point at ff; 10 GΩ solves it at tt, ss and ff); what remains,
   −0.077 % against 1 TΩ, is the same in every bench.
+- **The sign-off run did not fit its time** (the post-session `.ci/run` of commit f716b80 did not finish in
+  7,200 s; the run of commit ed1442e took 7,284 s, its spec check 6,791 s). Cause: the tool starts eight bench
+  runs at once in the rows' order (osc, model, quad, then loop), so the three whole-loop runs (45–48 minutes
+  each) began only when 18 of the 25 runs before them had ended, 63.5 minutes in; the machine then stood half
+  idle while they ran, and the ss model runs with the noise (20–26 CPU minutes each) held the start back.
+  Fix: twelve bench runs at once (`signoff run -j 12`), every osc, drift, model and quad ngspice run at nice 10
+  so that the whole-loop and cal runs (nice 0) keep their cores, and the model bench at JOBS=4; the osc,
+  model and quad limits raised to 90 minutes and drift's to 45 for their slower, shared runs.
+- **The logic's trim differs from the Tcl calibration's by one code** (sign-off run of ed1442e, cal_codes 1,
+  after the shunt fix below made the bands equal, 21 and 21): the logic read 3045 and 3135 quarters over the
+  two 48-cycle gain windows where the deck's ring ran 3045.93 and 3134.51 (count errors −0.93 and +0.49
+  quarter, within the counter's ±1 quarter, design review DR-8), so its dC was 22.50 cycles against the Tcl
+  calibration's 22.14 and its trim 54 against 55 (trim = round(1224 / dC)). Not fixed yet: at this window
+  length the counts' quantization alone can move the trim by one code; the Tcl calibration does not model it.
+- **model_match stays far off after the shunt fix** (sign-off run of ed1442e: 41.7 % at tt, 34.3 % at ff, no
+  figure at ss, where the 25 cycles before the step held within 21.6 ps, not 20; ad9a9ae: 32.5 % at ss,
+  26.7 % at ff). Cause, read from the tt run's y(k): it rises past 1 and keeps rising, 1.19 at k = 11, 1.37 at
+  49, 1.43 at 99, where the model's y_m(k) peaks at 1.09 and settles to 1.01. The loop is still settling
+  towards its lock point (45 mV below V_M at tt, where the tap precharged the filter) through the whole step
+  window: the slow pole near the filter's zero (design review DR-13) drifts the divider's edge, and that drift
+  is read as step response. Not fixed yet; what is owed: the model's y_m(k) computed from the same start as the
+  transistor run (filter at V_M, the ring's frequency offset there) with the same measurement, or a step that
+  meets a settled loop.
 - **At −40 °C the kicked ring took 3–4 ns to start, and the osc bench reran a fifth of its points there**
   (sign-off run of ad9a9ae: 33 reruns among the 195 runs at tt −40 °C rscale 1.2, each a whole run again).
   Cause: the kick holds the ring's nodes at the rails (0 and VDD), which latches the cells' cross-coupled
@@ -99,6 +122,363 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   runs of 2026-12-21). The osc bench also allows for a late start instead of rerunning a whole point: each
   run is lengthened by 1.3 times the start delay of the nearest band measured at the same window point,
   beyond the one period the run already allows.
+- **The model bench's oscillator gain at N = 16 was read off a grid-pulled ring** (`signoff sim
+  signoff/jarlo.toml model --corner ff --at temp=-40 --at rscale=1.2` on commit 1b06687): at a uniform 2.5 ps
+  step 250 ps is exactly 100 steps, and the local gain at N = 16's lock point read 0.219 GHz/V against
+  0.41–0.52 GHz/V at the other ratios' points, so bandwidth read 4.65 MHz there. Fix: the model's ring runs
+  step under trap's truncation-error control (trtol 0.1, the osc bench's control) below the 2.5 ps cap, so
+  the steps follow the ring's own edges rather than a grid fixed in time.
+- **The band bias's third pass (WL-3, WL-4, WL-5), sized on the ring before its tap buffers, lost its range
+  on the ring with them**: at ss 125 °C rscale 1.2 band 63 gives 3.853 GHz at V_M, and at ss −40 °C rscale
+  1.2 the ring does not start from band 48 up; its supply pushing rose from 4.5 to 10.4 times Kvco at tt.
+  It was kept out of this design; the DAC's range, the latch and the tail headroom are to be sized again
+  together with the taps.
+- **A check that took every "Error" in the ngspice log as a failure also caught a real abort hidden behind
+  exit code 0.** Kept as it is: ngspice 45 exits 0 after "Timestep too small" and after a failed operating
+  point, so the log is the only witness.
+
+## Behavioural loop (bench/behavioural)
+- **The generator refused its own deck** (a template comment named the placeholder syntax). Comment reworded.
+- **"Missing [, an array connection was expected"**: XSPICE bridge ports are vectors. Written in brackets.
+- **Step response quantised to whole picoseconds, 9.1 % off the model**: `adc_bridge` fires at the first time
+  point past its threshold, without interpolation. Step cap 0.25 ps: 1.1–1.5 % off the sampled model.
+- **"Time is not strictly increasing"**: ngspice stores a breakpoint up to three times. The raw reader keeps
+  the first point of each repeated time.
+- **The sampled loop's −3 dB bandwidth is 1.37·f_c, not the plan's 1.5·f_c** (8.9 MHz at f_c = 6.5 MHz,
+  transient step within 1.5 % of the sampled model). Fix: the trim constant in `rtl/jarlo_pkg.sv` aims at
+  f_c = 7.3 MHz, which centres the sampled bandwidth on 10 MHz.
+- **Kvco 0.3 GHz/V is out of the trim range and the control window** (needs 194–250 µA, trim 63 gives
+  189 µA; a 1.3 % band step needs 173 mV from V_M). The ring must keep Kvco ≥ 0.4 GHz/V near 4 GHz.
+
+## Pump, filter and calibration tap (xschem/jarlo_cp, jarlo_lpf, jarlo_caltap; bench/cp)
+- **Pump current drifted 9 % over the window**: single short-channel DAC devices have too little output
+  resistance. A shared cascode made I_cp nonlinear in code (a fixed device over a code-sized one). Fix: a
+  two-device stack per bit (I_u within 2.3 % over codes and corners).
+- **Large drops across the steering switches** (41 mV at vcp = 0.2 V). Larger slvt switches.
+- **A series R–C zero in the servo made I_up jump 40 % on long pulses.** Plain 4 pF pole instead.
+- **Pump leakage with `en` low** (52 nA at tt, 230 nA at ss; ff crawled at sub-ps steps): floating nodes
+  between two off switches, and a dummy path too small for the servo. Fix: rvt enable devices, the middle
+  nodes tied to the servo-held dummy node, dummy sized like the signal switches (0.08 / 0.74 / 0.15 nA).
+- **Calibration tap off leakage 1.95 µA at ss** (94 mV/µs on vctrl, a 78 ps static offset in lock):
+  256-fin slvt switches at zero gate-source voltage. Fix: rvt T-switches whose middle nodes are clamped to
+  a rail when off (0.47 / 1.38 / 0.80 nA at tt / ss / ff) and a string cut from vdd at sel 0.
+- **Tap voltages off** (V_A at 0.388·VDD, V_M at 0.41·VDD at ss): drops across the string's switches and
+  slvt shorting switches leaking at 125 °C. Larger header and shorts, lvt shorts, resistors fitted with the
+  drops included.
+- **"Timestep too small" at the tap's sel inputs** with 20 ps ideal edges on both bits at once: the bench
+  now steps sel with 100 ps edges, as the logic's flops would.
+- **A NAND's internal node floated at sel 3.** Replaced by a pass-gate mux.
+- **Gain trim at its top code at ss (design review WL-10)**: with I_u = 3.24 µA the loop bench's N = 16 trims
+  were 33 (ff −40 °C), 44 (tt) and 62.8 → 63 (ss 125 °C) of 16–63, so ss −40 °C and the lower-gain bands
+  clamp; six bits cannot hold a 1.9:1 spread inside the middle half of the range with codes above 33 (the
+  ±1.5 % trim step). Fix: a seventh bit trim6 (64 units, after trim5: a port the architecture does not list),
+  R_ref 26.7 → 35.8 kΩ (I_u 2.42 µA at tt), TRIM_MIN 8, TRIM_MAX 127, TRIM_K_X16 1224: trims 44 / 59 / 84,
+  inside 37.75–97.25.
+- **An off trim bit leaked half a unit at 125 °C** (bit 0 read 1.55 units at tt 125 °C; 256 lvt fins of off
+  switches in the seventh bit). Fix: rvt trim switches (and their always-on copy in the master): 1.09 units.
+- **The block bench's operating point failed at tt −40 °C for codes 1 and 4** (nodes between off switches and
+  the DAC with no DC path). Fix: `gshunt` 1e-9 in that deck (0.35 nA at mid-window against 2.4 µA a unit).
+- **Compliance over VC_LO–VC_HI misses ±5 % when hot and at ff** (`cpblk`: 5.18–5.70 % at tt 125 °C, 5.07 % at
+  ss 125 °C, 5.16 % at ff −40 °C, 6.69 % at ff 125 °C; 3.8–4.8 % at tt and ss −40 °C): both currents fall at
+  VC_LO, where the dn sink (enable, switch and two-device DAC unit) runs out of headroom; the up source follows
+  it through the servo. Doubling the enable devices (96 n, 128 p fins) took tt 125 °C from 6.57 to 5.70 %.
+  Open: the DAC unit needs more output resistance at low drain voltage (a cascode held at the master's drain
+  voltage, or longer units with more fins). Fixed by the regulated cascode below.
+- **Bit weight 0.59 LSB at ff 125 °C and the compliance above had one cause: the units' drain voltage moved with
+  vcp and with the code.** All units joined at b under the steering switches, so a large bit's current dropped
+  more across the shared switches and its units ran at a lower VDS (bit 64 read 2.4 % low against the small
+  bits at ff 125 °C; code 97 6.7 % low at VC_LO). Fix: one regulated cascode NCAS (128 rvt fins) over the whole
+  DAC; OTA3 drives its gate so that the units' drains g sit at the master's drain xm, and the master gets its
+  own cascode NCM whose gate comes from a diode (NDB): xm = VGS(NDB) − VGS(NCM), 0.10 V at −40 °C to 0.12 V at
+  125 °C, so master and units work at one VDS whatever vcp and the code; NNEV and NNDD 192 fins for NCAS's
+  headroom at VC_LO. Steps on the way (op at code 97 and codes 1 to 127, ff 125 °C): OTA3 of single devices left
+  g 19 mV off xm and 13 mV lower at VC_LO (its NMOS pair sees g and xm through two equal PMOS followers, as
+  it cannot work at 0.1 V); two-device stacks let g move 2.0 mV between codes 32 and 64; three-device stacks (gain
+  about 35) 0.8 mV, and 1.8 mV from code 32 to 127 (g 2.4–4.2 mV above xm). NCAS in slvt put vcas under OTA3's output range at code 1 (g
+  48 mV above xm): rvt. With 96-fin enable devices code 127 fell 2.6 % at VC_LO at ff 125 °C (1.1 % with 192).
+  Result, `signoff sim -j 1 signoff/jarlo.toml cpblk --corner C` at tt, ss, ff (−40 and 125 °C): compliance
+  0.99–2.24 %, bit weight 0.044–0.309 LSB, code current within 0.77 %, up/dn within 1.13 %. In op, code 97's
+  dn current stays within 0.5 % from VC_LO to VC_HI at all six points and codes 64 and 32 differ by 2.001 at
+  ff 125 °C: what is left in the bench's figures at 125 °C (every bit about 0.1 unit high at ff 125 °C, bit 32's
+  dn 1.5 % above its op value) comes from the bench's 1 ns pulses, which swing the dummy d by up to 0.6 V (the
+  servo cannot follow), and the steering switches' off currents.
+- **Open: the regulated-cascode pump makes ngspice abort ("timestep too small") in decks of `bench/cp/cp_bench.tcl`
+  that the old pump ran:** the en-low leakage deck (cp_off, code 127) at tt and ss, two of three vcp points each
+  (at tt one at 18.6 ps with no edge yet, one 2.3 ns after the up-to-dn switch at VC_LO), and the 50 ps pulse
+  deck (cp_pulse) at ff VC_HI (at 36 ps, idle). The bench reads an aborted point as zero current and still
+  prints a leakage figure (0.364 nA at tt, 1.745 nA at ss): those figures are not measurements. They look like
+  Newton blow-ups (WL-1's kind), not a circuit event: in the tt VC_LO case every node drifts smoothly (d
+  settling by 0.3 mV/ns) up to the abort; 1 fF on almost any node, `gshunt` 1e-9 or `rshunt` 1e9 each cleared
+  the ff pulse case, and the old pump ran clean under all the perturbations that made the new one fail; with
+  `rshunt` 1e9 (as the whole-loop deck) the tt VC_LO en-low case still aborts. Cause not found yet; cpblk and
+  pfdblk ran clean at all six points.
+  The output noise current with up and dn on (a `.noise` deck as the model bench's, code 80, vcp at VDD/2,
+  1–100 MHz) is 0.250 µA rms at ss 125 °C and 0.336 at tt −40 °C, against 0.260 and 0.349 before; the servo's
+  step response (code 97, vcp stepped 20 mV at 2 ns) is back within 1 mV by 20 ns as before, with 7 %
+  overshoot at tt −40 °C (3 % before).
+
+## Ring (xschem/jarlo_vcell, jarlo_banddac, jarlo_ptat; spice/jarlo_ring.sp; bench/osc)
+- **Cross-coupled load with an ideal tail source**: no DC path, the tail went negative. Transistor sinks only.
+- **Latch-up at low tail current** when the PMOS latch outdrove the pair. Pair 432 fins against a 12-fin latch.
+- **A resistor reference spread f by 2× over corners** and latched at −40 °C. PMOS reference at full Vsg.
+- **A PTAT term that adds current made drift worse** (the ring runs faster hot at fixed current). PTAT
+  sourced into the tail.
+- **Top bands saturate** (latch pull-up limits speed, Kvco → 0; overlap 4.5 % at ss −40 °C). Latch resized
+  (the cell has 9 one-fin fingers a side), LSB cut 25 %: 43 % there. **Still open at ff 125 °C** (−72 % at band 62).
+- **Overlap −27 % at ff 125 °C band 0→1.** Control resistor 33 → 20 kΩ, base adjusted.
+- **Trap at 7.6 ps steps aborted at a ring node.** Steps capped at 5 ps; an aborted deck reruns at half step.
+- **Kvco falls from 1.05 to 0.22 GHz/V across the bands and the local slope is 64.6 % off the secant**:
+  the control device runs out of headroom above the tail node at high current. Open (second pass).
+- **The oscillator bench's figures locked to its own step** (design review WL-2): the step cap was tied to
+  the expected period (period/52), so every point carried the same step error and in 47 of 196 runs the
+  period was a whole number of steps (bands 50–63 up to 0.7 % high, a false −100 % overlap at ss −40 °C).
+  Trap's error here goes as the square of the step: band 32 at V_M, tt 25 °C, gave 4.2403, 4.2104, 4.2017,
+  4.1991 and 4.1979 GHz at 5, 3, 2, 1.5 and 1.2 ps. Fix: one 1.5 ps cap for every point (≥ 100 steps a
+  period below 6.6 GHz, checked at every point) and the bench's own check of two caps (row
+  osc_step_check). At the fastest point of a cold run the check reads above 0.1 % (tt −40 °C rscale 0.8,
+  5.90 GHz: 0.12 % between 1.5 and 1.0 ps, 113 steps a period), so the row holds the check at the band
+  nearest 4 GHz, where the rows' limits lie, and the fastest point's figure is printed beside it.
+- **All 12 oscillator runs passed their 20-minute limit in the sign-off run** (WL-8): 197 runs a corner
+  set (every band at three control voltages plus slope points), each writing its waveform and starting
+  Python twice. Fix: only the points the rows need (every band at VC_LO and VC_HI; V_M at the bands that
+  decide band search and the cal_range rows; lock points and pushing at N = 14–18): 165 runs, each
+  measured by ngspice's own `meas` with no waveform written. An ngspice run of the ring deck up to its
+  operating point (start-up, the kit's models, parsing, the operating point) took 0.24 s against 5–15 s
+  a point, so one process a point stays: several points a process would save at most that, about 2 %.
+- **Drift 12.6–16.5 % with the loop frozen** (drift bench, `signoff sim signoff/jarlo.toml drift`; the
+  specification's stretch row asks under 1 %): band and vc frozen at the 25 °C lock point of N = 16. The
+  second-pass ring ran 3.6 % slow at −40 °C and 12.9 % fast at 125 °C at tt (16.5 %; ss 13.0 %, ff
+  16.1 %); with the WL-6 tap buffers 2.5 % slow and 10.4 % fast at tt (12.8 %; ff 12.6 %), and at ss no
+  lock point exists at 25 °C (band 63 gives 3.71 GHz at V_M). The PTAT term does not cancel the hot
+  speed-up. Open: the band DAC and PTAT redesign.
+- **Operating point lost at −40 °C with the stacked latch** (osc and drift benches): the kick holds the
+  latch gates so that the stack nodes float, and the kit's OSDI model adds no gmin. Fix: rshunt 100 GΩ in
+  the ring deck (1 GΩ moved f by −0.071 %, 1 TΩ by −0.0002 % but does not solve at −40 °C).
+- **The oscillator bench's own step check failed at ff −40 °C rscale 0.8** (0.115 % between 1.5 and 1.0 ps
+  in the sign-off run, row osc_step_check ≤ 0.1 %): with ngspice's default trtol every step sat at the
+  one 1.5 ps cap, so the error was the cap's alone, C/K² for K cap-steps a period, and C is 8 times larger
+  on the fast cold ring than at tt 125 °C (band 25 at V_M, ff −40 °C rscale 0.8, against its zero-step
+  3.9700 GHz: +0.20 % at 1.5 ps, +0.084 % at 1.0 ps; one-off runs of the ring point). Fix: trap with
+  trtol 0.1, which shortens the steps at the edges where the error is made (+0.083 % with 116 time points a
+  period against 252 for the same error with uniform steps), and a cap of each point's expected period / 90
+  set before the run from other points (at least 80 cap-steps a period, WL-2); the check runs the point
+  with every step 2/3 as long (2/3 of its cap, (2/3)³ of its trtol): 0.0686 % there (`signoff sim
+  signoff/jarlo.toml osc --corner ff --at temp=-40 --at rscale=0.8`).
+- **Rings that did not start dropped whole oscillator runs** (4 of 12 in the sign-off run, −40 °C, low
+  bands): a point with no crossings reran longer and then failed the run, so no figure of that run was
+  printed. Fix: such a point (fewer than 5 rising crossings in a run and in one twice as long) is counted
+  in the row osc_nonstart (max 0) and listed; every other figure is judged on the points that ran, in the
+  direction that cannot pass because of a missing point (bench/osc/osc.tcl's header).
+- **Shorter oscillator windows would cut the period's settling short**: from the kick, the period of band 0
+  at VC_LO (tt 125 °C rscale 1.2, 60 periods) is 0.215 % short of its value over periods 50–59 at period 2,
+  0.13 % at period 20 and 0.05 % at period 40 (the band DAC's filtered bias settles over tens of ns), so
+  the specification's 20 + 20 periods stay; the bench cannot halve its time by its windows.
+- **With the tap buffers the rvt pair of 36 x 12 fins left the tail 0.13 V at ss 125 C** (band 63: 4.063 GHz
+  at V_M, 4.099 at VC_HI, bench/ring/ringsweep.tcl, as the sign-off run), and the third-pass bias (commit
+  5edf716) alone gave 3.852 GHz there. An lvt pair lifted the tail and the range (4.67 GHz at ss -40 C rscale
+  1.2, VC_HI, with RR 4.3k) but **held still at ff 125 C rscale 1.2** (band 0 at VC_HI, band 8 at VC_LO): at
+  low pair current the latch holds one stage, its low node at the tail. A stronger (lvt) latch held still
+  more often, a weaker one (16 fingers) ran there but lost the top band at ss -40 C (4.21 GHz), and a diode
+  load beside the latch stopped the two-stage ring hot (no latch delay). Fix: a pair of 24 rvt fingers of 12
+  fins, two thirds of the old load on every node (band 63 at ss -40 C rscale 1.2, VC_HI: 5.05 GHz; band 0 at
+  ff 125 C rscale 0.8, V_M: 3.07 GHz; band 63 at ss 125 C rscale 1.2, V_M: 4.94 GHz), with the third-pass
+  bias at RR 4.3k (4.6k before the buffers).
+- **The 36-finger rvt pair with the third-pass bias held still at ff 125 C rscale 1.2, band 0, VC_LO** (one
+  run): there the pair carries the band DAC's threshold-referenced current (falling hot and with ff
+  thresholds) less the PTAT term and the control current, all three scaled by 1/rscale, the least of any
+  point. The 24-finger rvt pair runs there (2.108 GHz) and at band 0, VC_LO, at -40 C (tt, ss, ff rscale
+  1.2: 2.37, 2.48, 2.22 GHz). The start rests on that difference: a bound on the pair's least current is
+  not built.
+- **Bands 1-6 gave no figure in the osc run at ss -40 C rscale 1.2** (branch ring2, `signoff sim
+  signoff/jarlo.toml osc --corner ss --at temp=-40 --at rscale=1.2`): the ring runs there (2.6-2.9 GHz from
+  crossings 5-31) but its first crossing comes about 3.8 ns after the kick, and the bench's rerun length
+  (42.5 periods at the frequency of crossings 5-10) has no room for it, so only 31-40 of the 41 crossings
+  fit. Open: the slow start of the low bands when cold (the latch holds the kicked state), and the osc
+  bench's rerun length (bench/osc/ring.tcl before the merge of main into ring2, another block's file;
+  the merged bench is not run on this ring).
+- **The bias bench aborted at ff** (band 48's operating point, Timestep too small): its ring decks had no
+  rshunt, which the osc bench's deck needs for the stacked latch's floating nodes. Fix: rshunt 100 Gohm as
+  there. Rerun at ff, it stops at its band-48 probe: 78 steps a period at its 2.0 ps cap (near 6.4 GHz; the
+  cap was set for 6.2 GHz on the slower ring). Open: a cap for the probe that holds 80 steps at ff.
+
+## Detector (xschem/jarlo_pfd; bench/pfd)
+- **Pulse width spread 1.9× over corners** with an inverter delay chain. The reset edge drives through a
+  pass transistor whose drive rises when hot: 45.5 / 52.5 / 57.6 ps (ff / tt / ss).
+- **`upb` 18 ps ahead of `up`.** 1-fin pass gate and a 4/3-fin inverter: skew ≤ 3 ps.
+- **`late` from an RC line driven by fdiv never tripped** with the divider's 0.5 ns pulses. Each output starts
+  its own delay at its rising edge (up at ref, dn at fdiv), kept at the pulse's end.
+- **The `late` delay moved with phase at ss** (its capacitor not emptied in a short gap). Discharge device
+  1 → 2 fins.
+- **Operating point NaN at every corner**: dynamic nodes between two off transistors. A shunt to ground
+  (the detector bench uses gshunt, the whole loop rshunt).
+- **`late`'s delay was 0.63 / 1.00 / 1.50 ns (ff / tt / ss)**, so a 1.2 ns error was not flagged at ss (second
+  review, case 3); the pulse was 69–76 ps with doubled wire at tt and ss (limit 60 ps). Both fixed below.
+- **Reset pulse 122 ps at ss −40 °C and 32.7 ps at ff 125 °C** (design review WL-7): the Vt-limited pull-up
+  (overdrive VDD − 2|Vtp|) runs in subthreshold at ss −40 °C; and the bench loaded the outputs with 0.5 fF while
+  the pump's switch gates are 48–64 fins. Fix: a reset delay locked to the reference period (below); the
+  detector bench and the new block bench `pfdblk` load the detector with the real pump.
+- **No device-only delay fits 40–60 ps (a ratio of 1.5) over the six corner and temperature points.** FO3
+  inverter chains, ss 125 °C against ff −40 °C (hot is slower for every flavour in these models): slvt
+  8.84 / 5.78 ps = 1.53, lvt 1.60, rvt 1.72, sram 1.85. A resistor or capacitor in the delay moves with
+  rscale and cscale, which the corners set high at ss and low at ff, so it adds to the spread. Fix: the part of
+  the pulse that must not move is C_R/(16 C_sc)·T_ref, made by a switched capacitor clocked by ref.
+- **A switched capacitor emptied into a PMOS diode tracked poorly** (starved share 14.9 ps at ff 125 °C to
+  22.9 ps at ss −40 °C): I_u = f·C_sc·(VDD − V_SG) and the ramp's threshold is VDD/2, so the ratio moves with
+  V_SG (the diode node 0.35 V at ss −40 °C, 0.48 V at ff 125 °C). An OTA holding the node at VDD/2 did not
+  settle in 60 ns (it slews 1 µA into 1 pF) and was dropped. Fix: C_sc charged to VDD and emptied into an
+  NMOS diode (I_u = f·C_sc·(VDD − V_GS0)); the ramps discharge from VDD and their detectors are strong n
+  devices of the diode's kind, whose threshold follows V_GS0, so the swing to the threshold follows
+  VDD − V_GS0 too (starved share 23.5–26.3 ps over ff −40 °C to ss 125 °C in the exploration deck).
+- **ref→up and fdiv→dn differed by 4–6 ps into the pump**: up drives 64 p fins (NPSD), dn 48 n fins (NNSV).
+  Fix: equal 8-fin drivers on both sides and a 16-fin p dummy on dn and on dnb: within 0.52 ps at every corner
+  and temperature end (`pfdblk`).
+- **The reset AND waited for the big output drivers** (up-rise to rn-fall 14 ps at ss 125 °C when it took yb,
+  the drivers' input). Fix: its own 2-fin tap inverters (au, ad) on the flops' outputs.
+- Result (`signoff sim -j 1 signoff/jarlo.toml pfdblk --corner C`, at −40 and 125 °C, with the limited model):
+  the twelve zero-error pulses (up, dn, upb, dnb) span 45.5–50.5 ps at tt, 50.7–58.1 ps at ss, 42.8–48.7 ps
+  at ff; full swing at the pump; paths within 0.52 ps; `late` low after 0.5 ns and high after 1.2 ns errors,
+  leads and lags, at all six points.
+- **Open: at doubled wire load the pulse is 58.5–67.4 ps at ss** (47.8–53.3 ps at ff; `pfdblk --at wire=2`):
+  the 0.15 fF a net is 15–25 % of the small nets in the reset loop (rn, r1, xu, rsti), so the device share grows
+  by 5–9 ps. The 40–60 ps window (1.5:1) cannot hold wire 1 and wire 2 together with this loop; next: larger loop
+  gates (wire a smaller share) and a larger locked share.
+
+## Divider (xschem/jarlo_presc, jarlo_divcnt; spice/jarlo_div.sp; bench/div)
+- **The prescaler cannot be held in a known state with the five planned ports**: its flops are dynamic and
+  lose state during a gated-clock reset, so the first fdiv edge landed anywhere in a 4–5 cycle window. Fix:
+  a sixth port `rst` on `jarlo_presc` (after the five planned ones); `jarlo_div`'s ports are unchanged.
+- **No operating point** (dynamic nodes with a static clock). The divider bench starts from zero (`uic`).
+- **"Timestep too small" at ff −40 °C at node ck** when ck came through an inverter chain; numerical
+  (tighter abstol/chgtol cleared some, an ideal clock the rest).
+
+## Calibration counter (xschem/jarlo_calcnt; bench/calcnt)
+- **Plain TSPC lost its state at ss 125 °C in 82–124 ns** (subthreshold leakage). Retention caps on the
+  upper stages (10 fF on stages 8–10 after a 48-period window at ss 5 GHz counted 1984 instead of 960).
+- **Falling-edge TSPC stages gave 0.4–0.6 V outputs and counted 1231 for 112.** Rising-edge stages, with the
+  ports counting down.
+- **Latch writes stuck at mid-level, and every window read −0.38 cycle**: 1-fin switch against the keeper,
+  1-fin master inverter. 2-fin switch, 3-fin inverter.
+- **Too little margin at 5 GHz** when the edge choice read the slave (30–45 ps late). It reads the start
+  master, frozen at en rise.
+- **In the whole loop the idle counter cost a third of the run time** (its re-timing flops and quadrant
+  masters toggle at the ring rate: 9573 time points against 5130 without it in 47 ns, and power). Fix: a
+  clock gate (cki = ck and not clr) inside the cell; the logic holds clr high outside calibration. The
+  counter bench after the change: 8 of 8 windows within ±¼ cycle at tt and ss.
+
+## Logic (rtl/jarlo_ctrl.sv, tb/)
+- **Band search's interval bounds would have wrapped.** Cause: the open interval [lo, hi] was 7-bit
+  signed, and band 63 + 1 = 64 does not fit. Found reading the code before the first run; fix: 8-bit bounds.
+- **The first DR-4 runs flagged slips that the bench itself made.** Cause: the bench forced fdiv from its
+  reference-edge hook and overwrote an fdiv edge still pending a few ps after that edge, so a period had no
+  fdiv edge. Fix (bench): each forced edge schedules the next from its own reference period; the switch to
+  forced edges happens at mid-period. The case now also checks that a really missing edge is flagged.
+- **A DR-8 case first missed its own premise (window edges 0.0005 cycle off a ring edge).** Cause: the
+  bench's reference made a spurious rising edge 1 ps after t = 0, so the ring ran that picosecond at the
+  flops' random start band. Fix (bench): the reference is high at t = 0 and the logic sees one clock edge in
+  reset before the run; the DR-8 case checks every window's edges, not only the last.
+- **On the transistors the counter missed a whole cycle (bench `cal`, tt, N = 16).** The logic through d_cosim
+  with the transistor ring, counter, tap and filter picked band 28 (as the Tcl calibration) but trim 46
+  against 44: its V_B gain count read 3103 quarters where the deck's ck0 edges give 3107.11, so dC read
+  20.00 cycles against 20.87 (which gives trim 44). Over the 8 windows, 3 missed by more than the counter's
+  ±1 quarter (1.01, 1.21, 4.11) and 5 of the 16 latched quadrants disagree with the (p0, p90) phase at en's
+  VDD/2 crossing (e.g. en rising at 0.37 cycle latched as (1, 0), en falling at 0.14 cycle as (0, 0)); no
+  single delay of p0 or p90 fits all 16. The counter's own bench, with ideal clocks, meets ±¼. Cause not
+  isolated; it went away with the ring's own tap buffers for the counter (t0, t90; review WL-6, merged from
+  the quad work): the same bench then read all 8 counts within ±1 quarter (worst 0.81) and matched the Tcl
+  calibration (band 42, trim 58). The output buffers' duty (review WL-6: 30–58 %) is the likely cause, not
+  shown.
+- **The logic and the Tcl calibration picked different bands on the third-pass ring** (cal bench in the
+  sign-off run of commit ad9a9ae: band 21 against 20, trim 55 both). Cause: in the cal deck the ring carries
+  the counter and the tap on its taps and counts 0.65–0.89 % slower than the Tcl calibration's ring-only runs
+  (band 20: 3.9375 GHz counted against 3.9727 GHz), and with this ring's band step that moves the nearer code.
+  Fix not made yet: the Tcl calibration's ring runs should carry the counter's and the divider's tap loads, as
+  the whole-loop deck does (row cal_codes).
+
+## Taps and quadrature (xschem/jarlo_obuf, jarlo_tbuf, the latch of jarlo_vcell; spice/jarlo_ring.sp taps; bench/quad)
+- **Unequal tap loads** (WL-6): p0 also clocked the prescaler and the counter, p90 the counter. The divider
+  and counter now take their own tap buffers (`jarlo_tbuf`, one on each of the four ring nodes, t180 and
+  t270 dummies), so every ring node carries one `jarlo_obuf` and one `jarlo_tbuf`: systematic quadrature
+  error at ss with the prescaler and counter pins on t0 and t90: under 0.01 deg (quad bench, nominal run).
+- **A two-inverter output buffer took its measured edge from the ring's slow rising edge** (5 mV/ps, set by
+  the PMOS latch, against 12 mV/ps falling): 2.4 deg for 10 mV on its 12-finger first-stage NMOS. The buffer
+  is now three inverters fed from the complementary node (p0 from n180): 0.3 deg for the same 10 mV.
+- **The ring's latch, not the buffers, set the quadrature under mismatch**: with a 12-finger first stage,
+  seed jarlo-quad-02 gave 3.9 deg, 4.1 deg of it from the ring cells and 4.2 deg from the latch PMOS alone
+  (one draw of 12.5 mV on a 9-finger device). 18 single fingers cut it to 1.3 deg but seed 05 still gave
+  3.3 deg; 24 or 36 single fingers held the ring still at ff -40 C, band 0; a stack of 36 + 36 started
+  4 ns late there. Fix: the latch as a two-device stack of 24 + 24 fingers (48 draws a side).
+- **Complementary coupling of the output chains** (weak cross-coupled inverters between p0's and p180's
+  first stages) brought the duty cycle from 66 % to 51 % but tied every edge to the slow, latch-set edge too:
+  the worst of the 8 first seeds rose from 2.2 to 4.5 deg (quad bench at ss, 8 seeds, before the limiting
+  model was merged). Removed; the duty cycle stays about 2/3 (open, below).
+- **The collapsed draw is a first-order mean**: one seed's spacings moved 0.13 deg (single latch) and
+  0.21 deg (coupled buffers) between one draw of 15 mV/sqrt(m) per instance and m draws of 15 mV. The bench
+  now reruns its 4 worst seeds expanded, takes their expanded errors, and fails if the next seed's
+  collapsed error plus twice the largest difference could reach the figure.
+- **Open: the buffers slow the ring.** At ss 125 C the top band gives 4.099 GHz at VC_HI (4.646 GHz before
+  WL-6) and 4.0 GHz at V_M needs band 61 (band 42 before): the 12 + 12-finger first stage (24 fins on each
+  ring node against 4) costs 6 % at band 63; with the old single 9-finger latch the ring stopped there, the
+  48-draw stack keeps it running (one-off runs of the quad bench's band deck). Duty cycle of p0 about 67 %
+  at ss.
+- **The quad bench stopped without a figure in the sign-off run of commit ad9a9ae**: after its four worst
+  collapsed seeds ran expanded, seed jarlo-quad-17 (2.244° collapsed, plus twice the forms' largest difference,
+  0.200°) could still be the worst against the figure of 2.507°, and the bench failed on that test. Cause: the
+  bench expanded a fixed four seeds. Fix: it expands the next four in the collapsed ranking until the test
+  holds (up to all 32). Not rerun yet.
+
+## Model (model/, bench/model)
+- **The ring's noise counted the band DAC's and the PTAT's noise a second time** (23.0 ps from the ring at
+  tt N = 16 against 5.4 ps): with the four ring nodes held and the tail left free, the DAC's noise current
+  flows through the conducting pair device into the held node. Fix: the tail is held at the cycle's voltage
+  too, so its holder takes the DAC's and PTAT's noise, which the model counts once as their own sources.
+- **`.noise` aborted ("ac input not found")**: the supply named as the noise input has no AC value. Fix: a
+  separate input source with `AC 1` (its gain is not used).
+- **No operating point for the detector in the spur deck** (its flip-flops have no DC state). Fix: the
+  detector held in reset for 0.5 ns, `gshunt=1e-10` as in the detector bench.
+- **The pulse-width measures failed after `linearize`**, which makes a new plot holding only the linearised
+  vector. Fix: measure first, then linearise and write.
+- **Jitter far over the 5 ps line at ss** (model bench, `signoff sim signoff/jarlo.toml model --corner ss`, an
+  estimate): 19.9–25.2 ps worst over ratios; at 125 °C rscale 0.8, N = 14: band DAC 20.6 ps, PTAT 11.1 ps,
+  ring 5.2 ps, pump 0.43 ps. Cause: the band DAC's mirror-gate filter resistor and the unfiltered PTAT
+  (design review WL-4). Fix: the band DAC and PTAT are being redesigned.
+- **Gain trim at its top code** (WL-10): at tt −40 °C rscale 1.2, N = 18 the trim is 63 (unclamped 63 and
+  64, bands 51 and 52), and at ss it is 63 at four of its combinations, where the bandwidth falls to 6.91 MHz
+  (ss −40 °C rscale 0.8, N = 18); the range 16–63 is not centred on the corners' spread. Fix: the pump's
+  trim range is being redesigned.
+- **Band search fails at ss −40 °C rscale 1.2 for N = 17 and 18** (every band too slow at V_M: the top band
+  short, WL-3), so the model bench has no figure there. Fix: the band DAC's redesign.
+- **No filter for the model in the sign-off run** (`model.run: cells.spice: no .subckt jarlo_lpf`): the tool
+  hands the bench only the cells of its list, and the model reads R2, C2, C1, R3, C3 from the netlist. Fix:
+  jarlo_lpf in the model bench's cell list.
+- **The pump's operating point failed at tt −40 °C rscale 1.2** (source stepping and the transient op both
+  fail at one of the trims; `pump_iv.sp`), and the bias-noise deck's at ss −40 °C rscale 0.8 (N = 16, 17):
+  nodes between off trim legs have no DC path. Fix: `gshunt=1e-10` in both decks, as in the detector bench
+  (35 pA at mid-window against the pump's 50–250 µA).
+- **The divider's and detector's edge-noise decks failed their first DC point** (the sweep of the stage's
+  input from 0 V: `q2b`, the prescaler's dynamic stage, at tt 125 °C). Fix: the sweep runs from VDD down to 0;
+  the same noise (10.47 mV) where both converge.
+- **The reference spur's window spanned a quarter period at ss** (`the window spans 0.2525 reference
+  periods`, ss 125 °C rscale 0.8): the new edge section stored the reference edge's time in the bench's
+  variable for the reference period, so the spur window and the pump's duty were computed with 1.01 ns.
+  Fix: its own names (edge_t_fdiv, edge_t_ref); that run was dropped and rerun.
+- **The impulse-sensitivity runs did not end at ss −40 °C rscale 0.8** (the operating point fell back to a
+  transient op that ran 10 CPU minutes a deck without ending): unlike the ring's own runs they had no
+  `rshunt`. Fix: `rshunt=1e11` in the impulse-sensitivity and ring-noise decks, as the ring's runs; that run
+  was stopped and rerun. With 4 cycles from a kick to the next (6 before) and 10 of settling (20 before) the
+  ring's jitter at ss 125 °C rscale 0.8, N = 14 read 4.54 ps against 4.49 ps, at two thirds of the cost.
+- **The model bench's ring runs were shortened below the specification's frequency** (10 periods of
+  settling before the 20 measured, against its "at least 20 periods of settling"; the impulse-sensitivity
+  runs the same) to save CPU time; the session's runs at tt, ss and ff were made so (at tt 125 °C, band 41,
+  the frequency differs by 0.014 % from the one after 20 periods). Fix: 20 + 20 periods again, each run as
+  long as its 41 edges need; tt 125 °C rscale 1.2 rerun on it.
+
+- **The model bench has no figures at ss −40 °C** (sign-off run of ed1442e: at rscale 0.8 the prescaler's
+  edge-noise deck y2 finds no operating point; at rscale 1.2 N = 18's ring-noise deck first, and with the
+  rerun below the same y2 deck: `signoff sim signoff/jarlo.toml model --corner ss --at temp=-40 --at
+  rscale=1.2` on the commit after ed1442e). y2's deck sweeps the prescaler's clock with the stage's other input
+  held by a source on an inner node; at ss −40 °C it solves neither at gshunt 1e-9 or 1e-8 S nor with a 1 or
+  10 GΩ rshunt (one-off runs). Not fixed yet: the bench fails there, so bandwidth, phase margin, cold start,
+  jitter and the spur have no figure at ss −40 °C.
 - **The model bench stopped at ss −40 °C rscale 0.8 on a noise deck** (sign-off run of ad9a9ae: N = 18's band
   22, the band DAC, PTAT and pump deck; dynamic and true gmin stepping and source stepping all failed at
   gshunt 1e-10 S, and the bench failed with no figures). Fix: a noise deck whose operating point is not found
