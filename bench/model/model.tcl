@@ -88,8 +88,8 @@ proc exec_decks {decks} {
     set list [file join $dir batch.txt]
     set f [open $list w]; puts $f [join [lmap d $decks {file tail $d}] \n]; close $f
     set here [pwd]; cd $dir
-    # at nice 10, as the osc bench's runs (bench/osc/ring.tcl): the long whole-loop and cal runs go first
-    catch {exec sh -c "xargs -P $jobs -I{} sh -c '/usr/bin/time -f \"%U %S\" -o {}.cpu nice -n 10 ngspice -b {} > {}.log 2>&1' < batch.txt"}
+    # at nice 19, as the osc bench's runs (bench/osc/ring.tcl): the long whole-loop and cal runs go first
+    catch {exec sh -c "xargs -P $jobs -I{} sh -c '/usr/bin/time -f \"%U %S\" -o {}.cpu nice -n 19 ngspice -b {} > {}.log 2>&1' < batch.txt"}
     cd $here
 }
 proc check_decks {decks} {

@@ -77,8 +77,8 @@ proc launch {name} {
     set log  [file join $dir $name.log]
     file delete -force [file join $dir $name.dat] $log
     set here [pwd]; cd $dir
-    # at nice 10, as the osc bench's runs (bench/osc/ring.tcl): the long whole-loop and cal runs go first
-    set ch [open [list | sh -c {nice -n 10 ngspice -b "$1" > "$2" 2>&1; echo "rc=$?"} sh $deck $log] r]
+    # at nice 19, as the osc bench's runs (bench/osc/ring.tcl): the long whole-loop and cal runs go first
+    set ch [open [list | sh -c {nice -n 19 ngspice -b "$1" > "$2" 2>&1; echo "rc=$?"} sh $deck $log] r]
     cd $here
     fconfigure $ch -blocking 0
     incr running

@@ -73,13 +73,13 @@ transient at tt (control voltage and divider edge offset, with the 20 ps referen
 
     make          # builds the limited BSIM-CMG (build/osdi), netlists the xschem leaves and runs the typical
                   # whole-loop lock (the loop bench at tt), printing its figures
-    make test     # the measurement tests, then `signoff run signoff/jarlo.toml`, then signoff/pending
+    make test     # the measurement tests, then `signoff run -j 34 signoff/jarlo.toml`, then signoff/pending
     make flow     # the logic's stock OpenROAD flow alone (flow/run.sh; the sign-off run's bench `flow`)
-    make wire2    # the doubled-wire rerun, `signoff run signoff/jarlo_wire2.toml` (a release run of about the
+    make wire2    # the doubled-wire rerun, `signoff run -j 34 signoff/jarlo_wire2.toml` (a release run of about the
                   # sign-off run's size, not part of .ci/run; not run yet)
 
 The project needs the machine's sign-off tool `signoff` (with ngspice 45, xschem and the ASAP7 kit under
-PDK_ROOT). `make test` runs `signoff run signoff/jarlo.toml`; only its last line `SIGNOFF PASS` is signed
+PDK_ROOT). `make test` runs `signoff run -j 34 signoff/jarlo.toml` ("Run time" says why 34 on 8 cores); only its last line `SIGNOFF PASS` is signed
 off. Until then the run ends `SIGNOFF OPEN`, and everything not met or not built is listed, with its
 reason, in `signoff/pending`, which `make test` prints.
 
@@ -98,42 +98,46 @@ benches, project rows and faults), the locked limits copies and the pending list
 
 ## Sign-off run
 
-The last full run: `.ci/run` on a clean clone of commit ad9a9ae with an empty HOME and CI=true, on this 8-core
-machine, 2026-12-21, started 05:54 UTC: 150.6 minutes in all (687 CPU minutes); its spec check took 8,601 s (14 of its 33 items passed) and its four planted faults were all caught (372 s). Its last line was `SIGNOFF FAIL`. It is not a clean measure of the configuration's time or of
-every combination, and this section says why:
-- one-off runs of this session (the fixes below) shared the machine with it for about an hour;
-- its two ff −40 °C osc runs hung in ngspice's transient operating point (100 GΩ of shunt no longer solves the
-  kicked ring's operating point there with the third-pass band bias) and were ended after 20 minutes; its two
-  tt −40 °C osc runs were ended by mistake by the script that watched for those hangs (its pattern matched
-  "signoff" in their paths), after every band point had run: the range figures at tt −40 °C above come from
-  those point logs, the same `meas` lines the bench reads (checked against the bench's own figures at ss −40 °C
-  rscale 1.2, where they agree to the printed digit);
-- of its four ss model runs, ss −40 °C rscale 0.8 failed on a noise deck's operating point, and the other three stopped without figures and without an error line about 33 minutes after they started, at the model bench's 30-minute limit as their timing shows (the limit is now 60).
-Commits after ad9a9ae change what it ran: every ring deck's shunt from 100 to 10 GΩ (ff −40 °C solves; about
-−0.007 % in frequency), the model bench's ring runs under trtol 0.1 (its N = 16 gain was grid-pulled at ff
-−40 °C rscale 1.2), the model bench's time limit, the OSDI limiting test's tolerance of the solver (reltol
-1e-4 in its ring deck), and they add the logic's flow bench (its rows met in `signoff sim`, 7 minutes), the
-doubled-wire configuration (not run) and the configuration's split into `signoff/jarlo_design.toml`.
-Its verdict cannot be OPEN: commit ad9a9ae's pending list was written before the run. `signoff/pending` now
-follows this run and the one-off runs named in the table above; where a later commit should turn a row to met
-(quadrature, osc_nonstart, the range rows at −40 °C), the row was left off the list on
-that prediction, not on a run. The next `.ci/run` of the final main is the check of it, and of the run's
-time, which the third-pass ring's cost (about twice the osc bench's CPU time a point) and the loop's 2.9 ps
-cap put at risk of passing 100 minutes.
+The last full runs, `.ci/run` on a clean clone with an empty HOME and CI=true on this 8-core machine,
+2026-12-21, nothing else running beside them:
+- **commit ed1442e** (started 11:00 UTC, eight bench runs at once): 7,284 s in all, spec check 6,791 s, 22 of
+  33 items passed, the four planted faults caught; `SIGNOFF FAIL` (its quad bench failed, see below). It would
+  not have fitted CI's 7,200 s.
+- **commit 0eaab56** (started 13:01 UTC, twelve bench runs at once, the bulk ngspice runs at nice 10):
+  @CI2@
+The figures of the table above are from the second unless a row says otherwise.
+
+What changed between them and after:
+- ed1442e ran the ring from a kick about mid-supply with n0 and n270 high: the quad bench's seed jarlo-quad-13
+  stayed latched from it, and the bench stopped there (`notes/failures.md`, whole loop). 0eaab56 has the
+  rail kick's polarity at the same amplitudes.
+- ed1442e's model bench stopped at ss −40 °C rscale 1.2 on a ring-noise deck's operating point; 0eaab56 reruns
+  such decks at gshunt 1e-9 S, and then stops on the prescaler's edge deck y2 there, as at rscale 0.8.
+- After 0eaab56 (not run in full yet): 34 bench runs at once and the bulk runs at nice 19 (Makefile, "Run
+  time" below), osc JOBS 3, quad JOBS 4, longer bench limits, and text. No deck changes, so no figure
+  should change beyond the osc bench's step caps, which follow the order in which its points end; the time
+  is the thing to check in the next `.ci/run`.
 
 ## Run time
 
 Every bench loads the kit's BSIM-CMG through `sim/osdi_limit.c`, which evaluates each instance with Newton
 voltage limiting (design review of the first whole loop, WL-1). The whole-loop deck is the lock part of the
-core (`jarlo_loopcore`: detector, pump, filter, tap, ring with its output and tap buffers, divider) and the four
-INVx4_ASAP7_75t_R loads, trap at a 2.9 ps cap (86 steps a period at 4 GHz; at the former 5 ps cap the ring
-locked to the step grid, `notes/failures.md`). The idle calibration counter stays out of it: its clock pins
-are a measured load and its idle power is measured in the same bench.
+core (`jarlo_loopcore`: detector, pump, filter, tap, ring with its output and tap buffers, divider; 403
+transistor instances) and the four INVx4_ASAP7_75t_R loads, trap at a 2.9 ps cap (86 steps a period at
+4 GHz; at the former 5 ps cap the ring locked to the step grid, `notes/failures.md`). The idle calibration
+counter stays out of it: its clock pins are a measured load and its idle power is measured in the same bench.
 
-The loop bench at tt on the ring before its third-pass band bias (`signoff sim signoff/jarlo.toml loop
---corner tt`, 2026-12-21, beside other runs): 1.065 µs simulated, 370,675 time points, 1,567,571 Newton
-iterations, 2,273 CPU seconds (2.13 CPU s a simulated ns). In the sign-off run (third-pass band bias, 403 transistor instances) the loop bench took 2,973 / 2,788 / 3,023 CPU seconds at tt / ss / ff (about 66 minutes of wall time each beside the other runs). The osc bench's runs took 2,900-3,750
-CPU seconds each in the sign-off run of ad9a9ae (12 runs, about 165-200 ngspice runs each, two at a time),
-the model bench's 497-727 s at tt and ff; the sign-off run's whole time is in "Sign-off run". The loop bench
-prints its cost with every run (`run_cpu_s`, `cpu_s_per_sim_ns`, `timepoints`, `newton_iterations`,
-`transistors`).
+The loop bench in the sign-off run of ed1442e: 2,503 / 2,344 / 2,608 CPU seconds of whole-loop transient at
+tt / ss / ff (2.2–2.4 CPU s a simulated ns, 1.065 µs each), 45–48 minutes of wall time a corner with its
+calibration and lock-point runs. The osc bench: 166–171 ngspice runs a corner (730,000–1,117,000 time points,
+−40 °C the more), about 24–36 CPU minutes a corner; the model bench 526–836 CPU s at tt and ff and 1,235–1,558
+CPU s at ss 125 °C (with the noise). The whole sign-off run is about 770–800 CPU minutes, so on 8 cores its spec
+check cannot take less than about 100 minutes; the runs of ed1442e and 0eaab56 took longer because the
+whole-loop runs (the longest path, about 46 minutes each) started only when the osc and model runs before them
+in the rows' order had ended: 63.5 and 59–64 minutes in.
+
+Hence the sign-off command: `signoff run -j 34` (the Makefile's SIGNOFF_JOBS) starts the whole-loop and cal runs
+with the first ones, at nice 0, and every osc, drift, model and quad ngspice run is at nice 19, so those fill
+the cores the long runs leave; their limits (150 minutes, drift 120) leave room for that. Not yet run in full:
+the next `.ci/run` gives its time. The loop bench prints its cost with every run (`run_cpu_s`,
+`cpu_s_per_sim_ns`, `timepoints`, `newton_iterations`, `transistors`).

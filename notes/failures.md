@@ -91,7 +91,7 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   so that the whole-loop and cal runs (nice 0) keep their cores, and the model bench at JOBS=4; the osc,
   model and quad limits raised to 90 minutes and drift's to 45 for their slower, shared runs.
 - **The logic's trim differs from the Tcl calibration's by one code** (sign-off run of ed1442e, cal_codes 1,
-  after the shunt fix below made the bands equal, 21 and 21): the logic read 3045 and 3135 quarters over the
+  after the shunt fix above made the bands equal, 21 and 21): the logic read 3045 and 3135 quarters over the
   two 48-cycle gain windows where the deck's ring ran 3045.93 and 3134.51 (count errors −0.93 and +0.49
   quarter, within the counter's ±1 quarter, design review DR-8), so its dC was 22.50 cycles against the Tcl
   calibration's 22.14 and its trim 54 against 55 (trim = round(1224 / dC)). Not fixed yet: at this window
