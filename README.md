@@ -24,31 +24,30 @@ band search and a pump-gain trim. The oscillator is the low-gain, wide-range two
 ## Results
 
 Every figure names the run that made it; unmet rows say so, and they and every row not built yet are also on
-`signoff/pending` with their reasons. "Sign-off run" is `.ci/run` on a clean clone of commit ad9a9ae,
-2026-12-21 (section "Sign-off run" below, which also says which of its runs were ended early and why, and
-which later commits change what it ran).
+`signoff/pending` with their reasons. "Sign-off run" is `.ci/run` on a clean clone of commit 0eaab56,
+2026-12-21 (section "Sign-off run" below, with the run of ed1442e before it and what changed after).
 
 | row (specification) | limit | result | run |
 |---|---|---|---|
-| lock_tt: whole transistor loop at tt | ≤ 20 ps | **met: 3.58 ps** (N = 16, band 20, trim 55 of 8–127; control voltage 110.8 mV above V_M in lock) | sign-off run, loop bench at tt |
-| lock: every corner | ≤ 20 ps | **met: 3.58 / 2.60 / 5.09 ps** at tt / ss / ff (ss: band 34, trim 76; ff: band 9, trim 43) | sign-off run, loop bench |
-| model_match | ≤ 20 % | **not met: 32.5 % at ss, 26.7 % at ff; no figure at tt** (the 25 cycles before the step held within 52.2 ps there, not 20): the loop's slow mode is still settling when the step comes, and y(k) drifts below the model's y_m(k) (`signoff/pending`) | sign-off run, loop bench |
-| power at tt | ≤ 12 mW | **met: 0.625 mW** (lock part of the core 0.623 mW over the last 200 ns, idle calibration counter 1.8 µW from its own run in the same bench) | sign-off run, loop bench at tt |
-| quadrature at ss | ≤ 4° | **no figure in the sign-off run:** its first four expanded seeds left seed jarlo-quad-17 undecided (2.244° collapsed + 2 × 0.200° against 2.507°), and the bench stopped; it now expands the next seeds until the ranking holds (not run since). The worst seed measured, expanded: 2.507° | sign-off run, quad bench |
-| range_low, range_high, band_overlap, cal_range_high | ≤ 3.5 GHz, ≥ 4.5 GHz, ≥ 20 %, ≥ 4.57 GHz | **met at every corner, temperature and R end:** band 0 at VC_LO 2.109–3.344 GHz, band 63 at VC_HI 4.978–7.234 GHz (ss 125 °C rscale 1.2 the slowest), band 63 at V_M ≥ 4.938 GHz, overlap ≥ 57.3 % | sign-off run, osc bench (8 combinations printed); tt −40 °C from that run's point logs; ff −40 °C from `signoff sim signoff/jarlo.toml osc --corner ff --at temp=-40` on commit 1b06687 (ended after band 0 and the top bands; overlap over the pairs it ran) |
-| cal_range_low | ≤ 3.45 GHz | **not met at tt −40 °C rscale 0.8: 3.454 GHz** (band 0 at V_M); 2.141–3.316 GHz elsewhere | as above |
-| osc_step_check (project, WL-2) | ≤ 0.1 % | **not met at ss −40 °C: 0.117 / 0.168 %** (rscale 0.8 / 1.2); 0.039–0.067 % at the other combinations printed | sign-off run, osc bench |
-| osc_nonstart (project) | 0 | 0 at the 8 combinations printed; at tt and ff −40 °C every band point ran | sign-off run and the runs above |
-| pushing_ratio (project, WL-5) | ≤ 10 | **not met at ss: 21.1–27.0** (worst at N = 18); 3.0–6.8 at tt and ff 125 °C | sign-off run, osc bench |
-| drift (stretch) | < 1 % | **not met: 3.58 / 2.95 / 3.55 %** at tt / ss / ff (12.85 % at tt before the third-pass band bias) | sign-off run, drift bench |
-| bandwidth, phase_margin, cold_start, ref_spur | 7–13 MHz, ≥ 55°, ≤ 2 µs, ≤ −35 dBc | **met where measured:** bandwidth 7.42–11.06 MHz at tt and ff, 10.59 MHz worst-point at ss 125 °C rscale 1.2; phase margin 69.99–72.1°; cold start 1.36–1.64 µs; spur ≤ −81.7 dBc. ff −40 °C rscale 1.2 read 2.41 MHz in the sign-off run on a grid-pulled ring gain at N = 16, 9.08 MHz after the fix. In the sign-off run its ss runs gave no figures (see "Sign-off run"); **no figure at ss −40 °C rscale 0.8**, where the bench stops on the divider's edge-noise deck (ngspice fails its operating point; `--corner ss --at temp=-40 --at rscale=0.8` on c6ccb74), so these rows stay on `signoff/pending` | sign-off run (tt, ff); `signoff sim signoff/jarlo.toml model --corner ff --at temp=-40 --at rscale=1.2` on 84ad245; `--corner ss --at temp=125 --at rscale=1.2` on c6ccb74 |
-| jitter (ss, an estimate) | ≤ 5 ps | **not met: 6.26 ps** at ss 125 °C rscale 1.2, N = 14 (ring 5.70, band DAC 2.03, PTAT 1.11, pump 1.07, divider 0.29, detector 0.25 ps; 22.9 ps from the DAC before its third-pass bias) | see the row |
+| lock_tt: whole transistor loop at tt | ≤ 20 ps | **met: 1.90 ps** (N = 16, band 21, trim 55 of 8–127; control voltage 45.2 mV below V_M in lock) | sign-off run, loop bench at tt |
+| lock: every corner | ≤ 20 ps | **met: 1.90 / 0.93 / 4.89 ps** at tt / ss / ff (ss: band 34, trim 76; ff: band 10, trim 42; within 20 ps for good 308 / 320 / 212 ns after release) | sign-off run, loop bench |
+| model_match | ≤ 20 % | **not met: 51.0 % at tt, 66.6 % at ss, 30.4 % at ff.** The loop is still settling from V_M (where the tap precharged the filter) towards its lock point, 45 / 38 / 49 mV below it, through the 100 cycles after the step, and that drift is read as step response: y(99) is 1.52 / 1.69 / 1.31 against the model's 1.01–1.02 (`notes/failures.md`, `signoff/pending`) | sign-off run, loop bench |
+| power at tt | ≤ 12 mW | **met: 0.627 mW** (lock part of the core over the last 200 ns, plus the idle calibration counter's 1.8 µW from its own run in the same bench) | sign-off run, loop bench at tt |
+| quadrature at ss | ≤ 4° | **met: 2.51°** (seed jarlo-quad-18 in the expanded form, every finger its own 15 mV draw; worst collapsed 2.56°; 32 seeds). Read with the bench's own measurement (`bench/measure.py quad`) from the run's seed files while the bench was still expanding further seeds to settle its ranking, which cannot raise the figure: the seeds left hold 2.04° or less collapsed. In the run of ed1442e the bench stopped at seed 13 (the ring latched from that run's kick) | sign-off run, quad bench |
+| range_low, range_high, band_overlap, cal_range_high | ≤ 3.5 GHz, ≥ 4.5 GHz, ≥ 20 %, ≥ 4.57 GHz | **met at every corner, temperature and R end:** band 0 at VC_LO 2.10–3.34 GHz, band 63 at VC_HI 4.98–7.23 GHz (ss 125 °C rscale 1.2 the slowest), band 63 at V_M ≥ 4.94 GHz, overlap ≥ 57.2 % | sign-off run, osc bench (12 combinations) |
+| cal_range_low | ≤ 3.45 GHz | **not met at tt −40 °C rscale 0.8: 3.4512 GHz** (band 0 at V_M); 2.137–3.314 GHz elsewhere | sign-off run, osc bench |
+| osc_step_check (project, WL-2) | ≤ 0.1 % | **not met at −40 °C:** tt 0.113 / 0.126 %, ss 0.055 / 0.169 %, ff 0.143 / 0.136 % (rscale 0.8 / 1.2); 0.038–0.065 % at 125 °C | sign-off run, osc bench |
+| osc_nonstart (project) | 0 | **met: 0** at all 12 combinations | sign-off run, osc bench |
+| pushing_ratio (project, WL-5) | ≤ 10 | **not met at ss: 21.2–27.5** (worst at ss −40 °C rscale 0.8); 6.4–7.6 at tt, 2.9–4.2 at ff | sign-off run, osc bench |
+| drift (stretch) | < 1 % | **not met: 3.59 / 2.95 / 3.54 %** at tt / ss / ff (12.85 % at tt before the third-pass band bias) | sign-off run, drift bench |
+| bandwidth, phase_margin, cold_start, ref_spur | 7–13 MHz, ≥ 55°, ≤ 2 µs, ≤ −35 dBc | **met where measured:** the worst point of each combination gives bandwidth 8.97–11.02 MHz, phase margin 69.9–72.0°, cold start 1.39–1.64 µs and a spur of −81.8 dBc or less (ss 125 °C); **no figure at ss −40 °C** (rscale 0.8 and 1.2), where the model bench stops on the prescaler's edge-noise deck, whose operating point ngspice does not find (`signoff/pending`) | sign-off run, model bench |
+| jitter (ss, an estimate) | ≤ 5 ps | **not met: 5.49 / 5.94 ps** at ss 125 °C rscale 0.8 / 1.2 (an estimate; the ring's own noise the largest part: 5.70 of 6.26 ps in `signoff sim` at ss 125 °C rscale 1.2 on c6ccb74); no figure at ss −40 °C (the model bench's edge deck, as above) | sign-off run, model bench at ss |
 | logic_bench | 0 failures | **met: 0** | sign-off run, logic bench |
-| cal_codes (project: the logic meets the transistors) | 0 | **not met: 1** (the logic through d_cosim picked band 21, trim 55; the Tcl calibration band 20, trim 55: with the counter on its taps the ring counts 0.65–0.89 % slower than the Tcl calibration's ring-only runs) | sign-off run, cal bench at tt |
+| cal_codes (project: the logic meets the transistors) | 0 | **not met: 1.** The logic through d_cosim picked band 21, trim 56; the Tcl calibration band 21, trim 55: the bands agree since the cal and loop decks took the ring decks' shunt; the trim moves by one code with the gain counts' quarter-cycle quantization (`notes/failures.md`) | sign-off run, cal bench at tt |
 | calcnt_quadrant (project) | 0 windows off | **met:** 0 at tt, ss and ff | sign-off run, calcnt bench |
-| pfd_pulse_min/max, pfd_full_swing, pfd_paths, pfd_late (project, WL-7) | 40–60 ps, ≥ 0.95, ≤ 2 ps, 0 | **met** at tt, ss, ff, −40 and 125 °C: pulses 42.97–57.79 ps, `late` right everywhere | sign-off run, pfdblk bench |
-| cp_bit_weight, cp_code_current, cp_updn_match, cp_compliance (project) | 0.5 LSB, 2 %, 5 %, 5 % | **met** at tt, ss, ff, −40 and 125 °C: bit weight within 0.309 LSB, code current within 0.77 %, up/dn within 1.13 %, compliance 0.99–2.24 % (dn DAC under one regulated cascode) | sign-off run, cpblk bench |
-| flow_setup, flow_hold, flow_drc | ≥ 0 ns, ≥ 0 ns, 0 | **met: 1.191 ns** setup at the slow library corner, **0.0235 ns** hold at the fast one, **0** router DRC violations (stock OpenROAD flow, ASAP7, 4 ns reference; no LVS: the flow's `make lvs` fails as installed) | `signoff sim signoff/jarlo.toml flow --corner tt` (2026-12-21, 7 minutes on one thread); not in the sign-off run (merged after it) |
+| pfd_pulse_min/max, pfd_full_swing, pfd_paths, pfd_late (project, WL-7) | 40–60 ps, ≥ 0.95, ≤ 2 ps, 0 | **met** at tt, ss, ff, −40 and 125 °C: pulses 42.97–57.79 ps, paths within 0.52 ps, `late` right everywhere | sign-off runs of ed1442e and 0eaab56, pfdblk bench |
+| cp_bit_weight, cp_code_current, cp_updn_match, cp_compliance (project) | 0.5 LSB, 2 %, 5 %, 5 % | **met** at tt, ss, ff, −40 and 125 °C: bit weight within 0.309 LSB, code current within 0.77 %, up/dn within 1.13 %, compliance 0.99–2.24 % (dn DAC under one regulated cascode) | sign-off runs, cpblk bench |
+| flow_setup, flow_hold, flow_drc | ≥ 0 ns, ≥ 0 ns, 0 | **met: 1.191 ns** setup at the slow library corner, **0.0235 ns** hold at the fast one, **0** router DRC violations (stock OpenROAD flow, ASAP7, 4 ns reference; no LVS: the flow's `make lvs` fails as installed) | sign-off runs, flow bench |
 
 Block figures (first cuts; more per corner in `notes/failures.md` and the benches' reports):
 
@@ -67,7 +66,9 @@ The behavioural loop (`bench/behavioural/behav.tcl`, record in `notes/behavioura
 with 0.25–0.51 ps of edge offset, and sized the loop from the 2π-correct equation (I_cp·R2 = 2π·N·f_c/Kvco).
 The block-by-block swap to transistors, ending in the whole loop, is recorded in `notes/swap.md`. The lock
 transient at tt (control voltage and divider edge offset, with the 20 ps reference step at 500 ns) is
-`doc/lock_tt.png`, from the sign-off run's loop bench at tt.
+`doc/lock_tt.png`, from the loop bench at tt in the sign-off run of 0eaab56 (drawn by `bench/loop/loop_post.py`): the
+divider's offset falls to −110 ps after release, as the control voltage leaves V_M for its lock point 45 mV
+below, and is still rising by a few ps when the step comes at 500 ns (row model_match).
 
 ## Commands
 
@@ -104,7 +105,11 @@ The last full runs, `.ci/run` on a clean clone with an empty HOME and CI=true on
   33 items passed, the four planted faults caught; `SIGNOFF FAIL` (its quad bench failed, see below). It would
   not have fitted CI's 7,200 s.
 - **commit 0eaab56** (started 13:01 UTC, twelve bench runs at once, the bulk ngspice runs at nice 10):
-  @CI2@
+  its spec check ran the osc runs at once (the −40 °C ones 48–64 minutes, beside the model runs) and started
+  the whole-loop runs 59–64 minutes in; they took 41–43 minutes each. The quad bench, at nice 10 behind them,
+  was still expanding seeds at 15:01 UTC, so the run took about two and a quarter hours in all: longer, not
+  shorter. Its figures are those of the table; its verdict could not be OPEN, since commit 0eaab56's pending
+  list predates it.
 The figures of the table above are from the second unless a row says otherwise.
 
 What changed between them and after:

@@ -96,6 +96,8 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   quarter, within the counter's ±1 quarter, design review DR-8), so its dC was 22.50 cycles against the Tcl
   calibration's 22.14 and its trim 54 against 55 (trim = round(1224 / dC)). Not fixed yet: at this window
   length the counts' quantization alone can move the trim by one code; the Tcl calibration does not model it.
+  In the run of commit 0eaab56 (ring kick changed) the logic picked 56 against the same 55: the sign of the
+  difference follows where the windows' edges fall on the ring's edges.
 - **model_match stays far off after the shunt fix** (sign-off run of ed1442e: 41.7 % at tt, 34.3 % at ff, no
   figure at ss, where the 25 cycles before the step held within 21.6 ps, not 20; ad9a9ae: 32.5 % at ss,
   26.7 % at ff). Cause, read from the tt run's y(k): it rises past 1 and keeps rising, 1.19 at k = 11, 1.37 at
