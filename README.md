@@ -33,7 +33,7 @@ Every figure names the run that made it; unmet rows say so, and they and every r
 | lock: every corner | ≤ 20 ps | **met: 1.90 / 0.93 / 4.89 ps** at tt / ss / ff (ss: band 34, trim 76; ff: band 10, trim 42; within 20 ps for good 308 / 320 / 212 ns after release) | sign-off run, loop bench |
 | model_match | ≤ 20 % | **not met: 51.0 % at tt, 66.6 % at ss, 30.4 % at ff.** The loop is still settling from V_M (where the tap precharged the filter) towards its lock point, 45 / 38 / 49 mV below it, through the 100 cycles after the step, and that drift is read as step response: y(99) is 1.52 / 1.69 / 1.31 against the model's 1.01–1.02 (`notes/failures.md`, `signoff/pending`) | sign-off run, loop bench |
 | power at tt | ≤ 12 mW | **met: 0.627 mW** (lock part of the core over the last 200 ns, plus the idle calibration counter's 1.8 µW from its own run in the same bench) | sign-off run, loop bench at tt |
-| quadrature at ss | ≤ 4° | **met: 2.51°** (seed jarlo-quad-18 in the expanded form, every finger its own 15 mV draw; worst collapsed 2.56°; 32 seeds). Read with the bench's own measurement (`bench/measure.py quad`) from the run's seed files while the bench was still expanding further seeds to settle its ranking, which cannot raise the figure: the seeds left hold 2.04° or less collapsed. In the run of ed1442e the bench stopped at seed 13 (the ring latched from that run's kick) | sign-off run, quad bench |
+| quadrature at ss | ≤ 4° | **met: 2.51°** (seed jarlo-quad-18 in the expanded form, every finger its own 15 mV draw; worst collapsed 2.56°; 32 seeds). The bench expanded 8 seeds to settle its ranking (largest difference between the two forms 0.187°); systematic error with no mismatch 0.019°. In the run of ed1442e the bench stopped at seed 13 (the ring latched from that run's kick) | sign-off run, quad bench |
 | range_low, range_high, band_overlap, cal_range_high | ≤ 3.5 GHz, ≥ 4.5 GHz, ≥ 20 %, ≥ 4.57 GHz | **met at every corner, temperature and R end:** band 0 at VC_LO 2.10–3.34 GHz, band 63 at VC_HI 4.98–7.23 GHz (ss 125 °C rscale 1.2 the slowest), band 63 at V_M ≥ 4.94 GHz, overlap ≥ 57.2 % | sign-off run, osc bench (12 combinations) |
 | cal_range_low | ≤ 3.45 GHz | **not met at tt −40 °C rscale 0.8: 3.4512 GHz** (band 0 at V_M); 2.137–3.314 GHz elsewhere | sign-off run, osc bench |
 | osc_step_check (project, WL-2) | ≤ 0.1 % | **not met at −40 °C:** tt 0.113 / 0.126 %, ss 0.055 / 0.169 %, ff 0.143 / 0.136 % (rscale 0.8 / 1.2); 0.038–0.065 % at 125 °C | sign-off run, osc bench |
@@ -107,9 +107,10 @@ The last full runs, `.ci/run` on a clean clone with an empty HOME and CI=true on
 - **commit 0eaab56** (started 13:01 UTC, twelve bench runs at once, the bulk ngspice runs at nice 10):
   its spec check ran the osc runs at once (the −40 °C ones 48–64 minutes, beside the model runs) and started
   the whole-loop runs 59–64 minutes in; they took 41–43 minutes each. The quad bench, at nice 10 behind them,
-  was still expanding seeds at 15:01 UTC, so the run took about two and a quarter hours in all: longer, not
-  shorter. Its figures are those of the table; its verdict could not be OPEN, since commit 0eaab56's pending
-  list predates it.
+  ran last (75 minutes), so the run took 8,161 s in all (spec check 7,815 s, 23 of 33 items passed; the four
+  planted faults caught in 266 s): longer, not shorter. Its last line was `SIGNOFF OPEN`: everything that failed
+  was on the pending list. Its figures are those of the table (quadrature 2.508°, seed jarlo-quad-18, as the
+  bench printed at its end; systematic error 0.019°).
 The figures of the table above are from the second unless a row says otherwise.
 
 What changed between them and after:
