@@ -96,10 +96,7 @@ proc check_decks {decks} {
     global ncount
     foreach d $decks {
         incr ncount
-        # the run's CPU seconds (user + system) from /usr/bin/time: a missing or garbled record fails
-        if {[catch {set f [open $d.cpu]; set ct [read $f]; close $f}]} { fail "no CPU time record for $d" }
-        if {![regexp {(?:^|\n)([0-9.]+) ([0-9.]+)\s*$} $ct -> cu cs]} { fail "$d.cpu: no user and system seconds in '$ct'" }
-        set ::cpu_s [expr {$::cpu_s + $cu + $cs}]
+        check_cpu_only $d
         set f [open $d.log]; set text [read $f]; close $f
         foreach bad {{Error} {error:} {Timestep too small} {simulation(s) aborted} {doAnalyses: } {Fatal}} {
             if {[string first $bad $text] >= 0} { fail "ngspice failed on $d: '$bad' in $d.log" }
@@ -149,6 +146,7 @@ proc run_noise_decks {decks} {
     if {[llength $again]} { exec_decks $again }
     check_decks $decks
 }
+# the run's CPU seconds (user + system) from /usr/bin/time, added to the total: a missing or garbled record fails
 proc check_cpu_only {d} {
     if {[catch {set f [open $d.cpu]; set ct [read $f]; close $f}]} { fail "no CPU time record for $d" }
     if {![regexp {(?:^|\n)([0-9.]+) ([0-9.]+)\s*$} $ct -> cu cs]} { fail "$d.cpu: no user and system seconds in '$ct'" }
