@@ -23,7 +23,9 @@
 #     normalised to the step), the largest offset over the 25 cycles before the step, and diagnostics,
 #     printed as `name = value`.
 #  6. the model's response y_m(k) at this corner (python3 -m model.step, from the oscillator gain and the pump
-#     current measured at the lock point) and step_error_pct = 100 max|y - y_m| (loop.step_error_pct).
+#     current measured at the lock point, run from this run's start: the filter at the control voltage of
+#     release, the divider's first edge where this run had it, the step at the same edge, measured as y(k) is)
+#     and step_error_pct = 100 max|y - y_m| (loop.step_error_pct).
 # Environment: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_CORNER, SIGNOFF_RSCALE,
 # SIGNOFF_CSCALE (set by the tool);
 # JARLO_N (divide ratio, default 16), JARLO_TSIM_NS (run after release, default 1000: the specification's "at least 1 us"),
@@ -250,12 +252,22 @@ if {$step_ns > 0} {
 # The model (python3 -m model.step) takes the oscillator gain and the pump current at the lock point: the
 # ring alone at the loop's mean control voltage over its last 200 ns +- 20 mV (the calibration's ring runs,
 # same step cap), and the pump at the trim with vcp held there; the filter from this corner's netlist, its
-# R and C scaled as the header scales them. step_error_pct = 100 max|y(k) - y_m(k)/20 ps| over k = 0..99,
+# R and C scaled as the header scales them. It runs the sampled loop from this run's start (loop_post.py's
+# vctrl_release_v, start_offset_ps and pre_step_cycles; the ring's offset there is Kvco times the distance
+# from vctrl_lock_v) and measures y_m(k) on its edges with the bench's own step measurement: the loop is
+# still settling towards its lock point through the step window, and the model settles with it
+# (notes/failures.md, model_match). step_error_pct = 100 max|y(k) - y_m(k)/20 ps| over k = 0..99,
 # printed only when the 25 cycles before the step held within 20 ps (pre_step_locked = 1): otherwise the
-# step meets a loop that is still settling, and the figure is printed as step_error_pct_unsettled.
+# figure is printed as step_error_pct_unsettled. step_error_rest_pct compares y(k) with the response of a
+# loop at rest to the step (a diagnostic: the distance the start state makes).
 if {$step_ns > 0} {
     if {![regexp -line {^vctrl_lock_v = ([-+0-9.eE]+)$} $post -> vlock]} { puts stderr "loop: no vctrl_lock_v"; exit 1 }
     if {![regexp -line {^pre_step_locked = ([01])$} $post -> pre_locked]} { puts stderr "loop: no pre_step_locked"; exit 1 }
+    foreach {name var} {vctrl_release_v v_start start_offset_ps off0_ps pre_step_cycles pre_cycles} {
+        if {![regexp -line "^$name = (\\S+)\$" $post -> $var] || ![string is double -strict [set $var]]} {
+            puts stderr "loop: no $name from loop_post.py"; exit 1
+        }
+    }
     set dv 0.02
     if {[catch {
         # the two ring runs at once
@@ -272,22 +284,28 @@ if {$step_ns > 0} {
     }
     set rs $env(SIGNOFF_RSCALE)
     set cs $env(SIGNOFF_CSCALE)
-    if {[catch {exec $python -m model.step --kvco $kvco_lock --icp $icp --n $N --rscale $rs --cscale $cs \
-            --step-ps [expr {$dstep*1e12}] --netlist $nl} yms]} {
-        puts stderr "loop: model.step failed: $yms"; exit 1
+    set margs [list --kvco $kvco_lock --icp $icp --n $N --rscale $rs --cscale $cs --step-ps [expr {$dstep*1e12}] --netlist $nl]
+    set start [list --v-start $v_start --v-lock $vlock --offset0-ps $off0_ps --pre $pre_cycles]
+    foreach {what extra} [list start $start rest {}] {
+        if {[catch {exec $python -m model.step {*}$margs {*}$extra} yms]} {
+            puts stderr "loop: model.step ($what) failed: $yms"; exit 1
+        }
+        set ym_$what [split [string trim $yms] \n]
+        if {[llength [set ym_$what]] != 100} { puts stderr "loop: model.step ($what) printed [llength [set ym_$what]] values, not 100"; exit 1 }
+        set err_$what 0.0
+        foreach y $ys_sim m [set ym_$what] {
+            if {![string is double -strict $m]} { puts stderr "loop: model.step ($what) printed '$m'"; exit 1 }
+            set err_$what [expr {max([set err_$what], abs($y - $m/($dstep*1e12)))}]
+        }
     }
-    set ym [split [string trim $yms] \n]
-    if {[llength $ym] != 100} { puts stderr "loop: model.step printed [llength $ym] values, not 100"; exit 1 }
-    set err 0.0
-    foreach y $ys_sim m $ym {
-        if {![string is double -strict $m]} { puts stderr "loop: model.step printed '$m'"; exit 1 }
-        set err [expr {max($err, abs($y - $m/($dstep*1e12)))}]
-    }
+    set ym $ym_start
+    set err $err_start
     puts "kvco_lock_ghz_per_v = [format %.4f [expr {$kvco_lock/1e9}]]"
     puts "icp_up_ua = [format %.3f [expr {$i_up*1e6}]]"
     puts "icp_dn_ua = [format %.3f [expr {$i_dn*1e6}]]"
     set k 0
     foreach m $ym { puts [format "step_ym%02d = %.5f" $k [expr {$m/($dstep*1e12)}]]; incr k }
+    puts "step_error_rest_pct = [format %.3f [expr {100*$err_rest}]]"
     if {$pre_locked} {
         puts "step_error_pct = [format %.3f [expr {100*$err}]]"
     } else {

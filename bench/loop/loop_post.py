@@ -7,6 +7,10 @@ Reads the run's wrdata file (columns: ref, fdiv, vctrl, ivdd) and prints, as `na
                      |t_div - t_ref| stays within 20 ps; printed when the loop is locked there
   pre_step_max_ps    (with --step-at) largest |t_div - t_ref| over the 25 reference cycles before the step
   pre_step_locked    1 when that is within 20 ps: the step response is judged only then
+  (with --step-at, the run's start as the model's y_m(k) takes it, row model_match:)
+  vctrl_release_v    mean control voltage over the 2 ns before release (the tap's precharge)
+  start_offset_ps    t_div - t_ref at the first reference edge after release (the divider's start phase)
+  pre_step_cycles    reference edges from the first after release to the step
   offset_mean_ps     mean t_div - t_ref over the last 50 reference cycles (the static phase offset)
   vctrl_lock_v       mean control voltage over the last 200 ns
   vctrl_from_vm_mv   its distance from V_M = VDD/2
@@ -61,8 +65,18 @@ def main(argv=None):
         worst = float(np.max(np.abs(before))) if not np.isnan(before).any() else float('nan')
         print(f"pre_step_max_ps = {worst * 1e12:.2f}")
         print(f"pre_step_locked = {int(worst <= WITHIN)}")
+        w0 = (t >= a.release - 2e-9) & (t <= a.release)
+        if np.count_nonzero(w0) < 2:
+            raise measure.MeasureError(f"no samples in the 2 ns before release at {a.release:.4g} s")
+        v0 = float(np.trapezoid(d['vctrl'][w0], t[w0]) / (t[w0][-1] - t[w0][0]))
+        if np.isnan(off[0]):
+            raise measure.MeasureError(f"no divider edge within half a reference period of the first "
+                                       f"reference edge after release ({er[0] * 1e9:.4f} ns)")
+        print(f"vctrl_release_v = {v0:.5f}")
+        print(f"start_offset_ps = {off[0] * 1e12:.3f}")
+        print(f"pre_step_cycles = {np.count_nonzero(er < a.step_at)}")
     print(f"offset_mean_ps = {np.nanmean(off[-50:]) * 1e12:.2f}")
-    print(f"vctrl_lock_v = {vc:.4f}")
+    print(f"vctrl_lock_v = {vc:.5f}")
     print(f"vctrl_from_vm_mv = {(vc - lvl) * 1e3:.1f}")
 
     if a.png:
