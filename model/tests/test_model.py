@@ -394,3 +394,83 @@ def test_divider_timing_noise_shaped_as_the_reference():
     k = np.argmin(abs(f - 1e6))
     want = 2 * (2 * np.pi * 250e6) ** 2 * (0.2e-12) ** 2 / 250e6 * 16 ** 2 * abs(lp.h(f[k])) ** 2 / 2
     assert l1[k] == pytest.approx(want)
+
+
+# ---- the step response from the transistor run's start (row model_match) -----------------------------------
+
+def _lp(icp=135e-6, kvco=0.57e9):
+    return Loop(icp=icp, kvco=kvco, n=16, flt=NOM)
+
+
+def test_from_start_at_rest_equals_rest_response():
+    # V_start = V_lock and the divider's first edge on the reference's: the loop is at rest before the
+    # step, the measurement's d0 is 0, and y_m(k) is the rest response
+    lp = _lp()
+    y = step.y_from_start(lp, 0.0, 0.0, 108, 100, 20e-12)
+    assert np.max(np.abs(y - lp.step(100))) < 1e-9
+    # the CLI, both ways, in ps
+    assert step.main(['--kvco', '0.57e9', '--icp', '135e-6', '--n', '16', '--v-start', '0.3',
+                      '--v-lock', '0.3', '--offset0-ps', '0', '--pre', '108']) == 0
+
+
+def test_from_start_open_loop_drift_by_hand():
+    # a pump of 1 pA leaves the loop open over the window: the divider does not follow the step, and the
+    # ring, dv above its lock voltage, runs Kvco*dv fast, so the divider edge comes D = Kvco*dv*T^2/N
+    # earlier each cycle: t_div(j) - t_nom(j) = off0 - j*D. The measurement's d0 is the mean of that over the
+    # 20 cycles before the step, off0 - D*(pre - 10.5), so y(k) = (t_div - t_nom - d0)(pre + k)/step
+    # = -D*(k + 10.5)/step.
+    lp = _lp(icp=1e-12)
+    dv, t, s = 1e-3, 4e-9, 20e-12
+    d = lp.kvco * dv * t ** 2 / lp.n
+    y = step.y_from_start(lp, dv, 30e-12, 40, 100, s)
+    k = np.arange(100)
+    assert np.max(np.abs(y - (-d * (k + 10.5) / s))) < 1e-6
+    # the start phase alone moves nothing: d0 takes it out
+    y0 = step.y_from_start(lp, 0.0, 30e-12, 40, 100, s)
+    assert np.max(np.abs(y0)) < 1e-6
+
+
+def test_from_start_both_orders_of_start_and_lock():
+    # a start above the lock point (ring fast at release: the divider edge drifts late through the window,
+    # as in the transistor runs) and the same distance below it mirror each other about the rest response;
+    # a swapped V_start/V_lock reading would give the other one
+    lp = _lp()
+    rest = lp.step(100)
+    up = step.y_from_start(lp, 45e-3, 0.0, 108)
+    dn = step.y_from_start(lp, -45e-3, 0.0, 108)
+    assert np.max(np.abs((up - rest) + (dn - rest))) < 1e-9
+    assert up[99] > rest[99] + 0.1 and dn[99] < rest[99] - 0.1
+
+
+def test_from_start_cli_orders(capsys):
+    base = ['--kvco', '0.57e9', '--icp', '135e-6', '--n', '16', '--offset0-ps', '3', '--pre', '108']
+    assert step.main(base + ['--v-start', '0.35', '--v-lock', '0.305']) == 0
+    hi = np.array(capsys.readouterr().out.split(), float)
+    assert step.main(base + ['--v-start', '0.305', '--v-lock', '0.35']) == 0
+    lo = np.array(capsys.readouterr().out.split(), float)
+    assert len(hi) == len(lo) == 100 and hi[99] > 20 > lo[99]
+
+
+@pytest.mark.parametrize('extra', [
+    ['--v-start', '0.35'],                                                         # start options alone
+    ['--v-start', '350', '--v-lock', '305', '--offset0-ps', '3', '--pre', '108'],  # mV for V
+    ['--v-start', '0.35', '--v-lock', '0.305', '--offset0-ps', '3', '--pre', '10'],  # under the 20 cycles
+    ['--v-start', '0.35', '--v-lock', '0.305', '--offset0-ps', '2500', '--pre', '108'],  # past half a period
+    ['--v-start', '0.35', '--v-lock', '0.305', '--offset0-ps', 'nan', '--pre', '108'],
+    ['--v-start', 'x', '--v-lock', '0.305', '--offset0-ps', '3', '--pre', '108'],
+])
+def test_from_start_cli_garbled_fails(extra):
+    with pytest.raises(SystemExit) as ex:
+        rc = step.main(['--kvco', '0.57e9', '--icp', '135e-6', '--n', '16'] + extra)
+        raise SystemExit(rc)
+    assert ex.value.code == 2
+
+
+def test_from_start_slipping_model_fails():
+    # 0.1 uA of pump cannot hold a ring 0.5 GHz fast: the divider slips cycles, its edges no longer pair
+    # with the reference's, and the measurement fails rather than printing a response
+    with pytest.raises(SystemExit) as ex:
+        rc = step.main(['--kvco', '0.57e9', '--icp', '1e-7', '--n', '16', '--v-start', '0.95', '--v-lock',
+                        '0.05', '--offset0-ps', '0', '--pre', '108'])
+        raise SystemExit(rc)
+    assert ex.value.code == 2
