@@ -66,6 +66,48 @@ proc jarlo::phase_loads {nets} {
     return [join $out \n]
 }
 
+# The .control lines that run a ring's transient to `tstop` (s) at step cap `cap` (s) and end it early: ngspice
+# stops at `tchk` (s, `stop when`), takes the period from rising crossings e1..e2 of `node` at `vh`, and runs
+# on only to 1.5 of those periods after crossing `b` (`stop when` again, `resume`), so that a run's length
+# no longer rests on an estimate of its frequency. When crossing e2 has not come by tchk (a ring far slower
+# than its estimate, or one that starts late) the run goes on to tstop; its measure of e2 then prints
+# "Error: measure  chk_e2 ...", which the benches read as the early stop's own message, not a failure
+# (jarlo::log_errors). The vector osc_stop holds where the run ends. With tchk "" or not below tstop the
+# transient simply runs to tstop.
+proc jarlo::ring_tran {tstop cap node vh e1 e2 b {tchk ""}} {
+    if {$tchk ne "" && ![string is double -strict $tchk]} { error "jarlo::ring_tran: check time '$tchk' is not a number" }
+    set ts [format %.6g $tstop]
+    set tran [format "tran 1p %.6gn 0 %.6gp" [expr {$tstop*1e9}] [expr {$cap*1e12}]]
+    if {$tchk eq "" || $tchk >= $tstop} { return [join [list $tran "let osc_stop = $ts"] \n] }
+    set l {}
+    lappend l [format "stop when time > %.6g" $tchk]
+    lappend l $tran
+    lappend l "let osc_stop = $ts"
+    lappend l "let chk_e1 = 0"
+    lappend l "let chk_e2 = 0"
+    lappend l "meas tran chk_e1 when v($node)=$vh rise=$e1"
+    lappend l "meas tran chk_e2 when v($node)=$vh rise=$e2"
+    lappend l "if chk_e2 > chk_e1"
+    lappend l "  let osc_stop = chk_e2 + [expr {$b - $e2 + 1.5}] * (chk_e2 - chk_e1) / [expr {$e2 - $e1}]"
+    lappend l "end"
+    lappend l "delete all"
+    lappend l "if osc_stop < $ts"
+    lappend l "  stop when time > \$&osc_stop"
+    lappend l "end"
+    lappend l "resume"
+    return [join $l \n]
+}
+# An ngspice log's text with the early stop's own messages (jarlo::ring_tran) taken out, for the benches'
+# search for error words: its measure of crossing e2 when that has not come by the check, and the
+# "doAnalyses: ..." line that ngspice prints between a `stop when` that is met and "simulation interrupted"
+# (usually "pause requested"; after a time point that it had to retry earlier in the run, the retry's
+# "Too many iterations without convergence", though the run goes on: tt -40 C rscale 0.8, band 63 at VC_HI).
+# The same line anywhere else stays, as does every other error.
+proc jarlo::log_errors {text} {
+    set text [regsub -all -line {^Error: measure\s+chk_e[12]\s.*$} $text {}]
+    return [regsub -all {(condition met: stop[^\n]*\n)doAnalyses: [^\n]*\n((?:[ \t]*\n)*(?:tran )?simulation interrupted)} $text {\1\2}]
+}
+
 # Initial conditions that start the ring from one side (a differential ring at rest is metastable). Used
 # without uic: the operating point is solved with these nodes held, so every bias starts settled. The nodes are
 # held 0.42 VDD apart about mid-supply (0.29 and 0.71 VDD) with the polarity of a kick to the rails (n0 and n270
@@ -112,8 +154,9 @@ proc jarlo::ngspice_wait {dir deck} {
     }
     if {[catch {open $base.log} f]} { error "ngspice left no log for $deck" }
     set text [read $f]; close $f
+    set errs [jarlo::log_errors $text]
     foreach bad {{Error} {error:} {Timestep too small} {simulation(s) aborted} {doAnalyses: } {Fatal}} {
-        if {[string first $bad $text] >= 0} { error "ngspice failed on $deck: '$bad' in $base.log" }
+        if {[string first $bad $errs] >= 0} { error "ngspice failed on $deck: '$bad' in $base.log" }
     }
     if {$rc ne "0"} { error "ngspice failed on $deck: exit code '$rc'" }
     return $text
@@ -166,9 +209,10 @@ proc jarlo::ring_freq_deck {dir hdr nl root vdd band vc tag} {
     # 1 Gohm -0.81 % (tt, band 20 at V_M): the whole-loop and cal decks use the same 10 Gohm.
     puts $f ".options method=trap rshunt=1e10"
     puts $f ".save v(ck0)"
-    puts $f ".tran 1p 20n 0 $jarlo::RING_CAP"
     puts $f ".control"
-    puts $f "run"
+    # at most 20 ns (41 edges down to 2.05 GHz); the run ends 1.5 periods after edge 41 (jarlo::ring_tran,
+    # checked at 7 ns: edge 10 has come by then above 1.5 GHz)
+    puts $f [jarlo::ring_tran 20e-9 [expr {[string map {p e-12} $jarlo::RING_CAP]}] ck0 [expr {0.5*$vdd}] 5 10 41 7e-9]
     puts $f "set numdgt=15"
     puts $f "wrdata $dat v(ck0)"
     puts $f ".endc"

@@ -30,7 +30,8 @@
 # Ring runs: trap with trtol 0.1 under a 2.5 ps step cap not tied to the period (>= 80 steps a period up to 5 GHz, WL-2), each
 # phase loaded by one INVx4_ASAP7_75t_R, frequency from ngspice `meas` over rising edges 21 to 41 of the
 # buffered 0-degree phase (20 periods after 20 of settling, as the specification defines a frequency), edges
-# interpolated; each run only as long as its 41 edges need (proc ring_tstop).
+# interpolated; each run ends 1.5 periods after its 41st edge (jarlo::ring_tran: ngspice stops at 0.35 of the
+# length proc ring_tstop allows, takes the period from edges 5-10 and runs on only that far).
 # Environment: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_CORNER, SIGNOFF_TEMP,
 # SIGNOFF_RSCALE, SIGNOFF_CSCALE (set by the tool); JOBS (ngspice runs at once, default 2); PYTHON;
 # JARLO_MODEL_NOISE (1: measure the noise at any corner; 0: never). Exits non-zero when a run fails.
@@ -98,6 +99,8 @@ proc check_decks {decks} {
         incr ncount
         check_cpu_only $d
         set f [open $d.log]; set text [read $f]; close $f
+        # (the ring decks' early stop prints its own messages: jarlo::log_errors takes out only those)
+        set text [jarlo::log_errors $text]
         foreach bad {{Error} {error:} {Timestep too small} {simulation(s) aborted} {doAnalyses: } {Fatal}} {
             if {[string first $bad $text] >= 0} { fail "ngspice failed on $d: '$bad' in $d.log" }
         }
@@ -190,9 +193,10 @@ proc ring_deck {band vc {isink 0} {tstop 20e-9}} {
     # points (ff -40 C rscale 1.2, signoff sim on commit 1b06687; notes/failures.md, whole loop)
     puts $f ".options method=trap rshunt=1e10 trtol=0.1"
     puts $f ".save v(ck0) v(xring.ib)"
-    puts $f ".tran 1p [format %.4g $tstop] 0 2.5p"
     puts $f ".control"
-    puts $f "run"
+    # the run ends 1.5 periods after edge 41 (jarlo::ring_tran's early stop, checked at 0.35 of tstop), or
+    # runs to tstop when edge 10 has not come by the check
+    puts $f [jarlo::ring_tran $tstop 2.5e-12 ck0 [expr {0.5*$vdd}] 5 10 41 [expr {0.35*$tstop}]]
     puts $f "meas tran ta when v(ck0)=[expr {0.5*$vdd}] rise=21"
     puts $f "meas tran tb when v(ck0)=[expr {0.5*$vdd}] rise=41"
     puts $f "meas tran vib avg v(xring.ib) from=ta to=tb"

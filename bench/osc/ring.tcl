@@ -29,6 +29,8 @@ namespace eval ring {
     variable MARGIN 0.975      ;# run the expected periods (+ 2.5) at this fraction of the expected frequency
     variable TRIES 3           ;# runs of a point at most
     variable RSHUNT 1e10       ;# the deck's rshunt (ohm): see bench/osc/osc.sp.in
+    variable ESTOP 1           ;# 1: a run ends 1.5 periods after its last measured crossing (ring::meas_block's
+                               ;# tchk, at ring::tchk_of), not at its full length (a point's -estop)
     variable cfg [dict create]
     variable template ""
     variable running 0
@@ -56,12 +58,13 @@ proc ring::init {hdr nl root dir vdd jobs} {
 # frequency, Hz, sets the run length; "auto": ask ring::estimator at launch), -fcap (the frequency that
 # an auto cap is made for; "" : -fest), -margin, -duty (1: also the duty cycle of all four outputs),
 # -settle and -measure (periods), -trtol (the deck's trtol; "": ngspice's default), -delay (s, added to the
-# run for a ring expected to start late; "auto" with -fest auto: from ring::estimator).
+# run for a ring expected to start late; "auto" with -fest auto: from ring::estimator), -estop (1: the run
+# ends 1.5 periods after its last measured crossing, ring::tchk_of; 0: it runs its whole length).
 proc ring::point {name band vc args} {
     variable CAP; variable MARGIN; variable STEPS; variable SETTLE; variable MEASURE
     set p [dict create name $name band $band vc $vc dvdd 0.0 temp "" cap [expr {$STEPS > 0 ? "auto" : $CAP}] \
                fest 3e9 fcap "" margin $MARGIN duty 0 stretch 1.0 settle $SETTLE measure $MEASURE \
-               trtol $::ring::TRTOL delay 0.0]
+               trtol $::ring::TRTOL delay 0.0 estop $::ring::ESTOP]
     foreach {k v} $args {
         set k [string trimleft $k -]
         if {![dict exists $p $k]} { error "ring::point: unknown option -$k" }
@@ -104,12 +107,20 @@ proc ring::cap_of {p} {
 # duty cycle in percent over its own rising crossings A to B (osc_duty_NODE), and with `pp` the
 # peak-to-peak swing of p0 over the run's second half (osc_pp, to tell a ring that did not start). Every
 # result is a vector named osc_*, which ngspice prints as `osc_NAME = value`.
-proc ring::meas_block {tstop cap vh {supply vdd} {probe 1} {duty_nodes {}} {xs {}} {pp 0}} {
+#
+# With `tchk` (s, below tstop) the run ends 1.5 periods after crossing b (jarlo::ring_tran: ngspice's `stop
+# when` at tchk, the period from crossings e1..e2, `resume`); when crossing e2 has not come by tchk it goes
+# on to tstop. osc_stop is where the run ended (s).
+proc ring::meas_block {tstop cap vh {supply vdd} {probe 1} {duty_nodes {}} {xs {}} {pp 0} {tchk ""}} {
     if {$xs eq {}} { set xs [dict create e1 5 e2 10 a 21 m 31 b 41] }
     set ka [dict get $xs a]; set kb [dict get $xs b]
     set l {}
-    lappend l [format "tran 1p %.6gn 0 %.6gp" [expr {$tstop*1e9}] [expr {$cap*1e12}]]
-    if {$pp} { lappend l [format "meas tran osc_pp pp v(p0) from=%.6gn to=%.6gn" [expr {0.5*$tstop*1e9}] [expr {$tstop*1e9}]] }
+    lappend l [jarlo::ring_tran $tstop $cap p0 $vh [dict get $xs e1] [dict get $xs e2] $kb $tchk]
+    lappend l "print osc_stop"
+    if {$pp} {
+        lappend l "let osc_half = 0.5 * osc_stop"
+        lappend l "meas tran osc_pp pp v(p0) from=\$&osc_half to=\$&osc_stop"
+    }
     foreach k [lsort -integer -unique [dict values $xs]] {
         lappend l "meas tran osc_t$k when v(p0)=$vh rise=$k"
     }
@@ -144,6 +155,16 @@ proc ring::tstop_of {p} {
     return [expr {[dict get $p stretch] * $n / ([dict get $p margin] * [dict get $p fest]) + [dict get $p delay]}]
 }
 
+# Time of the early-stop check of a point (ring::meas_block): past its start delay, 0.35 of the rest of its
+# full run (15 periods at its run-length estimate, whose margin puts the true frequency above it: crossing
+# e2 = 10 has come by then unless the ring runs below 0.7 of its estimate, and then the run goes on whole);
+# "" when the point runs whole (-estop 0).
+proc ring::tchk_of {p} {
+    if {![dict get $p estop]} { return "" }
+    set d [dict get $p delay]
+    return [expr {$d + 0.35 * ([ring::tstop_of $p] - $d)}]
+}
+
 proc ring::write_deck {p} {
     variable cfg; variable template; variable RSHUNT
     set vdd [dict get $cfg vdd]
@@ -158,7 +179,7 @@ proc ring::write_deck {p} {
     set tline [expr {$temp eq "" ? "* temperature: the header's" : ".temp $temp"}]
     set duty [expr {[dict get $p duty] ? {p0 p90 p180 p270} : {}}]
     set ctl [ring::meas_block [ring::tstop_of $p] [dict get $p cap] [format %.6g [expr {0.5*$vdd}]] vdd 1 $duty \
-                 [ring::crossings $p] $::ring::NONSTART]
+                 [ring::crossings $p] $::ring::NONSTART [ring::tchk_of $p]]
     set text [string map [list @NAME@ $name @HEADER@ [dict get $cfg hdr] @NETLIST@ [dict get $cfg nl] \
         @RING@ [file join [dict get $cfg root] spice jarlo_ring.sp] @TEMP@ $tline @KICK@ [jarlo::ring_kick xring $vdd] \
         @BAND@ $band @VC@ [format %.6g [dict get $p vc]] @DVDD@ [format %.6g [dict get $p dvdd]] \
@@ -176,6 +197,7 @@ proc ring::write_deck {p} {
 # `osc_NAME = number` line (the last of each name) and temp_log/tnom_log from ngspice's "Doing analysis
 # at TEMP = ..." line. A number that does not parse is a hard failure.
 proc ring::parse_log {text} {
+    set text [jarlo::log_errors $text]
     foreach bad {{Timestep too small} {simulation(s) aborted} {doAnalyses:} {Fatal} {fatal} {Error on line}
                  {Unknown} {unknown subckt} {Could not find} {Transient op failed}
                  {could not be simulated} {No such file} {can't open}} {
@@ -327,7 +349,9 @@ proc ring::check {p code} {
         dict set p still 1
         dict set p stretch [expr {[dict get $p stretch] * 2.0}]
     } elseif {$st eq "short"} {
-        # rerun longer: at the frequency of the early crossings when they were measured, else 1.8 times longer
+        # rerun longer, whole (no early stop: its period estimate fell short once): at the frequency of the
+        # early crossings when they were measured, else 1.8 times longer
+        dict set p estop 0
         if {[dict exists $vals $e1] && [dict exists $vals $e2] && [dict get $vals $e2] > [dict get $vals $e1]} {
             # and from crossing e1 on: a ring that starts late (its first crossings several periods after
             # the kick, as at -40 C) needs its start delay added to the run

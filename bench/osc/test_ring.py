@@ -4,6 +4,7 @@ bands by hand), both orders of unequal values, and garbled inputs that must fail
 Run: python3 -m pytest -q bench"""
 
 import os
+import re
 import shutil
 import subprocess
 
@@ -515,3 +516,84 @@ puts "[lindex $r 0] [ring::tstop_of [lindex $r 1]]"
     (tmp_path / "x.log").write_text(early)
     st, t = ok(body).split()
     assert st == "retry" and float(t) == pytest.approx(42.5 / (0.93 * 4e9), rel=1e-9)
+
+
+# ---------------------------------------------------------------------------------------------------------
+# The early stop (jarlo::ring_tran through ring::meas_block's tchk): a run ends 1.5 periods after its last
+# measured crossing, or runs whole when the check comes before crossing e2
+
+KNOWN_CLOCK = """
+set f [open {{{path}/k.sp}} w]
+puts $f "* known clock"
+puts $f "Vdd vdd 0 0.7"
+puts $f "Rdd vdd 0 3.5k"
+puts $f "V0 p0 0 pulse(0 0.7 0 20p 20p 80p 250p)"
+puts $f "Itp 0 ntp 1m"
+puts $f "Rtp ntp 0 1k tc1=1e-3"
+puts $f ".options method=trap"
+puts $f ".control"
+puts $f $ctl
+puts $f ".endc"
+puts $f ".end"
+close $f
+cd {{{path}}}
+catch {{exec ngspice -b k.sp > k.log 2>@1}}
+set fh [open k.log]; set text [read $fh]; close $fh
+lassign [ring::parse_log $text] st v
+set p [ring::point k 0 0.35 -cap 1e-12]
+set r [ring::figures $p $v 0.7]
+puts "[dict get $v stop] [lindex $r 0] [dict get [lindex $r 1] f]"
+"""
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+@pytest.mark.parametrize("tchk, stop", [
+    # crossing k at (k - 1) x 250 ps + 10 ps: crossing 10 at 2.26 ns, so the run ends at 2.26 + 32.5 x 0.25 ns
+    (4e-9, 2.26e-9 + 32.5 * 0.25e-9),
+    # a check at 1 ns comes before crossing 10: the run goes on whole (12 ns)
+    (1e-9, 12e-9),
+    # no check: the run is whole
+    ("", 12e-9),
+])
+def test_early_stop_on_a_known_clock(tmp_path, tchk, stop):
+    body = f"set ctl [ring::meas_block 12e-9 1e-12 0.35 vdd 1 {{}} {{}} 0 {{{tchk}}}]\n" + \
+        KNOWN_CLOCK.format(path=tmp_path)
+    s, st, f = ok(body).split()
+    assert st == "ok"
+    assert float(f) == pytest.approx(4e9, rel=1e-6)
+    # ngspice stops at the first time point past the mark (steps of at most 1 ps here)
+    assert float(s) == pytest.approx(stop, abs=1.5e-12)
+    log = (tmp_path / "k.log").read_text()
+    last = max(float(x) for x in re.findall(r"^\s*([0-9.]+e-[0-9]+)\s", log, re.M) or ["0"])
+    assert last >= 0  # the log parses
+    if tchk == 1e-9:
+        # the early stop's own measure failed, and only that message is taken out
+        assert "Error: measure  chk_e2" in log
+        cleaned = ok(f"set fh [open {{{tmp_path}/k.log}}]; set t [read $fh]; close $fh\n"
+                     "puts [string first Error [jarlo::log_errors $t]]")
+        assert cleaned == "-1"
+
+
+def test_log_errors_keeps_other_errors(tmp_path):
+    # the early stop's messages go (the measure of chk_e2, the doAnalyses line between a met stop and
+    # "simulation interrupted", whatever it says); the same words anywhere else stay
+    stop = ("Reference value :  3.6e-09 7 : condition met: stop  when time > 3.8e-09\n"
+            "doAnalyses: Too many iterations without convergence\n\ntran simulation interrupted\n"
+            "2 : condition met: stop  when time > 6.1e-09\ndoAnalyses: pause requested\n\nsimulation interrupted\n")
+    other = ("Error: measure  ta  when(WHEN) : out of interval\nError on line 3\n"
+             "doAnalyses: Too many iterations without convergence\n\nsimulation interrupted\n")
+    for text in (stop + other, other + stop):
+        (tmp_path / "log.txt").write_text("Error: measure  chk_e2  when(WHEN) : out of interval\n" + text)
+        out = ok(f"set fh [open {{{tmp_path / 'log.txt'}}}]; set t [read $fh]; close $fh\nputs [jarlo::log_errors $t]")
+        assert "chk_e2" not in out and "pause requested" not in out
+        assert out.count("doAnalyses: Too many iterations") == 1
+        assert "Error: measure  ta" in out and "Error on line 3" in out
+        assert out.count("simulation interrupted") == 3
+
+
+def test_ring_tran_garbled_and_orders():
+    # a check at or after tstop gives the plain transient, whichever order the two come in
+    assert "stop when" not in ok("puts [jarlo::ring_tran 10e-9 1e-12 p0 0.35 5 10 41 12e-9]")
+    assert "stop when" not in ok("puts [jarlo::ring_tran 10e-9 1e-12 p0 0.35 5 10 41 10e-9]")
+    assert "stop when time > 4e-09" in ok("puts [jarlo::ring_tran 10e-9 1e-12 p0 0.35 5 10 41 4e-9]")
+    fails("jarlo::ring_tran 10e-9 1e-12 p0 0.35 5 10 41 x", "")

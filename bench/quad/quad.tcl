@@ -20,7 +20,8 @@
 #     forms must not let any seed left collapsed reach the figure (its collapsed error + 2 d below it): this
 #     shows the collapsed form equal where it decides nothing, and the figure is the expanded form's.
 # Each deck: trap, at most 1 ps a step (at least 200 steps a period up to 5 GHz, checked), 12 cycles of
-# settling after the ring's kick, then 22 measured cycles. Prints `name = value`; exits non-zero when a
+# settling after the ring's kick, then 22 measured cycles; each run ends 1.5 periods after p0's edge 35 (jarlo::ring_tran's
+# early stop). Prints `name = value`; exits non-zero when a
 # simulation, a measurement or a check fails.
 # Environment: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_CORNER (set by the tool);
 # JOBS (parallel ngspice processes, default 2); QUAD_SEEDS (how many of the 32 seeds, default 32: fewer only
@@ -107,6 +108,8 @@ proc run_all {names} {
     }
     foreach n $names {
         set f [open [file join $dir $n.log]]; set text [read $f]; close $f
+        # (the early stop's own messages, jarlo::ring_tran, are not failures: jarlo::log_errors takes out only those)
+        set text [jarlo::log_errors $text]
         foreach bad {{Error} {error:} {Timestep too small} {simulation(s) aborted} {doAnalyses: } {Fatal}} {
             if {[string first $bad $text] >= 0} { fail "ngspice failed on $n: '$bad' in $n.log" }
         }
@@ -202,9 +205,10 @@ Vprst prst 0 0
 Cckp ckp vss {0.15f*wire}
 .ic [jarlo::ring_kick xring $vdd]
 .options method=trap
-.tran 1p [format %.4e $tstop] 0 1p
 .control
-run
+* the run ends 1.5 periods after p0's edge 35 (12 + 22 cycles; jarlo::ring_tran's early stop, checked at 0.35
+* of the length), or runs whole when edge 10 has not come by the check
+[jarlo::ring_tran $tstop 1e-12 p0 [expr {0.5*$vdd}] 5 10 35 [expr {0.35*$tstop}]]
 set numdgt=15
 wrdata $name.dat v(p0) v(p90) v(p180) v(p270)
 .endc
