@@ -224,13 +224,11 @@ def test_parse_log_without_temperature_line_fails_when_probed():
 # ---------------------------------------------------------------------------------------------------------
 # The ngspice measurement itself, on a clock of known frequency and duty cycle
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
-def test_meas_block_on_a_known_clock(tmp_path):
-    # 4 GHz clocks 0..0.7 V with 20 ps edges and 80 ps at the top: VDD/2 crossings 10 ps into each edge,
-    # so the duty cycle is 100 ps / 250 ps = 40 %; p90 .. p270 are delayed copies; the deck runs at 77 C
-    body = f"""
-set ctl [ring::meas_block 12e-9 1.25e-12 0.35 vdd 1 {{p0 p90 p180 p270}}]
-set f [open {{{tmp_path}/k.sp}} w]
+def known_clock(path):
+    """Tcl that writes and runs, in `path`, a deck of 4 GHz clocks 0..0.7 V with 20 ps edges and 80 ps at the
+    top (VDD/2 crossings 10 ps into each edge: duty cycle 40 %; p90 .. p270 delayed copies) at 77 C, whose
+    .control section is the Tcl variable ctl, and parses its log into st and v (ring::parse_log)."""
+    return f"""set f [open {{{path}/k.sp}} w]
 puts $f "* known clock"
 puts $f ".temp 77"
 puts $f "Vdd vdd 0 0.7"
@@ -247,11 +245,20 @@ puts $f $ctl
 puts $f ".endc"
 puts $f ".end"
 close $f
-cd {{{tmp_path}}}
+cd {{{path}}}
 catch {{exec ngspice -b k.sp > k.log 2>@1}}
 set fh [open k.log]; set text [read $fh]; close $fh
 lassign [ring::parse_log $text] st v
-set p [ring::point k 0 0.35 -temp 77 -cap 1.25e-12 -duty 1]
+"""
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_meas_block_on_a_known_clock(tmp_path):
+    # 4 GHz clocks 0..0.7 V with 20 ps edges and 80 ps at the top: VDD/2 crossings 10 ps into each edge,
+    # so the duty cycle is 100 ps / 250 ps = 40 %; p90 .. p270 are delayed copies; the deck runs at 77 C
+    body = f"""
+set ctl [ring::meas_block 12e-9 1.25e-12 0.35 vdd 1 {{p0 p90 p180 p270}}]
+{known_clock(tmp_path)}set p [ring::point k 0 0.35 -temp 77 -cap 1.25e-12 -duty 1]
 set r [ring::figures $p $v 0.7]
 puts "[lindex $r 0] [lindex $r 1]"
 """
@@ -457,28 +464,7 @@ def test_meas_block_short_window_on_a_known_clock(tmp_path):
 set p [ring::point k 0 0.35 -temp 77 -cap 1e-12 -duty 1 -settle 6 -measure 8 -fest 4e9 -margin 1.0]
 set xs [ring::crossings $p]
 set ctl [ring::meas_block [ring::tstop_of $p] 1e-12 0.35 vdd 1 {{p0 p90 p180 p270}} $xs 1]
-set f [open {{{tmp_path}/k.sp}} w]
-puts $f "* known clock"
-puts $f ".temp 77"
-puts $f "Vdd vdd 0 0.7"
-puts $f "Rdd vdd 0 3.5k"
-puts $f "V0 p0 0 pulse(0 0.7 0 20p 20p 80p 250p)"
-puts $f "V90 p90 0 pulse(0 0.7 62.5p 20p 20p 80p 250p)"
-puts $f "V180 p180 0 pulse(0 0.7 125p 20p 20p 80p 250p)"
-puts $f "V270 p270 0 pulse(0 0.7 187.5p 20p 20p 80p 250p)"
-puts $f "Itp 0 ntp 1m"
-puts $f "Rtp ntp 0 1k tc1=1e-3"
-puts $f ".options method=trap"
-puts $f ".control"
-puts $f $ctl
-puts $f ".endc"
-puts $f ".end"
-close $f
-cd {{{tmp_path}}}
-catch {{exec ngspice -b k.sp > k.log 2>@1}}
-set fh [open k.log]; set text [read $fh]; close $fh
-lassign [ring::parse_log $text] st v
-puts [format "pp %.6f" [dict get $v pp]]
+{known_clock(tmp_path)}puts [format "pp %.6f" [dict get $v pp]]
 set r [ring::figures $p $v 0.7]
 puts "[lindex $r 0] [lindex $r 1]"
 """
@@ -522,28 +508,6 @@ puts "[lindex $r 0] [ring::tstop_of [lindex $r 1]]"
 # The early stop (jarlo::ring_tran through ring::meas_block's tchk): a run ends 1.5 periods after its last
 # measured crossing, or runs whole when the check comes before crossing e2
 
-KNOWN_CLOCK = """
-set f [open {{{path}/k.sp}} w]
-puts $f "* known clock"
-puts $f "Vdd vdd 0 0.7"
-puts $f "Rdd vdd 0 3.5k"
-puts $f "V0 p0 0 pulse(0 0.7 0 20p 20p 80p 250p)"
-puts $f "Itp 0 ntp 1m"
-puts $f "Rtp ntp 0 1k tc1=1e-3"
-puts $f ".options method=trap"
-puts $f ".control"
-puts $f $ctl
-puts $f ".endc"
-puts $f ".end"
-close $f
-cd {{{path}}}
-catch {{exec ngspice -b k.sp > k.log 2>@1}}
-set fh [open k.log]; set text [read $fh]; close $fh
-lassign [ring::parse_log $text] st v
-set p [ring::point k 0 0.35 -cap 1e-12]
-set r [ring::figures $p $v 0.7]
-puts "[dict get $v stop] [lindex $r 0] [dict get [lindex $r 1] f]"
-"""
 
 
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
@@ -556,8 +520,11 @@ puts "[dict get $v stop] [lindex $r 0] [dict get [lindex $r 1] f]"
     ("", 12e-9),
 ])
 def test_early_stop_on_a_known_clock(tmp_path, tchk, stop):
-    body = f"set ctl [ring::meas_block 12e-9 1e-12 0.35 vdd 1 {{}} {{}} 0 {{{tchk}}}]\n" + \
-        KNOWN_CLOCK.format(path=tmp_path)
+    body = f"set ctl [ring::meas_block 12e-9 1e-12 0.35 vdd 1 {{}} {{}} 0 {{{tchk}}}]\n" + known_clock(tmp_path) + \
+        """set p [ring::point k 0 0.35 -cap 1e-12]
+set r [ring::figures $p $v 0.7]
+puts "[dict get $v stop] [lindex $r 0] [dict get [lindex $r 1] f]"
+"""
     s, st, f = ok(body).split()
     assert st == "ok"
     assert float(f) == pytest.approx(4e9, rel=1e-6)
