@@ -303,6 +303,13 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   there. Rerun at ff, it stops at its band-48 probe: 78 steps a period at its 2.0 ps cap (near 6.4 GHz; the
   cap was set for 6.2 GHz on the slower ring). Open: a cap for the probe that holds 80 steps at ff.
 
+- **cal_range_low missed at tt -40 C rscale 0.8 by 0.03 %** (band 0 at V_M 3.4512 GHz against 3.45; sign-off
+  runs of ed1442e and 0eaab56). Cause: the band DAC's always-on base of 43 units, with the fast (rscale 0.8)
+  resistors, leaves band 0 just over the row at the fastest combination. Fix: a base of 42 units (NUB and
+  RUB in jarlo_banddac): 3.3754 GHz there (`signoff sim signoff/jarlo.toml osc --corner tt --at temp=-40 --at
+  rscale=0.8`, 2026-12-21), while the top band loses only 0.5 % (cal_range_high 4.909 GHz at ss 125 C rscale
+  1.2 against 4.936, row 4.57; overlap 58.8 %).
+
 ## Detector (xschem/jarlo_pfd; bench/pfd)
 - **Pulse width spread 1.9× over corners** with an inverter delay chain. The reset edge drives through a
   pass transistor whose drive rises when hot: 45.5 / 52.5 / 57.6 ps (ff / tt / ss).
