@@ -107,6 +107,21 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   is read as step response. Not fixed yet; what is owed: the model's y_m(k) computed from the same start as the
   transistor run (filter at V_M, the ring's frequency offset there) with the same measurement, or a step that
   meets a settled loop.
+  Fix (the model's side; the loop's design, start and step unchanged): `model/step.py` runs the sampled loop
+  from the transistor run's start, about its lock point: the filter's three capacitors at the control voltage
+  of release (loop_post.py's vctrl_release_v) less the lock voltage (vctrl_lock_v), so the ring starts
+  Kvco·(V_start − V_lock) fast, the divider's first edge where the run had it (start_offset_ps), the step at
+  the same edge (pre_step_cycles, 108), and it measures y_m(k) on its own edges with the bench's
+  `step_response` (the 20 cycles before the step give the grid and d0). Only the corner's measured Kvco and
+  pump current at the lock point, the filter, N and the start state go in; nothing is fitted. On the loop
+  runs of the sign-off run of 0eaab56 (a one-off script, not a bench): 14.3 % at tt, 3.6 % at ss, 19.4 % at
+  ff against the rest response's 51.0 / 66.6 / 30.4 %; with the filter at V_M instead of the measured
+  release voltage (ss's tap left it 1.9 mV low) 14.3 / 7.5 / 19.7 %. What is left: at tt the model's
+  overshoot after the step is larger (y_m 1.51 against y 1.36 at k = 27); at ff the transistor's divider
+  offset holds on plateaus (−3.7 ps for 15 cycles and −0.5 ps for 10 before the step, 5.2–5.1 ps from
+  k = 16 to 99), so y(k) stays at 1.31 while y_m(k) settles on to 1.11; a linear loop off its lock point
+  cannot hold its phase, and the cause of the plateaus (a dead band in the detector and pump, or the step
+  grid of design review WL-2) is not found here.
 - **At −40 °C the kicked ring took 3–4 ns to start, and the osc bench reran a fifth of its points there**
   (sign-off run of ad9a9ae: 33 reruns among the 195 runs at tt −40 °C rscale 1.2, each a whole run again).
   Cause: the kick holds the ring's nodes at the rails (0 and VDD), which latches the cells' cross-coupled
