@@ -19,7 +19,7 @@ finding is also on `signoff/pending`. The cases of the second review of the plan
 | DR-10 | Bias noise missing from the jitter budget | the model's jitter by source; the model bench's noise at ss: `.noise` of band DAC and PTAT into the tail held at its voltage in lock, times the ring's df/dI there; the ring from 24 charge kicks and `.noise` at the cycle's bias points; pump, filter resistors, the reference's 200 Ω; the divider's and the detector's own timing noise (each gate on the compared edges' paths: `.noise` of its output at its switching point over its edge's slope in one transient); plot `doc/phase_noise_ss.png` | model bench at ss (`signoff sim signoff/jarlo.toml model --corner C --at temp=T --at rscale=R`, 2026-12-21, an estimate): jitter 14.0–24.6 ps worst over ratios against 5 ps, not met; the worst point, ss 125 °C rscale 1.2, N = 14, band 44: 24.6 ps (band DAC 22.9, PTAT 7.6, ring 4.8, pump 1.06, divider 0.28, detector 0.25, filter R2 and R3 0.12 and 0.10, reference 200 Ω 0.02 ps; plot `doc/phase_noise_ss.png`, `python3 -m model.run --png` on that run's measurements). The divider's edge carries 0.92 ps and the detector's 0.80 ps of timing noise at ss 125 °C (eight and four gates; an upper estimate: each gate's noise is its settled total at the switching point), so they add 0.28 and 0.25 ps at the output. The DAC and PTAT lines are far over their 1.8 ps (WL-4, being redesigned). No figure where band search finds no band for N = 17 and 18 (tt −40 °C rscale 1.2, ss 125 °C at both R ends: band 63 at V_M runs at 4.246, 4.065 and 4.492 GHz; at ss −40 °C rscale 1.2 only N = 14 calibrates (band 63 at 3.680 GHz) and the divider's and detector's edge-noise decks find no operating point, so no figure at ss −40 °C (`signoff/pending`, model-noise))) |
 | DR-11 | Run time does not fit CI | fingers as `m` in every leaf; the idle calibration counter out of the whole-loop deck (its clock pins as measured load, its idle power added); one 1 µs whole-loop run a corner; the run's cost printed by the loop bench (README, "Run time") | not met yet: the lock part of the core with the four INVx4 loads is 403 transistor instances; its 1.065 µs whole-loop transient took 2,503 / 2,344 / 2,608 CPU s at tt / ss / ff in the sign-off run of ed1442e (`.ci/run`, 2026-12-21), 45–48 minutes of wall time a corner with its calibration. That run took 121 minutes in all (README, "Sign-off run"): the whole-loop runs started 63.5 minutes in, after the osc and model runs before them in the rows' order. The sign-off command now starts them with the first runs (`signoff run -j 34`, bulk runs at nice 19); its time is not measured yet |
 | DR-12 | Quadrature under 15 mV on every device | quad bench, `signoff sim signoff/jarlo.toml quad --corner ss` (`bench/quad/quad.tcl`): 32 named seeds of 15 mV `delvtrand` on every transistor (`bench/quad/mismatch.py`), the 4 worst rerun with every finger its own draw; known answer of the draws in the same run | met: quad.error_deg 2.508° at ss in the sign-off run of commit 0eaab56 (`.ci/run`, 2026-12-21; seed jarlo-quad-18, expanded form, 8 seeds expanded, largest difference between the forms 0.187°; systematic error 0.019°; drawn sigma 15.17 / 14.79 mV for single NMOS / PMOS, 7.45 / 7.55 mV for 4 fingers). Earlier: met: quad.error_deg 2.72° at ss (seed jarlo-quad-10, expanded form; row 4°), systematic 0.005°; the four expanded seeds differ from their collapsed runs by at most 0.10°. Known answer: measured threshold spread 15.17 mV (1,000 single-finger NMOS), 14.79 mV (1,000 PMOS), 7.45 and 7.55 mV (500 each of 4 fingers, one collapsed draw), measured shift against drawn value −1.00000 device by device. `jarlo_obuf`'s first stage has 12 + 12 fingers and takes the ring's fast edge; the ring's latch is a stack of 24 + 24 fingers (48 draws a side): the 9-finger latch alone gave 4.2° on one seed |
-| DR-13 | Settling and cold start | behavioural loop's settling; the whole loop's lock time (the sign-off run's loop bench (`.ci/run` on a clean clone of commit 7f64104, 2026-12-21)); the logic's bench | Whole transistor loop from the calibrated state (sign-off run of commit ed1442e, 2026-12-21, 2.9 ps cap): within 20 ps for good 288 / 352 / 232 ns after release at tt / ss / ff, locked at the end (1.93 / 1.30 / 4.87 ps); the 25 cycles before the step held within 13.3 / 21.6 / 3.7 ps; the slow mode still moves the divider's edge through the 100 cycles after the step (y(k) 1.43 at k = 99 at tt against the model's 1.01; row model_match, `notes/failures.md`). The model's cold start: 1.39–1.64 µs at tt, ff and ss 125 °C, against 2 µs; no figure at ss −40 °C (the model bench's edge deck, `signoff/pending`). Logic bench (core model): reset release to end of trim 0.938 µs, to lock 1.194 µs. The whole loop from reset on the transistors is not built (`signoff/pending`, coldstart) |
+| DR-13 | Settling and cold start | behavioural loop's settling; the whole loop's lock time (the sign-off run's loop bench (`.ci/run` on a clean clone of commit 7f64104, 2026-12-21)); the logic's bench | Whole transistor loop from the calibrated state (sign-off run of commit ed1442e, 2026-12-21, 2.9 ps cap): within 20 ps for good 288 / 352 / 232 ns after release at tt / ss / ff, locked at the end (1.93 / 1.30 / 4.87 ps); the 25 cycles before the step held within 13.3 / 21.6 / 3.7 ps; the slow mode still moves the divider's edge through the 100 cycles after the step (y(k) 1.43 at k = 99 at tt against the model's 1.01; row model_match, `notes/failures.md`). The model run from the same start (the filter at the release voltage about the lock point, so the ring starts Kvco·(V_start − V_lock) fast, and the divider's first edge where the run had it), measured as y(k) is, settles with the loop: model_match 14.3 / 3.6 / 19.4 % at tt / ss / ff on the loop runs of the sign-off run of 0eaab56 (one-off script), 14.32 % at tt through the loop bench (`signoff sim signoff/jarlo.toml loop --corner tt` on commit e56b5c9); at ff the transistor loop's divider offset holds on plateaus that the linear model does not have (not explained). The model's cold start: 1.39–1.64 µs at tt, ff and ss 125 °C, against 2 µs; no figure at ss −40 °C (the model bench's edge deck, `signoff/pending`). Logic bench (core model): reset release to end of trim 0.938 µs, to lock 1.194 µs. The whole loop from reset on the transistors is not built (`signoff/pending`, coldstart) |
 | WL-1 | The whole-loop transient aborts (timestep too small): no Newton voltage limiting for OSDI devices | `sim/osdi_limit.c`, the kit's BSIM-CMG with each instance's node voltages clamped to −0.35…1.1 V for its evaluation and the iteration flagged as not converged (built by `make osdi`, loaded by every bench through `jarlo::write_spiceinit`); `bench/test_osdi_limit.py`; the loop bench at tt, ss and ff | met: the loop bench runs its 1.017 µs clean at the 5 ps cap at tt, ss and ff (the sign-off run's loop bench (`.ci/run` on a clean clone of commit 7f64104, 2026-12-21)), trtol at its default. The test: a ring's frequency equal within 1e-5; detector, pump and filter edges equal within 0.01 ps from one operating point; the cold operating points 75 µV apart at most (both models converge; the limited one clamps Newton iterates of up to 6 V there). A plain `op` of that deck fails with the kit's model and converges with the limited one. The swap bench's transistor-divider stage, which had collapsed at 5 ps, ran its 1.2 µs and locked (`notes/swap.md`) |
 | WL-8 (loop) | The whole-loop run does not fit CI | one 1 µs run a corner from the calibrated state: lock over the last 50 cycles, the 20 ps reference step at 500 ns with y(k), k = 0…99, power over the last 200 ns; the idle counter out of the deck (its clock-pin charge and idle power measured on the counter alone at the corner, in the same bench) | not met: the loop runs take 45–48 minutes of wall time a corner (2,344–2,608 CPU s of transient, sign-off run of ed1442e), over the review's 45; model_match 41.7 % at tt, 34.3 % at ff, no figure at ss (21.6 ps before the step) in that run. Earlier: met for the run: in the sign-off run (`.ci/run` on a clean clone of commit ad9a9ae, 2026-12-21) 2,973 / 2,788 / 3,023 CPU s at tt / ss / ff at the 2.9 ps cap (about 66 minutes of wall time each beside the other benches; 370,674 time points, 403 instances); the idle counter 1.8 µW and 0.33 fF a clock pin at tt. model_match is joined (the model's y_m(k) from the gain and pump current measured at the lock point): 32.5 % at ss, 26.7 % at ff, no figure at tt (not settled before the step: 52.2 ps), not met (`signoff/pending`) |
 | WL-9 | Claims the files contradict | README, `doc/review.md`, `signoff/pending`, `notes/failures.md` read against each other and the last runs | mended: README's detector and divider figures say where they were measured; the DR-10 line names the filter as the noise source it was; the slope figures carry their ring and band; the ring's comment no longer claims equal loads without dummies (the taps now have a buffer on every node); the filter's R3 is 6.5 kΩ, so the R3C3 pole is 30.5·f_c at f_c = 7.3 MHz; the failures note on the latch says what the cell has; the pending list's time limits are the configuration's; the stray error log is removed. The loop bench's power_mw is listed in its `as_printed` (0.47 mW against a 12 mW row is no unit slip) |

@@ -116,7 +116,9 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   pump current at the lock point, the filter, N and the start state go in; nothing is fitted. On the loop
   runs of the sign-off run of 0eaab56 (a one-off script, not a bench): 14.3 % at tt, 3.6 % at ss, 19.4 % at
   ff against the rest response's 51.0 / 66.6 / 30.4 %; with the filter at V_M instead of the measured
-  release voltage (ss's tap left it 1.9 mV low) 14.3 / 7.5 / 19.7 %. What is left: at tt the model's
+  release voltage (ss's tap left it 1.9 mV low) 14.3 / 7.5 / 19.7 %. Through the loop bench at tt
+  (`signoff sim signoff/jarlo.toml loop --corner tt` on commit e56b5c9, the loop design of 0eaab56):
+  step_error_pct 14.32 %, step_error_rest_pct 50.98 %. What is left: at tt the model's
   overshoot after the step is larger (y_m 1.51 against y 1.36 at k = 27); at ff the transistor's divider
   offset holds on plateaus (−3.7 ps for 15 cycles and −0.5 ps for 10 before the step, 5.2–5.1 ps from
   k = 16 to 99), so y(k) stays at 1.31 while y_m(k) settles on to 1.11; a linear loop off its lock point
