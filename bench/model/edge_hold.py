@@ -9,7 +9,10 @@ the clock at mid-level, its dynamic nodes have nothing holding them (both clocke
 at ss -40 C), and ngspice finds no operating point (notes/failures.md, whole loop, model). So the deck holds
 each node outside the stage and its load at its value in the edge transient at the instant the stage's
 output crosses 50 %, as the charge on it holds it during the edge; the free nodes start from their values
-at that instant (`.nodeset`).
+at that instant (`.nodeset`). A top-level subcircuit instance none of whose nodes is free (the pump in
+every deck but the detector's output stages', the detector in the divider's) is left out: with every node
+held by an ideal source it adds nothing to the free nodes' operating point or noise, and the pump held so
+makes ngspice's gmin stepping fail at ss -40 C.
 
 Free nodes (solved by the deck): the stage's output; the nodes reached from it through a transistor's
 channel or a resistor, two steps deep (its own pull-up and pull-down stacks), not through a node a source
@@ -19,8 +22,9 @@ transient saved is held by a voltage source at its value at that instant.
 
 Input: the deck as written so far (its `.include` files give the subcircuits; its top-level `V` sources
 give the driven nodes), the transient's binary raw file (ngspice `write`), the instant, the output node.
-Output: the deck lines to add: `Vhold...` sources and one `.nodeset` line. Any file or line this script
-cannot read fails it (exit status 2); it prints nothing then.
+Output: the deck as given, each left-out instance's lines made comments, then the `Vhold...` sources (the
+nodes of what stays) and one `.nodeset` line. Any file or line this script cannot read fails it (exit
+status 2); it prints nothing then.
 Run: python3 bench/model/edge_hold.py DECK --raw FILE --time T --out NODE
 """
 
@@ -136,6 +140,11 @@ def _logical_lines(text):
     return out
 
 
+def _deck_lines(text):
+    """The deck's lines as written (continuations kept on their own lines), without a trailing blank."""
+    return text.rstrip('\n').split('\n')
+
+
 def read_subckts(texts):
     """{name: (ports, element lines)} of every .subckt in the texts."""
     subs = {}
@@ -184,9 +193,10 @@ def _element(line):
     raise HoldError(f"'{line}': element kind '{tok[0][0]}' is not known to the edge-deck hold")
 
 
-def flatten(top_lines, subs):
+def flatten(top_lines, subs, owners=None):
     """Transistors [(d, g, s)], resistors [(a, b)] and driven nodes (top-level V sources) of the deck,
-    with ngspice's flat node names (instance path, dot, local name)."""
+    with ngspice's flat node names (instance path, dot, local name). With a dict `owners`, the nodes that
+    the elements of each top-level subcircuit instance touch are added to owners[instance]."""
     quads, res, driven = [], [], set()
 
     def walk(lines, path, portmap, depth):
@@ -203,6 +213,8 @@ def flatten(top_lines, subs):
                     return portmap[n]
                 return f"{path}.{n}" if path else n
             fn = [flat(n) for n in nodes]
+            if owners is not None and path:
+                owners.setdefault(path.split('.')[0], set()).update(fn)
             if kind == 'q':
                 quads.append((fn[0], fn[1], fn[2]))
             elif kind == 'r':
@@ -271,21 +283,38 @@ def hold_lines(deck_path, raw_path, t, out):
             top.append(low)
     if not top:
         raise HoldError(f"{deck_path}: no elements")
-    quads, res, driven = flatten(top, read_subckts(texts))
+    owners = {}
+    quads, res, driven = flatten(top, read_subckts(texts), owners)
     out = out.lower()
     free = free_nodes(out, quads, res, driven)
+    # a top-level instance none of whose nodes is free is left out: every node of it held by an ideal source,
+    # it adds nothing to the free nodes' operating point or noise (and the pump's devices held so make
+    # ngspice's gmin stepping fail at ss -40 C)
+    drop = sorted(x for x, ns in owners.items() if not ns & free)
     state = state_at(*read_raw(raw_path), t)
     missing = sorted(n for n in free if n not in state)
     if missing:
         raise HoldError(f"{raw_path}: no voltage of the free node(s) {', '.join(missing)}")
+    # the nodes of what stays: the kept instances' and the top-level elements'
     nets = set()
-    for q in quads:
-        nets.update(q)
-    for r in res:
-        nets.update(r)
+    for x, ns in owners.items():
+        if x not in drop:
+            nets |= ns
+    for ln in top:
+        if ln[0] != 'x':
+            nets.update(_element(ln)[1])
     held = sorted(n for n in state if n in nets and n not in free and n not in driven and n != '0')
-    lines = [f"* held at the transient's state at {t:.6g} s (bench/model/edge_hold.py): {len(held)} nodes "
-             f"held, {len(free)} free"]
+    lines = []
+    dropping = False
+    for ln in _deck_lines(deck):
+        s = ln.strip()
+        if s.startswith('+'):
+            lines.append(f"* {ln}" if dropping else ln)
+            continue
+        dropping = bool(s) and s.split()[0].lower() in drop
+        lines.append(f"* {ln}  (left out: every node held)" if dropping else ln)
+    lines.append(f"* held at the transient's state at {t:.6g} s (bench/model/edge_hold.py): {len(held)} nodes "
+                 f"held, {len(free)} free; left out: {' '.join(drop) if drop else 'nothing'}")
     lines += [f"Vhold{k} {n} 0 DC {state[n]:.6f}" for k, n in enumerate(held)]
     lines.append(".nodeset " + ' '.join(f"v({n})={state[n]:.6f}" for n in sorted(free)))
     return lines

@@ -26,7 +26,8 @@
 #     the PTAT's noise, their own sources in the model; the four nodes' noise currents taken as independent); the reference's 200 ohm: `.noise` of the detector's
 #     input node (kT/C of its input) over the edge's slope, as a timing noise a reference edge; the divider's and
 #     the detector's own timing noise: every gate on the compared edges' paths, `.noise` of its output at its
-#     switching point over its edge's slope in one transient (an upper estimate, see section 5).
+#     switching point over its edge's slope in one transient (an upper estimate, see section 5), every node
+#     outside the stage and its load held at its state in the transient at the stage's edge.
 # Ring runs: trap with trtol 0.1 under a 2.5 ps step cap not tied to the period (>= 80 steps a period up to 5 GHz, WL-2), each
 # phase loaded by one INVx4_ASAP7_75t_R, frequency from ngspice `meas` over rising edges 21 to 41 of the
 # buffered 0-degree phase (20 periods after 20 of settling, as the specification defines a frequency), edges
@@ -649,11 +650,15 @@ if {$do_noise} {
     # times and slopes (20 %-80 % of VDD around the 50 % crossing) of every stage's output on the path to the
     # first fdiv rising edge and of the detector's up and dn paths after it. Then one deck a stage: its
     # switching input held by a source swept for the 50 % point of its output, its other inputs held at the
-    # level they have during the edge, `.noise` of the output from 1 MHz to 1 THz (the stage's own noise; the
-    # held input takes the stages before it). The total over the band is the noise the stage's output settles
-    # to at its switching point, more than the share an edge of a few ps integrates: an upper estimate. The
-    # stages' timing noises are taken as independent; divider and detector each a white timing noise a
-    # reference cycle at the detector's input, as the reference's 200 ohm.
+    # level they have during the edge, every other node of the circuit but the stage's and its load's held at
+    # its value in the transient at the instant the stage's output crosses 50 % (bench/model/edge_hold.py:
+    # the charge on it holds it during the edge; solved whole at a mid-level clock, the TSPC stages' dynamic
+    # nodes have nothing holding them and ngspice finds no operating point at ss -40 C), `.noise` of the
+    # output from 1 MHz to 1 THz (the stage's own noise; the held input takes the stages before it). The
+    # total over the band is the noise the stage's output settles to at its switching point, more than the
+    # share an edge of a few ps integrates: an upper estimate. The stages' timing noises are taken as
+    # independent; divider and detector each a white timing noise a reference cycle at the detector's input,
+    # as the reference's 200 ohm.
     # stage: name, output, switching input, {held node level} (levels during the edge), path
     set stages {
         {y2   xdiv.xpre.y2  ck            {xdiv.xpre.x2 vdd}  div}
@@ -746,11 +751,12 @@ if {$do_noise} {
         # every node outside the stage and its load held at its value in the transient at the instant the
         # stage's output crosses 50 % (the charge on it holds it during the edge), the free nodes started
         # there: the whole circuit solved at a mid-level clock has no operating point at ss -40 C (its TSPC
-        # stages' dynamic nodes held by nothing; bench/model/edge_hold.py, notes/failures.md)
+        # stages' dynamic nodes held by nothing; bench/model/edge_hold.py, notes/failures.md); an instance with
+        # every node held (the pump in all but the detector's output stages' decks) is left out
         if {[catch {exec $python [file join $root bench model edge_hold.py] $deck --raw [file join $dir edge_tran.raw] \
-                        --time $t_edge --out $out} holds]} { fail "edge_hold.py on $deck: $holds" }
-        set f [open $deck a]
-        puts $f $holds
+                        --time $t_edge --out $out} hdeck]} { fail "edge_hold.py on $deck: $hdeck" }
+        set f [open $deck w]
+        puts $f $hdeck
         puts $f ".options gshunt=1e-10"
         puts $f ".control"
         puts $f "set numdgt=15"

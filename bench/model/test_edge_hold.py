@@ -194,3 +194,22 @@ def test_netlist_garbled(tmp_path):
     # the command line: exit status 2 and nothing on stdout
     assert eh.main([d, '--raw', raw, '--time', '0.5e-9', '--out', 'xp.x1.y']) == 2
     assert eh.main([str(tmp_path / "none.sp"), '--raw', raw, '--time', '0', '--out', 'a']) == 2
+
+
+def test_instance_left_out(tmp_path):
+    # two top-level pairs: Xq's nodes are all held (none free), so its line is made a comment and only the
+    # nodes of what stays are held; Xp stays
+    d = deck_with(tmp_path, "Vsw in 0 DC 0\nXp vdd vss in out pair\nXq vdd vss out far pair")
+    names = ['time', 'v(in)', 'v(xp.x1.y)', 'v(xp.x1.ya)', 'v(xp.mid)', 'v(xp.x2.y)', 'v(xp.x2.ya)', 'v(out)',
+             'v(xq.x1.y)', 'v(xq.x1.ya)', 'v(xq.mid)', 'v(xq.x2.y)', 'v(xq.x2.ya)', 'v(far)']
+    rows = [(0.0,) + (0.1,) * 13, (1e-9,) + (0.3,) * 13]
+    raw = write(tmp_path, raw_bytes(names, ['time'] + ['voltage'] * 13, rows))
+    lines = eh.hold_lines(d, raw, 0.5e-9, 'xp.x1.y')
+    assert "* Xq vdd vss out far pair  (left out: every node held)" in lines
+    assert "Xp vdd vss in out pair" in lines
+    held = [ln.split()[1] for ln in lines if ln.startswith('Vhold')]
+    assert held == ['out', 'xp.x2.y', 'xp.x2.ya']
+    # the other way round: the output in Xq, Xp left out
+    lines = eh.hold_lines(d, raw, 0.5e-9, 'xq.x2.y')
+    assert "* Xp vdd vss in out pair  (left out: every node held)" in lines
+    assert [ln.split()[1] for ln in lines if ln.startswith('Vhold')] == ['out', 'xq.mid', 'xq.x1.y', 'xq.x1.ya']
