@@ -115,8 +115,9 @@ proc run_decks {decks} {
 # and counted (noise_gshunt_reruns). 1e-9 S is 1 Gohm from every node, noiseless. Seen at ss -40 C: the bias
 # deck of N = 18's band 22 at rscale 0.8 (sign-off run of commit ad9a9ae) and the ring-noise deck of N = 18's
 # band 45 at rscale 1.2 (sign-off run of commit ed1442e) solve so (one-off runs of 2026-12-21). Any other
-# failure, or a failure at 1e-9 S, fails the bench: the prescaler's edge deck y2 at ss -40 C rscale 0.8 does
-# not solve at 1e-9 or 1e-8 S nor with a 1 or 10 Gohm rshunt (the same one-off runs).
+# failure, or a failure at 1e-9 S, fails the bench. (The divider's edge decks, which solved the whole circuit
+# at a mid-level clock, did not solve at ss -40 C at 1e-9 or 1e-8 S nor with a 1 or 10 Gohm rshunt; they now
+# hold what lies outside the stage and its load, section 5.)
 proc run_noise_decks {decks} {
     if {![llength $decks]} return
     exec_decks $decks

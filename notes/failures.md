@@ -479,8 +479,20 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   rerun below the same y2 deck: `signoff sim signoff/jarlo.toml model --corner ss --at temp=-40 --at
   rscale=1.2` on the commit after ed1442e). y2's deck sweeps the prescaler's clock with the stage's other input
   held by a source on an inner node; at ss −40 °C it solves neither at gshunt 1e-9 or 1e-8 S nor with a 1 or
-  10 GΩ rshunt (one-off runs). Not fixed yet: the bench fails there, so bandwidth, phase margin, cold start,
-  jitter and the spur have no figure at ss −40 °C.
+  10 GΩ rshunt (one-off runs). In the sign-off run of 0eaab56 (`.ci/run`) at ss −40 °C all eight divider decks failed
+  so at both rscale ends, and the detector's yu deck at rscale 0.8; y2 was only the first the bench read. Cause: each deck
+  solved the whole divider, detector and pump at DC with the swept input at mid-level; the prescaler's clock
+  near 0.32 V (y2's switching point there) puts both clocked devices of every TSPC stage in weak inversion, so
+  their dynamic nodes have nothing holding them and fresh operating points fail there too (with `.nodeset`s of
+  every node from the transient as well: one-off runs of the y2 deck at ck = 0.32 V fail, at 0.36-0.665 V
+  solve). Holding all else, the pump alone (its nodes held) still made gmin stepping fail at every sweep
+  point (the detector's yu deck with and without the pump, one-off runs). Fix (bench/model/edge_hold.py):
+  each deck holds every node outside the stage and its load at its value in the edge transient at the
+  instant the stage's output crosses 50 % (the charge on it holds it during the edge), starts the free nodes
+  there (`.nodeset`), and leaves out a top-level instance whose nodes are all held (the pump but in the up
+  and dn decks; the detector in the divider's). All twelve decks then solve at ss −40 °C, both rscale ends,
+  with no gmin or source stepping failure, in 2-15 CPU s each (one-off runs on the decks of that sign-off
+  run's folders); the bench's figures there are in signoff/pending and README (runs named there).
 - **The model bench stopped at ss −40 °C rscale 0.8 on a noise deck** (sign-off run of ad9a9ae: N = 18's band
   22, the band DAC, PTAT and pump deck; dynamic and true gmin stepping and source stepping all failed at
   gshunt 1e-10 S, and the bench failed with no figures). Fix: a noise deck whose operating point is not found
