@@ -499,7 +499,14 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   there (`.nodeset`), and leaves out a top-level instance whose nodes are all held (the pump but in the up
   and dn decks; the detector in the divider's). All twelve decks then solve at ss −40 °C, both rscale ends,
   with no gmin or source stepping failure, in 2-15 CPU s each (one-off runs on the decks of that sign-off
-  run's folders); the bench's figures there are in signoff/pending and README (runs named there).
+  run's folders); the bench's figures there are in signoff/pending and README (runs named there). At ss
+  125 °C rscale 1.2 (sign-off run of 0eaab56 against `signoff sim signoff/jarlo.toml model --corner ss --at
+  temp=125 --at rscale=1.2` on b4d95fb, which also has the band DAC's base of 42) five divider stages' noises
+  stay within 0.1 %, ckp moves −7 %, ckb −14 %, fdiv −1 %, and the detector's yd and yu +24 %, up +33 %,
+  dn −11 %: the nodes beyond each stage's load (the detector's output inverters behind its transmission
+  gate, the pump's inner nodes) are now at their state during the edge, not at a DC state with the input at
+  mid-level. At that run's worst point the divider gives 0.271 ps (0.286 before), the detector 0.304 ps
+  (0.250), and the jitter reads 5.96 ps (5.94).
 - **The model bench stopped at ss −40 °C rscale 0.8 on a noise deck** (sign-off run of ad9a9ae: N = 18's band
   22, the band DAC, PTAT and pump deck; dynamic and true gmin stepping and source stepping all failed at
   gshunt 1e-10 S, and the bench failed with no figures). Fix: a noise deck whose operating point is not found
