@@ -16,7 +16,7 @@ finding is also on `signoff/pending`. The cases of the second review of the plan
 | DR-7 | Range judged at the window ends, band search at V_M | `osc` bench, rows cal_range_low and cal_range_high | ring second pass, osc bench: at V_M the bands span 2.278–5.508 GHz at tt and 1.905–4.604 GHz at ss 125 °C rscale 1.2 (both rows met there); a quick check at ss −40 °C rscale 1.2 gives 4.09 GHz at band 63 (cal_range_high not met there). In the last sign-off run all 12 osc runs passed the bench's 20-minute limit, so these rows have no sign-off figure yet (signoff/pending) |
 | DR-8 | Gain count too coarse | `jarlo_calcnt` quadrant latches; `bench/calcnt/calcnt.tcl`; the logic's count (4·count + D(qs) − D(qe)) in the logic bench | 30 of 30 eight-period windows within ±¼ cycle (tt, ss, ff, to 5 GHz at ss, incl. en 10 ps before a p0 edge) and both 48-period windows at ss; after the clock gate 8 of 8 at tt and ss, and 4 of 4 at each corner through the sign-off tool (row calcnt_quadrant). The logic (logic bench, `tb/run.sh`): every count window of every run within ±1 quarter of the core model's elapsed ring phase (worst 0.99 quarter outside the edge cases); runs `dr8_edge_*` open and close every window exactly on a p0 or p90 edge with the quadrant latches resolving either side in all four combinations: worst exactly 1 quarter, never a whole cycle. On the transistors (bench `cal`, `signoff sim signoff/jarlo.toml cal --corner tt`: jarlo_ctrl through d_cosim with the ring, counter, tap and filter, the counter on the ring's tap buffers t0 and t90): all 8 counts the logic read within ±1 quarter of the deck's elapsed t0 cycles (worst 0.81), band 42 and trim 58 as the loop bench's Tcl calibration (row cal_codes met; run made before the 7-bit trim was merged, not rerun since). Before the tap buffers (counter on p0 and p90) the same bench saw 3 of 8 counts miss by more than ±1 quarter, one by a whole cycle (4.11 quarters), which moved the trim by 2 codes. Trim's bandwidth error in the model: not built yet |
 | DR-9 | Flags and modes | the logic's bench (`tb/run.sh`; `signoff sim signoff/jarlo.toml logic --corner tt`, row logic_bench), one run per case | 0 failed checks: bad ratio while locked and from reset (ratio_err alone, the loop stays at the last valid ratio), failed search at band 0 and at band 63 (band measured, park at 32/40, cal_fail, lol held, no auto-recalibration), ndiv changing between samples (bits 2 ns apart; one word for one sample: never taken), reset mid-calibration, reference stopping (lock falls with no reference edge; one auto-recalibration when it returns), ratio change while locked and during calibration, auto-recalibration on and off after a loss of lock (once, only on lol's rise from lock). Planted fault `tb/faults/auto_recal_level.patch` (auto-recalibration on lol's level) is caught by row logic_bench (`signoff run signoff/jarlo.toml --only faults`) |
-| DR-10 | Bias noise missing from the jitter budget | the model's jitter by source; the model bench's noise at ss: `.noise` of band DAC and PTAT into the tail held at its voltage in lock, times the ring's df/dI there; the ring from 24 charge kicks and `.noise` at the cycle's bias points; pump, filter resistors, the reference's 200 Ω; the divider's and the detector's own timing noise (each gate on the compared edges' paths: `.noise` of its output at its switching point over its edge's slope in one transient); plot `doc/phase_noise_ss.png` | model bench at ss (`signoff sim signoff/jarlo.toml model --corner C --at temp=T --at rscale=R`, 2026-12-21, an estimate): jitter 14.0–24.6 ps worst over ratios against 5 ps, not met; the worst point, ss 125 °C rscale 1.2, N = 14, band 44: 24.6 ps (band DAC 22.9, PTAT 7.6, ring 4.8, pump 1.06, divider 0.28, detector 0.25, filter R2 and R3 0.12 and 0.10, reference 200 Ω 0.02 ps; plot `doc/phase_noise_ss.png`, `python3 -m model.run --png` on that run's measurements). The divider's edge carries 0.92 ps and the detector's 0.80 ps of timing noise at ss 125 °C (eight and four gates; an upper estimate: each gate's noise is its settled total at the switching point), so they add 0.28 and 0.25 ps at the output. The DAC and PTAT lines are far over their 1.8 ps (WL-4, being redesigned). No figure where band search finds no band for N = 17 and 18 (tt −40 °C rscale 1.2, ss 125 °C at both R ends: band 63 at V_M runs at 4.246, 4.065 and 4.492 GHz; at ss −40 °C rscale 1.2 only N = 14 calibrates (band 63 at 3.680 GHz) and the divider's and detector's edge-noise decks find no operating point, so no figure at ss −40 °C (`signoff/pending`, model-noise))) |
+| DR-10 | Bias noise missing from the jitter budget | the model's jitter by source; the model bench's noise at ss: `.noise` of band DAC and PTAT into the tail held at its voltage in lock, times the ring's df/dI there; the ring from 24 charge kicks and `.noise` at the cycle's bias points; pump, filter resistors, the reference's 200 Ω; the divider's and the detector's own timing noise (each gate on the compared edges' paths: `.noise` of its output at its switching point over its edge's slope in one transient); plot `doc/phase_noise_ss.png` | model bench at ss (`signoff sim signoff/jarlo.toml model --corner C --at temp=T --at rscale=R`, 2026-12-21, an estimate): jitter 14.0–24.6 ps worst over ratios against 5 ps, not met; the worst point, ss 125 °C rscale 1.2, N = 14, band 44: 24.6 ps (band DAC 22.9, PTAT 7.6, ring 4.8, pump 1.06, divider 0.28, detector 0.25, filter R2 and R3 0.12 and 0.10, reference 200 Ω 0.02 ps; plot `doc/phase_noise_ss.png`, `python3 -m model.run --png` on that run's measurements). The divider's edge carries 0.92 ps and the detector's 0.80 ps of timing noise at ss 125 °C (eight and four gates; an upper estimate: each gate's noise is its settled total at the switching point), so they add 0.28 and 0.25 ps at the output. The DAC and PTAT lines are far over their 1.8 ps (WL-4, being redesigned). No figure where band search finds no band for N = 17 and 18 (tt −40 °C rscale 1.2, ss 125 °C at both R ends: band 63 at V_M runs at 4.246, 4.065 and 4.492 GHz; at ss −40 °C rscale 1.2 only N = 14 calibrates (band 63 at 3.680 GHz) and the divider's and detector's edge-noise decks find no operating point, so no figure at ss −40 °C (`signoff/pending`, model-noise))). The edge-noise decks now hold every node outside the stage and its load at its state in the edge transient (bench/model/edge_hold.py) and solve at ss −40 °C: jitter 4.37 and 4.60 ps at rscale 0.8 and 1.2, all five ratios calibrated, divider 0.24 ps and detector 0.23 ps of it (`signoff sim signoff/jarlo.toml model --corner ss --at temp=-40 --at rscale=R` on b4d95fb, branch ss40, 2026-12-21) |
 | DR-11 | Run time does not fit CI | fingers as `m` in every leaf; the idle calibration counter out of the whole-loop deck (its clock pins as measured load, its idle power added); one 1 µs whole-loop run a corner; the run's cost printed by the loop bench (README, "Run time") | not met yet: the lock part of the core with the four INVx4 loads is 403 transistor instances; its 1.065 µs whole-loop transient took 2,503 / 2,344 / 2,608 CPU s at tt / ss / ff in the sign-off run of ed1442e (`.ci/run`, 2026-12-21), 45–48 minutes of wall time a corner with its calibration. That run took 121 minutes in all (README, "Sign-off run"): the whole-loop runs started 63.5 minutes in, after the osc and model runs before them in the rows' order. The sign-off command now starts them with the first runs (`signoff run -j 34`, bulk runs at nice 19); its time is not measured yet |
 | DR-12 | Quadrature under 15 mV on every device | quad bench, `signoff sim signoff/jarlo.toml quad --corner ss` (`bench/quad/quad.tcl`): 32 named seeds of 15 mV `delvtrand` on every transistor (`bench/quad/mismatch.py`), the 4 worst rerun with every finger its own draw; known answer of the draws in the same run | met: quad.error_deg 2.508° at ss in the sign-off run of commit 0eaab56 (`.ci/run`, 2026-12-21; seed jarlo-quad-18, expanded form, 8 seeds expanded, largest difference between the forms 0.187°; systematic error 0.019°; drawn sigma 15.17 / 14.79 mV for single NMOS / PMOS, 7.45 / 7.55 mV for 4 fingers). Earlier: met: quad.error_deg 2.72° at ss (seed jarlo-quad-10, expanded form; row 4°), systematic 0.005°; the four expanded seeds differ from their collapsed runs by at most 0.10°. Known answer: measured threshold spread 15.17 mV (1,000 single-finger NMOS), 14.79 mV (1,000 PMOS), 7.45 and 7.55 mV (500 each of 4 fingers, one collapsed draw), measured shift against drawn value −1.00000 device by device. `jarlo_obuf`'s first stage has 12 + 12 fingers and takes the ring's fast edge; the ring's latch is a stack of 24 + 24 fingers (48 draws a side): the 9-finger latch alone gave 4.2° on one seed |
 | DR-13 | Settling and cold start | behavioural loop's settling; the whole loop's lock time (the sign-off run's loop bench (`.ci/run` on a clean clone of commit 7f64104, 2026-12-21)); the logic's bench | Whole transistor loop from the calibrated state (sign-off run of commit ed1442e, 2026-12-21, 2.9 ps cap): within 20 ps for good 288 / 352 / 232 ns after release at tt / ss / ff, locked at the end (1.93 / 1.30 / 4.87 ps); the 25 cycles before the step held within 13.3 / 21.6 / 3.7 ps; the slow mode still moves the divider's edge through the 100 cycles after the step (y(k) 1.43 at k = 99 at tt against the model's 1.01; row model_match, `notes/failures.md`). The model's cold start: 1.39–1.64 µs at tt, ff and ss 125 °C, against 2 µs; no figure at ss −40 °C (the model bench's edge deck, `signoff/pending`). Logic bench (core model): reset release to end of trim 0.938 µs, to lock 1.194 µs. The whole loop from reset on the transistors is not built (`signoff/pending`, coldstart) |
