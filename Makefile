@@ -50,8 +50,9 @@ pytest: osdi
 
 # -j 34 on the 8-core machine: the sign-off run's 49 bench runs start in the rows' order, and with 34 at once
 # the whole-loop and cal runs (the longest paths, at nice 0) start at once instead of after the osc and model
-# runs before them, while the osc, drift, model and quad benches' ngspice runs (nice 19) share the cores they
-# leave; the rest start as runs end (README, "Run time"). At -j 8 the whole-loop runs started 63.5 minutes in
+# runs before them, while the osc, drift, model and quad benches' ngspice runs (nice 19, at most one a core
+# through the shared slots of bench/lib/slot.sh) share the cores they leave; the rest start as runs end
+# (README, "Run time"). At -j 8 the whole-loop runs started 63.5 minutes in
 # (sign-off run of commit ed1442e: 121 minutes in all), at -j 12 about 59-64 (commit 0eaab56).
 SIGNOFF_JOBS ?= 34
 signoff: osdi netlist

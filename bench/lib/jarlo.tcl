@@ -34,6 +34,23 @@ proc jarlo::ps_of_n {n} {
 set jarlo::root [file normalize [file join [file dirname [info script]] .. ..]]
 set jarlo::osdi [file join $jarlo::root build osdi bsimcmg_lim.osdi]
 
+# The command prefix of the benches' many short ngspice runs (osc, drift, model, quad): nice 19, so that the
+# whole-loop and cal runs (nice 0, the sign-off run's longest path) keep their cores, and one of N slots
+# (bench/lib/slot.sh; N = JARLO_SLOTS, else the machine's online cores from getconf: not nproc, which counts
+# OMP_NUM_THREADS, and the sign-off tool runs the benches with it at 1), shared by every bench of this
+# repository's build folder, so that at most N of them are on the cores at once: with every bench run of the
+# sign-off run started together, the benches' own JOBS put over a hundred runs on eight cores, where each
+# ran in short slices (notes/failures.md, whole loop).
+proc jarlo::bulk_prefix {} {
+    if {[info exists ::env(JARLO_SLOTS)]} {
+        set n $::env(JARLO_SLOTS)
+    } elseif {[catch {exec getconf _NPROCESSORS_ONLN} n]} {
+        error "jarlo::bulk_prefix: getconf _NPROCESSORS_ONLN failed: $n"
+    }
+    if {![string is integer -strict $n] || $n < 1} { error "jarlo::bulk_prefix: slot count '$n' is not a whole number >= 1" }
+    return [list nice -n 19 sh [file join $jarlo::root bench lib slot.sh] [file join $jarlo::root build slots] $n]
+}
+
 # ngspice start-up file of a run folder: one thread, the limited BSIM-CMG. ngspice reads the .spiceinit of
 # its working folder before the one that SPICE_USERINIT_DIR names, so every deck run in `dir` uses it.
 proc jarlo::write_spiceinit {dir} {

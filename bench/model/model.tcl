@@ -90,8 +90,12 @@ proc exec_decks {decks} {
     set list [file join $dir batch.txt]
     set f [open $list w]; puts $f [join [lmap d $decks {file tail $d}] \n]; close $f
     set here [pwd]; cd $dir
-    # at nice 19, as the osc bench's runs (bench/osc/ring.tcl): the long whole-loop and cal runs go first
-    catch {exec sh -c "xargs -P $jobs -I{} sh -c '/usr/bin/time -f \"%U %S\" -o {}.cpu nice -n 19 ngspice -b {} > {}.log 2>&1' < batch.txt"}
+    # at nice 19 and in one of the shared slots, as the osc bench's runs (jarlo::bulk_prefix): the long
+    # whole-loop and cal runs go first; the CPU record counts ngspice's own time, not the wait for a slot
+    set pre [jarlo::bulk_prefix]
+    foreach w $pre { if {![regexp {^[A-Za-z0-9_./+-]+$} $w]} { fail "the run prefix word '$w' cannot go into the shell line" } }
+    set pre [join $pre " "]
+    catch {exec sh -c "xargs -P $jobs -I{} sh -c '/usr/bin/time -f \"%U %S\" -o {}.cpu $pre ngspice -b {} > {}.log 2>&1' < batch.txt"}
     cd $here
 }
 proc check_decks {decks} {

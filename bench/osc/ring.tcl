@@ -290,11 +290,12 @@ proc ring::launch {p} {
     file delete -force $log
     set here [pwd]; cd $dir
     # ngspice writes its log; the pipe returns its exit code (it can exit 0 on an abort: the log is read).
-    # At nice 19: the osc and drift benches' many short runs take the cores that the long whole-loop and cal
-    # runs (the sign-off run's longest path, at nice 0) leave; no figure depends on it. Nice 19, not 10: with the
-    # sign-off run's 34 bench runs at once there are some 80 of these runs, and at nice 10 their weight together
-    # would take the whole-loop runs' cores from them.
-    set ch [open [list | sh -c {nice -n 19 ngspice -b "$1" > "$2" 2>&1; echo "rc=$?"} sh $deck $log] r]
+    # At nice 19 and in one of the shared slots (jarlo::bulk_prefix): the osc and drift benches' many short runs
+    # take the cores that the long whole-loop and cal runs (the sign-off run's longest path, at nice 0) leave;
+    # no figure depends on it. Nice 19, not 10: at nice 10 their weight together would take the whole-loop
+    # runs' cores from them.
+    set ch [open [list | sh -c {d=$1; l=$2; shift 2; "$@" ngspice -b "$d" > "$l" 2>&1; echo "rc=$?"} sh $deck $log \
+                      {*}[jarlo::bulk_prefix]] r]
     cd $here
     fconfigure $ch -blocking 0
     incr running

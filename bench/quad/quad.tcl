@@ -78,8 +78,10 @@ proc launch {name} {
     set log  [file join $dir $name.log]
     file delete -force [file join $dir $name.dat] $log
     set here [pwd]; cd $dir
-    # at nice 19, as the osc bench's runs (bench/osc/ring.tcl): the long whole-loop and cal runs go first
-    set ch [open [list | sh -c {nice -n 19 ngspice -b "$1" > "$2" 2>&1; echo "rc=$?"} sh $deck $log] r]
+    # at nice 19 and in one of the shared slots, as the osc bench's runs (jarlo::bulk_prefix): the long whole-loop
+    # and cal runs go first
+    set ch [open [list | sh -c {d=$1; l=$2; shift 2; "$@" ngspice -b "$d" > "$l" 2>&1; echo "rc=$?"} sh $deck $log \
+                      {*}[jarlo::bulk_prefix]] r]
     cd $here
     fconfigure $ch -blocking 0
     incr running

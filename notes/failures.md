@@ -90,6 +90,22 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   Fix: twelve bench runs at once (`signoff run -j 12`), every osc, drift, model and quad ngspice run at nice 10
   so that the whole-loop and cal runs (nice 0) keep their cores, and the model bench at JOBS=4; the osc,
   model and quad limits raised to 90 minutes and drift's to 45 for their slower, shared runs.
+  Second: that run (0eaab56) took 8,161 s, and the post-session run of e8e25d1 with every bench run started
+  at once (`-j 34`, bulk ngspice at nice 19) passed in 7,105 s, just inside the 7,200 s time-out and over the
+  issue's 100 minutes: the work itself (about 700 CPU minutes: osc about 300, model 165, whole loops 118)
+  left too little room. Cause found in the ring runs: each ran to a length made from its estimated frequency
+  with margins for a late start and a low estimate, and 12 % of the osc bench's Newton iterations (tt -40 C
+  rscale 0.8), 28 % of the model bench's ring runs and half of each calibration ring run lay beyond the last
+  edge their figure needs. Fix: every ring run ends 1.5 periods after that edge (jarlo::ring_tran: ngspice's
+  `stop when` at a check time, the period from edges 5-10, `resume`); osc -10.6 % of its iterations, the
+  model's tt run 354 CPU s against 586, the quad runs about a fifth shorter; osc, model and quad run 4, 6 and
+  8 ngspice processes at once so that their last steps use the cores that the other benches free.
+  Third: with every bench run started at once and those JOBS, over a hundred short ngspice runs shared the
+  four cores that the whole-loop and cal runs left (load average 110; `.ci/run` of 9e92acd, stopped after
+  27 minutes when this showed), each in short slices: a model ring run took 8-10 CPU s there against 6-8 s
+  with few runs at once, so a fifth or more of the CPU went to the switching. Fix: the benches' short runs
+  take one of as many shared slots as the machine has cores (bench/lib/slot.sh, jarlo::bulk_prefix; a lock
+  file each), so at most eight are on the cores at once, and the long runs keep theirs at nice 0.
 - **The logic's trim differs from the Tcl calibration's by one code** (sign-off run of ed1442e, cal_codes 1,
   after the shunt fix above made the bands equal, 21 and 21): the logic read 3045 and 3135 quarters over the
   two 48-cycle gain windows where the deck's ring ran 3045.93 and 3134.51 (count errors −0.93 and +0.49
