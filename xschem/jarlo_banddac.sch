@@ -143,14 +143,14 @@ C {lab_pin.sym} 530 1400 0 0 {name=l72 lab=pp}
 C {lab_pin.sym} 570 1370 0 1 {name=l73 lab=ng}
 C {lab_pin.sym} 570 1400 0 1 {name=l74 lab=vdd}
 T {start-up bypass, PMOS half (nref sits near 0.38 V, where the NMOS alone is weak)} 610 1445 0 0 0.2 0.2 {}
-C {nfet.sym} 1000 1400 0 0 {name=NUB model=nmos_lvt nfin=1 m=42}
+C {nfet.sym} 1000 1400 0 0 {name=NUB model=nmos_lvt nfin=1 m=43}
 C {lab_pin.sym} 1020 1370 0 1 {name=l75 lab=ib}
 C {lab_pin.sym} 980 1400 0 0 {name=l76 lab=ng}
 C {lab_pin.sym} 1020 1430 0 1 {name=l77 lab=sb}
 C {lab_pin.sym} 1020 1400 0 1 {name=l78 lab=vss}
-T {base: 42 units always on: band 0 stays below 3.45 GHz at V_M at the fastest
-combination (tt -40 C rscale 0.8: 3.375 GHz; 43 units gave 3.4512, over the row) and keeps the ring's low level under the buffer's threshold where it can} 1060 1445 0 0 0.2 0.2 {}
-C {res.sym} 1450 1400 0 0 {name=RUB value=\{10k*rscale\} m=42}
+T {base: 43 units always on: keeps band 0 oscillating at the weakest combination (ff 125 C rscale 1.2: 42 units
+left band 0 at VC_LO still, 57 mV of swing) and band 0 at V_M near 3.45 GHz at the fastest (tt -40 C rscale 0.8: 3.4512)} 1060 1445 0 0 0.2 0.2 {}
+C {res.sym} 1450 1400 0 0 {name=RUB value=\{10k*rscale\} m=43}
 C {lab_pin.sym} 1450 1370 0 1 {name=l79 lab=sb}
 C {lab_pin.sym} 1450 1430 0 1 {name=l80 lab=vss}
 T {base degeneration, 10k a unit} 1480 1445 0 0 0.2 0.2 {}

@@ -338,10 +338,14 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
 
 - **cal_range_low missed at tt -40 C rscale 0.8 by 0.03 %** (band 0 at V_M 3.4512 GHz against 3.45; sign-off
   runs of ed1442e and 0eaab56). Cause: the band DAC's always-on base of 43 units, with the fast (rscale 0.8)
-  resistors, leaves band 0 just over the row at the fastest combination. Fix: a base of 42 units (NUB and
-  RUB in jarlo_banddac): 3.3754 GHz there (`signoff sim signoff/jarlo.toml osc --corner tt --at temp=-40 --at
-  rscale=0.8`, 2026-12-21), while the top band loses only 0.5 % (cal_range_high 4.909 GHz at ss 125 C rscale
-  1.2 against 4.936, row 4.57; overlap 58.8 %).
+  resistors, leaves band 0 just over the row at the fastest combination. Tried: a base of 42 units (NUB and
+  RUB): 3.3754 GHz there (`signoff sim signoff/jarlo.toml osc --corner tt --at temp=-40 --at rscale=0.8`) with
+  the top band 0.5 % lower (cal_range_high 4.909 GHz at ss 125 C rscale 1.2). Withdrawn: in the `.ci/run` of
+  59e1379 band 0 at VC_LO no longer oscillated at ff 125 C rscale 1.2 (57 mV of swing on p0 over 62.5 ns; row
+  osc_nonstart 1, band_overlap -100 %), where 43 units ran it at 2.1045 GHz. So one base current cannot hold
+  both ends: band 0's tail current scales with 1/rscale and the devices' corner, and the ring needs a least
+  current to oscillate at ff 125 C rscale 1.2 that puts band 0 over 3.45 GHz at tt -40 C rscale 0.8. Open:
+  a base that does not follow rscale (or a ring whose start does not rest on that least current).
 
 ## Detector (xschem/jarlo_pfd; bench/pfd)
 - **Pulse width spread 1.9× over corners** with an inverter delay chain. The reset edge drives through a
