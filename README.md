@@ -24,26 +24,28 @@ band search and a pump-gain trim. The oscillator is the low-gain, wide-range two
 ## Results
 
 Every figure names the run that made it; unmet rows say so, and they and every row not built yet are also on
-`signoff/pending` with their reasons. "Sign-off run" is `.ci/run` on a clean clone of commit 0eaab56,
-2026-12-21 (section "Sign-off run" below, with the run of ed1442e before it and what changed after).
+`signoff/pending` with their reasons. "Sign-off run" is `.ci/run` on a clean clone of commit 59e1379,
+2026-12-21 (section "Sign-off run" below). That commit had the band DAC's base at 42 units, a trial withdrawn
+after the run (band 0 stopped at ff 125 °C rscale 1.2); main has 43 units again, the design of the run of
+0eaab56, whose figures the rows that the base decides give beside it.
 
 | row (specification) | limit | result | run |
 |---|---|---|---|
-| lock_tt: whole transistor loop at tt | ≤ 20 ps | **met: 1.90 ps** (N = 16, band 21, trim 55 of 8–127; control voltage 45.2 mV below V_M in lock) | sign-off run, loop bench at tt |
-| lock: every corner | ≤ 20 ps | **met: 1.90 / 0.93 / 4.89 ps** at tt / ss / ff (ss: band 34, trim 76; ff: band 10, trim 42; within 20 ps for good 308 / 320 / 212 ns after release) | sign-off run, loop bench |
-| model_match | ≤ 20 % | **not met: 51.0 % at tt, 66.6 % at ss, 30.4 % at ff.** The loop is still settling from V_M (where the tap precharged the filter) towards its lock point, 45 / 38 / 49 mV below it, through the 100 cycles after the step, and that drift is read as step response: y(99) is 1.52 / 1.69 / 1.31 against the model's 1.01–1.02 (`notes/failures.md`, `signoff/pending`) | sign-off run, loop bench |
+| lock_tt: whole transistor loop at tt | ≤ 20 ps | **met: 1.90 ps** (N = 16, band 22, trim 55 of 8–127; control voltage 44.1 mV below V_M in lock) | sign-off run, loop bench at tt |
+| lock: every corner | ≤ 20 ps | **met: 1.90 / 0.85 / 4.88 ps** at tt / ss / ff (ss: band 35, trim 76; ff: band 11, trim 42; within 20 ps for good 308 / 308 / 212 ns after release) | sign-off run, loop bench |
+| model_match | ≤ 20 % | **met: 14.64 / 3.30 / 19.53 %** at tt / ss / ff: the model's y_m(k) runs from the transistor run's start (filter at the control voltage of release, about the lock point; the divider's first edge; the step at the same edge) and is measured as y(k) is (`model/README.md`); ff is 0.5 points inside. Against the model's response from rest, as before: 50.0 / 63.9 / 30.7 % (the loop is still settling from V_M towards its lock point through the step window) | sign-off run, loop bench |
 | power at tt | ≤ 12 mW | **met: 0.627 mW** (lock part of the core over the last 200 ns, plus the idle calibration counter's 1.8 µW from its own run in the same bench) | sign-off run, loop bench at tt |
-| quadrature at ss | ≤ 4° | **met: 2.51°** (seed jarlo-quad-18 in the expanded form, every finger its own 15 mV draw; worst collapsed 2.56°; 32 seeds). The bench expanded 8 seeds to settle its ranking (largest difference between the two forms 0.187°); systematic error with no mismatch 0.019°. In the run of ed1442e the bench stopped at seed 13 (the ring latched from that run's kick) | sign-off run, quad bench |
-| range_low, range_high, band_overlap, cal_range_high | ≤ 3.5 GHz, ≥ 4.5 GHz, ≥ 20 %, ≥ 4.57 GHz | **met at every corner, temperature and R end:** band 0 at VC_LO 2.10–3.34 GHz, band 63 at VC_HI 4.98–7.23 GHz (ss 125 °C rscale 1.2 the slowest), band 63 at V_M ≥ 4.94 GHz, overlap ≥ 57.2 % | sign-off run, osc bench (12 combinations) |
-| cal_range_low | ≤ 3.45 GHz | **not met at tt −40 °C rscale 0.8: 3.4512 GHz** (band 0 at V_M); 2.137–3.314 GHz elsewhere | sign-off run, osc bench |
-| osc_step_check (project, WL-2) | ≤ 0.1 % | **not met at −40 °C:** tt 0.113 / 0.126 %, ss 0.055 / 0.169 %, ff 0.143 / 0.136 % (rscale 0.8 / 1.2); 0.038–0.065 % at 125 °C | sign-off run, osc bench |
-| osc_nonstart (project) | 0 | **met: 0** at all 12 combinations | sign-off run, osc bench |
-| pushing_ratio (project, WL-5) | ≤ 10 | **not met at ss: 21.2–27.5** (worst at ss −40 °C rscale 0.8); 6.4–7.6 at tt, 2.9–4.2 at ff | sign-off run, osc bench |
-| drift (stretch) | < 1 % | **not met: 3.59 / 2.95 / 3.54 %** at tt / ss / ff (12.85 % at tt before the third-pass band bias) | sign-off run, drift bench |
-| bandwidth, phase_margin, cold_start, ref_spur | 7–13 MHz, ≥ 55°, ≤ 2 µs, ≤ −35 dBc | **met where measured:** the worst point of each combination gives bandwidth 8.97–11.02 MHz, phase margin 69.9–72.0°, cold start 1.39–1.64 µs and a spur of −81.8 dBc or less (ss 125 °C); **no figure at ss −40 °C** (rscale 0.8 and 1.2), where the model bench stops on the prescaler's edge-noise deck, whose operating point ngspice does not find (`signoff/pending`) | sign-off run, model bench |
-| jitter (ss, an estimate) | ≤ 5 ps | **not met: 5.49 / 5.94 ps** at ss 125 °C rscale 0.8 / 1.2 (an estimate; the ring's own noise the largest part: 5.70 of 6.26 ps in `signoff sim` at ss 125 °C rscale 1.2 on c6ccb74); no figure at ss −40 °C (the model bench's edge deck, as above) | sign-off run, model bench at ss |
+| quadrature at ss | ≤ 4° | **met: 2.52°** (seed jarlo-quad-18 in the expanded form, every finger its own 15 mV draw; 32 seeds, 8 of them expanded to settle the ranking, largest difference between the two forms 0.190°); systematic error with no mismatch 0.005°. 0eaab56 (base 43): 2.51° | sign-off run, quad bench |
+| range_low, range_high, band_overlap, cal_range_high | ≤ 3.5 GHz, ≥ 4.5 GHz, ≥ 20 %, ≥ 4.57 GHz | **met at every corner, temperature and R end with the band DAC's base of 43 units** (the design of main; run of 0eaab56): band 0 at VC_LO 2.10–3.34 GHz, band 63 at VC_HI 4.98–7.23 GHz, band 63 at V_M ≥ 4.94 GHz, overlap ≥ 57.2 %. With the base of 42 units tried in the sign-off run, band 0 at VC_LO did not oscillate at ff 125 °C rscale 1.2 (band_overlap −100 %, osc_nonstart 1 there; withdrawn, `notes/failures.md`); elsewhere overlap ≥ 58.8 %, band 63 at V_M ≥ 4.91 GHz | runs of 0eaab56 and the sign-off run, osc bench (12 combinations) |
+| cal_range_low | ≤ 3.45 GHz | **not met with the base of 43 units: 3.4512 GHz** at tt −40 °C rscale 0.8 (band 0 at V_M; run of 0eaab56); 42 units met it (3.3754 GHz, sign-off run) but stopped band 0 at ff 125 °C rscale 1.2, so 43 stays (`signoff/pending`) | run of 0eaab56 and the sign-off run, osc bench |
+| osc_step_check (project, WL-2) | ≤ 0.1 % | **not met at −40 °C:** 0.109–0.156 % at five of the six −40 °C combinations (ss −40 °C rscale 0.8: 0.053 %); 0.032–0.069 % at 125 °C | sign-off run, osc bench |
+| osc_nonstart (project) | 0 | **met with 43 units: 0** at all 12 combinations (run of 0eaab56); **1 with 42 units** (band 0 at VC_LO, ff 125 °C rscale 1.2; sign-off run) | runs of 0eaab56 and the sign-off run, osc bench |
+| pushing_ratio (project, WL-5) | ≤ 10 | **not met at ss: 21.2–27.6** (worst at ss −40 °C rscale 0.8); 6.4–7.5 at tt, 2.9–4.3 at ff | sign-off run, osc bench |
+| drift (stretch) | < 1 % | **not met: 3.60 / 2.96 / 3.55 %** at tt / ss / ff (12.85 % at tt before the third-pass band bias) | sign-off run, drift bench |
+| bandwidth, phase_margin, cold_start, ref_spur | 7–13 MHz, ≥ 55°, ≤ 2 µs, ≤ −35 dBc | **met at every corner, temperature and R end**, ss −40 °C included (its edge-noise decks now hold the circuit at its state at each edge, `notes/failures.md`, model): the worst point of each combination gives bandwidth 9.10–11.15 MHz, phase margin 69.6–72.0°, cold start 1.39–1.68 µs and a spur of −81.6 dBc or less | sign-off run, model bench |
+| jitter (ss, an estimate) | ≤ 5 ps | **not met at ss 125 °C: 5.62 / 5.96 ps** at rscale 0.8 / 1.2; **met at ss −40 °C: 4.37 / 4.60 ps** (an estimate; the ring's own noise the largest part: 5.37 of 5.96 ps at ss 125 °C rscale 1.2, then the band DAC 2.02, PTAT 1.11 and pump 1.07 ps) | sign-off run, model bench at ss |
 | logic_bench | 0 failures | **met: 0** | sign-off run, logic bench |
-| cal_codes (project: the logic meets the transistors) | 0 | **not met: 1.** The logic through d_cosim picked band 21, trim 56; the Tcl calibration band 21, trim 55: the bands agree since the cal and loop decks took the ring decks' shunt; the trim moves by one code with the gain counts' quarter-cycle quantization (`notes/failures.md`) | sign-off run, cal bench at tt |
+| cal_codes (project: the logic meets the transistors) | 0 | **not met: 1.** The logic through d_cosim picked band 22, trim 56; the Tcl calibration band 22, trim 55: the trim moves by one code with the gain counts' quarter-cycle quantization (largest count error 1.06 quarter; `notes/failures.md`) | sign-off run, cal bench at tt |
 | calcnt_quadrant (project) | 0 windows off | **met:** 0 at tt, ss and ff | sign-off run, calcnt bench |
 | pfd_pulse_min/max, pfd_full_swing, pfd_paths, pfd_late (project, WL-7) | 40–60 ps, ≥ 0.95, ≤ 2 ps, 0 | **met** at tt, ss, ff, −40 and 125 °C: pulses 42.97–57.79 ps, paths within 0.52 ps, `late` right everywhere | sign-off runs of ed1442e and 0eaab56, pfdblk bench |
 | cp_bit_weight, cp_code_current, cp_updn_match, cp_compliance (project) | 0.5 LSB, 2 %, 5 %, 5 % | **met** at tt, ss, ff, −40 and 125 °C: bit weight within 0.309 LSB, code current within 0.77 %, up/dn within 1.13 %, compliance 0.99–2.24 % (dn DAC under one regulated cascode) | sign-off runs, cpblk bench |
@@ -101,28 +103,23 @@ benches, project rows and faults), the locked limits copies and the pending list
 
 The last full runs, `.ci/run` on a clean clone with an empty HOME and CI=true on this 8-core machine,
 2026-12-21, nothing else running beside them:
-- **commit ed1442e** (started 11:00 UTC, eight bench runs at once): 7,284 s in all, spec check 6,791 s, 22 of
-  33 items passed, the four planted faults caught; `SIGNOFF FAIL` (its quad bench failed, see below). It would
-  not have fitted CI's 7,200 s.
-- **commit 0eaab56** (started 13:01 UTC, twelve bench runs at once, the bulk ngspice runs at nice 10):
-  its spec check ran the osc runs at once (the −40 °C ones 48–64 minutes, beside the model runs) and started
-  the whole-loop runs 59–64 minutes in; they took 41–43 minutes each. The quad bench, at nice 10 behind them,
-  ran last (75 minutes), so the run took 8,161 s in all (spec check 7,815 s, 23 of 33 items passed; the four
-  planted faults caught in 266 s): longer, not shorter. Its last line was `SIGNOFF OPEN`: everything that failed
-  was on the pending list. Its figures are those of the table (quadrature 2.508°, seed jarlo-quad-18, as the
-  bench printed at its end; systematic error 0.019°).
-The figures of the table above are from the second unless a row says otherwise.
+- **commit 0eaab56** (twelve bench runs at once): 8,161 s in all, spec check 7,815 s, `SIGNOFF OPEN`. The
+  post-session run of e8e25d1 (every bench run at once, `-j 34`) passed in 7,105 s, inside CI's 7,200 s but
+  over the 100 minutes that the issue asks.
+- **commit 59e1379** (started 20:14 UTC): spec check **4,689 s** (78 minutes), 27 of 34 items passed, the
+  whole run 4,913 s (82 minutes). Its last line was `SIGNOFF FAIL`, for two causes, both
+  mended in main since: the pending row of model_match, a row the run met at every corner (the tool fails a
+  pending row under which nothing fails), and the band DAC's base of 42 units, under which band 0 at VC_LO did
+  not oscillate at ff 125 °C rscale 1.2 (band_overlap −100 %, osc_nonstart 1); the other five failures
+  (jitter, cal_codes, osc_step_check, pushing_ratio and, as a stretch row, drift) are on the pending list.
+  The figures of the table are from this run unless a row says otherwise.
 
-What changed between them and after:
-- ed1442e ran the ring from a kick about mid-supply with n0 and n270 high: the quad bench's seed jarlo-quad-13
-  stayed latched from it, and the bench stopped there (`notes/failures.md`, whole loop). 0eaab56 has the
-  rail kick's polarity at the same amplitudes.
-- ed1442e's model bench stopped at ss −40 °C rscale 1.2 on a ring-noise deck's operating point; 0eaab56 reruns
-  such decks at gshunt 1e-9 S, and then stops on the prescaler's edge deck y2 there, as at rscale 0.8.
-- After 0eaab56 (not run in full yet): 34 bench runs at once and the bulk runs at nice 19 (Makefile, "Run
-  time" below), osc JOBS 3, quad JOBS 4, longer bench limits, and text. No deck changes, so no figure
-  should change beyond the osc bench's step caps, which follow the order in which its points end; the time
-  is the thing to check in the next `.ci/run`.
+What changed between 0eaab56 and 59e1379: every ring run ends 1.5 periods after the last edge its figure needs
+(ngspice `stop when` and `resume`, `jarlo::ring_tran`), not at a length made from its estimated frequency;
+the benches' short ngspice runs take one of eight shared slots (`bench/lib/slot.sh`); the model bench's
+edge-noise decks hold the circuit at its state at each edge (all ss −40 °C rows have figures now); the loop
+bench's y_m(k) runs from the transistor run's start (model_match met); and the band DAC base trial. After
+59e1379: the base is 43 units again and the two pending rows are put right; the next `.ci/run` is their run.
 
 ## Run time
 
@@ -133,17 +130,16 @@ transistor instances) and the four INVx4_ASAP7_75t_R loads, trap at a 2.9 ps cap
 4 GHz; at the former 5 ps cap the ring locked to the step grid, `notes/failures.md`). The idle calibration
 counter stays out of it: its clock pins are a measured load and its idle power is measured in the same bench.
 
-The loop bench in the sign-off run of ed1442e: 2,503 / 2,344 / 2,608 CPU seconds of whole-loop transient at
-tt / ss / ff (2.2–2.4 CPU s a simulated ns, 1.065 µs each), 45–48 minutes of wall time a corner with its
-calibration and lock-point runs. The osc bench: 166–171 ngspice runs a corner (730,000–1,117,000 time points,
-−40 °C the more), about 24–36 CPU minutes a corner; the model bench 526–836 CPU s at tt and ff and 1,235–1,558
-CPU s at ss 125 °C (with the noise). The whole sign-off run is about 770–800 CPU minutes, so on 8 cores its spec
-check cannot take less than about 100 minutes; the runs of ed1442e and 0eaab56 took longer because the
-whole-loop runs (the longest path, about 46 minutes each) started only when the osc and model runs before them
-in the rows' order had ended: 63.5 and 59–64 minutes in.
-
-Hence the sign-off command: `signoff run -j 34` (the Makefile's SIGNOFF_JOBS) starts the whole-loop and cal runs
-with the first ones, at nice 0, and every osc, drift, model and quad ngspice run is at nice 19, so those fill
-the cores the long runs leave; their limits (150 minutes, drift 120) leave room for that. Not yet run in full:
-the next `.ci/run` gives its time. The loop bench prints its cost with every run (`run_cpu_s`,
+In the sign-off run of 59e1379 the loop bench took 2,206 / 2,082 / 2,304 CPU seconds of whole-loop transient at
+tt / ss / ff (1.95–2.16 CPU s a simulated ns, 1.065 µs each), at nice 0 from the start. Every ring run of the
+osc, drift, model, quad and calibration benches ends 1.5 periods after the last edge its figure needs
+(`jarlo::ring_tran`): the osc bench at tt −40 °C rscale 0.8 took 3.31 million Newton iterations (1,554 CPU s)
+against 3.71 million before (12 % of them lay beyond edge 41), the model bench at tt 125 °C rscale 0.8 354 CPU s
+against 586 (`signoff sim`, 2026-12-21), and its ss runs with the noise 838–1,091 CPU s in the sign-off run. The short runs of those
+benches (nice 19) take one of as many shared slots as the machine has cores (`bench/lib/slot.sh`), and the
+Makefile's `signoff run -j 34` starts every bench run at once, so the whole-loop and cal runs (the longest
+path) start at once. The spec check took 4,689 s (78 minutes) and the whole `.ci/run` 4,913 s (82 minutes), against
+7,815 s and 8,161 s for 0eaab56 (and about 6,750 s of spec check in the post-session run of e8e25d1, which
+had `-j 34` already); what share the early stop and the slots each have in that is not measured
+(`notes/failures.md`). The loop bench prints its cost with every run (`run_cpu_s`,
 `cpu_s_per_sim_ns`, `timepoints`, `newton_iterations`, `transistors`).

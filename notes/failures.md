@@ -103,9 +103,17 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   Third: with every bench run started at once and those JOBS, over a hundred short ngspice runs shared the
   four cores that the whole-loop and cal runs left (load average 110; `.ci/run` of 9e92acd, stopped after
   27 minutes when this showed), each in short slices: a model ring run took 8-10 CPU s there against 6-8 s
-  with few runs at once, so a fifth or more of the CPU went to the switching. Fix: the benches' short runs
-  take one of as many shared slots as the machine has cores (bench/lib/slot.sh, jarlo::bulk_prefix; a lock
-  file each), so at most eight are on the cores at once, and the long runs keep theirs at nice 0.
+  with few runs at once (but on decks of the other band DAC base, so not the same runs). Tried: the
+  benches' short runs take one of as many shared slots as the machine has cores (bench/lib/slot.sh,
+  jarlo::bulk_prefix; a lock file each), so at most eight are on the cores at once, and the long runs keep
+  theirs at nice 0. Not shown to help: in the `.ci/run` of 59e1379, with the slots, the same 151 model ring
+  decks as in the stopped run took 8.96 CPU s on average against 7.47 s there (the waiting runs' polling
+  counts in the first; about a quarter of a core went to it), and some runs waited 12 minutes for a slot
+  while others got one at once. That run's spec check took 4,689 s (78 minutes, against 6,791-7,815 s in
+  the runs before the early stop) and the whole run 4,913 s (82 minutes); the early stop alone takes about a
+  tenth of the work away, so the slots may well have had a share (fewer runs thrashing the caches), but
+  what share is not measured. Kept for now; open: a queue that serves the waiting runs in turn without
+  polling.
 - **The logic's trim differs from the Tcl calibration's by one code** (sign-off run of ed1442e, cal_codes 1,
   after the shunt fix above made the bands equal, 21 and 21): the logic read 3045 and 3135 quarters over the
   two 48-cycle gain windows where the deck's ring ran 3045.93 and 3134.51 (count errors −0.93 and +0.49
