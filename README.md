@@ -84,7 +84,9 @@ below, and is still rising by a few ps when the step comes at 500 ns (row model_
 The project needs the machine's sign-off tool `signoff` (with ngspice 45, xschem and the ASAP7 kit under
 PDK_ROOT). `make test` runs `signoff run -j 34 signoff/jarlo.toml` ("Run time" says why 34 on 8 cores); only its last line `SIGNOFF PASS` is signed
 off. Until then the run ends `SIGNOFF OPEN`, and everything not met or not built is listed, with its
-reason, in `signoff/pending`, which `make test` prints.
+reason, in `signoff/pending`, which `make test` prints. The benches' short ngspice runs (osc, drift, model,
+quad) take one of as many shared slots as the machine has cores (`bench/lib/slot.sh`; `JARLO_SLOTS=N` sets
+another count), so a one-bench `signoff sim` beside other work keeps to them too.
 
 ## Layout
 
