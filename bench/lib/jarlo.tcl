@@ -83,6 +83,14 @@ proc jarlo::phase_loads {nets} {
     return [join $out \n]
 }
 
+# One such short run in the background: ngspice on `deck`, its output to `log`, behind jarlo::bulk_prefix.
+# Returns the read end of a pipe that gives "rc=N" (ngspice's exit status) when the run ends; the caller
+# reads it with a fileevent (bench/osc/ring.tcl, bench/quad/quad.tcl).
+proc jarlo::bulk_open {deck log} {
+    return [open [list | sh -c {d=$1; l=$2; shift 2; "$@" ngspice -b "$d" > "$l" 2>&1; echo "rc=$?"} sh $deck $log \
+                      {*}[jarlo::bulk_prefix]] r]
+}
+
 # The .control lines that run a ring's transient to `tstop` (s) at step cap `cap` (s) and end it early: ngspice
 # stops at `tchk` (s, `stop when`), takes the period from rising crossings e1..e2 of `node` at `vh`, and runs
 # on only to 1.5 of those periods after crossing `b` (`stop when` again, `resume`), so that a run's length

@@ -91,7 +91,8 @@ proc exec_decks {decks} {
     set f [open $list w]; puts $f [join [lmap d $decks {file tail $d}] \n]; close $f
     set here [pwd]; cd $dir
     # at nice 19 and in one of the shared slots, as the osc bench's runs (jarlo::bulk_prefix): the long
-    # whole-loop and cal runs go first; the CPU record counts ngspice's own time, not the wait for a slot
+    # whole-loop and cal runs go first; the CPU record counts ngspice's time and the slot script's polling while
+    # it waits (its flock calls, about a second a run when the queue is long), not the idle wait itself
     set pre [jarlo::bulk_prefix]
     foreach w $pre { if {![regexp {^[A-Za-z0-9_./+-]+$} $w]} { fail "the run prefix word '$w' cannot go into the shell line" } }
     set pre [join $pre " "]

@@ -294,8 +294,7 @@ proc ring::launch {p} {
     # take the cores that the long whole-loop and cal runs (the sign-off run's longest path, at nice 0) leave;
     # no figure depends on it. Nice 19, not 10: at nice 10 their weight together would take the whole-loop
     # runs' cores from them.
-    set ch [open [list | sh -c {d=$1; l=$2; shift 2; "$@" ngspice -b "$d" > "$l" 2>&1; echo "rc=$?"} sh $deck $log \
-                      {*}[jarlo::bulk_prefix]] r]
+    set ch [jarlo::bulk_open $deck $log]
     cd $here
     fconfigure $ch -blocking 0
     incr running

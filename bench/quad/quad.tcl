@@ -80,8 +80,7 @@ proc launch {name} {
     set here [pwd]; cd $dir
     # at nice 19 and in one of the shared slots, as the osc bench's runs (jarlo::bulk_prefix): the long whole-loop
     # and cal runs go first
-    set ch [open [list | sh -c {d=$1; l=$2; shift 2; "$@" ngspice -b "$d" > "$l" 2>&1; echo "rc=$?"} sh $deck $log \
-                      {*}[jarlo::bulk_prefix]] r]
+    set ch [jarlo::bulk_open $deck $log]
     cd $here
     fconfigure $ch -blocking 0
     incr running
