@@ -47,7 +47,7 @@ after the run (band 0 stopped at ff 125 °C rscale 1.2); main has 43 units again
 | logic_bench | 0 failures | **met: 0** | sign-off run, logic bench |
 | cal_codes (project: the logic meets the transistors) | 0 | **not met: 1.** The logic through d_cosim picked band 22, trim 56; the Tcl calibration band 22, trim 55: the trim moves by one code with the gain counts' quarter-cycle quantization (largest count error 1.06 quarter; `notes/failures.md`) | sign-off run, cal bench at tt |
 | calcnt_quadrant (project) | 0 windows off | **met:** 0 at tt, ss and ff | sign-off run, calcnt bench |
-| pfd_pulse_min/max, pfd_full_swing, pfd_paths, pfd_late (project, WL-7) | 40–60 ps, ≥ 0.95, ≤ 2 ps, 0 | **met** at tt, ss, ff, −40 and 125 °C: pulses 42.97–57.79 ps, paths within 0.52 ps, `late` right everywhere | sign-off runs of ed1442e and 0eaab56, pfdblk bench |
+| pfd_pulse_min/max, pfd_full_swing, pfd_paths, pfd_late (project, WL-7) | 40–60 ps, ≥ 0.95, ≤ 2 ps, 0 | **met** at tt, ss, ff, −40 and 125 °C: pulses 42.97–57.79 ps, paths within 0.52 ps, `late` right everywhere | sign-off runs of ed1442e, 0eaab56 and 59e1379, pfdblk bench |
 | cp_bit_weight, cp_code_current, cp_updn_match, cp_compliance (project) | 0.5 LSB, 2 %, 5 %, 5 % | **met** at tt, ss, ff, −40 and 125 °C: bit weight within 0.309 LSB, code current within 0.77 %, up/dn within 1.13 %, compliance 0.99–2.24 % (dn DAC under one regulated cascode) | sign-off runs, cpblk bench |
 | flow_setup, flow_hold, flow_drc | ≥ 0 ns, ≥ 0 ns, 0 | **met: 1.191 ns** setup at the slow library corner, **0.0235 ns** hold at the fast one, **0** router DRC violations (stock OpenROAD flow, ASAP7, 4 ns reference; no LVS: the flow's `make lvs` fails as installed) | sign-off runs, flow bench |
 
