@@ -1,18 +1,4 @@
-# Jarlo drift bench `drift` (a command bench of the sign-off tool; the specification's stretch row drift).
-# At the tool's corner (its models, supply and resistor and capacitor spread), with the loop frozen:
-#  1. band search at V_M at 25 C, as the whole-loop bench runs it (ring::band_search, from BAND_RST of
-#     rtl/jarlo_pkg.sv), for N = 16;
-#  2. the lock point at 25 C: the control voltage where f = 16 x 250 MHz, by secant steps from V_M until f
-#     is within 0.01 % of the target (inside the control window VC_LO..VC_HI, or the bench fails);
-#  3. band and control voltage frozen there, f at -40 and 125 C; f at 25 C is the lock point's own run.
-# drift_pct = 100 (max - min) / f(25 C) over the three temperatures (the specification's drift.drift_pct).
-# Every point is a ring point of bench/osc/ring.tcl (jarlo_ring, one INVx4_ASAP7_75t_R on each phase,
-# trap at the oscillator bench's step cap, 20 periods after 20 of settling, measured in ngspice). Each deck
-# sets its temperature with its own .temp after the tool's header; the bench prints the temperature that
-# each run really had (a probe resistor with tc1 in the deck, and ngspice's own "Doing analysis at TEMP"
-# line, which must agree with the asked temperature within 0.01 C, or the run fails).
-# Run from the repository root: tclsh bench/drift/drift.tcl
-# Environment: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR (set by the tool); JOBS (default 2).
+# Jarlo drift and temperature hold
 
 set root [pwd]
 if {![file exists [file join $root spice jarlo_ring.sp]]} { puts stderr "drift: run from the repository root"; exit 1 }
@@ -27,6 +13,7 @@ set t_start [clock milliseconds]
 
 source [file join $root bench lib jarlo.tcl]
 source [file join $root bench osc ring.tcl]
+source [file join $root bench drift hold.tcl]
 set pkg [jarlo::read_pkg [file join $root rtl jarlo_pkg.sv]]
 
 set f [open $hdr]; set htext [read $f]; close $f
@@ -37,68 +24,178 @@ set target [expr {$N * $fref}]
 set vlo 0.20
 set vhi [expr {$vdd - 0.20}]
 set vm  [expr {0.5*$vdd}]
-set tol 1e-4         ;# the lock point: |f - target| <= 0.01 % of the target
+set tol 1e-4         ;# lock point: |f - target| <= 0.01 % of the target
+set dvk 0.025        ;# span of the local Kvco on the side of the move (V), or one of dk_min..dk_max
+set dk_min 0.010
+set dk_max 0.050
+set temps {25 -40 125}
 ring::init $hdr $nl $root $dir $vdd $jobs
 
-# f (Hz) of a code at vc, 25 C; every run is kept under its own name
-set fest0 $target
-proc f25 {band vc} {
-    global fest0
-    set name [format "d25_b%02d_v%.5f" $band $vc]
-    if {[dict exists $::ring::results $name]} { return [dict get $::ring::results $name f] }
-    set p [ring::run1 [ring::point $name $band $vc -temp 25 -fest $fest0 -margin 0.85]]
-    return [dict get $p f]
+# Name a ring point
+# Every deck sets its own .temp after the tool's header, and ring.tcl fails a run whose probe or log
+# disagrees with it, so one corner gives all three temperatures.
+proc tag {t} { return [string map {- m} $t] }
+proc pname {temp band vc} { return [format "d%s_b%02d_v%.5f" [tag $temp] $band $vc] }
+proc pt {temp band vc fest} { return [ring::point [pname $temp $band $vc] $band $vc -temp $temp -fest $fest -margin 0.85] }
+
+# Run one point unless measured already
+proc fat {temp band vc fest} {
+    set name [pname $temp $band $vc]
+    if {![dict exists $::ring::results $name]} { ring::run1 [pt $temp $band $vc $fest] }
+    return [dict get $::ring::results $name f]
 }
-proc f25vm {band} { global vm; return [f25 $band $vm] }
 
-# 1. band search at V_M, 25 C
-if {[catch {ring::band_search f25vm $target [dict get $pkg BAND_RST]} r]} { puts stderr "drift: $r"; exit 1 }
-lassign $r band cal_fail
-if {$cal_fail} { puts stderr "drift: band search failed (band $band): 16 x 250 MHz is outside the bands at V_M"; exit 1 }
-
-# 2. the lock point at 25 C: secant steps on vc
-set v0 $vm; set f0 [f25 $band $vm]
-set fest0 $f0
-set v1 [expr {$vm + ($f0 < $target ? 0.03 : -0.03)}]
-set f1 [f25 $band $v1]
-set steps 0
-while {abs($f1 - $target) > $tol * $target} {
-    if {[incr steps] > 8} { puts stderr "drift: the lock point did not converge in 8 secant steps"; exit 1 }
-    if {$f1 == $f0} { puts stderr "drift: f does not move with vc in band $band"; exit 1 }
-    set v2 [expr {$v1 + ($target - $f1) * ($v1 - $v0) / ($f1 - $f0)}]
-    if {$v2 < $vlo || $v2 > $vhi} {
-        puts stderr [format "drift: the lock point (%.4f V) is outside the control window %.2f..%.3f V" $v2 $vlo $vhi]; exit 1
+# Run a batch of points at once
+proc batch {specs} {
+    set pts {}; set seen {}
+    foreach s $specs {
+        lassign $s temp band vc fest
+        set name [pname $temp $band $vc]
+        if {[dict exists $::ring::results $name] || $name in $seen} continue
+        lappend seen $name
+        lappend pts [pt $temp $band $vc $fest]
     }
-    set v0 $v1; set f0 $f1
-    set v1 $v2; set f1 [f25 $band $v1]
+    set ::ring::failures {}
+    if {[llength $pts]} { ring::run $pts }
+    if {[llength $::ring::failures]} { foreach m $::ring::failures { puts stderr "drift: $m" }; exit 1 }
 }
-set vl $v1
-set f_25 $f1
-set p25 [dict get $ring::results [format "d25_b%02d_v%.5f" $band $vl]]
 
-# 3. frozen: -40 and 125 C
-set pts {}
-foreach t {-40 125} {
-    lappend pts [ring::point [format "dT%s_b%02d" [string map {- m} $t] $band] $band $vl -temp $t -fest $f_25 -margin 0.85]
+# Calibrate at each temperature
+# Band search at V_M from BAND_RST, as the whole-loop bench runs it, then the lock point by secant steps.
+# A calibration that finds no band or no lock point inside the window is kept as a failure, so that the
+# other figures are still printed before the bench fails.
+set cal [dict create]
+set broken {}
+foreach tc $temps {
+    set fest $target
+    if {[catch {ring::band_search [list apply {{t fe b} { fat $t $b $::vm $fe }} $tc $fest] $target [dict get $pkg BAND_RST]} r]} {
+        puts stderr "drift: band search at $tc C: $r"; exit 1
+    }
+    lassign $r band cal_fail
+    if {$cal_fail} {
+        lappend broken "calibration at $tc C: band search failed (band $band), 16 x 250 MHz is outside the bands at V_M"
+        continue
+    }
+    set fvm [fat $tc $band $vm $fest]
+    if {[catch {hold::lock_point [list apply {{t b fe v} { fat $t $b $v $fe }} $tc $band $fvm] $target $vm $vlo $vhi $tol} r]} {
+        if {[string match "ring point failed*" $r]} { puts stderr "drift: $r"; exit 1 }
+        lappend broken "calibration at $tc C, band $band: $r"
+        continue
+    }
+    lassign $r vl fl
+    dict set cal $tc [dict create band $band vc $vl f $fl]
 }
-set ring::failures {}
-set r [ring::run $pts]
-if {[llength $ring::failures]} { foreach m $ring::failures { puts stderr "drift: $m" }; exit 1 }
-set f_m40 [dict get $r [format "dTm40_b%02d" $band] f]
-set f_125 [dict get $r [format "dT125_b%02d" $band] f]
 
-puts "band = $band"
-puts [format "vc_lock_v = %.5f" $vl]
-puts [format "f_m40_ghz = %.5f" [expr {$f_m40/1e9}]]
-puts [format "f_25_ghz = %.5f" [expr {$f_25/1e9}]]
-puts [format "f_125_ghz = %.5f" [expr {$f_125/1e9}]]
-puts [format "temp_m40_c = %.3f" [dict get $r [format "dTm40_b%02d" $band] temp_c]]
-puts [format "temp_25_c = %.3f" [dict get $p25 temp_c]]
-puts [format "temp_125_c = %.3f" [dict get $r [format "dT125_b%02d" $band] temp_c]]
-puts [format "cold_pct = %.3f" [expr {100.0*($f_m40 - $f_25)/$f_25}]]
-puts [format "hot_pct = %.3f" [expr {100.0*($f_125 - $f_25)/$f_25}]]
-puts [format "drift_pct = %.3f" [ring::spread_pct [list $f_m40 $f_25 $f_125] $f_25]]
+# Freeze each calibration at the other temperatures
+set pairs {}
+foreach tc [dict keys $cal] {
+    foreach to $temps { if {$to != $tc} { lappend pairs [list $tc $to] } }
+}
+set specs {}
+foreach p $pairs {
+    lassign $p tc to
+    dict with cal $tc { lappend specs [list $to $band $vc $f] }
+}
+batch $specs
+
+# Local Kvco on the side of the move
+# The second point lies between dk_min and dk_max from the frozen control voltage, towards where the loop must
+# move it, so the slope covers the first part of that path. A point already measured there (at that
+# temperature and band, by a calibration or another pair) is reused, the one nearest dvk, before a new one
+# is run at dvk.
+proc slope_point {temp band vc down} {
+    set vs {}
+    dict for {name p} $::ring::results {
+        if {[dict get $p temp] == $temp && [dict get $p band] == $band} { lappend vs [dict get $p vc] }
+    }
+    return [hold::partner $vs $vc $down $::dvk $::dk_min $::dk_max]
+}
+set specs {}
+set slope_vc [dict create]
+foreach p $pairs {
+    lassign $p tc to
+    dict with cal $tc {
+        set ff [fat $to $band $vc $f]
+        set vk [slope_point $to $band $vc [expr {$ff > $target}]]
+        dict set slope_vc $p $vk
+        lappend specs [list $to $band $vk $ff]
+    }
+}
+batch $specs
+
+# Judge each pair
+set ratios [dict create]
+set rows {}
+foreach p $pairs {
+    lassign $p tc to
+    set c [dict get $cal $tc]
+    set band [dict get $c band]; set vl [dict get $c vc]
+    set ff [fat $to $band $vl [dict get $c f]]
+    set vk [dict get $slope_vc $p]
+    set fk [fat $to $band $vk $ff]
+    if {[catch {
+        set kv [hold::slope $vl $ff $vk $fk]
+        set h [hold::pair $vl $ff $kv $target $vlo $vhi]
+    } r]} {
+        lappend broken "calibrated at $tc C, at $to C: $r"
+        continue
+    }
+    set key "c[tag $tc]_t[tag $to]"
+    dict set ratios $key [dict get $h ratio]
+    lappend rows [list $key $ff $kv [expr {abs($vk - $vl)}] $h]
+}
+
+# Report the calibrations and pairs
+foreach tc $temps {
+    if {![dict exists $cal $tc]} continue
+    set c [dict get $cal $tc]
+    puts "band_c[tag $tc] = [dict get $c band]"
+    puts [format "vc_lock_c%s_v = %.5f" [tag $tc] [dict get $c vc]]
+}
+foreach row $rows {
+    lassign $row key ff kv dk h
+    puts [format "f_%s_ghz = %.5f" $key [expr {$ff/1e9}]]
+    puts [format "kvco_%s_ghz_per_v = %.4f" $key [expr {$kv/1e9}]]
+    puts [format "kvco_span_%s_v = %.4f" $key $dk]
+    puts [format "move_%s_v = %.4f" $key [dict get $h move]]
+    puts [format "vc_need_%s_v = %.4f" $key [dict get $h need]]
+    puts [format "room_%s_v = %.4f" $key [dict get $h room]]
+    puts [format "hold_ratio_%s = %.3f" $key [dict get $h ratio]]
+}
+
+# Drift at the 25 C calibration
+if {[dict exists $cal 25]} {
+    dict with cal 25 {
+        set f_m40 [fat -40 $band $vc $f]; set f_125 [fat 125 $band $vc $f]
+        puts "band = $band"
+        puts [format "vc_lock_v = %.5f" $vc]
+        puts [format "f_m40_ghz = %.5f" [expr {$f_m40/1e9}]]
+        puts [format "f_25_ghz = %.5f" [expr {$f/1e9}]]
+        puts [format "f_125_ghz = %.5f" [expr {$f_125/1e9}]]
+        foreach t {-40 25 125} {
+            puts [format "temp_%s_c = %.3f" [tag $t] [dict get $ring::results [pname $t $band $vc] temp_c]]
+        }
+        puts [format "cold_pct = %.3f" [expr {100.0*($f_m40 - $f)/$f}]]
+        puts [format "hot_pct = %.3f" [expr {100.0*($f_125 - $f)/$f}]]
+        puts [format "drift_pct = %.3f" [ring::spread_pct [list $f_m40 $f $f_125] $f]]
+    }
+}
+
+# Worst pair
+# hold_ratio is printed only when all six pairs were judged: a missing pair leaves the row without a value.
+if {![llength $broken] && [llength $rows] == 6} {
+    lassign [hold::worst $ratios] worst key
+    puts [format "hold_ratio = %.3f" $worst]
+    regexp {^c(m?\d+)_t(m?\d+)$} $key -> a b
+    puts "hold_worst_cal_c = [string map {m -} $a]"
+    puts "hold_worst_at_c = [string map {m -} $b]"
+}
+
 puts "ngspice_runs = [dict get $ring::stats runs]"
 puts [format "ngspice_tran_cpu_s = %.1f" [dict get $ring::stats tran_cpu_s]]
 puts [format "run_time_s = %.1f" [expr {([clock milliseconds] - $t_start) / 1000.0}]]
+if {[llength $broken]} {
+    foreach m $broken { puts stderr "drift: $m" }
+    exit 1
+}
 exit 0
