@@ -25,7 +25,7 @@ set vlo 0.20
 set vhi [expr {$vdd - 0.20}]
 set vm  [expr {0.5*$vdd}]
 set tol 1e-4         ;# lock point: |f - target| <= 0.01 % of the target
-set dvk 0.025        ;# span of the local Kvco on the side of the move (V), or one of dk_min..dk_max
+set dvk 0.025        ;# span of the local Kvco (V), or a point measured dk_min to dk_max away
 set dk_min 0.010
 set dk_max 0.050
 set temps {25 -40 125}
@@ -33,27 +33,27 @@ ring::init $hdr $nl $root $dir $vdd $jobs
 
 # Name a ring point
 # Every deck sets its own .temp after the tool's header, and ring.tcl fails a run whose probe or log
-# disagrees with it, so one corner gives all three temperatures.
-proc tag {t} { return [string map {- m} $t] }
-proc pname {temp band vc} { return [format "d%s_b%02d_v%.5f" [tag $temp] $band $vc] }
-proc pt {temp band vc fest} { return [ring::point [pname $temp $band $vc] $band $vc -temp $temp -fest $fest -margin 0.85] }
+# disagrees with it. One corner thus gives all three temperatures.
+proc temp_tag {t} { return [string map {- m} $t] }
+proc point_name {temp band vc} { return [format "d%s_b%02d_v%.5f" [temp_tag $temp] $band $vc] }
+proc new_point {temp band vc fest} { return [ring::point [point_name $temp $band $vc] $band $vc -temp $temp -fest $fest -margin 0.85] }
 
 # Run one point unless measured already
-proc fat {temp band vc fest} {
-    set name [pname $temp $band $vc]
-    if {![dict exists $::ring::results $name]} { ring::run1 [pt $temp $band $vc $fest] }
+proc freq_at {temp band vc fest} {
+    set name [point_name $temp $band $vc]
+    if {![dict exists $::ring::results $name]} { ring::run1 [new_point $temp $band $vc $fest] }
     return [dict get $::ring::results $name f]
 }
 
 # Run a batch of points at once
-proc batch {specs} {
+proc run_batch {specs} {
     set pts {}; set seen {}
     foreach s $specs {
         lassign $s temp band vc fest
-        set name [pname $temp $band $vc]
+        set name [point_name $temp $band $vc]
         if {[dict exists $::ring::results $name] || $name in $seen} continue
         lappend seen $name
-        lappend pts [pt $temp $band $vc $fest]
+        lappend pts [new_point $temp $band $vc $fest]
     }
     set ::ring::failures {}
     if {[llength $pts]} { ring::run $pts }
@@ -68,7 +68,7 @@ set cal [dict create]
 set broken {}
 foreach tc $temps {
     set fest $target
-    if {[catch {ring::band_search [list apply {{t fe b} { fat $t $b $::vm $fe }} $tc $fest] $target [dict get $pkg BAND_RST]} r]} {
+    if {[catch {ring::band_search [list apply {{t fe b} { freq_at $t $b $::vm $fe }} $tc $fest] $target [dict get $pkg BAND_RST]} r]} {
         puts stderr "drift: band search at $tc C: $r"; exit 1
     }
     lassign $r band cal_fail
@@ -76,8 +76,8 @@ foreach tc $temps {
         lappend broken "calibration at $tc C: band search failed (band $band), 16 x 250 MHz is outside the bands at V_M"
         continue
     }
-    set fvm [fat $tc $band $vm $fest]
-    if {[catch {hold::lock_point [list apply {{t b fe v} { fat $t $b $v $fe }} $tc $band $fvm] $target $vm $vlo $vhi $tol} r]} {
+    set fvm [freq_at $tc $band $vm $fest]
+    if {[catch {hold::lock_point [list apply {{t b fe v} { freq_at $t $b $v $fe }} $tc $band $fvm] $target $vm $vlo $vhi $tol} r]} {
         if {[string match "ring point failed*" $r]} { puts stderr "drift: $r"; exit 1 }
         lappend broken "calibration at $tc C, band $band: $r"
         continue
@@ -96,13 +96,11 @@ foreach p $pairs {
     lassign $p tc to
     dict with cal $tc { lappend specs [list $to $band $vc $f] }
 }
-batch $specs
+run_batch $specs
 
-# Local Kvco on the side of the move
-# The second point lies between dk_min and dk_max from the frozen control voltage, towards where the loop must
-# move it, so the slope covers the first part of that path. A point already measured there (at that
-# temperature and band, by a calibration or another pair) is reused, the one nearest dvk, before a new one
-# is run at dvk.
+# Measure the local Kvco on the side of the move
+# The second point lies towards where the loop must move the control voltage, so the slope covers the
+# first part of that path. A point that a calibration or another pair measured there is reused.
 proc slope_point {temp band vc down} {
     set vs {}
     dict for {name p} $::ring::results {
@@ -115,13 +113,13 @@ set slope_vc [dict create]
 foreach p $pairs {
     lassign $p tc to
     dict with cal $tc {
-        set ff [fat $to $band $vc $f]
+        set ff [freq_at $to $band $vc $f]
         set vk [slope_point $to $band $vc [expr {$ff > $target}]]
         dict set slope_vc $p $vk
         lappend specs [list $to $band $vk $ff]
     }
 }
-batch $specs
+run_batch $specs
 
 # Judge each pair
 set ratios [dict create]
@@ -130,9 +128,9 @@ foreach p $pairs {
     lassign $p tc to
     set c [dict get $cal $tc]
     set band [dict get $c band]; set vl [dict get $c vc]
-    set ff [fat $to $band $vl [dict get $c f]]
+    set ff [freq_at $to $band $vl [dict get $c f]]
     set vk [dict get $slope_vc $p]
-    set fk [fat $to $band $vk $ff]
+    set fk [freq_at $to $band $vk $ff]
     if {[catch {
         set kv [hold::slope $vl $ff $vk $fk]
         set h [hold::pair $vl $ff $kv $target $vlo $vhi]
@@ -140,7 +138,7 @@ foreach p $pairs {
         lappend broken "calibrated at $tc C, at $to C: $r"
         continue
     }
-    set key "c[tag $tc]_t[tag $to]"
+    set key "c[temp_tag $tc]_t[temp_tag $to]"
     dict set ratios $key [dict get $h ratio]
     lappend rows [list $key $ff $kv [expr {abs($vk - $vl)}] $h]
 }
@@ -149,8 +147,8 @@ foreach p $pairs {
 foreach tc $temps {
     if {![dict exists $cal $tc]} continue
     set c [dict get $cal $tc]
-    puts "band_c[tag $tc] = [dict get $c band]"
-    puts [format "vc_lock_c%s_v = %.5f" [tag $tc] [dict get $c vc]]
+    puts "band_c[temp_tag $tc] = [dict get $c band]"
+    puts [format "vc_lock_c%s_v = %.5f" [temp_tag $tc] [dict get $c vc]]
 }
 foreach row $rows {
     lassign $row key ff kv dk h
@@ -163,17 +161,17 @@ foreach row $rows {
     puts [format "hold_ratio_%s = %.3f" $key [dict get $h ratio]]
 }
 
-# Drift at the 25 C calibration
+# Report the drift of the 25 C calibration
 if {[dict exists $cal 25]} {
     dict with cal 25 {
-        set f_m40 [fat -40 $band $vc $f]; set f_125 [fat 125 $band $vc $f]
+        set f_m40 [freq_at -40 $band $vc $f]; set f_125 [freq_at 125 $band $vc $f]
         puts "band = $band"
         puts [format "vc_lock_v = %.5f" $vc]
         puts [format "f_m40_ghz = %.5f" [expr {$f_m40/1e9}]]
         puts [format "f_25_ghz = %.5f" [expr {$f/1e9}]]
         puts [format "f_125_ghz = %.5f" [expr {$f_125/1e9}]]
         foreach t {-40 25 125} {
-            puts [format "temp_%s_c = %.3f" [tag $t] [dict get $ring::results [pname $t $band $vc] temp_c]]
+            puts [format "temp_%s_c = %.3f" [temp_tag $t] [dict get $ring::results [point_name $t $band $vc] temp_c]]
         }
         puts [format "cold_pct = %.3f" [expr {100.0*($f_m40 - $f)/$f}]]
         puts [format "hot_pct = %.3f" [expr {100.0*($f_125 - $f)/$f}]]
@@ -181,8 +179,8 @@ if {[dict exists $cal 25]} {
     }
 }
 
-# Worst pair
-# hold_ratio is printed only when all six pairs were judged: a missing pair leaves the row without a value.
+# Report the worst pair
+# hold_ratio is printed only when all six pairs were judged, because a row without a value fails.
 if {![llength $broken] && [llength $rows] == 6} {
     lassign [hold::worst $ratios] worst key
     puts [format "hold_ratio = %.3f" $worst]

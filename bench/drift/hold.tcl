@@ -2,6 +2,7 @@
 
 namespace eval hold {}
 
+# Read a finite number
 proc hold::number {what x} {
     if {![string is double -strict $x] || [catch {expr {double($x)}} v] || $v != $v || abs($v) == Inf} {
         error "hold: $what '$x' is not a finite number"
@@ -9,7 +10,7 @@ proc hold::number {what x} {
     return $v
 }
 
-# Local slope of f against vc from two ring points
+# Take the local slope of f against vc
 proc hold::slope {v0 f0 v1 f1} {
     foreach {what x} [list v0 $v0 f0 $f0 v1 $v1 f1 $f1] { set $what [hold::number $what $x] }
     if {$v0 == $v1} { error "hold: slope points at the same control voltage ($v0 V)" }
@@ -18,9 +19,9 @@ proc hold::slope {v0 f0 v1 f1} {
     return $k
 }
 
-# Second point of the local slope
-# Of the control voltages measured already, the one between dmin and dmax from vc on the side of the move
-# (down: below vc) whose distance is nearest d; with none there, vc -+ d.
+# Pick the second point of the local slope
+# A control voltage measured already is reused when it lies dmin to dmax from vc on the side of the move
+# (below vc when down is set), the one nearest d away first. With none there, a new point d away is asked for.
 proc hold::partner {measured vc down d dmin dmax} {
     foreach {what x} [list vc $vc d $d dmin $dmin dmax $dmax] { set $what [hold::number $what $x] }
     if {$dmin <= 0 || $dmin > $d || $d > $dmax} { error "hold: slope spans $dmin <= $d <= $dmax V are out of order" }
@@ -35,9 +36,9 @@ proc hold::partner {measured vc down d dmin dmax} {
     return [expr {$down ? $vc - $d : $vc + $d}]
 }
 
-# Lock point by secant steps on vc
-# The first step is 30 mV from vstart towards the target, and the search stops when the next estimate
-# leaves the window: a lock point outside it cannot hold the loop, so no pair may be judged from it.
+# Find the lock point by secant steps
+# The search stops when the next estimate leaves the window, because a lock point outside it cannot hold
+# the loop and no pair may be judged from it.
 proc hold::lock_point {freq target vstart vlo vhi tol {steps_max 8}} {
     foreach {what x} [list target $target vstart $vstart vlo $vlo vhi $vhi tol $tol] { set $what [hold::number $what $x] }
     if {$vlo >= $vhi} { error "hold: control window $vlo..$vhi V is empty" }
@@ -58,9 +59,9 @@ proc hold::lock_point {freq target vstart vlo vhi tol {steps_max 8}} {
     return [list $v1 $f1]
 }
 
-# Move, room and ratio of one pair
-# The move is the control step that brings the frozen ring back to the target at the local slope. The room
-# is taken on the side the move goes, from the calibrated lock point to that end of the window.
+# Judge one pair
+# The move brings the frozen ring back to the target at the local slope. The room is measured from the
+# calibrated lock point to the end of the window that the move goes towards.
 proc hold::pair {vlock ffrozen kvco target vlo vhi} {
     foreach {what x} [list vlock $vlock ffrozen $ffrozen kvco $kvco target $target vlo $vlo vhi $vhi] {
         set $what [hold::number $what $x]
@@ -87,7 +88,7 @@ proc hold::pair {vlock ffrozen kvco target vlo vhi} {
     return [dict create move $move room $room ratio $ratio side $side need $need]
 }
 
-# Worst ratio over named pairs
+# Pick the worst pair
 proc hold::worst {ratios} {
     if {[catch {dict size $ratios} n] || $n == 0} { error "hold: no pair to judge" }
     set worst {}
