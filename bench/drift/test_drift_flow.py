@@ -65,7 +65,8 @@ def test_flow_known_answer(tmp_path):
     assert float(figs["f_c25_tm40_ghz"]) == pytest.approx(f / 1e9, abs=2e-5)
     assert float(figs["move_c25_tm40_v"]) == pytest.approx((f - 4e9) / kv, abs=2e-4)
     assert float(figs["room_c25_tm40_v"]) == pytest.approx(vl - 0.2, abs=2e-4)
-    assert float(figs["drift_pct"]) == pytest.approx(100 * 165 * 0.0004 / (1 - 0.0004 * 0), rel=0.01)
+    # drift: +2.6 % at -40 C and -4.0 % at 125 C about 25 C
+    assert float(figs["drift_pct"]) == pytest.approx(6.6, rel=0.01)
 
 
 def test_flow_lock_point_outside_window_fails(tmp_path):
