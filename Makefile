@@ -61,7 +61,7 @@ signoff: osdi netlist
 # The doubled-wire rerun (wire = 2 on every local net, in place of layout): a release run of about the sign-off
 # run's size, so .ci/run does not run it.
 wire2: osdi netlist
-	signoff run -j $(SIGNOFF_JOBS) signoff/jarlo_wire2.toml
+	signoff run -j $(SIGNOFF_JOBS) sweeps/jarlo_wire2.toml
 
 pending:
 	@echo "== signoff/pending: not met or not built yet =="

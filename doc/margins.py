@@ -3,7 +3,7 @@
 
 ASAP7 is pre-layout, so the layout step is the rerun of every corner with each local net's wire load doubled
 (specification, section 2). This script reads two sign-off runs, the wire = 1 run of signoff/jarlo.toml and the
-wire = 2 run of signoff/jarlo_wire2.toml, and writes doc/margins.md: for each analog row of the locked limits
+wire = 2 run of sweeps/jarlo_wire2.toml, and writes doc/margins.md: for each analog row of the locked limits
 and each corner where the row applies, the worst figure at each wire load, the limit, the margin of each as a
 share of the limit, and how the margin moved. Run from the project's root, after `make wire2`:
 
@@ -13,7 +13,7 @@ Each run is read from build/signoff/NAME/ (spec/values.csv and report.json; --ru
 folders). What names a run, and where it comes from:
   - commit: the command line (report.json holds no commit). It is checked against report.json's inputs: every
     input that git tracks at that commit must have the SHA-256 that the run recorded, or the script fails;
-  - configuration: the file given (--config1, --config2; signoff/jarlo.toml and signoff/jarlo_wire2.toml unless
+  - configuration: the file given (--config1, --config2; signoff/jarlo.toml and sweeps/jarlo_wire2.toml unless
     given), read with its includes as it is at that commit, not in the working tree; report.json must carry its
     name, and it must include the locked limits given (--limits1, --limits2), whose rows are the specification's;
     its other rows are the project's own;
@@ -424,7 +424,7 @@ def main(argv=None, root="."):
     parser.add_argument("--limits1", default="signoff/jarlo.limits.toml")
     parser.add_argument("--run1", help="the run's folder (default build/signoff/NAME)")
     parser.add_argument("--commit1", required=True, help="the commit that the wire = 1 run ran on")
-    parser.add_argument("--config2", default="signoff/jarlo_wire2.toml")
+    parser.add_argument("--config2", default="sweeps/jarlo_wire2.toml")
     parser.add_argument("--limits2", default="signoff/jarlo_wire2.limits.toml")
     parser.add_argument("--run2", help="the run's folder (default build/signoff/NAME)")
     parser.add_argument("--commit2", required=True, help="the commit that the wire = 2 run ran on")

@@ -78,7 +78,7 @@ below, and is still rising by a few ps when the step comes at 500 ns (row model_
                   # whole-loop lock (the loop bench at tt), printing its figures
     make test     # the measurement tests, then `signoff run -j 34 signoff/jarlo.toml`, then signoff/pending
     make flow     # the logic's stock OpenROAD flow alone (flow/run.sh; the sign-off run's bench `flow`)
-    make wire2    # the doubled-wire rerun, `signoff run -j 34 signoff/jarlo_wire2.toml` (a release run of about the
+    make wire2    # the doubled-wire rerun, `signoff run -j 34 sweeps/jarlo_wire2.toml` (a release run of about the
                   # sign-off run's size, not part of .ci/run; not run yet)
 
 The project needs the machine's sign-off tool `signoff` (with ngspice 45, xschem and the ASAP7 kit under
@@ -96,9 +96,10 @@ their templates (`osc`, `loop`, block benches, the behavioural loop) and the mea
 `bench/measure.py` with its tests; `sim/osdi_limit.c` the kit's BSIM-CMG with Newton voltage limiting, which
 every bench loads (`make osdi`); `rtl/` the logic (`jarlo_ctrl.sv`, `jarlo_pkg.sv`, described in
 `rtl/README.md`) and `tb/` its Verilator bench; `model/` the phase-domain model (NumPy/SciPy) and
-`bench/model/` its bench; `flow/` the logic's OpenROAD run; `signoff/` the sign-off configurations
-(`jarlo.toml` at wire = 1 and `jarlo_wire2.toml` at wire = 2, both including `jarlo_design.toml`, the leaves,
-benches, project rows and faults), the locked limits copies and the pending list; `doc/` plots and the review tables;
+`bench/model/` its bench; `flow/` the logic's OpenROAD run; `signoff/` the sign-off configuration
+that CI runs (`jarlo.toml`, wire = 1), the file it shares with the doubled-wire sweep (`jarlo_design.toml`: the
+leaves, benches, project rows and faults), the locked limits copies and the pending list; `sweeps/` the
+doubled-wire configuration (`jarlo_wire2.toml`, wire = 2, run by `make wire2`, not by CI); `doc/` plots and the review tables;
 `notes/failures.md` design failures met on the way, with cause and fix.
 
 ## Sign-off run
