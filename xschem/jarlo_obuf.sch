@@ -17,20 +17,21 @@ C {iopin.sym} -200 -260 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -200 -230 0 0 {name=p2 lab=vss}
 C {iopin.sym} -200 -200 0 0 {name=p3 lab=in}
 C {iopin.sym} -200 -170 0 0 {name=p4 lab=out}
-C {pfet.sym} 100 -100 0 0 {name=N1 model=pmos_rvt nfin=1 m=12}
+C {pfet.sym} 100 -100 0 0 {name=N1 model=pmos_rvt nfin=1 m=36}
 C {lab_pin.sym} 80 -100 0 0 {name=l1a lab=in}
 C {lab_pin.sym} 120 -130 0 1 {name=l1b lab=vdd}
 C {lab_pin.sym} 120 -100 0 1 {name=l1c lab=vdd}
 C {lab_pin.sym} 120 -70 0 1 {name=l1d lab=m1}
-C {nfet.sym} 100 0 0 0 {name=N2 model=nmos_rvt nfin=1 m=12}
+C {nfet.sym} 100 0 0 0 {name=N2 model=nmos_rvt nfin=1 m=36}
 C {lab_pin.sym} 80 0 0 0 {name=l1e lab=in}
 C {lab_pin.sym} 120 -30 0 1 {name=l1f lab=m1}
 C {lab_pin.sym} 120 0 0 1 {name=l1g lab=vss}
 C {lab_pin.sym} 120 30 0 1 {name=l1h lab=vss}
-T {first stage P: 12 fingers of 1 fin, each its own
+T {first stage P: 36 fingers of 1 fin, each its own
 threshold draw: the output's rising edge is this
-device switching on, 15 mV/sqrt(12) = 4.3 mV
-of trip offset (DR-12); 12+12 fins on the ring node} 160 -160 0 0 0.2 0.2 {}
+device switching on, 15 mV/sqrt(36) = 2.5 mV
+of trip offset; tripled with the ring cell, so the
+node's load scales with it; 36+36 fins on the ring node} 160 -160 0 0 0.2 0.2 {}
 T {first stage N: 12 fingers of 1 fin, matched to N1
 so the trip sits near the steepest part of the
 ring's falling edge (0.3 V at ss)} 160 40 0 0 0.2 0.2 {}
@@ -44,10 +45,10 @@ C {lab_pin.sym} 500 0 0 0 {name=l3e lab=m1}
 C {lab_pin.sym} 540 -30 0 1 {name=l3f lab=m2}
 C {lab_pin.sym} 540 0 0 1 {name=l3g lab=vss}
 C {lab_pin.sym} 540 30 0 1 {name=l3h lab=vss}
-T {second stage: 6 fingers of 1 fin, fan-out 4 from the
-first stage; 6 draws, so its offset moves the edge
-less than 3 fingers of 2 fins did (0.3 deg a 10 mV
-shift of the N device at ss)} 580 -160 0 0 0.2 0.2 {}
+T {second stage: 6 fingers of 1 fin; 6 draws,
+so its offset moves the edge less than 3 fingers
+of 2 fins did (0.3 deg a 10 mV shift of the N
+device at ss)} 580 -160 0 0 0.2 0.2 {}
 T {second stage N: matched to N3} 580 40 0 0 0.2 0.2 {}
 C {pfet.sym} 940 -100 0 0 {name=N5 model=pmos_rvt nfin=1 m=8}
 C {lab_pin.sym} 920 -100 0 0 {name=l5a lab=m2}

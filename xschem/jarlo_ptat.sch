@@ -6,39 +6,39 @@ S {}
 E {}
 T {jarlo_ptat: PTAT current (weak-inversion beta multiplier) with start-up, its output-gate filtered.
 Sources iptat into the ring's tail: at fixed current the ring runs faster hot, so the PTAT term is taken
-off the pair's current to cancel that drift. Output gate filtered at 53 kHz (1.5 Mohm, 2 pF) with a power-on bypass.} 0 -160 0 0 0.3 0.3 {}
+off the pair's current to cancel that drift. Output gate filtered at 53 kHz (500 kohm, 6 pF) with a power-on bypass.} 0 -160 0 0 0.3 0.3 {}
 C {iopin.sym} -300 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 30 0 0 {name=p2 lab=vss}
 C {iopin.sym} -300 60 0 0 {name=p3 lab=iptat}
-C {pfet.sym} 100 100 0 0 {name=N1 model=pmos_rvt nfin=1 m=16}
+C {pfet.sym} 100 100 0 0 {name=N1 model=pmos_rvt nfin=1 m=48}
 C {lab_pin.sym} 120 130 0 1 {name=l1 lab=pb}
 C {lab_pin.sym} 80 100 0 0 {name=l2 lab=pb}
 C {lab_pin.sym} 120 70 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 120 100 0 1 {name=l4 lab=vdd}
-T {mirror diode (16 fins: the core runs at about 18 uA, so the output ratio is 2.5, not 20;
+T {mirror diode (48 fins: the core runs at about 54 uA, so the output ratio is 66/48, not 20;
 its gm settles the filter C within the bias wait)} 160 145 0 0 0.2 0.2 {}
-C {pfet.sym} 550 100 0 0 {name=N2 model=pmos_rvt nfin=1 m=16}
+C {pfet.sym} 550 100 0 0 {name=N2 model=pmos_rvt nfin=1 m=48}
 C {lab_pin.sym} 570 130 0 1 {name=l5 lab=nb}
 C {lab_pin.sym} 530 100 0 0 {name=l6 lab=pb}
 C {lab_pin.sym} 570 70 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 570 100 0 1 {name=l8 lab=vdd}
 T {mirror: forces equal branch currents} 610 145 0 0 0.2 0.2 {}
-C {nfet.sym} 1000 100 0 0 {name=N3 model=nmos_rvt nfin=1 m=16}
+C {nfet.sym} 1000 100 0 0 {name=N3 model=nmos_rvt nfin=1 m=48}
 C {lab_pin.sym} 1020 70 0 1 {name=l9 lab=nb}
 C {lab_pin.sym} 980 100 0 0 {name=l10 lab=nb}
 C {lab_pin.sym} 1020 130 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 1020 100 0 1 {name=l12 lab=vss}
-T {diode: 16 fins, about 1.1 uA a fin (weak inversion)} 1060 145 0 0 0.2 0.2 {}
-C {nfet.sym} 1450 100 0 0 {name=N4 model=nmos_rvt nfin=1 m=128}
+T {diode: 48 fins, about 1.1 uA a fin (weak inversion)} 1060 145 0 0 0.2 0.2 {}
+C {nfet.sym} 1450 100 0 0 {name=N4 model=nmos_rvt nfin=1 m=384}
 C {lab_pin.sym} 1470 70 0 1 {name=l13 lab=pb}
 C {lab_pin.sym} 1430 100 0 0 {name=l14 lab=nb}
 C {lab_pin.sym} 1470 130 0 1 {name=l15 lab=sr}
 C {lab_pin.sym} 1470 100 0 1 {name=l16 lab=vss}
 T {K = 8: dVgs = n Vt ln K across R1 (PTAT), weak inversion} 1510 145 0 0 0.2 0.2 {}
-C {res.sym} 100 360 0 0 {name=R1 value=\{3.75k*rscale\} m=1}
+C {res.sym} 100 360 0 0 {name=R1 value=\{1.25k*rscale\} m=1}
 C {lab_pin.sym} 100 330 0 1 {name=l17 lab=sr}
 C {lab_pin.sym} 100 390 0 1 {name=l18 lab=vss}
-T {sets I_core = n Vt ln K / R1, about 18 uA at 25 C (30k and 2 uA before: a ratio of 20)} 130 405 0 0 0.2 0.2 {}
+T {sets I_core = n Vt ln K / R1, about 54 uA at 25 C (a third of 3.75k, with the core tripled)} 130 405 0 0 0.2 0.2 {}
 C {res.sym} 550 360 0 0 {name=R2 value=\{500k*rscale\} m=1}
 C {lab_pin.sym} 550 330 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 550 390 0 1 {name=l20 lab=su}
@@ -55,19 +55,19 @@ C {lab_pin.sym} 1430 360 0 0 {name=l26 lab=su}
 C {lab_pin.sym} 1470 390 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 1470 360 0 1 {name=l28 lab=vss}
 T {start-up kick: su high pulls pb low} 1510 405 0 0 0.2 0.2 {}
-C {res.sym} 100 620 0 0 {name=RF value=\{1.5Meg*rscale\} m=1}
+C {res.sym} 100 620 0 0 {name=RF value=\{500k*rscale\} m=1}
 C {lab_pin.sym} 100 590 0 1 {name=l29 lab=pb}
 C {lab_pin.sym} 100 650 0 1 {name=l30 lab=pg}
 T {output-gate filter R: 1/(2 pi RF CF) = 53 kHz at tt, 83 kHz at rscale = cscale = 0.8} 130 665 0 0 0.2 0.2 {}
-C {capa.sym} 550 620 0 0 {name=CF1 value=\{1p*cscale\} m=1}
+C {capa.sym} 550 620 0 0 {name=CF1 value=\{3p*cscale\} m=1}
 C {lab_pin.sym} 550 590 0 1 {name=l31 lab=pg}
 C {lab_pin.sym} 550 650 0 1 {name=l32 lab=vss}
 T {output-gate filter C, half to vss and half to vdd (CF2): at power-up the gate starts at
 VDD/2, near its final value, so the filter settles within the bias wait at ss 125 C} 580 665 0 0 0.2 0.2 {}
-C {capa.sym} 1000 620 0 0 {name=CF2 value=\{1p*cscale\} m=1}
+C {capa.sym} 1000 620 0 0 {name=CF2 value=\{3p*cscale\} m=1}
 C {lab_pin.sym} 1000 590 0 1 {name=l33 lab=pg}
 C {lab_pin.sym} 1000 650 0 1 {name=l34 lab=vdd}
-T {output-gate filter C, the half to vdd (with CF1, 2 pF)} 1030 665 0 0 0.2 0.2 {}
+T {output-gate filter C, the half to vdd (with CF1, 6 pF)} 1030 665 0 0 0.2 0.2 {}
 C {res.sym} 1450 620 0 0 {name=RT value=\{300k*rscale\} m=1}
 C {lab_pin.sym} 1450 590 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} 1450 650 0 1 {name=l36 lab=pt}
@@ -100,25 +100,27 @@ C {lab_pin.sym} 80 1140 0 0 {name=l52 lab=pn}
 C {lab_pin.sym} 120 1110 0 1 {name=l53 lab=vdd}
 C {lab_pin.sym} 120 1140 0 1 {name=l54 lab=vdd}
 T {timer inverter} 160 1185 0 0 0.2 0.2 {}
-C {nfet.sym} 550 1140 0 0 {name=NBn model=nmos_slvt nfin=1 m=8}
+C {nfet.sym} 550 1140 0 0 {name=NBn model=nmos_slvt nfin=1 m=24}
 C {lab_pin.sym} 570 1110 0 1 {name=l55 lab=pb}
 C {lab_pin.sym} 530 1140 0 0 {name=l56 lab=pn}
 C {lab_pin.sym} 570 1170 0 1 {name=l57 lab=pg}
 C {lab_pin.sym} 570 1140 0 1 {name=l58 lab=vss}
 T {start-up bypass of RF (with NBp): CF follows pb directly for the first ~100 ns} 610 1185 0 0 0.2 0.2 {}
-C {pfet.sym} 1000 1140 0 0 {name=NBp model=pmos_slvt nfin=1 m=8}
+C {pfet.sym} 1000 1140 0 0 {name=NBp model=pmos_slvt nfin=1 m=24}
 C {lab_pin.sym} 1020 1170 0 1 {name=l59 lab=pb}
 C {lab_pin.sym} 980 1140 0 0 {name=l60 lab=pp}
 C {lab_pin.sym} 1020 1110 0 1 {name=l61 lab=pg}
 C {lab_pin.sym} 1020 1140 0 1 {name=l62 lab=vdd}
 T {start-up bypass, PMOS half} 1060 1185 0 0 0.2 0.2 {}
-C {pfet.sym} 1450 1140 0 0 {name=N5 model=pmos_rvt nfin=1 m=40}
+C {pfet.sym} 1450 1140 0 0 {name=N5 model=pmos_rvt nfin=1 m=66}
 C {lab_pin.sym} 1470 1170 0 1 {name=l63 lab=iptat}
 C {lab_pin.sym} 1430 1140 0 0 {name=l64 lab=pg}
 C {lab_pin.sym} 1470 1110 0 1 {name=l65 lab=vdd}
 C {lab_pin.sym} 1470 1140 0 1 {name=l66 lab=vdd}
-T {output: 40/16 of the core current (about 45 uA at 25 C), sourced into the tail:
-taken off the pair, it cancels most of the ring's speed-up hot at fixed current} 1510 1185 0 0 0.2 0.2 {}
+T {output: 66/48 of the core current (about 74 uA at 25 C), sourced into the tail. Half
+the former share: the full share (120 fins at this size) over-corrected, band 0 at V_M 4.6 % fast at -40 C and
+4.5 % slow at 125 C against 25 C at tt, band and vc frozen; at 66 fins both ends sit 1-2.4 % above 25 C at tt,
+ss and ff (a bowl), band 0 keeps more current hot (its start at ff 125 C) and less cold} 1510 1185 0 0 0.2 0.2 {}
 C {capa.sym} 100 1400 0 0 {name=CW_pb value=\{0.15f*wire\} m=1}
 C {lab_pin.sym} 100 1370 0 1 {name=l67 lab=pb}
 C {lab_pin.sym} 100 1430 0 1 {name=l68 lab=vss}

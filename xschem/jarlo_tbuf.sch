@@ -12,19 +12,19 @@ C {iopin.sym} -200 -260 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -200 -230 0 0 {name=p2 lab=vss}
 C {iopin.sym} -200 -200 0 0 {name=p3 lab=in}
 C {iopin.sym} -200 -170 0 0 {name=p4 lab=out}
-C {pfet.sym} 100 -100 0 0 {name=N1 model=pmos_rvt nfin=1 m=2}
+C {pfet.sym} 100 -100 0 0 {name=N1 model=pmos_rvt nfin=1 m=6}
 C {lab_pin.sym} 80 -100 0 0 {name=l1a lab=in}
 C {lab_pin.sym} 120 -130 0 1 {name=l1b lab=vdd}
 C {lab_pin.sym} 120 -100 0 1 {name=l1c lab=vdd}
 C {lab_pin.sym} 120 -70 0 1 {name=l1d lab=mid}
-C {nfet.sym} 100 0 0 0 {name=N2 model=nmos_rvt nfin=1 m=2}
+C {nfet.sym} 100 0 0 0 {name=N2 model=nmos_rvt nfin=1 m=6}
 C {lab_pin.sym} 80 0 0 0 {name=l1e lab=in}
 C {lab_pin.sym} 120 -30 0 1 {name=l1f lab=mid}
 C {lab_pin.sym} 120 0 0 1 {name=l1g lab=vss}
 C {lab_pin.sym} 120 30 0 1 {name=l1h lab=vss}
-T {first stage: 2 fingers of 1 fin (P and N), the
-lightest that drives the second stage's 16 fins;
-4 fins on the ring node} 160 -160 0 0 0.2 0.2 {}
+T {first stage: 6 fingers of 1 fin (P and N),
+tripled with the ring cell so that every node's
+load scales with it; 12 fins on the ring node} 160 -160 0 0 0.2 0.2 {}
 T {first stage N: matched to N1} 160 40 0 0 0.2 0.2 {}
 C {pfet.sym} 520 -100 0 0 {name=N3 model=pmos_rvt nfin=2 m=4}
 C {lab_pin.sym} 500 -100 0 0 {name=l3a lab=mid}

@@ -549,7 +549,9 @@ if {$do_noise} {
     # 4 cycles from a kick to the next (the delay is read 3.5 cycles after it; the ring's amplitude settles
     # within a cycle or two), after 20 cycles of settling (as the ring runs for the frequency)
     set kick_cycles 4
-    set qkick 0.05e-15
+    # 0.15 fC: the same voltage step on the tripled ring nodes as 0.05 fC gave on the old cell; at 0.05 fC the
+    # step error of the edge times was a fifth of the kicks' shifts and inflated the ring term
+    set qkick 0.15e-15
     set idecks {}
     foreach key [dict keys $pt] {
         set q [dict get $pt $key]
