@@ -32,7 +32,7 @@ clean:
 loop: osdi netlist
 	signoff sim signoff/jarlo.toml loop --corner tt
 
-# The logic's bench alone (lint, synthesis, Verilator bench): prints `failures = N`.
+# The logic's bench alone (lint, synthesis, Verilator bench, Icarus reset test): prints `failures = N`.
 logic:
 	tb/run.sh build/logic
 

@@ -95,7 +95,7 @@ hand-written levels above them (`jarlo_ring`, `jarlo_div`, `jarlo_core`); `bench
 their templates (`osc`, `loop`, block benches, the behavioural loop) and the measurement module
 `bench/measure.py` with its tests; `sim/osdi_limit.c` the kit's BSIM-CMG with Newton voltage limiting, which
 every bench loads (`make osdi`); `rtl/` the logic (`jarlo_ctrl.sv`, `jarlo_pkg.sv`, described in
-`rtl/README.md`) and `tb/` its Verilator bench; `model/` the phase-domain model (NumPy/SciPy) and
+`rtl/README.md`) and `tb/` its bench (Verilator, and a reset test in Icarus); `model/` the phase-domain model (NumPy/SciPy) and
 `bench/model/` its bench; `flow/` the logic's OpenROAD run; `signoff/` the sign-off configurations
 (`jarlo.toml` at wire = 1 and `jarlo_wire2.toml` at wire = 2, both including `jarlo_design.toml`, the leaves,
 benches, project rows and faults), the locked limits copies and the pending list; `doc/` plots and the review tables;

@@ -1,11 +1,44 @@
 # tb: the logic's bench
 
-`tb/run.sh [BUILD_DIR]` builds `rtl/jarlo_ctrl.sv` with Verilator (`-Wall`, flops starting at random values
-from a fixed seed) against a model of the analog core, runs every case and prints each check as
-`pass RUN: what` or `FAIL RUN: what`, then `checks = M` and `failures = N` (failed checks over every run). It
-exits non-zero when the build fails; a run that crashes prints no `failures` line, which the sign-off tool
-takes as a failure. Under the sign-off tool it is the command bench `logic` (row `logic_bench`), built in
-`$SIGNOFF_DIR`. About 10 s of CPU.
+`tb/run.sh [BUILD_DIR]` runs four check groups on `rtl/jarlo_ctrl.sv` and prints each check as `pass RUN: what`
+or `FAIL RUN: what`, then `failures = N`, the failed checks of all four. Under the sign-off tool it is the command
+bench `logic` (row `logic_bench`), built in `$SIGNOFF_DIR`. It exits non-zero, with no `failures` line, when a
+tool is missing, when the Icarus Verilog on PATH is older than 13, when a build fails or when a run ends without
+its tally (a crash), and the sign-off tool takes that as a failure. The whole bench takes about 20 s of CPU,
+almost all of it the Verilator build.
+
+| group | tool | what is checked | counted in `failures` |
+|---|---|---|---|
+| lint | Verilator `--lint-only -Wall` | no warning | one check |
+| synth | Yosys `read_slang`, `synth` | no latch in the netlist | one check |
+| bench (`logic_tb.cpp`) | Verilator, flops starting at random values from a fixed seed | the cases below, against the core model | `tb_failures` (497 checks) |
+| reset (`reset_tb.sv`) | Icarus Verilog 13, `-g2012`, four-state | no output x or z after reset release | `reset_failures` (one check an output, 15), plus one if `iverilog -Wall` warns |
+
+## Reset test (`reset_tb.sv`)
+
+The Verilator bench is two-state, so an output that the logic leaves unknown reads as 0 or 1 there. The reset
+test compiles `rtl/jarlo_pkg.sv`, `rtl/jarlo_ctrl.sv` and the testbench with `iverilog -g2012` and runs them in
+`vvp`, where x and z stay visible.
+
+Every input is held at a known value: `ndiv` 16, no register write, `cnt` 1920 (a count of 128, the band
+target at N = 16), `qs` and `qe` 0, `late` low. `fdiv` stays low while `div_rst` is high, then follows the
+reference 10 ps behind it, as a locked divider would. The reference runs at 250 MHz with rising edges at
+1 ns + k·4 ns. `rst_n` is held low for 4 reference cycles and released at 16 ns, 1 ns before a rising edge.
+Every output is sampled 1 ns after each rising and falling reference edge for 200 cycles after release (400
+edges, up to 815 ns). An output that is x or z at any of them fails, and its line names the output and the
+first edge at which it was unknown, for example `FAIL reset: ratio_err unknown at 17.000 ns, at 400 of 400
+edges`.
+
+With constant counts every band trial reads exactly the target, which counts as too slow, so in those 200
+cycles the logic runs the bias wait and precharge, climbs through six band trials to band 63, parks at band 32
+with `cal_fail` and releases the loop at 497 ns. The slip counter and watchdog then run on `fdiv` for the
+last 80 cycles.
+
+The RTL compiles in Icarus 13 as it is, with no warning under `-Wall` (package import in the module header,
+the enum state, size casts, automatic functions, `always_ff` and `always_comb`). Only the timescale warning is
+turned off, because the RTL has no delays. `tb/run.sh` and `.ci/run` require Icarus Verilog 13 or newer from PATH
+(`/usr/local/bin` on this machine). Debian trixie offers 12.0 only (`iverilog` 12.0-2+b1, `/usr/bin` here),
+so it is never installed in its place.
 
 ## The core model (`core_model.h`)
 
@@ -56,6 +89,11 @@ to 112 (slow, N = 18); the trim range itself is the review's WL-10.
 
 ## Planted faults (`faults/`)
 
-Each is a patch the sign-off tool applies to a copy of the project (`[[fault]]` in `signoff/jarlo.toml`);
-row `logic_bench` must then fail. `band_last_two.patch`: band search ends on the nearer of the last two
-trials. `auto_recal_level.patch`: auto-recalibration on lol's level.
+Each is a patch the sign-off tool applies to a copy of the project (`[[fault]]` in `signoff/jarlo_design.toml`);
+row `logic_bench` must then fail.
+
+| patch | fault | caught by |
+|---|---|---|
+| `band_last_two.patch` | band search ends on the nearer of the last two trials | the Verilator bench |
+| `auto_recal_level.patch` | auto-recalibration on lol's level | the Verilator bench |
+| `ratio_err_no_reset.patch` | `ratio_err` left out of its register's reset | the reset test: `ratio_err` unknown from the first edge after release (1 failure); the Verilator bench passes it (0 of 497), its flops starting at random values |
