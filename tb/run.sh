@@ -6,7 +6,7 @@ out="${1:-${SIGNOFF_DIR:-$root/build/logic}}"
 mkdir -p "$out"
 src=("$root/rtl/jarlo_pkg.sv" "$root/rtl/jarlo_ctrl.sv")
 for tool in verilator yosys iverilog vvp; do command -v "$tool" >/dev/null || { echo "logic: $tool is not on PATH"; exit 2; }; done
-# Require Icarus 13: the reset test was written and run with it, and PATH must not give the older copy.
+# Require Icarus 13 or newer, because the reset test was run with it and an older copy is installed too.
 for tool in iverilog vvp; do
   major=$("$tool" -V 2>&1 | sed -n 's/^Icarus Verilog.* version \([0-9][0-9]*\)\..*/\1/p' | head -1) || true
   [ -n "$major" ] && [ "$major" -ge 13 ] \

@@ -78,11 +78,11 @@ ratio and gain of the `sweep_*` runs (`cal_us_*`, `lock_us_*`).
 
 ## Checks
 
-`tb/run.sh` (command bench `logic`, row `logic_bench`; `tb/README.md`): Verilator `--lint-only -Wall` clean;
-Yosys `read_slang` and `synth` with no latch (1,813 generic cells); the Verilator bench's cases against the
-core model; and the reset test in Icarus Verilog 13, which fails on any output that is x or z in the 200
-reference cycles after reset release. `signoff sim signoff/jarlo.toml logic --corner tt`: logic_bench met, 0
-failures. The first two planted faults (`tb/faults/`) are caught: `signoff run signoff/jarlo.toml --only
-faults` (15 and 88 failed checks). The third, `ratio_err` left out of its reset, fails the reset test alone
-(1 failure) when the patch is applied to a copy and `tb/run.sh` is run there. The sign-off tool has not run it
-yet.
+`tb/run.sh` (command bench `logic`, row `logic_bench`; `tb/README.md`): Verilator `--lint-only -Wall` clean; Yosys
+`read_slang` and `synth` with no latch (1,813 generic cells); the Verilator bench's cases against the core model;
+and the reset test in Icarus Verilog 13, which fails on any output that is x or z in the 200 reference cycles after
+reset release. `signoff sim signoff/jarlo.toml logic --corner tt` on commit e335a0c: logic_bench met, 0 failures
+(497 bench checks and 15 reset checks), 22 CPU s. The first two planted faults (`tb/faults/`) are caught: `signoff
+run signoff/jarlo.toml --only faults` (15 and 88 failed checks). The third, `ratio_err` left out of its reset,
+fails the reset test alone (1 failure) when the patch is applied to a clean copy of e335a0c and `tb/run.sh` is run
+there. The sign-off tool has not run it yet.
