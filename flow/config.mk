@@ -1,6 +1,5 @@
-# The logic's OpenROAD flow: rtl/jarlo_ctrl.sv (with rtl/jarlo_pkg.sv) on the ASAP7 cells, by the stock
-# OpenROAD flow under $FLOW_HOME. Run it with flow/run.sh (command bench `flow`), which passes
-# DESIGN_CONFIG, WORK_HOME and NUM_CORES; `make lvs` of the stock flow fails as installed and is not run.
+# Logic flow configuration
+# flow/run.sh passes DESIGN_CONFIG, WORK_HOME and NUM_CORES. The platform has no LVS deck, so no LVS is run.
 JARLO_FLOW := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
 JARLO_ROOT := $(patsubst %/,%,$(dir $(JARLO_FLOW)))
 

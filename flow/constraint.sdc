@@ -1,10 +1,15 @@
-# Timing constraints of the logic (rtl/jarlo_ctrl.sv) for the stock OpenROAD flow on ASAP7.
-# The platform's units: ps and fF.
+# Logic timing constraints
+# The platform's units are ps and fF.
 current_design jarlo_ctrl
 
 # The reference: 250 MHz (the specification's reference rate), 4 ns.
 set ref_period 4000
 create_clock -name ref_clk -period $ref_period [get_ports ref_clk]
+
+# Derate every cell and wire delay by 5 %, on clock and data paths alike (library setup and hold times are
+# not derated). The flow reads this file again at every step, so its repair works to the derated timing too.
+set_timing_derate -late 1.05
+set_timing_derate -early 0.95
 
 # fdiv: the divided ring, 250 MHz when locked. The logic crosses between it and the reference only through
 # its two-flop readers (the Gray slip counter read on the falling reference edge; the reference's Gray

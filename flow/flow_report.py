@@ -1,25 +1,4 @@
-"""Figures of the logic's flow, read from the stock OpenROAD flow's own reports (command bench `flow`).
-
-    python3 flow/flow_report.py REPORTS_DIR LOGS_DIR
-
-prints, as the sign-off tool reads them:
-  setup_slack_ns   worst setup (and recovery) slack at the slow library corner, from 6_finish.rpt's
-                   "report_checks -path_delay max" (the worst path of each path group, with its corner),
-                   cross-checked against the same report's "report_worst_slack"
-  hold_slack_ns    worst hold (and removal) slack at the fast library corner, from its
-                   "report_checks -path_delay min"
-  drc_violations   the router's DRC count: the detailed router's metric in 5_2_route.json, which must agree
-                   with the violations listed in 5_route_drc.rpt
-and, for the datasheet (not rows), on a comment line: the cell area, die area and cell count from
-6_report.json (the flow's final metrics) and the total power at each library corner from 6_finish.rpt's
-"report_power" (OpenSTA's default activities: no simulated activity is read).
-
-The report's times are in the platform's unit, ps: each reported path's capture edge must lie on a multiple
-of half the 4000 ps reference period, or the unit is not the one assumed. A report that is missing, a
-section that is absent or holds no path, an unparsed slack, a worst path at the other corner (then the
-report does not give the named corner's worst slack) or counts that disagree raise FlowReportError: the
-bench then exits non-zero, never printing a figure it did not read.
-"""
+"""Logic flow figures"""
 import json
 import math
 import os
@@ -27,6 +6,7 @@ import re
 import sys
 
 PERIOD_PS = 4000.0  # the reference period of flow/constraint.sdc, in the platform's unit
+DERATE = {"late": 1.05, "early": 0.95}  # 5 % on every delay
 
 
 class FlowReportError(Exception):
@@ -83,7 +63,7 @@ def paths(text, what):
         slack = _number(m.group(1), f"{what} slack")
         if (slack < 0) != (m.group(2) == "VIOLATED"):
             raise FlowReportError(f"{what}: slack {slack} marked {m.group(2)}")
-        # The capture edge: the last 'clock NAME (rise|fall edge) DELAY TIME' line of the path.
+        # Check the unit: a capture edge off the half-period grid means the report is not in ps.
         edges = re.findall(r"^\s*(\S+)\s+(\S+)\s+clock \S+ \((?:rise|fall) edge\)\s*$", b, re.MULTILINE)
         if len(edges) < 2:
             raise FlowReportError(f"{what}: a path without its launch and capture clock edges")
@@ -127,6 +107,28 @@ def drc_count(route_json, drc_rpt):
     if listed != metrics[key]:
         raise FlowReportError(f"router DRC: metric {metrics[key]} but {listed} violations listed in {drc_rpt}")
     return metrics[key]
+
+
+def final_derate(report_log):
+    """Derate factors of the SDC that the final report read, as named in its log. Only whole-design
+    early and late factors are accepted, since a narrower one would override them on part of the design."""
+    sdc = re.findall(r"^read_sdc\s+(\S+)\s*$", _read(report_log), re.MULTILINE)
+    if len(sdc) != 1:
+        raise FlowReportError(f"{report_log}: {len(sdc)} read_sdc lines, expected one")
+    factors = {}
+    for args in re.findall(r"^\s*set_timing_derate\b(.*)$", _read(sdc[0]), re.MULTILINE):
+        m = re.fullmatch(r"\s+-(early|late)\s+(\S+)\s*", args)
+        if not m:
+            raise FlowReportError(f"{sdc[0]}: derate not a whole-design factor: set_timing_derate{args}")
+        if m.group(1) in factors:
+            raise FlowReportError(f"{sdc[0]}: the {m.group(1)} derate is set twice")
+        factors[m.group(1)] = _number(m.group(2), f"{m.group(1)} derate")
+    for kind, want in DERATE.items():
+        if kind not in factors:
+            raise FlowReportError(f"{sdc[0]}: no {kind} derate")
+        if abs(factors[kind] - want) > 1e-6:
+            raise FlowReportError(f"{sdc[0]}: {kind} derate {factors[kind]}, expected {want}")
+    return {"derate_late": factors["late"], "derate_early": factors["early"], "final_sdc": os.path.basename(sdc[0])}
 
 
 def final_metrics(report_json):
@@ -174,7 +176,9 @@ def figures(reports_dir, logs_dir):
     drc = drc_count(os.path.join(logs_dir, "5_2_route.json"), os.path.join(reports_dir, "5_route_drc.rpt"))
     fm = final_metrics(os.path.join(logs_dir, "6_report.json"))
     pw = power(fin)
-    return {"setup_slack_ns": setup / 1000.0, "hold_slack_ns": hold / 1000.0, "drc_violations": drc, **fm, **pw}
+    dr = final_derate(os.path.join(logs_dir, "6_report.log"))
+    return {"setup_slack_ns": setup / 1000.0, "hold_slack_ns": hold / 1000.0, "drc_violations": drc,
+            **fm, **pw, **dr}
 
 
 def main(argv):
@@ -186,7 +190,9 @@ def main(argv):
     except FlowReportError as e:
         print(f"flow: {e}")
         return 1
-    # Datasheet figures first, as plain lines; the three row figures last.
+    # Datasheet figures and the derate first; the three row figures last
+    print(f"# derate of the final timing: late {f['derate_late']:.2f}, early {f['derate_early']:.2f} "
+          f"({f['final_sdc']}, read by the final report)")
     print(f"# cell area {f['area_um2']:.2f} um^2 in a die of {f['die_um2']:.2f} um^2, {f['cells']} cells "
           f"(taps and ties in, fill out); power {f['power_w_slow'] * 1e3:.4f} mW at the slow corner, "
           f"{f['power_w_fast'] * 1e3:.4f} mW at the fast (the flow's report_power, default activities)")

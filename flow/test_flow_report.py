@@ -1,5 +1,4 @@
-"""Tests of flow/flow_report.py: known answers on reports written here in the stock flow's layout, both orders
-of unequal slacks, and garbled or incomplete reports, which must fail."""
+"""Flow report tests"""
 import json
 import os
 
@@ -77,10 +76,20 @@ MAX_OK = [("ref_clk", "slow", 1186.80), ("fdiv", "slow", 3701.85), ("asynchronou
 MIN_OK = [("asynchronous", "fast", 48.15), ("ref_clk", "fast", 29.33), ("fdiv", "fast", 24.85)]
 
 
-def write_run(tmp_path, rpt, drc_metric=0, drc_listed=0, metrics=None):
-    reports, logs = tmp_path / "reports", tmp_path / "logs"
+SDC_OK = """create_clock -name ref_clk -period 4000.0000 [get_ports {ref_clk}]
+set_timing_derate -early 0.9500
+set_timing_derate -late 1.0500
+"""
+
+
+def write_run(tmp_path, rpt, drc_metric=0, drc_listed=0, metrics=None, sdc=SDC_OK):
+    reports, logs, results = tmp_path / "reports", tmp_path / "logs", tmp_path / "results"
     reports.mkdir()
     logs.mkdir()
+    results.mkdir()
+    (results / "6_1_fill.sdc").write_text(sdc)
+    (logs / "6_report.log").write_text(f"read_db {results}/6_1_fill.odb\nread_sdc {results}/6_1_fill.sdc\n"
+                                       "estimate_parasitics -global_routing\n")
     (reports / "6_finish.rpt").write_text(rpt)
     (logs / "5_2_route.json").write_text(json.dumps({"detailedroute__route__drc_errors": drc_metric}))
     (reports / "5_route_drc.rpt").write_text(
@@ -101,6 +110,7 @@ def test_known_answer(tmp_path):
     assert f["cells"] == 2500 and f["area_um2"] == pytest.approx(301.5)
     assert f["die_um2"] == pytest.approx(893.1)
     assert f["power_w_slow"] == pytest.approx(1.73e-4) and f["power_w_fast"] == pytest.approx(2.74e-4)
+    assert f["derate_late"] == pytest.approx(1.05) and f["derate_early"] == pytest.approx(0.95)
 
 
 def test_both_orders(tmp_path):
@@ -184,10 +194,11 @@ def test_garbled_power_fails(tmp_path, garble):
         fr.figures(*write_run(tmp_path, report(MAX_OK, MIN_OK, power=garble(POWER))))
 
 
-@pytest.mark.parametrize("name", ["6_finish.rpt", "5_route_drc.rpt"])
+@pytest.mark.parametrize("name", ["6_finish.rpt", "5_route_drc.rpt", "6_report.log", "6_1_fill.sdc"])
 def test_missing_report_fails(tmp_path, name):
     reports, logs = write_run(tmp_path, report(MAX_OK, MIN_OK))
-    os.remove(os.path.join(reports, name))
+    folder = {"6_report.log": logs, "6_1_fill.sdc": os.path.join(str(tmp_path), "results")}.get(name, reports)
+    os.remove(os.path.join(folder, name))
     with pytest.raises(fr.FlowReportError, match="missing report"):
         fr.figures(reports, logs)
 
@@ -197,4 +208,35 @@ def test_main_exit_codes(tmp_path, capsys):
     assert fr.main(["flow_report.py", reports, logs]) == 0
     out = capsys.readouterr().out
     assert "setup_slack_ns = 1.18680" in out and "hold_slack_ns = 0.02485" in out and "drc_violations = 0" in out
+    assert "derate of the final timing: late 1.05, early 0.95 (6_1_fill.sdc" in out
     assert fr.main(["flow_report.py", str(tmp_path / "none"), logs]) == 1
+
+
+@pytest.mark.parametrize("sdc, match", [
+    (SDC_OK.replace("-early 0.9500", "-early 1.0500").replace("-late 1.0500", "-late 0.9500"), "derate"),  # swapped
+    (SDC_OK.replace("-late 1.0500", "-late 1.1000"), "late derate"),            # 10 % late
+    (SDC_OK.replace("-early 0.9500", "-early 0.9000"), "early derate"),         # 10 % early
+    (SDC_OK.replace("set_timing_derate -late 1.0500\n", ""), "no late"),       # late missing
+    (SDC_OK.replace("set_timing_derate -early 0.9500\n", ""), "no early"),     # early missing
+    (SDC_OK + "set_timing_derate -late 1.0500\n", "twice"),                    # set twice
+    (SDC_OK + "set_timing_derate -cell_delay -late 1.0000\n", "whole-design"),  # overridden on cells
+    (SDC_OK.replace("-late 1.0500", "-late 1.O500"), "unparsed"),               # garbled number
+], ids=["swapped", "late_10pct", "early_10pct", "no_late", "no_early", "twice", "cells_only", "garbled"])
+def test_wrong_derate_fails(tmp_path, sdc, match):
+    with pytest.raises(fr.FlowReportError, match=match):
+        fr.figures(*write_run(tmp_path, report(MAX_OK, MIN_OK), sdc=sdc))
+
+
+def test_final_sdc_named_once(tmp_path):
+    reports, logs = write_run(tmp_path, report(MAX_OK, MIN_OK))
+    log = os.path.join(logs, "6_report.log")
+    with open(log) as f:
+        text = f.read()
+    with open(log, "w") as f:
+        f.write(text.replace("read_sdc", "read_verilog"))
+    with pytest.raises(fr.FlowReportError, match="read_sdc"):
+        fr.figures(reports, logs)
+    with open(log, "w") as f:
+        f.write(text + text.split("\n")[1] + "\n")
+    with pytest.raises(fr.FlowReportError, match="read_sdc"):
+        fr.figures(reports, logs)
