@@ -49,7 +49,7 @@ after the run (band 0 stopped at ff 125 °C rscale 1.2); main has 43 units again
 | calcnt_quadrant (project) | 0 windows off | **met:** 0 at tt, ss and ff | sign-off run, calcnt bench |
 | pfd_pulse_min/max, pfd_full_swing, pfd_paths, pfd_late (project, WL-7) | 40–60 ps, ≥ 0.95, ≤ 2 ps, 0 | **met** at tt, ss, ff, −40 and 125 °C: pulses 42.97–57.79 ps, paths within 0.52 ps, `late` right everywhere | sign-off runs of ed1442e, 0eaab56 and 59e1379, pfdblk bench |
 | cp_bit_weight, cp_code_current, cp_updn_match, cp_compliance (project) | 0.5 LSB, 2 %, 5 %, 5 % | **met** at tt, ss, ff, −40 and 125 °C: bit weight within 0.309 LSB, code current within 0.77 %, up/dn within 1.13 %, compliance 0.99–2.24 % (dn DAC under one regulated cascode) | sign-off runs, cpblk bench |
-| flow_setup, flow_hold, flow_drc | ≥ 0 ns, ≥ 0 ns, 0 | **met: 1.191 ns** setup at the slow library corner, **0.0235 ns** hold at the fast one, **0** router DRC violations (stock OpenROAD flow, ASAP7, 4 ns reference; no LVS: the flow's `make lvs` fails as installed) | sign-off runs, flow bench |
+| flow_setup, flow_hold, flow_drc | ≥ 0 ns, ≥ 0 ns, 0 | **met with the 5 % derate** (late delays 1.05, early 0.95, in the flow's final timing): **1.06037 ns** setup at the slow library corner, **0.02669 ns** hold at the fast one, **0** router DRC violations (stock OpenROAD flow, ASAP7, 4 ns reference). Before the derate: 1.191 / 0.0235 ns (runs of 2026-12-21). No LVS, because the flow's ASAP7 platform has no LVS deck | `signoff sim signoff/jarlo.toml flow --corner tt` on dc58cbc, 2026-12-22 (`flow/README.md`) |
 
 Block figures (first cuts; more per corner in `notes/failures.md` and the benches' reports):
 
@@ -62,7 +62,7 @@ Block figures (first cuts; more per corner in `notes/failures.md` and the benche
 | `jarlo_ring` (2 × `jarlo_vcell`, `jarlo_banddac`, `jarlo_ptat`, 4 × `jarlo_obuf`, 4 × `jarlo_tbuf`) | see the schematics | 24 × 12-fin rvt pair; band bias of the third pass: threshold reference that does not follow the supply, 1-fin lvt units with 10 kΩ degeneration, mirror gates filtered at 53 kHz (300 kΩ, 10 pF) and a filtered PTAT output, both bypassed by an internal power-on timer (150 ns); every ring node carries one output buffer and one tap buffer; bands 2.11–7.23 GHz over corners (above) | sign-off run, osc bench |
 | `jarlo_div` (`jarlo_presc`, `jarlo_divcnt`) | 99 | no wrong period over 92 runs with an ideal clock (N 14–18, 3.5–5 GHz, two corners); counts to 7 GHz | `bench/div/div.tcl` (first landing) |
 | `jarlo_calcnt` | 198 | count + quadrants within ±¼ cycle in every window run; idle (cleared, clocked at 4 GHz): 1.8 µW and 0.33 fF a clock pin at tt | calcnt bench; loop bench |
-| `jarlo_ctrl` (logic) | 2,573 cells | 292.5 µm² of cells in a 29.9 × 29.9 µm die; 0.173 / 0.274 mW at the slow / fast library corner (the flow's report_power at its default activities: an estimate); layout `doc/jarlo_ctrl_layout.png` | `flow/run.sh build/flow` (the flow alone, 2026-12-21) |
+| `jarlo_ctrl` (logic) | 2,575 cells | 292.7 µm² of cells in a 29.9 × 29.9 µm die; 0.173 / 0.273 mW at the slow / fast library corner (the flow's report_power at its default activities: an estimate); layout `doc/jarlo_ctrl_layout.png` | `flow/run.sh build/flow` (the flow alone, with the derate, 2026-12-22) |
 
 The behavioural loop (`bench/behavioural/behav.tcl`, record in `notes/behavioural_loop.md`) locks at N = 14–18
 with 0.25–0.51 ps of edge offset, and sized the loop from the 2π-correct equation (I_cp·R2 = 2π·N·f_c/Kvco).

@@ -573,5 +573,12 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   `..._SS_nldm_211120`): with both corners loaded OpenSTA warns (STA-1111) that the XOR2, XNOR2 and HAxp5
   arcs of the fast library are not found in the slow one. Not a failure of the design: loading one corner at a
   time on the final netlist and parasitics gave the same setup slack at slow (1191.27 ps) and 23.98 ps of hold
-  at fast against the flow's 23.50 ps (the flow run of `flow/README.md`). Kept as a note, since the bench
+  at fast against the flow's 23.50 ps (the flow run of 2026-12-21, before the derate). Kept as a note, since the bench
   reads the flow's two-corner report.
+- **A misnamed clock port is not caught by the flow's rows.** Tried as the planted fault of the flow's
+  inputs (`[get_ports ref_clock]` for `ref_clk`): OpenSTA only warns (STA-0366) and makes `ref_clk` a virtual
+  clock, so the endpoints it clocked go untimed. STA on the final layout of the derated flow run (2026-12-22)
+  left 275 endpoints unconstrained and gave 3693.79 ps of setup at slow and 27.53 ps of hold at fast, both
+  rows met. A clock period written in ns would stop the report parser instead (capture edges off the
+  2000 ps grid), with no figure. Fix: the planted fault is the router's iteration limit cut to one, which
+  row flow_drc catches (58 violations). No row checks for unconstrained endpoints yet.
