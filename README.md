@@ -43,6 +43,7 @@ after the run (band 0 stopped at ff 125 °C rscale 1.2); main has 43 units again
 | pushing_ratio (project, WL-5) | ≤ 10 | **not met at ss: 21.2–27.6** (worst at ss −40 °C rscale 0.8); 6.4–7.5 at tt, 2.9–4.3 at ff | sign-off run, osc bench |
 | drift (stretch) | < 1 % | **not met: 3.60 / 2.96 / 3.55 %** at tt / ss / ff (12.85 % at tt before the third-pass band bias) | sign-off run, drift bench |
 | bandwidth, phase_margin, cold_start, ref_spur | 7–13 MHz, ≥ 55°, ≤ 2 µs, ≤ −35 dBc | **met at every corner, temperature and R end**, ss −40 °C included (its edge-noise decks now hold the circuit at its state at each edge, `notes/failures.md`, model): the worst point of each combination gives bandwidth 9.10–11.15 MHz, phase margin 69.6–72.0°, cold start 1.39–1.68 µs and a spur of −81.6 dBc or less | sign-off run, model bench |
+| filt_bandwidth, filt_phase_margin (project, RV-6) | 7–13 MHz, ≥ 55° | **met: 10.67 / 10.49 / 10.06 MHz and 71.68 / 70.06 / 71.15°** at tt / ss / ff (N = 16: bands 21 / 34 / 10, trims 56 / 76 / 43; the filter read from its own .ac run). With the planted fault `bench/faults/lpf_c2_decade_low.patch` (C2 1.7 pF for 17 pF) the phase margin falls to 33.1 / 36.6 / 27.3° and the bandwidth rises to 15.24 / 13.25 / 17.20 MHz. At tt 125 °C rscale 0.8 the bench gives 9.717 MHz and 71.912° for the point where the model bench gives 9.775 MHz and 71.913° (band 10, trim 43; local Kvco 0.6965 against 0.7005 GHz/V) | `signoff sim signoff/jarlo.toml filt --corner C` on commit ca1038d, the fault on a patched copy of it; model bench `--corner tt --at temp=125 --at rscale=0.8` on 416af77 |
 | jitter (ss, an estimate) | ≤ 5 ps | **not met at ss 125 °C: 5.62 / 5.96 ps** at rscale 0.8 / 1.2; **met at ss −40 °C: 4.37 / 4.60 ps** (an estimate; the ring's own noise the largest part: 5.37 of 5.96 ps at ss 125 °C rscale 1.2, then the band DAC 2.02, PTAT 1.11 and pump 1.07 ps) | sign-off run, model bench at ss |
 | logic_bench | 0 failures | **met: 0** | sign-off run, logic bench |
 | cal_codes (project: the logic meets the transistors) | 0 | **not met: 1.** The logic through d_cosim picked band 22, trim 56; the Tcl calibration band 22, trim 55: the trim moves by one code with the gain counts' quarter-cycle quantization (largest count error 1.06 quarter; `notes/failures.md`) | sign-off run, cal bench at tt |
@@ -143,5 +144,5 @@ Makefile's `signoff run -j 34` starts every bench run at once, so the whole-loop
 path) start at once. The spec check took 4,689 s (78 minutes) and the whole `.ci/run` 4,913 s (82 minutes), against
 7,815 s and 8,161 s for 0eaab56 (and about 6,750 s of spec check in the post-session run of e8e25d1, which
 had `-j 34` already); what share the early stop and the slots each have in that is not measured
-(`notes/failures.md`). The loop bench prints its cost with every run (`run_cpu_s`,
+(`notes/failures.md`). The filter and loop bench (`bench/filt/filt.tcl`), which the planted C2 fault reruns at every corner, takes 12 short ngspice runs and 158 / 124 / 178 CPU s at tt / ss / ff (commit ca1038d). The loop bench prints its cost with every run (`run_cpu_s`,
 `cpu_s_per_sim_ns`, `timepoints`, `newton_iterations`, `transistors`).
