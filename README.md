@@ -44,13 +44,14 @@ after the run (band 0 stopped at ff 125 °C rscale 1.2); main has 43 units again
 | drift (stretch) | < 1 % | **not met: 3.60 / 2.96 / 3.55 %** at tt / ss / ff (12.85 % at tt before the third-pass band bias) | sign-off run, drift bench |
 | lock_hold_temp (project, RV-1) | ≤ 1 | **not met: 1.568 / 2.642 / 1.232** at tt / ss / ff, the worst of six pairs (calibration at one of −40, 25 and 125 °C, band and control voltage frozen, another of them). At tt, calibrated at −40 °C and run at 125 °C, the ring runs at 3.852 GHz and needs 248 mV up at 0.595 GHz/V against 158 mV to VC_HI; at ss, calibrated at 125 °C and run at −40 °C, 266 mV down against 101 mV to VC_LO. The pairs between 25 and 125 °C hold (0.17–0.48) | `signoff sim signoff/jarlo.toml drift` at tt, ss, ff on commits b78f4c5 and 1d5c386 (same bench), 2026-12-22 |
 | bandwidth, phase_margin, cold_start, ref_spur | 7–13 MHz, ≥ 55°, ≤ 2 µs, ≤ −35 dBc | **met at every corner, temperature and R end**, ss −40 °C included (its edge-noise decks now hold the circuit at its state at each edge, `notes/failures.md`, model): the worst point of each combination gives bandwidth 9.10–11.15 MHz, phase margin 69.6–72.0°, cold start 1.39–1.68 µs and a spur of −81.6 dBc or less | sign-off run, model bench |
+| filt_bandwidth, filt_phase_margin (project, RV-6) | 7–13 MHz, ≥ 55° | **met: 10.67 / 10.49 / 10.06 MHz and 71.68 / 70.06 / 71.15°** at tt / ss / ff (N = 16: bands 21 / 34 / 10, trims 56 / 76 / 43; the filter read from its own .ac run). With the planted fault `bench/faults/lpf_c2_decade_low.patch` (C2 1.7 pF for 17 pF) the phase margin falls to 33.1 / 36.6 / 27.3° and the bandwidth rises to 15.24 / 13.25 / 17.20 MHz. At tt 125 °C rscale 0.8 the bench gives 9.717 MHz and 71.912° for the point where the model bench gives 9.775 MHz and 71.913° (band 10, trim 43; local Kvco 0.6965 against 0.7005 GHz/V) | `signoff sim signoff/jarlo.toml filt --corner C` on commit ca1038d, the fault on a patched copy of it; model bench `--corner tt --at temp=125 --at rscale=0.8` on 416af77 |
 | jitter (ss, an estimate) | ≤ 5 ps | **not met at ss 125 °C: 5.62 / 5.96 ps** at rscale 0.8 / 1.2; **met at ss −40 °C: 4.37 / 4.60 ps** (an estimate; the ring's own noise the largest part: 5.37 of 5.96 ps at ss 125 °C rscale 1.2, then the band DAC 2.02, PTAT 1.11 and pump 1.07 ps) | sign-off run, model bench at ss |
 | logic_bench | 0 failures | **met: 0** | sign-off run, logic bench |
 | cal_codes (project: the logic meets the transistors) | 0 | **not met: 1.** The logic through d_cosim picked band 22, trim 56; the Tcl calibration band 22, trim 55: the trim moves by one code with the gain counts' quarter-cycle quantization (largest count error 1.06 quarter; `notes/failures.md`) | sign-off run, cal bench at tt |
 | calcnt_quadrant (project) | 0 windows off | **met:** 0 at tt, ss and ff | sign-off run, calcnt bench |
 | pfd_pulse_min/max, pfd_full_swing, pfd_paths, pfd_late (project, WL-7) | 40–60 ps, ≥ 0.95, ≤ 2 ps, 0 | **met** at tt, ss, ff, −40 and 125 °C: pulses 42.97–57.79 ps, paths within 0.52 ps, `late` right everywhere | sign-off runs of ed1442e, 0eaab56 and 59e1379, pfdblk bench |
 | cp_bit_weight, cp_code_current, cp_updn_match, cp_compliance (project) | 0.5 LSB, 2 %, 5 %, 5 % | **met** at tt, ss, ff, −40 and 125 °C: bit weight within 0.309 LSB, code current within 0.77 %, up/dn within 1.13 %, compliance 0.99–2.24 % (dn DAC under one regulated cascode) | sign-off runs, cpblk bench |
-| flow_setup, flow_hold, flow_drc | ≥ 0 ns, ≥ 0 ns, 0 | **met: 1.191 ns** setup at the slow library corner, **0.0235 ns** hold at the fast one, **0** router DRC violations (stock OpenROAD flow, ASAP7, 4 ns reference; no LVS: the flow's `make lvs` fails as installed) | sign-off runs, flow bench |
+| flow_setup, flow_hold, flow_drc | ≥ 0 ns, ≥ 0 ns, 0 | **met with the 5 % derate** (late delays 1.05, early 0.95, in the flow's final timing): **1.06037 ns** setup at the slow library corner, **0.02669 ns** hold at the fast one, **0** router DRC violations (stock OpenROAD flow, ASAP7, 4 ns reference). Before the derate: 1.191 / 0.0235 ns (runs of 2026-12-21). No LVS, because the flow's ASAP7 platform has no LVS deck | `signoff sim signoff/jarlo.toml flow --corner tt` on dc58cbc, 2026-12-22 (`flow/README.md`) |
 
 Block figures (first cuts; more per corner in `notes/failures.md` and the benches' reports):
 
@@ -63,7 +64,7 @@ Block figures (first cuts; more per corner in `notes/failures.md` and the benche
 | `jarlo_ring` (2 × `jarlo_vcell`, `jarlo_banddac`, `jarlo_ptat`, 4 × `jarlo_obuf`, 4 × `jarlo_tbuf`) | see the schematics | 24 × 12-fin rvt pair; band bias of the third pass: threshold reference that does not follow the supply, 1-fin lvt units with 10 kΩ degeneration, mirror gates filtered at 53 kHz (300 kΩ, 10 pF) and a filtered PTAT output, both bypassed by an internal power-on timer (150 ns); every ring node carries one output buffer and one tap buffer; bands 2.11–7.23 GHz over corners (above) | sign-off run, osc bench |
 | `jarlo_div` (`jarlo_presc`, `jarlo_divcnt`) | 99 | no wrong period over 92 runs with an ideal clock (N 14–18, 3.5–5 GHz, two corners); counts to 7 GHz | `bench/div/div.tcl` (first landing) |
 | `jarlo_calcnt` | 198 | count + quadrants within ±¼ cycle in every window run; idle (cleared, clocked at 4 GHz): 1.8 µW and 0.33 fF a clock pin at tt | calcnt bench; loop bench |
-| `jarlo_ctrl` (logic) | 2,573 cells | 292.5 µm² of cells in a 29.9 × 29.9 µm die; 0.173 / 0.274 mW at the slow / fast library corner (the flow's report_power at its default activities: an estimate); layout `doc/jarlo_ctrl_layout.png` | `flow/run.sh build/flow` (the flow alone, 2026-12-21) |
+| `jarlo_ctrl` (logic) | 2,575 cells | 292.7 µm² of cells in a 29.9 × 29.9 µm die; 0.173 / 0.273 mW at the slow / fast library corner (the flow's report_power at its default activities: an estimate); layout `doc/jarlo_ctrl_layout.png` | `flow/run.sh build/flow` (the flow alone, with the derate, 2026-12-22) |
 
 The behavioural loop (`bench/behavioural/behav.tcl`, record in `notes/behavioural_loop.md`) locks at N = 14–18
 with 0.25–0.51 ps of edge offset, and sized the loop from the 2π-correct equation (I_cp·R2 = 2π·N·f_c/Kvco).
@@ -79,7 +80,7 @@ below, and is still rising by a few ps when the step comes at 500 ns (row model_
                   # whole-loop lock (the loop bench at tt), printing its figures
     make test     # the measurement tests, then `signoff run -j 34 signoff/jarlo.toml`, then signoff/pending
     make flow     # the logic's stock OpenROAD flow alone (flow/run.sh; the sign-off run's bench `flow`)
-    make wire2    # the doubled-wire rerun, `signoff run -j 34 signoff/jarlo_wire2.toml` (a release run of about the
+    make wire2    # the doubled-wire rerun, `signoff run -j 34 sweeps/jarlo_wire2.toml` (a release run of about the
                   # sign-off run's size, not part of .ci/run; not run yet)
 
 The project needs the machine's sign-off tool `signoff` (with ngspice 45, xschem and the ASAP7 kit under
@@ -96,10 +97,11 @@ hand-written levels above them (`jarlo_ring`, `jarlo_div`, `jarlo_core`); `bench
 their templates (`osc`, `loop`, block benches, the behavioural loop) and the measurement module
 `bench/measure.py` with its tests; `sim/osdi_limit.c` the kit's BSIM-CMG with Newton voltage limiting, which
 every bench loads (`make osdi`); `rtl/` the logic (`jarlo_ctrl.sv`, `jarlo_pkg.sv`, described in
-`rtl/README.md`) and `tb/` its Verilator bench; `model/` the phase-domain model (NumPy/SciPy) and
-`bench/model/` its bench; `flow/` the logic's OpenROAD run; `signoff/` the sign-off configurations
-(`jarlo.toml` at wire = 1 and `jarlo_wire2.toml` at wire = 2, both including `jarlo_design.toml`, the leaves,
-benches, project rows and faults), the locked limits copies and the pending list; `doc/` plots and the review tables;
+`rtl/README.md`) and `tb/` its bench (Verilator, and a reset test in Icarus); `model/` the phase-domain model (NumPy/SciPy) and
+`bench/model/` its bench; `flow/` the logic's OpenROAD run; `signoff/` the sign-off configuration
+that CI runs (`jarlo.toml`, wire = 1), the file it shares with the doubled-wire sweep (`jarlo_design.toml`: the
+leaves, benches, project rows and faults), the locked limits copies and the pending list; `sweeps/` the
+doubled-wire configuration (`jarlo_wire2.toml`, wire = 2, run by `make wire2`, not by CI); `doc/` plots and the review tables;
 `notes/failures.md` design failures met on the way, with cause and fix.
 
 ## Sign-off run
@@ -144,5 +146,5 @@ Makefile's `signoff run -j 34` starts every bench run at once, so the whole-loop
 path) start at once. The spec check took 4,689 s (78 minutes) and the whole `.ci/run` 4,913 s (82 minutes), against
 7,815 s and 8,161 s for 0eaab56 (and about 6,750 s of spec check in the post-session run of e8e25d1, which
 had `-j 34` already); what share the early stop and the slots each have in that is not measured
-(`notes/failures.md`). The loop bench prints its cost with every run (`run_cpu_s`,
+(`notes/failures.md`). The filter and loop bench (`bench/filt/filt.tcl`), which the planted C2 fault reruns at every corner, takes 12 short ngspice runs and 158 / 124 / 178 CPU s at tt / ss / ff (commit ca1038d). The loop bench prints its cost with every run (`run_cpu_s`,
 `cpu_s_per_sim_ns`, `timepoints`, `newton_iterations`, `transistors`).
