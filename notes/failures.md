@@ -355,15 +355,19 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   current to oscillate at ff 125 C rscale 1.2 that puts band 0 over 3.45 GHz at tt -40 C rscale 0.8. Open:
   a base that does not follow rscale (or a ring whose start does not rest on that least current).
 - **Lock lost over temperature after one calibration** (design review RV-1, row lock_hold_temp of the drift
-  bench, `signoff sim signoff/jarlo.toml drift` at tt, ss and ff on b78f4c5 and 1d5c386, 2026-12-22).
-  Calibrated at one of -40, 25 and 125 C with band and control voltage then frozen, the ring at another of
-  them needs a control move larger than the room to the window's end: worst 1.568 at tt (calibrated at -40 C,
-  run at 125 C: 3.852 GHz, 248 mV up at 0.595 GHz/V against 158 mV to VC_HI), 2.642 at ss (calibrated at 125
-  C, run at -40 C: 266 mV down against 101 mV to VC_LO) and 1.232 at ff. Every pair between 25 and 125 C holds
-  (0.17-0.48), and every pair with -40 C fails at tt and ss. Cause: the frozen ring runs 2.5-3.0 % fast at -40
-  C against 25 C, while a lock point near V_M leaves 0.10-0.21 V to either end at 0.39-0.73 GHz/V, so the loop
-  can follow about 1 to 4 % of f on one side. Open: the PTAT term sized for slope and curvature (the ss ring
-  is a bowl, +2.95 % at -40 C and +0.29 % at 125 C), finer band steps, or a larger window-gain product.
+  bench, `signoff sim signoff/jarlo.toml drift` at tt, ss and ff, 2026-12-22). Calibrated at one of -40, 25
+  and 125 C with band and control voltage then frozen, the ring at another of them needs a control move larger
+  than the room to the window's end. On the third-pass ring (b78f4c5 and 1d5c386) the worst pair gave 1.568 at
+  tt (calibrated at -40 C, run at 125 C: 3.852 GHz, 248 mV up at 0.595 GHz/V against 158 mV to VC_HI), 2.642
+  at ss (calibrated at 125 C, run at -40 C: 266 mV down against 101 mV to VC_LO) and 1.232 at ff. Every pair
+  between 25 and 125 C held (0.17-0.48) and every pair with -40 C failed at tt and ss, because the frozen ring
+  ran 2.5-3.0 % fast at -40 C against 25 C while a lock point near V_M left 0.10-0.21 V to either end at
+  0.39-0.73 GHz/V. On the fourth-pass ring (9569420, PTAT output at 0.55 of its share) the cold end moved in
+  (0.5-1.7 % fast at -40 C) and the hot end out (1.9-2.5 % fast at 125 C): 0.914 at tt (met), 2.330 at ss
+  (calibrated at 25 C, run at 125 C: 215 mV down at 0.436 GHz/V against 92 mV to VC_LO) and 1.119 at ff
+  (calibrated at 125 C, run at 25 C: 139 mV up against 124 mV to VC_HI). Open: the PTAT term sized for slope
+  and curvature (the frozen ss ring is now fast at both ends, +1.72 % at -40 C and +2.34 % at 125 C), finer
+  band steps, or a larger window-gain product.
 
 ## Detector (xschem/jarlo_pfd; bench/pfd)
 - **Pulse width spread 1.9× over corners** with an inverter delay chain. The reset edge drives through a
