@@ -13,7 +13,7 @@ from measure import MeasureError, crossings, read_wrdata  # noqa: E402
 COLUMNS = ['p0', 'n0', 'n90', 'n180', 'n270', 'dac_pn', 'ptat_pn']
 FULL_SWING = 0.9        # share of VDD that every cycle of p0 must span
 STABLE_PERIODS = 20     # periods at the run's end that are judged
-PERIOD_TOL = 0.25       # largest distance of one of those periods from their mean (a missing or extra edge)
+PERIOD_TOL = 0.25       # largest distance of one of those periods from its neighbours' mean (a missing or extra edge)
 STALL_FACTOR = 3.0      # a period this many times the one before it is a stall
 AFTER_RELEASE = 16      # full-swing cycles that must follow the bias release (10 ns down to 1.6 GHz)
 
@@ -31,8 +31,8 @@ def judge(t, p0, vdd, t_vdd, limit, release=None):
     A cycle is the stretch between two rising VDD/2 crossings of p0, and it is full swing when p0 spans
     FULL_SWING * VDD within it. The first full-swing edge is the rising crossing that opens the first such
     cycle. The ring has started when that edge comes within `limit` seconds of t_vdd, every later cycle is
-    full swing with no stall, each of the last STABLE_PERIODS periods lies within PERIOD_TOL of their mean,
-    and p0 still
+    full swing with no stall, each of the last STABLE_PERIODS periods lies within PERIOD_TOL of the mean of
+    the two beside it, and p0 still
     crosses within two periods of the run's end. With `release` (s), AFTER_RELEASE full-swing cycles must
     also begin after it.
     """
@@ -77,9 +77,11 @@ def judge(t, p0, vdd, t_vdd, limit, release=None):
         return out
     last = periods[-STABLE_PERIODS:]
     out['period'] = float(last.mean())
-    worst = np.abs(last - last.mean()).max() / last.mean()
+    # the bias still settles, so each period is held against its neighbours, not against the window's mean
+    beside = 0.5 * (last[:-2] + last[2:])
+    worst = (np.abs(last[1:-1] - beside) / beside).max()
     if worst > PERIOD_TOL:
-        out['reason'] = f"a period of the last {STABLE_PERIODS} lies {100 * worst:.0f} % from their mean"
+        out['reason'] = f"a period of the last {STABLE_PERIODS} lies {100 * worst:.0f} % from its neighbours' mean"
         return out
     # the first periods are long while the bias comes up, so a stall is judged against the period before
     growth = periods[1:] / periods[:-1]

@@ -113,7 +113,7 @@ def test_alternating_periods_fail():
     t = grid(40e-9)
     period = np.where(np.floor(t / 250e-12) % 2 == 0, 150e-12, 350e-12)
     r = judge.judge(t, ring(t, 5e-9, period), VDD, T_VDD, LIMIT)
-    assert not r['started'] and 'from their mean' in r['reason']
+    assert not r['started'] and "from its neighbours' mean" in r['reason']
 
 
 def test_step_noise_passes():
@@ -137,6 +137,25 @@ def test_slow_first_cycles_pass():
     r = judge.judge(t, ring(t, 10e-9, period), VDD, T_VDD, LIMIT)
     assert r['started'], r['reason']
     assert r['first_edge'] == pytest.approx(9e-9 + 0.3e-9, abs=20e-12)
+
+
+def test_start_up_trend_in_a_short_run_passes():
+    print("periods shrinking from 1.15 ns to 250 ps over a short run: its last 20 spread by over half their mean")
+    t = grid(20e-9)
+    period = 250e-12 + 900e-12 * np.exp(-(t - 10e-9) / 3e-9)
+    p0 = ring(t, 10e-9, period)
+    last = np.diff(judge.crossings(t, p0, 0.5 * VDD))[-20:]
+    assert np.abs(last - last.mean()).max() > 0.5 * last.mean()
+    r = judge.judge(t, p0, VDD, T_VDD, LIMIT)
+    assert r['started'], r['reason']
+
+
+def test_missing_edge_fails():
+    print("one period of 500 ps among 250 ps ones (a missing edge)")
+    t = grid(30e-9)
+    period = np.where((t > 27e-9) & (t < 27.5e-9), 500e-12, 250e-12)
+    r = judge.judge(t, ring(t, 5e-9, period), VDD, T_VDD, LIMIT)
+    assert not r['started'] and "from its neighbours' mean" in r['reason']
 
 
 def test_stall_fails():
