@@ -13,7 +13,7 @@ from measure import MeasureError, crossings, read_wrdata  # noqa: E402
 COLUMNS = ['p0', 'n0', 'n90', 'n180', 'n270', 'dac_pn', 'ptat_pn']
 FULL_SWING = 0.9        # share of VDD that every cycle of p0 must span
 STABLE_PERIODS = 20     # periods at the run's end that are judged
-PERIOD_TOL = 0.25       # largest distance of one of those periods from its neighbours' mean (a missing or extra edge)
+PERIOD_TOL = 0.25       # largest distance of such a period from its neighbours' mean (a missing or extra edge)
 STALL_FACTOR = 3.0      # a period this many times the one before it is a stall
 AFTER_RELEASE = 16      # full-swing cycles that must follow the bias release (10 ns down to 1.6 GHz)
 
@@ -32,9 +32,8 @@ def judge(t, p0, vdd, t_vdd, limit, release=None):
     FULL_SWING * VDD within it. The first full-swing edge is the rising crossing that opens the first such
     cycle. The ring has started when that edge comes within `limit` seconds of t_vdd, every later cycle is
     full swing with no stall, each of the last STABLE_PERIODS periods lies within PERIOD_TOL of the mean of
-    the two beside it, and p0 still
-    crosses within two periods of the run's end. With `release` (s), AFTER_RELEASE full-swing cycles must
-    also begin after it.
+    the two beside it, and p0 still crosses within two periods of the run's end. With `release` (s),
+    AFTER_RELEASE full-swing cycles must also begin after it.
     """
     if not (vdd > 0 and limit > 0):
         raise MeasureError(f"VDD {vdd} and limit {limit} must be positive")

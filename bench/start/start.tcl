@@ -1,34 +1,7 @@
 # Ring start-up bench of Jarlo
-#
-# VDD rises from 0 to the corner's value in 1 ns and every other source follows it as its real driver
-# would: a band bit that is high is VDD, the lane driver's supply rises with VDD, and the control voltage vc
-# ramps in proportion to VDD and reaches its value when VDD does (after reset the filter is precharged to
-# V_M from a resistor-divider tap of VDD, which follows the supply; VC_LO gets the same proportional ramp).
-# No node has an initial condition and there is no kick. The operating point at t = 0 is the one with every
-# source at 0 V, so every node starts at 0 V, which is what VDD rising from 0 means; uic is not needed.
-#
-# Judgement (bench/start/judge.py): a cycle of p0 between two rising VDD/2 crossings is full swing when p0
-# spans 0.9 VDD in it. A point has started when its first full-swing edge comes within M_BIAS reference
-# cycles of 4 ns after VDD is up (rtl/jarlo_pkg.sv: the logic waits that long for the bias before band
-# search counts the ring), every later cycle is full swing with no stall, and each of its last 20 periods
-# lies within 25 % of their mean (no missing or extra edge). A long run goes on until the band DAC's and
-# the PTAT's power-on timers have released their bypass (pn below VDD/2 in both) and 10 ns past that, and
-# must keep 16 full-swing cycles after the release. A short run stops 0.5 ns after the 30th rising crossing
-# of p0 (or at the limit).
-#
-# Points:
-#  every corner: band 32 at V_M (the codes the logic applies after reset) and band 0 at VC_LO = 0.20 V (the
-#    least current), nominal, long runs (figure nonstart);
-#  ss: the quadrature bench's 32 named seeds (15 mV delvtrand, one collapsed draw an instance,
-#    bench/quad/mismatch.py) at both points, short runs (seed_nonstart);
-#  ff with rscale above 1: band 0 at VC_LO, nominal (lowband_nonstart) and under seeds jarlo-quad-06 to -13
-#    (seed8_nonstart), short runs, in place of the points above.
-# Figures: nonstart, seed_nonstart, lowband_nonstart, seed8_nonstart, first_edge_ns (worst over every run
-# that started), run_cpu_s (ngspice CPU seconds of every run).
-# Environment: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_CORNER, SIGNOFF_RSCALE (set
-# by the tool); JOBS (ngspice runs at once, default 2); PYTHON; START_ONLY (see below).
 
 set root [pwd]
+# Tool's environment; JOBS, PYTHON and START_ONLY are optional
 foreach v {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_CORNER SIGNOFF_RSCALE} {
     if {![info exists env($v)]} { puts stderr "start: $v is not set"; exit 2 }
 }
@@ -49,6 +22,9 @@ proc fail {msg} { puts stderr "start: $msg"; exit 1 }
 proc write_file {path text} { set f [open $path w]; puts -nonewline $f $text; close $f }
 
 # Limits of the judgement
+# The first full-swing edge of p0 must come within the logic's bias wait (M_BIAS reference cycles after VDD
+# is up), before band search counts the ring. A long run goes on until both power-on timers have released
+# the bias bypass and 10 ns past that; a short run stops 0.5 ns after the 30th rising crossing of p0.
 set pkg [jarlo::read_pkg [file join $root rtl jarlo_pkg.sv]]
 if {![dict exists $pkg M_BIAS]} { fail "rtl/jarlo_pkg.sv has no M_BIAS" }
 set t_vdd 1e-9
@@ -67,6 +43,9 @@ set cap 20e-12
 set cap_fine 5e-12
 
 # Points of this corner: name band vc kind group seed
+# Band 32 at V_M is what the logic applies after reset, band 0 at VC_LO the least current. The seeds are the
+# quadrature bench's, one collapsed 15 mV draw an instance (bench/quad/mismatch.py). At ff with the far
+# resistor end only band 0 at VC_LO runs, nominal and under eight seeds.
 set points {}
 set seeds {}
 if {$corner eq "ff" && $rscale > 1.0} {
@@ -180,6 +159,10 @@ proc short_control {cap} {
 }
 
 # One deck
+# Every source rises with VDD in 1 ns as its driver would: a high band bit is VDD, and vc ramps in proportion
+# to VDD because after reset the filter is precharged from a resistor-divider tap of the supply (VC_LO gets
+# the same ramp). No .ic and no kick: the operating point at t = 0 has every source at 0 V, so every node
+# starts from 0 V, and uic is not needed.
 proc start_deck {name band vc kind seed step} {
     global hdr dir cap cap_fine
     set net [netlist $seed]

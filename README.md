@@ -40,6 +40,8 @@ after the run (band 0 stopped at ff 125 °C rscale 1.2); main has 43 units again
 | cal_range_low | ≤ 3.45 GHz | **not met with the base of 43 units: 3.4512 GHz** at tt −40 °C rscale 0.8 (band 0 at V_M; run of 0eaab56); 42 units met it (3.3754 GHz, sign-off run) but stopped band 0 at ff 125 °C rscale 1.2, so 43 stays (`signoff/pending`) | run of 0eaab56 and the sign-off run, osc bench |
 | osc_step_check (project, WL-2) | ≤ 0.1 % | **not met at −40 °C:** 0.109–0.156 % at five of the six −40 °C combinations (ss −40 °C rscale 0.8: 0.053 %); 0.032–0.069 % at 125 °C | sign-off run, osc bench |
 | osc_nonstart (project) | 0 | **met with 43 units: 0** at all 12 combinations (run of 0eaab56); **1 with 42 units** (band 0 at VC_LO, ff 125 °C rscale 1.2; sign-off run) | runs of 0eaab56 and the sign-off run, osc bench |
+| start_nonstart, start_seed_nonstart (project, RV-3) | 0, 0 | **met: 0 and 0.** From VDD rising in 1 ns with no initial condition and no kick, band 32 at V_M and band 0 at VC_LO start at ss and ff, −40 and 125 °C, and run on through the power-on timers' release (152.7–155.2 ns after VDD at ss, 65.4–66.6 ns at ff); first full-swing edge of p0 8.3–24.1 ns after VDD, and 15.4–30.2 ns over the 32 named seeds at ss at both points (limit 100 ns, the logic's bias wait) | `signoff sim signoff/jarlo.toml start` at ss and ff with `--at temp=-40,125`, 2026-12-22 (ff on e5d652e; ss on 6eff134, its runs judged again by e5d652e's judgement) |
+| start_lowband_nonstart, start_seed8_nonstart (project, RV-4) | 0, 0 | band 0 at VC_LO at ff 125 °C rscale 1.2: nominal **met: 0** (first full-swing edge 35.8 ns after VDD); **not met: 4 of 8 seeds** (jarlo-quad-06, -10, -11, -12): the ring runs with its nodes between about 0.37 and 0.71 V and the output buffers do not switch (`notes/failures.md`, ring) | `signoff sim signoff/jarlo.toml start --corner ff --at temp=125 --at rscale=1.2` on e5d652e, 2026-12-22 |
 | pushing_ratio (project, WL-5) | ≤ 10 | **not met at ss: 21.2–27.6** (worst at ss −40 °C rscale 0.8); 6.4–7.5 at tt, 2.9–4.3 at ff | sign-off run, osc bench |
 | drift (stretch) | < 1 % | **not met: 3.60 / 2.96 / 3.55 %** at tt / ss / ff (12.85 % at tt before the third-pass band bias) | sign-off run, drift bench |
 | bandwidth, phase_margin, cold_start, ref_spur | 7–13 MHz, ≥ 55°, ≤ 2 µs, ≤ −35 dBc | **met at every corner, temperature and R end**, ss −40 °C included (its edge-noise decks now hold the circuit at its state at each edge, `notes/failures.md`, model): the worst point of each combination gives bandwidth 9.10–11.15 MHz, phase margin 69.6–72.0°, cold start 1.39–1.68 µs and a spur of −81.6 dBc or less | sign-off run, model bench |
@@ -145,3 +147,6 @@ path) start at once. The spec check took 4,689 s (78 minutes) and the whole `.ci
 had `-j 34` already); what share the early stop and the slots each have in that is not measured
 (`notes/failures.md`). The loop bench prints its cost with every run (`run_cpu_s`,
 `cpu_s_per_sim_ns`, `timepoints`, `newton_iterations`, `transistors`).
+The start bench took 961.6 / 598.4 CPU seconds at ss −40 / 125 °C (859.4 at −40 °C without five reruns that its
+present judgement no longer makes), 95.8 / 77.8 at ff −40 / 125 °C and 285.7 at ff 125 °C rscale 1.2, of which
+188 are the 5 ps reruns of the points that do not start there (`signoff sim`, 2026-12-22; it prints `run_cpu_s`).

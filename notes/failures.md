@@ -355,6 +355,27 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   current to oscillate at ff 125 C rscale 1.2 that puts band 0 over 3.45 GHz at tt -40 C rscale 0.8. Open:
   a base that does not follow rscale (or a ring whose start does not rest on that least current).
 
+- **Band 0 at VC_LO does not reach the outputs under mismatch at ff 125 C rscale 1.2** (start bench, VDD
+  rising with no kick, `signoff sim signoff/jarlo.toml start --corner ff --at temp=125 --at rscale=1.2`).
+  Four of the eight seeds (jarlo-quad-06, -10, -11, -12) never give p0 a full-swing cycle, at the bench's
+  step and again at a 5 ps cap. The cells do not latch: the ring runs, but its nodes swing only between
+  about 0.37 and 0.71 V, and the output buffers do not follow. One-off runs at a 5 ps cap to 120 ns, from
+  100 to 120 ns: seed jarlo-quad-10's nodes 0.371-0.709 V at 1.8 GHz with p0 at 0 V throughout, the
+  nominal ring's nodes 0.354-0.705 V with p0 at full swing (from 35.8 ns after VDD). So at the least
+  tail current the ring's low level lies at the output buffers' switching point, and a seed's draws decide
+  whether p0 toggles. Open (row start_seed8_nonstart): more least current at the fast hot end, or a first
+  buffer stage whose switching point lies inside the ring's swing there.
+- **The start bench's first judgements misread started rings** (the measurement, not the ring). The stall
+  rule compared each period with the median of the run, and the first full-swing periods are long while
+  the band bias comes up (1.14 ns shrinking to 0.26 ns, seeds jarlo-quad-05 and -07 at ss -40 C, band 32):
+  a stall is now a period over 3 times the one before it. At the bench's step (trtol 1, 20 ps cap) trap
+  moves single periods of band 0 at VC_LO by up to 10 % (ss -40 C), so the period rule looks only for a
+  missing or extra edge: each of the last 20 periods within 25 % of the mean of the two beside it (held
+  against the window's mean, the start-up trend of a 30-crossing run failed five seeds at ss -40 C, band
+  32). At the same step the nominal band 0 at VC_LO at ff 125 C
+  rscale 1.2 showed p0 cycles of 0.80 VDD, where a 5 ps cap gives full swing throughout: a point that does
+  not start at the bench's step is now run again at the 5 ps cap, and that run decides.
+
 ## Detector (xschem/jarlo_pfd; bench/pfd)
 - **Pulse width spread 1.9× over corners** with an inverter delay chain. The reset edge drives through a
   pass transistor whose drive rises when hot: 45.5 / 52.5 / 57.6 ps (ff / tt / ss).
