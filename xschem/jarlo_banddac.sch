@@ -143,15 +143,16 @@ C {lab_pin.sym} 530 1400 0 0 {name=l72 lab=pp}
 C {lab_pin.sym} 570 1370 0 1 {name=l73 lab=ng}
 C {lab_pin.sym} 570 1400 0 1 {name=l74 lab=vdd}
 T {start-up bypass, PMOS half (nref sits near 0.38 V, where the NMOS alone is weak)} 610 1445 0 0 0.2 0.2 {}
-C {nfet.sym} 1000 1400 0 0 {name=NUB model=nmos_lvt nfin=1 m=111}
+C {nfet.sym} 1000 1400 0 0 {name=NUB model=nmos_lvt nfin=1 m=113}
 C {lab_pin.sym} 1020 1370 0 1 {name=l75 lab=ib}
 C {lab_pin.sym} 980 1400 0 0 {name=l76 lab=ng}
 C {lab_pin.sym} 1020 1430 0 1 {name=l77 lab=sb}
 C {lab_pin.sym} 1020 1400 0 1 {name=l78 lab=vss}
-T {base: 111 units always on (a third of the old unit steps it finely). Band 0 at V_M about 3.33 GHz at
-the fastest combination (tt -40 C rscale 0.8) and band 0 at VC_LO running at about 2.18 GHz at the weakest (ff
-125 C rscale 1.2), where kicked rings held still below about 100 units} 1060 1445 0 0 0.2 0.2 {}
-C {res.sym} 1450 1400 0 0 {name=RUB value=\{10k*rscale\} m=111}
+T {base: 113 units always on (a third of the old unit steps it finely). Band 0 at V_M about 3.39 GHz at
+the fastest combination (tt -40 C rscale 0.8); band 0 at VC_LO starts from VDD rising at the weakest (ff 125 C
+rscale 1.2) under the eight seeds of the start bench, where 111 units left one seed (jarlo-quad-11) swinging
+too little for the buffers and kicked rings held still below about 100 units} 1060 1445 0 0 0.2 0.2 {}
+C {res.sym} 1450 1400 0 0 {name=RUB value=\{10k*rscale\} m=113}
 C {lab_pin.sym} 1450 1370 0 1 {name=l79 lab=sb}
 C {lab_pin.sym} 1450 1430 0 1 {name=l80 lab=vss}
 T {base degeneration, 10k a unit} 1480 1445 0 0 0.2 0.2 {}

@@ -549,9 +549,10 @@ if {$do_noise} {
     # 4 cycles from a kick to the next (the delay is read 3.5 cycles after it; the ring's amplitude settles
     # within a cycle or two), after 20 cycles of settling (as the ring runs for the frequency)
     set kick_cycles 4
-    # 0.15 fC: the same voltage step on the tripled ring nodes as 0.05 fC gave on the old cell; at 0.05 fC the
-    # step error of the edge times was a fifth of the kicks' shifts and inflated the ring term
-    set qkick 0.15e-15
+    # 0.45 fC: about 2 ps of edge shift a kick on the tripled ring nodes, 1 % of a period (linear), so that the
+    # step error of the edge times stays small beside it; 0.05 fC on the tripled nodes scattered the readings by a
+    # fifth of their size and inflated the ring term
+    set qkick 0.45e-15
     set idecks {}
     foreach key [dict keys $pt] {
         set q [dict get $pt $key]
