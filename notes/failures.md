@@ -390,6 +390,44 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   rscale 1.2 showed p0 cycles of 0.80 VDD, where a 5 ps cap gives full swing throughout: a point that does
   not start at the bench's step is now run again at the 5 ps cap, and that run decides.
 
+- **Jitter at ss 125 C over its row** (5.62 / 5.96 ps at rscale 0.8 / 1.2 in the `.ci/run` of 59e1379; the
+  ring's own devices 5.37 ps of the 5.96, band DAC 2.02, PTAT 1.11): the ring was starved, 0.63 mW of the
+  whole loop's 12 mW. Fix: every device of `jarlo_vcell`, `jarlo_banddac` (reference, mirrors, units,
+  bypass), `jarlo_ptat` (core, output, bypass) and the first stages of `jarlo_obuf` and `jarlo_tbuf` three
+  times (m), every resistor of those paths a third, the filter capacitors three times, so that f and Kvco
+  stay and each oscillator-side noise term falls by sqrt(3). One-off ring runs (2.9 ps cap, kicked, band
+  32 at V_M, tt): 4.6028 -> 4.6444 GHz (+0.9 %, the fixed wire loads), Kvco 0.506 -> 0.507 GHz/V.
+- **The model bench's ring term read high after the scaling** (`signoff sim signoff/jarlo.toml model
+  --corner ss --at temp=125 --at rscale=1.2`, first run: ring 2.92-3.78 ps, 4.10 ps in all at N = 15, band
+  25, the other ratios 3.27-3.46 ps): the impulse sensitivity's 24 kicks kept their 0.05 fC, a third of the
+  voltage step on the tripled nodes, and the kicks' delay readings scattered by about a fifth of their size
+  (the step error of the edge times), which squares into the ring term. Fix: 0.15 fC kicks.
+- **Drift: the PTAT share over-corrected** (drift bench 3.60 % at tt; band and vc frozen): band 0 at V_M ran
+  4.6 % fast at -40 C and 4.5 % slow at 125 C against 25 C at tt, band 32 3.1 % fast and 0.7 % slow. Fix:
+  the PTAT output at 66 fins of the tripled 120 (0.55 of the share): every band then sits 1.0-2.4 % above its
+  25 C frequency at both ends at tt, ss and ff (a bowl; one-off ring runs at bands 0 and 32, V_M). Drift
+  attempts, each a one-off ring run at tt, band 16 or 32, V_M, against 25 C:
+  1. PTAT share 0, 0.55, 1, 2 (band 32): -40 C +0.12, +1.55, +3.14, +7.09 %; 125 C +4.64, +1.95, -0.66,
+     -8.31 %. A share tilts the curve but cannot flatten it: at best about 1.8 % from end to end at tt.
+  2. A second PTAT output device of another threshold (lvt 8 fins, slvt 2 fins, sram 66 fins beside the
+     rvt 66, band 16): -40 C +1.41 / +1.13 / +3.06 %, 125 C +1.05 / +1.56 / -2.05 % against +1.26 / +1.53 %
+     without: each acts as more or less of the same linear term. A PTAT core in strong inversion (3 and 24
+     fins, R1 1.25k or 2.5k): -0.11 / +1.89 % at -40 C, +3.14 / +2.38 % at 125 C. No curvature either.
+  Cause: at a fixed tail current (ideal 900 uA sink, no PTAT, vc fixed) the ring itself is convex in
+  temperature, -1.6 % at -40 C and +8.1 % at 125 C against 25 C: a linear term leaves a bowl of about
+  1.5 % (band 16: +1.26 % at -40 C, -0.10 % at 60 C, +1.53 % at 125 C). Open: a subtracted term that
+  grows faster than linearly hot, or a larger control window-gain product.
+- **cal_range_low against band 0's start** (one DAC unit of 43 decided both): the smaller PTAT share moves
+  current from cold to hot, so a lower base serves both ends. Base 111 units of the tripled DAC (37 of the old
+  units): band 0 at V_M 3.3343 GHz at tt -40 C rscale 0.8 and band 0 at VC_LO 2.1792 GHz at ff 125 C rscale
+  1.2 (one-off kicked ring runs, 2.9 ps cap), against 3.5057 and 2.1134 with 129 units and the full share.
+  At ff 125 C rscale 1.2 the kicked ring still ran with 102 units (late) and held still with 96.
+- **One of eight seeds did not start at ff 125 C rscale 1.2, band 0 at VC_LO, with 111 base units** (start
+  bench, `signoff sim signoff/jarlo.toml start --corner ff --at temp=125 --at rscale=1.2`): seed
+  jarlo-quad-11 left the ring nodes between about 0.37 and 0.63 V, a swing the output buffers do not follow
+  (p0 spanned 0.40 VDD). The same run on the third-pass ring had four of the eight seeds so. Fix: 113 base
+  units (0 of 8 in the same run).
+
 ## Detector (xschem/jarlo_pfd; bench/pfd)
 - **Pulse width spread 1.9× over corners** with an inverter delay chain. The reset edge drives through a
   pass transistor whose drive rises when hot: 45.5 / 52.5 / 57.6 ps (ff / tt / ss).
