@@ -428,6 +428,15 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   (p0 spanned 0.40 VDD). The same run on the third-pass ring had four of the eight seeds so. Fix: 113 base
   units (0 of 8 in the same run).
 
+- **Supply pushing at ss, split by cause** (row pushing_ratio 19.45 at ss -40 C rscale 0.8, N = 16, third-pass
+  ring; one-off ring runs with parts held ideal): the band DAC's output conductance at the low tail (the 1-fin
+  units not saturated at 0.13-0.15 V, 2.7 % more current a 10 mV of tail) gave +7.71 of +10.99 GHz/V, its
+  threshold reference +4.97 (NP3 in triode with 0.095 V across it), the PTAT term -0.98, the control device
+  -0.82, the ring core +0.11. A band DAC with 16-fin units and diode, 4-fin switches and a larger reference
+  and copy (branch push) brought it to 8.391 in the osc bench at that combination; a regulated DAC flattened
+  the output conductance but lost the ring decks' operating point at -40 C. Not in main yet: it moves every
+  band current and needs the ring benches rerun at every combination.
+
 ## Detector (xschem/jarlo_pfd; bench/pfd)
 - **Pulse width spread 1.9× over corners** with an inverter delay chain. The reset edge drives through a
   pass transistor whose drive rises when hot: 45.5 / 52.5 / 57.6 ps (ff / tt / ss).
