@@ -5,8 +5,17 @@ XSCHEM ?= xschem
 LEAVES := $(basename $(notdir $(wildcard xschem/jarlo_*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all osdi netlist loop logic flow flow-layout test pytest signoff wire2 pending clean
-all: osdi netlist loop
+.PHONY: all venv osdi netlist loop logic flow flow-layout test pytest signoff wire2 pending clean
+all: venv osdi netlist loop
+
+# Project Python (the system's python3 has no SciPy); every bench and test finds it first on PATH
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+venv: $(VENV)/.done
+$(VENV)/.done:
+	/usr/bin/python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q numpy scipy matplotlib pytest
+	@touch $@
 
 netlist: $(NETLISTS)
 
@@ -29,7 +38,7 @@ clean:
 	rm -rf build
 
 # The whole-loop run at typical, as signoff runs it (figures printed at the end).
-loop: osdi netlist
+loop: venv osdi netlist
 	signoff sim signoff/jarlo.toml loop --corner tt
 
 # The logic's bench alone (lint, synthesis, Verilator bench, Icarus reset test): prints `failures = N`.
@@ -45,7 +54,7 @@ flow:
 flow-layout: flow
 	$${PYTHON_EXE:-python3} flow/layout_png.py build/flow/results/asap7/jarlo_ctrl/base/6_final.gds doc/jarlo_ctrl_layout.png
 
-pytest: osdi
+pytest: venv osdi
 	python3 -m pytest -q bench model flow doc
 
 # -j 34 on the 8-core machine: the sign-off run's 49 bench runs start in the rows' order, and with 34 at once
@@ -68,5 +77,5 @@ pending:
 	@cat signoff/pending
 
 # Tests, then sign-off (its last line is the verdict; only SIGNOFF PASS is signed off), then the pending list.
-test: osdi netlist pytest
+test: venv osdi netlist pytest
 	signoff run -j $(SIGNOFF_JOBS) signoff/jarlo.toml; rc=$$?; $(MAKE) --no-print-directory pending; exit $$rc
