@@ -1,57 +1,277 @@
-Second review of the plan: the cases that held
-==============================================
+Design review
+=============
 
-Four cases were raised by reading the plan and the specification (no simulation). Each was checked against
-the plan and against what this project has built; all four held for the plan as written. Each line below
-says what the case is, what was run, and where it stands. Not-built parts carry the rule in their
-description and the case on ``signoff/pending``.
+Jarlo has been through three design reviews. The review of the plan raised DR-1 to DR-13, and a second
+reading of the plan raised four more cases, which had no ids and are called P2-1 to P2-4 here. The review
+of the first whole loop raised WL-1 to WL-10, and the review of the landed corners RV-1 to RV-11. Every case
+has one row in the table below.
 
-1. Band search ending one step off, and a missed failure when every band is too fast
--------------------------------------------------------------------------------------
+Severity is one of three grades: *blocks a row* when a locked or project row fails or cannot be judged until
+the case is fixed, *costs margin* when the rows can pass with less room than the budget allows, and
+*process* when the case concerns how the project runs, checks or reports its work rather than the circuit.
 
-*Held.* "Nearer of the last two candidates" can end a whole step from the nearest band (trials 32 fast,
-then 16…31 slow: it picks 31 when 32 was 0.1 % away), and with every band too fast band 0 is never measured,
-so the failure test at band 0 cannot fire. The rule is now: keep the closest measured code on each side of
-the target and end on the nearer; measure band 0 when band 1 is still too fast, and judge failure on those
-measured counts. It is in the logic's description (``rtl/README.md``), in the logic (``rtl/jarlo_ctrl.sv``)
-and in the whole-loop bench's calibration (``bench/loop/loop.tcl``). The logic bench (``tb/run.sh``, row
-``logic_bench``) shows it: run ``review2_1_closest_above_early`` (band 32 0.1 % fast, the last two trials
-31 and 30 both slow) ends on band 32; runs ``review2_1_band0_nearer`` and ``review2_1_band1_nearer`` (every
-binary trial too fast) measure band 0 and end on the nearer of bands 0 and 1 with no cal_fail; every
-calibration of the bench is checked against the rule from the logic's own counts. The planted fault
-``tb/faults/band_last_two.patch`` (nearer of the last two trials) is caught by row ``logic_bench``: fixed.
+Each figure names its run. "Sign-off run" means ``.ci/run`` on a clean clone of commit 59e1379
+(2026-12-21), as in the README's results. That run predates the fourth-pass ring (ring cell, band DAC, PTAT
+and the buffers' first stages three times, PTAT share 0.55, band DAC base 113 units), so its ring-dependent
+figures belong to the third-pass ring until the next sign-off run (RV-8). "Pending" with a key in the state
+column names a row of ``signoff/pending``, where you will find the reason and the best figure in full.
 
-2. The band DAC's noise filter still charging when band search starts
----------------------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 26 20 18
 
-*Held.* The DAC's mirror-gate RC (200 kΩ, 200 fF: corner 4 MHz at tt, below the loop's 6.5 MHz) settles to
-0.1 % only 519 ns after VDD rises at ss 125 °C (``bench/osc/powerup.tcl``), against about 100 ns of bias wait
-in the plan: a band count taken earlier reads the ring slow. Not fixed yet: the filter needs a reset-time
-bypass (its resistor shorted during the bias wait) or a longer wait, and the transistor start-up bench from
-VDD rising is not built (the power-up run at ff −40 °C aborted in ngspice). ``review2-2`` on the pending list;
-the rule is in the logic's description.
-
-3. ``late`` blind to a divider that leads
------------------------------------------
-
-*Held* for the plan's detector (up or dn sampled at ref + Tref/4). ``jarlo_pfd`` starts a delay of about
-Tref/4 at each output's own rising edge (up at ref, dn at fdiv) and ORs the two samples, so a lead and a lag
-are flagged alike. Its first delay was an RC ramp, 1.5 ns at ss (rscale and cscale both 1.2), so 1.2 ns was not
-flagged there. The ramp is now a capacitor C_L discharged by the detector's reference-locked bias
-I_u = f_ref C_sc (VDD - V_GS0) into a detector of the diode's kind, so the delay is about (C_L/C_sc) T_ref at
-every corner. The detector's block bench (``bench/pfd/pfd_block.tcl``, ``signoff sim -j 1 signoff/jarlo.toml
-pfdblk --corner C``) flags 1.2 ns leads and lags and not 0.5 ns ones at tt, ss and ff, each at -40 and 125 °C
-(row ``pfd_late``): fixed.
-
-4. Count and latched quadrant a whole cycle apart
--------------------------------------------------
-
-*Held* for a counter whose enable is re-timed by one flop on p0 while separate latches take (p0, p90).
-``jarlo_calcnt`` now lets the latched quadrant choose the re-timing edge (p0 rising or falling, whichever is
-farther from ``en``), so the count and the quadrants come from one sampling event. The counter bench
-(``bench/calcnt/calcnt.tcl``) sweeps ``en`` across the ring cycle in 1/16 steps, with the review's case
-(``en`` 10 ps before a p0 edge) as step 0: before the counter's clock gate was added, 30 of 30
-eight-period windows at tt, ss and ff (3.5–5 GHz) and both 48-period windows at ss landed within ±¼ cycle;
-after it, 8 of 8 windows at tt and ss (the bench run directly) and 4 of 4 at each of tt, ss and ff through the
-sign-off tool (`signoff sim signoff/jarlo.toml calcnt --corner C`).
-The case is kept as the configuration's row ``calcnt_quadrant`` (``signoff/jarlo.toml``): fixed.
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+     - state
+   * - DR-1
+     - Loop gain short by 2π, bandwidth fails everywhere
+     - blocks a row
+     - I_cp·R2 = 2π·N·f_c/Kvco (``bench/behavioural/size_loop.py``), trim constant TRIM_K in
+       ``rtl/jarlo_pkg.sv``
+     - row bandwidth (model bench), behavioural loop
+     - met: worst points 9.10–11.15 MHz (sign-off run)
+   * - DR-2
+     - Budgets written for the continuous loop, the sampled loop peaks
+     - blocks a row
+     - f_c aimed at 7.3 MHz on the sampled −3 dB (1.33–1.38·f_c), ``model/loop.py`` tested against the alias
+       sum and a time-domain convolution
+     - model tests (``make pytest``), row model_match (loop bench)
+     - met: model_match 14.64 / 3.30 / 19.53 % at tt / ss / ff (sign-off run)
+   * - DR-3
+     - C3 in parallel with C1 flattens the phase peak
+     - blocks a row
+     - C2/(C1+C3) = 51.5, C3/C1 = 0.5 (``xschem/jarlo_lpf.sch``)
+     - rows phase_margin (model bench), filt_phase_margin (filt bench)
+     - met: 69.6–72.0° (sign-off run), 71.68 / 70.06 / 71.15° at tt / ss / ff (filt on ca1038d)
+   * - DR-4
+     - Lock detector not buildable, fdiv sampled on its own edge
+     - blocks a row
+     - ``late`` timed from each output's own edge, slip counter Gray-coded on fdiv and read on the falling
+       reference edge
+     - row pfd_late (pfdblk), logic_bench run ``dr4_fdiv_at_ref_edge``
+     - met (sign-off run), the whole loop with the logic not built (pending lock-run-logic)
+   * - DR-5
+     - Pump runs during calibration, the tap cannot reach C2
+     - blocks a row
+     - pump ``en`` held low until release, ``jarlo_caltap`` drives vcp and vc2
+     - ``bench/cp/cp_bench.tcl``, transistor cold start
+     - tap settles to 1 % in 18.4 / 27.7 / 11.3 ns (limit 32, first landing), cold start not built (pending
+       coldstart), en-low deck aborts (pending cp-numerics)
+   * - DR-6
+     - Lock can land at the window's edge
+     - costs margin
+     - 6-bit band DAC, closest measured code on each side of the target
+     - loop bench (vctrl_from_vm_mv), bias bench (local slope)
+     - lock point 44.1 mV below V_M at tt (sign-off run), local slope 4.13 / 3.29 % at tt / ss (bias bench,
+       branch ring2), ff not run (pending ring-kvco)
+   * - DR-7
+     - Range judged at the window ends while band search works at V_M
+     - blocks a row
+     - rows cal_range_low and cal_range_high at V_M, band DAC base 113 units (RV-4)
+     - rows cal_range_low, cal_range_high (osc bench)
+     - cal_range_high met (≥ 4.91 GHz, sign-off run), cal_range_low at base 113 about 3.39 GHz at tt −40 °C
+       rscale 0.8 (the band DAC schematic's note), no sign-off run yet
+   * - DR-8
+     - Gain count too coarse for the trim
+     - costs margin
+     - quadrant latches at the window edges (±¼ count), 48-period windows
+     - row calcnt_quadrant (calcnt bench), row cal_codes (cal bench), logic_bench runs ``dr8_edge_*``
+     - calcnt_quadrant met at tt, ss, ff (sign-off run), cal_codes not met: 1 code (trim 56 against 55,
+       sign-off run, pending jarlo:spec:cal_codes), the trim's bandwidth error in the model not built (pending
+       dr8-trim-error)
+   * - DR-9
+     - Flags and modes (bad ratio, failed search, ndiv changing, auto-recalibration loop)
+     - blocks a row
+     - ratio_err alone, auto-recalibration only on lol's rise from lock, two-flop ndiv synchronizer, trim clamps
+     - row logic_bench, faults ``auto_recal_on_lol_level`` and ``ratio_err_without_reset``
+     - met: 0 failures (sign-off run)
+   * - DR-10
+     - Bias noise missing from the jitter budget
+     - blocks a row
+     - ``.noise`` of band DAC and PTAT times df/dI in the model, filtered DAC bias (WL-4)
+     - row jitter (model bench at ss, jitter by source)
+     - met at ss 125 °C rscale 1.2 on the fourth-pass ring (RV-5), plot ``doc/phase_noise_ss.png`` from an
+       older ring (RV-8)
+   * - DR-11
+     - Whole-loop run time does not fit CI
+     - process
+     - fingers as ``m``, idle counter out of the loop deck, one 1 µs run a corner started first
+     - loop bench's printed cost, README section "Run time"
+     - met: 2,206 / 2,082 / 2,304 CPU s of whole-loop transient at tt / ss / ff, within 40 minutes (sign-off
+       run), CI time under RV-10
+   * - DR-12
+     - Quadrature under 15 mV on every device
+     - blocks a row
+     - ring and first-stage devices of 12 or more own-draw fingers
+     - row quadrature (quad bench, 32 seeds at ss), the draws' known answer in the same run
+     - met: 2.52° (seed jarlo-quad-18, sign-off run), drawn sigma 15.17 / 14.79 mV for NMOS / PMOS (run of
+       0eaab56)
+   * - DR-13
+     - Settling and cold start
+     - blocks a row
+     - settling budget of 190 cycles with lock qualifying during settling
+     - row cold_start (model bench), row lock (loop bench), logic_bench
+     - met: model cold start 1.39–1.68 µs (sign-off run), transistor cold start not built (pending coldstart)
+   * - WL-1
+     - Whole-loop transient aborts, no Newton voltage limiting for OSDI devices
+     - blocks a row
+     - ``sim/osdi_limit.c`` clamps each instance to −0.35…1.1 V and flags the iteration as not converged
+     - ``bench/test_osdi_limit.py``, loop bench at tt, ss, ff
+     - met: the loop runs clean at every corner (sign-off run)
+   * - WL-2
+     - Oscillator figures lock to the bench's step
+     - blocks a row
+     - trap with trtol 0.1 and a cap of period/90, the bench's own finer-step check
+     - row osc_step_check (osc bench)
+     - not met at −40 °C: 0.109–0.156 % (sign-off run, pending jarlo:spec:osc_step_check)
+   * - WL-3
+     - Top band short at ss −40 °C, band DAC out of compliance
+     - blocks a row
+     - degenerated lvt units (10 kΩ) from a threshold reference
+     - rows range_high, cal_range_high, band_overlap (osc bench)
+     - met: band 63 at VC_HI 4.98–7.23 GHz (run of 0eaab56), the top code's 20 % headroom not measured
+   * - WL-4
+     - Band DAC and PTAT noise far over the jitter budget
+     - blocks a row
+     - mirror gates filtered by 300 kΩ and 10 pF, PTAT by 1.5 MΩ and 2 pF, both bypassed by a power-on timer
+     - row jitter (model bench at ss)
+     - row met with RV-5, DAC and PTAT shares 2.02 and 1.11 ps in the sign-off run, over their joint 1.8 ps
+       line, not recorded since the tripling
+   * - WL-5
+     - Supply pushing many times the tuning gain
+     - blocks a row
+     - band current from a threshold reference that does not follow the supply
+     - row pushing_ratio (osc bench)
+     - not met at ss: 21.2–27.6 (sign-off run, pending jarlo:spec:pushing_ratio), see RV-2
+   * - WL-6
+     - Unequal tap loads and a one-fin first stage cost quadrature
+     - blocks a row
+     - ``jarlo_tbuf`` on every ring node for the divider and counter, first stage of 12 + 12 fingers
+     - row quadrature (quad bench), its systematic error with no mismatch
+     - met: systematic 0.005° (sign-off run), p0 duty 64.06 % at ss (pending obuf-duty)
+   * - WL-7
+     - Detector reset pulse outside 40–60 ps at the temperature ends
+     - blocks a row
+     - reset delay and ``late`` ramp locked to the reference period by a switched capacitor
+     - rows pfd_pulse_min, pfd_pulse_max, pfd_full_swing, pfd_paths, pfd_late (pfdblk), fault
+       ``pfd_reset_delay_short``
+     - met at wire 1: 42.97–57.79 ps (sign-off runs), at wire 2 58.5–67.4 ps at ss (pending wire2)
+   * - WL-8
+     - The benches do not fit CI
+     - process
+     - osc bench runs only the points its rows need, each measured by ``meas``, one 1 µs loop run a corner
+     - sign-off run time in the README
+     - met against 100 minutes: spec check 78, whole run 82 (sign-off run), 80 since RV-10
+   * - WL-9
+     - Claims in the project's files contradict each other
+     - process
+     - each claim mended
+     - README, this table, ``signoff/pending`` and ``notes/failures.md`` read against the last runs
+     - mended, no run
+   * - WL-10
+     - Gain trim at its top code at ss
+     - costs margin
+     - seventh trim bit, R_ref 35.8 kΩ, trim range 8–127
+     - rows cp_bit_weight to cp_compliance (cpblk), fault ``cp_trim_bit_weight``, trims printed by the model
+       bench
+     - not met: trims 36–107 against 37.75–97.25 (sign-off run, pending model-wl10)
+   * - P2-1
+     - Band search ends one step off, and misses a failure when every band is too fast
+     - blocks a row
+     - closest measured code on each side of the target, band 0 measured when band 1 is still too fast
+     - logic_bench runs ``review2_1_*``, fault ``band_search_last_two``
+     - met: 0 failures (sign-off run)
+   * - P2-2
+     - Band DAC filter still charging when band search starts
+     - blocks a row
+     - filter bypassed until a power-on timer releases it (RT·CT = 150 ns)
+     - start bench (timer release), bias bench's power-up deck
+     - not shown: the release comes 152.7–155.2 ns after VDD at ss, after the logic's 100 ns wait (start
+       bench, pending review2-2 and ring-bias-settle)
+   * - P2-3
+     - ``late`` blind to a divider that leads
+     - blocks a row
+     - ``late`` sampled from each output's own edge, the two samples ORed
+     - row pfd_late (pfdblk)
+     - met at tt, ss, ff, −40 and 125 °C (sign-off run)
+   * - P2-4
+     - Count and latched quadrant a whole cycle apart
+     - blocks a row
+     - the latched quadrant chooses the counter's re-timing edge
+     - row calcnt_quadrant (calcnt bench)
+     - met: 0 windows off at tt, ss, ff (sign-off run)
+   * - RV-1
+     - Lock lost when the die cools or warms after calibration
+     - blocks a row
+     - none yet, owed a PTAT term sized for slope and curvature, finer band steps or a larger window-gain product
+     - row lock_hold_temp (drift bench)
+     - not met at ss and ff: 0.914 / 2.330 / 1.119 at tt / ss / ff, drift 1.942 / 2.343 / 2.482 % (drift on
+       9569420, pending jarlo:spec:lock_hold_temp and bench-drift)
+   * - RV-2
+     - Supply pushing at ss two to three times its row
+     - blocks a row
+     - cause split (the band DAC's output conductance and its reference), a mended band DAC on branch push,
+       not in main because it moves every band current and needs the ring benches rerun
+     - row pushing_ratio (osc bench)
+     - not met at ss: 21.2–27.6 (sign-off run, pending jarlo:spec:pushing_ratio)
+   * - RV-3
+     - Ring start decided by the bench's kick
+     - blocks a row
+     - start bench from VDD rising with no initial condition or kick (``bench/start/start.tcl``)
+     - rows start_nonstart, start_seed_nonstart (ss and ff, both temperature ends, 32 seeds at ss)
+     - met: 0 and 0 on the third-pass ring (start, ff on e5d652e, ss on 6eff134)
+   * - RV-4
+     - Range and start-up fight over one DAC unit
+     - blocks a row
+     - PTAT share 0.55 and band DAC base 113 units of the tripled DAC
+     - rows cal_range_low, start_lowband_nonstart, start_seed8_nonstart (ff 125 °C rscale 1.2)
+     - met: start_seed8_nonstart 0 of 8 at base 113 (start at ff 125 °C rscale 1.2),
+       start_lowband_nonstart 0 on the third-pass ring (start on e5d652e), cal_range_low as DR-7
+   * - RV-5
+     - Ring starved, jitter over its row with most of the power budget unused
+     - blocks a row
+     - ring cell, band DAC, PTAT and the buffers' first stages three times
+     - row jitter (model bench at ss), power at tt (loop bench)
+     - jitter met: 3.57 ps at ss 125 °C rscale 1.2 (model, ``signoff sim``, 2026-12-22), no other ss
+       combination recorded on this ring, power 0.627 mW before the tripling (sign-off run), not rerun
+   * - RV-6
+     - Faults do not reach a model-computed row or the logic's flow
+     - process
+     - faults ``lpf_c2_decade_low``, ``router_one_iteration`` and ``ratio_err_without_reset``
+     - rows filt_phase_margin (filt), flow_drc (flow), logic_bench (reset test in Icarus)
+     - met: C2 fault gives 27.3–36.6° (filt on a patched copy of ca1038d), router fault 58 DRC violations
+       (``flow/run.sh`` on a patched copy of dc58cbc), ``ratio_err`` unknown after reset (reset test)
+   * - RV-7
+     - Items of the specification neither built nor listed
+     - process
+     - reset test in Icarus (``tb/reset_tb.sv``), flow derate 5 % (``flow/constraint.sdc``), this table
+     - logic_bench, rows flow_setup and flow_hold (flow)
+     - reset test and derate built (derated slacks 1.06037 / 0.02669 ns, flow on dc58cbc), crossings not
+       built (pending crossings), the logic in the lock run not in main (pending lock-run-logic)
+   * - RV-8
+     - Reported figures belong to designs main does not have
+     - process
+     - none yet, the README, this table and the plots must come from one run of main
+     - the next ``.ci/run``
+     - open (pending figures-main)
+   * - RV-9
+     - Doubled-wire configuration in ``signoff/`` that CI cannot run
+     - process
+     - moved to ``sweeps/jarlo_wire2.toml``, run by ``make wire2``
+     - ``make wire2``, ``doc/margins.md``
+     - not run yet (pending wire2 and margins)
+   * - RV-10
+     - CI is one slow machine away from refusal
+     - process
+     - none yet, the levers (two-run loop scheme, preset lock run, fewer ring runs) are not built
+     - the sign-off run's time in the README, target 80 minutes on 8 cores
+     - open, 82 minutes (sign-off run, pending ci-time)
+   * - RV-11
+     - Lock run shown only where the rows run it
+     - costs margin
+     - none yet, owed a lock run started from a state that exists at every point
+     - lock run at both temperature ends of every corner and at N = 14 and 18
+     - not built (pending lock-run-logic)

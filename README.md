@@ -103,7 +103,7 @@ every bench loads (`make osdi`); `rtl/` the logic (`jarlo_ctrl.sv`, `jarlo_pkg.s
 `bench/model/` its bench; `flow/` the logic's OpenROAD run; `signoff/` the sign-off configuration
 that CI runs (`jarlo.toml`, wire = 1), the file it shares with the doubled-wire sweep (`jarlo_design.toml`: the
 leaves, benches, project rows and faults), the locked limits copies and the pending list; `sweeps/` the
-doubled-wire configuration (`jarlo_wire2.toml`, wire = 2, run by `make wire2`, not by CI); `doc/` plots and the review tables;
+doubled-wire configuration (`jarlo_wire2.toml`, wire = 2, run by `make wire2`, not by CI); `doc/` plots and the design review table (`doc/design_review.rst`);
 `notes/failures.md` design failures met on the way, with cause and fix.
 
 ## Sign-off run
