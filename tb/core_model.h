@@ -37,6 +37,10 @@ static const Gain kGains[3] = {
   {"fast", 2.70e9, 6.50e9, 0.80e9},
 };
 
+#if !defined(JARLO_LPF_R2) || !defined(JARLO_LPF_C2) || !defined(JARLO_LPF_C1) || !defined(JARLO_LPF_R3) || !defined(JARLO_LPF_C3)
+#error "the filter values come from xschem/jarlo_lpf.sch through tb/run.sh"
+#endif
+
 struct CoreModel {
   // --- configuration ---
   double vdd = 0.7;
@@ -45,8 +49,9 @@ struct CoreModel {
   double f_step = 0.0;         // frequency added to the ring (Hz), for a disturbance
   bool resolve_late = true;    // a window's start exactly on a ring edge latches the quadrant after it
   bool resolve_late_end = true;  // the same at the window's end
-  // Filter and pump (architecture, "Loop numbers"; jarlo_lpf; I_u = 2.417 uA at 0.7 V, rtl/jarlo_pkg.sv).
-  double R2 = 10e3, C2 = 17e-12, C1 = 0.22e-12, R3 = 7e3, C3 = 0.11e-12, Rtap = 330.0, Iu = 2.417e-6;
+  // Filter values from xschem/jarlo_lpf.sch (tb/run.sh); pump unit I_u = 2.417 uA at 0.7 V
+  double R2 = JARLO_LPF_R2, C2 = JARLO_LPF_C2, C1 = JARLO_LPF_C1, R3 = JARLO_LPF_R3, C3 = JARLO_LPF_C3;
+  double Rtap = 330.0, Iu = 2.417e-6;
   static constexpr int64_t kDivDelay = 72;     // ps, divider's edge after its N-th ring cycle
   static constexpr int64_t kPfdReset = 50;     // ps, detector reset pulse
   static constexpr int64_t kLateDelay = 1000;  // ps, Tref/4

@@ -30,12 +30,23 @@ else
   tail -20 "$out/yosys.log" 2>/dev/null || true; echo "  FAIL synth: yosys read_slang, synth, no latch"; fail=$((fail + 1))
 fi
 
+# Read the filter values from the filter's own schematic
+lpf_defs=()
+for part in R2 C2 C1 R3 C3; do
+  value=$(sed -n 's/.*{name='"$part"' value=\\{\([0-9.]*[a-zA-Z]*\)\*[rc]scale\\}.*/\1/p' "$root/xschem/jarlo_lpf.sch")
+  number=$(awk -v v="$value" 'BEGIN { n = v + 0; s = substr(v, length(n "") + 1);
+    m["k"] = 1e3; m["p"] = 1e-12; m["f"] = 1e-15; m["n"] = 1e-9; m["Meg"] = 1e6; m[""] = 1;
+    if (v == "" || !(s in m)) exit 1; printf "%.6g", n * m[s] }') \
+    || { echo "logic: no value of $part in xschem/jarlo_lpf.sch ('$value')"; exit 2; }
+  lpf_defs+=("-DJARLO_LPF_$part=$number")
+done
+
 # Build and run the Verilator bench
 obj="$out/obj_logic"
 rm -rf "$obj"
 # -O1 and no machine-specific flags. Flops start at random values from a fixed seed.
 verilator --cc --exe --build -j 2 -Wall -Wno-fatal --Mdir "$obj" --top-module jarlo_ctrl \
-  --x-assign unique --x-initial unique -CFLAGS "-O1 -std=c++17" \
+  --x-assign unique --x-initial unique -CFLAGS "-O1 -std=c++17 ${lpf_defs[*]}" \
   "${src[@]}" "$root/tb/logic_tb.cpp" -o logic_tb > "$out/build.log" 2>&1 \
   || { tail -40 "$out/build.log"; echo "logic: the Verilator build failed"; exit 1; }
 "$obj/logic_tb" +verilator+seed+1 | tee "$out/tb.log"
