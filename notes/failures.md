@@ -401,7 +401,11 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   --corner ss --at temp=125 --at rscale=1.2`, first run: ring 2.92-3.78 ps, 4.10 ps in all at N = 15, band
   25, the other ratios 3.27-3.46 ps): the impulse sensitivity's 24 kicks kept their 0.05 fC, a third of the
   voltage step on the tripled nodes, and the kicks' delay readings scattered by about a fifth of their size
-  (the step error of the edge times), which squares into the ring term. Fix: 0.15 fC kicks.
+  (the step error of the edge times), which squares into the ring term. 0.15 fC gave 3.57 ps at ss 125 C
+  rscale 1.2 (ring 2.48-3.14 ps over the ratios) but still 2.32-3.95 ps at ss -40 C rscale 0.8, scattered from
+  ratio to ratio (4.12 ps in all). Fix: 0.45 fC kicks, about 2 ps of edge shift each (1 % of a period; the
+  kicked run's largest drift from the plain run 14-18 ps at ss -40 C rscale 0.8, under the quarter period
+  that the model refuses).
 - **Drift: the PTAT share over-corrected** (drift bench 3.60 % at tt; band and vc frozen): band 0 at V_M ran
   4.6 % fast at -40 C and 4.5 % slow at 125 C against 25 C at tt, band 32 3.1 % fast and 0.7 % slow. Fix:
   the PTAT output at 66 fins of the tripled 120 (0.55 of the share): every band then sits 1.0-2.4 % above its
