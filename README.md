@@ -63,7 +63,7 @@ Block figures (first cuts; more per corner in `notes/failures.md` and the benche
 | `jarlo_cp` | see its schematic | 7-bit trim, dn DAC under one regulated cascode held at the master's drain voltage; I_u 2.44 / 1.93 / 3.21 µA at tt / ss / ff (I_u·R_ref/VDD 0.1247–0.1251, ratiometric) | sign-off run, cpblk bench |
 | `jarlo_caltap` | 20 | filter settled to 1 % in 18.4 ns at tt (limit 32 ns); off leakage 0.47 nA | `bench/cp/cp_bench.tcl` (first landing) |
 | `jarlo_lpf` | 0 | R2 10 kΩ, C2 17 pF, C1 0.22 pF, R3 6.5 kΩ, C3 0.11 pF (C2/(C1+C3) = 51.5; R3C3 pole 223 MHz = 30.5·f_c at f_c 7.3 MHz) | `bench/behavioural/size_loop.py` |
-| `jarlo_ring` (2 × `jarlo_vcell`, `jarlo_banddac`, `jarlo_ptat`, 4 × `jarlo_obuf`, 4 × `jarlo_tbuf`) | see the schematics | 24 × 12-fin rvt pair; band bias of the third pass: threshold reference that does not follow the supply, 1-fin lvt units with 10 kΩ degeneration, mirror gates filtered at 53 kHz (300 kΩ, 10 pF) and a filtered PTAT output, both bypassed by an internal power-on timer (150 ns); every ring node carries one output buffer and one tap buffer; bands 2.11–7.23 GHz over corners (above) | sign-off run, osc bench |
+| `jarlo_ring` (2 × `jarlo_vcell`, `jarlo_banddac`, `jarlo_ptat`, 4 × `jarlo_obuf`, 4 × `jarlo_tbuf`) | see the schematics | fourth pass: 72 × 12-fin rvt pair, 72-finger stacked latch, control device 24 × 4 fins with 13.33 kΩ; band DAC and PTAT with every device three times and every resistor a third of the third pass (f and Kvco kept, oscillator noise down by √3); PTAT output at 0.55 of its former share; band DAC base 113 units; the buffers' first stages 36 (output) and 6 (tap) fingers. One-off kicked ring runs, 2.9 ps cap: band 32 at V_M at tt 4.6444 GHz (third pass 4.6028), Kvco 0.507 GHz/V | one-off ring runs, 2026-12-22 (`notes/failures.md`, ring) |
 | `jarlo_div` (`jarlo_presc`, `jarlo_divcnt`) | 99 | no wrong period over 92 runs with an ideal clock (N 14–18, 3.5–5 GHz, two corners); counts to 7 GHz | `bench/div/div.tcl` (first landing) |
 | `jarlo_calcnt` | 198 | count + quadrants within ±¼ cycle in every window run; idle (cleared, clocked at 4 GHz): 1.8 µW and 0.33 fF a clock pin at tt | calcnt bench; loop bench |
 | `jarlo_ctrl` (logic) | 2,575 cells | 292.7 µm² of cells in a 29.9 × 29.9 µm die; 0.173 / 0.273 mW at the slow / fast library corner (the flow's report_power at its default activities: an estimate); layout `doc/jarlo_ctrl_layout.png` | `flow/run.sh build/flow` (the flow alone, with the derate, 2026-12-22) |
@@ -78,15 +78,17 @@ below, and is still rising by a few ps when the step comes at 500 ns (row model_
 
 ## Commands
 
-    make          # builds the limited BSIM-CMG (build/osdi), netlists the xschem leaves and runs the typical
+    make          # makes the project's Python environment (build/venv: NumPy, SciPy, Matplotlib, pytest),
+                  # builds the limited BSIM-CMG (build/osdi), netlists the xschem leaves and runs the typical
                   # whole-loop lock (the loop bench at tt), printing its figures
     make test     # the measurement tests, then `signoff run -j 34 signoff/jarlo.toml`, then signoff/pending
     make flow     # the logic's stock OpenROAD flow alone (flow/run.sh; the sign-off run's bench `flow`)
     make wire2    # the doubled-wire rerun, `signoff run -j 34 sweeps/jarlo_wire2.toml` (a release run of about the
                   # sign-off run's size, not part of .ci/run; not run yet)
 
-The project needs the machine's sign-off tool `signoff` (with ngspice 45, xschem and the ASAP7 kit under
-PDK_ROOT). `make test` runs `signoff run -j 34 signoff/jarlo.toml` ("Run time" says why 34 on 8 cores); only its last line `SIGNOFF PASS` is signed
+The project needs the machine's sign-off tool `signoff` (with ngspice 45, xschem, Icarus Verilog 13, Verilator,
+Yosys, the stock OpenROAD flow and the ASAP7 kit under PDK_ROOT); `make` and `make test` fetch the Python packages
+into `build/venv` and put it first on PATH for every bench and test. `make test` runs `signoff run -j 34 signoff/jarlo.toml` ("Run time" says why 34 on 8 cores); only its last line `SIGNOFF PASS` is signed
 off. Until then the run ends `SIGNOFF OPEN`, and everything not met or not built is listed, with its
 reason, in `signoff/pending`, which `make test` prints. The benches' short ngspice runs (osc, drift, model,
 quad) take one of as many shared slots as the machine has cores (`bench/lib/slot.sh`; `JARLO_SLOTS=N` sets
