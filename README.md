@@ -23,31 +23,33 @@ band search and a pump-gain trim. The oscillator is the low-gain, wide-range two
 
 ## Results
 
-Every figure names the run that made it; unmet rows say so, and they and every row not built yet are also on
-`signoff/pending` with their reasons. "Sign-off run" is `.ci/run` on a clean clone of commit 59e1379,
-2026-12-21 (section "Sign-off run" below). That commit had the band DAC's base at 42 units, a trial withdrawn
-after the run (band 0 stopped at ff 125 °C rscale 1.2); main has 43 units again, the design of the run of
-0eaab56, whose figures the rows that the base decides give beside it.
+Every figure names the run that made it. Unmet rows say so, and they and every row not built yet are also on
+`signoff/pending` with their reasons. The ring and its band bias had their fourth pass on 2026-12-22 (the ring
+cell, band DAC, PTAT and the buffers' first stages three times, the PTAT share 0.55, band DAC base 113 units).
+"CI run" is `.ci/run` on a clean clone of commit 27e8047 (2026-12-22), the first run of that design; it had not
+ended when these figures were taken from its finished benches, so rows it had not reached name other runs.
+"Sign-off run" is `.ci/run` of commit 59e1379 (2026-12-21, the third-pass ring), for rows that the fourth pass
+does not touch.
 
 | row (specification) | limit | result | run |
 |---|---|---|---|
-| lock_tt: whole transistor loop at tt | ≤ 20 ps | **met: 1.90 ps** (N = 16, band 22, trim 55 of 8–127; control voltage 44.1 mV below V_M in lock) | sign-off run, loop bench at tt |
-| lock: every corner | ≤ 20 ps | **met: 1.90 / 0.85 / 4.88 ps** at tt / ss / ff (ss: band 35, trim 76; ff: band 11, trim 42; within 20 ps for good 308 / 308 / 212 ns after release) | sign-off run, loop bench |
-| model_match | ≤ 20 % | **met: 14.64 / 3.30 / 19.53 %** at tt / ss / ff: the model's y_m(k) runs from the transistor run's start (filter at the control voltage of release, about the lock point; the divider's first edge; the step at the same edge) and is measured as y(k) is (`model/README.md`); ff is 0.5 points inside. Against the model's response from rest, as before: 50.0 / 63.9 / 30.7 % (the loop is still settling from V_M towards its lock point through the step window) | sign-off run, loop bench |
-| power at tt | ≤ 12 mW | **met: 0.627 mW** (lock part of the core over the last 200 ns, plus the idle calibration counter's 1.8 µW from its own run in the same bench) | sign-off run, loop bench at tt |
-| quadrature at ss | ≤ 4° | **met: 2.52°** (seed jarlo-quad-18 in the expanded form, every finger its own 15 mV draw; 32 seeds, 8 of them expanded to settle the ranking, largest difference between the two forms 0.190°); systematic error with no mismatch 0.005°. 0eaab56 (base 43): 2.51° | sign-off run, quad bench |
-| range_low, range_high, band_overlap, cal_range_high | ≤ 3.5 GHz, ≥ 4.5 GHz, ≥ 20 %, ≥ 4.57 GHz | **met at every corner, temperature and R end with the band DAC's base of 43 units** (the design of main; run of 0eaab56): band 0 at VC_LO 2.10–3.34 GHz, band 63 at VC_HI 4.98–7.23 GHz, band 63 at V_M ≥ 4.94 GHz, overlap ≥ 57.2 %. With the base of 42 units tried in the sign-off run, band 0 at VC_LO did not oscillate at ff 125 °C rscale 1.2 (band_overlap −100 %, osc_nonstart 1 there; withdrawn, `notes/failures.md`); elsewhere overlap ≥ 58.8 %, band 63 at V_M ≥ 4.91 GHz | runs of 0eaab56 and the sign-off run, osc bench (12 combinations) |
-| cal_range_low | ≤ 3.45 GHz | **not met with the base of 43 units: 3.4512 GHz** at tt −40 °C rscale 0.8 (band 0 at V_M; run of 0eaab56); 42 units met it (3.3754 GHz, sign-off run) but stopped band 0 at ff 125 °C rscale 1.2, so 43 stays (`signoff/pending`) | run of 0eaab56 and the sign-off run, osc bench |
+| lock_tt: whole transistor loop at tt | ≤ 20 ps | **met: 3.30 ps** (N = 16, band 20, trim 54; control voltage 0.2 mV from V_M in lock) | CI run, loop bench at tt |
+| lock: every corner | ≤ 20 ps | **met: 3.30 / 4.84 / 3.98 ps** at tt / ss / ff (ss: band 30, trim 72; ff: band 10, trim 42) | CI run, loop bench |
+| model_match | ≤ 20 % | **met at tt and ff: 11.00 / 10.23 %; not measured at ss**: there the divider still stood 30.21 ps off over the 25 cycles before the step (the bench applies the step once they hold within 20 ps; lock point 43.4 mV from V_M, where the filter starts), and the response then matched the model within 4.685 % (printed, not the row's figure) | CI run, loop bench |
+| power at tt | ≤ 12 mW | **met: 1.477 mW** (lock part of the core over the last 200 ns plus the idle calibration counter; 0.627 mW on the third-pass ring) | CI run, loop bench at tt |
+| quadrature at ss | ≤ 4° | **met: 1.761°** (seed jarlo-quad-17, expanded form; systematic 0.004°; duty cycle of p0 64.03 %), band DAC base 111; 2.52° on the third-pass ring | `signoff sim signoff/jarlo.toml quad --corner ss` on commit f6f8a4a, 2026-12-22 |
+| range_low, range_high, band_overlap, cal_range_high | ≤ 3.5 GHz, ≥ 4.5 GHz, ≥ 20 %, ≥ 4.57 GHz | at ff 125 °C rscale 1.2 (the least current) with base 111: **met**, band 0 at VC_LO 2.1796 GHz, band 63 at VC_HI 5.329 GHz, overlap 58.58 %, band 63 at V_M 5.2543 GHz, no point that does not start. The other combinations are in the CI run, not ended at this writing | `signoff sim ... osc --corner ff --at temp=125 --at rscale=1.2`, fourth pass, 2026-12-22 |
+| cal_range_low | ≤ 3.45 GHz | band 0 at V_M at tt −40 °C rscale 0.8, the fastest combination: **3.3157 GHz** with base 111 in the osc bench (a partial run: that point only), about 3.37 GHz with 113 (two more units at about 0.027 GHz each, one-off ring runs) | osc bench at tt −40 °C rscale 0.8, fourth pass, 2026-12-22 |
 | osc_step_check (project, WL-2) | ≤ 0.1 % | **not met at −40 °C:** 0.109–0.156 % at five of the six −40 °C combinations (ss −40 °C rscale 0.8: 0.053 %); 0.032–0.069 % at 125 °C | sign-off run, osc bench |
-| osc_nonstart (project) | 0 | **met with 43 units: 0** at all 12 combinations (run of 0eaab56); **1 with 42 units** (band 0 at VC_LO, ff 125 °C rscale 1.2; sign-off run) | runs of 0eaab56 and the sign-off run, osc bench |
-| start_nonstart, start_seed_nonstart (project, RV-3) | 0, 0 | **met: 0 and 0.** From VDD rising in 1 ns with no initial condition and no kick, band 32 at V_M and band 0 at VC_LO start at ss and ff, −40 and 125 °C, and run on through the power-on timers' release (152.7–155.2 ns after VDD at ss, 65.4–66.6 ns at ff); first full-swing edge of p0 8.3–24.1 ns after VDD, and 15.4–30.2 ns over the 32 named seeds at ss at both points (limit 100 ns, the logic's bias wait) | `signoff sim signoff/jarlo.toml start` at ss and ff with `--at temp=-40,125`, 2026-12-22 (ff on e5d652e; ss on 6eff134, its runs judged again by e5d652e's judgement) |
-| start_lowband_nonstart, start_seed8_nonstart (project, RV-4) | 0, 0 | band 0 at VC_LO at ff 125 °C rscale 1.2: nominal **met: 0** (first full-swing edge 35.8 ns after VDD); **not met: 4 of 8 seeds** (jarlo-quad-06, -10, -11, -12): the ring runs with its nodes between about 0.37 and 0.71 V and the output buffers do not switch (`notes/failures.md`, ring) | `signoff sim signoff/jarlo.toml start --corner ff --at temp=125 --at rscale=1.2` on e5d652e, 2026-12-22 |
-| pushing_ratio (project, WL-5) | ≤ 10 | **not met at ss: 21.2–27.6** (worst at ss −40 °C rscale 0.8); 6.4–7.5 at tt, 2.9–4.3 at ff | sign-off run, osc bench |
-| drift (stretch) | < 1 % | **not met: 3.60 / 2.96 / 3.55 %** at tt / ss / ff (12.85 % at tt before the third-pass band bias) | sign-off run, drift bench |
+| osc_nonstart (project) | 0 | **0** at ff 125 °C rscale 1.2 (base 111); the other combinations in the CI run | osc bench, fourth pass |
+| start_nonstart, start_seed_nonstart (project, RV-3) | 0, 0 | **met at ff: 0** at −40 and 125 °C (first full-swing edge 9.10 / 11.75 ns after VDD); ss (with the 32 seeds) in the CI run. From VDD rising in 1 ns with no initial condition and no kick | CI run, start bench |
+| start_lowband_nonstart, start_seed8_nonstart (project, RV-4) | 0, 0 | band 0 at VC_LO at ff 125 °C rscale 1.2: **met, 0 and 0 of 8 seeds** with base 113 (111 left seed jarlo-quad-11 swinging 0.37 to 0.63 V, too little for the buffers; the third-pass ring left 4 of 8) | `signoff sim ... start --corner ff --at temp=125 --at rscale=1.2`, 2026-12-22 |
+| pushing_ratio (project, WL-5) | ≤ 10 | **not met at ss: 21.2–27.6** on the third-pass ring (sign-off run); 3.306 at ff 125 °C rscale 1.2 on the fourth pass. Cause split at ss −40 °C rscale 0.8 (the band DAC's output conductance at the low tail 70 %, its reference 45 %); a mended DAC waits on a side branch (`signoff/pending`) | sign-off run; osc bench, fourth pass |
+| drift (stretch) | < 1 % | **not met: 1.942 / 2.343 / 2.482 %** at tt / ss / ff with base 111 (3.60 / 2.96 / 3.55 % on the third pass): every band sits 1.0–2.5 % above its 25 °C frequency at both ends (a bowl) | `signoff sim ... drift`, fourth pass, 2026-12-22 |
 | lock_hold_temp (project, RV-1) | ≤ 1 | **not met at ss and ff: 0.914 / 2.330 / 1.119** at tt / ss / ff, the worst of six pairs (calibration at one of −40, 25 and 125 °C, band and control voltage frozen, another of them). At ss, calibrated at 25 °C and run at 125 °C, the ring runs 2.34 % fast and needs 215 mV down at 0.436 GHz/V against 92 mV to VC_LO; at ff, calibrated at 125 °C and run at 25 °C, 139 mV up against 124 mV to VC_HI. drift_pct beside it 1.942 / 2.343 / 2.482 %. On the third-pass ring: 1.568 / 2.642 / 1.232 | `signoff sim signoff/jarlo.toml drift` at tt, ss, ff on 9569420 (the fourth-pass ring), and on b78f4c5 and 1d5c386 (the third), 2026-12-22 |
 | bandwidth, phase_margin, cold_start, ref_spur | 7–13 MHz, ≥ 55°, ≤ 2 µs, ≤ −35 dBc | **met at every corner, temperature and R end**, ss −40 °C included (its edge-noise decks now hold the circuit at its state at each edge, `notes/failures.md`, model): the worst point of each combination gives bandwidth 9.10–11.15 MHz, phase margin 69.6–72.0°, cold start 1.39–1.68 µs and a spur of −81.6 dBc or less | sign-off run, model bench |
 | filt_bandwidth, filt_phase_margin (project, RV-6) | 7–13 MHz, ≥ 55° | **met: 10.67 / 10.49 / 10.06 MHz and 71.68 / 70.06 / 71.15°** at tt / ss / ff (N = 16: bands 21 / 34 / 10, trims 56 / 76 / 43; the filter read from its own .ac run). With the planted fault `bench/faults/lpf_c2_decade_low.patch` (C2 1.7 pF for 17 pF) the phase margin falls to 33.1 / 36.6 / 27.3° and the bandwidth rises to 15.24 / 13.25 / 17.20 MHz. At tt 125 °C rscale 0.8 the bench gives 9.717 MHz and 71.912° for the point where the model bench gives 9.775 MHz and 71.913° (band 10, trim 43; local Kvco 0.6965 against 0.7005 GHz/V) | `signoff sim signoff/jarlo.toml filt --corner C` on commit ca1038d, the fault on a patched copy of it; model bench `--corner tt --at temp=125 --at rscale=0.8` on 416af77 |
-| jitter (ss, an estimate) | ≤ 5 ps | **not met at ss 125 °C: 5.62 / 5.96 ps** at rscale 0.8 / 1.2; **met at ss −40 °C: 4.37 / 4.60 ps** (an estimate; the ring's own noise the largest part: 5.37 of 5.96 ps at ss 125 °C rscale 1.2, then the band DAC 2.02, PTAT 1.11 and pump 1.07 ps) | sign-off run, model bench at ss |
+| jitter (ss, an estimate) | ≤ 5 ps | **met where run: 3.57 ps** at ss 125 °C rscale 1.2 (ring 3.14, band DAC 1.14, pump 1.07, PTAT 0.47 ps) and 4.12 ps at ss −40 °C rscale 0.8 (the ring term scattered from ratio to ratio, 2.32–3.95 ps), both with 0.15 fC kicks and base 111; main now kicks with 0.45 fC. 5.62 / 5.96 ps at ss 125 °C on the third pass. An estimate from device noise and simulated sensitivities | `signoff sim ... model --corner ss`, 2026-12-22 |
 | logic_bench | 0 failures | **met: 0** | sign-off run, logic bench |
 | cal_codes (project: the logic meets the transistors) | 0 | **not met: 1.** The logic through d_cosim picked band 22, trim 56; the Tcl calibration band 22, trim 55: the trim moves by one code with the gain counts' quarter-cycle quantization (largest count error 1.06 quarter; `notes/failures.md`) | sign-off run, cal bench at tt |
 | calcnt_quadrant (project) | 0 windows off | **met:** 0 at tt, ss and ff | sign-off run, calcnt bench |
