@@ -222,7 +222,8 @@ column names a row of ``signoff/pending``, where you will find the reason and th
      - blocks a row
      - start bench from VDD rising with no initial condition or kick (``bench/start/start.tcl``)
      - rows start_nonstart, start_seed_nonstart (ss and ff, both temperature ends, 32 seeds at ss)
-     - met: 0 and 0 on the third-pass ring (start, ff on e5d652e, ss on 6eff134)
+     - met: 0 and 0 on the third-pass ring (start, ff on e5d652e, ss on 6eff134); on the fourth pass 0 at
+       ff −40 and 125 °C (CI run of 27e8047), ss not ended at this writing
    * - RV-4
      - Range and start-up fight over one DAC unit
      - blocks a row
@@ -235,8 +236,8 @@ column names a row of ``signoff/pending``, where you will find the reason and th
      - blocks a row
      - ring cell, band DAC, PTAT and the buffers' first stages three times
      - row jitter (model bench at ss), power at tt (loop bench)
-     - jitter met: 3.57 ps at ss 125 °C rscale 1.2 (model, ``signoff sim``, 2026-12-22), no other ss
-       combination recorded on this ring, power 0.627 mW before the tripling (sign-off run), not rerun
+     - jitter met: 3.57 ps at ss 125 °C rscale 1.2 and 4.12 ps at ss −40 °C rscale 0.8 (model,
+       ``signoff sim``, 2026-12-22, 0.15 fC kicks), power 1.477 mW at tt (loop bench, CI run of 27e8047)
    * - RV-6
      - Faults do not reach a model-computed row or the logic's flow
      - process
