@@ -112,25 +112,20 @@ doubled-wire configuration (`jarlo_wire2.toml`, wire = 2, run by `make wire2`, n
 
 ## Sign-off run
 
-The last full runs, `.ci/run` on a clean clone with an empty HOME and CI=true on this 8-core machine,
-2026-12-21, nothing else running beside them:
-- **commit 0eaab56** (twelve bench runs at once): 8,161 s in all, spec check 7,815 s, `SIGNOFF OPEN`. The
-  post-session run of e8e25d1 (every bench run at once, `-j 34`) passed in 7,105 s, inside CI's 7,200 s but
-  over the 100 minutes that the issue asks.
-- **commit 59e1379** (started 20:14 UTC): spec check **4,689 s** (78 minutes), 27 of 34 items passed, the
-  whole run 4,913 s (82 minutes). Its last line was `SIGNOFF FAIL`, for two causes, both
-  mended in main since: the pending row of model_match, a row the run met at every corner (the tool fails a
-  pending row under which nothing fails), and the band DAC's base of 42 units, under which band 0 at VC_LO did
-  not oscillate at ff 125 °C rscale 1.2 (band_overlap −100 %, osc_nonstart 1); the other five failures
-  (jitter, cal_codes, osc_step_check, pushing_ratio and, as a stretch row, drift) are on the pending list.
-  The figures of the table are from this run unless a row says otherwise.
+`.ci/run` on a clean clone of **commit 27e8047** (the fourth-pass ring, with the start, filter, reset-test and
+derated-flow parts), empty HOME, CI=true, started 04:56 UTC on 2026-12-22 with nothing else running: at 06:15
+UTC, 79 minutes in, it had finished the logic, flow, loop and cal benches and the start bench at ff, and about
+a quarter of the oscillator bench's ring runs. Its whole-loop runs took 3,890 / 3,729 / 4,060 CPU s at
+tt / ss / ff (3.5 CPU s a simulated ns, against 1.95–2.16 in the run of 59e1379 on the same 403 transistors and
+step cap), and the cal bench's d_cosim run 3,300 s. The same loss of speed shows in one-off runs of the
+third-pass ring made the same day (its model bench at tt 125 °C rscale 0.8 took 675 CPU s against 354 the day
+before), so the run's length is not the fourth pass's. At that pace the run takes well over CI's 120 minutes;
+its verdict and length are not known here. Cutting the sign-off's CPU (RV-10) is the next work
+(`signoff/pending`, ci-time).
 
-What changed between 0eaab56 and 59e1379: every ring run ends 1.5 periods after the last edge its figure needs
-(ngspice `stop when` and `resume`, `jarlo::ring_tran`), not at a length made from its estimated frequency;
-the benches' short ngspice runs take one of eight shared slots (`bench/lib/slot.sh`); the model bench's
-edge-noise decks hold the circuit at its state at each edge (all ss −40 °C rows have figures now); the loop
-bench's y_m(k) runs from the transistor run's start (model_match met); and the band DAC base trial. After
-59e1379: the base is 43 units again and the two pending rows are put right; the next `.ci/run` is their run.
+The run before it, `.ci/run` of commit 59e1379 (2026-12-21, the third-pass ring): spec check 4,689 s, the
+whole run 4,913 s (82 minutes), `SIGNOFF FAIL` for two causes both mended since (a pending row under which
+nothing failed, and a band DAC base trial of 42 units withdrawn after it).
 
 ## Run time
 
