@@ -394,6 +394,29 @@ def mean_power(t, i_supply, vdd, t_from, t_to):
 
 
 # ---------------------------------------------------------------------------------------------------------
+# Detector and pump gain
+
+def pump_gain(errors, charges):
+    """Least-squares line through the charge a reference period (C) against the phase error (s, divider
+    edge minus reference edge). Returns (slope A, intercept C). Needs at least two errors of each sign, and
+    a positive slope: a lagging divider must pump charge into the filter."""
+    e = np.asarray(errors, dtype=float)
+    q = np.asarray(charges, dtype=float)
+    if e.ndim != 1 or e.shape != q.shape:
+        raise MeasureError(f"{e.size} phase errors against {q.size} charges")
+    if not (np.isfinite(e).all() and np.isfinite(q).all()):
+        raise MeasureError("phase errors or charges hold NaN or inf")
+    if np.count_nonzero(e < 0) < 2 or np.count_nonzero(e > 0) < 2:
+        raise MeasureError("the gain needs at least two phase errors of each sign")
+    if np.max(np.abs(e)) > 1e-9:
+        raise MeasureError(f"a phase error of {np.max(np.abs(e)) * 1e12:.0f} ps is not a small error in seconds")
+    slope, icpt = np.polyfit(e, q, 1)
+    if not slope > 0:
+        raise MeasureError(f"charge falls as the divider lags ({slope:.4g} A): a sign or a hookup is wrong")
+    return float(slope), float(icpt)
+
+
+# ---------------------------------------------------------------------------------------------------------
 # Quadrature and threshold spread (the quad bench)
 
 QUAD_STEPS_MIN = 200     # specification: quadrature figures use at least 200 steps a period
@@ -597,6 +620,11 @@ def _cli(argv):
     p.add_argument('--from', dest='t_from', type=float, required=True)
     p.add_argument('--to', dest='t_to', type=float, required=True)
 
+    p = sub.add_parser('pdgain', help="detector and pump gain from charges against phase errors: "
+                                      "'gain_ua offset_ps' on one line")
+    p.add_argument('--err-ps', required=True, help="phase errors (divider minus reference), ps, comma-separated")
+    p.add_argument('--charge', required=True, help="charge into the filter a reference period, C, comma-separated")
+
     p = sub.add_parser('quad', help="spacings 0-90 90-180 180-270 270-360 (deg), error (deg), f (GHz), "
                                     "duty of p0 (%), on one line")
     common(p)
@@ -616,6 +644,15 @@ def _cli(argv):
     p.add_argument('--nfin', type=int, default=1, help="fins a finger of every device")
 
     args = ap.parse_args(argv)
+    if args.cmd == 'pdgain':
+        try:
+            e = [float(x) * 1e-12 for x in args.err_ps.split(',')]
+            q = [float(x) for x in args.charge.split(',')]
+        except ValueError:
+            raise MeasureError(f"a phase error or charge is not a number: {args.err_ps} / {args.charge}") from None
+        g, q0 = pump_gain(e, q)
+        print(f"{g * 1e6:.6g} {-q0 / g * 1e12:.6g}")
+        return
     if args.cmd == 'quad':
         cols = [x.strip() for x in args.cols.split(',')]
         if len(cols) != 4:

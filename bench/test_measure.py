@@ -594,3 +594,50 @@ def test_vthkat_cli(tmp_path):
     dr.write_text(''.join(lines) + "nkn_x one 0.1\n")
     rc, out, err = cli('vthkat', p, '--draws', str(dr), '--target', '1e-7')
     assert rc == 2 and 'not' in err
+
+
+# ---- detector and pump gain ----
+
+ERRS = np.array([-20, -10, -5, 5, 10, 20]) * 1e-12
+
+
+def test_pump_gain_known_answer():
+    g, q0 = m.pump_gain(ERRS, 120e-6 * ERRS + 0.3e-15)
+    assert g == pytest.approx(120e-6, rel=1e-9)
+    assert q0 == pytest.approx(0.3e-15, rel=1e-6)
+
+
+def test_pump_gain_order_free():
+    q = 80e-6 * ERRS - 0.1e-15
+    g1, _ = m.pump_gain(ERRS, q)
+    g2, _ = m.pump_gain(ERRS[::-1], q[::-1])
+    assert g1 == pytest.approx(g2) == pytest.approx(80e-6)
+
+
+def test_pump_gain_swapped_sign_fails():
+    with pytest.raises(MeasureError, match="sign"):
+        m.pump_gain(ERRS, -120e-6 * ERRS)
+
+
+@pytest.mark.parametrize("errs, qs", [
+    (ERRS[:3], 1e-4 * ERRS[:3]),                      # one side only
+    (ERRS, 1e-4 * ERRS[:5]),                          # lengths differ
+    (ERRS, np.where(ERRS > 0, np.nan, 1e-4 * ERRS)),  # NaN charges
+    (ERRS * 1e12, 1e-4 * ERRS),                       # ps given as seconds
+])
+def test_pump_gain_bad_input_fails(errs, qs):
+    with pytest.raises(MeasureError):
+        m.pump_gain(errs, qs)
+
+
+def test_pdgain_cli(tmp_path):
+    q = ','.join(f"{x:.6e}" for x in 100e-6 * ERRS + 0.2e-15)
+    out = subprocess.run([sys.executable, os.path.join(HERE, 'measure.py'), 'pdgain',
+                          '--err-ps=-20,-10,-5,5,10,20', f'--charge={q}'], capture_output=True, text=True)
+    assert out.returncode == 0
+    g, off = (float(x) for x in out.stdout.split())
+    assert g == pytest.approx(100, rel=1e-5)
+    assert off == pytest.approx(-2.0, rel=1e-4)
+    bad = subprocess.run([sys.executable, os.path.join(HERE, 'measure.py'), 'pdgain', '--err-ps=-20,x',
+                          '--charge=1,2'], capture_output=True, text=True)
+    assert bad.returncode == 2

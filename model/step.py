@@ -13,7 +13,7 @@ step). With them, the loop is run from the transistor run's start, and y_m(k) is
 measures y(k):
 
   * the state is taken about the lock point (V_lock, the loop's mean control voltage at the end of its run):
-    at release the filter's three capacitors all hold V_start - V_lock (the tap precharged them together),
+    at release the filter's three capacitors all hold V_start - V_lock (the bench preset them together),
     so the ring starts Kvco*(V_start - V_lock) off N*f_ref through the ring's linear gain at the lock point;
   * edge 0 is the first reference edge after release, where the divider edge lies offset0 from it (the
     divider's first edge after its reset: the start phase);
@@ -99,7 +99,7 @@ def y_from_start(loop, dv, offset0, pre, n=100, step=20e-12):
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python3 -m model.step", description=__doc__.split('\n')[0])
     ap.add_argument('--kvco', type=float, required=True, help="oscillator gain at the lock point, Hz/V")
-    ap.add_argument('--icp', type=float, required=True, help="pump current at the trim, A")
+    ap.add_argument('--icp', type=float, required=True, help="pump gain at the trim (charge a period over phase error), A")
     ap.add_argument('--n', type=int, required=True, help="divide ratio")
     ap.add_argument('--rscale', type=float, default=1.0)
     ap.add_argument('--cscale', type=float, default=1.0)

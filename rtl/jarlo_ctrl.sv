@@ -312,6 +312,11 @@ module jarlo_ctrl
   logic cal_req;
   assign cal_req = wr_recal || ratio_go;
 
+  // A recalibrate write that also sets override ends the bias wait at once. The codes are given, so no
+  // count depends on the band bias having settled (manual mode, rtl/README.md).
+  logic skip_bias;
+  assign skip_bias = wr_recal && reg_wdata[3];
+
   always_ff @(posedge ref_clk or negedge rst_n_s)
     if (!rst_n_s) begin
       st <= S_BIAS;  tmr <= '0;
@@ -339,7 +344,7 @@ module jarlo_ctrl
         lock_q <= 1'b0;  lol_q <= 1'b1;  cal_fail <= 1'b0;  trim_clamp <= 1'b0;
       end else if (st == S_IDLE) begin
         st <= S_BIAS;  tmr <= '0;
-      end else if (cal_req && st != S_BIAS) begin
+      end else if (cal_req && (st != S_BIAS || skip_bias)) begin
         // A recalibrate write or a valid new ratio: calibrate from the precharge, the pump off and the
         // detector and divider held; cal_fail clears (it blocks auto-recalibration until now).
         st <= S_PRE;  tmr <= '0;

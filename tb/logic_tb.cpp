@@ -485,6 +485,33 @@ static void case_registers() {
     if (b->rel.size() >= 4) check_calibration(*b, 3, 16, false);
   }
   {
+    // Manual mode from reset: codes and the override written during the bias wait
+    std::string nm = "reg_manual";
+    std::printf("run %s\n", nm.c_str());
+    std::unique_ptr<Bench> b(make(nm, kGains[1], 16, false));
+    b->at_write(30000, 1, 29);
+    b->at_write(34000, 2, 30);
+    b->at_write(38000, 0, 0x0B);                       // enable, recalibrate, override
+    b->run_until(400000);
+    int64_t d = b->rel.empty() ? -1 : b->rel[0].t - 38000;
+    check(nm, b->releases() == 1 && b->rel[0].band == 29 && b->rel[0].trim == 30 && !b->rel[0].cal_fail,
+          fmt("override written in the bias wait: released with band %d trim %d", b->rel.empty() ? -1 : b->rel[0].band,
+              b->rel.empty() ? -1 : b->rel[0].trim));
+    check(nm, d >= 16 * kTref && d <= 18 * kTref,
+          fmt("the bias wait ends at the write: release %.1f cycles after it (precharge and V_M, 16)", d / (double)kTref));
+    check(nm, b->win.empty(), "no count window in manual mode");
+  }
+  {
+    // a recalibrate write without override keeps the bias wait
+    std::string nm2 = "reg_recal_in_bias";
+    std::printf("run %s\n", nm2.c_str());
+    std::unique_ptr<Bench> c(make(nm2, kGains[1], 16, false));
+    c->at_write(30000, 0, 0x03);                       // enable, recalibrate
+    c->run_until(400000);
+    check(nm2, !c->win.empty() && c->win.front().t_start - 10000 > (25 + 8) * kTref,
+          "a recalibrate write without override does not end the bias wait");
+  }
+  {
     std::string nm = "reg_lock_window";
     std::printf("run %s\n", nm.c_str());
     std::unique_ptr<Bench> b(make(nm, kGains[1], 16, false));

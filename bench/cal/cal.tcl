@@ -36,20 +36,8 @@ jarlo::write_spiceinit $dir
 set t_start [clock seconds]
 
 # ---- 2. the logic through d_cosim -----------------------------------------------------------------------
-# Verilator library, built in the run folder (vlnggen names it after the first .v file).
-set vl [file join $dir vl]
-file delete -force $vl
-file mkdir $vl
-set here [pwd]
-cd $vl
-if {[catch {exec ngspice -- /usr/local/share/ngspice/scripts/vlnggen -Wno-fatal --top-module jarlo_cal_top \
-        [file join $root bench cal jarlo_cal_top.v] [file join $root rtl jarlo_pkg.sv] \
-        [file join $root rtl jarlo_ctrl.sv] > vlnggen.log 2>@1} msg]} {
-    cd $here; puts stderr "cal: vlnggen failed: $msg"; exit 1
-}
-cd $here
-set so [file join $vl jarlo_cal_top.so]
-if {![file exists $so]} { puts stderr "cal: vlnggen made no $so (see $vl/vlnggen.log)"; exit 1 }
+# Verilator library, built in the run folder (vlnggen names it after the wrapper)
+if {[catch {jarlo::cosim_build $dir [file join bench cal jarlo_cal_top.v]} so]} { puts stderr "cal: $so"; exit 1 }
 
 # Reset released at 10 ns; the release comes 235 reference cycles later (rtl/README.md); stop 40 ns after.
 set trst 10e-9

@@ -372,3 +372,22 @@ proc jarlo::tcl_calibrate {dir hdr nl root vdd N pkg python} {
     set trim [expr {max([dict get $pkg TRIM_MIN], min([dict get $pkg TRIM_MAX], $trim))}]
     return [dict create band $band trim $trim cal_fail $cal_fail dC $dC f_of $f_of]
 }
+
+# Build jarlo_ctrl behind the wrapper `top` (a .v file under the project) into a d_cosim library with
+# Verilator (ngspice's vlnggen) in DIR/vl; returns the library's path.
+proc jarlo::cosim_build {dir top} {
+    set vl [file join $dir vl]
+    file delete -force $vl
+    file mkdir $vl
+    set name [file rootname [file tail $top]]
+    set here [pwd]
+    cd $vl
+    set rc [catch {exec ngspice -- /usr/local/share/ngspice/scripts/vlnggen -Wno-fatal --top-module $name \
+        [file join $jarlo::root $top] [file join $jarlo::root rtl jarlo_pkg.sv] \
+        [file join $jarlo::root rtl jarlo_ctrl.sv] > vlnggen.log 2>@1} msg]
+    cd $here
+    if {$rc} { error "vlnggen failed: $msg" }
+    set so [file join $vl $name.so]
+    if {![file exists $so]} { error "vlnggen made no $so (see $vl/vlnggen.log)" }
+    return $so
+}

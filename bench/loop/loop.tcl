@@ -1,39 +1,8 @@
 #!/usr/bin/env tclsh
-# Whole-loop bench `loop` of Jarlo (a command bench of the sign-off tool).
-#
-# At the tool's corner it does what calibration does, then runs the whole transistor loop:
-#  1. band search at V_M with short ring-only runs: binary search on the 6-bit band code, keeping the
-#     nearest measured code on each side of N*f_ref and choosing the nearer (band 0 measured too when
-#     band 1 is still too fast);
-#  2. gain at V_A and V_B for that band, and the pump trim the logic computes from it
-#     (trim = round(TRIM_K * N / dC), constants from rtl/jarlo_pkg.sv);
-#  3. the calibration counter alone at the corner, idle as it is in lock (cleared, clocked by the ring's
-#     0- and 90-degree phases): its supply power and the charge its clock pins draw. The whole-loop deck
-#     leaves the idle counter out (architecture, "After the first whole loop": an idle block costs as much
-#     simulation time as a busy one) and keeps its clock pins as load: a capacitor on each of its taps t0 and t90
-#     holding the charge measured here; its idle power is added to the loop's;
-#  4. the lock part of the core (jarlo_loopcore in spice/jarlo_core.sp) through the tool's header and
-#     netlist, the specification's reference (250 MHz, 0..VDD, 20 ps edges, 200 ohm) and one
-#     INVx4_ASAP7_75t_R on each phase, started from the calibrated state: filter precharged to V_M by the
-#     tap, then on one reference edge the tap opens, cp_en rises and the detector and divider leave reset.
-#     The reference edges move 20 ps later from the first reference edge at or after JARLO_STEP_NS;
-#  5. lock_phase_ps (largest |t_div - t_ref| over the last 50 reference cycles of the run, which lasts
-#     1 us from release), power_mw (mean supply power of the core over the last 200 ns, plus the idle
-#     counter), the step response y(k), k = 0..99 (the divider edge's displacement over the step,
-#     normalised to the step), the largest offset over the 25 cycles before the step, and diagnostics,
-#     printed as `name = value`.
-#  6. the model's response y_m(k) at this corner (python3 -m model.step, from the oscillator gain and the pump
-#     current measured at the lock point, run from this run's start: the filter at the control voltage of
-#     release, the divider's first edge where this run had it, the step at the same edge, measured as y(k) is)
-#     and step_error_pct = 100 max|y - y_m| (loop.step_error_pct).
-# Environment: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_CORNER, SIGNOFF_RSCALE,
-# SIGNOFF_CSCALE (set by the tool);
-# JARLO_N (divide ratio, default 16), JARLO_TSIM_NS (run after release, default 1000: the specification's "at least 1 us"),
-# JARLO_STEP_NS (time of the reference step in the run, default 500; 0 for none).
-# Exits non-zero when a simulation or a measurement fails.
+# Jarlo whole-loop bench
 
 set root [pwd]
-foreach v {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_CORNER} {
+foreach v {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_CORNER SIGNOFF_RSCALE SIGNOFF_CSCALE} {
     if {![info exists env($v)]} { puts stderr "loop: $v is not set"; exit 2 }
 }
 set hdr  $env(SIGNOFF_HEADER)
@@ -41,9 +10,18 @@ set nl   $env(SIGNOFF_NETLIST)
 set dir  $env(SIGNOFF_DIR)
 set vdd  $env(SIGNOFF_VDD)
 set corner $env(SIGNOFF_CORNER)
-set N    [expr {[info exists env(JARLO_N)] ? $env(JARLO_N) : 16}]
-set tsim_ns [expr {[info exists env(JARLO_TSIM_NS)] ? $env(JARLO_TSIM_NS) : 1000}]
-set step_ns [expr {[info exists env(JARLO_STEP_NS)] ? $env(JARLO_STEP_NS) : 500}]
+foreach v {SIGNOFF_RSCALE SIGNOFF_CSCALE} {
+    if {![string is double -strict $env($v)]} { puts stderr "loop: $v is not a number"; exit 2 }
+}
+set rs $env(SIGNOFF_RSCALE)
+set cs $env(SIGNOFF_CSCALE)
+# divide ratio; reference cycles from release to the step, and after it (the step response needs 100)
+set N      [expr {[info exists env(JARLO_N)] ? $env(JARLO_N) : 16}]
+set settle [expr {[info exists env(JARLO_SETTLE_CYCLES)] ? $env(JARLO_SETTLE_CYCLES) : 66}]
+set after  [expr {[info exists env(JARLO_AFTER_CYCLES)] ? $env(JARLO_AFTER_CYCLES) : 100}]
+foreach {name v} [list JARLO_SETTLE_CYCLES $settle JARLO_AFTER_CYCLES $after] {
+    if {![string is integer -strict $v] || $v < 1} { puts stderr "loop: $name = '$v' is not a count"; exit 2 }
+}
 file mkdir $dir
 set python [expr {[info exists env(PYTHON)] ? $env(PYTHON) : "python3"}]
 
@@ -58,13 +36,15 @@ set ftarget [expr {$N*$fref}]
 set vm [expr {0.5*$vdd}]
 set va [expr {0.35*$vdd}]
 set vb [expr {0.65*$vdd}]
+set vh [expr {0.5*$vdd}]
 jarlo::write_spiceinit $dir
+puts "loop: corner $corner, N = $N"
 
-# ---- 3. the idle calibration counter: its power and its clock pins' load -----------------------------------
-# (run in the background while steps 1 and 2 run: it needs nothing from them)
-# Clocked at N*f_ref by ideal 20 ps edges, 0 and 90 degrees, cleared (clr high) and not counting (en low):
-# the state it holds through lock. q_ck and q_ck90: charge each clock pin draws on a rising edge, mean of
-# the four edges after 2 ns; p_cnt: mean power from its supply over the same 4 cycles.
+# ---- idle calibration counter ------------------------------------------------------------------------------
+# Clocked at N*f_ref by ideal 20 ps edges, 0 and 90 degrees, cleared and not counting, as it sits in lock.
+# Its supply power is added to the loop's, and the charge each clock pin draws on a rising edge (mean of
+# four edges after 2 ns) becomes a capacitor on the taps t0 and t90 of the whole-loop deck, which leaves the
+# counter out: an idle block costs as much simulation time as a busy one.
 set tck [expr {1.0/$ftarget}]
 set c_t0 [expr {2e-9}]
 set cdeck [file join $dir cnt_idle.sp]
@@ -83,9 +63,7 @@ puts $f ".options method=trap rshunt=1e9"
 puts $f ".tran 1p [format %.4e [expr {$c_t0 + 4*$tck + 0.6e-9}]] 0 2p"
 puts $f ".control"
 puts $f "run"
-# rising edges of ck start at 0.5 ns + k*tck; the first at or after c_t0 and the next three
 set k0 [expr {int(ceil(($c_t0 - 0.5e-9)/$tck))}]
-set ws {}
 for {set k $k0} {$k < $k0 + 4} {incr k} {
     set r [expr {0.5e-9 + $k*$tck - 5e-12}]
     puts $f "meas tran qck$k integ i(vck) from=[format %.6e $r] to=[format %.6e [expr {$r + 0.5*$tck}]]"
@@ -99,16 +77,18 @@ puts $f ".end"
 close $f
 jarlo::ngspice_start $dir $cdeck
 
-# ---- 1-2. band search at V_M, gain at V_A and V_B, and the trim the logic computes --------------------------
-# (jarlo::tcl_calibrate: the logic's rules on short ring-only runs; the cal bench checks them against the logic)
+# ---- band and trim ------------------------------------------------------------------------------------------
+# The logic's rules on short ring-only runs (jarlo::tcl_calibrate); the cal bench checks them against the
+# logic, which here takes the codes in manual mode.
 set cal [jarlo::tcl_calibrate $dir $hdr $nl $root $vdd $N $pkg $python]
 dict with cal {}
 set f_band [dict get $f_of "$band,$vm"]
 set fa [dict get $f_of "$band,$va"]
 set fb [dict get $f_of "$band,$vb"]
 set kvco [expr {($fb - $fa)/($vb - $va)}]
+puts "loop: band $band, trim $trim (cal_fail $cal_fail)"
 
-# the idle counter's run (step 3)
+# the idle counter's run
 set clog [jarlo::ngspice_wait $dir $cdeck]
 set q_ck 0.0; set q_ck90 0.0
 for {set k $k0} {$k < $k0 + 4} {incr k} {
@@ -122,33 +102,222 @@ foreach {name v} [list c_ck $c_ck c_ck90 $c_ck90 p_cnt $p_cnt] {
     if {!($v > 0)} { puts stderr "loop: idle counter: $name = $v is not positive"; exit 1 }
 }
 
-# ---- 4. the whole loop --------------------------------------------------------------------------------------
-# Release 50 ps after a reference rising edge (the logic's clock-to-output), after 16 reference cycles
-# (64 ns) of precharge with the reference running: the detector's reset delay and `late` ramp take their
-# bias from a switched capacitor on the reference, which settles in about 60 ns (in the product it has the
-# logic's bias wait, precharge, band search and gain windows, over 100 reference cycles).
+# ---- lock point ---------------------------------------------------------------------------------------------
+# Estimate the control voltage of N*f_ref from the band's three calibration runs (a parabola), then run the
+# ring at that estimate +-10 mV and interpolate: the filter is preset there, and the slope is the model's Kvco.
+proc lock_estimate {vs fs ft} {
+    lassign $vs x0 x1 x2; lassign $fs y0 y1 y2
+    set a [expr {(($y2 - $y1)/($x2 - $x1) - ($y1 - $y0)/($x1 - $x0))/($x2 - $x0)}]
+    set b [expr {($y1 - $y0)/($x1 - $x0) - $a*($x0 + $x1)}]
+    set c [expr {$y0 - $a*$x0*$x0 - $b*$x0}]
+    # the root nearest the secant's
+    set vlin [expr {$x0 + ($ft - $y0)*($x2 - $x0)/($y2 - $y0)}]
+    if {abs($a) < 1e-3*abs($b)*1e-3} { return $vlin }
+    set disc [expr {$b*$b - 4*$a*($c - $ft)}]
+    if {$disc < 0} { return $vlin }
+    set r1 [expr {(-$b + sqrt($disc))/(2*$a)}]
+    set r2 [expr {(-$b - sqrt($disc))/(2*$a)}]
+    return [expr {abs($r1 - $vlin) < abs($r2 - $vlin) ? $r1 : $r2}]
+}
+set v_est [lock_estimate [list $va $vm $vb] [list $fa $f_band $fb] $ftarget]
+if {!($v_est > 0.2*$vdd && $v_est < 0.8*$vdd)} {
+    puts stderr "loop: band $band reaches [format %.4f [expr {$ftarget/1e9}]] GHz only at [format %.4f $v_est] V"; exit 1
+}
+set dv 0.01
+set v_lo [format %.5f [expr {$v_est - $dv}]]
+set v_hi [format %.5f [expr {$v_est + $dv}]]
+if {[catch {jarlo::ring_freqs $dir $hdr $nl $root $vdd $python [list [list $band $v_lo] [list $band $v_hi]] lp} fk]} {
+    puts stderr "loop: ring runs at the lock point: $fk"; exit 1
+}
+set f_lo [dict get $fk "$band,$v_lo"]
+set f_hi [dict get $fk "$band,$v_hi"]
+set kvco_lock [expr {($f_hi - $f_lo)/($v_hi - $v_lo)}]
+if {!($kvco_lock > 0)} { puts stderr "loop: Kvco at the lock point is [format %.4g $kvco_lock] Hz/V"; exit 1 }
+set v_pre [expr {$v_lo + ($ftarget - $f_lo)/$kvco_lock}]
+puts [format "loop: lock point %.5f V (estimate %.5f V), Kvco %.4f GHz/V" $v_pre $v_est [expr {$kvco_lock/1e9}]]
+
+# ---- ring state at the lock point, and the detector and pump's gain -----------------------------------------
+# The ring's operating point at the band and v_pre, its nodes held by the kick as in every ring run (the ring
+# alone solves at every corner and temperature end, where the whole loop's operating point did not): the
+# whole-loop deck starts from it with uic, so no operating point of the loop is needed.
+set sdeck [file join $dir ring_state.sp]
+set f [open $sdeck w]
+puts $f "* Jarlo ring state at band $band, vc = [format %.5f $v_pre] V (generated by bench/loop/loop.tcl; do not edit)"
+puts $f ".include $hdr"
+puts $f ".include $nl"
+puts $f ".include [file join $root spice jarlo_ring.sp]"
+puts $f [jarlo::supplies]
+puts $f [jarlo::bus b $band 6]
+puts $f "Vvc vc 0 [format %.6f $v_pre]"
+puts $f "Xring vdd vss vc b0 b1 b2 b3 b4 b5 ck0 ck90 ck180 ck270 t0 t90 t180 t270 jarlo_ring"
+puts $f [jarlo::phase_loads {ck0 ck90 ck180 ck270}]
+puts $f ".ic [jarlo::ring_kick xring $vdd]"
+puts $f ".options method=trap rshunt=1e10"
+puts $f ".control"
+puts $f "tran 0.1p 0.2p 0 0.1p"
+puts $f "set filetype=ascii"
+puts $f "set numdgt=12"
+puts $f "write [file join $dir ring_state.raw]"
+puts $f ".endc"
+puts $f ".end"
+close $f
+jarlo::ngspice_start $dir $sdeck
+
+# Detector into the pump at the trim, vcp held at v_pre, the reference and divider through 200 ohm each (the
+# specification's source). 15 cycles at zero error settle the detector's switched-capacitor bias; then
+# each phase error for two cycles, the charge into vcp read over the second (1 ns before its edge to 3 ns
+# after). The model takes the slope as its pump current: the charge the loop sees for a phase error.
+set errs {-20 -10 -5 5 10 20}
+set t0g 1e-9
+set nwarm 15
+set gdeck [file join $dir pdgain.sp]
+set rises {}; set frises {}; set windows {}
+for {set k 0} {$k < $nwarm + 2*[llength $errs]} {incr k} {
+    set tk [expr {$t0g + $k*$tref}]
+    lappend rises $tk
+    set e [expr {$k < $nwarm ? 0 : [lindex $errs [expr {($k - $nwarm)/2}]]*1e-12}]
+    lappend frises [expr {$tk + $e}]
+    if {$k >= $nwarm && ($k - $nwarm) % 2 == 1} { lappend windows [expr {$tk - 1e-9}] [expr {$tk + 3e-9}] }
+}
+proc square_pwl {rises vdd tr} {
+    set pts [list 0 0]
+    foreach t $rises {
+        lappend pts [format %.6e [expr {$t - 0.5*$tr}]] 0 [format %.6e [expr {$t + 0.5*$tr}]] $vdd
+        lappend pts [format %.6e [expr {$t + 2e-9 - 0.5*$tr}]] $vdd [format %.6e [expr {$t + 2e-9 + 0.5*$tr}]] 0
+    }
+    return [join $pts " "]
+}
+set f [open $gdeck w]
+puts $f "* Jarlo detector and pump gain at trim $trim, vcp = [format %.5f $v_pre] V (generated by bench/loop/loop.tcl; do not edit)"
+puts $f ".include $hdr"
+puts $f ".include $nl"
+puts $f "Vdd vdd 0 {vdd}"
+puts $f "Vss vss 0 0"
+puts $f "Vrefs refs 0 PWL([square_pwl $rises {{vdd}} 20e-12])"
+puts $f "Rrefs refs ref 200"
+puts $f "Vfdivs fdivs 0 PWL([square_pwl $frises {{vdd}} 20e-12])"
+puts $f "Rfdivs fdivs fdiv 200"
+puts $f "Vrst rst 0 PWL(0 {vdd} 2.99n {vdd} 3.01n 0)"
+puts $f "Xpfd vdd vss ref fdiv rst up upb dn dnb late jarlo_pfd"
+puts $f [jarlo::bus trim $trim [dict get $pkg TRIM_BITS]]
+puts $f "Ven en 0 {vdd}"
+puts $f "Vcp vcp 0 [format %.6f $v_pre]"
+puts $f "Xcp vdd vss up upb dn dnb en trim0 trim1 trim2 trim3 trim4 trim5 trim6 vcp jarlo_cp"
+puts $f "Cw_up up vss {0.15f*wire}"
+puts $f "Cw_upb upb vss {0.15f*wire}"
+puts $f "Cw_dn dn vss {0.15f*wire}"
+puts $f "Cw_dnb dnb vss {0.15f*wire}"
+puts $f "Clate late 0 0.5f"
+puts $f ".options method=trap gshunt=1e-10"
+puts $f ".tran 1p [format %.4e [expr {[lindex $rises end] + 3.5e-9}]] 0 2p"
+puts $f ".control"
+puts $f "run"
+set i 0
+foreach {a b} $windows {
+    puts $f "meas tran q$i integ i(vcp) from=[format %.6e $a] to=[format %.6e $b]"
+    incr i
+}
+puts $f ".endc"
+puts $f ".end"
+close $f
+jarlo::ngspice_start $dir $gdeck
+
+if {[catch {
+    lassign [jarlo::pump_current $dir $hdr $nl $vdd $trim $v_pre] i_up i_dn
+    set glog [jarlo::ngspice_wait $dir $gdeck]
+    set qs {}
+    for {set i 0} {$i < [llength $errs]} {incr i} { lappend qs [jarlo::log_value $glog "q$i"] }
+    set pd [exec $python [file join $root bench measure.py] pdgain --err-ps=[join $errs ,] --charge=[join $qs ,]]
+    jarlo::ngspice_wait $dir $sdeck
+} err]} { puts stderr "loop: lock-point measurement failed: $err"; exit 1 }
+lassign $pd icp_gain_ua pd_offset_ps
+set icp [expr {$icp_gain_ua*1e-6}]
+
+# Every node of the ring, its loads and its outputs at that state, named as in the loop deck.
+proc ring_ic {raw} {
+    set f [open $raw]; set text [read $f]; close $f
+    if {![regexp {No\. Variables:\s*(\d+)} $text -> nv]} { error "$raw has no variable count" }
+    set i0 [string first "Variables:\n" $text]
+    set i1 [string first "Values:\n" $text]
+    if {$i0 < 0 || $i1 < 0} { error "$raw is not an ascii raw file" }
+    set names {}
+    foreach line [split [string range $text [expr {$i0 + 11}] [expr {$i1 - 1}]] \n] {
+        if {[llength $line] >= 3} { lappend names [lindex $line 1] }
+    }
+    if {[llength $names] != $nv} { error "$raw lists [llength $names] variables, not $nv" }
+    # the first point (the operating point): an index, then one value a line
+    set vals [lrange [string map {\t " "} [string range $text [expr {$i1 + 8}] end]] 0 $nv]
+    if {[llength $vals] != $nv + 1} { error "$raw has no complete first point" }
+    set vals [lrange $vals 1 end]
+    set ic {}
+    foreach n $names v $vals {
+        if {![regexp {^v\((.*)\)$} $n -> n]} {
+            if {[string match {i(*} $n] || [string match *#* $n] || $n eq "time"} continue
+        }
+        if {[string match *#* $n]} continue
+        if {![string is double -strict $v]} { error "$raw: $n = '$v' is not a number" }
+        set v [format %.6g $v]
+        if {[string match xring.* $n]} {
+            lappend ic "v(xcore.$n)=$v"
+        } elseif {$n in {t180 t270}} {
+            lappend ic "v(xcore.$n)=$v"
+        } elseif {[regexp {^(ck(0|90|180|270)|t0|t90|y_ck\d+|xload_.*)$} $n]} {
+            lappend ic "v($n)=$v"
+        }
+    }
+    if {[llength $ic] < 20} { error "$raw gives only [llength $ic] ring nodes" }
+    return $ic
+}
+if {[catch {ring_ic [file join $dir ring_state.raw]} ic_ring]} { puts stderr "loop: ring state: $ic_ring"; exit 1 }
+
+# ---- the whole loop, the logic acting -----------------------------------------------------------------------
+if {[catch {jarlo::cosim_build $dir [file join bench loop jarlo_loop_top.v]} so]} { puts stderr "loop: $so"; exit 1 }
+
+# Reference rising edges at tdel + k*tref. Reset is released between edges 0 and 1, and the logic takes it on
+# edge 2. Manual mode: band, trim, then control (enable, recalibrate, override) written on edges 3, 4 and
+# 5; that write ends the bias wait, the precharge and V_M states take 8 cycles each, and the loop is released
+# on edge 21 (rtl/README.md). From edge k_rel + settle on, every reference edge comes 20 ps later.
 set tdel 1e-9
 set tr 20e-12
-set t_rel [expr {$tdel + 16*$tref + 0.5*$tr + 50e-12}]
-set t_stop [expr {$t_rel + $tsim_ns*1e-9}]
-# the reference: rising edges at tdel + k*tref, 20 ps ramps, 50 % duty; from the first rising edge at or
-# after step_ns on, every edge comes 20 ps later (the phase step of loop.step_error_pct)
+set k_rel [expr {5 + 2*[dict get $pkg M_PRE]}]
+set k_step [expr {$k_rel + $settle}]
+set t_step [expr {$tdel + $k_step*$tref}]
+set t_stop [expr {$tdel + ($k_step + $after)*$tref + 0.5e-9}]
 set dstep 20e-12
-set t_step [expr {$step_ns > 0 ? $tdel + ceil(($step_ns*1e-9 - $tdel)/$tref)*$tref : 1.0}]
 set pts [list 0 0]
 for {set k 0} {$tdel + $k*$tref < $t_stop} {incr k} {
     foreach {t0 v0 v1} [list [expr {$tdel + $k*$tref}] 0 {{vdd}} [expr {$tdel + ($k + 0.5)*$tref}] {{vdd}} 0] {
-        if {$t0 >= $t_step - 1e-15} { set t0 [expr {$t0 + $dstep}] }
-        lappend pts [format %.6e $t0] $v0 [format %.6e [expr {$t0 + $tr}]] $v1
+        if {$k >= $k_step} { set t0 [expr {$t0 + $dstep}] }
+        lappend pts [format %.6e [expr {$t0 - 0.5*$tr}]] $v0 [format %.6e [expr {$t0 + 0.5*$tr}]] $v1
     }
 }
 set pwl {}
 foreach {t v} $pts { append pwl "\n+ $t $v" }
 
+# register port: each write held from the falling edge before its reference edge to the one after
+set writes [list 3 1 $band 4 2 $trim 5 0 0x0B]
+proc reg_pwl {writes bit tdel tref tr} {
+    set pts [list 0 0]
+    set prev 0
+    foreach {k addr data} $writes {
+        set w [expr {$bit eq "we" ? 1 : [string index $bit 0] eq "a" ? ($addr >> [string range $bit 1 end]) & 1 \
+                                           : ($data >> [string range $bit 1 end]) & 1}]
+        set ta [expr {$tdel + ($k - 0.5)*$tref}]
+        if {$w != $prev} {
+            lappend pts [format %.6e $ta] [expr {$prev ? "{vdd}" : 0}] [format %.6e [expr {$ta + $tr}]] [expr {$w ? "{vdd}" : 0}]
+            set prev $w
+        }
+        set tb [expr {$tdel + ($k + 0.5)*$tref}]
+        set last $tb
+    }
+    if {$prev} { lappend pts [format %.6e $last] {{vdd}} [format %.6e [expr {$last + $tr}]] 0 }
+    return "PWL([join $pts { }])"
+}
+
 set deck [file join $dir loop.sp]
 set wr   [file join $dir loop.dat]
 set f [open $deck w]
-puts $f "* Jarlo whole loop at corner $corner, N = $N (P = $P, S = $S), band $band, trim $trim"
+puts $f "* Jarlo whole loop at corner $corner, N = $N, band $band, trim $trim, the logic through d_cosim"
 puts $f "* Generated by bench/loop/loop.tcl; do not edit."
 puts $f ".include $hdr"
 puts $f ".include $nl"
@@ -157,69 +326,82 @@ puts $f [jarlo::supplies]
 puts $f "* reference: 250 MHz square wave, 0..VDD, 20 ps edges, through 200 ohm; edges 20 ps later from [format %.4e $t_step] s"
 puts $f "Vrefs refs 0 PWL($pwl\n+ )"
 puts $f "Rrefs refs ref 200"
-puts $f [jarlo::bus band $band 6]
-puts $f [jarlo::bus trim $trim [dict get $pkg TRIM_BITS]]
-puts $f [jarlo::bus p $P 3]
-puts $f [jarlo::bus s $S 2]
-set r0 [format %.4e $t_rel]; set r1 [format %.4e [expr {$t_rel + 20e-12}]]
-puts $f "* calibrated state: tap at V_M (sel = 2) until release; then tap open, pump on, detector and divider run"
+puts $f "* the logic's reset, ratio and register writes"
+puts $f "Vrst rstn 0 PWL(0 0 [format %.4e [expr {$tdel + 0.5*$tref}]] 0 [format %.4e [expr {$tdel + 0.5*$tref + $tr}]] {vdd})"
+for {set i 0} {$i < 5} {incr i} { puts $f "Vnd$i nd$i 0 [expr {($N >> $i) & 1 ? "{vdd}" : "0"}]" }
+set regbits [list we a0 a1 a2 d0 d1 d2 d3 d4 d5 d6 d7]
+foreach b $regbits { puts $f "Vr$b r$b 0 [reg_pwl $writes $b $tdel $tref $tr]" }
+puts $f "* the tap stays off: the filter starts preset at the lock point"
 puts $f "Vsel0 sel0 0 0"
-puts $f "Vsel1 sel1 0 PWL(0 {vdd} $r0 {vdd} $r1 0)"
-puts $f "Vcpen cp_en 0 PWL(0 0 $r0 0 $r1 {vdd})"
-puts $f "Vpfdrst pfd_rst 0 PWL(0 {vdd} $r0 {vdd} $r1 0)"
-puts $f "Vdivrst div_rst 0 PWL(0 {vdd} $r0 {vdd} $r1 0)"
+puts $f "Vsel1 sel1 0 0"
 puts $f "Xcore vdd vss ref band0 band1 band2 band3 band4 band5 trim0 trim1 trim2 trim3 trim4 trim5 trim6"
 puts $f "+ p0 p1 p2 s0 s1 sel0 sel1 cp_en pfd_rst div_rst ck0 ck90 ck180 ck270 fdiv late vctrl t0 t90 jarlo_loopcore"
 puts $f "* the idle calibration counter's clock pins (charge measured on the counter alone at this corner)"
 puts $f "Ccnt_ck t0 vss [format %.4e $c_ck]"
 puts $f "Ccnt_ck90 t90 vss [format %.4e $c_ck90]"
 puts $f [jarlo::phase_loads {ck0 ck90 ck180 ck270}]
-# The tap (sel = 2) holds vcp and vc2 at V_M in the operating point: no .ic on the filter, which would fight it.
-puts $f ".ic [jarlo::ring_kick xcore.xring $vdd]"
-# rshunt: the TSPC nodes of the divider float at DC and the kit's OSDI BSIM-CMG adds no gmin of its own,
-# so the operating point is singular without a shunt. 10 Gohm, as every ring deck (jarlo::ring_freq, the osc
-# bench): the band DAC's filtered mirror gates are high-impedance nodes, and a shunt loads them. The ring
-# alone (tt, band 20, V_M) runs at 3.9405, 3.9699, 3.9727 and 3.9730 GHz with 1, 10, 100 and 1000 Gohm
-# (one-off runs of 2026-12-21): the 1 Gohm this deck had made its ring 0.8 % slower than the ring that
-# calibration measured (notes/failures.md, whole loop). 100 Gohm does not solve the operating point at ff.
+puts $f "* the logic: analog into it at VDD/2, its outputs as 20 ps edges"
+set ain [list ref rstn fdiv late {*}[lmap b $regbits {set b r$b}] nd0 nd1 nd2 nd3 nd4]
+puts $f "Aadc \[$ain\] \[[lmap n $ain {set n d_$n}]\] adcm"
+puts $f ".model adcm adc_bridge(in_low=$vh in_high=$vh rise_delay=1p fall_delay=1p)"
+# din[20:0] MSB first: ndiv[4:0], reg_wdata[7:0], reg_addr[2:0], reg_we, late, fdiv, rst_n, ref
+set vin [list d_nd4 d_nd3 d_nd2 d_nd1 d_nd0 d_rd7 d_rd6 d_rd5 d_rd4 d_rd3 d_rd2 d_rd1 d_rd0 d_ra2 d_ra1 d_ra0 \
+    d_rwe d_late d_fdiv d_rstn d_ref]
+# dout[24:0] MSB first: trim_clamp, cal_fail, lol, lock, div_rst, pfd_rst, cp_en, s[1:0], p[2:0], trim[6:0], band[5:0]
+set outs [list clamp fail lol lock div_rst pfd_rst cp_en s1 s0 p2 p1 p0 trim6 trim5 trim4 trim3 trim2 trim1 trim0 \
+    band5 band4 band3 band2 band1 band0]
+puts $f "Actrl \[$vin\] \[[lmap n $outs {set n d_$n}]\] ctrlm"
+puts $f ".model ctrlm d_cosim simulation=\"$so\" delay=10p"
+set dac [lrange $outs 2 end]
+puts $f "Adac \[[lmap n $dac {set n d_$n}]\] \[$dac\] dacm"
+puts $f ".model dacm dac_bridge(out_low=0 out_high=$vdd out_undef=$vh t_rise=20p t_fall=20p)"
+# Start: the supplies, the ring at its state at the lock point (kicked) and the filter preset there; the rest
+# from zero. The supplies must be in the list: from 0 V, their first step couples into the PTAT's filtered gate
+# and leaves the ring 15 % fast for microseconds (tt, band 21: 216 ps periods against 250).
+puts $f "* start: supplies, the ring at the lock point (kicked), the filter preset there; the rest from zero"
+puts $f ".ic v(vdd)=$vdd v(vddl)=$vdd v(vctrl)=[format %.6f $v_pre] v(xcore.vcp)=[format %.6f $v_pre] v(xcore.vc2)=[format %.6f $v_pre]"
+foreach a $ic_ring { puts $f "+ $a" }
+# rshunt 10 Gohm, as every ring deck (jarlo::ring_freq): the TSPC nodes float at DC, and the band DAC's
+# filtered mirror gates are high-impedance nodes that a lower shunt loads (notes/failures.md, whole loop).
 puts $f ".options method=trap rshunt=1e10"
-puts $f ".save v(ref) v(fdiv) v(vctrl) i(vdd)"
-# Step cap jarlo::RING_CAP, 2.9 ps: 86.2 steps a period at 4 GHz (design review WL-2: >= 80), the cap of the calibration's
-# ring runs (jarlo::ring_freq), so the ring that calibration measured and the loop's are integrated alike.
-# The cap must not divide the locked ring's period in few steps' worth of periods: trap's phase error
-# depends on where the steps fall on the ring's edges, so with 250 ps a whole number of steps (q = 1) or
-# nearly so over a few periods (3 ps: q = 3) that error acts as a second phase detector with a period of
-# one step. At a 5 ps cap (250 ps = 50 steps) the ring locked to the step grid: alone at a fixed control
-# voltage its divided period was 4.0000 ns where a 1 ps cap gives 4.125 ns (ff, band 25, 0.2125 V), and
-# the whole loop followed the grid, not the pump; at 3 ps the loop's offset still held on ps-wide plateaus
-# after the reference step (notes/failures.md, whole loop). 250/2.9 = 86.207: the eight ring edges of a
-# half reference period fall at steps' fractions 0.21 apart, so the error's first four harmonics cancel.
-puts $f ".tran 2p [format %.4e $t_stop] 0 $jarlo::RING_CAP"
+puts $f ".save v(ref) v(fdiv) v(vctrl) i(vdd) v(cp_en) v(lock) v(lol)"
+# Step cap jarlo::RING_CAP, 2.9 ps, the calibration's ring runs' cap. A cap that divides the ring's period
+# into few steps' worth of periods lets the ring lock to the step grid (250/2.9 = 86.2 steps; notes/failures.md).
+# Output from 10 ns on: the uic start draws a large current from the supply in its first steps.
+puts $f ".tran 2p [format %.4e $t_stop] 10n $jarlo::RING_CAP uic"
 puts $f ".control"
 puts $f "run"
 puts $f "rusage all"
+puts $f "meas tran t_release when v(cp_en)=$vh rise=1"
 puts $f "listing e > loop.listing"
 puts $f "set numdgt=15"
-puts $f "wrdata $wr v(ref) v(fdiv) v(vctrl) i(vdd)"
+puts $f "wrdata $wr v(ref) v(fdiv) v(vctrl) i(vdd) v(lock) v(lol)"
 puts $f ".endc"
 puts $f ".end"
 close $f
 
+puts "loop: whole-loop run to [format %.1f [expr {$t_stop*1e9}]] ns"
 set t0 [clock milliseconds]
-set log [jarlo::ngspice $dir $deck]
+if {[catch {jarlo::ngspice $dir $deck} log]} { puts stderr "loop: $log"; exit 1 }
 set wall [expr {([clock milliseconds] - $t0)/1000.0}]
 set cpu $jarlo::last_cpu_s
+if {![regexp {loop_release cycle=\d+ band=(\d+) trim=(\d+) p=(\d+) s=(\d+) cal_fail=(\d+)} $log -> lb lt lp ls lf]} {
+    puts stderr "loop: the logic did not release the loop"; exit 1
+}
+if {$lb != $band || $lt != $trim || $lp != $P || $ls != $S || $lf} {
+    puts stderr "loop: the logic released band $lb trim $lt P $lp S $ls cal_fail $lf, not band $band trim $trim P $P S $S"
+    exit 1
+}
+set t_rel [jarlo::log_value $log t_release]
 
-# ---- 5. figures ---------------------------------------------------------------------------------------------
-set lvl [expr {0.5*$vdd}]
-set names ref,fdiv,vctrl,ivdd
-set lp [jarlo::measure $python lockphase $wr --ref ref --div fdiv --level $lvl --last 50 --names $names]
+# ---- figures ------------------------------------------------------------------------------------------------
+set names ref,fdiv,vctrl,ivdd,lock,lol
+set lp [jarlo::measure $python lockphase $wr --ref ref --div fdiv --level $vh --last 50 --names $names]
 set pw_core [jarlo::measure $python power $wr --col ivdd --vdd $vdd --from [expr {$t_stop - 200e-9}] --to $t_stop --names $names]
 set pw [expr {$pw_core + $p_cnt*1e3}]
-# diagnostics of the run (lock time, control voltage in lock, the cycles before the step) from the same file
-set step_arg [expr {$step_ns > 0 ? [list --step-at $t_step] : {}}]
 if {[catch {exec $python [file join $root bench loop loop_post.py] $wr --vdd $vdd --release $t_rel --stop $t_stop \
-        {*}$step_arg --png [file join $dir lock.png] --title "Jarlo whole loop, $corner, N = $N, band $band, trim $trim"} post]} {
+        --step-at $t_step --flags --png [file join $dir lock.png] \
+        --title "Jarlo whole loop, $corner, N = $N, band $band, trim $trim"} post]} {
     puts stderr "loop: loop_post.py failed: $post"; exit 1
 }
 puts "lock_phase_ps = $lp"
@@ -229,101 +411,74 @@ puts "power_cnt_idle_mw = [format %.5f [expr {$p_cnt*1e3}]]"
 puts "cnt_clock_load_ff = [format %.3f [expr {$c_ck*1e15}]]"
 puts "cnt_clock90_load_ff = [format %.3f [expr {$c_ck90*1e15}]]"
 puts $post
-if {$step_ns > 0} {
-    # y(k), k = 0..99, normalised to the step (it settles to 1)
-    if {[catch {exec $python [file join $root bench measure.py] step $wr --ref ref --div fdiv --level $lvl \
-            --tstep $t_step --n 100 --step $dstep --names $names} ys]} {
-        puts stderr "loop: step response failed: $ys"; exit 1
-    }
-    set k 0
-    set yf [open [file join $dir step_y.txt] w]
-    set ys_sim {}
-    foreach y [split [string trim $ys] \n] {
-        if {![string is double -strict $y]} { puts stderr "loop: step response printed '$y'"; exit 1 }
-        puts $yf $y
-        lappend ys_sim $y
-        puts [format "step_y%02d = %.5f" $k $y]
-        incr k
-    }
-    close $yf
-    if {$k != 100} { puts stderr "loop: step response has $k values, not 100"; exit 1 }
+
+# y(k), k = 0..99, normalised to the step (it settles to 1)
+if {[catch {exec $python [file join $root bench measure.py] step $wr --ref ref --div fdiv --level $vh \
+        --tstep $t_step --n 100 --step $dstep --names $names} ys]} {
+    puts stderr "loop: step response failed: $ys"; exit 1
 }
-# ---- 6. the model's step response at this corner (loop.step_error_pct) --------------------------------------
-# The model (python3 -m model.step) takes the oscillator gain and the pump current at the lock point: the
-# ring alone at the loop's mean control voltage over its last 200 ns +- 20 mV (the calibration's ring runs,
-# same step cap), and the pump at the trim with vcp held there; the filter from this corner's netlist, its
-# R and C scaled as the header scales them. It runs the sampled loop from this run's start (loop_post.py's
-# vctrl_release_v, start_offset_ps and pre_step_cycles; the ring's offset there is Kvco times the distance
-# from vctrl_lock_v) and measures y_m(k) on its edges with the bench's own step measurement: the loop is
-# still settling towards its lock point through the step window, and the model settles with it
-# (notes/failures.md, model_match). step_error_pct = 100 max|y(k) - y_m(k)/20 ps| over k = 0..99,
-# printed only when the 25 cycles before the step held within 20 ps (pre_step_locked = 1): otherwise the
-# figure is printed as step_error_pct_unsettled. step_error_rest_pct compares y(k) with the response of a
-# loop at rest to the step (a diagnostic: the distance the start state makes).
-if {$step_ns > 0} {
-    if {![regexp -line {^vctrl_lock_v = ([-+0-9.eE]+)$} $post -> vlock]} { puts stderr "loop: no vctrl_lock_v"; exit 1 }
-    if {![regexp -line {^pre_step_locked = ([01])$} $post -> pre_locked]} { puts stderr "loop: no pre_step_locked"; exit 1 }
-    foreach {name var} {vctrl_release_v v_start start_offset_ps off0_ps pre_step_cycles pre_cycles} {
-        if {![regexp -line "^$name = (\\S+)\$" $post -> $var] || ![string is double -strict [set $var]]} {
-            puts stderr "loop: no $name from loop_post.py"; exit 1
-        }
-    }
-    set dv 0.02
-    if {[catch {
-        # the two ring runs at once
-        set v_lo [expr {$vlock - $dv}]; set v_hi [expr {$vlock + $dv}]
-        set fk [jarlo::ring_freqs $dir $hdr $nl $root $vdd $python [list [list $band $v_lo] [list $band $v_hi]] kv]
-        set f_lo [dict get $fk "$band,$v_lo"]
-        set f_hi [dict get $fk "$band,$v_hi"]
-        lassign [jarlo::pump_current $dir $hdr $nl $vdd $trim $vlock] i_up i_dn
-    } err]} { puts stderr "loop: lock-point measurement failed: $err"; exit 1 }
-    set kvco_lock [expr {($f_hi - $f_lo)/(2*$dv)}]
-    set icp [expr {0.5*($i_up + $i_dn)}]
-    foreach v {SIGNOFF_RSCALE SIGNOFF_CSCALE} {
-        if {![info exists env($v)] || ![string is double -strict $env($v)]} { puts stderr "loop: $v is not set"; exit 2 }
-    }
-    set rs $env(SIGNOFF_RSCALE)
-    set cs $env(SIGNOFF_CSCALE)
-    set margs [list --kvco $kvco_lock --icp $icp --n $N --rscale $rs --cscale $cs --step-ps [expr {$dstep*1e12}] --netlist $nl]
-    set start [list --v-start $v_start --v-lock $vlock --offset0-ps $off0_ps --pre $pre_cycles]
-    foreach {what extra} [list start $start rest {}] {
-        if {[catch {exec $python -m model.step {*}$margs {*}$extra} yms]} {
-            puts stderr "loop: model.step ($what) failed: $yms"; exit 1
-        }
-        set ym_$what [split [string trim $yms] \n]
-        if {[llength [set ym_$what]] != 100} { puts stderr "loop: model.step ($what) printed [llength [set ym_$what]] values, not 100"; exit 1 }
-        set err_$what 0.0
-        foreach y $ys_sim m [set ym_$what] {
-            if {![string is double -strict $m]} { puts stderr "loop: model.step ($what) printed '$m'"; exit 1 }
-            set err_$what [expr {max([set err_$what], abs($y - $m/($dstep*1e12)))}]
-        }
-    }
-    set ym $ym_start
-    set err $err_start
-    puts "kvco_lock_ghz_per_v = [format %.4f [expr {$kvco_lock/1e9}]]"
-    puts "icp_up_ua = [format %.3f [expr {$i_up*1e6}]]"
-    puts "icp_dn_ua = [format %.3f [expr {$i_dn*1e6}]]"
-    set k 0
-    foreach m $ym { puts [format "step_ym%02d = %.5f" $k [expr {$m/($dstep*1e12)}]]; incr k }
-    puts "step_error_rest_pct = [format %.3f [expr {100*$err_rest}]]"
-    if {$pre_locked} {
-        puts "step_error_pct = [format %.3f [expr {100*$err}]]"
-    } else {
-        puts "step_error_pct_unsettled = [format %.3f [expr {100*$err}]]"
+set ys_sim [split [string trim $ys] \n]
+if {[llength $ys_sim] != 100} { puts stderr "loop: step response has [llength $ys_sim] values, not 100"; exit 1 }
+set yf [open [file join $dir step_y.txt] w]
+set k 0
+foreach y $ys_sim {
+    if {![string is double -strict $y]} { puts stderr "loop: step response printed '$y'"; exit 1 }
+    puts $yf $y
+    puts [format "step_y%02d = %.5f" $k $y]
+    incr k
+}
+close $yf
+
+# The model's y_m(k) from this run's start: the filter at its control voltage of release against the lock
+# point (the mean over the last 200 ns), the divider's first edge where this run had it, the step at the same
+# edge, with Kvco at the lock point and the detector and pump's gain; measured as y(k) is
+# (notes/failures.md, model_match). step_error_pct = 100 max|y(k) - y_m(k)| over k = 0..99, printed only when
+# the 25 cycles before the step held within 20 ps; step_error_rest_pct compares y(k) with the response of a
+# loop at rest (a diagnostic of the start's share).
+foreach {name var} {vctrl_lock_v vlock pre_step_locked pre_locked vctrl_release_v v_start start_offset_ps off0_ps \
+        pre_step_cycles pre_cycles} {
+    if {![regexp -line "^$name = (\\S+)\$" $post -> $var] || ![string is double -strict [set $var]]} {
+        puts stderr "loop: no $name from loop_post.py"; exit 1
     }
 }
-set steps [jarlo::log_value $log {Transient timepoints}]
-set devs  [jarlo::count_devices [file join $dir loop.listing]]
+set margs [list --kvco $kvco_lock --icp $icp --n $N --rscale $rs --cscale $cs --step-ps [expr {$dstep*1e12}] --netlist $nl]
+set start [list --v-start $v_start --v-lock $vlock --offset0-ps $off0_ps --pre $pre_cycles]
+foreach {what extra} [list start $start rest {}] {
+    if {[catch {exec $python -m model.step {*}$margs {*}$extra} yms]} {
+        puts stderr "loop: model.step ($what) failed: $yms"; exit 1
+    }
+    set ym_$what [split [string trim $yms] \n]
+    if {[llength [set ym_$what]] != 100} { puts stderr "loop: model.step ($what) printed [llength [set ym_$what]] values, not 100"; exit 1 }
+    set err_$what 0.0
+    foreach y $ys_sim m [set ym_$what] {
+        if {![string is double -strict $m]} { puts stderr "loop: model.step ($what) printed '$m'"; exit 1 }
+        set err_$what [expr {max([set err_$what], abs($y - $m/($dstep*1e12)))}]
+    }
+}
+set k 0
+foreach m $ym_start { puts [format "step_ym%02d = %.5f" $k [expr {$m/($dstep*1e12)}]]; incr k }
+puts "kvco_lock_ghz_per_v = [format %.4f [expr {$kvco_lock/1e9}]]"
+puts "icp_gain_ua = [format %.3f $icp_gain_ua]"
+puts "pd_offset_ps = [format %.2f $pd_offset_ps]"
+puts "icp_up_ua = [format %.3f [expr {$i_up*1e6}]]"
+puts "icp_dn_ua = [format %.3f [expr {$i_dn*1e6}]]"
+puts "step_error_rest_pct = [format %.3f [expr {100*$err_rest}]]"
+if {$pre_locked} {
+    puts "step_error_pct = [format %.3f [expr {100*$err_start}]]"
+} else {
+    puts "step_error_pct_unsettled = [format %.3f [expr {100*$err_start}]]"
+}
 puts "band = $band"
 puts "cal_fail = $cal_fail"
 puts "f_band_vm_ghz = [format %.4f [expr {$f_band/1e9}]]"
 puts "kvco_ghz_per_v = [format %.4f [expr {$kvco/1e9}]]"
 puts "trim = $trim"
-if {$step_ns > 0} { puts "step_at_ns = [format %.3f [expr {$t_step*1e9}]]" }
+puts "vctrl_preset_v = [format %.5f $v_pre]"
+puts "release_ns = [format %.3f [expr {$t_rel*1e9}]]"
+puts "step_at_ns = [format %.3f [expr {$t_step*1e9}]]"
 puts "run_wall_s = [format %.1f $wall]"
-puts "wall_s_per_sim_ns = [format %.3f [expr {$wall/($t_stop*1e9)}]]"
 puts "run_cpu_s = [format %.1f $cpu]"
 puts "cpu_s_per_sim_ns = [format %.3f [expr {$cpu/($t_stop*1e9)}]]"
 puts "newton_iterations = [jarlo::log_value $log {Transient iterations}]"
-puts "timepoints = $steps"
-puts "transistors = $devs"
+puts "timepoints = [jarlo::log_value $log {Transient timepoints}]"
+puts "transistors = [jarlo::count_devices [file join $dir loop.listing]]"

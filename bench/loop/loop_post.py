@@ -14,6 +14,9 @@ Reads the run's wrdata file (columns: ref, fdiv, vctrl, ivdd) and prints, as `na
   offset_mean_ps     mean t_div - t_ref over the last 50 reference cycles (the static phase offset)
   vctrl_lock_v       mean control voltage over the last 200 ns
   vctrl_from_vm_mv   its distance from V_M = VDD/2
+  (with --flags, the file's columns 5 and 6 being the logic's lock and lol:)
+  lock_flag_ns       release to lock's first rise; lock_flag_seen 0 and neither figure when it never rose
+  lol_flags          rises of lol after that
 With --png FILE it also draws the control voltage and the divider edge offset against time.
 """
 import argparse
@@ -26,7 +29,24 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), '..'
 import measure  # noqa: E402
 
 NAMES = ['ref', 'fdiv', 'vctrl', 'ivdd']
+FLAGS = ['lock', 'lol']
 WITHIN = 20e-12          # the lock row's limit, s
+
+
+def flag_figures(t, lock, lol, level, release):
+    """(lock_ns, lol_rises): release to lock's first rise after release (s), and lol's rises after it.
+    (None, None) when lock never rose."""
+    if not np.isfinite(release) or release < t[0] or release > t[-1]:
+        raise measure.MeasureError(f"release at {release!r} s lies outside the run")
+    for name, v in (('lock', lock), ('lol', lol)):
+        if np.nanmax(v) > 2 * level * 1.5 or np.nanmin(v) < -0.5 * level:
+            raise measure.MeasureError(f"{name} leaves the supply range: not a logic flag in volts")
+    up = measure.crossings(t, lock, level, 'rise')
+    up = up[up > release]
+    if not len(up):
+        return None, None
+    rises = measure.crossings(t, lol, level, 'rise')
+    return float(up[0] - release), int(np.count_nonzero(rises > up[0]))
 
 
 def main(argv=None):
@@ -36,11 +56,12 @@ def main(argv=None):
     ap.add_argument('--release', type=float, required=True, help="release time, s")
     ap.add_argument('--stop', type=float, required=True, help="end of the run, s")
     ap.add_argument('--step-at', type=float, help="time of the reference phase step, s")
+    ap.add_argument('--flags', action='store_true', help="the file also holds the logic's lock and lol")
     ap.add_argument('--png')
     ap.add_argument('--title', default='')
     a = ap.parse_args(argv)
 
-    d = measure.read_wrdata(a.file, NAMES)
+    d = measure.read_wrdata(a.file, NAMES + FLAGS if a.flags else NAMES)
     t = d['t']
     lvl = a.vdd / 2
     er, ed = measure.edges_after(t, d['ref'], d['fdiv'], lvl, a.release)
@@ -75,6 +96,12 @@ def main(argv=None):
         print(f"vctrl_release_v = {v0:.5f}")
         print(f"start_offset_ps = {off[0] * 1e12:.3f}")
         print(f"pre_step_cycles = {np.count_nonzero(er < a.step_at)}")
+    if a.flags:
+        t_lock, n_lol = flag_figures(t, d['lock'], d['lol'], lvl, a.release)
+        print(f"lock_flag_seen = {int(t_lock is not None)}")
+        if t_lock is not None:
+            print(f"lock_flag_ns = {t_lock * 1e9:.2f}")
+            print(f"lol_flags = {n_lol}")
     print(f"offset_mean_ps = {np.nanmean(off[-50:]) * 1e12:.2f}")
     print(f"vctrl_lock_v = {vc:.5f}")
     print(f"vctrl_from_vm_mv = {(vc - lvl) * 1e3:.1f}")

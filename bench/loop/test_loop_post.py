@@ -74,3 +74,76 @@ def test_garbled_run_fails(tmp_path):
     (tmp_path / 'loop.dat').write_text('\n'.join(text) + '\n')
     r = post(tmp_path / 'loop.dat')
     assert r.returncode != 0 and 'start_offset_ps' not in r.stdout
+
+
+# ---- the logic's lock and lol flags ----
+
+sys.path.insert(0, HERE)
+import loop_post  # noqa: E402
+
+
+def flag(t, rises, falls, vdd=0.7, start_high=False):
+    """0..vdd level with 20 ps ramps: up at each of `rises`, down at each of `falls`."""
+    v = np.full_like(t, vdd if start_high else 0.0)
+    for e in rises:
+        v = v + vdd * np.clip((t - e + 10e-12) / 20e-12, 0, 1)
+    for e in falls:
+        v = v - vdd * np.clip((t - e + 10e-12) / 20e-12, 0, 1)
+    return v
+
+
+def flags_run(lock_up, lol_up):
+    t = np.arange(0, STOP, 5e-12)
+    lock = flag(t, lock_up, [])
+    lol = flag(t, lol_up, lock_up[:1] + [x + 8e-9 for x in lol_up[:-1]] if lol_up else lock_up[:1], start_high=True)
+    return t, lock, lol
+
+
+def test_flags_known_answer():
+    t, lock, lol = flags_run([REL + 256e-9], [])
+    t_lock, n = loop_post.flag_figures(t, lock, lol, 0.35, REL)
+    assert t_lock == pytest.approx(256e-9, abs=1e-12) and n == 0
+
+
+@pytest.mark.parametrize('lol_up', [[REL + 300e-9], [REL + 300e-9, REL + 400e-9]])
+def test_flags_count_lol_rises_after_lock(lol_up):
+    t, lock, lol = flags_run([REL + 128e-9], lol_up)
+    t_lock, n = loop_post.flag_figures(t, lock, lol, 0.35, REL)
+    assert t_lock == pytest.approx(128e-9, abs=1e-12) and n == len(lol_up)
+
+
+def test_flags_lock_before_release_is_not_lock():
+    t = np.arange(0, STOP, 5e-12)
+    lock = flag(t, [20e-9, REL + 200e-9], [40e-9])
+    lol = flag(t, [], [REL + 200e-9], start_high=True)
+    t_lock, n = loop_post.flag_figures(t, lock, lol, 0.35, REL)
+    assert t_lock == pytest.approx(200e-9, abs=1e-12) and n == 0
+
+
+def test_flags_no_lock_gives_no_figure():
+    t = np.arange(0, STOP, 5e-12)
+    assert loop_post.flag_figures(t, np.zeros_like(t), np.full_like(t, 0.7), 0.35, REL) == (None, None)
+
+
+def test_flags_millivolts_fail():
+    t, lock, lol = flags_run([REL + 256e-9], [])
+    with pytest.raises(loop_post.measure.MeasureError):
+        loop_post.flag_figures(t, lock * 1e3, lol * 1e3, 0.35, REL)
+    with pytest.raises(loop_post.measure.MeasureError):
+        loop_post.flag_figures(t, lock, lol, 0.35, STOP + 1e-9)
+
+
+def test_flags_cli(tmp_path):
+    write_run(tmp_path / 'loop.dat', 30e-12)
+    rows = (tmp_path / 'loop.dat').read_text().splitlines()
+    t = np.array([float(r.split()[0]) for r in rows])
+    lock = flag(t, [REL + 256e-9], [])
+    lol = flag(t, [REL + 520e-9], [REL + 256e-9], start_high=True)
+    (tmp_path / 'loop.dat').write_text('\n'.join(f"{r} {t[i]:.15e} {lock[i]:.15e} {t[i]:.15e} {lol[i]:.15e}"
+                                                 for i, r in enumerate(rows)) + '\n')
+    r = subprocess.run([sys.executable, os.path.join(HERE, 'loop_post.py'), str(tmp_path / 'loop.dat'), '--vdd',
+                        '0.7', '--release', str(REL), '--stop', str(STOP), '--step-at', str(STEP), '--flags'],
+                       capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    v = values(r.stdout)
+    assert v['lock_flag_seen'] == 1 and v['lock_flag_ns'] == pytest.approx(256, abs=0.5) and v['lol_flags'] == 1

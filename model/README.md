@@ -17,8 +17,10 @@ NumPy and SciPy, one equation a function. Units are SI; phases are radians of th
         [--v-start V --v-lock V --offset0-ps PS --pre CYCLES]
 
 prints y_m(k) in ps, one a line, k = 0…99 (k = 0 is the first reference edge at or after the step). Kvco is
-the oscillator's local gain at the lock point in Hz/V, I_cp the pump current at the trim in A (mean of up and
-dn), both measured at the loop bench's corner; the filter is the netlist's `jarlo_lpf` (default: the
+the oscillator's local gain at the lock point in Hz/V, I_cp the pump's gain as the loop sees it in A (the
+loop bench fits the charge that the detector and pump deliver in a reference period against phase errors of
+±5, ±10 and ±20 ps at the trim, with vcp at the lock point; the slope is I_cp), both measured at the loop
+bench's corner; the filter is the netlist's `jarlo_lpf` (default: the
 schematic's values) at rscale and cscale. A value out of a plausible range (Kvco 1e7–1e11 Hz/V, I_cp
 0.1 µA–10 mA, control voltages 0–1 V: a unit slip), an unstable loop, or model edges that the measurement
 cannot pair (a cycle slip) exits 2 with a message.
@@ -28,7 +30,8 @@ it is the loop bench's comparison: the sampled loop run from the transistor run'
 bench measures y(k):
 
 - state about the lock point: at release the filter's three capacitors all hold V_start − V_lock (V_start the
-  control voltage the tap precharged, V_lock the loop's mean control voltage at the end of its run); the
+  control voltage at release, where the loop bench presets the filter, V_lock the loop's mean control voltage
+at the end of its run); the
   ring's frequency offset is then Kvco·(V_start − V_lock) through the filter state, with no term of its own;
 - edge 0 is the first reference edge after release, with the divider's edge offset0 from it (the divider's
   first edge after its reset); the pump acts from that edge on;
@@ -37,10 +40,9 @@ bench measures y(k):
   (`bench/measure.py`: the nominal grid and the mean offset of the 20 cycles before the step), so y_m(k)
   includes whatever settling from the start is left in the window, as y(k) does.
 
-What this assumes: the ring's gain is linear about the lock point (the local Kvco over the whole travel from
-V_start, about 40–50 mV at N = 16); the pump current is constant over the window and the same up and down
-(their mean; a static phase offset of the transistor loop is a constant that the measurement's d0 takes
-out); each pump pulse is an impulse of charge into C1 (pulses of tens of ps against 4 ns, phase errors up to
+What this assumes: the ring's gain is linear about the lock point (the local Kvco over the travel from
+V_start, a few mV with the preset); the pump's gain is constant over the window and the same up and down (a
+static phase offset of the transistor loop is a constant that the measurement's d0 takes out); each pump pulse is an impulse of charge into C1 (pulses of tens of ps against 4 ns, phase errors up to
 about 150 ps at the start); no pump leakage; the release's charge kick on vctrl (about 10 mV on C1 and C3 at
 tt, redistributed into C2 within a few ns: under 0.2 mV there) is left out. With V_start = V_lock and
 offset0 = 0 the two responses agree (a test).

@@ -179,6 +179,23 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
 - **A check that took every "Error" in the ngspice log as a failure also caught a real abort hidden behind
   exit code 0.** Kept as it is: ngspice 45 exits 0 after "Timestep too small" and after a failed operating
   point, so the log is the only witness.
+- **The whole loop started with `uic` from the ring's own state ran its ring 15 % fast** (first trial of the
+  start from a preset state, tt, band 21, filter at the interpolated lock point 0.30514 V: divider periods of
+  3.46 ns after release, and the same ring alone started so ran at 216 ps periods against 250 ps from its
+  operating point; one-off runs of 2026-12-22 on decks cut from the loop bench's). Cause: the `.ic` list held
+  every ring node but not the supplies, so `uic` started vdd and vddl at 0 V and their first step (about 18 A
+  from the ideal source) coupled into the PTAT's filtered gate `xptat.pg`, which then sat at 0.72 V instead of
+  0.369 V and switched the PTAT term off; with its filter it stays there for microseconds. Fix: vdd and vddl
+  are in the `.ic` list at VDD, and the ring alone started so runs at 250.0 ps again.
+- **The whole loop's operating point failed at a temperature end** (design review RV-11, at the bench's own
+  ratio and at an end ratio; gmin and source stepping and the transient operating point failed). Likely
+  cause, from the review: the ring's half-kicked nodes held about mid-supply put the tap buffers and the TSPC
+  prescaler near mid-level, where their dynamic nodes have nothing holding them. Fix: the whole-loop deck
+  needs no operating point. The ring alone at the band and the lock point's control voltage, kicked as every
+  ring run is (its operating point solves at all twelve corner, temperature and R points of the osc bench),
+  gives every ring, bias and load node; the loop starts from them with `uic`, the filter preset at the lock
+  point and the detector, pump, divider and tap from 0 V. The temperature ends are not rerun yet
+  (`signoff/pending`).
 
 ## Behavioural loop (bench/behavioural)
 - **The generator refused its own deck** (a template comment named the placeholder syntax). Comment reworded.

@@ -12,8 +12,9 @@ modes"), with two differences, both in the module's header:
 The trim is TRIM_BITS = 7 bits wide (`trim[6:0]`), as the pump's trim0…trim6.
 
 Its window lengths and constants are in `rtl/jarlo_pkg.sv`, the one place the benches and the model read
-them. The whole-loop bench (`bench/loop/loop.tcl`) still does the same band search and trim on short ring
-runs and drives the codes as fixed sources. Bench `cal` (`bench/cal/`) runs this logic through d_cosim with
+them. The whole-loop bench (`bench/loop/loop.tcl`) does the same band search and trim on short ring runs
+and writes the codes into this logic in manual mode; the logic then drives the core's band, trim, ratio,
+pump enable and resets, and judges lock, through d_cosim. Bench `cal` (`bench/cal/`) runs this logic through d_cosim with
 the transistor ring, counter, tap and filter at tt, N = 16, from reset to the loop's release; in its run
 before the 7-bit trim was merged (TRIM_K_X16 = 913, 6-bit trim) it picked band 42 and trim 58, as the
 whole-loop bench's Tcl calibration did (row `cal_codes`; `bench/cal/README.md`). Not rerun since.
@@ -23,7 +24,7 @@ whole-loop bench's Tcl calibration did (row `cal_codes`; `bench/cal/README.md`).
 | state | cycles | what |
 |---|---|---|
 | reset | — | band 32, trim 40, `cp_en` low, detector and divider held, tap at V_M, lock 0, lol 1; reset is released through two flops |
-| `S_BIAS` | M_BIAS = 25 | bias wait (tap at V_M precharging the filter) |
+| `S_BIAS` | M_BIAS = 25 | bias wait (tap at V_M precharging the filter); ended by a recalibrate write that sets override |
 | `S_PRE` | M_PRE = 8 | tap at V_M; skipped into `S_VM` under override |
 | band trial × 6 (7) | M_SET + M_B + 1 = 13 each | code applied and counter cleared, 4 cycles; count 8; read one edge after `cnt_en` falls |
 | gain at V_A, V_B | M_PRE + M_G + 1 = 57 each | tap precharges to V_A (V_B) and the counter clears, 8; count 48; read |
@@ -67,6 +68,14 @@ ratio and gain of the `sweep_*` runs (`cal_us_*`, `lock_us_*`).
   until the reference domain has seen it (a handshake), so lock cannot glitch high when the reference
   returns; the reference domain takes it as a loss of lock.
 - Auto-recalibration (control bit 2) fires only when lol rises from lock, never on lol's level.
+- Manual mode: with override set, a calibration takes its band and trim from registers 1 and 2 and counts
+  nothing. A recalibrate write that sets override (control 0x0B: enable, recalibrate, override) starts it
+  from any state, the bias wait included, which it ends at once, because no count depends on the band bias
+  there. The loop is then released 2·M_PRE = 16 cycles after that write (precharge, then V_M). You must let
+  the band bias settle before that write yourself (after VDD rises, the bias's own power-on timer), or
+  start the loop from a state where it has. A recalibrate write without override in the bias wait is ignored,
+  as is a new ratio. The whole-loop bench starts so: band, trim and 0x0B written on the three reference
+  edges after reset is taken, release on the 16th edge after the last write (`bench/loop/loop.tcl`).
 - Registers (write only; other addresses ignored): 0 control (bit 0 enable, reset 1; bit 1 recalibrate, a
   strobe; bit 2 auto-recalibrate, reset 0; bit 3 override, reset 0), 1 band override, 2 trim override
   (below TRIM_MIN clamped and flagged), 3 lock window (reset 32; below 8 taken as 8). Override codes are applied by the

@@ -50,7 +50,9 @@ to 112 (slow, N = 18); the trim range itself is the review's WL-10.
 - DR-8 `dr8_edge_*`: a ring at whole multiples of fref, so that every window opens and closes exactly on a p0
   (or p90) edge, with the start and end latches resolving before or after the edge in all four
   combinations: every count within ±1 quarter.
-- Registers: `reg_override` (band and trim override, a trim below 16 clamped and flagged), `reg_lock_window`
+- Registers: `reg_override` (band and trim override, a trim below 16 clamped and flagged), `reg_manual`
+  (codes and override written in the bias wait: released 16 cycles after the write with those codes, no count
+  window), `reg_recal_in_bias` (a recalibrate write without override keeps the bias wait), `reg_lock_window`
   (16, and 2 taken as 8), `reg_enable` (enable low holds the core as at reset; addresses 5 and 7 ignored).
 - Every run: every count window the logic read is within ±1 quarter of the model's elapsed ring phase.
 
