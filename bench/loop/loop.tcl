@@ -397,7 +397,9 @@ set t_rel [jarlo::log_value $log t_release]
 # ---- figures ------------------------------------------------------------------------------------------------
 set names ref,fdiv,vctrl,ivdd,lock,lol
 set lp [jarlo::measure $python lockphase $wr --ref ref --div fdiv --level $vh --last 50 --names $names]
-set pw_core [jarlo::measure $python power $wr --col ivdd --vdd $vdd --from [expr {$t_stop - 200e-9}] --to $t_stop --names $names]
+# the window ends 1 ps before the run's end: t_stop as computed may lie a rounding error past the last point
+set t_end [expr {$t_stop - 1e-12}]
+set pw_core [jarlo::measure $python power $wr --col ivdd --vdd $vdd --from [expr {$t_end - 200e-9}] --to $t_end --names $names]
 set pw [expr {$pw_core + $p_cnt*1e3}]
 if {[catch {exec $python [file join $root bench loop loop_post.py] $wr --vdd $vdd --release $t_rel --stop $t_stop \
         --step-at $t_step --flags --png [file join $dir lock.png] \
