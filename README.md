@@ -31,10 +31,11 @@ after the run (band 0 stopped at ff 125 °C rscale 1.2); main has 43 units again
 
 | row (specification) | limit | result | run |
 |---|---|---|---|
-| lock_tt: whole transistor loop at tt | ≤ 20 ps | **met: 1.90 ps** (N = 16, band 22, trim 55 of 8–127; control voltage 44.1 mV below V_M in lock) | sign-off run, loop bench at tt |
-| lock: every corner | ≤ 20 ps | **met: 1.90 / 0.85 / 4.88 ps** at tt / ss / ff (ss: band 35, trim 76; ff: band 11, trim 42; within 20 ps for good 308 / 308 / 212 ns after release) | sign-off run, loop bench |
-| model_match | ≤ 20 % | **met: 14.64 / 3.30 / 19.53 %** at tt / ss / ff: the model's y_m(k) runs from the transistor run's start (filter at the control voltage of release, about the lock point; the divider's first edge; the step at the same edge) and is measured as y(k) is (`model/README.md`); ff is 0.5 points inside. Against the model's response from rest, as before: 50.0 / 63.9 / 30.7 % (the loop is still settling from V_M towards its lock point through the step window) | sign-off run, loop bench |
-| power at tt | ≤ 12 mW | **met: 0.627 mW** (lock part of the core over the last 200 ns, plus the idle calibration counter's 1.8 µW from its own run in the same bench) | sign-off run, loop bench at tt |
+| lock_tt: whole transistor loop at tt | ≤ 20 ps | **not met with the loop bench of this commit: 662.7 ps** (the logic acting through d_cosim, the run started with `uic` from the ring's state at the lock point; band 21, trim 55: the loop runs away after release and slips cycles to the end, `notes/failures.md`). The previous bench (tap precharge to V_M, codes as fixed sources) met it: 1.90 ps (band 22, trim 55) | `signoff sim signoff/jarlo.toml loop --corner tt` on 673a459 (2026-12-22), figures read from its run by the bench's own commands; previous: sign-off run |
+| lock: every corner | ≤ 20 ps | **not met with the loop bench of this commit:** tt 662.7 ps, ss no figure (a divider edge missing at 669 ns: not locked), ff 19.90 ps (band 10, trim 42: locked at the end after slipping cycles from release). The previous bench met it: 1.90 / 0.85 / 4.88 ps | `signoff sim ... loop` at tt, ss and ff on 673a459; previous: sign-off run |
+| model_match | ≤ 20 % | **no figure with the loop bench of this commit** (no corner was settled before the step). The previous bench met it: 14.64 / 3.30 / 19.53 % at tt / ss / ff: the model's y_m(k) runs from the transistor run's start (filter at the control voltage of release, about the lock point; the divider's first edge; the step at the same edge) and is measured as y(k) is (`model/README.md`); ff is 0.5 points inside. Against the model's response from rest, as before: 50.0 / 63.9 / 30.7 % (the loop is still settling from V_M towards its lock point through the step window) | sign-off run, loop bench |
+| power at tt | ≤ 12 mW | **met: 0.627 mW** (lock part of the core over the last 200 ns, plus the idle calibration counter's 1.8 µW from its own run in the same bench); the bench of this commit read 0.580 mW of core power at tt from a run that was not locked, and 0.757 mW at ff | sign-off run, loop bench at tt; 673a459 as above |
+| lock_flag, lol_flags (project) | ≤ 384 ns, 0 | **not met:** the logic's lock flag rose 512.0 ns after release at ff (four lock windows), with no lol rise after it; it never rose at tt and ss | `signoff sim ... loop` on 673a459 |
 | quadrature at ss | ≤ 4° | **met: 2.52°** (seed jarlo-quad-18 in the expanded form, every finger its own 15 mV draw; 32 seeds, 8 of them expanded to settle the ranking, largest difference between the two forms 0.190°); systematic error with no mismatch 0.005°. 0eaab56 (base 43): 2.51° | sign-off run, quad bench |
 | range_low, range_high, band_overlap, cal_range_high | ≤ 3.5 GHz, ≥ 4.5 GHz, ≥ 20 %, ≥ 4.57 GHz | **met at every corner, temperature and R end with the band DAC's base of 43 units** (the design of main; run of 0eaab56): band 0 at VC_LO 2.10–3.34 GHz, band 63 at VC_HI 4.98–7.23 GHz, band 63 at V_M ≥ 4.94 GHz, overlap ≥ 57.2 %. With the base of 42 units tried in the sign-off run, band 0 at VC_LO did not oscillate at ff 125 °C rscale 1.2 (band_overlap −100 %, osc_nonstart 1 there; withdrawn, `notes/failures.md`); elsewhere overlap ≥ 58.8 %, band 63 at V_M ≥ 4.91 GHz | runs of 0eaab56 and the sign-off run, osc bench (12 combinations) |
 | cal_range_low | ≤ 3.45 GHz | **not met with the base of 43 units: 3.4512 GHz** at tt −40 °C rscale 0.8 (band 0 at V_M; run of 0eaab56); 42 units met it (3.3754 GHz, sign-off run) but stopped band 0 at ff 125 °C rscale 1.2, so 43 stays (`signoff/pending`) | run of 0eaab56 and the sign-off run, osc bench |
@@ -67,8 +68,8 @@ Block figures (first cuts; more per corner in `notes/failures.md` and the benche
 The behavioural loop (`bench/behavioural/behav.tcl`, record in `notes/behavioural_loop.md`) locks at N = 14–18
 with 0.25–0.51 ps of edge offset, and sized the loop from the 2π-correct equation (I_cp·R2 = 2π·N·f_c/Kvco).
 The block-by-block swap to transistors, ending in the whole loop, is recorded in `notes/swap.md`. The lock
-transient at tt (control voltage and divider edge offset, with the 20 ps reference step at 500 ns) is
-`doc/lock_tt.png`, from the loop bench at tt in the sign-off run of 0eaab56 (drawn by `bench/loop/loop_post.py`): the
+transient at tt of the previous loop bench (control voltage and divider edge offset, with the 20 ps reference
+step at 500 ns) is `doc/lock_tt.png`, from the loop bench at tt in the sign-off run of 0eaab56 (drawn by `bench/loop/loop_post.py`): the
 divider's offset falls to −110 ps after release, as the control voltage leaves V_M for its lock point 45 mV
 below, and is still rising by a few ps when the step comes at 500 ns (row model_match).
 
@@ -133,7 +134,15 @@ transistor instances) and the four INVx4_ASAP7_75t_R loads, trap at a 2.9 ps cap
 counter stays out of it: its clock pins are a measured load and its idle power is measured in the same bench.
 
 In the sign-off run of 59e1379 the loop bench took 2,206 / 2,082 / 2,304 CPU seconds of whole-loop transient at
-tt / ss / ff (1.95–2.16 CPU s a simulated ns, 1.065 µs each), at nice 0 from the start. Every ring run of the
+tt / ss / ff (1.95–2.16 CPU s a simulated ns, 1.065 µs each), at nice 0 from the start. The bench of this
+commit runs 749.5 ns (release on the 21st reference edge, the step 66 cycles later, 100 cycles after it): it
+took 2,772 / 2,624 / 2,849 CPU s at tt / ss / ff (about 3.7 CPU s a simulated ns, 261,000 time points and
+1.07–1.17 million Newton iterations each; `signoff sim` on 673a459, 2026-12-22, three runs at once beside
+other work on the 8 cores, load 8–14). That is over the 30 CPU minutes a corner. The same deck cut to 20 ns
+took 88 CPU s with the logic and 92 s with the codes as fixed sources, so d_cosim costs nothing measurable.
+A simulated ns cost 1.8 times the sign-off run's on a deck of the same 403 transistor instances at the same
+step cap (2.5 ms a Newton iteration, 4.3 iterations a time point); the cause of that difference was not
+measured, and the run time of the new bench on a quiet machine is not known. Every ring run of the
 osc, drift, model, quad and calibration benches ends 1.5 periods after the last edge its figure needs
 (`jarlo::ring_tran`): the osc bench at tt −40 °C rscale 0.8 took 3.31 million Newton iterations (1,554 CPU s)
 against 3.71 million before (12 % of them lay beyond edge 41), the model bench at tt 125 °C rscale 0.8 354 CPU s

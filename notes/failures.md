@@ -187,6 +187,17 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   from the ideal source) coupled into the PTAT's filtered gate `xptat.pg`, which then sat at 0.72 V instead of
   0.369 V and switched the PTAT term off; with its filter it stays there for microseconds. Fix: vdd and vddl
   are in the `.ic` list at VDD, and the ring alone started so runs at 250.0 ps again.
+- **The first full runs of the uic start did not lock at tt and ss, and at ff locked only after slipping
+  cycles** (`signoff sim signoff/jarlo.toml loop` at tt, ss and ff on 673a459, 2026-12-22: lock_phase 662.7 ps
+  at tt, no divider edge near the reference at 669 ns at ss, 19.90 ps at ff with the logic's lock flag 512 ns
+  after release). Right after release the control voltage rose by 40–80 mV within two reference cycles
+  while the divider led, and the loop ran away. A 95 ns cut of the tt deck (one-off run) shows why: at every
+  detector event vcp jumped by about 160 mV on C1 (some 40 fC) whether the event was up or dn, against the
+  6.5 fC that 130 µA gives in a 50 ps pulse. Cause: the detector and pump started from 0 V under uic, and the
+  pump's inner nodes, parked with en low through the 85 ns before release, were still far from their
+  operating point when it first switched. Fix (in the bench, not yet run at full length): the detector in
+  reset and the pump parked, with vcp held at the lock point, are solved on their own, and their nodes join
+  the start's `.ic` list beside the ring's.
 - **The whole loop's operating point failed at a temperature end** (design review RV-11, at the bench's own
   ratio and at an end ratio; gmin and source stepping and the transient operating point failed). Likely
   cause, from the review: the ring's half-kicked nodes held about mid-supply put the tap buffers and the TSPC
