@@ -195,9 +195,14 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   detector event vcp jumped by about 160 mV on C1 (some 40 fC) whether the event was up or dn, against the
   6.5 fC that 130 µA gives in a 50 ps pulse. Cause: the detector and pump started from 0 V under uic, and the
   pump's inner nodes, parked with en low through the 85 ns before release, were still far from their
-  operating point when it first switched. Fix (in the bench, not yet run at full length): the detector in
-  reset and the pump parked, with vcp held at the lock point, are solved on their own, and their nodes join
-  the start's `.ic` list beside the ring's.
+  operating point when it first switched. Fix: the detector in reset and the pump parked, with vcp held at
+  the lock point, are solved on their own, and their nodes join the start's `.ic` list beside the ring's. A
+  125 ns run at tt with it (`JARLO_SETTLE_CYCLES=8 JARLO_AFTER_CYCLES=2 signoff sim signoff/jarlo.toml loop
+  --corner tt` on ec1b118, which stops at its measurement, too short for the figures) converges: the divider's
+  offset at the reference edges after release is −70.9, −52.1, −34.8, −20.3, −8.7, +0.8 and +7.7 ps. The
+  control voltage still falls by 30 mV at release (0.3053 to 0.2749 V within 0.5 ns, 0.2836 V four cycles on):
+  the pump's kick as cp_en rises, larger than the 10 mV the previous bench saw, not yet looked into. The
+  full-length runs with the fix are not made.
 - **The whole loop's operating point failed at a temperature end** (design review RV-11, at the bench's own
   ratio and at an end ratio; gmin and source stepping and the transient operating point failed). Likely
   cause, from the review: the ring's half-kicked nodes held about mid-supply put the tap buffers and the TSPC
