@@ -31,7 +31,7 @@ after the run (band 0 stopped at ff 125 °C rscale 1.2); main has 43 units again
 
 | row (specification) | limit | result | run |
 |---|---|---|---|
-| lock_tt: whole transistor loop at tt | ≤ 20 ps | **not met with the loop bench of this commit: 662.7 ps** (the logic acting through d_cosim, the run started with `uic` from the ring's state at the lock point; band 21, trim 55: the loop runs away after release and slips cycles to the end, `notes/failures.md`). The previous bench (tap precharge to V_M, codes as fixed sources) met it: 1.90 ps (band 22, trim 55) | `signoff sim signoff/jarlo.toml loop --corner tt` on 673a459 (2026-12-22), figures read from its run by the bench's own commands; previous: sign-off run |
+| lock_tt: whole transistor loop at tt | ≤ 20 ps | **not met with the loop bench of this commit: 662.7 ps** (the logic acting through d_cosim, the run started with `uic` from the ring's state at the lock point; band 21, trim 55: the loop runs away after release and slips cycles to the end, because the detector and pump started from 0 V; their state is part of the start since ec1b118, where a 125 ns run at tt converges after release, and the full-length runs with it are not made; `notes/failures.md`). The previous bench (tap precharge to V_M, codes as fixed sources) met it: 1.90 ps (band 22, trim 55) | `signoff sim signoff/jarlo.toml loop --corner tt` on 673a459 (2026-12-22), figures read from its run by the bench's own commands; previous: sign-off run |
 | lock: every corner | ≤ 20 ps | **not met with the loop bench of this commit:** tt 662.7 ps, ss no figure (a divider edge missing at 669 ns: not locked), ff 19.90 ps (band 10, trim 42: locked at the end after slipping cycles from release). The previous bench met it: 1.90 / 0.85 / 4.88 ps | `signoff sim ... loop` at tt, ss and ff on 673a459; previous: sign-off run |
 | model_match | ≤ 20 % | **no figure with the loop bench of this commit** (no corner was settled before the step). The previous bench met it: 14.64 / 3.30 / 19.53 % at tt / ss / ff: the model's y_m(k) runs from the transistor run's start (filter at the control voltage of release, about the lock point; the divider's first edge; the step at the same edge) and is measured as y(k) is (`model/README.md`); ff is 0.5 points inside. Against the model's response from rest, as before: 50.0 / 63.9 / 30.7 % (the loop is still settling from V_M towards its lock point through the step window) | sign-off run, loop bench |
 | power at tt | ≤ 12 mW | **met: 0.627 mW** (lock part of the core over the last 200 ns, plus the idle calibration counter's 1.8 µW from its own run in the same bench); the bench of this commit read 0.580 mW of core power at tt from a run that was not locked, and 0.757 mW at ff | sign-off run, loop bench at tt; 673a459 as above |
