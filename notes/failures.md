@@ -355,6 +355,45 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   current to oscillate at ff 125 C rscale 1.2 that puts band 0 over 3.45 GHz at tt -40 C rscale 0.8. Open:
   a base that does not follow rscale (or a ring whose start does not rest on that least current).
 
+- **Supply pushing 2-3 times its row at ss (pushing_ratio 21.2-27.6; design review of the landed corners, RV-2)**. One set of ring
+  runs split it at ss -40 C rscale 0.8, N = 16's lock point (band 12, vc 0.3007 V, 3.9999 GHz): copies of
+  the cells with one part held at a time, each at vc -+25 mV and VDD -+10 mV, trap at the 2.9 ps cap, rshunt
+  10 Gohm, 20 periods after 20, ngspice `meas` (one-off runs of 2026-12-22, about 8-15 CPU s each).
+
+  | run | held | Kvco (GHz/V) | pushing (GHz/V) | ratio |
+  |---|---|---|---|---|
+  | a | nothing | 0.5650 | +10.99 | 19.45 |
+  | b | the DAC's mirror gate ng on a source at 0.4274 V | 0.5654 | +6.02 | 10.65 |
+  | c | the DAC replaced by a 263.6 uA sink | 0.8001 | -1.69 | -2.11 |
+  | d1 | the control devices' 40k from a fixed supply, DAC in place | 0.5650 | +11.48 | 20.31 |
+  | d2 | as c, and the PTAT cell on a fixed supply | 0.7996 | -0.71 | -0.89 |
+  | d | as d2, and the control devices' 40k from a fixed supply | 0.7997 | +0.11 | 0.13 |
+
+  So the band DAC's reference carries +4.97 GHz/V of the 10.99 (45 %), the DAC's output conductance
+  +7.71 (70 %), the PTAT term -0.98, the control device -0.82 and the ring core +0.11 (c runs 3.86 GHz: a
+  constant sink has no ripple). Causes, from the DAC alone at a fixed tail: NP3 of the threshold reference
+  had 0.095 V across it (d1 = Vgs(NR1) + Vgs(NR2) = 0.568 V), so it sat in triode and the core current rose
+  1.7 % for 10 mV of supply; and the tail sits at 0.13-0.15 V and rises 0.6-0.8 V for every volt of supply
+  (the ring's high level is VDD), where the 1-fin units, 40 mV below it in their 10k, are not saturated: the
+  DAC took 2.7 % more current for 10 mV more at the tail. Both also lower Kvco (0.57 against 0.80 GHz/V with
+  a stiff tail), since the DAC gives back part of every change of the control current.
+  Fix (xschem/jarlo_banddac): NR2 48 -> 192 fins and NP3, NP4 12 -> 48 fins, so NP3 keeps 0.15 V and
+  saturates; every unit and the diode ND 1 -> 16 fins (a small overdrive, saturated at the low tail); the
+  bit switches 2 -> 4 fins; the copy NP5a/b 96 -> 312 fins a half, which puts the band currents of tt back
+  (-2 % at a 0.17 V tail). The same split after it (band 7, vc 0.3413 V): ratio 4.91 (Kvco 0.6852, pushing
+  +3.37 GHz/V), reference +2.13, output conductance +2.65; the DAC's current moves 2.9 % over the 20 mV
+  against 7.0 %. Lock points of N = 18 (4.5 GHz): ratio 6.73 / 9.18 at ss -40 C rscale 0.8 / 1.2 and
+  7.40 / 8.89 at ss 125 C rscale 0.8 / 1.2 (8.41 / 9.75 / 8.89 / 10.38 with 8-fin units and 2-fin switches).
+  Range with the fix, same decks: band 0 at VC_LO 2.256 GHz at ff 125 C rscale 1.2 (2.104 before), band 0
+  at V_M 3.263 GHz at tt -40 C rscale 0.8 (3.467 before in these decks), band 63 at VC_HI and V_M 5.424 and
+  5.389 GHz at ss -40 C rscale 1.2, 5.430 and 5.385 GHz at ss 125 C rscale 1.2.
+  Tried and withdrawn: a regulated DAC, the diode ND behind a replica switch and held at the tail's voltage
+  by a five-transistor amplifier. It cut the DAC's output conductance from +275 to between -10 and -60 %/V
+  of its current (DC, fixed tail), but the ring decks' operating point with the kick held no longer solved
+  at -40 C (gmin and source stepping failed, and ngspice's transient operating point latched the ring), with
+  an ideal amplifier of gain 30 too; at gain 3 it settled with the DAC off and the tail near VDD, held there
+  by the PTAT and control currents. Kept out of this design.
+
 ## Detector (xschem/jarlo_pfd; bench/pfd)
 - **Pulse width spread 1.9× over corners** with an inverter delay chain. The reset edge drives through a
   pass transistor whose drive rises when hot: 45.5 / 52.5 / 57.6 ps (ff / tt / ss).
