@@ -355,10 +355,11 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   current to oscillate at ff 125 C rscale 1.2 that puts band 0 over 3.45 GHz at tt -40 C rscale 0.8. Open:
   a base that does not follow rscale (or a ring whose start does not rest on that least current).
 
-- **Supply pushing 2-3 times its row at ss (pushing_ratio 21.2-27.6; design review of the landed corners, RV-2)**. One set of ring
-  runs split it at ss -40 C rscale 0.8, N = 16's lock point (band 12, vc 0.3007 V, 3.9999 GHz): copies of
-  the cells with one part held at a time, each at vc -+25 mV and VDD -+10 mV, trap at the 2.9 ps cap, rshunt
-  10 Gohm, 20 periods after 20, ngspice `meas` (one-off runs of 2026-12-22, about 8-15 CPU s each).
+- **Supply pushing 2-3 times its row at ss** (pushing_ratio 21.2-27.6; design review of the landed corners,
+  RV-2). One set of ring runs split it at ss -40 C rscale 0.8, N = 16's lock point (band 12, vc 0.3007 V,
+  3.9999 GHz): copies of the cells with one part held at a time, each at vc -+25 mV and VDD -+10 mV, trap at
+  the 2.9 ps cap, rshunt 10 Gohm, 20 periods after 20, ngspice `meas` (one-off runs of 2026-12-22, about 8-15
+  CPU s each).
 
   | run | held | Kvco (GHz/V) | pushing (GHz/V) | ratio |
   |---|---|---|---|---|
@@ -374,16 +375,30 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   constant sink has no ripple). Causes, from the DAC alone at a fixed tail: NP3 of the threshold reference
   had 0.095 V across it (d1 = Vgs(NR1) + Vgs(NR2) = 0.568 V), so it sat in triode and the core current rose
   1.7 % for 10 mV of supply; and the tail sits at 0.13-0.15 V and rises 0.6-0.8 V for every volt of supply
-  (the ring's high level is VDD), where the 1-fin units, 40 mV below it in their 10k, are not saturated: the
-  DAC took 2.7 % more current for 10 mV more at the tail. Both also lower Kvco (0.57 against 0.80 GHz/V with
-  a stiff tail), since the DAC gives back part of every change of the control current.
+  (the ring's high level is VDD), where the 1-fin units, with 40 mV in their 10k degeneration, are not
+  saturated. The DAC took 2.7 % more current for 10 mV more at the tail. That output conductance also lowers
+  Kvco (0.57 against 0.80 GHz/V with a stiff tail), because the DAC gives back part of every change of the
+  control current.
   Fix (xschem/jarlo_banddac): NR2 48 -> 192 fins and NP3, NP4 12 -> 48 fins, so NP3 keeps 0.15 V and
   saturates; every unit and the diode ND 1 -> 16 fins (a small overdrive, saturated at the low tail); the
   bit switches 2 -> 4 fins; the copy NP5a/b 96 -> 312 fins a half, which puts the band currents of tt back
   (-2 % at a 0.17 V tail). The same split after it (band 7, vc 0.3413 V): ratio 4.91 (Kvco 0.6852, pushing
   +3.37 GHz/V), reference +2.13, output conductance +2.65; the DAC's current moves 2.9 % over the 20 mV
   against 7.0 %. Lock points of N = 18 (4.5 GHz): ratio 6.73 / 9.18 at ss -40 C rscale 0.8 / 1.2 and
-  7.40 / 8.89 at ss 125 C rscale 0.8 / 1.2 (8.41 / 9.75 / 8.89 / 10.38 with 8-fin units and 2-fin switches).
+  7.40 / 8.89 at ss 125 C rscale 0.8 / 1.2 (8.41 / 9.75 / 8.89 / 10.38 with the reference fixed, 8-fin units and 2-fin switches);
+  N = 14: 2.70-3.86 at the same four; N = 18 at tt and ff: 4.09 (tt 25 C), 2.71 (tt -40 C rscale 0.8), 4.21
+  (tt 125 C rscale 1.2), 2.58 (ff -40 C rscale 0.8), 4.03 (ff 125 C rscale 1.2). The osc bench at ss -40 C
+  rscale 0.8 (`signoff sim signoff/jarlo.toml osc --corner ss --at temp=-40 --at rscale=0.8`, commit 7d8192a)
+  gives 8.391 (N = 18; 2.873-6.081 at N = 14-17, 4.919 at N = 16): it takes its lock point from the window's
+  linear slope (vc 0.3794 V for N = 18, where the ring runs at 4.5 GHz at 0.3439 V), and Kvco is lower
+  there (0.610 against 0.712 GHz/V). The same run gives osc_step_check 0.1295 % (band 7; 0.053 % on band 12
+  before), overlap 57.51 %, cal_range_low 3.4302 GHz and no ring that fails to start.
+  The point runs read about 0.5 % higher in frequency than the osc bench's step control (trap, trtol 0.1, a
+  cap of the period / 90), which moves their bands and lock points. With that step control in the same decks,
+  N = 18 gives 7.85 at ss -40 C rscale 0.8 (band 15, vc 0.279 V), 9.44 at ss -40 C rscale 1.2 (band 41) and
+  8.96 at ss 125 C rscale 1.2 (band 40). Kvco falls toward VC_HI, so the ratio rests on where the lock point
+  falls in its band. At ss rscale 1.2 the margin is small, and the osc bench has not run there. Open: the
+  rest of the DAC's output conductance (+2.65 GHz/V at N = 16) and of the reference (+2.13 GHz/V).
   Range with the fix, same decks: band 0 at VC_LO 2.256 GHz at ff 125 C rscale 1.2 (2.104 before), band 0
   at V_M 3.263 GHz at tt -40 C rscale 0.8 (3.467 before in these decks), band 63 at VC_HI and V_M 5.424 and
   5.389 GHz at ss -40 C rscale 1.2, 5.430 and 5.385 GHz at ss 125 C rscale 1.2.
