@@ -399,6 +399,10 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   8.96 at ss 125 C rscale 1.2 (band 40). Kvco falls toward VC_HI, so the ratio rests on where the lock point
   falls in its band. At ss rscale 1.2 the margin is small, and the osc bench has not run there. Open: the
   rest of the DAC's output conductance (+2.65 GHz/V at N = 16) and of the reference (+2.13 GHz/V).
+  On the ring scaled by three (commit b4de1f1: NR1 48, NR2 144, NP3 and NP4 36, NP5a/b 288, 3 units a code
+  step, base 113) the same change as multiples (NR2 576 = 12 NR1, NP3 and NP4 144 = 3 NR1, NP5a/b 936 = 6.5
+  NP4, every unit and ND 16 fins, switches 4 fins) takes N = 18 at ss -40 C rscale 1.2 from 24.33 to 9.32
+  (point runs at the bench's step control, one-off).
   Range with the fix, same decks: band 0 at VC_LO 2.256 GHz at ff 125 C rscale 1.2 (2.104 before), band 0
   at V_M 3.263 GHz at tt -40 C rscale 0.8 (3.467 before in these decks), band 63 at VC_HI and V_M 5.424 and
   5.389 GHz at ss -40 C rscale 1.2, 5.430 and 5.385 GHz at ss 125 C rscale 1.2.
