@@ -213,7 +213,7 @@ column names a row of ``signoff/pending``, where you will find the reason and th
    * - RV-2
      - Supply pushing at ss two to three times its row
      - blocks a row
-     - cause split (the band DAC's output conductance and its reference), a mended band DAC on branch push,
+     - cause split (the band DAC's output conductance and its reference), a mended band DAC (commit 12875dd, not taken),
        not in main because it moves every band current and needs the ring benches rerun
      - row pushing_ratio (osc bench)
      - not met at ss: 21.2–27.6 (sign-off run, pending jarlo:spec:pushing_ratio)

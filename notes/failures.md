@@ -437,7 +437,7 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   units not saturated at 0.13-0.15 V, 2.7 % more current a 10 mV of tail) gave +7.71 of +10.99 GHz/V, its
   threshold reference +4.97 (NP3 in triode with 0.095 V across it), the PTAT term -0.98, the control device
   -0.82, the ring core +0.11. A band DAC with 16-fin units and diode, 4-fin switches and a larger reference
-  and copy (branch push) brought it to 8.391 in the osc bench at that combination; a regulated DAC flattened
+  and copy (commit 12875dd, recorded in main's history but not taken) brought it to 8.391 in the osc bench at that combination; a regulated DAC flattened
   the output conductance but lost the ring decks' operating point at -40 C. Not in main yet: it moves every
   band current and needs the ring benches rerun at every combination.
 
