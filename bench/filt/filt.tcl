@@ -147,19 +147,8 @@ set trim_raw [expr {int(round([dict get $pkg TRIM_K_X16]*$N/(16.0*$dC)))}]
 set trim [expr {max([dict get $pkg TRIM_MIN], min([dict get $pkg TRIM_MAX], $trim_raw))}]
 
 # Solve the quadratic through V_A, V_M and V_B for N x f_ref
-set h [expr {$vm - $va}]
-set c2 [expr {($fa - 2*$fm + $fb)/(2*$h*$h)}]
-set c1 [expr {($fb - $fa)/(2*$h)}]
-set c0 [expr {$fm - $N*$fref}]
-if {abs($c2) < 1e-3*abs($c1)/$h} {
-    set x [expr {-$c0/$c1}]
-} else {
-    set disc [expr {$c1*$c1 - 4*$c2*$c0}]
-    if {$disc < 0} { fail "band $band: the ring's curve never reaches [expr {$N*$fref}] Hz" }
-    set x1 [expr {(-$c1 + sqrt($disc))/(2*$c2)}]; set x2 [expr {(-$c1 - sqrt($disc))/(2*$c2)}]
-    set x [expr {abs($x1) < abs($x2) ? $x1 : $x2}]
-}
-set vlock [format %.4f [expr {$vm + $x}]]
+if {[catch {jarlo::lock_point $va $vm $vb $fa $fm $fb [expr {$N*$fref}]} x]} { fail "band $band: $x" }
+set vlock [format %.4f $x]
 if {$vlock < $vc_lo || $vlock > $vc_hi} { fail "band $band: lock point $vlock V is outside the control window $vc_lo-$vc_hi V" }
 set vlo [format %.4f [expr {$vlock - 0.02}]]
 set vhi [format %.4f [expr {$vlock + 0.02}]]

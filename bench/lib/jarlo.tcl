@@ -147,6 +147,20 @@ proc jarlo::ring_kick {inst vdd} {
     return "v($inst.n0)=$lo v($inst.n180)=$hi v($inst.n90)=$hi v($inst.n270)=$lo"
 }
 
+# Lock point: the control voltage where the quadratic through (va, fa), (vm, fm), (vb, fb) meets target (Hz),
+# the root nearer vm; va, vm, vb evenly spaced. Fails (error) when the curve never reaches the target.
+proc jarlo::lock_point {va vm vb fa fm fb target} {
+    set h [expr {$vm - $va}]
+    set c2 [expr {($fa - 2*$fm + $fb)/(2*$h*$h)}]
+    set c1 [expr {($fb - $fa)/(2*$h)}]
+    set c0 [expr {$fm - $target}]
+    if {abs($c2) < 1e-3*abs($c1)/$h} { return [expr {$vm - $c0/$c1}] }
+    set disc [expr {$c1*$c1 - 4*$c2*$c0}]
+    if {$disc < 0} { error "the ring's curve never reaches $target Hz" }
+    set x1 [expr {(-$c1 + sqrt($disc))/(2*$c2)}]; set x2 [expr {(-$c1 - sqrt($disc))/(2*$c2)}]
+    return [expr {$vm + (abs($x1) < abs($x2) ? $x1 : $x2)}]
+}
+
 # Run a deck in its folder; return the log text; fail on any ngspice error (it can exit 0 on an abort).
 # The run's CPU seconds (user + system, from bash's `time`) are left in jarlo::last_cpu_s.
 set jarlo::last_cpu_s 0

@@ -325,20 +325,9 @@ foreach p $points {
     set trim [expr {int(round([dict get $pkg TRIM_K_X16]*$n/(16.0*$dC)))}]
     set trim_raw $trim
     set trim [expr {max([dict get $pkg TRIM_MIN], min([dict get $pkg TRIM_MAX], $trim))}]
-    # quadratic through (V_A, f_A), (V_M, f_M), (V_B, f_B); lock point where it meets N*f_ref
-    set h [expr {$vm - $va}]
-    set c2 [expr {($fa - 2*$fm + $fb)/(2*$h*$h)}]
-    set c1 [expr {($fb - $fa)/(2*$h)}]
-    set c0 [expr {$fm - $n*$fref}]
-    if {abs($c2) < 1e-3*abs($c1)/$h} {
-        set x [expr {-$c0/$c1}]
-    } else {
-        set disc [expr {$c1*$c1 - 4*$c2*$c0}]
-        if {$disc < 0} { fail "N = $n band $band: the ring's curve never reaches [expr {$n*$fref}] Hz" }
-        set x1 [expr {(-$c1 + sqrt($disc))/(2*$c2)}]; set x2 [expr {(-$c1 - sqrt($disc))/(2*$c2)}]
-        set x [expr {abs($x1) < abs($x2) ? $x1 : $x2}]
-    }
-    set vlock [format %.4f [expr {$vm + $x}]]
+    # lock point where the quadratic through V_A, V_M, V_B meets N*f_ref
+    if {[catch {jarlo::lock_point $va $vm $vb $fa $fm $fb [expr {$n*$fref}]} x]} { fail "N = $n band $band: $x" }
+    set vlock [format %.4f $x]
     if {$vlock < $vc_lo || $vlock > $vc_hi} {
         lappend problems "N = $n band $band ($pick): lock point $vlock V is outside the control window $vc_lo-$vc_hi V"
         puts [format "vlock_outside_window_n%d_b%02d = %s" $n $band $vlock]
