@@ -129,31 +129,39 @@ proc run_decks {decks} {
 proc run_noise_decks {decks} {
     if {![llength $decks]} return
     exec_decks $decks
-    set again {}
-    foreach d $decks {
-        set text [log_of $d]
-        # a failed operating point: gmin and source stepping give up, or ngspice says the point failed
-        set nop 0
-        foreach w {{operating point failed} {op failed} {source stepping failed} {DC solution failed}} {
-            if {[string first $w $text] >= 0} { set nop 1 }
+    set todo $decks
+    # Escalate gshunt 1e-10 -> 1e-9 -> 1e-8 S on a deck whose operating point fails. The tripled ring's
+    # ring-noise deck of N = 14, band 20 at ss -40 C rscale 1.2 solved only at 1e-8 S (one-off run, 2026-12-22).
+    foreach {from to} {1e-10 1e-9 1e-9 1e-8} {
+        set again {}
+        foreach d $todo {
+            set text [log_of $d]
+            set nop 0
+            foreach w {{operating point failed} {op failed} {source stepping failed} {DC solution failed}} {
+                if {[string first $w $text] >= 0} { set nop 1 }
+            }
+            if {!$nop || [string first rror $text] < 0} { continue }
+            set f [open $d]; set deck [read $f]; close $f
+            if {[regexp -line "^\\.options gshunt=$from\$" $deck]} {
+                set deck [regsub -line "^\\.options gshunt=$from\$" $deck ".options gshunt=$to"]
+            } elseif {$from eq "1e-10" && [regexp -line {^\.options rshunt=1e10$} $deck]} {
+                set deck [regsub -line {^\.options rshunt=1e10$} $deck ".options rshunt=1e10 gshunt=$to"]
+            } elseif {[regexp -line "^\\.options rshunt=1e10 gshunt=$from\$" $deck]} {
+                set deck [regsub -line "^\\.options rshunt=1e10 gshunt=$from\$" $deck ".options rshunt=1e10 gshunt=$to"]
+            } else {
+                fail "ngspice found no operating point for $d (see $d.log)"
+            }
+            set f [open $d w]; puts -nonewline $f $deck; close $f
+            puts stderr "model: [file tail $d]: no operating point; run again with gshunt $to S"
+            # the failed run's CPU counts too
+            check_cpu_only $d
+            lappend again $d
         }
-        if {!$nop || [string first rror $text] < 0} { continue }
-        set f [open $d]; set deck [read $f]; close $f
-        if {[regexp -line {^\.options gshunt=1e-10$} $deck]} {
-            set deck [regsub -line {^\.options gshunt=1e-10$} $deck ".options gshunt=1e-9"]
-        } elseif {[regexp -line {^\.options rshunt=1e10$} $deck]} {
-            set deck [regsub -line {^\.options rshunt=1e10$} $deck ".options rshunt=1e10 gshunt=1e-9"]
-        } else {
-            fail "ngspice found no operating point for $d (see $d.log)"
-        }
-        set f [open $d w]; puts -nonewline $f $deck; close $f
-        puts stderr "model: [file tail $d]: no operating point; run again with gshunt 1e-9 S"
-        # the first run's CPU counts too
-        check_cpu_only $d
-        lappend again $d
+        incr ::noise_gshunt_reruns [llength $again]
+        if {![llength $again]} break
+        exec_decks $again
+        set todo $again
     }
-    incr ::noise_gshunt_reruns [llength $again]
-    if {[llength $again]} { exec_decks $again }
     check_decks $decks
 }
 # the run's CPU seconds (user + system) from /usr/bin/time, added to the total: a missing or garbled record fails
