@@ -39,12 +39,12 @@ does not touch.
 | power at tt | ≤ 12 mW | **met: 1.477 mW** (lock part of the core over the last 200 ns plus the idle calibration counter; 0.627 mW on the third-pass ring) | CI run, loop bench at tt |
 | quadrature at ss | ≤ 4° | **met: 1.761°** (seed jarlo-quad-17, expanded form; systematic 0.004°; duty cycle of p0 64.03 %), band DAC base 111; 2.52° on the third-pass ring | `signoff sim signoff/jarlo.toml quad --corner ss` on commit f6f8a4a, 2026-12-22 |
 | range_low, range_high, band_overlap, cal_range_high | ≤ 3.5 GHz, ≥ 4.5 GHz, ≥ 20 %, ≥ 4.57 GHz | at ff 125 °C rscale 1.2 (the least current) with base 111: **met**, band 0 at VC_LO 2.1796 GHz, band 63 at VC_HI 5.329 GHz, overlap 58.58 %, band 63 at V_M 5.2543 GHz, no point that does not start. The other combinations are in the CI run, not ended at this writing | `signoff sim ... osc --corner ff --at temp=125 --at rscale=1.2`, fourth pass, 2026-12-22 |
-| cal_range_low | ≤ 3.45 GHz | band 0 at V_M at tt −40 °C rscale 0.8, the fastest combination: **3.3157 GHz** with base 111 in the osc bench (a partial run: that point only), about 3.37 GHz with 113 (two more units at about 0.027 GHz each, one-off ring runs) | osc bench at tt −40 °C rscale 0.8, fourth pass, 2026-12-22 |
+| cal_range_low | ≤ 3.45 GHz | **met: 3.3681 GHz** at tt −40 °C rscale 0.8 (the fastest combination; band 0 at V_M, base 113), 3.2619 GHz at ss −40 °C rscale 0.8, 2.2167 GHz at ff 125 °C rscale 1.2 (base 111); 3.4512 GHz on the third pass | `signoff sim ... osc` at those combinations, commit 921bf17 and earlier, 2026-12-22 |
 | osc_step_check (project, WL-2) | ≤ 0.1 % | **not met at −40 °C:** 0.109–0.156 % at five of the six −40 °C combinations (ss −40 °C rscale 0.8: 0.053 %); 0.032–0.069 % at 125 °C | sign-off run, osc bench |
 | osc_nonstart (project) | 0 | **0** at ff 125 °C rscale 1.2 (base 111); the other combinations in the CI run | osc bench, fourth pass |
 | start_nonstart, start_seed_nonstart (project, RV-3) | 0, 0 | **met at ff: 0** at −40 and 125 °C (first full-swing edge 9.10 / 11.75 ns after VDD); ss (with the 32 seeds) in the CI run. From VDD rising in 1 ns with no initial condition and no kick | CI run, start bench |
 | start_lowband_nonstart, start_seed8_nonstart (project, RV-4) | 0, 0 | band 0 at VC_LO at ff 125 °C rscale 1.2: **met, 0 and 0 of 8 seeds** with base 113 (111 left seed jarlo-quad-11 swinging 0.37 to 0.63 V, too little for the buffers; the third-pass ring left 4 of 8) | `signoff sim ... start --corner ff --at temp=125 --at rscale=1.2`, 2026-12-22 |
-| pushing_ratio (project, WL-5) | ≤ 10 | **not met at ss: 21.2–27.6** on the third-pass ring (sign-off run); 3.306 at ff 125 °C rscale 1.2 on the fourth pass. Cause split at ss −40 °C rscale 0.8 (the band DAC's output conductance at the low tail 70 %, its reference 45 %); a mended DAC waits in commit 12875dd (`signoff/pending`) | sign-off run; osc bench, fourth pass |
+| pushing_ratio (project, WL-5) | ≤ 10 | **not met at ss: 25.199** at ss −40 °C rscale 0.8 on the fourth pass (21.2–27.6 at ss on the third, sign-off run); 6.813 at tt −40 °C rscale 0.8, 3.306 at ff 125 °C rscale 1.2. Cause split at ss −40 °C rscale 0.8 (the band DAC's output conductance at the low tail 70 %, its reference 45 %); a mended DAC waits in commit 12875dd (`signoff/pending`) | `signoff sim ... osc`, 2026-12-22 |
 | drift (stretch) | < 1 % | **not met: 1.942 / 2.343 / 2.482 %** at tt / ss / ff with base 111 (3.60 / 2.96 / 3.55 % on the third pass): every band sits 1.0–2.5 % above its 25 °C frequency at both ends (a bowl) | `signoff sim ... drift`, fourth pass, 2026-12-22 |
 | lock_hold_temp (project, RV-1) | ≤ 1 | **not met at ss and ff: 0.914 / 2.330 / 1.119** at tt / ss / ff, the worst of six pairs (calibration at one of −40, 25 and 125 °C, band and control voltage frozen, another of them). At ss, calibrated at 25 °C and run at 125 °C, the ring runs 2.34 % fast and needs 215 mV down at 0.436 GHz/V against 92 mV to VC_LO; at ff, calibrated at 125 °C and run at 25 °C, 139 mV up against 124 mV to VC_HI. drift_pct beside it 1.942 / 2.343 / 2.482 %. On the third-pass ring: 1.568 / 2.642 / 1.232 | `signoff sim signoff/jarlo.toml drift` at tt, ss, ff on 9569420 (the fourth-pass ring), and on b78f4c5 and 1d5c386 (the third), 2026-12-22 |
 | bandwidth, phase_margin, cold_start, ref_spur | 7–13 MHz, ≥ 55°, ≤ 2 µs, ≤ −35 dBc | **met at every corner, temperature and R end**, ss −40 °C included (its edge-noise decks now hold the circuit at its state at each edge, `notes/failures.md`, model): the worst point of each combination gives bandwidth 9.10–11.15 MHz, phase margin 69.6–72.0°, cold start 1.39–1.68 µs and a spur of −81.6 dBc or less | sign-off run, model bench |
