@@ -236,8 +236,9 @@ column names a row of ``signoff/pending``, where you will find the reason and th
      - blocks a row
      - ring cell, band DAC, PTAT and the buffers' first stages three times
      - row jitter (model bench at ss), power at tt (loop bench)
-     - jitter met: 3.57 ps at ss 125 °C rscale 1.2 and 4.12 ps at ss −40 °C rscale 0.8 (model,
-       ``signoff sim``, 2026-12-22, 0.15 fC kicks), power 1.477 mW at tt (loop bench, CI run of 27e8047)
+     - jitter 3.57 ps at ss 125 °C rscale 1.2 and 4.12 ps at ss −40 °C rscale 0.8 (0.15 fC kicks), not met
+       at ss −40 °C rscale 1.2: 6.46 ps (0.45 fC kicks; model, ``signoff sim``, 2026-12-22; pending
+       jarlo:spec:jitter), power 1.477 mW at tt (loop bench, CI run of 27e8047)
    * - RV-6
      - Faults do not reach a model-computed row or the logic's flow
      - process
