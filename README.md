@@ -40,7 +40,7 @@ does not touch.
 | quadrature at ss | ≤ 4° | **met: 1.761°** (seed jarlo-quad-17, expanded form; systematic 0.004°; duty cycle of p0 64.03 %), band DAC base 111; 2.52° on the third-pass ring | `signoff sim signoff/jarlo.toml quad --corner ss` on commit f6f8a4a, 2026-12-22 |
 | range_low, range_high, band_overlap, cal_range_high | ≤ 3.5 GHz, ≥ 4.5 GHz, ≥ 20 %, ≥ 4.57 GHz | at ff 125 °C rscale 1.2 (the least current) with base 111: **met**, band 0 at VC_LO 2.1796 GHz, band 63 at VC_HI 5.329 GHz, overlap 58.58 %, band 63 at V_M 5.2543 GHz, no point that does not start. The other combinations are in the CI run, not ended at this writing | `signoff sim ... osc --corner ff --at temp=125 --at rscale=1.2`, fourth pass, 2026-12-22 |
 | cal_range_low | ≤ 3.45 GHz | **met: 3.3681 GHz** at tt −40 °C rscale 0.8 (the fastest combination; band 0 at V_M, base 113), 3.2619 GHz at ss −40 °C rscale 0.8, 2.2167 GHz at ff 125 °C rscale 1.2 (base 111); 3.4512 GHz on the third pass | `signoff sim ... osc` at those combinations, commit 921bf17 and earlier, 2026-12-22 |
-| osc_step_check (project, WL-2) | ≤ 0.1 % | **not met at −40 °C:** 0.109–0.156 % at five of the six −40 °C combinations (ss −40 °C rscale 0.8: 0.053 %); 0.032–0.069 % at 125 °C | sign-off run, osc bench |
+| osc_step_check (project, WL-2) | ≤ 0.1 % | **met where run on the fourth pass: 0.0253 / 0.0469 / 0.0057 %** at ff / tt / ss −40 °C rscale 0.8 and 0.0192 % at ff 125 °C rscale 1.2 (0.109–0.156 % at five of the six −40 °C combinations on the third pass, sign-off run); the −40 °C rscale 1.2 combinations not run | `signoff sim ... osc`, 2026-12-22 |
 | osc_nonstart (project) | 0 | **0** at ff 125 °C rscale 1.2 (base 111); the other combinations in the CI run | osc bench, fourth pass |
 | start_nonstart, start_seed_nonstart (project, RV-3) | 0, 0 | **met at ff: 0** at −40 and 125 °C (first full-swing edge 9.10 / 11.75 ns after VDD); ss (with the 32 seeds) in the CI run. From VDD rising in 1 ns with no initial condition and no kick | CI run, start bench |
 | start_lowband_nonstart, start_seed8_nonstart (project, RV-4) | 0, 0 | band 0 at VC_LO at ff 125 °C rscale 1.2: **met, 0 and 0 of 8 seeds** with base 113 (111 left seed jarlo-quad-11 swinging 0.37 to 0.63 V, too little for the buffers; the third-pass ring left 4 of 8) | `signoff sim ... start --corner ff --at temp=125 --at rscale=1.2`, 2026-12-22 |
