@@ -164,7 +164,8 @@ column names a row of ``signoff/pending``, where you will find the reason and th
      - process
      - osc bench runs only the points its rows need, each measured by ``meas``, one 1 µs loop run a corner
      - sign-off run time in the README
-     - met against 100 minutes: spec check 78, whole run 82 (sign-off run), 80 since RV-10
+     - met against 100 minutes on the third-pass ring: spec check 78, whole run 82 (.ci/run of 59e1379); not met
+       on the fourth pass, whose .ci/run (b7284ed) did not end within 120 minutes (RV-10)
    * - WL-9
      - Claims in the project's files contradict each other
      - process
@@ -270,7 +271,8 @@ column names a row of ``signoff/pending``, where you will find the reason and th
      - process
      - none yet, the levers (two-run loop scheme, preset lock run, fewer ring runs) are not built
      - the sign-off run's time in the README, target 80 minutes on 8 cores
-     - open, 82 minutes (sign-off run, pending ci-time)
+     - open: 82 minutes for the third-pass ring (.ci/run of 59e1379); the fourth-pass ring's .ci/run (b7284ed,
+       post-session) did not end within 120 minutes (pending ci-time)
    * - RV-11
      - Lock run shown only where the rows run it
      - costs margin

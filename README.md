@@ -119,8 +119,8 @@ a quarter of the oscillator bench's ring runs. Its whole-loop runs took 3,890 / 
 tt / ss / ff (3.5 CPU s a simulated ns, against 1.95–2.16 in the run of 59e1379 on the same 403 transistors and
 step cap), and the cal bench's d_cosim run 3,300 s. The same loss of speed shows in one-off runs of the
 third-pass ring made the same day (its model bench at tt 125 °C rscale 0.8 took 675 CPU s against 354 the day
-before), so the run's length is not the fourth pass's. At that pace the run takes well over CI's 120 minutes;
-its verdict and length are not known here. Cutting the sign-off's CPU (RV-10) is the next work
+before), so the run's length is not the fourth pass's. The post-session `.ci/run` of b7284ed (the same benches)
+did not end within CI's 120 minutes: its sign-off run was terminated after the lock check, so no verdict. Cutting the sign-off's CPU (RV-10) is the next work
 (`signoff/pending`, ci-time).
 
 The run before it, `.ci/run` of commit 59e1379 (2026-12-21, the third-pass ring): spec check 4,689 s, the
