@@ -120,8 +120,8 @@ tt / ss / ff (3.5 CPU s a simulated ns, against 1.95–2.16 in the run of 59e137
 step cap), and the cal bench's d_cosim run 3,300 s. The same loss of speed shows in one-off runs of the
 third-pass ring made the same day (its model bench at tt 125 °C rscale 0.8 took 675 CPU s against 354 the day
 before), so the run's length is not the fourth pass's. The post-session `.ci/run` of b7284ed (the same benches)
-did not end within CI's 120 minutes: its sign-off run was terminated after the lock check, so no verdict. Cutting the sign-off's CPU (RV-10) is the next work
-(`signoff/pending`, ci-time).
+did not end within CI's 120 minutes: its sign-off run was terminated after the lock check, so it has no
+verdict. Cutting the sign-off's CPU (RV-10) is the next work (`signoff/pending`, ci-time).
 
 The run before it, `.ci/run` of commit 59e1379 (2026-12-21, the third-pass ring): spec check 4,689 s, the
 whole run 4,913 s (82 minutes), `SIGNOFF FAIL` for two causes both mended since (a pending row under which
