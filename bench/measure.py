@@ -286,6 +286,41 @@ def edges_after(t, v_ref, v_div, level, after):
     return e_ref[e_ref > after], e_div[e_div > after]
 
 
+def clock_counts(t_clock_edges, t_div_edges):
+    """Clock rising edges in each divider period (t_div[i], t_div[i+1]]: the divide ratio, cycle by cycle.
+    The clock edges must span the divider edges (a clock edge at or before the first divider edge and one
+    at or after the last)."""
+    t_clk = _edges(t_clock_edges, "clock")
+    t_div = _edges(t_div_edges, "divider")
+    if len(t_div) < 2:
+        raise MeasureError(f"{len(t_div)} divider edge(s): at least two needed for a divider period")
+    if len(t_clk) == 0 or t_clk[0] > t_div[0] or t_clk[-1] < t_div[-1]:
+        raise MeasureError("the clock edges do not span the divider edges")
+    return np.diff(np.searchsorted(t_clk, t_div, side='right'))
+
+
+def first_pulse(t, v, vdd, after):
+    """The first pulse of v rising through VDD/2 after `after` (s): (t_rise, t_fall, rise_10_90), its rising
+    and falling VDD/2 crossings and the 10-90 % time of its rising edge."""
+    lo, mid, hi = 0.1 * vdd, 0.5 * vdd, 0.9 * vdd
+    r50 = crossings(t, v, mid, 'rise')
+    r50 = r50[r50 > after]
+    if len(r50) == 0:
+        raise MeasureError(f"no rising edge after {after:.6g} s")
+    t_rise = r50[0]
+    f50 = crossings(t, v, mid, 'fall')
+    f50 = f50[f50 > t_rise]
+    if len(f50) == 0:
+        raise MeasureError(f"the pulse rising at {t_rise:.6g} s does not fall")
+    r10 = crossings(t, v, lo, 'rise')
+    r90 = crossings(t, v, hi, 'rise')
+    r10 = r10[r10 <= t_rise]
+    r90 = r90[r90 >= t_rise]
+    if len(r10) == 0 or len(r90) == 0:
+        raise MeasureError(f"the edge at {t_rise:.6g} s does not cross 10 % and 90 % of VDD")
+    return t_rise, f50[0], r90[0] - r10[-1]
+
+
 def nearest_offsets(t_ref_edges, t_div_edges):
     """Signed offset t_div - t_ref (s) of the nearest divider edge for every reference edge, NaN where no
     divider edge lies within half a reference period. For plots and lock-time diagnostics of a loop that is
@@ -590,6 +625,19 @@ def _cli(argv):
     p.add_argument('--n', type=int, default=100)
     p.add_argument('--step', type=float, help="step size, s: print y(k)/step")
 
+    p = sub.add_parser('firstrise', help="first rising crossing after a time, s")
+    common(p)
+    p.add_argument('--col', required=True)
+    level(p)
+    p.add_argument('--after', type=float, required=True, help="time, s")
+
+    p = sub.add_parser('pulse', help="first pulse after a time: rising and falling VDD/2 crossings and "
+                                     "10-90 %% rise time, s, on one line")
+    common(p)
+    p.add_argument('--col', required=True)
+    p.add_argument('--vdd', type=float, required=True)
+    p.add_argument('--after', type=float, required=True, help="time, s")
+
     p = sub.add_parser('power', help="mean supply power, mW")
     common(p)
     p.add_argument('--col', required=True, help="supply current vector, e.g. i(vdd)")
@@ -670,6 +718,16 @@ def _cli(argv):
         else:
             y = step_response(er, ed, args.tstep, args.n, args.step)
             print('\n'.join(f"{x:.6g}" if args.step else f"{x * 1e12:.4f}" for x in y))
+    elif args.cmd == 'firstrise':
+        t, (v,) = _load(args.file, [args.col], args.names)
+        e = crossings(t, v, _level(args), 'rise')
+        e = e[e > args.after]
+        if len(e) == 0:
+            raise MeasureError(f"no rising crossing of {args.col} after {args.after:.6g} s")
+        print(f"{e[0]:.12e}")
+    elif args.cmd == 'pulse':
+        t, (v,) = _load(args.file, [args.col], args.names)
+        print(' '.join(f"{x:.12e}" for x in first_pulse(t, v, args.vdd, args.after)))
     elif args.cmd == 'power':
         t, (i,) = _load(args.file, [args.col], args.names)
         print(f"{mean_power(t, i, args.vdd, args.t_from, args.t_to) * 1e3:.6g}")

@@ -594,3 +594,61 @@ def test_vthkat_cli(tmp_path):
     dr.write_text(''.join(lines) + "nkn_x one 0.1\n")
     rc, out, err = cli('vthkat', p, '--draws', str(dr), '--target', '1e-7')
     assert rc == 2 and 'not' in err
+
+
+def test_clock_counts_known():
+    clk = 1e-9 + 0.25e-9 * np.arange(200)
+    div = clk[[3, 19, 35, 52, 68]] + 30e-12
+    assert m.clock_counts(clk, div).tolist() == [16, 16, 17, 16]
+
+
+def test_clock_counts_divider_on_a_clock_edge():
+    clk = 0.25e-9 * np.arange(1, 100)
+    div = clk[[10, 26, 41]]
+    assert m.clock_counts(clk, div).tolist() == [16, 15]
+
+
+@pytest.mark.parametrize('clk, div, match', [
+    (0.25e-9 * np.arange(1, 100), [5e-9], 'at least two'),
+    (0.25e-9 * np.arange(10, 100), [1e-9, 5e-9], 'span'),
+    (0.25e-9 * np.arange(1, 20), [1e-9, 6e-9], 'span'),
+    (np.array([1e-9, 0.5e-9, 2e-9]), [1e-9, 2e-9], 'strictly increasing'),
+    (0.25e-9 * np.arange(1, 100), [1e-9, np.nan], 'NaN'),
+])
+def test_clock_counts_garbled(clk, div, match):
+    with pytest.raises(MeasureError, match=match):
+        m.clock_counts(clk, div)
+
+
+def test_firstrise_cli(tmp_path):
+    t = np.arange(0, 40e-9, 4e-12)
+    edges = np.array([5.01e-9, 9.01e-9, 13.01e-9])
+    p = write(tmp_path / 'fr.txt', t, clock_from_edges(t, edges), clock_from_edges(t, edges + 1e-9),
+              header=['v(a)', 'v(b)'])
+    # mid crossings 10 ps after each edge's start
+    for after, want in ((0.0, 5.02e-9), (5.02e-9, 9.02e-9), (12e-9, 13.02e-9)):
+        rc, out, err = cli('firstrise', p, '--col', 'v(a)', '--level', '0.35', '--after', str(after))
+        assert rc == 0, err
+        assert abs(float(out) - want) < 0.05e-12
+    rc, out, err = cli('firstrise', p, '--col', 'v(a)', '--level', '0.35', '--after', '14e-9')
+    assert rc == 2 and 'no rising crossing' in err
+    rc, out, err = cli('firstrise', p, '--col', 'v(c)', '--level', '0.35', '--after', '0')
+    assert rc == 2
+
+
+def test_first_pulse_known_and_garbled(tmp_path):
+    t = np.arange(0, 40e-9, 1e-12)
+    edges = np.array([5.0e-9, 9.0e-9, 13.0e-9])
+    v = clock_from_edges(t, edges)                 # 20 ps linear edges: 10-90 % in 16 ps, high 2 ns
+    tr, tf, rise = m.first_pulse(t, v, VDD, 6e-9)
+    assert abs(tr - 9.01e-9) < 0.01e-12 and abs(tf - 11.01e-9) < 0.01e-12 and abs(rise - 16e-12) < 0.01e-12
+    p = write(tmp_path / 'pu.txt', t, v, v, header=['v(a)', 'v(b)'])
+    rc, out, err = cli('pulse', p, '--col', 'v(a)', '--vdd', str(VDD), '--after', '0')
+    assert rc == 0, err
+    assert np.allclose([float(x) for x in out.split()], [5.01e-9, 7.01e-9, 16e-12], atol=0.01e-12)
+    with pytest.raises(MeasureError, match='no rising edge'):
+        m.first_pulse(t, v, VDD, 14e-9)
+    with pytest.raises(MeasureError, match='does not fall'):
+        m.first_pulse(t, np.where(t > 30e-9, VDD, 0.0), VDD, 1e-9)
+    rc, out, err = cli('pulse', p, '--col', 'v(c)', '--vdd', str(VDD), '--after', '0')
+    assert rc == 2

@@ -62,7 +62,7 @@ def start_state(dv, offset0, f_ref=F_REF):
     return np.array([dv, dv, dv, -2 * np.pi * offset0 * f_ref])
 
 
-def edges_from_start(loop, dv, offset0, pre, n=100, step=20e-12):
+def edges_from_start(loop, dv, offset0, pre, n=100, step=20e-12, base=BASE):
     """Reference and divider edge times (s) of the sampled loop run from the start state, with the reference
     edges `step` seconds later from edge `pre` on; edge 0 at time T. Returns (t_ref, t_div, t_step), t_step
     the step's nominal edge time (the first reference edge at or after it is the stepped one).
@@ -70,8 +70,8 @@ def edges_from_start(loop, dv, offset0, pre, n=100, step=20e-12):
     Phases are the reference's radians; a reference edge `step` late is the phase r = -2*pi*step/T, and
     the detector's error e_k = r_k - theta_k is the divider edge's offset t_div - t_ref = e_k*T/(2*pi)."""
     pre, n = int(pre), int(n)
-    if pre < BASE or n < 1:
-        raise ModelError(f"the step needs at least {BASE} reference cycles before it and one after "
+    if pre < base or n < 1:
+        raise ModelError(f"the step needs at least {base} reference cycles before it and one after "
                          f"(pre {pre}, n {n})")
     for name, v in (('dv', dv), ('offset0', offset0), ('step', step)):
         if not np.isfinite(v):
@@ -87,11 +87,12 @@ def edges_from_start(loop, dv, offset0, pre, n=100, step=20e-12):
     return t_ref, t_div, (pre + 1) * t
 
 
-def y_from_start(loop, dv, offset0, pre, n=100, step=20e-12):
-    """y_m(k), k = 0..n-1, normalised to the step, measured by the bench's step_response on the model's edges."""
-    t_ref, t_div, t_step = edges_from_start(loop, dv, offset0, pre, n, step)
+def y_from_start(loop, dv, offset0, pre, n=100, step=20e-12, base=BASE):
+    """y_m(k), k = 0..n-1, normalised to the step, measured by the bench's step_response on the model's edges
+    (`base` cycles before the step give its grid and offset)."""
+    t_ref, t_div, t_step = edges_from_start(loop, dv, offset0, pre, n, step, base)
     try:
-        return measure.step_response(t_ref, t_div, t_step, n, step, base=BASE)
+        return measure.step_response(t_ref, t_div, t_step, n, step, base=base)
     except measure.MeasureError as err:
         raise ModelError(f"the model's edges cannot be measured: {err}") from None
 
@@ -110,6 +111,8 @@ def main(argv=None):
     ap.add_argument('--v-lock', type=float, help="control voltage at the lock point, V")
     ap.add_argument('--offset0-ps', type=float, help="divider edge minus the first reference edge after release, ps")
     ap.add_argument('--pre', type=int, help="reference edges from the first after release to the step")
+    ap.add_argument('--base', type=int, default=BASE,
+                    help=f"cycles before the step that the measurement reads (default {BASE})")
     a = ap.parse_args(argv)
     # plausibility: a unit slip (GHz/V for Hz/V, uA for A) fails here rather than printing a wrong response
     if not 1e7 <= a.kvco <= 1e11:
@@ -136,7 +139,7 @@ def main(argv=None):
             raise ModelError("the sampled loop is unstable at these values")
         if from_start:
             y = y_from_start(lp, a.v_start - a.v_lock, a.offset0_ps * 1e-12, a.pre, a.k,
-                             a.step_ps * 1e-12) * a.step_ps
+                             a.step_ps * 1e-12, a.base) * a.step_ps
         else:
             y = lp.step(a.k) * a.step_ps
     except (ModelError, OSError) as err:

@@ -212,6 +212,18 @@ proc jarlo::measure {python args} {
     return $v
 }
 
+# The same for a command that prints several numbers on one line; returns them as a list.
+proc jarlo::measure_list {python args} {
+    global root
+    if {[catch {exec $python [file join $root bench measure.py] {*}$args} out]} {
+        error "measurement failed: $args: $out"
+    }
+    set vs [split [string trim $out]]
+    if {![llength $vs]} { error "measurement printed nothing: $args" }
+    foreach v $vs { if {![string is double -strict $v]} { error "measurement printed '$out': $args" } }
+    return $vs
+}
+
 proc jarlo::log_value {text label} {
     if {![regexp -line "(?:^|\\s)$label\\s*=\\s*(\[0-9.eE+-\]+)" $text -> v]} { error "ngspice log has no '$label'" }
     return $v
@@ -227,7 +239,7 @@ proc jarlo::count_devices {listing} {
 # `vc`, each phase loaded by one INVx4_ASAP7_75t_R: mean of 20 periods after 20 periods of settling,
 # trap, at most 2.9 ps a step (>= 80 steps a period up to 4.3 GHz, 69 at 5 GHz; near 4 GHz 250 ps is not a whole
 # number of steps over a few periods: see the whole-loop deck's cap in bench/loop/loop.tcl).
-proc jarlo::ring_freq_deck {dir hdr nl root vdd band vc tag} {
+proc jarlo::ring_freq_deck {dir hdr nl root vdd band vc tag {probe ""}} {
     set name [format "%s_b%02d_v%03d" $tag $band [expr {int(round($vc*1000))}]]
     set deck [file join $dir $name.sp]
     set dat  [file join $dir $name.dat]
@@ -247,11 +259,17 @@ proc jarlo::ring_freq_deck {dir hdr nl root vdd band vc tag} {
     # too (bench/osc/osc.sp.in). With the third-pass band bias, 10 Gohm reads -0.077 % against 1 Tohm and
     # 1 Gohm -0.81 % (tt, band 20 at V_M): the whole-loop and cal decks use the same 10 Gohm.
     puts $f ".options method=trap rshunt=1e10"
-    puts $f ".save v(ck0)"
+    puts $f ".save v(ck0)[expr {$probe eq "" ? "" : " v(xring.$probe)"}]"
     puts $f ".control"
     # at most 20 ns (41 edges down to 2.05 GHz); the run ends 1.5 periods after edge 41 (jarlo::ring_tran,
     # checked at 7 ns: edge 10 has come by then above 1.5 GHz)
     puts $f [jarlo::ring_tran 20e-9 [expr {[string map {p e-12} $jarlo::RING_CAP]}] ck0 [expr {0.5*$vdd}] 5 10 41 7e-9]
+    if {$probe ne ""} {
+        # mean of the probed ring node over the measured periods
+        puts $f "meas tran probe_e21 when v(ck0)=[expr {0.5*$vdd}] rise=21"
+        puts $f "meas tran probe_e41 when v(ck0)=[expr {0.5*$vdd}] rise=41"
+        puts $f "meas tran probe_mean avg v(xring.$probe) from=\$&probe_e21 to=\$&probe_e41"
+    }
     puts $f "set numdgt=15"
     puts $f "wrdata $dat v(ck0)"
     puts $f ".endc"
@@ -263,12 +281,13 @@ proc jarlo::ring_freq {dir hdr nl root vdd band vc python {tag cal}} {
     return [dict get [jarlo::ring_freqs $dir $hdr $nl $root $vdd $python [list [list $band $vc]] $tag] "$band,$vc"]
 }
 # Several such runs at once (`pairs`: a list of {band vc}), each its own ngspice process; returns a dict
-# "band,vc" -> frequency (Hz).
-proc jarlo::ring_freqs {dir hdr nl root vdd python pairs {tag cal}} {
+# "band,vc" -> frequency (Hz). With `probe` (a node of the ring, e.g. ib) also "band,vc,probe" -> that
+# node's mean voltage over the measured periods.
+proc jarlo::ring_freqs {dir hdr nl root vdd python pairs {tag cal} {probe ""}} {
     set decks {}
     foreach pr $pairs {
         lassign $pr band vc
-        set deck [jarlo::ring_freq_deck $dir $hdr $nl $root $vdd $band $vc $tag]
+        set deck [jarlo::ring_freq_deck $dir $hdr $nl $root $vdd $band $vc $tag $probe]
         jarlo::ngspice_start $dir $deck
         lappend decks $band $vc $deck
     }
@@ -280,6 +299,7 @@ proc jarlo::ring_freqs {dir hdr nl root vdd python pairs {tag cal}} {
         if {$err ne ""} continue
         dict set out "$band,$vc" [jarlo::measure $python freq [file rootname $deck].dat --col ck0 \
                                       --level [expr {0.5*$vdd}] --settle 20 --periods 20]
+        if {$probe ne ""} { dict set out "$band,$vc,probe" [jarlo::log_value $msg probe_mean] }
     }
     if {$err ne ""} { error $err }
     return $out

@@ -413,6 +413,18 @@ def test_from_start_at_rest_equals_rest_response():
                       '--v-lock', '0.3', '--offset0-ps', '0', '--pre', '108']) == 0
 
 
+def test_from_start_short_base():
+    # ten cycles before the step, as the loop bench's in-lock run has: at rest it is still the rest response,
+    # and fewer cycles than the base fail
+    lp = _lp()
+    y = step.y_from_start(lp, 0.0, 0.0, 10, 100, 20e-12, base=10)
+    assert np.max(np.abs(y - lp.step(100))) < 1e-9
+    with pytest.raises(step.ModelError, match='at least 10'):
+        step.y_from_start(lp, 0.0, 0.0, 9, 100, 20e-12, base=10)
+    assert step.main(['--kvco', '0.57e9', '--icp', '135e-6', '--n', '16', '--v-start', '0.3',
+                      '--v-lock', '0.3', '--offset0-ps', '2', '--pre', '10', '--base', '10']) == 0
+
+
 def test_from_start_open_loop_drift_by_hand():
     # a pump of 1 pA leaves the loop open over the window: the divider does not follow the step, and the
     # ring, dv above its lock voltage, runs Kvco*dv fast, so the divider edge comes D = Kvco*dv*T^2/N
