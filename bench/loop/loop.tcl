@@ -258,7 +258,8 @@ if {!($div_high > 0.02 && $div_high < 0.98) || !($div_rise > 1e-12 && $div_rise 
 
 # ---- 6. settling run: behavioural ring and divider -------------------------------------------------------
 # The detector, pump, filter and tap are transistors; the ring is a phase integrator theta (divider cycles,
-# 1 pF) driven by the fitted f(vctrl)/N and loaded by the ring's two control devices, and the divider's
+# 1 nF: the deck's 10 Gohm shunt on theta, some 270 V at the end, must leak far below 1 ppm of its current)
+# driven by the fitted f(vctrl)/N and loaded by the ring's two control devices, and the divider's
 # output is a smooth pulse on theta with the transistor divider's high time and 10-90 % rise time (start
 # run): its edge rate moves the detector's static offset by several ps. Started from the calibrated state:
 # the tap holds the filter at V_M over 16 reference cycles (the detector's bias settles), then on one
@@ -308,8 +309,8 @@ foreach c {1 2} {
 }
 puts $f "* oscillator and divider: f(vctrl)/N at band $band, fitted to the ring at this corner; the divider's"
 puts $f "* pulse high [format %.4f $div_high] of a cycle, 10-90 % rise [format %.2f [expr {$div_rise*1e12}]] ps, from the start run"
-puts $f "Bosc vss theta I = 1e-12*pwl(v(vctrl), $pwl)*v(divrun)/{vdd}"
-puts $f "Cth theta vss 1p"
+puts $f "Bosc vss theta I = 1e-9*pwl(v(vctrl), $pwl)*v(divrun)/{vdd}"
+puts $f "Cth theta vss 1n"
 puts $f [format "Bdiv fdiv vss V = {vdd}*0.5*(1 + tanh(%.6g*(sin(6.283185307179586*(v(theta) + %.6g)) - %.9f)))" $a_div $phi_div $c_div]
 puts $f ".ic v(theta)=0.75"
 puts $f ".options method=trap rshunt=1e10"
