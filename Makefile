@@ -19,7 +19,7 @@ $(VENV)/.done:
 
 netlist: $(NETLISTS)
 
-# The kit's BSIM-CMG with Newton voltage limiting (sim/osdi_limit.c), which every bench loads.
+# The kit's BSIM-CMG with Newton voltage limiting and instance bypass (sim/osdi_limit.c), which every bench loads.
 OSDI := build/osdi/bsimcmg_lim.osdi
 osdi: $(OSDI)
 $(OSDI): sim/osdi_limit.c

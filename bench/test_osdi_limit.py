@@ -1,20 +1,4 @@
-"""The limited BSIM-CMG (sim/osdi_limit.c, built into build/osdi by `make osdi`) gives the kit model's
-converged answers (design review of the first whole loop, WL-1): the same decks run once with the kit's
-bsimcmg.osdi and once with the limited one, at typical.
-
-- the ring (jarlo_ring, band 27, control at V_M, each phase loaded by 1 fF): frequency of p0 over 20 periods
-  within 1e-5 relative;
-- the detector, pump and filter (jarlo_pfd, jarlo_cp at trim 40, jarlo_lpf) with the divider 30 ps late and
-  then 30 ps early: the up and dn pulse edges within 0.01 ps, the control voltage at the end within 1 uV.
-  Both runs start from one operating point (the kit model's, given as .nodeset): from a cold start the
-  operating-point search of this deck sends Newton iterates to several volts, which the limited model
-  clamps, so the two searches take different paths and stop at points that agree only to the solver's
-  tolerance (reltol 1e-3, about 0.7 mV here), and the edges then differ by a few hundredths of a ps. The
-  cold operating points are compared too, within that tolerance.
-Also: a deck that the limited model cannot load (a wrong kit path) fails with the wrapper's error.
-Needs ngspice, the kit under PDK_ROOT and the leaf netlists (`make netlist`): a missing one fails the test.
-Run: python3 -m pytest bench -q
-"""
+"""Limited BSIM-CMG against the kit's model."""
 
 import os
 import re
@@ -41,6 +25,7 @@ def leaves(*names):
     return ''.join(f".include {os.path.join(NETLISTS, n + '.spice')}\n" for n in names)
 
 
+# Ring at band 27, control at V_M, each phase loaded by 1 fF
 RING = HEADER + leaves('jarlo_vcell', 'jarlo_banddac', 'jarlo_ptat', 'jarlo_obuf', 'jarlo_tbuf') + f"""
 .include {os.path.join(ROOT, 'spice', 'jarlo_ring.sp')}
 Vdd vdd 0 {{vdd}}
@@ -70,7 +55,8 @@ meas tran tb when v(p0)={VDD / 2} rise=40
 .end
 """
 
-# reference edges at 1 ns + k * 4 ns; the divider 30 ps late for the first 3 cycles, then 30 ps early
+# Detector, pump at trim 40 and filter; reference edges at 1 ns + k * 4 ns, the divider 30 ps late for the
+# first 3 cycles, then 30 ps early
 PFD = HEADER + leaves('jarlo_pfd', 'jarlo_cp', 'jarlo_lpf') + f"""
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
@@ -108,6 +94,23 @@ meas tran vc_end find v(vctrl) at=19.9n
 .end
 """
 
+# Transistor whose gate ramps 40 mV in 100 ns: 0.4 uV a 1 ps step, below the bypass tolerance, so most steps
+# are bypassed while the drain current grows by half and more and the gate's charge current flows all along
+RAMP_TIMES = (3, 15, 27, 39, 51, 63, 75, 87, 99)
+RAMP = HEADER + """
+Vdd vdd 0 {vdd}
+Vg g 0 PWL(0 0.3 1n 0.3 101n 0.34)
+Nm vdd g 0 0 nmos_lvt l=20n nfin=2
+.options method=trap reltol=1e-4
+.tran 1p 101n 0 1p
+.control
+run
+""" + ''.join(f"meas tran id{t} find i(vdd) at={t}n\n" for t in RAMP_TIMES) + """\
+meas tran ig_avg avg i(vg) from=5n to=101n
+.endc
+.end
+"""
+
 
 def run(tmp_path, name, deck, osdi, env=None):
     folder = tmp_path / name
@@ -117,6 +120,17 @@ def run(tmp_path, name, deck, osdi, env=None):
     r = subprocess.run(['ngspice', '-b', 'd.sp'], cwd=folder, capture_output=True, text=True,
                        env={**os.environ, **(env or {})}, timeout=1800)
     return r.returncode, r.stdout + r.stderr
+
+
+def run_both(tmp_path, tag, deck):
+    """The deck with the kit's model and with the limited one (its counts shown): both outputs."""
+    out = {}
+    for name, osdi, env in (('kit', KIT_OSDI, None), ('lim', LIM_OSDI, {'JARLO_OSDI_LIMIT_SHOW': '1'})):
+        print(f"{tag}: running with the {name} model", flush=True)
+        rc, text = run(tmp_path, f"{tag}_{name}", deck, osdi, env)
+        assert rc == 0, text[-2000:]
+        out[name] = text
+    return out['kit'], out['lim']
 
 
 def values(text, names):
@@ -131,6 +145,13 @@ def values(text, names):
     return out
 
 
+def bypassed(text):
+    """Share of the limited model's evaluations that were bypassed, from its count line."""
+    m = re.search(r'osdi_limit: (\d+) evaluations, (\d+) bypassed', text)
+    assert m, "no count line from the limited model (JARLO_OSDI_LIMIT_SHOW)"
+    return int(m[2]) / max(int(m[1]), 1)
+
+
 def need_files():
     for path in [KIT_OSDI, LIM_OSDI] + [os.path.join(NETLISTS, n + '.spice') for n in
                                         ('jarlo_vcell', 'jarlo_banddac', 'jarlo_ptat', 'jarlo_obuf', 'jarlo_tbuf',
@@ -140,14 +161,16 @@ def need_files():
 
 def test_ring_frequency_equal(tmp_path):
     need_files()
+    kit, lim = run_both(tmp_path, 'ring', RING)
     f = {}
-    for name, osdi in (('kit', KIT_OSDI), ('lim', LIM_OSDI)):
-        rc, text = run(tmp_path, name, RING, osdi)
-        assert rc == 0, text[-2000:]
+    for name, text in (('kit', kit), ('lim', lim)):
         v = values(text, ['ta', 'tb'])
         f[name] = 20 / (v['tb'] - v['ta'])
+    share = bypassed(lim)
+    print(f"ring: {f['kit']:.9e} Hz kit, {f['lim']:.9e} Hz limited, {share:.1%} bypassed", flush=True)
     assert 2e9 < f['kit'] < 7e9, f
     assert f['lim'] == pytest.approx(f['kit'], rel=1e-5)
+    assert share > 0.3, share
 
 
 def nodesets(ic_file, skip):
@@ -163,9 +186,13 @@ def nodesets(ic_file, skip):
 
 def test_detector_pump_filter_equal(tmp_path):
     need_files()
-    # the cold operating point of each model (the transient's, with the filter held at V_M by .ic)
+
+    # Compare the cold operating points (the filter held at V_M by .ic) within the solver's tolerance: from a
+    # cold start this deck's Newton iterates reach several volts, which the limited model clamps, so the two
+    # searches take different paths and stop at points that agree only to reltol 1e-3, about 0.7 mV here.
     op = {}
     for name, osdi in (('kit_op', KIT_OSDI), ('lim_op', LIM_OSDI)):
+        print(f"detector: operating point with the {name[:3]} model", flush=True)
         deck = PFD.replace('.tran 1p 20n 0 2p', '.tran 1p 2p 0 1p').split('.control')[0] + \
             '.control\nrun\nwrnodev nodes.ic\n.endc\n.end\n'
         rc, text = run(tmp_path, name, deck, osdi)
@@ -175,20 +202,45 @@ def test_detector_pump_filter_equal(tmp_path):
     assert op['kit_op'].keys() == op['lim_op'].keys() and len(op['kit_op']) > 20
     worst = max(abs(op['kit_op'][n] - op['lim_op'][n]) for n in op['kit_op'])
     assert worst <= 0.7e-3, worst
+
+    # Start both transients from the kit's operating point, so the edges differ by the models alone
     start = nodesets(tmp_path / 'kit_op' / 'nodes.ic', skip={'vcp', 'vc2', 'vctrl'})
     names = ['up_r1', 'up_f1', 'dn_r1', 'dn_f1', 'up_r4', 'up_f4', 'dn_r4', 'dn_f4', 'vc_end']
-    got = {}
-    for name, osdi in (('kit', KIT_OSDI), ('lim', LIM_OSDI)):
-        rc, text = run(tmp_path, name, PFD.replace('.options method=trap', start + '.options method=trap'), osdi)
-        assert rc == 0, text[-2000:]
-        got[name] = values(text, names)
-    k, lim = got['kit'], got['lim']
-    # edge times from the reference edge of the same cycle: the divider lags in cycle 1 (up first) and leads
-    # in cycle 4 (dn first): both orders of the inputs
+    kit, lim = run_both(tmp_path, 'detector', PFD.replace('.options method=trap', start + '.options method=trap'))
+    k, got = values(kit, names), values(lim, names)
+    share = bypassed(lim)
+    worst = max(abs(got[n] - k[n]) for n in names[:-1])
+    print(f"detector: worst edge difference {worst * 1e12:.4f} ps, {share:.1%} bypassed", flush=True)
+
+    # check both orders of the inputs: the divider lags in cycle 1 (up first) and leads in cycle 4 (dn first)
     assert k['up_r1'] < k['dn_r1'] and k['dn_r4'] < k['up_r4'], k
     for n in names[:-1]:
-        assert abs(lim[n] - k[n]) <= 0.01e-12, (n, k[n], lim[n])
-    assert abs(lim['vc_end'] - k['vc_end']) <= 1e-6
+        assert abs(got[n] - k[n]) <= 0.01e-12, (n, k[n], got[n])
+    assert abs(got['vc_end'] - k['vc_end']) <= 1e-6
+    assert share > 0.3, share
+
+
+def test_slow_ramp_not_hidden(tmp_path):
+    need_files()
+    kit, lim = run_both(tmp_path, 'ramp', RAMP)
+    names = [f"id{t}" for t in RAMP_TIMES] + ['ig_avg']
+    k, got = values(kit, names), values(lim, names)
+    share = bypassed(lim)
+    first, last = f"id{RAMP_TIMES[0]}", f"id{RAMP_TIMES[-1]}"
+    worst = max(abs(got[n] / k[n] - 1) for n in names[:-1])
+    print(f"ramp: drain current {-k[first]:.4e} A to {-k[last]:.4e} A, worst relative difference {worst:.2e}, "
+          f"gate current {k['ig_avg']:.4e} A kit, {got['ig_avg']:.4e} A limited, {share:.1%} bypassed", flush=True)
+
+    # check that the ramp shows and that bypass was at work on it
+    assert k[last] / k[first] > 1.5, k
+    assert -k['ig_avg'] > 1e-11, k
+    assert share > 0.5, share
+
+    # Results frozen at the last evaluation would be off by up to gm x tolerance, 2.5e-5 of this current, and
+    # frozen charges would put the gate's charge current off by a factor
+    for n in names[:-1]:
+        assert got[n] == pytest.approx(k[n], rel=1e-6), (n, k[n], got[n])
+    assert got['ig_avg'] == pytest.approx(k['ig_avg'], rel=1e-4)
 
 
 def test_wrong_kit_path_fails(tmp_path):

@@ -269,10 +269,12 @@ column names a row of ``signoff/pending``, where you will find the reason and th
    * - RV-10
      - CI is one slow machine away from refusal
      - process
-     - none yet, the levers (two-run loop scheme, preset lock run, fewer ring runs) are not built
+     - instance bypass in ``sim/osdi_limit.c`` (an evaluation skipped where no node moved more than 1 µV); the other
+       levers (two-run loop scheme, preset lock run, fewer ring runs) are not built
      - the sign-off run's time in the README, target 80 minutes on 8 cores
      - open: 82 minutes for the third-pass ring (.ci/run of 59e1379); the fourth-pass ring's .ci/run (b7284ed,
-       post-session) did not end within 120 minutes (pending ci-time)
+       post-session) did not end within 120 minutes; bypass cuts a ring deck's CPU by 40 % and the
+       whole-loop deck's by 53 % in one-off runs, no sign-off run with it yet (pending ci-time)
    * - RV-11
      - Lock run shown only where the rows run it
      - costs margin

@@ -28,8 +28,8 @@ proc jarlo::ps_of_n {n} {
 }
 
 # The project's root (this file is bench/lib/jarlo.tcl) and the BSIM-CMG model that every bench loads: the
-# kit's model evaluated with Newton voltage limiting (sim/osdi_limit.c, built by `make` into build/osdi;
-# design review of the first whole loop, WL-1). Its converged answers equal the kit model's
+# kit's model evaluated with Newton voltage limiting and instance bypass (sim/osdi_limit.c, built by `make`
+# into build/osdi; design review of the first whole loop, WL-1). Its converged answers equal the kit model's
 # (bench/test_osdi_limit.py).
 set jarlo::root [file normalize [file join [file dirname [info script]] .. ..]]
 set jarlo::osdi [file join $jarlo::root build osdi bsimcmg_lim.osdi]

@@ -101,8 +101,8 @@ another count), so a one-bench `signoff sim` beside other work keeps to them too
 `xschem/` leaf schematics and symbols (one block a file; conventions in `xschem/README.md`); `spice/` the
 hand-written levels above them (`jarlo_ring`, `jarlo_div`, `jarlo_core`); `bench/` Tcl deck generators and
 their templates (`osc`, `loop`, block benches, the behavioural loop) and the measurement module
-`bench/measure.py` with its tests; `sim/osdi_limit.c` the kit's BSIM-CMG with Newton voltage limiting, which
-every bench loads (`make osdi`); `rtl/` the logic (`jarlo_ctrl.sv`, `jarlo_pkg.sv`, described in
+`bench/measure.py` with its tests; `sim/osdi_limit.c` the kit's BSIM-CMG with Newton voltage limiting and
+instance bypass, which every bench loads (`make osdi`); `rtl/` the logic (`jarlo_ctrl.sv`, `jarlo_pkg.sv`, described in
 `rtl/README.md`) and `tb/` its bench (Verilator, and a reset test in Icarus); `model/` the phase-domain model (NumPy/SciPy) and
 `bench/model/` its bench; `flow/` the logic's OpenROAD run; `signoff/` the sign-off configuration
 that CI runs (`jarlo.toml`, wire = 1), the file it shares with the doubled-wire sweep (`jarlo_design.toml`: the
@@ -130,11 +130,20 @@ nothing failed, and a band DAC base trial of 42 units withdrawn after it).
 ## Run time
 
 Every bench loads the kit's BSIM-CMG through `sim/osdi_limit.c`, which evaluates each instance with Newton
-voltage limiting (design review of the first whole loop, WL-1). The whole-loop deck is the lock part of the
-core (`jarlo_loopcore`: detector, pump, filter, tap, ring with its output and tap buffers, divider; 403
-transistor instances) and the four INVx4_ASAP7_75t_R loads, trap at a 2.9 ps cap (86 steps a period at
-4 GHz; at the former 5 ps cap the ring locked to the step grid, `notes/failures.md`). The idle calibration
-counter stays out of it: its clock pins are a measured load and its idle power is measured in the same bench.
+voltage limiting (design review of the first whole loop, WL-1). In a transient step it also bypasses the
+evaluation of an instance none of whose nodes has moved more than 1 µV since its last one, and moves that
+evaluation's currents and charges along its Jacobian instead (`bench/test_osdi_limit.py` holds the answers to
+the kit model's). In one-off runs of 2026-12-22 it took the osc bench's ring deck of band 32 at V_M (tt −40 °C
+rscale 0.8) from 14.7–15.9 to 9.1–9.2 CPU s (f 5.448890 GHz without, 5.449156 with it at the deck's reltol
+1e-3, where a 1 % change of reltol moves the kit model's f by 6.7e-5; equal to 7 digits at reltol 1e-4), and
+the whole-loop deck at tt, run to 40 ns after release, from 289–299 to 139 CPU s (divider edges within
+0.0024 ps, the control voltage 0.9 µV lower); no sign-off run has been made with it yet.
+
+The whole-loop deck is the lock part of the core (`jarlo_loopcore`: detector, pump, filter, tap, ring with its
+output and tap buffers, divider; 403 transistor instances) and the four INVx4_ASAP7_75t_R loads, trap at a
+2.9 ps cap (86 steps a period at 4 GHz; at the former 5 ps cap the ring locked to the step grid,
+`notes/failures.md`). The idle calibration counter stays out of it: its clock pins are a measured load and its
+idle power is measured in the same bench.
 
 In the sign-off run of 59e1379 the loop bench took 2,206 / 2,082 / 2,304 CPU seconds of whole-loop transient at
 tt / ss / ff (1.95–2.16 CPU s a simulated ns, 1.065 µs each), at nice 0 from the start. Every ring run of the
