@@ -10,7 +10,9 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), '..'
 import measure  # noqa: E402
 
 NAMES = ['ref', 'fdiv', 'vctrl', 'ivdd', 't0']
-SIGN_CYCLES = 10         # cycles after the step whose correction must have the step's sign
+# cycles after the step whose correction must have the step's sign; each is judged from the divider's edge
+# at the step, y(k) - y(0), so that what is left of the start's own settling does not read as a correction
+SIGN_CYCLES = 10
 
 
 def figures(d, vdd, first_edge, step_at, n_ratio, pre, cycles, step):
@@ -39,7 +41,7 @@ def figures(d, vdd, first_edge, step_at, n_ratio, pre, cycles, step):
         'count_errors': int(np.count_nonzero(counts != n_ratio)),
         'count_min': int(counts.min()),
         'count_max': int(counts.max()),
-        'correction_wrong': int(np.count_nonzero(y[1:SIGN_CYCLES + 1] <= 0)),
+        'correction_wrong': int(np.count_nonzero(y[1:SIGN_CYCLES + 1] - y[0] <= 0)),
     }
     return out, y
 

@@ -73,6 +73,16 @@ def test_correction_of_the_wrong_sign():
     assert out['correction_wrong'] == 10
 
 
+def test_correction_judged_from_the_edge_at_the_step():
+    # the divider's edges lie 6 ps earlier from the step on than over the cycles before it (what is left of its
+    # start): y(0) and y(1) lie below zero, yet every cycle after the step moves the step's way
+    def drifting(k):
+        return follow(k) - 0.3
+    out, y = inlock_post.figures(make_run(drifting), VDD, FIRST, STEP_AT, N, PRE, CYCLES, 20e-12)
+    assert y[1] < 0
+    assert out['correction_wrong'] == 0
+
+
 def test_a_missing_clock_edge_is_a_count_error():
     out, _ = inlock_post.figures(make_run(follow, skip_clock=N * 30 + 5), VDD, FIRST, STEP_AT, N, PRE, CYCLES,
                                  20e-12)
