@@ -39,7 +39,8 @@ column names a row of ``signoff/pending``, where you will find the reason and th
      - f_c aimed at 7.3 MHz on the sampled −3 dB (1.33–1.38·f_c), ``model/loop.py`` tested against the alias
        sum and a time-domain convolution
      - model tests (``make pytest``), row model_match (loop bench)
-     - met: model_match 14.64 / 3.30 / 19.53 % at tt / ss / ff (sign-off run)
+     - met at tt and ss, model_match 12.82 / 11.83 %, not met at ff, 32.11 % (loop bench in two runs,
+       commit 74a439a; pending model_match); 14.64 / 3.30 / 19.53 % with the former one-run bench (sign-off run)
    * - DR-3
      - C3 in parallel with C1 flattens the phase peak
      - blocks a row
@@ -98,10 +99,11 @@ column names a row of ``signoff/pending``, where you will find the reason and th
    * - DR-11
      - Whole-loop run time does not fit CI
      - process
-     - fingers as ``m``, idle counter out of the loop deck, one 1 µs run a corner started first
+     - fingers as ``m``, idle counter out of the loop deck, the specification's two runs (a settling run with
+       the ring and divider behavioural, an in-lock transistor run of about 480 ns)
      - loop bench's printed cost, README section "Run time"
-     - met: 2,206 / 2,082 / 2,304 CPU s of whole-loop transient at tt / ss / ff, within 40 minutes (sign-off
-       run), CI time under RV-10
+     - met: in-lock runs of 1,276–1,435 CPU s and settling runs of 193–221 CPU s at tt, ss, ff (commit 74a439a,
+       before the bypass); 2,206–2,304 CPU s for the former 1.065 µs run (sign-off run); CI time under RV-10
    * - DR-12
      - Quadrature under 15 mV on every device
      - blocks a row
@@ -162,7 +164,8 @@ column names a row of ``signoff/pending``, where you will find the reason and th
    * - WL-8
      - The benches do not fit CI
      - process
-     - osc bench runs only the points its rows need, each measured by ``meas``, one 1 µs loop run a corner
+     - osc bench runs only the points its rows need, each measured by ``meas``; the loop in the
+       specification's two runs (RV-10)
      - sign-off run time in the README
      - met against 100 minutes on the third-pass ring: spec check 78, whole run 82 (.ci/run of 59e1379); not met
        on the fourth pass, whose .ci/run (b7284ed) did not end within 120 minutes (RV-10)
@@ -269,15 +272,17 @@ column names a row of ``signoff/pending``, where you will find the reason and th
    * - RV-10
      - CI is one slow machine away from refusal
      - process
-     - instance bypass in ``sim/osdi_limit.c`` (an evaluation skipped where no node moved more than 1 µV); the other
-       levers (two-run loop scheme, preset lock run, fewer ring runs) are not built
+     - instance bypass in ``sim/osdi_limit.c`` (an evaluation skipped where no node moved more than 1 µV); the
+       loop bench in the specification's two runs, its transistor run started in lock
      - the sign-off run's time in the README, target 80 minutes on 8 cores
      - open: 82 minutes for the third-pass ring (.ci/run of 59e1379); the fourth-pass ring's .ci/run (b7284ed,
        post-session) did not end within 120 minutes; bypass cuts a ring deck's CPU by 40 % and the
-       whole-loop deck's by 53 % in one-off runs, no sign-off run with it yet (pending ci-time)
+       whole-loop deck's by 53 % in one-off runs, and the two-run loop bench a corner's transistor run from
+       about 3,900 to about 1,350 CPU s before the bypass; no sign-off run with both yet (pending ci-time)
    * - RV-11
      - Lock run shown only where the rows run it
      - costs margin
-     - none yet, owed a lock run started from a state that exists at every point
+     - the loop bench's in-lock run starts from the ring's fitted lock point with the reference aligned to the
+       divider, a state that exists at every point; owed the logic in it and the points beyond the corners
      - lock run at both temperature ends of every corner and at N = 14 and 18
      - not built (pending lock-run-logic)

@@ -33,10 +33,11 @@ does not touch.
 
 | row (specification) | limit | result | run |
 |---|---|---|---|
-| lock_tt: whole transistor loop at tt | ≤ 20 ps | **met: 3.30 ps** (N = 16, band 20, trim 54; control voltage 0.2 mV from V_M in lock) | CI run, loop bench at tt |
-| lock: every corner | ≤ 20 ps | **met: 3.30 / 4.84 / 3.98 ps** at tt / ss / ff (ss: band 30, trim 72; ff: band 10, trim 42) | CI run, loop bench |
-| model_match | ≤ 20 % | **met at tt and ff: 11.00 / 10.23 %; not measured at ss**: there the divider still stood 30.21 ps off over the 25 cycles before the step (the bench applies the step once they hold within 20 ps; lock point 43.4 mV from V_M, where the filter starts), and the response then matched the model within 4.685 % (printed, not the row's figure) | CI run, loop bench |
-| power at tt | ≤ 12 mW | **met: 1.477 mW** (lock part of the core over the last 200 ns plus the idle calibration counter; 0.627 mW on the third-pass ring) | CI run, loop bench at tt |
+| lock_tt: whole loop at tt | ≤ 20 ps | **met: 1.54 ps** (N = 16, band 20, trim 54), settling run | loop bench at tt, commit 74a439a |
+| lock: every corner | ≤ 20 ps | **met: 1.54 / 5.06 / 9.74 ps** at tt / ss / ff (ss: band 30, trim 72; ff: band 10, trim 42), settling run; the in-lock transistor run held its 10 cycles before the step within 3.4 / 4.5 / 5.2 ps | loop bench at tt, ss, ff, commit 74a439a |
+| model_match | ≤ 20 % | **met at tt and ss: 12.82 / 11.83 %; not met at ff: 32.11 %** (in-lock run): at ff the divider moved 9.6 ps over the 10 cycles before the step (7.0 to −2.6 ps from the reference, against 3.9 ps at the run's end once the step's 20 ps is taken off), so the loop was not at rest when the step came; cause not found (`signoff/pending`) | loop bench at tt, ss, ff, commit 74a439a |
+| power at tt | ≤ 12 mW | **met: 1.477 mW** (lock part of the core over the in-lock run's last 200 ns plus the idle calibration counter; 1.245 / 1.820 mW at ss / ff) | loop bench at tt, commit 74a439a |
+| loop_count, loop_correction (project) | 0, 0 | **met: 0 and 0** at tt, ss and ff: 110 divider periods of 16 ring edges each, and every one of the 10 cycles after the step moved the divider's edge the step's way (judged from its edge at the step, y(k) − y(0); the first definition, y(k) > 0, read 1 at ss and ff from the start's own settling, `notes/failures.md`) | loop bench at tt, ss, ff, commit 74a439a |
 | quadrature at ss | ≤ 4° | **met: 1.761°** (seed jarlo-quad-17, expanded form; systematic 0.004°; duty cycle of p0 64.03 %), band DAC base 111; 2.52° on the third-pass ring | `signoff sim signoff/jarlo.toml quad --corner ss` on commit f6f8a4a, 2026-12-22 |
 | range_low, range_high, band_overlap, cal_range_high | ≤ 3.5 GHz, ≥ 4.5 GHz, ≥ 20 %, ≥ 4.57 GHz | at ff 125 °C rscale 1.2 (the least current) with base 111: **met**, band 0 at VC_LO 2.1796 GHz, band 63 at VC_HI 5.329 GHz, overlap 58.58 %, band 63 at V_M 5.2543 GHz, no point that does not start. The other combinations are in the CI run, not ended at this writing | `signoff sim ... osc --corner ff --at temp=125 --at rscale=1.2`, fourth pass, 2026-12-22 |
 | cal_range_low | ≤ 3.45 GHz | **met: 3.3681 GHz** at tt −40 °C rscale 0.8 (the fastest combination; band 0 at V_M, base 113), 3.2619 GHz at ss −40 °C rscale 0.8, 2.2167 GHz at ff 125 °C rscale 1.2 (base 111); 3.4512 GHz on the third pass | `signoff sim ... osc` at those combinations, commit 921bf17 and earlier, 2026-12-22 |
@@ -74,9 +75,18 @@ The behavioural loop (`bench/behavioural/behav.tcl`, record in `notes/behavioura
 with 0.25–0.51 ps of edge offset, and sized the loop from the 2π-correct equation (I_cp·R2 = 2π·N·f_c/Kvco).
 The block-by-block swap to transistors, ending in the whole loop, is recorded in `notes/swap.md`. The lock
 transient at tt (control voltage and divider edge offset, with the 20 ps reference step at 500 ns) is
-`doc/lock_tt.png`, from the loop bench at tt in the sign-off run of 0eaab56 (drawn by `bench/loop/loop_post.py`): the
-divider's offset falls to −110 ps after release, as the control voltage leaves V_M for its lock point 45 mV
-below, and is still rising by a few ps when the step comes at 500 ns (row model_match).
+`doc/lock_tt.png`, from the former loop bench (one 1 µs transistor run from V_M) at tt in the sign-off run of
+0eaab56, drawn by `bench/loop/loop_post.py`; the present bench draws the same plot of its settling run.
+
+The loop bench follows the specification's two runs, since one whole-loop transistor run took 35–65 CPU
+minutes a corner. The settling run is the calibrated loop from V_M for 1 µs with the detector, pump, filter
+and tap as transistors and the ring and divider behavioural: a phase integrator on f(vctrl)/N, fitted to the
+ring at V_A, V_M, V_B and at the lock point ±20 mV, loaded by the ring's own control devices, and a divider
+pulse with the transistor divider's high time and rise time. It gives the rows lock and lock_tt. The in-lock
+run is the lock part of the core as transistors, its filter at the fitted lock point and its reference
+resumed on the divider's first edges (found by a start run of the same deck), for 10 cycles and the 100 after
+a 20 ps reference step. It gives the divide ratio cycle by cycle, the correction's sign, y(k) for
+model_match, and the power.
 
 ## Commands
 
@@ -145,8 +155,11 @@ output and tap buffers, divider; 403 transistor instances) and the four INVx4_AS
 `notes/failures.md`). The idle calibration counter stays out of it: its clock pins are a measured load and its
 idle power is measured in the same bench.
 
-In the sign-off run of 59e1379 the loop bench took 2,206 / 2,082 / 2,304 CPU seconds of whole-loop transient at
-tt / ss / ff (1.95–2.16 CPU s a simulated ns, 1.065 µs each), at nice 0 from the start. Every ring run of the
+The loop bench's in-lock run is about 480 ns of that deck: 1,327 / 1,276 / 1,435 CPU s at tt / ss / ff
+(2.75 CPU s a simulated ns), with a 37 ns start run of about 105 CPU s and a settling run of 198 / 193 / 221
+CPU s (`signoff sim ... loop` on commit 74a439a, 2026-12-22, before the bypass). The former bench's one
+1.065 µs run took 2,206 / 2,082 / 2,304 CPU s in the sign-off run of 59e1379 and 3,729–4,060 in the .ci/run
+of 27e8047. Every ring run of the
 osc, drift, model, quad and calibration benches ends 1.5 periods after the last edge its figure needs
 (`jarlo::ring_tran`): the osc bench at tt −40 °C rscale 0.8 took 3.31 million Newton iterations (1,554 CPU s)
 against 3.71 million before (12 % of them lay beyond edge 41), the model bench at tt 125 °C rscale 0.8 354 CPU s

@@ -180,6 +180,27 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   exit code 0.** Kept as it is: ngspice 45 exits 0 after "Timestep too small" and after a failed operating
   point, so the log is the only witness.
 
+- **The first settling run lost lock at release** (loop bench's settling run, tt, commit before 74a439a):
+  the control voltage fell to 20 mV within a few ns and the divider slipped cycles for 250 ns. Cause: the
+  behavioural divider's output, tanh of sin(2 pi theta), sat at exactly VDD/2 while theta was held at 0.5
+  before release, so the detector's divider input started at mid-rail. Fix: theta starts at 0.75, where the
+  output is low, and runs from three quarters of a reference period after release; lock then came 28 ns
+  after release.
+- **The behavioural divider's pulse moved the detector's static offset by 4.8 ps** (tt, the same day): with
+  a 50 % pulse and 21 ps edges the settling run locked at -3.28 ps, with the transistor divider's pulse
+  (25 % high, 7.8 ps 10-90 %) at +1.66 ps. The in-lock run was started on the first figure, so its divider
+  crept 6 ps over the 110 cycles and y(k) settled at 1.30 against the model's 1.02 (model_match 28.9 %). Fix:
+  the start run measures the transistor divider's first pulse and the settling run's divider takes its high
+  time and rise time; at tt the in-lock run then started 2.1 ps from its own static offset and model_match
+  read 12.8 %.
+- **The settling run's phase integrator leaked through the deck's 10 Gohm shunt**: theta (divider cycles, a
+  volt each) reaches about 270 V at the end of the run, and on 1 pF the shunt took 110 ppm of the
+  integrator's current, so the settling run locked 0.64 mV above the ring's fitted lock point. Fix: 1 nF.
+- **The correction's sign read the start's settling** (ss, commit 74a439a): the first definition of row
+  loop_correction counted the cycles after the step with y(k) <= 0, and at ss y(1) was -0.007 because the
+  divider was still settling 0.3 ps a cycle from its start, while every cycle moved the step's way from the
+  divider's edge at the step. Fix: each cycle is judged by y(k) - y(0).
+
 ## Behavioural loop (bench/behavioural)
 - **The generator refused its own deck** (a template comment named the placeholder syntax). Comment reworded.
 - **"Missing [, an array connection was expected"**: XSPICE bridge ports are vectors. Written in brackets.
