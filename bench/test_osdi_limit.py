@@ -112,10 +112,10 @@ meas tran ig_avg avg i(vg) from=5n to=101n
 """
 
 
-def run(tmp_path, name, deck, osdi, env=None):
+def run(tmp_path, name, deck, osdi, env=None, init=''):
     folder = tmp_path / name
     folder.mkdir()
-    (folder / '.spiceinit').write_text(f"set num_threads=1\nosdi {osdi}\n")
+    (folder / '.spiceinit').write_text(f"set num_threads=1\n{init}osdi {osdi}\n")
     (folder / 'd.sp').write_text(deck)
     r = subprocess.run(['ngspice', '-b', 'd.sp'], cwd=folder, capture_output=True, text=True,
                        env={**os.environ, **(env or {})}, timeout=1800)
@@ -241,6 +241,131 @@ def test_slow_ramp_not_hidden(tmp_path):
     for n in names[:-1]:
         assert got[n] == pytest.approx(k[n], rel=1e-6), (n, k[n], got[n])
     assert got['ig_avg'] == pytest.approx(k['ig_avg'], rel=1e-4)
+
+
+PUMP_EDGES = f"""* typical devices at 125 C with high resistors
+.include {PDK}/asap7/models/ngspice/7nm_TT.pm
+.option seed=1
+.temp 125
+.param vdd={VDD}
+.param rscale=1.2 cscale=1.0 wire=1.0
+""" + leaves('jarlo_cp') + """
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vddl vddl 0 {vdd}
+Vup up 0 PWL(0 0 1n 0 1.02n {vdd} 2n {vdd} 2.02n 0)
+Vupb upb 0 PWL(0 {vdd} 1n {vdd} 1.02n 0 2n 0 2.02n {vdd})
+Vdn dn 0 PWL(0 0 5n 0 5.02n {vdd} 6n {vdd} 6.02n 0)
+Vdnb dnb 0 PWL(0 {vdd} 5n {vdd} 5.02n 0 6n 0 6.02n {vdd})
+Ven en 0 {vdd}
+Vtrim0 trim0 0 0
+Vtrim1 trim1 0 0
+Vtrim2 trim2 0 0
+Vtrim3 trim3 0 {vdd}
+Vtrim4 trim4 0 0
+Vtrim5 trim5 0 {vdd}
+Vtrim6 trim6 0 0
+Vvcp vcp 0 0.35
+Xcp vdd vss up upb dn dnb en trim0 trim1 trim2 trim3 trim4 trim5 trim6 vcp jarlo_cp
+.options method=trap gshunt=1e-10
+.control
+alter vtrim0 dc = 0.7
+alter vtrim1 dc = 0.7
+alter vtrim2 dc = 0
+alter vtrim3 dc = 0
+alter vtrim4 dc = 0.7
+alter vtrim5 dc = 0.7
+alter vtrim6 dc = 0
+alter vvcp dc = 0.3782
+tran 2p 6.5n
+meas tran iup avg i(vvcp) from=1.4n to=2.0n
+meas tran idn avg i(vvcp) from=5.4n to=6.0n
+meas tran i0 avg i(vvcp) from=0.4n to=0.9n
+echo PUMP_14_20 $&iup $&idn $&i0
+alter vtrim0 dc = 0
+alter vtrim1 dc = 0
+alter vtrim2 dc = 0
+alter vtrim3 dc = 0.7
+alter vtrim4 dc = 0.7
+alter vtrim5 dc = 0.7
+alter vtrim6 dc = 0
+alter vvcp dc = 0.3708
+tran 2p 6.5n
+meas tran iup avg i(vvcp) from=1.4n to=2.0n
+meas tran idn avg i(vvcp) from=5.4n to=6.0n
+meas tran i0 avg i(vvcp) from=0.4n to=0.9n
+echo PUMP_15_25 $&iup $&idn $&i0
+alter vtrim0 dc = 0.7
+alter vtrim1 dc = 0
+alter vtrim2 dc = 0.7
+alter vtrim3 dc = 0.7
+alter vtrim4 dc = 0.7
+alter vtrim5 dc = 0.7
+alter vtrim6 dc = 0
+alter vvcp dc = 0.3805
+tran 2p 6.5n
+meas tran iup avg i(vvcp) from=1.4n to=2.0n
+meas tran idn avg i(vvcp) from=5.4n to=6.0n
+meas tran i0 avg i(vvcp) from=0.4n to=0.9n
+echo PUMP_16_30 $&iup $&idn $&i0
+alter vtrim0 dc = 0
+alter vtrim1 dc = 0.7
+alter vtrim2 dc = 0
+alter vtrim3 dc = 0
+alter vtrim4 dc = 0
+alter vtrim5 dc = 0
+alter vtrim6 dc = 0.7
+alter vvcp dc = 0.3127
+tran 2p 6.5n
+meas tran iup avg i(vvcp) from=1.4n to=2.0n
+meas tran idn avg i(vvcp) from=5.4n to=6.0n
+meas tran i0 avg i(vvcp) from=0.4n to=0.9n
+echo PUMP_17_36 $&iup $&idn $&i0
+alter vtrim0 dc = 0
+alter vtrim1 dc = 0.7
+alter vtrim2 dc = 0
+alter vtrim3 dc = 0
+alter vtrim4 dc = 0
+alter vtrim5 dc = 0
+alter vtrim6 dc = 0.7
+alter vvcp dc = 0.4078
+tran 2p 6.5n
+meas tran iup avg i(vvcp) from=1.4n to=2.0n
+meas tran idn avg i(vvcp) from=5.4n to=6.0n
+meas tran i0 avg i(vvcp) from=0.4n to=0.9n
+echo PUMP_17_35 $&iup $&idn $&i0
+alter vtrim0 dc = 0
+alter vtrim1 dc = 0
+alter vtrim2 dc = 0
+alter vtrim3 dc = 0.7
+alter vtrim4 dc = 0
+alter vtrim5 dc = 0
+alter vtrim6 dc = 0.7
+alter vvcp dc = 0.3596
+tran 2p 6.5n
+meas tran iup avg i(vvcp) from=1.4n to=2.0n
+meas tran idn avg i(vvcp) from=5.4n to=6.0n
+meas tran i0 avg i(vvcp) from=0.4n to=0.9n
+echo PUMP_18_41 $&iup $&idn $&i0
+.endc
+.end
+"""
+
+
+def test_pump_edges_with_bypass(tmp_path):
+    # The model bench's pump deck at tt 125 C rscale 1.2, with the benches' ngbehavior, stalled in its fifth
+    # run at the up pulse's edge ("timestep too small" on a trim source's branch) before bypass was kept off
+    # below its shortest step
+    need_files()
+    print("pump: running with the limited model", flush=True)
+    rc, text = run(tmp_path, 'pump_lim', PUMP_EDGES, LIM_OSDI, {'JARLO_OSDI_LIMIT_SHOW': '1'},
+                   init="set ngbehavior=hsa\n")
+    assert rc == 0, text[-2000:]
+    got = values(text, ['iup', 'idn'])
+    share = bypassed(text)
+    print(f"pump: up {got['iup']:.4e} A, dn {got['idn']:.4e} A, {share:.1%} bypassed", flush=True)
+    assert 50e-6 < got['iup'] < 300e-6 and -300e-6 < got['idn'] < -50e-6, got
+    assert share > 0.3, share
 
 
 def test_wrong_kit_path_fails(tmp_path):

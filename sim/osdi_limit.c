@@ -15,6 +15,11 @@
 /* Bypass tolerance (V), ngspice's vntol: at 10 uV the whole loop's edges moved 4x as far as a 1 % reltol change */
 #define BYPASS_TOL 1e-6
 
+/* Shortest time step (s) with bypass. The tangent's small charge error is divided by the step, and where ngspice
+ * cuts the step to retry a point it would stall there (the pump's regulated cascode at a pulse edge: "timestep
+ * too small"); below this step every instance is evaluated, as without bypass. */
+#define BYPASS_MIN_STEP 1e-13
+
 /* sim-info flags and eval return flags of the OSDI interface */
 #define CALC_RESIST_RESIDUAL 1u
 #define CALC_REACT_RESIDUAL 2u
@@ -233,8 +238,11 @@ static void restore(double *x, const Saved *s) {
 }
 
 /* ---- bypass -------------------------------------------------------------------------------------------- */
+static double time_now = -1.0, time_before = -1.0;
+
 static int can_bypass(void *inst, const Record *r, const SimInfo *info) {
     if (!r->reusable || info->flags != r->flags || !(info->abstime > 0)) return 0;
+    if (!(time_now - time_before >= BYPASS_MIN_STEP)) return 0;
     const double *x = info->prev_solve;
     const uint32_t *map = node_map(inst);
     for (uint32_t i = 0; i < head->num_nodes; i++) {
@@ -306,6 +314,12 @@ static uint32_t lim_eval(void *handle, void *inst, void *model, SimInfo *info) {
     /* drop operating-point outputs and noise in a transient: unused there, a tenth of the run time */
     if (info->flags & ANALYSIS_TRAN) info->flags &= ~(CALC_OP | CALC_NOISE);
     n_evals++;
+
+    /* track the step: a retried point comes back earlier than the one before it */
+    if (info->abstime != time_now) {
+        time_before = time_now;
+        time_now = info->abstime;
+    }
 
     /* reuse the last evaluation where no node has moved past BYPASS_TOL */
     Record *r = record_of(inst);
