@@ -33,11 +33,11 @@ does not touch.
 
 | row (specification) | limit | result | run |
 |---|---|---|---|
-| lock_tt: whole loop at tt | ≤ 20 ps | **met: 1.54 ps** (N = 16, band 20, trim 54), settling run | loop bench at tt, commit 74a439a |
-| lock: every corner | ≤ 20 ps | **met: 1.54 / 5.06 / 9.74 ps** at tt / ss / ff (ss: band 30, trim 72; ff: band 10, trim 42), settling run; the in-lock transistor run held its 10 cycles before the step within 3.4 / 4.5 / 5.2 ps | loop bench at tt, ss, ff, commit 74a439a |
-| model_match | ≤ 20 % | **met at tt and ss: 12.82 / 11.83 %; not met at ff: 32.11 %** (in-lock run): at ff the divider moved 9.6 ps over the 10 cycles before the step (7.0 to −2.6 ps from the reference, against 3.9 ps at the run's end once the step's 20 ps is taken off), so the loop was not at rest when the step came; cause not found (`signoff/pending`) | loop bench at tt, ss, ff, commit 74a439a |
-| power at tt | ≤ 12 mW | **met: 1.477 mW** (lock part of the core over the in-lock run's last 200 ns plus the idle calibration counter; 1.245 / 1.820 mW at ss / ff) | loop bench at tt, commit 74a439a |
-| loop_count, loop_correction (project) | 0, 0 | **met: 0 and 0** at tt, ss and ff: 110 divider periods of 16 ring edges each, and every one of the 10 cycles after the step moved the divider's edge the step's way (judged from its edge at the step, y(k) − y(0); the first definition, y(k) > 0, read 1 at ss and ff from the start's own settling, `notes/failures.md`) | loop bench at tt, ss, ff, commit 74a439a |
+| lock_tt: whole loop at tt | ≤ 20 ps | **met: 1.49 ps** (N = 16, band 20, trim 54), settling run | .ci/run of f674684, loop bench at tt |
+| lock: every corner | ≤ 20 ps | **met: 1.49 / 4.66 / 8.43 ps** at tt / ss / ff (ss: band 30, trim 72; ff: band 10, trim 42), settling run; the in-lock transistor run held its 10 cycles before the step within 3.35 / 4.11 / 4.97 ps | .ci/run of f674684, loop bench |
+| model_match | ≤ 20 % | **met at tt and ss: 13.35 / 9.85 %; not met at ff: 31.68 %** (in-lock run): at ff the loop was not at rest when the step came, its divider moving about 1 ps a cycle over the 10 cycles before it, and the run's own lock point lies 2.35 mV below the fitted one that its filter started at (the ring in the loop runs 0.036 % faster than the ring alone measured 5-10 ns after its kick; 0.73 mV at tt, 0.21 mV at ss) | .ci/run of f674684, loop bench; the lock points from the runs of commit 74a439a |
+| power at tt | ≤ 12 mW | **met: 1.477 mW** (lock part of the core over the in-lock run's last 200 ns plus the idle calibration counter; 1.245 / 1.820 mW at ss / ff) | .ci/run of f674684, loop bench at tt |
+| loop_count, loop_correction (project) | 0, 0 | **met: 0 and 0** at tt, ss and ff: 110 divider periods of 16 ring edges each, and every one of the 10 cycles after the step moved the divider's edge the step's way (judged from its edge at the step, y(k) − y(0); the first definition, y(k) > 0, read 1 at ss and ff from the start's own settling, `notes/failures.md`) | .ci/run of f674684, loop bench |
 | quadrature at ss | ≤ 4° | **met: 1.761°** (seed jarlo-quad-17, expanded form; systematic 0.004°; duty cycle of p0 64.03 %), band DAC base 111; 2.52° on the third-pass ring | `signoff sim signoff/jarlo.toml quad --corner ss` on commit f6f8a4a, 2026-12-22 |
 | range_low, range_high, band_overlap, cal_range_high | ≤ 3.5 GHz, ≥ 4.5 GHz, ≥ 20 %, ≥ 4.57 GHz | at ff 125 °C rscale 1.2 (the least current) with base 111: **met**, band 0 at VC_LO 2.1796 GHz, band 63 at VC_HI 5.329 GHz, overlap 58.58 %, band 63 at V_M 5.2543 GHz, no point that does not start. The other combinations are in the CI run, not ended at this writing | `signoff sim ... osc --corner ff --at temp=125 --at rscale=1.2`, fourth pass, 2026-12-22 |
 | cal_range_low | ≤ 3.45 GHz | **met: 3.3681 GHz** at tt −40 °C rscale 0.8 (the fastest combination; band 0 at V_M, base 113), 3.2619 GHz at ss −40 °C rscale 0.8, 2.2167 GHz at ff 125 °C rscale 1.2 (base 111); 3.4512 GHz on the third pass | `signoff sim ... osc` at those combinations, commit 921bf17 and earlier, 2026-12-22 |
@@ -122,16 +122,17 @@ doubled-wire configuration (`jarlo_wire2.toml`, wire = 2, run by `make wire2`, n
 
 ## Sign-off run
 
-`.ci/run` on a clean clone of **commit 27e8047** (the fourth-pass ring, with the start, filter, reset-test and
-derated-flow parts), empty HOME, CI=true, started 04:56 UTC on 2026-12-22 with nothing else running: at 06:15
-UTC, 79 minutes in, it had finished the logic, flow, loop and cal benches and the start bench at ff, and about
-a quarter of the oscillator bench's ring runs. Its whole-loop runs took 3,890 / 3,729 / 4,060 CPU s at
-tt / ss / ff (3.5 CPU s a simulated ns, against 1.95–2.16 in the run of 59e1379 on the same 403 transistors and
-step cap), and the cal bench's d_cosim run 3,300 s. The same loss of speed shows in one-off runs of the
-third-pass ring made the same day (its model bench at tt 125 °C rscale 0.8 took 675 CPU s against 354 the day
-before), so the run's length is not the fourth pass's. The post-session `.ci/run` of b7284ed (the same benches)
-did not end within CI's 120 minutes: its sign-off run was terminated after the lock check, so it has no
-verdict. Cutting the sign-off's CPU (RV-10) is the next work (`signoff/pending`, ci-time).
+`.ci/run` on a clean clone of **commit f674684** (the fourth-pass ring, the loop bench in two runs, the
+limited model's bypass), empty HOME, CI=true, started 22:18 UTC on 2026-12-22: every bench but one had ended
+74 minutes in (the loop bench's three corners 20 minutes in, the osc bench's twelve combinations by 23:32).
+It has no verdict to report. Its cal bench's co-simulation was killed 3 minutes in by a `pkill` meant for a
+one-off cal run beside it, so that bench waits for its 90-minute time-out. Its model bench stopped at three
+of twelve combinations (tt 125 °C rscale 1.2, ss rscale 1.2 at both ends) on "timestep too small" in the
+pump deck, which the bypass caused and commit 8dc882d mends (no bypass below a 0.1 ps step): the three decks
+then run, and at tt 125 °C rscale 1.2 their pump currents equal those without bypass to the six digits printed. Every osc row
+held at all twelve combinations (step check 0.0058–0.0475 %), and pushing_ratio failed at ss as pending
+states. The earlier `.ci/run` of 27e8047 was stopped at 93 minutes, and the post-session `.ci/run` of b7284ed
+did not end within CI's 120 minutes.
 
 The run before it, `.ci/run` of commit 59e1379 (2026-12-21, the third-pass ring): spec check 4,689 s, the
 whole run 4,913 s (82 minutes), `SIGNOFF FAIL` for two causes both mended since (a pending row under which

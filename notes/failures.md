@@ -281,6 +281,16 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   step response (code 97, vcp stepped 20 mV at 2 ns) is back within 1 mV by 20 ns as before, with 7 %
   overshoot at tt −40 °C (3 % before).
 
+- **The limited model's instance bypass stalled the model bench's pump deck** (.ci/run of f674684, tt 125 °C
+  rscale 1.2 and ss rscale 1.2 at -40 and 125 °C): "timestep too small" at the up pulse's edge on a trim
+  source's branch, in the deck's fifth run after four others. Cause: a bypassed instance's charges are its
+  last evaluation's moved along its Jacobian, and that small error is divided by the step, so once ngspice
+  cut the step to retry the point the iteration could not settle. Fix (commit 8dc882d): no bypass below a
+  0.1 ps step; the deck then runs, with the same pump currents as without bypass to the six digits printed at
+  tt 125 °C rscale 1.2 and 71 % of evaluations still bypassed. The case is a test in
+  `bench/test_osdi_limit.py`; it stalls only with the benches' `ngbehavior=hsa` and their sources' starting
+  values.
+
 ## Ring (xschem/jarlo_vcell, jarlo_banddac, jarlo_ptat; spice/jarlo_ring.sp; bench/osc)
 - **Cross-coupled load with an ideal tail source**: no DC path, the tail went negative. Transistor sinks only.
 - **Latch-up at low tail current** when the PMOS latch outdrove the pair. Pair 432 fins against a 12-fin latch.
