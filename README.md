@@ -129,7 +129,10 @@ It has no verdict to report. Its cal bench's co-simulation was killed 3 minutes 
 one-off cal run beside it, so that bench waits for its 90-minute time-out. Its model bench stopped at three
 of twelve combinations (tt 125 °C rscale 1.2, ss rscale 1.2 at both ends) on "timestep too small" in the
 pump deck, which the bypass caused and commit 8dc882d mends (no bypass below a 0.1 ps step): the three decks
-then run, and at tt 125 °C rscale 1.2 their pump currents equal those without bypass to the six digits printed. Every osc row
+then run, and at tt 125 °C rscale 1.2 their pump currents equal those without bypass to the six digits printed.
+Its filter and loop bench timed out at tt and ss (30 minutes for about 132 CPU s), each of its twelve short runs
+queued for a shared slot behind the other benches' hundred; it now runs them at nice 19 outside the slots, with
+a 60-minute time-out. Every osc row
 held at all twelve combinations (step check 0.0058–0.0475 %), and pushing_ratio failed at ss as pending
 states. The earlier `.ci/run` of 27e8047 was stopped at 93 minutes, and the post-session `.ci/run` of b7284ed
 did not end within CI's 120 minutes.

@@ -677,6 +677,11 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   1e-11 S failed another (ss −40 °C rscale 1.2, N = 16), so 1e-9 S is the rerun's value (one-off runs of
   2026-12-21).
 
+- **The filter and loop bench timed out at tt and ss in the .ci/run of f674684** (30 minutes for 132 CPU s):
+  its twelve short ngspice runs, one after another, each waited for one of the shared slots behind the osc,
+  model, drift and quad benches' queue of over a hundred runs, 2 to 15 minutes a run. Fix: the bench runs its
+  decks at nice 19 outside the slots (one process beyond them), and its time-out is 60 minutes.
+
 ## Logic flow (flow/, the stock OpenROAD flow on rtl/jarlo_ctrl.sv)
 
 - **Power per corner was looked for in the flow's final metrics** (`6_report.json`): with `CORNERS = slow
