@@ -279,8 +279,9 @@ column names a row of ``signoff/pending``, where you will find the reason and th
        post-session) did not end within 120 minutes; bypass cuts a ring deck's CPU by 40 % and the
        whole-loop deck's by 53 % in one-off runs, and the two-run loop bench a corner's transistor run from
        about 3,900 to 681–731 CPU s with it; the .ci/run of f674684 had ended every bench but the cal bench
-       74 minutes in, and has no verdict (a co-simulation killed by a pkill beside it, the model bench's pump
-       deck stalled by the bypass at three combinations, mended in 8dc882d; pending ci-time)
+       74 minutes in and ended ``SIGNOFF FAIL`` after 100 minutes (a co-simulation killed by a pkill beside it
+       and held to its time-out, pump decks stalled by the bypass, mended in 8dc882d, the filter bench starved
+       of slots, mended in 7bd6e46 and later; pending ci-time)
    * - RV-11
      - Lock run shown only where the rows run it
      - costs margin

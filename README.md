@@ -123,16 +123,21 @@ doubled-wire configuration (`jarlo_wire2.toml`, wire = 2, run by `make wire2`, n
 ## Sign-off run
 
 `.ci/run` on a clean clone of **commit f674684** (the fourth-pass ring, the loop bench in two runs, the
-limited model's bypass), empty HOME, CI=true, started 22:18 UTC on 2026-12-22: every bench but one had ended
-74 minutes in (the loop bench's three corners 20 minutes in, the osc bench's twelve combinations by 23:32).
-It has no verdict to report. Its cal bench's co-simulation was killed 3 minutes in by a `pkill` meant for a
-one-off cal run beside it, so that bench waits for its 90-minute time-out. Its model bench stopped at three
+limited model's bypass), empty HOME, CI=true, started 22:18 UTC on 2026-12-22, ended `SIGNOFF FAIL` after
+5,979 s (100 minutes). Every bench but one had ended 74 minutes in (the loop bench's three corners 20 minutes in,
+the osc bench's twelve combinations by 23:32), and the planted faults then took 454 s. Its cal bench's
+co-simulation was killed 3 minutes in by a `pkill` meant for a one-off cal run beside it, so that bench ran
+into its 90-minute time-out and held the spec check open until then; the same bench alone took 1,272 CPU s of
+co-simulation and left cal_codes at 1 (`signoff sim ... cal --corner tt` on commit 302a2d8). Its model bench stopped at three
 of twelve combinations (tt 125 °C rscale 1.2, ss rscale 1.2 at both ends) on "timestep too small" in the
 pump deck, which the bypass caused and commit 8dc882d mends (no bypass below a 0.1 ps step): the three decks
 then run, and at tt 125 °C rscale 1.2 their pump currents equal those without bypass to the six digits printed.
 Its filter and loop bench timed out at tt and ss (30 minutes for about 132 CPU s), each of its twelve short runs
 queued for a shared slot behind the other benches' hundred; it now runs them at nice 19 outside the slots, with
-a 60-minute time-out. Every osc row
+a 60-minute time-out. The two failed faults follow from these: the pump bit-weight fault's bench stalled at
+ss −40 °C as the model bench's pump deck did (with 8dc882d the same deck runs, and the patched pump misses
+cp_bit_weight there, 3.616 LSB against 0.5: `signoff sim ... cpblk --corner ss --at temp=-40` on a patched
+copy), and the filter fault found its row already failing. Every osc row
 held at all twelve combinations (step check 0.0058–0.0475 %), and pushing_ratio failed at ss as pending
 states. The earlier `.ci/run` of 27e8047 was stopped at 93 minutes, and the post-session `.ci/run` of b7284ed
 did not end within CI's 120 minutes.
