@@ -50,7 +50,7 @@ does not touch.
 | lock_hold_temp (project, RV-1) | ≤ 1 | **not met at ss and ff: 0.914 / 2.330 / 1.119** at tt / ss / ff, the worst of six pairs (calibration at one of −40, 25 and 125 °C, band and control voltage frozen, another of them). At ss, calibrated at 25 °C and run at 125 °C, the ring runs 2.34 % fast and needs 215 mV down at 0.436 GHz/V against 92 mV to VC_LO; at ff, calibrated at 125 °C and run at 25 °C, 139 mV up against 124 mV to VC_HI. drift_pct beside it 1.942 / 2.343 / 2.482 %. On the third-pass ring: 1.568 / 2.642 / 1.232 | `signoff sim signoff/jarlo.toml drift` at tt, ss, ff on 9569420 (the fourth-pass ring), and on b78f4c5 and 1d5c386 (the third), 2026-12-22 |
 | bandwidth, phase_margin, cold_start, ref_spur | 7–13 MHz, ≥ 55°, ≤ 2 µs, ≤ −35 dBc | **met at every corner, temperature and R end**, ss −40 °C included (its edge-noise decks now hold the circuit at its state at each edge, `notes/failures.md`, model): the worst point of each combination gives bandwidth 9.10–11.15 MHz, phase margin 69.6–72.0°, cold start 1.39–1.68 µs and a spur of −81.6 dBc or less | sign-off run, model bench |
 | filt_bandwidth, filt_phase_margin (project, RV-6) | 7–13 MHz, ≥ 55° | **met: 10.67 / 10.49 / 10.06 MHz and 71.68 / 70.06 / 71.15°** at tt / ss / ff (N = 16: bands 21 / 34 / 10, trims 56 / 76 / 43; the filter read from its own .ac run). With the planted fault `bench/faults/lpf_c2_decade_low.patch` (C2 1.7 pF for 17 pF) the phase margin falls to 33.1 / 36.6 / 27.3° and the bandwidth rises to 15.24 / 13.25 / 17.20 MHz. At tt 125 °C rscale 0.8 the bench gives 9.717 MHz and 71.912° for the point where the model bench gives 9.775 MHz and 71.913° (band 10, trim 43; local Kvco 0.6965 against 0.7005 GHz/V) | `signoff sim signoff/jarlo.toml filt --corner C` on commit ca1038d, the fault on a patched copy of it; model bench `--corner tt --at temp=125 --at rscale=0.8` on 416af77 |
-| jitter (ss, an estimate) | ≤ 5 ps | **not met at ss −40 °C rscale 1.2: 6.46 ps** (ring term 4.29–6.30 ps over the ratios, 0.45 fC kicks; not understood yet, `signoff/pending`); met at ss 125 °C rscale 1.2, 3.57 ps (ring 3.14, band DAC 1.14, pump 1.07, PTAT 0.47 ps) and at ss −40 °C rscale 0.8, 4.12 ps, both with 0.15 fC kicks; 5.62 / 5.96 ps at ss 125 °C and 4.60 ps at ss −40 °C rscale 1.2 on the third pass. An estimate from device noise and simulated sensitivities | `signoff sim ... model --corner ss`, 2026-12-22 |
+| jitter (ss, an estimate) | ≤ 5 ps | **not met at −40 °C: 6.53 ps at rscale 1.2** (`signoff sim ... model --corner ss --at temp=-40,125 --at rscale=1.2` on 8dc882d; 3.95 ps at 125 °C) **and 6.31 ps at rscale 0.8** (.ci/run of f674684; 3.78 ps at 125 °C); not understood yet, `signoff/pending`. Before the bypass, 6.46 ps at −40 °C rscale 1.2 (ring term 4.29–6.30 ps over the ratios, 0.45 fC kicks), 3.57 ps at 125 °C rscale 1.2 (ring 3.14, band DAC 1.14, pump 1.07, PTAT 0.47 ps) and 4.12 ps at −40 °C rscale 0.8, both with 0.15 fC kicks; 5.62 / 5.96 ps at ss 125 °C and 4.60 ps at ss −40 °C rscale 1.2 on the third pass. An estimate from device noise and simulated sensitivities | `signoff sim ... model --corner ss`, 2026-12-22 |
 | logic_bench | 0 failures | **met: 0** | sign-off run, logic bench |
 | cal_codes (project: the logic meets the transistors) | 0 | **not met: 1.** The logic through d_cosim picked band 22, trim 56; the Tcl calibration band 22, trim 55: the trim moves by one code with the gain counts' quarter-cycle quantization (largest count error 1.06 quarter; `notes/failures.md`) | sign-off run, cal bench at tt |
 | calcnt_quadrant (project) | 0 windows off | **met:** 0 at tt, ss and ff | sign-off run, calcnt bench |
