@@ -243,6 +243,22 @@ def test_slow_ramp_not_hidden(tmp_path):
     assert got['ig_avg'] == pytest.approx(k['ig_avg'], rel=1e-4)
 
 
+# The pump's points as the model bench ran them (label, trim code, vcp): trims and vcp altered between runs
+PUMP_POINTS = [('PUMP_14_20', 51, '0.3782'), ('PUMP_15_25', 56, '0.3708'), ('PUMP_16_30', 61, '0.3805'), ('PUMP_17_36', 66, '0.3127'), ('PUMP_17_35', 66, '0.4078'), ('PUMP_18_41', 72, '0.3596')]
+
+
+def pump_runs(points):
+    lines = []
+    for label, code, vcp in points:
+        lines += [f"alter vtrim{k} dc = {VDD if code >> k & 1 else 0}" for k in range(7)]
+        lines += [f"alter vvcp dc = {vcp}", "tran 2p 6.5n",
+                  "meas tran iup avg i(vvcp) from=1.4n to=2.0n",
+                  "meas tran idn avg i(vvcp) from=5.4n to=6.0n",
+                  "meas tran i0 avg i(vvcp) from=0.4n to=0.9n",
+                  f"echo {label} $&iup $&idn $&i0"]
+    return "\n".join(lines) + "\n"
+
+
 PUMP_EDGES = f"""* typical devices at 125 C with high resistors
 .include {PDK}/asap7/models/ngspice/7nm_TT.pm
 .option seed=1
@@ -269,85 +285,7 @@ Vvcp vcp 0 0.35
 Xcp vdd vss up upb dn dnb en trim0 trim1 trim2 trim3 trim4 trim5 trim6 vcp jarlo_cp
 .options method=trap gshunt=1e-10
 .control
-alter vtrim0 dc = 0.7
-alter vtrim1 dc = 0.7
-alter vtrim2 dc = 0
-alter vtrim3 dc = 0
-alter vtrim4 dc = 0.7
-alter vtrim5 dc = 0.7
-alter vtrim6 dc = 0
-alter vvcp dc = 0.3782
-tran 2p 6.5n
-meas tran iup avg i(vvcp) from=1.4n to=2.0n
-meas tran idn avg i(vvcp) from=5.4n to=6.0n
-meas tran i0 avg i(vvcp) from=0.4n to=0.9n
-echo PUMP_14_20 $&iup $&idn $&i0
-alter vtrim0 dc = 0
-alter vtrim1 dc = 0
-alter vtrim2 dc = 0
-alter vtrim3 dc = 0.7
-alter vtrim4 dc = 0.7
-alter vtrim5 dc = 0.7
-alter vtrim6 dc = 0
-alter vvcp dc = 0.3708
-tran 2p 6.5n
-meas tran iup avg i(vvcp) from=1.4n to=2.0n
-meas tran idn avg i(vvcp) from=5.4n to=6.0n
-meas tran i0 avg i(vvcp) from=0.4n to=0.9n
-echo PUMP_15_25 $&iup $&idn $&i0
-alter vtrim0 dc = 0.7
-alter vtrim1 dc = 0
-alter vtrim2 dc = 0.7
-alter vtrim3 dc = 0.7
-alter vtrim4 dc = 0.7
-alter vtrim5 dc = 0.7
-alter vtrim6 dc = 0
-alter vvcp dc = 0.3805
-tran 2p 6.5n
-meas tran iup avg i(vvcp) from=1.4n to=2.0n
-meas tran idn avg i(vvcp) from=5.4n to=6.0n
-meas tran i0 avg i(vvcp) from=0.4n to=0.9n
-echo PUMP_16_30 $&iup $&idn $&i0
-alter vtrim0 dc = 0
-alter vtrim1 dc = 0.7
-alter vtrim2 dc = 0
-alter vtrim3 dc = 0
-alter vtrim4 dc = 0
-alter vtrim5 dc = 0
-alter vtrim6 dc = 0.7
-alter vvcp dc = 0.3127
-tran 2p 6.5n
-meas tran iup avg i(vvcp) from=1.4n to=2.0n
-meas tran idn avg i(vvcp) from=5.4n to=6.0n
-meas tran i0 avg i(vvcp) from=0.4n to=0.9n
-echo PUMP_17_36 $&iup $&idn $&i0
-alter vtrim0 dc = 0
-alter vtrim1 dc = 0.7
-alter vtrim2 dc = 0
-alter vtrim3 dc = 0
-alter vtrim4 dc = 0
-alter vtrim5 dc = 0
-alter vtrim6 dc = 0.7
-alter vvcp dc = 0.4078
-tran 2p 6.5n
-meas tran iup avg i(vvcp) from=1.4n to=2.0n
-meas tran idn avg i(vvcp) from=5.4n to=6.0n
-meas tran i0 avg i(vvcp) from=0.4n to=0.9n
-echo PUMP_17_35 $&iup $&idn $&i0
-alter vtrim0 dc = 0
-alter vtrim1 dc = 0
-alter vtrim2 dc = 0
-alter vtrim3 dc = 0.7
-alter vtrim4 dc = 0
-alter vtrim5 dc = 0
-alter vtrim6 dc = 0.7
-alter vvcp dc = 0.3596
-tran 2p 6.5n
-meas tran iup avg i(vvcp) from=1.4n to=2.0n
-meas tran idn avg i(vvcp) from=5.4n to=6.0n
-meas tran i0 avg i(vvcp) from=0.4n to=0.9n
-echo PUMP_18_41 $&iup $&idn $&i0
-.endc
+""" + pump_runs(PUMP_POINTS) + """.endc
 .end
 """
 
