@@ -625,12 +625,6 @@ def _cli(argv):
     p.add_argument('--n', type=int, default=100)
     p.add_argument('--step', type=float, help="step size, s: print y(k)/step")
 
-    p = sub.add_parser('firstrise', help="first rising crossing after a time, s")
-    common(p)
-    p.add_argument('--col', required=True)
-    level(p)
-    p.add_argument('--after', type=float, required=True, help="time, s")
-
     p = sub.add_parser('pulse', help="first pulse after a time: rising and falling VDD/2 crossings and "
                                      "10-90 %% rise time, s, on one line")
     common(p)
@@ -718,13 +712,6 @@ def _cli(argv):
         else:
             y = step_response(er, ed, args.tstep, args.n, args.step)
             print('\n'.join(f"{x:.6g}" if args.step else f"{x * 1e12:.4f}" for x in y))
-    elif args.cmd == 'firstrise':
-        t, (v,) = _load(args.file, [args.col], args.names)
-        e = crossings(t, v, _level(args), 'rise')
-        e = e[e > args.after]
-        if len(e) == 0:
-            raise MeasureError(f"no rising crossing of {args.col} after {args.after:.6g} s")
-        print(f"{e[0]:.12e}")
     elif args.cmd == 'pulse':
         t, (v,) = _load(args.file, [args.col], args.names)
         print(' '.join(f"{x:.12e}" for x in first_pulse(t, v, args.vdd, args.after)))

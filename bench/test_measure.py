@@ -620,22 +620,6 @@ def test_clock_counts_garbled(clk, div, match):
         m.clock_counts(clk, div)
 
 
-def test_firstrise_cli(tmp_path):
-    t = np.arange(0, 40e-9, 4e-12)
-    edges = np.array([5.01e-9, 9.01e-9, 13.01e-9])
-    p = write(tmp_path / 'fr.txt', t, clock_from_edges(t, edges), clock_from_edges(t, edges + 1e-9),
-              header=['v(a)', 'v(b)'])
-    # mid crossings 10 ps after each edge's start
-    for after, want in ((0.0, 5.02e-9), (5.02e-9, 9.02e-9), (12e-9, 13.02e-9)):
-        rc, out, err = cli('firstrise', p, '--col', 'v(a)', '--level', '0.35', '--after', str(after))
-        assert rc == 0, err
-        assert abs(float(out) - want) < 0.05e-12
-    rc, out, err = cli('firstrise', p, '--col', 'v(a)', '--level', '0.35', '--after', '14e-9')
-    assert rc == 2 and 'no rising crossing' in err
-    rc, out, err = cli('firstrise', p, '--col', 'v(c)', '--level', '0.35', '--after', '0')
-    assert rc == 2
-
-
 def test_first_pulse_known_and_garbled(tmp_path):
     t = np.arange(0, 40e-9, 1e-12)
     edges = np.array([5.0e-9, 9.0e-9, 13.0e-9])
