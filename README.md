@@ -38,21 +38,21 @@ does not touch.
 | model_match | ≤ 20 % | **met at tt and ss: 13.35 / 9.85 %; not met at ff: 31.68 %** (in-lock run): at ff the loop was not at rest when the step came, its divider moving about 1 ps a cycle over the 10 cycles before it, and the run's own lock point lies 2.35 mV below the fitted one that its filter started at (the ring in the loop runs 0.036 % faster than the ring alone measured 5-10 ns after its kick; 0.73 mV at tt, 0.21 mV at ss) | .ci/run of f674684, loop bench; the lock points from the runs of commit 74a439a |
 | power at tt | ≤ 12 mW | **met: 1.477 mW** (lock part of the core over the in-lock run's last 200 ns plus the idle calibration counter; 1.245 / 1.820 mW at ss / ff) | .ci/run of f674684, loop bench at tt |
 | loop_count, loop_correction (project) | 0, 0 | **met: 0 and 0** at tt, ss and ff: 110 divider periods of 16 ring edges each, and every one of the 10 cycles after the step moved the divider's edge the step's way (judged from its edge at the step, y(k) − y(0); the first definition, y(k) > 0, read 1 at ss and ff from the start's own settling, `notes/failures.md`) | .ci/run of f674684, loop bench |
-| quadrature at ss | ≤ 4° | **met: 1.761°** (seed jarlo-quad-17, expanded form; systematic 0.004°; duty cycle of p0 64.03 %), band DAC base 111; 2.52° on the third-pass ring | `signoff sim signoff/jarlo.toml quad --corner ss` on commit f6f8a4a, 2026-12-22 |
-| range_low, range_high, band_overlap, cal_range_high | ≤ 3.5 GHz, ≥ 4.5 GHz, ≥ 20 %, ≥ 4.57 GHz | at ff 125 °C rscale 1.2 (the least current) with base 111: **met**, band 0 at VC_LO 2.1796 GHz, band 63 at VC_HI 5.329 GHz, overlap 58.58 %, band 63 at V_M 5.2543 GHz, no point that does not start. The other combinations are in the CI run, not ended at this writing | `signoff sim ... osc --corner ff --at temp=125 --at rscale=1.2`, fourth pass, 2026-12-22 |
-| cal_range_low | ≤ 3.45 GHz | **met: 3.3681 GHz** at tt −40 °C rscale 0.8 (the fastest combination; band 0 at V_M, base 113), 3.2619 GHz at ss −40 °C rscale 0.8, 2.2167 GHz at ff 125 °C rscale 1.2 (base 111); 3.4512 GHz on the third pass | `signoff sim ... osc` at those combinations, commit 921bf17 and earlier, 2026-12-22 |
-| osc_step_check (project, WL-2) | ≤ 0.1 % | **met where run on the fourth pass: 0.0253 / 0.0469 / 0.0057 %** at ff / tt / ss −40 °C rscale 0.8 and 0.0192 % at ff 125 °C rscale 1.2 (0.109–0.156 % at five of the six −40 °C combinations on the third pass, sign-off run); the −40 °C rscale 1.2 combinations not run | `signoff sim ... osc`, 2026-12-22 |
-| osc_nonstart (project) | 0 | **0** at ff 125 °C rscale 1.2 (base 111); the other combinations in the CI run | osc bench, fourth pass |
-| start_nonstart, start_seed_nonstart (project, RV-3) | 0, 0 | **met at ff: 0** at −40 and 125 °C (first full-swing edge 9.10 / 11.75 ns after VDD); ss (with the 32 seeds) in the CI run. From VDD rising in 1 ns with no initial condition and no kick | CI run, start bench |
-| start_lowband_nonstart, start_seed8_nonstart (project, RV-4) | 0, 0 | band 0 at VC_LO at ff 125 °C rscale 1.2: **met, 0 and 0 of 8 seeds** with base 113 (111 left seed jarlo-quad-11 swinging 0.37 to 0.63 V, too little for the buffers; the third-pass ring left 4 of 8) | `signoff sim ... start --corner ff --at temp=125 --at rscale=1.2`, 2026-12-22 |
-| pushing_ratio (project, WL-5) | ≤ 10 | **not met at ss: 25.199** at ss −40 °C rscale 0.8 on the fourth pass (21.2–27.6 at ss on the third, sign-off run); 6.813 at tt −40 °C rscale 0.8, 3.306 at ff 125 °C rscale 1.2. Cause split at ss −40 °C rscale 0.8 (the band DAC's output conductance at the low tail 70 %, its reference 45 %); a mended DAC waits in commit 12875dd (`signoff/pending`) | `signoff sim ... osc`, 2026-12-22 |
-| drift (stretch) | < 1 % | **not met: 1.942 / 2.343 / 2.482 %** at tt / ss / ff with base 111 (3.60 / 2.96 / 3.55 % on the third pass): every band sits 1.0–2.5 % above its 25 °C frequency at both ends (a bowl) | `signoff sim ... drift`, fourth pass, 2026-12-22 |
-| lock_hold_temp (project, RV-1) | ≤ 1 | **not met at ss and ff: 0.914 / 2.330 / 1.119** at tt / ss / ff, the worst of six pairs (calibration at one of −40, 25 and 125 °C, band and control voltage frozen, another of them). At ss, calibrated at 25 °C and run at 125 °C, the ring runs 2.34 % fast and needs 215 mV down at 0.436 GHz/V against 92 mV to VC_LO; at ff, calibrated at 125 °C and run at 25 °C, 139 mV up against 124 mV to VC_HI. drift_pct beside it 1.942 / 2.343 / 2.482 %. On the third-pass ring: 1.568 / 2.642 / 1.232 | `signoff sim signoff/jarlo.toml drift` at tt, ss, ff on 9569420 (the fourth-pass ring), and on b78f4c5 and 1d5c386 (the third), 2026-12-22 |
-| bandwidth, phase_margin, cold_start, ref_spur | 7–13 MHz, ≥ 55°, ≤ 2 µs, ≤ −35 dBc | **met at every corner, temperature and R end**, ss −40 °C included (its edge-noise decks now hold the circuit at its state at each edge, `notes/failures.md`, model): the worst point of each combination gives bandwidth 9.10–11.15 MHz, phase margin 69.6–72.0°, cold start 1.39–1.68 µs and a spur of −81.6 dBc or less | sign-off run, model bench |
-| filt_bandwidth, filt_phase_margin (project, RV-6) | 7–13 MHz, ≥ 55° | **met: 10.67 / 10.49 / 10.06 MHz and 71.68 / 70.06 / 71.15°** at tt / ss / ff (N = 16: bands 21 / 34 / 10, trims 56 / 76 / 43; the filter read from its own .ac run). With the planted fault `bench/faults/lpf_c2_decade_low.patch` (C2 1.7 pF for 17 pF) the phase margin falls to 33.1 / 36.6 / 27.3° and the bandwidth rises to 15.24 / 13.25 / 17.20 MHz. At tt 125 °C rscale 0.8 the bench gives 9.717 MHz and 71.912° for the point where the model bench gives 9.775 MHz and 71.913° (band 10, trim 43; local Kvco 0.6965 against 0.7005 GHz/V) | `signoff sim signoff/jarlo.toml filt --corner C` on commit ca1038d, the fault on a patched copy of it; model bench `--corner tt --at temp=125 --at rscale=0.8` on 416af77 |
+| quadrature at ss | ≤ 4° | **met: 1.7547°** (worst of the 32 seeds, jarlo-quad-17; systematic 0.0030°; duty cycle of p0 64.11 %) | .ci/run of f674684, quad bench |
+| range_low, range_high, band_overlap, cal_range_high | ≤ 3.5 GHz, ≥ 4.5 GHz, ≥ 20 %, ≥ 4.57 GHz | **met at all twelve combinations**: f_low at most 3.2535 GHz (tt −40 °C rscale 0.8), f_high at least 5.0669 GHz (ss −40 °C rscale 1.2), overlap at least 58.84 % (ff 125 °C rscale 1.2), f_high_mid at least 5.0303 GHz (ss −40 °C rscale 1.2) | .ci/run of f674684, osc bench |
+| cal_range_low | ≤ 3.45 GHz | **met: 3.3681 GHz** at tt −40 °C rscale 0.8, the highest of the twelve combinations (band 0 at V_M) | .ci/run of f674684, osc bench |
+| osc_step_check (project, WL-2) | ≤ 0.1 % | **met: 0.0058–0.0475 %** over the twelve combinations (worst tt −40 °C rscale 0.8) | .ci/run of f674684, osc bench |
+| osc_nonstart (project) | 0 | **met: 0** at all twelve combinations | .ci/run of f674684, osc bench |
+| start_nonstart, start_seed_nonstart (project, RV-3) | 0, 0 | **met: 0 and 0** at ss and ff, −40 and 125 °C, the 32 seeds at ss included. From VDD rising in 1 ns with no initial condition and no kick | .ci/run of f674684, start bench |
+| start_lowband_nonstart, start_seed8_nonstart (project, RV-4) | 0, 0 | **met: 0 and 0 of 8 seeds**, band 0 at VC_LO at ff 125 °C rscale 1.2 (before the bypass four seeds did not start; `signoff/pending`, coldstart, says why these runs do not settle it) | .ci/run of f674684, start bench |
+| pushing_ratio (project, WL-5) | ≤ 10 | **not met at ss: 18.957–25.199** over its four combinations (worst −40 °C rscale 0.8); 5.690–7.269 at tt, 2.574–4.040 at ff. The cause and the mended band DAC that waits for a rerun are in `signoff/pending` | .ci/run of f674684, osc bench |
+| drift (stretch) | < 1 % | **not met: 1.968 / 2.354 / 2.486 %** at tt / ss / ff: every band sits 1.0–2.5 % above its 25 °C frequency at both ends (a bowl) | .ci/run of f674684, drift bench |
+| lock_hold_temp (project, RV-1) | ≤ 1 | **not met at ss: 0.840 / 1.775 / 0.776** at tt / ss / ff, the worst of six pairs (calibration at one of −40, 25 and 125 °C, band and control voltage frozen, another of them); 0.914 / 2.330 / 1.119 on commit 9569420 | .ci/run of f674684, drift bench |
+| bandwidth, phase_margin, cold_start, ref_spur | 7–13 MHz, ≥ 55°, ≤ 2 µs, ≤ −35 dBc | **met at the nine combinations that ran in the .ci/run of f674684**: bandwidth 8.92–11.37 MHz over every point, phase margin at least 70.9°, cold start at most 1.57 µs, spur −80.6 dBc or less. The other three (tt 125 °C rscale 1.2, ss rscale 1.2 at both ends) stopped there on the bypass's pump-deck stall; with its mend (8dc882d) they run and meet all four: bandwidth 10.52–10.85 MHz, phase margin 69.8–71.1°, cold start 1.59–1.70 µs, spur −83.6 dBc or less (`signoff sim ... model` at those combinations) | .ci/run of f674684 and `signoff sim` on 8dc882d, model bench |
+| filt_bandwidth, filt_phase_margin (project, RV-6) | 7–13 MHz, ≥ 55° | at ff **met: 10.036 MHz, 71.15°**; at tt and ss the bench timed out in the .ci/run of f674684 (its runs queued behind the shared slots, mended in 7bd6e46); at tt on 8dc882d with that mend **9.675 MHz, 71.99°** (`signoff sim ... filt --corner tt`). With the planted fault (C2 1.7 pF for 17 pF) the phase margin fell to 33.1 / 36.6 / 27.3° on commit ca1038d | .ci/run of f674684; `signoff sim` as named |
 | jitter (ss, an estimate) | ≤ 5 ps | **not met at −40 °C: 6.53 ps at rscale 1.2** (`signoff sim ... model --corner ss --at temp=-40,125 --at rscale=1.2` on 8dc882d; 3.95 ps at 125 °C) **and 6.31 ps at rscale 0.8** (.ci/run of f674684; 3.78 ps at 125 °C); not understood yet, `signoff/pending`. Before the bypass, 6.46 ps at −40 °C rscale 1.2 (ring term 4.29–6.30 ps over the ratios, 0.45 fC kicks), 3.57 ps at 125 °C rscale 1.2 (ring 3.14, band DAC 1.14, pump 1.07, PTAT 0.47 ps) and 4.12 ps at −40 °C rscale 0.8, both with 0.15 fC kicks; 5.62 / 5.96 ps at ss 125 °C and 4.60 ps at ss −40 °C rscale 1.2 on the third pass. An estimate from device noise and simulated sensitivities | `signoff sim ... model --corner ss`, 2026-12-22 |
 | logic_bench | 0 failures | **met: 0** | sign-off run, logic bench |
-| cal_codes (project: the logic meets the transistors) | 0 | **not met: 1.** The logic through d_cosim picked band 22, trim 56; the Tcl calibration band 22, trim 55: the trim moves by one code with the gain counts' quarter-cycle quantization (largest count error 1.06 quarter; `notes/failures.md`) | sign-off run, cal bench at tt |
+| cal_codes (project: the logic meets the transistors) | 0 | **not met: 1.** The Tcl calibration picked band 20, trim 54, and the logic through d_cosim codes one step from them in sum; the gain counts' quarter-cycle quantization moves the trim by a code (`signoff/pending`) | `signoff sim ... cal --corner tt` on commit 302a2d8 (the cal bench of the .ci/run of f674684 was killed) |
 | calcnt_quadrant (project) | 0 windows off | **met:** 0 at tt, ss and ff | sign-off run, calcnt bench |
 | pfd_pulse_min/max, pfd_full_swing, pfd_paths, pfd_late (project, WL-7) | 40–60 ps, ≥ 0.95, ≤ 2 ps, 0 | **met** at tt, ss, ff, −40 and 125 °C: pulses 42.97–57.79 ps, paths within 0.52 ps, `late` right everywhere | sign-off runs of ed1442e, 0eaab56 and 59e1379, pfdblk bench |
 | cp_bit_weight, cp_code_current, cp_updn_match, cp_compliance (project) | 0.5 LSB, 2 %, 5 %, 5 % | **met** at tt, ss, ff, −40 and 125 °C: bit weight within 0.309 LSB, code current within 0.77 %, up/dn within 1.13 %, compliance 0.99–2.24 % (dn DAC under one regulated cascode) | sign-off runs, cpblk bench |
