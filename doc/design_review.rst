@@ -153,7 +153,7 @@ column names a row of ``signoff/pending``, where you will find the reason and th
      - blocks a row
      - ``jarlo_tbuf`` on every ring node for the divider and counter, first stage of 12 + 12 fingers
      - row quadrature (quad bench), its systematic error with no mismatch
-     - met: systematic 0.005° (sign-off run), p0 duty 64.06 % at ss (pending obuf-duty)
+     - met: systematic 0.0030°, p0 duty 64.11 % at ss (.ci/run of f674684; pending obuf-duty)
    * - WL-7
      - Detector reset pulse outside 40–60 ps at the temperature ends
      - blocks a row
@@ -212,8 +212,8 @@ column names a row of ``signoff/pending``, where you will find the reason and th
      - blocks a row
      - none yet, owed a PTAT term sized for slope and curvature, finer band steps or a larger window-gain product
      - row lock_hold_temp (drift bench)
-     - not met at ss and ff: 0.914 / 2.330 / 1.119 at tt / ss / ff, drift 1.942 / 2.343 / 2.482 % (drift on
-       9569420, pending jarlo:spec:lock_hold_temp and bench-drift)
+     - not met at ss: 0.840 / 1.775 / 0.776 at tt / ss / ff, drift 1.968 / 2.354 / 2.486 % (drift bench,
+       .ci/run of f674684; 0.914 / 2.330 / 1.119 on 9569420; pending jarlo:spec:lock_hold_temp and bench-drift)
    * - RV-2
      - Supply pushing at ss two to three times its row
      - blocks a row
@@ -240,9 +240,9 @@ column names a row of ``signoff/pending``, where you will find the reason and th
      - blocks a row
      - ring cell, band DAC, PTAT and the buffers' first stages three times
      - row jitter (model bench at ss), power at tt (loop bench)
-     - jitter 3.57 ps at ss 125 °C rscale 1.2 and 4.12 ps at ss −40 °C rscale 0.8 (0.15 fC kicks), not met
-       at ss −40 °C rscale 1.2: 6.46 ps (0.45 fC kicks; model, ``signoff sim``, 2026-12-22; pending
-       jarlo:spec:jitter), power 1.477 mW at tt (loop bench, CI run of 27e8047)
+     - jitter not met at ss −40 °C: 6.31 ps at rscale 0.8 (.ci/run of f674684) and 6.53 ps at rscale 1.2
+       (model bench, ``signoff sim`` on 8dc882d), met at 125 °C (3.78 and 3.95 ps; pending jarlo:spec:jitter),
+       power 1.477 mW at tt (loop bench, .ci/run of f674684)
    * - RV-6
      - Faults do not reach a model-computed row or the logic's flow
      - process

@@ -26,8 +26,9 @@ band search and a pump-gain trim. The oscillator is the low-gain, wide-range two
 Every figure names the run that made it. Unmet rows say so, and they and every row not built yet are also on
 `signoff/pending` with their reasons. The ring and its band bias had their fourth pass on 2026-12-22 (the ring
 cell, band DAC, PTAT and the buffers' first stages three times, the PTAT share 0.55, band DAC base 113 units).
-"CI run" is `.ci/run` on a clean clone of commit 27e8047 (2026-12-22), the first run of that design; it had not
-ended when these figures were taken from its finished benches, so rows it had not reached name other runs.
+Most rows come from the `.ci/run` of commit f674684 (2026-12-22, section "Sign-off run"), which ended
+`SIGNOFF FAIL` for the causes that section gives; rows it did not measure name the one-off runs that did.
+"CI run" in the remaining rows is the `.ci/run` of commit 27e8047 (2026-12-22).
 "Sign-off run" is `.ci/run` of commit 59e1379 (2026-12-21, the third-pass ring), for rows that the fourth pass
 does not touch.
 
