@@ -203,13 +203,9 @@ proc jarlo::ngspice_wait {dir deck} {
 
 # Call the measurement module's CLI; returns its one printed number.
 proc jarlo::measure {python args} {
-    global root
-    if {[catch {exec $python [file join $root bench measure.py] {*}$args} out]} {
-        error "measurement failed: $args: $out"
-    }
-    set v [string trim $out]
-    if {![string is double -strict $v]} { error "measurement printed no number: $args: $out" }
-    return $v
+    set vs [jarlo::measure_list $python {*}$args]
+    if {[llength $vs] != 1} { error "measurement printed no single number: $args: $vs" }
+    return [lindex $vs 0]
 }
 
 # The same for a command that prints several numbers on one line; returns them as a list.
@@ -219,8 +215,8 @@ proc jarlo::measure_list {python args} {
         error "measurement failed: $args: $out"
     }
     set vs [split [string trim $out]]
-    if {![llength $vs]} { error "measurement printed nothing: $args" }
-    foreach v $vs { if {![string is double -strict $v]} { error "measurement printed '$out': $args" } }
+    if {![llength $vs]} { error "measurement printed no number: $args" }
+    foreach v $vs { if {![string is double -strict $v]} { error "measurement printed no number: $args: $out" } }
     return $vs
 }
 
