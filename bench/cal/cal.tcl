@@ -106,8 +106,8 @@ puts $f ".ic [jarlo::ring_kick xring $vdd]"
 # rshunt 10 Gohm, as the calibration's ring runs (jarlo::ring_freq) and the whole-loop deck: the band DAC's
 # filtered mirror gates are high-impedance nodes, and 1 Gohm made this deck's ring 0.8 % slower than theirs
 # (the band difference of the sign-off run of commit ad9a9ae; notes/failures.md, whole loop).
-puts $f ".options method=trap rshunt=1e10"
-# the step cap of the calibration's ring runs (jarlo::RING_CAP), so both integrate the ring alike
+puts $f ".options method=trap rshunt=1e10 trtol=$jarlo::RING_TRTOL"
+# the step control of the calibration's ring runs, so both integrate the ring alike
 puts $f ".tran 1p [format %.4e $tstop] 0 $jarlo::RING_CAP"
 puts $f ".control"
 puts $f ".save v(t0) v(en) v(cpen)"

@@ -1,10 +1,13 @@
 # Shared procedures of Jarlo's Tcl bench generators: corner set-up, sources for the logic's codes,
 # running ngspice and calling the measurement module. Sourced by bench/*/*.tcl.
 namespace eval jarlo {
-    # Step cap of every deck that runs the ring near N x 250 MHz and must integrate it alike: the calibration's
-    # ring runs (jarlo::ring_freq), the whole-loop deck (bench/loop/loop.tcl, where the choice is explained)
-    # and the cal bench (bench/cal/cal.tcl).
+    # Step control of every deck that runs the ring near N x 250 MHz and must integrate it alike: the
+    # calibration's ring runs (jarlo::ring_freq), the whole-loop deck (bench/loop/loop.tcl) and the cal bench
+    # (bench/cal/cal.tcl). Trap at trtol 0.1 shortens the steps at the ring's edges, so the steps follow the
+    # ring and not a grid fixed in time; at the default trtol every step sat at the cap and the ring was
+    # pulled by the grid (notes/failures.md, whole loop).
     variable RING_CAP 2.9p
+    variable RING_TRTOL 0.1
 }
 
 # Constants of rtl/jarlo_pkg.sv as a dict (each `localparam int NAME = VALUE;` on its own line).
@@ -254,7 +257,7 @@ proc jarlo::ring_freq_deck {dir hdr nl root vdd band vc tag {probe ""}} {
     # fails at ff -40 C (gmin and source stepping fail), and with the third-pass band bias 100 Gohm fails there
     # too (bench/osc/osc.sp.in). With the third-pass band bias, 10 Gohm reads -0.077 % against 1 Tohm and
     # 1 Gohm -0.81 % (tt, band 20 at V_M): the whole-loop and cal decks use the same 10 Gohm.
-    puts $f ".options method=trap rshunt=1e10"
+    puts $f ".options method=trap rshunt=1e10 trtol=$jarlo::RING_TRTOL"
     puts $f ".save v(ck0)[expr {$probe eq "" ? "" : " v(xring.$probe)"}]"
     puts $f ".control"
     # at most 20 ns (41 edges down to 2.05 GHz); the run ends 1.5 periods after edge 41 (jarlo::ring_tran,

@@ -13,6 +13,10 @@ NAMES = ['ref', 'fdiv', 'vctrl', 'ivdd', 't0']
 # cycles after the step whose correction must have the step's sign; each is judged from the divider's edge
 # at the step, y(k) - y(0), so that what is left of the start's own settling does not read as a correction
 SIGN_CYCLES = 10
+# the run's own operating point: the divider's offset over its last cycles and the control voltage's mean
+# over its last 200 ns, where the loop is back at rest after the step
+END_CYCLES = 20
+END_WINDOW = 200e-9
 
 
 def figures(d, vdd, first_edge, step_at, n_ratio, pre, cycles, step):
@@ -33,6 +37,16 @@ def figures(d, vdd, first_edge, step_at, n_ratio, pre, cycles, step):
     ed_in = ed[(ed >= first_edge - 2e-9) & (ed <= ck[-1])]
     counts = measure.clock_counts(ck, ed_in)
 
+    # operating point at the end
+    end_off = measure.edge_offsets(er[-(END_CYCLES + 1):], ed)[-END_CYCLES:]
+    if len(end_off) != END_CYCLES:
+        raise measure.MeasureError(f"{len(end_off)} divider edges over the last {END_CYCLES} reference cycles")
+    t_end = t[-1]
+    if t_end - END_WINDOW < step_at:
+        raise measure.MeasureError(f"the last {END_WINDOW * 1e9:.0f} ns reach back before the step")
+    w = t >= t_end - END_WINDOW
+    vctrl_end = float(np.trapezoid(d['vctrl'][w], t[w]) / (t[w][-1] - t[w][0]))
+
     out = {
         'start_offset_ps': off[0] * 1e12,
         'pre_step_max_ps': float(np.abs(off).max()) * 1e12,
@@ -42,6 +56,8 @@ def figures(d, vdd, first_edge, step_at, n_ratio, pre, cycles, step):
         'count_min': int(counts.min()),
         'count_max': int(counts.max()),
         'correction_wrong': int(np.count_nonzero(y[1:SIGN_CYCLES + 1] - y[0] <= 0)),
+        'end_offset_ps': float(end_off.mean()) * 1e12,
+        'vctrl_end_v': vctrl_end,
     }
     return out, y
 
@@ -61,7 +77,10 @@ def main(argv=None):
     d = measure.read_wrdata(a.file, NAMES)
     out, y = figures(d, a.vdd, a.first_edge, a.step_at, a.n, a.pre, a.cycles, a.step)
     for name, v in out.items():
-        print(f"{name} = {v:.3f}" if isinstance(v, float) else f"{name} = {v}")
+        if name == 'vctrl_end_v':
+            print(f"{name} = {v:.6f}")
+        else:
+            print(f"{name} = {v:.3f}" if isinstance(v, float) else f"{name} = {v}")
     for k, v in enumerate(y):
         print(f"step_y{k:02d} = {v:.5f}")
     return 0

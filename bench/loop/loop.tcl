@@ -228,10 +228,9 @@ proc inlock_deck {path wr t_stop refs pfd_rel} {
     puts $f ".ic [jarlo::ring_kick xcore.xring $vdd] v(xcore.vcp)=$vc v(xcore.vc2)=$vc v(vctrl)=$vc [join $pfd_ic]"
     # rshunt: the TSPC nodes of the divider float at DC and the kit's BSIM-CMG adds no gmin, so the
     # operating point is singular without a shunt; 10 Gohm as in every ring deck (1 Gohm slows the ring 0.8 %)
-    puts $f ".options method=trap rshunt=1e10"
+    puts $f ".options method=trap rshunt=1e10 trtol=$jarlo::RING_TRTOL"
     puts $f ".save v(ref) v(fdiv) v(vctrl) i(vdd) v(t0)"
-    # Cap jarlo::RING_CAP, as the calibration's ring runs: 250 ps is not a whole number of steps over a few
-    # periods, or trap's phase error acts as a second detector on the step grid (notes/failures.md)
+    # step control of the calibration's ring runs (jarlo::RING_CAP, jarlo::RING_TRTOL)
     puts $f ".tran 2p [format %.6e $t_stop] 0 $jarlo::RING_CAP"
     puts $f ".control"
     puts $f "run"
@@ -383,15 +382,22 @@ foreach line [split $inl \n] {
     if {[regexp {^step_y\d+ = (\S+)$} $line -> y]} { lappend ys_sim $y }
 }
 if {[llength $ys_sim] != $cycles} { puts stderr "loop: in-lock run gave [llength $ys_sim] values of y(k)"; exit 1 }
-if {![regexp -line {^start_offset_ps = (\S+)$} $inl -> off_start]} { puts stderr "loop: no start_offset_ps"; exit 1 }
+foreach {name var} {start_offset_ps off_start end_offset_ps off_end vctrl_end_v vc_end} {
+    if {![regexp -line "^$name = (\\S+)\$" $inl -> $var] || ![string is double -strict [set $var]]} {
+        puts stderr "loop: no $name from inlock_post.py"; exit 1
+    }
+}
 
-# the model's y_m(k): from the in-lock run's start (its first offset from the static one), and at rest
+# the model's y_m(k): from the in-lock run's start, and at rest. The model is linear about the loop's own
+# operating point, the run's control voltage and divider offset at its end: the transistor detector's static
+# offset and the ring's frequency under the pump's ripple differ from the settling run's and the ring-alone
+# fit's by a few ps and a few mV, which the filter preset and the reference's alignment could not know.
 foreach v {SIGNOFF_RSCALE SIGNOFF_CSCALE} {
     if {![info exists env($v)] || ![string is double -strict $env($v)]} { puts stderr "loop: $v is not set"; exit 2 }
 }
 set margs [list --kvco $kvco_lock --icp $icp --n $N --rscale $env(SIGNOFF_RSCALE) --cscale $env(SIGNOFF_CSCALE) \
                --step-ps [expr {$dstep*1e12}] --netlist $nl]
-set start [list --v-start $vlock --v-lock $vlock --offset0-ps [expr {$off_start - $offset_static_ps}] \
+set start [list --v-start $vlock --v-lock $vc_end --offset0-ps [expr {$off_start - $off_end}] \
                --pre $pre --base $pre]
 foreach {what extra} [list start $start rest {}] {
     if {[catch {exec $python -m model.step {*}$margs {*}$extra} yms]} {

@@ -32,11 +32,11 @@ def wave(t, edges, high):
     return v
 
 
-def make_run(y_of_k, offset=2e-12, skip_clock=None):
+def make_run(y_of_k, offset=2e-12, skip_clock=None, cycles=CYCLES):
     """Reference edges from FIRST, 20 ps later from edge PRE on; divider edges `offset` late before the step
     and y_of_k(k) * 20 ps + offset late after it; the clock t0 with N edges a divider period (one left out at
     `skip_clock`, a clock index)."""
-    k = np.arange(PRE + CYCLES + 2)
+    k = np.arange(PRE + cycles + 2)
     ref = FIRST + k * T + np.where(k >= PRE, 20e-12, 0.0)
     ref = np.concatenate([FIRST - T * np.arange(3, 0, -1), ref])
     div = FIRST + k * T + offset + np.where(k >= PRE, np.array([y_of_k(j - PRE) for j in k]) * 20e-12, 0.0)
@@ -66,6 +66,27 @@ def test_known_run():
     assert out['count_errors'] == 0 and out['count_min'] == N and out['count_max'] == N
     assert out['correction_wrong'] == 0
     assert np.allclose(y, [follow(k) for k in range(CYCLES)], atol=1e-3)
+
+
+def test_operating_point_at_the_end():
+    # the divider settles 1.5 ps short of the step; vctrl steps from 0.35 to 0.36 V 100 ns before the end
+    def short(k):
+        return 1 - 0.075 - 0.925 * np.exp(-(k + 1) / 8)
+    run = make_run(short)
+    t_end = run['t'][-1]
+    run['vctrl'] = np.where(run['t'] < t_end - 100e-9, 0.35, 0.36)
+    out, _ = inlock_post.figures(run, VDD, FIRST, STEP_AT, N, PRE, CYCLES, 20e-12)
+    assert out['end_offset_ps'] == pytest.approx(2.0 - 1.5, abs=0.01)
+    assert out['vctrl_end_v'] == pytest.approx(0.355, abs=2e-4)
+    late = make_run(lambda k: follow(k) + 0.1)
+    out2, _ = inlock_post.figures(late, VDD, FIRST, STEP_AT, N, PRE, CYCLES, 20e-12)
+    assert out2['end_offset_ps'] == pytest.approx(2.0 + 2.0, abs=0.01)
+    assert out2['end_offset_ps'] > out['end_offset_ps']
+
+
+def test_a_run_too_short_for_its_end_window_fails():
+    with pytest.raises(measure.MeasureError, match='reach back before the step'):
+        inlock_post.figures(make_run(follow, cycles=30), VDD, FIRST, STEP_AT, N, PRE, 30, 20e-12)
 
 
 def test_correction_of_the_wrong_sign():

@@ -196,6 +196,18 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
 - **The settling run's phase integrator leaked through the deck's 10 Gohm shunt**: theta (divider cycles, a
   volt each) reaches about 270 V at the end of the run, and on 1 pF the shunt took 110 ppm of the
   integrator's current, so the settling run locked 0.64 mV above the ring's fitted lock point. Fix: 1 nF.
+- **The in-lock run's ring was still pulled by the step grid at ff** (`signoff sim signoff/jarlo.toml loop
+  --corner ff` on commit 7546655, 2026-12-23): after the 20 ps step the divider held on plateaus about 1 ps
+  apart for up to 20 cycles while the pump moved the control voltage 330 uV a cycle, then jumped 1.4-2.4 ps
+  in two cycles (y(k) 0.984-0.999 over k = 18-34, then 1.133), and the loop came to rest 2.35 mV below the
+  ring's fitted lock point; model_match read 31.73 %. Cause: every deck that ran the ring near 4 GHz (the
+  calibration's ring runs, the whole-loop deck, the cal bench) stepped at the 2.9 ps cap with ngspice's
+  default trtol, so every step sat at the cap, trap's phase error at that step (about 1.1 % of frequency at
+  ff) depended on where the edges fell on the grid, and the ring's gain near the lock point read 0.597 GHz/V
+  against 0.691 GHz/V with the steps under truncation-error control (band 10 at 0.379 and 0.419 V, ff, one-off
+  runs of the bench's decks, 25 ns; 3.9879 against 3.9421 GHz at 0.379 V). Fix: trtol 0.1 in all three, as
+  the osc and model benches' ring runs, so that the steps follow the ring's edges (142 time points a ring
+  period against 86).
 - **The correction's sign read the start's settling** (ss, commit 74a439a): the first definition of row
   loop_correction counted the cycles after the step with y(k) <= 0, and at ss y(1) was -0.007 because the
   divider was still settling 0.3 ps a cycle from its start, while every cycle moved the step's way from the
