@@ -9,9 +9,14 @@
 #     the calibration counter on the ring's tap buffers t0 and t90 (as in jarlo_core), the tap and the filter, from reset to the loop's release
 #     (the end of trim). No pump, detector or divider: the pump is off and the other two are held until the
 #     release, so the deck stops there. The logic prints each count it reads and its codes at release.
-# Prints (name = value): cal_band, cal_trim, cal_band_tcl, cal_trim_tcl, cal_code_diff (|band - band_tcl| +
-# |trim - trim_tcl|: the project row cal_codes), cal_us (reset release to the loop's release), cal_fail,
-# cal_trim_clamp, and for each count the logic read the frequency it implies against the Tcl's.
+# Prints (name = value): cal_band, cal_trim, cal_band_tcl, cal_trim_tcl (from the exact gain count of the
+# ring-only runs), cal_trim_tcl_lo and _hi (the codes the logic's division gives for every gain count within
+# +-2 quarters of that exact count: +-1 quarter on each of its two counts, the counter's quantization, DR-8),
+# cal_code_diff (|band - band_tcl| + how far the logic's trim lies outside cal_trim_tcl_lo..hi: the project
+# row cal_codes), cal_trim_diff_nominal (|trim - trim_tcl|, printed only), the gain counts in quarters as the
+# logic read them, as the deck's t0 edges give them and as the ring-only runs give them, cal_us (reset
+# release to the loop's release), cal_fail, cal_trim_clamp, and for each count the logic read the frequency
+# it implies against the Tcl's.
 # Environment: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_CORNER (set by the tool);
 # JARLO_N (default 16). While developing: JARLO_CAL_TSIM_NS cuts the d_cosim run short (it then fails, as
 # no release comes), JARLO_CAL_NO_TCL=1 skips step 1 (then no cal_code_diff is printed).
@@ -133,6 +138,11 @@ if {$no_tcl} {
     puts "cal_trim_tcl = $trim_tcl"
     puts "cal_fail_tcl = [dict get $tc cal_fail]"
     puts "cal_dc_tcl_cycles = [format %.3f [dict get $tc dC]]"
+    puts "cal_dq_tcl_q = [format %.2f [expr {4.0*[dict get $tc dC]}]]"
+    set trim_tcl_lo [dict get $tc trim_lo]
+    set trim_tcl_hi [dict get $tc trim_hi]
+    puts "cal_trim_tcl_lo = $trim_tcl_lo"
+    puts "cal_trim_tcl_hi = $trim_tcl_hi"
 }
 
 # the d_cosim run (step 2)
@@ -150,6 +160,7 @@ foreach line [split $post \n] {
 }
 set reads 0
 set err_max 0.0
+set gain_q {}; set gain_t {}
 foreach line [split $log \n] {
     if {[regexp {cal_read cycle=(\d+) band=(\d+) sel=(\d+) cnt=(\d+) qs=(\d+) qe=(\d+) quarters=(-?\d+)} $line -> cyc b sel c qs qe q]} {
         incr reads
@@ -168,7 +179,9 @@ foreach line [split $log \n] {
             set e [expr {$q - $tq}]
             set err_max [expr {max($err_max, abs($e))}]
             set ttxt [format " in the deck %.2f quarters (error %+.2f)" $tq $e]
+            if {$sel == 1 || $sel == 3} { lappend gain_t $tq }
         }
+        if {$sel == 1 || $sel == 3} { lappend gain_q $q }
         puts [format "read cycle %d band %d tap %d: %d quarters over %d cycles = %.4f GHz;%s%s" \
             $cyc $b $sel $q $m [expr {$f_logic/1e9}] $ftxt $ttxt]
     }
@@ -184,7 +197,19 @@ puts "cal_band = $band"
 puts "cal_trim = $trim"
 puts "cal_fail = $fail"
 puts "cal_trim_clamp = $clamp"
-if {!$no_tcl} { puts "cal_code_diff = [expr {abs($band - $band_tcl) + abs($trim - $trim_tcl)}]" }
+# the gain count dq = C_B - C_A of the last two reads (V_A, then V_B), and the deck's own
+if {[llength $gain_q] >= 2} {
+    puts "cal_dq_logic_q = [expr {[lindex $gain_q end] - [lindex $gain_q end-1]}]"
+}
+if {[llength $gain_t] >= 2} {
+    puts "cal_dq_deck_q = [format %.2f [expr {[lindex $gain_t end] - [lindex $gain_t end-1]}]]"
+}
+if {!$no_tcl} {
+    # the logic's trim against the codes its counter's quantization allows from the ring-only runs' gain
+    set trim_out [expr {$trim < $trim_tcl_lo ? $trim_tcl_lo - $trim : $trim > $trim_tcl_hi ? $trim - $trim_tcl_hi : 0}]
+    puts "cal_trim_diff_nominal = [expr {abs($trim - $trim_tcl)}]"
+    puts "cal_code_diff = [expr {abs($band - $band_tcl) + $trim_out}]"
+}
 puts "cal_us = [format %.4f [expr {$rc*$tref*1e6}]]"
 if {[regexp -line {t_release\s*=\s*([0-9.eE+-]+)} $log -> tr]} {
     puts "cal_release_ns = [format %.2f [expr {($tr - $trst)*1e9}]]"

@@ -338,13 +338,40 @@ proc jarlo::pump_current {dir hdr nl vdd code vc {tag pump}} {
     return [list $iup $idn]
 }
 
+# The trim the logic computes from a gain count dq (quarter cycles over M_G, an integer): its restoring
+# division, trim = floor((N*TRIM_K_X16 + 2*dq)/(4*dq)) = round(TRIM_K_X16*N/(4*dq)), 128 or more full scale,
+# clamped to TRIM_MIN..TRIM_MAX (rtl/jarlo_ctrl.sv, S_GRD and S_VM). dq outside DC_MIN_Q..DC_MAX_Q is a
+# calibration failure in the logic; this returns the clamped code all the same (the caller judges dq).
+proc jarlo::trim_of_dq {pkg N dq} {
+    if {![string is integer -strict $dq] || $dq < 1} { error "trim_of_dq: gain count $dq quarters is not a positive integer" }
+    set q [expr {($N*[dict get $pkg TRIM_K_X16] + 2*$dq)/(4*$dq)}]
+    return [expr {max([dict get $pkg TRIM_MIN], min([dict get $pkg TRIM_MAX], $q))}]
+}
+# The trims the logic can pick from an exact gain count dC (cycles over M_G): each of its two counts reads
+# the ring's elapsed quarter cycles within +-1 quarter (the calibration counter's quadrant latch at both
+# window edges, design review DR-8; rtl/README.md), so its dq = C_B - C_A lies within +-2 quarters of 4*dC.
+# Returns a dict: dq_lo, dq_hi (the integer counts in [4*dC - 2, 4*dC + 2]), trim_lo (from dq_hi), trim_hi
+# (from dq_lo); the trim falls as dq rises.
+proc jarlo::trim_range {pkg N dC} {
+    set x [expr {4.0*$dC}]
+    set dq_lo [expr {max(1, int(ceil($x - 2.0)))}]
+    set dq_hi [expr {int(floor($x + 2.0))}]
+    if {$dq_hi < $dq_lo} { error "trim_range: gain count dC = $dC cycles is not positive" }
+    return [dict create dq_lo $dq_lo dq_hi $dq_hi trim_lo [jarlo::trim_of_dq $pkg $N $dq_hi] \
+                trim_hi [jarlo::trim_of_dq $pkg $N $dq_lo]]
+}
+
 # The logic's calibration rules in Tcl, on short ring runs: the whole-loop bench (bench/loop/loop.tcl,
 # steps 1 and 2) starts from its codes, and the calibration bench (bench/cal/cal.tcl) compares the
 # logic's codes with them:
 #  band search at V_M on ring-only runs (jarlo::ring_freq): binary search from BAND_RST, keeping the
 #  nearest measured code on each side of N*f_ref and choosing the nearer (band 0 measured too when band 1
-#  is still too fast); gain at V_A and V_B for that band; trim = round(TRIM_K * N / dC) clamped.
-# Returns a dict: band, trim, cal_fail, dC (cycles over M_G), f_of (frequency by "band,vc").
+#  is still too fast); gain at V_A and V_B for that band; trim = round(TRIM_K * N / dC) clamped, from the exact
+#  gain count dC = (f_B - f_A) * M_G * T_ref of the ring's measured frequencies. The logic counts the same
+#  windows with the counter's +-1 quarter at each count, so it may pick any code of trim_lo..trim_hi
+#  (jarlo::trim_range; DR-8): the cal bench judges its trim against that range, the loop bench runs `trim`.
+# Returns a dict: band, trim, trim_lo, trim_hi, dq_lo, dq_hi (quarters), cal_fail, dC (cycles over M_G),
+# f_of (frequency by "band,vc").
 proc jarlo::tcl_calibrate {dir hdr nl root vdd N pkg python} {
     set fref 250e6
     set ftarget [expr {$N*$fref}]
@@ -400,5 +427,7 @@ proc jarlo::tcl_calibrate {dir hdr nl root vdd N pkg python} {
     if {$dC <= 0} { error "tcl_calibrate: gain count dC = $dC is not positive" }
     set trim [expr {int(round([dict get $pkg TRIM_K_X16]*$N/(16.0*$dC)))}]
     set trim [expr {max([dict get $pkg TRIM_MIN], min([dict get $pkg TRIM_MAX], $trim))}]
-    return [dict create band $band trim $trim cal_fail $cal_fail dC $dC f_of $f_of]
+    set r [dict merge [dict create band $band trim $trim cal_fail $cal_fail dC $dC f_of $f_of] \
+               [jarlo::trim_range $pkg $N $dC]]
+    return $r
 }
