@@ -18,10 +18,17 @@ A point's "noise" holds spectral densities on "f" (Hz): "dac" and "ptat" (A^2/Hz
 "k_i" (Hz/A, the ring's df/dI there), "pump" (A^2/Hz at the filter input, duty included), and optionally
 "ring": {"h": [s/C at each bias point], "s": [[A^2/Hz at each f] at each bias point], "nodes": 4}.
 
+A point may hold "icp_trims": {"code": [icp_up, icp_dn], ...}, the pump measured at the other codes that
+the gain count's quantization lets the logic pick there (model.trimq, design review DR-8); a code missing
+from it takes the point's pump current scaled by code/trim (the pump's current is trim * I_u), and
+dr8_icp_scaled counts such codes.
+
 Prints `name = value` lines (the bench's figures): for every point under its own name, then the worst:
-bw_mhz (the point farthest into its limits' window edges), pm_deg (least), lock_us (longest), jitter_ps
-(largest over ratios, an estimate), spur_dbc (largest), and the trim at every point. Exits 1 when a point
-cannot be modelled (ModelError), naming it.
+bw_mhz (the point and code farthest into its limits' window edges: the point's trim and every code its gain
+count's +-2 quarters give, DR-8), pm_deg (least, over the same), lock_us (longest, at the point's trim),
+jitter_ps (largest over ratios, an estimate), spur_dbc (largest), and the trim at every point; dr8_bw_err_pct
+(the largest bandwidth error that the quantization leaves against the point's trim) and bw_mhz_nominal (the
+worst at the points' trims alone). Exits 1 when a point cannot be modelled (ModelError), naming it.
 """
 
 import argparse
@@ -30,7 +37,7 @@ import sys
 
 import numpy as np
 
-from . import coldstart, noise
+from . import coldstart, noise, trimq
 from .loop import Loop, ModelError, bandwidth, filter_from_netlist, phase_margin, second_order
 
 BW_LIMITS = (7.0, 13.0)          # MHz: the specification's 10 MHz +-30 %, to pick the worst point
@@ -153,6 +160,30 @@ def model_point(p, flt, pkg, temp_c, f_ref=250e6):
     return r
 
 
+def dr8_point(p, r, flt, pkg, f_ref=250e6):
+    """The codes the logic can pick at this point (model.trimq) and the loop at each: [(code, icp, bw, pm,
+    scaled)], the point's own trim included (scaled: the pump current was scaled from the trim's, not
+    measured at the code)."""
+    codes = trimq.trims(pkg, p['n'], p['f_va'], p['f_vb'], f_ref)
+    meas = p.get('icp_trims', {})
+    rows = [(int(p['trim']), r['icp'], r['bw'], r['pm'], False)]
+    for code in sorted(codes):
+        if code == int(p['trim']):
+            continue
+        if str(code) in meas:
+            up, dn = meas[str(code)]
+            icp, scaled = 0.5 * (abs(up) + abs(dn)), False
+        else:
+            icp, scaled = r['icp'] * code / int(p['trim']), True
+        lp = Loop(icp=icp, kvco=p['kvco'], n=int(p['n']), flt=flt, f_ref=f_ref)
+        if not lp.stable():
+            raise ModelError(f"point {name_of(p)}: the sampled loop is unstable at code {code}")
+        bw, _ = bandwidth(lp)
+        _, pm = phase_margin(lp, sampled=True)
+        rows.append((code, icp, bw, pm, scaled))
+    return rows
+
+
 def point_noise(lp, nz, temp_c, f_out):
     """{source: L(f) at the output} on noise.offsets(), and the offsets."""
     f = noise.offsets()
@@ -190,7 +221,7 @@ def main(argv=None):
             flt = filter_from_netlist(fh.read(), m['rscale'], m['cscale'], source=m['netlist'])
         with open(m['pkg'], encoding='utf-8') as fh:
             pkg_text = fh.read()
-        pkg_all = coldstart.read_pkg(pkg_text, ['TRIM_MIN', 'TRIM_MAX'])
+        pkg_all = coldstart.read_pkg(pkg_text, ['TRIM_MIN', 'TRIM_MAX', 'M_G', 'TRIM_K_X16'])
         try:
             pkg = coldstart.read_pkg(pkg_text, list(coldstart.NEEDED))
         except ModelError as err:
@@ -205,7 +236,9 @@ def main(argv=None):
                     p['spur_a1'] = i1 * abs(flt.z(2j * np.pi * 250e6))
                 if 'noise_files' in p:
                     p['noise'] = noise_inputs(p)
-                res.append((p, model_point(p, flt, pkg, m['temp'])))
+                r = model_point(p, flt, pkg, m['temp'])
+                r['dr8'] = dr8_point(p, r, flt, pkg_all)
+                res.append((p, r))
             except ModelError as err:
                 raise ModelError(f"point {name_of(p)}: {err}") from None
     except (ModelError, OSError, KeyError, ValueError) as err:
@@ -234,6 +267,15 @@ def main(argv=None):
         out(f"kvco_secant_ghz_per_v_{nm}", (p['f_vb'] - p['f_va']) / (0.3 * m['vdd']) / 1e9)
         out(f"vlock_from_vm_mv_{nm}", 1e3 * (p['vlock'] - 0.5 * m['vdd']), "{:.1f}")
         out(f"f_vm_off_pct_{nm}", 100 * (p['f_vm'] / (p['n'] * 250e6) - 1), "{:.3f}")
+        # DR-8: the codes that the gain count's +-2 quarters give here, and the loop at the extremes
+        d8 = r['dr8']
+        lo, hi = min(d8, key=lambda x: x[0]), max(d8, key=lambda x: x[0])
+        print(f"dr8_trim_lo_{nm} = {lo[0]}")
+        print(f"dr8_trim_hi_{nm} = {hi[0]}")
+        out(f"dr8_bw_lo_mhz_{nm}", lo[2] / 1e6)
+        out(f"dr8_bw_hi_mhz_{nm}", hi[2] / 1e6)
+        out(f"dr8_bw_err_pct_{nm}", 100 * max(abs(x[2] / r['bw'] - 1) for x in d8), "{:.3f}")
+        out(f"dr8_pm_deg_{nm}", min(x[3] for x in d8))
         if 'lock' in r:
             lk = r['lock']
             out(f"lock_us_{nm}", lk['lock_us'])
@@ -255,17 +297,23 @@ def main(argv=None):
             for k in ('divider', 'detector'):
                 if k + '_sigma_t' in p['noise']:
                     out(f"{k}_edge_noise_fs_{nm}", p['noise'][k + '_sigma_t'] * 1e15, "{:.2f}")
-    # worst figures (judged)
-    def bw_margin(r):
-        x = r['bw'] / 1e6
+    # worst figures (judged): over every point and every code its gain count's quantization gives (DR-8)
+    def bw_margin(bw):
+        x = bw / 1e6
         return min(x - BW_LIMITS[0], BW_LIMITS[1] - x)
-    worst_bw = min(res, key=lambda pr: bw_margin(pr[1]))
-    out("bw_mhz", worst_bw[1]['bw'] / 1e6)
+    cases = [(p, x) for p, r in res for x in r['dr8']]
+    worst_bw = min(cases, key=lambda c: bw_margin(c[1][2]))
+    out("bw_mhz", worst_bw[1][2] / 1e6)
     print(f"bw_worst_n = {worst_bw[0]['n']}")
     print(f"bw_worst_band = {worst_bw[0]['band']}")
-    out("bw_min_mhz", min(r['bw'] for _, r in res) / 1e6)
-    out("bw_max_mhz", max(r['bw'] for _, r in res) / 1e6)
-    out("pm_deg", min(r['pm'] for _, r in res))
+    print(f"bw_worst_trim = {worst_bw[1][0]}")
+    out("bw_min_mhz", min(x[2] for _, x in cases) / 1e6)
+    out("bw_max_mhz", max(x[2] for _, x in cases) / 1e6)
+    out("pm_deg", min(x[3] for _, x in cases))
+    out("bw_mhz_nominal", min((r['bw'] for _, r in res), key=bw_margin) / 1e6)
+    out("pm_deg_nominal", min(r['pm'] for _, r in res))
+    out("dr8_bw_err_pct", max(100 * abs(x[2] / r['bw'] - 1) for _, r in res for x in r['dr8']), "{:.3f}")
+    print(f"dr8_icp_scaled = {sum(1 for _, x in cases if x[4])}")
     if pkg is not None:
         out("lock_us", max(r['lock']['lock_us'] for _, r in res))
         out("cal_cycles", res[0][1]['lock']['cal_cycles'], "{:.0f}")

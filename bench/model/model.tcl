@@ -12,7 +12,11 @@
 #  2. For each point, the ring at V_A and V_B: the gain count dC = (f_B - f_A) * M_G * T_ref and the trim the
 #     logic computes, trim = round(TRIM_K_X16 * N / (16 * dC)) clamped to TRIM_MIN..TRIM_MAX; the lock point
 #     vlock (f = N * f_ref, quadratic through V_A, V_M, V_B), then the ring at vlock +- 20 mV: the local Kvco.
-#  3. The pump at each point's trim with vcp at vlock: up and dn current (1 ns pulses, averaged).
+#     The logic reads each of its two gain counts within +-1 quarter (the counter's quadrant latch, design
+#     review DR-8), so it may pick any code that a count within +-2 quarters of 4*dC gives (jarlo::trim_range):
+#     those codes go to the pump too, and the model carries them into its bandwidth and phase-margin rows.
+#  3. The pump at each point's trim, and at the other codes of its DR-8 range, with vcp at vlock: up and dn
+#     current (1 ns pulses, averaged).
 #  4. Reference spur: detector and pump at each point's trim, vcp held at vlock, the reference through
 #     200 ohm with 20 ps edges and fdiv at two offsets; the model takes the f_ref component of the pump
 #     current at the offset where the net charge a cycle is zero (the locked static offset) through the
@@ -333,6 +337,10 @@ foreach p $points {
     set trim [expr {int(round([dict get $pkg TRIM_K_X16]*$n/(16.0*$dC)))}]
     set trim_raw $trim
     set trim [expr {max([dict get $pkg TRIM_MIN], min([dict get $pkg TRIM_MAX], $trim))}]
+    # the codes that the logic's gain count, within +-2 quarters of 4*dC, gives (DR-8)
+    set tr [jarlo::trim_range $pkg $n $dC]
+    set dr8_codes {}
+    for {set c [dict get $tr trim_lo]} {$c <= [dict get $tr trim_hi]} {incr c} { if {$c != $trim} { lappend dr8_codes $c } }
     # lock point where the quadratic through V_A, V_M, V_B meets N*f_ref
     if {[catch {jarlo::lock_point $va $vm $vb $fa $fm $fb [expr {$n*$fref}]} x]} { fail "N = $n band $band: $x" }
     set vlock [format %.4f $x]
@@ -342,7 +350,7 @@ foreach p $points {
         continue
     }
     dict set pt "$n,$band" [dict create n $n band $band pick $pick trim $trim trim_raw $trim_raw vlock $vlock \
-        f_va $fa f_vm $fm f_vb $fb]
+        f_va $fa f_vm $fm f_vb $fb dr8_codes $dr8_codes]
     lappend want [list $band [format %.4f [expr {$vlock - $dv}]]] [list $band [format %.4f [expr {$vlock + $dv}]]]
     if {$do_noise && $pick eq "nearest"} {
         lappend want [list $band $vlock] [list $band $vlock 2e-6]
@@ -385,13 +393,16 @@ puts $f ".options method=trap gshunt=1e-10"
 puts $f ".control"
 foreach key [dict keys $pt] {
     set q [dict get $pt $key]
-    puts $f [trim_alters [dict get $q trim]]
-    puts $f "alter vvcp dc = [dict get $q vlock]"
-    puts $f "tran 2p 6.5n"
-    puts $f "meas tran iup avg i(vvcp) from=1.4n to=2.0n"
-    puts $f "meas tran idn avg i(vvcp) from=5.4n to=6.0n"
-    puts $f "meas tran i0 avg i(vvcp) from=0.4n to=0.9n"
-    puts $f "echo PUMP_[dict get $q n]_[dict get $q band] \$&iup \$&idn \$&i0"
+    # the point's trim, then the other codes of its DR-8 range
+    foreach {code tag} [concat [list [dict get $q trim] ""] [concat {*}[lmap c [dict get $q dr8_codes] {list $c _c$c}]]] {
+        puts $f [trim_alters $code]
+        puts $f "alter vvcp dc = [dict get $q vlock]"
+        puts $f "tran 2p 6.5n"
+        puts $f "meas tran iup avg i(vvcp) from=1.4n to=2.0n"
+        puts $f "meas tran idn avg i(vvcp) from=5.4n to=6.0n"
+        puts $f "meas tran i0 avg i(vvcp) from=0.4n to=0.9n"
+        puts $f "echo PUMP_[dict get $q n]_[dict get $q band]$tag \$&iup \$&idn \$&i0"
+    }
 }
 puts $f ".endc"
 puts $f ".end"
@@ -406,6 +417,14 @@ foreach key [dict keys $pt] {
     if {[dict get $pt $key icp_up] < 1e-7 || [dict get $pt $key icp_dn] < 1e-7} {
         fail "pump at $key: no current (up $iup, dn $idn A)"
     }
+    set it {}
+    foreach c [dict get $q dr8_codes] {
+        lassign [result $deck PUMP_[dict get $q n]_[dict get $q band]_c$c 3] iup idn i0
+        set u [expr {abs($iup - $i0)}]; set d [expr {abs($idn - $i0)}]
+        if {$u < 1e-7 || $d < 1e-7} { fail "pump at $key, code $c: no current (up $iup, dn $idn A)" }
+        lappend it $c [list $u $d]
+    }
+    dict set pt $key icp_trims $it
 }
 
 # ---- 4. detector and pump at the lock point: the reference spur's current ---------------------------------------
@@ -817,6 +836,7 @@ foreach key [dict keys $pt] {
     set n [dict get $q n]; set band [dict get $q band]
     set s "{\"n\": $n, \"band\": $band, \"pick\": \"[dict get $q pick]\", \"trim\": [dict get $q trim]"
     foreach k {f_va f_vm f_vb vlock kvco icp_up icp_dn} { append s ", \"$k\": [json_num [dict get $q $k]]" }
+    append s ", \"icp_trims\": {[join [lmap {c ud} [dict get $q icp_trims] {format {"%d": [%s, %s]} $c [json_num [lindex $ud 0]] [json_num [lindex $ud 1]]}] {, }]}"
     append s ", \"spur_files\": \[\"[dict get $q spur_0]\", \"[dict get $q spur_5e-12]\"\], \"spur_offsets\": \[0, 5e-12\]"
     append s ", \"spur_window\": \[[json_num [expr {$tstop - $tref}]], [json_num $tstop]\]"
     if {$do_noise && [dict get $q pick] eq "nearest"} {

@@ -6,7 +6,10 @@ import numpy as np
 import pytest
 from scipy import signal
 
-from model import coldstart, noise, run, step
+import shutil
+import subprocess
+
+from model import coldstart, noise, run, step, trimq
 from model.loop import (Filter, Loop, ModelError, bandwidth, filter_from_netlist, filter_from_schematic,
                         phase_margin, second_order, settle_second_order)
 
@@ -347,6 +350,92 @@ def test_run_reads_bench_json_and_fails_on_missing(tmp_path):
     # the bench's measurement file: a point without its pump current must fail, not print a figure
     with pytest.raises(ModelError):
         run.check_points([{'n': 16, 'band': 28, 'kvco': 0.5e9}])
+
+
+# ---- gain count quantization (DR-8) -----------------------------------------------------------------------
+
+TPKG = {'M_G': 48, 'TRIM_K_X16': 1224, 'TRIM_MIN': 8, 'TRIM_MAX': 127}
+
+
+def _freqs_for(dq_exact, f_va=3.9e9):
+    return f_va, f_va + dq_exact * 250e6 / (4 * 48)
+
+
+def test_trim_of_dq_known_answers():
+    # N = 16: 19584 / (4 dq), rounded half up
+    assert [trimq.trim_of_dq(TPKG, 16, dq) for dq in (89, 90, 91, 92)] == [55, 54, 54, 53]
+    # 19584/136 = 144 is full scale; 19584/(4*700) = 6.99 rounds to 7, below TRIM_MIN
+    assert trimq.trim_of_dq(TPKG, 16, 34) == 127
+    assert trimq.trim_of_dq(TPKG, 16, 700) == 8
+    # exactly half a code rounds up: 19584/256 = 76.5
+    assert trimq.trim_of_dq(TPKG, 16, 64) == 77
+
+
+@pytest.mark.parametrize('dq', [0, -3, 2.5])
+def test_trim_of_dq_garbled_fails(dq):
+    with pytest.raises(ModelError):
+        trimq.trim_of_dq(TPKG, 16, dq)
+
+
+def test_trims_of_an_exact_count():
+    f_va, f_vb = _freqs_for(90.76)
+    assert abs(trimq.exact_dq(TPKG, f_va, f_vb) - 90.76) < 1e-9
+    assert trimq.dq_range(90.76) == (89, 92)
+    assert trimq.trims(TPKG, 16, f_va, f_vb) == {55: (89, 89), 54: (90, 91), 53: (92, 92)}
+    # a whole count: +-2 quarters reach both ends exactly
+    assert trimq.dq_range(88.0) == (86, 90)
+
+
+def test_trims_order_of_unequal_frequencies():
+    # at ss-like gains one count moves the trim by more than one code: 81 is never picked
+    f_va, f_vb = _freqs_for(60.3)
+    assert trimq.trims(TPKG, 16, f_va, f_vb) == {83: (59, 59), 82: (60, 60), 80: (61, 61), 79: (62, 62)}
+    with pytest.raises(ModelError):
+        trimq.trims(TPKG, 16, f_vb, f_va)
+
+
+def test_trims_missing_constant_fails():
+    with pytest.raises(ModelError, match='TRIM_K_X16'):
+        trimq.trims({'M_G': 48, 'TRIM_MIN': 8, 'TRIM_MAX': 127}, 16, *_freqs_for(90.0))
+
+
+def test_trims_agree_with_the_benches_tcl():
+    # the model bench and the cal bench take their ranges from jarlo::trim_range
+    tclsh = shutil.which('tclsh')
+    assert tclsh, "tclsh is needed to check bench/lib/jarlo.tcl"
+    script = (f"source {os.path.join(ROOT, 'bench', 'lib', 'jarlo.tcl')}\n"
+              "set pkg [dict create M_G 48 TRIM_K_X16 1224 TRIM_MIN 8 TRIM_MAX 127]\n"
+              "foreach {n dC} {16 22.689 16 14.56 14 20.6 18 28.07 16 22.1 17 3.0} {\n"
+              "  set r [jarlo::trim_range $pkg $n $dC]\n"
+              "  puts \"[dict get $r trim_lo] [dict get $r trim_hi] [dict get $r dq_lo] [dict get $r dq_hi]\"\n"
+              "}\n")
+    res = subprocess.run([tclsh], input=script, capture_output=True, text=True, check=True)
+    rows = [list(map(int, line.split())) for line in res.stdout.split('\n') if line.strip()]
+    cases = [(16, 22.689), (16, 14.56), (14, 20.6), (18, 28.07), (16, 22.1), (17, 3.0)]
+    assert len(rows) == len(cases)
+    for (n, dc), row in zip(cases, rows):
+        codes = trimq.trims(TPKG, n, *_freqs_for(4 * dc))
+        assert row[:2] == [min(codes), max(codes)]
+        assert tuple(row[2:]) == trimq.dq_range(4 * dc)
+
+
+def test_dr8_point_scales_or_takes_the_measured_pump():
+    f_va, f_vb = _freqs_for(90.76)
+    lp = Loop(icp=120e-6, kvco=0.5e9, n=16, flt=NOM)
+    bw, _ = bandwidth(lp)
+    _, pm = phase_margin(lp, sampled=True)
+    r = dict(icp=120e-6, bw=bw, pm=pm)
+    p = dict(n=16, band=20, trim=54, f_va=f_va, f_vb=f_vb, kvco=0.5e9)
+    rows = run.dr8_point(p, r, NOM, TPKG)
+    assert [x[0] for x in rows] == [54, 53, 55]
+    assert [x[4] for x in rows] == [False, True, True]
+    by = {x[0]: x for x in rows}
+    assert abs(by[53][1] / 120e-6 - 53 / 54) < 1e-12
+    assert by[53][2] < bw < by[55][2]
+    p['icp_trims'] = {'55': [130e-6, 126e-6]}
+    by = {x[0]: x for x in run.dr8_point(p, r, NOM, TPKG)}
+    assert by[55][1] == pytest.approx(128e-6) and not by[55][4]
+    assert by[53][4]
 
 
 def test_rising_edges_and_impulse_sensitivity_known_answer():
