@@ -118,10 +118,23 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   after the shunt fix above made the bands equal, 21 and 21): the logic read 3045 and 3135 quarters over the
   two 48-cycle gain windows where the deck's ring ran 3045.93 and 3134.51 (count errors −0.93 and +0.49
   quarter, within the counter's ±1 quarter, design review DR-8), so its dC was 22.50 cycles against the Tcl
-  calibration's 22.14 and its trim 54 against 55 (trim = round(1224 / dC)). Not fixed yet: at this window
-  length the counts' quantization alone can move the trim by one code; the Tcl calibration does not model it.
+  calibration's 22.14 and its trim 54 against 55 (trim = round(1224 / dC)). At this window length the
+  counts' quantization alone can move the trim by one code, and the Tcl calibration did not model it.
   In the run of commit 0eaab56 (ring kick changed) the logic picked 56 against the same 55: the sign of the
-  difference follows where the windows' edges fall on the ring's edges.
+  difference follows where the windows' edges fall on the ring's edges. The run of 302a2d8 read 1 again
+  (Tcl 54 from dC = 22.689 cycles, the logic 53).
+  Fix (bench side, the logic unchanged): the Tcl calibration now counts as the logic does. Each of the
+  logic's two gain counts is within ±1 quarter of the ring's elapsed quarter cycles, so its dq can be
+  anywhere within ±2 quarters of the exact 4·dC. `jarlo::trim_range` gives every code the logic's division
+  yields over that span, and the cal bench's `cal_code_diff` is the band difference plus how far the logic's
+  trim lies outside that range (the nominal difference is still printed). Attempt 1, `signoff sim
+  signoff/jarlo.toml cal --corner tt` on 53cb3d7 (2026-12-23): Tcl band 20, trim 54, range 53-55 (exact dq
+  90.76 quarters); the logic band 20, trim 53 from dq = 92 (C_A 3025, C_B 3117; the deck's t0 edges give
+  90.99, count errors −0.83 and +0.18 quarter); `cal_code_diff` 0, met. The nominal difference stays 1.
+  Longer gain windows were not taken, because they cost cold-start time that the model does not have. The
+  model's worst cold start is 1.70 µs (ss rscale 1.2) against 2 µs, and doubling M_G adds 96 cycles
+  (0.384 µs). M_G = 64 would fit but only cuts the count error by a quarter, so the trim would still move by
+  a code with the windows' phase. The logic's error stays within what the loop tolerates (Model, DR-8).
 - **model_match stays far off after the shunt fix** (sign-off run of ed1442e: 41.7 % at tt, 34.3 % at ff, no
   figure at ss, where the 25 cycles before the step held within 21.6 ps, not 20; ad9a9ae: 32.5 % at ss,
   26.7 % at ff). Cause, read from the tt run's y(k): it rises past 1 and keeps rising, 1.19 at k = 11, 1.37 at
@@ -558,6 +571,13 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   the quad work): the same bench then read all 8 counts within ±1 quarter (worst 0.81) and matched the Tcl
   calibration (band 42, trim 58). The output buffers' duty (review WL-6: 30–58 %) is the likely cause, not
   shown.
+- **The gain trim carries the counter's quantization (design review DR-8).** The logic reads C_A and C_B
+  over M_G = 48 cycles, each within ±1 quarter, so dq = C_B − C_A is within ±2 quarters of the ring's exact
+  count (54-122 quarters over the model's points). One quarter moves the trim by trim²/(306·N) codes, 0.3 at
+  ff and up to 1.9 at ss −40 °C rscale 1.2, so the logic's code can sit up to three codes from the one an
+  exact count gives. The trim was kept as is, and the model
+  carries every such code into its bandwidth and phase-margin rows (Model). In the cal bench at tt, N = 16
+  (53cb3d7), the logic's dq read 1.01 quarter above the deck's own count, within the ±2.
 - **The logic and the Tcl calibration picked different bands on the third-pass ring** (cal bench in the
   sign-off run of commit ad9a9ae: band 21 against 20, trim 55 both). Cause: in the cal deck the ring carries
   the counter and the tap on its taps and counts 0.65–0.89 % slower than the Tcl calibration's ring-only runs
@@ -677,6 +697,20 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   1e-11 S failed another (ss −40 °C rscale 1.2, N = 16), so 1e-9 S is the rerun's value (one-off runs of
   2026-12-21).
 
+- **The trim's quantization reached no model row (design review DR-8).** The bench took each point's trim
+  from the exact gain count, so the logic's ±2 quarters on dq were nowhere in the bandwidth figure. Fix:
+  `model/trimq.py` lists every code that a count within ±2 quarters gives, the bench measures the pump at
+  each of them, and `bw_mhz` and `pm_deg` are now the worst over every point and every such code
+  (`bw_mhz_nominal`, `pm_deg_nominal` and `dr8_bw_err_pct` are printed beside them). Figures at all twelve
+  combinations, N = 14-18, on the fourth-pass ring: the largest bandwidth error against a point's own trim
+  is 4.19 % (ff −40 °C rscale 1.2, N = 14, band 25, codes 52-54), the bandwidth with every code 8.76-11.84 MHz
+  (both ff 125 °C rscale 1.2) and the phase margin at least 69.65° (ss −40 °C rscale 1.2). Runs: the model
+  bench on 064df8a at tt 125 °C, ss 125 °C and ss −40 °C rscale 1.2 (`signoff sim signoff/jarlo.toml model
+  --corner C --at temp=T --at rscale=1.2`, the two ss runs with JARLO_MODEL_NOISE=0, 2026-12-23; the tt run's
+  model step rerun in the venv on its own measurements), and the model step of 064df8a on the measurements of
+  the other nine in the .ci/run of f674684, whose pump was measured at the points' trims only, so the other
+  codes take it scaled by code/trim. At tt 125 °C rscale 1.2 that scaling is within 0.033 % of the pump
+  measured at each code, and the worst bandwidth moves by 0.0003 MHz.
 - **The filter and loop bench timed out at tt and ss in the .ci/run of f674684** (30 minutes for 132 CPU s):
   its twelve short ngspice runs, one after another, each waited for one of the shared slots behind the osc,
   model, drift and quad benches' queue of over a hundred runs, 2 to 15 minutes a run. Fix: the bench runs its

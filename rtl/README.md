@@ -14,9 +14,9 @@ The trim is TRIM_BITS = 7 bits wide (`trim[6:0]`), as the pump's trim0…trim6.
 Its window lengths and constants are in `rtl/jarlo_pkg.sv`, the one place the benches and the model read
 them. The whole-loop bench (`bench/loop/loop.tcl`) still does the same band search and trim on short ring
 runs and drives the codes as fixed sources. Bench `cal` (`bench/cal/`) runs this logic through d_cosim with
-the transistor ring, counter, tap and filter at tt, N = 16, from reset to the loop's release; in its run
-before the 7-bit trim was merged (TRIM_K_X16 = 913, 6-bit trim) it picked band 42 and trim 58, as the
-whole-loop bench's Tcl calibration did (row `cal_codes`; `bench/cal/README.md`). Not rerun since.
+the transistor ring, counter, tap and filter at tt, N = 16, from reset to the loop's release. On commit
+53cb3d7 it picked band 20 and trim 53, the Tcl calibration band 20 and trim 54 with a range of 53–55 that
+the counter's quantization allows (row `cal_codes` met; `bench/cal/README.md`).
 
 ## Sequence (reference cycles, from the package)
 

@@ -13,34 +13,46 @@
    the loop's release (the end of trim). There is no pump, detector or divider in this deck: the pump is
    off and the other two are held until the release, and the divider's clock load on t0 is absent;
 3. prints each count the logic read (and the frequency it implies against the ring-only run's at the same
-   band and tap voltage), the logic's band and trim, the Tcl calibration's, `cal_code_diff`
-   (|band − band_tcl| + |trim − trim_tcl|, row `cal_codes`, at most 0) and `cal_us` (reset release to the
-   loop's release).
+   band and tap voltage), the logic's band and trim, the Tcl calibration's, `cal_code_diff` (row
+   `cal_codes`, at most 0) and `cal_us` (reset release to the loop's release).
+
+The Tcl calibration takes its gain count from the ring's measured frequencies, exactly. The logic reads
+each of its two gain counts within ±1 quarter cycle (the counter's quadrant latch, design review DR-8), so
+its count can lie anywhere within ±2 quarters of the exact one, and at N = 16 one quarter moves the trim by
+about 0.6 code. The Tcl calibration therefore also gives `cal_trim_tcl_lo` and `cal_trim_tcl_hi`, the codes
+that the logic's division gives over that span (`jarlo::trim_range`), and `cal_code_diff` is
+|band − band_tcl| plus how far the logic's trim lies outside that range. `cal_trim_diff_nominal`
+(|trim − trim_tcl|) is printed beside it, as are the gain count in quarters as the logic read it
+(`cal_dq_logic_q`), as the deck's t0 edges give it (`cal_dq_deck_q`) and as the ring-only runs give it
+(`cal_dq_tcl_q`). The model bench carries the same range into its bandwidth and phase-margin rows.
 
 It also writes t0 (the counter's clock) and en and counts the ring's cycles in each window from t0's edges (`cal_post.py`, with
 its tests in `test_cal_post.py`), so each count the logic read is printed against the deck's own truth
 (`cal_count_err_max_q`, quarters). The step cap is 3 ps (the ring-only runs' cap; 83 steps a period at
 4 GHz).
 
-## Result at tt (`signoff sim signoff/jarlo.toml cal --corner tt`, 35 minutes, 30 of them the d_cosim run)
+## Result at tt
 
-This run was made before the 7-bit trim was merged (TRIM_K_X16 = 913, trim 16–63); it has not been rerun
-since. From its own counts, the merged constants (TRIM_K_X16 = 1224, 8–127) give trim 78 from the logic's dC
-and 78 from the Tcl calibration's (arithmetic on this run's counts, not a run).
+`signoff sim signoff/jarlo.toml cal --corner tt` on commit 53cb3d7 (fourth-pass ring with the bypass), 23
+minutes, 22 of them the d_cosim run (1,340 s):
 
-With the ring's own tap buffers clocking the counter (t0, t90; review WL-6), as `jarlo_core` has it:
-
-| | band | trim | dC (cycles) |
+| | band | trim | dq (quarters) |
 |---|---|---|---|
-| Tcl calibration (ring-only runs, 20 periods each) | 42 | 58 | 15.64 |
-| the logic through d_cosim | 42 | 58 | 15.75 (3096 − 3033 quarters) |
-| the deck's t0 edges in the logic's windows | | | 15.78 |
+| Tcl calibration (ring-only runs, 20 periods each) | 20 | 54 (range 53–55) | 90.76 |
+| the logic through d_cosim | 20 | 53 | 92 (3117 − 3025) |
+| the deck's t0 edges in the logic's windows | | | 90.99 |
 
-Row `cal_codes` met: `cal_code_diff` = 0. Band trials 32, 48, 40, 44, 42, 43 (band 42 read 510 quarters
-against 512, band 43 516). Every count the logic read lies within ±1 quarter of the deck's elapsed t0
-cycles (−0.59, −0.56, +0.72, +0.79, −0.81, −0.04, +0.40, +0.29; `cal_count_err_max_q` = 0.81). Reset release
-to the loop's release: 0.94 µs (`cal_us`; `cal_release_ns` 938.0). The trim, 58 of 63, was near the top of that
-range at tt (review WL-10).
+Row `cal_codes` met: `cal_code_diff` = 0 (`cal_trim_diff_nominal` = 1). Band trials 32, 16, 24, 20, 22, 21
+(band 20 read 512 quarters against 512, band 21 519). The gain counts lie −0.83 and +0.18 quarter from the
+deck's elapsed t0 cycles, so the logic's dq is 1.01 quarter above the deck's. The band-16 count reads 1.46
+quarters above the deck's (`cal_count_err_max_q`), beyond the counter's ±1, on the first trial after the jump
+from band 32; the other five band counts lie within ±0.52. At band 20 the frequencies the logic's counts imply lie
+within 0.02 % of the ring-only runs' at V_A, V_M and V_B. Reset release to the loop's release takes 0.94 µs (`cal_us`;
+`cal_release_ns` 938.03).
+
+Earlier runs: before the 7-bit trim was merged (TRIM_K_X16 = 913) the bench picked band 42 and trim 58 as
+the Tcl calibration did. On the third- and fourth-pass rings (runs of ed1442e, 0eaab56, 59e1379 and 302a2d8)
+the logic's trim was one code from the Tcl calibration's nominal trim each time, which the row then counted.
 
 An earlier run, before the tap buffers (the counter clocked by the output buffers' p0 and p90, the ring as
 it was before the merge of the quad work), picked band 28 as its Tcl calibration but trim 46 against 44:
