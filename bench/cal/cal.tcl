@@ -12,8 +12,9 @@
 # Prints (name = value): cal_band, cal_trim, cal_band_tcl, cal_trim_tcl (from the exact gain count of the
 # ring-only runs), cal_trim_tcl_lo and _hi (the codes the logic's division gives for every gain count within
 # +-2 quarters of that exact count: +-1 quarter on each of its two counts, the counter's quantization, DR-8),
-# cal_code_diff (|band - band_tcl| + how far the logic's trim lies outside cal_trim_tcl_lo..hi: the project
-# row cal_codes), cal_trim_diff_nominal (|trim - trim_tcl|, printed only), the gain counts in quarters as the
+# cal_code_diff (|band - band_tcl| + |trim - trim_tcl|: the project row cal_codes), cal_code_outside
+# (|band - band_tcl| + how far the logic's trim lies outside cal_trim_tcl_lo..hi: the project row
+# cal_code_range), the gain counts in quarters as the
 # logic read them, as the deck's t0 edges give them and as the ring-only runs give them, cal_us (reset
 # release to the loop's release), cal_fail, cal_trim_clamp, and for each count the logic read the frequency
 # it implies against the Tcl's.
@@ -207,8 +208,8 @@ if {[llength $gain_t] >= 2} {
 if {!$no_tcl} {
     # the logic's trim against the codes its counter's quantization allows from the ring-only runs' gain
     set trim_out [expr {$trim < $trim_tcl_lo ? $trim_tcl_lo - $trim : $trim > $trim_tcl_hi ? $trim - $trim_tcl_hi : 0}]
-    puts "cal_trim_diff_nominal = [expr {abs($trim - $trim_tcl)}]"
-    puts "cal_code_diff = [expr {abs($band - $band_tcl) + $trim_out}]"
+    puts "cal_code_diff = [expr {abs($band - $band_tcl) + abs($trim - $trim_tcl)}]"
+    puts "cal_code_outside = [expr {abs($band - $band_tcl) + $trim_out}]"
 }
 puts "cal_us = [format %.4f [expr {$rc*$tref*1e6}]]"
 if {[regexp -line {t_release\s*=\s*([0-9.eE+-]+)} $log -> tr]} {

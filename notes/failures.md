@@ -126,11 +126,13 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   Fix (bench side, the logic unchanged): the Tcl calibration now counts as the logic does. Each of the
   logic's two gain counts is within ±1 quarter of the ring's elapsed quarter cycles, so its dq can be
   anywhere within ±2 quarters of the exact 4·dC. `jarlo::trim_range` gives every code the logic's division
-  yields over that span, and the cal bench's `cal_code_diff` is the band difference plus how far the logic's
-  trim lies outside that range (the nominal difference is still printed). Attempt 1, `signoff sim
+  yields over that span, and the cal bench's `cal_code_outside` (row cal_code_range) is the band difference
+  plus how far the logic's trim lies outside that range; `cal_code_diff` (row cal_codes) stays the exact
+  difference. Attempt 1, `signoff sim
   signoff/jarlo.toml cal --corner tt` on 53cb3d7 (2026-12-23): Tcl band 20, trim 54, range 53-55 (exact dq
   90.76 quarters); the logic band 20, trim 53 from dq = 92 (C_A 3025, C_B 3117; the deck's t0 edges give
-  90.99, count errors −0.83 and +0.18 quarter); `cal_code_diff` 0, met. The nominal difference stays 1.
+  90.99, count errors −0.83 and +0.18 quarter): within the range (0 outside), the exact difference still 1,
+  so row cal_codes stays missed and row cal_code_range holds.
   Longer gain windows were not taken, because they cost cold-start time that the model does not have. The
   model's worst cold start is 1.70 µs (ss rscale 1.2) against 2 µs, and doubling M_G adds 96 cycles
   (0.384 µs). M_G = 64 would fit but only cuts the count error by a quarter, so the trim would still move by

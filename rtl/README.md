@@ -16,7 +16,7 @@ them. The whole-loop bench (`bench/loop/loop.tcl`) still does the same band sear
 runs and drives the codes as fixed sources. Bench `cal` (`bench/cal/`) runs this logic through d_cosim with
 the transistor ring, counter, tap and filter at tt, N = 16, from reset to the loop's release. On commit
 53cb3d7 it picked band 20 and trim 53, the Tcl calibration band 20 and trim 54 with a range of 53–55 that
-the counter's quantization allows (row `cal_codes` met; `bench/cal/README.md`).
+the counter's quantization allows (row `cal_code_range` met, row `cal_codes` not; `bench/cal/README.md`).
 
 ## Sequence (reference cycles, from the package)
 

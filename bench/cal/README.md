@@ -20,9 +20,9 @@ The Tcl calibration takes its gain count from the ring's measured frequencies, e
 each of its two gain counts within ±1 quarter cycle (the counter's quadrant latch, design review DR-8), so
 its count can lie anywhere within ±2 quarters of the exact one, and at N = 16 one quarter moves the trim by
 about 0.6 code. The Tcl calibration therefore also gives `cal_trim_tcl_lo` and `cal_trim_tcl_hi`, the codes
-that the logic's division gives over that span (`jarlo::trim_range`), and `cal_code_diff` is
-|band − band_tcl| plus how far the logic's trim lies outside that range. `cal_trim_diff_nominal`
-(|trim − trim_tcl|) is printed beside it, as are the gain count in quarters as the logic read it
+that the logic's division gives over that span (`jarlo::trim_range`). `cal_code_diff` (row `cal_codes`)
+stays |band − band_tcl| + |trim − trim_tcl|, and `cal_code_outside` (row `cal_code_range`) is |band −
+band_tcl| plus how far the logic's trim lies outside that range. Also printed are the gain count in quarters as the logic read it
 (`cal_dq_logic_q`), as the deck's t0 edges give it (`cal_dq_deck_q`) and as the ring-only runs give it
 (`cal_dq_tcl_q`). The model bench carries the same range into its bandwidth and phase-margin rows.
 
@@ -42,7 +42,8 @@ minutes, 22 of them the d_cosim run (1,340 s):
 | the logic through d_cosim | 20 | 53 | 92 (3117 − 3025) |
 | the deck's t0 edges in the logic's windows | | | 90.99 |
 
-Row `cal_codes` met: `cal_code_diff` = 0 (`cal_trim_diff_nominal` = 1). Band trials 32, 16, 24, 20, 22, 21
+Row `cal_code_range` met (`cal_code_outside` = 0 on the figures of this run); row `cal_codes` not met
+(`cal_code_diff` = 1, printed then as `cal_trim_diff_nominal`). Band trials 32, 16, 24, 20, 22, 21
 (band 20 read 512 quarters against 512, band 21 519). The gain counts lie −0.83 and +0.18 quarter from the
 deck's elapsed t0 cycles, so the logic's dq is 1.01 quarter above the deck's. The band-16 count reads 1.46
 quarters above the deck's (`cal_count_err_max_q`), beyond the counter's ±1, on the first trial after the jump
@@ -52,7 +53,7 @@ within 0.02 % of the ring-only runs' at V_A, V_M and V_B. Reset release to the l
 
 Earlier runs: before the 7-bit trim was merged (TRIM_K_X16 = 913) the bench picked band 42 and trim 58 as
 the Tcl calibration did. On the third- and fourth-pass rings (runs of ed1442e, 0eaab56, 59e1379 and 302a2d8)
-the logic's trim was one code from the Tcl calibration's nominal trim each time, which the row then counted.
+the logic's trim was one code from the Tcl calibration's nominal trim each time (row `cal_codes` 1).
 
 An earlier run, before the tap buffers (the counter clocked by the output buffers' p0 and p90, the ring as
 it was before the merge of the quad work), picked band 28 as its Tcl calibration but trim 46 against 44:
