@@ -69,9 +69,7 @@ def rising_edges(t, v, level):
     return t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
 
 
-def impulse_sensitivity(edges_ref, edges_kick, kick_times, q):
-    """h_j (s of output delay per C) of each kick j: the change of the kicked run's edge delay against the run
-    without kicks, read at the last edge before the next kick (or the last edge), over the kick's charge."""
+def _paired_edges(edges_ref, edges_kick, kick_times, q=1.0):
     er, ek = np.asarray(edges_ref, dtype=float), np.asarray(edges_kick, dtype=float)
     kt = np.asarray(kick_times, dtype=float)
     if len(kt) < 2 or np.any(np.diff(kt) <= 0) or not q > 0:
@@ -83,10 +81,17 @@ def impulse_sensitivity(edges_ref, edges_kick, kick_times, q):
     period = np.median(np.diff(er))
     if np.max(np.abs(ek - er)) > 0.25 * period:
         raise ModelError("impulse sensitivity: the kicked run moved by more than a quarter period (kicks too large)")
+    if not np.any(er < kt[0] - 0.5 * period):
+        raise ModelError("impulse sensitivity: no edge before the first kick")
+    return er, ek, kt, period
+
+
+def impulse_sensitivity(edges_ref, edges_kick, kick_times, q):
+    """h_j (s of output delay per C) of each kick j: the change of the kicked run's edge delay against the run
+    without kicks, read at the last edge before the next kick (or the last edge), over the kick's charge."""
+    er, ek, kt, period = _paired_edges(edges_ref, edges_kick, kick_times, q)
     reads = list(kt[1:] - 0.5 * period) + [er[-1] + 0.5 * period]
     before = np.nonzero(er < kt[0] - 0.5 * period)[0]
-    if len(before) == 0:
-        raise ModelError("impulse sensitivity: no edge before the first kick")
     d_prev = ek[before[-1]] - er[before[-1]]
     h = []
     for tr, tk in zip(reads, kt):
@@ -99,19 +104,55 @@ def impulse_sensitivity(edges_ref, edges_kick, kick_times, q):
     return np.array(h)
 
 
+def kick_landings(edges_ref, edges_kick, kick_times, centroid=0.0):
+    """(times, phases) where each kick lands on the run without kicks: the kicked run is ahead of it by the delay
+    its earlier kicks left (read as impulse_sensitivity reads it, at the last edge half a period before the
+    kick), so kick j at t_j (its charge centred `centroid` later) meets the state that run has at
+    t_j + centroid - delay_j. Phases in cycles from the plain run's first edge, in [0, 1)."""
+    er, ek, kt, period = _paired_edges(edges_ref, edges_kick, kick_times)
+    times = []
+    for tk in kt:
+        idx = np.nonzero(er < tk - 0.5 * period)[0]
+        times.append(tk + centroid - (ek[idx[-1]] - er[idx[-1]]))
+    times = np.array(times)
+    return times, np.mod((times - er[0]) / period, 1.0)
+
+
+def phase_weights(phases):
+    """Weights (summing to 1) of samples at the given phases (cycles, any order) for the mean over a cycle: the
+    periodic trapezoid rule, each sample taking half the gap to its neighbour on either side."""
+    ph = np.asarray(phases, dtype=float)
+    if ph.ndim != 1 or len(ph) < 2 or not np.all(np.isfinite(ph)):
+        raise ModelError("phase weights: at least two finite phases are needed")
+    ph = np.mod(ph, 1.0)
+    order = np.argsort(ph, kind='stable')
+    s = ph[order]
+    gap_next = np.diff(np.r_[s, s[0] + 1.0])
+    gap_prev = np.diff(np.r_[s[-1] - 1.0, s])
+    w = np.empty_like(s)
+    w[order] = 0.5 * (gap_next + gap_prev)
+    return w
+
+
 def l_current_source(f, k_i, s_i):
     """Open-loop L of the oscillator from a current noise S_I (A^2/Hz) into a node of gain K_I (Hz/A)."""
     return k_i ** 2 * np.asarray(s_i) / (2 * np.asarray(f) ** 2)
 
 
-def l_ring_isf(f, f_out, h, s_tau):
-    """Open-loop L of the ring from its impulse sensitivity h (s/C, one value a bias point, evenly spread over
-    the cycle) and the noise current into that node at each bias point s_tau (shape (points, len(f)))."""
+def l_ring_isf(f, f_out, h, s_tau, weights=None):
+    """Open-loop L of the ring from its impulse sensitivity h (s/C, one value a bias point) and the noise current
+    into that node at each bias point s_tau (shape (points, len(f))), averaged over the cycle with `weights`
+    (phase_weights of the points' phases; equal weights, for points evenly spread, when None)."""
     h = np.asarray(h, dtype=float)
     s_tau = np.asarray(s_tau, dtype=float)
     if s_tau.shape != (len(h), len(f)):
         raise ModelError(f"ring noise: {s_tau.shape} noise values for {len(h)} bias points x {len(f)} offsets")
-    eff = (h[:, None] ** 2 * s_tau).mean(axis=0)
+    if weights is None:
+        weights = np.full(len(h), 1.0 / len(h))
+    weights = np.asarray(weights, dtype=float)
+    if weights.shape != h.shape or np.any(weights < 0) or abs(weights.sum() - 1) > 1e-9:
+        raise ModelError("ring noise: the bias points' weights must be one a point, non-negative, summing to 1")
+    eff = (weights[:, None] * h[:, None] ** 2 * s_tau).sum(axis=0)
     return f_out ** 2 * eff / (2 * np.asarray(f) ** 2)
 
 

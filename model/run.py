@@ -16,7 +16,8 @@ A point's "edge_noise" holds {"divider": [[V rms, V/s], ...], "detector": [...]}
 edge's path, its output noise at its switching point and its edge's slope (noise.edge_timing_sigma).
 A point's "noise" holds spectral densities on "f" (Hz): "dac" and "ptat" (A^2/Hz into the ring's tail),
 "k_i" (Hz/A, the ring's df/dI there), "pump" (A^2/Hz at the filter input, duty included), and optionally
-"ring": {"h": [s/C at each bias point], "s": [[A^2/Hz at each f] at each bias point], "nodes": 4}.
+"ring": {"h": [s/C at each bias point], "s": [[A^2/Hz at each f] at each bias point], "w": [the bias points'
+phase weights], "nodes": 4}.
 
 Prints `name = value` lines (the bench's figures): for every point under its own name, then the worst:
 bw_mhz (the point farthest into its limits' window edges), pm_deg (least), lock_us (longest), jitter_ps
@@ -109,8 +110,10 @@ def noise_inputs(p):
         isf = p['isf']
         tr, vr = read_columns(isf['ref'])
         tk, vk = read_columns(isf['kick'])
-        h = noise.impulse_sensitivity(noise.rising_edges(tr, vr, isf['level']), noise.rising_edges(tk, vk, isf['level']),
-                                      isf['times'], isf['q'])
+        er, ek = noise.rising_edges(tr, vr, isf['level']), noise.rising_edges(tk, vk, isf['level'])
+        h = noise.impulse_sensitivity(er, ek, isf['times'], isf['q'])
+        # each bias point is where its kick landed on the cycle (model.kick_bias): weighted by its phase
+        _, phases = noise.kick_landings(er, ek, isf['times'], float(isf['centroid']))
         rows = []
         for path in isf['noise_files']:
             f, v = read_columns(path)
@@ -119,7 +122,7 @@ def noise_inputs(p):
             rows.append(v ** 2)
         if len(rows) != len(h):
             raise ModelError(f"ring noise: {len(rows)} bias points for {len(h)} kicks")
-        nz['ring'] = {'h': h, 's': rows, 'nodes': 4}
+        nz['ring'] = {'h': h, 's': rows, 'w': noise.phase_weights(phases), 'nodes': 4}
     if 'ref_sigma_t' in p:
         nz['ref_sigma_t'] = float(p['ref_sigma_t'])
         if not 0 <= nz['ref_sigma_t'] < 10e-12:
@@ -164,7 +167,7 @@ def point_noise(lp, nz, temp_c, f_out):
     if 'ring' in nz:
         rg = nz['ring']
         s_tau = np.array([noise.interp_psd(nz['f'], row, f, 'ring') for row in rg['s']])
-        srcs['ring'] = rg.get('nodes', 4) * noise.shape_vco(lp, f, noise.l_ring_isf(f, f_out, rg['h'], s_tau))
+        srcs['ring'] = rg.get('nodes', 4) * noise.shape_vco(lp, f, noise.l_ring_isf(f, f_out, rg['h'], s_tau, rg.get('w')))
     if 'pump' in nz:
         srcs['pump'] = noise.l_pump(lp, f, noise.interp_psd(nz['f'], nz['pump'], f, 'pump'))
     if 'ref_sigma_t' in nz:

@@ -22,7 +22,8 @@
 #     the pump with up and dn both on (the reset overlap) times the overlap's share of the period; the filter
 #     resistors' thermal noise in the model; the ring's impulse sensitivity from 24 small charge kicks in one
 #     transient against the same run without them, and `.noise` of the current into the kicked node with the
-#     four ring nodes and the tail held at each kick's bias point (the tail's holder takes the band DAC's and
+#     four ring nodes and the tail held at each kick's bias point, the run without kicks where the kick landed on
+#     its cycle (model.kick_bias; the model weights each point by its phase) (the tail's holder takes the band DAC's and
 #     the PTAT's noise, their own sources in the model; the four nodes' noise currents taken as independent); the reference's 200 ohm: `.noise` of the detector's
 #     input node (kT/C of its input) over the edge's slope, as a timing noise a reference edge; the divider's and
 #     the detector's own timing noise: every gate on the compared edges' paths, `.noise` of its output at its
@@ -82,6 +83,7 @@ set cpu_s 0.0
 
 proc fail {msg} { puts stderr "model: $msg"; exit 1 }
 proc vtag {v} { return [format %04d [expr {int(round($v*10000))}]] }
+proc json_num {v} { return [format %.10g $v] }
 
 # ---- running decks --------------------------------------------------------------------------------------------
 # Run decks (paths) JOBS at a time; every log is read and checked for ngspice errors.
@@ -540,8 +542,8 @@ if {$do_noise} {
 
     # The ring's impulse sensitivity at each ratio's nearest band, vcp at the lock point: K small charge kicks
     # into node n0 of one transient, each kick_cycles cycles after the last and a 1/K cycle later in phase,
-    # against the same transient without kicks; the ring's node voltages at each kick (the cycle's bias
-    # points) from the run without kicks. Step cap 1.25 ps: 200 steps a period at 4 GHz (specification).
+    # against the same transient without kicks; the ring's node voltages where each kick landed (the cycle's
+    # bias points) from the run without kicks. Step cap 1.25 ps: 200 steps a period at 4 GHz (specification).
     set K 24
     # 4 cycles from a kick to the next (the delay is read 3.5 cycles after it; the ring's amplitude settles
     # within a cycle or two), after 20 cycles of settling (as the ring runs for the frequency)
@@ -550,6 +552,8 @@ if {$do_noise} {
     # step error of the edge times stays small beside it; 0.05 fC on the tripled nodes scattered the readings by a
     # fifth of their size and inflated the ring term
     set qkick 0.45e-15
+    # the kicks' charge is centred 2 ps after each kick time (triangles of 4 ps)
+    set kick_centroid 2e-12
     set idecks {}
     foreach key [dict keys $pt] {
         set q [dict get $pt $key]
@@ -593,14 +597,7 @@ if {$do_noise} {
             puts $f "set numdgt=15"
             puts $f "wrdata $name.dat v(ck0)"
             if {$kind eq "ref"} {
-                set j 0
-                foreach t $kt {
-                    foreach nd {n0 n90 n180 n270 ib} {
-                        puts $f "meas tran b${j}_$nd find v(xring.$nd) at=[format %.6e $t]"
-                    }
-                    puts $f "echo BIAS$j \$&b${j}_n0 \$&b${j}_n90 \$&b${j}_n180 \$&b${j}_n270 \$&b${j}_ib"
-                    incr j
-                }
+                puts $f "wrdata ${name}_bias.dat v(xring.n0) v(xring.n90) v(xring.n180) v(xring.n270) v(xring.ib)"
             }
             puts $f ".endc"
             puts $f ".end"
@@ -609,13 +606,31 @@ if {$do_noise} {
         }
     }
     run_decks $idecks
+    # Take each bias point from the run without kicks where its kick landed. The kicked run drifts from that run
+    # by the delay its earlier kicks left (up to 18 ps, 1.5 kick spacings, at ss -40 C), and read at the kick
+    # times the bias points slid off the kicks' phases where the sensitivity and the noise both change fastest.
+    foreach key [dict keys $pt] {
+        set q [dict get $pt $key]
+        if {[dict get $q pick] ne "nearest"} continue
+        set n [dict get $q n]; set band [dict get $q band]
+        set spec [file join $dir "isf_bias_${n}_$band.json"]
+        set f [open $spec w]
+        puts $f "{\"ref\": \"[file join $dir isf_ref_${n}_$band.dat]\", \"kick\": \"[file join $dir isf_kick_${n}_$band.dat]\","
+        puts $f " \"bias\": \"[file join $dir isf_ref_${n}_${band}_bias.dat]\", \"level\": [json_num $vm],"
+        puts $f " \"centroid\": [json_num $kick_centroid], \"times\": \[[join [lmap t [dict get $q isf_times] {json_num $t}] {, }]\]}"
+        close $f
+        set here [pwd]; cd $root
+        set rc [catch {exec $python -m model.kick_bias $spec > [file rootname $spec].log 2>@1}]
+        cd $here
+        if {$rc} { fail "model.kick_bias on $spec: [log_of [file rootname $spec]]" }
+    }
     # .noise at each bias point: the four ring nodes held at the cycle's voltages, the current into n0 sensed
     set rdecks {}
     foreach key [dict keys $pt] {
         set q [dict get $pt $key]
         if {[dict get $q pick] ne "nearest"} continue
         set n [dict get $q n]; set band [dict get $q band]; set vl [dict get $q vlock]
-        set ref [file join $dir "isf_ref_${n}_$band.sp"]
+        set ref [file join $dir "isf_bias_${n}_$band"]
         set name "ringnoise_${n}_$band"
         set deck [file join $dir $name.sp]
         set f [open $deck w]
@@ -810,7 +825,6 @@ if {$do_noise} {
 }
 
 # ---- the model --------------------------------------------------------------------------------------------------
-proc json_num {v} { return [format %.10g $v] }
 set items {}
 foreach key [dict keys $pt] {
     set q [dict get $pt $key]
@@ -831,6 +845,7 @@ foreach key [dict keys $pt] {
         for {set j 0} {$j < $K} {incr j} { lappend rf "\"[file join $dir ringnoise_${n}_${band}_$j.dat]\"" }
         append s ", \"isf\": {\"ref\": \"[file join $dir isf_ref_${n}_$band.dat]\", \"kick\": \"[file join $dir isf_kick_${n}_$band.dat]\""
         append s ", \"times\": \[[join [lmap t [dict get $q isf_times] {json_num $t}] {, }]\], \"q\": [json_num $qkick]"
+        append s ", \"centroid\": [json_num $kick_centroid]"
         append s ", \"level\": [json_num $vm], \"noise_files\": \[[join $rf {, }]\]}"
     }
     append s "}"

@@ -1,12 +1,13 @@
 """Tests of the phase-domain model: known answers, both orders of unequal values, garbled inputs that fail."""
 
+import json
 import os
 
 import numpy as np
 import pytest
 from scipy import signal
 
-from model import coldstart, noise, run, step
+from model import coldstart, kick_bias, noise, run, step
 from model.loop import (Filter, Loop, ModelError, bandwidth, filter_from_netlist, filter_from_schematic,
                         phase_margin, second_order, settle_second_order)
 
@@ -366,6 +367,96 @@ def test_rising_edges_and_impulse_sensitivity_known_answer():
         noise.impulse_sensitivity(er, ek, kt[::-1], 1e-17)
     with pytest.raises(ModelError):
         noise.rising_edges(t[::-1], vr, 0.0)
+
+
+def _kicked_sine(delays, f0=4e9):
+    # a 4 GHz sine; the kicked copy moves by delays[j] more after kick j
+    t = np.linspace(0, 40 / f0, 40001)
+    kt = np.array([10.3 / f0, 20.6 / f0])
+    shift = sum(np.where(t > k, d, 0.0) for k, d in zip(kt, delays))
+    return t, kt, np.sin(2 * np.pi * f0 * t), np.sin(2 * np.pi * f0 * (t - shift))
+
+
+@pytest.mark.parametrize('delays', [(0.1e-12, 0.3e-12), (-0.3e-12, -0.1e-12)])
+def test_kick_landings_follow_the_kicked_runs_drift(delays):
+    # kick 1 meets the kicked run late (or early) by kick 0's delay: it lands that much earlier (or later)
+    t, kt, vr, vk = _kicked_sine(delays)
+    er, ek = noise.rising_edges(t, vr, 0.0), noise.rising_edges(t, vk, 0.0)
+    times, phases = noise.kick_landings(er, ek, kt, 2e-12)
+    assert times == pytest.approx([kt[0] + 2e-12, kt[1] + 2e-12 - delays[0]], abs=1e-16)
+    assert phases == pytest.approx([0.3 + 0.008, 0.6 + 0.008 - delays[0] * 4e9], abs=1e-6)
+    with pytest.raises(ModelError):
+        noise.kick_landings(er, ek, kt[::-1], 2e-12)
+    with pytest.raises(ModelError):
+        noise.kick_landings(er, ek[:20], kt, 2e-12)
+
+
+def test_phase_weights_known_answer_and_order():
+    assert noise.phase_weights(np.arange(8) / 8) == pytest.approx(np.full(8, 1 / 8))
+    assert noise.phase_weights([0.0, 0.1, 0.5]) == pytest.approx([0.3, 0.25, 0.45])
+    assert noise.phase_weights([0.5, 0.1, 0.0]) == pytest.approx([0.45, 0.25, 0.3])
+    # a phase past the cycle's end wraps
+    assert noise.phase_weights([1.0, 1.1, -0.5]) == pytest.approx([0.3, 0.25, 0.45])
+    for bad in ([0.2], [0.1, np.nan, 0.3], [[0.1, 0.2], [0.3, 0.4]]):
+        with pytest.raises(ModelError):
+            noise.phase_weights(bad)
+
+
+def test_isf_noise_weighted_by_phase():
+    # h 1 and 3 with weights 3/4 and 1/4: mean h^2 = 3, against 5 with equal weights
+    f = noise.offsets(n=11)
+    h = np.array([1.0, 3.0]) * 1e6
+    s = np.full((2, len(f)), 1e-24)
+    lw = noise.l_ring_isf(f, 4e9, h, s, [0.75, 0.25])
+    l3 = noise.l_current_source(f, 4e9 * np.sqrt(3) * 1e6, np.full_like(f, 1e-24))
+    assert np.allclose(lw, l3)
+    assert np.allclose(noise.l_ring_isf(f, 4e9, h, s, [0.25, 0.75]) / lw, 7 / 3)
+    assert np.allclose(noise.l_ring_isf(f, 4e9, h, s), noise.l_ring_isf(f, 4e9, h, s, [0.5, 0.5]))
+    for bad in ([0.5, 0.6], [1.2, -0.2], [1.0]):
+        with pytest.raises(ModelError):
+            noise.l_ring_isf(f, 4e9, h, s, bad)
+
+
+def _wrdata(path, t, cols):
+    np.savetxt(path, np.column_stack([c for v in cols for c in (t, v)]))
+
+
+def test_kick_bias_reads_the_plain_run_where_kicks_land(tmp_path, capsys):
+    t, kt, vr, vk = _kicked_sine((-0.4e-12, 0.2e-12))
+    _wrdata(tmp_path / 'ref.dat', t, [vr])
+    _wrdata(tmp_path / 'kick.dat', t, [vk])
+    # five ramps of unequal slopes: each bias point is its landing time read back
+    slopes = np.array([1.0, -2.0, 3.0, 0.5, 4.0]) * 1e9
+    _wrdata(tmp_path / 'bias.dat', t, [0.1 + k * t for k in slopes])
+    spec = {'ref': str(tmp_path / 'ref.dat'), 'kick': str(tmp_path / 'kick.dat'), 'bias': str(tmp_path / 'bias.dat'),
+            'level': 0.0, 'centroid': 2e-12, 'times': list(kt)}
+    (tmp_path / 'spec.json').write_text(json.dumps(spec))
+    assert kick_bias.main([str(tmp_path / 'spec.json')]) == 0
+    lines = capsys.readouterr().out.split('\n')
+    landed = [kt[0] + 2e-12, kt[1] + 2e-12 + 0.4e-12]
+    for j, tl in enumerate(landed):
+        tag, *vals = lines[j].split()
+        assert tag == f'BIAS{j}'
+        assert [float(v) for v in vals] == pytest.approx(0.1 + slopes * tl, rel=1e-6)
+
+
+def test_kick_bias_garbled_inputs_fail(tmp_path):
+    t = np.linspace(0, 1e-9, 11)
+    _wrdata(tmp_path / 'four.dat', t, [t] * 4)
+    with pytest.raises(ModelError):
+        kick_bias.read_vectors(tmp_path / 'four.dat', 5)
+    d = np.column_stack([c for v in [t] * 5 for c in (t, v)])
+    d[3, 4] += 1e-12
+    np.savetxt(tmp_path / 'skew.dat', d)
+    with pytest.raises(ModelError):
+        kick_bias.read_vectors(tmp_path / 'skew.dat', 5)
+    tt, vals = kick_bias.read_vectors(tmp_path / 'four.dat', 4)
+    assert kick_bias.bias_points(tt, vals, [0.5e-9])[0] == pytest.approx([0.5e-9] * 4)
+    with pytest.raises(ModelError):
+        kick_bias.bias_points(tt, vals, [1.1e-9])
+    (tmp_path / 'spec.json').write_text(json.dumps({'ref': str(tmp_path / 'four.dat')}))
+    assert kick_bias.main([str(tmp_path / 'spec.json')]) == 1
+    assert kick_bias.main([]) == 2
 
 
 def test_edge_timing_sigma_known_answer_and_order():
