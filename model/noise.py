@@ -20,6 +20,8 @@ Oscillator sources:
     into a node at phase tau of the cycle) and the noise current S(tau, f) into that node at the cycle's bias
     point tau (.noise with the node held):
         L_open = f_out^2 / (2 f^2) * sum over nodes of mean over tau of h(tau)^2 * S(tau, f)
+    each bias point taken where its kick landed on the cycle and the mean weighted by phase (kick_landings,
+    phase_weights): the kicked run drifts from the plain run, so the kicks land unevenly.
     Taking S at the offset f itself (flicker included) with h^2 is conservative for flicker, whose
     up-conversion goes by the mean of h, not its rms.
 

@@ -6,10 +6,11 @@ NumPy and SciPy, one equation a function. Units are SI; phases are radians of th
 |---|---|
 | `loop.py` | the third-order filter Z(s) (values read from `.subckt jarlo_lpf` of a netlist or from `xschem/jarlo_lpf.sch`, with rscale and cscale), the loop gain G(s) = I_cp·Kvco·Z(s)/(s·N), the sampled loop of a pump that acts once a reference period (exact discretisation of the pump-pulse, filter and oscillator chain: charge impulses into C1, the state advanced by expm(A·T) between edges), the closed loop, bandwidth and phase margin as the specification's section 3 defines them, the damping and natural frequency of the second-order equivalent and its settling |
 | `coldstart.py` | the cold start: the logic's sequence from the window lengths in `rtl/jarlo_pkg.sv` (it fails naming any constant it lacks), then the sampled loop run from V_M with the oscillator off target: the lock flag (two clean lock windows) and the output within 100 ppm for good |
-| `noise.py` | phase noise by source (the oscillator's sources shaped by 1 − H, the pump's and the reference's by H), the ring's noise from its impulse sensitivity and the noise current at the cycle's bias points, the divider's and the detector's own timing noise (each gate on the compared edge's path: its output noise at its switching point over its edge's slope, the gates independent, a white timing noise a reference cycle at the detector's input like the reference's), integrated jitter from 1 to 100 MHz, the reference spur 20·log10(Kvco·A1/(2·f_ref)) |
+| `noise.py` | phase noise by source (the oscillator's sources shaped by 1 − H, the pump's and the reference's by H), the ring's noise from its impulse sensitivity and the noise current at the cycle's bias points (each where its kick landed, weighted by its phase), the divider's and the detector's own timing noise (each gate on the compared edge's path: its output noise at its switching point over its edge's slope, the gates independent, a white timing noise a reference cycle at the detector's input like the reference's), integrated jitter from 1 to 100 MHz, the reference spur 20·log10(Kvco·A1/(2·f_ref)) |
+| `kick_bias.py` | the model bench's ring bias points: the run without kicks read where each impulse-sensitivity kick landed on its cycle, the kick's time less the delay that the earlier kicks left in the kicked run |
 | `step.py` | the step response y_m(k) for the row model_match (below) |
 | `run.py` | the model step of the model bench (`bench/model/model.tcl`): reads what the bench measured at its corner and prints every figure; `--png FILE` draws phase noise by source of the point with the most jitter |
-| `tests/` | known answers (a second-order loop's closed forms, the filter impedance by hand, the sampled loop against a time-domain convolution and the alias sum, the impulse sensitivity of a known delay), both orders of unequal values, garbled inputs that must fail |
+| `tests/` | known answers (a second-order loop's closed forms, the filter impedance by hand, the sampled loop against a time-domain convolution and the alias sum, the impulse sensitivity of a known delay, where kicks land and their phase weights), both orders of unequal values, garbled inputs that must fail |
 
 ## Step response for model_match
 

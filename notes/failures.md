@@ -436,7 +436,8 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   rscale 1.2 (ring 2.48-3.14 ps over the ratios) but still 2.32-3.95 ps at ss -40 C rscale 0.8, scattered from
   ratio to ratio (4.12 ps in all). Fix: 0.45 fC kicks, about 2 ps of edge shift each (1 % of a period; the
   kicked run's largest drift from the plain run 14-18 ps at ss -40 C rscale 0.8, under the quarter period
-  that the model refuses).
+  that the model refuses). That drift was itself the fault: it moved the kicks off the bias points they were
+  paired with, and the ring term read 2 to 3.5 ps high at ss -40 C (Model, "The ring term at ss -40 C").
 - **Drift: the PTAT share over-corrected** (drift bench 3.60 % at tt; band and vc frozen): band 0 at V_M ran
   4.6 % fast at -40 C and 4.5 % slow at 125 C against 25 C at tt, band 32 3.1 % fast and 0.7 % slow. Fix:
   the PTAT output at 66 fins of the tripled 120 (0.55 of the share): every band then sits 1.0-2.4 % above its
@@ -681,6 +682,40 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   its twelve short ngspice runs, one after another, each waited for one of the shared slots behind the osc,
   model, drift and quad benches' queue of over a hundred runs, 2 to 15 minutes a run. Fix: the bench runs its
   decks at nice 19 outside the slots (one process beyond them), and its time-out is 60 minutes.
+
+- **The ring term at ss −40 °C came from the kicks' drift, not from the ring** (jitter 6.5322 ps at ss −40 °C
+  rscale 1.2, ring 6.37 ps at N = 14, band 20, `signoff sim signoff/jarlo.toml model --corner ss --at temp=-40
+  --at rscale=1.2` on 7546655, as on 8dc882d). Each kick leaves the kicked run a little ahead of the run
+  without kicks (the impulse sensitivity's mean is negative), so by the last kicks it was 13-15 ps ahead at
+  0.45 fC (1.3 kick spacings; 5-6 ps at 0.15 fC, 24-29 ps at 0.9 fC). The bias points were read from the run
+  without kicks at the kick times, so the last kicks were paired with the noise current of another phase. At
+  −40 °C that slip fell where the sensitivity steps from +1 to −5.7 ps/fC between two kicks, right beside the
+  noise current's peak (1.2e-21 A²/Hz into n0, 96 % of it the channel noise of the pair device xc2.n1 carrying
+  the tail), and one mispaired kick (the 23rd) carried 86 % of the ring term. At 125 °C the step falls on the first
+  kicks, before any drift, and the slip read the ring term low instead. So the ring term moved with the kick
+  size (drift scales with q) and with where the cycle's steep part fell against the first kick, not with the
+  ring's noise. The ring itself is quieter cold: n0 swings 0.535 V at −40 °C against 0.444 V at 125 °C at
+  the same 3.50 GHz. One-off runs on the bench's own decks of that run (N = 14, band 20), one change at a time:
+  1. Kick charge, bias points where the kicks landed (phase-weighted ring term): 0.15, 0.3, 0.45 and 0.9 fC
+     gave 3.09, 2.98, 2.89 and 2.97 ps. Read as the bench read them, 0.45 fC gave 6.37 ps.
+  2. Step cap 0.625 ps against 1.25 ps: 2.98 against 3.09 ps at 0.15 fC.
+  3. gshunt 1e-8 against 1e-9 S: 3.076 ps both (0.15 fC). A plain `op` of each held point agrees with the
+     transient at every node but the latch stacks' middle nodes while the stack is off (0.01-0.49 V at DC
+     against 0.76-0.84 V in the transient, lifted above VDD through the gates). The stack then adds under 5 %
+     of the noise current at the dominant phase, so the difference does not matter. A few held points at
+     −40 °C still have no operating point at 1e-9 S and solve at 1e-8 S (the bench's rerun).
+  4. At ss 125 °C rscale 0.8, N = 14, band 4 (decks of the `.ci/run` of f674684): 3.17-3.23 ps for 0.15-0.9 fC
+     against 2.70 ps as the bench read them.
+  Fix: each bias point is the run without kicks at the time its kick landed, t_j + 2 ps minus the kicked run's
+  delay before the kick (`model.kick_bias`, from the waveforms of the held nodes), and the model weights each
+  point by its phase (periodic trapezoid rule, `noise.phase_weights`), because the drift spreads the kicks
+  unevenly over the cycle. With 0.45 fC kicks, on b2a40b6 (`signoff sim signoff/jarlo.toml model --corner ss`
+  at each point, 2026-12-23), the jitter reads 3.3284 ps at −40 °C rscale 1.2 (N = 15; ring 2.07-3.05 ps over
+  the ratios, 2.89 ps at N = 14), 3.0187 ps at −40 °C rscale 0.8 (N = 15; ring 2.11-2.78 ps), 3.8266 ps at
+  125 °C rscale 1.2 (N = 14; ring 2.47-3.44 ps) and 3.5531 ps at 125 °C rscale 0.8 (N = 14; ring 2.36-3.19 ps).
+  The ring term now falls steadily from N = 14 to 18 (more band current) at every point, where the old
+  readings scattered from ratio to ratio. The estimate still holds the tail at an AC ground, so the pair
+  device's whole channel noise reaches n0; the shared tail would return part of it (not measured).
 
 ## Logic flow (flow/, the stock OpenROAD flow on rtl/jarlo_ctrl.sv)
 
