@@ -694,10 +694,14 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   the tail), and one mispaired kick (the 23rd) carried 86 % of the ring term. At 125 °C the step falls on the first
   kicks, before any drift, and the slip read the ring term low instead. So the ring term moved with the kick
   size (drift scales with q) and with where the cycle's steep part fell against the first kick, not with the
-  ring's noise. The ring itself is quieter cold: n0 swings 0.535 V at −40 °C against 0.444 V at 125 °C at
-  the same 3.50 GHz. One-off runs on the bench's own decks of that run (N = 14, band 20), one change at a time:
+  ring's noise. The ring is not noisier cold: at N = 14 and 3.50 GHz n0 swings 0.535 V at −40 °C against
+  0.444 V at 125 °C, the impulse sensitivity is 6 % larger (3.12 against 2.93 ps/fC rms at 0.45 fC, rscale
+  0.8) and the devices' thermal noise is lower with kT. One-off runs on the bench's own decks of that run
+  (N = 14, band 20), one change at a time:
   1. Kick charge, bias points where the kicks landed (phase-weighted ring term): 0.15, 0.3, 0.45 and 0.9 fC
-     gave 3.09, 2.98, 2.89 and 2.97 ps. Read as the bench read them, 0.45 fC gave 6.37 ps.
+     gave 3.09, 2.98, 2.89 and 2.97 ps. Read as the bench read them, 0.45 fC gave 6.37 ps. The sensitivity
+     per charge is linear: 3.23, 3.26, 3.15 and 3.04 ps/fC rms, and at the same phase within 0.07-0.17 ps/fC
+     (median) of the 0.45 fC reading.
   2. Step cap 0.625 ps against 1.25 ps: 2.98 against 3.09 ps at 0.15 fC.
   3. gshunt 1e-8 against 1e-9 S: 3.076 ps both (0.15 fC). A plain `op` of each held point agrees with the
      transient at every node but the latch stacks' middle nodes while the stack is off (0.01-0.49 V at DC
