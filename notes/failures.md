@@ -690,8 +690,8 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   0.45 fC (1.3 kick spacings; 5-6 ps at 0.15 fC, 24-29 ps at 0.9 fC). The bias points were read from the run
   without kicks at the kick times, so the last kicks were paired with the noise current of another phase. At
   −40 °C that slip fell where the sensitivity steps from +1 to −5.7 ps/fC between two kicks, right beside the
-  noise current's peak (1.2e-21 A²/Hz into n0, 96 % of it the channel noise of the pair device xc2.n1 carrying
-  the tail), and one mispaired kick (the 23rd) carried 86 % of the ring term. At 125 °C the step falls on the first
+  noise current's peak (up to 1.2e-21 A²/Hz into n0; at the phase that carries most of the corrected term, 96 %
+  of it is the channel noise of the pair device xc2.n1 carrying the tail), and one mispaired kick (the 23rd) carried 86 % of the ring term. At 125 °C the step falls on the first
   kicks, before any drift, and the slip read the ring term low instead. So the ring term moved with the kick
   size (drift scales with q) and with where the cycle's steep part fell against the first kick, not with the
   ring's noise. The ring is not noisier cold: at N = 14 and 3.50 GHz n0 swings 0.535 V at −40 °C against
@@ -717,7 +717,7 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   at each point, 2026-12-23), the jitter reads 3.3284 ps at −40 °C rscale 1.2 (N = 15; ring 2.07-3.05 ps over
   the ratios, 2.89 ps at N = 14), 3.0187 ps at −40 °C rscale 0.8 (N = 15; ring 2.11-2.78 ps), 3.8266 ps at
   125 °C rscale 1.2 (N = 14; ring 2.47-3.44 ps) and 3.5531 ps at 125 °C rscale 0.8 (N = 14; ring 2.36-3.19 ps).
-  The ring term now falls steadily from N = 14 to 18 (more band current) at every point, where the old
+  The ring term now falls from N = 14-15 to N = 18 (more band current) at every point, where the old
   readings scattered from ratio to ratio. The estimate still holds the tail at an AC ground, so the pair
   device's whole channel noise reaches n0; the shared tail would return part of it (not measured).
 
