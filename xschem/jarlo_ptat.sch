@@ -4,9 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {jarlo_ptat: PTAT current (weak-inversion beta multiplier) with start-up, its output-gate filtered.
-Sources iptat into the ring's tail: at fixed current the ring runs faster hot, so the PTAT term is taken
-off the pair's current to cancel that drift. Output gate filtered at 53 kHz (500 kohm, 6 pF) with a power-on bypass.} 0 -160 0 0 0.3 0.3 {}
+T {jarlo_ptat: temperature current into the ring's tail (weak-inversion beta multiplier with start-up, its
+output gate filtered at 53 kHz by 500 kohm and 6 pF with a power-on bypass). At fixed tail current the ring runs
+faster hot and is convex in temperature, so three outputs are taken off the pair's current: a nearly flat part
+(N5, NS) and a hot term (NH1-NH5) that grows faster than linearly hot} 0 -160 0 0 0.3 0.3 {}
 C {iopin.sym} -300 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 30 0 0 {name=p2 lab=vss}
 C {iopin.sym} -300 60 0 0 {name=p3 lab=iptat}
@@ -15,7 +16,7 @@ C {lab_pin.sym} 120 130 0 1 {name=l1 lab=pb}
 C {lab_pin.sym} 80 100 0 0 {name=l2 lab=pb}
 C {lab_pin.sym} 120 70 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 120 100 0 1 {name=l4 lab=vdd}
-T {mirror diode (48 fins: the core runs at about 54 uA, so the output ratio is 66/48, not 20;
+T {mirror diode (48 fins: the core runs at about 63 uA at tt);
 its gm settles the filter C within the bias wait)} 160 145 0 0 0.2 0.2 {}
 C {pfet.sym} 550 100 0 0 {name=N2 model=pmos_rvt nfin=1 m=48}
 C {lab_pin.sym} 570 130 0 1 {name=l5 lab=nb}
@@ -38,7 +39,7 @@ T {K = 8: dVgs = n Vt ln K across R1 (PTAT), weak inversion} 1510 145 0 0 0.2 0.
 C {res.sym} 100 360 0 0 {name=R1 value=\{1.25k*rscale\} m=1}
 C {lab_pin.sym} 100 330 0 1 {name=l17 lab=sr}
 C {lab_pin.sym} 100 390 0 1 {name=l18 lab=vss}
-T {sets I_core = n Vt ln K / R1, about 54 uA at 25 C (a third of 3.75k, with the core tripled)} 130 405 0 0 0.2 0.2 {}
+T {sets I_core = n Vt ln K / R1, about 63 uA at 25 C at tt (a third of 3.75k, with the core tripled)} 130 405 0 0 0.2 0.2 {}
 C {res.sym} 550 360 0 0 {name=R2 value=\{500k*rscale\} m=1}
 C {lab_pin.sym} 550 330 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 550 390 0 1 {name=l20 lab=su}
@@ -112,15 +113,65 @@ C {lab_pin.sym} 980 1140 0 0 {name=l60 lab=pp}
 C {lab_pin.sym} 1020 1110 0 1 {name=l61 lab=pg}
 C {lab_pin.sym} 1020 1140 0 1 {name=l62 lab=vdd}
 T {start-up bypass, PMOS half} 1060 1185 0 0 0.2 0.2 {}
-C {pfet.sym} 1450 1140 0 0 {name=N5 model=pmos_rvt nfin=1 m=66}
+C {pfet.sym} 1450 1140 0 0 {name=N5 model=pmos_lvt nfin=1 m=12}
 C {lab_pin.sym} 1470 1170 0 1 {name=l63 lab=iptat}
 C {lab_pin.sym} 1430 1140 0 0 {name=l64 lab=pg}
 C {lab_pin.sym} 1470 1110 0 1 {name=l65 lab=vdd}
 C {lab_pin.sym} 1470 1140 0 1 {name=l66 lab=vdd}
-T {output: 66/48 of the core current (about 74 uA at 25 C), sourced into the tail. Half
-the former share: the full share (120 fins at this size) over-corrected, band 0 at V_M 4.6 % fast at -40 C and
-4.5 % slow at 125 C against 25 C at tt, band and vc frozen; at 66 fins both ends sit 1-2.4 % above 25 C at tt,
-ss and ff (a bowl), band 0 keeps more current hot (its start at ff 125 C) and less cold} 1510 1185 0 0 0.2 0.2 {}
+T {flat part: lvt on the core's gate, about 45 uA at tt and within 8 % of it from -40 to 125 C. With NS it
+holds the current taken off the tail cold near the former PTAT output's (band 0 at V_M, tt -40 C rscale 0.8,
+stays under 3.45 GHz) while the hot end is left to the hot term} 1510 1185 0 0 0.2 0.2 {}
+C {pfet.sym} 100 1920 0 0 {name=NH1 model=pmos_rvt nfin=1 m=8}
+C {lab_pin.sym} 120 1950 0 1 {name=l101 lab=hd}
+C {lab_pin.sym} 80 1920 0 0 {name=l102 lab=pg}
+C {lab_pin.sym} 120 1890 0 1 {name=l103 lab=vdd}
+C {lab_pin.sym} 120 1920 0 1 {name=l104 lab=vdd}
+T {copy of the core current for the hot term's diode} 160 1965 0 0 0.2 0.2 {}
+C {nfet.sym} 550 1920 0 0 {name=NH2 model=nmos_slvt nfin=1 m=8}
+C {lab_pin.sym} 570 1890 0 1 {name=l105 lab=hd}
+C {lab_pin.sym} 530 1920 0 0 {name=l106 lab=hd}
+C {lab_pin.sym} 570 1950 0 1 {name=l107 lab=vss}
+C {lab_pin.sym} 570 1920 0 1 {name=l108 lab=vss}
+T {slvt diode in weak inversion} 610 1965 0 0 0.2 0.2 {}
+C {nfet.sym} 1000 1920 0 0 {name=NH3 model=nmos_sram nfin=1 m=1400}
+C {lab_pin.sym} 1020 1890 0 1 {name=l109 lab=hm}
+C {lab_pin.sym} 980 1920 0 0 {name=l110 lab=hd}
+C {lab_pin.sym} 1020 1950 0 1 {name=l111 lab=vss}
+C {lab_pin.sym} 1020 1920 0 1 {name=l112 lab=vss}
+T {sram device on the slvt diode's gate: the flavours' threshold step (about 0.2 V) makes its
+current rise about 8 times from 25 to 125 C and fall about 10 times from 25 to -40 C} 1060 1965 0 0 0.2 0.2 {}
+C {pfet.sym} 1450 1920 0 0 {name=NH4 model=pmos_rvt nfin=1 m=8}
+C {lab_pin.sym} 1470 1950 0 1 {name=l113 lab=hm}
+C {lab_pin.sym} 1430 1920 0 0 {name=l114 lab=hm}
+C {lab_pin.sym} 1470 1890 0 1 {name=l115 lab=vdd}
+C {lab_pin.sym} 1470 1920 0 1 {name=l116 lab=vdd}
+T {hot-term mirror diode} 1510 1965 0 0 0.2 0.2 {}
+C {capa.sym} 100 2180 0 0 {name=CH value=\{2p*cscale\} m=1}
+C {lab_pin.sym} 100 2150 0 1 {name=l117 lab=hm}
+C {lab_pin.sym} 100 2210 0 1 {name=l118 lab=vdd}
+T {hot-term gate held to vdd} 130 2225 0 0 0.2 0.2 {}
+C {pfet.sym} 550 2180 0 0 {name=NH5 model=pmos_rvt nfin=1 m=32}
+C {lab_pin.sym} 570 2210 0 1 {name=l119 lab=iptat}
+C {lab_pin.sym} 530 2180 0 0 {name=l120 lab=hm}
+C {lab_pin.sym} 570 2150 0 1 {name=l121 lab=vdd}
+C {lab_pin.sym} 570 2180 0 1 {name=l122 lab=vdd}
+T {hot term into the tail (four times NH3's current): about 0.7, 6.3 and 53 uA at -40, 25 and 125 C at tt, against
+a ring that runs convex in temperature at fixed tail current} 610 2225 0 0 0.2 0.2 {}
+C {pfet.sym} 100 2440 0 0 {name=NS model=pmos_slvt nfin=1 m=2}
+C {lab_pin.sym} 120 2470 0 1 {name=l127 lab=iptat}
+C {lab_pin.sym} 80 2440 0 0 {name=l128 lab=pg}
+C {lab_pin.sym} 120 2410 0 1 {name=l129 lab=vdd}
+C {lab_pin.sym} 120 2440 0 1 {name=l130 lab=vdd}
+T {slvt on the core's gate: about 16 uA, falling 14 % from -40 to 125 C, so it adds cold current
+without taking current off the hot start (band 0 at VC_LO, ff 125 C rscale 1.2)} 160 2485 0 0 0.2 0.2 {}
+C {capa.sym} 1000 2180 0 0 {name=CW_hd value=\{0.15f*wire\} m=1}
+C {lab_pin.sym} 1000 2150 0 1 {name=l123 lab=hd}
+C {lab_pin.sym} 1000 2210 0 1 {name=l124 lab=vss}
+T {wire load of hd} 1030 2225 0 0 0.2 0.2 {}
+C {capa.sym} 1450 2180 0 0 {name=CW_hm value=\{0.15f*wire\} m=1}
+C {lab_pin.sym} 1450 2150 0 1 {name=l125 lab=hm}
+C {lab_pin.sym} 1450 2210 0 1 {name=l126 lab=vss}
+T {wire load of hm} 1480 2225 0 0 0.2 0.2 {}
 C {capa.sym} 100 1400 0 0 {name=CW_pb value=\{0.15f*wire\} m=1}
 C {lab_pin.sym} 100 1370 0 1 {name=l67 lab=pb}
 C {lab_pin.sym} 100 1430 0 1 {name=l68 lab=vss}

@@ -396,9 +396,10 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   0.39-0.73 GHz/V. On the fourth-pass ring (9569420, PTAT output at 0.55 of its share) the cold end moved in
   (0.5-1.7 % fast at -40 C) and the hot end out (1.9-2.5 % fast at 125 C): 0.914 at tt (met), 2.330 at ss
   (calibrated at 25 C, run at 125 C: 215 mV down at 0.436 GHz/V against 92 mV to VC_LO) and 1.119 at ff
-  (calibrated at 125 C, run at 25 C: 139 mV up against 124 mV to VC_HI). Open: the PTAT term sized for slope
-  and curvature (the frozen ss ring is now fast at both ends, +1.72 % at -40 C and +2.34 % at 125 C), finer
-  band steps, or a larger window-gain product.
+  (calibrated at 125 C, run at 25 C: 139 mV up against 124 mV to VC_HI). Fix: a hot term that grows faster
+  than linearly hot and a nearly flat part in place of the PTAT output (bullet "Drift: the PTAT share
+  over-corrected", attempt 7): 0.266 / 0.896 / 0.384 at tt / ss / ff (drift bench, signoff sim
+  signoff/jarlo.toml drift --corner C, 2026-12-23), worst at ss calibrated at 125 C (band 30) and run at 25 C.
 
 - **Band 0 at VC_LO does not reach the outputs under mismatch at ff 125 C rscale 1.2** (start bench, VDD
   rising with no kick, `signoff sim signoff/jarlo.toml start --corner ff --at temp=125 --at rscale=1.2`).
@@ -450,8 +451,43 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
      fins, R1 1.25k or 2.5k): -0.11 / +1.89 % at -40 C, +3.14 / +2.38 % at 125 C. No curvature either.
   Cause: at a fixed tail current (ideal 900 uA sink, no PTAT, vc fixed) the ring itself is convex in
   temperature, -1.6 % at -40 C and +8.1 % at 125 C against 25 C: a linear term leaves a bowl of about
-  1.5 % (band 16: +1.26 % at -40 C, -0.10 % at 60 C, +1.53 % at 125 C). Open: a subtracted term that
-  grows faster than linearly hot, or a larger control window-gain product.
+  1.5 % (band 16: +1.26 % at -40 C, -0.10 % at 60 C, +1.53 % at 125 C). Further attempts, one-off ring runs
+  at V_M against 25 C at the bands the drift bench locks on (written -40 C / 125 C), then the drift bench:
+  3. A hot term: a copy of the core current into an slvt NMOS diode, an sram NMOS on its gate (the flavours'
+     threshold step of about 0.2 V makes its current 0.1, 1 and 8.4 times its 25 C value at -40, 25 and
+     125 C), mirrored 1:4 into the tail, about 7.6 uA at 25 C at tt, with the PTAT output cut to 10 fins:
+     tt band 20 -0.13 / -0.42 %, ss band 33 +0.96 / +1.01 %, ff band 10 -0.83 / -1.50 %; drift bench at ss
+     lock_hold_temp 0.685 and drift 0.747 % (signoff sim signoff/jarlo.toml drift --corner ss, 2026-12-23).
+     Withdrawn: band 0 at V_M at tt -40 C rscale 0.8 ran at 3.679 GHz (row cal_range_low, max 3.45; 3.371 on
+     main), because the current taken off the tail cold fell from 68 to 11 uA.
+  4. The same hot term (1,400 sram fins) with a flat part in place of the PTAT output, 15 lvt fins on the
+     core's gate (45-48 uA from -40 to 125 C at tt): band 0 3.457 GHz there, over the row; ss band 33 +0.72
+     / +1.25 %, ff band 10 -1.17 / -0.98 %.
+  5. A flat part of 7 slvt fins (falling 14 % from -40 to 125 C) and 1,600 sram fins: band 0 3.447 GHz, but
+     every corner tilted cold-slow (tt band 20 -0.96 / +0.08 %, ss band 33 +0.33 / +1.38 %).
+  6. 12 lvt and 2 slvt fins on the core's gate (the flat part) and 1,600 sram fins. One-off runs: tt band 20
+     -0.52 / -0.60 %, ss band 33 +0.64 / +0.91 %, ff band 10 -1.27 / -1.78 %; band 0 at V_M 3.430 GHz at tt
+     -40 C rscale 0.8. Drift bench: lock_hold_temp 0.278 / 0.468 / 0.736 and drift 0.695 / 0.832 / 1.811 % at
+     tt / ss / ff. Withdrawn: at ff 125 C rscale 1.2 seed jarlo-quad-11 did not start band 0 at VC_LO (start
+     bench, row start_seed8_nonstart 1), because the current taken off the tail there exceeded main's (kicked
+     nominal ring 2.161 GHz against 2.215).
+  7. Kept: the same with 1,400 sram fins. One-off runs: band 0 at V_M 3.430 GHz at tt -40 C rscale 0.8 (3.371
+     on main), band 63 at V_M 5.050 GHz at ss -40 C rscale 1.2, band 0 at VC_LO 2.189 GHz at ff 125 C rscale 1.2
+     (kicked). Start bench at ff 125 C rscale 1.2: all eight seeds start, first full-swing edge 19.4-30.7 ns
+     (signoff sim signoff/jarlo.toml start --corner ff --at temp=125 --at rscale=1.2). Drift bench (signoff sim
+     signoff/jarlo.toml drift --corner C, 2026-12-23): lock_hold_temp 0.266 / 0.896 / 0.384 and drift 0.648 /
+     1.293 / 1.379 % at tt / ss / ff; frozen at 25 C the ring runs -0.64 / +0.01 % (tt), +0.50 / +1.29 % (ss)
+     and -1.38 / -0.80 % (ff) at -40 / 125 C.
+  What limits it: the ring's own cold slope depends on the corner (no PTAT output, band 32 at V_M, -40 C
+  against 25 C: +0.36 % at ss, -0.43 % at tt, -1.10 % at ff), and no term of one shape follows that, so the
+  residue is shared out between ss (fast) and ff (slow); a fit of the one-off runs over bands 16-33 puts the
+  least worst spread of one hot term and one linear share near 1.2 %. The range rows bound the term too:
+  cal_range_low (cold) and the start of band 0 at VC_LO at ff 125 C rscale 1.2 (hot) fix the current taken
+  off the tail at both ends, and the hot term is at the start's limit (1,600 fins lost a seed), so ss keeps
+  +1.29 % at 125 C. The hot term's gate (CH, 2 pF) settles slowly at power-up, because only NH3's small
+  current slews it: the block's output reaches 0.1 % of its final value 648 ns after VDD at tt 25 C (109 ns
+  on main) and its current noise at 10 MHz at ss 125 C is 9.5 pA/rtHz against 4.0 (one-off .noise and
+  transient runs of the block alone, ib held at 0.15 V).
 - **cal_range_low against band 0's start** (one DAC unit of 43 decided both): the smaller PTAT share moves
   current from cold to hot, so a lower base serves both ends. Base 111 units of the tripled DAC (37 of the old
   units): band 0 at V_M 3.3343 GHz at tt -40 C rscale 0.8 and band 0 at VC_LO 2.1792 GHz at ff 125 C rscale
