@@ -223,6 +223,20 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   runs of the bench's decks, 25 ns; 3.9879 against 3.9421 GHz at 0.379 V). Fix: trtol 0.1 in all three, as
   the osc and model benches' ring runs, so that the steps follow the ring's edges (142 time points a ring
   period against 86).
+- **model_match missed at ff because the model was linearised about the wrong operating point** (31.73 % in
+  the .ci/run of f674684; 25.43 % with the ring runs under trtol 0.1, `signoff sim signoff/jarlo.toml loop
+  --corner ff` on the working tree of commit d818e63, 2026-12-23). The model was started from the settling
+  run's static offset (8.24 ps, behavioural divider) and the ring-alone fit's lock point (0.36116 V), while the
+  transistor loop came to rest at 3.19 ps and 0.35983 V: its detector's static offset differs from the
+  behavioural divider's, and its ring runs 0.02 % faster under the pump's ripple than alone. So the in-lock
+  run's divider drifted 6 ps over the 10 cycles before the step, which the model did not have (y(0) -0.16
+  against +0.065). The pump's gain about the static offset is not the cause: the charge a reference period of
+  detector and pump at trim 42, vcp held at the lock point, over -22..38 ps of offset gives 137 uA across +-20
+  ps against 135 uA of DC current (one-off decks, ff, 2026-12-23), though its slope over 5 ps steps scatters
+  by +-50 % from the step control. Fix: the model is run about the in-lock run's own end (its mean control
+  voltage over the last 200 ns and its divider offset over the last 20 cycles, bench/loop/inlock_post.py):
+  7.96 % at ff on the same run's data, 5.31 % at tt and 3.50 % at ss (`signoff sim signoff/jarlo.toml loop
+  --corner tt` and `--corner ss` on commit d818e63).
 - **The correction's sign read the start's settling** (ss, commit 74a439a): the first definition of row
   loop_correction counted the cycles after the step with y(k) <= 0, and at ss y(1) was -0.007 because the
   divider was still settling 0.3 ps a cycle from its start, while every cycle moved the step's way from the
