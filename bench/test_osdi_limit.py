@@ -161,7 +161,16 @@ def need_files():
 
 def test_ring_frequency_equal(tmp_path):
     need_files()
-    kit, lim = run_both(tmp_path, 'ring', RING)
+
+    # Start both from the limited model's operating point, because the kit's model alone finds none from a
+    # cold start on this ring ("timestep too small" in its transient operating point)
+    print("ring: operating point with the limited model", flush=True)
+    deck = RING.replace('.tran 1p 12n 0 3p', '.tran 1p 2p 0 1p').split('.control')[0] + \
+        '.control\nrun\nwrnodev nodes.ic\n.endc\n.end\n'
+    rc, text = run(tmp_path, 'ring_op', deck, LIM_OSDI)
+    assert rc == 0, text[-2000:]
+    start = nodesets(tmp_path / 'ring_op' / 'nodes.ic', skip={'xring.n0', 'xring.n90', 'xring.n180', 'xring.n270'})
+    kit, lim = run_both(tmp_path, 'ring', RING.replace('.options method=trap', start + '.options method=trap'))
     f = {}
     for name, text in (('kit', kit), ('lim', lim)):
         v = values(text, ['ta', 'tb'])
