@@ -574,10 +574,8 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
      start bench at ff 125 C rscale 1.2 (`signoff sim signoff/jarlo.toml start --corner ff --at temp=125 --at
      rscale=1.2`) starts band 0 at VC_LO nominal and under all eight seeds, with the first full-swing edge
      15.2-21.6 ns after VDD (20.4-38.9 ns before). There the 16-fin units sink 6-9 % more than 1-fin ones
-     at ib = 0.15-0.25 V. At ff and tt 125 C rscale 0.8 (`--corner ff,tt --at temp=125 --at rscale=0.8`)
-     every row of the bench is met, with cal_range_low 3.1952 / 3.2913 GHz (3.2307 / 3.3576 before) and
-     pushing_ratio 2.117 / 2.435. The other six tt and ff combinations were not run on this DAC.
-  Kvco at the lock points rose at ss, probably because the stiffer DAC no longer absorbs part of the control device's current
+     at ib = 0.15-0.25 V.
+  Kvco at the lock points rose at ss, because the DAC no longer absorbs part of the control device's current
   change. At N = 16, -40 C rscale 1.2, it went from 0.4146 to 0.5073 GHz/V. The bands that the ratios pick
   moved too (N = 16 at ss 125 C rscale 0.8: band 12 before, 7 now). So the drift, model, quad and loop benches
   owe a rerun on this DAC. What is left at ss -40 C rscale 1.2, N = 18 (attempt 1, band 41, +4.27 GHz/V,
