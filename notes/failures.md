@@ -547,44 +547,8 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   threshold reference +4.97 (NP3 in triode with 0.095 V across it), the PTAT term -0.98, the control device
   -0.82, the ring core +0.11. A band DAC with 16-fin units and diode, 4-fin switches and a larger reference
   and copy (commit 12875dd, recorded in main's history but not taken) brought it to 8.391 in the osc bench at that combination; a regulated DAC flattened
-  the output conductance but lost the ring decks' operating point at -40 C. Carried onto the tripled DAC in
-  the next entry.
-- **Supply pushing at ss on the fourth-pass ring** (row pushing_ratio 18.957-25.199 over the four ss
-  combinations, worst -40 C rscale 0.8, in the `.ci/run` of f674684). Fix: the band DAC of 12875dd as
-  multiples of the tripled one. NR2 has 576 fins (12 NR1), NP3 and NP4 144 (3 NR1), each half of the copy
-  NP5a/b 936 (6.5 NP4). ND, the base and every unit have 16 fins, and the bit switches 4 fins a unit. At tt
-  25 C and ib = 0.15 V the DAC alone sinks within 0.6 % of the old current at every code (DC runs of the
-  DAC with ib held). At ss -40 C rscale 0.8 NP3 now has 0.15 V across it instead of 0.097 V. There, 10 mV
-  more at ib adds 0.46-0.49 % of current instead of 1.9-2.2 %, and 10 mV more VDD adds 0.61 % instead of
-  1.65-1.76 %. Attempts, each `signoff sim signoff/jarlo.toml osc --corner ss --at temp=-40,125 --at
-  rscale=0.8,1.2` (JARLO_SLOTS=3, 2026-12-23):
-  1. Base 113 units: pushing_ratio 7.757 / 6.680 / 9.410 / 8.155 at -40 C rscale 0.8 / 125 C rscale 0.8 /
-     -40 C rscale 1.2 / 125 C rscale 1.2, worst at N = 18 each time. cal_range_low was missed at 125 C rscale
-     0.8 (band 0 at V_M 3.5947 GHz against 3.45, 3.2547 GHz before), with range_low 3.4907 GHz there
-     against 3.5. Cause: hot, the old DAC had held its current down, with the 1-fin units out of saturation
-     at the low tail and NP3 at a lower drain voltage than NP4 (ss 125 C rscale 0.8, ib = 0.15 V, code 0:
-     536 uA, 638 uA now, with a core current 11 % higher), so the hot, fast-resistor end now runs
-     faster. At tt -40 C rscale 0.8 band 0 at V_M fell from 3.3681 to 3.1754 GHz.
-  2. Base 107 units (band 0 at V_M at ss 125 C rscale 0.8 read 3.32 / 3.42 / 3.51 GHz with 104 / 107 / 110
-     units in one-off runs of the bench's deck): pushing_ratio 7.800 / 6.730 / 9.380 / 8.161, all met.
-     Every other row of the bench is met at the four combinations. cal_range_low is 3.4158 GHz at worst
-     (125 C rscale 0.8) and range_low 3.3093 GHz. cal_range_high is 5.2972 GHz at worst (-40 C rscale 1.2,
-     5.0303 GHz before). osc_step_check is at most 0.0251 % and osc_nonstart 0. At tt -40 C rscale 0.8
-     (`--corner tt --at temp=-40 --at rscale=0.8`) cal_range_low is 3.0148 GHz and pushing_ratio 3.008. The
-     start bench at ff 125 C rscale 1.2 (`signoff sim signoff/jarlo.toml start --corner ff --at temp=125 --at
-     rscale=1.2`) starts band 0 at VC_LO nominal and under all eight seeds, with the first full-swing edge
-     15.2-21.6 ns after VDD (20.4-38.9 ns before). There the 16-fin units sink 6-9 % more than 1-fin ones
-     at ib = 0.15-0.25 V.
-  Kvco at the lock points rose at ss, because the DAC no longer absorbs part of the control device's current
-  change. At N = 16, -40 C rscale 1.2, it went from 0.4146 to 0.5073 GHz/V. The bands that the ratios pick
-  moved too (N = 16 at ss 125 C rscale 0.8: band 12 before, 7 now). So the drift, model, quad and loop benches
-  owe a rerun on this DAC. What is left at ss -40 C rscale 1.2, N = 18 (attempt 1, band 41, +4.27 GHz/V,
-  ratio 9.41), from one-off runs of the bench's pushing decks with parts held ideal: the DAC's output
-  conductance gives +3.85 GHz/V, its reference's supply slope +1.65, the PTAT term -0.21, and the control
-  device and ring -1.02. The tail sits at only 0.119 V there and follows VDD 0.88:1. A 16-fin unit under its
-  10k degeneration and switch has about 75 mV across it there, at the edge of saturation at -40 C. Holding the DAC
-  as an ideal sink without its drain capacitance moved f by -4.4 %, so the split kept an unbiased copy of the
-  DAC on ib for its capacitance (f within 0.36 % of the real one).
+  the output conductance but lost the ring decks' operating point at -40 C. Not in main yet: it moves every
+  band current and needs the ring benches rerun at every combination.
 
 ## Detector (xschem/jarlo_pfd; bench/pfd)
 - **Pulse width spread 1.9× over corners** with an inverter delay chain. The reset edge drives through a
