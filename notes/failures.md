@@ -549,6 +549,22 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   and copy (commit 12875dd, recorded in main's history but not taken) brought it to 8.391 in the osc bench at that combination; a regulated DAC flattened
   the output conductance but lost the ring decks' operating point at -40 C. Not in main yet: it moves every
   band current and needs the ring benches rerun at every combination.
+- **The band DAC mended for supply pushing and the PTAT hot term do not hold together** (branch banddac, commit
+  5bb7b6a, merged into main and withdrawn, 2026-12-23). On the old PTAT block the band DAC of 12875dd, carried
+  onto the tripled DAC as multiples (NR2 576 fins, NP3 and NP4 144, each half of the copy 936, 16-fin units
+  and diode, 4-fin switches) with its base cut from 113 to 107 units, met pushing_ratio at ss: 7.800 / 6.730
+  / 9.380 / 8.161 at -40 C rscale 0.8 / 125 C rscale 0.8 / -40 C rscale 1.2 / 125 C rscale 1.2 (`signoff sim
+  signoff/jarlo.toml osc --corner ss --at temp=-40,125 --at rscale=0.8,1.2`), every other osc row met there and
+  at ff and tt 125 C rscale 0.8, cal_range_low 3.4158 GHz at worst (ss 125 C rscale 0.8). Base 113 had missed
+  cal_range_low there (3.5947 GHz): hot, the old DAC had held its current down, its 1-fin units out of
+  saturation and NP3 in triode (ss 125 C rscale 0.8, ib 0.15 V, code 0: 536 uA, 638 uA with the mended
+  units). That droop was also what the PTAT block's hot term (Drift, attempt 7) was sized against: with both
+  changes, the drift bench at ss gave lock_hold_temp 3.066 and drift 5.364 % (`signoff sim signoff/jarlo.toml
+  drift --corner ss` on commit cde76f8), the frozen ring 3.9 % fast at 125 C and 1.5 % slow at -40 C against
+  25 C (against 0.896 and 1.293 % with the old DAC). The DAC change was withdrawn, since lock over
+  temperature fails in ordinary operation and a pushing miss only under a supply step. Open: the mended DAC
+  with the hot term sized again for its hot current (more hot term, within what band 0 at VC_LO at ff 125 C
+  rscale 1.2 needs to start).
 
 ## Detector (xschem/jarlo_pfd; bench/pfd)
 - **Pulse width spread 1.9× over corners** with an inverter delay chain. The reset edge drives through a
