@@ -11,10 +11,10 @@ the case is fixed, *costs margin* when the rows can pass with less room than the
 *process* when the case concerns how the project runs, checks or reports its work rather than the circuit.
 
 Each figure names its run. "Sign-off run" means ``.ci/run`` on a clean clone of commit 59e1379
-(2026-12-21), as in the README's results. That run predates the fourth-pass ring (ring cell, band DAC, PTAT
-and the buffers' first stages three times, PTAT share 0.55, band DAC base 113 units), so its ring-dependent
-figures belong to the third-pass ring until the next sign-off run (RV-8). "Pending" with a key in the state
-column names a row of ``signoff/pending``, where you will find the reason and the best figure in full.
+(2026-12-21, the third-pass ring). Rows RV-1 to RV-5, RV-8 and RV-10 and the model_match row name the
+``.ci/run`` of 246af3c (2026-12-23), whose ring is the fourth pass with the PTAT block's hot term; the other
+rows' figures were not all remeasured there. "Pending" with a key in the state column names a row of
+``signoff/pending``, where you will find the reason and the best figure in full.
 
 .. list-table::
    :header-rows: 1
@@ -39,8 +39,9 @@ column names a row of ``signoff/pending``, where you will find the reason and th
      - f_c aimed at 7.3 MHz on the sampled −3 dB (1.33–1.38·f_c), ``model/loop.py`` tested against the alias
        sum and a time-domain convolution
      - model tests (``make pytest``), row model_match (loop bench)
-     - met at tt and ss, model_match 12.82 / 11.83 %, not met at ff, 32.11 % (loop bench in two runs,
-       commit 74a439a; pending model_match); 14.64 / 3.30 / 19.53 % with the former one-run bench (sign-off run)
+     - met: model_match 3.32 / 3.96 / 6.21 % at tt / ss / ff, the model linear about the in-lock run's own end
+       (.ci/run of 246af3c); 12.82 / 11.83 / 32.11 % about the settling run's offset and the fitted lock
+       point (commit 74a439a)
    * - DR-3
      - C3 in parallel with C1 flattens the phase peak
      - blocks a row
@@ -210,39 +211,40 @@ column names a row of ``signoff/pending``, where you will find the reason and th
    * - RV-1
      - Lock lost when the die cools or warms after calibration
      - blocks a row
-     - none yet, owed a PTAT term sized for slope and curvature, finer band steps or a larger window-gain product
+     - the PTAT block's output replaced by a flat part and a hot term that grows faster than linearly hot
+       (an sram device on an slvt diode's gate, mirrored 1:4 into the tail)
      - row lock_hold_temp (drift bench)
-     - not met at ss: 0.840 / 1.775 / 0.776 at tt / ss / ff, drift 1.968 / 2.354 / 2.486 % (drift bench,
-       .ci/run of f674684; 0.914 / 2.330 / 1.119 on 9569420; pending jarlo:spec:lock_hold_temp and bench-drift)
+     - met: 0.266 / 0.896 / 0.384 at tt / ss / ff, drift 0.648 / 1.293 / 1.379 % (.ci/run of 246af3c; 0.840 / 1.775 / 0.776
+       before); the hot term settles slowly after VDD rises and is noisier hot (pending ptat-hot-term)
    * - RV-2
      - Supply pushing at ss two to three times its row
      - blocks a row
-     - cause split (the band DAC's output conductance and its reference), a mended band DAC (commit 12875dd, not taken),
-       not in main because it moves every band current and needs the ring benches rerun
+     - a mended band DAC (16-fin units and diode, 4-fin switches, reference and copy resized, base 107) met the row
+       at ss on the old PTAT block and was withdrawn: with the hot term it lost lock over temperature at ss
+       (lock_hold_temp 3.066); kept on branch banddac
      - row pushing_ratio (osc bench)
-     - not met at ss: 21.2–27.6 (sign-off run, pending jarlo:spec:pushing_ratio)
+     - not met at ss: up to 24.969, 4 of 12 combinations (.ci/run of 246af3c, pending jarlo:spec:pushing_ratio)
    * - RV-3
      - Ring start decided by the bench's kick
      - blocks a row
      - start bench from VDD rising with no initial condition or kick (``bench/start/start.tcl``)
      - rows start_nonstart, start_seed_nonstart (ss and ff, both temperature ends, 32 seeds at ss)
-     - met: 0 and 0 on the third-pass ring (start, ff on e5d652e, ss on 6eff134); on the fourth pass 0 at
-       ff −40 and 125 °C (CI run of 27e8047), ss not ended at this writing
+     - met: 0 and 0 (.ci/run of 246af3c)
    * - RV-4
      - Range and start-up fight over one DAC unit
      - blocks a row
-     - PTAT share 0.55 and band DAC base 113 units of the tripled DAC
+     - band DAC base 113 units of the tripled DAC, the PTAT block's flat part sized for the cold end and its hot
+       term for band 0's start at ff 125 °C rscale 1.2
      - rows cal_range_low, start_lowband_nonstart, start_seed8_nonstart (ff 125 °C rscale 1.2)
-     - met: start_seed8_nonstart 0 of 8 at base 113 (start at ff 125 °C rscale 1.2),
-       start_lowband_nonstart 0 on the third-pass ring (start on e5d652e), cal_range_low as DR-7
+     - met: cal_range_low 3.4272 GHz at worst (tt −40 °C rscale 0.8), start_lowband_nonstart 0,
+       start_seed8_nonstart 0 of 8 (.ci/run of 246af3c)
    * - RV-5
      - Ring starved, jitter over its row with most of the power budget unused
      - blocks a row
-     - ring cell, band DAC, PTAT and the buffers' first stages three times
+     - ring cell, band DAC, PTAT and the buffers' first stages three times; the model bench's ring bias points
+       read where each kick landed (the kicked run's drift had paired the last kicks with another phase)
      - row jitter (model bench at ss), power at tt (loop bench)
-     - jitter not met at ss −40 °C: 6.31 ps at rscale 0.8 (.ci/run of f674684) and 6.53 ps at rscale 1.2
-       (model bench, ``signoff sim`` on 8dc882d), met at 125 °C (3.78 and 3.95 ps; pending jarlo:spec:jitter),
-       power 1.477 mW at tt (loop bench, .ci/run of f674684)
+     - met: jitter 3.15–3.97 ps over the four ss combinations, power 1.477 mW at tt (.ci/run of 246af3c)
    * - RV-6
      - Faults do not reach a model-computed row or the logic's flow
      - process
@@ -260,9 +262,9 @@ column names a row of ``signoff/pending``, where you will find the reason and th
    * - RV-8
      - Reported figures belong to designs main does not have
      - process
-     - none yet, the README, this table and the plots must come from one run of main
-     - the next ``.ci/run``
-     - open (pending figures-main)
+     - the README's results and the pending list from one run of main
+     - the .ci/run of 246af3c
+     - rows done, the plots in ``doc/`` still from earlier designs (pending figures-main)
    * - RV-9
      - Doubled-wire configuration in ``signoff/`` that CI cannot run
      - process
@@ -275,13 +277,8 @@ column names a row of ``signoff/pending``, where you will find the reason and th
      - instance bypass in ``sim/osdi_limit.c`` (an evaluation skipped where no node moved more than 1 µV); the
        loop bench in the specification's two runs, its transistor run started in lock
      - the sign-off run's time in the README, target 80 minutes on 8 cores
-     - open: 82 minutes for the third-pass ring (.ci/run of 59e1379); the fourth-pass ring's .ci/run (b7284ed,
-       post-session) did not end within 120 minutes; bypass cuts a ring deck's CPU by 40 % and the
-       whole-loop deck's by 53 % in one-off runs, and the two-run loop bench a corner's transistor run from
-       about 3,900 to 681–731 CPU s with it; the .ci/run of f674684 had ended every bench but the cal bench
-       74 minutes in and ended ``SIGNOFF FAIL`` after 100 minutes (a co-simulation killed by a pkill beside it
-       and held to its time-out, pump decks stalled by the bypass, mended in 8dc882d, the filter bench starved
-       of slots, mended in 7bd6e46 and later; pending ci-time)
+     - not met: 107 minutes (.ci/run of 246af3c, ``SIGNOFF OPEN``; the post-session .ci/run of 7546655 took 81
+       minutes); the loop's ring runs under trtol 0.1 and the PTAT block's hot term added CPU (pending ci-time)
    * - RV-11
      - Lock run shown only where the rows run it
      - costs margin

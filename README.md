@@ -24,40 +24,37 @@ band search and a pump-gain trim. The oscillator is the low-gain, wide-range two
 ## Results
 
 Every figure names the run that made it. Unmet rows say so, and they and every row not built yet are also on
-`signoff/pending` with their reasons. The ring and its band bias had their fourth pass on 2026-12-22 (the ring
-cell, band DAC, PTAT and the buffers' first stages three times, the PTAT share 0.55, band DAC base 113 units).
-Most rows come from the `.ci/run` of commit f674684 (2026-12-22, section "Sign-off run"), which ended
-`SIGNOFF FAIL` for the causes that section gives; rows it did not measure name the one-off runs that did.
-"CI run" in the remaining rows is the `.ci/run` of commit 27e8047 (2026-12-22).
-"Sign-off run" is `.ci/run` of commit 59e1379 (2026-12-21, the third-pass ring), for rows that the fourth pass
-does not touch.
+`signoff/pending` with their reasons. Most rows come from the `.ci/run` of 246af3c (2026-12-23, section "Sign-off run"), which
+ended `SIGNOFF OPEN`: every row but cal_codes and pushing_ratio met, both pending. The ring is the fourth
+pass (2026-12-22: the cell, band DAC, PTAT and the buffers' first stages three times, band DAC base 113 units)
+with the PTAT block's hot term and flat part of 2026-12-23. Rows that name another run were not remeasured.
 
 | row (specification) | limit | result | run |
 |---|---|---|---|
-| lock_tt: whole loop at tt | ≤ 20 ps | **met: 1.49 ps** (N = 16, band 20, trim 54), settling run | .ci/run of f674684, loop bench at tt |
-| lock: every corner | ≤ 20 ps | **met: 1.49 / 4.66 / 8.43 ps** at tt / ss / ff (ss: band 30, trim 72; ff: band 10, trim 42), settling run; the in-lock transistor run held its 10 cycles before the step within 3.35 / 4.11 / 4.97 ps | .ci/run of f674684, loop bench |
-| model_match | ≤ 20 % | **met at tt and ss: 13.35 / 9.85 %; not met at ff: 31.68 %** (in-lock run): at ff the loop was not at rest when the step came, its divider moving about 1 ps a cycle over the 10 cycles before it, and the run's own lock point lies 2.35 mV below the fitted one that its filter started at (the ring in the loop runs 0.036 % faster than the ring alone measured 5-10 ns after its kick; 0.73 mV at tt, 0.21 mV at ss) | .ci/run of f674684, loop bench; the lock points from the runs of commit 74a439a |
-| power at tt | ≤ 12 mW | **met: 1.477 mW** (lock part of the core over the in-lock run's last 200 ns plus the idle calibration counter; 1.245 / 1.820 mW at ss / ff) | .ci/run of f674684, loop bench at tt |
-| loop_count, loop_correction (project) | 0, 0 | **met: 0 and 0** at tt, ss and ff: 110 divider periods of 16 ring edges each, and every one of the 10 cycles after the step moved the divider's edge the step's way (judged from its edge at the step, y(k) − y(0); the first definition, y(k) > 0, read 1 at ss and ff from the start's own settling, `notes/failures.md`) | .ci/run of f674684, loop bench |
-| quadrature at ss | ≤ 4° | **met: 1.7547°** (worst of the 32 seeds, jarlo-quad-17; systematic 0.0030°; duty cycle of p0 64.11 %) | .ci/run of f674684, quad bench |
-| range_low, range_high, band_overlap, cal_range_high | ≤ 3.5 GHz, ≥ 4.5 GHz, ≥ 20 %, ≥ 4.57 GHz | **met at all twelve combinations**: f_low at most 3.2535 GHz (tt −40 °C rscale 0.8), f_high at least 5.0669 GHz (ss −40 °C rscale 1.2), overlap at least 58.84 % (ff 125 °C rscale 1.2), f_high_mid at least 5.0303 GHz (ss −40 °C rscale 1.2) | .ci/run of f674684, osc bench |
-| cal_range_low | ≤ 3.45 GHz | **met: 3.3681 GHz** at tt −40 °C rscale 0.8, the highest of the twelve combinations (band 0 at V_M) | .ci/run of f674684, osc bench |
-| osc_step_check (project, WL-2) | ≤ 0.1 % | **met: 0.0058–0.0475 %** over the twelve combinations (worst tt −40 °C rscale 0.8) | .ci/run of f674684, osc bench |
-| osc_nonstart (project) | 0 | **met: 0** at all twelve combinations | .ci/run of f674684, osc bench |
-| start_nonstart, start_seed_nonstart (project, RV-3) | 0, 0 | **met: 0 and 0** at ss and ff, −40 and 125 °C, the 32 seeds at ss included. From VDD rising in 1 ns with no initial condition and no kick | .ci/run of f674684, start bench |
-| start_lowband_nonstart, start_seed8_nonstart (project, RV-4) | 0, 0 | **met: 0 and 0 of 8 seeds**, band 0 at VC_LO at ff 125 °C rscale 1.2 (before the bypass four seeds did not start; `signoff/pending`, coldstart, says why these runs do not settle it) | .ci/run of f674684, start bench |
-| pushing_ratio (project, WL-5) | ≤ 10 | **not met at ss: 18.957–25.199** over its four combinations (worst −40 °C rscale 0.8); 5.690–7.269 at tt, 2.574–4.040 at ff. The cause and the mended band DAC that waits for a rerun are in `signoff/pending` | .ci/run of f674684, osc bench |
-| drift (stretch) | < 1 % | **not met: 1.968 / 2.354 / 2.486 %** at tt / ss / ff: every band sits 1.0–2.5 % above its 25 °C frequency at both ends (a bowl) | .ci/run of f674684, drift bench |
-| lock_hold_temp (project, RV-1) | ≤ 1 | **not met at ss: 0.840 / 1.775 / 0.776** at tt / ss / ff, the worst of six pairs (calibration at one of −40, 25 and 125 °C, band and control voltage frozen, another of them); 0.914 / 2.330 / 1.119 on commit 9569420 | .ci/run of f674684, drift bench |
-| bandwidth, phase_margin, cold_start, ref_spur | 7–13 MHz, ≥ 55°, ≤ 2 µs, ≤ −35 dBc | **met at the nine combinations that ran in the .ci/run of f674684**: bandwidth 8.92–11.37 MHz over every point, phase margin at least 70.9°, cold start at most 1.57 µs, spur −80.6 dBc or less. The other three (tt 125 °C rscale 1.2, ss rscale 1.2 at both ends) stopped there on the bypass's pump-deck stall; with its mend (8dc882d) they run and meet all four: bandwidth 10.52–10.85 MHz, phase margin 69.8–71.1°, cold start 1.59–1.70 µs, spur −83.6 dBc or less (`signoff sim ... model` at those combinations) | .ci/run of f674684 and `signoff sim` on 8dc882d, model bench |
-| filt_bandwidth, filt_phase_margin (project, RV-6) | 7–13 MHz, ≥ 55° | at ff **met: 10.036 MHz, 71.15°**; at tt and ss the bench timed out in the .ci/run of f674684 (its runs queued behind the shared slots, mended in 7bd6e46); at tt on 8dc882d with that mend **9.675 MHz, 71.99°** (`signoff sim ... filt --corner tt`). With the planted fault (C2 1.7 pF for 17 pF) the phase margin fell to 33.1 / 36.6 / 27.3° on commit ca1038d | .ci/run of f674684; `signoff sim` as named |
-| jitter (ss, an estimate) | ≤ 5 ps | **not met at −40 °C: 6.53 ps at rscale 1.2** (`signoff sim ... model --corner ss --at temp=-40,125 --at rscale=1.2` on 8dc882d; 3.95 ps at 125 °C) **and 6.31 ps at rscale 0.8** (.ci/run of f674684; 3.78 ps at 125 °C); not understood yet, `signoff/pending`. Before the bypass, 6.46 ps at −40 °C rscale 1.2 (ring term 4.29–6.30 ps over the ratios, 0.45 fC kicks), 3.57 ps at 125 °C rscale 1.2 (ring 3.14, band DAC 1.14, pump 1.07, PTAT 0.47 ps) and 4.12 ps at −40 °C rscale 0.8, both with 0.15 fC kicks; 5.62 / 5.96 ps at ss 125 °C and 4.60 ps at ss −40 °C rscale 1.2 on the third pass. An estimate from device noise and simulated sensitivities | `signoff sim ... model --corner ss`, 2026-12-22 |
-| logic_bench | 0 failures | **met: 0** | sign-off run, logic bench |
-| cal_codes (project: the logic meets the transistors) | 0 | **not met: 1.** The Tcl calibration picked band 20, trim 54, and the logic through d_cosim codes one step from them in sum; the gain counts' quarter-cycle quantization moves the trim by a code (`signoff/pending`) | `signoff sim ... cal --corner tt` on commit 302a2d8 (the cal bench of the .ci/run of f674684 was killed) |
-| calcnt_quadrant (project) | 0 windows off | **met:** 0 at tt, ss and ff | sign-off run, calcnt bench |
-| pfd_pulse_min/max, pfd_full_swing, pfd_paths, pfd_late (project, WL-7) | 40–60 ps, ≥ 0.95, ≤ 2 ps, 0 | **met** at tt, ss, ff, −40 and 125 °C: pulses 42.97–57.79 ps, paths within 0.52 ps, `late` right everywhere | sign-off runs of ed1442e, 0eaab56 and 59e1379, pfdblk bench |
-| cp_bit_weight, cp_code_current, cp_updn_match, cp_compliance (project) | 0.5 LSB, 2 %, 5 %, 5 % | **met** at tt, ss, ff, −40 and 125 °C: bit weight within 0.309 LSB, code current within 0.77 %, up/dn within 1.13 %, compliance 0.99–2.24 % (dn DAC under one regulated cascode) | sign-off runs, cpblk bench |
-| flow_setup, flow_hold, flow_drc | ≥ 0 ns, ≥ 0 ns, 0 | **met with the 5 % derate** (late delays 1.05, early 0.95, in the flow's final timing): **1.06037 ns** setup at the slow library corner, **0.02669 ns** hold at the fast one, **0** router DRC violations (stock OpenROAD flow, ASAP7, 4 ns reference). Before the derate: 1.191 / 0.0235 ns (runs of 2026-12-21). No LVS, because the flow's ASAP7 platform has no LVS deck | `signoff sim signoff/jarlo.toml flow --corner tt` on dc58cbc, 2026-12-22 (`flow/README.md`) |
+| lock_tt: whole loop at tt | ≤ 20 ps | **met: 1.64 ps** (N = 16, band 19, trim 55), settling run | `.ci/run` of 246af3c, loop bench at tt |
+| lock: every corner | ≤ 20 ps | **met: 1.64 / 1.63 / 9.05 ps** at tt / ss / ff (ss: band 30, trim 73; ff: band 11, trim 42), settling run; the in-lock transistor run held its 10 cycles before the step within 0.45 / 1.84 / 5.32 ps | `.ci/run` of 246af3c, loop bench |
+| model_match | ≤ 20 % | **met: 3.32 / 3.96 / 6.21 %** at tt / ss / ff (in-lock run, the model linear about the run's own end: control voltage over its last 200 ns, divider offset over its last 20 cycles; 9.12 / 7.13 / 17.98 % for the model at rest) | `.ci/run` of 246af3c, loop bench |
+| power at tt | ≤ 12 mW | **met: 1.477 mW** (lock part of the core over the in-lock run's last 200 ns plus the idle calibration counter; 1.259 / 1.839 mW at ss / ff) | `.ci/run` of 246af3c, loop bench at tt |
+| loop_count, loop_correction (project) | 0, 0 | **met: 0 and 0** at tt, ss and ff: 110 divider periods of 16 ring edges each, and every one of the 10 cycles after the step moved the divider's edge the step's way (judged from its edge at the step, y(k) − y(0)) | `.ci/run` of 246af3c, loop bench |
+| quadrature at ss | ≤ 4° | **met: 1.7622°** (worst of the 32 seeds, jarlo-quad-17; systematic 0.0107°; duty cycle of p0 64.06 %) | `.ci/run` of 246af3c, quad bench |
+| range_low, range_high, band_overlap, cal_range_high | ≤ 3.5 GHz, ≥ 4.5 GHz, ≥ 20 %, ≥ 4.57 GHz | **met at all twelve combinations**: f_low at most 3.3127 GHz (tt −40 °C rscale 0.8), f_high at least 5.08 GHz (ss −40 °C rscale 1.2), overlap at least 58.72 % (ff 125 °C rscale 1.2), f_high_mid at least 5.0434 GHz (ss −40 °C rscale 1.2) | `.ci/run` of 246af3c, osc bench |
+| cal_range_low | ≤ 3.45 GHz | **met: 3.4272 GHz** at tt −40 °C rscale 0.8, the highest of the twelve combinations (band 0 at V_M; 0.66 % inside the limit, 3.3681 GHz before the PTAT change) | `.ci/run` of 246af3c, osc bench |
+| osc_step_check (project, WL-2) | ≤ 0.1 % | **met: 0.0062–0.0362 %** over the twelve combinations (worst ff −40 °C rscale 1.2) | `.ci/run` of 246af3c, osc bench |
+| osc_nonstart (project) | 0 | **met: 0** at all twelve combinations | `.ci/run` of 246af3c, osc bench |
+| start_nonstart, start_seed_nonstart (project, RV-3) | 0, 0 | **met: 0 and 0** at ss and ff, −40 and 125 °C, the 32 seeds at ss included. From VDD rising in 1 ns with no initial condition and no kick | `.ci/run` of 246af3c, start bench |
+| start_lowband_nonstart, start_seed8_nonstart (project, RV-4) | 0, 0 | **met: 0 and 0 of 8 seeds**, band 0 at VC_LO at ff 125 °C rscale 1.2 (`signoff/pending`, coldstart, says why these runs do not settle it) | `.ci/run` of 246af3c, start bench |
+| pushing_ratio (project, WL-5) | ≤ 10 | **not met at ss: up to 24.969** (ss −40 °C rscale 0.8, 4 of the 12 combinations outside); 1.915 at best. A mended band DAC met it at ss on the old PTAT block and was withdrawn, because with the PTAT block's hot term it lost lock over temperature at ss (`signoff/pending`) | `.ci/run` of 246af3c, osc bench |
+| drift (stretch) | < 1 % | **met at tt: 0.648 %; not met at ss and ff: 1.293 / 1.379 %** (band and control voltage frozen at the 25 °C lock point) | `.ci/run` of 246af3c, drift bench |
+| lock_hold_temp (project, RV-1) | ≤ 1 | **met: 0.266 / 0.896 / 0.384** at tt / ss / ff, the worst of six pairs (calibration at one of −40, 25 and 125 °C, band and control voltage frozen, another of them); 0.840 / 1.775 / 0.776 before the PTAT block's hot term | `.ci/run` of 246af3c, drift bench |
+| bandwidth, phase_margin, cold_start, ref_spur | 7–13 MHz, ≥ 55°, ≤ 2 µs, ≤ −35 dBc | **met at all twelve combinations**: bandwidth 8.92–11.11 MHz over every point and every trim code the gain count's ±2 quarters allow (design review DR-8; largest bandwidth error against a point's own trim 4.00 %), phase margin at least 69.66°, cold start at most 1.61 µs, spur −80.14 dBc or less | `.ci/run` of 246af3c, model bench |
+| filt_bandwidth, filt_phase_margin (project, RV-6) | 7–13 MHz, ≥ 55° | **met: 10.12–10.62 MHz, 70.02–71.86°** at tt, ss and ff; the planted fault (C2 a decade low) is caught by the phase-margin row | `.ci/run` of 246af3c, filt bench |
+| jitter (ss, an estimate) | ≤ 5 ps | **met: 3.15–3.97 ps** over the four ss combinations (worst 125 °C rscale 1.2). The ring's bias points are read where each impulse-sensitivity kick landed; before, the kicked run's drift paired the last kicks with another phase and the ring term read 6.3 ps at −40 °C (`notes/failures.md`, model). An estimate from device noise and simulated sensitivities | `.ci/run` of 246af3c, model bench |
+| logic_bench | 0 failures | **met: 0** | `.ci/run` of 246af3c, logic bench |
+| cal_codes, cal_code_range (project: the logic meets the transistors) | 0, 0 | **cal_codes not met: 1; cal_code_range met: 0.** The Tcl calibration picked band 19, trim 55 from the exact gain count (89.80 quarters); the logic through d_cosim band 19, trim 54, inside the codes 54–56 that the counter's ±1 quarter on each count allows (`signoff/pending`) | `.ci/run` of 246af3c, cal bench |
+| calcnt_quadrant (project) | 0 windows off | **met:** 0 at tt, ss and ff | `.ci/run` of 246af3c, calcnt bench |
+| pfd_pulse_min/max, pfd_full_swing, pfd_paths, pfd_late (project, WL-7) | 40–60 ps, ≥ 0.95, ≤ 2 ps, 0 | **met** at tt, ss, ff, −40 and 125 °C: pulses 42.97–57.79 ps, paths within 0.517 ps, `late` right everywhere | `.ci/run` of 246af3c, pfdblk bench |
+| cp_bit_weight, cp_code_current, cp_updn_match, cp_compliance (project) | 0.5 LSB, 2 %, 5 %, 5 % | **met** at tt, ss, ff, −40 and 125 °C: bit weight within 0.309 LSB, code current within 0.766 %, up/dn within 1.132 %, compliance 0.99–2.24 % | `.ci/run` of 246af3c, cpblk bench |
+| flow_setup, flow_hold, flow_drc | ≥ 0 ns, ≥ 0 ns, 0 | **met with the 5 % derate** (late delays 1.05, early 0.95, in the flow's final timing): **1.06037 ns** setup at the slow library corner, **0.02669 ns** hold at the fast one, **0** router DRC violations (stock OpenROAD flow, ASAP7, 4 ns reference). Before the derate: 1.191 / 0.0235 ns (runs of 2026-12-21). No LVS, because the flow's ASAP7 platform has no LVS deck | `.ci/run` of 246af3c, flow bench (`flow/README.md`) |
 
 Block figures (first cuts; more per corner in `notes/failures.md` and the benches' reports):
 
@@ -87,7 +84,12 @@ pulse with the transistor divider's high time and rise time. It gives the rows l
 run is the lock part of the core as transistors, its filter at the fitted lock point and its reference
 resumed on the divider's first edges (found by a start run of the same deck), for 10 cycles and the 100 after
 a 20 ps reference step. It gives the divide ratio cycle by cycle, the correction's sign, y(k) for
-model_match, and the power.
+model_match, and the power. The model's y_m(k) is computed about the in-lock run's own operating point (its
+control voltage over the last 200 ns and its divider offset over the last 20 cycles), because the transistor
+detector's static offset and the ring's frequency under the pump's ripple differ from what the settling run
+and the ring-alone fit give by a few ps and about a mV. Every deck that runs the ring near 4 GHz steps under
+trap's truncation-error control (trtol 0.1, cap 2.9 ps): with the steps at the cap alone the ring was pulled
+by the step grid (`notes/failures.md`, whole loop).
 
 ## Commands
 
@@ -123,25 +125,20 @@ doubled-wire configuration (`jarlo_wire2.toml`, wire = 2, run by `make wire2`, n
 
 ## Sign-off run
 
-`.ci/run` on a clean clone of **commit f674684** (the fourth-pass ring, the loop bench in two runs, the
-limited model's bypass), empty HOME, CI=true, started 22:18 UTC on 2026-12-22, ended `SIGNOFF FAIL` after
-5,979 s (100 minutes). Every bench but one had ended 74 minutes in (the loop bench's three corners 20 minutes in,
-the osc bench's twelve combinations by 23:32), and the planted faults then took 454 s. Its cal bench's
-co-simulation was killed 3 minutes in by a `pkill` meant for a one-off cal run beside it, so that bench ran
-into its 90-minute time-out and held the spec check open until then; the same bench alone took 1,272 CPU s of
-co-simulation and left cal_codes at 1 (`signoff sim ... cal --corner tt` on commit 302a2d8). Its model bench stopped at three
-of twelve combinations (tt 125 °C rscale 1.2, ss rscale 1.2 at both ends) on "timestep too small" in the
-pump deck, which the bypass caused and commit 8dc882d mends (no bypass below a 0.1 ps step): the three decks
-then run, and at tt 125 °C rscale 1.2 their pump currents equal those without bypass to the six digits printed.
-Its filter and loop bench timed out at tt and ss (30 minutes for about 132 CPU s), each of its twelve short runs
-queued for a shared slot behind the other benches' hundred; it now runs them at nice 19 outside the slots, with
-a 60-minute time-out. The two failed faults follow from these: the pump bit-weight fault's bench stalled at
-ss −40 °C as the model bench's pump deck did (with 8dc882d the same deck runs, and the patched pump misses
-cp_bit_weight there, 3.616 LSB against 0.5: `signoff sim ... cpblk --corner ss --at temp=-40` on a patched
-copy), and the filter fault found its row already failing. Every osc row
-held at all twelve combinations (step check 0.0058–0.0475 %), and pushing_ratio failed at ss as pending
-states. The earlier `.ci/run` of 27e8047 was stopped at 93 minutes, and the post-session `.ci/run` of b7284ed
-did not end within CI's 120 minutes.
+`.ci/run` on a clean clone of **commit 246af3c** (the loop's ring runs under trtol 0.1, the model of
+model_match about the in-lock run's own end, the PTAT block's hot term, the model bench's kick bias points and
+DR-8 codes), empty HOME, CI=true, started 04:52 UTC on 2026-12-23, ended `SIGNOFF OPEN` after 6,431 s
+(107 minutes): pytest 404 passed, the spec check 5,874 s (41 of 43 items passed, cal_codes and pushing_ratio
+failed, both on `signoff/pending`), the seven planted faults caught in 462 s. The loop bench's three corners
+ended first (in-lock runs 1,392 / 802 / 1,732 CPU s at tt / ss / ff), the cal bench's co-simulation took
+2,975 CPU s, and the osc bench's twelve combinations (27,566 CPU s of transient) and the model bench at ss
+with its noise ended last, 88-98 minutes in. That is over the 80 minutes that the review of the landed corners
+asks for (`signoff/pending`, ci-time).
+
+The `.ci/run` before it, of commit f674684 (2026-12-22), ended `SIGNOFF FAIL` after 5,979 s: its cal bench's
+co-simulation was killed by a `pkill` beside it and held the spec check to its 90-minute time-out, its model
+bench's pump deck stalled on the bypass at three combinations (mended in 8dc882d), and its filter bench timed
+out behind the shared slots (mended in 7bd6e46). The post-session `.ci/run` of 7546655 passed in 4,866 s.
 
 The run before it, `.ci/run` of commit 59e1379 (2026-12-21, the third-pass ring): spec check 4,689 s, the
 whole run 4,913 s (82 minutes), `SIGNOFF FAIL` for two causes both mended since (a pending row under which
@@ -160,14 +157,14 @@ the whole-loop deck at tt, run to 40 ns after release, from 289–299 to 139 CPU
 0.0024 ps, the control voltage 0.9 µV lower); no sign-off run has been made with it yet.
 
 The whole-loop deck is the lock part of the core (`jarlo_loopcore`: detector, pump, filter, tap, ring with its
-output and tap buffers, divider; 403 transistor instances) and the four INVx4_ASAP7_75t_R loads, trap at a
-2.9 ps cap (86 steps a period at 4 GHz; at the former 5 ps cap the ring locked to the step grid,
-`notes/failures.md`). The idle calibration counter stays out of it: its clock pins are a measured load and its
+output and tap buffers, divider; 403 transistor instances) and the four INVx4_ASAP7_75t_R loads, trap at trtol
+0.1 under a 2.9 ps cap (about 142 time points a ring period at 4 GHz; with every step at the cap, 86 a period,
+the ring was pulled by the step grid, `notes/failures.md`). The idle calibration counter stays out of it: its clock pins are a measured load and its
 idle power is measured in the same bench.
 
-The loop bench's in-lock run is about 480 ns of that deck: 1,327 / 1,276 / 1,435 CPU s at tt / ss / ff
-(2.75 CPU s a simulated ns), with a 37 ns start run of about 105 CPU s and a settling run of 198 / 193 / 221
-CPU s (`signoff sim ... loop` on commit 74a439a, 2026-12-22, before the bypass). The former bench's one
+The loop bench's in-lock run is about 480 ns of that deck: 1,392 / 802 / 1,732 CPU s at tt / ss / ff, with a
+37 ns start run of 64-129 CPU s and a settling run of 87-113 CPU s (.ci/run of 246af3c, with the bypass and
+trtol 0.1); before both, 1,327 / 1,276 / 1,435 CPU s (`signoff sim ... loop` on commit 74a439a, 2026-12-22). The former bench's one
 1.065 µs run took 2,206 / 2,082 / 2,304 CPU s in the sign-off run of 59e1379 and 3,729–4,060 in the .ci/run
 of 27e8047. Every ring run of the
 osc, drift, model, quad and calibration benches ends 1.5 periods after the last edge its figure needs
