@@ -71,10 +71,12 @@ Block figures (first cuts; more per corner in `notes/failures.md` and the benche
 
 The behavioural loop (`bench/behavioural/behav.tcl`, record in `notes/behavioural_loop.md`) locks at N = 14–18
 with 0.25–0.51 ps of edge offset, and sized the loop from the 2π-correct equation (I_cp·R2 = 2π·N·f_c/Kvco).
-The block-by-block swap to transistors, ending in the whole loop, is recorded in `notes/swap.md`. The lock
-transient at tt (control voltage and divider edge offset, with the 20 ps reference step at 500 ns) is
-`doc/lock_tt.png`, from the former loop bench (one 1 µs transistor run from V_M) at tt in the sign-off run of
-0eaab56, drawn by `bench/loop/loop_post.py`; the present bench draws the same plot of its settling run.
+The block-by-block swap to transistors, ending in the whole loop, is recorded in `notes/swap.md`. The plots in
+`doc/` come from the `.ci/run` of 246af3c: `doc/lock_tt.png` is the loop bench's settling run at tt (control
+voltage and divider edge offset from release at V_M, drawn by `bench/loop/loop_post.py`), `doc/tuning_tt.png`
+the osc bench's tuning curves at tt 125 °C rscale 1.2 (`bench/osc/plot_tuning.py` on that run's `osc.csv`),
+and `doc/phase_noise_ss.png` the phase noise by source at ss 125 °C rscale 1.2, N = 14, the row jitter's worst
+point (`python3 -m model.run` with `--png` on that run's `measured.json`).
 
 The loop bench follows the specification's two runs, since one whole-loop transistor run took 35–65 CPU
 minutes a corner. The settling run is the calibrated loop from V_M for 1 µs with the detector, pump, filter
