@@ -95,8 +95,8 @@ rows' figures were not all remeasured there. "Pending" with a key in the state c
      - blocks a row
      - ``.noise`` of band DAC and PTAT times df/dI in the model, filtered DAC bias (WL-4)
      - row jitter (model bench at ss, jitter by source)
-     - met at ss 125 °C rscale 1.2 on the fourth-pass ring (RV-5), plot ``doc/phase_noise_ss.png`` from an
-       older ring (RV-8)
+     - met at every ss combination, 3.15–3.97 ps, band DAC 0.85–1.16 ps and PTAT 0.28–1.73 ps of it at N = 14 (the PTAT hot term noisier hot);
+       plot ``doc/phase_noise_ss.png`` (.ci/run of 246af3c)
    * - DR-11
      - Whole-loop run time does not fit CI
      - process
@@ -264,7 +264,8 @@ rows' figures were not all remeasured there. "Pending" with a key in the state c
      - process
      - the README's results and the pending list from one run of main
      - the .ci/run of 246af3c
-     - rows done, the plots in ``doc/`` still from earlier designs (pending figures-main)
+     - results, pending list and plots from that run; the README's block table still from earlier runs
+       (pending figures-main)
    * - RV-9
      - Doubled-wire configuration in ``signoff/`` that CI cannot run
      - process
