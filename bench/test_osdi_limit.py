@@ -165,9 +165,7 @@ def test_ring_frequency_equal(tmp_path):
     # Start both from the limited model's operating point, because the kit's model alone finds none from a
     # cold start on this ring ("timestep too small" in its transient operating point)
     print("ring: operating point with the limited model", flush=True)
-    deck = RING.replace('.tran 1p 12n 0 3p', '.tran 1p 2p 0 1p').split('.control')[0] + \
-        '.control\nrun\nwrnodev nodes.ic\n.endc\n.end\n'
-    rc, text = run(tmp_path, 'ring_op', deck, LIM_OSDI)
+    rc, text = run(tmp_path, 'ring_op', op_deck(RING, '.tran 1p 12n 0 3p'), LIM_OSDI)
     assert rc == 0, text[-2000:]
     start = nodesets(tmp_path / 'ring_op' / 'nodes.ic', skip={'xring.n0', 'xring.n90', 'xring.n180', 'xring.n270'})
     kit, lim = run_both(tmp_path, 'ring', RING.replace('.options method=trap', start + '.options method=trap'))
@@ -180,6 +178,11 @@ def test_ring_frequency_equal(tmp_path):
     assert 2e9 < f['kit'] < 7e9, f
     assert f['lim'] == pytest.approx(f['kit'], rel=1e-5)
     assert share > 0.3, share
+
+
+def op_deck(deck, tran):
+    """The deck cut to its operating point (a 2 ps transient in place of `tran`), writing its node voltages."""
+    return deck.replace(tran, '.tran 1p 2p 0 1p').split('.control')[0] + '.control\nrun\nwrnodev nodes.ic\n.endc\n.end\n'
 
 
 def nodesets(ic_file, skip):
@@ -202,9 +205,7 @@ def test_detector_pump_filter_equal(tmp_path):
     op = {}
     for name, osdi in (('kit_op', KIT_OSDI), ('lim_op', LIM_OSDI)):
         print(f"detector: operating point with the {name[:3]} model", flush=True)
-        deck = PFD.replace('.tran 1p 20n 0 2p', '.tran 1p 2p 0 1p').split('.control')[0] + \
-            '.control\nrun\nwrnodev nodes.ic\n.endc\n.end\n'
-        rc, text = run(tmp_path, name, deck, osdi)
+        rc, text = run(tmp_path, name, op_deck(PFD, '.tran 1p 20n 0 2p'), osdi)
         assert rc == 0, text[-2000:]
         op[name] = {m[1]: float(m[2]) for m in
                     re.finditer(r'(?m)^\.ic v\(([^)]+)\)\s*=\s*(\S+)', (tmp_path / name / 'nodes.ic').read_text())}

@@ -26,8 +26,8 @@
 #     the pump with up and dn both on (the reset overlap) times the overlap's share of the period; the filter
 #     resistors' thermal noise in the model; the ring's impulse sensitivity from 24 small charge kicks in one
 #     transient against the same run without them, and `.noise` of the current into the kicked node with the
-#     four ring nodes and the tail held at each kick's bias point, the run without kicks where the kick landed on
-#     its cycle (model.kick_bias; the model weights each point by its phase) (the tail's holder takes the band DAC's and
+#     four ring nodes and the tail held at each kick's bias point, read from the run without kicks where the kick
+#     landed on its cycle (model.kick_bias) and weighted by its phase in the model (the tail's holder takes the band DAC's and
 #     the PTAT's noise, their own sources in the model; the four nodes' noise currents taken as independent); the reference's 200 ohm: `.noise` of the detector's
 #     input node (kT/C of its input) over the edge's slope, as a timing noise a reference edge; the divider's and
 #     the detector's own timing noise: every gate on the compared edges' paths, `.noise` of its output at its
