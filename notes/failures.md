@@ -191,6 +191,12 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   1.2 the ring does not start from band 48 up; its supply pushing rose from 4.5 to 10.4 times Kvco at tt.
   It was kept out of this design; the DAC's range, the latch and the tail headroom are to be sized again
   together with the taps.
+- **The limited model's ring test lost its kit-model run on the new PTAT block** (`bench/test_osdi_limit.py`,
+  test_ring_frequency_equal, main with the PTAT hot term, 2026-12-23): the kit's BSIM-CMG without Newton
+  limiting found no operating point from a cold start ("Transient op failed, timestep too small"), and with
+  rshunt 10 Gohm added the run crawled past 12 CPU minutes. Fix: both of the test's runs start from the
+  limited model's operating point as .nodeset (the ring's kicked nodes left to their .ic), as the detector
+  test does; the two converged frequencies still agree within 1e-5.
 - **A check that took every "Error" in the ngspice log as a failure also caught a real abort hidden behind
   exit code 0.** Kept as it is: ngspice 45 exits 0 after "Timestep too small" and after a failed operating
   point, so the log is the only witness.
