@@ -6,8 +6,10 @@ SPEC.json: {"ref": wrdata of v(ck0) without kicks, "kick": the same with kicks, 
 without kicks of the five held nodes (n0 n90 n180 n270 ib), "times": kick start times (s), "centroid": s from
 a kick's start to its charge's centre, "level": V of ck0's edges}.
 
-Prints `BIAS<j> v_n0 v_n90 v_n180 v_n270 v_ib` a kick: the plain run's node voltages at the time where kick j
-lands on its cycle (noise.kick_landings). Exits 1 on a file or value that does not fit.
+Prints `BIAS<j> v_n0 v_n90 v_n180 v_n270 v_ib` a kick, the plain run's node voltages where kick j lands on its
+cycle (noise.kick_landings), and `PHASES p_0 ... p_K-1`, the kicks' landing phases in cycles, for the model's
+phase weights (model.run). The phases are printed to 17 digits so that they read back as the same numbers.
+Exits 1 on a file or value that does not fit.
 """
 
 import json
@@ -20,20 +22,6 @@ from .loop import ModelError
 from .run import read_columns
 
 NODES = 5
-
-
-def read_vectors(path, count):
-    """An ngspice wrdata file of `count` vectors on one scale: (t, values of shape (len(t), count))."""
-    try:
-        d = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as err:
-        raise ModelError(f"{path}: cannot read: {err}") from None
-    if d.shape[1] != 2 * count or len(d) < 4 or not np.all(np.isfinite(d)):
-        raise ModelError(f"{path}: not {count} vectors of finite values")
-    t = d[:, 0]
-    if np.any(np.diff(t) <= 0) or np.any(d[:, 2::2] != t[:, None]):
-        raise ModelError(f"{path}: its time columns are not one increasing scale")
-    return t, d[:, 1::2]
 
 
 def bias_points(t, values, times):
@@ -56,10 +44,11 @@ def main(argv=None):
         tk, vk = read_columns(spec['kick'])
         er = noise.rising_edges(tr, vr, spec['level'])
         ek = noise.rising_edges(tk, vk, spec['level'])
-        times, _ = noise.kick_landings(er, ek, spec['times'], float(spec['centroid']))
-        t, vals = read_vectors(spec['bias'], NODES)
+        times, phases = noise.kick_landings(er, ek, spec['times'], float(spec['centroid']))
+        t, vals = read_columns(spec['bias'], NODES)
         for j, row in enumerate(bias_points(t, vals, times)):
             print(f"BIAS{j} " + " ".join(f"{v:.9g}" for v in row))
+        print("PHASES " + " ".join(f"{v:.17g}" for v in phases))
     except (ModelError, OSError, KeyError, ValueError, TypeError) as err:
         print(f"model.kick_bias: {err}", file=sys.stderr)
         return 1

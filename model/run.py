@@ -66,15 +66,19 @@ def out(name, value, fmt="{:.4f}"):
     print(f"{name} = {fmt.format(value)}")
 
 
-def read_columns(path, ncol=2):
-    """An ngspice wrdata file of one vector: (x, y), checked (numeric, finite, x increasing)."""
+def read_columns(path, count=1):
+    """An ngspice wrdata file of `count` vectors on one scale, checked (numeric, finite, the scale increasing and
+    the same in every vector's first column): (x, y) for one vector, (x, y of shape (len(x), count)) for more."""
     try:
         d = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as err:
         raise ModelError(f"{path}: cannot read: {err}") from None
-    if d.shape[1] != ncol or len(d) < 4 or not np.all(np.isfinite(d)) or np.any(np.diff(d[:, 0]) <= 0):
-        raise ModelError(f"{path}: not {ncol} finite columns with an increasing first one")
-    return d[:, 0], d[:, 1]
+    if d.shape[1] != 2 * count or len(d) < 4 or not np.all(np.isfinite(d)):
+        raise ModelError(f"{path}: not {count} vector(s) of finite values")
+    x = d[:, 0]
+    if np.any(np.diff(x) <= 0) or np.any(d[:, 2::2] != x[:, None]):
+        raise ModelError(f"{path}: its scale columns are not one increasing scale")
+    return x, (d[:, 1] if count == 1 else d[:, 1::2])
 
 
 def spur_current(files, offsets, window, f_ref=250e6):
@@ -119,8 +123,10 @@ def noise_inputs(p):
         tk, vk = read_columns(isf['kick'])
         er, ek = noise.rising_edges(tr, vr, isf['level']), noise.rising_edges(tk, vk, isf['level'])
         h = noise.impulse_sensitivity(er, ek, isf['times'], isf['q'])
-        # each bias point is where its kick landed on the cycle (model.kick_bias): weighted by its phase
-        _, phases = noise.kick_landings(er, ek, isf['times'], float(isf['centroid']))
+        # weight each bias point by the phase where its kick landed (model.kick_bias)
+        phases = isf['phases']
+        if not isinstance(phases, list) or len(phases) != len(h):
+            raise ModelError(f"ring noise: not one landing phase a kick ({len(h)} kicks)")
         rows = []
         for path in isf['noise_files']:
             f, v = read_columns(path)

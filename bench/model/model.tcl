@@ -642,6 +642,8 @@ if {$do_noise} {
         set rc [catch {exec $python -m model.kick_bias $spec > [file rootname $spec].log 2>@1}]
         cd $here
         if {$rc} { fail "model.kick_bias on $spec: [log_of [file rootname $spec]]" }
+        # pass the phases on as printed, so that the model weights the points by exactly these landings
+        dict set pt $key isf_phases [result [file rootname $spec] PHASES $K]
     }
     # .noise at each bias point: the four ring nodes held at the cycle's voltages, the current into n0 sensed
     set rdecks {}
@@ -865,7 +867,7 @@ foreach key [dict keys $pt] {
         for {set j 0} {$j < $K} {incr j} { lappend rf "\"[file join $dir ringnoise_${n}_${band}_$j.dat]\"" }
         append s ", \"isf\": {\"ref\": \"[file join $dir isf_ref_${n}_$band.dat]\", \"kick\": \"[file join $dir isf_kick_${n}_$band.dat]\""
         append s ", \"times\": \[[join [lmap t [dict get $q isf_times] {json_num $t}] {, }]\], \"q\": [json_num $qkick]"
-        append s ", \"centroid\": [json_num $kick_centroid]"
+        append s ", \"phases\": \[[join [dict get $q isf_phases] {, }]\]"
         append s ", \"level\": [json_num $vm], \"noise_files\": \[[join $rf {, }]\]}"
     }
     append s "}"

@@ -527,25 +527,95 @@ def test_kick_bias_reads_the_plain_run_where_kicks_land(tmp_path, capsys):
         tag, *vals = lines[j].split()
         assert tag == f'BIAS{j}'
         assert [float(v) for v in vals] == pytest.approx(0.1 + slopes * tl, rel=1e-6)
+    # the landing phases as the model takes them: read back, exactly the numbers kick_landings gives
+    tag, *vals = lines[2].split()
+    assert tag == 'PHASES'
+    assert [float(v) for v in vals] == pytest.approx([0.3 + 0.008, 0.6 + 0.008 + 0.4e-12 * 4e9], abs=1e-6)
+    er, ek = noise.rising_edges(t, vr, 0.0), noise.rising_edges(t, vk, 0.0)
+    assert [float(v) for v in vals] == list(noise.kick_landings(er, ek, kt, 2e-12)[1])
 
 
 def test_kick_bias_garbled_inputs_fail(tmp_path):
     t = np.linspace(0, 1e-9, 11)
     _wrdata(tmp_path / 'four.dat', t, [t] * 4)
     with pytest.raises(ModelError):
-        kick_bias.read_vectors(tmp_path / 'four.dat', 5)
+        run.read_columns(tmp_path / 'four.dat', 5)
     d = np.column_stack([c for v in [t] * 5 for c in (t, v)])
     d[3, 4] += 1e-12
     np.savetxt(tmp_path / 'skew.dat', d)
     with pytest.raises(ModelError):
-        kick_bias.read_vectors(tmp_path / 'skew.dat', 5)
-    tt, vals = kick_bias.read_vectors(tmp_path / 'four.dat', 4)
+        run.read_columns(tmp_path / 'skew.dat', 5)
+    tt, vals = run.read_columns(tmp_path / 'four.dat', 4)
     assert kick_bias.bias_points(tt, vals, [0.5e-9])[0] == pytest.approx([0.5e-9] * 4)
     with pytest.raises(ModelError):
         kick_bias.bias_points(tt, vals, [1.1e-9])
     (tmp_path / 'spec.json').write_text(json.dumps({'ref': str(tmp_path / 'four.dat')}))
     assert kick_bias.main([str(tmp_path / 'spec.json')]) == 1
     assert kick_bias.main([]) == 2
+
+
+def test_read_columns_one_vector_and_several(tmp_path):
+    t = np.linspace(0, 1e-9, 11)
+    _wrdata(tmp_path / 'one.dat', t, [2 * t])
+    x, y = run.read_columns(tmp_path / 'one.dat')
+    assert x == pytest.approx(t) and y == pytest.approx(2 * t) and y.shape == (11,)
+    _wrdata(tmp_path / 'two.dat', t, [2 * t, -t])
+    x, y = run.read_columns(tmp_path / 'two.dat', 2)
+    assert y.shape == (11, 2) and y[:, 1] == pytest.approx(-t)
+    with pytest.raises(ModelError):
+        run.read_columns(tmp_path / 'two.dat')
+
+
+@pytest.mark.parametrize('bad', ['reversed', 'nan', 'short', 'text'])
+def test_read_columns_garbled_fails(tmp_path, bad):
+    t = np.linspace(0, 1e-9, 11)
+    path = tmp_path / 'bad.dat'
+    if bad == 'text':
+        path.write_text('0 1\n1e-10 x\n')
+    else:
+        tt, v = {'reversed': (t[::-1], t), 'nan': (t, np.where(t > 5e-10, np.nan, t)), 'short': (t[:3], t[:3])}[bad]
+        _wrdata(path, tt, [v])
+    with pytest.raises(ModelError):
+        run.read_columns(path)
+
+
+def _ring_point(tmp_path, phases):
+    """A point with the ring's noise inputs: three kicks on a 4 GHz sine, flat noise at every bias point."""
+    f0 = 4e9
+    t = np.linspace(0, 40 / f0, 40001)
+    kt = np.array([10.3, 20.6, 30.2]) / f0
+    shift = sum(np.where(t > k, d, 0.0) for k, d in zip(kt, (0.1e-12, 0.3e-12, 0.2e-12)))
+    _wrdata(tmp_path / 'ref.dat', t, [np.sin(2 * np.pi * f0 * t)])
+    _wrdata(tmp_path / 'kick.dat', t, [np.sin(2 * np.pi * f0 * (t - shift))])
+    f = np.logspace(6, 8, 11)
+    for name in ('dac', 'ptat', 'pump', 'ring0', 'ring1', 'ring2'):
+        _wrdata(tmp_path / f'{name}.dat', f, [np.full_like(f, 1e-12)])
+    return {'k_i': 1e15, 'pump_duty': 0.1,
+            'noise_files': {k: str(tmp_path / f'{k}.dat') for k in ('dac', 'ptat', 'pump')},
+            'isf': {'ref': str(tmp_path / 'ref.dat'), 'kick': str(tmp_path / 'kick.dat'), 'times': list(kt),
+                    'q': 1e-17, 'level': 0.0, 'phases': phases,
+                    'noise_files': [str(tmp_path / f'ring{j}.dat') for j in range(3)]}}
+
+
+def test_noise_inputs_weigh_the_ring_by_the_phases_passed_on(tmp_path):
+    # the bias points' weights come from the landing phases the bench passes on, in their order
+    for phases, weights in (([0.0, 0.1, 0.5], [0.3, 0.25, 0.45]), ([0.5, 0.1, 0.0], [0.45, 0.25, 0.3])):
+        nz = run.noise_inputs(_ring_point(tmp_path, phases))
+        assert nz['ring']['w'] == pytest.approx(weights)
+        assert nz['ring']['h'] == pytest.approx(np.array([0.1, 0.3, 0.2]) * 1e-12 / 1e-17, rel=1e-3)
+
+
+@pytest.mark.parametrize('phases', [[0.1, 0.3], [0.1, 0.3, 0.5, 0.7], 0.1, [0.1, float('nan'), 0.5]])
+def test_noise_inputs_garbled_phases_fail(tmp_path, phases):
+    with pytest.raises(ModelError):
+        run.noise_inputs(_ring_point(tmp_path, phases))
+
+
+def test_noise_inputs_without_phases_fail(tmp_path):
+    p = _ring_point(tmp_path, [0.1, 0.3, 0.5])
+    del p['isf']['phases']
+    with pytest.raises(KeyError):
+        run.noise_inputs(p)
 
 
 def test_edge_timing_sigma_known_answer_and_order():

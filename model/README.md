@@ -7,7 +7,7 @@ NumPy and SciPy, one equation a function. Units are SI; phases are radians of th
 | `loop.py` | the third-order filter Z(s) (values read from `.subckt jarlo_lpf` of a netlist or from `xschem/jarlo_lpf.sch`, with rscale and cscale), the loop gain G(s) = I_cp·Kvco·Z(s)/(s·N), the sampled loop of a pump that acts once a reference period (exact discretisation of the pump-pulse, filter and oscillator chain: charge impulses into C1, the state advanced by expm(A·T) between edges), the closed loop, bandwidth and phase margin as the specification's section 3 defines them, the damping and natural frequency of the second-order equivalent and its settling |
 | `coldstart.py` | the cold start: the logic's sequence from the window lengths in `rtl/jarlo_pkg.sv` (it fails naming any constant it lacks), then the sampled loop run from V_M with the oscillator off target: the lock flag (two clean lock windows) and the output within 100 ppm for good |
 | `noise.py` | phase noise by source (the oscillator's sources shaped by 1 − H, the pump's and the reference's by H), the ring's noise from its impulse sensitivity and the noise current at the cycle's bias points, the divider's and the detector's own timing noise (each gate on the compared edge's path: its output noise at its switching point over its edge's slope, the gates independent, a white timing noise a reference cycle at the detector's input like the reference's), integrated jitter from 1 to 100 MHz, the reference spur 20·log10(Kvco·A1/(2·f_ref)) |
-| `kick_bias.py` | the model bench's ring bias points: the run without kicks read where each impulse-sensitivity kick landed on its cycle, the kick's time less the delay that the earlier kicks left in the kicked run |
+| `kick_bias.py` | the model bench's ring bias points: the run without kicks read where each impulse-sensitivity kick landed on its cycle, the kick's time less the delay that the earlier kicks left in the kicked run; the landings' phases, which the bench passes on to `run.py` for the bias points' weights |
 | `trimq.py` | the gain count's quantization in the trim (design review DR-8): the logic reads each of its two gain counts within ±1 quarter cycle, so its dq lies within ±2 quarters of 4·dC; every code that the logic's division gives over that span, at each point. `run.py` models the loop at each of them (the pump measured at the code by the model bench, else scaled by code/trim), and its `bw_mhz` and `pm_deg` are the worst over every point and every such code (`bw_mhz_nominal` and `pm_deg_nominal` at the points' own trims; `dr8_bw_err_pct` the largest bandwidth error against a point's own trim) |
 | `step.py` | the step response y_m(k) for the row model_match (below) |
 | `run.py` | the model step of the model bench (`bench/model/model.tcl`): reads what the bench measured at its corner and prints every figure; `--png FILE` draws phase noise by source of the point with the most jitter |
