@@ -17,6 +17,8 @@ SIGN_CYCLES = 10
 # over its last 200 ns, where the loop is back at rest after the step
 END_CYCLES = 20
 END_WINDOW = 200e-9
+# decimals of a figure by its unit, the last part of its name: volts to the microvolt, the others to three places
+PLACES = {'v': 6}
 
 
 def figures(d, vdd, first_edge, step_at, n_ratio, pre, cycles, step):
@@ -62,6 +64,13 @@ def figures(d, vdd, first_edge, step_at, n_ratio, pre, cycles, step):
     return out, y
 
 
+def line(name, value):
+    """A figure as the bench reads it, `name = value`."""
+    if isinstance(value, float):
+        return f"{name} = {value:.{PLACES.get(name.rsplit('_', 1)[-1], 3)}f}"
+    return f"{name} = {value}"
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description="figures of the loop bench's in-lock transistor run")
     ap.add_argument('file')
@@ -77,10 +86,7 @@ def main(argv=None):
     d = measure.read_wrdata(a.file, NAMES)
     out, y = figures(d, a.vdd, a.first_edge, a.step_at, a.n, a.pre, a.cycles, a.step)
     for name, v in out.items():
-        if name == 'vctrl_end_v':
-            print(f"{name} = {v:.6f}")
-        else:
-            print(f"{name} = {v:.3f}" if isinstance(v, float) else f"{name} = {v}")
+        print(line(name, v))
     for k, v in enumerate(y):
         print(f"step_y{k:02d} = {v:.5f}")
     return 0

@@ -126,6 +126,12 @@ def test_wrong_timing_fails(first, step_at, match):
         inlock_post.figures(make_run(follow), VDD, first, step_at, N, PRE, CYCLES, 20e-12)
 
 
+def test_figures_print_to_their_units_places():
+    assert inlock_post.line('vctrl_end_v', 0.3316814) == 'vctrl_end_v = 0.331681'
+    assert inlock_post.line('end_offset_ps', -0.91649) == 'end_offset_ps = -0.916'
+    assert inlock_post.line('count_errors', 0) == 'count_errors = 0'
+
+
 def test_cli_known_and_garbled(tmp_path):
     d = make_run(follow)
     path = tmp_path / 'run.dat'
@@ -137,6 +143,7 @@ def test_cli_known_and_garbled(tmp_path):
     r = subprocess.run(args, capture_output=True, text=True)
     assert r.returncode == 0, r.stderr
     assert 'count_errors = 0' in r.stdout and 'correction_wrong = 0' in r.stdout
+    assert 'vctrl_end_v = 0.350000\n' in r.stdout and 'start_offset_ps = 2.000\n' in r.stdout
     assert r.stdout.count('step_y') == CYCLES
     with open(path, 'a') as fh:
         fh.write('1.0e-9 garbled\n')
