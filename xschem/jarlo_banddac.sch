@@ -5,9 +5,9 @@ V {}
 S {}
 E {}
 T {jarlo_banddac: 6-bit band current (plus an always-on base) sinking the ring's tail at ib.
-Supply-independent reference: a threshold-referenced core (I = Vgs/RR), copied about x4 into a diode of 144
+Threshold reference: a core current of Vgs/RR, copied about x4 into a diode of 144
 degenerated units; the mirror gates are filtered at 53 kHz (30 pF) with a power-on bypass of the filter
-resistor; every unit (lvt, 1 fin, 10k degeneration) is a copy of the diode's.} 0 -200 0 0 0.3 0.3 {}
+resistor; every unit (lvt, 16 fins, 10k degeneration) is a copy of the diode's.} 0 -200 0 0 0.3 0.3 {}
 C {iopin.sym} -300 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 30 0 0 {name=p2 lab=vss}
 C {iopin.sym} -300 60 0 0 {name=p3 lab=b0}
@@ -17,38 +17,41 @@ C {iopin.sym} -300 150 0 0 {name=p6 lab=b3}
 C {iopin.sym} -300 180 0 0 {name=p7 lab=b4}
 C {iopin.sym} -300 210 0 0 {name=p8 lab=b5}
 C {iopin.sym} -300 240 0 0 {name=p9 lab=ib}
-C {nfet.sym} 100 100 0 0 {name=NR1 model=nmos_slvt nfin=1 m=48}
+C {nfet.sym} 100 100 0 0 {name=NR1 model=nmos_slvt nfin=1 m=88}
 C {lab_pin.sym} 120 70 0 1 {name=l1 lab=d1}
 C {lab_pin.sym} 80 100 0 0 {name=l2 lab=s2}
 C {lab_pin.sym} 120 130 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 120 100 0 1 {name=l4 lab=vss}
-T {threshold reference: its Vgs (about 0.24 V at tt, about 3 uA a fin) across RR sets the core current;
-48 fins keep d1 = Vgs1 + Vgs2 low enough for NP3 at ss -40 C} 160 145 0 0 0.2 0.2 {}
-C {nfet.sym} 550 100 0 0 {name=NR2 model=nmos_slvt nfin=1 m=144}
+T {threshold reference: its Vgs (0.22 V at tt, 2 uA a fin) across RR sets the core current;
+88 fins put it far enough into weak inversion that Vgs falls hot, so the band current falls
+about 0.04 %%/K (+2.7 %% at -40 C, -4.2 %% at 125 C, code 32, tt) against the ring's own rise hot} 160 145 0 0 0.2 0.2 {}
+C {nfet.sym} 550 100 0 0 {name=NR2 model=nmos_slvt nfin=1 m=576}
 C {lab_pin.sym} 570 70 0 1 {name=l5 lab=d2}
 C {lab_pin.sym} 530 100 0 0 {name=l6 lab=d1}
 C {lab_pin.sym} 570 130 0 1 {name=l7 lab=s2}
 C {lab_pin.sym} 570 100 0 1 {name=l8 lab=vss}
 T {follower closing the loop: holds s2 at Vgs(NR1) (negative feedback through NR1);
-144 fins: a small Vgs, so d1 stays 0.1 V below VDD at ss -40 C} 610 145 0 0 0.2 0.2 {}
-C {res.sym} 1000 100 0 0 {name=RR value=\{1.433k*rscale\} m=1}
+576 fins (6.5 NR1): a small Vgs, so d1 sits 0.2 V below VDD at ss -40 C rscale 0.8 and NP3 stays saturated
+(at 144 fins NP3 had 0.097 V, in triode, and the core current followed the supply)} 610 145 0 0 0.2 0.2 {}
+C {res.sym} 1000 100 0 0 {name=RR value=\{1.27k*rscale\} m=1}
 C {lab_pin.sym} 1000 70 0 1 {name=l9 lab=s2}
 C {lab_pin.sym} 1000 130 0 1 {name=l10 lab=vss}
-T {I_core = Vgs(NR1)/RR, about 170 uA at tt: 1.433k, a third of 4.3k with every device of the DAC and
-the ring tripled; the supply enters only through the mirrors (NR1 sees a fixed drain, d1), so the reference is
-supply-independent} 1030 145 0 0 0.2 0.2 {}
-C {pfet.sym} 1450 100 0 0 {name=NP3 model=pmos_slvt nfin=1 m=36}
+T {I_core = Vgs(NR1)/RR, about 175 uA at tt: 1.27k keeps the band currents of the 48-fin core;
+the supply enters only through the mirrors' drain voltages (NR1 sees a fixed drain, d1):
+at ss -40 C rscale 0.8 the core current rises 0.33 %% and the units' current 0.61 %% for 10 mV more VDD} 1030 145 0 0 0.2 0.2 {}
+C {pfet.sym} 1450 100 0 0 {name=NP3 model=pmos_slvt nfin=1 m=144}
 C {lab_pin.sym} 1470 130 0 1 {name=l11 lab=d1}
 C {lab_pin.sym} 1430 100 0 0 {name=l12 lab=d2}
 C {lab_pin.sym} 1470 70 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 1470 100 0 1 {name=l14 lab=vdd}
-T {mirror feeding NR1 from the diode NP4 (1:1)} 1510 145 0 0 0.2 0.2 {}
-C {pfet.sym} 100 360 0 0 {name=NP4 model=pmos_slvt nfin=1 m=36}
+T {mirror feeding NR1 from the diode NP4 (1:1); 144 fins (3 NR1): a small overdrive, so it stays
+saturated with 0.15 V across it at ss -40 C} 1510 145 0 0 0.2 0.2 {}
+C {pfet.sym} 100 360 0 0 {name=NP4 model=pmos_slvt nfin=1 m=144}
 C {lab_pin.sym} 120 390 0 1 {name=l15 lab=d2}
 C {lab_pin.sym} 80 360 0 0 {name=l16 lab=d2}
 C {lab_pin.sym} 120 330 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 120 360 0 1 {name=l18 lab=vdd}
-T {diode of the follower branch; slvt leaves NR2 its drain headroom at ss} 160 405 0 0 0.2 0.2 {}
+T {diode of the follower branch, 144 fins like NP3; slvt leaves NR2 its drain headroom at ss} 160 405 0 0 0.2 0.2 {}
 C {res.sym} 550 360 0 0 {name=RSU value=\{500k*rscale\} m=1}
 C {lab_pin.sym} 550 330 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 550 390 0 1 {name=l20 lab=su}
@@ -65,26 +68,27 @@ C {lab_pin.sym} 1430 360 0 0 {name=l26 lab=su}
 C {lab_pin.sym} 1470 390 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 1470 360 0 1 {name=l28 lab=vss}
 T {start-up kick: while the core is off (s2 low), su high pulls d2 down; slvt, 2 fins: the core is up within a few ns} 1510 405 0 0 0.2 0.2 {}
-C {pfet.sym} 100 620 0 0 {name=NP5a model=pmos_slvt nfin=1 m=288}
+C {pfet.sym} 100 620 0 0 {name=NP5a model=pmos_slvt nfin=1 m=936}
 C {lab_pin.sym} 120 650 0 1 {name=l29 lab=nref}
 C {lab_pin.sym} 80 620 0 0 {name=l30 lab=d2}
 C {lab_pin.sym} 120 590 0 1 {name=l31 lab=p5}
 C {lab_pin.sym} 120 620 0 1 {name=l32 lab=vdd}
-T {copy into the DAC diode (about 600 uA at tt), upper half of a two-device stack: a lower
-mirror ratio (144 diode units against 300 at the top code), a diode stiff enough to charge CF fast} 160 665 0 0 0.2 0.2 {}
-C {pfet.sym} 550 620 0 0 {name=NP5b model=pmos_slvt nfin=1 m=288}
+T {copy into the DAC diode (about 600 uA at tt), upper half of a two-device stack: 936 fins a half
+(6.5 NP4) keep the units' current of tt within 0.6 %% of the 288-fin copy under the 36-fin NP4;
+a diode stiff enough to charge CF fast} 160 665 0 0 0.2 0.2 {}
+C {pfet.sym} 550 620 0 0 {name=NP5b model=pmos_slvt nfin=1 m=936}
 C {lab_pin.sym} 570 650 0 1 {name=l33 lab=p5}
 C {lab_pin.sym} 530 620 0 0 {name=l34 lab=d2}
 C {lab_pin.sym} 570 590 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} 570 620 0 1 {name=l36 lab=vdd}
 T {copy, lower half of the stack: the stack halves the copy's change with its drain voltage
 (VDD moves it 1:1): 1.6 %% instead of 1.9 %% a 10 mV at ss 125 C} 610 665 0 0 0.2 0.2 {}
-C {nfet.sym} 1000 620 0 0 {name=ND model=nmos_lvt nfin=1 m=144}
+C {nfet.sym} 1000 620 0 0 {name=ND model=nmos_lvt nfin=16 m=144}
 C {lab_pin.sym} 1020 590 0 1 {name=l37 lab=nref}
 C {lab_pin.sym} 980 620 0 0 {name=l38 lab=nref}
 C {lab_pin.sym} 1020 650 0 1 {name=l39 lab=sd}
 C {lab_pin.sym} 1020 620 0 1 {name=l40 lab=vss}
-T {DAC diode: 144 units like the outputs (lvt, 1 fin, about 4.4 uA each at tt)} 1060 665 0 0 0.2 0.2 {}
+T {DAC diode: 144 units like the outputs (lvt, 16 fins, about 4.2 uA each at tt)} 1060 665 0 0 0.2 0.2 {}
 C {res.sym} 1450 620 0 0 {name=RD value=\{10k*rscale\} m=144}
 C {lab_pin.sym} 1450 590 0 1 {name=l41 lab=sd}
 C {lab_pin.sym} 1450 650 0 1 {name=l42 lab=vss}
@@ -143,115 +147,117 @@ C {lab_pin.sym} 530 1400 0 0 {name=l72 lab=pp}
 C {lab_pin.sym} 570 1370 0 1 {name=l73 lab=ng}
 C {lab_pin.sym} 570 1400 0 1 {name=l74 lab=vdd}
 T {start-up bypass, PMOS half (nref sits near 0.38 V, where the NMOS alone is weak)} 610 1445 0 0 0.2 0.2 {}
-C {nfet.sym} 1000 1400 0 0 {name=NUB model=nmos_lvt nfin=1 m=113}
+C {nfet.sym} 1000 1400 0 0 {name=NUB model=nmos_lvt nfin=16 m=107}
 C {lab_pin.sym} 1020 1370 0 1 {name=l75 lab=ib}
 C {lab_pin.sym} 980 1400 0 0 {name=l76 lab=ng}
 C {lab_pin.sym} 1020 1430 0 1 {name=l77 lab=sb}
 C {lab_pin.sym} 1020 1400 0 1 {name=l78 lab=vss}
-T {base: 113 units always on (a third of the old unit steps it finely). Band 0 at V_M about 3.39 GHz at
-the fastest combination (tt -40 C rscale 0.8); band 0 at VC_LO starts from VDD rising at the weakest (ff 125 C
-rscale 1.2) under the eight seeds of the start bench, where 111 units left one seed (jarlo-quad-11) swinging
-too little for the buffers and kicked rings held still below about 100 units} 1060 1445 0 0 0.2 0.2 {}
-C {res.sym} 1450 1400 0 0 {name=RUB value=\{10k*rscale\} m=113}
+T {base: 107 units always on (a third of the old unit steps it finely). With 16-fin units the hot combinations
+keep the current that 1-fin units lost out of saturation, so band 0 at V_M is fastest at ss 125 C rscale 0.8
+(113 units gave 3.59 GHz there, 107 units 3.42 GHz); band 0 at VC_LO still starts from VDD rising at the weakest
+(ff 125 C rscale 1.2), where 107 of these units sink 6-9 %% more than 107 of the 1-fin ones, which needed 113.
+16 fins a unit: a small overdrive, so a unit stays saturated with 0.1 V across it at the low tail of ss
+(at 1 fin a unit the DAC took 1.9-2.2 %% more current for 10 mV more at ib at ss -40 C rscale 0.8, the larger part of the supply pushing there)} 1060 1445 0 0 0.2 0.2 {}
+C {res.sym} 1450 1400 0 0 {name=RUB value=\{10k*rscale\} m=107}
 C {lab_pin.sym} 1450 1370 0 1 {name=l79 lab=sb}
 C {lab_pin.sym} 1450 1430 0 1 {name=l80 lab=vss}
 T {base degeneration, 10k a unit} 1480 1445 0 0 0.2 0.2 {}
-C {nfet.sym} 100 1660 0 0 {name=NU0 model=nmos_lvt nfin=1 m=3}
+C {nfet.sym} 100 1660 0 0 {name=NU0 model=nmos_lvt nfin=16 m=3}
 C {lab_pin.sym} 120 1630 0 1 {name=l81 lab=x0}
 C {lab_pin.sym} 80 1660 0 0 {name=l82 lab=ng}
 C {lab_pin.sym} 120 1690 0 1 {name=l83 lab=su0}
 C {lab_pin.sym} 120 1660 0 1 {name=l84 lab=vss}
-T {bit 0: 3 units (binary: monotonic), lvt 1 fin, degenerated like ND} 160 1705 0 0 0.2 0.2 {}
+T {bit 0: 3 units (binary: monotonic), lvt 16 fins, degenerated like ND} 160 1705 0 0 0.2 0.2 {}
 C {res.sym} 550 1660 0 0 {name=RU0 value=\{10k*rscale\} m=3}
 C {lab_pin.sym} 550 1630 0 1 {name=l85 lab=su0}
 C {lab_pin.sym} 550 1690 0 1 {name=l86 lab=vss}
 T {bit 0 degeneration, 10k a unit} 580 1705 0 0 0.2 0.2 {}
-C {nfet.sym} 1000 1660 0 0 {name=NW0 model=nmos_slvt nfin=2 m=3}
+C {nfet.sym} 1000 1660 0 0 {name=NW0 model=nmos_slvt nfin=4 m=3}
 C {lab_pin.sym} 1020 1630 0 1 {name=l87 lab=ib}
 C {lab_pin.sym} 980 1660 0 0 {name=l88 lab=b0}
 C {lab_pin.sym} 1020 1690 0 1 {name=l89 lab=x0}
 C {lab_pin.sym} 1020 1660 0 1 {name=l90 lab=vss}
-T {bit 0 switch: slvt, 2 fins a unit, a few mV at the low tail} 1060 1705 0 0 0.2 0.2 {}
-C {nfet.sym} 1450 1660 0 0 {name=NU1 model=nmos_lvt nfin=1 m=6}
+T {bit 0 switch: slvt, 4 fins a unit: a few mV at the low tail in series with the 16-fin unit} 1060 1705 0 0 0.2 0.2 {}
+C {nfet.sym} 1450 1660 0 0 {name=NU1 model=nmos_lvt nfin=16 m=6}
 C {lab_pin.sym} 1470 1630 0 1 {name=l91 lab=x1}
 C {lab_pin.sym} 1430 1660 0 0 {name=l92 lab=ng}
 C {lab_pin.sym} 1470 1690 0 1 {name=l93 lab=su1}
 C {lab_pin.sym} 1470 1660 0 1 {name=l94 lab=vss}
-T {bit 1: 6 units (binary: monotonic), lvt 1 fin, degenerated like ND} 1510 1705 0 0 0.2 0.2 {}
+T {bit 1: 6 units (binary: monotonic), lvt 16 fins, degenerated like ND} 1510 1705 0 0 0.2 0.2 {}
 C {res.sym} 100 1920 0 0 {name=RU1 value=\{10k*rscale\} m=6}
 C {lab_pin.sym} 100 1890 0 1 {name=l95 lab=su1}
 C {lab_pin.sym} 100 1950 0 1 {name=l96 lab=vss}
 T {bit 1 degeneration, 10k a unit} 130 1965 0 0 0.2 0.2 {}
-C {nfet.sym} 550 1920 0 0 {name=NW1 model=nmos_slvt nfin=2 m=6}
+C {nfet.sym} 550 1920 0 0 {name=NW1 model=nmos_slvt nfin=4 m=6}
 C {lab_pin.sym} 570 1890 0 1 {name=l97 lab=ib}
 C {lab_pin.sym} 530 1920 0 0 {name=l98 lab=b1}
 C {lab_pin.sym} 570 1950 0 1 {name=l99 lab=x1}
 C {lab_pin.sym} 570 1920 0 1 {name=l100 lab=vss}
-T {bit 1 switch: slvt, 2 fins a unit, a few mV at the low tail} 610 1965 0 0 0.2 0.2 {}
-C {nfet.sym} 1000 1920 0 0 {name=NU2 model=nmos_lvt nfin=1 m=12}
+T {bit 1 switch: slvt, 4 fins a unit: a few mV at the low tail in series with the 16-fin unit} 610 1965 0 0 0.2 0.2 {}
+C {nfet.sym} 1000 1920 0 0 {name=NU2 model=nmos_lvt nfin=16 m=12}
 C {lab_pin.sym} 1020 1890 0 1 {name=l101 lab=x2}
 C {lab_pin.sym} 980 1920 0 0 {name=l102 lab=ng}
 C {lab_pin.sym} 1020 1950 0 1 {name=l103 lab=su2}
 C {lab_pin.sym} 1020 1920 0 1 {name=l104 lab=vss}
-T {bit 2: 12 units (binary: monotonic), lvt 1 fin, degenerated like ND} 1060 1965 0 0 0.2 0.2 {}
+T {bit 2: 12 units (binary: monotonic), lvt 16 fins, degenerated like ND} 1060 1965 0 0 0.2 0.2 {}
 C {res.sym} 1450 1920 0 0 {name=RU2 value=\{10k*rscale\} m=12}
 C {lab_pin.sym} 1450 1890 0 1 {name=l105 lab=su2}
 C {lab_pin.sym} 1450 1950 0 1 {name=l106 lab=vss}
 T {bit 2 degeneration, 10k a unit} 1480 1965 0 0 0.2 0.2 {}
-C {nfet.sym} 100 2180 0 0 {name=NW2 model=nmos_slvt nfin=2 m=12}
+C {nfet.sym} 100 2180 0 0 {name=NW2 model=nmos_slvt nfin=4 m=12}
 C {lab_pin.sym} 120 2150 0 1 {name=l107 lab=ib}
 C {lab_pin.sym} 80 2180 0 0 {name=l108 lab=b2}
 C {lab_pin.sym} 120 2210 0 1 {name=l109 lab=x2}
 C {lab_pin.sym} 120 2180 0 1 {name=l110 lab=vss}
-T {bit 2 switch: slvt, 2 fins a unit, a few mV at the low tail} 160 2225 0 0 0.2 0.2 {}
-C {nfet.sym} 550 2180 0 0 {name=NU3 model=nmos_lvt nfin=1 m=24}
+T {bit 2 switch: slvt, 4 fins a unit: a few mV at the low tail in series with the 16-fin unit} 160 2225 0 0 0.2 0.2 {}
+C {nfet.sym} 550 2180 0 0 {name=NU3 model=nmos_lvt nfin=16 m=24}
 C {lab_pin.sym} 570 2150 0 1 {name=l111 lab=x3}
 C {lab_pin.sym} 530 2180 0 0 {name=l112 lab=ng}
 C {lab_pin.sym} 570 2210 0 1 {name=l113 lab=su3}
 C {lab_pin.sym} 570 2180 0 1 {name=l114 lab=vss}
-T {bit 3: 24 units (binary: monotonic), lvt 1 fin, degenerated like ND} 610 2225 0 0 0.2 0.2 {}
+T {bit 3: 24 units (binary: monotonic), lvt 16 fins, degenerated like ND} 610 2225 0 0 0.2 0.2 {}
 C {res.sym} 1000 2180 0 0 {name=RU3 value=\{10k*rscale\} m=24}
 C {lab_pin.sym} 1000 2150 0 1 {name=l115 lab=su3}
 C {lab_pin.sym} 1000 2210 0 1 {name=l116 lab=vss}
 T {bit 3 degeneration, 10k a unit} 1030 2225 0 0 0.2 0.2 {}
-C {nfet.sym} 1450 2180 0 0 {name=NW3 model=nmos_slvt nfin=2 m=24}
+C {nfet.sym} 1450 2180 0 0 {name=NW3 model=nmos_slvt nfin=4 m=24}
 C {lab_pin.sym} 1470 2150 0 1 {name=l117 lab=ib}
 C {lab_pin.sym} 1430 2180 0 0 {name=l118 lab=b3}
 C {lab_pin.sym} 1470 2210 0 1 {name=l119 lab=x3}
 C {lab_pin.sym} 1470 2180 0 1 {name=l120 lab=vss}
-T {bit 3 switch: slvt, 2 fins a unit, a few mV at the low tail} 1510 2225 0 0 0.2 0.2 {}
-C {nfet.sym} 100 2440 0 0 {name=NU4 model=nmos_lvt nfin=1 m=48}
+T {bit 3 switch: slvt, 4 fins a unit: a few mV at the low tail in series with the 16-fin unit} 1510 2225 0 0 0.2 0.2 {}
+C {nfet.sym} 100 2440 0 0 {name=NU4 model=nmos_lvt nfin=16 m=48}
 C {lab_pin.sym} 120 2410 0 1 {name=l121 lab=x4}
 C {lab_pin.sym} 80 2440 0 0 {name=l122 lab=ng}
 C {lab_pin.sym} 120 2470 0 1 {name=l123 lab=su4}
 C {lab_pin.sym} 120 2440 0 1 {name=l124 lab=vss}
-T {bit 4: 48 units (binary: monotonic), lvt 1 fin, degenerated like ND} 160 2485 0 0 0.2 0.2 {}
+T {bit 4: 48 units (binary: monotonic), lvt 16 fins, degenerated like ND} 160 2485 0 0 0.2 0.2 {}
 C {res.sym} 550 2440 0 0 {name=RU4 value=\{10k*rscale\} m=48}
 C {lab_pin.sym} 550 2410 0 1 {name=l125 lab=su4}
 C {lab_pin.sym} 550 2470 0 1 {name=l126 lab=vss}
 T {bit 4 degeneration, 10k a unit} 580 2485 0 0 0.2 0.2 {}
-C {nfet.sym} 1000 2440 0 0 {name=NW4 model=nmos_slvt nfin=2 m=48}
+C {nfet.sym} 1000 2440 0 0 {name=NW4 model=nmos_slvt nfin=4 m=48}
 C {lab_pin.sym} 1020 2410 0 1 {name=l127 lab=ib}
 C {lab_pin.sym} 980 2440 0 0 {name=l128 lab=b4}
 C {lab_pin.sym} 1020 2470 0 1 {name=l129 lab=x4}
 C {lab_pin.sym} 1020 2440 0 1 {name=l130 lab=vss}
-T {bit 4 switch: slvt, 2 fins a unit, a few mV at the low tail} 1060 2485 0 0 0.2 0.2 {}
-C {nfet.sym} 1450 2440 0 0 {name=NU5 model=nmos_lvt nfin=1 m=96}
+T {bit 4 switch: slvt, 4 fins a unit: a few mV at the low tail in series with the 16-fin unit} 1060 2485 0 0 0.2 0.2 {}
+C {nfet.sym} 1450 2440 0 0 {name=NU5 model=nmos_lvt nfin=16 m=96}
 C {lab_pin.sym} 1470 2410 0 1 {name=l131 lab=x5}
 C {lab_pin.sym} 1430 2440 0 0 {name=l132 lab=ng}
 C {lab_pin.sym} 1470 2470 0 1 {name=l133 lab=su5}
 C {lab_pin.sym} 1470 2440 0 1 {name=l134 lab=vss}
-T {bit 5: 96 units (binary: monotonic), lvt 1 fin, degenerated like ND} 1510 2485 0 0 0.2 0.2 {}
+T {bit 5: 96 units (binary: monotonic), lvt 16 fins, degenerated like ND} 1510 2485 0 0 0.2 0.2 {}
 C {res.sym} 100 2700 0 0 {name=RU5 value=\{10k*rscale\} m=96}
 C {lab_pin.sym} 100 2670 0 1 {name=l135 lab=su5}
 C {lab_pin.sym} 100 2730 0 1 {name=l136 lab=vss}
 T {bit 5 degeneration, 10k a unit} 130 2745 0 0 0.2 0.2 {}
-C {nfet.sym} 550 2700 0 0 {name=NW5 model=nmos_slvt nfin=2 m=96}
+C {nfet.sym} 550 2700 0 0 {name=NW5 model=nmos_slvt nfin=4 m=96}
 C {lab_pin.sym} 570 2670 0 1 {name=l137 lab=ib}
 C {lab_pin.sym} 530 2700 0 0 {name=l138 lab=b5}
 C {lab_pin.sym} 570 2730 0 1 {name=l139 lab=x5}
 C {lab_pin.sym} 570 2700 0 1 {name=l140 lab=vss}
-T {bit 5 switch: slvt, 2 fins a unit, a few mV at the low tail} 610 2745 0 0 0.2 0.2 {}
+T {bit 5 switch: slvt, 4 fins a unit: a few mV at the low tail in series with the 16-fin unit} 610 2745 0 0 0.2 0.2 {}
 C {capa.sym} 1000 2700 0 0 {name=CW_x0 value=\{0.15f*wire\} m=1}
 C {lab_pin.sym} 1000 2670 0 1 {name=l141 lab=x0}
 C {lab_pin.sym} 1000 2730 0 1 {name=l142 lab=vss}

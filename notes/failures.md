@@ -571,6 +571,21 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   temperature fails in ordinary operation and a pushing miss only under a supply step. Open: the mended DAC
   with the hot term sized again for its hot current (more hot term, within what band 0 at VC_LO at ff 125 C
   rscale 1.2 needs to start).
+- **The mended band DAC is flat in temperature, where the old one fell hot** (pushing_ratio, third attempt).
+  One-off DC runs of the DAC alone, ib held at 0.15 V, code 32 at tt against 25 C: the old DAC +4.08 % at
+  -40 C and -6.81 % at 125 C, the mended one +0.00 % and +0.87 %. The old DAC's droop, which caused the
+  pushing, was also a temperature coefficient of about -0.065 %/K that the PTAT block had been sized
+  against. Fix: the threshold reference's NR1 from 48 to 88 fins, further into weak inversion, so that its
+  Vgs and the core current Vgs/RR fall hot (+2.65 % at -40 C, -4.21 % at 125 C at code 32, tt), with RR cut
+  from 1.433k to 1.27k for the same band currents (802.8 against 809.5 uA at code 32, tt); supply and output
+  conductance as the mended DAC's (0.484 against 0.607 %/10 mV of VDD at ss -40 C rscale 0.8). The PTAT
+  block is unchanged. Attempts, drift bench (`signoff sim signoff/jarlo.toml drift`, 2026-12-23):
+  1. NR1 128 fins, RR 1.15k (+4.28 / -7.44 % at code 32, tt): over-corrected at ss, the frozen ring
+     +1.612 % at -40 C and -2.603 % at 125 C, drift 4.215 %, lock_hold_temp 2.368. The osc bench at ss
+     -40 C rscale 0.8 gave pushing_ratio 7.249 and cal_range_low 3.4221 GHz.
+  2. NR1 88 fins, RR 1.27k: drift 0.585 / 0.602 / 1.901 % and lock_hold_temp 0.314 / 0.316 / 0.665 at tt /
+     ss / ff (0.648 / 1.293 / 1.379 % and 0.266 / 0.896 / 0.384 with the old DAC). At ff the frozen ring
+     runs 1.507 % slow at -40 C, where the ring's own cold slope is steepest.
 
 ## Detector (xschem/jarlo_pfd; bench/pfd)
 - **Pulse width spread 1.9× over corners** with an inverter delay chain. The reset edge drives through a
