@@ -147,18 +147,17 @@ C {lab_pin.sym} 530 1400 0 0 {name=l72 lab=pp}
 C {lab_pin.sym} 570 1370 0 1 {name=l73 lab=ng}
 C {lab_pin.sym} 570 1400 0 1 {name=l74 lab=vdd}
 T {start-up bypass, PMOS half (nref sits near 0.38 V, where the NMOS alone is weak)} 610 1445 0 0 0.2 0.2 {}
-C {nfet.sym} 1000 1400 0 0 {name=NUB model=nmos_lvt nfin=16 m=107}
+C {nfet.sym} 1000 1400 0 0 {name=NUB model=nmos_lvt nfin=16 m=110}
 C {lab_pin.sym} 1020 1370 0 1 {name=l75 lab=ib}
 C {lab_pin.sym} 980 1400 0 0 {name=l76 lab=ng}
 C {lab_pin.sym} 1020 1430 0 1 {name=l77 lab=sb}
 C {lab_pin.sym} 1020 1400 0 1 {name=l78 lab=vss}
-T {base: 107 units always on (a third of the old unit steps it finely). With 16-fin units the hot combinations
-keep the current that 1-fin units lost out of saturation, so band 0 at V_M is fastest at ss 125 C rscale 0.8
-(113 units gave 3.59 GHz there, 107 units 3.42 GHz); band 0 at VC_LO still starts from VDD rising at the weakest
-(ff 125 C rscale 1.2), where 107 of these units sink 6-9 %% more than 107 of the 1-fin ones, which needed 113.
+T {base: 110 units always on. Band 0 at VC_LO must start from VDD rising at the weakest combination
+(ff 125 C rscale 1.2), where the band current now falls hot: 107 units left two of the eight start seeds without
+full swing and 110 start them all; band 0 at V_M then runs 3.38 GHz at ss -40 C rscale 0.8.
 16 fins a unit: a small overdrive, so a unit stays saturated with 0.1 V across it at the low tail of ss
 (at 1 fin a unit the DAC took 1.9-2.2 %% more current for 10 mV more at ib at ss -40 C rscale 0.8, the larger part of the supply pushing there)} 1060 1445 0 0 0.2 0.2 {}
-C {res.sym} 1450 1400 0 0 {name=RUB value=\{10k*rscale\} m=107}
+C {res.sym} 1450 1400 0 0 {name=RUB value=\{10k*rscale\} m=110}
 C {lab_pin.sym} 1450 1370 0 1 {name=l79 lab=sb}
 C {lab_pin.sym} 1450 1430 0 1 {name=l80 lab=vss}
 T {base degeneration, 10k a unit} 1480 1445 0 0 0.2 0.2 {}

@@ -585,7 +585,21 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
      -40 C rscale 0.8 gave pushing_ratio 7.249 and cal_range_low 3.4221 GHz.
   2. NR1 88 fins, RR 1.27k: drift 0.585 / 0.602 / 1.901 % and lock_hold_temp 0.314 / 0.316 / 0.665 at tt /
      ss / ff (0.648 / 1.293 / 1.379 % and 0.266 / 0.896 / 0.384 with the old DAC). At ff the frozen ring
-     runs 1.507 % slow at -40 C, where the ring's own cold slope is steepest.
+     runs 1.507 % slow at -40 C, where the ring's own cold slope is steepest. pushing_ratio 7.071 / 9.652 /
+     7.508 at ss -40 C rscale 0.8 / -40 C rscale 1.2 / 125 C rscale 1.2 (osc bench), cal_range_low 3.3022
+     GHz at ss -40 C rscale 0.8 and 3.1038 GHz at tt -40 C rscale 0.8. But band 0 at VC_LO at ff 125 C
+     rscale 1.2 left two of the eight start seeds without full swing (row start_seed8_nonstart 2: seed
+     jarlo-quad-07 latched still, jarlo-quad-10 swung 0.88 VDD), since the band current now falls hot there.
+  3. Less hot term for that start (NH5 24 fins) with NR1 100 or 88 fins: all eight seeds start, but ff loses
+     lock over temperature (lock_hold_temp 1.127 and 1.284; the frozen ring +1.276 and +2.332 % at 125 C).
+     NR1 108 fins with NH5 24, and 112 with NH5 22, hold ff (0.794, 0.716) and lose ss (1.133, 1.340; ss
+     +0.973 and +1.068 % at -40 C). The hot term is a fixed current, so it takes a larger share at ff's low
+     lock band (13) than at ss's (30-31); the DAC's slope is a share of every band. On the cold side nothing
+     tells the corners apart, and the ring's own cold slope has opposite signs at ss and ff.
+  4. NR1 88 fins, NH5 32 (as 2) with the base raised from 107 to 110 units: all eight seeds start at ff
+     125 C rscale 1.2 (`signoff sim signoff/jarlo.toml start --corner ff --at temp=125 --at rscale=1.2`),
+     drift 0.634 / 0.561 / 1.969 % and lock_hold_temp 0.338 / 0.291 / 0.681 at tt / ss / ff, and at ss -40 C
+     rscale 0.8 pushing_ratio 7.021 and cal_range_low 3.3839 GHz (one-off runs, 2026-12-23). Taken.
 
 ## Detector (xschem/jarlo_pfd; bench/pfd)
 - **Pulse width spread 1.9× over corners** with an inverter delay chain. The reset edge drives through a
