@@ -5,7 +5,7 @@ XSCHEM ?= xschem
 LEAVES := $(basename $(notdir $(wildcard xschem/jarlo_*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all venv osdi netlist loop logic flow flow-layout test pytest signoff wire2 pending clean
+.PHONY: all venv osdi netlist loop logic flow flow-layout test pytest signoff wire2 crossings pending clean
 all: venv osdi netlist loop
 
 # Project Python (the system's python3 has no SciPy); every bench and test finds it first on PATH
@@ -71,6 +71,11 @@ signoff: osdi netlist
 # run's size, so .ci/run does not run it.
 wire2: osdi netlist
 	signoff run -j $(SIGNOFF_JOBS) sweeps/jarlo_wire2.toml
+
+# Each block's shortest bench once at the crossings of the specification's ranges, one ngspice run at a time,
+# written to notes/crossings.md (outside .ci/run: about an hour and a half of CPU).
+crossings: venv osdi netlist
+	python3 doc/crossings.py
 
 pending:
 	@echo "== signoff/pending: not met or not built yet =="

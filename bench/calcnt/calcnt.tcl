@@ -35,7 +35,11 @@ proc header {c} {
     lassign $::corner($c) p t v r cs
     return ".include /opt/pdk/asap7/models/ngspice/7nm_$p.pm\n.temp $t\n.param vdd=$v\n.param rscale=$r\n.param cscale=$cs\n.param wire=1.0"
 }
-proc vddof {c} { return [lindex $::corner($c) 2] }
+# Drive en and clr and read the outputs at the tool's supply, which --at vdd can move off the corner's
+proc vddof {c} {
+    if {[info exists ::env(SIGNOFF_VDD)]} { return $::env(SIGNOFF_VDD) }
+    return [lindex $::corner($c) 2]
+}
 
 # Quadrant code of (p0, p90) as latched: Gray index q (10->0, 11->1, 01->2, 00->3) and the count
 # correction D(q) = (4 - q) mod 4, in quarter cycles: quarters = 4*cnt + D(qs) - D(qe).

@@ -14,7 +14,8 @@
 # Options: -corners {tt ss ff} -freqs {3.5 4.0 4.5 5.0} -ns {14 15 16 17 18} -fmax {list of GHz} -fmaxns {N list}
 #          -phases {fractions of Tck by which rst's fall is moved, run at tt 4 GHz for N 15 and 16}
 #          -run DIR (default $SIGNOFF_DIR or /tmp/jarlo_div/run) -jobs 2
-# With SIGNOFF_CORNER and SIGNOFF_HEADER set, the one corner named there is run with that header.
+# With SIGNOFF_CORNER and SIGNOFF_HEADER set, the one corner named there is run with that header, the tool's
+# supply (SIGNOFF_VDD) and its netlist of the two leaves (SIGNOFF_NETLIST).
 set here [file dirname [file normalize [info script]]]
 set root [file normalize $here/../..]
 array set opt [list -corners {tt ss ff} -freqs {3.5 4.0 4.5 5.0} -ns {14 15 16 17 18} -fmax {} \
@@ -36,6 +37,18 @@ proc header {c} {
     return ".include /opt/pdk/asap7/models/ngspice/7nm_${proc}.pm\n.temp $temp\n.param vdd=$vdd\n.param rscale=$rs\n.param cscale=$cs\n.param wire=1.0"
 }
 if {[info exists env(SIGNOFF_CORNER)]} { set opt(-corners) [list $env(SIGNOFF_CORNER)] }
+
+# Take the supply and the leaves from the tool where it runs the bench
+proc vddof {c} {
+    global corner env
+    if {[info exists env(SIGNOFF_CORNER)] && $env(SIGNOFF_CORNER) eq $c && [info exists env(SIGNOFF_VDD)]} { return $env(SIGNOFF_VDD) }
+    return [lindex $corner($c) 2]
+}
+proc cells {} {
+    global root env
+    if {[info exists env(SIGNOFF_NETLIST)]} { return ".include $env(SIGNOFF_NETLIST)" }
+    return ".include $root/build/xschem/jarlo_presc.spice\n.include $root/build/xschem/jarlo_divcnt.spice"
+}
 
 # N = 4P + S with the smallest S: 14 = 4*3+2, 15 = 4*3+3, 16 = 4*4+0, 17 = 4*4+1, 18 = 4*4+2.
 proc ps {n} {
@@ -60,7 +73,7 @@ proc deck {c f n ph} {
         append edges ".meas tran tf$k when v(fdiv)='vdd/2' rise=$k td=[format %.4e $trel]\n"
     }
     set map [list @CORNER@ $c @FGHZ@ $f @N@ $n @P@ $p @S@ $s @HEADER@ [header $c] \
-        @NETDIR@ $root/build/xschem @SPICEDIR@ $root/spice @TCK@ [format %.6e $tck] @TREL@ [format %.4e $trel] \
+        @CELLS@ [cells] @SPICEDIR@ $root/spice @TCK@ [format %.6e $tck] @TREL@ [format %.4e $trel] \
         @TRELM@ [format %.4e [expr {$trel + 10e-12}]] \
         @P0@ [expr {$p & 1}] @P1@ [expr {($p >> 1) & 1}] @P2@ [expr {($p >> 2) & 1}] \
         @S0@ [expr {$s & 1}] @S1@ [expr {($s >> 1) & 1}] \
@@ -119,7 +132,7 @@ foreach r $runs nm $names {
     lassign $r c f n ph
     array unset m; array set m [readmeas $nm]
     set tck [expr {1.0 / ($f * 1e9)}]
-    set vdd [lindex $corner($c) 2]
+    set vdd [vddof $c]
     set good 1
     for {set k 1} {$k <= $nedge} {incr k} { if {![info exists m(tf$k)]} { set good 0 } }
     if {!$m(ok) || !$good || ![info exists m(t_e0)]} {
