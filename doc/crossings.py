@@ -106,8 +106,8 @@ def parse(text, bench):
 def shown(status, detail):
     """A row's result as the record shows it: the figure and limit, without the point."""
     if status == "not measured":
-        return f"not measured ({detail})" if detail else "not measured"
-    return f"{detail.split(' at ')[0]}, {status}"
+        return "not measured (no figure at this point)"
+    return f"{re.sub(r' at (tt|ss|ff)( .*)?$', '', detail)}, {status}"
 
 
 def verdict(outcome, judged):
@@ -201,7 +201,9 @@ def render(folder, rows):
              "ranges also allow the crossings below. Each block's shortest bench is run once at each of them with "
              "`signoff sim` on the crossings configuration (the sign-off configuration plus the divider's bench), "
              "one ngspice run at a time (JARLO_SLOTS=1, JOBS=1). The verdict is the tool's, on the block's rows "
-             "that apply at the case's corner.", "",
+             "that apply at the case's corner. Every bench here takes the supply, the temperature and both "
+             "scales from the tool's header. The divider's and the counter's benches drove their stimuli at the "
+             "corner's own supply before commit 4812376.", "",
              "| case | devices | temperature | VDD | rscale | cscale | what it crosses |",
              "|---|---|---|---|---|---|---|"]
     for case in CASES:
@@ -222,6 +224,14 @@ def render(folder, rows):
             outcomes[bench, case.name] = (outcome, judged, verdict(outcome, judged))
             cells.append(f"{outcomes[bench, case.name][2]} ({metas[bench, case.name]['cpu_s']:,.0f} CPU s)")
         lines.append(f"| {block} | {bench} | " + " | ".join(cells) + " |")
+
+    missed = [f"- {block} ({bench}) at {case.name}: row {name}, {shown(*outcomes[bench, case.name][0].rows[name])}"
+              for bench, block, _ in BENCHES for case in CASES for name in outcomes[bench, case.name][1]
+              if outcomes[bench, case.name][0].rows.get(name, ("",))[0] == "missed"]
+    stopped = [f"- {block} ({bench}) at {case.name}: a run stopped" for bench, block, _ in BENCHES for case in CASES
+               if outcomes[bench, case.name][2] == "stopped"]
+    if missed or stopped:
+        lines += ["", "These cases miss a row or stop, and stand in signoff/pending:", "", *missed, *stopped]
 
     for bench, block, cells in BENCHES:
         lines += ["", f"## {block} ({bench})", "", f"Cells: {cells}.", "",

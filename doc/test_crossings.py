@@ -33,6 +33,11 @@ def test_met_known_answer():
     assert crossings.verdict(outcome, ["cp_bit_weight", "cp_code_current"]) == "met"
 
 
+def test_two_sided_limit_is_kept_whole():
+    detail = "10.3597 MHz (at least 7, at most 13) at ss cscale=1.2 rscale=1.2 temp=-40.0 vdd=0.665"
+    assert crossings.shown("met", detail) == "10.3597 MHz (at least 7, at most 13), met"
+
+
 @pytest.mark.parametrize("first, second", [("met", "missed"), ("missed", "met")])
 def test_one_missed_row_misses_in_either_order(first, second):
     text = MET.replace("cp_bit_weight, met", f"cp_bit_weight, {first}").replace("cp_code_current, met", f"cp_code_current, {second}")
@@ -50,6 +55,14 @@ def test_failed_run_stops():
 def test_truncated_figures_still_read():
     text = MET.replace("code_err_pct=0.798", "code_err_pct=0.798 and 12 more")
     assert crossings.parse(text, "cpblk").points[0][2]
+
+
+def test_unmeasured_row_is_not_a_miss():
+    text = MET.replace("row cp_code_current, met on the schematic: 0.798 % (at most 2) at ff temp=125.0 vdd=0.665 rscale=0.8 cscale=0.8",
+                       "row cp_code_current, not measured: 1 of 1 runs gave no value: at ff, no line 'x = number' was printed")
+    outcome = crossings.parse(text, "cpblk")
+    assert crossings.shown(*outcome.rows["cp_code_current"]) == "not measured (no figure at this point)"
+    assert crossings.verdict(outcome, ["cp_bit_weight", "cp_code_current"]) == "met"
 
 
 def test_rows_of_other_corners_are_not_judged():
@@ -99,3 +112,10 @@ def test_render_needs_every_run(tmp_path, monkeypatch):
     text = crossings.render(tmp_path, ROWS)
     assert "| Charge pump | cpblk | met (12 CPU s) |" in text
     assert "| cp_code_current | 0.798 % (at most 2), met |" in text
+    assert "stand in signoff/pending" not in text
+
+    # Name a missed row under the verdicts
+    (tmp_path / f"cpblk-{case.name}.log").write_text(MET.replace("cp_code_current, met", "cp_code_current, missed"))
+    text = crossings.render(tmp_path, ROWS)
+    assert "| Charge pump | cpblk | missed (12 CPU s) |" in text
+    assert f"- Charge pump (cpblk) at {case.name}: row cp_code_current, 0.798 % (at most 2), missed" in text

@@ -14,7 +14,7 @@ COLUMNS = ['p0', 'n0', 'n90', 'n180', 'n270', 'dac_pn', 'ptat_pn']
 FULL_SWING = 0.9        # share of VDD that every cycle of p0 must span
 STABLE_PERIODS = 20     # periods at the run's end that are judged
 PERIOD_TOL = 0.25       # largest distance of such a period from its neighbours' mean (a missing or extra edge)
-STALL_FACTOR = 3.0      # a period this many times the one before it is a stall
+STALL_FACTOR = 3.0      # a period this many times the ones beside it is a stall
 AFTER_RELEASE = 16      # full-swing cycles that must follow the bias release (10 ns down to 1.6 GHz)
 
 
@@ -82,8 +82,13 @@ def judge(t, p0, vdd, t_vdd, limit, release=None):
     if worst > PERIOD_TOL:
         out['reason'] = f"a period of the last {STABLE_PERIODS} lies {100 * worst:.0f} % from its neighbours' mean"
         return out
-    # the first periods are long while the bias comes up, so a stall is judged against the period before
-    growth = periods[1:] / periods[:-1]
+    # the first periods are long while the bias comes up, so a stall is judged against the periods beside it
+    # A period must outgrow both neighbours to be a stall, because a runt cycle of p0 (a double edge while the
+    # first ring cycles cross the buffer's threshold slowly, 130 ps at ff -40 C rscale 1.2) is short beside
+    # the normal one after it.
+    before = periods[1:] / periods[:-1]
+    after = np.append(periods[1:-1] / periods[2:], np.inf)
+    growth = np.minimum(before, after)
     if len(growth) and growth.max() > STALL_FACTOR:
         k = first + 1 + int(np.argmax(growth))
         out['reason'] = f"stall: a period of {periods[k - first] * 1e12:.0f} ps from {rise[k] * 1e9:.2f} ns"

@@ -167,6 +167,32 @@ def test_stall_fails():
     assert not r['started'] and 'stall' in r['reason']
 
 
+def runt(t, p0, at):
+    """p0 pulled to 0 V for 50 ps from `at`, within a high half-cycle: one cycle split into a short and a long one."""
+    return np.where((t >= at) & (t < at + 50e-12), 0.0, p0)
+
+
+def test_runt_cycle_at_start_is_not_a_stall():
+    print("a buffered p0, periods from 1.2 ns down to 250 ps, a 130 ps runt cycle in the second: started")
+    t = grid(60e-9)
+    period = np.maximum(250e-12, 1.2e-9 - 0.1 * (t - 5e-9))
+    p0 = np.where(ring(t, 5e-9, period) > 0.5 * VDD, VDD, 0.0)
+    high = judge.crossings(t, p0, 0.5 * VDD, 'rise')[1]
+    r = judge.judge(t, runt(t, p0, high + 80e-12), VDD, T_VDD, LIMIT)
+    assert r['started'], r['reason']
+
+
+@pytest.mark.parametrize('runt_first', [True, False])
+def test_stall_beside_a_runt_fails(runt_first):
+    print(f"a 3 ns stop with a runt {'before' if runt_first else 'after'} it")
+    t = grid(40e-9)
+    p0 = ring(t, 5e-9, 250e-12)
+    p0 = np.where((t > 15e-9) & (t < 18e-9), VDD, p0)
+    p0 = runt(t, p0, 15.5e-9 if runt_first else 17.5e-9)
+    r = judge.judge(t, p0, VDD, T_VDD, LIMIT)
+    assert not r['started'] and 'stall' in r['reason']
+
+
 # ---- the bias release ----------------------------------------------------------------------------------------
 
 @pytest.mark.parametrize('dac_at,ptat_at', [(30e-9, 32e-9), (32e-9, 30e-9)])

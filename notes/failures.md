@@ -337,6 +337,15 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   tt 125 °C rscale 1.2 and 71 % of evaluations still bypassed. The case is a test in
   `bench/test_osdi_limit.py`; it stalls only with the benches' `ngbehavior=hsa` and their sources' starting
   values.
+- **Compliance misses ±5 % at ss 125 C with rscale and cscale 0.8** (`cpblk` at that crossing, `signoff sim
+  sweeps/jarlo_crossings.toml cpblk --corner ss --at temp=125 --at vdd=0.665 --at rscale=0.8 --at cscale=0.8`,
+  commit 4812376, 2026-12-23): compliance_pct 5.257, all at code 97. Low resistors raise I_u to 2.88 µA, so
+  code 97 asks 277 µA of the slowest devices, hot. The up source falls 5.26 % at VC_HI (262.4 against 276.9 µA
+  at mid-window) and 3.19 % at VC_LO, and the dn sink 2.21 % at VC_LO and 0.27 % at VC_HI (the same run again
+  on signoff/jarlo.toml, deck log read per point). The regulated cascode holds the DAC units, not the PMOS
+  side at 0.2 V of headroom. Not mended: the up side's devices set the pump's current, noise and leakage that
+  the filter, model and whole-loop benches read, so a change there needs those runs again. At this crossing
+  the filter bench's N = 16 trim is 53, far below 97. Listed as pending row crossings-cp-compliance.
 
 ## Ring (xschem/jarlo_vcell, jarlo_banddac, jarlo_ptat; spice/jarlo_ring.sp; bench/osc)
 - **Cross-coupled load with an ideal tail source**: no DC path, the tail went negative. Transistor sinks only.
@@ -571,6 +580,16 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   temperature fails in ordinary operation and a pushing miss only under a supply step. Open: the mended DAC
   with the hot term sized again for its hot current (more hot term, within what band 0 at VC_LO at ff 125 C
   rscale 1.2 needs to start).
+- **Three of eight seeds read as stalled at ff -40 C, rscale and cscale 1.2** (the start bench at that crossing,
+  `signoff sim sweeps/jarlo_crossings.toml start --corner ff --at temp=-40 --at vdd=0.735 --at rscale=1.2 --at
+  cscale=1.2`, commit 4812376, 2026-12-23: seed8_nonstart 3, seeds jarlo-quad-06, -10 and -11, also at the 5 ps
+  cap). The ring had started (the measurement, not the ring). In the 5 ps run of seed jarlo-quad-10, p0 rises at
+  21.80 ns, falls to 0 V at 21.93 ns while n0 still climbs slowly through the buffer's threshold, and rises
+  again at 21.94 ns. Its periods then run 1,190 ps down to 505 ps at full swing, as the seeds that passed. The
+  stall rule held each period against the one before it, so the 130 ps runt cycle made the next normal period
+  a stall. Fix (bench/start/judge.py): a stall must outgrow both its neighbours, as a ring that stops and goes
+  on does. Re-judged from the same waveforms, all eight seeds and the nominal ring start, first full-swing edge
+  19.0-21.5 ns after VDD. The crossing is kept as row start_seed8_cold.
 
 ## Detector (xschem/jarlo_pfd; bench/pfd)
 - **Pulse width spread 1.9× over corners** with an inverter delay chain. The reset edge drives through a
