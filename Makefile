@@ -73,7 +73,7 @@ wire2: osdi netlist
 	signoff run -j $(SIGNOFF_JOBS) sweeps/jarlo_wire2.toml
 
 # Each block's shortest bench once at the crossings of the specification's ranges, one ngspice run at a time,
-# written to notes/crossings.md (outside .ci/run: about an hour and a half of CPU).
+# written to notes/crossings.md (outside .ci/run: about 45 CPU minutes).
 crossings: venv osdi netlist
 	python3 doc/crossings.py
 

@@ -56,6 +56,9 @@ NOT_RUN = [
              "bench stands for the ring, and its figure error_deg needs all 32 seeds"),
     ("osc, drift, model", "the ring's frequency, drift and the loop model over many ring runs (600-2,300 CPU s "
                           "a combination); the start bench stands for the ring"),
+    ("bias", "the band bias bench runs alone, about 30 CPU minutes a corner"),
+    ("cp_bench", "the calibration tap's decks are in the pump's older bench, which the sign-off configuration "
+                 "does not hold"),
     ("loop, cal", "whole-loop runs of 15-90 minutes a corner"),
     ("logic, flow", "no transistor corner bears on them"),
 ]
@@ -243,7 +246,7 @@ def render(folder, rows):
                 outcome, judged, _ = outcomes[bench, case.name]
                 found.append(shown(*outcome.rows[name]) if name in judged and name in outcome.rows else "not this corner's row")
             lines.append(f"| {name} | " + " | ".join(found) + " |")
-        lines += ["", "Commands and the figures that each run printed:", "", "```"]
+        lines += ["", "Commands and the figures that each run printed (the tool prints at most 30 a run):", "", "```"]
         for case in CASES:
             outcome, _, _ = outcomes[bench, case.name]
             meta = metas[bench, case.name]

@@ -345,7 +345,8 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   on signoff/jarlo.toml, deck log read per point). The regulated cascode holds the DAC units, not the PMOS
   side at 0.2 V of headroom. Not mended: the up side's devices set the pump's current, noise and leakage that
   the filter, model and whole-loop benches read, so a change there needs those runs again. At this crossing
-  the filter bench's N = 16 trim is 53, far below 97. Listed as pending row crossings-cp-compliance.
+  the filter bench's N = 16 trim is 53, far below 97. `make crossings` on commit 608542b gives the same
+  5.257 %. Listed as pending row crossings-cp-compliance.
 
 ## Ring (xschem/jarlo_vcell, jarlo_banddac, jarlo_ptat; spice/jarlo_ring.sp; bench/osc)
 - **Cross-coupled load with an ideal tail source**: no DC path, the tail went negative. Transistor sinks only.
@@ -589,7 +590,8 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   stall rule held each period against the one before it, so the 130 ps runt cycle made the next normal period
   a stall. Fix (bench/start/judge.py): a stall must outgrow both its neighbours, as a ring that stops and goes
   on does. Re-judged from the same waveforms, all eight seeds and the nominal ring start, first full-swing edge
-  19.0-21.5 ns after VDD. The crossing is kept as row start_seed8_cold.
+  19.0-21.5 ns after VDD. The crossing is kept as row start_seed8_cold, met in `make crossings` on commit
+  608542b (seed8_nonstart 0, 49.8 CPU s, 2026-12-23).
 
 ## Detector (xschem/jarlo_pfd; bench/pfd)
 - **Pulse width spread 1.9× over corners** with an inverter delay chain. The reset edge drives through a
