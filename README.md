@@ -24,17 +24,17 @@ band search and a pump-gain trim. The oscillator is the low-gain, wide-range two
 ## Results
 
 Every figure names the run that made it. Unmet rows say so, and they and every row not built yet are also on
-`signoff/pending` with their reasons. Most rows come from the `.ci/run` of 246af3c (2026-12-23, section "Sign-off run"), which
-ended `SIGNOFF OPEN`: every row but cal_codes and pushing_ratio met, both pending. The ring is the fourth
-pass (2026-12-22: the cell, band DAC, PTAT and the buffers' first stages three times, band DAC base 113 units)
-with the PTAT block's hot term and flat part of 2026-12-23. Rows that name another run were not remeasured.
+`signoff/pending` with their reasons. The band DAC changed on 2026-12-23 (a02d18b: units and reference mended
+for supply pushing, the reference sloped for temperature, base 110 units). Rows marked a93b8d8 come from the
+`.ci/run` of that commit, read from its benches' logs as each ended (section "Sign-off run"); the other rows
+come from the `.ci/run` of 246af3c, on the band DAC before, and were not remeasured yet.
 
 | row (specification) | limit | result | run |
 |---|---|---|---|
-| lock_tt: whole loop at tt | ≤ 20 ps | **met: 1.64 ps** (N = 16, band 19, trim 55), settling run | `.ci/run` of 246af3c, loop bench at tt |
-| lock: every corner | ≤ 20 ps | **met: 1.64 / 1.63 / 9.05 ps** at tt / ss / ff (ss: band 30, trim 73; ff: band 11, trim 42), settling run; the in-lock transistor run held its 10 cycles before the step within 0.45 / 1.84 / 5.32 ps | `.ci/run` of 246af3c, loop bench |
-| model_match | ≤ 20 % | **met: 3.32 / 3.96 / 6.21 %** at tt / ss / ff (in-lock run, the model linear about the run's own end: control voltage over its last 200 ns, divider offset over its last 20 cycles; 9.12 / 7.13 / 17.98 % for the model at rest) | `.ci/run` of 246af3c, loop bench |
-| power at tt | ≤ 12 mW | **met: 1.477 mW** (lock part of the core over the in-lock run's last 200 ns plus the idle calibration counter; 1.259 / 1.839 mW at ss / ff) | `.ci/run` of 246af3c, loop bench at tt |
+| lock_tt: whole loop at tt | ≤ 20 ps | **met: 1.67 ps** (N = 16, band 21, trim 51), settling run | `.ci/run` of a93b8d8, loop bench at tt |
+| lock: every corner | ≤ 20 ps | **met: 1.67 / 3.54 / 9.93 ps** at tt / ss / ff (ss: band 30, trim 62; ff: band 13, trim 41), settling run | `.ci/run` of a93b8d8, loop bench |
+| model_match | ≤ 20 % | **met: 3.91 / 3.54 / 9.17 %** at tt / ss / ff (in-lock run, the model linear about the run's own end: control voltage over its last 200 ns, divider offset over its last 20 cycles) | `.ci/run` of a93b8d8, loop bench |
+| power at tt | ≤ 12 mW | **met: 1.439 mW** (lock part of the core over the in-lock run's last 200 ns plus the idle calibration counter; 1.222 / 1.808 mW at ss / ff) | `.ci/run` of a93b8d8, loop bench at tt |
 | loop_count, loop_correction (project) | 0, 0 | **met: 0 and 0** at tt, ss and ff: 110 divider periods of 16 ring edges each, and every one of the 10 cycles after the step moved the divider's edge the step's way (judged from its edge at the step, y(k) − y(0)) | `.ci/run` of 246af3c, loop bench |
 | quadrature at ss | ≤ 4° | **met: 1.7622°** (worst of the 32 seeds, jarlo-quad-17; systematic 0.0107°; duty cycle of p0 64.06 %) | `.ci/run` of 246af3c, quad bench |
 | range_low, range_high, band_overlap, cal_range_high | ≤ 3.5 GHz, ≥ 4.5 GHz, ≥ 20 %, ≥ 4.57 GHz | **met at all twelve combinations**: f_low at most 3.3127 GHz (tt −40 °C rscale 0.8), f_high at least 5.08 GHz (ss −40 °C rscale 1.2), overlap at least 58.72 % (ff 125 °C rscale 1.2), f_high_mid at least 5.0434 GHz (ss −40 °C rscale 1.2) | `.ci/run` of 246af3c, osc bench |
@@ -43,14 +43,14 @@ with the PTAT block's hot term and flat part of 2026-12-23. Rows that name anoth
 | osc_nonstart (project) | 0 | **met: 0** at all twelve combinations | `.ci/run` of 246af3c, osc bench |
 | start_nonstart, start_seed_nonstart (project, RV-3) | 0, 0 | **met: 0 and 0** at ss and ff, −40 and 125 °C, the 32 seeds at ss included. From VDD rising in 1 ns with no initial condition and no kick | `.ci/run` of 246af3c, start bench |
 | start_lowband_nonstart, start_seed8_nonstart (project, RV-4) | 0, 0 | **met: 0 and 0 of 8 seeds**, band 0 at VC_LO at ff 125 °C rscale 1.2 (`signoff/pending`, coldstart, says why these runs do not settle it) | `.ci/run` of 246af3c, start bench |
-| pushing_ratio (project, WL-5) | ≤ 10 | **not met at ss: up to 24.969** (ss −40 °C rscale 0.8, 4 of the 12 combinations outside); 1.915 at best. A mended band DAC met it at ss on the old PTAT block and was withdrawn, because with the PTAT block's hot term it lost lock over temperature at ss (`signoff/pending`) | `.ci/run` of 246af3c, osc bench |
-| drift (stretch) | < 1 % | **met at tt: 0.648 %; not met at ss and ff: 1.293 / 1.379 %** (band and control voltage frozen at the 25 °C lock point) | `.ci/run` of 246af3c, drift bench |
-| lock_hold_temp (project, RV-1) | ≤ 1 | **met: 0.266 / 0.896 / 0.384** at tt / ss / ff, the worst of six pairs (calibration at one of −40, 25 and 125 °C, band and control voltage frozen, another of them); 0.840 / 1.775 / 0.776 before the PTAT block's hot term | `.ci/run` of 246af3c, drift bench |
+| pushing_ratio (project, WL-5) | ≤ 10 | with the band DAC of a02d18b: 7.021 at ss −40 °C rscale 0.8, and on its base of 107 units 9.652 / 7.508 at ss −40 °C rscale 1.2 / 125 °C rscale 1.2 (one-off osc runs, 2026-12-23, `notes/failures.md`, ring); 3.311–4.661 at the tt and ff combinations ended so far in the `.ci/run` of a93b8d8. Up to 24.969 on the band DAC before (`.ci/run` of 246af3c) | one-off osc runs; `.ci/run` of a93b8d8, osc bench |
+| drift (stretch) | < 1 % | **met at tt and ss: 0.634 / 0.561 %; not met at ff: 1.969 %** (band and control voltage frozen at the 25 °C lock point) | `.ci/run` of a93b8d8, drift bench |
+| lock_hold_temp (project, RV-1) | ≤ 1 | **met: 0.338 / 0.291 / 0.681** at tt / ss / ff, the worst of six pairs (calibration at one of −40, 25 and 125 °C, band and control voltage frozen, another of them) | `.ci/run` of a93b8d8, drift bench |
 | bandwidth, phase_margin, cold_start, ref_spur | 7–13 MHz, ≥ 55°, ≤ 2 µs, ≤ −35 dBc | **met at all twelve combinations**: bandwidth 8.92–11.11 MHz over every point and every trim code the gain count's ±2 quarters allow (design review DR-8; largest bandwidth error against a point's own trim 4.00 %), phase margin at least 69.66°, cold start at most 1.61 µs, spur −80.14 dBc or less | `.ci/run` of 246af3c, model bench |
 | filt_bandwidth, filt_phase_margin (project, RV-6) | 7–13 MHz, ≥ 55° | **met: 10.12–10.62 MHz, 70.02–71.86°** at tt, ss and ff; the planted fault (C2 a decade low) is caught by the phase-margin row | `.ci/run` of 246af3c, filt bench |
 | jitter (ss, an estimate) | ≤ 5 ps | **met: 3.15–3.97 ps** over the four ss combinations (worst 125 °C rscale 1.2). The ring's bias points are read where each impulse-sensitivity kick landed; before, the kicked run's drift paired the last kicks with another phase and the ring term read 6.3 ps at −40 °C (`notes/failures.md`, model). An estimate from device noise and simulated sensitivities | `.ci/run` of 246af3c, model bench |
 | logic_bench | 0 failures | **met: 0** | `.ci/run` of 246af3c, logic bench |
-| cal_codes, cal_code_range (project: the logic meets the transistors) | 0, 0 | **cal_codes not met: 1; cal_code_range met: 0.** The Tcl calibration picked band 19, trim 55 from the exact gain count (89.80 quarters); the logic through d_cosim band 19, trim 54, inside the codes 54–56 that the counter's ±1 quarter on each count allows (`signoff/pending`) | `.ci/run` of 246af3c, cal bench |
+| cal_codes, cal_code_range (project: the logic meets the transistors) | 0, 0 | **not met: 2 and 1.** The Tcl calibration picked band 21, trim 51 (96.94 quarters); the logic through d_cosim band 21, trim 53, outside the codes 50–52: one of its 48-cycle gain counts was a whole ring cycle off (`signoff/pending`) | `.ci/run` of a93b8d8, cal bench |
 | calcnt_quadrant (project) | 0 windows off | **met:** 0 at tt, ss and ff | `.ci/run` of 246af3c, calcnt bench |
 | pfd_pulse_min/max, pfd_full_swing, pfd_paths, pfd_late (project, WL-7) | 40–60 ps, ≥ 0.95, ≤ 2 ps, 0 | **met** at tt, ss, ff, −40 and 125 °C: pulses 42.97–57.79 ps, paths within 0.517 ps, `late` right everywhere | `.ci/run` of 246af3c, pfdblk bench |
 | cp_bit_weight, cp_code_current, cp_updn_match, cp_compliance (project) | 0.5 LSB, 2 %, 5 %, 5 % | **met** at tt, ss, ff, −40 and 125 °C: bit weight within 0.309 LSB, code current within 0.766 %, up/dn within 1.132 %, compliance 0.99–2.24 % | `.ci/run` of 246af3c, cpblk bench |
@@ -64,7 +64,7 @@ Block figures (first cuts; more per corner in `notes/failures.md` and the benche
 | `jarlo_cp` | see its schematic | 7-bit trim, dn DAC under one regulated cascode held at the master's drain voltage; I_u 2.44 / 1.93 / 3.21 µA at tt / ss / ff (I_u·R_ref/VDD 0.1247–0.1251, ratiometric) | sign-off run, cpblk bench |
 | `jarlo_caltap` | 20 | filter settled to 1 % in 18.4 ns at tt (limit 32 ns); off leakage 0.47 nA | `bench/cp/cp_bench.tcl` (first landing) |
 | `jarlo_lpf` | 0 | R2 10 kΩ, C2 17 pF, C1 0.22 pF, R3 6.5 kΩ, C3 0.11 pF (C2/(C1+C3) = 51.5; R3C3 pole 223 MHz = 30.5·f_c at f_c 7.3 MHz) | `bench/behavioural/size_loop.py` |
-| `jarlo_ring` (2 × `jarlo_vcell`, `jarlo_banddac`, `jarlo_ptat`, 4 × `jarlo_obuf`, 4 × `jarlo_tbuf`) | see the schematics | fourth pass: 72 × 12-fin rvt pair, 72-finger stacked latch, control device 24 × 4 fins with 13.33 kΩ; band DAC and PTAT with every device three times and every resistor a third of the third pass (f and Kvco kept, oscillator noise down by √3); PTAT output replaced on 2026-12-23 by a flat part (12 lvt and 2 slvt fins) and a hot term (an slvt diode with a 1,400-fin sram device on its gate, mirrored 1:4 into the tail); band DAC base 113 units; the buffers' first stages 36 (output) and 6 (tap) fingers. One-off kicked ring runs, 2.9 ps cap, before the PTAT change: band 32 at V_M at tt 4.6444 GHz (third pass 4.6028), Kvco 0.507 GHz/V | one-off ring runs, 2026-12-22 (`notes/failures.md`, ring) |
+| `jarlo_ring` (2 × `jarlo_vcell`, `jarlo_banddac`, `jarlo_ptat`, 4 × `jarlo_obuf`, 4 × `jarlo_tbuf`) | see the schematics | fourth pass: 72 × 12-fin rvt pair, 72-finger stacked latch, control device 24 × 4 fins with 13.33 kΩ; band DAC and PTAT with every device three times and every resistor a third of the third pass (f and Kvco kept, oscillator noise down by √3); PTAT output replaced on 2026-12-23 by a flat part (12 lvt and 2 slvt fins) and a hot term (an slvt diode with a 1,400-fin sram device on its gate, mirrored 1:4 into the tail); band DAC of 2026-12-23 (a02d18b) with 16-fin units and diode, 4-fin switches, a threshold reference of 88 fins on 1.27 kΩ and a base of 110 units; the buffers' first stages 36 (output) and 6 (tap) fingers. One-off kicked ring runs, 2.9 ps cap, before the PTAT change: band 32 at V_M at tt 4.6444 GHz (third pass 4.6028), Kvco 0.507 GHz/V | one-off ring runs, 2026-12-22 (`notes/failures.md`, ring) |
 | `jarlo_div` (`jarlo_presc`, `jarlo_divcnt`) | 99 | no wrong period over 92 runs with an ideal clock (N 14–18, 3.5–5 GHz, two corners); counts to 7 GHz | `bench/div/div.tcl` (first landing) |
 | `jarlo_calcnt` | 198 | count + quadrants within ±¼ cycle in every window run; idle (cleared, clocked at 4 GHz): 1.8 µW and 0.33 fF a clock pin at tt | calcnt bench; loop bench |
 | `jarlo_ctrl` (logic) | 2,575 cells | 292.7 µm² of cells in a 29.9 × 29.9 µm die; 0.173 / 0.273 mW at the slow / fast library corner (the flow's report_power at its default activities: an estimate); layout `doc/jarlo_ctrl_layout.png` | `flow/run.sh build/flow` (the flow alone, with the derate, 2026-12-22) |
@@ -126,6 +126,12 @@ doubled-wire configuration (`jarlo_wire2.toml`, wire = 2, run by `make wire2`, n
 `notes/failures.md` design failures met on the way, with cause and fix.
 
 ## Sign-off run
+
+`.ci/run` on a clean clone of **commit a93b8d8** (the band DAC of a02d18b and the crossings record), empty
+HOME, CI=true, started 11:33 UTC on 2026-12-23. Its loop, cal, drift, start, calcnt and filt benches had ended
+by 12:56 UTC, with the osc bench's combinations still running; the figures marked a93b8d8 above come from those
+benches' logs. Its cal bench found cal_code_range not met (`signoff/pending`), so this run cannot end
+`SIGNOFF OPEN`; its last line was not read before this file was written.
 
 `.ci/run` on a clean clone of **commit 246af3c** (the loop's ring runs under trtol 0.1, the model of
 model_match about the in-lock run's own end, the PTAT block's hot term, the model bench's kick bias points and
