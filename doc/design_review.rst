@@ -214,16 +214,17 @@ rows' figures were not all remeasured there. "Pending" with a key in the state c
      - the PTAT block's output replaced by a flat part and a hot term that grows faster than linearly hot
        (an sram device on an slvt diode's gate, mirrored 1:4 into the tail)
      - row lock_hold_temp (drift bench)
-     - met: 0.266 / 0.896 / 0.384 at tt / ss / ff, drift 0.648 / 1.293 / 1.379 % (.ci/run of 246af3c; 0.840 / 1.775 / 0.776
-       before); the hot term settles slowly after VDD rises and is noisier hot (pending ptat-hot-term)
+     - met: 0.338 / 0.291 / 0.681 at tt / ss / ff, drift 0.634 / 0.561 / 1.969 % with the band DAC of a02d18b,
+       whose current falls hot (.ci/run of a93b8d8); the hot term settles slowly after VDD rises and is noisier hot
+       (pending ptat-hot-term)
    * - RV-2
      - Supply pushing at ss two to three times its row
      - blocks a row
-     - a mended band DAC (16-fin units and diode, 4-fin switches, reference and copy resized, base 107) met the row
-       at ss on the old PTAT block and was withdrawn: with the hot term it lost lock over temperature at ss
-       (lock_hold_temp 3.066); kept on branch banddac
+     - band DAC with 16-fin units and diode, 4-fin switches, the reference and copy resized, the threshold
+       reference at 88 fins so that the band current falls hot as the PTAT block expects, base 110 (a02d18b)
      - row pushing_ratio (osc bench)
-     - not met at ss: up to 24.969, 4 of 12 combinations (.ci/run of 246af3c, pending jarlo:spec:pushing_ratio)
+     - 7.021 at ss -40 °C rscale 0.8, 9.652 and 7.508 at ss -40 °C rscale 1.2 and 125 °C rscale 1.2 on base 107
+       (one-off osc runs, 2026-12-23); the .ci/run of a93b8d8 holds the twelve combinations
    * - RV-3
      - Ring start decided by the bench's kick
      - blocks a row
@@ -233,11 +234,11 @@ rows' figures were not all remeasured there. "Pending" with a key in the state c
    * - RV-4
      - Range and start-up fight over one DAC unit
      - blocks a row
-     - band DAC base 113 units of the tripled DAC, the PTAT block's flat part sized for the cold end and its hot
+     - band DAC base 110 units of the mended DAC, the PTAT block's flat part sized for the cold end and its hot
        term for band 0's start at ff 125 °C rscale 1.2
      - rows cal_range_low, start_lowband_nonstart, start_seed8_nonstart (ff 125 °C rscale 1.2)
-     - met: cal_range_low 3.4272 GHz at worst (tt −40 °C rscale 0.8), start_lowband_nonstart 0,
-       start_seed8_nonstart 0 of 8 (.ci/run of 246af3c)
+     - start_seed8_nonstart 0 of 8 at ff 125 °C rscale 1.2 (.ci/run of a93b8d8); cal_range_low 3.3839 GHz at
+       ss -40 °C rscale 0.8 (one-off osc run, 2026-12-23; 3.4272 GHz at tt -40 °C rscale 0.8 on the DAC before)
    * - RV-5
      - Ring starved, jitter over its row with most of the power budget unused
      - blocks a row
