@@ -26,8 +26,8 @@ band search and a pump-gain trim. The oscillator is the low-gain, wide-range two
 Every figure names the run that made it. Unmet rows say so, and they and every row not built yet are also on
 `signoff/pending` with their reasons. The band DAC changed on 2026-12-23 (a02d18b: units and reference mended
 for supply pushing, the reference sloped for temperature, base 110 units). Rows marked a93b8d8 come from the
-`.ci/run` of that commit, read from its benches' logs as each ended (section "Sign-off run"); the other rows
-come from the `.ci/run` of 246af3c, on the band DAC before, and were not remeasured yet.
+`.ci/run` of that commit (section "Sign-off run"), which ended `SIGNOFF FAIL` on cal_code_range alone, now on
+`signoff/pending`; rows marked 246af3c are from the run before and were not taken from a93b8d8's report here.
 
 | row (specification) | limit | result | run |
 |---|---|---|---|
@@ -36,19 +36,19 @@ come from the `.ci/run` of 246af3c, on the band DAC before, and were not remeasu
 | model_match | ≤ 20 % | **met: 3.91 / 3.54 / 9.17 %** at tt / ss / ff (in-lock run, the model linear about the run's own end: control voltage over its last 200 ns, divider offset over its last 20 cycles) | `.ci/run` of a93b8d8, loop bench |
 | power at tt | ≤ 12 mW | **met: 1.439 mW** (lock part of the core over the in-lock run's last 200 ns plus the idle calibration counter; 1.222 / 1.808 mW at ss / ff) | `.ci/run` of a93b8d8, loop bench at tt |
 | loop_count, loop_correction (project) | 0, 0 | **met: 0 and 0** at tt, ss and ff: 110 divider periods of 16 ring edges each, and every one of the 10 cycles after the step moved the divider's edge the step's way (judged from its edge at the step, y(k) − y(0)) | `.ci/run` of 246af3c, loop bench |
-| quadrature at ss | ≤ 4° | **met: 1.7622°** (worst of the 32 seeds, jarlo-quad-17; systematic 0.0107°; duty cycle of p0 64.06 %) | `.ci/run` of 246af3c, quad bench |
-| range_low, range_high, band_overlap, cal_range_high | ≤ 3.5 GHz, ≥ 4.5 GHz, ≥ 20 %, ≥ 4.57 GHz | **met at all twelve combinations**: f_low at most 3.3127 GHz (tt −40 °C rscale 0.8), f_high at least 5.08 GHz (ss −40 °C rscale 1.2), overlap at least 58.72 % (ff 125 °C rscale 1.2), f_high_mid at least 5.0434 GHz (ss −40 °C rscale 1.2) | `.ci/run` of 246af3c, osc bench |
-| cal_range_low | ≤ 3.45 GHz | **met: 3.4272 GHz** at tt −40 °C rscale 0.8, the highest of the twelve combinations (band 0 at V_M; 0.66 % inside the limit, 3.3681 GHz before the PTAT change) | `.ci/run` of 246af3c, osc bench |
-| osc_step_check (project, WL-2) | ≤ 0.1 % | **met: 0.0062–0.0362 %** over the twelve combinations (worst ff −40 °C rscale 1.2) | `.ci/run` of 246af3c, osc bench |
+| quadrature at ss | ≤ 4° | **met: 1.8584°** (worst of the 32 seeds) | `.ci/run` of a93b8d8, quad bench |
+| range_low, range_high, band_overlap, cal_range_high | ≤ 3.5 GHz, ≥ 4.5 GHz, ≥ 20 %, ≥ 4.57 GHz | **met at all twelve combinations**: f_low at most 3.278 GHz (ss −40 °C rscale 0.8), f_high at least 5.2936 GHz (ff −40 °C rscale 1.2), overlap at least 57.63 % (ss −40 °C rscale 0.8), f_high_mid at least 5.2218 GHz (ff −40 °C rscale 1.2) | `.ci/run` of a93b8d8, osc bench |
+| cal_range_low | ≤ 3.45 GHz | **met: 3.3839 GHz** at ss −40 °C rscale 0.8, the highest of the twelve combinations (band 0 at V_M; 1.9 % inside the limit; 3.4272 GHz on the band DAC before) | `.ci/run` of a93b8d8, osc bench |
+| osc_step_check (project, WL-2) | ≤ 0.1 % | **met: 0.0008–0.0258 %** over the twelve combinations | `.ci/run` of a93b8d8, osc bench |
 | osc_nonstart (project) | 0 | **met: 0** at all twelve combinations | `.ci/run` of 246af3c, osc bench |
 | start_nonstart, start_seed_nonstart (project, RV-3) | 0, 0 | **met: 0 and 0** at ss and ff, −40 and 125 °C, the 32 seeds at ss included. From VDD rising in 1 ns with no initial condition and no kick | `.ci/run` of 246af3c, start bench |
 | start_lowband_nonstart, start_seed8_nonstart (project, RV-4) | 0, 0 | **met: 0 and 0 of 8 seeds**, band 0 at VC_LO at ff 125 °C rscale 1.2 (`signoff/pending`, coldstart, says why these runs do not settle it) | `.ci/run` of 246af3c, start bench |
-| pushing_ratio (project, WL-5) | ≤ 10 | with the band DAC of a02d18b: 7.021 at ss −40 °C rscale 0.8, and on its base of 107 units 9.652 / 7.508 at ss −40 °C rscale 1.2 / 125 °C rscale 1.2 (one-off osc runs, 2026-12-23, `notes/failures.md`, ring); 3.311–4.661 at the tt and ff combinations ended so far in the `.ci/run` of a93b8d8. Up to 24.969 on the band DAC before (`.ci/run` of 246af3c) | one-off osc runs; `.ci/run` of a93b8d8, osc bench |
+| pushing_ratio (project, WL-5) | ≤ 10 | **met at all twelve combinations: 1.521–9.694** (worst ss −40 °C rscale 1.2; up to 24.969 on the band DAC before, `.ci/run` of 246af3c) | `.ci/run` of a93b8d8, osc bench |
 | drift (stretch) | < 1 % | **met at tt and ss: 0.634 / 0.561 %; not met at ff: 1.969 %** (band and control voltage frozen at the 25 °C lock point) | `.ci/run` of a93b8d8, drift bench |
 | lock_hold_temp (project, RV-1) | ≤ 1 | **met: 0.338 / 0.291 / 0.681** at tt / ss / ff, the worst of six pairs (calibration at one of −40, 25 and 125 °C, band and control voltage frozen, another of them) | `.ci/run` of a93b8d8, drift bench |
-| bandwidth, phase_margin, cold_start, ref_spur | 7–13 MHz, ≥ 55°, ≤ 2 µs, ≤ −35 dBc | **met at all twelve combinations**: bandwidth 8.92–11.11 MHz over every point and every trim code the gain count's ±2 quarters allow (design review DR-8; largest bandwidth error against a point's own trim 4.00 %), phase margin at least 69.66°, cold start at most 1.61 µs, spur −80.14 dBc or less | `.ci/run` of 246af3c, model bench |
-| filt_bandwidth, filt_phase_margin (project, RV-6) | 7–13 MHz, ≥ 55° | **met: 10.12–10.62 MHz, 70.02–71.86°** at tt, ss and ff; the planted fault (C2 a decade low) is caught by the phase-margin row | `.ci/run` of 246af3c, filt bench |
-| jitter (ss, an estimate) | ≤ 5 ps | **met: 3.15–3.97 ps** over the four ss combinations (worst 125 °C rscale 1.2). The ring's bias points are read where each impulse-sensitivity kick landed; before, the kicked run's drift paired the last kicks with another phase and the ring term read 6.3 ps at −40 °C (`notes/failures.md`, model). An estimate from device noise and simulated sensitivities | `.ci/run` of 246af3c, model bench |
+| bandwidth, phase_margin, cold_start, ref_spur | 7–13 MHz, ≥ 55°, ≤ 2 µs, ≤ −35 dBc | **met at all twelve combinations**: bandwidth 9.23–11.57 MHz, phase margin at least 69.76°, cold start at most 1.645 µs, spur −79.89 dBc or less | `.ci/run` of a93b8d8, model bench |
+| filt_bandwidth, filt_phase_margin (project, RV-6) | 7–13 MHz, ≥ 55° | **met: 9.71–10.23 MHz, 70.25–71.98°** at tt, ss and ff; the planted fault (C2 a decade low) is caught by the phase-margin row | `.ci/run` of a93b8d8, filt bench and faults |
+| jitter (ss, an estimate) | ≤ 5 ps | **met: 3.52–4.36 ps** over the four ss combinations (worst 125 °C rscale 0.8; 3.15–3.97 ps on the band DAC before). An estimate from device noise and simulated sensitivities | `.ci/run` of a93b8d8, model bench |
 | logic_bench | 0 failures | **met: 0** | `.ci/run` of 246af3c, logic bench |
 | cal_codes, cal_code_range (project: the logic meets the transistors) | 0, 0 | **not met: 2 and 1.** The Tcl calibration picked band 21, trim 51 (96.94 quarters); the logic through d_cosim band 21, trim 53, outside the codes 50–52: one of its 48-cycle gain counts was a whole ring cycle off (`signoff/pending`) | `.ci/run` of a93b8d8, cal bench |
 | calcnt_quadrant (project) | 0 windows off | **met:** 0 at tt, ss and ff | `.ci/run` of 246af3c, calcnt bench |
@@ -128,10 +128,10 @@ doubled-wire configuration (`jarlo_wire2.toml`, wire = 2, run by `make wire2`, n
 ## Sign-off run
 
 `.ci/run` on a clean clone of **commit a93b8d8** (the band DAC of a02d18b and the crossings record), empty
-HOME, CI=true, started 11:33 UTC on 2026-12-23. Its loop, cal, drift, start, calcnt and filt benches had ended
-by 12:56 UTC, with the osc bench's combinations still running; the figures marked a93b8d8 above come from those
-benches' logs. Its cal bench found cal_code_range not met (`signoff/pending`), so this run cannot end
-`SIGNOFF OPEN`; its last line was not read before this file was written.
+HOME, CI=true, started 11:33 UTC on 2026-12-23, ended `SIGNOFF FAIL` after 5,531 s (92 minutes): pytest 436
+passed, the spec check 5,004 s (42 of 44 items passed; cal_codes 2, on `signoff/pending`, and cal_code_range 1,
+which was not, failed), the seven planted faults caught in 432 s. The pending row for cal_code_range came after
+it (138e3b9), so that run itself is red.
 
 `.ci/run` on a clean clone of **commit 246af3c** (the loop's ring runs under trtol 0.1, the model of
 model_match about the in-lock run's own end, the PTAT block's hot term, the model bench's kick bias points and
