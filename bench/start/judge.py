@@ -82,10 +82,9 @@ def judge(t, p0, vdd, t_vdd, limit, release=None):
     if worst > PERIOD_TOL:
         out['reason'] = f"a period of the last {STABLE_PERIODS} lies {100 * worst:.0f} % from its neighbours' mean"
         return out
-    # the first periods are long while the bias comes up, so a stall is judged against the periods beside it
-    # A period must outgrow both neighbours to be a stall, because a runt cycle of p0 (a double edge while the
-    # first ring cycles cross the buffer's threshold slowly, 130 ps at ff -40 C rscale 1.2) is short beside
-    # the normal one after it.
+    # Judge a stall against both neighbours, because the first periods are long while the bias comes up and
+    # a runt cycle of p0 (a double edge as the first ring cycles cross the buffer's threshold) is short beside
+    # the normal period after it.
     before = periods[1:] / periods[:-1]
     after = np.append(periods[1:-1] / periods[2:], np.inf)
     growth = np.minimum(before, after)
