@@ -11,9 +11,9 @@ the case is fixed, *costs margin* when the rows can pass with less room than the
 *process* when the case concerns how the project runs, checks or reports its work rather than the circuit.
 
 Each figure names its run. "Sign-off run" means ``.ci/run`` on a clean clone of commit 59e1379
-(2026-12-21, the third-pass ring). Rows RV-1 to RV-5, RV-8 and RV-10 and the model_match row name the
-``.ci/run`` of 246af3c (2026-12-23), whose ring is the fourth pass with the PTAT block's hot term; the other
-rows' figures were not all remeasured there. "Pending" with a key in the state column names a row of
+(2026-12-21, the third-pass ring). Rows RV-1 to RV-5, RV-8 and RV-10, WL-5 and the model_match row name the
+``.ci/run`` of a93b8d8 (2026-12-23, the band DAC of a02d18b), which ended ``SIGNOFF FAIL`` on cal_code_range alone
+(now pending); rows that name 246af3c or earlier runs were not remeasured here. "Pending" with a key in the state column names a row of
 ``signoff/pending``, where you will find the reason and the best figure in full.
 
 .. list-table::
@@ -39,8 +39,8 @@ rows' figures were not all remeasured there. "Pending" with a key in the state c
      - f_c aimed at 7.3 MHz on the sampled −3 dB (1.33–1.38·f_c), ``model/loop.py`` tested against the alias
        sum and a time-domain convolution
      - model tests (``make pytest``), row model_match (loop bench)
-     - met: model_match 3.32 / 3.96 / 6.21 % at tt / ss / ff, the model linear about the in-lock run's own end
-       (.ci/run of 246af3c); 12.82 / 11.83 / 32.11 % about the settling run's offset and the fitted lock
+     - met: model_match 3.91 / 3.54 / 9.17 % at tt / ss / ff, the model linear about the in-lock run's own end
+       (.ci/run of a93b8d8); 12.82 / 11.83 / 32.11 % about the settling run's offset and the fitted lock
        point (commit 74a439a)
    * - DR-3
      - C3 in parallel with C1 flattens the phase peak
@@ -95,8 +95,8 @@ rows' figures were not all remeasured there. "Pending" with a key in the state c
      - blocks a row
      - ``.noise`` of band DAC and PTAT times df/dI in the model, filtered DAC bias (WL-4)
      - row jitter (model bench at ss, jitter by source)
-     - met at every ss combination, 3.15–3.97 ps, band DAC 0.85–1.16 ps and PTAT 0.28–1.73 ps of it at N = 14 (the PTAT hot term noisier hot);
-       plot ``doc/phase_noise_ss.png`` (.ci/run of 246af3c)
+     - met at every ss combination, 3.52–4.36 ps, band DAC 1.19–1.45 ps and PTAT 0.32–1.98 ps of it at N = 14 (the PTAT hot term noisier hot;
+       .ci/run of a93b8d8); plot ``doc/phase_noise_ss.png`` from the .ci/run of 246af3c, on the band DAC before
    * - DR-11
      - Whole-loop run time does not fit CI
      - process
@@ -148,7 +148,7 @@ rows' figures were not all remeasured there. "Pending" with a key in the state c
      - blocks a row
      - band current from a threshold reference that does not follow the supply
      - row pushing_ratio (osc bench)
-     - not met at ss: 21.2–27.6 (sign-off run, pending jarlo:spec:pushing_ratio), see RV-2
+     - met at all twelve combinations, 1.521–9.694 (.ci/run of a93b8d8), see RV-2
    * - WL-6
      - Unequal tap loads and a one-fin first stage cost quadrature
      - blocks a row
@@ -223,14 +223,13 @@ rows' figures were not all remeasured there. "Pending" with a key in the state c
      - band DAC with 16-fin units and diode, 4-fin switches, the reference and copy resized, the threshold
        reference at 88 fins so that the band current falls hot as the PTAT block expects, base 110 (a02d18b)
      - row pushing_ratio (osc bench)
-     - 7.021 at ss -40 °C rscale 0.8, 9.652 and 7.508 at ss -40 °C rscale 1.2 and 125 °C rscale 1.2 on base 107
-       (one-off osc runs, 2026-12-23); the .ci/run of a93b8d8 holds the twelve combinations
+     - met at all twelve combinations: 1.521–9.694, worst ss -40 °C rscale 1.2 (.ci/run of a93b8d8)
    * - RV-3
      - Ring start decided by the bench's kick
      - blocks a row
      - start bench from VDD rising with no initial condition or kick (``bench/start/start.tcl``)
      - rows start_nonstart, start_seed_nonstart (ss and ff, both temperature ends, 32 seeds at ss)
-     - met: 0 and 0 (.ci/run of 246af3c)
+     - met: 0 and 0 (.ci/run of a93b8d8)
    * - RV-4
      - Range and start-up fight over one DAC unit
      - blocks a row
@@ -245,7 +244,7 @@ rows' figures were not all remeasured there. "Pending" with a key in the state c
      - ring cell, band DAC, PTAT and the buffers' first stages three times; the model bench's ring bias points
        read where each kick landed (the kicked run's drift had paired the last kicks with another phase)
      - row jitter (model bench at ss), power at tt (loop bench)
-     - met: jitter 3.15–3.97 ps over the four ss combinations, power 1.477 mW at tt (.ci/run of 246af3c)
+     - met: jitter 3.52–4.36 ps over the four ss combinations, power 1.439 mW at tt (.ci/run of a93b8d8)
    * - RV-6
      - Faults do not reach a model-computed row or the logic's flow
      - process
@@ -264,9 +263,9 @@ rows' figures were not all remeasured there. "Pending" with a key in the state c
      - Reported figures belong to designs main does not have
      - process
      - the README's results and the pending list from one run of main
-     - the .ci/run of 246af3c
-     - results, pending list and plots from that run; the README's block table still from earlier runs
-       (pending figures-main)
+     - the .ci/run of a93b8d8
+     - results and pending list from that run; the plots from that of 246af3c (the band DAC before) and the
+       README's block table from earlier runs (pending figures-main)
    * - RV-9
      - Doubled-wire configuration in ``signoff/`` that CI cannot run
      - process
@@ -279,8 +278,8 @@ rows' figures were not all remeasured there. "Pending" with a key in the state c
      - instance bypass in ``sim/osdi_limit.c`` (an evaluation skipped where no node moved more than 1 µV); the
        loop bench in the specification's two runs, its transistor run started in lock
      - the sign-off run's time in the README, target 80 minutes on 8 cores
-     - not met: 107 minutes (.ci/run of 246af3c, ``SIGNOFF OPEN``; the post-session .ci/run of 7546655 took 81
-       minutes); the loop's ring runs under trtol 0.1 and the PTAT block's hot term added CPU (pending ci-time)
+     - not met: 92 minutes (.ci/run of a93b8d8; 107 minutes in that of 246af3c); the osc bench's one-transient
+       sweep is on branch osc1, not merged yet (pending ci-time)
    * - RV-11
      - Lock run shown only where the rows run it
      - costs margin
