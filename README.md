@@ -35,26 +35,26 @@ for supply pushing, the reference sloped for temperature, base 110 units). Rows 
 | lock: every corner | ≤ 20 ps | **met: 1.67 / 3.54 / 9.93 ps** at tt / ss / ff (ss: band 30, trim 62; ff: band 13, trim 41), settling run | `.ci/run` of a93b8d8, loop bench |
 | model_match | ≤ 20 % | **met: 3.91 / 3.54 / 9.17 %** at tt / ss / ff (in-lock run, the model linear about the run's own end: control voltage over its last 200 ns, divider offset over its last 20 cycles) | `.ci/run` of a93b8d8, loop bench |
 | power at tt | ≤ 12 mW | **met: 1.439 mW** (lock part of the core over the in-lock run's last 200 ns plus the idle calibration counter; 1.222 / 1.808 mW at ss / ff) | `.ci/run` of a93b8d8, loop bench at tt |
-| loop_count, loop_correction (project) | 0, 0 | **met: 0 and 0** at tt, ss and ff: 110 divider periods of 16 ring edges each, and every one of the 10 cycles after the step moved the divider's edge the step's way (judged from its edge at the step, y(k) − y(0)) | `.ci/run` of 246af3c, loop bench |
+| loop_count, loop_correction (project) | 0, 0 | **met: 0 and 0** at tt, ss and ff: 110 divider periods of 16 ring edges each, and every one of the 10 cycles after the step moved the divider's edge the step's way (judged from its edge at the step, y(k) − y(0)) | `.ci/run` of a93b8d8, loop bench |
 | quadrature at ss | ≤ 4° | **met: 1.8584°** (worst of the 32 seeds) | `.ci/run` of a93b8d8, quad bench |
 | range_low, range_high, band_overlap, cal_range_high | ≤ 3.5 GHz, ≥ 4.5 GHz, ≥ 20 %, ≥ 4.57 GHz | **met at all twelve combinations**: f_low at most 3.278 GHz (ss −40 °C rscale 0.8), f_high at least 5.2936 GHz (ff −40 °C rscale 1.2), overlap at least 57.63 % (ss −40 °C rscale 0.8), f_high_mid at least 5.2218 GHz (ff −40 °C rscale 1.2) | `.ci/run` of a93b8d8, osc bench |
 | cal_range_low | ≤ 3.45 GHz | **met: 3.3839 GHz** at ss −40 °C rscale 0.8, the highest of the twelve combinations (band 0 at V_M; 1.9 % inside the limit; 3.4272 GHz on the band DAC before) | `.ci/run` of a93b8d8, osc bench |
 | osc_step_check (project, WL-2) | ≤ 0.1 % | **met: 0.0008–0.0258 %** over the twelve combinations | `.ci/run` of a93b8d8, osc bench |
-| osc_nonstart (project) | 0 | **met: 0** at all twelve combinations | `.ci/run` of 246af3c, osc bench |
-| start_nonstart, start_seed_nonstart (project, RV-3) | 0, 0 | **met: 0 and 0** at ss and ff, −40 and 125 °C, the 32 seeds at ss included. From VDD rising in 1 ns with no initial condition and no kick | `.ci/run` of 246af3c, start bench |
-| start_lowband_nonstart, start_seed8_nonstart (project, RV-4) | 0, 0 | **met: 0 and 0 of 8 seeds**, band 0 at VC_LO at ff 125 °C rscale 1.2 (`signoff/pending`, coldstart, says why these runs do not settle it) | `.ci/run` of 246af3c, start bench |
+| osc_nonstart (project) | 0 | **met: 0** at all twelve combinations | `.ci/run` of a93b8d8, osc bench |
+| start_nonstart, start_seed_nonstart (project, RV-3) | 0, 0 | **met: 0 and 0** at ss and ff, −40 and 125 °C, the 32 seeds at ss included. From VDD rising in 1 ns with no initial condition and no kick | `.ci/run` of a93b8d8, start bench |
+| start_lowband_nonstart, start_seed8_nonstart (project, RV-4) | 0, 0 | **met: 0 and 0 of 8 seeds**, band 0 at VC_LO at ff 125 °C rscale 1.2 (`signoff/pending`, coldstart, says why these runs do not settle it) | `.ci/run` of a93b8d8, start bench |
 | pushing_ratio (project, WL-5) | ≤ 10 | **met at all twelve combinations: 1.521–9.694** (worst ss −40 °C rscale 1.2; up to 24.969 on the band DAC before, `.ci/run` of 246af3c) | `.ci/run` of a93b8d8, osc bench |
 | drift (stretch) | < 1 % | **met at tt and ss: 0.634 / 0.561 %; not met at ff: 1.969 %** (band and control voltage frozen at the 25 °C lock point) | `.ci/run` of a93b8d8, drift bench |
 | lock_hold_temp (project, RV-1) | ≤ 1 | **met: 0.338 / 0.291 / 0.681** at tt / ss / ff, the worst of six pairs (calibration at one of −40, 25 and 125 °C, band and control voltage frozen, another of them) | `.ci/run` of a93b8d8, drift bench |
 | bandwidth, phase_margin, cold_start, ref_spur | 7–13 MHz, ≥ 55°, ≤ 2 µs, ≤ −35 dBc | **met at all twelve combinations**: bandwidth 9.23–11.57 MHz, phase margin at least 69.76°, cold start at most 1.645 µs, spur −79.89 dBc or less | `.ci/run` of a93b8d8, model bench |
 | filt_bandwidth, filt_phase_margin (project, RV-6) | 7–13 MHz, ≥ 55° | **met: 9.71–10.23 MHz, 70.25–71.98°** at tt, ss and ff; the planted fault (C2 a decade low) is caught by the phase-margin row | `.ci/run` of a93b8d8, filt bench and faults |
 | jitter (ss, an estimate) | ≤ 5 ps | **met: 3.52–4.36 ps** over the four ss combinations (worst 125 °C rscale 0.8; 3.15–3.97 ps on the band DAC before). An estimate from device noise and simulated sensitivities | `.ci/run` of a93b8d8, model bench |
-| logic_bench | 0 failures | **met: 0** | `.ci/run` of 246af3c, logic bench |
+| logic_bench | 0 failures | **met: 0** | `.ci/run` of a93b8d8, logic bench |
 | cal_codes, cal_code_range (project: the logic meets the transistors) | 0, 0 | **not met: 2 and 1.** The Tcl calibration picked band 21, trim 51 (96.94 quarters); the logic through d_cosim band 21, trim 53, outside the codes 50–52: one of its 48-cycle gain counts was a whole ring cycle off (`signoff/pending`) | `.ci/run` of a93b8d8, cal bench |
-| calcnt_quadrant (project) | 0 windows off | **met:** 0 at tt, ss and ff | `.ci/run` of 246af3c, calcnt bench |
-| pfd_pulse_min/max, pfd_full_swing, pfd_paths, pfd_late (project, WL-7) | 40–60 ps, ≥ 0.95, ≤ 2 ps, 0 | **met** at tt, ss, ff, −40 and 125 °C: pulses 42.97–57.79 ps, paths within 0.517 ps, `late` right everywhere | `.ci/run` of 246af3c, pfdblk bench |
-| cp_bit_weight, cp_code_current, cp_updn_match, cp_compliance (project) | 0.5 LSB, 2 %, 5 %, 5 % | **met** at tt, ss, ff, −40 and 125 °C: bit weight within 0.309 LSB, code current within 0.766 %, up/dn within 1.132 %, compliance 0.99–2.24 % | `.ci/run` of 246af3c, cpblk bench |
-| flow_setup, flow_hold, flow_drc | ≥ 0 ns, ≥ 0 ns, 0 | **met with the 5 % derate** (late delays 1.05, early 0.95, in the flow's final timing): **1.06037 ns** setup at the slow library corner, **0.02669 ns** hold at the fast one, **0** router DRC violations (stock OpenROAD flow, ASAP7, 4 ns reference). Before the derate: 1.191 / 0.0235 ns (runs of 2026-12-21). No LVS, because the flow's ASAP7 platform has no LVS deck | `.ci/run` of 246af3c, flow bench (`flow/README.md`) |
+| calcnt_quadrant (project) | 0 windows off | **met:** 0 at tt, ss and ff | `.ci/run` of a93b8d8, calcnt bench |
+| pfd_pulse_min/max, pfd_full_swing, pfd_paths, pfd_late (project, WL-7) | 40–60 ps, ≥ 0.95, ≤ 2 ps, 0 | **met** at tt, ss, ff, −40 and 125 °C: pulses 42.97–57.79 ps, paths within 0.517 ps, `late` right everywhere | `.ci/run` of a93b8d8, pfdblk bench |
+| cp_bit_weight, cp_code_current, cp_updn_match, cp_compliance (project) | 0.5 LSB, 2 %, 5 %, 5 % | **met** at tt, ss, ff, −40 and 125 °C: bit weight within 0.309 LSB, code current within 0.766 %, up/dn within 1.132 %, compliance 0.99–2.24 % | `.ci/run` of a93b8d8, cpblk bench |
+| flow_setup, flow_hold, flow_drc | ≥ 0 ns, ≥ 0 ns, 0 | **met with the 5 % derate** (late delays 1.05, early 0.95, in the flow's final timing): **1.06037 ns** setup at the slow library corner, **0.02669 ns** hold at the fast one, **0** router DRC violations (stock OpenROAD flow, ASAP7, 4 ns reference). Before the derate: 1.191 / 0.0235 ns (runs of 2026-12-21). No LVS, because the flow's ASAP7 platform has no LVS deck | `.ci/run` of a93b8d8, flow bench (`flow/README.md`) |
 
 Block figures (first cuts; more per corner in `notes/failures.md` and the benches' reports):
 
