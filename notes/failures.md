@@ -673,6 +673,13 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   (tighter abstol/chgtol cleared some, an ideal clock the rest).
 
 ## Calibration counter (xschem/jarlo_calcnt; bench/calcnt)
+- **A 48-cycle gain count one ring cycle off in the calibration co-simulation** (cal bench at tt, `.ci/run` of
+  a93b8d8, 2026-12-23, the band DAC of a02d18b: row cal_code_range 1). The logic's count at tap 1 read 3013
+  quarters where the deck's own ring edges give 3008.77 (+4.23), so the logic chose trim 53 against the Tcl
+  calibration's 51 (codes 50-52 allowed). Every 8-cycle band-search read and the tap-3 count were within
+  +-1.51 quarters, and the calcnt bench found no window off at tt, ss or ff in the same run. Cause not found
+  yet; first suspect a count and its latched quadrant a cycle apart at an en edge that the calcnt bench's
+  sweep does not reach (second review, case 4). Open, on signoff/pending.
 - **Plain TSPC lost its state at ss 125 °C in 82–124 ns** (subthreshold leakage). Retention caps on the
   upper stages (10 fF on stages 8–10 after a 48-period window at ss 5 GHz counted 1984 instead of 960).
 - **Falling-edge TSPC stages gave 0.4–0.6 V outputs and counted 1231 for 112.** Rising-edge stages, with the
