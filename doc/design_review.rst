@@ -192,10 +192,9 @@ Each figure names its run. "Sign-off run" means ``.ci/run`` on a clean clone of 
    * - P2-2
      - Band DAC filter still charging when band search starts
      - blocks a row
-     - filter bypassed until a power-on timer releases it (RT·CT = 150 ns)
-     - start bench (timer release), bias bench's power-up deck
-     - not shown: the release comes 152.7–155.2 ns after VDD at ss, after the logic's 100 ns wait (start
-       bench, pending review2-2 and ring-bias-settle)
+     - start-up bypass, and reset held 30 µs after VDD reaches 90 %
+     - none: not simulated
+     - not met with reset released as VDD rises (pending ptat-hot-term, review2-2)
    * - P2-3
      - ``late`` blind to a divider that leads
      - blocks a row

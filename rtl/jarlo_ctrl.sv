@@ -213,7 +213,7 @@ module jarlo_ctrl
   // The sequencer.
   typedef enum logic [3:0] {
     S_IDLE,   // enable low: the core held as at reset
-    S_BIAS,   // wait M_BIAS for the band DAC and PTAT bias to settle (tap at V_M precharging)
+    S_BIAS,   // bias wait with the tap at V_M precharging: M_BIAS
     S_PRE,    // tap at V_M precharges the filter: M_PRE
     S_BSET,   // band code applied, counter cleared, ring settles: M_SET
     S_BCNT,   // band count window at V_M: M_B

@@ -22,7 +22,7 @@ the counter's quantization allows (row `cal_code_range` met, row `cal_codes` not
 
 | state | cycles | what |
 |---|---|---|
-| reset | — | band 32, trim 40, `cp_en` low, detector and divider held, tap at V_M, lock 0, lol 1; reset is released through two flops |
+| reset | ≥ 30 µs after VDD | band 32, trim 40, `cp_en` low, detector and divider held, tap at V_M, lock 0, lol 1; reset is released through two flops |
 | `S_BIAS` | M_BIAS = 25 | bias wait (tap at V_M precharging the filter) |
 | `S_PRE` | M_PRE = 8 | tap at V_M; skipped into `S_VM` under override |
 | band trial × 6 (7) | M_SET + M_B + 1 = 13 each | code applied and counter cleared, 4 cycles; count 8; read one edge after `cnt_en` falls |
@@ -30,6 +30,13 @@ the counter's quantization allows (row `cal_code_range` met, row `cal_codes` not
 | `S_VM` | M_PRE = 8 | tap back at V_M; the trim division (7 cycles) runs |
 | release | one edge | tap off, `cp_en` high, `pfd_rst` and `div_rst` low on the same reference edge |
 | `S_RUN` | — | lock after two clean lock windows (32 cycles, register 3) |
+
+Hold `rst_n` low for at least 30 µs after VDD reaches 90 % of its final value. That is seven time constants
+of the band DAC's and the PTAT block's gate filters (100 kΩ × 30 pF and 500 kΩ × 6 pF, 4.3 µs with resistors
+and capacitors at 1.2 times nominal), so the bias has settled to 0.1 % when band search starts. The filters'
+start-up bypasses shorten the settling only for a supply ramp faster than their power-on timers (300 kΩ ×
+0.5 pF, 150 ns), which run from VDD itself. A calibration on an unsettled bias fails with `cal_fail`. No
+bench simulates a start-up with this hold yet.
 
 In the logic bench (reset released 2 ns before a reference edge), reset release to the loop's release takes
 0.938 µs (234 cycles after that first edge) and to lock 1.194 µs (64 cycles more: two clean windows), at every
@@ -71,10 +78,11 @@ ratio and gain of the `sweep_*` runs (`cal_us_*`, `lock_us_*`).
   strobe; bit 2 auto-recalibrate, reset 0; bit 3 override, reset 0), 1 band override, 2 trim override
   (below TRIM_MIN clamped and flagged), 3 lock window (reset 32; below 8 taken as 8). Override codes are applied by the
   next calibration; enable low holds the core as at reset, and enable high again runs the whole start-up.
-- Band search starts only after the band DAC's bias has settled to 0.1 % (the review's cold-start case:
-  the DAC's noise filter must not still be charging during the first band count). The bias wait M_BIAS
-  must cover the settling that the DAC's start-up bench measures, or the filter's resistor is shorted
-  during the wait. That bench is not built yet (`review2-2` on `signoff/pending`).
+- Band search starts only after the band DAC's bias has settled to 0.1 %, so that the first band count
+  does not see a gate filter still charging. This holds with the reset hold above, not through the bias
+  wait M_BIAS. With reset released as VDD rises, the rule is not met today, even after a fast ramp: the
+  PTAT block's hot term is still settling when the first band count starts (`ptat-hot-term` on
+  `signoff/pending`).
 
 ## Checks
 
