@@ -13,7 +13,8 @@ the case is fixed, *costs margin* when the rows can pass with less room than the
 Each figure names its run. "Sign-off run" means ``.ci/run`` on a clean clone of commit 59e1379
 (2026-12-21, the third-pass ring). Rows RV-1 to RV-5, RV-8 and RV-10, WL-5 and the model_match row name the
 ``.ci/run`` of a93b8d8 (2026-12-23, the band DAC of a02d18b), which ended ``SIGNOFF FAIL`` on cal_code_range alone
-(now pending); rows that name 246af3c or earlier runs were not remeasured here. "Pending" with a key in the state column names a row of
+(now pending); the ``.ci/run`` of 21fe3a4 (2026-12-24, documents changed since) gave the same figures and ended
+``SIGNOFF OPEN``. Rows that name 246af3c or earlier runs were not remeasured here. "Pending" with a key in the state column names a row of
 ``signoff/pending``, where you will find the reason and the best figure in full.
 
 .. list-table::
@@ -236,7 +237,7 @@ Each figure names its run. "Sign-off run" means ``.ci/run`` on a clean clone of 
        term for band 0's start at ff 125 °C rscale 1.2
      - rows cal_range_low, start_lowband_nonstart, start_seed8_nonstart (ff 125 °C rscale 1.2)
      - start_seed8_nonstart 0 of 8 at ff 125 °C rscale 1.2 (.ci/run of a93b8d8); cal_range_low 3.3839 GHz at
-       ss -40 °C rscale 0.8 (one-off osc run, 2026-12-23; 3.4272 GHz at tt -40 °C rscale 0.8 on the DAC before)
+       ss -40 °C rscale 0.8 (.ci/run of a93b8d8; 3.4272 GHz at tt -40 °C rscale 0.8 on the DAC before)
    * - RV-5
      - Ring starved, jitter over its row with most of the power budget unused
      - blocks a row
@@ -277,7 +278,7 @@ Each figure names its run. "Sign-off run" means ``.ci/run`` on a clean clone of 
      - instance bypass in ``sim/osdi_limit.c`` (an evaluation skipped where no node moved more than 1 µV); the
        loop bench in the specification's two runs, its transistor run started in lock
      - the sign-off run's time in the README, target 80 minutes on 8 cores
-     - not met: 92 minutes (.ci/run of a93b8d8; 107 minutes in that of 246af3c); the osc bench's one-transient
+     - not met: 118 minutes (.ci/run of 21fe3a4; 92 in that of a93b8d8, 107 in that of 246af3c); the osc bench's one-transient
        sweep is on branch osc1, not merged yet (pending ci-time)
    * - RV-11
      - Lock run shown only where the rows run it

@@ -28,6 +28,8 @@ Every figure names the run that made it. Unmet rows say so, and they and every r
 for supply pushing, the reference sloped for temperature, base 110 units). Rows marked a93b8d8 come from the
 `.ci/run` of that commit (section "Sign-off run"), which ended `SIGNOFF FAIL` on cal_code_range alone, now on
 `signoff/pending`; rows marked 246af3c are from the run before and were not taken from a93b8d8's report here.
+The `.ci/run` of 21fe3a4 (2026-12-24, documents changed since a93b8d8) gave every figure of the rows marked
+a93b8d8 again, to the digits shown.
 
 | row (specification) | limit | result | run |
 |---|---|---|---|
@@ -126,6 +128,14 @@ doubled-wire configuration (`jarlo_wire2.toml`, wire = 2, run by `make wire2`, n
 `notes/failures.md` design failures met on the way, with cause and fix.
 
 ## Sign-off run
+
+`.ci/run` on a clean clone of **commit 21fe3a4** (the reset hold in `rtl/README.md`; no circuit, bench or limit
+changed since a93b8d8), empty HOME, CI=true, started 03:13 UTC on 2026-12-24, ended `SIGNOFF OPEN` after
+about 7,080 s (118 minutes), rc 0: pytest 436 passed, the spec check 6,458 s (42 of 44 items passed; cal_codes 2
+and cal_code_range 1 failed, both on `signoff/pending`), the seven planted faults caught in 496 s. Every figure
+equals that of a93b8d8's run below. The spec check took 29 % longer than there, and the loop bench's in-lock
+runs 1,556 / 1,065 / 2,025 CPU s at tt / ss / ff against 1,392 / 802 / 1,732 in the run of 246af3c; the cause
+was not looked for.
 
 `.ci/run` on a clean clone of **commit a93b8d8** (the band DAC of a02d18b and the crossings record), empty
 HOME, CI=true, started 11:33 UTC on 2026-12-23, ended `SIGNOFF FAIL` after 5,531 s (92 minutes): pytest 436
