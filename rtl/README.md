@@ -32,11 +32,10 @@ the counter's quantization allows (row `cal_code_range` met, row `cal_codes` not
 | `S_RUN` | — | lock after two clean lock windows (32 cycles, register 3) |
 
 Hold `rst_n` low for at least 30 µs after VDD reaches 90 % of its final value. That is seven time constants
-of the band DAC's and the PTAT block's gate filters (100 kΩ × 30 pF and 500 kΩ × 6 pF, 4.3 µs with resistors
-and capacitors at 1.2 times nominal), so the bias has settled to 0.1 % when band search starts. The filters'
-start-up bypasses shorten the settling only for a supply ramp faster than their power-on timers (300 kΩ ×
-0.5 pF, 150 ns), which run from VDD itself. A calibration on an unsettled bias fails with `cal_fail`. No
-bench simulates a start-up with this hold yet.
+of the band DAC's and the PTAT block's gate filters (4.3 µs with resistors and capacitors at 1.2 times
+nominal). The filters' start-up bypasses shorten the settling only for a supply ramp faster than their
+150 ns power-on timers, which run from VDD itself. A calibration on an unsettled bias fails with `cal_fail`.
+No bench simulates a start-up with this hold yet.
 
 In the logic bench (reset released 2 ns before a reference edge), reset release to the loop's release takes
 0.938 µs (234 cycles after that first edge) and to lock 1.194 µs (64 cycles more: two clean windows), at every
