@@ -13,8 +13,8 @@ the case is fixed, *costs margin* when the rows can pass with less room than the
 Each figure names its run. "Sign-off run" means ``.ci/run`` on a clean clone of commit 59e1379
 (2026-12-21, the third-pass ring). Rows RV-1 to RV-5, RV-8 and RV-10, WL-5 and the model_match row name the
 ``.ci/run`` of a93b8d8 (2026-12-23, the band DAC of a02d18b), which ended ``SIGNOFF FAIL`` on cal_code_range alone
-(now pending); the ``.ci/run`` of 21fe3a4 (2026-12-24, documents changed since) gave the same figures and ended
-``SIGNOFF OPEN``. Rows that name 246af3c or earlier runs were not remeasured here. "Pending" with a key in the state column names a row of
+(now pending); the ``.ci/run`` of 21fe3a4 and that of abd66a2 (2026-12-24, documents changed since) gave
+the same figures but osc_step_check's (row WL-2) and ended ``SIGNOFF OPEN``. Rows that name 246af3c or earlier runs were not remeasured here. "Pending" with a key in the state column names a row of
 ``signoff/pending``, where you will find the reason and the best figure in full.
 
 .. list-table::
@@ -130,7 +130,8 @@ Each figure names its run. "Sign-off run" means ``.ci/run`` on a clean clone of 
      - blocks a row
      - trap with trtol 0.1 and a cap of period/90, the bench's own finer-step check
      - row osc_step_check (osc bench)
-     - not met at −40 °C: 0.109–0.156 % (sign-off run, pending jarlo:spec:osc_step_check)
+     - met: 0.0046–0.0261 % over the twelve combinations (.ci/run of abd66a2; 0.109–0.156 % at −40 °C in the
+       sign-off run)
    * - WL-3
      - Top band short at ss −40 °C, band DAC out of compliance
      - blocks a row
@@ -278,7 +279,7 @@ Each figure names its run. "Sign-off run" means ``.ci/run`` on a clean clone of 
      - instance bypass in ``sim/osdi_limit.c`` (an evaluation skipped where no node moved more than 1 µV); the
        loop bench in the specification's two runs, its transistor run started in lock
      - the sign-off run's time in the README, target 80 minutes on 8 cores
-     - not met: 118 minutes (.ci/run of 21fe3a4; 92 in that of a93b8d8, 107 in that of 246af3c); the osc bench's one-transient
+     - not met: 123 minutes (.ci/run of abd66a2; 118 in that of 21fe3a4, 92 in that of a93b8d8); the osc bench's one-transient
        sweep is on branch osc1, not merged yet (pending ci-time)
    * - RV-11
      - Lock run shown only where the rows run it

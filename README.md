@@ -28,8 +28,8 @@ Every figure names the run that made it. Unmet rows say so, and they and every r
 for supply pushing, the reference sloped for temperature, base 110 units). Rows marked a93b8d8 come from the
 `.ci/run` of that commit (section "Sign-off run"), which ended `SIGNOFF FAIL` on cal_code_range alone, now on
 `signoff/pending`; rows marked 246af3c are from the run before and were not taken from a93b8d8's report here.
-The `.ci/run` of 21fe3a4 (2026-12-24, documents changed since a93b8d8) gave every figure of the rows marked
-a93b8d8 again, to the digits shown.
+The `.ci/run`s of 21fe3a4 and abd66a2 (2026-12-24, documents changed since a93b8d8) gave every figure of the
+rows marked a93b8d8 again, to the digits shown.
 
 | row (specification) | limit | result | run |
 |---|---|---|---|
@@ -41,7 +41,7 @@ a93b8d8 again, to the digits shown.
 | quadrature at ss | ≤ 4° | **met: 1.8584°** (worst of the 32 seeds) | `.ci/run` of a93b8d8, quad bench |
 | range_low, range_high, band_overlap, cal_range_high | ≤ 3.5 GHz, ≥ 4.5 GHz, ≥ 20 %, ≥ 4.57 GHz | **met at all twelve combinations**: f_low at most 3.278 GHz (ss −40 °C rscale 0.8), f_high at least 5.2936 GHz (ff −40 °C rscale 1.2), overlap at least 57.63 % (ss −40 °C rscale 0.8), f_high_mid at least 5.2218 GHz (ff −40 °C rscale 1.2) | `.ci/run` of a93b8d8, osc bench |
 | cal_range_low | ≤ 3.45 GHz | **met: 3.3839 GHz** at ss −40 °C rscale 0.8, the highest of the twelve combinations (band 0 at V_M; 1.9 % inside the limit; 3.4272 GHz on the band DAC before) | `.ci/run` of a93b8d8, osc bench |
-| osc_step_check (project, WL-2) | ≤ 0.1 % | **met: 0.0008–0.0258 %** over the twelve combinations | `.ci/run` of a93b8d8, osc bench |
+| osc_step_check (project, WL-2) | ≤ 0.1 % | **met: 0.0046–0.0261 %** over the twelve combinations (0.0008–0.0258 % in the runs of a93b8d8 and 21fe3a4: the osc bench's decks vary from run to run, `notes/failures.md`, ring) | `.ci/run` of abd66a2, osc bench |
 | osc_nonstart (project) | 0 | **met: 0** at all twelve combinations | `.ci/run` of a93b8d8, osc bench |
 | start_nonstart, start_seed_nonstart (project, RV-3) | 0, 0 | **met: 0 and 0** at ss and ff, −40 and 125 °C, the 32 seeds at ss included. From VDD rising in 1 ns with no initial condition and no kick | `.ci/run` of a93b8d8, start bench |
 | start_lowband_nonstart, start_seed8_nonstart (project, RV-4) | 0, 0 | **met: 0 and 0 of 8 seeds**, band 0 at VC_LO at ff 125 °C rscale 1.2 (`signoff/pending`, coldstart, says why these runs do not settle it) | `.ci/run` of a93b8d8, start bench |
@@ -128,6 +128,13 @@ doubled-wire configuration (`jarlo_wire2.toml`, wire = 2, run by `make wire2`, n
 `notes/failures.md` design failures met on the way, with cause and fix.
 
 ## Sign-off run
+
+`.ci/run` on a clean clone of **commit abd66a2** (documents changed since 21fe3a4), empty HOME, CI=true,
+started 05:15 UTC on 2026-12-24, ended `SIGNOFF OPEN` after about 7,370 s (123 minutes), rc 0: pytest 436
+passed, the spec check 6,742 s (42 of 44 items passed; cal_codes 2 and cal_code_range 1 failed, both on
+`signoff/pending`), the seven planted faults caught in 511 s. Every figure of the results table equals that of
+21fe3a4's run but osc_step_check (0.0046–0.0261 % against 0.0008–0.0258 %); some osc figures that are no row's
+worst moved too (`notes/failures.md`, ring).
 
 `.ci/run` on a clean clone of **commit 21fe3a4** (the reset hold in `rtl/README.md`; no circuit, bench or limit
 changed since a93b8d8), empty HOME, CI=true, started 03:13 UTC on 2026-12-24, ended `SIGNOFF OPEN` after

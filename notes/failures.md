@@ -621,6 +621,15 @@ the block benches under `bench/` and the whole-loop bench `bench/loop/loop.tcl`.
   on does. Re-judged from the same waveforms, all eight seeds and the nominal ring start, first full-swing edge
   19.0-21.5 ns after VDD. The crossing is kept as row start_seed8_cold, met in `make crossings` on commit
   608542b (seed8_nonstart 0, 49.8 CPU s, 2026-12-23).
+- **Two `.ci/run`s with the same ring gave different osc figures** (21fe3a4 and abd66a2, 2026-12-24, only
+  documents apart): osc_step_check 0.0008-0.0258 % against 0.0046-0.0261 % (ss -40 C rscale 0.8: 0.0008 against
+  0.0067 %), pushing_ratio at tt 125 C rscale 1.2 3.345 against 3.307, band_overlap in the second decimal. The
+  decks differ: band 3 at VC_HI at ss -40 C rscale 0.8 ran under a 2.8767 ps cap in one and 2.8561 ps in the
+  other. Cause: `ring::run` makes an auto estimate and cap at each point's launch from every point measured
+  by then, and which points the shared slots have finished by then varies from run to run. Not mended: the
+  worst figures of the rows moved by at most 0.0003 % (osc_step_check), and pushing_ratio's worst (9.694) and
+  the range rows were the same in both. Owed: estimates from the rounds before alone, so that the decks
+  depend on nothing but the bench's own order.
 
 ## Detector (xschem/jarlo_pfd; bench/pfd)
 - **Pulse width spread 1.9× over corners** with an inverter delay chain. The reset edge drives through a
